@@ -1,0 +1,22 @@
+# Skald block: 16-input C-element tree on the Skald platform copy.
+# Run through `python3 -m skald.flow --out build/flow`, which builds the
+# platform copy (PLATFORM_DIR) and passes it on the make command line.
+export DESIGN_NAME = skald_c2_tree
+export PLATFORM    = ihp-sg13g2
+
+FLOW_DESIGN_DIR := $(dir $(lastword $(MAKEFILE_LIST)))
+
+# Structural netlist: synthesis only copies it.
+export SYNTH_NETLIST_FILES = $(FLOW_DESIGN_DIR)skald_c2_tree.v
+export VERILOG_FILES       = $(FLOW_DESIGN_DIR)skald_c2_tree.v
+export SDC_FILE            = $(FLOW_DESIGN_DIR)skald_c2_tree.sdc
+
+# Die and core on the 3.36 um grid (lcm of the 0.48 site / M2 pitch and the
+# 0.42 M1/M3 pitch), so that every row and track lines up with the cells.
+# Core 40.32 x 40.32 um = 8 rows of 5.04 um x 84 sites: wide enough for the
+# TopMetal1/TopMetal2 stripes; 20.16 um margin holds the TopMetal power ring.
+export DIE_AREA  = 0 0 80.64 80.64
+export CORE_AREA = 20.16 20.16 60.48 60.48
+
+export PLACE_DENSITY = 0.40
+export OR_SEED = 42

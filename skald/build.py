@@ -1,0 +1,103 @@
+"""Build the physical views of every Skald cell from source.
+
+    python3 -m skald.build [--out build] [CELL ...]
+
+For each cells/<cell>.stick: build/cells/<cell>/<cell>.gds (layout),
+<cell>.cdl (LVS schematic, M-lines) and <cell>.spice (ngspice schematic).
+Then the library views: build/gds/skald.gds (every cell) and build/lef/skald.lef.
+The schematics come from hdl/skald_cells.py through .venv-hdl when it exists,
+else from the committed snapshot hdl/cells.json (said on stderr).
+"""
+from __future__ import annotations
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from . import lef as leflib
+from .layout import build as draw, new_layout, write_atomic
+from .stick import StickError, parse
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS_DIR = ROOT / "cells"
+VENV_PY = ROOT / ".venv-hdl" / "bin" / "python"
+
+
+def all_cells() -> list[str]:
+    return sorted(p.stem for p in CELLS_DIR.glob("*.stick"))
+
+
+def stick_path(cell: str) -> Path:
+    p = CELLS_DIR / f"{cell}.stick"
+    if not p.is_file():
+        raise SystemExit(f"error: no stick file for cell {cell!r} at {p} "
+                         f"(known: {', '.join(all_cells())})")
+    return p
+
+
+def write_netlist(cell: str, fmt: str, out: Path):
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if VENV_PY.exists():
+        cmd = [str(VENV_PY), str(ROOT / "hdl" / "netlist.py"), "--cell", cell, "--fmt", fmt, "-o", str(out)]
+    else:
+        print(f"note: {VENV_PY} missing; {cell}.{fmt} written from hdl/cells.json", file=sys.stderr)
+        cmd = [sys.executable, "-m", "skald.spice_writer", "--cell", cell, "--fmt", fmt, "-o", str(out)]
+    p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    if p.returncode:
+        raise SystemExit(f"error: netlist {cell} ({fmt}) failed:\n{p.stdout}{p.stderr}")
+
+
+def build_cell(cell: str, out: Path) -> Path:
+    st = parse(stick_path(cell))
+    if st.cell != cell:
+        raise StickError(st.path, 1, 1, f"file is named {cell} but says 'cell {st.cell}'")
+    ly = new_layout()
+    c, b = draw(st, ly)
+    d = out / "cells" / cell
+    gds = d / f"{cell}.gds"
+    write_atomic(ly, gds, c.cell_index())
+    write_netlist(cell, "cdl", d / f"{cell}.cdl")
+    write_netlist(cell, "spice", d / f"{cell}.spice")
+    print(f"{cell}: {b.W / 1000:.2f} x 5.04 um")
+    return gds
+
+
+def build_library(cells: list[str], out: Path):
+    lib = new_layout()
+    macros = []
+    for cell in cells:
+        st = parse(stick_path(cell))
+        ly = db.Layout()
+        ly.read(str(out / "cells" / cell / f"{cell}.gds"))
+        c = ly.cell(cell)
+        dirs = {p.name: p.direction for p in st.pins}
+        dirs.update({"VDD": "inout", "VSS": "inout"})
+        macros.append(leflib.macro_text(ly, c, dirs))
+        tgt = lib.create_cell(cell)
+        tgt.copy_tree(c)
+    write_atomic(lib, out / "gds" / "skald.gds")
+    leflib.write_lef(out / "lef" / "skald.lef", macros)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default=str(ROOT / "build"))
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    out = Path(a.out)
+    cells = a.cells or all_cells()
+    try:
+        for cell in cells:
+            build_cell(cell, out)
+        build_library(all_cells() if not a.cells else cells, out)
+    except StickError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,45 @@
+"""CLI: python3 -m skald.char --netlist F --cell NAME [--kind c_element] ..."""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+
+from .cells import KINDS
+from .characterize import Characterizer
+from .corners import CORNERS
+
+
+def _floats(s):
+    return [float(x) for x in s.replace(",", " ").split()]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m skald.char", description=__doc__)
+    ap.add_argument("--netlist", required=True, help="SPICE file holding the subckt")
+    ap.add_argument("--cell", required=True, help="subckt name (also the Liberty cell name)")
+    ap.add_argument("--kind", default="c_element", choices=sorted(KINDS))
+    ap.add_argument("--corners", default="typ,slow", help=f"comma list of {sorted(CORNERS)}")
+    ap.add_argument("--slews", default="0.02,0.08,0.32", help="input 20-80%% times, ns")
+    ap.add_argument("--loads", default="2,8,32", help="output loads, fF")
+    ap.add_argument("--power", default="VDD")
+    ap.add_argument("--ground", default="VSS")
+    ap.add_argument("--tie", action="append", default=[],
+                    help="PORT=NODE for extra subckt ports (node vdd or vss)")
+    ap.add_argument("--out", default="build/char", help="build folder")
+    ap.add_argument("--workers", type=int, default=2, help="parallel ngspice runs")
+    a = ap.parse_args(argv)
+    extra = dict(t.split("=", 1) for t in a.tie)
+    ch = Characterizer(a.netlist, a.cell, KINDS[a.kind], _floats(a.slews), _floats(a.loads),
+                       a.power, a.ground, a.out, a.workers, extra)
+    t0 = time.monotonic()
+    paths = ch.run([CORNERS[c] for c in a.corners.split(",")])
+    for c, p in paths.items():
+        print(f"{c}: {p}")
+    print(f"characterized {a.cell} at {len(paths)} corner(s) in {time.monotonic() - t0:.1f} s "
+          f"with {a.workers} worker(s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,342 @@
+"""Characterize one cell at one or more corners.
+
+Method (stated here once; the JSON repeats it under "method"):
+
+* Inputs are ideal linear ramps.  Table index_1 is the input 20-80 % time
+  (slew_derate_from_library = 1, slew thresholds 20/80 %), so a ramp runs
+  0-100 % in slew/0.6.
+* Delay: input 50 % crossing to output 50 % crossing.  Transition: output
+  20-80 % time (not scaled).  index_2 is the external load capacitance on the
+  output (an ideal capacitor to ground).
+* Each arc is sensitised the way the cell's state table allows; for the
+  C-element, A->Q rise has B high first with Q low, then A ramps, etc.  The
+  start state is reached from a vector with a determined output (A=B) by
+  one-input changes with fast edges, 1 ns apart, before the measured edge.
+* Pin capacitance: charge delivered by the ideal source of the pin over one
+  edge (integral of its current until everything settles) divided by VDD,
+  for every single-input change of a walk through all reachable states
+  (output load = middle index_2, edge = middle index_1).  rise/fall values
+  are the mean over that pin's rising/falling edges; ranges are min/max;
+  ``capacitance`` is the mean of rise and fall.
+* Leakage: DC operating point of every (inputs, output) state reached by the
+  walk (output unloaded, stored state chosen by .nodeset on the output);
+  power delivered by all sources (supply and inputs).  cell_leakage_power is
+  the plain mean over those states.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import re
+import time
+from pathlib import Path
+
+from .cells import Arc, Logic, cover_walk, find_arcs, liberty_statetable, timing_sense
+from .corners import Corner
+from .netlist import map_ports, subckt_ports
+from .spice import run_ngspice, run_pool
+
+T_SETUP = 1.0       # ns between setup vectors
+FAST_EDGE = 0.02    # ns, 0-100 % of setup edges
+OUT_SUFFIX = "q"
+
+
+def _deck_head(corner: Corner, netlist: Path) -> list[str]:
+    return [
+        f"* skald.char deck, corner {corner.name}",
+        f".lib cornerMOSlv.lib {corner.section}",
+        f".include {netlist.resolve()}",
+        f".temp {corner.temperature:g}",
+        ".option reltol=1e-4",
+        f"VVDD vdd 0 {corner.voltage:g}",
+        "VVSS vss 0 0",
+    ]
+
+
+def _pwl(points: list[tuple[float, float]]) -> str:
+    return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+
+
+def _waveforms(logic: Logic, vectors: list[tuple[int, ...]], times: list[float],
+               edges: list[float], vdd: float) -> dict[str, str]:
+    """PWL text per input: vector k applies at times[k] with 0-100 % time edges[k]."""
+    out = {}
+    for i, pin in enumerate(logic.inputs):
+        v0 = vectors[0][i]
+        pts = [(0.0, v0 * vdd)]
+        for k in range(1, len(vectors)):
+            if vectors[k][i] != vectors[k - 1][i]:
+                pts.append((times[k], vectors[k - 1][i] * vdd))
+                pts.append((times[k] + edges[k], vectors[k][i] * vdd))
+        out[pin] = _pwl(pts)
+    return out
+
+
+def _instance(name, ports, nodes_by_port, subckt):
+    return f"X{name} " + " ".join(nodes_by_port) + f" {subckt}"
+
+
+def _echo_values(text: str) -> dict:
+    out = {}
+    for m in re.finditer(r"^(l[kq]_\w+) = (\S+)", text, re.M):
+        out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+class Characterizer:
+    def __init__(self, netlist, subckt: str, logic: Logic, slews, loads_ff,
+                 power="VDD", ground="VSS", out_dir="build/char", workers=2,
+                 extra_ports=None):
+        self.netlist = Path(netlist)
+        self.subckt = subckt
+        self.logic = logic
+        self.slews = [float(s) for s in slews]
+        self.loads_ff = [float(c) for c in loads_ff]
+        self.power, self.ground = power, ground
+        self.out_dir = Path(out_dir) / subckt
+        self.workers = workers
+        self.ports = subckt_ports(self.netlist, subckt)
+        self.extra_ports = extra_ports or {}
+        self.arcs = find_arcs(logic)
+
+    # ------------------------------------------------------------------ decks
+    def _nodes(self, out_node: str) -> list[str]:
+        sig = {p: f"in_{p.lower()}" for p in self.logic.inputs}
+        sig[self.logic.output] = out_node
+        return map_ports(self.ports, sig, self.power, self.ground, self.extra_ports)
+
+    def arc_deck(self, corner: Corner, arc: Arc, slew: float) -> tuple[str, float]:
+        vdd = corner.voltage
+        pin_i = self.logic.inputs.index(arc.pin)
+        start = arc.setup[-1]
+        final = list(start)
+        final[pin_i] ^= 1
+        vectors = list(arc.setup) + [tuple(final)]
+        times = [k * T_SETUP for k in range(len(vectors))]
+        ramp = slew / 0.6
+        edges = [FAST_EDGE] * (len(vectors) - 1) + [ramp]
+        t_m = times[-1]
+        tstop = t_m + ramp + 1.5 + 0.05 * max(self.loads_ff)
+        lines = _deck_head(corner, self.netlist)
+        for pin, pwl in _waveforms(self.logic, vectors, times, edges, vdd).items():
+            lines.append(f"V{pin} in_{pin.lower()} 0 {pwl}")
+        for k, c in enumerate(self.loads_ff):
+            lines.append(_instance(f"c{k}", self.ports, self._nodes(f"{OUT_SUFFIX}{k}"), self.subckt))
+            lines.append(f"CL{k} {OUT_SUFFIX}{k} 0 {c:g}f")
+        tmax = min(0.002, ramp / 50)
+        lines.append(f".tran 0.1p {tstop:.6g}n 0 {tmax:.6g}n")
+        io = "RISE" if arc.in_dir == "rise" else "FALL"
+        oo = "RISE" if arc.out_dir == "rise" else "FALL"
+        lo, hi = 0.2 * vdd, 0.8 * vdd
+        a, b = (lo, hi) if arc.out_dir == "rise" else (hi, lo)
+        td = f"TD={t_m:.6g}n"
+        for k in range(len(self.loads_ff)):
+            o = f"v({OUT_SUFFIX}{k})"
+            lines.append(f".meas tran d{k} TRIG v(in_{arc.pin.lower()}) VAL={vdd/2:g} {io}=1 {td} "
+                         f"TARG {o} VAL={vdd/2:g} {oo}=1 {td}")
+            lines.append(f".meas tran s{k} TRIG {o} VAL={a:g} {oo}=1 {td} TARG {o} VAL={b:g} {oo}=1 {td}")
+        lines.append(".end")
+        return "\n".join(lines) + "\n", t_m
+
+    def walk_deck(self, corner: Corner):
+        vdd = corner.voltage
+        vectors = cover_walk(self.logic)
+        period = 2.0 + 0.05 * max(self.loads_ff)
+        times = [k * period for k in range(len(vectors))]
+        slew = self.slews[len(self.slews) // 2]
+        edges = [slew / 0.6] * len(vectors)
+        load = self.loads_ff[len(self.loads_ff) // 2]
+        lines = _deck_head(corner, self.netlist)
+        for pin, pwl in _waveforms(self.logic, vectors, times, edges, vdd).items():
+            lines.append(f"V{pin} in_{pin.lower()} 0 {pwl}")
+        lines.append(_instance("c0", self.ports, self._nodes("q0"), self.subckt))
+        lines.append(f"CL0 q0 0 {load:g}f")
+        tstop = times[-1] + period
+        lines.append(f".tran 0.1p {tstop:.6g}n 0 {0.005:g}n")
+        steps = []
+        q = self.logic.next_q(vectors[0], None)
+        for k, v in enumerate(vectors):
+            q = self.logic.next_q(v, q)
+            step = {"vector": v, "q": q, "t": times[k]}
+            if k:
+                i = next(j for j in range(len(v)) if v[j] != vectors[k - 1][j])
+                pin = self.logic.inputs[i]
+                step["pin"], step["dir"] = pin, ("rise" if v[i] else "fall")
+                lines.append(f".meas tran qc{k} INTEG i(V{pin}) FROM={times[k]:.6g}n "
+                             f"TO={times[k] + 0.9 * period:.6g}n")
+            steps.append(step)
+        lines.append(".end")
+        return "\n".join(lines) + "\n", steps, vectors
+
+    def leakage_deck(self, corner: Corner, states):
+        """One DC operating point, one instance per (inputs, output) state,
+        each with its own sources; a .nodeset on the output picks the stored
+        state of a holding cell.  Output unloaded."""
+        vdd = corner.voltage
+        lines = [l for l in _deck_head(corner, self.netlist) if not l.startswith("VVDD")]
+        lines.append(".option gmin=1e-15")
+        names = []
+        for k, (vec, q) in enumerate(states):
+            sig = {p: f"l{k}_{p.lower()}" for p in self.logic.inputs}
+            sig[self.logic.output] = f"l{k}_q"
+            nodes = map_ports(self.ports, sig, self.power, self.ground, self.extra_ports)
+            nodes = [f"l{k}_vdd" if n == "vdd" else n for n in nodes]
+            lines.append(f"X{k} " + " ".join(nodes) + f" {self.subckt}")
+            lines.append(f"VDD{k} l{k}_vdd 0 {vdd:g}")
+            srcs = [f"vdd{k}"]
+            for p, b in zip(self.logic.inputs, vec):
+                lines.append(f"VI{k}{p} l{k}_{p.lower()} 0 {b * vdd:g}")
+                srcs.append(f"vi{k}{p.lower()}")
+            lines.append(f".nodeset v(l{k}_q)={q * vdd:g}")
+            names.append(srcs)
+        lines.append(".control")
+        lines.append("op")
+        for k, srcs in enumerate(names):
+            for s in srcs:
+                lines.append(f"echo lk_{s} = $&{s}#branch")
+            lines.append(f"echo lq_{k} = $&v(l{k}_q)")
+        lines.append(".endc")
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+    # ------------------------------------------------------------ measuring
+    def _run_arc(self, corner, arc, si):
+        deck, _ = self.arc_deck(corner, arc, self.slews[si])
+        rd = self.out_dir / "runs" / corner.name / f"arc_{arc.pin}_{arc.out_dir}_s{si}"
+        res = run_ngspice(rd, deck)
+        row_d, row_s = [], []
+        for k in range(len(self.loads_ff)):
+            d, s = res["meas"].get(f"d{k}"), res["meas"].get(f"s{k}")
+            if d is None or s is None:
+                raise RuntimeError(f"measurement failed in {rd} (load {k}); see {res['log']}")
+            row_d.append(d * 1e9)
+            row_s.append(s * 1e9)
+        return row_d, row_s, res["seconds"]
+
+    def _run_walk(self, corner):
+        deck, steps, vectors = self.walk_deck(corner)
+        rd = self.out_dir / "runs" / corner.name / "walk"
+        res = run_ngspice(rd, deck)
+        m = res["meas"]
+        vdd = corner.voltage
+        caps: dict[str, dict[str, list]] = {}
+        leak: dict[tuple, list] = {}
+        for k, st in enumerate(steps):
+            if k:
+                qv = m.get(f"qc{k}")
+                if qv is None:
+                    raise RuntimeError(f"charge measurement failed in {rd}")
+                caps.setdefault(st["pin"], {"rise": [], "fall": []})[st["dir"]].append(
+                    {"pF": abs(qv) / vdd * 1e12,
+                     "state": dict(zip(self.logic.inputs, vectors[k - 1])),
+                     "q": steps[k - 1]["q"]})
+        states = sorted({(tuple(st["vector"]), st["q"]) for st in steps})
+        rd2 = self.out_dir / "runs" / corner.name / "leakage"
+        res2 = run_ngspice(rd2, self.leakage_deck(corner, states))
+        m2 = _echo_values(Path(res2["log"]).read_text())
+        leak = {}
+        for k, (vec, q) in enumerate(states):
+            vq = m2.get(f"lq_{k}")
+            if vq is None or round(vq / vdd) != q or abs(vq / vdd - q) > 0.1:
+                raise RuntimeError(f"leakage state {k} did not settle to Q={q} (v={vq}) in {rd2}")
+            p = -vdd * m2[f"lk_vdd{k}"]
+            for pin, b in zip(self.logic.inputs, vec):
+                p += -b * vdd * m2[f"lk_vi{k}{pin.lower()}"]
+            leak[(vec, q)] = [p * 1e12]
+        return caps, leak, res["seconds"] + res2["seconds"]
+
+    def run(self, corners: list[Corner]) -> dict[str, Path]:
+        jobs, keys = [], []
+        for c in corners:
+            for arc in self.arcs:
+                for si in range(len(self.slews)):
+                    jobs.append(lambda c=c, a=arc, si=si: self._run_arc(c, a, si))
+                    keys.append(("arc", c.name, arc, si))
+            jobs.append(lambda c=c: self._run_walk(c))
+            keys.append(("walk", c.name, None, None))
+        t0 = time.monotonic()
+        results = run_pool(jobs, self.workers)
+        wall = time.monotonic() - t0
+        paths = {}
+        for c in corners:
+            data = self._assemble(c, [(k, r) for k, r in zip(keys, results) if k[1] == c.name])
+            data["runtime"] = {"wall_s_all_corners": round(wall, 2), "workers": self.workers}
+            self.out_dir.mkdir(parents=True, exist_ok=True)
+            p = self.out_dir / f"{c.name}.json"
+            p.write_text(json.dumps(data, indent=1) + "\n")
+            paths[c.name] = p
+        return paths
+
+    def _assemble(self, corner, items) -> dict:
+        lg = self.logic
+        tables: dict[tuple, dict] = {}
+        sim_s = 0.0
+        caps = leak = None
+        for (kind, _, arc, si), r in items:
+            if kind == "arc":
+                d, s, secs = r
+                key = (arc.pin, arc.out_dir)
+                t = tables.setdefault(key, {"d": [None] * len(self.slews), "s": [None] * len(self.slews),
+                                            "arc": arc})
+                t["d"][si], t["s"][si] = d, s
+            else:
+                caps, leak, secs = r
+            sim_s += secs
+        arcs_out = []
+        for pin in lg.inputs:
+            entry = {"related_pin": pin, "pin": lg.output,
+                     "timing_sense": timing_sense(self.arcs, pin), "conditions": {}}
+            for out_dir in ("rise", "fall"):
+                t = tables.get((pin, out_dir))
+                if not t:
+                    continue
+                entry[f"cell_{out_dir}"] = [[round(x, 6) for x in row] for row in t["d"]]
+                entry[f"{out_dir}_transition"] = [[round(x, 6) for x in row] for row in t["s"]]
+                a = t["arc"]
+                entry["conditions"][out_dir] = {"input_edge": a.in_dir, "others": a.others,
+                                                "output_before": 0 if out_dir == "rise" else 1}
+            arcs_out.append(entry)
+        pins = {}
+        for pin in lg.inputs:
+            c = caps.get(pin, {"rise": [], "fall": []})
+            rv = [x["pF"] for x in c["rise"]]
+            fv = [x["pF"] for x in c["fall"]]
+            r, f = sum(rv) / len(rv), sum(fv) / len(fv)
+            pins[pin] = {"direction": "input",
+                         "capacitance": round((r + f) / 2, 7),
+                         "rise_capacitance": round(r, 7), "fall_capacitance": round(f, 7),
+                         "rise_capacitance_range": [round(min(rv), 7), round(max(rv), 7)],
+                         "fall_capacitance_range": [round(min(fv), 7), round(max(fv), 7)],
+                         "max_transition": self.slews[-1],
+                         "samples": c}
+        pins[lg.output] = {"direction": "output", "max_capacitance": self.loads_ff[-1] / 1000.0}
+        leakage = []
+        for (vec, q), vals in sorted(leak.items()):
+            terms = [(p if b else "!" + p) for p, b in zip(lg.inputs, vec)]
+            if lg.sequential:
+                terms.append(lg.output if q else "!" + lg.output)
+            leakage.append({"when": "&".join(terms), "value": round(sum(vals) / len(vals), 4)})
+        # combinational cells: several entries per input vector can't occur, fine
+        cell_leak = sum(x["value"] for x in leakage) / len(leakage)
+        return {
+            "cell": self.subckt,
+            "netlist": str(self.netlist),
+            "netlist_sha256": hashlib.sha256(self.netlist.read_bytes()).hexdigest(),
+            "subckt_ports": self.ports,
+            "corner": corner.as_dict(),
+            "units": {"time": "ns", "capacitance": "pF", "leakage_power": "pW", "voltage": "V"},
+            "thresholds": {"input_threshold_pct": 50, "output_threshold_pct": 50,
+                           "slew_lower_threshold_pct": 20, "slew_upper_threshold_pct": 80,
+                           "slew_derate_from_library": 1.0},
+            "method": __doc__.strip(),
+            "logic": {"inputs": list(lg.inputs), "output": lg.output, "state": lg.state,
+                      "sequential": lg.sequential, "function": lg.function,
+                      "statetable": liberty_statetable(lg)},
+            "index_1": self.slews,
+            "index_2": [c / 1000.0 for c in self.loads_ff],
+            "arcs": arcs_out,
+            "pins": pins,
+            "leakage": leakage,
+            "cell_leakage_power": round(cell_leak, 4),
+            "sim_seconds": round(sim_s, 2),
+        }

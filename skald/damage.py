@@ -1,0 +1,183 @@
+"""Damaged copies of good views, each of which a named check must catch.
+
+Every damage works on a copy in a folder of its own and never touches the
+source.  run_all() returns one line per damage: which check ran and whether it
+caught the fault.  A damage that is not caught fails CI.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import template as T
+from .layout import build as draw, new_layout
+from .stick import parse
+
+
+@dataclass
+class Outcome:
+    name: str
+    check: str
+    caught: bool
+    detail: str
+
+    def line(self) -> str:
+        return f"{'caught' if self.caught else 'MISSED'}  {self.name:<34} by {self.check}: {self.detail}"
+
+
+def _load(gds: Path, top: str):
+    ly = db.Layout()
+    ly.read(str(gds))
+    return ly, ly.cell(top)
+
+
+def _save(ly: db.Layout, cell: db.Cell, out: Path):
+    out.parent.mkdir(parents=True, exist_ok=True)
+    opt = db.SaveLayoutOptions()
+    opt.select_cell(cell.cell_index())
+    ly.write(str(out), opt)
+
+
+def _builder(stick: Path):
+    st = parse(stick)
+    ly = new_layout()
+    _, b = draw(st, ly)
+    return st, b
+
+
+def _node_xy(st, b, net: str, want: str) -> tuple[int, int]:
+    """Location of the first m1 node of a net carrying a flag ('*' or '^')."""
+    for k in sorted(st.m1):
+        for c, n in enumerate(st.m1[k]):
+            if n is not None and n.net == net and getattr(n, want):
+                return b.x[c], k * T.TRACK
+    raise ValueError(f"no {want} node on net {net}")
+
+
+# ---------------------------------------------------------------- damages
+def m1_spacing_cut(gds: Path, top: str, out: Path) -> Path:
+    """A Metal1 bar put 0.10 um (rule 0.18) to the right of the widest M1 strap."""
+    ly, cell = _load(gds, top)
+    li = ly.layer(*T.L["Metal1"])
+    m1 = db.Region(cell.begin_shapes_rec(li)).merged()
+    mid = T.ROW_H // 2
+    # a Metal1 piece that crosses mid-row: an output strap
+    cands = [p.bbox() for p in m1.each() if p.bbox().bottom < mid < p.bbox().top]
+    if not cands:
+        raise ValueError("no Metal1 crossing mid-row to cut against")
+    bb = max(cands, key=lambda b: b.right)
+    x0 = bb.right + 100
+    cell.shapes(li).insert(db.Box(x0, mid - 300, x0 + 200, mid + 300))
+    _save(ly, cell, out)
+    return out
+
+
+def only_contact_removed(gds: Path, top: str, stick: Path, net: str, out: Path) -> Path:
+    """Remove the one poly contact of an input gate: the gate floats."""
+    st, b = _builder(stick)
+    x, y = _node_xy(st, b, net, "pcont")
+    ly, cell = _load(gds, top)
+    li = ly.layer(*T.L["Cont"])
+    hit = [s for s in cell.shapes(li).each() if s.bbox().contains(db.Point(x, y))]
+    if len(hit) != 1:
+        raise ValueError(f"expected one contact at the {net} poly pad, found {len(hit)}")
+    cell.shapes(li).erase(hit[0])
+    _save(ly, cell, out)
+    return out
+
+
+def inner_node_cut(gds: Path, top: str, stick: Path, net: str, out: Path) -> Path:
+    """Cut an inner net's Metal1 wire where it runs between two columns."""
+    st, b = _builder(stick)
+    for k in sorted(st.m1):
+        row = st.m1[k]
+        for c in range(st.ncols - 1):
+            if row[c] is not None and row[c + 1] is not None and row[c].net == net == row[c + 1].net \
+                    and not row[c].pcont and not row[c + 1].pcont:
+                xm = (b.x[c] + b.x[c + 1]) // 2
+                y = k * T.TRACK
+                ly, cell = _load(gds, top)
+                li = ly.layer(*T.L["Metal1"])
+                m1 = db.Region(cell.shapes(li))
+                slot = db.Region(db.Box(xm - 50, y - 150, xm + 50, y + 150))
+                cell.shapes(li).clear()
+                cell.shapes(li).insert(m1 - slot)
+                _save(ly, cell, out)
+                return out
+    raise ValueError(f"no horizontal Metal1 run of {net} to cut")
+
+
+def swap_labels(gds: Path, top: str, a: str, b_: str, out: Path) -> Path:
+    """Swap two pin labels (the two inputs of the cell)."""
+    ly, cell = _load(gds, top)
+    li = ly.layer(*T.L["Metal2.text"])
+    n = 0
+    for s in cell.shapes(li).each():
+        if s.is_text() and s.text.string in (a, b_):
+            t = s.text
+            t.string = b_ if t.string == a else a
+            s.text = t
+            n += 1
+    if n != 2:
+        raise ValueError(f"expected labels {a} and {b_}, changed {n}")
+    _save(ly, cell, out)
+    return out
+
+
+def lef_pin_moved(lef: Path, macro: str, pin: str, out: Path, dx_um: float = 1.0) -> Path:
+    """Shift every RECT of one pin by dx (um): the pin leaves its drawn shape."""
+    lines = lef.read_text().splitlines()
+    in_macro = in_pin = False
+    moved = 0
+    for i, line in enumerate(lines):
+        w = line.split()
+        if w[:2] == ["MACRO", macro]:
+            in_macro = True
+        elif in_macro and w[:2] == ["END", macro]:
+            in_macro = False
+        elif in_macro and w[:2] == ["PIN", pin]:
+            in_pin = True
+        elif in_pin and w[:2] == ["END", pin]:
+            in_pin = False
+        elif in_pin and w and w[0] == "RECT":
+            v = [float(t) for t in w[1:5]]
+            v[0] += dx_um
+            v[2] += dx_um
+            lines[i] = line[: line.index("RECT")] + "RECT " + " ".join(f"{t:.3f}" for t in v) + " ;"
+            moved += 1
+    if not moved:
+        raise ValueError(f"{lef}: no RECT of {macro}/{pin}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def liberty_delay_halved(lib: Path, cell: str, out: Path) -> Path:
+    """Halve the first value of the first cell_rise table of a cell."""
+    text = lib.read_text()
+    start = text.find(f"cell ({cell})")
+    if start < 0:
+        start = text.find(f'cell ("{cell}")')
+    if start < 0:
+        raise ValueError(f"{lib}: no cell {cell}")
+    i = text.find("cell_rise", start)
+    j = text.find("values", i)
+    m = re.compile(r"([0-9]+\.[0-9]+(?:[eE][-+]?[0-9]+)?)").search(text, j)
+    if i < 0 or j < 0 or not m:
+        raise ValueError(f"{lib}: no cell_rise values in {cell}")
+    v = float(m.group(1))
+    new = text[: m.start()] + f"{v / 2:.6f}" + text[m.end():]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(new)
+    return out
+
+
+def fresh(d: Path) -> Path:
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d

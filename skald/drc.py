@@ -1,0 +1,117 @@
+"""Run the kit's KLayout DRC (run_drc.py --no_density) and count what it found.
+
+A pass needs all three: zero items in the merged *_full.lyrdb, every deck log
+ending in 'completed', and no log that mentions an exception.  The exit code of
+run_drc.py is recorded but never trusted on its own.
+"""
+from __future__ import annotations
+
+import argparse
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.rdb as rdb
+
+from .kit import NoKit, kit_env, kit_file, kit_python
+
+
+@dataclass
+class DrcResult:
+    top: str
+    run_dir: Path
+    counts: dict[str, int] = field(default_factory=dict)
+    problems: list[str] = field(default_factory=list)
+    samples: dict[str, list[str]] = field(default_factory=dict)
+
+    @property
+    def errors(self) -> int:
+        return sum(self.counts.values())
+
+    @property
+    def ok(self) -> bool:
+        return self.errors == 0 and not self.problems
+
+    def summary(self) -> str:
+        if self.ok:
+            return f"DRC {self.top}: clean (0 errors)"
+        lines = [f"DRC {self.top}: {self.errors} error(s) " + " ".join(
+            f"{k}={v}" for k, v in sorted(self.counts.items()))]
+        lines += [f"  problem: {p}" for p in self.problems]
+        for k, s in sorted(self.samples.items()):
+            lines += [f"  {k}: {x}" for x in s]
+        return "\n".join(lines)
+
+
+def count_lyrdb(path: Path) -> tuple[dict[str, int], dict[str, list[str]]]:
+    r = rdb.ReportDatabase("")
+    r.load(str(path))
+    counts, samples = {}, {}
+    for cat in r.each_category():
+        n = 0
+        for it in r.each_item_per_category(cat.rdb_id()):
+            n += 1
+            if n <= 3:
+                samples.setdefault(cat.name(), []).append(
+                    "; ".join(str(v)[:120] for v in it.each_value()))
+        if n:
+            counts[cat.name()] = n
+    return counts, samples
+
+
+def run_drc(gds: Path, top: str, run_dir: Path, mp: int = 1, extra: list[str] | None = None) -> DrcResult:
+    script = kit_file("libs.tech", "klayout", "tech", "drc", "run_drc.py")
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cmd = [kit_python(), str(script), f"--path={gds}", f"--topcell={top}",
+           f"--run_dir={run_dir}", "--no_density", f"--mp={mp}"] + (extra or [])
+    p = subprocess.run(cmd, cwd=run_dir, env=kit_env(), capture_output=True, text=True)
+    (run_dir / "run_drc.stdout.log").write_text(p.stdout + p.stderr)
+    res = DrcResult(top, run_dir)
+    reports = list(run_dir.glob("*_full.lyrdb"))
+    if len(reports) != 1:
+        res.problems.append(f"expected one *_full.lyrdb in {run_dir}, found {len(reports)} "
+                            f"(exit code {p.returncode})")
+        return res
+    res.counts, res.samples = count_lyrdb(reports[0])
+    logs = [f for f in run_dir.glob("*.log") if f.name not in ("run_drc.stdout.log",)
+            and not f.name.startswith("drc_run_")]
+    if not logs:
+        res.problems.append("no deck log found")
+    for log in logs:
+        text = log.read_text(errors="replace")
+        if "exception" in text.lower():
+            res.problems.append(f"{log.name} mentions an exception")
+        if "completed" not in text:
+            res.problems.append(f"{log.name} never says the deck completed")
+    if p.returncode not in (0, 1):
+        res.problems.append(f"run_drc.py exit code {p.returncode}")
+    if p.returncode == 0 and res.errors:
+        res.problems.append("run_drc.py exited 0 but the report holds items")
+    if p.returncode == 1 and not res.errors:
+        res.problems.append("run_drc.py exited 1 but the report holds no items")
+    return res
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Kit DRC (--no_density) with an honest count.")
+    ap.add_argument("gds")
+    ap.add_argument("--top", required=True)
+    ap.add_argument("--run-dir", required=True)
+    ap.add_argument("--mp", type=int, default=1)
+    a = ap.parse_args(argv)
+    try:
+        res = run_drc(Path(a.gds), a.top, Path(a.run_dir), a.mp)
+    except NoKit as e:
+        print(str(e), file=sys.stderr)
+        return 3
+    print(res.summary())
+    return 0 if res.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,462 @@
+"""Place and route a small Skald block with OpenROAD-flow-scripts, then check it.
+
+    python3 -m skald.flow --out build/flow
+
+Steps (each timed):
+  platform  copy $FLOW_HOME/platforms/ihp-sg13g2 to <out>/platform (tech files
+            only, no kit cell library) and adapt it to Skald: our LEF/Liberty/GDS,
+            SkaldSite rows, tracks, PDN, no buffers/ties/taps (see flow/README.md)
+  synth .. finish   ORFS make targets on flow/config.mk (fresh results every run)
+  cdl       write_cdl -include_fillers -masters <our cell CDLs> from 6_final.odb
+  labels    copy of 6_final.gds with pin text on the kit's text datatype (25)
+  drc       kit DRC (skald.drc, --no_density) on the merged GDS
+  lvs       kit LVS (skald.lvs, deep mode) of that GDS against the CDL
+  sta       OpenSTA: our Liberty + routed netlist (+ SPEF) -> report_checks
+
+Exit status is non-zero on any failure: a step that fails, a missing output,
+any DRC item, an LVS mismatch.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW_DIR = ROOT / "flow"
+DESIGN = "skald_c2_tree"
+PLATFORM = "ihp-sg13g2"   # the name ORFS uses for its folders and the layer map
+NUM_CORES = 2
+OR_SEED = 42
+
+SITE = "SkaldSite"
+ROW_H = 5.04
+SITE_W = 0.48
+M_H_PITCH = 0.42           # Metal1/3/5 (horizontal)
+M_V_PITCH = 0.48           # Metal2/4 (vertical)
+RAIL_W = 0.44              # Metal1 VDD/VSS rails of the template
+
+MAKE_STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# --------------------------------------------------------------------------
+# platform copy
+# --------------------------------------------------------------------------
+
+def _ignore_kit_cells(src: str, names: list[str]) -> set[str]:
+    """Copy the kit platform without its cell libraries: only the tech LEF of lef/,
+    nothing of lib/, gds/, cdl/, verilog/ (so no kit cell can leak into the block)."""
+    s = Path(src)
+    if s.name in ("lib", "gds", "cdl", "verilog") and s.parent.name == PLATFORM:
+        return set(names)
+    if s.name == "lef" and s.parent.name == PLATFORM:
+        return {n for n in names if n != "sg13g2_tech.lef"}
+    return set()
+
+
+PLATFORM_CONFIG = """\
+# Skald platform: a copy of ORFS's ihp-sg13g2 platform adapted to the Skald
+# cells.  Written by skald/flow.py at run time; do not edit here.
+export PROCESS = ihp-sg13g2
+
+# ---- tech and libraries: kit tech LEF, Skald cells only ----
+export TECH_LEF = $(PLATFORM_DIR)/lef/sg13g2_tech.lef
+export SC_LEF = $(PLATFORM_DIR)/lef/skald.lef
+export TYP_LIB_FILES = $(PLATFORM_DIR)/lib/{typ_lib}
+export SLOW_LIB_FILES = {slow_lib_path}
+export LIB_FILES = $(TYP_LIB_FILES)
+export GDS_FILES = $(PLATFORM_DIR)/gds/skald.gds
+export CDL_FILE = $(PLATFORM_DIR)/cdl/skald.cdl
+export DONT_USE_CELLS = skald_fill_1
+export FILL_CELLS = skald_fill_1
+
+# ---- yosys maps (synthesis is skipped: SYNTH_NETLIST_FILES) ----
+# No latch cell in Skald: empty latch map.  Clock gating maps to a wire.
+export LATCH_MAP_FILE = $(PLATFORM_DIR)/cells_latch.v
+export CLKGATE_MAP_FILE = $(PLATFORM_DIR)/cells_clkgate.v
+# No tie or buffer cell in Skald: TIEHI/TIELO/MIN_BUF/ABC_DRIVER stay unset.
+
+# ---- no buffers, ties, diodes in the library: skip the steps that need them ----
+export SKIP_REPAIR_TIE_FANOUT ?= 1
+export DONT_BUFFER_PORTS ?= 1
+export GPL_TIMING_DRIVEN ?= 0
+export SKIP_CTS_REPAIR_TIMING ?= 1
+export SKIP_INCREMENTAL_REPAIR ?= 1
+export SKIP_ANTENNA_REPAIR ?= 1
+# repair_timing / repair_design stop with RSZ-0022 "no buffers found" on a
+# library without buffers: the floorplan, resize, CTS and global-route steps
+# source no_buffering.tcl first, which makes their helpers report and return.
+export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/no_buffering.tcl
+export PRE_RESIZE_TCL ?= $(PLATFORM_DIR)/no_buffering.tcl
+export PRE_CTS_TCL ?= $(PLATFORM_DIR)/no_buffering.tcl
+export PRE_GLOBAL_ROUTE_TCL ?= $(PLATFORM_DIR)/no_buffering.tcl
+
+# ---- floorplan ----
+export PLACE_SITE = {site}
+export IO_PLACER_V ?= Metal4
+export IO_PLACER_H ?= Metal3
+export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
+export CORE_MARGIN ?= 20.16
+# Skald cells carry their own taps: tapcell.tcl only cuts rows.
+export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
+export PLACE_DENSITY ?= 0.5
+
+# ---- route ----
+export MIN_ROUTING_LAYER ?= Metal2
+export MAX_ROUTING_LAYER ?= Metal5
+export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
+
+# ---- stream out, extraction ----
+export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/sg13g2.lyt
+export FILL_CONFIG = $(PLATFORM_DIR)/fill.json
+export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
+export PWR_NETS_VOLTAGES ?= VDD 1.2
+export GND_NETS_VOLTAGES ?= VSS 0.0
+export IR_DROP_LAYER ?= Metal1
+# Sign-off DRC/LVS are the kit decks, run by skald.flow, not ORFS's make drc/lvs.
+export KLAYOUT_DRC_FILE =
+"""
+
+TRACKS = """\
+# Skald tracks: horizontal layers on the 0.42 pitch (12 per 5.04 um row),
+# vertical layers on the 0.48 site pitch, where the Metal2 pins sit.  Offsets
+# are 0 from the die origin; die and core corners are on the 3.36 um grid.
+make_tracks Metal1 -x_offset 0.0 -x_pitch {v} -y_offset 0.0 -y_pitch {h}
+make_tracks Metal2 -x_offset 0.0 -x_pitch {v} -y_offset 0.0 -y_pitch {h}
+make_tracks Metal3 -x_offset 0.0 -x_pitch {v} -y_offset 0.0 -y_pitch {h}
+make_tracks Metal4 -x_offset 0.0 -x_pitch {v} -y_offset 0.0 -y_pitch {h}
+make_tracks Metal5 -x_offset 0.0 -x_pitch {v} -y_offset 0.0 -y_pitch {h}
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
+"""
+
+PDN = """\
+# Skald PDN: Metal1 followpins on the cells' 0.44 um VDD/VSS rails, a
+# TopMetal1/TopMetal2 core ring and one stripe of each, tied together.
+add_global_connection -net {{VDD}} -pin_pattern {{^VDD$}} -power
+add_global_connection -net {{VSS}} -pin_pattern {{^VSS$}} -ground
+global_connect
+set_voltage_domain -name {{CORE}} -power {{VDD}} -ground {{VSS}}
+define_pdn_grid -name {{grid}} -voltage_domains {{CORE}} -pins {{TopMetal1 TopMetal2}}
+add_pdn_ring -grid {{grid}} -layers {{TopMetal1 TopMetal2}} -widths {{5.0}} -spacings {{2.0}} \\
+  -core_offsets {{4.5}} -connect_to_pads
+add_pdn_stripe -grid {{grid}} -layer {{Metal1}} -width {{{rail}}} -followpins -extend_to_core_ring
+add_pdn_stripe -grid {{grid}} -layer {{TopMetal1}} -width {{2.2}} -pitch {{75.6}} -offset {{13.6}} \\
+  -extend_to_core_ring
+add_pdn_stripe -grid {{grid}} -layer {{TopMetal2}} -width {{2.2}} -pitch {{75.6}} -offset {{13.6}} \\
+  -extend_to_core_ring
+add_pdn_connect -grid {{grid}} -layers {{Metal1 TopMetal1}}
+add_pdn_connect -grid {{grid}} -layers {{TopMetal1 TopMetal2}}
+"""
+
+TAPCELL = """\
+# Skald cells have their taps inside: no tap or endcap cells; only cut rows
+# around blockages (none in a plain block).
+cut_rows
+"""
+
+CLKGATE = """\
+// Skald has no clock-gating cell: a gated clock maps to a plain wire.
+module OPENROAD_CLKGATE (CK, E, GCK);
+  input CK;
+  input E;
+  output GCK;
+  assign GCK = CK;
+endmodule
+"""
+
+LATCH = "// Skald has no latch cell: no latch mapping.\n"
+
+NO_BUFFERING = """\
+# Skald has no buffer, inverter or tie cell: OpenROAD's repair_timing and
+# repair_design stop with RSZ-0022 (no buffers found).  The flow's helpers are
+# replaced by reports, so timing is still reported but nothing is repaired.
+proc repair_timing_helper { args } {
+  puts "skald: repair_timing skipped (library has no buffers)"
+}
+proc repair_design_helper { } {
+  puts "skald: repair_design skipped (library has no buffers)"
+}
+"""
+
+
+def make_platform(out: Path, lef: Path, gds: Path, typ_lib: Path, slow_lib: Path | None,
+                  cdls: list[Path]) -> Path:
+    src = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / PLATFORM
+    if not (src / "config.mk").is_file():
+        raise FlowError(f"no ORFS platform at {src} (set FLOW_HOME)")
+    dst = out / "platform"
+    if dst.exists():
+        shutil.rmtree(dst)
+    shutil.copytree(src, dst, ignore=_ignore_kit_cells)
+    for d in ("lef", "lib", "gds", "cdl"):
+        (dst / d).mkdir(exist_ok=True)
+    shutil.copy(lef, dst / "lef" / "skald.lef")
+    shutil.copy(gds, dst / "gds" / "skald.gds")
+    shutil.copy(typ_lib, dst / "lib" / typ_lib.name)
+    slow_path = ""
+    if slow_lib is not None and slow_lib.is_file():
+        shutil.copy(slow_lib, dst / "lib" / slow_lib.name)
+        slow_path = f"$(PLATFORM_DIR)/lib/{slow_lib.name}"
+    (dst / "cdl" / "skald.cdl").write_text(
+        "* Skald cell CDLs (M-lines), concatenated\n"
+        + "\n".join(c.read_text() for c in cdls))
+    (dst / "config.mk").write_text(PLATFORM_CONFIG.format(
+        typ_lib=typ_lib.name, slow_lib_path=slow_path, site=SITE))
+    (dst / "make_tracks.tcl").write_text(TRACKS.format(v=M_V_PITCH, h=M_H_PITCH))
+    (dst / "pdn.tcl").write_text(PDN.format(rail=RAIL_W))
+    (dst / "tapcell.tcl").write_text(TAPCELL)
+    (dst / "cells_clkgate.v").write_text(CLKGATE)
+    (dst / "cells_latch.v").write_text(LATCH)
+    (dst / "no_buffering.tcl").write_text(NO_BUFFERING)
+    # the kit's minimal ORFS DRC deck is not used (sign-off is the kit deck)
+    return dst
+
+
+# --------------------------------------------------------------------------
+# helpers
+# --------------------------------------------------------------------------
+
+def tool_env() -> dict:
+    env = dict(os.environ)
+    env.setdefault("FLOW_HOME", "/opt/orfs/flow")
+    env["TMPDIR"] = "/tmp"
+    env["NUM_CORES"] = str(NUM_CORES)
+    env["OMP_NUM_THREADS"] = "1"
+    env.pop("PDK", None)  # ORFS platform name comes from PLATFORM; keep sky130A out
+    return env
+
+
+def run(cmd: list[str], log: Path, cwd: Path, env: dict | None = None) -> int:
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as f:
+        p = subprocess.run(cmd, cwd=cwd, env=env or tool_env(), stdout=f,
+                           stderr=subprocess.STDOUT, text=True)
+    return p.returncode
+
+
+def tail(path: Path, n: int = 25) -> str:
+    try:
+        return "\n".join(path.read_text(errors="replace").splitlines()[-n:])
+    except OSError:
+        return f"(no log {path})"
+
+
+CDL_TCL = """\
+read_db {odb}
+write_cdl -include_fillers -masters {{{masters}}} {out}
+"""
+
+LABEL_PY = r'''
+import sys, klayout.db as db
+src, dst, top = sys.argv[1:4]
+ly = db.Layout(); ly.read(src)
+c = ly.cell(top)
+n = 0
+# ORFS's stream-out writes top-level pin shapes and their names on datatype 16
+# (LEFDEF pin/label purpose in the kit's layer map); the kit LVS names nets only
+# from text on datatype 25 and wants pin shapes on datatype 2.  Copy both.
+for li in list(ly.layer_indexes()):
+    info = ly.get_info(li)
+    if info.datatype != 16:
+        continue
+    t_li = ly.layer(info.layer, 25)
+    p_li = ly.layer(info.layer, 2)
+    for s in c.shapes(li).each():
+        if s.is_text():
+            c.shapes(t_li).insert(s.text)
+            n += 1
+        elif s.is_box() or s.is_polygon() or s.is_path():
+            c.shapes(p_li).insert(s)
+print(f"labels copied: {n}")
+ly.write(dst)
+'''
+
+
+STA_TCL = """\
+read_liberty {lib}
+read_verilog {verilog}
+link_design {top}
+read_sdc {sdc}
+{spef}
+report_checks -path_delay max -format full_clock_expanded -fields {{slew cap input_pins}} -digits 3
+report_checks -path_delay min -digits 3
+report_check_types -max_slew -max_capacitance -violators
+exit
+"""
+
+
+# --------------------------------------------------------------------------
+# main flow
+# --------------------------------------------------------------------------
+
+def flow(a) -> int:
+    out = Path(a.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    times: dict[str, float] = {}
+    failures: list[str] = []
+    summary: dict[str, str] = {}
+
+    def timed(name, fn):
+        t = time.monotonic()
+        try:
+            return fn()
+        finally:
+            times[name] = time.monotonic() - t
+
+    lef, gds = Path(a.lef).resolve(), Path(a.gds).resolve()
+    typ_lib = Path(a.lib).resolve()
+    slow_lib = Path(a.slow_lib).resolve() if a.slow_lib else None
+    cdls = sorted(Path(a.cells).resolve().glob("*/*.cdl"))
+    missing = [str(p) for p in (lef, gds, typ_lib) if not p.is_file()]
+    if not cdls:
+        missing.append(f"{a.cells}/*/*.cdl")
+    if missing:
+        print("error: inputs missing (run python3 -m skald.build and the Liberty step):\n  "
+              + "\n  ".join(missing), file=sys.stderr)
+        return 2
+
+    platform = timed("platform", lambda: make_platform(out, lef, gds, typ_lib, slow_lib, cdls))
+
+    # fresh run: config changes do not rerun finished ORFS steps
+    for d in ("results", "logs", "objects", "reports"):
+        shutil.rmtree(out / d, ignore_errors=True)
+    flow_home = tool_env()["FLOW_HOME"]
+    make = ["make", "-f", f"{flow_home}/Makefile",
+            f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}", f"PLATFORM_DIR={platform}",
+            f"WORK_HOME={out}", f"FLOW_HOME={flow_home}", f"NUM_CORES={NUM_CORES}",
+            f"OR_SEED={OR_SEED}"]
+    for st in MAKE_STAGES:
+        log = out / "make" / f"{st}.log"
+        rc = timed(st, lambda: run(make + [st], log, out))
+        print(f"[{st}] {'ok' if rc == 0 else 'FAILED'} in {times[st]:.1f} s", flush=True)
+        if rc:
+            print(tail(log), file=sys.stderr)
+            failures.append(f"make {st} exited {rc} (see {log})")
+            return report(summary, times, failures)
+
+    res = out / "results" / PLATFORM / DESIGN / "base"
+    odb, final_gds, final_v = res / "6_final.odb", res / "6_final.gds", res / "6_final.v"
+    for f in (odb, final_gds, final_v):
+        if not f.is_file():
+            failures.append(f"missing output {f}")
+    if failures:
+        return report(summary, times, failures)
+
+    # cell count and core area from the final database
+    stats_tcl = out / "stats.tcl"
+    stats_tcl.write_text(
+        f"read_db {odb}\n"
+        "set b [ord::get_db_block]\n"
+        "set n 0; set nf 0\n"
+        "foreach i [$b getInsts] { if {[[$i getMaster] getName] eq \"skald_fill_1\"} "
+        "{ incr nf } else { incr n } }\n"
+        "set c [$b getCoreArea]; set u [[$b getDb] getDbuPerMicron]\n"
+        "puts \"STATS cells=$n fillers=$nf core=[expr {([$c xMax]-[$c xMin])/double($u)}]x"
+        "[expr {([$c yMax]-[$c yMin])/double($u)}]\"\n")
+    timed("stats", lambda: run(["openroad", "-exit", "-no_init", "-threads", "1", str(stats_tcl)],
+                               out / "stats.log", out))
+    m = re.search(r"STATS cells=(\d+) fillers=(\d+) core=([\d.]+)x([\d.]+)",
+                  (out / "stats.log").read_text(errors="replace"))
+    if m:
+        w, h = float(m.group(3)), float(m.group(4))
+        summary["cells"] = f"{m.group(1)} (+{m.group(2)} skald_fill_1)"
+        summary["core area"] = f"{w:.2f} x {h:.2f} um = {w * h:.1f} um2"
+    else:
+        failures.append("could not read cell count/core area (see stats.log)")
+
+    # CDL with fillers, from the final odb
+    cdl = out / f"{DESIGN}.cdl"
+    cdl_tcl = out / "cdl.tcl"
+    cdl_tcl.write_text(CDL_TCL.format(odb=odb, masters=" ".join(map(str, cdls)), out=cdl))
+    rc = timed("cdl", lambda: run(["openroad", "-exit", "-no_init", "-threads", "1", str(cdl_tcl)],
+                                  out / "cdl.log", out))
+    if rc or not cdl.is_file():
+        failures.append(f"write_cdl failed (see {out / 'cdl.log'})")
+
+    # labelled copy of the final GDS (for the kit LVS; DRC runs on it too)
+    lvs_gds = out / f"{DESIGN}_labels.gds"
+    lab_py = out / "labels.py"
+    lab_py.write_text(LABEL_PY)
+    rc = timed("labels", lambda: run([sys.executable, str(lab_py), str(final_gds), str(lvs_gds), DESIGN],
+                                     out / "labels.log", out))
+    if rc:
+        failures.append(f"label copy failed (see {out / 'labels.log'})")
+        return report(summary, times, failures)
+
+    from .drc import run_drc
+    from .lvs import run_lvs
+
+    d = timed("drc", lambda: run_drc(lvs_gds, DESIGN, out / "drc"))
+    summary["DRC"] = f"{d.errors} item(s)" + ("" if not d.problems else " + problems: " + "; ".join(d.problems))
+    print(d.summary(), flush=True)
+    if not d.ok:
+        failures.append("DRC not clean")
+
+    if cdl.is_file():
+        lv = timed("lvs", lambda: run_lvs(lvs_gds, cdl, DESIGN, out / "lvs"))
+        summary["LVS"] = "match" if lv.ok else f"MISMATCH ({lv.detail})"
+        print(lv.summary(), flush=True)
+        if not lv.ok:
+            failures.append("LVS mismatch")
+
+    # OpenSTA on the routed netlist, with extracted parasitics when present
+    spef = res / "6_final.spef"
+    sdc = res / "6_final.sdc"
+    sta_tcl = out / "sta.tcl"
+    sta_tcl.write_text(STA_TCL.format(
+        lib=typ_lib, verilog=final_v, top=DESIGN, sdc=sdc if sdc.is_file() else FLOW_DIR / f"{DESIGN}.sdc",
+        spef=f"read_spef {spef}" if spef.is_file() else "# no SPEF: wire load free"))
+    sta_rpt = out / "sta_report_checks.txt"
+    rc = timed("sta", lambda: run(["sta", "-no_init", "-no_splash", "-exit", str(sta_tcl)], sta_rpt, out))
+    text = sta_rpt.read_text(errors="replace")
+    arr = re.findall(r"^\s*([-\d.]+)\s+data arrival time", text, re.M)
+    if rc or not arr:
+        failures.append(f"sta failed or reported no path (see {sta_rpt})")
+    else:
+        sp = re.search(r"Startpoint: (\S+)", text)
+        ep = re.search(r"Endpoint: (\S+)", text)
+        summary["STA max path"] = (f"{float(arr[0]):.3f} ns {sp.group(1) if sp else '?'} -> "
+                                   f"{ep.group(1) if ep else '?'} (SPEF: {'yes' if spef.is_file() else 'no'})")
+    return report(summary, times, failures)
+
+
+def report(summary: dict, times: dict, failures: list[str]) -> int:
+    print("\n== skald.flow summary ==")
+    for k in ("cells", "core area", "DRC", "LVS", "STA max path"):
+        print(f"{k:13s}: {summary.get(k, 'n/a')}")
+    print("wall times   : " + ", ".join(f"{k} {v:.1f}s" for k, v in times.items())
+          + f"; total {sum(times.values()):.1f}s")
+    for f in failures:
+        print(f"FAIL: {f}")
+    print("RESULT: " + ("PASS" if not failures else "FAIL"))
+    return 0 if not failures else 1
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default="build/flow")
+    ap.add_argument("--lef", default="build/lef/skald.lef")
+    ap.add_argument("--gds", default="build/gds/skald.gds")
+    ap.add_argument("--cells", default="build/cells", help="folder of <cell>/<cell>.cdl")
+    ap.add_argument("--lib", default="build/lib/skald_typ_1p20V_25C.lib")
+    ap.add_argument("--slow-lib", default="build/lib/skald_slow_1p08V_125C.lib")
+    a = ap.parse_args(argv)
+    try:
+        return flow(a)
+    except FlowError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

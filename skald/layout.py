@@ -1,0 +1,574 @@
+"""Stick file -> klayout.db layout on the Skald template.
+
+Each grid column is turned into a set of shapes drawn about the column centre;
+the columns are then compacted left to right (one-dimensional compaction): a
+column sits as far left as the spacing rules allow against every column before
+it.  The cell is then widened to a whole number of sites and the row furniture
+(rails, taps, NWell, pSD, Metal2 cage) is drawn around it.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import template as T
+from .stick import RAILS, Stick, StickError, parse
+
+
+@dataclass
+class Shape:
+    layer: str        # Activ Gate PolyPad Cont ContPoly M1 Via1 M2 (compaction classes)
+    x1: int
+    x2: int
+    y1: int
+    y2: int
+    net: str | None = None
+
+    def moved(self, dx: int) -> "Shape":
+        return Shape(self.layer, self.x1 + dx, self.x2 + dx, self.y1, self.y2, self.net)
+
+
+# class -> drawn GDS layer
+DRAW = {"Activ": "Activ", "Gate": "GatPoly", "GateField": "GatPoly", "PolyPad": "GatPoly", "Cont": "Cont",
+        "ContPoly": "Cont", "M1": "Metal1", "Via1": "Via1", "M2": "Metal2"}
+
+# (class a, class b) -> (spacing, same-net shapes exempt)
+SPACE = {
+    ("Cont", "Cont"): (T.CONT_SPACE, False),
+    ("Cont", "ContPoly"): (T.CONT_SPACE, False),
+    ("ContPoly", "ContPoly"): (T.CONT_SPACE, False),
+    ("Cont", "Gate"): (T.CONT_TO_GATE, False),
+    ("Cont", "PolyPad"): (T.CONT_TO_GATE, False),
+    ("Gate", "Gate"): (T.POLY_SPACE, False),
+    ("Gate", "PolyPad"): (T.POLY_SPACE, False),
+    ("PolyPad", "PolyPad"): (T.POLY_SPACE, False),
+    ("PolyPad", "Activ"): (T.POLY_TO_ACT, False),
+    ("GateField", "Activ"): (T.POLY_TO_ACT, False),
+    ("ContPoly", "Activ"): (T.CONT_POLY_TO_ACT, False),
+    ("M1", "M1"): (T.M1_SPACE, True),
+    ("Via1", "Via1"): (T.VIA1_SPACE, False),
+    ("M2", "M2"): (T.M2_SPACE, True),
+}
+# least distance from a shape of each class to the cell's left/right edge
+EDGE = {"Activ": T.EDGE_MARGIN, "Gate": T.POLY_SPACE // 2, "GateField": T.POLY_SPACE // 2, "PolyPad": T.POLY_SPACE // 2,
+        "Cont": T.CONT_SPACE // 2, "ContPoly": T.CONT_SPACE // 2, "M1": T.M1_SPACE // 2,
+        "Via1": T.VIA1_SPACE // 2, "M2": T.CAGE_POST_W // 2 + T.M2_SPACE}
+
+
+def _rule(a: str, b: str):
+    return SPACE.get((a, b)) or SPACE.get((b, a))
+
+
+def required(left: list[Shape], right: list[Shape]) -> float:
+    """Least centre distance between two columns (shapes in column-local x)."""
+    need = -math.inf
+    for a in left:
+        for b in right:
+            r = _rule(a.layer, b.layer)
+            if r is None:
+                continue
+            sp, same_ok = r
+            if same_ok and a.net is not None and a.net == b.net:
+                continue
+            ygap = max(a.y1, b.y1) - min(a.y2, b.y2)
+            if ygap >= sp:
+                continue
+            if "GateField" in (a.layer, b.layer) and ygap >= 0:
+                continue   # the gate's own diffusion edge meets the poly at a corner
+            need = max(need, a.x2 - b.x1 + sp)
+    return need
+
+
+def ty(k: int) -> int:
+    return k * T.TRACK
+
+
+class Builder:
+    def __init__(self, st: Stick):
+        self.st = st
+        self.cols: list[list[Shape]] = [[] for _ in range(st.ncols)]
+        self.errors: list[str] = []
+
+    # ---------------------------------------------------------------- strips
+    def strip_w(self, c: int, side: str) -> int:
+        """Activ height of column c on a strip (d columns: the larger neighbour)."""
+        st = self.st
+        ws = st.wp if side == "P" else st.wn
+        if st.kinds[c] == "g":
+            return _nm(ws[c])
+        vals = [_nm(ws[i]) for i in (c - 1, c + 1) if 0 <= i < st.ncols and ws[i]]
+        return max(vals) if vals else 0
+
+    def yrange(self, side: str, w: int) -> tuple[int, int]:
+        return (T.N_BASE, T.N_BASE + w) if side == "N" else (T.P_BASE - w, T.P_BASE)
+
+    def contacts_y(self, side: str, w: int) -> list[int]:
+        """Centres of the diffusion contacts in a strip region of height w."""
+        n = (w - 2 * T.CONT_ACT_ENC + T.CONT_SPACE) // (T.CONT + T.CONT_SPACE)
+        if n < 1:
+            return []
+        span = n * T.CONT + (n - 1) * T.CONT_SPACE
+        y0, y1 = self.yrange(side, w)
+        start = y0 + _grid_down((w - span) // 2)
+        return [start + T.CONT // 2 + i * (T.CONT + T.CONT_SPACE) for i in range(n)]
+
+    def channel(self) -> tuple[int, int]:
+        """Lowest and highest m1 track of the grid."""
+        ks = sorted(self.st.m1)
+        return (ks[0], ks[-1]) if ks else (None, None)
+
+    # ------------------------------------------------------------ column shapes
+    def build_columns(self):
+        st = self.st
+        self.strap: dict[tuple[int, str], tuple[int, int]] = {}
+        for c, kind in enumerate(st.kinds):
+            S = self.cols[c]
+            if kind == "g":
+                L = _nm(st.l[c])
+                S.append(Shape("Gate", -L // 2, L - L // 2, T.N_BASE - T.POLY_ENDCAP,
+                               T.P_BASE + T.POLY_ENDCAP, st.gate_net(c)))
+                for side in ("P", "N"):
+                    y0, y1 = self.yrange(side, self.strip_w(c, side))
+                    S.append(Shape("Activ", -L // 2, L - L // 2, y0, y1, side))
+                # poly over field between the strips (Gat.d against wider neighbours)
+                fy0 = T.N_BASE + self.strip_w(c, "N")
+                fy1 = T.P_BASE - self.strip_w(c, "P")
+                S.append(Shape("GateField", -L // 2, L - L // 2, fy0, fy1, st.gate_net(c)))
+            else:
+                for side, row in (("P", st.prow), ("N", st.nrow)):
+                    w = self.strip_w(c, side)
+                    y0, y1 = self.yrange(side, w)
+                    net = row[c].text
+                    if net == "-":
+                        continue   # uncontacted: Activ only, drawn between gates
+                    half = T.CONT // 2 + T.CONT_ACT_ENC
+                    S.append(Shape("Activ", -half, half, y0, y1, side))
+                    cy = self.contacts_y(side, w)
+                    if not cy:
+                        st.err(row[c], f"the {side} strip is too narrow here for a contact ({w} nm)")
+                    for y in cy:
+                        S.append(Shape("Cont", -T.CONT // 2, T.CONT // 2, y - T.CONT // 2,
+                                       y + T.CONT // 2, net))
+                    hw = T.M1_PAD // 2
+                    sy0, sy1 = cy[0] - T.CONT // 2 - 50, cy[-1] + T.CONT // 2 + 50
+                    if net == "VSS":
+                        sy0 = 0
+                    if net == "VDD":
+                        sy1 = T.ROW_H
+                    self.strap[(c, side)] = (sy0, sy1)
+                    S.append(Shape("M1", -hw, hw, sy0, sy1, net))
+        self._channel_shapes()
+        self._m2_shapes()
+
+    def node_half(self, c: int, k: int) -> tuple[int, int]:
+        """Half width and half height of the Metal1 node at column c, track k."""
+        n = self.st.m1[k][c]
+        if n.via1:
+            hx, hy = 145, T.M1_PAD // 2            # Via1 wants a 0.05 endcap one way
+        elif n.pcont:
+            hx, hy = T.M1_PAD // 2, T.M1_PAD // 2
+        else:
+            hx, hy = T.M1_WIRE // 2, T.M1_WIRE // 2
+        if not self.m1_linked(c, k):
+            hx = max(hx, 180)                       # lone pad: make M1.d area
+        return hx, hy
+
+    def m1_linked(self, c: int, k: int) -> bool:
+        st = self.st
+        n = st.m1[k][c]
+        for cc in (c - 1, c + 1):
+            if 0 <= cc < st.ncols and st.m1[k][cc] is not None and st.m1[k][cc].net == n.net:
+                return True
+        for kk in (k - 1, k + 1):
+            if kk in st.m1 and st.m1[kk][c] is not None and st.m1[kk][c].net == n.net:
+                return True
+        klo, khi = self.channel()
+        if st.kinds[c] == "d" and ((k == khi and st.prow[c].text == n.net)
+                                   or (k == klo and st.nrow[c].text == n.net)):
+            return True
+        return False
+
+    def _channel_shapes(self):
+        st = self.st
+        klo, khi = self.channel()
+        if klo is None:
+            return
+        for k in range(klo, khi + 1):
+            for c, n in enumerate(st.m1[k]):
+                if n is None:
+                    continue
+                S = self.cols[c]
+                y = ty(k)
+                # keep clear of the strips in this column
+                self._check_clear(c, k, n)
+                if n.pcont:
+                    L = _nm(st.l[c])
+                    pw = max(T.POLY_PAD, L)
+                    S.append(Shape("PolyPad", -pw // 2, pw - pw // 2, y - T.POLY_PAD // 2,
+                                   y + T.POLY_PAD // 2, n.net))
+                    S.append(Shape("ContPoly", -T.CONT // 2, T.CONT // 2, y - T.CONT // 2,
+                                   y + T.CONT // 2, n.net))
+                hx, hy = self.node_half(c, k)
+                S.append(Shape("M1", -hx, hx, y - hy, y + hy, n.net))
+                if n.via1:
+                    v = T.VIA1 // 2
+                    S.append(Shape("Via1", -v, v, y - v, y + v, n.net))
+                    m = T.M2_PAD // 2
+                    S.append(Shape("M2", -m, m, y - m, y + m, n.net))
+                # vertical links inside the column, as wide as the wider end
+                up = st.m1.get(k + 1, [None] * st.ncols)[c] if k < khi else None
+                if up is not None and up.net == n.net:
+                    hw = max(hx, self.node_half(c, k + 1)[0])
+                    if st.kinds[c] == "d":
+                        hw = max(hw, T.M1_PAD // 2)
+                    S.append(Shape("M1", -hw, hw, y, ty(k + 1), n.net))
+                if k == khi and st.kinds[c] == "d" and st.prow[c].text == n.net:
+                    s0, _ = self.strap[(c, "P")]
+                    S.append(Shape("M1", -T.M1_PAD // 2, T.M1_PAD // 2, y, s0, n.net))
+                if k == klo and st.kinds[c] == "d" and st.nrow[c].text == n.net:
+                    _, s1 = self.strap[(c, "N")]
+                    S.append(Shape("M1", -T.M1_PAD // 2, T.M1_PAD // 2, s1, y, n.net))
+
+    def _check_clear(self, c, k, n):
+        """A channel node must clear both strips of its own column vertically."""
+        st = self.st
+        y = ty(k)
+        for side in ("P", "N"):
+            cols = [c] + ([c - 1, c + 1] if n.pcont else [])
+            for cc in cols:
+                if not 0 <= cc < st.ncols:
+                    continue
+                w = self.strip_w(cc, side)
+                if not w:
+                    continue
+                a0, a1 = self.yrange(side, w)
+                if n.pcont:
+                    gap = (y - T.CONT // 2 - a1) if side == "N" else (a0 - y - T.CONT // 2)
+                    if gap < T.CONT_POLY_TO_ACT:
+                        st.err(n.tok, f"poly contact on track {k} is {gap} nm from the {side} "
+                                      f"diffusion (rule {T.CONT_POLY_TO_ACT} nm): use a track "
+                                      f"nearer the middle or narrower devices")
+            # Metal1 of another net against this column's strap
+            key = (c, side)
+            if key in self.strap and (st.prow if side == "P" else st.nrow)[c].text != n.net:
+                s0, s1 = self.strap[key]
+                h = (T.M1_PAD if (n.pcont or n.via1) else T.M1_WIRE) // 2
+                gap = (y - h - s1) if side == "N" else (s0 - y - h)
+                if gap < T.M1_SPACE:
+                    st.err(n.tok, f"Metal1 of {n.net} on track {k} is {gap} nm from the "
+                                  f"{side} contact strap (rule {T.M1_SPACE} nm)")
+
+    def _m2_shapes(self):
+        st = self.st
+        for k, row in st.m2.items():
+            for c, n in enumerate(row):
+                if n is None:
+                    continue
+                y = ty(k)
+                m = T.M2_PAD // 2
+                self.cols[c].append(Shape("M2", -m, m, y - m, y + m, n.net))
+                up = st.m2.get(k + 1, [None] * st.ncols)[c]
+                below_via = st.m1.get(k + 1, [None] * st.ncols)[c]
+                if (up is not None and up.net == n.net) or (below_via is not None and below_via.via1
+                                                             and below_via.net == n.net):
+                    self.cols[c].append(Shape("M2", -T.M2_PAD // 2, T.M2_PAD // 2, y, ty(k + 1), n.net))
+        # vertical M2 link from an m1 via up to an m2 node on the next track
+        for k, row in st.m1.items():
+            for c, n in enumerate(row):
+                if n is not None and n.via1:
+                    up = st.m2.get(k + 1, [None] * st.ncols)[c]
+                    if up is not None and up.net == n.net:
+                        self.cols[c].append(Shape("M2", -T.M2_PAD // 2, T.M2_PAD // 2, ty(k),
+                                                  ty(k + 1), n.net))
+
+    # ------------------------------------------------------------ pins
+    def pin_span(self, p) -> tuple[int, int]:
+        lo, hi = p.tracks if p.tracks else (3, 9)
+        return ty(lo) - T.M2_PAD // 2, ty(hi) + T.M2_PAD // 2
+
+    def pin_shape(self, p) -> list[Shape]:
+        y0, y1 = self.pin_span(p)
+        return [Shape("M2", -T.M2_WIRE // 2, T.M2_WIRE // 2, y0, y1, p.name)]
+
+    # ------------------------------------------------------------ compaction
+    def place(self):
+        st = self.st
+        pins_l = [p for p in st.pins if p.side == "left"]
+        pins_r = [p for p in st.pins if p.side == "right"]
+        for side, ps in (("left", pins_l), ("right", pins_r)):
+            for i, a in enumerate(ps):
+                for b in ps[i + 1:]:
+                    (a0, a1), (b0, b1) = self.pin_span(a), self.pin_span(b)
+                    if max(a0, b0) - min(a1, b1) < T.M2_SPACE:
+                        raise StickError(st.path, b.line, 1,
+                                         f"pins {a.name} and {b.name} share the {side} edge track: "
+                                         f"give them track ranges that do not overlap")
+        xl = T.SITE_W
+        x: list[int] = []
+        for j in range(st.ncols):
+            need = -math.inf
+            for s in self.cols[j]:
+                need = max(need, EDGE[s.layer] - s.x1)
+            for i in range(j):
+                need = max(need, x[i] + required(self.cols[i], self.cols[j]))
+            for p in pins_l:
+                need = max(need, xl + required(self.pin_shape(p), self.cols[j]))
+            if j:
+                need = max(need, x[j - 1])
+            x.append(_grid_up(need))
+        # uncontacted d columns sit midway between their gates
+        for j in range(st.ncols):
+            if not self.cols[j] or all(s.layer == "Activ" for s in self.cols[j]):
+                if 0 < j < st.ncols - 1 and st.kinds[j] == "d":
+                    x[j] = _grid_down((x[j - 1] + x[j + 1]) // 2)
+        w0 = 0
+        for j in range(st.ncols):
+            for s in self.cols[j]:
+                w0 = max(w0, x[j] + s.x2 + EDGE[s.layer])
+            for p in pins_r:
+                w0 = max(w0, x[j] + required(self.cols[j], self.pin_shape(p)) + T.SITE_W)
+        sites = -(-w0 // T.SITE_W)
+        if st.sites is not None:
+            if st.sites < sites:
+                raise StickError(st.path, 1, 1, f"'sites {st.sites}' is too narrow: the grid needs {sites}")
+            sites = st.sites
+        W = sites * T.SITE_W
+        shift = _grid_down((W - w0) // 2)
+        self.x = [v + shift for v in x]
+        self.W = W
+
+    # ------------------------------------------------------------ drawing
+    def draw(self, ly: db.Layout) -> db.Cell:
+        st = self.st
+        cell = ly.create_cell(st.cell)
+        li = {name: ly.layer(*ld) for name, ld in T.L.items()}
+
+        def box(layer, x1, y1, x2, y2):
+            cell.shapes(li[layer]).insert(db.Box(x1, y1, x2, y2))
+
+        W, H = self.W, T.ROW_H
+        draw_frame(cell, li, W)
+        if not st.kinds:
+            return cell
+        # column shapes
+        for c, shapes in enumerate(self.cols):
+            for s in shapes:
+                t = s.moved(self.x[c])
+                box(DRAW[s.layer], t.x1, t.y1, t.x2, t.y2)
+        # Activ between columns
+        for side in ("P", "N"):
+            for c in range(st.ncols - 1):
+                a, b = c, c + 1
+                wa, wb = self.strip_w(a, side), self.strip_w(b, side)
+                g = a if st.kinds[a] == "g" else b
+                w = self.strip_w(g, side)
+                y0, y1 = self.yrange(side, w)
+                xa = self.x[a] + _half_act(self, a)
+                xb = self.x[b] - _half_act(self, b)
+                box("Activ", min(xa, xb), y0, max(xa, xb), y1)
+            # uncontacted d columns: check equal widths either side
+            for c in range(1, st.ncols - 1):
+                row = st.prow if side == "P" else st.nrow
+                if st.kinds[c] == "d" and row[c].text == "-":
+                    ws = st.wp if side == "P" else st.wn
+                    if _nm(ws[c - 1]) != _nm(ws[c + 1]):
+                        st.err(row[c], "an uncontacted node needs equal widths on both gates")
+        # horizontal links, Metal1 and Metal2
+        for table, lay in ((st.m1, "Metal1"), (st.m2, "Metal2")):
+            for k, row in table.items():
+                for c in range(st.ncols - 1):
+                    a, b = row[c], row[c + 1]
+                    if a is None or b is None or a.net != b.net:
+                        continue
+                    # as tall as the lower end: that end stays flush, so no notch
+                    hw = min(self._node_extent(lay, c, k)[1], self._node_extent(lay, c + 1, k)[1])
+                    box(lay, self.x[c], ty(k) - hw, self.x[c + 1], ty(k) + hw)
+        self._draw_pins(cell, li)
+        return cell
+
+    def _node_extent(self, lay: str, c: int, k: int) -> tuple[int, int]:
+        """(half width, half height) of a routing node as drawn."""
+        if lay == "Metal1":
+            return self.node_half(c, k)
+        return T.M2_PAD // 2, T.M2_PAD // 2
+
+    def _m2_nodes(self):
+        """(col, track, net) of every Metal2 node: m2 tokens and m1 vias."""
+        st = self.st
+        out = []
+        for k, row in st.m2.items():
+            out += [(c, k, n.net) for c, n in enumerate(row) if n is not None]
+        for k, row in st.m1.items():
+            out += [(c, k, n.net) for c, n in enumerate(row) if n is not None and n.via1]
+        return out
+
+    def _draw_pins(self, cell, li):
+        st = self.st
+        nodes = self._m2_nodes()
+        for p in st.pins:
+            mine = [(c, k) for c, k, net in nodes if net == p.name]
+            if p.side == "inner":
+                shapes = []
+                for c, k in mine:
+                    for s in self.cols[c]:
+                        if s.layer == "M2" and s.net == p.name:
+                            shapes.append(s.moved(self.x[c]))
+                for s in shapes:
+                    cell.shapes(li["Metal2.pin"]).insert(db.Box(s.x1, s.y1, s.x2, s.y2))
+                s = max(shapes, key=lambda s: (s.y2 - s.y1) * (s.x2 - s.x1))
+                _label(cell, li, "Metal2.text", p.name, (s.x1 + s.x2) // 2, (s.y1 + s.y2) // 2)
+                continue
+            xp = T.SITE_W if p.side == "left" else self.W - T.SITE_W
+            y0, y1 = self.pin_span(p)
+            lo, hi = p.tracks if p.tracks else (3, 9)
+            links = 0
+            for k in range(lo, hi + 1):
+                on = [c for c, kk in mine if kk == k]
+                if not on:
+                    continue
+                c = min(on) if p.side == "left" else max(on)
+                xa, xb = sorted((xp, self.x[c]))
+                for c2, k2, net in nodes:
+                    if k2 == k and net != p.name and xa - T.M2_PAD < self.x[c2] < xb + T.M2_PAD:
+                        raise StickError(st.path, p.line, 1,
+                                         f"the Metal2 from pin {p.name} to its node on track {k} "
+                                         f"would cross Metal2 of {net}")
+                hw = T.M2_WIRE // 2
+                cell.shapes(li["Metal2"]).insert(db.Box(xa, ty(k) - hw, xb, ty(k) + hw))
+                links += 1
+            if not links:
+                raise StickError(st.path, p.line, 1,
+                                 f"pin {p.name} ({p.side}, tracks {lo}-{hi}) has no Metal2 node of "
+                                 f"its net on those tracks")
+            b = db.Box(xp - T.M2_WIRE // 2, y0, xp + T.M2_WIRE // 2, y1)
+            cell.shapes(li["Metal2"]).insert(b)
+            cell.shapes(li["Metal2.pin"]).insert(b)
+            _label(cell, li, "Metal2.text", p.name, xp, (y0 + y1) // 2)
+
+
+def _half_act(b: Builder, c: int) -> int:
+    """Half-width in x of the Activ drawn inside column c (0 for uncontacted)."""
+    acts = [s for s in b.cols[c] if s.layer == "Activ"]
+    return max((s.x2 for s in acts), default=0)
+
+
+def _label(cell, li, layer, text, x, y):
+    cell.shapes(li[layer]).insert(db.Text(text, db.Trans(x, y)))
+
+
+def draw_frame(cell: db.Cell, li: dict, W: int):
+    """Row furniture: boundary, rails, taps, implants, NWell and the Metal2 cage."""
+    H = T.ROW_H
+
+    def box(layer, x1, y1, x2, y2):
+        cell.shapes(li[layer]).insert(db.Box(x1, y1, x2, y2))
+
+    box("prBoundary", 0, 0, W, H)
+    r = T.RAIL_W // 2
+    for y, net in ((0, "VSS"), (H, "VDD")):
+        box("Metal1", 0, y - r, W, y + r)
+        box("Metal1.pin", 0, y - r, W, y + r)
+        _label(cell, li, "Metal1.text", net, W // 2, y)
+        # tap Activ with contacts, Via1 up to the cage
+        t = T.TAP_W // 2
+        box("Activ", 0, y - t, W, y + t)
+        for k in range(W // T.SITE_W):
+            xc = T.SITE_W // 2 + k * T.SITE_W
+            h = T.CONT // 2
+            box("Cont", xc - h, y - h, xc + h, y + h)
+            v = T.VIA1 // 2
+            box("Via1", xc - v, y - v, xc + v, y + v)
+        # cage bar
+        b = T.CAGE_BAR_W // 2
+        p = T.CAGE_POST_W // 2
+        box("Metal2", -p, y - b, W + p, y + b)
+        box("Metal2.pin", -p, y - b, W + p, y + b)
+        _label(cell, li, "Metal2.text", net, W // 2, y)
+    # cage posts on both side edges, split at mid-row
+    p = T.CAGE_POST_W // 2
+    g = T.CAGE_GAP // 2
+    for xe in (0, W):
+        box("Metal2", xe - p, -T.CAGE_BAR_W // 2, xe + p, H // 2 - g)
+        box("Metal2", xe - p, H // 2 + g, xe + p, H + T.CAGE_BAR_W // 2)
+    # substrate-tap implant and PMOS implant; NWell
+    e = T.PSD_EXT_X
+    box("pSD", -e, -T.PSD_TAP_W // 2, W + e, T.PSD_TAP_W // 2)
+    box("pSD", -e, T.NWELL_Y, W + e, T.PSD_P_TOP)
+    n = T.NWELL_EXT_X
+    box("NWell", -n, T.NWELL_Y, W + n, T.NWELL_TOP)
+
+
+def _nm(v_um: float | None) -> int:
+    if v_um is None:
+        return 0
+    return int(round(v_um * 1000 / T.GRID)) * T.GRID
+
+
+def _grid_up(v) -> int:
+    return int(math.ceil(v / T.GRID)) * T.GRID
+
+
+def _grid_down(v) -> int:
+    return int(math.floor(v / T.GRID)) * T.GRID
+
+
+def build(st: Stick, ly: db.Layout) -> tuple[db.Cell, Builder]:
+    b = Builder(st)
+    if st.kinds:
+        b.build_columns()
+        b.place()
+    else:
+        b.W = st.sites * T.SITE_W
+    cell = b.draw(ly)
+    return cell, b
+
+
+def new_layout() -> db.Layout:
+    ly = db.Layout()
+    ly.dbu = T.DBU_UM
+    return ly
+
+
+def write_atomic(ly: db.Layout, out: Path, cells=None):
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(suffix=".gds", dir=out.parent)
+    os.close(fd)
+    try:
+        opt = db.SaveLayoutOptions()
+        opt.format = "GDS2"
+        if cells is not None:
+            opt.select_cell(cells)
+        ly.write(tmp, opt)
+        os.replace(tmp, out)
+    finally:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Draw a Skald cell from its stick file.")
+    ap.add_argument("stick")
+    ap.add_argument("-o", "--out", required=True, help="output GDS")
+    a = ap.parse_args(argv)
+    try:
+        st = parse(a.stick)
+        ly = new_layout()
+        cell, b = build(st, ly)
+    except StickError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    write_atomic(ly, Path(a.out), cell.cell_index())
+    print(f"{st.cell}: {b.W / 1000:.2f} x {T.ROW_H / 1000:.2f} um -> {a.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

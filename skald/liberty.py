@@ -1,0 +1,517 @@
+"""Liberty files for Skald: write them from characterization JSON, read them,
+and compare two of them.
+
+Units written: time ns, capacitance pF, voltage V, current uA, leakage pW.
+Delay thresholds 50 %; slew thresholds 20/80 % with slew_derate_from_library 1
+(table transitions are the raw 20-80 % times, as measured by skald.char).
+
+CLI::
+
+    python3 -m skald.liberty write --json build/char/skald_c2/typ.json \
+        --area skald_c2=19.3536 --fill skald_fill_1=2.4192 -o lib/skald_typ_1p20V_25C.lib
+    python3 -m skald.liberty compare A.lib B.lib     # exit 1 on mismatch
+
+Only the standard library is used, so ``python3 skald/liberty.py ...`` works too.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+# --------------------------------------------------------------------- writer
+
+TABLE_GROUPS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _num(x: float) -> str:
+    """Compact number text (7 significant digits)."""
+    if x == 0:
+        return "0"
+    return f"{x:.7g}"
+
+
+def _q(s: str) -> str:
+    return '"' + s + '"'
+
+
+class _W:
+    def __init__(self):
+        self.lines: list[str] = []
+        self.depth = 0
+
+    def line(self, s: str = ""):
+        self.lines.append("  " * self.depth + s if s else "")
+
+    def open(self, head: str):
+        self.line(head + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def attr(self, name, value):
+        self.line(f"{name} : {value};")
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+def _template_name(n1: int, n2: int) -> str:
+    return f"skald_delay_{n1}x{n2}"
+
+
+def _table(w: _W, group: str, template: str, idx1, idx2, values):
+    w.open(f"{group} ({template})")
+    w.line(f"index_1 ({_q(', '.join(_num(x) for x in idx1))});")
+    w.line(f"index_2 ({_q(', '.join(_num(x) for x in idx2))});")
+    rows = [_q(", ".join(_num(x) for x in row)) for row in values]
+    w.line("values ( \\")
+    for i, r in enumerate(rows):
+        w.line("  " + r + (", \\" if i < len(rows) - 1 else " \\"))
+    w.line(");")
+    w.close()
+
+
+def _pg_pins(w: _W, power: str, ground: str):
+    w.open(f"pg_pin ({power})")
+    w.attr("pg_type", "primary_power")
+    w.attr("voltage_name", power)
+    w.close()
+    w.open(f"pg_pin ({ground})")
+    w.attr("pg_type", "primary_ground")
+    w.attr("voltage_name", ground)
+    w.close()
+
+
+def _logic_cell(w: _W, d: dict, area: float, power: str, ground: str):
+    lg = d["logic"]
+    tmpl = _template_name(len(d["index_1"]), len(d["index_2"]))
+    w.open(f"cell ({d['cell']})")
+    w.attr("area", _num(area))
+    w.attr("cell_leakage_power", _num(d["cell_leakage_power"]))
+    _pg_pins(w, power, ground)
+    for lk in d["leakage"]:
+        w.open("leakage_power ()")
+        w.attr("value", _num(lk["value"]))
+        w.attr("when", _q(lk["when"]))
+        w.attr("related_pg_pin", power)
+        w.close()
+    if lg["sequential"]:
+        rows = lg["statetable"]
+        w.open(f"statetable ({_q(' '.join(lg['inputs']))}, {_q(lg['state'])})")
+        w.line("table : " + _q(", \\\n".join(
+            ("  " * (w.depth + 4) if i else "") + r for i, r in enumerate(rows))) + ";")
+        w.close()
+        w.open(f"pin ({lg['state']})")
+        w.attr("direction", "internal")
+        w.attr("internal_node", _q(lg["state"]))
+        w.close()
+    for pin in lg["inputs"]:
+        p = d["pins"][pin]
+        w.open(f"pin ({pin})")
+        w.attr("direction", "input")
+        w.attr("related_power_pin", power)
+        w.attr("related_ground_pin", ground)
+        w.attr("capacitance", _num(p["capacitance"]))
+        w.attr("rise_capacitance", _num(p["rise_capacitance"]))
+        w.line(f"rise_capacitance_range ({', '.join(_num(x) for x in p['rise_capacitance_range'])});")
+        w.attr("fall_capacitance", _num(p["fall_capacitance"]))
+        w.line(f"fall_capacitance_range ({', '.join(_num(x) for x in p['fall_capacitance_range'])});")
+        w.attr("max_transition", _num(p["max_transition"]))
+        w.close()
+    out = lg["output"]
+    w.open(f"pin ({out})")
+    w.attr("direction", "output")
+    w.attr("related_power_pin", power)
+    w.attr("related_ground_pin", ground)
+    if lg["sequential"]:
+        w.attr("state_function", _q(lg["state"]))
+    else:
+        w.attr("function", _q(lg["function"]))
+    w.attr("max_capacitance", _num(d["pins"][out]["max_capacitance"]))
+    for arc in d["arcs"]:
+        w.open("timing ()")
+        w.attr("related_pin", _q(arc["related_pin"]))
+        w.attr("timing_sense", arc["timing_sense"])
+        w.attr("timing_type", "combinational")
+        for g in TABLE_GROUPS:
+            if g in arc:
+                _table(w, g, tmpl, d["index_1"], d["index_2"], arc[g])
+        w.close()
+    w.close()
+    w.close()
+
+
+def _fill_cell(w: _W, name: str, area: float, power: str, ground: str):
+    """Physical-only filler: no signal pins, never used by synthesis/placement
+    optimisation, only inserted by the filler step."""
+    w.open(f"cell ({name})")
+    w.attr("area", _num(area))
+    w.attr("cell_footprint", _q("fill"))
+    w.attr("cell_leakage_power", "0")
+    w.attr("dont_touch", "true")
+    w.attr("dont_use", "true")
+    w.attr("is_filler_cell", "true")
+    _pg_pins(w, power, ground)
+    w.close()
+
+
+def write_liberty(char_jsons: list[dict], areas: dict[str, float], fills: dict[str, float],
+                  power="VDD", ground="VSS", corner: dict | None = None) -> str:
+    """Liberty text for one corner.  All JSONs must be of the same corner and
+    share thresholds; ``areas`` gives every characterized cell's area (um2)."""
+    if not char_jsons and corner is None:
+        raise ValueError("need at least one characterized cell or a corner")
+    corner = corner or char_jsons[0]["corner"]
+    for d in char_jsons:
+        if d["corner"]["lib_name"] != corner["lib_name"]:
+            raise ValueError(f"{d['cell']} is of corner {d['corner']['lib_name']}, "
+                             f"not {corner['lib_name']}")
+        if d["cell"] not in areas:
+            raise ValueError(f"no area given for {d['cell']}")
+    th = char_jsons[0]["thresholds"] if char_jsons else {
+        "input_threshold_pct": 50, "output_threshold_pct": 50, "slew_lower_threshold_pct": 20,
+        "slew_upper_threshold_pct": 80, "slew_derate_from_library": 1.0}
+    name = corner["lib_name"]
+    w = _W()
+    w.open(f"library ({name})")
+    w.attr("comment", _q("Skald standard cells for IHP SG13G2; characterized with skald.char "
+                         "(ngspice, linear input ramps)"))
+    w.attr("delay_model", "table_lookup")
+    w.attr("technology", "cmos")
+    w.attr("time_unit", _q("1ns"))
+    w.attr("voltage_unit", _q("1V"))
+    w.attr("current_unit", _q("1uA"))
+    w.attr("pulling_resistance_unit", _q("1kohm"))
+    w.attr("leakage_power_unit", _q("1pW"))
+    w.line("capacitive_load_unit (1, pf);")
+    for edge in ("rise", "fall"):
+        w.attr(f"input_threshold_pct_{edge}", _num(th["input_threshold_pct"]))
+        w.attr(f"output_threshold_pct_{edge}", _num(th["output_threshold_pct"]))
+        w.attr(f"slew_lower_threshold_pct_{edge}", _num(th["slew_lower_threshold_pct"]))
+        w.attr(f"slew_upper_threshold_pct_{edge}", _num(th["slew_upper_threshold_pct"]))
+    w.attr("slew_derate_from_library", _num(th["slew_derate_from_library"]))
+    w.attr("nom_process", _num(corner["process"]))
+    w.attr("nom_temperature", _num(corner["temperature"]))
+    w.attr("nom_voltage", _num(corner["voltage"]))
+    w.attr("default_cell_leakage_power", "0")
+    w.attr("default_fanout_load", "1")
+    w.attr("default_inout_pin_cap", "0.003")
+    w.attr("default_input_pin_cap", "0.003")
+    w.attr("default_output_pin_cap", "0")
+    w.attr("default_leakage_power_density", "0")
+    w.line(f"voltage_map ({power}, {_num(corner['voltage'])});")
+    w.line(f"voltage_map ({ground}, 0);")
+    w.open(f"operating_conditions ({name})")
+    w.attr("process", _num(corner["process"]))
+    w.attr("temperature", _num(corner["temperature"]))
+    w.attr("voltage", _num(corner["voltage"]))
+    w.attr("tree_type", "balanced_tree")
+    w.close()
+    w.attr("default_operating_conditions", name)
+    done = set()
+    for d in char_jsons:
+        key = (len(d["index_1"]), len(d["index_2"]))
+        if key in done:
+            continue
+        done.add(key)
+        w.open(f"lu_table_template ({_template_name(*key)})")
+        w.attr("variable_1", "input_net_transition")
+        w.attr("variable_2", "total_output_net_capacitance")
+        w.line(f"index_1 ({_q(', '.join(_num(x) for x in d['index_1']))});")
+        w.line(f"index_2 ({_q(', '.join(_num(x) for x in d['index_2']))});")
+        w.close()
+    for d in sorted(char_jsons, key=lambda d: d["cell"]):
+        _logic_cell(w, d, areas[d["cell"]], power, ground)
+    for fname in sorted(fills):
+        _fill_cell(w, fname, fills[fname], power, ground)
+    w.close()
+    return w.text()
+
+
+# --------------------------------------------------------------------- parser
+
+@dataclass
+class Attr:
+    name: str
+    value: object          # str for simple attributes, list[str] for complex ones
+    complex: bool = False
+
+
+@dataclass
+class Group:
+    name: str
+    args: list[str]
+    items: list = field(default_factory=list)
+
+    def groups(self, name=None):
+        return [i for i in self.items if isinstance(i, Group) and (name is None or i.name == name)]
+
+    def attr(self, name, default=None):
+        for i in self.items:
+            if isinstance(i, Attr) and i.name == name:
+                return i.value
+        return default
+
+
+_TOKEN = re.compile(r'''\s+|/\*.*?\*/|//[^\n]*|\\\n|"((?:[^"\\]|\\.|\\\n)*)"|([^\s(){}:;,"]+)|([(){}:;,])''', re.S)
+
+
+def _tokens(text: str):
+    pos = 0
+    while pos < len(text):
+        m = _TOKEN.match(text, pos)
+        if not m:
+            raise ValueError(f"cannot read Liberty text at offset {pos}: {text[pos:pos + 40]!r}")
+        pos = m.end()
+        if m.group(1) is not None:
+            yield ("str", m.group(1).replace("\\\n", "\n"))
+        elif m.group(2) is not None:
+            yield ("word", m.group(2))
+        elif m.group(3) is not None:
+            yield ("p", m.group(3))
+
+
+def parse_liberty(text: str) -> Group:
+    toks = list(_tokens(text))
+    i = 0
+
+    def peek():
+        return toks[i] if i < len(toks) else (None, None)
+
+    def take(kind=None, val=None):
+        nonlocal i
+        t = toks[i]
+        if (kind and t[0] != kind) or (val and t[1] != val):
+            raise ValueError(f"Liberty syntax: expected {val or kind}, got {t[1]!r} (token {i})")
+        i += 1
+        return t
+
+    def body(group: Group):
+        while True:
+            k, v = peek()
+            if k is None:
+                return
+            if (k, v) == ("p", "}"):
+                take()
+                return
+            name = take("word")[1]
+            k, v = peek()
+            if (k, v) == ("p", ":"):
+                take()
+                parts = []
+                while peek() != ("p", ";"):
+                    t = take()
+                    parts.append(t[1])
+                    if peek()[0] is None or peek() == ("p", "}"):
+                        break
+                if peek() == ("p", ";"):
+                    take()
+                group.items.append(Attr(name, " ".join(parts)))
+            elif (k, v) == ("p", "("):
+                take()
+                args = []
+                cur = []
+                while peek() != ("p", ")"):
+                    t = take()
+                    if t == ("p", ","):
+                        args.append(" ".join(cur))
+                        cur = []
+                    else:
+                        cur.append(t[1])
+                take()
+                if cur or args:
+                    args.append(" ".join(cur))
+                if peek() == ("p", "{"):
+                    take()
+                    g = Group(name, args)
+                    body(g)
+                    group.items.append(g)
+                else:
+                    if peek() == ("p", ";"):
+                        take()
+                    group.items.append(Attr(name, args, complex=True))
+            else:
+                raise ValueError(f"Liberty syntax after {name!r}: {v!r}")
+
+    root = Group("<root>", [])
+    body(root)
+    libs = root.groups("library")
+    if len(libs) != 1:
+        raise ValueError("expected exactly one library group")
+    return libs[0]
+
+
+def read_liberty(path) -> Group:
+    return parse_liberty(Path(path).read_text())
+
+
+# ------------------------------------------------------------------- compare
+
+IGNORED_ATTRS = {"comment", "date", "revision"}
+TIME_ABS_NS = 0.0005
+REL = 0.01
+_NUM = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+def _label(g: Group) -> str:
+    if g.args and any(a for a in g.args):
+        return f"{g.name}({','.join(g.args)})"
+    keys = []
+    for k in ("related_pin", "when", "timing_type", "related_pg_pin"):
+        v = g.attr(k)
+        if v is not None:
+            keys.append(f"{k}={v.strip(chr(34))}")
+    return f"{g.name}[{';'.join(keys)}]" if keys else g.name
+
+
+def _kind(attr: str, group: Group, templates: dict) -> str:
+    """'time', 'cap' or 'other' for the numbers of one attribute."""
+    if group.name in TABLE_GROUPS or group.name == "lu_table_template":
+        if group.name == "lu_table_template":
+            var = {"index_1": group.attr("variable_1"), "index_2": group.attr("variable_2")}
+        else:
+            tm = templates.get(group.args[0] if group.args else "", {})
+            var = {"index_1": tm.get("variable_1", "input_net_transition"),
+                   "index_2": tm.get("variable_2", "total_output_net_capacitance")}
+        if attr == "values":
+            return "time"
+        if attr in var:
+            return "cap" if "capacitance" in (var[attr] or "") else "time"
+    if "capacitance" in attr or attr.endswith("_pin_cap"):
+        return "cap"
+    if "transition" in attr:
+        return "time"
+    return "other"
+
+
+def _numbers(value) -> list[str]:
+    vals = value if isinstance(value, list) else [value]
+    out = []
+    for v in vals:
+        out.extend(x.strip() for x in v.replace("\\\n", " ").split(","))
+    return out
+
+
+def _close(a: float, b: float, kind: str) -> bool:
+    diff = abs(a - b)
+    if kind == "time" and diff <= TIME_ABS_NS:
+        return True
+    scale = max(abs(a), abs(b))
+    if scale == 0:
+        return True
+    return diff <= REL * scale + 1e-15
+
+
+def compare_groups(a: Group, b: Group, limit: int = 20) -> list[str]:
+    """Differences between two Liberty trees (path: message), at most ``limit``."""
+    out: list[str] = []
+    templates = {}
+    for g in a.groups("lu_table_template"):
+        templates[g.args[0]] = {"variable_1": g.attr("variable_1"), "variable_2": g.attr("variable_2")}
+
+    def walk(ga: Group, gb: Group, path: str):
+        if len(out) >= limit:
+            return
+        if ga.name != "library" and ga.args != gb.args:
+            out.append(f"{path}: group arguments {ga.args} vs {gb.args}")
+        ia = [x for x in ga.items if not (isinstance(x, Attr) and x.name in IGNORED_ATTRS)]
+        ib = [x for x in gb.items if not (isinstance(x, Attr) and x.name in IGNORED_ATTRS)]
+        if [(type(x).__name__, x.name) for x in ia] != [(type(x).__name__, x.name) for x in ib]:
+            sa = [x.name for x in ia]
+            sb = [x.name for x in ib]
+            out.append(f"{path}: structure differs: {sa} vs {sb}")
+            return
+        for x, y in zip(ia, ib):
+            if len(out) >= limit:
+                return
+            if isinstance(x, Group):
+                walk(x, y, f"{path}/{_label(x)}")
+                continue
+            p = f"{path}/{x.name}"
+            kind = _kind(x.name, ga, templates)
+            na, nb = _numbers(x.value), _numbers(y.value)
+            if len(na) != len(nb):
+                out.append(f"{p}: {len(na)} vs {len(nb)} items")
+                continue
+            ncols = None
+            if isinstance(x.value, list) and x.name == "values" and len(x.value) > 1:
+                ncols = len(_numbers(x.value[0]))
+            for k, (s, t) in enumerate(zip(na, nb)):
+                where = p
+                if len(na) > 1:
+                    where += (f"[{k // ncols}][{k % ncols}]" if ncols else f"[{k}]")
+                if _NUM.match(s) and _NUM.match(t):
+                    fa, fb = float(s), float(t)
+                    if not _close(fa, fb, kind):
+                        rel = abs(fa - fb) / max(abs(fa), abs(fb))
+                        out.append(f"{where}: {s} vs {t} ({kind}, {rel * 100:.2f} % off)")
+                elif s.strip('"') != t.strip('"'):
+                    out.append(f"{where}: {s!r} vs {t!r}")
+                if len(out) >= limit:
+                    return
+
+    walk(a, b, f"library({a.args[0] if a.args else ''})")
+    return out
+
+
+def compare_files(a, b, limit: int = 20) -> list[str]:
+    return compare_groups(read_liberty(a), read_liberty(b), limit)
+
+
+# ------------------------------------------------------------------------ CLI
+
+def _kv(items):
+    out = {}
+    for it in items:
+        k, v = it.split("=", 1)
+        out[k] = float(v)
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m skald.liberty")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    w = sub.add_parser("write", help="Liberty file for one corner from skald.char JSON")
+    w.add_argument("--json", action="append", default=[], help="characterization JSON (repeat)")
+    w.add_argument("--area", action="append", default=[], help="CELL=um2 (repeat)")
+    w.add_argument("--fill", action="append", default=[], help="FILLCELL=um2 (repeat)")
+    w.add_argument("--corner", help="corner name when only fill cells are written")
+    w.add_argument("--power", default="VDD")
+    w.add_argument("--ground", default="VSS")
+    w.add_argument("-o", "--output", required=True)
+    c = sub.add_parser("compare", help="A within 1 %% / 0.5 ps of B, same structure")
+    c.add_argument("a")
+    c.add_argument("b")
+    c.add_argument("--max", type=int, default=20, help="mismatches to report")
+    args = ap.parse_args(argv)
+    if args.cmd == "write":
+        datas = [json.loads(Path(p).read_text()) for p in args.json]
+        corner = None
+        if args.corner:
+            sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+            from skald.char.corners import CORNERS
+            corner = CORNERS[args.corner].as_dict()
+        text = write_liberty(datas, _kv(args.area), _kv(args.fill), args.power, args.ground, corner)
+        Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.output).write_text(text)
+        print(f"wrote {args.output}")
+        return 0
+    diffs = compare_files(args.a, args.b, args.max)
+    if diffs:
+        print(f"MISMATCH: {args.a} vs {args.b} (first {len(diffs)}):")
+        for d in diffs:
+            print("  " + d)
+        return 1
+    print(f"match: {args.a} equals {args.b} within {REL * 100:g} % / {TIME_ABS_NS * 1000:g} ps")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,293 @@
+"""Parasitic extraction of one cell GDS with Magic (C mode, no extresist).
+
+Magic 8.3 runs in batch (``-dnull -noconsole``) with the kit's rcfile, in a
+run folder of its own (``build/pex/<cell>/``), and writes an ngspice netlist:
+
+* ``extract style ngspice()``, ``extract all``;
+* ``ext2spice lvs`` then ``hierarchy off``, ``cthresh 0`` (every coupling and
+  ground cap is kept, zero-valued ones included), ``subcircuit top on``;
+* the ``.subckt`` port order is Magic's (it follows the labels, not the
+  schematic): benches must connect ports by name (skald.char does).
+
+R+C mode (``extresist``) is not used: in this Magic version it double-counts
+coupling caps (magic issue 550).
+
+Substrate: Magic names the substrate net after the net tied to it by taps
+(VSS for a tapped Skald cell).  If it comes out as a separate node (VSUBS and
+the like) that is not a port, it is added to the port list so that a bench
+can tie it (skald.char maps VSUBS/SUB to the ground rail, or ``--tie``).
+
+CLI::
+
+    python3 -m skald.pex build/cells/skald_c2/skald_c2.gds --cell skald_c2 \
+        -o build/cells/skald_c2/skald_c2_pex.spice
+
+Exit 1 if the device count differs from the expected one (``--expect-devices``,
+default: the count in the schematic ``<cell>.spice`` next to the GDS when
+there is one) or if a cell with devices has no nonzero parasitic cap.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from skald.kit import NoKit, kit_file, pdk_root
+
+SUPPLY_NAMES = {"vdd", "vss", "vpwr", "vgnd", "gnd", "0"}
+SUBSTRATE_NAMES = {"vsubs", "vsub", "sub", "substrate", "gnd!", "vss!"}
+
+_SCRIPT = """\
+gds read {gds}
+load {cell}
+select top cell
+extract style ngspice()
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice cthresh 0
+ext2spice subcircuit top on
+ext2spice -o {out}
+quit -noprompt
+"""
+
+
+class PexError(RuntimeError):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    nodes: list[str]   # d g s b
+    model: str
+    params: dict[str, str]
+
+
+@dataclass
+class PexNetlist:
+    cell: str
+    ports: list[str]
+    devices: list[Device] = field(default_factory=list)
+    caps: list[tuple[str, str, str, float]] = field(default_factory=list)  # name, n1, n2, F
+    substrate_added: list[str] = field(default_factory=list)
+
+    @property
+    def nonzero_caps(self):
+        return [c for c in self.caps if c[3] > 0]
+
+    def node_cap(self, node: str) -> float:
+        """Total parasitic cap on ``node`` (ground + all coupling), F."""
+        n = node.lower()
+        return sum(c[3] for c in self.caps if c[1].lower() == n or c[2].lower() == n)
+
+    def nodes(self) -> list[str]:
+        seen: dict[str, None] = {}
+        for d in self.devices:
+            for x in d.nodes:
+                seen.setdefault(x)
+        for c in self.caps:
+            seen.setdefault(c[1])
+            seen.setdefault(c[2])
+        return list(seen)
+
+    def internal_nodes(self) -> list[str]:
+        ports = {p.lower() for p in self.ports}
+        return [n for n in self.nodes() if n.lower() not in ports and n != "0"]
+
+    def driver_gate_nodes(self) -> list[str]:
+        """Internal nodes that are the gate of a device whose drain or source
+        is a signal port (the 'xn' of an output stage)."""
+        sig = {p.lower() for p in self.ports} - SUPPLY_NAMES - SUBSTRATE_NAMES
+        internal = {n.lower() for n in self.internal_nodes()}
+        out = []
+        for d in self.devices:
+            dr, g, s = d.nodes[0], d.nodes[1], d.nodes[2]
+            if g.lower() in internal and (dr.lower() in sig or s.lower() in sig) and g not in out:
+                out.append(g)
+        return out
+
+
+def _value(v: str) -> float:
+    m = re.fullmatch(r"([-+]?[\d.]+(?:[eE][-+]?\d+)?)([a-zA-Z]*)", v)
+    if not m:
+        raise PexError(f"cannot read value {v!r}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+    suf = m.group(2).lower()
+    if suf.startswith("meg"):
+        k = 1e6
+    else:
+        k = scale.get(suf[:1], None)
+        if k is None:
+            raise PexError(f"unknown unit in {v!r}")
+    return float(m.group(1)) * k
+
+
+def parse_netlist(text: str, cell: str) -> PexNetlist:
+    """Read the top subckt of a Magic ext2spice netlist."""
+    lines: list[str] = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        s = re.split(r"\s\$\s|\s\$$", " " + s + " ", maxsplit=1)[0].strip()
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:].strip()
+        else:
+            lines.append(s)
+    net = None
+    inside = False
+    for s in lines:
+        tok = s.split()
+        key = tok[0].lower()
+        if key == ".subckt" and len(tok) > 1 and tok[1].lower() == cell.lower():
+            net = PexNetlist(cell=tok[1], ports=[t for t in tok[2:] if "=" not in t])
+            inside = True
+            continue
+        if not inside:
+            continue
+        if key == ".ends":
+            break
+        if key[0] in "xm":
+            pos = [t for t in tok[1:] if "=" not in t]
+            params = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
+            if len(pos) < 5:
+                raise PexError(f"device line with too few fields: {s}")
+            net.devices.append(Device(tok[0], pos[:4], pos[4], params))
+        elif key[0] == "c":
+            if len(tok) < 4:
+                raise PexError(f"cap line with too few fields: {s}")
+            net.caps.append((tok[0], tok[1], tok[2], _value(tok[3])))
+        elif key[0] in "rdq":
+            raise PexError(f"unexpected element in C-mode extraction: {s}")
+    if net is None:
+        raise PexError(f"no .subckt {cell} in Magic's netlist")
+    return net
+
+
+def count_schematic_devices(spice: Path, cell: str) -> int:
+    """Number of device (X/M) lines in subckt ``cell`` of a schematic netlist."""
+    return len(parse_netlist(spice.read_text(), cell).devices)
+
+
+def _atomic_write(path: Path, text: str):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.tmp{os.getpid()}")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+
+
+def _fix_substrate(text: str, net: PexNetlist) -> str:
+    """Add substrate-like nodes that are not ports to the port list."""
+    ports = {p.lower() for p in net.ports}
+    extra = [n for n in net.nodes() if n.lower() in SUBSTRATE_NAMES and n.lower() not in ports]
+    if not extra:
+        return text
+    pat = re.compile(rf"^(\.subckt\s+{re.escape(net.cell)}\b[^\n]*)$", re.M | re.I)
+    text = pat.sub(lambda m: m.group(1) + " " + " ".join(extra), text, count=1)
+    net.ports += extra
+    net.substrate_added = extra
+    return text
+
+
+def extract(gds, cell: str, out, run_root="build/pex", magic: str = "magic") -> PexNetlist:
+    """Extract ``cell`` from ``gds`` into the ngspice netlist ``out``."""
+    gds = Path(gds).resolve()
+    out = Path(out)
+    rcfile = kit_file("libs.tech", "magic", "ihp-sg13g2.magicrc")  # NoKit('nokit: ...')
+    exe = shutil.which(magic)
+    if not exe:
+        raise NoKit(f"nokit: Magic ({magic}) not found on PATH")
+    if not gds.is_file():
+        raise PexError(f"no GDS file {gds}")
+    rd = Path(run_root) / cell
+    if rd.exists():
+        shutil.rmtree(rd)
+    rd.mkdir(parents=True)
+    shutil.copy(gds, rd / gds.name)
+    raw = f"{cell}_magic.spice"
+    (rd / "pex.tcl").write_text(_SCRIPT.format(gds=gds.name, cell=cell, out=raw))
+    env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2")
+    t0 = time.monotonic()
+    proc = subprocess.run([exe, "-dnull", "-noconsole", "-rcfile", str(rcfile), "pex.tcl"],
+                          cwd=rd, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    secs = time.monotonic() - t0
+    log = proc.stdout + "\n--- stderr ---\n" + proc.stderr
+    (rd / "magic.log").write_text(log)
+    if re.search(rf"Cell {re.escape(cell)} couldn't be read", log):
+        raise PexError(f"cell {cell} not in {gds}; see {rd / 'magic.log'}")
+    if proc.returncode != 0 or not (rd / raw).is_file():
+        raise PexError(f"magic failed (rc {proc.returncode}); see {rd / 'magic.log'}")
+    text = (rd / raw).read_text()
+    net = parse_netlist(text, cell)
+    text = _fix_substrate(text, net)
+    head = (f"* {cell}: parasitic extraction (Magic, C mode, cthresh 0) by skald.pex\n"
+            f"* source {gds.name}; port order is Magic's (by label): {' '.join(net.ports)}\n"
+            f"* {len(net.devices)} devices, {len(net.caps)} caps "
+            f"({len(net.nonzero_caps)} nonzero); magic {secs:.2f} s\n")
+    _atomic_write(out, head + text)
+    return net
+
+
+def summary(net: PexNetlist) -> str:
+    L = [f"{net.cell}: ports (Magic order) {' '.join(net.ports)}",
+         f"  devices: {len(net.devices)} "
+         f"({', '.join(sorted({d.model for d in net.devices}))})",
+         f"  caps: {len(net.caps)} lines, {len(net.nonzero_caps)} nonzero, "
+         f"total {sum(c[3] for c in net.caps) * 1e15:.3f} fF"]
+    if net.substrate_added:
+        L.append(f"  substrate node(s) {net.substrate_added} added as port(s): tie to VSS")
+    sig = [p for p in net.ports if p.lower() not in SUPPLY_NAMES | SUBSTRATE_NAMES]
+    for p in sig:
+        L.append(f"  total cap on {p}: {net.node_cap(p) * 1e15:.3f} fF")
+    drv = net.driver_gate_nodes()
+    for n in net.internal_nodes():
+        tag = "  (drives an output stage: xn-like)" if n in drv else ""
+        L.append(f"  total cap on internal {n}: {net.node_cap(n) * 1e15:.3f} fF{tag}")
+    return "\n".join(L)
+
+
+def check(net: PexNetlist, expect_devices: int | None) -> list[str]:
+    errs = []
+    if expect_devices is not None and len(net.devices) != expect_devices:
+        errs.append(f"{len(net.devices)} devices extracted, expected {expect_devices}")
+    if net.devices and not net.nonzero_caps:
+        errs.append("no nonzero parasitic caps extracted")
+    return errs
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m skald.pex", description=__doc__.split("\n")[0])
+    ap.add_argument("gds")
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("-o", "--output", help="netlist to write (default <gds dir>/<cell>_pex.spice)")
+    ap.add_argument("--run-root", default="build/pex", help="run folders go to RUN_ROOT/<cell>")
+    ap.add_argument("--expect-devices", type=int,
+                    help="device count to require (default: from <cell>.spice next to the GDS)")
+    a = ap.parse_args(argv)
+    out = Path(a.output) if a.output else Path(a.gds).parent / f"{a.cell}_pex.spice"
+    try:
+        net = extract(a.gds, a.cell, out, a.run_root)
+    except (NoKit, PexError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    exp = a.expect_devices
+    sch = Path(a.gds).parent / f"{a.cell}.spice"
+    if exp is None and sch.is_file():
+        exp = count_schematic_devices(sch, a.cell)
+    print(summary(net))
+    print(f"wrote {out}")
+    errs = check(net, exp)
+    for e in errs:
+        print(f"error: {e}", file=sys.stderr)
+    return 1 if errs else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,348 @@
+"""Reader for Skald stick files (format: docs/stick_format.md).
+
+A stick file is a small text grid.  Columns are layout columns (d = diffusion,
+g = gate), rows are the PMOS strip (P), the NMOS strip (N), Metal1 channel
+tracks (m1.K) and Metal2 tracks (m2.K).  Every error names the file, the line and
+the column (1-based character position) of the offending token.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+NET_RE = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+RAILS = ("VDD", "VSS")
+
+
+class StickError(Exception):
+    """A malformed stick file.  str() reads 'file:line:col: message'."""
+
+    def __init__(self, path, line: int, col: int, msg: str):
+        self.path, self.line, self.col, self.msg = str(path), line, col, msg
+        super().__init__(f"{self.path}:{line}:{col}: {msg}")
+
+
+@dataclass
+class Tok:
+    text: str
+    line: int
+    col: int          # 1-based character column in the file
+
+
+@dataclass
+class Node:
+    """One grid point of a routing row."""
+    net: str
+    pcont: bool = False   # '*': poly contact (gate columns, Metal1 rows)
+    via1: bool = False    # '^': Via1 up to Metal2 (Metal1 rows)
+    tok: Tok | None = None
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str        # input | output | inout
+    side: str             # left | right | inner
+    tracks: tuple[int, int] | None
+    line: int
+
+
+@dataclass
+class Stick:
+    path: str
+    cell: str = ""
+    kinds: list[str] = field(default_factory=list)
+    kind_toks: list[Tok] = field(default_factory=list)
+    # per column (None for d columns)
+    wp: list[float | None] = field(default_factory=list)
+    wn: list[float | None] = field(default_factory=list)
+    l: list[float | None] = field(default_factory=list)
+    # diffusion rows: per column token text ('.' none, '-' uncontacted, net)
+    prow: list[Tok] = field(default_factory=list)
+    nrow: list[Tok] = field(default_factory=list)
+    m1: dict[int, list[Node | None]] = field(default_factory=dict)
+    m2: dict[int, list[Node | None]] = field(default_factory=dict)
+    pins: list[Pin] = field(default_factory=list)
+    ports: list[str] = field(default_factory=list)   # port order for views
+    row_lines: dict[str, int] = field(default_factory=dict)
+    ports_line: int = 1
+    sites: int | None = None          # fixed width in sites (required without a grid)
+
+    @property
+    def ncols(self) -> int:
+        return len(self.kinds)
+
+    def err(self, tok_or_line, msg, col=1):
+        if isinstance(tok_or_line, Tok):
+            raise StickError(self.path, tok_or_line.line, tok_or_line.col, msg)
+        raise StickError(self.path, tok_or_line, col, msg)
+
+    def gate_net(self, c: int) -> str | None:
+        for row in (self.prow, self.nrow):
+            t = row[c].text
+            if t not in (".",):
+                return t
+        return None
+
+
+def _tokens(line: str, lineno: int) -> list[Tok]:
+    return [Tok(m.group(0), lineno, m.start() + 1) for m in re.finditer(r"\S+", line)]
+
+
+def _float(st: Stick, tok: Tok, what: str) -> float:
+    try:
+        v = float(tok.text)
+    except ValueError:
+        st.err(tok, f"{what} must be a number in um, got {tok.text!r}")
+    if v <= 0:
+        st.err(tok, f"{what} must be positive, got {tok.text!r}")
+    return v
+
+
+def parse(path: str | Path) -> Stick:
+    path = Path(path)
+    if not path.is_file():
+        raise StickError(path, 0, 0, "stick file not found")
+    st = Stick(path=str(path))
+    in_grid = False
+    size_rows: dict[str, list[Tok]] = {}
+    for lineno, raw in enumerate(path.read_text().splitlines(), start=1):
+        line = raw.split("#", 1)[0].rstrip()
+        if not line.strip():
+            continue
+        toks = _tokens(line, lineno)
+        head = toks[0].text
+        if not in_grid:
+            if head == "cell":
+                if len(toks) != 2 or not NET_RE.match(toks[1].text):
+                    st.err(toks[0], "expected 'cell NAME'")
+                st.cell = toks[1].text
+            elif head == "ports":
+                st.ports = [t.text for t in toks[1:]]
+                st.ports_line = lineno
+                for t in toks[1:]:
+                    if not NET_RE.match(t.text):
+                        st.err(t, f"bad port name {t.text!r}")
+            elif head == "sites":
+                if len(toks) != 2 or not toks[1].text.isdigit() or int(toks[1].text) < 1:
+                    st.err(toks[0], "expected 'sites N' with N a positive whole number")
+                st.sites = int(toks[1].text)
+            elif head == "pin":
+                _parse_pin(st, toks)
+            elif head == "grid":
+                if len(toks) != 1:
+                    st.err(toks[1], "'grid' takes no arguments")
+                in_grid = True
+            else:
+                st.err(toks[0], f"unknown keyword {head!r} (cell, ports, sites, pin, grid)")
+            continue
+        # ---- grid rows ----
+        if head == "end":
+            in_grid = False
+            continue
+        if head in st.row_lines and head not in ("m1", "m2"):
+            st.err(toks[0], f"row {head!r} given twice (first on line {st.row_lines[head]})")
+        st.row_lines[head] = lineno
+        body = toks[1:]
+        if head == "kind":
+            for t in body:
+                if t.text not in ("d", "g"):
+                    st.err(t, f"column kind must be 'd' or 'g', got {t.text!r}")
+            st.kinds = [t.text for t in body]
+            st.kind_toks = body
+            _check_alternation(st)
+            continue
+        if not st.kinds:
+            st.err(toks[0], "the 'kind' row must come first in the grid")
+        if len(body) != st.ncols:
+            where = body[st.ncols] if len(body) > st.ncols else toks[-1]
+            st.err(where, f"row {head!r} has {len(body)} columns, the 'kind' row has {st.ncols}")
+        if head in ("wp", "wn", "l"):
+            size_rows[head] = body
+            _sizes(st, {head: body})
+        elif head == "P":
+            st.prow = body
+        elif head == "N":
+            st.nrow = body
+        else:
+            m = re.fullmatch(r"(m1|m2)\.(\d+)", head)
+            if not m:
+                st.err(toks[0], f"unknown row {head!r} (kind, wp, wn, l, P, N, m1.K, m2.K)")
+            layer, k = m.group(1), int(m.group(2))
+            table = st.m1 if layer == "m1" else st.m2
+            if k in table:
+                st.err(toks[0], f"track {head} given twice")
+            table[k] = [_node(st, t, layer, c) for c, t in enumerate(body)]
+    if in_grid:
+        raise StickError(path, lineno, 1, "grid not closed with 'end'")
+    if not st.cell:
+        raise StickError(path, 1, 1, "no 'cell NAME' line")
+    if not st.kinds:
+        if st.sites is None:
+            raise StickError(path, 1, 1, "no grid with a 'kind' row (a cell without devices needs 'sites N')")
+        if st.pins:
+            raise StickError(path, st.pins[0].line, 1, "a cell without a grid cannot have signal pins")
+        if not st.ports:
+            st.ports = list(RAILS)
+        return st
+    for name in ("P", "N", "wp", "wn", "l"):
+        if name not in st.row_lines:
+            raise StickError(path, max(st.row_lines.values(), default=1), 1, f"grid has no {name!r} row")
+    _sizes(st, size_rows)
+    _check_diffusion(st)
+    _check_routing(st)
+    _check_pins(st)
+    return st
+
+
+def _parse_pin(st: Stick, toks: list[Tok]):
+    if len(toks) not in (4, 5):
+        st.err(toks[0], "expected 'pin NAME input|output|inout left|right|inner [LO-HI]'")
+    name, direction, side = toks[1].text, toks[2].text, toks[3].text
+    if not NET_RE.match(name) or name in RAILS:
+        st.err(toks[1], f"bad pin name {name!r}")
+    if direction not in ("input", "output", "inout"):
+        st.err(toks[2], f"pin direction must be input, output or inout, got {direction!r}")
+    if side not in ("left", "right", "inner"):
+        st.err(toks[3], f"pin side must be left, right or inner, got {side!r}")
+    tracks = None
+    if len(toks) == 5:
+        m = re.fullmatch(r"(\d+)-(\d+)", toks[4].text)
+        if not m or int(m.group(1)) > int(m.group(2)):
+            st.err(toks[4], f"pin track range must read LO-HI, got {toks[4].text!r}")
+        tracks = (int(m.group(1)), int(m.group(2)))
+    if any(p.name == name for p in st.pins):
+        st.err(toks[1], f"pin {name!r} declared twice")
+    st.pins.append(Pin(name, direction, side, tracks, toks[0].line))
+
+
+def _check_alternation(st: Stick):
+    k = st.kinds
+    if not k:
+        st.err(st.row_lines["kind"], "the 'kind' row has no columns")
+    for i in range(1, len(k)):
+        if k[i] == k[i - 1]:
+            st.err(st.kind_toks[i], "columns must alternate d g d ... d")
+    for i in (0, len(k) - 1):
+        if k[i] != "d":
+            st.err(st.kind_toks[i], "the column row must start and end with a 'd' column")
+
+
+def _node(st: Stick, t: Tok, layer: str, c: int) -> Node | None:
+    if t.text == ".":
+        return None
+    m = re.fullmatch(r"([A-Za-z][A-Za-z0-9_]*)([*^]*)", t.text)
+    if not m:
+        st.err(t, f"bad routing token {t.text!r} (NET, NET*, NET^, NET*^ or '.')")
+    flags = m.group(2)
+    if len(set(flags)) != len(flags):
+        st.err(t, f"repeated flag in {t.text!r}")
+    n = Node(m.group(1), "*" in flags, "^" in flags, t)
+    if layer == "m2" and flags:
+        st.err(t, "flags '*' and '^' belong on m1 rows")
+    if n.pcont and st.kinds[c] != "g":
+        st.err(t, "poly contact '*' only on a 'g' column")
+    return n
+
+
+def _sizes(st: Stick, rows: dict[str, list[Tok]]):
+    for name in rows:
+        vals: list[float | None] = []
+        for c, t in enumerate(rows[name]):
+            if st.kinds[c] == "d":
+                if t.text != ".":
+                    st.err(t, f"{name} is given on gate columns only; put '.' on a 'd' column")
+                vals.append(None)
+            else:
+                if t.text == "." and name != "l":
+                    vals.append(None)   # no device on that side
+                else:
+                    vals.append(_float(st, t, name))
+        setattr(st, name, vals)
+
+
+def _check_diffusion(st: Stick):
+    for c, kind in enumerate(st.kinds):
+        for row, side, rail in ((st.prow, "P", "VDD"), (st.nrow, "N", "VSS")):
+            t = row[c]
+            w = (st.wp if side == "P" else st.wn)[c]
+            if kind == "g":
+                if t.text == ".":
+                    if w is not None:
+                        st.err(t, f"no gate on the {side} strip here, so w{side.lower()} must be '.'")
+                    continue
+                if not NET_RE.match(t.text) or t.text in RAILS:
+                    st.err(t, f"a gate needs a signal net name, got {t.text!r}")
+                if w is None:
+                    st.err(t, f"gate {t.text} on the {side} strip has no width in row w{side.lower()}")
+            else:
+                if t.text == ".":
+                    st.err(t, "breaks in the diffusion strip are not supported; use '-' or a net")
+                if t.text == "-":
+                    continue
+                if not NET_RE.match(t.text):
+                    st.err(t, f"bad net name {t.text!r}")
+                other = "VSS" if side == "P" else "VDD"
+                if t.text == other:
+                    st.err(t, f"{other} cannot contact the {side} strip")
+        if kind == "g":
+            p, n = st.prow[c].text, st.nrow[c].text
+            if p != "." and n != "." and p != n:
+                st.err(st.nrow[c], f"gate column carries {p} on P and {n} on N: one poly, one net")
+            if p == "." and n == ".":
+                st.err(st.prow[c], "gate column with no gate on either strip")
+    # gates with a missing side: the strip is still continuous, which would make a
+    # transistor anyway -- refuse
+    for c, kind in enumerate(st.kinds):
+        if kind == "g" and (st.prow[c].text == "." or st.nrow[c].text == "."):
+            st.err(st.prow[c] if st.prow[c].text == "." else st.nrow[c],
+                   "poly crosses both strips: give the gate on both P and N")
+
+
+def _check_routing(st: Stick):
+    for table, layer in ((st.m1, "m1"), (st.m2, "m2")):
+        if not table:
+            continue
+        ks = sorted(table)
+        if layer == "m1" and ks != list(range(ks[0], ks[-1] + 1)):
+            line = st.row_lines.get(f"m1.{ks[0]}", 1)
+            raise StickError(st.path, line, 1, f"m1 rows must be consecutive tracks, got {ks}")
+        for k in ks:
+            for c, n in enumerate(table[k]):
+                if n is None:
+                    continue
+                if n.pcont and layer == "m1":
+                    g = st.gate_net(c)
+                    if n.net != g:
+                        st.err(n.tok, f"poly contact on net {n.net} but the gate here is {g}")
+    for k, row in st.m2.items():
+        for c, n in enumerate(row):
+            if n is None:
+                continue
+            below = st.m1.get(k, [None] * st.ncols)[c]
+            # an m2 node is fine on its own; a via under it must agree on the net
+            if below is not None and below.via1 and below.net != n.net:
+                st.err(n.tok, f"Metal2 {n.net} sits on a Via1 of net {below.net}")
+
+
+def _check_pins(st: Stick):
+    nets = set()
+    for table in (st.m1, st.m2):
+        for row in table.values():
+            nets |= {n.net for n in row if n is not None}
+    for t in st.prow + st.nrow:
+        nets.add(t.text)
+    m2nets = {n.net for row in st.m2.values() for n in row if n is not None}
+    m2nets |= {n.net for row in st.m1.values() for n in row if n is not None and n.via1}
+    for p in st.pins:
+        if p.name not in nets:
+            raise StickError(st.path, p.line, 1, f"pin {p.name} is not a net of the grid")
+        if p.name not in m2nets:
+            raise StickError(st.path, p.line, 1,
+                             f"pin {p.name} has no Metal2 in the grid (add a Via1 '^' on its net)")
+    if not st.ports:
+        st.ports = [p.name for p in st.pins] + list(RAILS)
+    for name in st.ports:
+        if name not in RAILS and name not in {p.name for p in st.pins}:
+            raise StickError(st.path, st.ports_line, 1, f"port {name} has no 'pin' line")

@@ -1,0 +1,242 @@
+"""Behavioural Verilog models of Skald cells, with delays from a Liberty file.
+
+Logic comes from the Liberty cell itself: a ``statetable`` (one state
+variable, as for the C-element) becomes a ``casez`` on the inputs and the
+state; a ``function`` becomes a continuous assignment; a cell without signal
+pins (filler) becomes an empty module.
+
+Delays: one ``specify`` path per timing arc, ``(IN => OUT) = (rise, fall)``,
+taken from the ``cell_rise`` / ``cell_fall`` tables at the middle table point:
+index_1[n1 // 2] (input transition) and index_2[n2 // 2] (load); for the 3x3
+Skald tables that is 0.08 ns and 0.008 pF.  Times are ns under
+```timescale 1ns/1ps``; Icarus needs ``-gspecify`` to apply them.
+
+Power pins are in the port list only when ``USE_POWER_PINS`` is defined.
+
+CLI::
+
+    python3 -m skald.verilog_model --lib lib/skald_typ_1p20V_25C.lib -o verilog/skald.v
+    python3 -m skald.verilog_model --lib L.lib --expected tests/cases/c2_stimulus.txt \
+        --cell skald_c2        # print the Icarus (time, Q) sequence
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from skald.liberty import Group, read_liberty
+from skald.char.stimulus import read_stimulus, sample_times
+
+
+def _values(g: Group) -> list[list[float]]:
+    raw = g.attr("values")
+    return [[float(x) for x in row.split(",")] for row in raw]
+
+
+def _index(g: Group, name: str) -> list[float]:
+    return [float(x) for x in g.attr(name)[0].split(",")]
+
+
+def mid_point_delay(timing: Group, table: str) -> float | None:
+    tabs = timing.groups(table)
+    if not tabs:
+        return None
+    t = tabs[0]
+    vals = _values(t)
+    i = len(_index(t, "index_1")) // 2
+    j = len(_index(t, "index_2")) // 2
+    return vals[i][j]
+
+
+def _unq(s: str) -> str:
+    return s.strip().strip('"')
+
+
+def _function_to_verilog(f: str) -> str:
+    f = _unq(f).replace("!", "~").replace("*", "&").replace("+", "|")
+    return f
+
+
+def _statetable_rows(st: Group):
+    table = _unq(st.attr("table"))
+    rows = []
+    for r in table.split(","):
+        r = r.replace("\\", " ").strip()
+        if not r:
+            continue
+        ins, cur, nxt = [x.split() for x in r.split(":")]
+        rows.append((ins, cur[0], nxt[0]))
+    return rows
+
+
+_BIT = {"L": "0", "H": "1", "-": "?"}
+
+
+def cell_model(cell: Group, power_pins=("VDD", "VSS")) -> str:
+    name = cell.args[0]
+    pins = cell.groups("pin")
+    ins = [p.args[0] for p in pins if p.attr("direction") == "input"]
+    outs = [p for p in pins if p.attr("direction") == "output"]
+    pg = [p.args[0] for p in cell.groups("pg_pin")] or list(power_pins)
+    sig = ins + [p.args[0] for p in outs]
+    L = ["`celldefine"]
+    head = f"module {name} (" + ", ".join(sig)
+    L.append(head)
+    L.append("`ifdef USE_POWER_PINS")
+    L.append(("  , " if sig else "  ") + ", ".join(pg))
+    L.append("`endif")
+    L.append(");")
+    for p in ins:
+        L.append(f"  input {p};")
+    for p in outs:
+        L.append(f"  output {p.args[0]};")
+    L.append("`ifdef USE_POWER_PINS")
+    L.append("  inout " + ", ".join(pg) + ";")
+    L.append("`endif")
+    sts = cell.groups("statetable")
+    if sts:
+        st = sts[0]
+        st_ins = _unq(st.args[0]).split()
+        state = _unq(st.args[1])
+        L.append(f"  reg {state};")
+        L.append(f"  initial {state} = 1'bx;")
+        width = len(st_ins) + 1
+        L.append(f"  always @({' or '.join(st_ins)}) begin")
+        L.append(f"    casez ({{{', '.join(st_ins + [state])}}})")
+        for r_ins, cur, nxt in _statetable_rows(st):
+            pat = "".join(_BIT[x] for x in r_ins) + _BIT[cur]
+            comment = f"// {' '.join(r_ins)} : {cur} : {nxt}"
+            if nxt == "N":
+                L.append(f"      {width}'b{pat}: ;  {comment} (hold)")
+            else:
+                L.append(f"      {width}'b{pat}: {state} = 1'b{_BIT[nxt]};  {comment}")
+        L.append(f"      default: {state} = 1'bx;  // unknown inputs")
+        L.append("    endcase")
+        L.append("  end")
+    for p in outs:
+        o = p.args[0]
+        sf, fn = p.attr("state_function"), p.attr("function")
+        if sf is not None:
+            L.append(f"  buf ({o}, {_function_to_verilog(sf)});")
+        elif fn is not None:
+            L.append(f"  assign {o} = {_function_to_verilog(fn)};")
+    arcs = []
+    for p in outs:
+        for t in p.groups("timing"):
+            rel = _unq(t.attr("related_pin"))
+            r, f = mid_point_delay(t, "cell_rise"), mid_point_delay(t, "cell_fall")
+            if r is not None and f is not None:
+                arcs.append((rel, p.args[0], r, f))
+    if arcs:
+        L.append("  specify")
+        L.append("    // delays: cell_rise/cell_fall at the middle table point "
+                 "(index_1[n/2], index_2[n/2]), ns")
+        for rel, o, r, f in arcs:
+            L.append(f"    ({rel} => {o}) = ({r:.3f}, {f:.3f});")
+        L.append("  endspecify")
+    L.append("endmodule")
+    L.append("`endcelldefine")
+    return "\n".join(L) + "\n"
+
+
+def library_models(lib_path, cells: list[str] | None = None) -> str:
+    lib = read_liberty(lib_path)
+    parts = [f"// Behavioural models of {lib.args[0]} cells, written by skald.verilog_model",
+             f"// from {Path(lib_path).name}; delays at the middle table point.",
+             "`timescale 1ns/1ps", ""]
+    for cell in lib.groups("cell"):
+        if cells and cell.args[0] not in cells:
+            continue
+        parts.append(cell_model(cell))
+    return "\n".join(parts)
+
+
+# --------------------------------------------------------------- Icarus side
+
+def testbench(cell: str, pins: list[str], steps, output: str = "Q") -> str:
+    """Testbench applying ``steps`` and printing 'time level' at each sample time."""
+    ts = sample_times(steps)
+    L = ["`timescale 1ns/1ps", "module tb;"]
+    L.append("  reg " + ", ".join(pins) + ";")
+    L.append(f"  wire {output};")
+    conns = ", ".join(f".{p}({p})" for p in pins + [output])
+    L.append(f"  {cell} dut ({conns});")
+    L.append("  initial begin")
+    events = []
+    for t, vals in steps:
+        events.append((t, 0, "  ".join(f"{p} = 1'b{v};" for p, v in zip(pins, vals))))
+    for t in ts:
+        events.append((t, 1, f'$display("%0.3f %b", $realtime, {output});'))
+    now = 0.0
+    for t, _, stmt in sorted(events, key=lambda e: (e[0], e[1])):
+        if t > now:
+            L.append(f"    #{t - now:.3f};")
+            now = t
+        L.append("    " + stmt)
+    L.append("    $finish;")
+    L.append("  end")
+    L.append("endmodule")
+    return "\n".join(L) + "\n"
+
+
+def icarus_sequence(model_v, cell: str, stim_path, work_dir, output: str = "Q"
+                    ) -> list[tuple[float, str]]:
+    """Run the stimulus on the model with Icarus; (sample time ns, level) per step."""
+    pins, steps = read_stimulus(stim_path)
+    wd = Path(work_dir)
+    if wd.exists():
+        shutil.rmtree(wd)
+    wd.mkdir(parents=True)
+    tb = wd / "tb.v"
+    tb.write_text(testbench(cell, pins, steps, output))
+    model = Path(model_v)
+    if model.suffix == ".lib":  # build the model from a Liberty file
+        mv = wd / "model.v"
+        mv.write_text(library_models(model, [cell]))
+        model = mv
+    simv = wd / "tb.vvp"
+    r = subprocess.run(["iverilog", "-gspecify", "-o", str(simv), str(tb), str(model.resolve())],
+                       capture_output=True, text=True)
+    if r.returncode or r.stderr.strip():
+        raise RuntimeError(f"iverilog: {r.stdout}{r.stderr}")
+    r = subprocess.run(["vvp", "-n", str(simv)], capture_output=True, text=True, cwd=wd)
+    if r.returncode:
+        raise RuntimeError(f"vvp: {r.stdout}{r.stderr}")
+    (wd / "vvp.log").write_text(r.stdout)
+    out = []
+    for line in r.stdout.splitlines():
+        m = re.match(r"^([\d.]+) ([01xzXZ])$", line.strip())
+        if m:
+            out.append((round(float(m.group(1)), 6), m.group(2).lower()))
+    if len(out) != len(steps):
+        raise RuntimeError(f"expected {len(steps)} samples from vvp, got {len(out)}:\n{r.stdout}")
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m skald.verilog_model")
+    ap.add_argument("--lib", required=True, help="Liberty file")
+    ap.add_argument("--cell", action="append", help="only these cells (repeat)")
+    ap.add_argument("-o", "--output", help="Verilog file to write")
+    ap.add_argument("--expected", metavar="STIMULUS",
+                    help="print the Icarus (time, Q) sequence for this stimulus (needs one --cell)")
+    ap.add_argument("--work-dir", default="build/icarus")
+    a = ap.parse_args(argv)
+    if a.output:
+        Path(a.output).parent.mkdir(parents=True, exist_ok=True)
+        Path(a.output).write_text(library_models(a.lib, a.cell))
+        print(f"wrote {a.output}")
+    if a.expected:
+        if not a.cell or len(a.cell) != 1:
+            ap.error("--expected needs exactly one --cell")
+        for t, q in icarus_sequence(a.lib, a.cell[0], a.expected, a.work_dir):
+            print(f"{t:g} {q}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,208 @@
+"""Schematic netlists of the Skald cells (hdl/, skald/spice_writer.py).
+
+Runs under the system python3.  Tests that need .venv-hdl (Hdl21), ngspice or
+the IHP kit skip with a reason when those are absent.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from skald import spice_writer as sw  # noqa: E402
+
+VENV_PY = ROOT / ".venv-hdl" / "bin" / "python"
+NETLIST = ROOT / "hdl" / "netlist.py"
+CELLS_JSON = ROOT / "hdl" / "cells.json"
+
+# skald_c2 as specified: name -> (d, g, s, b, model, w, l)
+C2_EXPECTED = {
+    "MPA": ("p1", "A", "VDD", "VDD", "sg13_lv_pmos", "1.5", "0.13"),
+    "MPB": ("xn", "B", "p1", "VDD", "sg13_lv_pmos", "1.5", "0.13"),
+    "MNA": ("n1", "A", "VSS", "VSS", "sg13_lv_nmos", "0.74", "0.13"),
+    "MNB": ("xn", "B", "n1", "VSS", "sg13_lv_nmos", "0.74", "0.13"),
+    "MPI": ("Q", "xn", "VDD", "VDD", "sg13_lv_pmos", "1.12", "0.13"),
+    "MNI": ("Q", "xn", "VSS", "VSS", "sg13_lv_nmos", "0.74", "0.13"),
+    "MPK": ("xn", "Q", "VDD", "VDD", "sg13_lv_pmos", "0.15", "0.13"),
+    "MNK": ("xn", "Q", "VSS", "VSS", "sg13_lv_nmos", "0.15", "0.13"),
+}
+
+needs_venv = pytest.mark.skipif(not VENV_PY.exists(), reason=".venv-hdl absent (bash hdl/setup_venv.sh)")
+
+
+def run(py, *args, **kw):
+    return subprocess.run([str(py), *map(str, args)], cwd=ROOT, capture_output=True, text=True, **kw)
+
+
+def fallback(*args):
+    return run(sys.executable, "-m", "skald.spice_writer", *args)
+
+
+def parse_devices(text, prefix):
+    """{name: (d, g, s, b, model, {param: value})} of lines starting with prefix."""
+    out = {}
+    for line in text.splitlines():
+        if not line.startswith(prefix):
+            continue
+        tok = line.split()
+        params = dict(t.split("=", 1) for t in tok[6:])
+        out[tok[0]] = (*tok[1:6], params)
+    return out
+
+
+@pytest.fixture(scope="module")
+def lib():
+    return sw.Library.load(CELLS_JSON)
+
+
+# -- the CDL --------------------------------------------------------------------
+def test_c2_cdl_has_eight_m_lines(lib):
+    cdl = sw.render(lib.get("skald_c2"), "cdl")
+    assert ".SUBCKT skald_c2 A B Q VDD VSS" in cdl.splitlines()
+    body = [l for l in cdl.splitlines() if l and not l.startswith("*") and not l.startswith(".")]
+    assert len(body) == 8 and all(l.startswith("M") for l in body), body
+    devs = parse_devices(cdl, "M")
+    assert set(devs) == set(C2_EXPECTED)
+    for name, (d, g, s, b, model, w, l) in C2_EXPECTED.items():
+        dd, gg, ss, bb, mm, prm = devs[name]
+        assert (dd, gg, ss, bb, mm) == (d, g, s, b, model), name
+        assert prm == {"w": w + "u", "l": l + "u", "ng": "1", "m": "1"}, name
+
+
+def test_c2_spice_uses_x_lines(lib):
+    sp = sw.render(lib.get("skald_c2"), "spice")
+    devs = parse_devices(sp, "X")
+    assert len(devs) == 8
+    for name, (d, g, s, b, model, w, l) in C2_EXPECTED.items():
+        dd, gg, ss, bb, mm, prm = devs["X" + name]
+        assert (dd, gg, ss, bb, mm) == (d, g, s, b, model)
+        assert prm["w"] == w + "u" and prm["l"] == l + "u"
+
+
+def test_fill_has_no_devices(lib):
+    cdl = sw.render(lib.get("skald_fill_1"), "cdl")
+    assert ".SUBCKT skald_fill_1 VDD VSS" in cdl
+    assert not parse_devices(cdl, "M")
+
+
+# -- fallback == venv -------------------------------------------------------------
+@needs_venv
+def test_cells_json_is_current():
+    r = run(VENV_PY, NETLIST, "--check")
+    assert r.returncode == 0, r.stderr
+
+
+@needs_venv
+@pytest.mark.parametrize("fmt", ["cdl", "spice"])
+@pytest.mark.parametrize("cell", ["skald_c2", "skald_fill_1"])
+def test_fallback_equals_venv(cell, fmt):
+    a = run(VENV_PY, NETLIST, "--cell", cell, "--fmt", fmt)
+    b = fallback("--cell", cell, "--fmt", fmt)
+    assert a.returncode == 0 and b.returncode == 0, a.stderr + b.stderr
+    assert "note:" not in a.stderr  # really came from Hdl21, not the snapshot
+    assert a.stdout == b.stdout
+
+
+@needs_venv
+def test_hdl21_native_netlist_same_connectivity(lib):
+    """h.netlist's own X-lines agree with ours on devices, pins and sizes."""
+    r = run(VENV_PY, NETLIST, "--cell", "skald_c2", "--fmt", "hdl21")
+    assert r.returncode == 0, r.stderr
+    # join "+ " continuation lines
+    flat = re.sub(r"\n\+", " ", r.stdout)
+    native = {}
+    for line in flat.splitlines():
+        tok = line.split()
+        if tok and tok[0].lower().startswith("xm"):
+            prm = dict(t.replace("'", "").split("=", 1) for t in tok[6:])
+            native[tok[0][1:]] = (*tok[1:6], prm["w"], prm["l"])
+    assert native == {k: (d, g, s, b, m, w + "u", l + "u") for k, (d, g, s, b, m, w, l) in C2_EXPECTED.items()}
+
+
+# -- errors ---------------------------------------------------------------------
+def _check_unknown(r, out):
+    assert r.returncode == 2
+    assert "nope" in r.stderr and "skald_c2" in r.stderr and "skald_fill_1" in r.stderr
+    assert not out.exists()
+    assert not list(out.parent.glob("*.tmp"))
+
+
+def test_unknown_cell_fallback(tmp_path):
+    out = tmp_path / "x.cdl"
+    _check_unknown(fallback("--cell", "nope", "-o", out), out)
+
+
+def test_unknown_cell_netlist_py(tmp_path):
+    # works with or without .venv-hdl (system python falls back to cells.json)
+    py = VENV_PY if VENV_PY.exists() else sys.executable
+    out = tmp_path / "x.cdl"
+    _check_unknown(run(py, NETLIST, "--cell", "nope", "-o", out), out)
+
+
+def test_unknown_cell_api(lib):
+    with pytest.raises(sw.UnknownCellError) as e:
+        lib.get("nope")
+    assert "skald_c2" in str(e.value)
+
+
+def test_atomic_write_keeps_old_file_on_error(tmp_path, monkeypatch):
+    out = tmp_path / "a.cdl"
+    out.write_text("old\n")
+
+    def boom(*a, **k):
+        raise OSError("disk full")
+
+    monkeypatch.setattr(sw.os, "fsync", boom)
+    with pytest.raises(OSError):
+        sw.write_atomic(out, "new\n")
+    assert out.read_text() == "old\n"
+    assert [p.name for p in tmp_path.iterdir()] == ["a.cdl"]
+
+
+# -- ngspice: skald_c2 behaves as a C-element (typical, 1.2 V, 25 C) ---------------
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+SPICEINIT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+
+BENCH = """* skald_c2 C-element bench
+.lib cornerMOSlv.lib mos_tt
+.include c2.spice
+.temp 25
+VDD vdd 0 1.2
+VSS vss 0 0
+* A B per 2 ns slot: 00 10 11 01 00 01 11 10
+VA a 0 PWL(0 0 2n 0 2.05n 1.2 6n 1.2 6.05n 0 12n 0 12.05n 1.2)
+VB b 0 PWL(0 0 4n 0 4.05n 1.2 8n 1.2 8.05n 0 10n 0 10.05n 1.2 14n 1.2 14.05n 0)
+X1 a b q vdd vss skald_c2
+CL q 0 5f
+.tran 5p 16n
+.control
+run
+{meas}
+.endc
+.end
+"""
+# value of Q expected at the end of each slot: set on 11, reset on 00, else hold
+C2_EXPECT_Q = [0, 0, 1, 1, 0, 0, 1, 1]
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or not SPICEINIT.exists(), reason="ngspice or IHP kit absent")
+def test_c2_simulates_as_c_element(lib, tmp_path):
+    (tmp_path / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
+    (tmp_path / "c2.spice").write_text(sw.render(lib.get("skald_c2"), "spice"))
+    meas = "\n".join(f"meas tran q{i} find v(q) at={2 * i + 1.8}n" for i in range(8))
+    (tmp_path / "tb.cir").write_text(BENCH.format(meas=meas))
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    r = subprocess.run(["ngspice", "-b", "tb.cir"], cwd=tmp_path, env=env, capture_output=True, text=True, timeout=120)
+    log = r.stdout + r.stderr
+    got = {int(m.group(1)): float(m.group(2)) for m in re.finditer(r"^q(\d)\s*=\s*(\S+)", log, re.M)}
+    assert len(got) == 8, log[-3000:]
+    for i, want in enumerate(C2_EXPECT_Q):
+        v = got[i]
+        assert (v > 1.1) if want else (v < 0.1), f"slot {i}: Q={v} V, want {want}\n{log[-2000:]}"
