@@ -40,6 +40,7 @@ SITE_W = 0.48
 M_H_PITCH = 0.42           # Metal1/3/5 (horizontal)
 M_V_PITCH = 0.48           # Metal2/4 (vertical)
 RAIL_W = 0.44              # Metal1 VDD/VSS rails of the template
+BAR_W = 0.40               # Metal2 cage bars over the rails
 
 MAKE_STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 
@@ -97,7 +98,10 @@ export SKIP_ANTENNA_REPAIR ?= 1
 # source no_buffering.tcl first, which makes their helpers report and return.
 export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/no_buffering.tcl
 export PRE_RESIZE_TCL ?= $(PLATFORM_DIR)/no_buffering.tcl
-export PRE_CTS_TCL ?= $(PLATFORM_DIR)/no_buffering.tcl
+# CTS needs clock buffers (RSZ-0110): no_cts.tcl replaces clock_tree_synthesis
+# by a check that no clock has a real source (Skald blocks are asynchronous;
+# their SDC clocks are virtual).
+export PRE_CTS_TCL ?= $(PLATFORM_DIR)/no_cts.tcl
 export PRE_GLOBAL_ROUTE_TCL ?= $(PLATFORM_DIR)/no_buffering.tcl
 
 # ---- floorplan ----
@@ -140,8 +144,9 @@ make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 """
 
 PDN = """\
-# Skald PDN: Metal1 followpins on the cells' 0.44 um VDD/VSS rails, a
-# TopMetal1/TopMetal2 core ring and one stripe of each, tied together.
+# Skald PDN: followpins over the cells' VDD/VSS rails, a TopMetal1/TopMetal2
+# core ring and TopMetal1/TopMetal2 stripes (pitch 20.16 um, so that a core
+# of 40.32 um gets a VDD and a VSS stripe of each), tied together.
 add_global_connection -net {{VDD}} -pin_pattern {{^VDD$}} -power
 add_global_connection -net {{VSS}} -pin_pattern {{^VSS$}} -ground
 global_connect
@@ -149,12 +154,18 @@ set_voltage_domain -name {{CORE}} -power {{VDD}} -ground {{VSS}}
 define_pdn_grid -name {{grid}} -voltage_domains {{CORE}} -pins {{TopMetal1 TopMetal2}}
 add_pdn_ring -grid {{grid}} -layers {{TopMetal1 TopMetal2}} -widths {{5.0}} -spacings {{2.0}} \\
   -core_offsets {{4.5}} -connect_to_pads
-add_pdn_stripe -grid {{grid}} -layer {{Metal1}} -width {{{rail}}} -followpins -extend_to_core_ring
-add_pdn_stripe -grid {{grid}} -layer {{TopMetal1}} -width {{2.2}} -pitch {{75.6}} -offset {{13.6}} \\
+# Rows: the cells tie their 0.44 um Metal1 rails to the 0.40 um Metal2 cage
+# bars with a Via1 every 0.48 um.  A PDN Via1 on the rails would merge with
+# those (V1.a/V1.b, seen in a first run), and pdngen refuses Metal1 and Metal2
+# followpins without a Metal1-Metal2 connect (PDN-0192).  So the followpins
+# are on Metal2, over the bars, and TopMetal1 drops to them from Via2 up; the
+# Metal1 rails are the cells' own, joined by abutment (fillers close the rows).
+add_pdn_stripe -grid {{grid}} -layer {{Metal2}} -width {{{bar}}} -followpins -extend_to_core_ring
+add_pdn_stripe -grid {{grid}} -layer {{TopMetal1}} -width {{2.2}} -pitch {{20.16}} -offset {{5.04}} \\
   -extend_to_core_ring
-add_pdn_stripe -grid {{grid}} -layer {{TopMetal2}} -width {{2.2}} -pitch {{75.6}} -offset {{13.6}} \\
+add_pdn_stripe -grid {{grid}} -layer {{TopMetal2}} -width {{2.2}} -pitch {{20.16}} -offset {{5.04}} \\
   -extend_to_core_ring
-add_pdn_connect -grid {{grid}} -layers {{Metal1 TopMetal1}}
+add_pdn_connect -grid {{grid}} -layers {{Metal2 TopMetal1}}
 add_pdn_connect -grid {{grid}} -layers {{TopMetal1 TopMetal2}}
 """
 
@@ -188,6 +199,21 @@ proc repair_design_helper { } {
 }
 """
 
+NO_CTS = """\
+# Skald has no clock buffer: no clock tree can be built.  A block whose
+# clocks are all virtual needs none; a real clock source is an error.
+source [file join [file dirname [info script]] no_buffering.tcl]
+rename clock_tree_synthesis skald_orig_clock_tree_synthesis
+proc clock_tree_synthesis { args } {
+  foreach clk [all_clocks] {
+    if { [llength [get_property $clk sources]] > 0 } {
+      error "skald: clock [get_name $clk] has sources but Skald has no clock buffers"
+    }
+  }
+  puts "skald: clock_tree_synthesis skipped (virtual clocks only, no clock buffers)"
+}
+"""
+
 
 def make_platform(out: Path, lef: Path, gds: Path, typ_lib: Path, slow_lib: Path | None,
                   cdls: list[Path]) -> Path:
@@ -213,11 +239,12 @@ def make_platform(out: Path, lef: Path, gds: Path, typ_lib: Path, slow_lib: Path
     (dst / "config.mk").write_text(PLATFORM_CONFIG.format(
         typ_lib=typ_lib.name, slow_lib_path=slow_path, site=SITE))
     (dst / "make_tracks.tcl").write_text(TRACKS.format(v=M_V_PITCH, h=M_H_PITCH))
-    (dst / "pdn.tcl").write_text(PDN.format(rail=RAIL_W))
+    (dst / "pdn.tcl").write_text(PDN.format(bar=BAR_W))
     (dst / "tapcell.tcl").write_text(TAPCELL)
     (dst / "cells_clkgate.v").write_text(CLKGATE)
     (dst / "cells_latch.v").write_text(LATCH)
     (dst / "no_buffering.tcl").write_text(NO_BUFFERING)
+    (dst / "no_cts.tcl").write_text(NO_CTS)
     # the kit's minimal ORFS DRC deck is not used (sign-off is the kit deck)
     return dst
 
@@ -258,26 +285,32 @@ write_cdl -include_fillers -masters {{{masters}}} {out}
 
 LABEL_PY = r'''
 import sys, klayout.db as db
-src, dst, top = sys.argv[1:4]
+src, dst, top, *ports = sys.argv[1:]
 ly = db.Layout(); ly.read(src)
 c = ly.cell(top)
-n = 0
-# ORFS's stream-out writes top-level pin shapes and their names on datatype 16
-# (LEFDEF pin/label purpose in the kit's layer map); the kit LVS names nets only
-# from text on datatype 25 and wants pin shapes on datatype 2.  Copy both.
+moved = 0
+# Some ORFS/KLayout versions stream top-level pins out on datatype 16 only;
+# the kit LVS names nets only from text on datatype 25 and wants pin shapes on
+# datatype 2.  Copy such shapes and texts there (nothing to do otherwise).
 for li in list(ly.layer_indexes()):
     info = ly.get_info(li)
     if info.datatype != 16:
         continue
-    t_li = ly.layer(info.layer, 25)
-    p_li = ly.layer(info.layer, 2)
+    t_li, p_li = ly.layer(info.layer, 25), ly.layer(info.layer, 2)
     for s in c.shapes(li).each():
         if s.is_text():
-            c.shapes(t_li).insert(s.text)
-            n += 1
+            c.shapes(t_li).insert(s.text); moved += 1
         elif s.is_box() or s.is_polygon() or s.is_path():
             c.shapes(p_li).insert(s)
-print(f"labels copied: {n}")
+labels = set()
+for li in ly.layer_indexes():
+    if ly.get_info(li).datatype == 25:
+        labels |= {s.text_string for s in c.shapes(li).each() if s.is_text()}
+missing = [p for p in ports if p not in labels]
+print(f"labels moved from datatype 16: {moved}; labelled ports: {len(ports) - len(missing)}/{len(ports)}")
+if missing:
+    print("ports without a datatype-25 label: " + " ".join(missing))
+    sys.exit(1)
 ly.write(dst)
 '''
 
@@ -374,23 +407,36 @@ def flow(a) -> int:
     else:
         failures.append("could not read cell count/core area (see stats.log)")
 
-    # CDL with fillers, from the final odb
-    cdl = out / f"{DESIGN}.cdl"
+    # CDL with fillers, from the final odb, followed by the cell subcircuits
+    # (write_cdl -masters only reads them; the kit LVS needs them in the file)
+    lvs_in = out / "lvs_in"
+    shutil.rmtree(lvs_in, ignore_errors=True)
+    lvs_in.mkdir()
+    top_cdl = out / f"{DESIGN}_top.cdl"
+    cdl = lvs_in / f"{DESIGN}.cdl"
     cdl_tcl = out / "cdl.tcl"
-    cdl_tcl.write_text(CDL_TCL.format(odb=odb, masters=" ".join(map(str, cdls)), out=cdl))
+    cdl_tcl.write_text(CDL_TCL.format(odb=odb, masters=" ".join(map(str, cdls)), out=top_cdl))
     rc = timed("cdl", lambda: run(["openroad", "-exit", "-no_init", "-threads", "1", str(cdl_tcl)],
                                   out / "cdl.log", out))
-    if rc or not cdl.is_file():
+    if rc or not top_cdl.is_file():
         failures.append(f"write_cdl failed (see {out / 'cdl.log'})")
+    else:
+        cdl.write_text(top_cdl.read_text() + "\n" + "\n".join(c.read_text() for c in cdls))
 
-    # labelled copy of the final GDS (for the kit LVS; DRC runs on it too)
-    lvs_gds = out / f"{DESIGN}_labels.gds"
+    # GDS for DRC/LVS: a copy named after the top cell (the LVS deck names its
+    # log after the file), with pin text moved to datatype 25 where the
+    # stream-out left it on datatype 16; every port must carry a label.
+    lvs_gds = lvs_in / f"{DESIGN}.gds"
     lab_py = out / "labels.py"
     lab_py.write_text(LABEL_PY)
-    rc = timed("labels", lambda: run([sys.executable, str(lab_py), str(final_gds), str(lvs_gds), DESIGN],
-                                     out / "labels.log", out))
+    ports = re.search(r"\.SUBCKT\s+\S+\s+(.*?)\n(?!\+)", top_cdl.read_text() if top_cdl.is_file() else "",
+                      re.S)
+    port_names = ports.group(1).replace("\n+", " ").split() if ports else []
+    rc = timed("labels", lambda: run([sys.executable, str(lab_py), str(final_gds), str(lvs_gds), DESIGN,
+                                      *port_names], out / "labels.log", out))
     if rc:
-        failures.append(f"label copy failed (see {out / 'labels.log'})")
+        failures.append(f"labelled GDS copy failed (see {out / 'labels.log'}): "
+                        + tail(out / "labels.log", 3))
         return report(summary, times, failures)
 
     from .drc import run_drc

@@ -221,7 +221,7 @@ def stimulus_checks(netlist, model_libs: dict[str, Path], out: Path, workers: in
     from skald.verilog_model import icarus_sequence
 
     def job(c):
-        rd = out / "stimcheck" / c
+        rd = (out / "stimcheck" / c).resolve()  # icarus_sequence needs an absolute path
         exp = icarus_sequence(model_libs[c], CELL, STIMULUS, rd / "icarus")
         got = spice_sequence(netlist, CELL, STIMULUS, c, rd / "ngspice")
         ok, msg = compare_sequences(exp, got)
@@ -337,7 +337,7 @@ def main(argv=None) -> int:
         return 0 if r["ok"] else 1
 
     t0 = time.monotonic()
-    area = lef_area(CELL)
+    area = lef_area(CELL, Path(a.cells).parent / "lef" / "skald.lef")
     ext = characterize(pex_sp, CELL, C_ELEMENT, out / "char" / "extracted", a.workers, corners)
     times["characterize extracted"] = time.monotonic() - t0
     t0 = time.monotonic()
@@ -379,5 +379,14 @@ def main(argv=None) -> int:
     return 0 if ok else 1
 
 
+def _cli(argv=None) -> int:
+    from skald.kit import NoKit
+    try:
+        return main(argv)
+    except NoKit as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(_cli())

@@ -198,6 +198,8 @@ def icarus_sequence(model_v, cell: str, stim_path, work_dir, output: str = "Q"
         mv = wd / "model.v"
         mv.write_text(library_models(model, [cell]))
         model = mv
+    wd = wd.resolve()
+    tb = tb.resolve()
     simv = wd / "tb.vvp"
     r = subprocess.run(["iverilog", "-gspecify", "-o", str(simv), str(tb), str(model.resolve())],
                        capture_output=True, text=True)

@@ -1,0 +1,445 @@
+"""The CI check: every sign-off step of the library, each failing the run on a miss.
+
+    python3 -m skald.ci [--workers 2] [--out build/ci] [--only STEP ...]
+
+Steps run in dependency order, at most --workers at once (each step keeps to
+its own run folder under --out and runs ngspice with one thread).  At the end
+the table of steps with their results and wall times is printed, then
+UNMET.md.  Exit 1 if any step failed.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import threading
+import time
+import traceback
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+ROOT = Path(__file__).resolve().parent.parent
+PY = sys.executable
+CELL = "skald_c2"
+FILL = "skald_fill_1"
+_print_lock = threading.Lock()
+
+
+class StepFail(Exception):
+    pass
+
+
+@dataclass
+class Step:
+    name: str
+    title: str
+    fn: Callable[["Ctx"], list[str]]
+    deps: tuple[str, ...] = ()
+    ok: bool | None = None
+    lines: list[str] = field(default_factory=list)
+    seconds: float = 0.0
+
+
+@dataclass
+class Ctx:
+    out: Path
+    workers: int
+
+    @property
+    def views(self) -> Path:
+        return self.out / "views"
+
+
+def say(step: str, text: str):
+    with _print_lock:
+        for line in text.rstrip().splitlines():
+            print(f"[{step}] {line}", flush=True)
+
+
+def run(cmd: list[str], cwd=ROOT, env=None, check=True) -> subprocess.CompletedProcess:
+    e = dict(os.environ)
+    e.update({"OMP_NUM_THREADS": "1", "PDK": "ihp-sg13g2"})
+    if env:
+        e.update(env)
+    p = subprocess.run(cmd, cwd=cwd, env=e, capture_output=True, text=True)
+    if check and p.returncode:
+        raise StepFail(f"command failed ({p.returncode}): {' '.join(cmd)}\n{p.stdout[-3000:]}{p.stderr[-3000:]}")
+    return p
+
+
+def need(cond: bool, msg: str):
+    if not cond:
+        raise StepFail(msg)
+
+
+# ---------------------------------------------------------------- steps
+def s_kit(ctx: Ctx) -> list[str]:
+    from .kit import pdk_root, stdcell_gds
+    root = pdk_root()
+    stdcell_gds()
+    tools = ["klayout", "magic", "ngspice", "iverilog", "vvp", "openroad", "sta", "yosys"]
+    missing = [t for t in tools if not shutil.which(t)]
+    need(not missing, f"tools missing from PATH: {', '.join(missing)}")
+    need(bool(os.environ.get("FLOW_HOME")) and Path(os.environ["FLOW_HOME"]).is_dir(),
+         "FLOW_HOME is not set to the ORFS flow folder")
+    return [f"kit at {root}", f"tools found: {', '.join(tools)}"]
+
+
+def s_unit(ctx: Ctx) -> list[str]:
+    p = run([PY, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests"], check=False)
+    tail = [l for l in p.stdout.strip().splitlines() if l.strip()][-1:] or ["(no output)"]
+    if p.returncode:
+        raise StepFail(p.stdout[-4000:] + p.stderr[-2000:])
+    return [f"pytest: {tail[0]}"]
+
+
+def s_netlist_snapshot(ctx: Ctx) -> list[str]:
+    venv = ROOT / ".venv-hdl" / "bin" / "python"
+    need(venv.exists(), f"{venv} missing: run 'make venv' (the Hdl21 venv)")
+    p = run([str(venv), "hdl/netlist.py", "--check"], check=False)
+    need(p.returncode == 0, f"hdl/cells.json differs from the Hdl21 modules:\n{p.stdout}{p.stderr}")
+    return ["hdl/cells.json equals the Hdl21 modules (schematics from Hdl21 via .venv-hdl)"]
+
+
+def s_views(ctx: Ctx) -> list[str]:
+    from .views import build_views
+    out = ctx.views
+    if out.exists():
+        shutil.rmtree(out)
+    logs: list[str] = []
+    r = build_views(out, ctx.workers, log=logs.append)
+    from .lef import parse_lef
+    m = parse_lef((out / "lef" / "skald.lef").read_text())
+    for name, v in sorted(m.items()):
+        w, h = v["size"]
+        logs.append(f"{name}: {w:g} x {h:g} um = {w * h:.4f} um2")
+    logs += [f"{k}: {v:.1f} s" for k, v in r["times"].items()]
+    return logs
+
+
+def s_drc_cells(ctx: Ctx) -> list[str]:
+    from .drc import run_drc
+    lines, bad = [], []
+    for cell in (CELL, FILL):
+        r = run_drc(ctx.views / "cells" / cell / f"{cell}.gds", cell, ctx.out / "drc" / cell)
+        lines.append(r.summary())
+        if not r.ok:
+            bad.append(cell)
+    need(not bad, "\n".join(lines))
+    return lines
+
+
+def s_drc_array(ctx: Ctx) -> list[str]:
+    from .array import array_cdl, make_array, subckt_ports
+    from .drc import run_drc
+    from .layout import write_atomic
+    d = ctx.out / "array"
+    d.mkdir(parents=True, exist_ok=True)
+    ly, top, placed, rails = make_array(ctx.views / "gds" / "skald.gds", [CELL], FILL, 3, 2)
+    gds = d / "skald_array.gds"
+    write_atomic(ly, gds, top.cell_index())
+    cdls = {n: ctx.views / "cells" / n / f"{n}.cdl" for n in (CELL, FILL)}
+    ports = {n: subckt_ports(cdls[n], n) for n in cdls}
+    (d / "skald_array.cdl").write_text(array_cdl(placed, rails, 2, cdls, ports))
+    r = run_drc(gds, "skald_array", ctx.out / "drc" / "array")
+    need(r.ok, r.summary())
+    n_c2 = sum(1 for _, n in placed if n == CELL)
+    return [f"array: 2 rows (second flipped), {n_c2} x {CELL} with {FILL} between, "
+            f"{len(placed)} instances", r.summary()]
+
+
+def s_lvs(ctx: Ctx) -> list[str]:
+    from .lvs import run_lvs
+    from .nodevice import check as nodev
+    lines, bad = [], []
+    r = run_lvs(ctx.views / "cells" / CELL / f"{CELL}.gds", ctx.views / "cells" / CELL / f"{CELL}.cdl",
+                CELL, ctx.out / "lvs" / CELL)
+    lines.append(r.summary() + " (kit deck, deep mode, against the Hdl21 CDL)")
+    bad += [] if r.ok else [CELL]
+    d = ctx.out / "array"
+    r = run_lvs(d / "skald_array.gds", d / "skald_array.cdl", "skald_array", ctx.out / "lvs" / "array")
+    lines.append(r.summary() + " (abutment array, fills included)")
+    bad += [] if r.ok else ["array"]
+    probs = nodev(ctx.views / "cells" / FILL / f"{FILL}.gds", FILL)
+    lines.append(f"{FILL}: stated no-logic check (no transistor, VDD and VSS apart): "
+                 + ("OK" if not probs else "; ".join(probs)))
+    bad += probs
+    need(not bad, "\n".join(lines))
+    return lines
+
+
+def s_postlayout(ctx: Ctx) -> list[str]:
+    from .views import lib_name
+    out = ctx.out / "post"
+    libs = {k: ctx.views / "lib" / f"{lib_name(k)}.lib" for k in ("typ", "slow")}
+    cmd = [PY, "-m", "skald.postlayout", "--out", str(out), "--cells", str(ctx.views / "cells"),
+           "--workers", str(ctx.workers),
+           "--model-lib", f"typ={libs['typ']}", "--model-lib", f"slow={libs['slow']}",
+           "--resim-lib", str(libs["typ"])]
+    p = run(cmd, check=False)
+    keep = [l for l in p.stdout.splitlines()
+            if l.startswith(("stimulus check", "re-sim", "postlayout:"))]
+    if p.returncode:
+        raise StepFail("\n".join(keep) + "\n" + p.stdout[-3000:] + p.stderr[-3000:])
+    rep = (out / f"{CELL}_delays.md").read_text().splitlines()
+    return keep + [f"report {out / (CELL + '_delays.md')}:"] + rep
+
+
+def s_consistency(ctx: Ctx) -> list[str]:
+    from .lef import check_pins_on_shapes
+    from .liberty import compare_files
+    from .postlayout import resim_check, resim_text
+    from .verilog_model import library_models
+    from .views import lib_name
+    lines, bad = [], []
+    lef_new, lef_old = ctx.views / "lef" / "skald.lef", ROOT / "lef" / "skald.lef"
+    same = lef_old.is_file() and lef_old.read_bytes() == lef_new.read_bytes()
+    lines.append(f"committed lef/skald.lef equals the regenerated one: {'yes' if same else 'NO'}")
+    bad += [] if same else ["lef"]
+    probs = check_pins_on_shapes(lef_old, ctx.views / "gds" / "skald.gds") if lef_old.is_file() else ["no LEF"]
+    lines.append(f"committed LEF pins lie on drawn pin metal: {'yes' if not probs else '; '.join(probs)}")
+    bad += probs
+    for k in ("typ", "slow"):
+        name = f"{lib_name(k)}.lib"
+        old = ROOT / "lib" / name
+        diffs = compare_files(old, ctx.views / "lib" / name) if old.is_file() else [f"lib/{name} missing"]
+        lines.append(f"committed lib/{name} within 1 % / 0.5 ps of the regenerated one: "
+                     + ("yes" if not diffs else "NO: " + "; ".join(diffs[:5])))
+        bad += diffs
+    v_old = ROOT / "verilog" / "skald.v"
+    v_new = library_models(ROOT / "lib" / f"{lib_name('typ')}.lib")
+    okv = v_old.is_file() and v_old.read_text() == v_new
+    lines.append(f"committed verilog/skald.v equals the model written from the committed typ Liberty: "
+                 f"{'yes' if okv else 'NO'}")
+    bad += [] if okv else ["verilog"]
+    r = resim_check(ctx.views / "cells" / CELL / f"{CELL}_pex.spice", ROOT / "lib" / f"{lib_name('typ')}.lib",
+                    ctx.out / "resim")
+    lines.append(resim_text(r))
+    bad += [] if r["ok"] else ["resim"]
+    need(not bad, "\n".join(lines))
+    return lines
+
+
+def s_sta(ctx: Ctx) -> list[str]:
+    from .views import lib_name
+    d = ctx.out / "sta"
+    d.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for k in ("typ", "slow"):
+        lib = ROOT / "lib" / f"{lib_name(k)}.lib"
+        tcl = d / f"sta_{k}.tcl"
+        tcl.write_text("\n".join([
+            f"read_liberty {lib}",
+            f"read_verilog {ROOT / 'flow' / 'skald_c2_tree.v'}",
+            "link_design skald_c2_tree",
+            "set_input_delay 0 [all_inputs]",
+            "set_output_delay 0 [all_outputs]",
+            "set_load 0.008 [all_outputs]",
+            "set_input_transition 0.08 [all_inputs]",
+            "report_checks -unconstrained -fields {slew cap} -digits 4",
+            "exit", ""]))
+        p = run(["sta", "-no_init", "-exit", str(tcl)], cwd=d, check=False)
+        (d / f"sta_{k}.log").write_text(p.stdout + p.stderr)
+        err = [l for l in (p.stdout + p.stderr).splitlines() if l.startswith(("Error", "Warning"))]
+        arr = [l for l in p.stdout.splitlines() if "data arrival time" in l]
+        need(p.returncode == 0 and not err and arr,
+             f"sta ({k}) failed or warned:\n" + "\n".join(err) + p.stdout[-2000:])
+        lines.append(f"OpenSTA {k}: read {lib.name}, path arrival {arr[0].split()[0]} ns "
+                     f"(report in {d / f'sta_{k}.log'})")
+    return lines
+
+
+def s_flow(ctx: Ctx) -> list[str]:
+    out = ctx.out / "flow"
+    p = run([PY, "-m", "skald.flow", "--out", str(out), "--views", str(ctx.views)], check=False)
+    (ctx.out / "flow.stdout.log").write_text(p.stdout + p.stderr)
+    keep = [l for l in p.stdout.splitlines() if l.strip()][-25:]
+    if p.returncode:
+        raise StepFail("\n".join(keep) + "\n" + p.stderr[-3000:])
+    return keep
+
+
+def s_xor(ctx: Ctx) -> list[str]:
+    from .xor_kit import compare
+    n, hits = compare(ctx.views / "gds" / "skald.gds")
+    need(n > 0, "XOR compared nothing")
+    need(not hits, "cells equal to kit cells: " + ", ".join(f"{a}=={b}" for a, b in hits))
+    return [f"XOR (Activ, GatPoly, Metal1) of every Skald cell against every sg13g2_stdcell cell: "
+            f"{n} pairs, none equal"]
+
+
+def s_damage(ctx: Ctx) -> list[str]:
+    from . import damage as D
+    from .drc import run_drc
+    from .lef import check_pins_on_shapes
+    from .liberty import compare_files
+    from .lvs import run_lvs
+    from .views import lib_name
+    from .xor_kit import equal, _regions
+    import klayout.db as kdb
+    d = D.fresh(ctx.out / "damage")
+    gds = ctx.views / "cells" / CELL / f"{CELL}.gds"
+    cdl = ctx.views / "cells" / CELL / f"{CELL}.cdl"
+    stick = ROOT / "cells" / f"{CELL}.stick"
+    res: list[D.Outcome] = []
+
+    f = D.m1_spacing_cut(gds, CELL, d / "m1_spacing" / f"{CELL}.gds")
+    r = run_drc(f, CELL, d / "m1_spacing" / "drc")
+    res.append(D.Outcome("Metal1 spacing cut below rule", "kit DRC", r.counts.get("M1.b", 0) > 0,
+                         r.summary().splitlines()[0]))
+    for name, make in (
+            ("only contact of gate A removed", lambda o: D.only_contact_removed(gds, CELL, stick, "A", o)),
+            ("inner node Xn cut", lambda o: D.inner_node_cut(gds, CELL, stick, "Xn", o)),
+            ("inputs A and B swapped", lambda o: D.swap_labels(gds, CELL, "A", "B", o))):
+        sub = d / name.split()[0] / name.replace(" ", "_")
+        f = make(sub / f"{CELL}.gds")
+        r = run_lvs(f, cdl, CELL, sub / "lvs")
+        res.append(D.Outcome(name, "kit LVS", not r.ok, r.summary()))
+    lef = ROOT / "lef" / "skald.lef"
+    f = D.lef_pin_moved(lef, CELL, "A", d / "lef" / "skald.lef")
+    probs = check_pins_on_shapes(f, ctx.views / "gds" / "skald.gds")
+    res.append(D.Outcome("LEF pin A moved off its shape", "LEF pin check", bool(probs),
+                         probs[0] if probs else "no problem found"))
+    lib = ROOT / "lib" / f"{lib_name('typ')}.lib"
+    f = D.liberty_delay_halved(lib, CELL, d / "lib" / lib.name)
+    diffs = compare_files(lib, f)
+    res.append(D.Outcome("Liberty delay halved", "Liberty check", bool(diffs),
+                         diffs[0] if diffs else "no difference found"))
+    # the XOR test must see a kit cell equal to itself
+    from .kit import stdcell_gds
+    kly = kdb.Layout()
+    kly.read(str(stdcell_gds()))
+    kc = kly.cell("sg13g2_inv_1")
+    res.append(D.Outcome("kit cell against itself", "XOR check", equal(_regions(kly, kc), _regions(kly, kc)),
+                         "sg13g2_inv_1 reported equal to itself"))
+    lines = [o.line() for o in res]
+    need(all(o.caught for o in res), "\n".join(lines))
+    return lines
+
+
+def s_nokit(ctx: Ctx) -> list[str]:
+    empty = ctx.out / "nokit_root"
+    empty.mkdir(parents=True, exist_ok=True)
+    lines = []
+    gds = ctx.views / "cells" / CELL / f"{CELL}.gds"
+    for mod, args in (("skald.drc", [str(gds), "--top", CELL, "--run-dir", str(ctx.out / "nokit" / "drc")]),
+                      ("skald.lvs", [str(gds), str(gds.with_suffix(".cdl")), "--top", CELL,
+                                     "--run-dir", str(ctx.out / "nokit" / "lvs")]),
+                      ("skald.pex", [str(gds), "--cell", CELL, "-o", str(ctx.out / "nokit" / "x.spice")])):
+        p = run([PY, "-m", mod] + args, env={"PDK_ROOT": str(empty)}, check=False)
+        msg = (p.stdout + p.stderr).strip().splitlines()
+        ok = p.returncode != 0 and any("nokit" in m for m in msg)
+        lines.append(f"{mod} with an empty PDK_ROOT: exit {p.returncode}, "
+                     f"{'says nokit' if ok else 'DOES NOT say nokit'}")
+        need(ok, "\n".join(lines + msg[-5:]))
+    return lines
+
+
+STEPS = [
+    Step("kit", "kit and tools present", s_kit),
+    Step("views", "build every cell and view from source (layout, CDL, LEF, PEX, Liberty, Verilog)",
+         s_views, ("kit",)),
+    Step("drc", "kit DRC --no_density on each cell", s_drc_cells, ("views",)),
+    Step("drc-array", "kit DRC on the abutment array", s_drc_array, ("views",)),
+    Step("lvs", "kit LVS against the Hdl21 schematic", s_lvs, ("drc-array",)),
+    Step("postlayout", "extracted cell vs Verilog model at typ and slow; delays beside schematic",
+         s_postlayout, ("views",)),
+    Step("consistency", "committed LEF/Liberty/Verilog vs regenerated; one arc re-simulated",
+         s_consistency, ("views",)),
+    Step("sta", "OpenSTA reads the Liberty and reports a path", s_sta, ("kit",)),
+    Step("flow", "OpenROAD block of our cells; merged GDS DRC and LVS", s_flow, ("views",)),
+    Step("xor", "no cell equals a kit cell (XOR Activ/GatPoly/Metal1)", s_xor, ("views",)),
+    Step("damage", "damaged copies caught", s_damage, ("views",)),
+    Step("nokit", "a missing kit says nokit", s_nokit, ("views",)),
+    Step("hdl", "Hdl21 schematics match their snapshot", s_netlist_snapshot, ()),
+    Step("unit", "unit tests (pytest tests/)", s_unit, ("kit",)),
+]
+
+
+def execute(steps: list[Step], ctx: Ctx) -> bool:
+    by = {s.name: s for s in steps}
+    pending = list(steps)
+    running = {}
+    with ThreadPoolExecutor(max_workers=ctx.workers) as ex:
+        while pending or running:
+            for s in list(pending):
+                if len(running) >= ctx.workers:
+                    break
+                dep_state = [by[d].ok for d in s.deps if d in by]
+                if any(x is False for x in dep_state):
+                    s.ok = False
+                    s.lines = ["not run: a step it needs failed"]
+                    pending.remove(s)
+                    say(s.name, "not run: a step it needs failed")
+                    continue
+                if all(x is True for x in dep_state):
+                    pending.remove(s)
+                    say(s.name, f"start: {s.title}")
+                    running[ex.submit(_run_step, s, ctx)] = s
+            if not running:
+                if pending:
+                    continue
+                break
+            done, _ = wait(list(running), return_when=FIRST_COMPLETED)
+            for fut in done:
+                running.pop(fut)
+    return all(s.ok for s in steps)
+
+
+def _run_step(s: Step, ctx: Ctx):
+    t0 = time.monotonic()
+    try:
+        s.lines = s.fn(ctx)
+        s.ok = True
+    except StepFail as e:
+        s.ok, s.lines = False, str(e).splitlines()
+    except Exception as e:  # a crash is a failure, with its trace
+        s.ok = False
+        s.lines = [f"{type(e).__name__}: {e}"] + traceback.format_exc().splitlines()[-12:]
+    s.seconds = time.monotonic() - t0
+    say(s.name, ("PASS" if s.ok else "FAIL") + f" ({s.seconds:.1f} s)\n" + "\n".join(s.lines))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--workers", type=int, default=2)
+    ap.add_argument("--out", default=str(ROOT / "build" / "ci"))
+    ap.add_argument("--only", nargs="*", help="run only these steps (their needs must pass too)")
+    a = ap.parse_args(argv)
+    ctx = Ctx(Path(a.out).resolve(), a.workers)
+    ctx.out.mkdir(parents=True, exist_ok=True)
+    os.environ["OMP_NUM_THREADS"] = "1"
+    unmet = (ROOT / "UNMET.md").read_text()
+    print(unmet, flush=True)
+    steps = STEPS
+    if a.only:
+        want = set(a.only)
+        grow = True
+        while grow:
+            grow = False
+            for s in STEPS:
+                if s.name in want:
+                    for d in s.deps:
+                        if d not in want:
+                            want.add(d)
+                            grow = True
+        steps = [s for s in STEPS if s.name in want]
+    t0 = time.monotonic()
+    ok = execute(steps, ctx)
+    total = time.monotonic() - t0
+    print("\n==== Skald CI summary ====")
+    for s in steps:
+        res = "PASS" if s.ok else "FAIL"
+        print(f"{res}  {s.seconds:7.1f} s  {s.name:<12} {s.title}")
+    print(f"wall time {total:.1f} s ({total / 60:.1f} min) with {ctx.workers} workers")
+    print("\n" + unmet)
+    print("CI:", "GREEN" if ok else "RED")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,128 @@
+"""Every view of every cell, into build/:
+
+    python3 -m skald.views --out build [--workers 2] [--install]
+
+1. layout, CDL and ngspice netlists, library GDS and LEF (skald.build);
+2. Magic extraction (C mode) of every cell with devices;
+3. characterization of the extracted netlists at typ and slow (skald.char);
+4. one Liberty per corner (build/lib/skald_<corner>.lib), fill cells included;
+5. the Verilog model with specify delays from the typ Liberty (build/verilog/skald.v).
+
+--install copies the regenerated LEF, Liberty and Verilog over the committed
+ones (lef/, lib/, verilog/); CI checks that they agree.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from . import build as B
+from . import liberty
+from .char.cells import KINDS
+from .char.characterize import Characterizer
+from .char.corners import CORNERS
+from .lef import parse_lef
+from .pex import extract
+from .stick import StickError, parse
+from .verilog_model import library_models
+
+ROOT = B.ROOT
+CORNER_NAMES = ("typ", "slow")
+SLEWS = [0.02, 0.08, 0.32]       # ns (20-80 %)
+LOADS_FF = [2.0, 8.0, 32.0]
+# logic kind of each cell with devices (skald.char.cells.KINDS)
+KIND = {"skald_c2": "c_element"}
+
+
+def lib_name(corner: str) -> str:
+    return CORNERS[corner].lib_name
+
+
+def areas(lef: Path) -> dict[str, float]:
+    m = parse_lef(lef.read_text(), str(lef))
+    return {name: round(v["size"][0] * v["size"][1], 6) for name, v in m.items()}
+
+
+def logic_cells(cells) -> list[str]:
+    return [c for c in cells if parse(B.stick_path(c)).kinds]
+
+
+def build_views(out: Path, workers: int, log=print) -> dict:
+    t = {}
+    t0 = time.monotonic()
+    cells = B.all_cells()
+    for c in cells:
+        B.build_cell(c, out)
+    B.build_library(cells, out)
+    t["layout, netlists, LEF"] = time.monotonic() - t0
+    area = areas(out / "lef" / "skald.lef")
+    chars: dict[str, dict] = {c: {} for c in CORNER_NAMES}
+    for c in logic_cells(cells):
+        if c not in KIND:
+            raise SystemExit(f"error: no characterization kind for {c}; add it to skald/views.py KIND")
+        t0 = time.monotonic()
+        d = out / "cells" / c
+        net = extract(d / f"{c}.gds", c, d / f"{c}_pex.spice", run_root=out / "pex")
+        log(f"{c}: extracted {len(net.devices)} devices, {len(net.nonzero_caps)} caps")
+        t[f"extract {c}"] = time.monotonic() - t0
+        t0 = time.monotonic()
+        ch = Characterizer(d / f"{c}_pex.spice", c, KINDS[KIND[c]], SLEWS, LOADS_FF,
+                           out_dir=out / "char", workers=workers)
+        paths = ch.run([CORNERS[k] for k in CORNER_NAMES])
+        for k, p in paths.items():
+            chars[k][c] = json.loads(Path(p).read_text())
+        t[f"characterize {c}"] = time.monotonic() - t0
+    fills = {c: area[c] for c in cells if c not in KIND}
+    (out / "lib").mkdir(parents=True, exist_ok=True)
+    libs = {}
+    for k in CORNER_NAMES:
+        text = liberty.write_liberty(list(chars[k].values()), {c: area[c] for c in chars[k]}, fills,
+                                     corner=CORNERS[k].as_dict())
+        p = out / "lib" / f"{lib_name(k)}.lib"
+        p.write_text(text)
+        libs[k] = p
+    vdir = out / "verilog"
+    vdir.mkdir(parents=True, exist_ok=True)
+    (vdir / "skald.v").write_text(library_models(libs["typ"]))
+    return {"libs": libs, "times": t}
+
+
+def install(out: Path):
+    pairs = [(out / "lef" / "skald.lef", ROOT / "lef" / "skald.lef"),
+             (out / "verilog" / "skald.v", ROOT / "verilog" / "skald.v")]
+    pairs += [(out / "lib" / f"{lib_name(k)}.lib", ROOT / "lib" / f"{lib_name(k)}.lib")
+              for k in CORNER_NAMES]
+    for src, dst in pairs:
+        if not src.is_file():
+            raise SystemExit(f"error: {src} missing: run python3 -m skald.views first")
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(src, dst)
+        print(f"installed {dst.relative_to(ROOT)}")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default=str(ROOT / "build"))
+    ap.add_argument("--workers", type=int, default=2)
+    ap.add_argument("--install", action="store_true", help="only copy build views over the committed ones")
+    a = ap.parse_args(argv)
+    out = Path(a.out).resolve()
+    if a.install:
+        install(out)
+        return 0
+    try:
+        r = build_views(out, a.workers)
+    except StickError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    for k, v in r["times"].items():
+        print(f"  {k}: {v:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,128 @@
+"""Tests of the Magic extraction (skald.pex) and the post-layout checks
+(skald.postlayout) of skald_c2: device and cap counts, the 'nokit' error,
+the stimulus check of the extracted netlist against the Verilog model at typ
+and slow, and the one-arc re-simulation check (passes on the true Liberty,
+flags a copy whose A->Q cell_rise values are halved).
+
+The cell is built from source into a temporary folder (python3 -m
+skald.build --out TMP skald_c2); the extracted netlist is characterized once
+per session (2 corners, 3x3, 2 workers).
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from skald import liberty, pex
+from skald.kit import NoKit
+from skald.postlayout import (CELL, LOADS_FF, SLEWS, bilinear, characterize, lef_area,
+                              resim_check, stimulus_checks, write_libs)
+from skald.char.cells import C_ELEMENT
+
+ROOT = Path(__file__).resolve().parent.parent
+WORKERS = 2
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    r = subprocess.run([sys.executable, "-m", "skald.build", "--out", str(out), CELL],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    gds = out / "cells" / CELL / f"{CELL}.gds"
+    assert gds.is_file()
+    return out
+
+
+@pytest.fixture(scope="session")
+def extracted(built, tmp_path_factory):
+    wd = tmp_path_factory.mktemp("pex")
+    sp = wd / f"{CELL}_pex.spice"
+    net = pex.extract(built / "cells" / CELL / f"{CELL}.gds", CELL, sp, run_root=wd / "runs")
+    return {"net": net, "spice": sp, "dir": wd}
+
+
+@pytest.fixture(scope="session")
+def ext_libs(extracted, built):
+    wd = extracted["dir"]
+    data = characterize(extracted["spice"], CELL, C_ELEMENT, wd / "char", WORKERS,
+                        ["typ", "slow"])
+    area = lef_area(CELL, built / "lef" / "skald.lef")
+    return write_libs(data, area, wd / "lib", "extracted")
+
+
+def test_extraction_devices_and_caps(extracted, built):
+    net = extracted["net"]
+    assert len(net.devices) == 8
+    assert len(net.devices) == pex.count_schematic_devices(
+        built / "cells" / CELL / f"{CELL}.spice", CELL)
+    assert {d.model for d in net.devices} == {"sg13_lv_nmos", "sg13_lv_pmos"}
+    assert len(net.nonzero_caps) > 0
+    assert {p.upper() for p in net.ports} >= {"A", "B", "Q", "VDD", "VSS"}
+    assert net.node_cap("Q") > 0
+    drv = net.driver_gate_nodes()
+    assert len(drv) == 1 and net.node_cap(drv[0]) > 0   # the xn node
+    text = extracted["spice"].read_text()
+    assert re.search(rf"^\.subckt {CELL} ", text, re.M | re.I)
+    assert not list(extracted["spice"].parent.glob(".*.tmp*"))   # atomic write left nothing
+
+
+def test_nokit(tmp_path, monkeypatch, built):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(empty))
+    gds = built / "cells" / CELL / f"{CELL}.gds"
+    out = tmp_path / "x.spice"
+    with pytest.raises(NoKit, match="nokit"):
+        pex.extract(gds, CELL, out, run_root=tmp_path / "runs")
+    assert not out.exists()
+    r = subprocess.run([sys.executable, "-m", "skald.pex", str(gds), "--cell", CELL,
+                        "-o", str(out), "--run-root", str(tmp_path / "runs")],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode != 0 and "nokit" in r.stderr
+
+
+def test_stimulus_on_extracted(extracted, ext_libs):
+    res = stimulus_checks(extracted["spice"], ext_libs, extracted["dir"], WORKERS)
+    assert set(res) == {"typ", "slow"}
+    for c, r in res.items():
+        assert r["ok"], f"{c}: {r['msg']}"
+
+
+def _halve_a_cell_rise(text: str) -> str:
+    """Copy of a Skald Liberty text with the A->Q cell_rise values halved."""
+    m = re.search(r'related_pin : "A";', text)
+    assert m
+    t = re.compile(r"(cell_rise \([^)]*\) \{.*?values \()(.*?)(\);)", re.S)
+    mm = t.search(text, m.end())
+    assert mm
+    halved = re.sub(r"\d+\.?\d*(?:[eE][-+]?\d+)?",
+                    lambda x: f"{float(x.group(0)) / 2:.7g}", mm.group(2))
+    return text[:mm.start(2)] + halved + text[mm.end(2):]
+
+
+def test_resim_true_and_damaged(extracted, ext_libs, tmp_path):
+    good = ext_libs["typ"]
+    r = resim_check(extracted["spice"], good, tmp_path / "good")
+    assert r["ok"], r
+    assert r["index"] == [0, 2] and r["arc"] == "A->Q cell_rise"
+    bad = tmp_path / "damaged.lib"
+    bad.write_text(_halve_a_cell_rise(good.read_text()))
+    lib = liberty.read_liberty(bad)   # still a valid Liberty file
+    assert lib.args
+    r2 = resim_check(extracted["spice"], bad, tmp_path / "bad")
+    assert abs(r2["lib_ns"] - r["lib_ns"] / 2) < 1e-6
+    assert not r2["ok"], r2
+
+
+def test_bilinear():
+    i1, i2 = [0.0, 1.0], [0.0, 2.0]
+    vals = [[0.0, 2.0], [1.0, 3.0]]
+    assert bilinear(i1, i2, vals, 0.5, 1.0) == pytest.approx(1.5)
+    assert bilinear(i1, i2, vals, 1.0, 2.0) == pytest.approx(3.0)
+    assert bilinear(i1, i2, vals, 2.0, 0.0) == pytest.approx(2.0)   # linear extrapolation
+    assert SLEWS[1] == 0.08 and LOADS_FF[1] == 8.0
