@@ -56,6 +56,16 @@ MACRO skald_c2
         RECT 0 4.82 4.32 5.26 ;
         RECT 0.335 3.13 0.595 4.82 ;
         RECT 2.345 3.49 2.605 4.82 ;
+      LAYER Via1 ;
+        RECT 0.145 4.945 0.335 5.135 ;
+        RECT 0.625 4.945 0.815 5.135 ;
+        RECT 1.105 4.945 1.295 5.135 ;
+        RECT 1.585 4.945 1.775 5.135 ;
+        RECT 2.065 4.945 2.255 5.135 ;
+        RECT 2.545 4.945 2.735 5.135 ;
+        RECT 3.025 4.945 3.215 5.135 ;
+        RECT 3.505 4.945 3.695 5.135 ;
+        RECT 3.985 4.945 4.175 5.135 ;
       LAYER Metal2 ;
         RECT -0.1 2.73 0.1 4.84 ;
         RECT -0.1 4.84 4.22 5.24 ;
@@ -71,6 +81,16 @@ MACRO skald_c2
         RECT 0 -0.22 4.32 0.22 ;
         RECT 0.335 0.22 0.595 1.19 ;
         RECT 2.345 0.22 2.605 1.19 ;
+      LAYER Via1 ;
+        RECT 0.145 -0.095 0.335 0.095 ;
+        RECT 0.625 -0.095 0.815 0.095 ;
+        RECT 1.105 -0.095 1.295 0.095 ;
+        RECT 1.585 -0.095 1.775 0.095 ;
+        RECT 2.065 -0.095 2.255 0.095 ;
+        RECT 2.545 -0.095 2.735 0.095 ;
+        RECT 3.025 -0.095 3.215 0.095 ;
+        RECT 3.505 -0.095 3.695 0.095 ;
+        RECT 3.985 -0.095 4.175 0.095 ;
       LAYER Metal2 ;
         RECT -0.1 -0.2 4.22 0.2 ;
         RECT -0.1 0.2 0.1 2.31 ;
@@ -108,6 +128,8 @@ MACRO skald_fill_1
     PORT
       LAYER Metal1 ;
         RECT 0 4.82 0.48 5.26 ;
+      LAYER Via1 ;
+        RECT 0.145 4.945 0.335 5.135 ;
       LAYER Metal2 ;
         RECT -0.1 2.73 0.1 4.84 ;
         RECT -0.1 4.84 0.58 5.24 ;
@@ -121,6 +143,8 @@ MACRO skald_fill_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 0.48 0.22 ;
+      LAYER Via1 ;
+        RECT 0.145 -0.095 0.335 0.095 ;
       LAYER Metal2 ;
         RECT -0.1 -0.2 0.58 0.2 ;
         RECT -0.1 0.2 0.1 2.31 ;

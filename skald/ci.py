@@ -255,7 +255,12 @@ def s_sta(ctx: Ctx) -> list[str]:
 
 def s_flow(ctx: Ctx) -> list[str]:
     out = ctx.out / "flow"
-    p = run([PY, "-m", "skald.flow", "--out", str(out), "--views", str(ctx.views)], check=False)
+    from .views import lib_name
+    v = ctx.views
+    p = run([PY, "-m", "skald.flow", "--out", str(out), "--lef", str(v / "lef" / "skald.lef"),
+             "--gds", str(v / "gds" / "skald.gds"), "--cells", str(v / "cells"),
+             "--lib", str(v / "lib" / f"{lib_name('typ')}.lib"),
+             "--slow-lib", str(v / "lib" / f"{lib_name('slow')}.lib")], check=False)
     (ctx.out / "flow.stdout.log").write_text(p.stdout + p.stderr)
     keep = [l for l in p.stdout.splitlines() if l.strip()][-25:]
     if p.returncode:

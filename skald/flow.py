@@ -8,7 +8,8 @@ Steps (each timed):
             SkaldSite rows, tracks, PDN, no buffers/ties/taps (see flow/README.md)
   synth .. finish   ORFS make targets on flow/config.mk (fresh results every run)
   cdl       write_cdl -include_fillers -masters <our cell CDLs> from 6_final.odb
-  labels    copy of 6_final.gds with pin text on the kit's text datatype (25)
+  labels    copy of 6_final.gds named <top>.gds; pin text on datatype 25 (moved
+            from 16 if needed), every port labelled
   drc       kit DRC (skald.drc, --no_density) on the merged GDS
   lvs       kit LVS (skald.lvs, deep mode) of that GDS against the CDL
   sta       OpenSTA: our Liberty + routed netlist (+ SPEF) -> report_checks
@@ -40,6 +41,7 @@ SITE_W = 0.48
 M_H_PITCH = 0.42           # Metal1/3/5 (horizontal)
 M_V_PITCH = 0.48           # Metal2/4 (vertical)
 RAIL_W = 0.44              # Metal1 VDD/VSS rails of the template
+FILL_CELL = "skald_fill_1"
 BAR_W = 0.40               # Metal2 cage bars over the rails
 
 MAKE_STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
@@ -102,7 +104,12 @@ export PRE_RESIZE_TCL ?= $(PLATFORM_DIR)/no_buffering.tcl
 # by a check that no clock has a real source (Skald blocks are asynchronous;
 # their SDC clocks are virtual).
 export PRE_CTS_TCL ?= $(PLATFORM_DIR)/no_cts.tcl
-export PRE_GLOBAL_ROUTE_TCL ?= $(PLATFORM_DIR)/no_buffering.tcl
+# pre_grt.tcl also places the fill cells BEFORE routing: skald_fill_1 carries
+# the Metal2 cage (posts at x = 0.48 k, the Metal2 track positions, and bars on
+# the rails).  Filled after routing (ORFS's default), a Metal2 wire routed
+# through an empty site is later shorted by a fill cell's post or bar (seen:
+# LVS short VDD/VSS/a4/a8).  Placed first, the router sees the cage.
+export PRE_GLOBAL_ROUTE_TCL ?= $(PLATFORM_DIR)/pre_grt.tcl
 
 # ---- floorplan ----
 export PLACE_SITE = {site}
@@ -199,6 +206,14 @@ proc repair_design_helper { } {
 }
 """
 
+PRE_GRT = """\
+# Skald: no repair (no buffers); fill the rows before routing, so that the
+# router sees the fill cells' Metal2 cage (FILL_CELLS is not visible here).
+source [file join [file dirname [info script]] no_buffering.tcl]
+filler_placement {fill}
+check_placement
+"""
+
 NO_CTS = """\
 # Skald has no clock buffer: no clock tree can be built.  A block whose
 # clocks are all virtual needs none; a real clock source is an error.
@@ -245,6 +260,7 @@ def make_platform(out: Path, lef: Path, gds: Path, typ_lib: Path, slow_lib: Path
     (dst / "cells_latch.v").write_text(LATCH)
     (dst / "no_buffering.tcl").write_text(NO_BUFFERING)
     (dst / "no_cts.tcl").write_text(NO_CTS)
+    (dst / "pre_grt.tcl").write_text(PRE_GRT.format(fill=FILL_CELL))
     # the kit's minimal ORFS DRC deck is not used (sign-off is the kit deck)
     return dst
 

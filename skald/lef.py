@@ -89,12 +89,22 @@ def macro_text(ly: db.Layout, cell: db.Cell, directions: dict[str, str]) -> str:
         if name in POWER:
             L.append("    SHAPE ABUTMENT ;")
         L.append("    PORT")
-        for lname in ("Metal1", "Metal2"):
-            reg = pins[name].get(lname)
+        for lname in ("Metal1", "Via1", "Metal2"):
+            if lname == "Via1":
+                # the cell's own cuts between this pin's Metal1 and Metal2 (the rail-to-cage
+                # vias): declared so that a power grid does not drop cuts on top of them
+                m1, m2 = pins[name].get("Metal1"), pins[name].get("Metal2")
+                if m1 is None or m2 is None:
+                    continue
+                v1 = db.Region(cell.begin_shapes_rec(ly.layer(*T.L["Via1"])))
+                reg = v1.inside(m1).inside(m2)
+            else:
+                reg = pins[name].get(lname)
             if reg is None or reg.is_empty():
                 continue
-            used[lname] += reg
-            L.append(f"      LAYER {LEF_LAYER[lname]} ;")
+            if lname in used:
+                used[lname] += reg
+            L.append(f"      LAYER {lname} ;")
             for r in _rects(reg):
                 L.append("        RECT " + " ".join(_um(v) for v in r) + " ;")
         L.append("    END")
@@ -195,7 +205,10 @@ def check_pins_on_shapes(lef_path: Path, gds: Path) -> list[str]:
         pins = cell_pins(ly, cell)
         for pin, layers in m["pins"].items():
             for lname, rects in layers.items():
-                drawn = pins.get(pin, {}).get(lname, db.Region())
+                if lname == "Via1":
+                    drawn = db.Region(cell.begin_shapes_rec(ly.layer(*T.L["Via1"])))
+                else:
+                    drawn = pins.get(pin, {}).get(lname, db.Region())
                 for r in rects:
                     b = db.Region(db.Box(*[int(round(v * 1000)) for v in r]))
                     if not (b - drawn).is_empty():

@@ -47,7 +47,10 @@ def run_lvs(gds: Path, netlist: Path, top: str, run_dir: Path, extra: list[str] 
            f"--topcell={top}", "--run_mode=deep", f"--run_dir={run_dir}"] + extra
     p = subprocess.run(cmd, cwd=run_dir, env=kit_env(), capture_output=True, text=True)
     (run_dir / "run_lvs.stdout.log").write_text(p.stdout + p.stderr)
-    log = run_dir / f"{top}.log"
+    # the deck names its log after the layout file; older kits after the top cell
+    log = run_dir / f"{gds.stem}.log"
+    if not log.is_file():
+        log = run_dir / f"{top}.log"
     if not log.is_file():
         return LvsResult(top, run_dir, False, f"no deck log {log.name} (exit {p.returncode})")
     text = log.read_text(errors="replace")

@@ -1,0 +1,101 @@
+# Skald block flow (ORFS on IHP SG13G2)
+
+The block here is `skald_c2_tree.v`: a 16-input Muller C-element tree made of 15
+`skald_c2` cells (8 + 4 + 2 + 1). It is structural, so ORFS only copies it
+(`SYNTH_NETLIST_FILES`) and Yosys does no synthesis. The constraints are in
+`skald_c2_tree.sdc`: a virtual clock `vclk` (2 ns) with input and output
+delays, so that the input-to-output paths get timed. The design settings are
+in `config.mk`: die 80.64 um square, core 40.32 um square (8 rows x 84 sites),
+both on the 3.36 um grid, and `OR_SEED = 42`.
+
+## Run
+
+    python3 -m skald.build                       # GDS, LEF, cell CDLs
+    # Liberty: skald.char + skald.liberty write -> build/lib/skald_typ_1p20V_25C.lib
+    python3 -m skald.flow --out build/flow
+
+`skald.flow` prints the cell count, the core area, the DRC count, the LVS
+verdict, the worst STA path and the wall time of each step. It exits non-zero
+if any of these happens: a make step fails, an output is missing, a port has
+no label, the DRC finds any item or a deck does not complete, LVS does not
+match, or STA reports no path. It runs in about 3 minutes on 2 cores. The
+inputs can be changed with `--lef --gds --cells --lib --slow-lib`.
+
+Steps and outputs (everything goes under `--out`, which is outside git):
+
+| step | what | output |
+|---|---|---|
+| platform | copy of `$FLOW_HOME/platforms/ihp-sg13g2`, adapted (below) | `platform/` |
+| synth … finish | `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk PLATFORM_DIR=… WORK_HOME=… NUM_CORES=2 OR_SEED=42 <stage>`; old results are deleted first | `results/ihp-sg13g2/skald_c2_tree/base/6_final.{odb,gds,v,spef}`, `make/<stage>.log` |
+| cdl | `write_cdl -include_fillers -masters <cell CDLs>` from `6_final.odb`, then the cell subcircuits are appended to it | `lvs_in/skald_c2_tree.cdl` |
+| labels | copies `6_final.gds` to `lvs_in/skald_c2_tree.gds`. Pin text on datatype 16 is moved to 25 and 2 (this ORFS already writes 2 and 25, so nothing moves). It fails if any port lacks a datatype-25 label | `lvs_in/skald_c2_tree.gds` |
+| drc | `skald.drc` (kit `run_drc.py --no_density`), the same as `python3 -m skald.drc <gds> --top skald_c2_tree --run-dir <out>/drc` | `drc/` |
+| lvs | `skald.lvs` (kit `run_lvs.py --run_mode=deep`) | `lvs/` |
+| sta | `sta`: our typical Liberty, `6_final.v`, `6_final.sdc`, `6_final.spef`, `report_checks` | `sta_report_checks.txt` |
+
+The GDS copy is named after the top cell because the kit LVS names its log
+after the GDS file, and `skald.lvs` looks for `<top>.log`.
+
+## What the platform copy changes, and why
+
+`skald/flow.py` writes the copy at run time. No kit or ORFS file is
+committed.
+
+* **Nothing from the kit cell library is copied.** `lib/`, `gds/`, `cdl/` and
+  `verilog/` are left out, and of `lef/` only `sg13g2_tech.lef` is kept. So no
+  kit tie, buffer, tap or fill cell can get into the block. `config.mk` is
+  written fresh. It sets `SC_LEF` to `skald.lef`, the Liberty files to ours,
+  `GDS_FILES` to `skald.gds`, `CDL_FILE` to the cell CDLs, `PLACE_SITE` to
+  `SkaldSite` and `FILL_CELLS` to `skald_fill_1`. It leaves `TIEHI`, `TIELO`,
+  `MIN_BUF` and `ABC_DRIVER` unset.
+* **`make_tracks.tcl`:** horizontal layers (Metal1, 3, 5) get a 0.42 pitch,
+  which gives 12 tracks per 5.04 um row. Vertical layers (Metal2, 4) get a 0.48
+  pitch with offset 0, which is where the Metal2 pins are. TopMetal tracks are
+  as in the kit.
+* **`pdn.tcl`:** the grid has a TopMetal1/TopMetal2 ring and stripes, and
+  followpins over the rails, **on Metal2 (0.40 um, over the cage bars), not
+  Metal1**. Each cell already ties its 0.44 um Metal1 rails to the Metal2 bars
+  with a Via1 every 0.48 um.
+  * With Metal1 followpins and a Metal1-to-TopMetal1 connection, the PDN's
+    Via1 arrays under the stripes overlap those cell vias, and kit DRC reports
+    V1.a = 72 and V1.b = 38.
+  * pdngen will not accept followpins on both Metal1 and Metal2 without a
+    Metal1-Metal2 connection (PDN-0192).
+  * So the PDN connects Metal2 to TopMetal1, and the Metal1 rails are the
+    cells' own, joined by abutment. The rows are full because fill cells
+    close every gap.
+  * The stripe pitch is 20.16 um at offset 5.04, not the kit's 75.6 / 13.6.
+    With the kit values, a 40.32 um core fails with PDN-0185 (a pitch of
+    75.6 needs about 54 um). With 20.16, the core gets one VDD and one VSS
+    stripe on each TopMetal layer.
+* **`tapcell.tcl`:** only `cut_rows`. The Skald cells have their taps inside.
+* **`cells_latch.v`** is empty (Skald has no latch). **`cells_clkgate.v`** maps
+  `OPENROAD_CLKGATE` to a wire (Skald has no clock-gate cell).
+* **No buffers, ties or diodes in the library**, so these steps are turned off
+  or made no-ops:
+  * `no_buffering.tcl`, sourced by the `PRE_FLOORPLAN`, `PRE_RESIZE` and
+    `PRE_GLOBAL_ROUTE` hooks, replaces ORFS's `repair_timing_helper` and
+    `repair_design_helper` with a message. Otherwise `repair_timing` and
+    `repair_design` stop with RSZ-0022 "no buffers found".
+  * `no_cts.tcl` (the `PRE_CTS` hook) replaces `clock_tree_synthesis`, which
+    stops with RSZ-0110 because there is no clock buffer. The replacement
+    fails if any clock has a real source pin, and skips if all clocks are
+    virtual, as they are in Skald's asynchronous blocks.
+  * `DONT_BUFFER_PORTS=1` (no port buffers) and `GPL_TIMING_DRIVEN=0` (timing
+    mode calls `remove_buffers` and repair).
+  * `SKIP_REPAIR_TIE_FANOUT=1` (there is no tie cell), and
+    `SKIP_CTS_REPAIR_TIMING=1` and `SKIP_INCREMENTAL_REPAIR=1` (both need
+    buffers).
+  * `SKIP_ANTENNA_REPAIR=1`: there is no diode cell. The router's antenna
+    check still runs, and reports 0 net and 0 pin violations.
+* **Fill cells go in before routing.** `pre_grt.tcl` runs `filler_placement
+  skald_fill_1` ahead of global routing, and ORFS's own fill step after
+  routing then places 0. `skald_fill_1` carries the Metal2 cage, and its posts
+  sit at x = 0.48 k, which is exactly on the Metal2 tracks. When the fill went
+  in after routing (the ORFS default), the router had already run Metal2 wires
+  through empty sites and across rails. The fill posts and bars then shorted
+  them: one run's LVS merged VDD, VSS, a4 and a8 into one net.
+* `IO_PLACER_V/H` are Metal4 and Metal3. `CORE_MARGIN` is 20.16. The RC file,
+  `fastroute.tcl`, the `.lyt`/`.lyp`, `fill.json` and the RCX rules are the
+  kit's copies. The ORFS KLayout DRC deck is not used: sign-off is the kit
+  deck, run by `skald.drc`.
