@@ -58,9 +58,17 @@ def build_cell(cell: str, out: Path) -> Path:
     c, b = draw(st, ly)
     d = out / "cells" / cell
     gds = d / f"{cell}.gds"
-    write_atomic(ly, gds, c.cell_index())
     write_netlist(cell, "cdl", d / f"{cell}.cdl")
     write_netlist(cell, "spice", d / f"{cell}.spice")
+    # the layout's ports must be the schematic's, in the same order
+    from .array import subckt_ports
+    sch = subckt_ports(d / f"{cell}.cdl", cell)
+    if sch != st.ports:
+        gds.unlink(missing_ok=True)   # no layout of a cell whose ports disagree
+        raise StickError(st.path, st.ports_line, 1,
+                         f"ports {' '.join(st.ports)} differ from the schematic's "
+                         f"{' '.join(sch)} (hdl/skald_cells.py)")
+    write_atomic(ly, gds, c.cell_index())
     print(f"{cell}: {b.W / 1000:.2f} x 5.04 um")
     return gds
 

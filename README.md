@@ -46,3 +46,19 @@ pinned in `hdl/requirements.txt` (with their dependencies); they live in `.venv-
 made by `hdl/setup_venv.sh`. Hdl21 has no CDL writer and writes X-lines only, so the
 netlists are written from the Hdl21 modules by our plain writer (`skald/spice_writer.py`),
 which also works from the committed snapshot `hdl/cells.json` when the venv is absent.
+
+## What CI checks (`make test` -> `python3 -m skald.ci`)
+Steps run two at a time, each in its own folder under `build/ci/`, ngspice on one thread:
+kit and tools present; every view rebuilt from source; kit DRC (`--no_density`, zero items,
+every deck log completed) on each cell and on a 2-row abutment array (second row flipped,
+fills between); kit LVS (deep mode, verdict from the log) of the cell and the array against
+the Hdl21 CDL, and a stated no-logic check of the fill; Magic extraction, the extracted
+cell against the Verilog model on a stimulus that visits every input transition at typical
+and slow, with extracted delays beside schematic and sg13g2_and2_1
+(`docs/reports/skald_c2_delays.md` is a copy of one run's report); committed LEF, Liberty and
+Verilog against the regenerated ones and one arc re-simulated; OpenSTA on the Liberty; an
+ORFS block of our cells with DRC and LVS of its merged GDS; XOR against every kit cell;
+damaged copies (spacing cut, only contact removed, inner node cut, inputs swapped, LEF pin
+moved, Liberty delay halved, kit cell against itself) each caught; a missing kit says
+`nokit`; the unit tests. It prints each step's result and wall time, then `UNMET.md`.
+A clean clone took 5.9 minutes on 2 cores (December 2026).
