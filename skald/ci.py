@@ -179,10 +179,10 @@ def s_postlayout(ctx: Ctx) -> list[str]:
     cmd = [PY, "-m", "skald.postlayout", "--out", str(out), "--cells", str(ctx.views / "cells"),
            "--workers", str(ctx.workers),
            "--model-lib", f"typ={libs['typ']}", "--model-lib", f"slow={libs['slow']}",
-           "--resim-lib", str(libs["typ"])]
+           "--ext-char", str(ctx.views / "char" / CELL), "--no-resim"]
     p = run(cmd, check=False)
     keep = [l for l in p.stdout.splitlines()
-            if l.startswith(("stimulus check", "re-sim", "postlayout:"))]
+            if l.startswith(("stimulus check", "postlayout:"))]
     if p.returncode:
         raise StepFail("\n".join(keep) + "\n" + p.stdout[-3000:] + p.stderr[-3000:])
     rep = (out / f"{CELL}_delays.md").read_text().splitlines()

@@ -41,7 +41,7 @@ from skald.char.corners import CORNERS, Corner
 from skald.char.spice import run_ngspice, run_pool
 from skald.char.stimulus import compare_sequences, spice_sequence
 from skald.kit import kit_file
-from skald.pex import extract, summary
+from skald.pex import extract, parse_netlist, summary
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "skald_c2"
@@ -140,12 +140,13 @@ def lib_corner(lib: liberty.Group) -> Corner:
 
 
 def lef_area(cell: str, lef: Path = ROOT / "build" / "lef" / "skald.lef") -> float:
-    if lef.is_file():
-        text = lef.read_text()
-        m = re.search(rf"MACRO\s+{re.escape(cell)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
-        if m:
-            return round(float(m.group(1)) * float(m.group(2)), 6)
-    raise FileNotFoundError(f"no LEF size for {cell} in {lef} (run python3 -m skald.build)")
+    from skald.lef import parse_lef
+    if not lef.is_file():
+        raise FileNotFoundError(f"no LEF at {lef} (run python3 -m skald.build)")
+    m = parse_lef(lef.read_text(), str(lef)).get(cell)
+    if m is None or m["size"] is None:
+        raise FileNotFoundError(f"no LEF size for {cell} in {lef}")
+    return round(m["size"][0] * m["size"][1], 6)
 
 
 # ------------------------------------------------------------- re-simulation
@@ -290,7 +291,8 @@ def report(out: Path, sch, ext, and_sim, kit_libs, area_c2, pex_text, stim, resi
     for c, r in stim.items():
         L.append(f"- {c}: {'PASS' if r['ok'] else 'FAIL'} ({r['msg']}; model from "
                  f"{Path(r['model_lib']).name})")
-    L += ["", "## One arc re-simulated from scratch", "", "- " + resim_text(resim), "",
+    L += ["", "## One arc re-simulated from scratch", "",
+          "- " + (resim_text(resim) if resim else "run by the caller (CI: against the committed Liberty)"), "",
           "## Run times (s)", ""]
     L += [f"- {k}: {v:.1f}" for k, v in times.items()]
     text = "\n".join(L) + "\n"
@@ -312,6 +314,11 @@ def main(argv=None) -> int:
                     "(default: the typ Liberty of the extracted netlist)")
     ap.add_argument("--resim-netlist", help="netlist to re-simulate (default: the extracted one)")
     ap.add_argument("--resim-only", action="store_true", help="extraction + re-sim check only")
+    ap.add_argument("--no-resim", action="store_true",
+                    help="leave the re-sim check to the caller (CI runs it against the committed Liberty)")
+    ap.add_argument("--ext-char", help="folder with <corner>.json of the extracted netlist already "
+                    "characterized (skald.views writes <out>/char/<cell>); its <cell>_pex.spice "
+                    "beside the GDS is then used, not extracted again")
     a = ap.parse_args(argv)
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -319,8 +326,12 @@ def main(argv=None) -> int:
     cdir = Path(a.cells) / CELL
     times = {}
     t_all = t0 = time.monotonic()
-    pex_sp = out / f"{CELL}_pex.spice"
-    net = extract(cdir / f"{CELL}.gds", CELL, pex_sp, run_root=out / "pex")
+    if a.ext_char:
+        pex_sp = cdir / f"{CELL}_pex.spice"
+        net = parse_netlist(pex_sp.read_text(), CELL)
+    else:
+        pex_sp = out / f"{CELL}_pex.spice"
+        net = extract(cdir / f"{CELL}.gds", CELL, pex_sp, run_root=out / "pex")
     pex_text = summary(net)
     print(pex_text)
     times["extraction"] = time.monotonic() - t0
@@ -338,7 +349,10 @@ def main(argv=None) -> int:
 
     t0 = time.monotonic()
     area = lef_area(CELL, Path(a.cells).parent / "lef" / "skald.lef")
-    ext = characterize(pex_sp, CELL, C_ELEMENT, out / "char" / "extracted", a.workers, corners)
+    if a.ext_char:
+        ext = {c: json.loads((Path(a.ext_char) / f"{c}.json").read_text()) for c in corners}
+    else:
+        ext = characterize(pex_sp, CELL, C_ELEMENT, out / "char" / "extracted", a.workers, corners)
     times["characterize extracted"] = time.monotonic() - t0
     t0 = time.monotonic()
     sch = characterize(cdir / f"{CELL}.spice", CELL, C_ELEMENT, out / "char" / "schematic",
@@ -361,11 +375,13 @@ def main(argv=None) -> int:
         print(f"stimulus check (extracted, {c}): {'PASS' if r['ok'] else 'FAIL'}: {r['msg']}")
     times["stimulus checks"] = time.monotonic() - t0
 
-    t0 = time.monotonic()
-    rlib = Path(a.resim_lib) if a.resim_lib else ext_libs.get("typ", next(iter(ext_libs.values())))
-    r = resim_check(resim_net, rlib, out / "resim")
-    print(resim_text(r))
-    times["re-sim check"] = time.monotonic() - t0
+    r = None
+    if not a.no_resim:
+        t0 = time.monotonic()
+        rlib = Path(a.resim_lib) if a.resim_lib else ext_libs.get("typ", next(iter(ext_libs.values())))
+        r = resim_check(resim_net, rlib, out / "resim")
+        print(resim_text(r))
+        times["re-sim check"] = time.monotonic() - t0
 
     kit_libs = {c: liberty.read_liberty(kit_file("libs.ref", "sg13g2_stdcell", "lib", KIT_LIBS[c]))
                 for c in corners}
@@ -374,7 +390,7 @@ def main(argv=None) -> int:
     print(text)
     (out / "postlayout.json").write_text(json.dumps(
         {"stimulus": stim, "resim": r, "times_s": times}, indent=1) + "\n")
-    ok = all(x["ok"] for x in stim.values()) and r["ok"]
+    ok = all(x["ok"] for x in stim.values()) and (r is None or r["ok"])
     print("postlayout:", "PASS" if ok else "FAIL")
     return 0 if ok else 1
 

@@ -1,7 +1,7 @@
 """Schematic netlists of the Skald cells (hdl/, skald/spice_writer.py).
 
 Runs under the system python3.  Tests that need .venv-hdl (Hdl21), ngspice or
-the IHP kit skip with a reason when those are absent.
+the IHP kit fail when those are absent (the kit case says nokit).
 """
 
 import os
@@ -34,7 +34,16 @@ C2_EXPECTED = {
     "MNK": ("xn", "Q", "VSS", "VSS", "sg13_lv_nmos", "0.15", "0.13"),
 }
 
-needs_venv = pytest.mark.skipif(not VENV_PY.exists(), reason=".venv-hdl absent (bash hdl/setup_venv.sh)")
+def _require_venv():
+    assert VENV_PY.exists(), f"{VENV_PY} missing: run 'make venv' (bash hdl/setup_venv.sh)"
+
+
+needs_venv = pytest.mark.usefixtures("venv_present")
+
+
+@pytest.fixture
+def venv_present():
+    _require_venv()
 
 
 def run(py, *args, **kw):
@@ -192,8 +201,9 @@ run
 C2_EXPECT_Q = [0, 0, 1, 1, 0, 0, 1, 1]
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not SPICEINIT.exists(), reason="ngspice or IHP kit absent")
 def test_c2_simulates_as_c_element(lib, tmp_path):
+    assert SPICEINIT.exists(), f"nokit: {SPICEINIT} not found (PDK_ROOT)"
+    assert shutil.which("ngspice"), "ngspice not on PATH"
     (tmp_path / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
     (tmp_path / "c2.spice").write_text(sw.render(lib.get("skald_c2"), "spice"))
     meas = "\n".join(f"meas tran q{i} find v(q) at={2 * i + 1.8}n" for i in range(8))
