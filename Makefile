@@ -1,28 +1,31 @@
 # Skald -- balanced dual-rail QDI cells for IHP SG13G2.
-#   make          set up the Hdl21 venv and build every cell and every view into build/
+#   make          set up the machine (tools/setup.sh: tools, .venv, .venv-hdl) and build
+#                 every cell and every view into build/
 #   make test     the CI check (what .ci/run calls)
 #   make views    copy the regenerated LEF, Liberty and Verilog over the committed ones
 # Needs the kit at $(PDK_ROOT)/ihp-sg13g2 and the tools named in README.md.
 
-PYTHON ?= python3
+# the project's own venv (.venv, requirements.txt), made by tools/setup.sh
+PYTHON := $(CURDIR)/.venv/bin/python
 JOBS   ?= 2
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv cells views-build views test clean flow
+.PHONY: all setup venv cells views-build views test clean flow
 
-all: venv views-build
+all: setup views-build
 
-venv: .venv-hdl/.skald-hdl-stamp
-.venv-hdl/.skald-hdl-stamp: hdl/requirements.txt hdl/setup_venv.sh
-	bash hdl/setup_venv.sh
+# tools on PATH (apt-get for the missing Debian ones), .venv and .venv-hdl
+setup:
+	bash tools/setup.sh
+venv: setup
 
-cells: venv
+cells: setup
 	$(PYTHON) -m skald.build
 
 # every view: layout, netlists, LEF, extraction, characterization, Liberty, Verilog
-views-build: venv
+views-build: setup
 	$(PYTHON) -m skald.views --out build --workers $(JOBS)
 
 views: views-build
@@ -31,7 +34,7 @@ views: views-build
 flow: views-build
 	$(PYTHON) -m skald.flow --out build/flow
 
-test: venv
+test: setup
 	$(PYTHON) -m skald.ci --workers $(JOBS)
 
 clean:

@@ -25,7 +25,6 @@ MACRO skald_c2
     PORT
       LAYER Metal2 ;
         RECT 0.38 1.115 0.58 3.925 ;
-        RECT 0.58 1.955 0.865 2.245 ;
     END
   END A
   PIN B
@@ -33,9 +32,6 @@ MACRO skald_c2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.115 1.535 1.405 1.58 ;
-        RECT 1.115 1.58 3.74 1.78 ;
-        RECT 1.115 1.78 1.405 1.825 ;
         RECT 3.74 1.115 3.94 3.925 ;
     END
   END B
@@ -111,6 +107,16 @@ MACRO skald_c2
       RECT 3.04 2.1 3.33 2.65 ;
       RECT 3.055 0.59 3.315 2.1 ;
       RECT 3.055 2.65 3.315 4.43 ;
+    LAYER Metal2 ;
+      RECT 0.1 0.2 4.22 0.86 ;
+      RECT 0.1 0.86 0.125 4.18 ;
+      RECT 0.1 4.18 4.195 4.84 ;
+      RECT 0.58 1.955 0.835 2.245 ;
+      RECT 0.835 0.86 3.485 2.12 ;
+      RECT 0.835 2.12 2.785 3.34 ;
+      RECT 0.835 3.34 3.485 4.18 ;
+      RECT 3.485 1.58 3.74 1.78 ;
+      RECT 4.195 0.86 4.22 4.84 ;
   END
 END skald_c2
 
@@ -151,6 +157,10 @@ MACRO skald_fill_1
         RECT 0.38 0.2 0.58 2.31 ;
     END
   END VSS
+  OBS
+    LAYER Metal2 ;
+      RECT 0.1 0.2 0.38 4.84 ;
+  END
 END skald_fill_1
 
 END LIBRARY

@@ -1,5 +1,5 @@
 library (skald_slow_1p08V_125C) {
-  comment : "Skald standard cells for IHP SG13G2; characterized with skald.char (ngspice, linear input ramps)";
+  comment : "Skald standard cells for IHP SG13G2; characterized with skald.char (ngspice, linear input ramps); leakage is the power of the VDD rail alone, VDD * I(VDD), input pin currents not counted";
   delay_model : table_lookup;
   technology : cmos;
   time_unit : "1ns";
@@ -43,7 +43,7 @@ library (skald_slow_1p08V_125C) {
   }
   cell (skald_c2) {
     area : 21.7728;
-    cell_leakage_power : 684.4276;
+    cell_leakage_power : 680.6893;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -58,27 +58,27 @@ library (skald_slow_1p08V_125C) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 623.1824;
+      value : 623.1816;
       when : "!A&B&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 802.559;
+      value : 797.796;
       when : "!A&B&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 639.9089;
+      value : 635.7452;
       when : "A&!B&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 998.7337;
+      value : 994.1843;
       when : "A&!B&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 493.1163;
+      value : 484.1629;
       when : "A&B&Q";
       related_pg_pin : VDD;
     }

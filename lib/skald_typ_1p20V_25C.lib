@@ -1,5 +1,5 @@
 library (skald_typ_1p20V_25C) {
-  comment : "Skald standard cells for IHP SG13G2; characterized with skald.char (ngspice, linear input ramps)";
+  comment : "Skald standard cells for IHP SG13G2; characterized with skald.char (ngspice, linear input ramps); leakage is the power of the VDD rail alone, VDD * I(VDD), input pin currents not counted";
   delay_model : table_lookup;
   technology : cmos;
   time_unit : "1ns";
@@ -43,7 +43,7 @@ library (skald_typ_1p20V_25C) {
   }
   cell (skald_c2) {
     area : 21.7728;
-    cell_leakage_power : 140.2519;
+    cell_leakage_power : 119.3104;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -58,27 +58,27 @@ library (skald_typ_1p20V_25C) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 130.5164;
+      value : 130.5144;
       when : "!A&B&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 167.6905;
+      value : 141.8532;
       when : "!A&B&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 157.1419;
+      value : 132.8652;
       when : "A&!B&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 126.8658;
+      value : 101.513;
       when : "A&!B&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 112.0697;
+      value : 61.8898;
       when : "A&B&Q";
       related_pg_pin : VDD;
     }

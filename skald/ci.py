@@ -152,6 +152,27 @@ def s_drc_array(ctx: Ctx) -> list[str]:
             f"{len(placed)} instances", r.summary()]
 
 
+def s_cage(ctx: Ctx) -> list[str]:
+    from .cage import check_array, check_gds, placed
+    import klayout.db as kdb
+    lib = ctx.views / "gds" / "skald.gds"
+    arr = ctx.out / "array" / "skald_array.gds"
+    probs = check_gds(lib)
+    ly = kdb.Layout()
+    ly.read(str(lib))
+    n_cells = sum(1 for c in ly.each_cell() if not c.child_cells())
+    lines = [f"cage of every cell of the library ({n_cells} cells): "
+             + ("whole" if not probs else f"{len(probs)} problem(s)")]
+    pa = check_array(arr, "skald_array")
+    la = kdb.Layout()
+    la.read(str(arr))
+    lines.append(f"cage around every placed cell of the abutment array "
+                 f"({len(placed(la, la.cell('skald_array')))} instances): "
+                 + ("whole" if not pa else f"{len(pa)} problem(s)"))
+    need(not probs and not pa, "\n".join(lines + probs + pa))
+    return lines
+
+
 def s_lvs(ctx: Ctx) -> list[str]:
     from .lvs import run_lvs
     from .nodevice import check as nodev
@@ -189,7 +210,13 @@ def s_postlayout(ctx: Ctx) -> list[str]:
     return keep + [f"report {out / (CELL + '_delays.md')}:"] + rep
 
 
+def _exact(path: Path) -> str:
+    """A file's text with its bytes kept (no newline translation)."""
+    return Path(path).read_bytes().decode()
+
+
 def s_consistency(ctx: Ctx) -> list[str]:
+    from .gates import equal_text
     from .lef import check_pins_on_shapes
     from .liberty import compare_files
     from .postlayout import resim_check, resim_text
@@ -197,11 +224,12 @@ def s_consistency(ctx: Ctx) -> list[str]:
     from .views import lib_name
     lines, bad = [], []
     lef_new, lef_old = ctx.views / "lef" / "skald.lef", ROOT / "lef" / "skald.lef"
-    same = lef_old.is_file() and lef_old.read_bytes() == lef_new.read_bytes()
-    lines.append(f"committed lef/skald.lef equals the regenerated one: {'yes' if same else 'NO'}")
-    bad += [] if same else ["lef"]
+    d = equal_text(_exact(lef_old), _exact(lef_new)) if lef_old.is_file() else ["no lef/skald.lef"]
+    lines.append("committed lef/skald.lef equals the regenerated one: " + ("yes" if not d else "NO: " + d[0]))
+    bad += d
     probs = check_pins_on_shapes(lef_old, ctx.views / "gds" / "skald.gds") if lef_old.is_file() else ["no LEF"]
-    lines.append(f"committed LEF pins lie on drawn pin metal: {'yes' if not probs else '; '.join(probs)}")
+    lines.append("committed LEF against the layout (pins are their pin shapes, all other metal and the "
+                 "compartment's Metal2 are OBS): " + ("yes" if not probs else "; ".join(probs)))
     bad += probs
     for k in ("typ", "slow"):
         name = f"{lib_name(k)}.lib"
@@ -212,10 +240,10 @@ def s_consistency(ctx: Ctx) -> list[str]:
         bad += diffs
     v_old = ROOT / "verilog" / "skald.v"
     v_new = library_models(ROOT / "lib" / f"{lib_name('typ')}.lib")
-    okv = v_old.is_file() and v_old.read_text() == v_new
-    lines.append(f"committed verilog/skald.v equals the model written from the committed typ Liberty: "
-                 f"{'yes' if okv else 'NO'}")
-    bad += [] if okv else ["verilog"]
+    d = equal_text(_exact(v_old), v_new) if v_old.is_file() else ["no verilog/skald.v"]
+    lines.append("committed verilog/skald.v equals the model written from the committed typ Liberty: "
+                 + ("yes" if not d else "NO: " + d[0]))
+    bad += d
     r = resim_check(ctx.views / "cells" / CELL / f"{CELL}_pex.spice", ROOT / "lib" / f"{lib_name('typ')}.lib",
                     ctx.out / "resim")
     lines.append(resim_text(r))
@@ -225,31 +253,21 @@ def s_consistency(ctx: Ctx) -> list[str]:
 
 
 def s_sta(ctx: Ctx) -> list[str]:
-    from .views import lib_name
+    from .spec import built_corners, load_spec
+    from .sta import log_problems, write_sta_script
     d = ctx.out / "sta"
     d.mkdir(parents=True, exist_ok=True)
     lines = []
-    for k in ("typ", "slow"):
-        lib = ROOT / "lib" / f"{lib_name(k)}.lib"
-        tcl = d / f"sta_{k}.tcl"
-        tcl.write_text("\n".join([
-            f"read_liberty {lib}",
-            f"read_verilog {ROOT / 'flow' / 'skald_c2_tree.v'}",
-            "link_design skald_c2_tree",
-            "set_input_delay 0 [all_inputs]",
-            "set_output_delay 0 [all_outputs]",
-            "set_load 0.008 [all_outputs]",
-            "set_input_transition 0.08 [all_inputs]",
-            "report_checks -unconstrained -fields {slew cap} -digits 4",
-            "exit", ""]))
+    for k in built_corners(load_spec()):
+        tcl = write_sta_script(d / f"sta_{k}.tcl", k)
         p = run(["sta", "-no_init", "-exit", str(tcl)], cwd=d, check=False)
         (d / f"sta_{k}.log").write_text(p.stdout + p.stderr)
-        err = [l for l in (p.stdout + p.stderr).splitlines() if l.startswith(("Error", "Warning"))]
+        probs = log_problems(p.stdout + p.stderr)
         arr = [l for l in p.stdout.splitlines() if "data arrival time" in l]
-        need(p.returncode == 0 and not err and arr,
-             f"sta ({k}) failed or warned:\n" + "\n".join(err) + p.stdout[-2000:])
-        lines.append(f"OpenSTA {k}: read {lib.name}, path arrival {arr[0].split()[0]} ns "
-                     f"(report in {d / f'sta_{k}.log'})")
+        need(p.returncode == 0 and not probs,
+             f"sta ({k}) failed or warned (exit {p.returncode}):\n" + "\n".join(probs) + p.stdout[-2000:])
+        lines.append(f"OpenSTA {k}: {tcl.name} (constraints from spec.toml), path arrival "
+                     f"{arr[0].split()[0]} ns, no warning (report in {d / f'sta_{k}.log'})")
     return lines
 
 
@@ -265,6 +283,18 @@ def s_flow(ctx: Ctx) -> list[str]:
     keep = [l for l in p.stdout.splitlines() if l.strip()][-25:]
     if p.returncode:
         raise StepFail("\n".join(keep) + "\n" + p.stderr[-3000:])
+    from .cage import check_array
+    blk = sorted((out / "lvs_in").glob("*.gds")) if (out / "lvs_in").is_dir() else []
+    need(len(blk) == 1, f"no merged block GDS in {out / 'lvs_in'}")
+    pc = check_array(blk[0], blk[0].stem)
+    keep.append(f"cage around every placed cell of the routed block: "
+                + ("whole" if not pc else f"{len(pc)} problem(s)"))
+    need(not pc, "\n".join(keep + pc[:20]))
+    from .spec import compare
+    r = compare(flow_run=out)
+    keep.append(f"spec.toml against this run's SDC, platform and STA script: "
+                f"{len(r.comparisons)} values, {len(r.problems)} problem(s)")
+    need(r.ok, "\n".join(keep + r.problems))
     return keep
 
 
@@ -309,9 +339,19 @@ def s_damage(ctx: Ctx) -> list[str]:
     probs = check_pins_on_shapes(f, ctx.views / "gds" / "skald.gds")
     res.append(D.Outcome("LEF pin A moved off its shape", "LEF pin check", bool(probs),
                          probs[0] if probs else "no problem found"))
+    f = D.lef_pin_grown(lef, ctx.views / "gds" / "skald.gds", CELL, "B", d / "lef_grown" / "skald.lef")
+    probs = check_pins_on_shapes(f, ctx.views / "gds" / "skald.gds")
+    res.append(D.Outcome("LEF pin B grown over its bar", "LEF check", bool(probs),
+                         probs[0] if probs else "no problem found"))
+    from .cage import check_gds
+    for name, make in (("cage post removed (lower left)", lambda o: D.cage_post_removed(gds, CELL, o)),
+                       ("cage bar shortened by 0.3 um", lambda o: D.cage_bar_shortened(gds, CELL, o))):
+        f = make(d / "cage" / name.split()[1] / f"{CELL}.gds")
+        probs = check_gds(f, [CELL])
+        res.append(D.Outcome(name, "cage check", bool(probs), probs[0] if probs else "no problem found"))
     lib = ROOT / "lib" / f"{lib_name('typ')}.lib"
     f = D.liberty_delay_halved(lib, CELL, d / "lib" / lib.name)
-    diffs = compare_files(lib, f)
+    diffs = compare_files(f, lib)
     res.append(D.Outcome("Liberty delay halved", "Liberty check", bool(diffs),
                          diffs[0] if diffs else "no difference found"))
     # the XOR test must see a kit cell equal to itself
@@ -324,6 +364,57 @@ def s_damage(ctx: Ctx) -> list[str]:
     lines = [o.line() for o in res]
     need(all(o.caught for o in res), "\n".join(lines))
     return lines
+
+
+def s_libcheck(ctx: Ctx) -> list[str]:
+    """The independent check of the committed Liberty (skald.libcheck), and its damaged copies."""
+    from .libcheck import damage as LD, run as libcheck_run
+    from .spec import built_corners, load_spec
+    spec = load_spec()
+    libs = {k: ROOT / "lib" / f"{spec['corners'][k]['liberty']}.lib" for k in built_corners(spec)}
+    lef = ROOT / "lef" / "skald.lef"
+    r = libcheck_run(ctx.views, libs, lef, ctx.out / "libcheck", ctx.workers)
+    lines = list(r.lines)
+    caught = True
+    for k, lib in libs.items():
+        outs = LD.run_damages(r.sims, lib, ctx.out / "libcheck" / f"damaged_{k}", lef)
+        lines += [f"{k:<5} {o.line()}" for o in outs]
+        caught = caught and all(o.ok for o in outs)
+    need(r.ok and caught, "\n".join(lines))
+    return lines
+
+
+def s_spec(ctx: Ctx) -> list[str]:
+    from .spec import _fmt, cases_ok, compare, get, load_spec, run_cases
+    r = compare()
+    spec = load_spec()
+    by_key: dict[str, list] = {}
+    for key, src, want, got, ok in r.comparisons:
+        by_key.setdefault(key, []).append((src, ok))
+    lines = [f"spec.toml against what is used: {len(r.comparisons)} consumer values, "
+             f"{len(r.problems)} problem(s)"]
+    for key in sorted(by_key):
+        srcs = by_key[key]
+        try:
+            val = _fmt(get(spec, key))
+        except (KeyError, TypeError):
+            val = "?"
+        bad = [s for s, ok in srcs if not ok]
+        names = sorted({s.split(":")[0].split(" ")[0] for s, _ in srcs})
+        lines.append(f"  {key} = {val}: {len(srcs) - len(bad)}/{len(srcs)} agree "
+                     f"({', '.join(names[:6])}{', ...' if len(names) > 6 else ''})")
+    lines += [f"  PROBLEM {p}" for p in r.problems]
+    cases = run_cases()
+    lines += cases
+    need(r.ok and cases_ok(cases), "\n".join(lines))
+    return lines
+
+
+def s_gates(ctx: Ctx) -> list[str]:
+    from .gates import run as run_gates
+    rep = run_gates(ctx.views, ctx.out / "gates")
+    need(rep.ok, "\n".join(rep.lines()))
+    return rep.lines()
 
 
 def s_nokit(ctx: Ctx) -> list[str]:
@@ -351,14 +442,21 @@ STEPS = [
     Step("drc", "kit DRC --no_density on each cell", s_drc_cells, ("views",)),
     Step("drc-array", "kit DRC on the abutment array", s_drc_array, ("views",)),
     Step("lvs", "kit LVS against the Hdl21 schematic", s_lvs, ("drc-array",)),
+    Step("cage", "the Metal2 cage of every cell and of the array, as docs/template.md defines it",
+         s_cage, ("drc-array",)),
     Step("postlayout", "extracted cell vs Verilog model at typ and slow; delays beside schematic",
          s_postlayout, ("views",)),
     Step("consistency", "committed LEF/Liberty/Verilog vs regenerated; one arc re-simulated",
          s_consistency, ("views",)),
+    Step("libcheck", "independent check of every Liberty entry: kit-inverter drivers, real loads, "
+         "ngspice vs OpenSTA; damaged Liberty copies caught", s_libcheck, ("views",)),
     Step("sta", "OpenSTA reads the Liberty and reports a path", s_sta, ("kit",)),
     Step("flow", "OpenROAD block of our cells; merged GDS DRC and LVS", s_flow, ("views",)),
     Step("xor", "no cell equals a kit cell (XOR Activ/GatPoly/Metal1)", s_xor, ("views",)),
     Step("damage", "damaged copies caught", s_damage, ("views",)),
+    Step("spec", "spec.toml values against the SDC, Liberty, flow, STA and decks in use; one-value cases",
+         s_spec, ()),
+    Step("gates", "every gate fails just past its limit and passes just inside", s_gates, ("views",)),
     Step("nokit", "a missing kit says nokit", s_nokit, ("views",)),
     Step("hdl", "Hdl21 schematics match their snapshot", s_netlist_snapshot, ()),
     Step("unit", "unit tests (pytest tests/)", s_unit, ("kit",)),

@@ -128,6 +128,91 @@ def swap_labels(gds: Path, top: str, a: str, b_: str, out: Path) -> Path:
     return out
 
 
+def _frame(ly: db.Layout, cell: db.Cell) -> db.Box:
+    bb = db.Region(cell.shapes(ly.layer(*T.L["prBoundary"]))).bbox()
+    if bb.empty():
+        raise ValueError(f"{cell.name}: no prBoundary")
+    return bb
+
+
+def _one_box(cell: db.Cell, li: int, want: db.Box, what: str):
+    hit = [s for s in cell.shapes(li).each() if s.is_box() and s.box == want]
+    if len(hit) != 1:
+        raise ValueError(f"{cell.name}: expected one {what} box {want}, found {len(hit)}")
+    return hit[0]
+
+
+def cage_post_removed(gds: Path, top: str, out: Path, side: str = "left", net: str = "VSS") -> Path:
+    """Erase one Metal2 cage post (the lower, VSS one by default) of a cell."""
+    ly, cell = _load(gds, top)
+    bb = _frame(ly, cell)
+    P, B, G, mid = T.CAGE_POST_W // 2, T.CAGE_BAR_W // 2, T.CAGE_GAP // 2, bb.bottom + T.ROW_H // 2
+    xe = bb.left if side == "left" else bb.right
+    want = (db.Box(xe - P, bb.bottom - B, xe + P, mid - G) if net == "VSS"
+            else db.Box(xe - P, mid + G, xe + P, bb.top + B))
+    li = ly.layer(*T.L["Metal2"])
+    cell.shapes(li).erase(_one_box(cell, li, want, f"{side} {net} post"))
+    _save(ly, cell, out)
+    return out
+
+
+def cage_bar_shortened(gds: Path, top: str, out: Path, net: str = "VSS", end: str = "right",
+                       by_nm: int = 300) -> Path:
+    """Shorten one Metal2 cage bar (and its pin shape) by by_nm at one end."""
+    ly, cell = _load(gds, top)
+    bb = _frame(ly, cell)
+    P, B = T.CAGE_POST_W // 2, T.CAGE_BAR_W // 2
+    y = bb.bottom if net == "VSS" else bb.top
+    want = db.Box(bb.left - P, y - B, bb.right + P, y + B)
+    short = (db.Box(want.left, want.bottom, want.right - by_nm, want.top) if end == "right"
+             else db.Box(want.left + by_nm, want.bottom, want.right, want.top))
+    for lname in ("Metal2", "Metal2.pin"):
+        li = ly.layer(*T.L[lname])
+        sh = _one_box(cell, li, want, f"{net} bar on {lname}")
+        sh.box = short
+    _save(ly, cell, out)
+    return out
+
+
+def lef_pin_grown(lef: Path, gds: Path, macro: str, pin: str, out: Path) -> Path:
+    """Give one signal pin every Metal2 rectangle connected to its pin shape (the
+    LEF as skald.lef wrote it before pins were their pin shapes only)."""
+    from .lef import _rects, cell_pins, _um
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(macro)
+    if cell is None:
+        raise ValueError(f"{gds}: no cell {macro}")
+    reg = cell_pins(ly, cell).get(pin, {}).get("Metal2")
+    if reg is None or reg.is_empty():
+        raise ValueError(f"{gds}: {macro}/{pin} has no Metal2")
+    lines = lef.read_text().splitlines()
+    in_macro = in_pin = False
+    out_lines, done = [], False
+    for line in lines:
+        w = line.split()
+        if w[:2] == ["MACRO", macro]:
+            in_macro = True
+        elif in_macro and w[:2] == ["END", macro]:
+            in_macro = False
+        elif in_macro and w[:2] == ["PIN", pin]:
+            in_pin = True
+        elif in_pin and w[:2] == ["END", pin]:
+            in_pin = False
+        if in_pin and w and w[0] == "RECT":
+            continue
+        out_lines.append(line)
+        if in_pin and w[:2] == ["LAYER", "Metal2"] and not done:
+            ind = line[: len(line) - len(line.lstrip())] + "  "
+            out_lines += [ind + "RECT " + " ".join(_um(v) for v in r) + " ;" for r in _rects(reg)]
+            done = True
+    if not done:
+        raise ValueError(f"{lef}: {macro}/{pin} has no Metal2 port")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(out_lines) + "\n")
+    return out
+
+
 def lef_pin_moved(lef: Path, macro: str, pin: str, out: Path, dx_um: float = 1.0) -> Path:
     """Shift every RECT of one pin by dx (um): the pin leaves its drawn shape."""
     lines = lef.read_text().splitlines()

@@ -71,30 +71,44 @@ def run_drc(gds: Path, top: str, run_dir: Path, mp: int = 1, extra: list[str] | 
            f"--run_dir={run_dir}", "--no_density", f"--mp={mp}"] + (extra or [])
     p = subprocess.run(cmd, cwd=run_dir, env=kit_env(), capture_output=True, text=True)
     (run_dir / "run_drc.stdout.log").write_text(p.stdout + p.stderr)
+    return read_run(run_dir, top, p.returncode)
+
+
+def read_run(run_dir: Path, top: str, returncode: int) -> DrcResult:
+    """The verdict of a finished run_drc.py run: items in the one *_full.lyrdb,
+    every deck log completed and free of exceptions, an exit code that agrees."""
+    run_dir = Path(run_dir)
     res = DrcResult(top, run_dir)
     reports = list(run_dir.glob("*_full.lyrdb"))
     if len(reports) != 1:
         res.problems.append(f"expected one *_full.lyrdb in {run_dir}, found {len(reports)} "
-                            f"(exit code {p.returncode})")
+                            f"(exit code {returncode})")
         return res
     res.counts, res.samples = count_lyrdb(reports[0])
-    logs = [f for f in run_dir.glob("*.log") if f.name not in ("run_drc.stdout.log",)
-            and not f.name.startswith("drc_run_")]
+    res.problems += log_problems(run_dir)
+    if returncode not in (0, 1):
+        res.problems.append(f"run_drc.py exit code {returncode}")
+    if returncode == 0 and res.errors:
+        res.problems.append("run_drc.py exited 0 but the report holds items")
+    if returncode == 1 and not res.errors:
+        res.problems.append("run_drc.py exited 1 but the report holds no items")
+    return res
+
+
+def log_problems(run_dir: Path) -> list[str]:
+    """Every deck log of a run must say it completed and mention no exception."""
+    out = []
+    logs = sorted(f for f in Path(run_dir).glob("*.log") if f.name != "run_drc.stdout.log"
+                  and not f.name.startswith("drc_run_"))
     if not logs:
-        res.problems.append("no deck log found")
+        out.append("no deck log found")
     for log in logs:
         text = log.read_text(errors="replace")
         if "exception" in text.lower():
-            res.problems.append(f"{log.name} mentions an exception")
+            out.append(f"{log.name} mentions an exception")
         if "completed" not in text:
-            res.problems.append(f"{log.name} never says the deck completed")
-    if p.returncode not in (0, 1):
-        res.problems.append(f"run_drc.py exit code {p.returncode}")
-    if p.returncode == 0 and res.errors:
-        res.problems.append("run_drc.py exited 0 but the report holds items")
-    if p.returncode == 1 and not res.errors:
-        res.problems.append("run_drc.py exited 1 but the report holds no items")
-    return res
+            out.append(f"{log.name} never says the deck completed")
+    return out
 
 
 def main(argv=None):

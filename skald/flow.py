@@ -28,9 +28,13 @@ import sys
 import time
 from pathlib import Path
 
+from .spec import load_spec
+from .sta import log_problems, sta_script
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "flow"
-DESIGN = "skald_c2_tree"
+SPEC = load_spec()
+DESIGN = SPEC["flow"]["design"]
 PLATFORM = "ihp-sg13g2"   # the name ORFS uses for its folders and the layer map
 NUM_CORES = 2
 OR_SEED = 42
@@ -130,7 +134,7 @@ export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/sg13g2.lyt
 export FILL_CONFIG = $(PLATFORM_DIR)/fill.json
 export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
-export PWR_NETS_VOLTAGES ?= VDD 1.2
+export PWR_NETS_VOLTAGES ?= VDD {vdd}
 export GND_NETS_VOLTAGES ?= VSS 0.0
 export IR_DROP_LAYER ?= Metal1
 # Sign-off DRC/LVS are the kit decks, run by skald.flow, not ORFS's make drc/lvs.
@@ -230,6 +234,21 @@ proc clock_tree_synthesis { args } {
 """
 
 
+def platform_config(typ_lib: str, slow_lib: str | None) -> str:
+    """The platform config.mk: TYP/LIB_FILES = typ_lib, SLOW_LIB_FILES = slow_lib
+    (file names under the platform's lib/), supply of spec flow.typ_lib_corner."""
+    vdd = SPEC["corners"][SPEC["flow"]["typ_lib_corner"]]["voltage_v"]
+    return PLATFORM_CONFIG.format(typ_lib=typ_lib, slow_lib_path=f"$(PLATFORM_DIR)/lib/{slow_lib}" if slow_lib else "",
+                                  site=SITE, vdd=f"{vdd:g}")
+
+
+def default_libs(build: str = "build") -> tuple[str, str]:
+    """Default --lib / --slow-lib: build/lib/<liberty>.lib of spec flow.typ_lib_corner / slow_lib_corner."""
+    c, f = SPEC["corners"], SPEC["flow"]
+    return (f"{build}/lib/{c[f['typ_lib_corner']]['liberty']}.lib",
+            f"{build}/lib/{c[f['slow_lib_corner']]['liberty']}.lib")
+
+
 def make_platform(out: Path, lef: Path, gds: Path, typ_lib: Path, slow_lib: Path | None,
                   cdls: list[Path]) -> Path:
     src = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / PLATFORM
@@ -244,15 +263,14 @@ def make_platform(out: Path, lef: Path, gds: Path, typ_lib: Path, slow_lib: Path
     shutil.copy(lef, dst / "lef" / "skald.lef")
     shutil.copy(gds, dst / "gds" / "skald.gds")
     shutil.copy(typ_lib, dst / "lib" / typ_lib.name)
-    slow_path = ""
+    slow_name = None
     if slow_lib is not None and slow_lib.is_file():
         shutil.copy(slow_lib, dst / "lib" / slow_lib.name)
-        slow_path = f"$(PLATFORM_DIR)/lib/{slow_lib.name}"
+        slow_name = slow_lib.name
     (dst / "cdl" / "skald.cdl").write_text(
         "* Skald cell CDLs (M-lines), concatenated\n"
         + "\n".join(c.read_text() for c in cdls))
-    (dst / "config.mk").write_text(PLATFORM_CONFIG.format(
-        typ_lib=typ_lib.name, slow_lib_path=slow_path, site=SITE))
+    (dst / "config.mk").write_text(platform_config(typ_lib.name, slow_name))
     (dst / "make_tracks.tcl").write_text(TRACKS.format(v=M_V_PITCH, h=M_H_PITCH))
     (dst / "pdn.tcl").write_text(PDN.format(bar=BAR_W))
     (dst / "tapcell.tcl").write_text(TAPCELL)
@@ -331,17 +349,19 @@ ly.write(dst)
 '''
 
 
-STA_TCL = """\
-read_liberty {lib}
-read_verilog {verilog}
-link_design {top}
-read_sdc {sdc}
-{spef}
-report_checks -path_delay max -format full_clock_expanded -fields {{slew cap input_pins}} -digits 3
-report_checks -path_delay min -digits 3
-report_check_types -max_slew -max_capacitance -violators
-exit
-"""
+STA_REPORTS = ("report_checks -path_delay max -format full_clock_expanded -fields {slew cap input_pins} -digits 3",
+               "report_checks -path_delay min -digits 3",
+               "report_check_types -max_slew -max_capacitance -violators")
+
+
+def sta_tcl(res: Path, lib: Path, verilog: Path) -> str:
+    """The flow's STA script (skald.sta, corner flow.sta_corner of the spec): the
+    routed netlist with the SDC and SPEF of the results folder `res` when they
+    are there, else the block's committed SDC (spec flow.sdc) and no parasitics."""
+    sdc, spef = res / "6_final.sdc", res / "6_final.spef"
+    return sta_script(SPEC["flow"]["sta_corner"], lib=lib, verilog=verilog, top=DESIGN,
+                      sdc=sdc if sdc.is_file() else ROOT / SPEC["flow"]["sdc"],
+                      spef=spef if spef.is_file() else None, reports=STA_REPORTS, spec=SPEC)
 
 
 # --------------------------------------------------------------------------
@@ -473,17 +493,15 @@ def flow(a) -> int:
 
     # OpenSTA on the routed netlist, with extracted parasitics when present
     spef = res / "6_final.spef"
-    sdc = res / "6_final.sdc"
-    sta_tcl = out / "sta.tcl"
-    sta_tcl.write_text(STA_TCL.format(
-        lib=typ_lib, verilog=final_v, top=DESIGN, sdc=sdc if sdc.is_file() else FLOW_DIR / f"{DESIGN}.sdc",
-        spef=f"read_spef {spef}" if spef.is_file() else "# no SPEF: wire load free"))
+    sta_file = out / "sta.tcl"
+    sta_file.write_text(sta_tcl(res, typ_lib, final_v))
     sta_rpt = out / "sta_report_checks.txt"
-    rc = timed("sta", lambda: run(["sta", "-no_init", "-no_splash", "-exit", str(sta_tcl)], sta_rpt, out))
+    rc = timed("sta", lambda: run(["sta", "-no_init", "-no_splash", "-exit", str(sta_file)], sta_rpt, out))
     text = sta_rpt.read_text(errors="replace")
     arr = re.findall(r"^\s*([-\d.]+)\s+data arrival time", text, re.M)
-    if rc or not arr:
-        failures.append(f"sta failed or reported no path (see {sta_rpt})")
+    probs = log_problems(text)
+    if rc or not arr or probs:
+        failures.append(f"sta failed, warned or reported no path (see {sta_rpt}): " + "; ".join(probs))
     else:
         sp = re.search(r"Startpoint: (\S+)", text)
         ep = re.search(r"Endpoint: (\S+)", text)
@@ -510,8 +528,9 @@ def main(argv=None) -> int:
     ap.add_argument("--lef", default="build/lef/skald.lef")
     ap.add_argument("--gds", default="build/gds/skald.gds")
     ap.add_argument("--cells", default="build/cells", help="folder of <cell>/<cell>.cdl")
-    ap.add_argument("--lib", default="build/lib/skald_typ_1p20V_25C.lib")
-    ap.add_argument("--slow-lib", default="build/lib/skald_slow_1p08V_125C.lib")
+    typ_default, slow_default = default_libs()
+    ap.add_argument("--lib", default=typ_default)
+    ap.add_argument("--slow-lib", default=slow_default)
     a = ap.parse_args(argv)
     try:
         return flow(a)

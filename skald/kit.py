@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import os
 import shutil
+import sys
 from pathlib import Path
 
 
@@ -28,8 +29,10 @@ def kit_file(*parts: str) -> Path:
 
 
 def kit_python() -> str:
-    """Python with the klayout module, for the kit's run_drc.py / run_lvs.py."""
-    exe = os.environ.get("PYTHON_EXE") or shutil.which("python3")
+    """Python with the klayout module, for the kit's run_drc.py / run_lvs.py:
+    $PYTHON_EXE when set, else the Python running Skald (the project venv, whose
+    requirements.txt pins klayout)."""
+    exe = os.environ.get("PYTHON_EXE") or sys.executable or shutil.which("python3")
     if not exe:
         raise NoKit("nokit: no Python for the kit's scripts (set PYTHON_EXE)")
     return exe

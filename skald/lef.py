@@ -1,9 +1,20 @@
 """LEF abstracts from the drawn layout, and a check of a LEF against a layout.
 
-Pins come from the pin shapes (Metal1.pin / Metal2.pin) and their labels: every
-Metal1/Metal2 polygon that touches a labelled pin shape belongs to that pin's
-port.  Everything else on Metal1 and Metal2 becomes OBS.  The output is sorted
-and printed with fixed precision, so the same layout gives the same bytes.
+What a macro holds (docs/template.md, "What the LEF holds"):
+
+* a signal pin's PORT is exactly its drawn pin shapes: the Metal1.pin /
+  Metal2.pin shapes that carry its label (an edge input: its Metal2 strip; an
+  output: the Metal2 over its own Via1s);
+* VDD and VSS: every Metal1/Metal2 polygon that touches their labelled pin
+  shapes (the rails, the Metal2 cage, the straps joined to the rails) and the
+  Via1 cuts between the two;
+* OBS: all other drawn Metal1 and Metal2 (the rest of a signal net's metal, the
+  inner nets), and on Metal2 a blanket over the cell's compartment inside the
+  cage, less each signal pin shape grown by PIN_CLEARANCE, so that no
+  routed Metal2 enters the cell: pins are reached by Via2 from Metal3.
+
+The output is sorted and printed with fixed precision, so the same layout gives
+the same bytes.  check_lef() verifies a LEF against a layout on all of this.
 """
 from __future__ import annotations
 
@@ -19,6 +30,13 @@ import klayout.db as db
 from . import template as T
 
 LEF_LAYER = {"Metal1": "Metal1", "Metal2": "Metal2"}
+# How far the Metal2 blanket OBS keeps from a signal pin shape: the Metal2
+# spacing, plus the overhang of a Via2 landing pad (0.29 um square: the 0.19 cut
+# with 0.05 enclosure, as M2_PAD) centred on a 0.20 um pin strip.  With the bare
+# spacing (0.21) the router's Via2 pads (0.21 x 0.29 in the ORFS tech LEF)
+# overhang the strip by 0.005 and land 0.205 from the OBS: OpenROAD found no
+# access point for the edge pins (DRT-0073).
+PIN_CLEARANCE = T.M2_SPACE + (T.M2_PAD - T.M2_W) // 2      # 255 nm
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 
 
@@ -62,15 +80,53 @@ def cell_pins(ly: db.Layout, cell: db.Cell) -> dict[str, dict[str, db.Region]]:
     return out
 
 
+def pin_shapes(ly: db.Layout, cell: db.Cell) -> dict[str, dict[str, db.Region]]:
+    """pin name -> {layer name -> Region of the drawn pin shapes (Metal1.pin /
+    Metal2.pin) that carry its label}.  A merged pin polygon belongs to every
+    label that lies on it."""
+    out: dict[str, dict[str, db.Region]] = {}
+    for lname in ("Metal1", "Metal2"):
+        pins = db.Region(cell.begin_shapes_rec(ly.layer(*T.L[lname + ".pin"]))).merged()
+        it = cell.begin_shapes_rec(ly.layer(*T.L[lname + ".text"]))
+        while not it.at_end():
+            sh = it.shape()
+            if sh.is_text():
+                txt = sh.text.transformed(it.trans())
+                p = db.Point(txt.x, txt.y)
+                hit = db.Region([pb for pb in pins.each() if pb.inside(p)])
+                if hit.is_empty():
+                    raise ValueError(f"{cell.name}: label {txt.string} on {lname} is not on a pin shape")
+                reg = out.setdefault(txt.string, {}).setdefault(lname, db.Region())
+                reg += hit
+            it.next()
+    for name in out:
+        for lname in out[name]:
+            out[name][lname] = out[name][lname].merged()
+    return out
+
+
+def compartment(bb: db.Box) -> db.Box:
+    """The cell's inside of the Metal2 cage: within the posts and the bars."""
+    P, B = T.CAGE_POST_W // 2, T.CAGE_BAR_W // 2
+    return db.Box(bb.left + P, bb.bottom + B, bb.right - P, bb.top - B)
+
+
+def blanket(bb: db.Box, signal_m2: db.Region) -> db.Region:
+    """The Metal2 blanket OBS: the compartment less every signal pin shape grown
+    by PIN_CLEARANCE (square corners)."""
+    return (db.Region(compartment(bb)) - signal_m2.sized(PIN_CLEARANCE)).merged()
+
+
 def macro_text(ly: db.Layout, cell: db.Cell, directions: dict[str, str]) -> str:
     bb = db.Region(cell.begin_shapes_rec(ly.layer(*T.L["prBoundary"]))).bbox()
     if bb.empty() or bb.left != 0 or bb.bottom != 0:
         raise ValueError(f"{cell.name}: prBoundary missing or not at the origin")
     if bb.height() != T.ROW_H or bb.width() % T.SITE_W:
         raise ValueError(f"{cell.name}: size {bb.width()} x {bb.height()} is not on the SkaldSite grid")
-    pins = cell_pins(ly, cell)
+    conn = cell_pins(ly, cell)
+    shapes = pin_shapes(ly, cell)
     for name in directions:
-        if name not in pins:
+        if name not in shapes:
             raise ValueError(f"{cell.name}: port {name} has no labelled pin shape")
     L = [f"MACRO {cell.name}",
          "  CLASS CORE ;",
@@ -80,7 +136,8 @@ def macro_text(ly: db.Layout, cell: db.Cell, directions: dict[str, str]) -> str:
          "  SYMMETRY X Y ;",
          f"  SITE {T.SITE_NAME} ;"]
     used = {ln: db.Region() for ln in LEF_LAYER}
-    for name in sorted(pins, key=lambda n: (n in POWER, n)):
+    signal_m2 = db.Region()
+    for name in sorted(shapes, key=lambda n: (n in POWER, n)):
         if name not in directions:
             raise ValueError(f"{cell.name}: labelled pin {name} is not a port")
         L.append(f"  PIN {name}")
@@ -89,17 +146,22 @@ def macro_text(ly: db.Layout, cell: db.Cell, directions: dict[str, str]) -> str:
         if name in POWER:
             L.append("    SHAPE ABUTMENT ;")
         L.append("    PORT")
+        # a supply: all metal joined to its pin shapes; a signal: its pin shapes only
+        port = conn[name] if name in POWER else shapes[name]
+        if name not in POWER:
+            signal_m2 += shapes[name].get("Metal2", db.Region())
         for lname in ("Metal1", "Via1", "Metal2"):
             if lname == "Via1":
-                # the cell's own cuts between this pin's Metal1 and Metal2 (the rail-to-cage
-                # vias): declared so that a power grid does not drop cuts on top of them
-                m1, m2 = pins[name].get("Metal1"), pins[name].get("Metal2")
-                if m1 is None or m2 is None:
+                # the cell's own cuts between a supply's Metal1 and Metal2 (the
+                # rail-to-cage vias): declared so that a power grid does not drop
+                # cuts on top of them
+                m1, m2 = port.get("Metal1"), port.get("Metal2")
+                if name not in POWER or m1 is None or m2 is None:
                     continue
                 v1 = db.Region(cell.begin_shapes_rec(ly.layer(*T.L["Via1"])))
                 reg = v1.inside(m1).inside(m2)
             else:
-                reg = pins[name].get(lname)
+                reg = port.get(lname)
             if reg is None or reg.is_empty():
                 continue
             if lname in used:
@@ -113,6 +175,8 @@ def macro_text(ly: db.Layout, cell: db.Cell, directions: dict[str, str]) -> str:
     for lname in ("Metal1", "Metal2"):
         metal = db.Region(cell.begin_shapes_rec(ly.layer(*T.L[lname]))).merged()
         rest = metal - used[lname]
+        if lname == "Metal2":
+            rest = (rest + blanket(bb, signal_m2)).merged()
         if not rest.is_empty():
             obs.append(f"    LAYER {LEF_LAYER[lname]} ;")
             obs += ["      RECT " + " ".join(_um(v) for v in r) + " ;" for r in _rects(rest)]
@@ -191,30 +255,121 @@ def parse_lef(text: str, path: str = "<lef>") -> dict:
     return macros
 
 
-def check_pins_on_shapes(lef_path: Path, gds: Path) -> list[str]:
-    """Every LEF pin rectangle must lie on drawn metal of that pin's net."""
-    problems = []
+def _rect_region(rects) -> db.Region:
+    return db.Region([db.Box(*[int(round(v * 1000)) for v in r]) for r in rects]).merged()
+
+
+def _where(reg: db.Region) -> str:
+    b = reg.bbox()
+    return f"({_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)})"
+
+
+def check_macro(ly: db.Layout, cell: db.Cell, m: dict, tag: str) -> list[str]:
+    """Problems of one parsed LEF macro against its drawn cell (see check_lef)."""
+    probs = []
+    bb = db.Region(cell.shapes(ly.layer(*T.L["prBoundary"]))).bbox()
+    if bb.empty():
+        return [f"{tag}: cell has no prBoundary"]
+    if m["size"] is None or (round(m["size"][0] * 1000), round(m["size"][1] * 1000)) != (bb.width(), bb.height()):
+        probs.append(f"{tag}: SIZE {m['size']} is not the prBoundary {bb.width() / 1000} x {bb.height() / 1000}")
+    try:
+        conn, shapes = cell_pins(ly, cell), pin_shapes(ly, cell)
+    except ValueError as e:
+        return [f"{tag}: {e}"]
+    drawn = {n: db.Region(cell.begin_shapes_rec(ly.layer(*T.L[n]))).merged() for n in ("Metal1", "Via1", "Metal2")}
+    lef_pin = {n: db.Region() for n in ("Metal1", "Metal2")}
+    signal_m2 = db.Region()
+    for pin in sorted(set(shapes) - set(m["pins"])):
+        probs.append(f"{tag}: labelled pin {pin} of the layout is not in the LEF")
+    for pin, layers in sorted(m["pins"].items()):
+        if pin not in shapes:
+            probs.append(f"{tag}/{pin}: no labelled pin shape of {pin} in the layout")
+            continue
+        power = pin in POWER
+        if not power:
+            signal_m2 += shapes[pin].get("Metal2", db.Region())
+        for lname, rects in sorted(layers.items()):
+            got = _rect_region(rects)
+            if lname == "Via1":
+                if not power:
+                    probs.append(f"{tag}/{pin}: a signal pin has Via1 RECTs")
+                    continue
+                allowed = drawn["Via1"].inside(conn[pin].get("Metal1", db.Region())) \
+                    .inside(conn[pin].get("Metal2", db.Region()))
+            elif lname in lef_pin:
+                lef_pin[lname] += got
+                # a supply's metal: everything joined to its pin shapes; a signal's: its pin shapes
+                allowed = (conn if power else shapes)[pin].get(lname, db.Region())
+            else:
+                probs.append(f"{tag}/{pin}: RECT on layer {lname}, which Skald cells do not use")
+                continue
+            for r in rects:
+                off = _rect_region([r]) - allowed
+                if not off.is_empty():
+                    probs.append(f"{tag}/{pin} {lname} RECT {' '.join(f'{v:g}' for v in r)} is not on "
+                                 f"the drawn {'metal' if power else 'pin shapes'} of {pin} "
+                                 f"(off at {_where(off)})")
+        if not power:
+            for lname in ("Metal1", "Metal2"):
+                want = shapes[pin].get(lname, db.Region())
+                got = _rect_region(layers.get(lname, []))
+                extra, miss = got - want, want - got
+                if not extra.is_empty():
+                    probs.append(f"{tag}/{pin}: the {lname} pin is larger than its drawn pin shapes "
+                                 f"(extra {_where(extra)})")
+                if not miss.is_empty():
+                    probs.append(f"{tag}/{pin}: the {lname} pin lacks part of its drawn pin shapes "
+                                 f"(missing {_where(miss)})")
+                off = want - drawn[lname]
+                if not off.is_empty():
+                    probs.append(f"{tag}/{pin}: its {lname}.pin shape is not on drawn {lname} at {_where(off)}")
+    obs = {n: _rect_region(m["obs"].get(n, [])) for n in ("Metal1", "Metal2")}
+    for lname in ("Metal1", "Metal2"):
+        bare = drawn[lname] - lef_pin[lname] - obs[lname]
+        if not bare.is_empty():
+            probs.append(f"{tag}: drawn {lname} covered by neither a pin nor OBS at {_where(bare)} "
+                         f"({bare.count()} piece(s))")
+        over = obs[lname] & lef_pin[lname]
+        if not over.is_empty():
+            probs.append(f"{tag}: {lname} OBS over a pin at {_where(over)}")
+    gap = blanket(bb, signal_m2) - obs["Metal2"]
+    if not gap.is_empty():
+        probs.append(f"{tag}: the Metal2 blanket OBS over the compartment is missing at {_where(gap)} "
+                     f"({gap.area() / 1e6:.3f} um2)")
+    return probs
+
+
+def check_lef(lef_path: Path, gds: Path) -> list[str]:
+    """A LEF against the drawn layout, macro by macro:
+
+    * every pin RECT lies on drawn metal of its net: a signal's on its pin
+      shapes, a supply's on the metal joined to its pin shapes, Via1 on the
+      supply's own cuts; every labelled pin is in the LEF and back;
+    * each signal pin is exactly its drawn pin shapes (no more, no less);
+    * every drawn Metal1/Metal2 is covered by a pin or by OBS, and no OBS lies
+      over a pin;
+    * the Metal2 blanket OBS covers the compartment less the signal pins grown
+      by PIN_CLEARANCE;
+    * the macro SIZE is the prBoundary.
+    """
     macros = parse_lef(Path(lef_path).read_text(), str(lef_path))
+    if not macros:
+        return [f"{lef_path}: no MACRO"]
     ly = db.Layout()
     ly.read(str(gds))
+    problems = []
     for name, m in macros.items():
         cell = ly.cell(name)
         if cell is None:
             problems.append(f"{lef_path}: macro {name} has no cell in {gds}")
             continue
-        pins = cell_pins(ly, cell)
-        for pin, layers in m["pins"].items():
-            for lname, rects in layers.items():
-                if lname == "Via1":
-                    drawn = db.Region(cell.begin_shapes_rec(ly.layer(*T.L["Via1"])))
-                else:
-                    drawn = pins.get(pin, {}).get(lname, db.Region())
-                for r in rects:
-                    b = db.Region(db.Box(*[int(round(v * 1000)) for v in r]))
-                    if not (b - drawn).is_empty():
-                        problems.append(f"{lef_path}: {name}/{pin} {lname} RECT "
-                                        f"{' '.join(str(v) for v in r)} is not on the drawn pin metal")
+        problems += check_macro(ly, cell, m, f"{lef_path}: {name}")
     return problems
+
+
+def check_pins_on_shapes(lef_path: Path, gds: Path) -> list[str]:
+    """The LEF check under its first name (CI calls it so): see check_lef."""
+    return check_lef(lef_path, gds)
 
 
 def main(argv=None):
@@ -223,15 +378,15 @@ def main(argv=None):
     w = sub.add_parser("write")
     w.add_argument("-o", "--out", required=True)
     w.add_argument("cells", nargs="+", help="GDS:STICK pairs")
-    c = sub.add_parser("check", help="pins of a LEF lie on the drawn pin metal of a GDS")
+    c = sub.add_parser("check", help="a LEF against the drawn layout of a GDS (check_lef)")
     c.add_argument("lef")
     c.add_argument("gds")
     a = ap.parse_args(argv)
     if a.cmd == "check":
-        probs = check_pins_on_shapes(Path(a.lef), Path(a.gds))
+        probs = check_lef(Path(a.lef), Path(a.gds))
         for p in probs:
             print(p)
-        print("LEF pins on shapes: " + ("OK" if not probs else f"{len(probs)} problem(s)"))
+        print("LEF against layout (pins, OBS, blanket): " + ("OK" if not probs else f"{len(probs)} problem(s)"))
         return 1 if probs else 0
     from .stick import parse
     macros = []

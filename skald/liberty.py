@@ -165,7 +165,12 @@ def _fill_cell(w: _W, name: str, area: float, power: str, ground: str):
 def write_liberty(char_jsons: list[dict], areas: dict[str, float], fills: dict[str, float],
                   power="VDD", ground="VSS", corner: dict | None = None) -> str:
     """Liberty text for one corner.  All JSONs must be of the same corner and
-    share thresholds; ``areas`` gives every characterized cell's area (um2)."""
+    share thresholds; ``areas`` gives every characterized cell's area (um2).
+
+    Leakage convention (stated in the library comment too): every
+    ``leakage_power`` value and ``cell_leakage_power`` is the power the VDD
+    rail supplies in a DC state, VDD * I(VDD); what flows through the input
+    pins is not counted."""
     if not char_jsons and corner is None:
         raise ValueError("need at least one characterized cell or a corner")
     corner = corner or char_jsons[0]["corner"]
@@ -182,7 +187,8 @@ def write_liberty(char_jsons: list[dict], areas: dict[str, float], fills: dict[s
     w = _W()
     w.open(f"library ({name})")
     w.attr("comment", _q("Skald standard cells for IHP SG13G2; characterized with skald.char "
-                         "(ngspice, linear input ramps)"))
+                         "(ngspice, linear input ramps); leakage is the power of the VDD rail "
+                         "alone, VDD * I(VDD), input pin currents not counted"))
     w.attr("delay_model", "table_lookup")
     w.attr("technology", "cmos")
     w.attr("time_unit", _q("1ns"))
@@ -399,18 +405,19 @@ def _numbers(value) -> list[str]:
     return out
 
 
-def _close(a: float, b: float, kind: str) -> bool:
-    diff = abs(a - b)
-    if kind == "time" and diff <= TIME_ABS_NS:
+def within(value: float, reference: float, kind: str) -> bool:
+    """The committed-vs-regenerated gate: ``value`` lies within 1 % of
+    ``reference`` (the regenerated figure), or within 0.5 ps for a time."""
+    diff = abs(value - reference)
+    if kind == "time" and diff <= TIME_ABS_NS + 1e-12:
         return True
-    scale = max(abs(a), abs(b))
-    if scale == 0:
-        return True
-    return diff <= REL * scale + 1e-15
+    return diff <= REL * abs(reference) + 1e-15
 
 
 def compare_groups(a: Group, b: Group, limit: int = 20) -> list[str]:
-    """Differences between two Liberty trees (path: message), at most ``limit``."""
+    """Differences between two Liberty trees (path: message), at most ``limit``.
+    ``b`` is the reference (the regenerated library): each number of ``a`` must
+    lie within() its counterpart in ``b``."""
     out: list[str] = []
     templates = {}
     for g in a.groups("lu_table_template"):
@@ -449,8 +456,8 @@ def compare_groups(a: Group, b: Group, limit: int = 20) -> list[str]:
                     where += (f"[{k // ncols}][{k % ncols}]" if ncols else f"[{k}]")
                 if _NUM.match(s) and _NUM.match(t):
                     fa, fb = float(s), float(t)
-                    if not _close(fa, fb, kind):
-                        rel = abs(fa - fb) / max(abs(fa), abs(fb))
+                    if not within(fa, fb, kind):
+                        rel = abs(fa - fb) / abs(fb) if fb else math.inf
                         out.append(f"{where}: {s} vs {t} ({kind}, {rel * 100:.2f} % off)")
                 elif s.strip('"') != t.strip('"'):
                     out.append(f"{where}: {s!r} vs {t!r}")
@@ -462,6 +469,7 @@ def compare_groups(a: Group, b: Group, limit: int = 20) -> list[str]:
 
 
 def compare_files(a, b, limit: int = 20) -> list[str]:
+    """``a`` (say, the committed Liberty) against the reference ``b`` (the regenerated one)."""
     return compare_groups(read_liberty(a), read_liberty(b), limit)
 
 

@@ -53,12 +53,18 @@ def run_lvs(gds: Path, netlist: Path, top: str, run_dir: Path, extra: list[str] 
         log = run_dir / f"{top}.log"
     if not log.is_file():
         return LvsResult(top, run_dir, False, f"no deck log {log.name} (exit {p.returncode})")
-    text = log.read_text(errors="replace")
-    if any(m in text for m in MISMATCH):
-        return LvsResult(top, run_dir, False, f"netlists don't match, see {log}")
-    if MATCH not in text:
-        return LvsResult(top, run_dir, False, f"no match verdict in {log}")
-    return LvsResult(top, run_dir, True, "")
+    ok, detail = verdict(log.read_text(errors="replace"))
+    return LvsResult(top, run_dir, ok, detail if ok else f"{detail}, see {log}")
+
+
+def verdict(log_text: str) -> tuple[bool, str]:
+    """(match, detail) from the text of the deck's log: a match needs the
+    congratulation line and no line saying the netlists don't match."""
+    if any(m in log_text for m in MISMATCH):
+        return False, "netlists don't match"
+    if MATCH not in log_text:
+        return False, "no match verdict in the log"
+    return True, ""
 
 
 def main(argv=None):

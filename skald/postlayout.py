@@ -42,13 +42,16 @@ from skald.char.spice import run_ngspice, run_pool
 from skald.char.stimulus import compare_sequences, spice_sequence
 from skald.kit import kit_file
 from skald.pex import extract, parse_netlist, summary
+from skald.spec import built_corners, load_spec, loads_ff
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "skald_c2"
 STIMULUS = ROOT / "tests" / "cases" / "c2_stimulus.txt"
-SLEWS = [0.02, 0.08, 0.32]       # ns, as skald.char's defaults
-LOADS_FF = [2.0, 8.0, 32.0]
-KIT_LIBS = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+_SPEC = load_spec()
+SLEWS = list(_SPEC["tables"]["slews_ns"])       # ns, spec.toml [tables], as skald.views
+LOADS_FF = loads_ff(_SPEC)
+# the kit Liberty each built corner is compared with (spec.toml kit_liberty)
+KIT_LIBS = {n: _SPEC["corners"][n]["kit_liberty"] for n in built_corners(_SPEC)}
 KIT_AND = "sg13g2_and2_1"
 RESIM_REL, RESIM_ABS_NS = 0.05, 0.002
 
@@ -155,11 +158,20 @@ _TABLE_EDGE = {"cell_rise": ("rise", "d"), "cell_fall": ("fall", "d"),
                "rise_transition": ("rise", "s"), "fall_transition": ("fall", "s")}
 
 
+def resim_within(sim_ns: float, lib_ns: float) -> bool:
+    """The re-simulation gate: within 5 % of the table value or 2 ps, whichever is larger."""
+    return abs(sim_ns - lib_ns) <= max(RESIM_REL * abs(lib_ns), RESIM_ABS_NS) + 1e-12
+
+
+_TRANSITION_OF = {"rise": "rise_transition", "fall": "fall_transition"}
+
+
 def resim_check(netlist, lib_path, run_dir, cell: str = CELL, pin: str = "A",
                 table: str = "cell_rise", index=(0, 2), corner: Corner | str | None = None,
                 logic=C_ELEMENT, extra_ports=None) -> dict:
-    """Re-run one table point of one arc from scratch and compare it with the
-    Liberty value: pass when |sim - lib| <= max(5 % of lib, 2 ps).
+    """Re-run one table point of one arc from scratch and compare its delay
+    (``table``) and its output transition with the Liberty: each passes when
+    resim_within(sim, lib).
 
     The simulation is the characterizer's own arc deck, with a single
     instance at the table's slew ``index_1[i]`` and load ``index_2[j]``, in
@@ -170,34 +182,43 @@ def resim_check(netlist, lib_path, run_dir, cell: str = CELL, pin: str = "A",
         corner = lib_corner(lib)
     elif isinstance(corner, str):
         corner = CORNERS[corner]
+    out_dir, _ = _TABLE_EDGE[table]
+    tables = [table, _TRANSITION_OF[out_dir]]
     i1, i2, vals = lib_table(lib, cell, pin, table, logic.output)
     i, j = index
-    slew, load_pf, want = i1[i], i2[j], vals[i][j]
-    out_dir, kind = _TABLE_EDGE[table]
+    slew, load_pf = i1[i], i2[j]
     ch = Characterizer(netlist, cell, logic, [slew], [load_pf * 1000.0],
                        out_dir=Path(run_dir), workers=1, extra_ports=extra_ports)
     arc = next(a for a in ch.arcs if a.pin == pin and a.out_dir == out_dir)
     deck, _ = ch.arc_deck(corner, arc, slew)
     rd = Path(run_dir) / f"resim_{pin}_{table}_{i}_{j}_{corner.name}"
     res = run_ngspice(rd, deck)  # prepare_run_dir starts from an empty folder
-    got = res["meas"].get(f"{kind}0")
-    if got is None:
-        raise RuntimeError(f"re-simulation measurement failed; see {res['log']}")
-    got *= 1e9
-    tol = max(RESIM_REL * abs(want), RESIM_ABS_NS)
+    figs = []
+    for tb in tables:
+        kind = _TABLE_EDGE[tb][1]
+        got = res["meas"].get(f"{kind}0")
+        if got is None:
+            raise RuntimeError(f"re-simulation measurement failed; see {res['log']}")
+        got *= 1e9
+        want = lib_table(lib, cell, pin, tb, logic.output)[2][i][j]
+        figs.append({"table": tb, "lib_ns": want, "sim_ns": got, "diff_ns": got - want,
+                     "tol_ns": max(RESIM_REL * abs(want), RESIM_ABS_NS),
+                     "ok": resim_within(got, want)})
     return {"cell": cell, "netlist": str(netlist), "lib": str(lib_path), "corner": corner.name,
-            "arc": f"{pin}->{logic.output} {table}", "index": [i, j],
-            "slew_ns": slew, "load_pf": load_pf, "lib_ns": want, "sim_ns": got,
-            "diff_ns": got - want, "tol_ns": tol, "ok": abs(got - want) <= tol,
+            "arc": f"{pin}->{logic.output}", "index": [i, j],
+            "slew_ns": slew, "load_pf": load_pf, "figures": figs,
+            "ok": all(f["ok"] for f in figs),
             "run_dir": str(rd), "seconds": round(res["seconds"], 2)}
 
 
 def resim_text(r: dict) -> str:
-    return (f"re-sim {r['arc']} at index ({r['index'][0]},{r['index'][1]}) "
-            f"(slew {r['slew_ns']:g} ns, load {r['load_pf']:g} pF, {r['corner']}): "
-            f"sim {r['sim_ns'] * 1e3:.2f} ps vs lib {r['lib_ns'] * 1e3:.2f} ps "
-            f"(diff {r['diff_ns'] * 1e3:+.2f} ps, tol {r['tol_ns'] * 1e3:.2f} ps) "
-            f"-> {'PASS' if r['ok'] else 'FAIL'} [{Path(r['lib']).name}]")
+    head = (f"re-sim {r['arc']} at index ({r['index'][0]},{r['index'][1]}) "
+            f"(slew {r['slew_ns']:g} ns, load {r['load_pf']:g} pF, {r['corner']}, "
+            f"{Path(r['lib']).name}):")
+    body = [f"  {f['table']}: sim {f['sim_ns'] * 1e3:.2f} ps vs lib {f['lib_ns'] * 1e3:.2f} ps "
+            f"(diff {f['diff_ns'] * 1e3:+.2f} ps, tol {f['tol_ns'] * 1e3:.2f} ps) "
+            f"-> {'PASS' if f['ok'] else 'FAIL'}" for f in r["figures"]]
+    return "\n".join([head] + body)
 
 
 # ----------------------------------------------------------------- the flow

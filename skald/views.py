@@ -27,13 +27,15 @@ from .char.characterize import Characterizer
 from .char.corners import CORNERS
 from .lef import parse_lef
 from .pex import extract
+from .spec import built_corners, load_spec, loads_ff
 from .stick import StickError, parse
 from .verilog_model import library_models
 
 ROOT = B.ROOT
-CORNER_NAMES = ("typ", "slow")
-SLEWS = [0.02, 0.08, 0.32]       # ns (20-80 %)
-LOADS_FF = [2.0, 8.0, 32.0]
+_SPEC = load_spec()
+CORNER_NAMES = tuple(built_corners(_SPEC))       # spec.toml corners with built = true
+SLEWS = list(_SPEC["tables"]["slews_ns"])        # ns (20-80 %), spec.toml [tables]
+LOADS_FF = loads_ff(_SPEC)                       # fF, spec.toml [tables] loads_pf
 # logic kind of each cell with devices (skald.char.cells.KINDS)
 KIND = {"skald_c2": "c_element"}
 

@@ -48,8 +48,8 @@ def compare(ours_gds: Path, kit_gds: Path | None = None) -> tuple[int, list[tupl
     kit_regs = {c.name: _regions(kit, c) for c in kit.each_cell()}
     hits, n = [], 0
     for c in ours.each_cell():
-        if not c.name.startswith("skald_") or c.name == "skald_array":
-            continue
+        if c.child_cells():
+            continue   # an assembly of cells (an array), not a cell
         mine = _regions(ours, c)
         for kname, kr in kit_regs.items():
             n += 1

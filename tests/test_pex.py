@@ -109,13 +109,15 @@ def test_resim_true_and_damaged(extracted, ext_libs, tmp_path):
     good = ext_libs["typ"]
     r = resim_check(extracted["spice"], good, tmp_path / "good")
     assert r["ok"], r
-    assert r["index"] == [0, 2] and r["arc"] == "A->Q cell_rise"
+    assert r["index"] == [0, 2] and r["arc"] == "A->Q"
+    assert [f["table"] for f in r["figures"]] == ["cell_rise", "rise_transition"]
     bad = tmp_path / "damaged.lib"
     bad.write_text(_halve_a_cell_rise(good.read_text()))
     lib = liberty.read_liberty(bad)   # still a valid Liberty file
     assert lib.args
     r2 = resim_check(extracted["spice"], bad, tmp_path / "bad")
-    assert abs(r2["lib_ns"] - r["lib_ns"] / 2) < 1e-6
+    assert abs(r2["figures"][0]["lib_ns"] - r["figures"][0]["lib_ns"] / 2) < 1e-6
+    assert not r2["figures"][0]["ok"] and r2["figures"][1]["ok"], r2
     assert not r2["ok"], r2
 
 

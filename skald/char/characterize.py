@@ -20,8 +20,9 @@ Method (stated here once; the JSON repeats it under "method"):
   ``capacitance`` is the mean of rise and fall.
 * Leakage: DC operating point of every (inputs, output) state reached by the
   walk (output unloaded, stored state chosen by .nodeset on the output);
-  power delivered by all sources (supply and inputs).  cell_leakage_power is
-  the plain mean over those states.
+  the power the VDD rail supplies, P = VDD * I(VDD source).  What the input
+  sources deliver through the pins is not counted (the driving cells' rails
+  supply it).  cell_leakage_power is the plain mean over those states.
 """
 from __future__ import annotations
 
@@ -183,10 +184,9 @@ class Characterizer:
             nodes = [f"l{k}_vdd" if n == "vdd" else n for n in nodes]
             lines.append(f"X{k} " + " ".join(nodes) + f" {self.subckt}")
             lines.append(f"VDD{k} l{k}_vdd 0 {vdd:g}")
-            srcs = [f"vdd{k}"]
+            srcs = [f"vdd{k}"]   # leakage: the VDD rail only
             for p, b in zip(self.logic.inputs, vec):
                 lines.append(f"VI{k}{p} l{k}_{p.lower()} 0 {b * vdd:g}")
-                srcs.append(f"vi{k}{p.lower()}")
             lines.append(f".nodeset v(l{k}_q)={q * vdd:g}")
             names.append(srcs)
         lines.append(".control")
@@ -239,9 +239,7 @@ class Characterizer:
             vq = m2.get(f"lq_{k}")
             if vq is None or round(vq / vdd) != q or abs(vq / vdd - q) > 0.1:
                 raise RuntimeError(f"leakage state {k} did not settle to Q={q} (v={vq}) in {rd2}")
-            p = -vdd * m2[f"lk_vdd{k}"]
-            for pin, b in zip(self.logic.inputs, vec):
-                p += -b * vdd * m2[f"lk_vi{k}{pin.lower()}"]
+            p = -vdd * m2[f"lk_vdd{k}"]   # VDD rail only
             leak[(vec, q)] = [p * 1e12]
         return caps, leak, res["seconds"] + res2["seconds"]
 

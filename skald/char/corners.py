@@ -1,7 +1,9 @@
-"""Process/voltage/temperature corners and Liberty library names."""
+"""Process/voltage/temperature corners and Liberty library names, from spec.toml."""
 from __future__ import annotations
 
 from dataclasses import dataclass, asdict
+
+from ..spec import liberty_name, load_spec
 
 
 @dataclass(frozen=True)
@@ -11,21 +13,23 @@ class Corner:
     voltage: float
     temperature: float
     process: float = 1.0
+    liberty: str = ""   # Liberty library name; empty: the naming rule (skald.spec.liberty_name)
 
     @property
     def lib_name(self) -> str:
-        v = f"{self.voltage:.2f}".replace(".", "p")
-        t = f"{self.temperature:g}".replace("-", "m")
-        return f"skald_{self.name}_{v}V_{t}C"
+        return self.liberty or liberty_name(self.name, self.voltage, self.temperature)
 
     def as_dict(self) -> dict:
         d = asdict(self)
+        d.pop("liberty")
         d["lib_name"] = self.lib_name
         return d
 
 
-CORNERS = {
-    "typ": Corner("typ", "mos_tt", 1.20, 25.0),
-    "slow": Corner("slow", "mos_ss", 1.08, 125.0),
-    "fast": Corner("fast", "mos_ff", 1.32, -40.0),
-}
+def corners_from_spec(spec: dict) -> dict[str, Corner]:
+    """Every corner of spec.toml (built or declared), by name."""
+    return {n: Corner(n, c["section"], c["voltage_v"], c["temperature_c"], c["process"], c["liberty"])
+            for n, c in spec["corners"].items()}
+
+
+CORNERS = corners_from_spec(load_spec())

@@ -1,0 +1,402 @@
+"""Every gate CI applies, each shown to fail just past its limit and to pass just inside.
+
+    python3 -m skald.gates --views build/ci/views --out build/ci/gates [--no-tools]
+
+GATES lists the gates: what each one counts, compares or tolerates, its limit, and
+the CI steps that apply it.  The cases are committed data in tests/cases/gates/
+(one table per kind of case, each line a case with its expected verdict).  Every
+case is run through the very function the CI step uses, and a gate whose cases do
+not cover each side (above, below) of each figure kind and regime it gates, both
+just past (fail) and just inside (pass), makes the run fail.  Cases that need the
+kit's tools (DRC, LVS, XOR on built cells) need --views; --no-tools runs the rest.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import shlex
+import shutil
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .libcheck.tolerance import LIMITS
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "gates"
+
+
+class CaseError(ValueError):
+    """A malformed case file: the message names the file and line."""
+
+
+@dataclass(frozen=True)
+class Gate:
+    name: str
+    kind: str            # count | tolerance | equality | verdict
+    limit: str
+    steps: str           # the CI steps that apply it
+    cases: str           # case table under tests/cases/gates/ (or another module's)
+    kinds: tuple[str, ...] = ()     # figure kinds a tolerance gate covers
+    regimes: tuple[str, ...] = ()   # rel / abs, where a tolerance has both
+
+
+GATES: list[Gate] = [
+    Gate("drc-items", "count", "0 items in the kit DRC report (run_drc.py --no_density)",
+         "drc, drc-array, flow, gates", "drc.tsv"),
+    Gate("drc-log", "verdict", "every deck log says it completed, none mentions an exception",
+         "drc, drc-array, flow", "logs.tsv"),
+    Gate("lvs-verdict", "count", "the kit LVS log says the netlists match (0 mismatches)",
+         "lvs, flow, damage", "lvs.tsv, logs.tsv"),
+    Gate("xor-equal", "count", "0 Skald cells equal to a kit cell (XOR Activ, GatPoly, Metal1)",
+         "xor", "xor.tsv"),
+    Gate("liberty", "tolerance", "committed Liberty within 1 % of the regenerated value, or 0.5 ps "
+         "for a time", "consistency, damage", "tolerance.tsv",
+         ("delay", "transition", "capacitance", "leakage", "power"), ("rel", "abs")),
+    Gate("resim", "tolerance", "one arc re-simulated within 5 % of its table or 2 ps, whichever "
+         "is larger", "consistency", "tolerance.tsv", ("delay", "transition"), ("rel", "abs")),
+    Gate("libcheck", "tolerance", "independent check: sim / Liberty inside skald.libcheck LIMITS ("
+         + ", ".join(f"{k} {lo:g}-{hi:g}" for k, (lo, hi) in LIMITS.items()) + ")",
+         "libcheck", "tolerance.tsv", ("delay", "transition", "capacitance", "leakage"), ("rel",)),
+    Gate("lef-equal", "equality", "committed LEF equals the regenerated one, byte for byte",
+         "consistency", "equality.tsv"),
+    Gate("verilog-equal", "equality", "committed Verilog equals the model written from the "
+         "committed Liberty", "consistency", "equality.tsv"),
+    Gate("stimulus", "equality", "extracted netlist equals the Verilog model at every sampled step",
+         "postlayout", "stimulus.tsv"),
+    Gate("cage", "count", "0 cage problems: both bars whole, posts on both edges on their "
+         "supplies, no opening as wide as a Metal2 wire with its spacing (0.62 um)",
+         "cage, flow, damage, gates", "cage.tsv"),
+    Gate("sta-log", "verdict", "OpenSTA prints no Error or Warning and reports an arrival",
+         "sta, flow", "logs.tsv"),
+]
+
+# figure kind -> the Liberty compare's number class (skald.liberty._kind)
+_LIB_KIND = {"delay": "time", "transition": "time", "capacitance": "cap", "leakage": "other",
+             "power": "other"}
+
+
+@dataclass
+class Result:
+    gate: str
+    case: str
+    expect: str        # pass | fail
+    passed: bool       # what the gate said
+    detail: str = ""
+    key: tuple = ()    # (gate, kind, regime, side, expect) of a tolerance case
+    count_ok: bool = True   # a count case found exactly the number of items it plants
+
+    @property
+    def ok(self) -> bool:
+        return self.count_ok and self.passed == (self.expect == "pass")
+
+    def line(self) -> str:
+        got = "pass" if self.passed else "fail"
+        mark = "ok " if self.ok else "BAD"
+        return f"{mark} {self.gate:<13} {self.case:<52} expect {self.expect}, gate says {got}" + (
+            f": {self.detail}" if self.detail else "")
+
+
+@dataclass
+class Report:
+    results: list[Result] = field(default_factory=list)
+    problems: list[str] = field(default_factory=list)
+
+    @property
+    def ok(self) -> bool:
+        return not self.problems and all(r.ok for r in self.results)
+
+    def lines(self) -> list[str]:
+        out = [f"{g.name:<13} {g.kind:<9} {g.limit} [steps: {g.steps}; cases: {g.cases}]"
+               for g in GATES]
+        out += [""] + [r.line() for r in self.results]
+        out += [f"PROBLEM {p}" for p in self.problems]
+        n_bad = sum(not r.ok for r in self.results)
+        out.append(f"{len(self.results)} cases, {n_bad} with the wrong verdict, "
+                   f"{len(self.problems)} problem(s)")
+        return out
+
+
+# ------------------------------------------------------------------ case tables
+def read_table(path: Path, ncols: int) -> list[tuple[int, list[str]]]:
+    """(line number, fields) of each case line; '#' lines and blank lines skipped."""
+    rows = []
+    for n, raw in enumerate(Path(path).read_text().splitlines(), 1):
+        if not raw.strip() or raw.lstrip().startswith("#"):
+            continue
+        try:
+            f = shlex.split(raw)
+        except ValueError as e:
+            raise CaseError(f"{path}:{n}: {e}")
+        if len(f) != ncols:
+            raise CaseError(f"{path}:{n}: expected {ncols} fields, found {len(f)}")
+        if f[-1] not in ("pass", "fail") and f[-2] not in ("pass", "fail"):
+            raise CaseError(f"{path}:{n}: the expected verdict must be 'pass' or 'fail'")
+        rows.append((n, f))
+    if not rows:
+        raise CaseError(f"{path}: no cases")
+    return rows
+
+
+def _replace_once(text: str, old: str, new: str, where: str, numeric: bool = False) -> str:
+    pat = (r"(?<![\d.])" + re.escape(old) + r"(?![\d])") if numeric else re.escape(old)
+    hits = list(re.finditer(pat, text))
+    if len(hits) != 1:
+        raise CaseError(f"{where}: {old!r} occurs {len(hits)} times in the base, not once")
+    m = hits[0]
+    return text[:m.start()] + new + text[m.end():]
+
+
+# ------------------------------------------------------------------ tolerance gates
+def tolerance_cases(path: Path = CASES / "tolerance.tsv") -> list[Result]:
+    from .liberty import compare_files
+    from .postlayout import resim_within
+    base = CASES / "liberty_base.lib"
+    out = []
+    with tempfile.TemporaryDirectory() as tmp:
+        for n, (gate, kind, side, regime, ref, cand, expect) in read_table(path, 7):
+            where = f"{path.name}:{n}"
+            name = f"{kind} {side} {regime}: {ref} -> {cand}"
+            if gate == "liberty":
+                if kind not in _LIB_KIND:
+                    raise CaseError(f"{where}: unknown figure kind {kind!r}")
+                f = Path(tmp) / f"case_{n}.lib"
+                f.write_text(_replace_once(base.read_text(), ref, cand, where, numeric=True))
+                diffs = compare_files(f, base)
+                out.append(Result(gate, name, expect, not diffs, diffs[0] if diffs else ""))
+            elif gate == "resim":
+                ok = resim_within(float(cand), float(ref))
+                out.append(Result(gate, name, expect, ok))
+            else:
+                extra = _EXTRA_TOLERANCE.get(gate)
+                if extra is None:
+                    raise CaseError(f"{where}: unknown gate {gate!r}")
+                out.append(Result(gate, name, expect, extra(kind, float(cand), float(ref))))
+            out[-1].key = (gate, kind, regime, side, expect)
+    return out
+
+
+def _libcheck_within(kind: str, sim: float, lib: float) -> bool:
+    from .libcheck.tolerance import within
+    return within(kind, sim, lib)   # the function the libcheck step applies
+
+
+# gate name -> within(kind, candidate, reference) of a tolerance gate kept in another module
+_EXTRA_TOLERANCE: dict = {"libcheck": _libcheck_within}
+
+
+def coverage(results: list[Result]) -> list[str]:
+    """Each tolerance gate needs pass and fail cases on both sides of every kind and regime."""
+    have = {r.key for r in results}
+    missing = []
+    for g in GATES:
+        if g.kind != "tolerance":
+            continue
+        for k in g.kinds:
+            for reg in g.regimes:
+                if reg == "abs" and k not in ("delay", "transition"):
+                    continue
+                for side in ("above", "below"):
+                    for exp in ("pass", "fail"):
+                        if (g.name, k, reg, side, exp) not in have:
+                            missing.append(f"gate {g.name}: no {exp} case for {k} {side} ({reg})")
+    return missing
+
+
+# ------------------------------------------------------------------ equality and verdict gates
+def equal_text(committed: str, regenerated: str) -> list[str]:
+    """The equality gate: [] when the texts are equal, else where they first differ."""
+    if committed == regenerated:
+        return []
+    a, b = committed.splitlines(), regenerated.splitlines()
+    for i, (x, y) in enumerate(zip(a, b), 1):
+        if x != y:
+            return [f"line {i}: {x.strip()!r} vs {y.strip()!r}"]
+    if len(a) != len(b):
+        return [f"{len(a)} lines vs {len(b)}"]
+    return ["the texts differ in line endings or trailing bytes"]
+
+
+def equality_cases(path: Path = CASES / "equality.tsv") -> list[Result]:
+    out = []
+    for n, (gate, base, old, new, expect) in read_table(path, 5):
+        text = (CASES / base).read_bytes().decode()
+        cand = _replace_once(text, old, new, f"{path.name}:{n}")
+        d = equal_text(cand, text)
+        out.append(Result(f"{gate}-equal", f"{old!r} -> {new!r}", expect, not d, d[0] if d else ""))
+    return out
+
+
+def stimulus_cases(path: Path = CASES / "stimulus.tsv") -> list[Result]:
+    from .char.stimulus import compare_sequences
+    out = []
+    for n, (exp_s, got_s, expect) in read_table(path, 3):
+        e = [(float(k), v) for k, v in enumerate(exp_s.split())]
+        g = [(float(k), v) for k, v in enumerate(got_s.split())]
+        ok, msg = compare_sequences(e, g)
+        out.append(Result("stimulus", f"{exp_s} vs {got_s}", expect, ok, "" if ok else msg))
+    return out
+
+
+def log_cases(path: Path = CASES / "logs.tsv") -> list[Result]:
+    from .drc import log_problems
+    from .lvs import verdict
+    from .sta import log_problems as sta_problems
+    out = []
+    for n, (gate, case, expect) in read_table(path, 3):
+        src = CASES / "logs" / case
+        if not src.exists():
+            raise CaseError(f"{path}:{n}: no case {src}")
+        if gate == "drc-log":
+            with tempfile.TemporaryDirectory() as tmp:
+                for f in src.glob("*.log.txt"):
+                    shutil.copyfile(f, Path(tmp) / f.name[:-len(".txt")])
+                probs = log_problems(Path(tmp))
+            out.append(Result(gate, case, expect, not probs, "; ".join(probs)))
+        elif gate == "lvs-log":
+            ok, detail = verdict(src.read_text())
+            out.append(Result(gate, case, expect, ok, detail))
+        elif gate == "sta-log":
+            probs = sta_problems(src.read_text())
+            out.append(Result(gate, case, expect, not probs, "; ".join(probs)))
+        else:
+            raise CaseError(f"{path}:{n}: unknown gate {gate!r}")
+    return out
+
+
+# ------------------------------------------------------------------ count gates with the kit's tools
+def _um(v: str) -> int:
+    return int(round(float(v) * 1000))
+
+
+def drc_cases(views: Path, out: Path, path: Path = CASES / "drc.tsv") -> list[Result]:
+    import klayout.db as db
+    from . import template as T
+    from .drc import run_drc
+    res = []
+    for n, (name, cell, layer, x1, y1, x2, y2, expect, items) in read_table(path, 9):
+        if layer not in T.L:
+            raise CaseError(f"{path}:{n}: unknown layer {layer!r}")
+        src = views / "cells" / cell / f"{cell}.gds"
+        ly = db.Layout()
+        ly.read(str(src))
+        c = ly.cell(cell)
+        if c is None:
+            raise CaseError(f"{path}:{n}: no cell {cell} in {src}")
+        c.shapes(ly.layer(*T.L[layer])).insert(db.Box(_um(x1), _um(y1), _um(x2), _um(y2)))
+        d = out / "drc" / name
+        d.mkdir(parents=True, exist_ok=True)
+        ly.write(str(d / f"{cell}.gds"))
+        r = run_drc(d / f"{cell}.gds", cell, d / "run")
+        right_count = r.errors == int(items) and not r.problems
+        res.append(Result("drc-items", f"{name} ({r.errors} item(s), want {items})", expect, r.ok,
+                          r.summary().splitlines()[0] + ("" if right_count else " -- WRONG COUNT"),
+                          count_ok=right_count))
+    return res
+
+
+def lvs_cases(views: Path, out: Path, path: Path = CASES / "lvs.tsv") -> list[Result]:
+    from .damage import swap_labels
+    from .lvs import run_lvs
+    res = []
+    for n, (name, cell, swap, expect) in read_table(path, 4):
+        d = views / "cells" / cell
+        gds, cdl = d / f"{cell}.gds", d / f"{cell}.cdl"
+        run = out / "lvs" / name
+        if swap != "-":
+            a, b = swap.split(",")
+            gds = swap_labels(gds, cell, a, b, run / f"{cell}.gds")
+        r = run_lvs(gds, cdl, cell, run / "run")
+        res.append(Result("lvs-verdict", f"{name} ({cell}, swap {swap})", expect, r.ok, r.summary()))
+    return res
+
+
+def xor_cases(views: Path, out: Path, path: Path = CASES / "xor.tsv") -> list[Result]:
+    import klayout.db as db
+    from .kit import stdcell_gds
+    from .xor_kit import compare
+    res = []
+    lib = views / "gds" / "skald.gds"
+    for n, (name, plant, expect, equal) in read_table(path, 4):
+        gds = lib
+        if plant != "-":
+            ly, kit = db.Layout(), db.Layout()
+            ly.read(str(lib))
+            kit.read(str(stdcell_gds()))
+            kc = kit.cell(plant)
+            if kc is None:
+                raise CaseError(f"{path}:{n}: no kit cell {plant}")
+            new = ly.create_cell(f"planted_{n}")
+            new.copy_tree(kc)
+            gds = out / "xor" / name / "skald.gds"
+            gds.parent.mkdir(parents=True, exist_ok=True)
+            ly.write(str(gds))
+        npairs, hits = compare(gds)
+        passed = npairs > 0 and not hits
+        detail = f"{npairs} pairs, {len(hits)} equal" + (
+            "" if len(hits) == int(equal) else f" -- WRONG COUNT (want {equal})")
+        res.append(Result("xor-equal", f"{name} (planted {plant})", expect, passed, detail,
+                          count_ok=len(hits) == int(equal)))
+    return res
+
+
+def cage_cases(views: Path, out: Path, path: Path = CASES / "cage.tsv") -> list[Result]:
+    import klayout.db as db
+    from . import template as T
+    from .cage import check_cell
+    res = []
+    for n, (name, cell, edge, gap, expect) in read_table(path, 5):
+        if edge not in ("left", "right"):
+            raise CaseError(f"{path}:{n}: edge must be left or right")
+        ly = db.Layout()
+        ly.read(str(views / "cells" / cell / f"{cell}.gds"))
+        c = ly.cell(cell)
+        if c is None:
+            raise CaseError(f"{path}:{n}: no cell {cell}")
+        bb = db.Region(c.begin_shapes_rec(ly.layer(*T.L["prBoundary"]))).bbox()
+        xe = bb.left if edge == "left" else bb.right
+        g, p, mid = int(gap), T.CAGE_POST_W // 2, T.ROW_H // 2
+        li = ly.layer(*T.L["Metal2"])
+        m2 = db.Region(c.shapes(li))
+        c.shapes(li).clear()
+        c.shapes(li).insert(m2 - db.Region(db.Box(xe - p, mid - g // 2, xe + p, mid + g - g // 2)))
+        probs = check_cell(ly, c)
+        res.append(Result("cage", f"{name} ({cell}, {edge} gap {g} nm)", expect, not probs,
+                          probs[0] if probs else ""))
+    return res
+
+
+# ------------------------------------------------------------------ all of it
+def run(views: Path | None, out: Path) -> Report:
+    rep = Report()
+    for fn in (tolerance_cases, equality_cases, stimulus_cases, log_cases):
+        try:
+            rep.results += fn()
+        except CaseError as e:
+            rep.problems.append(str(e))
+    rep.problems += coverage(rep.results)
+    if views is not None:
+        for fn in (cage_cases, drc_cases, lvs_cases, xor_cases):
+            try:
+                rep.results += fn(Path(views), Path(out))
+            except CaseError as e:
+                rep.problems.append(str(e))
+    return rep
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--views", help="built views (skald.views --out); needed by the DRC, LVS, XOR cases")
+    ap.add_argument("--out", default=str(ROOT / "build" / "gates"))
+    ap.add_argument("--no-tools", action="store_true", help="only the cases that need no kit tool")
+    a = ap.parse_args(argv)
+    if not a.no_tools and not a.views:
+        ap.error("--views is needed unless --no-tools")
+    rep = run(None if a.no_tools else Path(a.views), Path(a.out))
+    print("\n".join(rep.lines()))
+    return 0 if rep.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,32 @@
+"""Independent check of every Liberty entry type (issue 5, item 7).
+
+Written apart from skald.char: its own benches, walk and measurements.  For
+every cell of a Liberty that has timing, at each corner:
+
+* benches from the cell's Magic-extracted netlist, each input driven by a
+  chain of kit inverters fed by an ideal ramp, the output loaded by input
+  pins of our own cells, so that slew and load come near each table point;
+  the inputs walk through every single-input change from every reachable
+  state of the Liberty's function/statetable; ngspice .meas gives the 50 %
+  delay pin -> output, the output transition and the charge into each pin;
+* OpenSTA on the same circuit as a Verilog netlist (kit Liberty + ours, the
+  chain input transition equal to the ramp) gives arrival and slew at the
+  cell's pins through edge-specific path queries;
+* delay = arrival(out) - arrival(pin) vs t50(out) - t50(pin); transition =
+  output slew; capacitance by charge/VDD against capacitance, rise/fall and
+  both ends of each range; leakage by DC operating point, VDD rail only;
+  area against the LEF SIZE; max_transition / max_capacitance present and
+  positive; every other entry of a cell fails the check (libview.KNOWN).
+
+Public API:
+    run(views_dir, lib_paths, lef, run_dir, workers=2) -> Result
+    check_liberty(result_sims, lib_path, lef=None) -> list[str]
+    within(kind, sim, lib) -> bool ; LIMITS
+    damage.run_damages(result_sims, lib_path, out_dir, lef=None, only=None, extra=True)
+        -> list[Outcome]   (Outcome.ok, .line(); the first is the undamaged control)
+
+CLI: python3 -m skald.libcheck --views DIR --lib typ=PATH --lib slow=PATH --lef PATH
+     --out DIR [--workers 2] [--damage]
+"""
+from .check import Result, check_liberty, compare, load_sims, run, save_sims, simulate  # noqa: F401
+from .tolerance import LIMITS, within  # noqa: F401

@@ -1,0 +1,359 @@
+"""Benches of the independent Liberty check: a cell's extracted netlist driven
+by chains of kit inverters and loaded by real cells, the same circuit as a
+Verilog netlist for OpenSTA, and the ngspice runs.
+
+Bench of a cell at one table point (index_1 i, index_2 j):
+
+* each input pin has its own driver: an ideal ramp (the chain input), two kit
+  inverters, and a capacitor on the pin's net (``set_load`` on that net in
+  STA); a 0 V source in series with the pin measures the charge the pin draws.
+  The extra load is a capacitor, not kit inverter inputs: the kit inverters'
+  input pins draw 15-35 % more charge in ngspice than their kit Liberty
+  capacitance (inv_4: 15.2 fF by charge, Liberty 9.9-13.2 fF), which put the
+  STA slew at the pin 10-15 % below the simulated one;
+* the driver of each pin and point is the candidate whose STA slew at the pin
+  is nearest index_1[i] (log scale), chosen once per corner by one STA run;
+* the output carries ``n`` input pins of a load cell (our own cell, so the
+  load capacitance STA uses comes from the Liberty under check too), n the
+  nearest whole number to index_2[j] / pin capacitance (0 allowed);
+* the inputs walk through every single-input change from every reachable
+  state (skald.libcheck.logic.walk), one change per period.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from skald.kit import NoKit, pdk_root
+from skald.pex import SUBSTRATE_NAMES
+
+from .kitlib import KIT_SUPPLY_PORTS, Corner, Inverter, kit_spice, subckt_ports
+from .libview import CellInfo, LibInfo
+from .logic import Step
+
+RAMP_SLEW_NS = 0.04            # 20-80 % slew of the ideal ramp at each chain input
+EXTRA_CAPS_PF = (0.0, 0.002, 0.004, 0.008, 0.012, 0.016, 0.024, 0.032, 0.048, 0.064, 0.096, 0.128)
+FIRST_STAGE_DROP = 2           # chain's first stage: two sizes below its last
+PERIOD_MARGIN = 1.6            # period = margin x (pin arrival + pin slew + delay + transition)
+PERIOD_MIN_NS = 0.75
+PERIOD_STEP_NS = 0.25
+TSTEP_DIVISOR = 20.0           # ngspice max time step = fastest expected edge / this,
+TSTEP_RANGE_PS = (0.5, 5.0)    # clamped to this range (4x finer moved figures < 0.3 %)
+SETTLE_FRACTION = 0.97         # output value read at this fraction of each period
+
+
+@dataclass(frozen=True)
+class Driver:
+    first: str
+    last: str
+    cap_pF: float
+
+
+@dataclass
+class Bench:
+    name: str
+    cell: str
+    corner: str
+    slew_index: int
+    load_index: int
+    drivers: dict[str, Driver]
+    load_cell: str | None
+    load_pin: str | None
+    load_ties: dict[str, int]
+    n_loads: int
+    period_ns: float
+    t0_ns: float
+    tstep_ps: float
+
+
+def node(pin: str) -> str:
+    return re.sub(r"\W", "_", pin).lower()
+
+
+# ------------------------------------------------------------------ netlists
+def instance_nodes(ports: list[str], cell: CellInfo, sig: dict[str, str], where: str) -> list[str]:
+    out = []
+    for p in ports:
+        if p in sig:
+            out.append(sig[p])
+        elif p == cell.power:
+            out.append("vdd")
+        elif p == cell.ground or p.lower() in SUBSTRATE_NAMES:
+            out.append("vss")
+        else:
+            raise ValueError(f"{where}: port {p} of {cell.name} is neither a Liberty pin nor a supply")
+    return out
+
+
+def _chain_nodes(b: str, pin: str) -> tuple[str, str, str]:
+    n = node(pin)
+    return f"{b}_r_{n}", f"{b}_m_{n}", f"{b}_d_{n}"
+
+
+def verilog(top: str, benches: list[Bench], lib: LibInfo, invs: dict[str, Inverter]) -> str:
+    """One module holding every bench of a corner; each bench its own nets and ports."""
+    ports, body = [], []
+    for b in benches:
+        cell = lib.cells[b.cell]
+        lg = cell.logic
+        conn = {}
+        for pin in lg.inputs:
+            r, m, d = _chain_nodes(b.name, pin)
+            drv = b.drivers[pin]
+            ports.append(("input", r))
+            f, l = invs[drv.first], invs[drv.last]
+            body.append(f"  {f.name} {b.name}_u0_{node(pin)} (.{f.pin_in}({r}), .{f.pin_out}({m}));")
+            body.append(f"  {l.name} {b.name}_u1_{node(pin)} (.{l.pin_in}({m}), .{l.pin_out}({d}));")
+            conn[pin] = d
+        for o in lg.outputs:
+            q = f"{b.name}_o_{node(o)}"
+            ports.append(("output", q))
+            conn[o] = q
+        body.append(f"  {cell.name} {b.name}_dut (" + ", ".join(f".{p}({n})" for p, n in conn.items()) + ");")
+        if b.n_loads:
+            lc = lib.cells[b.load_cell]
+            out0 = next(iter(lg.outputs))
+            for k in range(b.n_loads):
+                c = [f".{b.load_pin}({b.name}_o_{node(out0)})"]
+                c += [f".{p}(1'b{v})" for p, v in b.load_ties.items()]
+                body.append(f"  {lc.name} {b.name}_l{k} (" + ", ".join(c) + ");")
+    head = f"module {top} (" + ", ".join(n for _, n in ports) + ");"
+    decl = [f"  {d} {n};" for d, n in ports]
+    return "\n".join([f"// skald.libcheck benches ({top})", head] + decl + body + ["endmodule", ""])
+
+
+def net_loads(benches: list[Bench], lib: LibInfo) -> dict[str, float]:
+    """The driver capacitors, as STA set_load values (pF) per net."""
+    out = {}
+    for b in benches:
+        for pin in lib.cells[b.cell].logic.inputs:
+            c = b.drivers[pin].cap_pF
+            if c > 0:
+                out[_chain_nodes(b.name, pin)[2]] = c
+    return out
+
+
+def _pwl(points) -> str:
+    return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+
+
+def spice_deck(b: Bench, lib: LibInfo, corner: Corner, invs: dict[str, Inverter],
+               pex: dict[str, Path], steps: list[Step], start, kit_th: dict) -> tuple[str, list[dict]]:
+    """ngspice deck of one bench and the list of measurements it makes."""
+    cell = lib.cells[b.cell]
+    lg = cell.logic
+    vdd = corner.voltage
+    th = lib.thresholds
+    ramp_full = RAMP_SLEW_NS / ((kit_th["hi"] - kit_th["lo"]) / 100.0)
+    L = [f"* skald.libcheck bench {b.name}: {b.cell}, corner {corner.name}, "
+         f"slew point {b.slew_index}, load point {b.load_index}",
+         f".lib cornerMOSlv.lib {corner.section}",
+         f".include {kit_spice()}"]
+    for c in sorted({b.cell} | ({b.load_cell} if b.n_loads else set())):
+        L.append(f".include {pex[c].resolve()}")
+    L += [f".temp {corner.temperature:g}", ".option reltol=1e-4",
+          f"Vvdd vdd 0 {vdd:g}", "Vvss vss 0 0"]
+    kports = {}
+    for name in {d.first for d in b.drivers.values()} | {d.last for d in b.drivers.values()}:
+        kports[name] = subckt_ports(kit_spice(), name)
+
+    def kit_inst(iname, inv: Inverter, a, y):
+        nodes = []
+        for p in kports[inv.name]:
+            if p == inv.pin_in:
+                nodes.append(a)
+            elif p == inv.pin_out:
+                nodes.append(y)
+            elif p in KIT_SUPPLY_PORTS:
+                nodes.append(KIT_SUPPLY_PORTS[p])
+            else:
+                raise ValueError(f"kit {inv.name}: unknown port {p}")
+        return f"X{iname} " + " ".join(nodes) + f" {inv.name}"
+
+    times = [b.t0_ns + k * b.period_ns for k in range(len(steps))]
+    tstop = b.t0_ns + len(steps) * b.period_ns
+    sig = {}
+    for i, pin in enumerate(lg.inputs):
+        r, m, d = _chain_nodes(b.name, pin)
+        v = start[0][i]
+        pts = [(0.0, v * vdd)]
+        for st, t in zip(steps, times):
+            if st.pin == pin:
+                pts.append((t, v * vdd))
+                v ^= 1
+                pts.append((t + ramp_full, v * vdd))
+        L.append(f"Vr_{node(pin)} {r} 0 {_pwl(pts)}")
+        drv = b.drivers[pin]
+        L.append(kit_inst(f"u0_{node(pin)}", invs[drv.first], r, m))
+        L.append(kit_inst(f"u1_{node(pin)}", invs[drv.last], m, d))
+        if drv.cap_pF > 0:
+            L.append(f"Cx_{node(pin)} {d} vss {drv.cap_pF * 1000:.6g}f")
+        pn = f"{b.name}_p_{node(pin)}"
+        L.append(f"Vs_{node(pin)} {d} {pn} 0")
+        sig[pin] = pn
+    for o in lg.outputs:
+        sig[o] = f"{b.name}_o_{node(o)}"
+    L.append(f"Xdut " + " ".join(instance_nodes(pex_ports(pex[b.cell], b.cell), cell, sig, b.name))
+             + f" {b.cell}")
+    if b.n_loads:
+        lc = lib.cells[b.load_cell]
+        out0 = next(iter(lg.outputs))
+        for k in range(b.n_loads):
+            s = {b.load_pin: sig[out0]}
+            s.update({p: ("vdd" if v else "vss") for p, v in b.load_ties.items()})
+            for p in lc.logic.outputs:
+                s[p] = f"{b.name}_l{k}_{node(p)}"
+            L.append(f"Xl{k} " + " ".join(instance_nodes(pex_ports(pex[lc.name], lc.name), lc, s, b.name))
+                     + f" {lc.name}")
+    L.append(f".tran 1p {tstop:.6g}n 0 {b.tstep_ps:.3g}p")
+    meas = []
+
+    def pct(kind, d):
+        return th[f"{kind}_pct_{d}"] / 100.0 * vdd
+
+    def edge(d):
+        return "RISE" if d == "rise" else "FALL"
+
+    for st, t in zip(steps, times):
+        k = st.index
+        pn = sig[st.pin]
+        td = f"TD={t:.6g}n"
+        lo, hi = pct("slew_lower_threshold", st.in_dir), pct("slew_upper_threshold", st.in_dir)
+        a, z = (lo, hi) if st.in_dir == "rise" else (hi, lo)
+        e = edge(st.in_dir)
+        L.append(f".meas tran k{k}_s TRIG v({pn}) VAL={a:.6g} {e}=1 {td} TARG v({pn}) VAL={z:.6g} {e}=1 {td}")
+        L.append(f".meas tran k{k}_q INTEG i(Vs_{node(st.pin)}) FROM={t:.6g}n TO={t + b.period_ns:.6g}n")
+        entry = {"step": k, "pin": st.pin, "in_dir": st.in_dir, "t": t,
+                 "before": [list(st.before[0]), list(st.before[1])],
+                 "outputs_after": st.outputs_after, "out_edges": st.out_edges}
+        for o in lg.outputs:
+            on = node(o)
+            L.append(f".meas tran k{k}_v_{on} FIND v({sig[o]}) AT={t + SETTLE_FRACTION * b.period_ns:.6g}n")
+            if o in st.out_edges:
+                od = st.out_edges[o]
+                oe = edge(od)
+                L.append(f".meas tran k{k}_d_{on} TRIG v({pn}) VAL={pct('input_threshold', st.in_dir):.6g} "
+                         f"{e}=1 {td} TARG v({sig[o]}) VAL={pct('output_threshold', od):.6g} {oe}=1 {td}")
+                lo, hi = pct("slew_lower_threshold", od), pct("slew_upper_threshold", od)
+                a, z = (lo, hi) if od == "rise" else (hi, lo)
+                L.append(f".meas tran k{k}_t_{on} TRIG v({sig[o]}) VAL={a:.6g} {oe}=1 {td} "
+                         f"TARG v({sig[o]}) VAL={z:.6g} {oe}=1 {td}")
+        meas.append(entry)
+    L.append(".end")
+    return "\n".join(L) + "\n", meas
+
+
+def pex_ports(path: Path, cell: str) -> list[str]:
+    return subckt_ports(path, cell)
+
+
+def leakage_deck(cell: CellInfo, corner: Corner, pex: Path, states) -> str:
+    """One DC operating point: one instance per state, each with its own VDD
+    source (the power measured), ideal input levels, a .nodeset per output."""
+    lg = cell.logic
+    vdd = corner.voltage
+    L = [f"* skald.libcheck leakage of {cell.name}, corner {corner.name}",
+         f".lib cornerMOSlv.lib {corner.section}", f".include {pex.resolve()}",
+         f".temp {corner.temperature:g}", "Vvss vss 0 0"]
+    prints = []
+    for k, st in enumerate(states):
+        sig = {}
+        for p, v in zip(lg.inputs, st[0]):
+            sig[p] = f"s{k}_{node(p)}"
+            L.append(f"Vi{k}_{node(p)} {sig[p]} 0 {v * vdd:g}")
+        outs = lg.output_values(st)
+        for o, v in outs.items():
+            sig[o] = f"s{k}_o_{node(o)}"
+            L.append(f".nodeset v({sig[o]})={v * vdd:g}")
+            prints.append(f"v({sig[o]})")
+        nodes = instance_nodes(pex_ports(pex, cell.name), cell, sig, "leakage")
+        nodes = [f"s{k}_vdd" if n == "vdd" else n for n in nodes]
+        L.append(f"Vdd{k} s{k}_vdd 0 {vdd:g}")
+        L.append(f"X{k} " + " ".join(nodes) + f" {cell.name}")
+        prints.append(f"i(vdd{k})")
+    L += [".control", "op"] + [f"print {p}" for p in prints] + [".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+# ------------------------------------------------------------------- ngspice
+def ngspice_exe() -> str:
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise NoKit("nokit: ngspice not found on PATH")
+    return exe
+
+
+def run_ngspice(run_dir: Path, deck: str) -> tuple[str, float]:
+    exe = ngspice_exe()
+    root = pdk_root()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    init = (root / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (run_dir / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
+    (run_dir / "bench.cir").write_text(deck)
+    env = dict(os.environ, PDK_ROOT=str(root.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    t0 = time.monotonic()
+    p = subprocess.run([exe, "-b", "bench.cir"], cwd=run_dir, env=env, capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
+    secs = time.monotonic() - t0
+    (run_dir / "bench.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    if p.returncode != 0:
+        raise RuntimeError(f"ngspice failed (rc {p.returncode}) in {run_dir}; see bench.log")
+    return p.stdout, secs
+
+
+_VAL = re.compile(r"^\s*([A-Za-z_][\w()]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", re.M)
+
+
+def read_values(text: str) -> dict[str, float]:
+    out = {}
+    for m in _VAL.finditer(text):
+        out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def pool(jobs, workers: int):
+    with ThreadPoolExecutor(max_workers=max(1, int(workers))) as ex:
+        return list(ex.map(lambda j: j(), jobs))
+
+
+# ------------------------------------------------------------- bench design
+def candidates(invs: list[Inverter]) -> list[Driver]:
+    out = []
+    for r, last in enumerate(invs):
+        first = invs[max(0, r - FIRST_STAGE_DROP)].name
+        for c in EXTRA_CAPS_PF:
+            out.append(Driver(first, last.name, c))
+    return out
+
+
+def load_choice(lib: LibInfo) -> tuple[str, str, dict[str, int], float]:
+    """Load cell and pin: the input pin of a timing cell of the library with the
+    narrowest capacitance range relative to its capacitance; other inputs tied 0."""
+    best = None
+    for c in sorted(lib.cells.values(), key=lambda c: c.name):
+        if not c.timings or c.logic is None:
+            continue
+        for p in c.logic.inputs:
+            a = c.pins[p].attrs
+            try:
+                cap = float(a["capacitance"])
+                rng = [float(x) for k in ("rise_capacitance_range", "fall_capacitance_range")
+                       for x in a[k]]
+            except (KeyError, ValueError, TypeError):
+                continue
+            spread = (max(rng) - min(rng)) / cap
+            if best is None or spread < best[0]:
+                best = (spread, c.name, p, cap)
+    if best is None:
+        raise ValueError("no input pin with capacitance and ranges to use as a load")
+    _, cname, pin, cap = best
+    ties = {p: 0 for p in lib.cells[cname].logic.inputs if p != pin}
+    return cname, pin, ties, cap

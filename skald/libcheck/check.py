@@ -1,0 +1,649 @@
+"""Simulate once, then compare a Liberty (the good one, or a damaged copy) with
+the simulations through OpenSTA.  See skald/libcheck/__init__.py."""
+from __future__ import annotations
+
+import hashlib
+import json
+import math
+import re
+import statistics
+import time
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from . import bench as B
+from . import kitlib, libview, sta
+from .logic import CellLogic, arcs_of, sense_of, walk
+from .tolerance import LIMITS, within
+
+LEVEL_HI, LEVEL_LO = 0.9, 0.1      # settled output: above 90 % / below 10 % of VDD
+
+
+@dataclass
+class Result:
+    ok: bool
+    lines: list[str]                 # Markdown
+    problems: list[str]
+    sims: dict[str, dict]            # corner -> simulation record (JSON-able)
+    rows: dict[str, dict]            # corner -> comparison data
+    seconds: float = 0.0
+
+
+# ----------------------------------------------------------------- simulate
+def _pex_paths(views: Path, cells) -> dict[str, Path]:
+    out = {}
+    for c in cells:
+        p = views / "cells" / c / f"{c}_pex.spice"
+        if not p.is_file():
+            raise FileNotFoundError(f"no extracted netlist {p}: build the views first "
+                                    f"(python3 -m skald.views --out {views})")
+        out[c] = p
+    return out
+
+
+def _kit_thresholds(kit_lib: Path) -> dict:
+    lib_head = kit_lib.read_text()[:20000]
+    vals = {}
+    for k in ("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+              "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall",
+              "slew_derate_from_library"):
+        m = re.search(rf"\b{k}\s*:\s*([\d.]+)", lib_head)
+        if not m:
+            raise ValueError(f"{kit_lib}: no {k}")
+        vals[k] = float(m.group(1))
+    if vals["slew_derate_from_library"] != 1.0 or \
+            vals["slew_lower_threshold_pct_rise"] != vals["slew_lower_threshold_pct_fall"] or \
+            vals["slew_upper_threshold_pct_rise"] != vals["slew_upper_threshold_pct_fall"]:
+        raise ValueError(f"{kit_lib}: slew thresholds/derate the ramp cannot follow: {vals}")
+    return {"lo": vals["slew_lower_threshold_pct_rise"], "hi": vals["slew_upper_threshold_pct_rise"]}
+
+
+def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path) -> dict:
+    """Choose drivers and loads, write decks and the Verilog of one corner."""
+    lib = libview.read(lib_path)
+    corner = kitlib.corner(corner_name, lib.voltage, lib.temperature)
+    invs = kitlib.inverters(corner.kit_lib)
+    inv_by = {v.name: v for v in invs}
+    kit_th = _kit_thresholds(corner.kit_lib)
+    timed = [c for c in sorted(lib.cells) if lib.cells[c].timings]
+    if not timed:
+        raise ValueError(f"{lib_path}: no cell with timing")
+    bad = [c for c in timed if lib.cells[c].logic is None]
+    if bad:
+        raise ValueError(f"{lib_path}: cannot read the logic of {bad}: "
+                         + "; ".join(p for p in lib.problems if any(c in p for c in bad)))
+    load_cell, load_pin, ties, load_cap = B.load_choice(lib)
+    pex = _pex_paths(views, sorted(set(timed) | {load_cell}))
+    cdir = run_dir / corner_name
+    cdir.mkdir(parents=True, exist_ok=True)
+    # 1. driver candidates, one STA run: slew at each cell pin
+    cands = B.candidates(invs)
+    cand_benches = []
+    for c in timed:
+        for pin in lib.cells[c].logic.inputs:
+            for n, d in enumerate(cands):
+                cand_benches.append((c, pin, n, d))
+    vl = [f"// skald.libcheck driver candidates ({corner_name})"]
+    ports, body, cand_loads = [], [], {}
+    for k, (c, pin, n, d) in enumerate(cand_benches):
+        r, m, dd = f"c{k}_r", f"c{k}_m", f"c{k}_d"
+        ports.append(r)
+        f, l = inv_by[d.first], inv_by[d.last]
+        body.append(f"  {f.name} c{k}_u0 (.{f.pin_in}({r}), .{f.pin_out}({m}));")
+        body.append(f"  {l.name} c{k}_u1 (.{l.pin_in}({m}), .{l.pin_out}({dd}));")
+        if d.cap_pF > 0:
+            cand_loads[dd] = d.cap_pF
+        body.append(f"  {c} c{k}_dut (.{pin}({dd}));")
+    vl += [f"module libcheck_select ({', '.join(ports)});"] + [f"  input {p};" for p in ports] + body + ["endmodule", ""]
+    vsel = cdir / "select.v"
+    vsel.write_text("\n".join(vl))
+    qs = []
+    for k, (c, pin, n, d) in enumerate(cand_benches):
+        for e in ("rise", "fall"):
+            qs.append(sta.Query(f"c{k}_{e}", f"c{k}_dut/{pin}", e))
+    res = sta.run(cdir, [corner.kit_lib, lib_path], vsel, "libcheck_select", B.RAMP_SLEW_NS, qs,
+                  name="select", net_loads=cand_loads)
+    cand_slew = {}
+    for k, (c, pin, n, d) in enumerate(cand_benches):
+        vals = []
+        for e in ("rise", "fall"):
+            r = res[f"c{k}_{e}"]
+            if r is None or f"c{k}_dut/{pin}" not in r:
+                raise RuntimeError(f"STA found no path to candidate c{k} ({c}/{pin}); see {cdir}")
+            vals.append((r[f"c{k}_dut/{pin}"]["slew"], r[f"c{k}_dut/{pin}"]["arrival"]))
+        cand_slew[(c, pin, n)] = (math.sqrt(vals[0][0] * vals[1][0]), max(v[1] for v in vals),
+                                  max(v[0] for v in vals))
+    # 2. benches
+    benches: list[B.Bench] = []
+    walks = {}
+    for c in timed:
+        cell = lib.cells[c]
+        t0 = next(iter(cell.timings[0].tables.values()))
+        idx1, idx2 = t0.index_1, t0.index_2
+        chosen, pin_time, pin_slew = {}, {}, {}
+        for pin in cell.logic.inputs:
+            for i, target in enumerate(idx1):
+                n = min(range(len(cands)),
+                        key=lambda n: abs(math.log(cand_slew[(c, pin, n)][0] / target)))
+                chosen[(pin, i)] = cands[n]
+                s, arr, smax = cand_slew[(c, pin, n)]
+                pin_time[(pin, i)] = arr + smax
+                pin_slew[(pin, i)] = s
+        start, steps = walk(cell.logic)
+        walks[c] = (start, steps)
+        for i in range(len(idx1)):
+            for j, cl in enumerate(idx2):
+                nl = max(0, round(cl / load_cap))
+                # settling: the slowest pin, then the slowest arc at this point
+                dt = max(t.tables[g].values[i][j] + t.tables[h].values[i][j]
+                         for t in cell.timings
+                         for g, h in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
+                         if g in t.tables and h in t.tables)
+                fastest = min(min(pin_slew[(p, i)] for p in cell.logic.inputs),
+                              min(t.tables[h].values[i][j] for t in cell.timings
+                                  for h in ("rise_transition", "fall_transition") if h in t.tables))
+                settle = max(pin_time[(p, i)] for p in cell.logic.inputs) + dt
+                period = max(B.PERIOD_MIN_NS, math.ceil(B.PERIOD_MARGIN * settle / B.PERIOD_STEP_NS)
+                             * B.PERIOD_STEP_NS)
+                lo, hi = B.TSTEP_RANGE_PS
+                tstep = min(hi, max(lo, fastest * 1000 / B.TSTEP_DIVISOR))
+                benches.append(B.Bench(f"b{len(benches)}", c, corner_name, i, j,
+                                       {p: chosen[(p, i)] for p in cell.logic.inputs},
+                                       load_cell, load_pin, ties, nl, period, period, round(tstep, 2)))
+    top = f"libcheck_{corner_name}"
+    vpath = cdir / "benches.v"
+    vpath.write_text(B.verilog(top, benches, lib, inv_by))
+    decks = []
+    for b in benches:
+        start, steps = walks[b.cell]
+        deck, meas = B.spice_deck(b, lib, corner, inv_by, pex, steps, start, kit_th)
+        decks.append((b, deck, meas))
+    return {"lib": lib, "corner": corner, "decks": decks, "pex": pex, "walks": walks,
+            "verilog": vpath, "top": top, "cdir": cdir, "net_loads": B.net_loads(benches, lib),
+            "load": {"cell": load_cell, "pin": load_pin, "ties": ties, "cap_pF": load_cap}}
+
+
+def _bench_job(b, deck, meas, cdir, vdd):
+    def job():
+        text, secs = B.run_ngspice(cdir / b.name, deck)
+        vals = B.read_values(text)
+        steps = []
+        for m in meas:
+            k = m["step"]
+            q = vals.get(f"k{k}_q")
+            rec = dict(m)
+            rec["pin_slew"] = vals.get(f"k{k}_s", None)
+            rec["pin_slew"] = rec["pin_slew"] * 1e9 if rec["pin_slew"] is not None else None
+            rec["charge_pF"] = q / vdd * 1e12 if q is not None else None
+            rec["final"] = {}
+            rec["delay"] = {}
+            rec["transition"] = {}
+            for o in m["outputs_after"]:
+                on = B.node(o)
+                v = vals.get(f"k{k}_v_{on}")
+                rec["final"][o] = v
+                if o in m["out_edges"]:
+                    d, t = vals.get(f"k{k}_d_{on}"), vals.get(f"k{k}_t_{on}")
+                    rec["delay"][o] = d * 1e9 if d is not None else None
+                    rec["transition"][o] = t * 1e9 if t is not None else None
+            steps.append(rec)
+        bd = {k: v for k, v in asdict(b).items()}
+        bd["steps"] = steps
+        bd["seconds"] = round(secs, 2)
+        return bd
+    return job
+
+
+def _leak_job(cell, corner, pex, states, cdir):
+    def job():
+        deck = B.leakage_deck(cell, corner, pex, states)
+        text, secs = B.run_ngspice(cdir / f"leak_{cell.name}", deck)
+        vals = B.read_values(text)
+        out = []
+        for k, st in enumerate(states):
+            i = vals.get(f"i(vdd{k})")
+            outs = {o: vals.get(f"v(s{k}_o_{B.node(o)})") for o in cell.logic.outputs}
+            out.append({"state": [list(st[0]), list(st[1])],
+                        "pW": -i * corner.voltage * 1e12 if i is not None else None,
+                        "outputs_V": outs,
+                        "outputs_expected": cell.logic.output_values(st)})
+        return {"cell": cell.name, "states": out, "seconds": round(secs, 2)}
+    return job
+
+
+def simulate(views_dir: Path, lib_paths: dict[str, Path], run_dir: Path, workers: int = 2) -> dict:
+    """All ngspice runs of every corner (one pool); returns corner -> record."""
+    views_dir, run_dir = Path(views_dir), Path(run_dir)
+    designs = {k: _design(k, Path(p), views_dir, run_dir) for k, p in lib_paths.items()}
+    jobs, keys = [], []
+    for k, d in designs.items():
+        for b, deck, meas in d["decks"]:
+            jobs.append(_bench_job(b, deck, meas, d["cdir"], d["corner"].voltage))
+            keys.append((k, "bench"))
+        for c in sorted(d["walks"]):
+            cell = d["lib"].cells[c]
+            jobs.append(_leak_job(cell, d["corner"], d["pex"][c], cell.logic.reachable(), d["cdir"]))
+            keys.append((k, "leak"))
+    t0 = time.monotonic()
+    results = B.pool(jobs, workers)
+    wall = time.monotonic() - t0
+    sims = {}
+    for k, d in designs.items():
+        mine = [r for key, r in zip(keys, results) if key[0] == k]
+        benches = [r for key, r in zip(keys, results) if key == (k, "bench")]
+        leaks = [r for key, r in zip(keys, results) if key == (k, "leak")]
+        sims[k] = {
+            "corner": asdict(d["corner"]) | {"kit_lib": str(d["corner"].kit_lib)},
+            "lib_name": d["lib"].name, "lib_path": str(lib_paths[k]),
+            "lib_sha256": hashlib.sha256(Path(lib_paths[k]).read_bytes()).hexdigest(),
+            "views": str(views_dir), "verilog": str(d["verilog"]), "top": d["top"],
+            "net_loads": d["net_loads"],
+            "ramp_slew_ns": B.RAMP_SLEW_NS, "run_dir": str(d["cdir"]),
+            "pex_ports": {c: B.pex_ports(p, c) for c, p in d["pex"].items()},
+            "load": d["load"],
+            "walks": {c: {"start": [list(s[0]), list(s[1])], "steps": len(st)}
+                      for c, (s, st) in d["walks"].items()},
+            "benches": benches, "leakage": {r["cell"]: r["states"] for r in leaks},
+            "sim_seconds": round(sum(r["seconds"] for r in mine), 1),
+            "wall_seconds_all_corners": round(wall, 1),
+        }
+    return sims
+
+
+def save_sims(sims: dict, path: Path):
+    Path(path).write_text(json.dumps(sims, indent=1) + "\n")
+
+
+def load_sims(path: Path) -> dict:
+    return json.loads(Path(path).read_text())
+
+
+# ------------------------------------------------------------------ compare
+def _ratio(a, b):
+    return a / b if (a is not None and b) else float("nan")
+
+
+def _replay(logic: CellLogic, start_ins, steps):
+    """States before each step when the Liberty's logic sees the simulated inputs."""
+    ins = tuple(start_ins)
+    st = (ins, logic.settle(ins, (0,) * len(logic.nodes)))
+    out = []
+    for s in steps:
+        i = logic.inputs.index(s["pin"])
+        out.append(st)
+        st = logic.flip(st, i)
+        out.append(st)
+    return out
+
+
+def _point(lib, b) -> tuple[float, float] | None:
+    """(index_1, index_2) values of a bench's table point in the Liberty's first table of the cell."""
+    c = lib.cells.get(b["cell"])
+    if not c or not c.timings or not c.timings[0].tables:
+        return None
+    t = next(iter(c.timings[0].tables.values()))
+    try:
+        return t.index_1[b["slew_index"]], t.index_2[b["load_index"]]
+    except IndexError:
+        return None
+
+
+def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | None = None) -> dict:
+    """Compare one corner's simulations with the Liberty at ``lib_path``.
+    Returns {'problems': [...], 'delay': rows, 'cap': rows, 'leak': rows, 'area': rows}."""
+    lib_path = Path(lib_path)
+    lib = libview.read(lib_path)
+    problems = list(lib.problems)
+    vdd = sim["corner"]["voltage"]
+    if abs(lib.voltage - vdd) > 1e-9 or abs(lib.temperature - sim["corner"]["temperature"]) > 1e-9:
+        problems.append(f"{lib_path}: {lib.voltage} V / {lib.temperature} C, simulated at "
+                        f"{vdd} V / {sim['corner']['temperature']} C")
+    out = {"problems": problems, "delay": [], "cap": [], "leak": [], "area": []}
+    # ---- area and pins against the LEF
+    if lef is not None:
+        macros = libview.read_lef_macros(lef)
+        for name, c in sorted(lib.cells.items()):
+            m = macros.get(name)
+            if m is None or m["size"] is None:
+                problems.append(f"{lib_path}: cell {name}: no MACRO with SIZE in {lef}")
+                continue
+            a = m["size"][0] * m["size"][1]
+            out["area"].append({"cell": name, "lib": c.area, "lef": a})
+            if c.area is None or abs(c.area - a) > 1e-4:
+                problems.append(f"{lib_path}: cell {name}: area {c.area} vs LEF SIZE "
+                                f"{m['size'][0]} x {m['size'][1]} = {a:.6g} um2")
+            for p, pi in c.pins.items():
+                if pi.direction == "internal":
+                    continue
+                lp = m["pins"].get(p)
+                if lp is None or lp[0].lower() != pi.direction:
+                    problems.append(f"{lib_path}: cell {name}: pin {p} ({pi.direction}) vs LEF "
+                                    f"{lp[0] if lp else 'absent'}")
+            sig = {p for p, pi in c.pins.items() if pi.direction in ("input", "output")}
+            for p, (d, use) in m["pins"].items():
+                if use.upper() in ("POWER", "GROUND"):
+                    want = c.power if use.upper() == "POWER" else c.ground
+                    if p != want:
+                        problems.append(f"{lib_path}: cell {name}: LEF {use} pin {p}, Liberty "
+                                        f"{'power' if use.upper() == 'POWER' else 'ground'} pg_pin {want}")
+                elif p not in sig:
+                    problems.append(f"{lib_path}: cell {name}: LEF pin {p} not in the Liberty")
+    for name, c in sorted(lib.cells.items()):
+        if c.filler:
+            if c.leakage not in (None, 0.0) or c.leakage_states:
+                problems.append(f"{lib_path}: filler {name}: leakage given ({c.leakage})")
+            continue
+        for p, pi in c.pins.items():
+            key = {"input": "max_transition", "output": "max_capacitance"}.get(pi.direction)
+            if key:
+                v = pi.attrs.get(key)
+                try:
+                    ok = v is not None and float(v) > 0
+                except ValueError:
+                    ok = False
+                if not ok:
+                    problems.append(f"{lib_path}: cell {name}: pin {p}: {key} missing or not positive ({v})")
+    # ---- logic, arcs, senses
+    timed = sorted({b["cell"] for b in sim["benches"]})
+    lib_timed = sorted(c for c in lib.cells if lib.cells[c].timings)
+    if timed != lib_timed:
+        problems.append(f"{lib_path}: cells with timing {lib_timed}, simulated {timed}")
+    for name in timed:
+        c = lib.cells.get(name)
+        if c is None or c.logic is None:
+            problems.append(f"{lib_path}: cell {name}: simulated, but no readable logic in the Liberty")
+            continue
+        for p in list(c.pins):
+            if c.pins[p].direction in ("input", "output") and p not in sim["pex_ports"].get(name, []):
+                problems.append(f"{lib_path}: cell {name}: pin {p} is no port of the extracted netlist")
+        arcs = arcs_of(c.logic)
+        have = {}
+        for t in c.timings:
+            if (t.related_pin, t.output) in have:
+                problems.append(f"{lib_path}: cell {name}: two timing groups {t.related_pin} -> {t.output}")
+            have[(t.related_pin, t.output)] = t
+        for key, edges in sorted(arcs.items()):
+            t = have.get(key)
+            if t is None:
+                problems.append(f"{lib_path}: cell {name}: no timing group {key[0]} -> {key[1]}, "
+                                f"which the logic switches")
+                continue
+            want = sense_of(edges)
+            if t.sense != want:
+                problems.append(f"{lib_path}: cell {name}: {key[0]} -> {key[1]} timing_sense "
+                                f"{t.sense}, the logic gives {want}")
+            outs = {o for _, o in edges}
+            for d in ("rise", "fall"):
+                for g in (f"cell_{d}", f"{d}_transition"):
+                    if d in outs and g not in t.tables:
+                        problems.append(f"{lib_path}: cell {name}: {key[0]} -> {key[1]}: no {g}")
+                    if d not in outs and g in t.tables:
+                        problems.append(f"{lib_path}: cell {name}: {key[0]} -> {key[1]}: {g} for an "
+                                        f"edge the logic never makes")
+        for key in have:
+            if key not in arcs:
+                problems.append(f"{lib_path}: cell {name}: timing group {key[0]} -> {key[1]} for an "
+                                f"arc the logic does not have")
+    # ---- simulated outputs follow the Liberty's logic
+    for b in sim["benches"]:
+        c = lib.cells.get(b["cell"])
+        if c is None or c.logic is None:
+            continue
+        start = sim["walks"][b["cell"]]["start"][0]
+        try:
+            seq = _replay(c.logic, start, b["steps"])
+        except Exception as e:     # noqa: BLE001 - a logic that cannot replay is a finding
+            problems.append(f"{lib_path}: cell {b['cell']}: the Liberty logic cannot follow the "
+                            f"simulated inputs: {e}")
+            continue
+        for k, s in enumerate(b["steps"]):
+            want = c.logic.output_values(seq[2 * k + 1])
+            before = c.logic.output_values(seq[2 * k])
+            for o, v in s["final"].items():
+                lvl = None if v is None else (1 if v > LEVEL_HI * vdd else 0 if v < LEVEL_LO * vdd else None)
+                if lvl is None or want.get(o) != lvl:
+                    problems.append(f"{b['name']} ({b['cell']}, {sim['corner']['name']}): step {s['step']} "
+                                    f"{s['pin']} {s['in_dir']}: {o} settled at {v} V, the Liberty logic "
+                                    f"gives {want.get(o)}")
+                elif before.get(o) != want.get(o) and o not in s["out_edges"]:
+                    problems.append(f"{b['name']}: step {s['step']}: {o} switched without a measurement")
+    # ---- STA on the bench netlist with this Liberty
+    queries, index = [], []
+    for b in sim["benches"]:
+        c = lib.cells.get(b["cell"])
+        if c is None or c.logic is None:
+            continue
+        inst = f"{b['name']}_dut"
+        seen = set()
+        for s in b["steps"]:
+            for o, od in s["out_edges"].items():
+                key = (s["pin"], s["in_dir"], o, od)
+                if key in seen:
+                    continue
+                seen.add(key)
+                others = tuple((inst, p, o) for p in c.logic.inputs if p != s["pin"]
+                               and any(t.related_pin == p and t.output == o for t in c.timings))
+                qk = f"{b['name']}:{s['pin']}:{s['in_dir']}:{o}:{od}"
+                queries.append(sta.Query(qk, f"{inst}/{s['pin']}", s["in_dir"], f"{inst}/{o}", od, others))
+                index.append((b, key, qk))
+    rd = Path(run_dir or sim["run_dir"]) / ("sta_" + hashlib.sha256(lib_path.read_bytes()).hexdigest()[:10])
+    res = sta.run(rd, [Path(sim["corner"]["kit_lib"]), lib_path], Path(sim["verilog"]), sim["top"],
+                  sim["ramp_slew_ns"], queries, name="check",
+                  net_loads=sim["net_loads"]) if queries else {}
+    for b, (pin, idir, o, od), qk in index:
+        r = res.get(qk)
+        inst = f"{b['name']}_dut"
+        samples = [s for s in b["steps"] if s["pin"] == pin and s["in_dir"] == idir
+                   and s["out_edges"].get(o) == od]
+        row = {"corner": sim["corner"]["name"], "cell": b["cell"], "bench": b["name"],
+               "arc": f"{pin} {idir} -> {o} {od}", "point": (b["slew_index"], b["load_index"]),
+               "index": _point(lib, b), "n_loads": b["n_loads"]}
+        if r is None or f"{inst}/{pin}" not in r or f"{inst}/{o}" not in r:
+            problems.append(f"{lib_path}: cell {b['cell']}: STA has no path {pin} {idir} -> {o} {od} "
+                            f"in bench {b['name']} (simulated: {len(samples)} such edge(s)); "
+                            f"timing_sense or arc wrong")
+            row.update({"sta_delay": None, "sta_tran": None})
+            out["delay"].append(row)
+            continue
+        d_sta = r[f"{inst}/{o}"]["arrival"] - r[f"{inst}/{pin}"]["arrival"]
+        t_sta = r[f"{inst}/{o}"]["slew"]
+        row.update({"sta_pin_slew": r[f"{inst}/{pin}"]["slew"], "sta_load": r[f"{inst}/{o}"]["cap"],
+                    "sta_delay": d_sta, "sta_tran": t_sta,
+                    "sim_pin_slew": [s["pin_slew"] for s in samples],
+                    "sim_delay": [s["delay"].get(o) for s in samples],
+                    "sim_tran": [s["transition"].get(o) for s in samples]})
+        out["delay"].append(row)
+        for s in samples:
+            for kind, simv, stav in (("delay", s["delay"].get(o), d_sta),
+                                     ("transition", s["transition"].get(o), t_sta)):
+                if simv is None:
+                    problems.append(f"{b['name']}: step {s['step']} {pin} {idir} -> {o} {od}: "
+                                    f"{kind} not measured")
+                elif not within(kind, simv, stav):
+                    problems.append(f"{lib_path}: cell {b['cell']}: {pin} {idir} -> {o} {od} at point "
+                                    f"{row['point']} ({b['name']}): {kind} sim {simv * 1000:.1f} ps, "
+                                    f"STA {stav * 1000:.1f} ps, ratio {simv / stav:.3f} outside "
+                                    f"{LIMITS[kind]}")
+    # ---- input capacitance by charge
+    for name in timed:
+        c = lib.cells.get(name)
+        if c is None or c.logic is None:
+            continue
+        for pin in c.logic.inputs:
+            q = {"rise": [], "fall": []}
+            for b in sim["benches"]:
+                if b["cell"] != name:
+                    continue
+                for s in b["steps"]:
+                    if s["pin"] == pin and s["charge_pF"] is not None:
+                        q[s["in_dir"]].append(s["charge_pF"])
+            if not q["rise"] or not q["fall"]:
+                problems.append(f"{name}/{pin}: no charge measured for both edges")
+                continue
+            if min(q["rise"]) <= 0 or max(q["fall"]) >= 0:
+                problems.append(f"{name}/{pin}: charge of wrong sign (rise {min(q['rise'])}, "
+                                f"fall {max(q['fall'])} pF*V/V)")
+            qr = [abs(x) for x in q["rise"]]
+            qf = [abs(x) for x in q["fall"]]
+            mr, mf = statistics.mean(qr), statistics.mean(qf)
+            a = c.pins[pin].attrs
+            items = [("capacitance", (mr + mf) / 2, a.get("capacitance")),
+                     ("rise_capacitance", mr, a.get("rise_capacitance")),
+                     ("fall_capacitance", mf, a.get("fall_capacitance"))]
+            for d, vals in (("rise", qr), ("fall", qf)):
+                rng = a.get(f"{d}_capacitance_range")
+                if isinstance(rng, list) and len(rng) == 2:
+                    lo, hi = float(rng[0]), float(rng[1])
+                    items.append((f"{d}_capacitance_range min", min(vals), lo))
+                    items.append((f"{d}_capacitance_range max", max(vals), hi))
+                    mid = a.get(f"{d}_capacitance")
+                    if lo > hi or (mid is not None and not lo <= float(mid) <= hi):
+                        problems.append(f"{lib_path}: {name}/{pin}: {d}_capacitance_range ({lo}, {hi}) "
+                                        f"does not hold min <= {d}_capacitance {mid} <= max")
+                else:
+                    items.append((f"{d}_capacitance_range", None, None))
+            for what, simv, libv in items:
+                row = {"corner": sim["corner"]["name"], "cell": name, "pin": pin, "what": what,
+                       "sim": simv, "lib": float(libv) if libv is not None else None,
+                       "n": len(qr) if "rise" in what else len(qf) if "fall" in what else len(qr) + len(qf)}
+                out["cap"].append(row)
+                if libv is None:
+                    problems.append(f"{lib_path}: {name}/{pin}: {what} missing")
+                elif not within("capacitance", simv, float(libv)):
+                    problems.append(f"{lib_path}: {name}/{pin}: {what} {float(libv) * 1000:.4f} fF, "
+                                    f"by charge {simv * 1000:.4f} fF, ratio {simv / float(libv):.3f} "
+                                    f"outside {LIMITS['capacitance']}")
+    # ---- leakage, VDD rail only
+    for name in timed:
+        c = lib.cells.get(name)
+        recs = sim["leakage"].get(name, [])
+        if c is None or c.logic is None:
+            continue
+        sims_by = {}
+        for r in recs:
+            st = (tuple(r["state"][0]), tuple(r["state"][1]))
+            ok = r["pW"] is not None and all(
+                v is not None and (v > LEVEL_HI * vdd if r["outputs_expected"][o] else v < LEVEL_LO * vdd)
+                for o, v in r["outputs_V"].items())
+            if not ok:
+                problems.append(f"{name}: leakage state {st} did not hold its outputs "
+                                f"({r['outputs_V']}, expected {r['outputs_expected']})")
+                continue
+            sims_by[st] = r["pW"]
+        for when, val, rel in c.leakage_states:
+            if rel != c.power:
+                problems.append(f"{lib_path}: {name}: leakage_power when {when}: related_pg_pin {rel}, "
+                                f"the check measures the primary power pin {c.power}")
+            try:
+                states = libview.when_states(c.logic, when)
+            except Exception as e:   # noqa: BLE001
+                problems.append(f"{lib_path}: {name}: leakage_power when {when!r}: {e}")
+                continue
+            vals = [sims_by[s] for s in states if s in sims_by]
+            if not states or not vals:
+                problems.append(f"{lib_path}: {name}: leakage_power when {when!r} selects no "
+                                f"reachable simulated state")
+                continue
+            simv = statistics.mean(vals)
+            out["leak"].append({"corner": sim["corner"]["name"], "cell": name, "when": when,
+                                "sim": simv, "lib": val})
+            if not within("leakage", simv, val):
+                problems.append(f"{lib_path}: {name}: leakage when {when}: Liberty {val:.4g} pW, "
+                                f"VDD rail {simv:.4g} pW, ratio {simv / val:.3f} outside {LIMITS['leakage']}")
+        if sims_by:
+            simv = statistics.mean(sims_by.values())
+            out["leak"].append({"corner": sim["corner"]["name"], "cell": name,
+                                "when": "cell_leakage_power (mean of reachable states)",
+                                "sim": simv, "lib": c.leakage})
+            if c.leakage is None or not within("leakage", simv, c.leakage):
+                problems.append(f"{lib_path}: {name}: cell_leakage_power {c.leakage} pW, mean VDD-rail "
+                                f"leakage of the reachable states {simv:.4g} pW")
+    return out
+
+
+def check_liberty(result_sims: dict, lib_path: Path, lef: Path | None = None) -> list[str]:
+    """Problems of the Liberty at ``lib_path`` against simulations made once
+    (``Result.sims``): the corner is the one whose library name it carries.
+    No ngspice run; OpenSTA runs on the stored bench netlist."""
+    lib_path = Path(lib_path)
+    try:
+        name = libview.read(lib_path).name
+    except libview.LibertyCheckError as e:
+        return [str(e)]
+    hits = [s for s in result_sims.values() if s["lib_name"] == name]
+    if len(hits) != 1:
+        return [f"{lib_path}: library {name} matches {len(hits)} simulated corners "
+                f"({[s['lib_name'] for s in result_sims.values()]})"]
+    sim = hits[0]
+    return compare(sim, lib_path, lef if lef is not None else None)["problems"]
+
+
+# ------------------------------------------------------------------- report
+def _fmt(x, k=1000.0, nd=1):
+    return "-" if x is None or x != x else f"{x * k:.{nd}f}"
+
+
+def report_lines(corner: str, lib_name: str, cmp: dict, sim: dict) -> list[str]:
+    L = [f"### skald.libcheck {lib_name} ({corner})", "",
+         f"Benches: {len(sim['benches'])}; load pin {sim['load']['cell']}/{sim['load']['pin']} "
+         f"({sim['load']['cap_pF'] * 1000:.2f} fF); chain input ramp {sim['ramp_slew_ns'] * 1000:.0f} ps; "
+         f"ngspice {sim['sim_seconds']} s summed", "",
+         "| cell | arc | point ns, pF | pin slew sim/STA ps | load fF (cells) | delay sim/STA ps | ratio "
+         "| transition sim/STA ps | ratio |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    for r in sorted(cmp["delay"], key=lambda r: (r["cell"], r["arc"], r["point"])):
+        pt = f"{r['index'][0]:g}, {r['index'][1]:g}" if r.get("index") else str(r["point"])
+        if r.get("sta_delay") is None:
+            L.append(f"| {r['cell']} | {r['arc']} | {pt} | - | - | no STA path | - | - | - |")
+            continue
+        sd = [x for x in r["sim_delay"] if x is not None]
+        st = [x for x in r["sim_tran"] if x is not None]
+        ps = [x for x in r["sim_pin_slew"] if x is not None]
+
+        def span(v, ref):
+            if not v:
+                return "-"
+            lo, hi = min(v) / ref, max(v) / ref
+            return f"{lo:.3f}" if abs(hi - lo) < 5e-4 else f"{lo:.3f}-{hi:.3f}"
+        L.append(f"| {r['cell']} | {r['arc']} | {pt} | {_fmt(statistics.mean(ps) if ps else None)}/"
+                 f"{_fmt(r['sta_pin_slew'])} | {_fmt(r['sta_load'], 1e3, 2)} ({r['n_loads']}) | "
+                 f"{_fmt(statistics.mean(sd) if sd else None)}/{_fmt(r['sta_delay'])} | "
+                 f"{span(sd, r['sta_delay'])} | {_fmt(statistics.mean(st) if st else None)}/"
+                 f"{_fmt(r['sta_tran'])} | {span(st, r['sta_tran'])} |")
+    L += ["", "| cell | pin | entry | by charge fF | Liberty fF | ratio | edges |", "|---|---|---|---|---|---|---|"]
+    for r in cmp["cap"]:
+        L.append(f"| {r['cell']} | {r['pin']} | {r['what']} | {_fmt(r['sim'], 1e3, 4)} | "
+                 f"{_fmt(r['lib'], 1e3, 4)} | {_fmt(_ratio(r['sim'], r['lib']), 1, 4)} | {r['n']} |")
+    L += ["", "| cell | when | VDD rail pW | Liberty pW | ratio |", "|---|---|---|---|---|"]
+    for r in cmp["leak"]:
+        L.append(f"| {r['cell']} | {r['when']} | {r['sim']:.4g} | {r['lib'] if r['lib'] is not None else '-'} | "
+                 f"{_fmt(_ratio(r['sim'], r['lib']), 1, 4)} |")
+    if cmp["area"]:
+        L += ["", "| cell | area Liberty um2 | LEF SIZE um2 |", "|---|---|---|"]
+        for r in cmp["area"]:
+            L.append(f"| {r['cell']} | {r['lib']} | {r['lef']:.6g} |")
+    return L
+
+
+def run(views_dir: Path, lib_paths: dict[str, Path], lef: Path, run_dir: Path,
+        workers: int = 2) -> Result:
+    """Simulate every cell with timing of every corner's Liberty, compare each
+    Liberty through OpenSTA; Result.ok when no problem was found."""
+    t0 = time.monotonic()
+    kitlib.kit_spice(), sta.sta_exe(), B.ngspice_exe()      # NoKit ('nokit: ...') before any output
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    sims = simulate(views_dir, lib_paths, run_dir, workers)
+    save_sims(sims, run_dir / "sims.json")
+    lines, problems, rows = [], [], {}
+    for k, p in lib_paths.items():
+        cmp = compare(sims[k], Path(p), lef)
+        rows[k] = cmp
+        lines += report_lines(k, sims[k]["lib_name"], cmp, sims[k]) + [""]
+        problems += cmp["problems"]
+    lines.append(f"tolerances (sim/Liberty): " + ", ".join(f"{k} {lo:g}-{hi:g}" for k, (lo, hi) in LIMITS.items()))
+    secs = time.monotonic() - t0
+    lines.append(f"{'PASS' if not problems else 'FAIL'}: {len(problems)} problem(s); {secs:.0f} s "
+                 f"({workers} workers)")
+    lines += [f"- {p}" for p in problems]
+    return Result(not problems, lines, problems, sims, rows, secs)

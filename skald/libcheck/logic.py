@@ -1,0 +1,406 @@
+"""Cell logic as the Liberty states it: boolean expressions (``function``,
+``state_function``, ``when``), ``statetable`` groups, the reachable states and
+the walk of input vectors the benches apply.
+
+Pure code, no simulator: the unit tests exercise it directly.
+
+A state of a cell is ``(inputs, internal)``: a tuple of 0/1 per input pin (in
+Liberty order) and a tuple of 0/1 per internal node of the statetable (empty
+for a combinational cell).  Output values are functions of a state.
+"""
+from __future__ import annotations
+
+import re
+from collections import deque
+from dataclasses import dataclass, field
+from itertools import product
+
+
+class LogicError(ValueError):
+    """The Liberty logic cannot be read or is not of a supported kind."""
+
+
+# ------------------------------------------------------------ expressions
+# Liberty precedence (lowest first): OR (| +), AND (& * or juxtaposition),
+# XOR (^), NOT (prefix !, postfix ').  Constants 0 and 1.
+_EXPR_TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]\.]*)|([01])|(\S))")
+
+
+def _expr_tokens(text: str) -> list[tuple[str, str]]:
+    out = []
+    pos = 0
+    text = text.strip()
+    while pos < len(text):
+        m = _EXPR_TOKEN.match(text, pos)
+        if not m or m.end() == pos:
+            break
+        pos = m.end()
+        if m.group(1):
+            out.append(("name", m.group(1)))
+        elif m.group(2):
+            out.append(("const", m.group(2)))
+        elif m.group(3):
+            ch = m.group(3)
+            if ch not in "!'&*|+^()":
+                raise LogicError(f"expression {text!r}: unknown operator {ch!r}")
+            out.append(("op", ch))
+    return out
+
+
+@dataclass(frozen=True)
+class Expr:
+    """A parsed boolean expression; ``eval(values)`` with a name -> 0/1 map."""
+    text: str
+    tree: tuple
+
+    @property
+    def names(self) -> set[str]:
+        out: set[str] = set()
+
+        def walk(t):
+            if t[0] == "var":
+                out.add(t[1])
+            elif t[0] != "const":
+                for s in t[1:]:
+                    walk(s)
+        walk(self.tree)
+        return out
+
+    def eval(self, values: dict[str, int]) -> int:
+        def ev(t):
+            k = t[0]
+            if k == "var":
+                if t[1] not in values:
+                    raise LogicError(f"expression {self.text!r}: no value for {t[1]!r}")
+                return 1 if values[t[1]] else 0
+            if k == "const":
+                return t[1]
+            if k == "not":
+                return 1 - ev(t[1])
+            if k == "and":
+                return ev(t[1]) & ev(t[2])
+            if k == "or":
+                return ev(t[1]) | ev(t[2])
+            if k == "xor":
+                return ev(t[1]) ^ ev(t[2])
+            raise LogicError(f"bad node {t}")
+        return ev(self.tree)
+
+
+def parse_expr(text: str) -> Expr:
+    toks = _expr_tokens(text)
+    i = 0
+
+    def peek():
+        return toks[i] if i < len(toks) else (None, None)
+
+    def take():
+        nonlocal i
+        i += 1
+        return toks[i - 1]
+
+    def starts_factor(t):
+        return t[0] in ("name", "const") or t == ("op", "!") or t == ("op", "(")
+
+    def p_or():
+        left = p_and()
+        while peek() in (("op", "|"), ("op", "+")):
+            take()
+            left = ("or", left, p_and())
+        return left
+
+    def p_and():
+        left = p_xor()
+        while True:
+            t = peek()
+            if t in (("op", "&"), ("op", "*")):
+                take()
+                left = ("and", left, p_xor())
+            elif t[0] is not None and starts_factor(t):
+                left = ("and", left, p_xor())        # juxtaposition
+            else:
+                return left
+
+    def p_xor():
+        left = p_not()
+        while peek() == ("op", "^"):
+            take()
+            left = ("xor", left, p_not())
+        return left
+
+    def p_not():
+        if peek() == ("op", "!"):
+            take()
+            node = ("not", p_not())
+        else:
+            node = p_atom()
+        while peek() == ("op", "'"):
+            take()
+            node = ("not", node)
+        return node
+
+    def p_atom():
+        t = peek()
+        if t[0] == "name":
+            take()
+            return ("var", t[1])
+        if t[0] == "const":
+            take()
+            return ("const", int(t[1]))
+        if t == ("op", "("):
+            take()
+            node = p_or()
+            if peek() != ("op", ")"):
+                raise LogicError(f"expression {text!r}: missing ')'")
+            take()
+            return node
+        raise LogicError(f"expression {text!r}: unexpected {t[1]!r}")
+
+    if not toks:
+        raise LogicError("empty expression")
+    tree = p_or()
+    if i != len(toks):
+        raise LogicError(f"expression {text!r}: trailing {toks[i][1]!r}")
+    return Expr(text, tree)
+
+
+# -------------------------------------------------------------- statetable
+_IN_VALUES = {"L", "H", "-"}
+_NEXT_VALUES = {"L", "H", "N"}
+
+
+@dataclass(frozen=True)
+class StateTable:
+    inputs: tuple[str, ...]
+    nodes: tuple[str, ...]
+    # rows: (input values, current node values, next node values), each a tuple of
+    # 'L'/'H'/'-' (inputs, current) and 'L'/'H'/'N' (next)
+    rows: tuple[tuple[tuple[str, ...], tuple[str, ...], tuple[str, ...]], ...]
+
+    def next(self, ins: tuple[int, ...], cur: tuple[int, ...]) -> tuple[int, ...]:
+        hits = []
+        for vi, vc, vn in self.rows:
+            if all(v == "-" or (v == "H") == bool(b) for v, b in zip(vi, ins)) and \
+                    all(v == "-" or (v == "H") == bool(b) for v, b in zip(vc, cur)):
+                hits.append(tuple(c if n == "N" else (1 if n == "H" else 0)
+                                  for n, c in zip(vn, cur)))
+        if not hits:
+            raise LogicError(f"statetable has no row for inputs {ins}, state {cur}")
+        if len(set(hits)) > 1:
+            raise LogicError(f"statetable rows disagree for inputs {ins}, state {cur}")
+        return hits[0]
+
+
+def parse_statetable(input_names: str, node_names: str, table: str) -> StateTable:
+    """Read a Liberty statetable: ``statetable ("A B", "IQ") { table : "..." }``.
+
+    Supported entries: inputs and current states L, H, -; next states L, H, N.
+    Edge entries (R, F, ...) and X are not supported (LogicError)."""
+    ins = tuple(input_names.split())
+    nodes = tuple(node_names.split())
+    if not ins or not nodes:
+        raise LogicError(f"statetable ({input_names!r}, {node_names!r}): no inputs or nodes")
+    rows = []
+    for k, raw in enumerate(table.replace("\\", " ").split(",")):
+        if not raw.strip():
+            continue
+        parts = raw.split(":")
+        if len(parts) != 3:
+            raise LogicError(f"statetable row {k + 1} {raw.strip()!r}: expected 'inputs : state : next'")
+        vi, vc, vn = (tuple(p.split()) for p in parts)
+        if len(vi) != len(ins) or len(vc) != len(nodes) or len(vn) != len(nodes):
+            raise LogicError(f"statetable row {k + 1} {raw.strip()!r}: wrong number of entries")
+        bad = [v for v in vi + vc if v not in _IN_VALUES] + [v for v in vn if v not in _NEXT_VALUES]
+        if bad:
+            raise LogicError(f"statetable row {k + 1} {raw.strip()!r}: unsupported entries {bad}")
+        rows.append((vi, vc, vn))
+    if not rows:
+        raise LogicError("statetable without rows")
+    return StateTable(ins, nodes, tuple(rows))
+
+
+# ------------------------------------------------------------- cell logic
+State = tuple[tuple[int, ...], tuple[int, ...]]
+
+
+@dataclass
+class CellLogic:
+    """Inputs, internal nodes and outputs of a cell with the rules that tie them."""
+    inputs: tuple[str, ...]
+    outputs: dict[str, Expr]                 # output pin -> function of inputs and nodes
+    table: StateTable | None = None
+
+    @property
+    def nodes(self) -> tuple[str, ...]:
+        return self.table.nodes if self.table else ()
+
+    def _values(self, st: State) -> dict[str, int]:
+        v = dict(zip(self.inputs, st[0]))
+        v.update(zip(self.nodes, st[1]))
+        return v
+
+    def settle(self, ins: tuple[int, ...], cur: tuple[int, ...]) -> tuple[int, ...]:
+        """Internal state after inputs ``ins`` have been held long enough."""
+        if not self.table:
+            return ()
+        seen = [cur]
+        for _ in range(16):
+            nxt = self.table.next(self._table_ins(ins), cur)
+            if nxt == cur:
+                return cur
+            if nxt in seen:
+                raise LogicError(f"statetable oscillates for inputs {ins}")
+            seen.append(nxt)
+            cur = nxt
+        raise LogicError(f"statetable does not settle for inputs {ins}")
+
+    def _table_ins(self, ins):
+        v = dict(zip(self.inputs, ins))
+        return tuple(v[p] for p in self.table.inputs)
+
+    def output_values(self, st: State) -> dict[str, int]:
+        vals = self._values(st)
+        return {o: e.eval(vals) for o, e in self.outputs.items()}
+
+    def determined(self, ins: tuple[int, ...]) -> bool:
+        if not self.table:
+            return True
+        return len({self.settle(ins, c) for c in product((0, 1), repeat=len(self.nodes))}) == 1
+
+    def start(self) -> State:
+        """First input vector (binary order) whose state does not depend on the past."""
+        for ins in product((0, 1), repeat=len(self.inputs)):
+            if self.determined(ins):
+                return (ins, self.settle(ins, (0,) * len(self.nodes)))
+        raise LogicError("no input vector sets the cell's state from any start")
+
+    def flip(self, st: State, i: int) -> State:
+        ins = list(st[0])
+        ins[i] ^= 1
+        ins = tuple(ins)
+        return (ins, self.settle(ins, st[1]))
+
+    def reachable(self) -> list[State]:
+        """States reachable from every determined vector by single-input changes."""
+        starts = []
+        for ins in product((0, 1), repeat=len(self.inputs)):
+            if self.determined(ins):
+                starts.append((ins, self.settle(ins, (0,) * len(self.nodes))))
+        seen = set(starts)
+        dq = deque(starts)
+        while dq:
+            s = dq.popleft()
+            for i in range(len(self.inputs)):
+                t = self.flip(s, i)
+                if t not in seen:
+                    seen.add(t)
+                    dq.append(t)
+        return sorted(seen)
+
+
+def cell_logic(inputs: list[str], outputs: dict[str, str], table: StateTable | None) -> CellLogic:
+    """Build the logic of a cell: ``outputs`` maps output pins to their Liberty
+    ``function`` (combinational) or ``state_function``."""
+    exprs = {o: parse_expr(t) for o, t in outputs.items()}
+    known = set(inputs) | set(table.nodes if table else ())
+    for o, e in exprs.items():
+        unknown = e.names - known
+        if unknown:
+            raise LogicError(f"output {o}: {e.text!r} uses {sorted(unknown)}, not an input or a "
+                             f"statetable node")
+    if table:
+        missing = set(table.inputs) - set(inputs)
+        if missing:
+            raise LogicError(f"statetable inputs {sorted(missing)} are not input pins")
+    return CellLogic(tuple(inputs), exprs, table)
+
+
+# --------------------------------------------------------------------- walk
+@dataclass
+class Step:
+    """One change of the walk: input ``pin`` goes ``in_dir`` from state
+    ``before``; ``out_edges`` gives each output that switches and its direction."""
+    index: int
+    pin: str
+    in_dir: str
+    before: State
+    after: State
+    out_edges: dict[str, str] = field(default_factory=dict)
+    outputs_after: dict[str, int] = field(default_factory=dict)
+
+
+def walk(logic: CellLogic) -> tuple[State, list[Step]]:
+    """A walk from ``logic.start()`` that takes every single-input change
+    from every reachable state at least once.
+
+    Greedy: from the current state take the lowest-numbered input whose change
+    has not been taken yet; when none is left there, go by the shortest path
+    (breadth-first) to the nearest state that still has one.  Deterministic."""
+    states = logic.reachable()
+    n = len(logic.inputs)
+    todo = {(s, i) for s in states for i in range(n)}
+    cur = logic.start()
+    first = cur
+    steps: list[Step] = []
+
+    def take(s, i):
+        t = logic.flip(s, i)
+        before, after = logic.output_values(s), logic.output_values(t)
+        edges = {o: ("rise" if after[o] else "fall") for o in before if before[o] != after[o]}
+        steps.append(Step(len(steps) + 1, logic.inputs[i], "rise" if t[0][i] else "fall",
+                          s, t, edges, after))
+        todo.discard((s, i))
+        return t
+
+    while todo:
+        free = [i for i in range(n) if (cur, i) in todo]
+        if free:
+            cur = take(cur, free[0])
+            continue
+        prev = {cur: None}
+        dq = deque([cur])
+        goal = None
+        while dq and goal is None:
+            s = dq.popleft()
+            for i in range(n):
+                t = logic.flip(s, i)
+                if t in prev:
+                    continue
+                prev[t] = (s, i)
+                if any((t, j) in todo for j in range(n)):
+                    goal = t
+                    break
+                dq.append(t)
+        if goal is None:
+            raise LogicError(f"walk: changes {sorted(todo)} cannot be reached")
+        path = []
+        s = goal
+        while prev[s] is not None:
+            path.append(prev[s])
+            s = prev[s][0]
+        for s, i in reversed(path):
+            cur = take(s, i)
+    return first, steps
+
+
+def arcs_of(logic: CellLogic) -> dict[tuple[str, str], set[tuple[str, str]]]:
+    """(input, output) -> {(input edge, output edge)} over every reachable state."""
+    out: dict[tuple[str, str], set[tuple[str, str]]] = {}
+    for s in logic.reachable():
+        for i, pin in enumerate(logic.inputs):
+            t = logic.flip(s, i)
+            a, b = logic.output_values(s), logic.output_values(t)
+            for o in a:
+                if a[o] != b[o]:
+                    out.setdefault((pin, o), set()).add(
+                        ("rise" if t[0][i] else "fall", "rise" if b[o] else "fall"))
+    return out
+
+
+def sense_of(edges: set[tuple[str, str]]) -> str:
+    same = {a == b for a, b in edges}
+    if same == {True}:
+        return "positive_unate"
+    if same == {False}:
+        return "negative_unate"
+    return "non_unate"

@@ -1,0 +1,134 @@
+"""OpenSTA on a bench netlist: edge-specific path queries, read back as JSON.
+
+Each query is ``report_checks -unconstrained -path_delay max|min
+-<in>_through <dut pin> [-<out>_through <dut output>] -format json``: the path
+must enter the cell pin with the given edge and leave the output with the
+given edge, so that an arc whose timing_sense does not match the simulated
+edges has no path.  Each query is made for max and for min paths: OpenSTA
+loads a net with the high ends of the input pins' capacitance ranges for max
+and with the low ends for min; the check uses the mean of the two.
+Every other arc into the same output is disabled (set_disable_timing) while an
+arc is queried, so that the output slew STA reports is the queried arc's own
+(OpenSTA keeps one slew per pin and edge, the worst over its arcs).
+"""
+from __future__ import annotations
+
+import json
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from skald.kit import NoKit
+
+MARK = "@@libcheck "
+
+
+@dataclass(frozen=True)
+class Query:
+    key: str
+    in_pin: str                     # hierarchical pin, e.g. b0_dut/A
+    in_dir: str                     # rise / fall
+    out_pin: str | None = None
+    out_dir: str | None = None
+    disable: tuple[tuple[str, str, str], ...] = ()   # (instance, from pin, to pin)
+
+
+def sta_exe() -> str:
+    exe = shutil.which("sta")
+    if not exe:
+        raise NoKit("nokit: OpenSTA (sta) not found on PATH")
+    return exe
+
+
+def _tcl_list(names):
+    return "{" + " ".join(names) + "}"
+
+
+DELAYS = ("max", "min")
+
+
+def script(libs: list[Path], verilog: Path, top: str, input_slew_ns: float,
+           queries: list[Query], net_loads: dict[str, float] | None = None) -> str:
+    L = [f"read_liberty {Path(p).resolve()}" for p in libs]
+    L += [f"read_verilog {Path(verilog).resolve()}", f"link_design {top}",
+          f"set_input_transition {input_slew_ns:.6g} [all_inputs]"]
+    for net, c in sorted((net_loads or {}).items()):
+        L.append(f"set_load {c:.6g} [get_nets {net}]")
+    for q in queries:
+        for inst, a, b in q.disable:
+            L.append(f"set_disable_timing -from {a} -to {b} [get_cells {inst}]")
+        args = [f"-{q.in_dir}_through [get_pins {q.in_pin}]"]
+        if q.out_pin:
+            args.append(f"-{q.out_dir}_through [get_pins {q.out_pin}]")
+        for pd in DELAYS:
+            L.append(f'puts "{MARK}{q.key}@{pd}"')
+            L.append(f"report_checks -unconstrained -path_delay {pd} -group_path_count 1 "
+                     + " ".join(args) + " -fields {slew capacitance} -format json")
+        for inst, a, b in q.disable:
+            L.append(f"unset_disable_timing -from {a} -to {b} [get_cells {inst}]")
+    L.append(f'puts "{MARK}end"')
+    return "\n".join(L) + "\n"
+
+
+def run(run_dir: Path, libs: list[Path], verilog: Path, top: str, input_slew_ns: float,
+        queries: list[Query], name: str = "sta",
+        net_loads: dict[str, float] | None = None) -> dict[str, dict | None]:
+    """Run the queries; key -> {pin: {'arrival': ns, 'slew': ns, 'cap': pF}}, each
+    figure the mean of the max and min path (None when STA finds no such path
+    in either)."""
+    exe = sta_exe()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    tcl = run_dir / f"{name}.tcl"
+    tcl.write_text(script(libs, verilog, top, input_slew_ns, queries, net_loads))
+    p = subprocess.run([exe, "-no_splash", "-exit", tcl.name], cwd=run_dir, capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
+    log = run_dir / f"{name}.log"
+    log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    if p.returncode != 0 or f"{MARK}end" not in p.stdout:
+        raise RuntimeError(f"OpenSTA failed (rc {p.returncode}) on {tcl}; see {log}")
+    bad = [ln for ln in (p.stdout + p.stderr).splitlines() if ln.startswith(("Error", "Warning"))]
+    if bad:
+        raise RuntimeError(f"OpenSTA reported problems on {tcl} (see {log}): {bad[:3]}")
+    raw: dict[str, dict | None] = {}
+    parts = p.stdout.split(MARK)
+    for part in parts[1:]:
+        key, _, body = part.partition("\n")
+        key = key.strip()
+        if key == "end":
+            continue
+        body = body.strip()
+        if not body or body.startswith("No paths"):
+            raw[key] = None
+            continue
+        try:
+            data = json.loads(body)
+        except json.JSONDecodeError as e:
+            raise RuntimeError(f"OpenSTA JSON for {key} unreadable ({e}); see {log}") from None
+        checks = data.get("checks") or []
+        if not checks:
+            raw[key] = None
+            continue
+        pins = {}
+        for st in checks[0]["source_path"]:
+            pins[st["pin"]] = {"arrival": st["arrival"] * 1e9, "slew": st["slew"] * 1e9,
+                               "cap": st.get("capacitance", 0.0) * 1e12}
+        raw[key] = pins
+    out: dict[str, dict | None] = {}
+    for q in queries:
+        got = [raw.get(f"{q.key}@{pd}") for pd in DELAYS]
+        if any(f"{q.key}@{pd}" not in raw for pd in DELAYS):
+            continue
+        if any(g is None for g in got):
+            out[q.key] = None
+            continue
+        pins = {}
+        for pin in set(got[0]) & set(got[1]):
+            pins[pin] = {f: (got[0][pin][f] + got[1][pin][f]) / 2 for f in ("arrival", "slew", "cap")}
+            pins[pin]["max"] = got[0][pin]
+            pins[pin]["min"] = got[1][pin]
+        out[q.key] = pins
+    missing = [q.key for q in queries if q.key not in out]
+    if missing:
+        raise RuntimeError(f"OpenSTA gave no answer for {missing[:3]}; see {log}")
+    return out

@@ -1,0 +1,303 @@
+"""Unit tests of the pure parts of skald.libcheck: Liberty expressions and
+statetables, the walk, arcs and senses, within() and its limits, the
+entry-type guard, the damage functions.  No simulator, no kit; a second."""
+from __future__ import annotations
+
+import math
+from itertools import product
+
+import pytest
+
+from skald.libcheck import LIMITS, within
+from skald.libcheck import damage as D
+from skald.libcheck.libview import KNOWN, read, read_lef_macros, when_states
+from skald.libcheck.logic import (LogicError, arcs_of, cell_logic, parse_expr, parse_statetable,
+                                  sense_of, walk)
+
+C_TABLE = "L L : - : L, H H : - : H, L H : - : N, H L : - : N"
+
+
+def c_element():
+    return cell_logic(["A", "B"], {"Q": "IQ"}, parse_statetable("A B", "IQ", C_TABLE))
+
+
+# ------------------------------------------------------------- expressions
+@pytest.mark.parametrize("text, fn", [
+    ("!A&B|C", lambda a, b, c: (not a and b) or c),
+    ("A+B*C", lambda a, b, c: a or (b and c)),
+    ("A B + C", lambda a, b, c: (a and b) or c),
+    ("!(A|B)&C", lambda a, b, c: not (a or b) and c),
+    ("A^B&C", lambda a, b, c: (a ^ b) and c),          # XOR binds tighter than AND
+    ("(A&B)'", lambda a, b, c: not (a and b)),
+    ("A'|1&0", lambda a, b, c: not a),
+])
+def test_expression_truth_tables(text, fn):
+    e = parse_expr(text)
+    for a, b, c in product((0, 1), repeat=3):
+        assert e.eval({"A": a, "B": b, "C": c}) == int(bool(fn(a, b, c))), (text, a, b, c)
+
+
+@pytest.mark.parametrize("bad", ["A&", "(A|B", "A % B", ""])
+def test_expression_errors(bad):
+    with pytest.raises(LogicError):
+        parse_expr(bad)
+
+
+# -------------------------------------------------------------- statetable
+def test_statetable_c_element_next_states():
+    st = parse_statetable("A B", "IQ", C_TABLE)
+    assert st.next((0, 0), (1,)) == (0,)
+    assert st.next((1, 1), (0,)) == (1,)
+    assert st.next((0, 1), (1,)) == (1,)
+    assert st.next((1, 0), (0,)) == (0,)
+
+
+@pytest.mark.parametrize("table", ["R L : - : H", "L L : - : X", "L : - : L", "L L : L"])
+def test_statetable_rejects_unsupported(table):
+    with pytest.raises(LogicError):
+        parse_statetable("A B", "IQ", table)
+
+
+def test_statetable_incomplete_is_an_error():
+    st = parse_statetable("A B", "IQ", "L L : - : L, H H : - : H")
+    with pytest.raises(LogicError):
+        st.next((0, 1), (0,))
+
+
+def test_reachable_states_of_c_element():
+    lg = c_element()
+    assert lg.start() == ((0, 0), (0,))
+    assert set(lg.reachable()) == {((0, 0), (0,)), ((0, 1), (0,)), ((1, 0), (0,)),
+                                   ((1, 1), (1,)), ((0, 1), (1,)), ((1, 0), (1,))}
+
+
+def _check_walk(lg):
+    start, steps = walk(lg)
+    assert lg.determined(start[0])
+    cur = start
+    taken = set()
+    for s in steps:
+        assert s.before == cur
+        i = lg.inputs.index(s.pin)
+        nxt = lg.flip(cur, i)
+        assert s.after == nxt
+        assert [a != b for a, b in zip(cur[0], nxt[0])].count(True) == 1
+        assert s.in_dir == ("rise" if nxt[0][i] else "fall")
+        before, after = lg.output_values(cur), lg.output_values(nxt)
+        assert s.out_edges == {o: ("rise" if after[o] else "fall")
+                               for o in before if before[o] != after[o]}
+        taken.add((cur, i))
+        cur = nxt
+    want = {(s, i) for s in lg.reachable() for i in range(len(lg.inputs))}
+    assert taken == want
+    return steps
+
+
+def test_walk_covers_every_change_of_c_element():
+    steps = _check_walk(c_element())
+    assert len(steps) <= 24
+    rises = [(s.pin, s.before) for s in steps if s.out_edges.get("Q") == "rise"]
+    assert ("A", ((0, 1), (0,))) in rises and ("B", ((1, 0), (0,))) in rises
+
+
+@pytest.mark.parametrize("fn", ["A&B", "!(A&B)", "A^B", "A|B&C", "!A"])
+def test_walk_covers_every_change_of_combinational(fn):
+    names = sorted(parse_expr(fn).names)
+    lg = cell_logic(names, {"Y": fn}, None)
+    steps = _check_walk(lg)
+    assert len(steps) >= len(names) * 2 ** len(names)
+
+
+def test_arcs_and_senses():
+    assert {k: sense_of(v) for k, v in arcs_of(c_element()).items()} == \
+        {("A", "Q"): "positive_unate", ("B", "Q"): "positive_unate"}
+    nand = cell_logic(["A", "B"], {"Y": "!(A&B)"}, None)
+    assert {sense_of(v) for v in arcs_of(nand).values()} == {"negative_unate"}
+    xor = cell_logic(["A", "B"], {"Y": "A^B"}, None)
+    assert {sense_of(v) for v in arcs_of(xor).values()} == {"non_unate"}
+
+
+def test_output_function_must_use_known_names():
+    with pytest.raises(LogicError):
+        cell_logic(["A"], {"Y": "!C"}, None)
+
+
+# ------------------------------------------------------------------ within
+@pytest.mark.parametrize("kind", sorted(LIMITS))
+def test_within_edges(kind):
+    lo, hi = LIMITS[kind]
+    assert 0 < lo < 1 < hi
+    lib = 0.1234
+    assert within(kind, lo * lib, lib) and within(kind, hi * lib, lib)
+    assert within(kind, lib, lib)
+    assert not within(kind, lo * lib * (1 - 1e-6), lib)
+    assert not within(kind, hi * lib * (1 + 1e-6), lib)
+    assert not within(kind, lib, 0.0) and not within(kind, lib, -lib)
+    assert not within(kind, math.nan, lib) and not within(kind, lib, math.nan)
+
+
+def test_within_catches_a_rise_fall_swap():
+    # review figures: swapped tables gave 0.75-0.92 or 1.18-1.37
+    lo, hi = LIMITS["delay"]
+    assert lo > 0.92 and hi < 1.18
+    assert 1.12 <= hi and lo <= 1.00
+
+
+def test_within_unknown_kind():
+    with pytest.raises(KeyError):
+        within("power", 1.0, 1.0)
+
+
+# ------------------------------------------------------------ Liberty text
+def _lib(extra_cell: str = "", extra_pin: str = "", sense: str = "positive_unate") -> str:
+    table = ('index_1 ("0.02, 0.08"); index_2 ("0.002, 0.008"); '
+             'values ("0.1, 0.2", "0.3, 0.4");')
+    table2 = ('index_1 ("0.02, 0.08"); index_2 ("0.002, 0.008"); '
+              'values ("0.5, 0.6", "0.7, 0.8");')
+    return f"""library (t_typ) {{
+  time_unit : "1ns"; voltage_unit : "1V"; leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50; input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50; output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20; slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80; slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1; nom_voltage : 1.2; nom_temperature : 25;
+  voltage_map (VDD, 1.2); voltage_map (VSS, 0);
+  lu_table_template (t2) {{ variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance; index_1 ("0.02, 0.08"); index_2 ("0.002, 0.008"); }}
+  cell (c) {{
+    area : 4.8384;
+    cell_leakage_power : 10;
+    {extra_cell}
+    pg_pin (VDD) {{ pg_type : primary_power; voltage_name : VDD; }}
+    pg_pin (VSS) {{ pg_type : primary_ground; voltage_name : VSS; }}
+    leakage_power () {{ value : 10; when : "!A&!B&!Q"; related_pg_pin : VDD; }}
+    statetable ("A B", "IQ") {{ table : "{C_TABLE}"; }}
+    pin (IQ) {{ direction : internal; internal_node : "IQ"; }}
+    pin (A) {{ direction : input; capacitance : 0.004; rise_capacitance : 0.004;
+      rise_capacitance_range (0.0038, 0.0042); fall_capacitance : 0.004;
+      fall_capacitance_range (0.0039, 0.0041); max_transition : 0.32; }}
+    pin (B) {{ direction : input; capacitance : 0.004; max_transition : 0.32; }}
+    pin (Q) {{ direction : output; state_function : "IQ"; max_capacitance : 0.032; {extra_pin}
+      timing () {{ related_pin : "A"; timing_sense : {sense}; timing_type : combinational;
+        cell_rise (t2) {{ {table} }} cell_fall (t2) {{ {table2} }} }}
+      timing () {{ related_pin : "B"; timing_sense : positive_unate; timing_type : combinational;
+        cell_rise (t2) {{ {table} }} }}
+    }}
+  }}
+}}
+"""
+
+
+def test_reader_on_a_known_only_library(tmp_path):
+    p = tmp_path / "t.lib"
+    p.write_text(_lib())
+    info = read(p)
+    assert info.problems == []
+    c = info.cells["c"]
+    assert c.power == "VDD" and c.ground == "VSS" and c.area == pytest.approx(4.8384)
+    assert [t.related_pin for t in c.timings] == ["A", "B"]
+    assert c.timings[0].tables["cell_fall"].values == [[0.5, 0.6], [0.7, 0.8]]
+    assert c.logic.inputs == ("A", "B") and set(c.logic.outputs) == {"Q"}
+    assert when_states(c.logic, "!A&!B&!Q") == [((0, 0), (0,))]
+    assert len(when_states(c.logic, "A^B")) == 4
+
+
+@pytest.mark.parametrize("cell, pin, word", [
+    ("drive_strength : 1;", "", "drive_strength"),
+    ("", 'internal_power () { related_pin : "A"; }', "internal_power"),
+    ("dont_use : true;", "", "dont_use"),              # filler-only attribute on a logic cell
+])
+def test_guard_fails_on_entries_it_does_not_check(tmp_path, cell, pin, word):
+    p = tmp_path / "t.lib"
+    p.write_text(_lib(cell, pin))
+    probs = read(p).problems
+    assert probs and any(word in x for x in probs), probs
+    hit = next(x for x in probs if word in x)
+    assert hit.startswith(f"{p}:")
+    line = int(hit.split(":")[1])
+    assert word in p.read_text().splitlines()[line - 1]
+
+
+def test_guard_fails_on_unknown_values(tmp_path):
+    p = tmp_path / "t.lib"
+    p.write_text(_lib().replace("timing_type : combinational;", "timing_type : rising_edge;", 1))
+    assert any("rising_edge" in x for x in read(p).problems)
+
+
+def test_guard_is_per_pin_direction(tmp_path):
+    # an output pin capacitance or an input max_capacitance is not checked: both fail
+    p = tmp_path / "t.lib"
+    p.write_text(_lib(extra_pin="capacitance : 0.001;").replace(
+        "max_transition : 0.32; }", "max_transition : 0.32; max_capacitance : 0.1; }", 1))
+    probs = read(p).problems
+    assert any("output pin Q: unknown attribute 'capacitance'" in x for x in probs), probs
+    assert any("input pin A: unknown attribute 'max_capacitance'" in x for x in probs), probs
+
+
+def test_known_list_covers_every_entry_the_writer_uses():
+    assert ("pin:output", "timing") in KNOWN and ("timing", "cell_rise") in KNOWN
+    assert ("pin:output", "internal_power") not in KNOWN
+    assert ("pin:output", "capacitance") not in KNOWN
+
+
+# ---------------------------------------------------------------- damages
+def test_damages_change_what_they_say(tmp_path):
+    src = tmp_path / "t.lib"
+    src.write_text(_lib())
+    info = read(src)
+    t0 = info.cells["c"].timings[0]
+
+    d = read(D.table_doubled(src, tmp_path / "d1.lib", "cell_fall", None, 0)).cells["c"]
+    assert d.timings[0].tables["cell_fall"].values == [[1.0, 1.2], [1.4, 1.6]]
+    assert d.timings[0].tables["cell_rise"].values == t0.tables["cell_rise"].values
+
+    d = read(D.rise_fall_swapped(src, tmp_path / "d2.lib", None, 0)).cells["c"]
+    assert d.timings[0].tables["cell_rise"].values == t0.tables["cell_fall"].values
+    assert d.timings[0].tables["cell_fall"].values == t0.tables["cell_rise"].values
+    assert d.timings[1].tables == info.cells["c"].timings[1].tables
+
+    d = read(D.timing_sense_flipped(src, tmp_path / "d3.lib", None, 0)).cells["c"]
+    assert d.timings[0].sense == "negative_unate" and d.timings[1].sense == "positive_unate"
+
+    d = read(D.range_swapped(src, tmp_path / "d4.lib", "A", "rise")).cells["c"]
+    assert d.pins["A"].attrs["rise_capacitance_range"] == ["0.0042", "0.0038"]
+    assert src.read_text() == _lib()          # the source is never touched
+
+
+def test_damage_targets_and_missing_target(tmp_path):
+    src = tmp_path / "t.lib"
+    src.write_text(_lib())
+    names = [n for n, _ in D.targets(src)]
+    # timing A: 2 tables doubled, a swap, a flip; timing B: 1 table, a flip; pin A: 2 ranges
+    assert len(names) == 8, names
+    with pytest.raises(ValueError, match="t.lib"):
+        D.rise_fall_swapped(src, tmp_path / "x.lib", None, 1)     # B has no cell_fall
+    with pytest.raises(ValueError, match="t.lib"):
+        D.range_swapped(src, tmp_path / "x.lib", "B", "rise")
+
+
+def test_lef_reader(tmp_path):
+    p = tmp_path / "t.lef"
+    p.write_text("MACRO c\n  SIZE 0.96 BY 5.04 ;\n  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n"
+                 "  END A\n  PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;\n  END VDD\nEND c\n")
+    m = read_lef_macros(p)
+    assert m["c"]["size"] == (0.96, 5.04)
+    assert m["c"]["pins"] == {"A": ("INPUT", "SIGNAL"), "VDD": ("INOUT", "POWER")}
+
+
+def test_extra_damages(tmp_path):
+    src = tmp_path / "t.lib"
+    src.write_text(_lib())
+    c = read(D.attr_scaled(src, tmp_path / "e1.lib", "capacitance", 1.05, "A")).cells["c"]
+    assert float(c.pins["A"].attrs["capacitance"]) == pytest.approx(0.0042)
+    assert float(c.pins["A"].attrs["rise_capacitance"]) == pytest.approx(0.004)
+    c = read(D.attr_scaled(src, tmp_path / "e2.lib", "area", 2.0)).cells["c"]
+    assert c.area == pytest.approx(9.6768)
+    c = read(D.attr_scaled(src, tmp_path / "e3.lib", "value", 2.0)).cells["c"]
+    assert c.leakage_states[0][1] == 20.0 and c.leakage == 10.0
+    c = read(D.statetable_row_changed(src, tmp_path / "e4.lib")).cells["c"]
+    assert c.logic.table.next((0, 0), (0,)) == (1,)
+    info = read(D.entry_added(src, tmp_path / "e5.lib"))
+    assert any("internal_power" in x for x in info.problems)
+    assert len(D.extra_targets(src)) == 6

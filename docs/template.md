@@ -37,6 +37,20 @@ Around each cell a Metal2 ring of the supplies:
 Neighbouring cells share bars and posts exactly, so a row is one continuous cage with a
 compartment per cell. The cage is part of the VDD/VSS pins in the LEF.
 
+`skald/cage.py` checks it, on every cell of a library (`python3 -m skald.cage GDS`) and
+around every placed instance of an array or block (`--top TOP`, each instance's frame
+from its prBoundary and placement, so what the neighbours draw counts):
+- each bar, x from -0.10 to W + 0.10 and 0.40 high, is covered whole by Metal2 of its
+  supply: no opening at all;
+- on each side edge, the post line (0.20 wide, between the bars) carries only VSS below
+  mid-row and only VDD above it; where it is not covered it is open, and every opening
+  must be narrower than a Metal2 wire with its spacing on both sides,
+  0.20 + 2 x 0.21 = 0.62 um (`PASS_WIDTH`; the widest allowed on the 5 nm grid is
+  0.615, `MAX_OPENING`). The 0.42 gap passes; a missing or cut post does not;
+- no Metal2 of any other net (a signal, an unconnected piece, a VDD/VSS short) lies on
+  a bar, a post line or the gap.
+Nets are traced from the labels (Metal1/Metal2 text) through Metal1, Via1 and Metal2.
+
 ## How pins reach the router through the cage
 Signal pins are vertical Metal2 strips on the Metal2 tracks inside the compartment,
 never on the cage. The router reaches them from above: Via2 from a Metal3 track (Metal3
@@ -45,6 +59,30 @@ otherwise blocked (OBS), so no wire needs to pass through the cage. Input pins s
 first track inside the left edge (x = 0.48) or inside the right edge (x = W - 0.48), and
 span tracks 3 to 9 unless the stick file gives a range; an output pin is the Metal2 over
 its own Via1.
+
+## What the LEF holds
+`skald/lef.py` writes each macro from the drawn layout:
+- **a signal pin** is exactly its drawn pin shapes: the Metal2.pin (or Metal1.pin) shapes
+  that carry its label. An edge input is its 0.20 strip; an output is the Metal2 over its
+  own Via1s. The rest of the net's metal (the link from the strip to its Via1, a bar
+  across the cell) is not in the pin;
+- **VDD and VSS** hold every Metal1 and Metal2 polygon that touches their labelled pin
+  shapes (the rail, the straps joined to it, the cage bar and its posts) and the Via1
+  cuts between the two (so that a power grid drops no cut on top of them);
+- **OBS** holds all other drawn Metal1 and Metal2, and on Metal2 a blanket over the
+  compartment (x from 0.10 to W - 0.10, y from 0.20 to 4.84: inside the posts and the
+  bars) less each signal pin shape grown by 0.255 um. The 0.255 is the Metal2 spacing
+  0.21 plus the 0.045 by which a Via2 landing pad (0.29, the 0.19 cut with 0.05 enclosure)
+  overhangs a 0.20 strip: with the bare 0.21 the router's Via2 pads (0.21 x 0.29 in the
+  ORFS tech LEF) land 0.205 from the OBS and OpenROAD finds no access point for the edge
+  pins (DRT-0073). So a routed Metal2 wire never enters a compartment; only the Via2
+  pads on the pins do.
+
+`python3 -m skald.lef check LEF GDS` (`check_lef`) verifies a LEF against the layout:
+every pin RECT on drawn metal of its net (a signal's on its pin shapes, a supply's on the
+metal joined to its pin shapes, Via1 on the supply's own cuts), each signal pin equal to
+its pin shapes, every labelled pin present, every drawn Metal1/Metal2 under a pin or
+OBS, no OBS over a pin, the blanket present, and SIZE equal to the prBoundary.
 
 ## Spacing to the cell edge
 Drawn shapes keep half the rule spacing from the side edges (Activ 0.12, GatPoly and

@@ -4,7 +4,11 @@ The block here is `skald_c2_tree.v`: a 16-input Muller C-element tree made of 15
 `skald_c2` cells (8 + 4 + 2 + 1). It is structural, so ORFS only copies it
 (`SYNTH_NETLIST_FILES`) and Yosys does no synthesis. The constraints are in
 `skald_c2_tree.sdc`: a virtual clock `vclk` (2 ns) with input and output
-delays, so that the input-to-output paths get timed. The design settings are
+delays, so that the input-to-output paths get timed. Its values are the
+`[sdc]` table of `spec.toml`; the file stays committed (ORFS reads it through
+`SDC_FILE`, and a user can read or run it without Python), and
+`python3 -m skald.spec` checks each of its values against the spec, as it
+checks this `config.mk` and the platform config below. The design settings are
 in `config.mk`: die 80.64 um square, core 40.32 um square (8 rows x 84 sites),
 both on the 3.36 um grid, and `OR_SEED = 42`.
 
@@ -31,7 +35,7 @@ Steps and outputs (everything goes under `--out`, which is outside git):
 | labels | copies `6_final.gds` to `lvs_in/skald_c2_tree.gds`. Pin text on datatype 16 is moved to 25 and 2 (this ORFS already writes 2 and 25, so nothing moves). It fails if any port lacks a datatype-25 label | `lvs_in/skald_c2_tree.gds` |
 | drc | `skald.drc` (kit `run_drc.py --no_density`), the same as `python3 -m skald.drc <gds> --top skald_c2_tree --run-dir <out>/drc` | `drc/` |
 | lvs | `skald.lvs` (kit `run_lvs.py --run_mode=deep`) | `lvs/` |
-| sta | `sta`: our typical Liberty, `6_final.v`, `6_final.sdc`, `6_final.spef`, `report_checks` | `sta_report_checks.txt` |
+| sta | `sta` on the script `skald.sta` writes (`sta.tcl`): the Liberty of the spec's `flow.sta_corner` (typ), `6_final.v`, `6_final.sdc`, `6_final.spef`, `report_checks` | `sta_report_checks.txt` |
 
 The GDS copy is named after the top cell because the kit LVS names its log
 after the GDS file, and `skald.lvs` looks for `<top>.log`.
