@@ -68,6 +68,9 @@ GATES: list[Gate] = [
     Gate("cage", "count", "0 cage problems: both bars whole, posts on both edges on their "
          "supplies, no opening as wide as a Metal2 wire with its spacing (0.62 um)",
          "cage, flow, damage, gates", "cage.tsv"),
+    Gate("spec", "equality", "every value in use equals spec.toml, and every spec.toml value is "
+         "compared with something in use", "spec, flow",
+         "../spec/cases.toml (one case per value; run and printed by the spec step)"),
     Gate("sta-log", "verdict", "OpenSTA prints no Error or Warning and reports an arrival",
          "sta, flow", "logs.tsv"),
 ]

@@ -29,8 +29,8 @@ missing_tools() {
 
 miss="$(missing_tools)"
 if [ -n "$miss" ]; then
-    pkgs=$(echo "$miss" | cut -d: -f2 | grep -v '^-$' | sort -u | tr '\n' ' ')
-    if [ -n "$pkgs" ]; then
+    pkgs=$(echo "$miss" | cut -d: -f2 | { grep -v '^-$' || true; } | sort -u | tr '\n' ' ')
+    if [ -n "${pkgs// /}" ]; then
         echo "setup: tools missing: $(echo "$miss" | cut -d: -f1 | tr '\n' ' ')"
         echo "setup: apt-get install $pkgs"
         SUDO=""

@@ -100,3 +100,5 @@ LEF pin moved, LEF pin grown, cage post removed, cage bar shortened, Liberty del
 kit cell against itself) each caught; every gate's cases just past and just inside its
 limit (`skald.gates`); a missing kit says `nokit`; the unit tests. It prints each step's
 result and wall time, then `UNMET.md`.
+A clean clone (`env -i HOME=$(mktemp -d) ...`, nothing installed by hand, no
+`$PYTHON_EXE`) took 4.2 minutes on 2 cores, including 0.6 minutes of set-up (December 2026).
