@@ -194,13 +194,13 @@ def s_lvs(ctx: Ctx) -> list[str]:
 
 
 def s_postlayout(ctx: Ctx) -> list[str]:
-    from .views import lib_name
+    from .views import CORNER_NAMES, lib_name
     out = ctx.out / "post"
-    libs = {k: ctx.views / "lib" / f"{lib_name(k)}.lib" for k in ("typ", "slow")}
     cmd = [PY, "-m", "skald.postlayout", "--out", str(out), "--cells", str(ctx.views / "cells"),
-           "--workers", str(ctx.workers),
-           "--model-lib", f"typ={libs['typ']}", "--model-lib", f"slow={libs['slow']}",
+           "--workers", str(ctx.workers), "--corners", ",".join(CORNER_NAMES),
            "--ext-char", str(ctx.views / "char" / CELL), "--no-resim"]
+    for k in CORNER_NAMES:
+        cmd += ["--model-lib", f"{k}={ctx.views / 'lib' / (lib_name(k) + '.lib')}"]
     p = run(cmd, check=False)
     keep = [l for l in p.stdout.splitlines()
             if l.startswith(("stimulus check", "postlayout:"))]
@@ -221,7 +221,7 @@ def s_consistency(ctx: Ctx) -> list[str]:
     from .liberty import compare_files
     from .postlayout import resim_check, resim_text
     from .verilog_model import library_models
-    from .views import lib_name
+    from .views import CORNER_NAMES, lib_name
     lines, bad = [], []
     lef_new, lef_old = ctx.views / "lef" / "skald.lef", ROOT / "lef" / "skald.lef"
     d = equal_text(_exact(lef_old), _exact(lef_new)) if lef_old.is_file() else ["no lef/skald.lef"]
@@ -231,7 +231,7 @@ def s_consistency(ctx: Ctx) -> list[str]:
     lines.append("committed LEF against the layout (pins are their pin shapes, all other metal and the "
                  "compartment's Metal2 are OBS): " + ("yes" if not probs else "; ".join(probs)))
     bad += probs
-    for k in ("typ", "slow"):
+    for k in CORNER_NAMES:
         name = f"{lib_name(k)}.lib"
         old = ROOT / "lib" / name
         diffs = compare_files(old, ctx.views / "lib" / name) if old.is_file() else [f"lib/{name} missing"]

@@ -174,6 +174,31 @@ def cage_bar_shortened(gds: Path, top: str, out: Path, net: str = "VSS", end: st
     return out
 
 
+def _pin_lines(lines: list[str], macro: str, pin: str) -> list[int]:
+    """Indices of the lines inside PIN ``pin`` of MACRO ``macro`` of a LEF text."""
+    in_macro = in_pin = False
+    out = []
+    for i, line in enumerate(lines):
+        w = line.split()
+        if w[:2] == ["MACRO", macro]:
+            in_macro = True
+        elif in_macro and w[:2] == ["END", macro]:
+            in_macro = False
+        elif in_macro and w[:2] == ["PIN", pin]:
+            in_pin = True
+        elif in_pin and w[:2] == ["END", pin]:
+            in_pin = False
+        elif in_pin:
+            out.append(i)
+    return out
+
+
+def _write_lines(out: Path, lines: list[str]) -> Path:
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
 def lef_pin_grown(lef: Path, gds: Path, macro: str, pin: str, out: Path) -> Path:
     """Give one signal pin every Metal2 rectangle connected to its pin shape (the
     LEF as skald.lef wrote it before pins were their pin shapes only)."""
@@ -187,58 +212,34 @@ def lef_pin_grown(lef: Path, gds: Path, macro: str, pin: str, out: Path) -> Path
     if reg is None or reg.is_empty():
         raise ValueError(f"{gds}: {macro}/{pin} has no Metal2")
     lines = lef.read_text().splitlines()
-    in_macro = in_pin = False
-    out_lines, done = [], False
-    for line in lines:
-        w = line.split()
-        if w[:2] == ["MACRO", macro]:
-            in_macro = True
-        elif in_macro and w[:2] == ["END", macro]:
-            in_macro = False
-        elif in_macro and w[:2] == ["PIN", pin]:
-            in_pin = True
-        elif in_pin and w[:2] == ["END", pin]:
-            in_pin = False
-        if in_pin and w and w[0] == "RECT":
-            continue
-        out_lines.append(line)
-        if in_pin and w[:2] == ["LAYER", "Metal2"] and not done:
-            ind = line[: len(line) - len(line.lstrip())] + "  "
-            out_lines += [ind + "RECT " + " ".join(_um(v) for v in r) + " ;" for r in _rects(reg)]
-            done = True
-    if not done:
+    inside = _pin_lines(lines, macro, pin)
+    m2 = [i for i in inside if lines[i].split()[:2] == ["LAYER", "Metal2"]]
+    if not m2:
         raise ValueError(f"{lef}: {macro}/{pin} has no Metal2 port")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(out_lines) + "\n")
-    return out
+    ind = lines[m2[0]][: len(lines[m2[0]]) - len(lines[m2[0]].lstrip())] + "  "
+    grown = [ind + "RECT " + " ".join(_um(v) for v in r) + " ;" for r in _rects(reg)]
+    drop = {i for i in inside if lines[i].split()[:1] == ["RECT"]}
+    new = []
+    for i, line in enumerate(lines):
+        if i not in drop:
+            new.append(line)
+        if i == m2[0]:
+            new += grown
+    return _write_lines(out, new)
 
 
 def lef_pin_moved(lef: Path, macro: str, pin: str, out: Path, dx_um: float = 1.0) -> Path:
     """Shift every RECT of one pin by dx (um): the pin leaves its drawn shape."""
     lines = lef.read_text().splitlines()
-    in_macro = in_pin = False
-    moved = 0
-    for i, line in enumerate(lines):
-        w = line.split()
-        if w[:2] == ["MACRO", macro]:
-            in_macro = True
-        elif in_macro and w[:2] == ["END", macro]:
-            in_macro = False
-        elif in_macro and w[:2] == ["PIN", pin]:
-            in_pin = True
-        elif in_pin and w[:2] == ["END", pin]:
-            in_pin = False
-        elif in_pin and w and w[0] == "RECT":
-            v = [float(t) for t in w[1:5]]
-            v[0] += dx_um
-            v[2] += dx_um
-            lines[i] = line[: line.index("RECT")] + "RECT " + " ".join(f"{t:.3f}" for t in v) + " ;"
-            moved += 1
-    if not moved:
+    rects = [i for i in _pin_lines(lines, macro, pin) if lines[i].split()[:1] == ["RECT"]]
+    if not rects:
         raise ValueError(f"{lef}: no RECT of {macro}/{pin}")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines) + "\n")
-    return out
+    for i in rects:
+        v = [float(x) for x in lines[i].split()[1:5]]
+        v[0] += dx_um
+        v[2] += dx_um
+        lines[i] = lines[i][: lines[i].index("RECT")] + "RECT " + " ".join(f"{x:.3f}" for x in v) + " ;"
+    return _write_lines(out, lines)
 
 
 def liberty_delay_halved(lib: Path, cell: str, out: Path) -> Path:

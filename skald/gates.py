@@ -21,7 +21,7 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .libcheck.tolerance import LIMITS
+from .libcheck.tolerance import LIMITS, within as libcheck_within
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "gates"
@@ -171,22 +171,12 @@ def tolerance_cases(path: Path = CASES / "tolerance.tsv") -> list[Result]:
             elif gate == "resim":
                 ok = resim_within(float(cand), float(ref))
                 out.append(Result(gate, name, expect, ok))
+            elif gate == "libcheck":
+                out.append(Result(gate, name, expect, libcheck_within(kind, float(cand), float(ref))))
             else:
-                extra = _EXTRA_TOLERANCE.get(gate)
-                if extra is None:
-                    raise CaseError(f"{where}: unknown gate {gate!r}")
-                out.append(Result(gate, name, expect, extra(kind, float(cand), float(ref))))
+                raise CaseError(f"{where}: unknown gate {gate!r}")
             out[-1].key = (gate, kind, regime, side, expect)
     return out
-
-
-def _libcheck_within(kind: str, sim: float, lib: float) -> bool:
-    from .libcheck.tolerance import within
-    return within(kind, sim, lib)   # the function the libcheck step applies
-
-
-# gate name -> within(kind, candidate, reference) of a tolerance gate kept in another module
-_EXTRA_TOLERANCE: dict = {"libcheck": _libcheck_within}
 
 
 def coverage(results: list[Result]) -> list[str]:

@@ -55,35 +55,10 @@ def _rects(region: db.Region) -> list[tuple[int, int, int, int]]:
     return sorted(out)
 
 
-def cell_pins(ly: db.Layout, cell: db.Cell) -> dict[str, dict[str, db.Region]]:
-    """pin name -> {layer name -> Region of the connected metal}."""
-    out: dict[str, dict[str, db.Region]] = {}
-    for lname in ("Metal1", "Metal2"):
-        metal = db.Region(cell.begin_shapes_rec(ly.layer(*T.L[lname]))).merged()
-        pins = db.Region(cell.begin_shapes_rec(ly.layer(*T.L[lname + ".pin"])))
-        it = cell.begin_shapes_rec(ly.layer(*T.L[lname + ".text"]))
-        while not it.at_end():
-            sh = it.shape()
-            if sh.is_text():
-                txt = sh.text.transformed(it.trans())
-                p = db.Point(txt.x, txt.y)
-                hit = db.Region([pb for pb in pins.each() if pb.inside(p) or pb.bbox().contains(p)])
-                if hit.is_empty():
-                    raise ValueError(f"{cell.name}: label {txt.string} on {lname} is not on a pin shape")
-                conn = metal.interacting(hit)
-                reg = out.setdefault(txt.string, {}).setdefault(lname, db.Region())
-                reg += conn
-            it.next()
-    for name in out:
-        for lname in out[name]:
-            out[name][lname] = out[name][lname].merged()
-    return out
-
-
 def pin_shapes(ly: db.Layout, cell: db.Cell) -> dict[str, dict[str, db.Region]]:
     """pin name -> {layer name -> Region of the drawn pin shapes (Metal1.pin /
     Metal2.pin) that carry its label}.  A merged pin polygon belongs to every
-    label that lies on it."""
+    label that lies on it (inside or on its edge)."""
     out: dict[str, dict[str, db.Region]] = {}
     for lname in ("Metal1", "Metal2"):
         pins = db.Region(cell.begin_shapes_rec(ly.layer(*T.L[lname + ".pin"]))).merged()
@@ -105,6 +80,16 @@ def pin_shapes(ly: db.Layout, cell: db.Cell) -> dict[str, dict[str, db.Region]]:
     return out
 
 
+def cell_pins(ly: db.Layout, cell: db.Cell,
+              shapes: dict[str, dict[str, db.Region]] | None = None) -> dict[str, dict[str, db.Region]]:
+    """pin name -> {layer name -> Region of the metal connected to its pin shapes}
+    (the drawn metal polygons that touch them)."""
+    shapes = pin_shapes(ly, cell) if shapes is None else shapes
+    metal = {ln: db.Region(cell.begin_shapes_rec(ly.layer(*T.L[ln]))).merged() for ln in ("Metal1", "Metal2")}
+    return {name: {ln: metal[ln].interacting(reg).merged() for ln, reg in layers.items()}
+            for name, layers in shapes.items()}
+
+
 def compartment(bb: db.Box) -> db.Box:
     """The cell's inside of the Metal2 cage: within the posts and the bars."""
     P, B = T.CAGE_POST_W // 2, T.CAGE_BAR_W // 2
@@ -123,8 +108,8 @@ def macro_text(ly: db.Layout, cell: db.Cell, directions: dict[str, str]) -> str:
         raise ValueError(f"{cell.name}: prBoundary missing or not at the origin")
     if bb.height() != T.ROW_H or bb.width() % T.SITE_W:
         raise ValueError(f"{cell.name}: size {bb.width()} x {bb.height()} is not on the SkaldSite grid")
-    conn = cell_pins(ly, cell)
     shapes = pin_shapes(ly, cell)
+    conn = cell_pins(ly, cell, shapes)
     for name in directions:
         if name not in shapes:
             raise ValueError(f"{cell.name}: port {name} has no labelled pin shape")
@@ -273,7 +258,8 @@ def check_macro(ly: db.Layout, cell: db.Cell, m: dict, tag: str) -> list[str]:
     if m["size"] is None or (round(m["size"][0] * 1000), round(m["size"][1] * 1000)) != (bb.width(), bb.height()):
         probs.append(f"{tag}: SIZE {m['size']} is not the prBoundary {bb.width() / 1000} x {bb.height() / 1000}")
     try:
-        conn, shapes = cell_pins(ly, cell), pin_shapes(ly, cell)
+        shapes = pin_shapes(ly, cell)
+        conn = cell_pins(ly, cell, shapes)
     except ValueError as e:
         return [f"{tag}: {e}"]
     drawn = {n: db.Region(cell.begin_shapes_rec(ly.layer(*T.L[n]))).merged() for n in ("Metal1", "Via1", "Metal2")}

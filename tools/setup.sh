@@ -6,7 +6,8 @@
 #      packages are installed with apt-get (apt-get update first); any tool still
 #      missing is named and the script fails;
 #   2. .venv gets requirements.txt (pinned), .venv-hdl gets hdl/requirements.txt
-#      (hdl/setup_venv.sh); a stamp per venv skips a reinstall when nothing changed.
+#      (both by tools/make_venv.sh, with Python 3.11); a stamp per venv skips a
+#      reinstall when nothing changed.
 set -euo pipefail
 
 ROOT="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
@@ -52,33 +53,6 @@ fi
 [ -d "${PDK_ROOT:-/nonexistent}/ihp-sg13g2/libs.tech" ] || {
     echo "setup: nokit: no ihp-sg13g2 kit at \$PDK_ROOT=${PDK_ROOT:-<unset>}" >&2; exit 1; }
 
-# Python 3.11 for both venvs (hdl21 7.0.0 needs < 3.13)
-PY="${PYTHON:-}"
-if [ -z "$PY" ]; then
-    for cand in python3.11 python3; do
-        if command -v "$cand" >/dev/null 2>&1 &&
-           "$cand" -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))'; then
-            PY="$cand"; break
-        fi
-    done
-fi
-if [ -z "$PY" ]; then
-    echo "setup: no Python 3.11 on PATH (set PYTHON=/path/to/python3.11)" >&2
-    exit 1
-fi
-
-VENV="$ROOT/.venv"
-REQ="$ROOT/requirements.txt"
-STAMP="$VENV/.skald-stamp"
-want="$("$PY" -c 'import sys; print(sys.version.split()[0])') $(sha256sum "$REQ" | cut -d' ' -f1)"
-if [ -x "$VENV/bin/python" ] && [ -f "$STAMP" ] && [ "$(cat "$STAMP")" = "$want" ]; then
-    echo "setup: $VENV up to date"
-else
-    [ -x "$VENV/bin/python" ] || "$PY" -m venv "$VENV"
-    rm -f "$STAMP"
-    "$VENV/bin/python" -m pip install --disable-pip-version-check -q -r "$REQ"
-    "$VENV/bin/python" -c 'import klayout.db, pytest; print("setup: klayout", klayout.db.__version__ if hasattr(klayout.db, "__version__") else "", "pytest", pytest.__version__)'
-    echo "$want" > "$STAMP"
-    echo "setup: $VENV ready"
-fi
-PYTHON="$PY" bash "$ROOT/hdl/setup_venv.sh"
+bash "$ROOT/tools/make_venv.sh" "$ROOT/.venv" "$ROOT/requirements.txt" \
+    'import klayout.db, pytest; print("setup: pytest", pytest.__version__, "and klayout.db")'
+bash "$ROOT/hdl/setup_venv.sh"
