@@ -3,6 +3,7 @@
 #                 every cell and every view into build/
 #   make test     the CI check (what .ci/run calls)
 #   make views    copy the regenerated LEF, Liberty and Verilog over the committed ones
+#   make report   the comparison with the kit cells, into docs/reports/cells_vs_kit.md
 # Needs the kit at $(PDK_ROOT)/ihp-sg13g2 and the tools named in README.md.
 
 # the project's own venv (.venv, requirements.txt), made by tools/setup.sh
@@ -12,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup venv cells views-build views test clean flow
+.PHONY: all setup venv cells views-build views test clean flow block report
 
 all: setup views-build
 
@@ -30,6 +31,14 @@ views-build: setup
 
 views: views-build
 	$(PYTHON) -m skald.views --out build --install
+
+# the routed block's netlist, from the cell definitions
+block: setup
+	$(PYTHON) -m skald.block
+
+report: views-build
+	$(PYTHON) -m skald.compare --views build --out build/compare --workers $(JOBS) \
+	    --report docs/reports/cells_vs_kit.md
 
 flow: views-build
 	$(PYTHON) -m skald.flow --out build/flow

@@ -1,15 +1,15 @@
-# Skald block: 16-input C-element tree on the Skald platform copy.
+# Skald block: every cell with logic (skald.block writes it from cells/*.toml), on the Skald platform copy.
 # Run through `python3 -m skald.flow --out build/flow`, which builds the
 # platform copy (PLATFORM_DIR) and passes it on the make command line.
-export DESIGN_NAME = skald_c2_tree
+export DESIGN_NAME = skald_block
 export PLATFORM    = ihp-sg13g2
 
 FLOW_DESIGN_DIR := $(dir $(lastword $(MAKEFILE_LIST)))
 
 # Structural netlist: synthesis only copies it.
-export SYNTH_NETLIST_FILES = $(FLOW_DESIGN_DIR)skald_c2_tree.v
-export VERILOG_FILES       = $(FLOW_DESIGN_DIR)skald_c2_tree.v
-export SDC_FILE            = $(FLOW_DESIGN_DIR)skald_c2_tree.sdc
+export SYNTH_NETLIST_FILES = $(FLOW_DESIGN_DIR)skald_block.v
+export VERILOG_FILES       = $(FLOW_DESIGN_DIR)skald_block.v
+export SDC_FILE            = $(FLOW_DESIGN_DIR)skald_block.sdc
 
 # Die and core on the 3.36 um grid (lcm of the 0.48 site / M2 pitch and the
 # 0.42 M1/M3 pitch), so that every row and track lines up with the cells.

@@ -3,9 +3,9 @@
 
 Run inside .venv-hdl (bash hdl/setup_venv.sh):
 
-    .venv-hdl/bin/python hdl/netlist.py --cell skald_c2 --fmt cdl   -o build/skald_c2.cdl
-    .venv-hdl/bin/python hdl/netlist.py --cell skald_c2 --fmt spice -o build/skald_c2.spice
-    .venv-hdl/bin/python hdl/netlist.py --cell skald_c2 --fmt hdl21   # h.netlist's own output
+    .venv-hdl/bin/python hdl/netlist.py --cell skald_c2_1 --fmt cdl   -o build/skald_c2_1.cdl
+    .venv-hdl/bin/python hdl/netlist.py --cell skald_c2_1 --fmt spice -o build/skald_c2_1.spice
+    .venv-hdl/bin/python hdl/netlist.py --cell skald_c2_1 --fmt hdl21   # h.netlist's own output
     .venv-hdl/bin/python hdl/netlist.py --dump-json                 # rewrite hdl/cells.json
     .venv-hdl/bin/python hdl/netlist.py --check                     # cells.json up to date?
 

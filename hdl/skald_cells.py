@@ -17,13 +17,47 @@ from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
 # ---------------------------------------------------------------------------
 L_MIN = 0.13  # LV gate length, all devices
 
-# skald_c2: static weak-keeper Muller C-element
+# skald_c2_1: static weak-keeper Muller C-element
 C2_W_PSTACK = 1.5  # MPA, MPB   (series pull-up  A,B -> xn)
 C2_W_NSTACK = 0.74  # MNA, MNB  (series pull-down A,B -> xn)
 C2_W_PINV = 1.12  # MPI        (output inverter xn -> Q)
 C2_W_NINV = 0.74  # MNI
 C2_W_PKEEP = 0.15  # MPK       (weak keeper inverter Q -> xn)
 C2_W_NKEEP = 0.15  # MNK
+
+# skald_ac2_1: asymmetric C-element (Q rises on A and P, falls on A alone)
+AC2_W_PUP = 1.0  # MPA        (single pull-up A -> xn)
+AC2_W_NSTACK = 0.74  # MNA, MNP  (series pull-down A,P -> xn)
+AC2_W_PINV = 1.12  # MPI        (output inverter xn -> Q)
+AC2_W_NINV = 0.74  # MNI
+AC2_W_PKEEP = 0.15  # MPK       (weak keeper inverter Q -> xn)
+AC2_W_NKEEP = 0.15  # MNK
+
+# skald_or4_1: four-input OR = NOR4 + inverter
+OR4_W_PSTACK = 1.0  # MPA..MPD  (series pull-up of the NOR)
+OR4_W_NPAR = 0.55  # MNA..MND   (parallel pull-down of the NOR)
+OR4_W_PINV = 1.12  # MPI        (output inverter xn -> X)
+OR4_W_NINV = 0.74  # MNI
+
+# skald_inv_1 / skald_inv_2 / skald_inv_4: inverters, drawn as 1, 2 or 4 equal
+# fingers in parallel (the kit's sg13g2_inv_1 is N 0.74 / P 1.12; inv_2 and inv_4
+# are two and four times that).  Widths are per finger.
+INV_W_N = 0.74  # MN1 ... MNk
+INV_W_P = 1.12  # MP1 ... MPk
+
+# skald_buf_2: two-stage buffer A -> n1 -> X (as the kit's sg13g2_buf_2)
+BUF2_W_N1 = 0.64  # MN0   (first stage A -> n1)
+BUF2_W_P1 = 1.0  # MP0
+BUF2_W_N2 = 0.74  # MN1, MN2 (second stage n1 -> X, two fingers)
+BUF2_W_P2 = 1.12  # MP1, MP2
+
+# skald_tiehi_1 / skald_tielo_1: tie cells.  The output comes through the
+# channel of the driver device, whose gate is held by a diode-connected device
+# of the other type (a gate input is never tied to a rail directly).
+TIEHI_W_NDIODE = 0.3  # MND  (d = g = n1, s = VSS: holds n1 low)
+TIEHI_W_PDRV = 1.12  # MPD   (g = n1, s = VDD, d = HI)
+TIELO_W_PDIODE = 0.3  # MPD  (d = g = n1, s = VDD: holds n1 high)
+TIELO_W_NDRV = 0.74  # MND   (g = n1, s = VSS, d = LO)
 
 
 def _nmos(w: float, l: float = L_MIN):
@@ -35,7 +69,7 @@ def _pmos(w: float, l: float = L_MIN):
 
 
 @h.module
-class skald_c2:
+class skald_c2_1:
     """Two-input Muller C-element, static, with a weak keeper.
 
     xn = NOT C(A, B) through series stacks; Q = NOT xn; the weak inverter
@@ -67,6 +101,74 @@ class skald_c2:
 
 
 @h.module
+class skald_ac2_1:
+    """Asymmetric C-element, static, with a weak keeper.
+
+    Q rises once A and P are both high and falls once A is low; P acts only on
+    the rising side.  xn is pulled down by NMOS A and P in series and pulled up
+    by PMOS A alone; Q = NOT xn; the weak inverter Q -> xn holds xn while A is
+    high and P low.
+    """
+
+    # Port order is the subckt pin order: A P Q VDD VSS
+    A = h.Input()
+    P = h.Input()
+    Q = h.Output()
+    VDD = h.Inout()
+    VSS = h.Inout()
+
+    xn = h.Signal()
+    n1 = h.Signal()
+
+    # Pull-up: A alone (d g s b)
+    MPA = _pmos(AC2_W_PUP)(d=xn, g=A, s=VDD, b=VDD)
+    # Pull-down: P and A in series, P at the xn end: while A is high and P low,
+    # n1 sits at VSS through MNA, so P's rise discharges xn alone
+    MNP = _nmos(AC2_W_NSTACK)(d=xn, g=P, s=n1, b=VSS)
+    MNA = _nmos(AC2_W_NSTACK)(d=n1, g=A, s=VSS, b=VSS)
+    # Output inverter xn -> Q
+    MPI = _pmos(AC2_W_PINV)(d=Q, g=xn, s=VDD, b=VDD)
+    MNI = _nmos(AC2_W_NINV)(d=Q, g=xn, s=VSS, b=VSS)
+    # Weak keeper inverter Q -> xn
+    MPK = _pmos(AC2_W_PKEEP)(d=xn, g=Q, s=VDD, b=VDD)
+    MNK = _nmos(AC2_W_NKEEP)(d=xn, g=Q, s=VSS, b=VSS)
+
+
+@h.module
+class skald_or4_1:
+    """Four-input OR: a NOR4 (four series PMOS, four parallel NMOS) into an
+    inverter.  X = A + B + C + D."""
+
+    # Port order is the subckt pin order: A B C D X VDD VSS
+    A = h.Input()
+    B = h.Input()
+    C = h.Input()
+    D = h.Input()
+    X = h.Output()
+    VDD = h.Inout()
+    VSS = h.Inout()
+
+    xn = h.Signal()
+    p1 = h.Signal()
+    p2 = h.Signal()
+    p3 = h.Signal()
+
+    # NOR4 pull-up: VDD - D - C - B - A - xn
+    MPD = _pmos(OR4_W_PSTACK)(d=p3, g=D, s=VDD, b=VDD)
+    MPC = _pmos(OR4_W_PSTACK)(d=p2, g=C, s=p3, b=VDD)
+    MPB = _pmos(OR4_W_PSTACK)(d=p1, g=B, s=p2, b=VDD)
+    MPA = _pmos(OR4_W_PSTACK)(d=xn, g=A, s=p1, b=VDD)
+    # NOR4 pull-down: four in parallel
+    MNA = _nmos(OR4_W_NPAR)(d=xn, g=A, s=VSS, b=VSS)
+    MNB = _nmos(OR4_W_NPAR)(d=xn, g=B, s=VSS, b=VSS)
+    MNC = _nmos(OR4_W_NPAR)(d=xn, g=C, s=VSS, b=VSS)
+    MND = _nmos(OR4_W_NPAR)(d=xn, g=D, s=VSS, b=VSS)
+    # Output inverter xn -> X
+    MPI = _pmos(OR4_W_PINV)(d=X, g=xn, s=VDD, b=VDD)
+    MNI = _nmos(OR4_W_NINV)(d=X, g=xn, s=VSS, b=VSS)
+
+
+@h.module
 class skald_fill_1:
     """Filler: supply rails only, no devices."""
 
@@ -74,5 +176,136 @@ class skald_fill_1:
     VSS = h.Inout()
 
 
+
+
+
+
+
+
+@h.module
+class skald_inv_1:
+    """Inverter, Y = !A."""
+
+    A = h.Input()
+    Y = h.Output()
+    VDD = h.Inout()
+    VSS = h.Inout()
+
+    MP1 = _pmos(INV_W_P)(d=Y, g=A, s=VDD, b=VDD)
+    MN1 = _nmos(INV_W_N)(d=Y, g=A, s=VSS, b=VSS)
+
+
+@h.module
+class skald_inv_2:
+    """Inverter, Y = !A, twice the drive of skald_inv_1 (two fingers)."""
+
+    A = h.Input()
+    Y = h.Output()
+    VDD = h.Inout()
+    VSS = h.Inout()
+
+    MP1 = _pmos(INV_W_P)(d=Y, g=A, s=VDD, b=VDD)
+    MP2 = _pmos(INV_W_P)(d=Y, g=A, s=VDD, b=VDD)
+    MN1 = _nmos(INV_W_N)(d=Y, g=A, s=VSS, b=VSS)
+    MN2 = _nmos(INV_W_N)(d=Y, g=A, s=VSS, b=VSS)
+
+
+@h.module
+class skald_inv_4:
+    """Inverter, Y = !A, four times the drive of skald_inv_1 (four fingers)."""
+
+    A = h.Input()
+    Y = h.Output()
+    VDD = h.Inout()
+    VSS = h.Inout()
+
+    MP1 = _pmos(INV_W_P)(d=Y, g=A, s=VDD, b=VDD)
+    MP2 = _pmos(INV_W_P)(d=Y, g=A, s=VDD, b=VDD)
+    MP3 = _pmos(INV_W_P)(d=Y, g=A, s=VDD, b=VDD)
+    MP4 = _pmos(INV_W_P)(d=Y, g=A, s=VDD, b=VDD)
+    MN1 = _nmos(INV_W_N)(d=Y, g=A, s=VSS, b=VSS)
+    MN2 = _nmos(INV_W_N)(d=Y, g=A, s=VSS, b=VSS)
+    MN3 = _nmos(INV_W_N)(d=Y, g=A, s=VSS, b=VSS)
+    MN4 = _nmos(INV_W_N)(d=Y, g=A, s=VSS, b=VSS)
+
+
+@h.module
+class skald_buf_2:
+    """Buffer, X = A: an inverter A -> n1, then a two-finger inverter n1 -> X."""
+
+    A = h.Input()
+    X = h.Output()
+    VDD = h.Inout()
+    VSS = h.Inout()
+
+    n1 = h.Signal()
+
+    # First stage A -> n1
+    MP0 = _pmos(BUF2_W_P1)(d=n1, g=A, s=VDD, b=VDD)
+    MN0 = _nmos(BUF2_W_N1)(d=n1, g=A, s=VSS, b=VSS)
+    # Second stage n1 -> X, two fingers
+    MP1 = _pmos(BUF2_W_P2)(d=X, g=n1, s=VDD, b=VDD)
+    MP2 = _pmos(BUF2_W_P2)(d=X, g=n1, s=VDD, b=VDD)
+    MN1 = _nmos(BUF2_W_N2)(d=X, g=n1, s=VSS, b=VSS)
+    MN2 = _nmos(BUF2_W_N2)(d=X, g=n1, s=VSS, b=VSS)
+
+
+@h.module
+class skald_tiehi_1:
+    """Tie-high: HI = 1 through the channel of MPD; the diode MND holds its
+    gate n1 near VSS."""
+
+    HI = h.Output()
+    VDD = h.Inout()
+    VSS = h.Inout()
+
+    n1 = h.Signal()
+
+    MND = _nmos(TIEHI_W_NDIODE)(d=n1, g=n1, s=VSS, b=VSS)
+    MPD = _pmos(TIEHI_W_PDRV)(d=HI, g=n1, s=VDD, b=VDD)
+
+
+@h.module
+class skald_tielo_1:
+    """Tie-low: LO = 0 through the channel of MND; the diode MPD holds its
+    gate n1 near VDD."""
+
+    LO = h.Output()
+    VDD = h.Inout()
+    VSS = h.Inout()
+
+    n1 = h.Signal()
+
+    MPD = _pmos(TIELO_W_PDIODE)(d=n1, g=n1, s=VDD, b=VDD)
+    MND = _nmos(TIELO_W_NDRV)(d=LO, g=n1, s=VSS, b=VSS)
+
+
+
+@h.module
+class skald_fill_2:
+    """Filler, two sites: supply rails only, no devices."""
+
+    VDD = h.Inout()
+    VSS = h.Inout()
+
+
+@h.module
+class skald_fill_4:
+    """Filler, four sites: supply rails only, no devices."""
+
+    VDD = h.Inout()
+    VSS = h.Inout()
+
+
+@h.module
+class skald_tap_1:
+    """Tap: a substrate tie on VSS and a well tie on VDD, no devices."""
+
+    VDD = h.Inout()
+    VSS = h.Inout()
+
+
 # All cells, in the order they are written to cells.json / netlists.
-CELLS = {m.name: m for m in (skald_c2, skald_fill_1)}
+CELLS = {m.name: m for m in (
+    skald_c2_1, skald_ac2_1, skald_or4_1, skald_inv_1, skald_inv_2, skald_inv_4, skald_buf_2,
+    skald_tiehi_1, skald_tielo_1, skald_tap_1, skald_fill_1, skald_fill_2, skald_fill_4)}

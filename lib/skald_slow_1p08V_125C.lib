@@ -1,5 +1,5 @@
 library (skald_slow_1p08V_125C) {
-  comment : "Skald standard cells for IHP SG13G2; characterized with skald.char (ngspice, linear input ramps); leakage is the power of the VDD rail alone, VDD * I(VDD), input pin currents not counted";
+  comment : "Skald standard cells for IHP SG13G2; characterized with skald.char (ngspice, input edges shaped as a kit inverter's output); leakage is the power of the VDD rail alone, VDD * I(VDD), input pin currents not counted";
   delay_model : table_lookup;
   technology : cmos;
   time_unit : "1ns";
@@ -41,7 +41,227 @@ library (skald_slow_1p08V_125C) {
     index_1 ("0.02, 0.08, 0.32");
     index_2 ("0.002, 0.008, 0.032");
   }
-  cell (skald_c2) {
+  cell (skald_ac2_1) {
+    area : 21.7728;
+    cell_leakage_power : 590.8419;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      value : 537.5365;
+      when : "!A&!P&!Q";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 620.1522;
+      when : "!A&P&!Q";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 627.2359;
+      when : "A&!P&!Q";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 584.644;
+      when : "A&!P&Q";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 584.6407;
+      when : "A&P&Q";
+      related_pg_pin : VDD;
+    }
+    statetable ("A P", "IQ") {
+      table : "H H : - : H, \
+              L - : - : L, \
+              H L : - : N";
+    }
+    pin (IQ) {
+      direction : internal;
+      internal_node : "IQ";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0038584;
+      rise_capacitance : 0.0037793;
+      rise_capacitance_range (0.0035039, 0.0043274);
+      fall_capacitance : 0.0039375;
+      fall_capacitance_range (0.0034929, 0.0043366);
+      max_transition : 0.32;
+    }
+    pin (P) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0025974;
+      rise_capacitance : 0.0026851;
+      rise_capacitance_range (0.0020207, 0.0030379);
+      fall_capacitance : 0.0025096;
+      fall_capacitance_range (0.0022268, 0.002651);
+      max_transition : 0.32;
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      state_function : "IQ";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.16649, 0.200959, 0.318362", \
+            "0.195321, 0.22972, 0.347363", \
+            "0.308969, 0.345317, 0.465721" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.144576, 0.176878, 0.286712", \
+            "0.179134, 0.211635, 0.32209", \
+            "0.338419, 0.373798, 0.488848" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.055738, 0.09073, 0.237693", \
+            "0.056041, 0.090919, 0.237713", \
+            "0.06176, 0.09534, 0.239672" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.04871, 0.078269, 0.199053", \
+            "0.04889, 0.078344, 0.199", \
+            "0.054231, 0.08244, 0.200814" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.155558, 0.18968, 0.306294", \
+            "0.187652, 0.221834, 0.339092", \
+            "0.315337, 0.351896, 0.472321" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.05575, 0.090764, 0.237707", \
+            "0.056246, 0.091063, 0.23774", \
+            "0.063446, 0.096118, 0.239776" \
+          );
+        }
+      }
+    }
+  }
+  cell (skald_buf_2) {
+    area : 12.096;
+    cell_leakage_power : 873.4365;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      value : 1060.196;
+      when : "!A";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 686.677;
+      when : "A";
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0045264;
+      rise_capacitance : 0.0045253;
+      rise_capacitance_range (0.0045253, 0.0045253);
+      fall_capacitance : 0.0045275;
+      fall_capacitance_range (0.0045275, 0.0045275);
+      max_transition : 0.32;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.103119, 0.12036, 0.175752", \
+            "0.135491, 0.152802, 0.208241", \
+            "0.238171, 0.258502, 0.315903" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.110605, 0.128065, 0.178988", \
+            "0.13886, 0.156253, 0.207317", \
+            "0.240021, 0.259653, 0.313337" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.030532, 0.047055, 0.117858", \
+            "0.031733, 0.047907, 0.11807", \
+            "0.044113, 0.05818, 0.122393" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.031601, 0.045784, 0.101524", \
+            "0.032112, 0.046213, 0.101655", \
+            "0.042582, 0.055308, 0.106908" \
+          );
+        }
+      }
+    }
+  }
+  cell (skald_c2_1) {
     area : 21.7728;
     cell_leakage_power : 680.6893;
     pg_pin (VDD) {
@@ -128,27 +348,27 @@ library (skald_slow_1p08V_125C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.160898, 0.195502, 0.31324", \
-            "0.186652, 0.221131, 0.338805", \
-            "0.289672, 0.324213, 0.442393" \
+            "0.162943, 0.197537, 0.315289", \
+            "0.192815, 0.227364, 0.345185", \
+            "0.307919, 0.34444, 0.464858" \
           );
         }
         cell_fall (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.211721, 0.252711, 0.380134", \
-            "0.237598, 0.278542, 0.406045", \
-            "0.347214, 0.388091, 0.517017" \
+            "0.213022, 0.254012, 0.381453", \
+            "0.240357, 0.281336, 0.409", \
+            "0.368573, 0.411562, 0.543549" \
           );
         }
         rise_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.056156, 0.091116, 0.237975", \
-            "0.056099, 0.091019, 0.237781", \
-            "0.057707, 0.091762, 0.237807" \
+            "0.056157, 0.091115, 0.23797", \
+            "0.056364, 0.091166, 0.237797", \
+            "0.062004, 0.095462, 0.239501" \
           );
         }
         fall_transition (skald_delay_3x3) {
@@ -156,8 +376,8 @@ library (skald_slow_1p08V_125C) {
           index_2 ("0.002, 0.008, 0.032");
           values ( \
             "0.060538, 0.091458, 0.213331", \
-            "0.060524, 0.09143, 0.213247", \
-            "0.060742, 0.091606, 0.213262" \
+            "0.060539, 0.091446, 0.213251", \
+            "0.063669, 0.09408, 0.214503" \
           );
         }
       }
@@ -169,39 +389,627 @@ library (skald_slow_1p08V_125C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.1687, 0.203605, 0.321117", \
-            "0.192205, 0.226796, 0.344547", \
-            "0.303309, 0.337763, 0.455932" \
+            "0.170939, 0.205807, 0.323359", \
+            "0.201559, 0.236223, 0.354205", \
+            "0.328913, 0.36575, 0.486663" \
           );
         }
         cell_fall (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.209542, 0.250291, 0.376443", \
-            "0.23362, 0.274355, 0.401209", \
-            "0.363553, 0.40404, 0.532675" \
+            "0.210909, 0.251671, 0.377889", \
+            "0.239148, 0.279955, 0.407131", \
+            "0.400589, 0.443749, 0.576201" \
           );
         }
         rise_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.056274, 0.091228, 0.238125", \
-            "0.056156, 0.091092, 0.237919", \
-            "0.057698, 0.091772, 0.237811" \
+            "0.056269, 0.091223, 0.238115", \
+            "0.056502, 0.091289, 0.23792", \
+            "0.063356, 0.096245, 0.239914" \
           );
         }
         fall_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.060605, 0.09154, 0.213454", \
-            "0.06054, 0.091458, 0.213289", \
-            "0.060685, 0.091596, 0.213266" \
+            "0.060604, 0.091539, 0.213451", \
+            "0.060577, 0.091485, 0.213294", \
+            "0.064064, 0.094383, 0.214671" \
           );
         }
       }
+    }
+  }
+  cell (skald_inv_1) {
+    area : 7.2576;
+    cell_leakage_power : 301.8908;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      value : 133.0096;
+      when : "!A";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 470.772;
+      when : "A";
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0050008;
+      rise_capacitance : 0.0049995;
+      rise_capacitance_range (0.0049995, 0.0049995);
+      fall_capacitance : 0.0050021;
+      fall_capacitance_range (0.0050021, 0.0050021);
+      max_transition : 0.32;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.040718, 0.067887, 0.172177", \
+            "0.065114, 0.095706, 0.201777", \
+            "0.126692, 0.187123, 0.334061" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.038444, 0.061685, 0.150234", \
+            "0.063852, 0.092721, 0.185553", \
+            "0.125944, 0.183029, 0.321722" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.031537, 0.068214, 0.2162", \
+            "0.040747, 0.073597, 0.216845", \
+            "0.092916, 0.13167, 0.260033" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.025443, 0.054436, 0.172129", \
+            "0.036637, 0.06338, 0.174707", \
+            "0.08535, 0.120629, 0.230339" \
+          );
+        }
+      }
+    }
+  }
+  cell (skald_inv_2) {
+    area : 9.6768;
+    cell_leakage_power : 603.6211;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      value : 265.721;
+      when : "!A";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 941.5213;
+      when : "A";
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0090169;
+      rise_capacitance : 0.0090144;
+      rise_capacitance_range (0.0090144, 0.0090144);
+      fall_capacitance : 0.0090194;
+      fall_capacitance_range (0.0090194, 0.0090194);
+      max_transition : 0.32;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.031427, 0.045768, 0.098793", \
+            "0.05306, 0.071347, 0.127841", \
+            "0.09983, 0.140324, 0.238605" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.030232, 0.042761, 0.087866", \
+            "0.052088, 0.069694, 0.12155", \
+            "0.100837, 0.138614, 0.231748" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.020271, 0.038633, 0.112282", \
+            "0.031041, 0.047013, 0.115095", \
+            "0.076798, 0.101539, 0.170988" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.0167, 0.031034, 0.089393", \
+            "0.028071, 0.041961, 0.095796", \
+            "0.07069, 0.093446, 0.155431" \
+          );
+        }
+      }
+    }
+  }
+  cell (skald_inv_4) {
+    area : 14.5152;
+    cell_leakage_power : 1207.206;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      value : 531.3784;
+      when : "!A";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 1883.034;
+      when : "A";
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0168875;
+      rise_capacitance : 0.0168786;
+      rise_capacitance_range (0.0168786, 0.0168786);
+      fall_capacitance : 0.0168964;
+      fall_capacitance_range (0.0168964, 0.0168964);
+      max_transition : 0.32;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.027679, 0.035245, 0.062669", \
+            "0.047676, 0.05831, 0.090296", \
+            "0.087555, 0.112177, 0.177814" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.026853, 0.033551, 0.057142", \
+            "0.046862, 0.057164, 0.087629", \
+            "0.089388, 0.112282, 0.174115" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.016262, 0.025334, 0.061994", \
+            "0.027415, 0.035538, 0.068017", \
+            "0.069645, 0.08472, 0.125945" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.013464, 0.020679, 0.049544", \
+            "0.02483, 0.032059, 0.059069", \
+            "0.064199, 0.078002, 0.115645" \
+          );
+        }
+      }
+    }
+  }
+  cell (skald_or4_1) {
+    area : 21.7728;
+    cell_leakage_power : 536.1197;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      value : 834.5538;
+      when : "!A&!B&!C&!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 1010.786;
+      when : "!A&!B&!C&D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 856.696;
+      when : "!A&!B&C&!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 694.076;
+      when : "!A&!B&C&D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 699.7039;
+      when : "!A&B&!C&!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 532.3374;
+      when : "!A&B&!C&D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 529.6223;
+      when : "!A&B&C&!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 494.1054;
+      when : "!A&B&C&D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 570.47;
+      when : "A&!B&!C&!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 365.4688;
+      when : "A&!B&!C&D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 362.38;
+      when : "A&!B&C&!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 326.1654;
+      when : "A&!B&C&D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 358.9002;
+      when : "A&B&!C&!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 319.7243;
+      when : "A&B&!C&D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 319.9932;
+      when : "A&B&C&!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 302.9324;
+      when : "A&B&C&D";
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0028385;
+      rise_capacitance : 0.0029203;
+      rise_capacitance_range (0.0025967, 0.0040634);
+      fall_capacitance : 0.0027567;
+      fall_capacitance_range (0.0024098, 0.0040561);
+      max_transition : 0.32;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0028481;
+      rise_capacitance : 0.002975;
+      rise_capacitance_range (0.0025622, 0.0037561);
+      fall_capacitance : 0.0027211;
+      fall_capacitance_range (0.0023966, 0.0037679);
+      max_transition : 0.32;
+    }
+    pin (C) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00317;
+      rise_capacitance : 0.0032389;
+      rise_capacitance_range (0.0027783, 0.0039511);
+      fall_capacitance : 0.0031011;
+      fall_capacitance_range (0.0026219, 0.003978);
+      max_transition : 0.32;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0031465;
+      rise_capacitance : 0.0031178;
+      rise_capacitance_range (0.0030115, 0.0037156);
+      fall_capacitance : 0.0031752;
+      fall_capacitance_range (0.0030121, 0.0037559);
+      max_transition : 0.32;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A+B+C+D";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.114731, 0.144148, 0.249683", \
+            "0.147874, 0.177312, 0.283051", \
+            "0.252567, 0.284538, 0.391081" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.294307, 0.342092, 0.465863", \
+            "0.307156, 0.354874, 0.478589", \
+            "0.395988, 0.444241, 0.568943" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.0383, 0.072659, 0.218759", \
+            "0.039158, 0.073091, 0.218805", \
+            "0.048743, 0.079226, 0.220415" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.078683, 0.112213, 0.224054", \
+            "0.078692, 0.112237, 0.224079", \
+            "0.081687, 0.115025, 0.226278" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.123171, 0.152887, 0.258912", \
+            "0.15717, 0.186889, 0.293055", \
+            "0.268464, 0.300385, 0.407162" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.327886, 0.375633, 0.49938", \
+            "0.345025, 0.392738, 0.516453", \
+            "0.428233, 0.476673, 0.601413" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.039297, 0.073484, 0.21934", \
+            "0.039942, 0.073812, 0.219382", \
+            "0.048489, 0.079208, 0.220744" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.078683, 0.112221, 0.224058", \
+            "0.078695, 0.112242, 0.224078", \
+            "0.08138, 0.114713, 0.22583" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.129837, 0.160116, 0.266968", \
+            "0.164039, 0.194272, 0.301221", \
+            "0.280431, 0.31261, 0.42001" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.348745, 0.396511, 0.520268", \
+            "0.367743, 0.415466, 0.53919", \
+            "0.445677, 0.49394, 0.618459" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.040642, 0.074793, 0.220482", \
+            "0.041116, 0.074995, 0.220474", \
+            "0.048998, 0.079869, 0.221613" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.078683, 0.112219, 0.224058", \
+            "0.078698, 0.112235, 0.224077", \
+            "0.080668, 0.114079, 0.225411" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.132677, 0.163679, 0.271773", \
+            "0.167428, 0.198289, 0.306376", \
+            "0.288151, 0.320752, 0.429025" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.354974, 0.402747, 0.526501", \
+            "0.375706, 0.423433, 0.547158", \
+            "0.45109, 0.499185, 0.62346" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.042105, 0.076386, 0.222179", \
+            "0.042378, 0.076408, 0.222064", \
+            "0.049848, 0.080865, 0.222862" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.078684, 0.112219, 0.224062", \
+            "0.078698, 0.112234, 0.224078", \
+            "0.080079, 0.113539, 0.225028" \
+          );
+        }
+      }
+    }
+  }
+  cell (skald_tiehi_1) {
+    area : 7.2576;
+    cell_leakage_power : 5.9332;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (HI) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "1";
+      max_capacitance : 0.032;
+    }
+  }
+  cell (skald_tielo_1) {
+    area : 7.2576;
+    cell_leakage_power : 4.0611;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (LO) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "0";
+      max_capacitance : 0.032;
     }
   }
   cell (skald_fill_1) {
@@ -211,6 +1019,53 @@ library (skald_slow_1p08V_125C) {
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (skald_fill_2) {
+    area : 4.8384;
+    cell_footprint : "fill";
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (skald_fill_4) {
+    area : 9.6768;
+    cell_footprint : "fill";
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (skald_tap_1) {
+    area : 4.8384;
+    cell_footprint : "tap";
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;

@@ -1,5 +1,5 @@
 library (skald_typ_1p20V_25C) {
-  comment : "Skald standard cells for IHP SG13G2; characterized with skald.char (ngspice, linear input ramps); leakage is the power of the VDD rail alone, VDD * I(VDD), input pin currents not counted";
+  comment : "Skald standard cells for IHP SG13G2; characterized with skald.char (ngspice, input edges shaped as a kit inverter's output); leakage is the power of the VDD rail alone, VDD * I(VDD), input pin currents not counted";
   delay_model : table_lookup;
   technology : cmos;
   time_unit : "1ns";
@@ -41,7 +41,227 @@ library (skald_typ_1p20V_25C) {
     index_1 ("0.02, 0.08, 0.32");
     index_2 ("0.002, 0.008, 0.032");
   }
-  cell (skald_c2) {
+  cell (skald_ac2_1) {
+    area : 21.7728;
+    cell_leakage_power : 103.8923;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      value : 107.8842;
+      when : "!A&!P&!Q";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 120.1956;
+      when : "!A&P&!Q";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 103.84;
+      when : "A&!P&!Q";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 93.7709;
+      when : "A&!P&Q";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 93.7709;
+      when : "A&P&Q";
+      related_pg_pin : VDD;
+    }
+    statetable ("A P", "IQ") {
+      table : "H H : - : H, \
+              L - : - : L, \
+              H L : - : N";
+    }
+    pin (IQ) {
+      direction : internal;
+      internal_node : "IQ";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0040262;
+      rise_capacitance : 0.0039461;
+      rise_capacitance_range (0.0036625, 0.0045083);
+      fall_capacitance : 0.0041063;
+      fall_capacitance_range (0.0036513, 0.0045181);
+      max_transition : 0.32;
+    }
+    pin (P) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.002657;
+      rise_capacitance : 0.0027489;
+      rise_capacitance_range (0.0020241, 0.0031244);
+      fall_capacitance : 0.002565;
+      fall_capacitance_range (0.0022355, 0.0027298);
+      max_transition : 0.32;
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      state_function : "IQ";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.106188, 0.128751, 0.205359", \
+            "0.135393, 0.158085, 0.235097", \
+            "0.228837, 0.253826, 0.334023" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.095748, 0.116481, 0.185297", \
+            "0.134185, 0.155267, 0.224871", \
+            "0.275147, 0.299668, 0.375192" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.036047, 0.058834, 0.154517", \
+            "0.036964, 0.059457, 0.154693", \
+            "0.043, 0.064367, 0.157205" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.031124, 0.049299, 0.123024", \
+            "0.031857, 0.049781, 0.12311", \
+            "0.037608, 0.054767, 0.126148" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.099918, 0.122292, 0.198448", \
+            "0.134541, 0.157129, 0.233972", \
+            "0.242804, 0.268203, 0.348605" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.036078, 0.058865, 0.154526", \
+            "0.037352, 0.059691, 0.154743", \
+            "0.044874, 0.065246, 0.157205" \
+          );
+        }
+      }
+    }
+  }
+  cell (skald_buf_2) {
+    area : 12.096;
+    cell_leakage_power : 162.333;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      value : 193.9284;
+      when : "!A";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 130.7376;
+      when : "A";
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0046944;
+      rise_capacitance : 0.0046924;
+      rise_capacitance_range (0.0046924, 0.0046924);
+      fall_capacitance : 0.0046964;
+      fall_capacitance_range (0.0046964, 0.0046964);
+      max_transition : 0.32;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.06737, 0.078411, 0.113884", \
+            "0.098645, 0.11004, 0.145696", \
+            "0.172439, 0.186952, 0.225045" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.073614, 0.084568, 0.11591", \
+            "0.101996, 0.113105, 0.144783", \
+            "0.174861, 0.188462, 0.223285" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.019556, 0.030248, 0.076005", \
+            "0.021877, 0.03195, 0.076575", \
+            "0.033517, 0.042507, 0.081482" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.020114, 0.028792, 0.062336", \
+            "0.021495, 0.029947, 0.062899", \
+            "0.032402, 0.040029, 0.069482" \
+          );
+        }
+      }
+    }
+  }
+  cell (skald_c2_1) {
     area : 21.7728;
     cell_leakage_power : 119.3104;
     pg_pin (VDD) {
@@ -128,36 +348,36 @@ library (skald_typ_1p20V_25C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.101849, 0.124471, 0.201182", \
-            "0.126036, 0.148522, 0.225275", \
-            "0.218252, 0.242127, 0.320177" \
+            "0.103635, 0.126246, 0.20298", \
+            "0.13352, 0.156276, 0.233322", \
+            "0.22757, 0.252662, 0.332841" \
           );
         }
         cell_fall (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.13846, 0.165198, 0.247105", \
-            "0.162703, 0.189389, 0.271524", \
-            "0.270705, 0.29815, 0.381994" \
+            "0.139547, 0.166287, 0.248223", \
+            "0.168338, 0.195179, 0.277576", \
+            "0.283815, 0.313303, 0.401297" \
           );
         }
         rise_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.036213, 0.058985, 0.154612", \
-            "0.036247, 0.058985, 0.154528", \
-            "0.040803, 0.062152, 0.15522" \
+            "0.036226, 0.058992, 0.154609", \
+            "0.037072, 0.059523, 0.154671", \
+            "0.043163, 0.064433, 0.157043" \
           );
         }
         fall_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.039226, 0.058651, 0.133975", \
-            "0.03925, 0.058668, 0.133953", \
-            "0.041087, 0.059754, 0.13412" \
+            "0.039228, 0.058654, 0.133977", \
+            "0.039459, 0.058814, 0.133981", \
+            "0.043397, 0.062527, 0.13646" \
           );
         }
       }
@@ -169,39 +389,627 @@ library (skald_typ_1p20V_25C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.106616, 0.129432, 0.206105", \
-            "0.131137, 0.153599, 0.230387", \
-            "0.236427, 0.260326, 0.33835" \
+            "0.109273, 0.132042, 0.208761", \
+            "0.142977, 0.165771, 0.242984", \
+            "0.25083, 0.276337, 0.35697" \
           );
         }
         cell_fall (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.136546, 0.163171, 0.24437", \
-            "0.163402, 0.189904, 0.27176", \
-            "0.297126, 0.32389, 0.407079" \
+            "0.138245, 0.16488, 0.246156", \
+            "0.17367, 0.200412, 0.282699", \
+            "0.324618, 0.354451, 0.442969" \
           );
         }
         rise_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.036303, 0.059074, 0.154724", \
-            "0.036248, 0.059009, 0.154564", \
-            "0.041337, 0.06243, 0.155184" \
+            "0.036311, 0.059076, 0.154714", \
+            "0.037337, 0.059707, 0.154759", \
+            "0.04475, 0.065257, 0.157314" \
           );
         }
         fall_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.039263, 0.0587, 0.134053", \
-            "0.039263, 0.058683, 0.133962", \
-            "0.04008, 0.059147, 0.134053" \
+            "0.039266, 0.058703, 0.134051", \
+            "0.039558, 0.058902, 0.134006", \
+            "0.043837, 0.062735, 0.136454" \
           );
         }
       }
+    }
+  }
+  cell (skald_inv_1) {
+    area : 7.2576;
+    cell_leakage_power : 47.3768;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      value : 40.6588;
+      when : "!A";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 54.0947;
+      when : "A";
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0051919;
+      rise_capacitance : 0.0051902;
+      rise_capacitance_range (0.0051902, 0.0051902);
+      fall_capacitance : 0.0051936;
+      fall_capacitance_range (0.0051936, 0.0051936);
+      max_transition : 0.32;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.028463, 0.046223, 0.113182", \
+            "0.049431, 0.073245, 0.144903", \
+            "0.08798, 0.136327, 0.251799" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.0267, 0.04131, 0.09472", \
+            "0.048148, 0.070113, 0.13205", \
+            "0.08922, 0.133417, 0.238806" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.02064, 0.044275, 0.139624", \
+            "0.033622, 0.054642, 0.142929", \
+            "0.075087, 0.107557, 0.197144" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.016242, 0.033465, 0.103707", \
+            "0.029216, 0.046395, 0.111451", \
+            "0.067371, 0.095373, 0.169576" \
+          );
+        }
+      }
+    }
+  }
+  cell (skald_inv_2) {
+    area : 9.6768;
+    cell_leakage_power : 94.7534;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      value : 81.3174;
+      when : "!A";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 108.1894;
+      when : "A";
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0093979;
+      rise_capacitance : 0.0093946;
+      rise_capacitance_range (0.0093946, 0.0093946);
+      fall_capacitance : 0.0094012;
+      fall_capacitance_range (0.0094012, 0.0094012);
+      max_transition : 0.32;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.02264, 0.031991, 0.066391", \
+            "0.039686, 0.054752, 0.096217", \
+            "0.067756, 0.099363, 0.178255" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.021529, 0.029649, 0.057434", \
+            "0.03904, 0.053076, 0.090646", \
+            "0.070456, 0.099588, 0.171879" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.013792, 0.025373, 0.072818", \
+            "0.026814, 0.038024, 0.08026", \
+            "0.061873, 0.082866, 0.137177" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.011252, 0.019726, 0.054415", \
+            "0.023332, 0.032996, 0.065951", \
+            "0.056099, 0.07418, 0.1205" \
+          );
+        }
+      }
+    }
+  }
+  cell (skald_inv_4) {
+    area : 14.5152;
+    cell_leakage_power : 189.507;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      value : 162.6348;
+      when : "!A";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 216.3792;
+      when : "A";
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0176902;
+      rise_capacitance : 0.0176966;
+      rise_capacitance_range (0.0176966, 0.0176966);
+      fall_capacitance : 0.0176838;
+      fall_capacitance_range (0.0176838, 0.0176838);
+      max_transition : 0.32;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.020208, 0.025149, 0.043079", \
+            "0.035201, 0.04425, 0.069506", \
+            "0.058767, 0.077528, 0.129406" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.019293, 0.023766, 0.038698", \
+            "0.034872, 0.04332, 0.066675", \
+            "0.062084, 0.079475, 0.127018" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.011422, 0.016984, 0.040548", \
+            "0.024054, 0.030228, 0.051434", \
+            "0.055962, 0.068548, 0.103332" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.009429, 0.013664, 0.030781", \
+            "0.020948, 0.02634, 0.043898", \
+            "0.050975, 0.061927, 0.091832" \
+          );
+        }
+      }
+    }
+  }
+  cell (skald_or4_1) {
+    area : 21.7728;
+    cell_leakage_power : 83.1041;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      value : 207.5808;
+      when : "!A&!B&!C&!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 80.6897;
+      when : "!A&!B&!C&D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 99.8623;
+      when : "!A&!B&C&!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 52.8779;
+      when : "!A&!B&C&D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 119.4592;
+      when : "!A&B&!C&!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 57.1483;
+      when : "!A&B&!C&D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 71.6282;
+      when : "!A&B&C&!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 47.8907;
+      when : "!A&B&C&D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 146.196;
+      when : "A&!B&!C&!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 60.1075;
+      when : "A&!B&!C&D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 76.0099;
+      when : "A&!B&C&!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 49.9146;
+      when : "A&!B&C&D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 90.9252;
+      when : "A&B&!C&!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 56.5652;
+      when : "A&B&!C&D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 66.8468;
+      when : "A&B&C&!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 45.9626;
+      when : "A&B&C&D";
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0029263;
+      rise_capacitance : 0.0030114;
+      rise_capacitance_range (0.0026677, 0.0042217);
+      fall_capacitance : 0.0028412;
+      fall_capacitance_range (0.0024715, 0.004215);
+      max_transition : 0.32;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0029538;
+      rise_capacitance : 0.0030974;
+      rise_capacitance_range (0.0026402, 0.0039149);
+      fall_capacitance : 0.0028103;
+      fall_capacitance_range (0.0024597, 0.0039241);
+      max_transition : 0.32;
+    }
+    pin (C) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0032886;
+      rise_capacitance : 0.003368;
+      rise_capacitance_range (0.0028559, 0.004114);
+      fall_capacitance : 0.0032092;
+      fall_capacitance_range (0.0026851, 0.0041343);
+      max_transition : 0.32;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0032925;
+      rise_capacitance : 0.003261;
+      rise_capacitance_range (0.0031477, 0.0038814);
+      fall_capacitance : 0.003324;
+      fall_capacitance_range (0.0031486, 0.0039145);
+      max_transition : 0.32;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A+B+C+D";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.074028, 0.092883, 0.160356", \
+            "0.105807, 0.124915, 0.192603", \
+            "0.179953, 0.202029, 0.270594" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.185527, 0.215546, 0.292524", \
+            "0.203067, 0.233018, 0.309935", \
+            "0.277849, 0.308583, 0.387164" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.02428, 0.046497, 0.141015", \
+            "0.025973, 0.047443, 0.14119", \
+            "0.035697, 0.054223, 0.143022" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.048978, 0.070087, 0.138707", \
+            "0.049077, 0.070181, 0.138771", \
+            "0.053759, 0.074373, 0.142528" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.079348, 0.098398, 0.16615", \
+            "0.112481, 0.131735, 0.199633", \
+            "0.19314, 0.215002, 0.28363" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.208735, 0.238731, 0.315693", \
+            "0.227458, 0.25742, 0.334351", \
+            "0.293944, 0.325166, 0.404139" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.024929, 0.04702, 0.141336", \
+            "0.026339, 0.047805, 0.141491", \
+            "0.03514, 0.053869, 0.143087" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.048978, 0.070092, 0.138709", \
+            "0.049046, 0.070161, 0.138754", \
+            "0.053192, 0.07428, 0.142207" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.083266, 0.1027, 0.170999", \
+            "0.117239, 0.136808, 0.205186", \
+            "0.202933, 0.224902, 0.293895" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.223217, 0.253227, 0.330198", \
+            "0.242423, 0.272391, 0.349323", \
+            "0.301401, 0.332467, 0.411201" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.025825, 0.047893, 0.142061", \
+            "0.027047, 0.048537, 0.14215", \
+            "0.035268, 0.054154, 0.143579" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.048979, 0.07009, 0.138709", \
+            "0.049018, 0.070126, 0.138745", \
+            "0.052214, 0.073455, 0.141601" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.084746, 0.10466, 0.173785", \
+            "0.119642, 0.139594, 0.20867", \
+            "0.209476, 0.231694, 0.301226" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.228184, 0.2582, 0.335172", \
+            "0.247656, 0.277627, 0.354558", \
+            "0.302179, 0.332977, 0.411291" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.026765, 0.048939, 0.143166", \
+            "0.027811, 0.04939, 0.143119", \
+            "0.035766, 0.054762, 0.14435" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.048979, 0.07009, 0.138711", \
+            "0.049006, 0.070124, 0.138739", \
+            "0.051324, 0.072584, 0.140892" \
+          );
+        }
+      }
+    }
+  }
+  cell (skald_tiehi_1) {
+    area : 7.2576;
+    cell_leakage_power : 16.4237;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (HI) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "1";
+      max_capacitance : 0.032;
+    }
+  }
+  cell (skald_tielo_1) {
+    area : 7.2576;
+    cell_leakage_power : 17.9123;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (LO) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "0";
+      max_capacitance : 0.032;
     }
   }
   cell (skald_fill_1) {
@@ -211,6 +1019,53 @@ library (skald_typ_1p20V_25C) {
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (skald_fill_2) {
+    area : 4.8384;
+    cell_footprint : "fill";
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (skald_fill_4) {
+    area : 9.6768;
+    cell_footprint : "fill";
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (skald_tap_1) {
+    area : 4.8384;
+    cell_footprint : "tap";
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;

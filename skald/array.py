@@ -1,12 +1,19 @@
 """Abutment arrays: rows of cells placed edge to edge, every other row flipped.
 
-    python3 -m skald.array --lib build/gds/skald.gds --cells skald_c2 \
-        --fill skald_fill_1 --cols 3 --rows 2 -o build/array/skald_array.gds
+    python3 -m skald.array --lib build/gds/skald.gds --cdl-dir build/cells \
+        [--cells a,b,c] [--row 48] -o build/array/skald_array.gds
 
-Each row reads fill, cell, fill, cell, ..., fill (cells cycle through --cells).
-Row r sits at y = r * ROW_H; odd rows are mirrored about x (MX) so they share the
-supply rail with the row below, as a placer does.  A matching CDL (instances of
-the cells' own subcircuits) is written beside the GDS for LVS.
+The array holds every cell beside every other (itself included), in both
+orientations (R0 and mirrored about y, MY): the sequence of (cell, orientation)
+pairs is an Eulerian circuit of the complete directed graph on them, so each
+ordered pair of neighbours, with each of the four orientation combinations,
+occurs exactly once.  It is cut into rows of --row cells, each row starting
+with the last cell of the row before (no pair is lost at a cut); the rows are
+laid out twice, the second time one row further up, with an odd number of rows,
+so every row's content sits once in an unflipped row and once in a row flipped
+about x (MX), sharing the supply rail with the row below as a placer does.
+A matching CDL (instances of the cells' own subcircuits) is written beside the
+GDS for LVS.  Default cells: every cell of the library (cells/*.toml).
 """
 from __future__ import annotations
 
@@ -28,26 +35,66 @@ def _width(ly: db.Layout, name: str) -> int:
     return b.width()
 
 
-def make_array(lib_gds: Path, cells: list[str], fill: str, cols: int, rows: int,
-               top: str = "skald_array"):
+def pair_circuit(cells: list[str]) -> list[tuple[str, bool]]:
+    """(cell, mirrored) nodes in an order where every ordered pair of nodes, a
+    node with itself included, follows each other exactly once (Hierholzer's
+    Eulerian circuit on the complete directed graph with loops)."""
+    nodes = [(c, m) for c in cells for m in (False, True)]
+    left = {n: list(reversed(nodes)) for n in nodes}    # unused edges out of each node
+    stack, circuit = [nodes[0]], []
+    while stack:
+        v = stack[-1]
+        if left[v]:
+            stack.append(left[v].pop())
+        else:
+            circuit.append(stack.pop())
+    return circuit[::-1]
+
+
+def neighbour_pairs(seq: list[tuple[str, bool]]) -> set:
+    return {(a, b) for a, b in zip(seq, seq[1:])}
+
+
+def cut_rows(seq: list, row: int) -> list[list]:
+    """Rows of at most ``row`` items; each row starts with the last of the one before."""
+    rows, i = [], 0
+    while i < len(seq) - 1 or not rows:
+        rows.append(seq[i:i + row])
+        i += row - 1
+    return rows
+
+
+def row_plan(seq: list, row: int) -> list[list]:
+    """The rows of the array: the cut sequence, with an odd number of rows, twice."""
+    rows = cut_rows(seq, row)
+    if len(rows) % 2 == 0:
+        rows.append(rows[-1][-1:])     # a one-cell row keeps the count odd
+    return rows + rows
+
+
+def make_array(lib_gds: Path, rows_plan: list[list[tuple[str, bool]]], top: str = "skald_array"):
+    """Place the planned rows; row r at y = r * ROW_H, odd rows flipped about x."""
     ly = db.Layout()
     ly.read(str(lib_gds))
     topc = ly.create_cell(top)
     txt = ly.layer(*T.L["Metal1.text"])
     txt2 = ly.layer(*T.L["Metal2.text"])
     placed = []   # (row, name)
-    for r in range(rows):
+    rows = len(rows_plan)
+    width = 0
+    for r, seq in enumerate(rows_plan):
         x = 0
-        seq = [fill]
-        for i in range(cols):
-            seq += [cells[i % len(cells)], fill]
-        for name in seq:
+        for name, mirrored in seq:
             c = ly.cell(name)
+            if c is None:
+                raise SystemExit(f"error: cell {name} not in the library GDS {lib_gds}")
             w = _width(ly, name)
             if r % 2 == 0:
-                t = db.Trans(0, False, x, r * T.ROW_H)
+                t = db.Trans(db.Trans.M90, x + w, r * T.ROW_H) if mirrored else \
+                    db.Trans(db.Trans.R0, x, r * T.ROW_H)
             else:
-                t = db.Trans(db.Trans.M0, x, (r + 1) * T.ROW_H)
+                t = db.Trans(db.Trans.R180, x + w, (r + 1) * T.ROW_H) if mirrored else \
+                    db.Trans(db.Trans.M0, x, (r + 1) * T.ROW_H)
             topc.insert(db.CellInstArray(c.cell_index(), t))
             placed.append((r, name))
             # lift each signal pin label to the top, suffixed with the instance number,
@@ -58,15 +105,28 @@ def make_array(lib_gds: Path, cells: list[str], fill: str, cols: int, rows: int,
                     tt = sh.text.transformed(t)
                     topc.shapes(txt2).insert(db.Text(f"{sh.text.string}_{n}", db.Trans(tt.x, tt.y)))
             x += w
-        width = x
-    # one label per rail; the VSS rails meet through the substrate taps anyway,
-    # so they are one net, VSS
+        width = max(width, x)
+    # one label per rail.  The VSS rails meet through the substrate taps; the
+    # VDD rails sit in separate NWells, so a Metal3 strap over the first site of
+    # every row drops a Via2 on each VDD cage bar and makes them one net, VDD,
+    # as a block's power grid does.
     rails = {}
+    v2 = ly.layer(*T.L["Via2"])
+    m3 = ly.layer(*T.L["Metal3"])
+    xs = T.SITE_W // 2
+    vdd_ys = []
     for k in range(rows + 1):
         y = k * T.ROW_H
         name = "VDD" if k % 2 == 1 else "VSS"
         rails[k] = name
-        topc.shapes(txt).insert(db.Text(name, db.Trans(width // 2, y)))
+        topc.shapes(txt).insert(db.Text(name, db.Trans(xs, y)))   # every row starts at x = 0
+        if name == "VDD":
+            vdd_ys.append(y)
+            h = T.VIA2 // 2
+            topc.shapes(v2).insert(db.Box(xs - h, y - h, xs + h, y + h))
+    if vdd_ys:
+        h = T.VIA2 // 2 + 2 * T.VIA2_ENC     # twice the endcap rule on every side
+        topc.shapes(m3).insert(db.Box(xs - h, vdd_ys[0] - h, xs + h, vdd_ys[-1] + h))
     return ly, topc, placed, rails
 
 
@@ -101,26 +161,42 @@ def subckt_ports(cdl: Path, name: str) -> list[str]:
     raise SystemExit(f"error: {cdl} has no .SUBCKT {name}")
 
 
+ROW_CELLS = 48     # cells per row of the array
+
+
+def build_array(lib_gds: Path, cdl_dir: Path, cells: list[str], out: Path, row: int = ROW_CELLS,
+                top: str = "skald_array") -> dict:
+    """GDS and CDL of the every-beside-every array; returns what it holds."""
+    seq = pair_circuit(cells)
+    plan = row_plan(seq, row)
+    ly, topc, placed, rails = make_array(lib_gds, plan, top)
+    write_atomic(ly, out, topc.cell_index())
+    names = sorted(set(cells))
+    cdls = {n: Path(cdl_dir) / n / f"{n}.cdl" for n in names}
+    ports = {n: subckt_ports(cdls[n], n) for n in names}
+    out.with_suffix(".cdl").write_text(array_cdl(placed, rails, len(plan), cdls, ports, top))
+    got = set()
+    for r in plan:
+        got |= neighbour_pairs(r)
+    want = {(a, b) for a in set(seq) for b in set(seq)}
+    return {"instances": len(placed), "rows": len(plan), "cells": len(names),
+            "pairs": len(got & want), "pairs_wanted": len(want), "missing": sorted(want - got)}
+
+
 def main(argv=None):
+    from . import cells as D
     ap = argparse.ArgumentParser(description="Abutment array for DRC and LVS.")
     ap.add_argument("--lib", required=True)
-    ap.add_argument("--cells", required=True, help="comma-separated cell names")
-    ap.add_argument("--fill", required=True)
-    ap.add_argument("--cols", type=int, default=3)
-    ap.add_argument("--rows", type=int, default=2)
+    ap.add_argument("--cells", help="comma-separated cell names (default: every cell)")
+    ap.add_argument("--row", type=int, default=ROW_CELLS)
     ap.add_argument("--cdl-dir", required=True, help="folder holding <cell>/<cell>.cdl")
     ap.add_argument("-o", "--out", required=True)
     a = ap.parse_args(argv)
-    cells = a.cells.split(",")
-    ly, topc, placed, rails = make_array(Path(a.lib), cells, a.fill, a.cols, a.rows)
-    out = Path(a.out)
-    write_atomic(ly, out, topc.cell_index())
-    names = sorted(set(cells + [a.fill]))
-    cdls = {n: Path(a.cdl_dir) / n / f"{n}.cdl" for n in names}
-    ports = {n: subckt_ports(cdls[n], n) for n in names}
-    out.with_suffix(".cdl").write_text(array_cdl(placed, rails, a.rows, cdls, ports))
-    print(f"array {len(placed)} instances, {a.rows} rows -> {out}")
-    return 0
+    cells = a.cells.split(",") if a.cells else D.names()
+    r = build_array(Path(a.lib), Path(a.cdl_dir), cells, Path(a.out), a.row)
+    print(f"array {r['instances']} instances, {r['rows']} rows, {r['pairs']}/{r['pairs_wanted']} "
+          f"ordered neighbour pairs -> {a.out}")
+    return 0 if not r["missing"] else 1
 
 
 if __name__ == "__main__":

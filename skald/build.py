@@ -17,6 +17,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import cells as D
 from . import lef as leflib
 from .layout import build as draw, new_layout, write_atomic
 from .stick import StickError, parse
@@ -27,7 +28,8 @@ VENV_PY = ROOT / ".venv-hdl" / "bin" / "python"
 
 
 def all_cells() -> list[str]:
-    return sorted(p.stem for p in CELLS_DIR.glob("*.stick"))
+    """Every cell of the library (each cells/<cell>.toml, docs/cell_definition.md)."""
+    return D.names()
 
 
 def stick_path(cell: str) -> Path:
@@ -51,9 +53,11 @@ def write_netlist(cell: str, fmt: str, out: Path):
 
 
 def build_cell(cell: str, out: Path) -> Path:
+    cd = D.load(cell)
     st = parse(stick_path(cell))
     if st.cell != cell:
         raise StickError(st.path, 1, 1, f"file is named {cell} but says 'cell {st.cell}'")
+    D.check_stick(cd, st)          # the definition's pins and ports are the stick's
     ly = new_layout()
     c, b = draw(st, ly)
     d = out / "cells" / cell
@@ -73,17 +77,24 @@ def build_cell(cell: str, out: Path) -> Path:
     return gds
 
 
+def lef_class(cd: "D.Cell") -> str:
+    """The LEF macro class of a cell, from its definition's class."""
+    if cd.cls == "tie":
+        return "CORE TIEHIGH" if cd.tie_level else "CORE TIELOW"
+    return {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}[cd.cls]
+
+
 def build_library(cells: list[str], out: Path):
     lib = new_layout()
     macros = []
     for cell in cells:
-        st = parse(stick_path(cell))
         ly = db.Layout()
         ly.read(str(out / "cells" / cell / f"{cell}.gds"))
         c = ly.cell(cell)
-        dirs = {p.name: p.direction for p in st.pins}
+        cd = D.load(cell)
+        dirs = dict(cd.pins)
         dirs.update({"VDD": "inout", "VSS": "inout"})
-        macros.append(leflib.macro_text(ly, c, dirs))
+        macros.append(leflib.macro_text(ly, c, dirs, lef_class(cd)))
         tgt = lib.create_cell(cell)
         tgt.copy_tree(c)
     write_atomic(lib, out / "gds" / "skald.gds")
@@ -101,7 +112,7 @@ def main(argv=None):
         for cell in cells:
             build_cell(cell, out)
         build_library(all_cells() if not a.cells else cells, out)
-    except StickError as e:
+    except (StickError, D.DefError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     return 0

@@ -24,8 +24,6 @@ from typing import Callable
 
 ROOT = Path(__file__).resolve().parent.parent
 PY = sys.executable
-CELL = "skald_c2"
-FILL = "skald_fill_1"
 _print_lock = threading.Lock()
 
 
@@ -76,6 +74,18 @@ def need(cond: bool, msg: str):
         raise StepFail(msg)
 
 
+def defs(*classes: str):
+    """The cell definitions (cells/*.toml), of the given classes (all by default)."""
+    from . import cells as D
+    lib = D.library()
+    return D.by_class(lib, *classes) if classes else lib
+
+
+def cell_files(ctx: "Ctx", cell: str) -> tuple[Path, Path]:
+    d = ctx.views / "cells" / cell
+    return d / f"{cell}.gds", d / f"{cell}.cdl"
+
+
 # ---------------------------------------------------------------- steps
 def s_kit(ctx: Ctx) -> list[str]:
     from .kit import pdk_root, stdcell_gds
@@ -90,7 +100,9 @@ def s_kit(ctx: Ctx) -> list[str]:
 
 
 def s_unit(ctx: Ctx) -> list[str]:
-    p = run([PY, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests"], check=False)
+    # the comparison tests reuse this run's views instead of building their own
+    p = run([PY, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests"], check=False,
+            env={"SKALD_COMPARE_VIEWS": str(ctx.views)})
     tail = [l for l in p.stdout.strip().splitlines() if l.strip()][-1:] or ["(no output)"]
     if p.returncode:
         raise StepFail(p.stdout[-4000:] + p.stderr[-2000:])
@@ -118,38 +130,42 @@ def s_views(ctx: Ctx) -> list[str]:
         w, h = v["size"]
         logs.append(f"{name}: {w:g} x {h:g} um = {w * h:.4f} um2")
     logs += [f"{k}: {v:.1f} s" for k, v in r["times"].items()]
+    per = [k for k in r["times"] if k.startswith(("extract ", "characterize "))]
+    if per:
+        logs.append(f"extraction and characterization per cell: {len(per) // 2} cells, "
+                    f"{sum(r['times'][k] for k in per):.1f} s in all")
     return logs
 
 
 def s_drc_cells(ctx: Ctx) -> list[str]:
     from .drc import run_drc
     lines, bad = [], []
-    for cell in (CELL, FILL):
-        r = run_drc(ctx.views / "cells" / cell / f"{cell}.gds", cell, ctx.out / "drc" / cell)
-        lines.append(r.summary())
+    for cd in defs():
+        t0 = time.monotonic()
+        r = run_drc(cell_files(ctx, cd.name)[0], cd.name, ctx.out / "drc" / cd.name)
+        lines.append(f"{r.summary().splitlines()[0]} ({time.monotonic() - t0:.1f} s)")
         if not r.ok:
-            bad.append(cell)
+            bad.append(cd.name)
+            lines += r.summary().splitlines()[1:]
     need(not bad, "\n".join(lines))
-    return lines
+    return lines + [f"{len(lines)} cells, each alone: 0 DRC items"]
 
 
 def s_drc_array(ctx: Ctx) -> list[str]:
-    from .array import array_cdl, make_array, subckt_ports
+    from .array import build_array
     from .drc import run_drc
-    from .layout import write_atomic
     d = ctx.out / "array"
     d.mkdir(parents=True, exist_ok=True)
-    ly, top, placed, rails = make_array(ctx.views / "gds" / "skald.gds", [CELL], FILL, 3, 2)
+    names = [cd.name for cd in defs()]
     gds = d / "skald_array.gds"
-    write_atomic(ly, gds, top.cell_index())
-    cdls = {n: ctx.views / "cells" / n / f"{n}.cdl" for n in (CELL, FILL)}
-    ports = {n: subckt_ports(cdls[n], n) for n in cdls}
-    (d / "skald_array.cdl").write_text(array_cdl(placed, rails, 2, cdls, ports))
+    a = build_array(ctx.views / "gds" / "skald.gds", ctx.views / "cells", names, gds)
+    need(not a["missing"], f"array lacks neighbour pairs: {a['missing'][:5]}")
     r = run_drc(gds, "skald_array", ctx.out / "drc" / "array")
     need(r.ok, r.summary())
-    n_c2 = sum(1 for _, n in placed if n == CELL)
-    return [f"array: 2 rows (second flipped), {n_c2} x {CELL} with {FILL} between, "
-            f"{len(placed)} instances", r.summary()]
+    return [f"array: {a['cells']} cells, {a['pairs']} ordered neighbour pairs of (cell, R0|MY) "
+            f"(every cell beside every other and itself, all four orientation pairs), {a['rows']} rows "
+            f"(odd ones flipped about x, every row once unflipped and once flipped), "
+            f"{a['instances']} instances", r.summary()]
 
 
 def s_cage(ctx: Ctx) -> list[str]:
@@ -177,37 +193,65 @@ def s_lvs(ctx: Ctx) -> list[str]:
     from .lvs import run_lvs
     from .nodevice import check as nodev
     lines, bad = [], []
-    r = run_lvs(ctx.views / "cells" / CELL / f"{CELL}.gds", ctx.views / "cells" / CELL / f"{CELL}.cdl",
-                CELL, ctx.out / "lvs" / CELL)
-    lines.append(r.summary() + " (kit deck, deep mode, against the Hdl21 CDL)")
-    bad += [] if r.ok else [CELL]
+    for cd in defs():
+        gds, cdl = cell_files(ctx, cd.name)
+        if cd.has_devices:
+            r = run_lvs(gds, cdl, cd.name, ctx.out / "lvs" / cd.name)
+            lines.append(r.summary() + " (kit deck, deep mode, against the Hdl21 CDL)")
+            bad += [] if r.ok else [cd.name]
+        else:
+            probs = nodev(gds, cd.name)
+            lines.append(f"{cd.name}: stated no-logic check ({cd.cls}: no transistor, VDD and VSS "
+                         f"apart): " + ("OK" if not probs else "; ".join(probs)))
+            bad += probs
+    from .ties import check as ties_check
+    tprobs = []
+    for cd in defs():
+        tprobs += ties_check(cell_files(ctx, cd.name)[0], cd.name, tap=cd.cls == "tap")
+    lines.append(f"ties of every cell: VDD ties N+ in the NWell, VSS ties P+ outside it; the tap "
+                 f"cells' ties reach the template's limits with contacts (skald.ties): "
+                 + ("OK" if not tprobs else "; ".join(tprobs)))
+    bad += tprobs
     d = ctx.out / "array"
     r = run_lvs(d / "skald_array.gds", d / "skald_array.cdl", "skald_array", ctx.out / "lvs" / "array")
-    lines.append(r.summary() + " (abutment array, fills included)")
+    lines.append(r.summary() + " (the abutment array: every cell, fills and taps included)")
     bad += [] if r.ok else ["array"]
-    probs = nodev(ctx.views / "cells" / FILL / f"{FILL}.gds", FILL)
-    lines.append(f"{FILL}: stated no-logic check (no transistor, VDD and VSS apart): "
-                 + ("OK" if not probs else "; ".join(probs)))
-    bad += probs
     need(not bad, "\n".join(lines))
     return lines
 
 
+def s_dc(ctx: Ctx) -> list[str]:
+    """The stated DC test of the cells without a timing arc: ties hold their rail
+    through their device under the load the definition states, at every built corner."""
+    from .dctest import tie_dc, tie_within
+    from .views import CORNER_NAMES
+    lines, bad = [], []
+    for cd in defs("tie"):
+        net = ctx.views / "cells" / cd.name / f"{cd.name}_pex.spice"
+        for k in CORNER_NAMES:
+            r = tie_dc(net, cd.name, cd.ports, cd.outputs[0], cd.tie_level, cd.dc["load_ua"], k,
+                       ctx.out / "dc" / cd.name / k)
+            ok = tie_within(r["drop_mv"], cd.dc["max_drop_mv"])
+            lines.append(f"{cd.name} {k}: {cd.outputs[0]} = {r['v_out']:.4f} V with {cd.dc['load_ua']:g} uA "
+                         f"drawn, {r['drop_mv']:.2f} mV from its rail (limit {cd.dc['max_drop_mv']:g} mV, "
+                         f"{cd.path.name}): {'PASS' if ok else 'FAIL'}")
+            bad += [] if ok else [cd.name]
+    need(not bad and lines, "\n".join(lines) or "no tie cell to test")
+    return lines
+
+
 def s_postlayout(ctx: Ctx) -> list[str]:
-    from .views import CORNER_NAMES, lib_name
+    from .views import CORNER_NAMES
     out = ctx.out / "post"
-    cmd = [PY, "-m", "skald.postlayout", "--out", str(out), "--cells", str(ctx.views / "cells"),
-           "--workers", str(ctx.workers), "--corners", ",".join(CORNER_NAMES),
-           "--ext-char", str(ctx.views / "char" / CELL), "--no-resim"]
-    for k in CORNER_NAMES:
-        cmd += ["--model-lib", f"{k}={ctx.views / 'lib' / (lib_name(k) + '.lib')}"]
+    cmd = [PY, "-m", "skald.postlayout", "--out", str(out), "--views", str(ctx.views),
+           "--workers", str(ctx.workers), "--corners", ",".join(CORNER_NAMES)]
     p = run(cmd, check=False)
     keep = [l for l in p.stdout.splitlines()
             if l.startswith(("stimulus check", "postlayout:"))]
     if p.returncode:
         raise StepFail("\n".join(keep) + "\n" + p.stdout[-3000:] + p.stderr[-3000:])
-    rep = (out / f"{CELL}_delays.md").read_text().splitlines()
-    return keep + [f"report {out / (CELL + '_delays.md')}:"] + rep
+    rep = (out / "postlayout.md").read_text().splitlines()
+    return keep + [f"report {out / 'postlayout.md'}:"] + rep
 
 
 def _exact(path: Path) -> str:
@@ -244,10 +288,12 @@ def s_consistency(ctx: Ctx) -> list[str]:
     lines.append("committed verilog/skald.v equals the model written from the committed typ Liberty: "
                  + ("yes" if not d else "NO: " + d[0]))
     bad += d
-    r = resim_check(ctx.views / "cells" / CELL / f"{CELL}_pex.spice", ROOT / "lib" / f"{lib_name('typ')}.lib",
-                    ctx.out / "resim")
-    lines.append(resim_text(r))
-    bad += [] if r["ok"] else ["resim"]
+    for cd in defs("logic"):
+        r = resim_check(ctx.views / "cells" / cd.name / f"{cd.name}_pex.spice",
+                        ROOT / "lib" / f"{lib_name('typ')}.lib", ctx.out / "resim",
+                        cd.name, cd.logic())
+        lines.append(resim_text(r))
+        bad += [] if r["ok"] else [f"resim {cd.name}"]
     need(not bad, "\n".join(lines))
     return lines
 
@@ -308,7 +354,9 @@ def s_xor(ctx: Ctx) -> list[str]:
 
 
 def s_damage(ctx: Ctx) -> list[str]:
+    """The spine's damages, through the definitions, on every cell they fit."""
     from . import damage as D
+    from .cage import check_gds
     from .drc import run_drc
     from .lef import check_pins_on_shapes
     from .liberty import compare_files
@@ -317,53 +365,107 @@ def s_damage(ctx: Ctx) -> list[str]:
     from .xor_kit import equal, _regions
     import klayout.db as kdb
     d = D.fresh(ctx.out / "damage")
-    gds = ctx.views / "cells" / CELL / f"{CELL}.gds"
-    cdl = ctx.views / "cells" / CELL / f"{CELL}.cdl"
-    stick = ROOT / "cells" / f"{CELL}.stick"
-    res: list[D.Outcome] = []
-
-    f = D.m1_spacing_cut(gds, CELL, d / "m1_spacing" / f"{CELL}.gds")
-    r = run_drc(f, CELL, d / "m1_spacing" / "drc")
-    res.append(D.Outcome("Metal1 spacing cut below rule", "kit DRC", r.counts.get("M1.b", 0) > 0,
-                         r.summary().splitlines()[0]))
-    for name, make in (
-            ("only contact of gate A removed", lambda o: D.only_contact_removed(gds, CELL, stick, "A", o)),
-            ("inner node Xn cut", lambda o: D.inner_node_cut(gds, CELL, stick, "Xn", o)),
-            ("inputs A and B swapped", lambda o: D.swap_labels(gds, CELL, "A", "B", o))):
-        sub = d / name.split()[0] / name.replace(" ", "_")
-        f = make(sub / f"{CELL}.gds")
-        r = run_lvs(f, cdl, CELL, sub / "lvs")
-        res.append(D.Outcome(name, "kit LVS", not r.ok, r.summary()))
     lef = ROOT / "lef" / "skald.lef"
-    f = D.lef_pin_moved(lef, CELL, "A", d / "lef" / "skald.lef")
-    probs = check_pins_on_shapes(f, ctx.views / "gds" / "skald.gds")
-    res.append(D.Outcome("LEF pin A moved off its shape", "LEF pin check", bool(probs),
-                         probs[0] if probs else "no problem found"))
-    f = D.lef_pin_grown(lef, ctx.views / "gds" / "skald.gds", CELL, "B", d / "lef_grown" / "skald.lef")
-    probs = check_pins_on_shapes(f, ctx.views / "gds" / "skald.gds")
-    res.append(D.Outcome("LEF pin B grown over its bar", "LEF check", bool(probs),
-                         probs[0] if probs else "no problem found"))
-    from .cage import check_gds
-    for name, make in (("cage post removed (lower left)", lambda o: D.cage_post_removed(gds, CELL, o)),
-                       ("cage bar shortened by 0.3 um", lambda o: D.cage_bar_shortened(gds, CELL, o))):
-        f = make(d / "cage" / name.split()[1] / f"{CELL}.gds")
-        probs = check_gds(f, [CELL])
-        res.append(D.Outcome(name, "cage check", bool(probs), probs[0] if probs else "no problem found"))
     lib = ROOT / "lib" / f"{lib_name('typ')}.lib"
-    f = D.liberty_delay_halved(lib, CELL, d / "lib" / lib.name)
-    diffs = compare_files(f, lib)
-    res.append(D.Outcome("Liberty delay halved", "Liberty check", bool(diffs),
-                         diffs[0] if diffs else "no difference found"))
+    libgds = ctx.views / "gds" / "skald.gds"
+    res: list[D.Outcome] = []
+    unfit: list[str] = []
+    for cd in defs():
+        c = cd.name
+        gds, cdl = cell_files(ctx, c)
+        dc = d / c
+        if cd.has_devices:
+            try:
+                f = D.m1_spacing_cut(gds, c, dc / "m1_spacing" / f"{c}.gds")
+                r = run_drc(f, c, dc / "m1_spacing" / "drc")
+                res.append(D.Outcome(f"{c}: Metal1 spacing cut below rule", "kit DRC",
+                                     r.counts.get("M1.b", 0) > 0, r.summary().splitlines()[0]))
+            except ValueError as e:
+                unfit.append(f"{c}: Metal1 spacing cut: {e}")
+        lvs_cuts = []
+        if "contact" in cd.damage:
+            n = cd.damage["contact"]
+            lvs_cuts.append((f"only contact of gate {n} removed",
+                             lambda o, n=n: D.only_contact_removed(gds, c, cd.stick, n, o)))
+        if "inner" in cd.damage:
+            n = cd.damage["inner"]
+            lvs_cuts.append((f"inner node {n} cut", lambda o, n=n: D.inner_node_cut(gds, c, cd.stick, n, o)))
+        if "swap" in cd.damage:
+            a_, b_ = cd.damage["swap"]
+            lvs_cuts.append((f"inputs {a_} and {b_} swapped (layout)",
+                             lambda o, a_=a_, b_=b_: D.swap_labels(gds, c, a_, b_, o)))
+        for k, (name, make) in enumerate(lvs_cuts):
+            sub = dc / f"lvs{k}"
+            f = make(sub / f"{c}.gds")
+            r = run_lvs(f, cdl, c, sub / "lvs")
+            res.append(D.Outcome(f"{c}: {name}", "kit LVS", not r.ok, r.summary()))
+        if "swap" in cd.damage:
+            o = _swapped_schematic(ctx, cd, dc / "swap_schematic")
+            if o is None:
+                unfit.append(f"{c}: inputs {' and '.join(cd.damage['swap'])} swapped in the schematic: "
+                             f"the logic is symmetric in them (the layout swap, LVS, is the test)")
+            else:
+                res.append(o)
+        if cd.pins:
+            pin = next(iter(cd.pins))
+            f = D.lef_pin_moved(lef, c, pin, dc / "lef_moved" / "skald.lef")
+            probs = check_pins_on_shapes(f, libgds)
+            res.append(D.Outcome(f"{c}: LEF pin {pin} moved off its shape", "LEF pin check", bool(probs),
+                                 probs[0] if probs else "no problem found"))
+            grown = None
+            for pin in cd.pins:
+                try:
+                    grown = D.lef_pin_grown(lef, libgds, c, pin, dc / "lef_grown" / "skald.lef")
+                    break
+                except ValueError:
+                    continue
+            if grown is not None and D.pin_grows(lef, grown, c, pin):
+                probs = check_pins_on_shapes(grown, libgds)
+                res.append(D.Outcome(f"{c}: LEF pin {pin} grown over its net's Metal2", "LEF check",
+                                     bool(probs), probs[0] if probs else "no problem found"))
+            else:
+                unfit.append(f"{c}: LEF pin grown: no pin has Metal2 beyond its pin shape")
+        for name, make in (("cage post removed (lower left)", lambda o: D.cage_post_removed(gds, c, o)),
+                           ("cage bar shortened by 0.3 um", lambda o: D.cage_bar_shortened(gds, c, o))):
+            f = make(dc / "cage" / name.split()[1] / f"{c}.gds")
+            probs = check_gds(f, [c])
+            res.append(D.Outcome(f"{c}: {name}", "cage check", bool(probs), probs[0] if probs else "no problem found"))
+        if cd.cls == "logic":
+            f = D.liberty_delay_halved(lib, c, dc / "lib" / lib.name)
+            diffs = compare_files(f, lib)
+            res.append(D.Outcome(f"{c}: Liberty delay halved", "Liberty check", bool(diffs),
+                                 diffs[0] if diffs else "no difference found"))
     # the XOR test must see a kit cell equal to itself
     from .kit import stdcell_gds
     kly = kdb.Layout()
     kly.read(str(stdcell_gds()))
-    kc = kly.cell("sg13g2_inv_1")
+    kit = next(cd.kit for cd in defs("logic") if cd.kit)    # a kit neighbour named in a definition
+    kc = kly.cell(kit)
     res.append(D.Outcome("kit cell against itself", "XOR check", equal(_regions(kly, kc), _regions(kly, kc)),
-                         "sg13g2_inv_1 reported equal to itself"))
+                         f"{kit} reported equal to itself"))
     lines = [o.line() for o in res]
+    lines.append(f"{len(res)} damaged copies, {sum(o.caught for o in res)} caught")
+    lines += [f"does not fit: {u}" for u in unfit]
     need(all(o.caught for o in res), "\n".join(lines))
     return lines
+
+
+def _swapped_schematic(ctx: Ctx, cd, out: Path):
+    """The cell's two order-sensitive inputs swapped in its extracted netlist; the
+    stimulus check against the model must fail where the logic tells them apart."""
+    from . import damage as D
+    from .postlayout import stimulus_checks
+    from .views import lib_name
+    a_, b_ = cd.damage["swap"]
+    lg = cd.logic()
+    if not D.swap_changes_logic(lg, a_, b_):
+        return None
+    net = ctx.views / "cells" / cd.name / f"{cd.name}_pex.spice"
+    f = D.swap_ports(net, cd.name, a_, b_, out / net.name)
+    model = {"typ": ctx.views / "lib" / f"{lib_name('typ')}.lib"}
+    r = stimulus_checks(f, cd.name, lg, model, out, 1)["typ"]
+    return D.Outcome(f"{cd.name}: inputs {a_} and {b_} swapped (schematic)",
+                     "extracted simulation vs model", not r["ok"], r["msg"])
 
 
 def s_libcheck(ctx: Ctx) -> list[str]:
@@ -382,6 +484,15 @@ def s_libcheck(ctx: Ctx) -> list[str]:
         caught = caught and all(o.ok for o in outs)
     need(r.ok and caught, "\n".join(lines))
     return lines
+
+
+def s_compare(ctx: Ctx) -> list[str]:
+    """Each cell beside its nearest kit cell, with FO4 of our inverter and the kit's
+    measured in this run (skald.compare; docs/reports/cells_vs_kit.md is one run's copy)."""
+    from .compare import run as compare_run
+    logs: list[str] = []
+    r = compare_run(ctx.views, ctx.out / "compare", ctx.workers, log=logs.append)
+    return logs + [f"report {r.md_path}:"] + r.markdown.splitlines()
 
 
 def s_spec(ctx: Ctx) -> list[str]:
@@ -421,11 +532,12 @@ def s_nokit(ctx: Ctx) -> list[str]:
     empty = ctx.out / "nokit_root"
     empty.mkdir(parents=True, exist_ok=True)
     lines = []
-    gds = ctx.views / "cells" / CELL / f"{CELL}.gds"
-    for mod, args in (("skald.drc", [str(gds), "--top", CELL, "--run-dir", str(ctx.out / "nokit" / "drc")]),
-                      ("skald.lvs", [str(gds), str(gds.with_suffix(".cdl")), "--top", CELL,
+    cell = defs("logic")[0].name
+    gds = cell_files(ctx, cell)[0]
+    for mod, args in (("skald.drc", [str(gds), "--top", cell, "--run-dir", str(ctx.out / "nokit" / "drc")]),
+                      ("skald.lvs", [str(gds), str(gds.with_suffix(".cdl")), "--top", cell,
                                      "--run-dir", str(ctx.out / "nokit" / "lvs")]),
-                      ("skald.pex", [str(gds), "--cell", CELL, "-o", str(ctx.out / "nokit" / "x.spice")])):
+                      ("skald.pex", [str(gds), "--cell", cell, "-o", str(ctx.out / "nokit" / "x.spice")])):
         p = run([PY, "-m", mod] + args, env={"PDK_ROOT": str(empty)}, check=False)
         msg = (p.stdout + p.stderr).strip().splitlines()
         ok = p.returncode != 0 and any("nokit" in m for m in msg)
@@ -444,11 +556,13 @@ STEPS = [
     Step("lvs", "kit LVS against the Hdl21 schematic", s_lvs, ("drc-array",)),
     Step("cage", "the Metal2 cage of every cell and of the array, as docs/template.md defines it",
          s_cage, ("drc-array",)),
-    Step("postlayout", "extracted cell vs Verilog model at typ and slow; delays beside schematic",
+    Step("dc", "stated DC test of the tie cells under load, every built corner", s_dc, ("views",)),
+    Step("postlayout", "every logic cell extracted vs its Verilog model at typ and slow; delays beside "
+         "schematic",
          s_postlayout, ("views",)),
     Step("consistency", "committed LEF/Liberty/Verilog vs regenerated; one arc re-simulated",
          s_consistency, ("views",)),
-    Step("libcheck", "independent check of every Liberty entry: kit-inverter drivers, real loads, "
+    Step("libcheck", "independent check of every Liberty entry: kit-inverter drivers, table loads, "
          "ngspice vs OpenSTA; damaged Liberty copies caught", s_libcheck, ("views",)),
     Step("sta", "OpenSTA reads the Liberty and reports a path", s_sta, ("kit",)),
     Step("flow", "OpenROAD block of our cells; merged GDS DRC and LVS", s_flow, ("views",)),
@@ -459,7 +573,9 @@ STEPS = [
     Step("gates", "every gate fails just past its limit and passes just inside", s_gates, ("views",)),
     Step("nokit", "a missing kit says nokit", s_nokit, ("views",)),
     Step("hdl", "Hdl21 schematics match their snapshot", s_netlist_snapshot, ()),
-    Step("unit", "unit tests (pytest tests/)", s_unit, ("kit",)),
+    Step("compare", "each cell beside its nearest kit cell; FO4 of our inverter and the kit's, this run",
+         s_compare, ("views",)),
+    Step("unit", "unit tests (pytest tests/)", s_unit, ("views",)),
 ]
 
 

@@ -262,6 +262,54 @@ def liberty_delay_halved(lib: Path, cell: str, out: Path) -> Path:
     return out
 
 
+def pin_grows(lef: Path, grown: Path, macro: str, pin: str) -> bool:
+    """True when the grown copy of a pin holds more RECTs than the pin itself."""
+    def rects(path):
+        lines = Path(path).read_text().splitlines()
+        return [lines[i] for i in _pin_lines(lines, macro, pin) if lines[i].split()[:1] == ["RECT"]]
+    return rects(grown) != rects(lef)
+
+
+def swap_changes_logic(logic, a: str, b: str) -> bool:
+    """Whether exchanging inputs a and b changes the cell's next-state function."""
+    from itertools import product
+    i, j = logic.inputs.index(a), logic.inputs.index(b)
+    for vec in product((0, 1), repeat=len(logic.inputs)):
+        w = list(vec)
+        w[i], w[j] = w[j], w[i]
+        for q in (0, 1):
+            if logic.next_q(tuple(vec), q) != logic.next_q(tuple(w), q):
+                return True
+    return False
+
+
+def swap_ports(netlist: Path, subckt: str, a: str, b: str, out: Path) -> Path:
+    """Copy of a SPICE netlist whose subcircuit has two inputs exchanged inside:
+    every element line's node a becomes b and b becomes a, the .subckt line kept,
+    so what drives port a now reaches the devices port b reached."""
+    lines = Path(netlist).read_text().splitlines()
+    inside, n, swap = False, 0, {a.lower(): b, b.lower(): a}
+    for k, line in enumerate(lines):
+        w = line.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt" and len(w) > 1 and w[1].lower() == subckt.lower():
+            inside = True
+            continue
+        if inside and w[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if inside and not w[0].startswith(("*", ".", "+")):
+            new = [w[0]] + [swap.get(t.lower(), t) if "=" not in t else t for t in w[1:]]
+            n += sum(1 for t in w[1:] if t.lower() in swap)
+            lines[k] = " ".join(new)
+    if not n:
+        raise ValueError(f"{netlist}: no element of {subckt} touches {a} or {b}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
 def fresh(d: Path) -> Path:
     if d.exists():
         shutil.rmtree(d)

@@ -61,6 +61,13 @@ def count_lyrdb(path: Path) -> tuple[dict[str, int], dict[str, list[str]]]:
     return counts, samples
 
 
+# KLayout threads per deck.  run_drc.py passes its --density_thr to every deck as
+# 'threads' (default: every core of the machine); the multithreaded maximal deck
+# has segfaulted here (shared/notes/KIT_FACTS.md), and on the 2-core CI machine one
+# thread a deck was as fast as two (1382-cell array: 35.0 s and 35.0 s).
+DRC_THREADS = 1
+
+
 def run_drc(gds: Path, top: str, run_dir: Path, mp: int = 1, extra: list[str] | None = None) -> DrcResult:
     script = kit_file("libs.tech", "klayout", "tech", "drc", "run_drc.py")
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
@@ -68,7 +75,7 @@ def run_drc(gds: Path, top: str, run_dir: Path, mp: int = 1, extra: list[str] | 
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [kit_python(), str(script), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", "--no_density", f"--mp={mp}"] + (extra or [])
+           f"--run_dir={run_dir}", "--no_density", f"--mp={mp}", f"--density_thr={DRC_THREADS}"] + (extra or [])
     p = subprocess.run(cmd, cwd=run_dir, env=kit_env(), capture_output=True, text=True)
     (run_dir / "run_drc.stdout.log").write_text(p.stdout + p.stderr)
     return read_run(run_dir, top, p.returncode)

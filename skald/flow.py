@@ -45,7 +45,6 @@ SITE_W = 0.48
 M_H_PITCH = 0.42           # Metal1/3/5 (horizontal)
 M_V_PITCH = 0.48           # Metal2/4 (vertical)
 RAIL_W = 0.44              # Metal1 VDD/VSS rails of the template
-FILL_CELL = "skald_fill_1"
 BAR_W = 0.40               # Metal2 cage bars over the rails
 
 MAKE_STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
@@ -83,16 +82,17 @@ export SLOW_LIB_FILES = {slow_lib_path}
 export LIB_FILES = $(TYP_LIB_FILES)
 export GDS_FILES = $(PLATFORM_DIR)/gds/skald.gds
 export CDL_FILE = $(PLATFORM_DIR)/cdl/skald.cdl
-export DONT_USE_CELLS = skald_fill_1
-export FILL_CELLS = skald_fill_1
+export DONT_USE_CELLS = {dont_use}
+export FILL_CELLS = {fills}
 
 # ---- yosys maps (synthesis is skipped: SYNTH_NETLIST_FILES) ----
 # No latch cell in Skald: empty latch map.  Clock gating maps to a wire.
 export LATCH_MAP_FILE = $(PLATFORM_DIR)/cells_latch.v
 export CLKGATE_MAP_FILE = $(PLATFORM_DIR)/cells_clkgate.v
-# No tie or buffer cell in Skald: TIEHI/TIELO/MIN_BUF/ABC_DRIVER stay unset.
+# The block is a structural netlist of our cells: the flow inserts no tie or
+# buffer of its own, so TIEHI/TIELO/MIN_BUF/ABC_DRIVER stay unset.
 
-# ---- no buffers, ties, diodes in the library: skip the steps that need them ----
+# ---- no buffering, tie insertion or diodes: skip the steps that do them ----
 export SKIP_REPAIR_TIE_FANOUT ?= 1
 export DONT_BUFFER_PORTS ?= 1
 export GPL_TIMING_DRIVEN ?= 0
@@ -108,7 +108,7 @@ export PRE_RESIZE_TCL ?= $(PLATFORM_DIR)/no_buffering.tcl
 # by a check that no clock has a real source (Skald blocks are asynchronous;
 # their SDC clocks are virtual).
 export PRE_CTS_TCL ?= $(PLATFORM_DIR)/no_cts.tcl
-# pre_grt.tcl also places the fill cells BEFORE routing: skald_fill_1 carries
+# pre_grt.tcl also places the fill cells BEFORE routing: a fill cell carries
 # the Metal2 cage (posts at x = 0.48 k, the Metal2 track positions, and bars on
 # the rails).  Filled after routing (ORFS's default), a Metal2 wire routed
 # through an empty site is later shorted by a fill cell's post or bar (seen:
@@ -199,22 +199,23 @@ endmodule
 LATCH = "// Skald has no latch cell: no latch mapping.\n"
 
 NO_BUFFERING = """\
-# Skald has no buffer, inverter or tie cell: OpenROAD's repair_timing and
-# repair_design stop with RSZ-0022 (no buffers found).  The flow's helpers are
-# replaced by reports, so timing is still reported but nothing is repaired.
+# Skald blocks are structural netlists of QDI cells, whose timing is their
+# handshake's: OpenROAD must not insert buffers or resize (without a buffer
+# cell it stops with RSZ-0022).  The flow's helpers are replaced by reports,
+# so timing is still reported but nothing is repaired.
 proc repair_timing_helper { args } {
-  puts "skald: repair_timing skipped (library has no buffers)"
+  puts "skald: repair_timing skipped (structural QDI netlist)"
 }
 proc repair_design_helper { } {
-  puts "skald: repair_design skipped (library has no buffers)"
+  puts "skald: repair_design skipped (structural QDI netlist)"
 }
 """
 
 PRE_GRT = """\
-# Skald: no repair (no buffers); fill the rows before routing, so that the
+# Skald: no repair; fill the rows before routing (widest fill first), so that the
 # router sees the fill cells' Metal2 cage (FILL_CELLS is not visible here).
 source [file join [file dirname [info script]] no_buffering.tcl]
-filler_placement {fill}
+filler_placement {{{fill}}}
 check_placement
 """
 
@@ -239,7 +240,20 @@ def platform_config(typ_lib: str, slow_lib: str | None) -> str:
     (file names under the platform's lib/), supply of spec flow.typ_lib_corner."""
     vdd = SPEC["corners"][SPEC["flow"]["typ_lib_corner"]]["voltage_v"]
     return PLATFORM_CONFIG.format(typ_lib=typ_lib, slow_lib_path=f"$(PLATFORM_DIR)/lib/{slow_lib}" if slow_lib else "",
-                                  site=SITE, vdd=f"{vdd:g}")
+                                  site=SITE, vdd=f"{vdd:g}", fills=" ".join(fill_cells()),
+                                  dont_use=" ".join(physical_cells()))
+
+
+def fill_cells() -> list[str]:
+    """The fill cells of the library (class fill), widest first."""
+    from . import cells as D
+    return [c.name for c in sorted(D.by_class(D.library(), "fill"), key=lambda c: (-c.drive, c.name))]
+
+
+def physical_cells() -> list[str]:
+    """Cells the flow never uses for logic: fills and taps."""
+    from . import cells as D
+    return [c.name for c in D.by_class(D.library(), "fill", "tap")]
 
 
 def default_libs(build: str = "build") -> tuple[str, str]:
@@ -278,7 +292,7 @@ def make_platform(out: Path, lef: Path, gds: Path, typ_lib: Path, slow_lib: Path
     (dst / "cells_latch.v").write_text(LATCH)
     (dst / "no_buffering.tcl").write_text(NO_BUFFERING)
     (dst / "no_cts.tcl").write_text(NO_CTS)
-    (dst / "pre_grt.tcl").write_text(PRE_GRT.format(fill=FILL_CELL))
+    (dst / "pre_grt.tcl").write_text(PRE_GRT.format(fill=" ".join(fill_cells())))
     # the kit's minimal ORFS DRC deck is not used (sign-off is the kit deck)
     return dst
 
@@ -354,14 +368,45 @@ STA_REPORTS = ("report_checks -path_delay max -format full_clock_expanded -field
                "report_check_types -max_slew -max_capacitance -violators")
 
 
+THROUGH = "SKALD_THROUGH"
+
+
+def through_reports(cells: list[str]) -> list[str]:
+    """One report_checks through the outputs of each cell type, each after a marker line."""
+    out = []
+    for c in cells:
+        out += [f"puts \"{THROUGH} {c}\"",
+                f"report_checks -through [get_pins -of_objects [get_cells -filter \"ref_name == {c}\"] "
+                f"-filter \"direction == output\"] -digits 3"]
+    return out
+
+
+def paths_through(text: str) -> dict[str, str | None]:
+    """Per cell type of the through-reports: the arrival time of its path, or None."""
+    out = {}
+    parts = re.split(rf"^{THROUGH} (\S+)\s*$", text, flags=re.M)
+    for cell, body in zip(parts[1::2], parts[2::2]):
+        m = re.search(r"^\s*([-\d.]+)\s+data arrival time", body, re.M)
+        out[cell] = m.group(1) if m else None
+    return out
+
+
+def timed_cells() -> list[str]:
+    """The cell types of the block with timing arcs (class logic)."""
+    from . import cells as D
+    return [c.name for c in D.by_class(D.library(), "logic")]
+
+
 def sta_tcl(res: Path, lib: Path, verilog: Path) -> str:
     """The flow's STA script (skald.sta, corner flow.sta_corner of the spec): the
     routed netlist with the SDC and SPEF of the results folder `res` when they
-    are there, else the block's committed SDC (spec flow.sdc) and no parasitics."""
+    are there, else the block's committed SDC (spec flow.sdc) and no parasitics;
+    then one path through each cell type with timing arcs."""
     sdc, spef = res / "6_final.sdc", res / "6_final.spef"
     return sta_script(SPEC["flow"]["sta_corner"], lib=lib, verilog=verilog, top=DESIGN,
                       sdc=sdc if sdc.is_file() else ROOT / SPEC["flow"]["sdc"],
-                      spef=spef if spef.is_file() else None, reports=STA_REPORTS, spec=SPEC)
+                      spef=spef if spef.is_file() else None,
+                      reports=list(STA_REPORTS) + through_reports(timed_cells()), spec=SPEC)
 
 
 # --------------------------------------------------------------------------
@@ -394,6 +439,13 @@ def flow(a) -> int:
               + "\n  ".join(missing), file=sys.stderr)
         return 2
 
+    from .block import verilog as block_verilog
+    from . import cells as D
+    committed = ROOT / SPEC["flow"]["verilog"]
+    if not committed.is_file() or committed.read_text() != block_verilog(D.library(), DESIGN):
+        print(f"error: {committed} is not the block the definitions give: run python3 -m skald.block",
+              file=sys.stderr)
+        return 2
     platform = timed("platform", lambda: make_platform(out, lef, gds, typ_lib, slow_lib, cdls))
 
     # fresh run: config changes do not rerun finished ORFS steps
@@ -427,7 +479,8 @@ def flow(a) -> int:
         f"read_db {odb}\n"
         "set b [ord::get_db_block]\n"
         "set n 0; set nf 0\n"
-        "foreach i [$b getInsts] { if {[[$i getMaster] getName] eq \"skald_fill_1\"} "
+        f"set fills {{{' '.join(fill_cells())}}}\n"
+        "foreach i [$b getInsts] { if {[lsearch -exact $fills [[$i getMaster] getName]] >= 0} "
         "{ incr nf } else { incr n } }\n"
         "set c [$b getCoreArea]; set u [[$b getDb] getDbuPerMicron]\n"
         "puts \"STATS cells=$n fillers=$nf core=[expr {([$c xMax]-[$c xMin])/double($u)}]x"
@@ -438,7 +491,7 @@ def flow(a) -> int:
                   (out / "stats.log").read_text(errors="replace"))
     if m:
         w, h = float(m.group(3)), float(m.group(4))
-        summary["cells"] = f"{m.group(1)} (+{m.group(2)} skald_fill_1)"
+        summary["cells"] = f"{m.group(1)} (+{m.group(2)} fill cells)"
         summary["core area"] = f"{w:.2f} x {h:.2f} um = {w * h:.1f} um2"
     else:
         failures.append("could not read cell count/core area (see stats.log)")
@@ -507,12 +560,18 @@ def flow(a) -> int:
         ep = re.search(r"Endpoint: (\S+)", text)
         summary["STA max path"] = (f"{float(arr[0]):.3f} ns {sp.group(1) if sp else '?'} -> "
                                    f"{ep.group(1) if ep else '?'} (SPEF: {'yes' if spef.is_file() else 'no'})")
+    thr = paths_through(text)
+    want = timed_cells()
+    lacking = [c for c in want if thr.get(c) is None]
+    summary["STA through"] = ", ".join(f"{c} {thr[c]} ns" for c in want if thr.get(c) is not None)
+    if lacking:
+        failures.append(f"OpenSTA reports no path through {', '.join(lacking)} (see {sta_rpt})")
     return report(summary, times, failures)
 
 
 def report(summary: dict, times: dict, failures: list[str]) -> int:
     print("\n== skald.flow summary ==")
-    for k in ("cells", "core area", "DRC", "LVS", "STA max path"):
+    for k in ("cells", "core area", "DRC", "LVS", "STA max path", "STA through"):
         print(f"{k:13s}: {summary.get(k, 'n/a')}")
     print("wall times   : " + ", ".join(f"{k} {v:.1f}s" for k, v in times.items())
           + f"; total {sum(times.values()):.1f}s")

@@ -59,12 +59,22 @@ GATES: list[Gate] = [
     Gate("libcheck", "tolerance", "independent check: sim / Liberty inside skald.libcheck LIMITS ("
          + ", ".join(f"{k} {lo:g}-{hi:g}" for k, (lo, hi) in LIMITS.items()) + ")",
          "libcheck", "tolerance.tsv", ("delay", "transition", "capacitance", "leakage"), ("rel",)),
+    Gate("tie-dc", "tolerance", "a tie's output within [dc] max_drop_mv of its rail under [dc] "
+         "load_ua, either way (skald.dctest.tie_within)", "dc", "tolerance.tsv", ("drop",), ("abs",)),
+    Gate("libcheck-order", "verdict", "independent check: where the simulated rise and fall "
+         "delays of an arc differ by ORDER_MIN (3 %) of their mean or more, OpenSTA's are in the same "
+         "order (skald.libcheck.tolerance.order_agrees)", "libcheck", "order.tsv"),
     Gate("lef-equal", "equality", "committed LEF equals the regenerated one, byte for byte",
          "consistency", "equality.tsv"),
     Gate("verilog-equal", "equality", "committed Verilog equals the model written from the "
          "committed Liberty", "consistency", "equality.tsv"),
     Gate("stimulus", "equality", "extracted netlist equals the Verilog model at every sampled step",
          "postlayout", "stimulus.tsv"),
+    Gate("stimulus-cover", "count", "0 single-input changes from a reachable state that the "
+         "stimulus never takes, 0 steps that change two inputs (skald.postlayout.missing_transitions)",
+         "postlayout", "cover.tsv"),
+    Gate("array-pairs", "count", "0 ordered (cell, orientation) neighbour pairs missing from the "
+         "abutment array (skald.array.build_array)", "drc-array", "cover.tsv"),
     Gate("cage", "count", "0 cage problems: both bars whole, posts on both edges on their "
          "supplies, no opening as wide as a Metal2 wire with its spacing (0.62 um)",
          "cage, flow, damage, gates", "cage.tsv"),
@@ -173,6 +183,11 @@ def tolerance_cases(path: Path = CASES / "tolerance.tsv") -> list[Result]:
                 out.append(Result(gate, name, expect, ok))
             elif gate == "libcheck":
                 out.append(Result(gate, name, expect, libcheck_within(kind, float(cand), float(ref))))
+            elif gate == "tie-dc":
+                from .dctest import tie_within
+                # reference = the limit (mV); candidate = the output's distance from its
+                # rail, positive towards the other rail ('above'), negative beyond it ('below')
+                out.append(Result(gate, name, expect, tie_within(float(cand), float(ref))))
             else:
                 raise CaseError(f"{where}: unknown gate {gate!r}")
             out[-1].key = (gate, kind, regime, side, expect)
@@ -188,7 +203,7 @@ def coverage(results: list[Result]) -> list[str]:
             continue
         for k in g.kinds:
             for reg in g.regimes:
-                if reg == "abs" and k not in ("delay", "transition"):
+                if reg == "abs" and k not in ("delay", "transition", "drop"):
                     continue
                 for side in ("above", "below"):
                     for exp in ("pass", "fail"):
@@ -229,6 +244,45 @@ def stimulus_cases(path: Path = CASES / "stimulus.tsv") -> list[Result]:
         g = [(float(k), v) for k, v in enumerate(got_s.split())]
         ok, msg = compare_sequences(e, g)
         out.append(Result("stimulus", f"{exp_s} vs {got_s}", expect, ok, "" if ok else msg))
+    return out
+
+
+def cover_cases(path: Path = CASES / "cover.tsv") -> list[Result]:
+    """Coverage counts: a stimulus file against a cell's logic; an abutment row plan."""
+    from . import cells as D
+    from .array import cut_rows, neighbour_pairs, pair_circuit, row_plan
+    from .char.stimulus import read_stimulus
+    from .postlayout import missing_transitions
+    out = []
+    for n, (gate, cell, what, want, expect) in read_table(path, 5):
+        where = f"{path.name}:{n}"
+        if gate == "stimulus-cover":
+            _, steps = read_stimulus(ROOT / what)
+            gaps = missing_transitions(D.load(cell).logic(), [v for _, v in steps])
+            found = len(gaps)
+        elif gate == "array-pairs":
+            names = cell.split(",")
+            seq = pair_circuit(names)
+            # 'plan R' is the array's plan with rows of R cells; 'cut R' drops the
+            # overlap of one cell between rows (the fault the plan guards against)
+            kind, r = what.split()
+            rows = row_plan(seq, int(r)) if kind == "plan" else \
+                [seq[i:i + int(r)] for i in range(0, len(seq), int(r))]
+            got = set().union(*(neighbour_pairs(x) for x in rows))
+            found = len({(a, b) for a in set(seq) for b in set(seq)} - got)
+        else:
+            raise CaseError(f"{where}: unknown gate {gate!r}")
+        out.append(Result(gate, f"{cell} {what} ({found} missing, want {want})", expect, found == 0,
+                          count_ok=found == int(want)))
+    return out
+
+
+def order_cases(path: Path = CASES / "order.tsv") -> list[Result]:
+    from .libcheck.tolerance import order_agrees
+    out = []
+    for n, (sr, sf, tr, tf, expect) in read_table(path, 5):
+        ok = order_agrees(float(sr), float(sf), float(tr), float(tf))
+        out.append(Result("libcheck-order", f"sim rise {sr} fall {sf}, STA rise {tr} fall {tf}", expect, ok))
     return out
 
 
@@ -363,7 +417,7 @@ def cage_cases(views: Path, out: Path, path: Path = CASES / "cage.tsv") -> list[
 # ------------------------------------------------------------------ all of it
 def run(views: Path | None, out: Path) -> Report:
     rep = Report()
-    for fn in (tolerance_cases, equality_cases, stimulus_cases, log_cases):
+    for fn in (tolerance_cases, equality_cases, stimulus_cases, cover_cases, order_cases, log_cases):
         try:
             rep.results += fn()
         except CaseError as e:

@@ -98,12 +98,16 @@ class Builder:
 
     # ---------------------------------------------------------------- strips
     def strip_w(self, c: int, side: str) -> int:
-        """Activ height of column c on a strip (d columns: the larger neighbour)."""
+        """Activ height of column c on a strip (d columns: the larger neighbour; a d
+        column where the strip ends, next to a gate with no device on it, at least
+        one contact high; 0 under a gate with no device on this strip)."""
         st = self.st
         ws = st.wp if side == "P" else st.wn
         if st.kinds[c] == "g":
             return _nm(ws[c])
         vals = [_nm(ws[i]) for i in (c - 1, c + 1) if 0 <= i < st.ncols and ws[i]]
+        if any(not st.device(i, side) for i in (c - 1, c + 1) if 0 <= i < st.ncols):
+            vals.append(T.CONT + 2 * T.CONT_ACT_ENC)
         return max(vals) if vals else 0
 
     def yrange(self, side: str, w: int) -> tuple[int, int]:
@@ -135,9 +139,11 @@ class Builder:
                 S.append(Shape("Gate", -L // 2, L - L // 2, T.N_BASE - T.POLY_ENDCAP,
                                T.P_BASE + T.POLY_ENDCAP, st.gate_net(c)))
                 for side in ("P", "N"):
-                    y0, y1 = self.yrange(side, self.strip_w(c, side))
-                    S.append(Shape("Activ", -L // 2, L - L // 2, y0, y1, side))
-                # poly over field between the strips (Gat.d against wider neighbours)
+                    if st.device(c, side):
+                        y0, y1 = self.yrange(side, self.strip_w(c, side))
+                        S.append(Shape("Activ", -L // 2, L - L // 2, y0, y1, side))
+                # poly over field between the strips (Gat.d against wider neighbours);
+                # on a strip with no device here (width 0) it spans that whole strip
                 fy0 = T.N_BASE + self.strip_w(c, "N")
                 fy1 = T.P_BASE - self.strip_w(c, "P")
                 S.append(Shape("GateField", -L // 2, L - L // 2, fy0, fy1, st.gate_net(c)))
@@ -354,7 +360,7 @@ class Builder:
             cell.shapes(li[layer]).insert(db.Box(x1, y1, x2, y2))
 
         W, H = self.W, T.ROW_H
-        draw_frame(cell, li, W)
+        draw_frame(cell, li, W, tap=st.tap)
         if not st.kinds:
             return cell
         # column shapes
@@ -366,12 +372,13 @@ class Builder:
         for side in ("P", "N"):
             for c in range(st.ncols - 1):
                 a, b = c, c + 1
-                wa, wb = self.strip_w(a, side), self.strip_w(b, side)
                 g = a if st.kinds[a] == "g" else b
+                if not st.device(g, side):
+                    continue   # the strip is broken under this gate
                 w = self.strip_w(g, side)
                 y0, y1 = self.yrange(side, w)
-                xa = self.x[a] + _half_act(self, a)
-                xb = self.x[b] - _half_act(self, b)
+                xa = self.x[a] + _half_act(self, a, side)
+                xb = self.x[b] - _half_act(self, b, side)
                 box("Activ", min(xa, xb), y0, max(xa, xb), y1)
             # uncontacted d columns: check equal widths either side
             for c in range(1, st.ncols - 1):
@@ -441,6 +448,11 @@ class Builder:
                                          f"the Metal2 from pin {p.name} to its node on track {k} "
                                          f"would cross Metal2 of {net}")
                 hw = T.M2_WIRE // 2
+                # a pad nearer the strip than the Metal2 spacing would leave a notch
+                # (M2.b) above and below a thin link: make the link as tall as the pad
+                gap = abs(self.x[c] - xp) - T.M2_PAD // 2 - T.M2_WIRE // 2
+                if 0 < gap < T.M2_SPACE:
+                    hw = T.M2_PAD // 2
                 cell.shapes(li["Metal2"]).insert(db.Box(xa, ty(k) - hw, xb, ty(k) + hw))
                 links += 1
             if not links:
@@ -453,9 +465,10 @@ class Builder:
             _label(cell, li, "Metal2.text", p.name, xp, (y0 + y1) // 2)
 
 
-def _half_act(b: Builder, c: int) -> int:
-    """Half-width in x of the Activ drawn inside column c (0 for uncontacted)."""
-    acts = [s for s in b.cols[c] if s.layer == "Activ"]
+def _half_act(b: Builder, c: int, side: str) -> int:
+    """Half-width in x of the Activ drawn inside column c on one strip (0 where the
+    strip is uncontacted: the Activ between the columns then meets at the centre)."""
+    acts = [s for s in b.cols[c] if s.layer == "Activ" and s.net == side]
     return max((s.x2 for s in acts), default=0)
 
 
@@ -463,8 +476,11 @@ def _label(cell, li, layer, text, x, y):
     cell.shapes(li[layer]).insert(db.Text(text, db.Trans(x, y)))
 
 
-def draw_frame(cell: db.Cell, li: dict, W: int):
-    """Row furniture: boundary, rails, taps, implants, NWell and the Metal2 cage."""
+def draw_frame(cell: db.Cell, li: dict, W: int, tap: bool = False):
+    """Row furniture: boundary, rails, taps, implants, NWell and the Metal2 cage.
+
+    tap: a tap cell (stick keyword 'tap'): no pSD over the PMOS half, and a
+    substrate tie and a well tie drawn by draw_ties."""
     H = T.ROW_H
 
     def box(layer, x1, y1, x2, y2):
@@ -497,12 +513,58 @@ def draw_frame(cell: db.Cell, li: dict, W: int):
     for xe in (0, W):
         box("Metal2", xe - p, -T.CAGE_BAR_W // 2, xe + p, H // 2 - g)
         box("Metal2", xe - p, H // 2 + g, xe + p, H + T.CAGE_BAR_W // 2)
-    # substrate-tap implant and PMOS implant; NWell
+    # substrate-tap implant and PMOS implant (a tap cell's upper half stays N+); NWell
     e = T.PSD_EXT_X
     box("pSD", -e, -T.PSD_TAP_W // 2, W + e, T.PSD_TAP_W // 2)
-    box("pSD", -e, T.NWELL_Y, W + e, T.PSD_P_TOP)
+    if tap:
+        draw_ties(box, W)
+    else:
+        box("pSD", -T.PSD_P_EXT_X, T.NWELL_Y, W + T.PSD_P_EXT_X, T.PSD_P_TOP)
     n = T.NWELL_EXT_X
     box("NWell", -n, T.NWELL_Y, W + n, T.NWELL_TOP)
+
+
+def tie_contacts_y(y0: int, y1: int) -> list[int]:
+    """Centres of a column of contacts filling [y0, y1] (contact edges inside),
+    at the least contact pitch, centred on the 5 nm grid."""
+    pitch = T.CONT + T.CONT_SPACE
+    n = (y1 - y0 + T.CONT_SPACE) // pitch
+    if n < 1:
+        raise ValueError(f"no room for a contact between y = {y0} and {y1} nm")
+    start = y0 + _grid_down((y1 - y0 - (n * pitch - T.CONT_SPACE)) // 2)
+    return [start + T.CONT // 2 + i * pitch for i in range(n)]
+
+
+def draw_ties(box, W: int):
+    """A tap cell's ties (numbers and rules: skald/template.py, docs/template.md).
+
+    Substrate tie: P+ Activ from the VSS tap up to TIE_P_TOP under a pSD column;
+    well tie: N+ Activ (outside pSD) from TIE_N_BOT up to the VDD tap.  Each holds
+    as many columns of contacts as fit across it (Cnt.b apart, Cnt.c inside),
+    strapped in Metal1 to its rail."""
+    H = T.ROW_H
+    h = T.CONT // 2
+    rail_cont = T.CONT // 2 + T.CONT_SPACE          # clear of the rail taps' contacts
+    ties = (  # Activ y0, y1; contact band y0, y1; rail y; Activ inset from the side edges
+        (0, T.TIE_P_TOP, rail_cont, T.TIE_P_TOP - T.CONT_ACT_ENC, 0, T.TIE_P_INSET),
+        (T.TIE_N_BOT, H, T.TIE_N_BOT + T.CONT_ACT_ENC, H - rail_cont, H, T.TIE_N_INSET),
+    )
+    box("pSD", T.TIE_PSD_INSET, 0, W - T.TIE_PSD_INSET, T.TIE_PSD_TOP)
+    for a0, a1, c0, c1, rail, inset in ties:
+        try:
+            cx = tie_contacts_y(inset + T.CONT_ACT_ENC, W - inset - T.CONT_ACT_ENC)
+        except ValueError:
+            raise ValueError(f"a tap cell {W} nm wide has no room for a tie contact") from None
+        box("Activ", inset, a0, W - inset, a1)
+        cy = tie_contacts_y(c0, c1)
+        # Metal1 strap from the rail over the contacts (0.05 past the last one)
+        s0 = min(rail, cy[0] - h - (T.M1_PAD - T.CONT) // 2)
+        s1 = max(rail, cy[-1] + h + (T.M1_PAD - T.CONT) // 2)
+        for xc in cx:
+            for y in cy:
+                box("Cont", xc - h, y - h, xc + h, y + h)
+        # one strap over every column (columns of contacts stand closer than M1.b)
+        box("Metal1", cx[0] - T.M1_PAD // 2, s0, cx[-1] + T.M1_PAD // 2, s1)
 
 
 def _nm(v_um: float | None) -> int:

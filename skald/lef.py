@@ -102,7 +102,7 @@ def blanket(bb: db.Box, signal_m2: db.Region) -> db.Region:
     return (db.Region(compartment(bb)) - signal_m2.sized(PIN_CLEARANCE)).merged()
 
 
-def macro_text(ly: db.Layout, cell: db.Cell, directions: dict[str, str]) -> str:
+def macro_text(ly: db.Layout, cell: db.Cell, directions: dict[str, str], lef_class: str = "CORE") -> str:
     bb = db.Region(cell.begin_shapes_rec(ly.layer(*T.L["prBoundary"]))).bbox()
     if bb.empty() or bb.left != 0 or bb.bottom != 0:
         raise ValueError(f"{cell.name}: prBoundary missing or not at the origin")
@@ -114,7 +114,7 @@ def macro_text(ly: db.Layout, cell: db.Cell, directions: dict[str, str]) -> str:
         if name not in shapes:
             raise ValueError(f"{cell.name}: port {name} has no labelled pin shape")
     L = [f"MACRO {cell.name}",
-         "  CLASS CORE ;",
+         f"  CLASS {lef_class} ;",
          "  ORIGIN 0 0 ;",
          f"  FOREIGN {cell.name} 0 0 ;",
          f"  SIZE {_um(bb.width())} BY {_um(bb.height())} ;",

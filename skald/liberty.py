@@ -7,8 +7,8 @@ Delay thresholds 50 %; slew thresholds 20/80 % with slew_derate_from_library 1
 
 CLI::
 
-    python3 -m skald.liberty write --json build/char/skald_c2/typ.json \
-        --area skald_c2=19.3536 --fill skald_fill_1=2.4192 -o lib/skald_typ_1p20V_25C.lib
+    python3 -m skald.liberty write --json build/char/skald_c2_1/typ.json \
+        --area skald_c2_1=19.3536 --fill skald_fill_1=2.4192 -o lib/skald_typ_1p20V_25C.lib
     python3 -m skald.liberty compare A.lib B.lib     # exit 1 on mismatch
 
 Only the standard library is used, so ``python3 skald/liberty.py ...`` works too.
@@ -134,7 +134,8 @@ def _logic_cell(w: _W, d: dict, area: float, power: str, ground: str):
         w.attr("state_function", _q(lg["state"]))
     else:
         w.attr("function", _q(lg["function"]))
-    w.attr("max_capacitance", _num(d["pins"][out]["max_capacitance"]))
+    if "max_capacitance" in d["pins"][out]:
+        w.attr("max_capacitance", _num(d["pins"][out]["max_capacitance"]))
     for arc in d["arcs"]:
         w.open("timing ()")
         w.attr("related_pin", _q(arc["related_pin"]))
@@ -148,22 +149,24 @@ def _logic_cell(w: _W, d: dict, area: float, power: str, ground: str):
     w.close()
 
 
-def _fill_cell(w: _W, name: str, area: float, power: str, ground: str):
-    """Physical-only filler: no signal pins, never used by synthesis/placement
-    optimisation, only inserted by the filler step."""
+def _fill_cell(w: _W, name: str, area: float, power: str, ground: str, kind: str = "fill"):
+    """Physical-only cell (a fill, or a tap: ``kind``): no signal pins, never used by
+    synthesis or placement optimisation; fills are inserted by the filler step."""
     w.open(f"cell ({name})")
     w.attr("area", _num(area))
-    w.attr("cell_footprint", _q("fill"))
+    w.attr("cell_footprint", _q(kind))
     w.attr("cell_leakage_power", "0")
     w.attr("dont_touch", "true")
     w.attr("dont_use", "true")
-    w.attr("is_filler_cell", "true")
+    if kind == "fill":
+        w.attr("is_filler_cell", "true")
     _pg_pins(w, power, ground)
     w.close()
 
 
 def write_liberty(char_jsons: list[dict], areas: dict[str, float], fills: dict[str, float],
-                  power="VDD", ground="VSS", corner: dict | None = None) -> str:
+                  power="VDD", ground="VSS", corner: dict | None = None,
+                  physical: dict[str, str] | None = None) -> str:
     """Liberty text for one corner.  All JSONs must be of the same corner and
     share thresholds; ``areas`` gives every characterized cell's area (um2).
 
@@ -187,7 +190,7 @@ def write_liberty(char_jsons: list[dict], areas: dict[str, float], fills: dict[s
     w = _W()
     w.open(f"library ({name})")
     w.attr("comment", _q("Skald standard cells for IHP SG13G2; characterized with skald.char "
-                         "(ngspice, linear input ramps); leakage is the power of the VDD rail "
+                         "(ngspice, input edges shaped as a kit inverter's output); leakage is the power of the VDD rail "
                          "alone, VDD * I(VDD), input pin currents not counted"))
     w.attr("delay_model", "table_lookup")
     w.attr("technology", "cmos")
@@ -223,6 +226,8 @@ def write_liberty(char_jsons: list[dict], areas: dict[str, float], fills: dict[s
     w.attr("default_operating_conditions", name)
     done = set()
     for d in char_jsons:
+        if not d["arcs"]:
+            continue     # a tie: no table
         key = (len(d["index_1"]), len(d["index_2"]))
         if key in done:
             continue
@@ -236,7 +241,7 @@ def write_liberty(char_jsons: list[dict], areas: dict[str, float], fills: dict[s
     for d in sorted(char_jsons, key=lambda d: d["cell"]):
         _logic_cell(w, d, areas[d["cell"]], power, ground)
     for fname in sorted(fills):
-        _fill_cell(w, fname, fills[fname], power, ground)
+        _fill_cell(w, fname, fills[fname], power, ground, (physical or {}).get(fname, "fill"))
     w.close()
     return w.text()
 

@@ -19,8 +19,8 @@ can tie it (skald.char maps VSUBS/SUB to the ground rail, or ``--tie``).
 
 CLI::
 
-    python3 -m skald.pex build/cells/skald_c2/skald_c2.gds --cell skald_c2 \
-        -o build/cells/skald_c2/skald_c2_pex.spice
+    python3 -m skald.pex build/cells/skald_c2_1/skald_c2_1.gds --cell skald_c2_1 \
+        -o build/cells/skald_c2_1/skald_c2_pex.spice
 
 Exit 1 if the device count differs from the expected one (``--expect-devices``,
 default: the count in the schematic ``<cell>.spice`` next to the GDS when

@@ -1,27 +1,22 @@
-"""Post-layout checks of skald_c2 on its Magic-extracted netlist.
+"""Post-layout checks of every logic cell on its Magic-extracted netlist.
 
-``python3 -m skald.postlayout --out build/post`` does, at typ (1.2 V, 25 C) and
-slow (1.08 V, 125 C):
+``python3 -m skald.postlayout --views build --out build/post`` does, for every
+cell of class logic (cells/<cell>.toml) at every built corner (typ, slow):
 
-1. extraction (skald.pex, C mode) of build/cells/skald_c2/skald_c2.gds;
-2. characterization (skald.char, same 3x3 tables) of the extracted netlist
-   and of the schematic netlist, and of the kit's sg13g2_and2_1 spice
-   netlist (kind ``and2``; ``--no-and2`` skips it); Liberty files of both
-   skald_c2 versions go to OUT/lib/;
-3. the stimulus check (tests/cases/c2_stimulus.txt) of the extracted netlist
-   in ngspice against the Icarus run of the Verilog model; the model is built
-   from the schematic Liberty of that corner (``--model-lib CORNER=LIB`` to
-   use another), pass/fail per corner;
-4. one arc re-simulated from scratch (A->Q cell_rise at table index (0, 2)
-   of the typ Liberty of the extracted netlist, or of ``--resim-lib``)
-   must lie within 5 % or 2 ps of the table value, whichever is larger;
-5. the report OUT/skald_c2_delays.md: extracted beside schematic delays at
-   the middle table point, their ratio, and sg13g2_and2_1 from the kit
-   Liberty (bilinear interpolation at the same slew/load) and from our
-   characterizer.
+1. the stimulus check: a stimulus written from the cell's logic that takes
+   every single-input change from every reachable (inputs, state) pair
+   (checked independently of how it was made, ``missing_transitions``) runs
+   on the extracted netlist in ngspice and on the Verilog model in Icarus;
+   the sampled outputs must agree at every step.  The model is built from
+   the views' Liberty of that corner (``--model-lib CORNER=LIB`` for another);
+2. characterization of the schematic netlist (same tables), set beside the
+   extracted figures the views already hold (<views>/char/<cell>/<corner>.json):
+   the report OUT/postlayout.md gives every arc's delay at the middle table
+   point, schematic and extracted, and their ratio;
+3. per-cell wall times.
 
-``python3 -m skald.postlayout --resim-only --resim-lib lib/X.lib`` runs only
-extraction and the re-simulation check (for CI against a committed Liberty).
+``resim_check`` (one arc of a cell re-simulated from scratch against a
+Liberty, within 5 % or 2 ps) is called by CI against the committed Liberty.
 Exit 1 when any check fails.
 """
 from __future__ import annotations
@@ -35,24 +30,22 @@ import time
 from pathlib import Path
 
 from skald import liberty
-from skald.char.cells import AND2, C_ELEMENT, find_arcs
+from skald import cells as D
+from skald.char.cells import Logic, find_arcs
 from skald.char.characterize import Characterizer
+from skald.char.driver import reference_driver
 from skald.char.corners import CORNERS, Corner
 from skald.char.spice import run_ngspice, run_pool
 from skald.char.stimulus import compare_sequences, spice_sequence
-from skald.kit import kit_file
-from skald.pex import extract, parse_netlist, summary
 from skald.spec import built_corners, load_spec, loads_ff
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = "skald_c2"
-STIMULUS = ROOT / "tests" / "cases" / "c2_stimulus.txt"
+STEP_NS = 2.0          # stimulus step
 _SPEC = load_spec()
 SLEWS = list(_SPEC["tables"]["slews_ns"])       # ns, spec.toml [tables], as skald.views
 LOADS_FF = loads_ff(_SPEC)
 # the kit Liberty each built corner is compared with (spec.toml kit_liberty)
 KIT_LIBS = {n: _SPEC["corners"][n]["kit_liberty"] for n in built_corners(_SPEC)}
-KIT_AND = "sg13g2_and2_1"
 RESIM_REL, RESIM_ABS_NS = 0.05, 0.002
 
 
@@ -166,9 +159,15 @@ def resim_within(sim_ns: float, lib_ns: float) -> bool:
 _TRANSITION_OF = {"rise": "rise_transition", "fall": "fall_transition"}
 
 
-def resim_check(netlist, lib_path, run_dir, cell: str = CELL, pin: str = "A",
-                table: str = "cell_rise", index=(0, 2), corner: Corner | str | None = None,
-                logic=C_ELEMENT, extra_ports=None) -> dict:
+def resim_arc(logic: Logic) -> tuple[str, str]:
+    """The arc a cell re-simulates: its first input's first arc (rise before fall)."""
+    a = find_arcs(logic)[0]
+    return a.pin, f"cell_{a.out_dir}"
+
+
+def resim_check(netlist, lib_path, run_dir, cell: str, logic: Logic, pin: str | None = None,
+                table: str | None = None, index=(0, 2), corner: Corner | str | None = None,
+                extra_ports=None, driver="reference") -> dict:
     """Re-run one table point of one arc from scratch and compare its delay
     (``table``) and its output transition with the Liberty: each passes when
     resim_within(sim, lib).
@@ -177,6 +176,8 @@ def resim_check(netlist, lib_path, run_dir, cell: str = CELL, pin: str = "A",
     instance at the table's slew ``index_1[i]`` and load ``index_2[j]``, in
     a fresh run folder ``run_dir``.
     """
+    if pin is None or table is None:
+        pin, table = resim_arc(logic)
     lib = liberty.read_liberty(lib_path)
     if corner is None:
         corner = lib_corner(lib)
@@ -188,10 +189,11 @@ def resim_check(netlist, lib_path, run_dir, cell: str = CELL, pin: str = "A",
     i, j = index
     slew, load_pf = i1[i], i2[j]
     ch = Characterizer(netlist, cell, logic, [slew], [load_pf * 1000.0],
-                       out_dir=Path(run_dir), workers=1, extra_ports=extra_ports)
+                       out_dir=Path(run_dir), workers=1, extra_ports=extra_ports,
+                       driver=reference_driver() if driver == "reference" else driver)
     arc = next(a for a in ch.arcs if a.pin == pin and a.out_dir == out_dir)
     deck, _ = ch.arc_deck(corner, arc, slew)
-    rd = Path(run_dir) / f"resim_{pin}_{table}_{i}_{j}_{corner.name}"
+    rd = Path(run_dir) / f"resim_{cell}_{pin}_{table}_{i}_{j}_{corner.name}"
     res = run_ngspice(rd, deck)  # prepare_run_dir starts from an empty folder
     figs = []
     for tb in tables:
@@ -212,7 +214,7 @@ def resim_check(netlist, lib_path, run_dir, cell: str = CELL, pin: str = "A",
 
 
 def resim_text(r: dict) -> str:
-    head = (f"re-sim {r['arc']} at index ({r['index'][0]},{r['index'][1]}) "
+    head = (f"re-sim {r['cell']} {r['arc']} at index ({r['index'][0]},{r['index'][1]}) "
             f"(slew {r['slew_ns']:g} ns, load {r['load_pf']:g} pF, {r['corner']}, "
             f"{Path(r['lib']).name}):")
     body = [f"  {f['table']}: sim {f['sim_ns'] * 1e3:.2f} ps vs lib {f['lib_ns'] * 1e3:.2f} ps "
@@ -224,203 +226,173 @@ def resim_text(r: dict) -> str:
 # ----------------------------------------------------------------- the flow
 
 def characterize(netlist, cell, logic, out_dir, workers, corners) -> dict[str, dict]:
-    ch = Characterizer(netlist, cell, logic, SLEWS, LOADS_FF, out_dir=out_dir, workers=workers)
+    ch = Characterizer(netlist, cell, logic, SLEWS, LOADS_FF, out_dir=out_dir, workers=workers,
+                       driver=reference_driver())
     paths = ch.run([CORNERS[c] for c in corners])
     return {c: json.loads(p.read_text()) for c, p in paths.items()}
 
 
-def write_libs(data: dict[str, dict], area: float, lib_dir: Path, tag: str) -> dict[str, Path]:
-    out = {}
-    lib_dir.mkdir(parents=True, exist_ok=True)
-    for c, d in data.items():
-        p = lib_dir / f"{CELL}_{tag}_{d['corner']['lib_name']}.lib"
-        p.write_text(liberty.write_liberty([d], {CELL: area}, {}))
-        out[c] = p
-    return out
+def write_stimulus(logic: Logic, path: Path) -> Path:
+    """A stimulus file (skald.char.stimulus format) from the logic's cover walk."""
+    from skald.char.cells import cover_walk
+    walk = cover_walk(logic)
+    lines = [f"# written by skald.postlayout from the cell's logic (cover walk, {len(walk)} steps)",
+             "time_ns " + " ".join(logic.inputs)]
+    lines += [f"{k * STEP_NS:g} " + " ".join(str(b) for b in v) for k, v in enumerate(walk)]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
-def stimulus_checks(netlist, model_libs: dict[str, Path], out: Path, workers: int) -> dict:
+def missing_transitions(logic: Logic, vectors) -> list[str]:
+    """Single-input changes from reachable (inputs, state) pairs that the
+    vector sequence never takes; also any step that changes more than one
+    input, or a first vector whose state is not determined."""
+    from itertools import product
+    n = len(logic.inputs)
+    if not vectors or not logic.determined(tuple(vectors[0])):
+        return ["the first vector does not determine the output"]
+    bad, taken = [], set()
+    q = logic.next_q(tuple(vectors[0]), None)
+    for a, b in zip(vectors, vectors[1:]):
+        diff = [i for i in range(n) if a[i] != b[i]]
+        if len(diff) != 1:
+            bad.append(f"step {tuple(a)} -> {tuple(b)} changes {len(diff)} inputs")
+            continue
+        taken.add((tuple(a), q, diff[0]))
+        q = logic.next_q(tuple(b), q)
+    # every (inputs, state) pair reachable by single-input changes
+    reach, todo = set(), []
+    for v in product((0, 1), repeat=n):
+        if logic.determined(v):
+            st = (v, logic.next_q(v, None))
+            if st not in reach:
+                reach.add(st)
+                todo.append(st)
+    while todo:
+        v, q0 = todo.pop()
+        for i in range(n):
+            w = list(v)
+            w[i] ^= 1
+            st = (tuple(w), logic.next_q(tuple(w), q0))
+            if st not in reach:
+                reach.add(st)
+                todo.append(st)
+    for v, q0 in sorted(reach):
+        for i in range(n):
+            if (v, q0, i) not in taken:
+                bad.append(f"{logic.inputs[i]} never toggles from inputs {v} with {logic.output}={q0}")
+    return bad
+
+
+def stimulus_checks(netlist, cell: str, logic: Logic, model_libs: dict[str, Path], out: Path,
+                    workers: int) -> dict:
+    """The extracted netlist against the Verilog model, per corner."""
+    from skald.char.stimulus import read_stimulus
     from skald.verilog_model import icarus_sequence
+    stim = write_stimulus(logic, (out / "stimulus.txt").resolve())
+    _, steps = read_stimulus(stim)
+    gaps = missing_transitions(logic, [v for _, v in steps])
+    if gaps:
+        raise RuntimeError(f"{cell}: the stimulus {stim} misses: " + "; ".join(gaps[:5]))
 
     def job(c):
         rd = (out / "stimcheck" / c).resolve()  # icarus_sequence needs an absolute path
-        exp = icarus_sequence(model_libs[c], CELL, STIMULUS, rd / "icarus")
-        got = spice_sequence(netlist, CELL, STIMULUS, c, rd / "ngspice")
+        exp = icarus_sequence(model_libs[c], cell, stim, rd / "icarus", output=logic.output)
+        got = spice_sequence(netlist, cell, stim, c, rd / "ngspice", output=logic.output)
         ok, msg = compare_sequences(exp, got)
-        return {"ok": ok, "msg": msg, "model_lib": str(model_libs[c])}
+        return {"ok": ok, "msg": msg, "model_lib": str(model_libs[c]), "steps": len(steps)}
 
     corners = list(model_libs)
     res = run_pool([lambda c=c: job(c) for c in corners], workers)
     return dict(zip(corners, res))
 
 
-def _mid(d: dict, pin: str, table: str) -> float:
+def _mid(d: dict, pin: str, table: str) -> float | None:
     arc = next(a for a in d["arcs"] if a["related_pin"] == pin)
-    vals = arc[table]
+    vals = arc.get(table)
+    if vals is None:
+        return None
     return vals[len(d["index_1"]) // 2][len(d["index_2"]) // 2]
 
 
-def report(out: Path, sch, ext, and_sim, kit_libs, area_c2, pex_text, stim, resim,
-           times) -> str:
+def report(out: Path, results: dict, times: dict) -> str:
     mid_slew, mid_load = SLEWS[len(SLEWS) // 2], LOADS_FF[len(LOADS_FF) // 2] / 1000.0
-    L = [f"# {CELL}: extracted vs schematic delays", "",
-         f"Middle table point: input transition {mid_slew:g} ns (20-80 %), load "
-         f"{mid_load:g} pF. Delays 50 %-50 %, ps. Extraction: Magic, C mode (no extresist), "
-         "cthresh 0. sg13g2_and2_1 (kit) is interpolated bilinearly in the kit Liberty "
-         "at the same point (same thresholds: 50 % delay, 20-80 % slew, derate 1); "
-         "\"and2_1 ours\" is our characterizer on the kit's spice netlist "
-         "(its A/B->X arcs beside our A/B->Q).", ""]
-    has_and = bool(and_sim)
-    head = "| corner | arc | schematic | extracted | ext/sch | and2_1 kit lib |"
-    sep = "|---|---|---:|---:|---:|---:|"
-    if has_and:
-        head += " and2_1 ours |"
-        sep += "---:|"
-    L += [head, sep]
-    for c in sch:
-        klib = kit_libs[c]
-        for pin in ("A", "B"):
-            for edge in ("rise", "fall"):
-                tb = f"cell_{edge}"
-                s, e = _mid(sch[c], pin, tb), _mid(ext[c], pin, tb)
-                k = bilinear(*lib_table(klib, KIT_AND, pin, tb, "X"), mid_slew, mid_load)
-                row = (f"| {c} | {pin}->Q {edge} | {s * 1e3:.1f} | {e * 1e3:.1f} | {e / s:.3f} "
-                       f"| {k * 1e3:.1f} |")
-                if has_and:
-                    row += f" {_mid(and_sim[c], pin, tb) * 1e3:.1f} |"
-                L.append(row)
-    L += ["", "Input capacitance (fF, mean of rise/fall):", "",
-          "| corner | pin | schematic | extracted | and2_1 kit lib |" + (" and2_1 ours |" if has_and else ""),
-          "|---|---|---:|---:|---:|" + ("---:|" if has_and else "")]
-    for c in sch:
-        klib = kit_libs[c]
-        kc = lib_cell(klib, KIT_AND)
-        cs = _cap_scale_pf(klib)
-        for pin in ("A", "B"):
-            kp = next(p for p in kc.groups("pin") if _unq(p.args[0]) == pin)
-            row = (f"| {c} | {pin} | {sch[c]['pins'][pin]['capacitance'] * 1e3:.3f} "
-                   f"| {ext[c]['pins'][pin]['capacitance'] * 1e3:.3f} "
-                   f"| {float(_unq(kp.attr('capacitance'))) * cs * 1e3:.3f} |")
-            if has_and:
-                row += f" {and_sim[c]['pins'][pin]['capacitance'] * 1e3:.3f} |"
-            L.append(row)
-    ka = float(_unq(lib_cell(kit_libs["typ"] if "typ" in kit_libs else next(iter(kit_libs.values())),
-                             KIT_AND).attr("area")))
-    L += ["", f"Area: {CELL} {area_c2:g} um2 (LEF), sg13g2_and2_1 {ka:g} um2 (kit Liberty).", "",
-          "## Extraction", "", "```", pex_text, "```", "",
-          "## Stimulus check (extracted netlist vs Verilog model in Icarus)", ""]
-    for c, r in stim.items():
-        L.append(f"- {c}: {'PASS' if r['ok'] else 'FAIL'} ({r['msg']}; model from "
-                 f"{Path(r['model_lib']).name})")
-    L += ["", "## One arc re-simulated from scratch", "",
-          "- " + (resim_text(resim) if resim else "run by the caller (CI: against the committed Liberty)"), "",
-          "## Run times (s)", ""]
-    L += [f"- {k}: {v:.1f}" for k, v in times.items()]
+    L = ["# Logic cells: extracted against the Verilog model, and extracted beside schematic", "",
+         f"Stimulus: every single-input change from every reachable state, {STEP_NS:g} ns a step, "
+         "0.05 ns edges, 8 fF load, output sampled at 80 % of each step; ngspice on the "
+         "Magic-extracted netlist (C mode) against Icarus on the model built from the Liberty.", "",
+         "| cell | corner | steps | extracted = model |", "|---|---|---:|---|"]
+    for cell, r in results.items():
+        for c, s in r["stimulus"].items():
+            L.append(f"| {cell} | {c} | {s['steps']} | {'PASS' if s['ok'] else 'FAIL: ' + s['msg']} |")
+    L += ["", f"Delays at the middle table point: input transition {mid_slew:g} ns (20-80 %), load "
+          f"{mid_load:g} pF, 50 %-50 %, ps.", "",
+          "| cell | corner | arc | schematic | extracted | ext/sch |", "|---|---|---|---:|---:|---:|"]
+    for cell, r in results.items():
+        for c in r["sch"]:
+            sch, ext = r["sch"][c], r["ext"][c]
+            for arc in ext["arcs"]:
+                for edge in ("rise", "fall"):
+                    tb = f"cell_{edge}"
+                    e = _mid(ext, arc["related_pin"], tb)
+                    sv = _mid(sch, arc["related_pin"], tb)
+                    if e is None or sv is None:
+                        continue
+                    L.append(f"| {cell} | {c} | {arc['related_pin']}->{arc['pin']} {edge} | "
+                             f"{sv * 1e3:.1f} | {e * 1e3:.1f} | {e / sv:.3f} |")
+    L += ["", "## Wall times (s)", ""] + [f"- {k}: {v:.1f}" for k, v in times.items()]
     text = "\n".join(L) + "\n"
-    (out / f"{CELL}_delays.md").write_text(text)
+    (out / "postlayout.md").write_text(text)
     return text
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m skald.postlayout", description=__doc__.split("\n")[0])
+    ap.add_argument("--views", default=str(ROOT / "build"),
+                    help="views folder (python3 -m skald.views): cells/, char/")
     ap.add_argument("--out", default="build/post")
-    ap.add_argument("--cells", default=str(ROOT / "build" / "cells"),
-                    help="folder with <cell>/<cell>.gds and .spice (python3 -m skald.build)")
     ap.add_argument("--workers", type=int, default=2)
-    ap.add_argument("--corners", default="typ,slow")
-    ap.add_argument("--no-and2", action="store_true", help="skip our characterization of and2_1")
+    ap.add_argument("--corners", default=",".join(built_corners(_SPEC)))
+    ap.add_argument("--cells", nargs="*", help="only these cells (default: every logic cell)")
     ap.add_argument("--model-lib", action="append", default=[], metavar="CORNER=LIB",
-                    help="Liberty for the Verilog model of the stimulus check at CORNER")
-    ap.add_argument("--resim-lib", help="Liberty to check the re-simulated arc against "
-                    "(default: the typ Liberty of the extracted netlist)")
-    ap.add_argument("--resim-netlist", help="netlist to re-simulate (default: the extracted one)")
-    ap.add_argument("--resim-only", action="store_true", help="extraction + re-sim check only")
-    ap.add_argument("--no-resim", action="store_true",
-                    help="leave the re-sim check to the caller (CI runs it against the committed Liberty)")
-    ap.add_argument("--ext-char", help="folder with <corner>.json of the extracted netlist already "
-                    "characterized (skald.views writes <out>/char/<cell>); its <cell>_pex.spice "
-                    "beside the GDS is then used, not extracted again")
+                    help="Liberty for the Verilog model at CORNER (default: the views' Liberty)")
     a = ap.parse_args(argv)
-    out = Path(a.out)
+    out, views = Path(a.out), Path(a.views)
     out.mkdir(parents=True, exist_ok=True)
     corners = a.corners.split(",")
-    cdir = Path(a.cells) / CELL
-    times = {}
-    t_all = t0 = time.monotonic()
-    if a.ext_char:
-        pex_sp = cdir / f"{CELL}_pex.spice"
-        net = parse_netlist(pex_sp.read_text(), CELL)
-    else:
-        pex_sp = out / f"{CELL}_pex.spice"
-        net = extract(cdir / f"{CELL}.gds", CELL, pex_sp, run_root=out / "pex")
-    pex_text = summary(net)
-    print(pex_text)
-    times["extraction"] = time.monotonic() - t0
-    if len(net.devices) != 8 or not net.nonzero_caps:
-        print(f"FAIL: extraction gave {len(net.devices)} devices, {len(net.nonzero_caps)} caps")
-        return 1
-    resim_net = Path(a.resim_netlist) if a.resim_netlist else pex_sp
-
-    if a.resim_only:
-        if not a.resim_lib:
-            ap.error("--resim-only needs --resim-lib")
-        r = resim_check(resim_net, a.resim_lib, out / "resim")
-        print(resim_text(r))
-        return 0 if r["ok"] else 1
-
-    t0 = time.monotonic()
-    area = lef_area(CELL, Path(a.cells).parent / "lef" / "skald.lef")
-    if a.ext_char:
-        ext = {c: json.loads((Path(a.ext_char) / f"{c}.json").read_text()) for c in corners}
-    else:
-        ext = characterize(pex_sp, CELL, C_ELEMENT, out / "char" / "extracted", a.workers, corners)
-    times["characterize extracted"] = time.monotonic() - t0
-    t0 = time.monotonic()
-    sch = characterize(cdir / f"{CELL}.spice", CELL, C_ELEMENT, out / "char" / "schematic",
-                       a.workers, corners)
-    times["characterize schematic"] = time.monotonic() - t0
-    and_sim = {}
-    if not a.no_and2:
-        t0 = time.monotonic()
-        kit_sp = kit_file("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-        and_sim = characterize(kit_sp, KIT_AND, AND2, out / "char" / "kit", a.workers, corners)
-        times["characterize sg13g2_and2_1"] = time.monotonic() - t0
-    ext_libs = write_libs(ext, area, out / "lib", "extracted")
-    sch_libs = write_libs(sch, area, out / "lib", "schematic")
-
-    t0 = time.monotonic()
-    model_libs = dict(sch_libs)
+    model_libs = {c: views / "lib" / f"{CORNERS[c].lib_name}.lib" for c in corners}
     model_libs.update({k: Path(v) for k, v in (m.split("=", 1) for m in a.model_lib)})
-    stim = stimulus_checks(pex_sp, model_libs, out, a.workers)
-    for c, r in stim.items():
-        print(f"stimulus check (extracted, {c}): {'PASS' if r['ok'] else 'FAIL'}: {r['msg']}")
-    times["stimulus checks"] = time.monotonic() - t0
-
-    r = None
-    if not a.no_resim:
+    defs = [c for c in D.by_class(D.library(), "logic") if not a.cells or c.name in a.cells]
+    times, results, ok = {}, {}, True
+    for cd in defs:
+        cell, logic = cd.name, cd.logic()
+        cdir = views / "cells" / cell
         t0 = time.monotonic()
-        rlib = Path(a.resim_lib) if a.resim_lib else ext_libs.get("typ", next(iter(ext_libs.values())))
-        r = resim_check(resim_net, rlib, out / "resim")
-        print(resim_text(r))
-        times["re-sim check"] = time.monotonic() - t0
-
-    kit_libs = {c: liberty.read_liberty(kit_file("libs.ref", "sg13g2_stdcell", "lib", KIT_LIBS[c]))
-                for c in corners}
-    times["total"] = time.monotonic() - t_all
-    text = report(out, sch, ext, and_sim, kit_libs, area, pex_text, stim, r, times)
+        stim = stimulus_checks(cdir / f"{cell}_pex.spice", cell, logic, model_libs, out / cell, a.workers)
+        for c, r in stim.items():
+            print(f"stimulus check {cell} (extracted, {c}, {r['steps']} steps): "
+                  f"{'PASS' if r['ok'] else 'FAIL'}: {r['msg']}")
+            ok = ok and r["ok"]
+        times[f"{cell} stimulus checks"] = time.monotonic() - t0
+        t0 = time.monotonic()
+        sch = characterize(cdir / f"{cell}.spice", cell, logic, out / "char", a.workers, corners)
+        ext = {c: json.loads((views / "char" / cell / f"{c}.json").read_text()) for c in corners}
+        times[f"{cell} schematic characterization"] = time.monotonic() - t0
+        results[cell] = {"stimulus": stim, "sch": sch, "ext": ext}
+    text = report(out, results, times)
     print(text)
     (out / "postlayout.json").write_text(json.dumps(
-        {"stimulus": stim, "resim": r, "times_s": times}, indent=1) + "\n")
-    ok = all(x["ok"] for x in stim.values()) and (r is None or r["ok"])
-    print("postlayout:", "PASS" if ok else "FAIL")
-    return 0 if ok else 1
+        {c: {"stimulus": r["stimulus"]} for c, r in results.items()} | {"times_s": times}, indent=1) + "\n")
+    print("postlayout:", "PASS" if ok and defs else "FAIL")
+    return 0 if ok and defs else 1
 
 
 def _cli(argv=None) -> int:
     from skald.kit import NoKit
     try:
         return main(argv)
-    except NoKit as e:
+    except (NoKit, D.DefError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
 

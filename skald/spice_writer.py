@@ -6,7 +6,7 @@ description objects below and writes netlists with this module; it also
 dumps the description as a JSON snapshot, hdl/cells.json.  Without the venv,
 this module writes the very same netlists from that snapshot:
 
-    python3 -m skald.spice_writer --cell skald_c2 --fmt cdl -o build/skald_c2.cdl
+    python3 -m skald.spice_writer --cell skald_c2_1 --fmt cdl -o build/skald_c2_1.cdl
 
 Formats
   cdl    M-device lines (``MMPA d g s b sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1``)

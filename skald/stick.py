@@ -68,6 +68,9 @@ class Stick:
     row_lines: dict[str, int] = field(default_factory=dict)
     ports_line: int = 1
     sites: int | None = None          # fixed width in sites (required without a grid)
+    sites_line: int = 1
+    tap: bool = False                 # 'tap': a tap cell (ties drawn by the generator)
+    tap_line: int = 0
 
     @property
     def ncols(self) -> int:
@@ -77,6 +80,11 @@ class Stick:
         if isinstance(tok_or_line, Tok):
             raise StickError(self.path, tok_or_line.line, tok_or_line.col, msg)
         raise StickError(self.path, tok_or_line, col, msg)
+
+    def device(self, c: int, side: str) -> bool:
+        """Whether gate column c has a transistor on strip side ('P' or 'N')."""
+        row = self.prow if side == "P" else self.nrow
+        return self.kinds[c] == "g" and row[c].text != "."
 
     def gate_net(self, c: int) -> str | None:
         for row in (self.prow, self.nrow):
@@ -127,7 +135,13 @@ def parse(path: str | Path) -> Stick:
             elif head == "sites":
                 if len(toks) != 2 or not toks[1].text.isdigit() or int(toks[1].text) < 1:
                     st.err(toks[0], "expected 'sites N' with N a positive whole number")
-                st.sites = int(toks[1].text)
+                st.sites, st.sites_line = int(toks[1].text), lineno
+            elif head == "tap":
+                if len(toks) != 1:
+                    st.err(toks[1], "'tap' takes no arguments")
+                if st.tap:
+                    st.err(toks[0], f"'tap' given twice (first on line {st.tap_line})")
+                st.tap, st.tap_line = True, lineno
             elif head == "pin":
                 _parse_pin(st, toks)
             elif head == "grid":
@@ -135,7 +149,7 @@ def parse(path: str | Path) -> Stick:
                     st.err(toks[1], "'grid' takes no arguments")
                 in_grid = True
             else:
-                st.err(toks[0], f"unknown keyword {head!r} (cell, ports, sites, pin, grid)")
+                st.err(toks[0], f"unknown keyword {head!r} (cell, ports, sites, tap, pin, grid)")
             continue
         # ---- grid rows ----
         if head == "end":
@@ -178,13 +192,24 @@ def parse(path: str | Path) -> Stick:
         raise StickError(path, lineno, 1, "grid not closed with 'end'")
     if not st.cell:
         raise StickError(path, 1, 1, "no 'cell NAME' line")
+    if st.tap and st.kinds:
+        raise StickError(path, st.tap_line, 1, "'tap' is for a cell without a grid (the generator "
+                                               "draws the ties): remove the grid or the 'tap' line")
     if not st.kinds:
         if st.sites is None:
             raise StickError(path, 1, 1, "no grid with a 'kind' row (a cell without devices needs 'sites N')")
         if st.pins:
-            raise StickError(path, st.pins[0].line, 1, "a cell without a grid cannot have signal pins")
+            what = "a tap cell" if st.tap else "a cell without a grid"
+            raise StickError(path, st.pins[0].line, 1, f"{what} cannot have signal pins")
         if not st.ports:
             st.ports = list(RAILS)
+        if sorted(st.ports) != sorted(RAILS):
+            raise StickError(path, st.ports_line, 1, f"a cell without a grid has the ports "
+                                                     f"{' and '.join(RAILS)} only, got {' '.join(st.ports)}")
+        from .template import TAP_SITES
+        if st.tap and st.sites < TAP_SITES:
+            raise StickError(path, st.sites_line, 1, f"a tap cell is at least {TAP_SITES} sites wide, so "
+                                                     f"that two taps abut (docs/template.md), got {st.sites}")
         return st
     for name in ("P", "N", "wp", "wn", "l"):
         if name not in st.row_lines:
@@ -292,12 +317,29 @@ def _check_diffusion(st: Stick):
                 st.err(st.nrow[c], f"gate column carries {p} on P and {n} on N: one poly, one net")
             if p == "." and n == ".":
                 st.err(st.prow[c], "gate column with no gate on either strip")
-    # gates with a missing side: the strip is still continuous, which would make a
-    # transistor anyway -- refuse
+    # a gate with a device on one strip only: the other strip is broken under the
+    # poly, so the diffusion there ends at the two neighbouring d columns, and each
+    # of them must be contacted and still have a device on its other side
     for c, kind in enumerate(st.kinds):
-        if kind == "g" and (st.prow[c].text == "." or st.nrow[c].text == "."):
-            st.err(st.prow[c] if st.prow[c].text == "." else st.nrow[c],
-                   "poly crosses both strips: give the gate on both P and N")
+        if kind != "g":
+            continue
+        for row, side in ((st.prow, "P"), (st.nrow, "N")):
+            if row[c].text != ".":
+                continue
+            gate = st.gate_net(c)
+            for d in (c - 1, c + 1):
+                t = row[d]
+                if t.text == "-":
+                    st.err(t, f"the {side} strip ends here (gate {gate} has no device on {side}): "
+                              f"this d column needs a contact, not '-'")
+    for c, kind in enumerate(st.kinds):
+        if kind != "d":
+            continue
+        for side in ("P", "N"):
+            if not any(st.device(g, side) for g in (c - 1, c + 1) if 0 <= g < st.ncols):
+                st.err((st.prow if side == "P" else st.nrow)[c],
+                       f"diffusion with no device on the {side} strip: no gate beside this "
+                       f"column has a device on {side}")
 
 
 def _check_routing(st: Stick):

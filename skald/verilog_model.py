@@ -17,7 +17,7 @@ CLI::
 
     python3 -m skald.verilog_model --lib lib/skald_typ_1p20V_25C.lib -o verilog/skald.v
     python3 -m skald.verilog_model --lib L.lib --expected tests/cases/c2_stimulus.txt \
-        --cell skald_c2        # print the Icarus (time, Q) sequence
+        --cell skald_c2_1        # print the Icarus (time, Q) sequence
 """
 from __future__ import annotations
 
@@ -58,7 +58,8 @@ def _unq(s: str) -> str:
 
 def _function_to_verilog(f: str) -> str:
     f = _unq(f).replace("!", "~").replace("*", "&").replace("+", "|")
-    return f
+    # constants (a tie's "1" / "0") as one-bit literals
+    return re.sub(r"(?<![\w'])([01])(?![\w'])", r"1'b\1", f)
 
 
 def _statetable_rows(st: Group):

@@ -21,14 +21,15 @@ import time
 from pathlib import Path
 
 from . import build as B
+from . import cells as D
 from . import liberty
-from .char.cells import KINDS
-from .char.characterize import Characterizer
+from .char.characterize import Characterizer, tie_characterize
+from .char.driver import reference_driver
 from .char.corners import CORNERS
 from .lef import parse_lef
 from .pex import extract
 from .spec import built_corners, load_spec, loads_ff
-from .stick import StickError, parse
+from .stick import StickError
 from .verilog_model import library_models
 
 ROOT = B.ROOT
@@ -36,8 +37,6 @@ _SPEC = load_spec()
 CORNER_NAMES = tuple(built_corners(_SPEC))       # spec.toml corners with built = true
 SLEWS = list(_SPEC["tables"]["slews_ns"])        # ns (20-80 %), spec.toml [tables]
 LOADS_FF = loads_ff(_SPEC)                       # fF, spec.toml [tables] loads_pf
-# logic kind of each cell with devices (skald.char.cells.KINDS)
-KIND = {"skald_c2": "c_element"}
 
 
 def lib_name(corner: str) -> str:
@@ -49,41 +48,45 @@ def areas(lef: Path) -> dict[str, float]:
     return {name: round(v["size"][0] * v["size"][1], 6) for name, v in m.items()}
 
 
-def logic_cells(cells) -> list[str]:
-    return [c for c in cells if parse(B.stick_path(c)).kinds]
-
-
 def build_views(out: Path, workers: int, log=print) -> dict:
+    """Every view of every cell; times per step and per cell in the result."""
     t = {}
     t0 = time.monotonic()
-    cells = B.all_cells()
-    for c in cells:
+    defs = D.library()
+    names = [c.name for c in defs]
+    for c in names:
         B.build_cell(c, out)
-    B.build_library(cells, out)
+    B.build_library(names, out)
     t["layout, netlists, LEF"] = time.monotonic() - t0
     area = areas(out / "lef" / "skald.lef")
     chars: dict[str, dict] = {c: {} for c in CORNER_NAMES}
-    for c in logic_cells(cells):
-        if c not in KIND:
-            raise SystemExit(f"error: no characterization kind for {c}; add it to skald/views.py KIND")
+    corners = [CORNERS[k] for k in CORNER_NAMES]
+    for cd in D.by_class(defs, "logic", "tie"):
+        c = cd.name
         t0 = time.monotonic()
         d = out / "cells" / c
         net = extract(d / f"{c}.gds", c, d / f"{c}_pex.spice", run_root=out / "pex")
         log(f"{c}: extracted {len(net.devices)} devices, {len(net.nonzero_caps)} caps")
         t[f"extract {c}"] = time.monotonic() - t0
         t0 = time.monotonic()
-        ch = Characterizer(d / f"{c}_pex.spice", c, KINDS[KIND[c]], SLEWS, LOADS_FF,
-                           out_dir=out / "char", workers=workers)
-        paths = ch.run([CORNERS[k] for k in CORNER_NAMES])
-        for k, p in paths.items():
-            chars[k][c] = json.loads(Path(p).read_text())
+        if cd.cls == "tie":
+            for k in corners:
+                chars[k.name][c] = tie_characterize(d / f"{c}_pex.spice", c, cd.outputs[0], cd.tie_level,
+                                                    k, out / "char", LOADS_FF[-1] / 1000.0)
+        else:
+            ch = Characterizer(d / f"{c}_pex.spice", c, cd.logic(), SLEWS, LOADS_FF,
+                               out_dir=out / "char", workers=workers, driver=reference_driver())
+            paths = ch.run(corners)
+            for k, p in paths.items():
+                chars[k][c] = json.loads(Path(p).read_text())
         t[f"characterize {c}"] = time.monotonic() - t0
-    fills = {c: area[c] for c in cells if c not in KIND}
+    physical = {cd.name: cd.cls for cd in D.by_class(defs, "tap", "fill")}
+    fills = {c: area[c] for c in physical}
     (out / "lib").mkdir(parents=True, exist_ok=True)
     libs = {}
     for k in CORNER_NAMES:
         text = liberty.write_liberty(list(chars[k].values()), {c: area[c] for c in chars[k]}, fills,
-                                     corner=CORNERS[k].as_dict())
+                                     corner=CORNERS[k].as_dict(), physical=physical)
         p = out / "lib" / f"{lib_name(k)}.lib"
         p.write_text(text)
         libs[k] = p
@@ -118,7 +121,7 @@ def main(argv=None):
         return 0
     try:
         r = build_views(out, a.workers)
-    except StickError as e:
+    except (StickError, D.DefError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     for k, v in r["times"].items():

@@ -102,7 +102,7 @@ def test_generator_frame_passes(sites):
 
 def test_real_cells_pass(tmp_path):
     ly = new_layout()
-    for name in ("skald_c2", "skald_fill_1"):
+    for name in ("skald_c2_1", "skald_fill_1"):
         c, _ = build(parse(ROOT / "cells" / f"{name}.stick"), ly)
         assert cage.check_cell(ly, c) == [], name
 

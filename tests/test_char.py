@@ -1,5 +1,5 @@
 """Tests of the characterizer, Liberty writer/compare, Verilog model and the
-stimulus checks, on the skald_c2 schematic fixture (ngspice, OpenSTA, Icarus).
+stimulus checks, on the skald_c2_1 schematic fixture (ngspice, OpenSTA, Icarus).
 
 The characterization (2 corners, 3x3 tables) runs once per session; its wall
 time is printed and must stay under CHAR_TIME_LIMIT_S.
@@ -58,17 +58,17 @@ EXPECTED_Q = [
 @pytest.fixture(scope="session")
 def build(tmp_path_factory):
     out = tmp_path_factory.mktemp("char")
-    ch = Characterizer(FIXTURE, "skald_c2", C_ELEMENT, [0.02, 0.08, 0.32], [2, 8, 32],
+    ch = Characterizer(FIXTURE, "skald_c2_1", C_ELEMENT, [0.02, 0.08, 0.32], [2, 8, 32],
                        out_dir=out, workers=WORKERS)
     t0 = time.monotonic()
     paths = ch.run([CORNERS["typ"], CORNERS["slow"]])
     secs = time.monotonic() - t0
-    print(f"\ncharacterization of skald_c2, 2 corners, 3x3: {secs:.1f} s with {WORKERS} workers")
+    print(f"\ncharacterization of skald_c2_1, 2 corners, 3x3: {secs:.1f} s with {WORKERS} workers")
     libs = {}
     for c, p in paths.items():
         d = json.loads(p.read_text())
         lib = out / f"{d['corner']['lib_name']}.lib"
-        lib.write_text(liberty.write_liberty([d], {"skald_c2": AREA_C2},
+        lib.write_text(liberty.write_liberty([d], {"skald_c2_1": AREA_C2},
                                              {"skald_fill_1": AREA_FILL1}))
         libs[c] = lib
     return {"dir": out, "json": paths, "libs": libs, "seconds": secs}
@@ -149,7 +149,7 @@ def test_liberty_compare_equal_and_halved_delay(build, tmp_path):
     badlib.write_text(bad)
     diffs = liberty.compare_files(badlib, lib)
     assert len(diffs) == 1, diffs
-    assert "cell(skald_c2)/pin(Q)/timing[related_pin=A" in diffs[0]
+    assert "cell(skald_c2_1)/pin(Q)/timing[related_pin=A" in diffs[0]
     assert "cell_rise(skald_delay_3x3)/values[1][1]" in diffs[0]
     r = subprocess.run([sys.executable, "-m", "skald.liberty", "compare", str(badlib), str(lib)],
                        capture_output=True, text=True, cwd=ROOT)
@@ -183,7 +183,7 @@ def test_liberty_has_statetable_fill_and_power(build):
     lib = liberty.read_liberty(build["libs"]["slow"])
     assert lib.args == ["skald_slow_1p08V_125C"]
     cells = {c.args[0]: c for c in lib.groups("cell")}
-    c2 = cells["skald_c2"]
+    c2 = cells["skald_c2_1"]
     assert float(c2.attr("area")) == pytest.approx(19.3536)
     assert c2.groups("statetable")[0].args == ['A B', 'IQ']
     assert [p.args[0] for p in c2.groups("pg_pin")] == ["VDD", "VSS"]
@@ -197,9 +197,9 @@ STA_NETLIST = """module top (a, b, c, q, r);
   input a, b, c;
   output q, r;
   wire n1;
-  skald_c2 u1 (.A(a), .B(b), .Q(n1));
-  skald_c2 u2 (.A(n1), .B(c), .Q(q));
-  skald_c2 u3 (.A(a), .B(c), .Q(r));
+  skald_c2_1 u1 (.A(a), .B(b), .Q(n1));
+  skald_c2_1 u2 (.A(n1), .B(c), .Q(q));
+  skald_c2_1 u3 (.A(a), .B(c), .Q(r));
   skald_fill_1 f1 ();
 endmodule
 """
@@ -225,7 +225,7 @@ report_checks -rise_from [get_ports a] -to [get_ports r] -digits 5
     log = r.stdout + r.stderr
     assert r.returncode == 0, log
     assert not re.search(r"warning|error", log, re.I), log
-    assert "u1/Q (skald_c2)" in log and "u2/Q (skald_c2)" in log, log
+    assert "u1/Q (skald_c2_1)" in log and "u2/Q (skald_c2_1)" in log, log
     assert "slack (MET)" in log
     # a -> u3 -> r, input slew 0.08 ns and load 0.008 pF: exactly the middle
     # table entry of the A->Q cell_rise
@@ -249,7 +249,7 @@ def models(build):
 
 
 def test_icarus_sequence_equals_hand_written(models, tmp_path):
-    seq = icarus_sequence(models["typ"], "skald_c2", STIMULUS, tmp_path / "iv")
+    seq = icarus_sequence(models["typ"], "skald_c2_1", STIMULUS, tmp_path / "iv")
     assert seq == EXPECTED_Q
 
 
@@ -261,7 +261,7 @@ def test_model_delays_from_liberty(models, build, tmp_path):
     assert f"(A => Q) = ({rise:.3f}, {fall:.3f});" in text
     tb = tmp_path / "tb.v"
     tb.write_text("""`timescale 1ns/1ps
-module tb; reg A, B; wire Q; skald_c2 d (.A(A), .B(B), .Q(Q));
+module tb; reg A, B; wire Q; skald_c2_1 d (.A(A), .B(B), .Q(Q));
 initial begin A = 0; B = 0; #5 B = 1; #5 A = 1; #5 B = 0; #5 A = 0; #5 $finish; end
 always @(Q) $display("%0.3f %b", $realtime, Q);
 endmodule
@@ -287,21 +287,21 @@ def test_models_compile_with_power_pins(models, tmp_path):
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_ngspice_matches_model(models, tmp_path, corner):
-    exp = icarus_sequence(models[corner], "skald_c2", STIMULUS, tmp_path / "iv")
-    got = spice_sequence(FIXTURE, "skald_c2", STIMULUS, corner, tmp_path / "sp")
+    exp = icarus_sequence(models[corner], "skald_c2_1", STIMULUS, tmp_path / "iv")
+    got = spice_sequence(FIXTURE, "skald_c2_1", STIMULUS, corner, tmp_path / "sp")
     ok, msg = compare_sequences(exp, got)
     assert ok, msg
 
 
 def test_port_order_taken_from_subckt_line(models, tmp_path):
     """Same cell with ports in another order (as Magic writes them) still matches."""
-    text = FIXTURE.read_text().replace(".subckt skald_c2 A B Q VDD VSS",
-                                       ".subckt skald_c2 VSS Q B VDD A")
+    text = FIXTURE.read_text().replace(".subckt skald_c2_1 A B Q VDD VSS",
+                                       ".subckt skald_c2_1 VSS Q B VDD A")
     net = tmp_path / "permuted.spice"
     net.write_text(text)
-    assert subckt_ports(net, "skald_c2") == ["VSS", "Q", "B", "VDD", "A"]
-    exp = icarus_sequence(models["typ"], "skald_c2", STIMULUS, tmp_path / "iv")
-    got = spice_sequence(net, "skald_c2", STIMULUS, "typ", tmp_path / "sp")
+    assert subckt_ports(net, "skald_c2_1") == ["VSS", "Q", "B", "VDD", "A"]
+    exp = icarus_sequence(models["typ"], "skald_c2_1", STIMULUS, tmp_path / "iv")
+    got = spice_sequence(net, "skald_c2_1", STIMULUS, "typ", tmp_path / "sp")
     assert compare_sequences(exp, got)[0]
 
 

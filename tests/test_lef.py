@@ -121,15 +121,15 @@ def test_pin_clearance_from_template():
 
 def test_real_c2(tmp_path):
     ly = new_layout()
-    c, _ = build(parse(ROOT / "cells" / "skald_c2.stick"), ly)
+    c, _ = build(parse(ROOT / "cells" / "skald_c2_1.stick"), ly)
     gds = tmp_path / "c2.gds"
     ly.write(str(gds))
     lef = tmp_path / "c2.lef"
-    st = parse(ROOT / "cells" / "skald_c2.stick")
+    st = parse(ROOT / "cells" / "skald_c2_1.stick")
     dirs = {p.name: p.direction for p in st.pins} | {"VDD": "inout", "VSS": "inout"}
     L.write_lef(lef, [L.macro_text(ly, c, dirs)])
     assert L.check_lef(lef, gds) == []
-    m = L.parse_lef(lef.read_text())["skald_c2"]
+    m = L.parse_lef(lef.read_text())["skald_c2_1"]
     b = region(m["pins"]["B"]["Metal2"]).bbox()
     assert b.width() == T.M2_WIRE and b.right == 4320 - T.SITE_W + T.M2_WIRE // 2
 

@@ -22,7 +22,7 @@ VENV_PY = ROOT / ".venv-hdl" / "bin" / "python"
 NETLIST = ROOT / "hdl" / "netlist.py"
 CELLS_JSON = ROOT / "hdl" / "cells.json"
 
-# skald_c2 as specified: name -> (d, g, s, b, model, w, l)
+# skald_c2_1 as specified: name -> (d, g, s, b, model, w, l)
 C2_EXPECTED = {
     "MPA": ("p1", "A", "VDD", "VDD", "sg13_lv_pmos", "1.5", "0.13"),
     "MPB": ("xn", "B", "p1", "VDD", "sg13_lv_pmos", "1.5", "0.13"),
@@ -73,8 +73,8 @@ def lib():
 
 # -- the CDL --------------------------------------------------------------------
 def test_c2_cdl_has_eight_m_lines(lib):
-    cdl = sw.render(lib.get("skald_c2"), "cdl")
-    assert ".SUBCKT skald_c2 A B Q VDD VSS" in cdl.splitlines()
+    cdl = sw.render(lib.get("skald_c2_1"), "cdl")
+    assert ".SUBCKT skald_c2_1 A B Q VDD VSS" in cdl.splitlines()
     body = [l for l in cdl.splitlines() if l and not l.startswith("*") and not l.startswith(".")]
     assert len(body) == 8 and all(l.startswith("M") for l in body), body
     devs = parse_devices(cdl, "M")
@@ -86,7 +86,7 @@ def test_c2_cdl_has_eight_m_lines(lib):
 
 
 def test_c2_spice_uses_x_lines(lib):
-    sp = sw.render(lib.get("skald_c2"), "spice")
+    sp = sw.render(lib.get("skald_c2_1"), "spice")
     devs = parse_devices(sp, "X")
     assert len(devs) == 8
     for name, (d, g, s, b, model, w, l) in C2_EXPECTED.items():
@@ -110,7 +110,7 @@ def test_cells_json_is_current():
 
 @needs_venv
 @pytest.mark.parametrize("fmt", ["cdl", "spice"])
-@pytest.mark.parametrize("cell", ["skald_c2", "skald_fill_1"])
+@pytest.mark.parametrize("cell", ["skald_c2_1", "skald_fill_1"])
 def test_fallback_equals_venv(cell, fmt):
     a = run(VENV_PY, NETLIST, "--cell", cell, "--fmt", fmt)
     b = fallback("--cell", cell, "--fmt", fmt)
@@ -122,7 +122,7 @@ def test_fallback_equals_venv(cell, fmt):
 @needs_venv
 def test_hdl21_native_netlist_same_connectivity(lib):
     """h.netlist's own X-lines agree with ours on devices, pins and sizes."""
-    r = run(VENV_PY, NETLIST, "--cell", "skald_c2", "--fmt", "hdl21")
+    r = run(VENV_PY, NETLIST, "--cell", "skald_c2_1", "--fmt", "hdl21")
     assert r.returncode == 0, r.stderr
     # join "+ " continuation lines
     flat = re.sub(r"\n\+", " ", r.stdout)
@@ -138,7 +138,7 @@ def test_hdl21_native_netlist_same_connectivity(lib):
 # -- errors ---------------------------------------------------------------------
 def _check_unknown(r, out):
     assert r.returncode == 2
-    assert "nope" in r.stderr and "skald_c2" in r.stderr and "skald_fill_1" in r.stderr
+    assert "nope" in r.stderr and "skald_c2_1" in r.stderr and "skald_fill_1" in r.stderr
     assert not out.exists()
     assert not list(out.parent.glob("*.tmp"))
 
@@ -158,7 +158,7 @@ def test_unknown_cell_netlist_py(tmp_path):
 def test_unknown_cell_api(lib):
     with pytest.raises(sw.UnknownCellError) as e:
         lib.get("nope")
-    assert "skald_c2" in str(e.value)
+    assert "skald_c2_1" in str(e.value)
 
 
 def test_atomic_write_keeps_old_file_on_error(tmp_path, monkeypatch):
@@ -175,11 +175,11 @@ def test_atomic_write_keeps_old_file_on_error(tmp_path, monkeypatch):
     assert [p.name for p in tmp_path.iterdir()] == ["a.cdl"]
 
 
-# -- ngspice: skald_c2 behaves as a C-element (typical, 1.2 V, 25 C) ---------------
+# -- ngspice: skald_c2_1 behaves as a C-element (typical, 1.2 V, 25 C) ---------------
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 SPICEINIT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
-BENCH = """* skald_c2 C-element bench
+BENCH = """* skald_c2_1 C-element bench
 .lib cornerMOSlv.lib mos_tt
 .include c2.spice
 .temp 25
@@ -188,7 +188,7 @@ VSS vss 0 0
 * A B per 2 ns slot: 00 10 11 01 00 01 11 10
 VA a 0 PWL(0 0 2n 0 2.05n 1.2 6n 1.2 6.05n 0 12n 0 12.05n 1.2)
 VB b 0 PWL(0 0 4n 0 4.05n 1.2 8n 1.2 8.05n 0 10n 0 10.05n 1.2 14n 1.2 14.05n 0)
-X1 a b q vdd vss skald_c2
+X1 a b q vdd vss skald_c2_1
 CL q 0 5f
 .tran 5p 16n
 .control
@@ -205,7 +205,7 @@ def test_c2_simulates_as_c_element(lib, tmp_path):
     assert SPICEINIT.exists(), f"nokit: {SPICEINIT} not found (PDK_ROOT)"
     assert shutil.which("ngspice"), "ngspice not on PATH"
     (tmp_path / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
-    (tmp_path / "c2.spice").write_text(sw.render(lib.get("skald_c2"), "spice"))
+    (tmp_path / "c2.spice").write_text(sw.render(lib.get("skald_c2_1"), "spice"))
     meas = "\n".join(f"meas tran q{i} find v(q) at={2 * i + 1.8}n" for i in range(8))
     (tmp_path / "tb.cir").write_text(BENCH.format(meas=meas))
     env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")

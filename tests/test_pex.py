@@ -1,11 +1,11 @@
 """Tests of the Magic extraction (skald.pex) and the post-layout checks
-(skald.postlayout) of skald_c2: device and cap counts, the 'nokit' error,
+(skald.postlayout) of skald_c2_1: device and cap counts, the 'nokit' error,
 the stimulus check of the extracted netlist against the Verilog model at typ
 and slow, and the one-arc re-simulation check (passes on the true Liberty,
 flags a copy whose A->Q cell_rise values are halved).
 
 The cell is built from source into a temporary folder (python3 -m
-skald.build --out TMP skald_c2); the extracted netlist is characterized once
+skald.build --out TMP skald_c2_1); the extracted netlist is characterized once
 per session (2 corners, 3x3, 2 workers).
 """
 from __future__ import annotations
@@ -17,14 +17,25 @@ from pathlib import Path
 
 import pytest
 
-from skald import liberty, pex
+from skald import cells, liberty, pex
 from skald.kit import NoKit
-from skald.postlayout import (CELL, LOADS_FF, SLEWS, bilinear, characterize, lef_area,
-                              resim_check, stimulus_checks, write_libs)
-from skald.char.cells import C_ELEMENT
+from skald.postlayout import (LOADS_FF, SLEWS, bilinear, characterize, lef_area, missing_transitions,
+                              resim_check, stimulus_checks)
 
 ROOT = Path(__file__).resolve().parent.parent
 WORKERS = 2
+CELL = "skald_c2_1"
+LOGIC = cells.load(CELL).logic()
+
+
+def write_libs(data: dict, area: float, lib_dir: Path, tag: str) -> dict:
+    out = {}
+    lib_dir.mkdir(parents=True, exist_ok=True)
+    for c, d in data.items():
+        p = lib_dir / f"{CELL}_{tag}_{d['corner']['lib_name']}.lib"
+        p.write_text(liberty.write_liberty([d], {CELL: area}, {}))
+        out[c] = p
+    return out
 
 
 @pytest.fixture(scope="session")
@@ -49,7 +60,7 @@ def extracted(built, tmp_path_factory):
 @pytest.fixture(scope="session")
 def ext_libs(extracted, built):
     wd = extracted["dir"]
-    data = characterize(extracted["spice"], CELL, C_ELEMENT, wd / "char", WORKERS,
+    data = characterize(extracted["spice"], CELL, LOGIC, wd / "char", WORKERS,
                         ["typ", "slow"])
     area = lef_area(CELL, built / "lef" / "skald.lef")
     return write_libs(data, area, wd / "lib", "extracted")
@@ -87,10 +98,24 @@ def test_nokit(tmp_path, monkeypatch, built):
 
 
 def test_stimulus_on_extracted(extracted, ext_libs):
-    res = stimulus_checks(extracted["spice"], ext_libs, extracted["dir"], WORKERS)
+    res = stimulus_checks(extracted["spice"], CELL, LOGIC, ext_libs, extracted["dir"] / "stim", WORKERS)
     assert set(res) == {"typ", "slow"}
     for c, r in res.items():
         assert r["ok"], f"{c}: {r['msg']}"
+
+
+def test_stimulus_coverage():
+    """The coverage check on the hand-written C-element stimulus: complete as
+    written; a dropped step or a double change is found."""
+    from skald.char.stimulus import read_stimulus
+    _, steps = read_stimulus(ROOT / "tests" / "cases" / "c2_stimulus.txt")
+    vecs = [v for _, v in steps]
+    assert missing_transitions(LOGIC, vecs) == []
+    short = vecs[:-3]
+    gaps = missing_transitions(LOGIC, short)
+    assert gaps and all("never toggles" in g for g in gaps)
+    jump = vecs[:5] + [tuple(1 - b for b in vecs[4])] + vecs[5:]   # both inputs at once
+    assert any("changes 2 inputs" in g for g in missing_transitions(LOGIC, jump))
 
 
 def _halve_a_cell_rise(text: str) -> str:
@@ -107,7 +132,7 @@ def _halve_a_cell_rise(text: str) -> str:
 
 def test_resim_true_and_damaged(extracted, ext_libs, tmp_path):
     good = ext_libs["typ"]
-    r = resim_check(extracted["spice"], good, tmp_path / "good")
+    r = resim_check(extracted["spice"], good, tmp_path / "good", CELL, LOGIC)
     assert r["ok"], r
     assert r["index"] == [0, 2] and r["arc"] == "A->Q"
     assert [f["table"] for f in r["figures"]] == ["cell_rise", "rise_transition"]
@@ -115,7 +140,7 @@ def test_resim_true_and_damaged(extracted, ext_libs, tmp_path):
     bad.write_text(_halve_a_cell_rise(good.read_text()))
     lib = liberty.read_liberty(bad)   # still a valid Liberty file
     assert lib.args
-    r2 = resim_check(extracted["spice"], bad, tmp_path / "bad")
+    r2 = resim_check(extracted["spice"], bad, tmp_path / "bad", CELL, LOGIC)
     assert abs(r2["figures"][0]["lib_ns"] - r["figures"][0]["lib_ns"] / 2) < 1e-6
     assert not r2["figures"][0]["ok"] and r2["figures"][1]["ok"], r2
     assert not r2["ok"], r2

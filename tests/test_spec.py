@@ -211,7 +211,7 @@ def test_ci_source_with_its_own_sta_constraints(tmp_path):
 
 
 WRITE_SDC = """\
-current_design skald_c2_tree
+current_design skald_block
 create_clock -name vclk -period 2.0000
 set_input_delay 0.0000 -clock [get_clocks {vclk}] -add_delay [get_ports {a0}]
 set_output_delay 0.0000 -clock [get_clocks {vclk}] -add_delay [get_ports {y}]
@@ -254,9 +254,9 @@ def test_runner_reports_missed_cases(tmp_path):
     p = tmp_path / "cases.toml"
     p.write_text('[[spec]]\nkey = "sdc.clock_period_ns"\nvalue = 2.0\n'          # no change: not caught
                  '[[spec]]\nkey = "sdc.no_such"\nvalue = 1.0\n'                  # invalid
-                 '[[consumer]]\ndoc = "flow/skald_c2_tree.sdc"\nold = "timed."\nnew = "timed!"\n'
+                 '[[consumer]]\ndoc = "flow/skald_block.sdc"\nold = "timed."\nnew = "timed!"\n'
                  'key = "sdc.clock_period_ns"\n'                                    # a comment: not caught
-                 '[[consumer]]\ndoc = "flow/skald_c2_tree.sdc"\nold = "set_max_delay"\nnew = "x"\n'
+                 '[[consumer]]\ndoc = "flow/skald_block.sdc"\nold = "set_max_delay"\nnew = "x"\n'
                  'key = "sdc.clock_period_ns"\n')                                   # invalid: no such text
     lines = S.run_cases(cases_path=p)
     assert lines[0].endswith("clean")

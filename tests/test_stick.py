@@ -52,7 +52,176 @@ def test_missing_file():
 
 
 def test_c2_builds_on_sites():
-    st = parse(ROOT / "cells/skald_c2.stick")
+    st = parse(ROOT / "cells/skald_c2_1.stick")
     _, b = build(st, new_layout())
     assert b.W % 480 == 0 and b.W > 0
     assert st.ports == ["A", "B", "Q", "VDD", "VSS"]
+
+
+# ---------------------------------------------------------------- one-strip gates
+import klayout.db as db  # noqa: E402
+
+from skald import template as T  # noqa: E402
+
+CELLS = sorted((ROOT / "cells").glob("*.stick"))
+
+
+def _drawn(path):
+    st = parse(path)
+    ly = new_layout()
+    cell, b = build(st, ly)
+    return st, ly, cell, b
+
+
+def _region(ly, cell, name):
+    return db.Region(cell.shapes(ly.layer(*T.L[name]))).merged()
+
+
+def one_strip_faults(st, ly, cell, b) -> list[str]:
+    """Faults of the strips against the stick: a transistor where the stick has
+    none, none where it has one, diffusion nearer than Gat.d to a gate's poly over
+    a broken strip, a broken strip whose two ends are one diffusion, or an
+    uncontacted column that breaks its strip."""
+    act, poly, cont = (_region(ly, cell, n) for n in ("Activ", "GatPoly", "Cont"))
+    halves = {"P": db.Box(0, T.NWELL_Y, b.W, T.P_BASE), "N": db.Box(0, T.N_BASE, b.W, T.NWELL_Y)}
+    faults = []
+    for c, kind in enumerate(st.kinds):
+        if kind != "g":
+            continue
+        L = round(st.l[c] * 1000)
+        for side, half in halves.items():
+            col = db.Region(db.Box(b.x[c] - L // 2, half.bottom, b.x[c] + L - L // 2, half.top)) & poly
+            gate = col & act
+            if st.device(c, side):
+                if gate.is_empty():
+                    faults.append(f"column {c}: no transistor on {side}")
+                continue
+            if not gate.is_empty():
+                faults.append(f"column {c}: a transistor on {side} where the stick has none")
+            near = act & halves[side] & col.sized(T.POLY_TO_ACT - 1, 0)
+            if not near.is_empty():
+                faults.append(f"column {c}: Activ within Gat.d of the poly on {side}")
+            ends = []
+            for d in (c - 1, c + 1):
+                cs = cont & db.Region(db.Box(b.x[d] - 1, half.bottom, b.x[d] + 1, half.top))
+                ends.append([p for p in (act & halves[side]).each() if not (db.Region(p) & cs).is_empty()])
+            if not all(len(e) == 1 for e in ends) or ends[0][0] == ends[1][0]:
+                faults.append(f"column {c}: the {side} strip is not broken between its contacts")
+    # an uncontacted ('-') column: the diffusion runs through it, one Activ piece
+    # under both gates beside it
+    for c, kind in enumerate(st.kinds):
+        for side, row in (("P", st.prow), ("N", st.nrow)):
+            if kind != "d" or row[c].text != "-":
+                continue
+            pieces = set()
+            for g in (c - 1, c + 1):
+                probe = db.Region(db.Box(b.x[g] - 1, halves[side].bottom, b.x[g] + 1, halves[side].top))
+                pieces |= {p.to_s() for p in (act & halves[side]).each() if not (db.Region(p) & probe).is_empty()}
+            if len(pieces) != 1:
+                faults.append(f"column {c}: the uncontacted {side} strip is not one diffusion")
+    return faults
+
+
+@pytest.mark.parametrize("path", CELLS, ids=[p.stem for p in CELLS])
+def test_gate_columns_match_stick(path):
+    assert one_strip_faults(*_drawn(path)) == []
+
+
+def test_a_cell_uses_one_strip_gates():
+    used = [p.stem for p in CELLS
+            if any(k == "g" and not (parse(p).device(c, "P") and parse(p).device(c, "N"))
+                   for c, k in enumerate(parse(p).kinds))]
+    assert used, "no cell exercises a gate with a device on one strip only"
+
+
+def test_one_strip_check_catches_activ_under_the_gate():
+    st, ly, cell, b = _drawn(ROOT / "cells/skald_ac2_1.stick")
+    c = next(c for c, k in enumerate(st.kinds) if k == "g" and not st.device(c, "P"))
+    # bridge the broken PMOS strip under the poly: a transistor the stick does not have
+    cell.shapes(ly.layer(*T.L["Activ"])).insert(db.Box(b.x[c - 1], T.P_BASE - 300, b.x[c + 1], T.P_BASE))
+    faults = one_strip_faults(st, ly, cell, b)
+    assert any("transistor on P where the stick has none" in f for f in faults), faults
+    assert any("not broken" in f for f in faults), faults
+
+
+def _metal2_space_faults(ly, cell) -> int:
+    return _region(ly, cell, "Metal2").space_check(T.M2_SPACE).count()
+
+
+@pytest.mark.parametrize("path", CELLS, ids=[p.stem for p in CELLS])
+def test_metal2_keeps_its_spacing(path):
+    _, ly, cell, _ = _drawn(path)
+    assert _metal2_space_faults(ly, cell) == 0
+
+
+def test_metal2_check_catches_a_thin_link_notch(monkeypatch):
+    # with the link never widened, skald_or4_1's A pad leaves a notch by its strip
+    import skald.layout as L
+    monkeypatch.setattr(L.T, "M2_SPACE", 0)
+    _, ly, cell, _ = _drawn(ROOT / "cells/skald_or4_1.stick")
+    monkeypatch.undo()
+    assert _metal2_space_faults(ly, cell) > 0
+
+
+@pytest.mark.parametrize("path", CELLS, ids=[p.stem for p in CELLS])
+def test_no_degenerate_shapes(path):
+    _, ly, cell, _ = _drawn(path)
+    bad = [(ly.get_info(li).to_s(), s.box) for li in ly.layer_indexes()
+           for s in cell.shapes(li).each() if s.is_box() and s.box.area() == 0]
+    assert bad == []
+
+
+def _region(ly, cell, name):
+    import klayout.db as db
+    from skald import template as T
+    return db.Region(cell.begin_shapes_rec(ly.layer(*T.L[name]))).merged()
+
+
+def test_tap_keyword_read():
+    st = parse(ROOT / "cells/skald_tap_1.stick")
+    assert st.tap and not st.kinds and st.sites == 2 and st.ports == ["VDD", "VSS"]
+    assert not parse(ROOT / "cells/skald_fill_1.stick").tap
+
+
+def test_tap_cell_draws_ties_outside_psd():
+    """The tap cell: its well tie is Activ in the NWell not under pSD, its substrate
+    tie Activ under pSD outside the NWell, each reaching the template's limit; a fill
+    drawn on the same frame has neither and keeps the pSD over its PMOS half."""
+    import klayout.db as db
+    from skald import template as T
+    ly = new_layout()
+    tap, b = build(parse(ROOT / "cells/skald_tap_1.stick"), ly)
+    fill, _ = build(parse(ROOT / "cells/skald_fill_1.stick"), ly)
+    assert b.W == T.TAP_SITES * T.SITE_W
+    act, psd, nw = (_region(ly, tap, n) for n in ("Activ", "pSD", "NWell"))
+    nplus, pplus = (act - psd) & nw, (act & psd) - nw
+    mid = db.Region(db.Box(0, T.TAP_W // 2, b.W, T.ROW_H - T.TAP_W // 2))
+    assert (nplus & mid).bbox() == db.Box(T.TIE_N_INSET, T.TIE_N_BOT, b.W - T.TIE_N_INSET,
+                                          T.ROW_H - T.TAP_W // 2)
+    assert (pplus & mid).bbox() == db.Box(T.TIE_P_INSET, T.TAP_W // 2, b.W - T.TIE_P_INSET, T.TIE_P_TOP)
+    assert (psd & db.Region(db.Box(-1000, T.NWELL_Y, b.W + 1000, T.ROW_H))).is_empty()
+    cont = _region(ly, tap, "Cont")
+    assert len(list((cont & nplus & mid).each())) >= 1 and len(list((cont & pplus & mid).each())) >= 1
+    fact, fpsd = _region(ly, fill, "Activ"), _region(ly, fill, "pSD")
+    assert (fact & mid).is_empty()
+    assert not (fpsd & db.Region(db.Box(0, T.NWELL_Y, T.SITE_W, T.PSD_P_TOP))).is_empty()
+
+
+def test_tap_geometry_from_rules():
+    """The tie limits are the rule values, not free numbers (docs/template.md)."""
+    from skald import template as T
+    assert T.TIE_PSD_INSET == max(T.PSD_TO_NACT_PW - T.EDGE_MARGIN, T.PSD_SPACE // 2)   # pSD.d, pSD.b / 2
+    assert 2 * T.TIE_PSD_INSET >= T.PSD_SPACE                                  # tap beside tap
+    assert T.TIE_P_INSET - T.TIE_PSD_INSET == T.PSD_ENC_PW                     # pSD.c1
+    assert T.NWELL_Y - (T.TIE_P_TOP + T.PSD_ENC_PW) == T.PSD_SPACE              # pSD.b
+    assert T.TIE_N_INSET - T.PSD_P_EXT_X >= T.PSD_TO_NACT_NW                    # pSD.d1
+    assert 2 * T.TIE_N_INSET >= T.ACT_SPACE                                     # Act.b, tap beside tap
+    assert T.TIE_N_BOT - T.NWELL_Y == T.NW_ENC_NTIE                             # NW.e
+    assert T.PSD_P_EXT_X + T.EDGE_MARGIN == T.PSD_ENC_NW                        # pSD.c
+    W = T.TAP_SITES * T.SITE_W
+    assert W - 2 * T.TIE_PSD_INSET >= T.PSD_W                                   # pSD.a
+    for inset in (T.TIE_P_INSET, T.TIE_N_INSET):                               # Cnt.c, Act.b
+        assert W - 2 * inset >= T.CONT + 2 * T.CONT_ACT_ENC
+        assert inset + T.EDGE_MARGIN >= T.ACT_SPACE
+    one = T.SITE_W - 2 * T.TIE_P_INSET                                          # why two sites
+    assert one < T.CONT + 2 * T.CONT_ACT_ENC

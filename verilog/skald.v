@@ -3,7 +3,56 @@
 `timescale 1ns/1ps
 
 `celldefine
-module skald_c2 (A, B, Q
+module skald_ac2_1 (A, P, Q
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A;
+  input P;
+  output Q;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  reg IQ;
+  initial IQ = 1'bx;
+  always @(A or P) begin
+    casez ({A, P, IQ})
+      3'b11?: IQ = 1'b1;  // H H : - : H
+      3'b0??: IQ = 1'b0;  // L - : - : L
+      3'b10?: ;  // H L : - : N (hold)
+      default: IQ = 1'bx;  // unknown inputs
+    endcase
+  end
+  buf (Q, IQ);
+  specify
+    // delays: cell_rise/cell_fall at the middle table point (index_1[n/2], index_2[n/2]), ns
+    (A => Q) = (0.158, 0.155);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module skald_buf_2 (A, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign X = A;
+  specify
+    // delays: cell_rise/cell_fall at the middle table point (index_1[n/2], index_2[n/2]), ns
+    (A => X) = (0.110, 0.113);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module skald_c2_1 (A, B, Q
 `ifdef USE_POWER_PINS
   , VDD, VSS
 `endif
@@ -28,14 +77,160 @@ module skald_c2 (A, B, Q
   buf (Q, IQ);
   specify
     // delays: cell_rise/cell_fall at the middle table point (index_1[n/2], index_2[n/2]), ns
-    (A => Q) = (0.149, 0.189);
-    (B => Q) = (0.154, 0.190);
+    (A => Q) = (0.156, 0.195);
+    (B => Q) = (0.166, 0.200);
   endspecify
 endmodule
 `endcelldefine
 
 `celldefine
+module skald_inv_1 (A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~A;
+  specify
+    // delays: cell_rise/cell_fall at the middle table point (index_1[n/2], index_2[n/2]), ns
+    (A => Y) = (0.073, 0.070);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module skald_inv_2 (A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~A;
+  specify
+    // delays: cell_rise/cell_fall at the middle table point (index_1[n/2], index_2[n/2]), ns
+    (A => Y) = (0.055, 0.053);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module skald_inv_4 (A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~A;
+  specify
+    // delays: cell_rise/cell_fall at the middle table point (index_1[n/2], index_2[n/2]), ns
+    (A => Y) = (0.044, 0.043);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module skald_or4_1 (A, B, C, D, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A;
+  input B;
+  input C;
+  input D;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign X = A|B|C|D;
+  specify
+    // delays: cell_rise/cell_fall at the middle table point (index_1[n/2], index_2[n/2]), ns
+    (A => X) = (0.125, 0.233);
+    (B => X) = (0.132, 0.257);
+    (C => X) = (0.137, 0.272);
+    (D => X) = (0.140, 0.278);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module skald_tiehi_1 (HI
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  output HI;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign HI = 1'b1;
+endmodule
+`endcelldefine
+
+`celldefine
+module skald_tielo_1 (LO
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  output LO;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign LO = 1'b0;
+endmodule
+`endcelldefine
+
+`celldefine
 module skald_fill_1 (
+`ifdef USE_POWER_PINS
+  VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module skald_fill_2 (
+`ifdef USE_POWER_PINS
+  VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module skald_fill_4 (
+`ifdef USE_POWER_PINS
+  VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module skald_tap_1 (
 `ifdef USE_POWER_PINS
   VDD, VSS
 `endif

@@ -2,9 +2,12 @@
 
 Method (stated here once; the JSON repeats it under "method"):
 
-* Inputs are ideal linear ramps.  Table index_1 is the input 20-80 % time
-  (slew_derate_from_library = 1, slew thresholds 20/80 %), so a ramp runs
-  0-100 % in slew/0.6.
+* The measured input edge has the shape of a kit inverter's output
+  (skald.char.driver: the recorded edge of the library's reference kit inverter
+  whose 20-80 % time is nearest, stretched to it); without a driver, an ideal
+  linear ramp (0-100 % in slew/0.6).  Table index_1 is the input 20-80 % time
+  (slew_derate_from_library = 1, slew thresholds 20/80 %).  Setup edges
+  before it are fast linear ramps.
 * Delay: input 50 % crossing to output 50 % crossing.  Transition: output
   20-80 % time (not scaled).  index_2 is the external load capacitance on the
   output (an ideal capacitor to ground).
@@ -58,9 +61,9 @@ def _pwl(points: list[tuple[float, float]]) -> str:
     return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
 
 
-def _waveforms(logic: Logic, vectors: list[tuple[int, ...]], times: list[float],
-               edges: list[float], vdd: float) -> dict[str, str]:
-    """PWL text per input: vector k applies at times[k] with 0-100 % time edges[k]."""
+def _points(logic: Logic, vectors: list[tuple[int, ...]], times: list[float],
+            edges: list[float], vdd: float) -> dict[str, list[tuple[float, float]]]:
+    """PWL points per input: vector k applies at times[k] with 0-100 % time edges[k]."""
     out = {}
     for i, pin in enumerate(logic.inputs):
         v0 = vectors[0][i]
@@ -69,8 +72,14 @@ def _waveforms(logic: Logic, vectors: list[tuple[int, ...]], times: list[float],
             if vectors[k][i] != vectors[k - 1][i]:
                 pts.append((times[k], vectors[k - 1][i] * vdd))
                 pts.append((times[k] + edges[k], vectors[k][i] * vdd))
-        out[pin] = _pwl(pts)
+        out[pin] = pts
     return out
+
+
+def _waveforms(logic: Logic, vectors: list[tuple[int, ...]], times: list[float],
+               edges: list[float], vdd: float) -> dict[str, str]:
+    """PWL text per input (see _points)."""
+    return {p: _pwl(pts) for p, pts in _points(logic, vectors, times, edges, vdd).items()}
 
 
 def _instance(name, ports, nodes_by_port, subckt):
@@ -87,7 +96,7 @@ def _echo_values(text: str) -> dict:
 class Characterizer:
     def __init__(self, netlist, subckt: str, logic: Logic, slews, loads_ff,
                  power="VDD", ground="VSS", out_dir="build/char", workers=2,
-                 extra_ports=None):
+                 extra_ports=None, driver=None):
         self.netlist = Path(netlist)
         self.subckt = subckt
         self.logic = logic
@@ -99,6 +108,10 @@ class Characterizer:
         self.ports = subckt_ports(self.netlist, subckt)
         self.extra_ports = extra_ports or {}
         self.arcs = find_arcs(logic)
+        # the measured edge's shape: a kit inverter's output (skald.char.driver), or,
+        # with driver None, a linear ramp
+        self.driver = driver
+        self.driver_dir = Path(out_dir) / "driver"
 
     # ------------------------------------------------------------------ decks
     def _nodes(self, out_node: str) -> list[str]:
@@ -117,10 +130,17 @@ class Characterizer:
         ramp = slew / 0.6
         edges = [FAST_EDGE] * (len(vectors) - 1) + [ramp]
         t_m = times[-1]
-        tstop = t_m + ramp + 1.5 + 0.05 * max(self.loads_ff)
+        pts = _points(self.logic, vectors, times, edges, vdd)
+        dur = ramp
+        if self.driver is not None:
+            from .driver import edge_points, shapes
+            sh = shapes(self.driver, corner, self.driver_dir)
+            edge, _, dur = edge_points(sh, arc.in_dir, slew, t_m, vdd)
+            pts[arc.pin] = pts[arc.pin][:-2] + edge      # the measured edge, shaped
+        tstop = t_m + dur + 1.5 + 0.05 * max(self.loads_ff)
         lines = _deck_head(corner, self.netlist)
-        for pin, pwl in _waveforms(self.logic, vectors, times, edges, vdd).items():
-            lines.append(f"V{pin} in_{pin.lower()} 0 {pwl}")
+        for pin, p in pts.items():
+            lines.append(f"V{pin} in_{pin.lower()} 0 {_pwl(p)}")
         for k, c in enumerate(self.loads_ff):
             lines.append(_instance(f"c{k}", self.ports, self._nodes(f"{OUT_SUFFIX}{k}"), self.subckt))
             lines.append(f"CL{k} {OUT_SUFFIX}{k} 0 {c:g}f")
@@ -338,3 +358,47 @@ class Characterizer:
             "cell_leakage_power": round(cell_leak, 4),
             "sim_seconds": round(sim_s, 2),
         }
+
+
+def tie_characterize(netlist, subckt: str, output: str, level: int, corner: Corner,
+                     out_dir, max_capacitance_pf: float, power="VDD", ground="VSS") -> dict:
+    """A tie cell at one corner: its output level and leakage at the DC operating
+    point, output unloaded; leakage is the VDD rail's power, as for every cell.
+    The output's max_capacitance is the library's limit (every cell's is the last
+    load of the tables).
+    The output must sit within 10 % of VDD of its rail, else RuntimeError."""
+    netlist = Path(netlist)
+    ports = subckt_ports(netlist, subckt)
+    lines = [l for l in _deck_head(corner, netlist) if not l.startswith("VVDD")]
+    lines += [".option gmin=1e-15",
+              "X0 " + " ".join("vdd0" if n == "vdd" else n
+                               for n in map_ports(ports, {output: "out"}, power, ground)) + f" {subckt}",
+              f"VDD0 vdd0 0 {corner.voltage:g}",
+              ".control", "op", "echo lk_vdd0 = $&vdd0#branch", "echo lq_0 = $&v(out)", ".endc", ".end"]
+    rd = Path(out_dir) / subckt / "runs" / corner.name / "tie"
+    res = run_ngspice(rd, "\n".join(lines) + "\n")
+    m = _echo_values(Path(res["log"]).read_text())
+    v = m.get("lq_0")
+    if v is None or abs(v - level * corner.voltage) > 0.1 * corner.voltage:
+        raise RuntimeError(f"{subckt}: tie output at {v} V, not its rail ({level}); see {res['log']}")
+    p = -corner.voltage * m["lk_vdd0"] * 1e12
+    data = {
+        "cell": subckt, "netlist": str(netlist),
+        "netlist_sha256": hashlib.sha256(netlist.read_bytes()).hexdigest(),
+        "subckt_ports": ports, "corner": corner.as_dict(),
+        "units": {"time": "ns", "capacitance": "pF", "leakage_power": "pW", "voltage": "V"},
+        "thresholds": {"input_threshold_pct": 50, "output_threshold_pct": 50,
+                       "slew_lower_threshold_pct": 20, "slew_upper_threshold_pct": 80,
+                       "slew_derate_from_library": 1.0},
+        "method": "tie cell: DC operating point, output unloaded; leakage = VDD * I(VDD)",
+        "logic": {"inputs": [], "output": output, "state": None, "sequential": False,
+                  "function": str(level), "statetable": []},
+        "index_1": [], "index_2": [], "arcs": [],
+        "pins": {output: {"direction": "output", "v_out": round(v, 6),
+                          "max_capacitance": max_capacitance_pf}},
+        "leakage": [], "cell_leakage_power": round(p, 4), "sim_seconds": round(res["seconds"], 2),
+    }
+    d = Path(out_dir) / subckt
+    d.mkdir(parents=True, exist_ok=True)
+    (d / f"{corner.name}.json").write_text(json.dumps(data, indent=1) + "\n")
+    return data

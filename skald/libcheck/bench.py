@@ -13,9 +13,17 @@ Bench of a cell at one table point (index_1 i, index_2 j):
   STA slew at the pin 10-15 % below the simulated one;
 * the driver of each pin and point is the candidate whose STA slew at the pin
   is nearest index_1[i] (log scale), chosen once per corner by one STA run;
-* the output carries ``n`` input pins of a load cell (our own cell, so the
-  load capacitance STA uses comes from the Liberty under check too), n the
-  nearest whole number to index_2[j] / pin capacitance (0 allowed);
+  the comparison then times the cell at the slew the simulation had at its pin
+  (the driver's slew there moves with the cell's own output load, through its
+  input's Miller charge: skald_inv_4 under a kit inv_2, 79 to 102 ps for loads
+  of 32 to 2 fF, where STA sees one 90 ps);
+* the output carries an ideal capacitor of index_2[j] (``set_load`` in STA):
+  the quantity the table is indexed by.  Input pins of our own cells as loads
+  put the timing check at the mercy of the loads' dynamic charge, which under
+  a fast edge is below their Liberty capacitance (two skald_c2_1 A pins under
+  a 20 ps edge from a kit driver loaded skald_inv_1 like 8.1 fF, not the 9.2
+  fF of their Liberty figures: 42.0 ps against 44.3 ps with 9.2 fF); the pins'
+  capacitance is checked by charge on its own (``compare``);
 * the inputs walk through every single-input change from every reachable
   state (skald.libcheck.logic.walk), one change per period.
 """
@@ -70,6 +78,7 @@ class Bench:
     period_ns: float
     t0_ns: float
     tstep_ps: float
+    load_pF: float = 0.0       # an ideal capacitor on the output (with n_loads 0)
 
 
 def node(pin: str) -> str:
@@ -129,13 +138,15 @@ def verilog(top: str, benches: list[Bench], lib: LibInfo, invs: dict[str, Invert
 
 
 def net_loads(benches: list[Bench], lib: LibInfo) -> dict[str, float]:
-    """The driver capacitors, as STA set_load values (pF) per net."""
+    """The driver capacitors and the output capacitors, as STA set_load values (pF) per net."""
     out = {}
     for b in benches:
         for pin in lib.cells[b.cell].logic.inputs:
             c = b.drivers[pin].cap_pF
             if c > 0:
                 out[_chain_nodes(b.name, pin)[2]] = c
+        if b.load_pF > 0:
+            out[f"{b.name}_o_{node(next(iter(lib.cells[b.cell].logic.outputs)))}"] = b.load_pF
     return out
 
 
@@ -211,6 +222,9 @@ def spice_deck(b: Bench, lib: LibInfo, corner: Corner, invs: dict[str, Inverter]
                 s[p] = f"{b.name}_l{k}_{node(p)}"
             L.append(f"Xl{k} " + " ".join(instance_nodes(pex_ports(pex[lc.name], lc.name), lc, s, b.name))
                      + f" {lc.name}")
+    if b.load_pF > 0:
+        out0 = next(iter(lg.outputs))
+        L.append(f"CL {sig[out0]} vss {b.load_pF * 1000:.6g}f")
     L.append(f".tran 1p {tstop:.6g}n 0 {b.tstep_ps:.3g}p")
     meas = []
 
@@ -305,6 +319,14 @@ def run_ngspice(run_dir: Path, deck: str) -> tuple[str, float]:
     secs = time.monotonic() - t0
     (run_dir / "bench.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     if p.returncode != 0:
+        tran = re.search(r"^\.tran (\S+) (\S+) 0 ([\d.]+)p$", deck, re.M)
+        finest = TSTEP_RANGE_PS[0]
+        if "Timestep too small" in p.stdout + p.stderr and tran and float(tran.group(3)) > finest:
+            # ngspice stalled at a breakpoint: the same deck with the finest time
+            # step of the range (figures move < 0.3 % between steps of the range)
+            finer = deck[:tran.start()] + f".tran {tran.group(1)} {tran.group(2)} 0 {finest:g}p" + deck[tran.end():]
+            text, s2 = run_ngspice(run_dir, finer)
+            return text, secs + s2
         raise RuntimeError(f"ngspice failed (rc {p.returncode}) in {run_dir}; see bench.log")
     return p.stdout, secs
 
@@ -332,28 +354,3 @@ def candidates(invs: list[Inverter]) -> list[Driver]:
         for c in EXTRA_CAPS_PF:
             out.append(Driver(first, last.name, c))
     return out
-
-
-def load_choice(lib: LibInfo) -> tuple[str, str, dict[str, int], float]:
-    """Load cell and pin: the input pin of a timing cell of the library with the
-    narrowest capacitance range relative to its capacitance; other inputs tied 0."""
-    best = None
-    for c in sorted(lib.cells.values(), key=lambda c: c.name):
-        if not c.timings or c.logic is None:
-            continue
-        for p in c.logic.inputs:
-            a = c.pins[p].attrs
-            try:
-                cap = float(a["capacitance"])
-                rng = [float(x) for k in ("rise_capacitance_range", "fall_capacitance_range")
-                       for x in a[k]]
-            except (KeyError, ValueError, TypeError):
-                continue
-            spread = (max(rng) - min(rng)) / cap
-            if best is None or spread < best[0]:
-                best = (spread, c.name, p, cap)
-    if best is None:
-        raise ValueError("no input pin with capacitance and ranges to use as a load")
-    _, cname, pin, cap = best
-    ties = {p: 0 for p in lib.cells[cname].logic.inputs if p != pin}
-    return cname, pin, ties, cap

@@ -14,7 +14,7 @@ from pathlib import Path
 from . import bench as B
 from . import kitlib, libview, sta
 from .logic import CellLogic, arcs_of, sense_of, walk
-from .tolerance import LIMITS, within
+from .tolerance import LIMITS, order_agrees, within
 
 LEVEL_HI, LEVEL_LO = 0.9, 0.1      # settled output: above 90 % / below 10 % of VDD
 
@@ -72,8 +72,8 @@ def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path) -> dic
     if bad:
         raise ValueError(f"{lib_path}: cannot read the logic of {bad}: "
                          + "; ".join(p for p in lib.problems if any(c in p for c in bad)))
-    load_cell, load_pin, ties, load_cap = B.load_choice(lib)
-    pex = _pex_paths(views, sorted(set(timed) | {load_cell}))
+    load_cell, load_pin, ties = None, None, {}      # the output loads are ideal capacitors (bench.py)
+    pex = _pex_paths(views, sorted(set(timed)))
     cdir = run_dir / corner_name
     cdir.mkdir(parents=True, exist_ok=True)
     # 1. driver candidates, one STA run: slew at each cell pin
@@ -122,8 +122,14 @@ def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path) -> dic
         idx1, idx2 = t0.index_1, t0.index_2
         chosen, pin_time, pin_slew = {}, {}, {}
         for pin in cell.logic.inputs:
+            # drivers whose slower edge at the pin stays within the pin's max_transition:
+            # beyond it the Liberty makes no claim (STA would flag the slew, not time it)
+            limit = float(cell.pins[pin].attrs.get("max_transition", math.inf))
+            inside = [n for n in range(len(cands)) if cand_slew[(c, pin, n)][2] <= limit]
+            if not inside:
+                raise RuntimeError(f"{c}/{pin}: no driver candidate within max_transition {limit} ns")
             for i, target in enumerate(idx1):
-                n = min(range(len(cands)),
+                n = min(inside,
                         key=lambda n: abs(math.log(cand_slew[(c, pin, n)][0] / target)))
                 chosen[(pin, i)] = cands[n]
                 s, arr, smax = cand_slew[(c, pin, n)]
@@ -133,7 +139,7 @@ def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path) -> dic
         walks[c] = (start, steps)
         for i in range(len(idx1)):
             for j, cl in enumerate(idx2):
-                nl = max(0, round(cl / load_cap))
+                nl = 0                      # an ideal capacitor of cl instead (bench.py)
                 # settling: the slowest pin, then the slowest arc at this point
                 dt = max(t.tables[g].values[i][j] + t.tables[h].values[i][j]
                          for t in cell.timings
@@ -149,7 +155,8 @@ def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path) -> dic
                 tstep = min(hi, max(lo, fastest * 1000 / B.TSTEP_DIVISOR))
                 benches.append(B.Bench(f"b{len(benches)}", c, corner_name, i, j,
                                        {p: chosen[(p, i)] for p in cell.logic.inputs},
-                                       load_cell, load_pin, ties, nl, period, period, round(tstep, 2)))
+                                       load_cell, load_pin, ties, nl, period, period, round(tstep, 2),
+                                       load_pF=cl))
     top = f"libcheck_{corner_name}"
     vpath = cdir / "benches.v"
     vpath.write_text(B.verilog(top, benches, lib, inv_by))
@@ -160,7 +167,7 @@ def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path) -> dic
         decks.append((b, deck, meas))
     return {"lib": lib, "corner": corner, "decks": decks, "pex": pex, "walks": walks,
             "verilog": vpath, "top": top, "cdir": cdir, "net_loads": B.net_loads(benches, lib),
-            "load": {"cell": load_cell, "pin": load_pin, "ties": ties, "cap_pF": load_cap}}
+            "load": {"cell": load_cell, "pin": load_pin, "ties": ties}}
 
 
 def _bench_job(b, deck, meas, cdir, vdd):
@@ -424,7 +431,14 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
                 others = tuple((inst, p, o) for p in c.logic.inputs if p != s["pin"]
                                and any(t.related_pin == p and t.output == o for t in c.timings))
                 qk = f"{b['name']}:{s['pin']}:{s['in_dir']}:{o}:{od}"
-                queries.append(sta.Query(qk, f"{inst}/{s['pin']}", s["in_dir"], f"{inst}/{o}", od, others))
+                # the cell's tables are timed at the input slew the simulation had at
+                # the pin: its driver's slew there depends on the cell's own output
+                # load (its input's Miller charge), which one Liberty capacitance
+                # cannot follow (UNMET.md); the capacitance is checked by charge
+                assign = ((f"{inst}/{s['pin']}", s["in_dir"], s["pin_slew"]),) \
+                    if s.get("pin_slew") else ()
+                queries.append(sta.Query(qk, f"{inst}/{s['pin']}", s["in_dir"], f"{inst}/{o}", od, others,
+                                         assign))
                 index.append((b, key, qk))
     rd = Path(run_dir or sim["run_dir"]) / ("sta_" + hashlib.sha256(lib_path.read_bytes()).hexdigest()[:10])
     res = sta.run(rd, [Path(sim["corner"]["kit_lib"]), lib_path], Path(sim["verilog"]), sim["top"],
@@ -464,6 +478,25 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
                                     f"{row['point']} ({b['name']}): {kind} sim {simv * 1000:.1f} ps, "
                                     f"STA {stav * 1000:.1f} ps, ratio {simv / stav:.3f} outside "
                                     f"{LIMITS[kind]}")
+    # ---- the order of the two output edges of each input at each point
+    pairs: dict[tuple, dict] = {}
+    for row in out["delay"]:
+        if row.get("sta_delay") is None or not row.get("sim_delay"):
+            continue
+        pin, idir, _, o, od = row["arc"].split()
+        pairs.setdefault((row["cell"], row["bench"], pin, o), {})[od] = row
+    for (cell, bench, pin, o), by in sorted(pairs.items()):
+        if set(by) != {"rise", "fall"}:
+            continue
+        sims = {e: [x for x in by[e]["sim_delay"] if x is not None] for e in by}
+        if not sims["rise"] or not sims["fall"]:
+            continue
+        sr, sf = (sum(sims[e]) / len(sims[e]) for e in ("rise", "fall"))
+        if not order_agrees(sr, sf, by["rise"]["sta_delay"], by["fall"]["sta_delay"]):
+            problems.append(f"{lib_path}: cell {cell}: {pin} -> {o} at point {by['rise']['point']} "
+                            f"({bench}): simulated {o} rise {sr * 1000:.1f} ps and fall {sf * 1000:.1f} ps, "
+                            f"STA {by['rise']['sta_delay'] * 1000:.1f} and {by['fall']['sta_delay'] * 1000:.1f} ps: "
+                            f"the edges are in the other order")
     # ---- input capacitance by charge
     for name in timed:
         c = lib.cells.get(name)
@@ -585,8 +618,8 @@ def _fmt(x, k=1000.0, nd=1):
 
 def report_lines(corner: str, lib_name: str, cmp: dict, sim: dict) -> list[str]:
     L = [f"### skald.libcheck {lib_name} ({corner})", "",
-         f"Benches: {len(sim['benches'])}; load pin {sim['load']['cell']}/{sim['load']['pin']} "
-         f"({sim['load']['cap_pF'] * 1000:.2f} fF); chain input ramp {sim['ramp_slew_ns'] * 1000:.0f} ps; "
+         f"Benches: {len(sim['benches'])}; output loads: ideal capacitors of index_2; "
+         f"chain input ramp {sim['ramp_slew_ns'] * 1000:.0f} ps; "
          f"ngspice {sim['sim_seconds']} s summed", "",
          "| cell | arc | point ns, pF | pin slew sim/STA ps | load fF (cells) | delay sim/STA ps | ratio "
          "| transition sim/STA ps | ratio |",

@@ -273,7 +273,10 @@ def targets(lib: Path) -> list[tuple[str, object]]:
                         lambda p, cn=cname, k=k: timing_sense_flipped(lib, p, cn, k)))
         for ps, po, pc, parg in _groups(text, "pin", o, c):
             for e in ("rise", "fall"):
-                if re.search(rf"\b{e}_capacitance_range\s*\(", text[po:pc]):
+                m = re.search(rf"\b{e}_capacitance_range\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)",
+                              text[po:pc])
+                # a range of one sample (min = max) swapped is the same file: no damage
+                if m and float(m.group(1)) != float(m.group(2)):
                     out.append((f"{cname}/{parg} {e}_capacitance_range min/max swapped",
                                 lambda p, e=e, pa=parg, cn=cname: range_swapped(lib, p, pa, e, cn)))
     return out

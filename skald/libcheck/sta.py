@@ -7,9 +7,17 @@ given edge, so that an arc whose timing_sense does not match the simulated
 edges has no path.  Each query is made for max and for min paths: OpenSTA
 loads a net with the high ends of the input pins' capacitance ranges for max
 and with the low ends for min; the check uses the mean of the two.
+A query may assign the slew of one edge at a pin first (set_assigned_transition):
+the check times a cell's tables at the input slew its simulation had.
 Every other arc into the same output is disabled (set_disable_timing) while an
 arc is queried, so that the output slew STA reports is the queried arc's own
 (OpenSTA keeps one slew per pin and edge, the worst over its arcs).
+
+A query without an output pin asks only for the arrival and slew of one edge at
+an input pin (the drivers' selection): those come from report_arrival and
+report_slews (min:max) at the pin, since a path may not continue past it (an
+edge of an input with no arc for it, such as the falling edge of an input that
+acts only on the rising side).
 """
 from __future__ import annotations
 
@@ -32,6 +40,7 @@ class Query:
     out_pin: str | None = None
     out_dir: str | None = None
     disable: tuple[tuple[str, str, str], ...] = ()   # (instance, from pin, to pin)
+    assign: tuple[tuple[str, str, float], ...] = ()  # (pin, rise|fall, slew ns) set before the query
 
 
 def sta_exe() -> str:
@@ -56,8 +65,15 @@ def script(libs: list[Path], verilog: Path, top: str, input_slew_ns: float,
     for net, c in sorted((net_loads or {}).items()):
         L.append(f"set_load {c:.6g} [get_nets {net}]")
     for q in queries:
+        if q.out_pin is None:
+            L.append(f'puts "{MARK}{q.key}@pin"')
+            L.append(f"report_arrival -digits 6 [get_pins {q.in_pin}]")
+            L.append(f"report_slews -digits 6 [get_pins {q.in_pin}]")
+            continue
         for inst, a, b in q.disable:
             L.append(f"set_disable_timing -from {a} -to {b} [get_cells {inst}]")
+        for pin, edge, slew in q.assign:
+            L.append(f"set_assigned_transition -{edge} {slew:.6g} [get_pins {pin}]")
         args = [f"-{q.in_dir}_through [get_pins {q.in_pin}]"]
         if q.out_pin:
             args.append(f"-{q.out_dir}_through [get_pins {q.out_pin}]")
@@ -69,6 +85,24 @@ def script(libs: list[Path], verilog: Path, top: str, input_slew_ns: float,
             L.append(f"unset_disable_timing -from {a} -to {b} [get_cells {inst}]")
     L.append(f'puts "{MARK}end"')
     return "\n".join(L) + "\n"
+
+
+def _pin_figures(body: str, q: Query, log: Path) -> dict:
+    """{pin: figures} of one edge at a pin from report_arrival ('r a:b f c:d') and
+    report_slews ('PIN ^ a:b v c:d'), each min:max; the figure is their mean."""
+    import re
+    num = r"(-?[\d.]+(?:e-?\d+)?):(-?[\d.]+(?:e-?\d+)?)"
+    arr = re.search(rf"\br {num}\s+f {num}", body)
+    slw = re.search(rf"\^ {num}\s+v {num}", body)
+    if not arr or not slw:
+        raise RuntimeError(f"OpenSTA gave no arrival or slew at {q.in_pin}; see {log}")
+    k = 0 if q.in_dir == "rise" else 2
+    a_min, a_max = float(arr.group(k + 1)), float(arr.group(k + 2))
+    s_min, s_max = float(slw.group(k + 1)), float(slw.group(k + 2))
+    fig = {"arrival": (a_min + a_max) / 2, "slew": (s_min + s_max) / 2, "cap": 0.0,
+           "max": {"arrival": a_max, "slew": s_max, "cap": 0.0},
+           "min": {"arrival": a_min, "slew": s_min, "cap": 0.0}}
+    return {q.in_pin: fig}
 
 
 def run(run_dir: Path, libs: list[Path], verilog: Path, top: str, input_slew_ns: float,
@@ -91,6 +125,7 @@ def run(run_dir: Path, libs: list[Path], verilog: Path, top: str, input_slew_ns:
     if bad:
         raise RuntimeError(f"OpenSTA reported problems on {tcl} (see {log}): {bad[:3]}")
     raw: dict[str, dict | None] = {}
+    at_pin = {q.key: q for q in queries if q.out_pin is None}
     parts = p.stdout.split(MARK)
     for part in parts[1:]:
         key, _, body = part.partition("\n")
@@ -98,6 +133,10 @@ def run(run_dir: Path, libs: list[Path], verilog: Path, top: str, input_slew_ns:
         if key == "end":
             continue
         body = body.strip()
+        if key.endswith("@pin"):
+            q = at_pin[key[:-4]]
+            raw[key] = _pin_figures(body, q, log)
+            continue
         if not body or body.startswith("No paths"):
             raw[key] = None
             continue
@@ -116,6 +155,9 @@ def run(run_dir: Path, libs: list[Path], verilog: Path, top: str, input_slew_ns:
         raw[key] = pins
     out: dict[str, dict | None] = {}
     for q in queries:
+        if q.out_pin is None:
+            out[q.key] = raw.get(f"{q.key}@pin")
+            continue
         got = [raw.get(f"{q.key}@{pd}") for pd in DELAYS]
         if any(f"{q.key}@{pd}" not in raw for pd in DELAYS):
             continue

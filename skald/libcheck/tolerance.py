@@ -5,7 +5,7 @@
 check reads it: for delay and transition the OpenSTA figure from the tables,
 for capacitance and leakage the attribute value.
 
-How the limits were chosen (skald_c2, typ and slow, 9 benches each, measured
+How the limits were chosen (skald_c2_1, typ and slow, 9 benches each, measured
 December 2026 with the tables made from linear ramps; sim / Liberty):
 
 * delay: 0.973-1.115 against the right tables; with cell_rise and cell_fall
@@ -55,3 +55,24 @@ def within(kind: str, sim: float, lib: float) -> bool:
         return False
     lo, hi = LIMITS[kind]
     return lo <= sim / lib <= hi
+
+
+# The order of the two edges of an arc: where the simulated rising-output and
+# falling-output delays of one input at one table point differ by at least
+# ORDER_MIN of their mean, OpenSTA's must differ the same way.  This catches
+# cell_rise and cell_fall swapped in a cell whose two edges are close (a buffer
+# at slow: 8 %), which the ratio limits above cannot.  Below ORDER_MIN the order
+# is not asked: the simulated and table figures agree to about 3 %.
+ORDER_MIN = 0.03
+
+
+def order_agrees(sim_rise: float, sim_fall: float, sta_rise: float, sta_fall: float) -> bool:
+    """False when the simulation says one output edge is slower than the other by
+    ORDER_MIN of their mean or more and OpenSTA says the opposite (or equal)."""
+    mean = (sim_rise + sim_fall) / 2
+    if not mean > 0:
+        return False
+    asym = (sim_rise - sim_fall) / mean
+    if abs(asym) < ORDER_MIN:
+        return True
+    return (sta_rise - sta_fall) * asym > 0

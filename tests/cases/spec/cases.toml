@@ -173,57 +173,57 @@ value = 0.6
 # ================================================================ consumers
 # the block SDC ORFS reads (flow/config.mk SDC_FILE)
 [[consumer]]
-doc = "flow/skald_c2_tree.sdc"
+doc = "flow/skald_block.sdc"
 old = "-period 2.0"
 new = "-period 2.5"
 key = "sdc.clock_period_ns"
 [[consumer]]
-doc = "flow/skald_c2_tree.sdc"
+doc = "flow/skald_block.sdc"
 old = "create_clock -name vclk"
 new = "create_clock -name clk"
 key = "sdc.clock_name"
 [[consumer]]
-doc = "flow/skald_c2_tree.sdc"
+doc = "flow/skald_block.sdc"
 old = "-period 2.0"
 new = "-period 2.0 [get_ports a0]"
 key = "sdc.clock_virtual"
 [[consumer]]
-doc = "flow/skald_c2_tree.sdc"
+doc = "flow/skald_block.sdc"
 old = "set_input_delay 0.0"
 new = "set_input_delay 0.1"
 key = "sdc.input_delay_ns"
 [[consumer]]
-doc = "flow/skald_c2_tree.sdc"
+doc = "flow/skald_block.sdc"
 old = "set_output_delay 0.0"
 new = "set_output_delay 0.1"
 key = "sdc.output_delay_ns"
 [[consumer]]
-doc = "flow/skald_c2_tree.sdc"
+doc = "flow/skald_block.sdc"
 old = "set_input_transition 0.08"
 new = "set_input_transition 0.1"
 key = "sdc.input_transition_ns"
 [[consumer]]
-doc = "flow/skald_c2_tree.sdc"
+doc = "flow/skald_block.sdc"
 old = "set_load 0.008"
 new = "set_load 0.01"
 key = "sdc.output_load_pf"
 [[consumer]]
-doc = "flow/skald_c2_tree.sdc"
+doc = "flow/skald_block.sdc"
 old = "set_load"
 new = "set_timing_derate -early 0.95\nset_load"
 key = "derate.early"
 [[consumer]]
-doc = "flow/skald_c2_tree.sdc"
+doc = "flow/skald_block.sdc"
 old = "set_load"
 new = "set_timing_derate -late 1.05\nset_load"
 key = "derate.late"
 [[consumer]]
-doc = "flow/skald_c2_tree.sdc"
+doc = "flow/skald_block.sdc"
 old = "set_load"
 new = "set_max_transition 0.5 [current_design]\nset_load"
 key = "limits.max_transition_ns"
 [[consumer]]
-doc = "flow/skald_c2_tree.sdc"
+doc = "flow/skald_block.sdc"
 old = "set_load"
 new = "set_max_delay 1.5 -from [all_inputs] -to [all_outputs]\nset_load"
 key = "set_max_delay"
@@ -231,17 +231,17 @@ key = "set_max_delay"
 # the flow configuration
 [[consumer]]
 doc = "flow/config.mk"
-old = "DESIGN_NAME = skald_c2_tree"
+old = "DESIGN_NAME = skald_block"
 new = "DESIGN_NAME = skald_c2_chain"
 key = "flow.design"
 [[consumer]]
 doc = "flow/config.mk"
-old = "SDC_FILE            = $(FLOW_DESIGN_DIR)skald_c2_tree.sdc"
+old = "SDC_FILE            = $(FLOW_DESIGN_DIR)skald_block.sdc"
 new = "SDC_FILE            = $(FLOW_DESIGN_DIR)skald_c2_chain.sdc"
 key = "flow.sdc"
 [[consumer]]
 doc = "flow/config.mk"
-old = "VERILOG_FILES       = $(FLOW_DESIGN_DIR)skald_c2_tree.v"
+old = "VERILOG_FILES       = $(FLOW_DESIGN_DIR)skald_block.v"
 new = "VERILOG_FILES       = $(FLOW_DESIGN_DIR)skald_c2_chain.v"
 key = "flow.verilog"
 [[consumer]]
@@ -323,12 +323,12 @@ new = "skald_slow_1p08V_125C.lib"
 key = "flow.sta_corner"
 [[consumer]]
 doc = "skald.flow sta.tcl"
-old = "link_design skald_c2_tree"
+old = "link_design skald_block"
 new = "link_design skald_c2_chain"
 key = "flow.design"
 [[consumer]]
 doc = "skald.flow sta.tcl"
-old = "flow/skald_c2_tree.sdc"
+old = "flow/skald_block.sdc"
 new = "flow/config.mk"
 key = "flow.sdc"
 

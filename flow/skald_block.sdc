@@ -1,4 +1,4 @@
-# Skald C-element tree: asynchronous logic, no real clock.
+# Skald block (every cell with logic): asynchronous, no real clock.
 # A virtual clock only gives OpenSTA and the flow a reference for
 # input/output delays, so that input-to-output paths are timed.
 create_clock -name vclk -period 2.0

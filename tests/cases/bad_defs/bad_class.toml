@@ -1,0 +1,4 @@
+name = "bad_class"
+class = "latch"
+drive = 1
+description = "x"

@@ -1,0 +1,7 @@
+name = "fill_with_pin"
+class = "fill"
+drive = 1
+description = "x"
+
+[pins]
+A = "input"

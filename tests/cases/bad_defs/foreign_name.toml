@@ -1,0 +1,11 @@
+name = "foreign_name"
+class = "logic"
+drive = 1
+description = "x"
+
+[pins]
+A = "input"
+Y = "output"
+
+[logic]
+Y = "!(A * B)"

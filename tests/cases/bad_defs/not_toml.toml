@@ -1,0 +1,3 @@
+name = "not_toml"
+class = "logic
+drive = 1

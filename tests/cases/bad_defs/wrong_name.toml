@@ -1,0 +1,4 @@
+name = "another_name"
+class = "logic"
+drive = 1
+description = "x"

@@ -1,0 +1,123 @@
+"""Tests of the cell definitions (skald/cells.py, docs/cell_definition.md): every
+committed definition reads and agrees with its stick file and schematic; each
+malformed case of tests/cases/bad_defs/ fails naming its file and line; a
+definition that disagrees with its stick file or schematic stops the build with
+nothing written; functions and state tables give the logic they say."""
+from __future__ import annotations
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from skald import cells as D
+from skald.stick import StickError, parse
+
+ROOT = Path(__file__).resolve().parent.parent
+BAD = ROOT / "tests" / "cases" / "bad_defs"
+
+
+def _cases():
+    for line in (BAD / "cases.tsv").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            f, n, text = line.split("\t")
+            yield f, int(n), text
+
+
+def test_library_reads_and_agrees():
+    lib = D.library()
+    names = [c.name for c in lib]
+    assert names == sorted(p.stem for p in (ROOT / "cells").glob("*.stick"))
+    assert {c.cls for c in lib} <= set(D.CLASSES)
+    for c in lib:
+        assert c.ports[-2:] == ["VDD", "VSS"]
+        if c.cls == "logic":
+            lg = c.logic()
+            assert list(lg.inputs) == c.inputs and lg.output == c.outputs[0]
+
+
+@pytest.mark.parametrize("fname,line,text", list(_cases()))
+def test_bad_definition(fname, line, text):
+    with pytest.raises(D.DefError) as e:
+        D.load(BAD / fname)
+    assert e.value.path.endswith(fname) and e.value.line == line, str(e.value)
+    assert text in e.value.msg, str(e.value)
+    assert str(e.value).startswith(f"{BAD / fname}:{line}: ")
+
+
+def test_every_case_file_is_listed():
+    listed = {f for f, _, _ in _cases()}
+    assert listed == {p.name for p in BAD.glob("*.toml")}
+
+
+def test_functions():
+    t = D.parse_function("!(A * B) + C ^ 1")
+    assert D.names_of(t) == {"A", "B", "C"}
+    assert D.evaluate(t, {"A": 1, "B": 1, "C": 1}) == 0
+    assert D.evaluate(t, {"A": 1, "B": 1, "C": 0}) == 1
+    assert D.evaluate(t, {"A": 0, "B": 1, "C": 1}) == 1
+    for bad in ("A *", "(A + B", "A B", "A & & B", ""):
+        with pytest.raises(ValueError):
+            D.parse_function(bad)
+    lg = D.logic_from_function(["A", "B", "C", "D"], "X", "A+B+C+D")
+    assert lg.next_q((0, 0, 0, 0), None) == 0 and lg.next_q((0, 0, 1, 0), None) == 1
+    inv = D.logic_from_function(["A"], "Y", "!A")
+    assert inv.next_q((1,), None) == 0 and inv.next_q((0,), None) == 1
+
+
+def test_statetable_logic():
+    c2 = D.load("skald_c2_1").logic()
+    assert c2.next_q((1, 0), 1) == 1 and c2.next_q((1, 0), 0) == 0 and c2.next_q((1, 1), 0) == 1
+
+
+def _copy_cell(tmp: Path, name: str) -> Path:
+    d = tmp / "cells"
+    d.mkdir()
+    for ext in (".toml", ".stick"):
+        shutil.copy(ROOT / "cells" / f"{name}{ext}", d / f"{name}{ext}")
+    return d
+
+
+def test_pins_disagree_with_stick(tmp_path, monkeypatch):
+    d = _copy_cell(tmp_path, "skald_c2_1")
+    t = d / "skald_c2_1.toml"
+    text = t.read_text()
+    t.write_text(text.replace('A = "input"\nB = "input"', 'B = "input"\nA = "input"'))
+    monkeypatch.setattr(D, "CELLS_DIR", d)
+    c = D.load(t)
+    assert c.ports[:2] == ["B", "A"]
+    with pytest.raises(StickError) as e:
+        D.check_stick(c, parse(d / "skald_c2_1.stick"))
+    assert "skald_c2_1.stick" in e.value.path and e.value.line > 1 and "port order" in e.value.msg
+    assert f"{t}:" in e.value.msg          # the definition's file and line are named too
+    st = parse(d / "skald_c2_1.stick")
+    st.pins = [p for p in st.pins if p.name != "B"]
+    with pytest.raises(StickError, match="differ from the definition"):
+        D.check_stick(D.load(ROOT / "cells" / "skald_c2_1.toml"), st)
+
+
+def test_pins_disagree_with_schematic(tmp_path):
+    snap = json.loads(D.SNAPSHOT.read_text())
+    for cell in snap["cells"]:
+        if cell["name"] == "skald_c2_1":
+            cell["ports"] = [p for p in cell["ports"] if p["name"] != "B"] + [{"name": "B", "direction": "input"}]
+    f = tmp_path / "cells.json"
+    f.write_text(json.dumps(snap))
+    c = D.load("skald_c2_1")
+    with pytest.raises(D.DefError) as e:
+        D.check_schematic(c, f)
+    assert e.value.path == str(c.path) and "schematic" in e.value.msg
+    D.check_schematic(c)      # the committed snapshot agrees
+
+
+def test_bad_definition_builds_nothing(tmp_path, monkeypatch):
+    d = _copy_cell(tmp_path, "skald_c2_1")
+    t = d / "skald_c2_1.toml"
+    t.write_text(t.read_text().replace('Q = "output"', 'Q = "input"'))
+    monkeypatch.setattr(D, "CELLS_DIR", d)
+    from skald import views
+    out = tmp_path / "views"
+    with pytest.raises(D.DefError):
+        views.build_views(out, 1, log=lambda *_: None)
+    assert not out.exists()

@@ -1,0 +1,91 @@
+"""Tests of the characterizer's input edges (skald/char/driver.py): an edge's shape
+is read from a waveform by its level crossings; an edge stretched to a table slew
+has exactly that 20-80 % time and its 50 % point where the function says; the
+recorded edges of the kit inverter grow with their load and carry the tail a
+linear ramp lacks."""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import pytest
+
+from skald.char import driver as DR
+from skald.char.corners import CORNERS
+
+
+def _crossing_time(pts, level):
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if (v0 - level) * (v1 - level) <= 0 and v0 != v1:
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise AssertionError(f"no crossing of {level}")
+
+
+def _exp_edge(tau_ns=0.05, t0=1.0, vdd=1.2, n=4000, rising=True):
+    ts = [i * 0.001 for i in range(n)]
+    vs = []
+    for t in ts:
+        f = 0.0 if t < t0 else 1 - math.exp(-(t - t0) / tau_ns)
+        vs.append(vdd * f if rising else vdd * (1 - f))
+    return ts, vs
+
+
+def test_edge_shape_of_an_exponential():
+    ts, vs = _exp_edge()
+    e = DR.edge_shape(ts, vs, 1.2, 0.5, True)
+    assert e["slew_ns"] == pytest.approx(0.05 * math.log(0.8 / 0.2), rel=1e-2)   # RC: ln 4 tau
+    taus = dict((lv, tau) for tau, lv in e["shape"])
+    assert taus[0.5] == pytest.approx(0.0, abs=1e-9)
+    assert taus[0.8] - taus[0.2] == pytest.approx(1.0, rel=1e-9)
+    f = DR.edge_shape(*_exp_edge(rising=False), 1.2, 0.5, False)
+    assert f["slew_ns"] == pytest.approx(e["slew_ns"], rel=1e-3)
+
+
+def test_edge_shape_ignores_a_wobble_before_the_edge():
+    ts, vs = _exp_edge()
+    vs = [v + (0.01 if 0.6 < t < 0.7 else 0.0) for t, v in zip(ts, vs)]   # a bump above 0.5 % early
+    e = DR.edge_shape(ts, vs, 1.2, 0.5, True)
+    taus = dict((lv, tau) for tau, lv in e["shape"])
+    assert taus[0.005] > -2.0           # taken from the edge, not from the bump 0.35 ns before
+
+
+def test_edge_points_stretch_to_the_slew():
+    ts, vs = _exp_edge()
+    sh = {"rise": [DR.edge_shape(ts, vs, 1.2, 0.5, True)],
+          "fall": [DR.edge_shape(*_exp_edge(rising=False), 1.2, 0.5, False)]}
+    for d in ("rise", "fall"):
+        for slew in (0.02, 0.08, 0.32):
+            pts, t50, dur = DR.edge_points(sh, d, slew, 2.0, 1.2)
+            lo, hi = (0.24, 0.96) if d == "rise" else (0.96, 0.24)
+            assert _crossing_time(pts, hi) - _crossing_time(pts, lo) == pytest.approx(slew, rel=1e-6)
+            assert _crossing_time(pts, 0.6) == pytest.approx(t50, abs=1e-9)
+            assert pts[0] == (2.0, 0.0 if d == "rise" else 1.2) and dur > slew
+    # known-bad: the wrong edge direction does not pass its levels the right way
+    pts, _, _ = DR.edge_points(sh, "fall", 0.08, 2.0, 1.2)
+    assert pts[-1][1] == 0.0
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_recorded_edges_of_the_kit_inverter(tmp_path, corner):
+    """Every table slew from 0.08 ns up has a recorded edge within 15 %.  The 0.02 ns
+    point lies below the fastest edge the fan-out-4-fed inverter makes (22-26 ps at
+    typ, 35-40 ps at slow): that edge is compressed to it, 2.1 times at the most
+    (UNMET.md)."""
+    from skald.views import SLEWS
+    drv = DR.reference_driver()
+    m = DR.shapes(drv, CORNERS[corner], tmp_path)          # measured, then kept
+    for d in ("rise", "fall"):
+        slews = [e["slew_ns"] for e in m[d]]
+        assert slews == sorted(slews)
+        for s in SLEWS:
+            worst = min(abs(math.log(x / s)) for x in slews)
+            limit = math.log(1.15) if s >= 0.05 else math.log(2.1)
+            assert worst < limit, (corner, d, s, slews)
+        if corner == "typ":
+            for e in m[d]:
+                taus = dict((lv, tau) for tau, lv in e["shape"])
+                # a linear ramp ends 0.83 slews after its 50 % point; the inverter's
+                # edge has a tail well past that
+                assert taus[0.999] > 1.5
+    assert (tmp_path / f"driver_{corner}.json").is_file()
+    assert DR.shapes(drv, CORNERS[corner], tmp_path) == m        # read back, not measured again

@@ -5,10 +5,33 @@ structures for IHP SG13G2, with proof of how fast they cycle after extraction.
 Everything is Python 3.11: layout with `klayout.db`, schematics in Hdl21 with
 ihp-hdl21, simulations in ngspice, place and route in OpenROAD (ORFS).
 
-This first slice carries one cell all the way: `skald_c2` (static Muller C-element with
-a weak keeper) and `skald_fill_1` (the template's fill), from stick file and Hdl21
-module through DRC, LVS, extraction, characterization, Liberty/LEF/Verilog and a routed
-block.
+## The cells
+
+Thirteen cells, named in the kit's style (`skald_<function>_<drive>`), each carried from
+stick file, Hdl21 module and definition through DRC, LVS, extraction, characterization,
+Liberty/LEF/Verilog, an abutment array and a routed block (`python3 -m skald.cells`
+lists them):
+
+| cell | class | what | nearest kit cell |
+|---|---|---|---|
+| `skald_c2_1` | logic | Muller C-element, static, weak keeper | sg13g2_and2_1 |
+| `skald_ac2_1` | logic | asymmetric C-element: Q rises once A and P are high, falls once A is low | sg13g2_and2_1 |
+| `skald_or4_1` | logic | four-input OR (the dual-rail output stage) | sg13g2_or4_1 |
+| `skald_inv_1`, `_2`, `_4` | logic | inverters | sg13g2_inv_1, _2, _4 |
+| `skald_buf_2` | logic | buffer | sg13g2_buf_2 |
+| `skald_tiehi_1`, `skald_tielo_1` | tie | tie-high, tie-low (output through a device) | sg13g2_tiehi, sg13g2_tielo |
+| `skald_tap_1` | tap | substrate and well tie, two sites | (none in the kit) |
+| `skald_fill_1`, `_2`, `_4` | fill | fills of 1, 2, 4 sites | sg13g2_fill_1, _2, _4 |
+
+A cell is three files that share its name: `cells/<cell>.stick` (layout),
+its Hdl21 module in `hdl/skald_cells.py` (schematic) and `cells/<cell>.toml`, its
+definition: class, drive, pins and directions, function or state table, nearest kit cell,
+where the damage tests cut and, for a tie, its stated DC test
+(`docs/cell_definition.md`). Every step, test and report reads the definitions; nothing
+under `skald/` names a cell, so a new cell touches no file there. A definition that
+disagrees with its stick file or schematic stops the build with the file and line, before
+anything is written. `docs/reports/cells_vs_kit.md` sets each cell beside its kit
+neighbour (area, delay, transition, input capacitance, leakage, all delays also in FO4).
 
 ## Two commands, on a fresh machine
 
@@ -32,7 +55,8 @@ regenerated LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` a
 
 | path | what |
 |---|---|
-| `cells/*.stick` | one stick file per cell (format: `docs/stick_format.md`) |
+| `cells/*.stick`, `cells/*.toml` | one stick file (format: `docs/stick_format.md`) and one definition (`docs/cell_definition.md`) per cell |
+| `skald/cells.py` | reads and checks the definitions; the logic of each cell |
 | `hdl/skald_cells.py` | one Hdl21 module per cell: the schematic, written apart from the layout |
 | `skald/template.py`, `docs/template.md` | the row template: 5.04 um rows, `SkaldSite`, rails, cage, NWell edge, taps |
 | `skald/stick.py`, `skald/layout.py` | stick reader and stick-to-layout generator (klayout.db) |
@@ -42,10 +66,14 @@ regenerated LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` a
 | `skald/char/`, `skald/liberty.py`, `skald/verilog_model.py` | ngspice characterization, Liberty (NLDM, statetable), Verilog with specify |
 | `skald/lef.py` | LEF abstracts from the layout (pins are their pin shapes; other metal and the compartment's Metal2 are OBS) and their check against the layout |
 | `skald/cage.py` | the Metal2 cage check on every cell, array and routed block |
-| `skald/flow.py`, `flow/` | ORFS place and route of a block of our cells, DRC and LVS of its merged GDS |
+| `skald/flow.py`, `flow/` | ORFS place and route of a block of our cells, DRC and LVS of its merged GDS, a path through each cell type |
+| `skald/block.py` | the block's netlist (`flow/skald_block.v`) written from the definitions: every cell with logic, ties driving inputs they do not decide |
+| `skald/array.py` | the abutment array: every cell beside every other and itself, all four orientation pairs, each row once unflipped and once flipped |
+| `skald/compare.py`, `skald/fo4.py` | each cell beside its nearest kit cell, kit cells characterized in the same run; FO4 of our inverter and of sg13g2_inv_1 |
+| `skald/dctest.py`, `skald/ties.py`, `skald/nodevice.py` | the stated checks of cells without logic: a tie holds its rail under load; tap ties are N+ in the well and P+ in the substrate; no transistor, VDD apart from VSS |
 | `spec.toml`, `skald/spec.py` | the spec values (corners, RC pairing, block SDC, derates, limits, table indices, thresholds) and the check that every consumer uses them (`python3 -m skald.spec --cases`) |
 | `skald/sta.py` | OpenSTA scripts written from `spec.toml`, and the verdict read from OpenSTA's output |
-| `skald/libcheck/` | the independent check of every Liberty entry (kit-inverter drivers, our cells as loads, ngspice against OpenSTA), written apart from `skald/char` |
+| `skald/libcheck/` | the independent check of every Liberty entry (kit-inverter drivers, ideal capacitors of the table loads, ngspice against OpenSTA), written apart from `skald/char` |
 | `skald/gates.py`, `tests/cases/gates/` | every gate CI applies, with committed cases just past and just inside each limit |
 | `tools/setup.sh`, `requirements.txt` | fresh-machine set-up: tools, `.venv`, `.venv-hdl` |
 | `skald/ci.py` | the CI steps, their checks and wall times |
@@ -73,32 +101,58 @@ thresholds. The characterizer, the views, the STA scripts and the flow read it; 
 and the platform config, the STA scripts, the decks, the extraction script, the routed
 run's SDC) and runs one case per value that changes it and must be caught.
 
+## Characterization
+`skald/char` measures every table point on the Magic-extracted netlist in ngspice (one
+thread a run). The measured input edge has the shape of a kit inverter's output in a
+chain (`skald/char/driver.py`: the kit neighbour of our inverter of drive 1, two like
+stages each loaded by the same capacitor, recorded once per corner; the recorded edge
+nearest in 20-80 % time is stretched to the table's slew), not a linear ramp: a cell in
+a block sees such edges, and the independent check (kit-inverter drivers) showed that a
+linear ramp put the fast cells' output transitions up to 40 % off. Pin capacitance is the
+charge each single-input change draws, every change of a walk through the reachable
+states on an instance of its own, from the DC state before it.
+
 ## Leakage convention
 Every `leakage_power` and `cell_leakage_power` is the power the VDD rail supplies in a DC
 state, VDD x I(VDD); current drawn through the input pins is the driving cells' and is not
 counted (the Liberty comment says so).
 
 ## What CI checks (`make test` -> `python3 -m skald.ci`)
-Steps run two at a time, each in its own folder under `build/ci/`, ngspice on one thread:
-kit and tools present; every view rebuilt from source; kit DRC (`--no_density`, zero items,
-every deck log completed) on each cell and on a 2-row abutment array (second row flipped,
-fills between); kit LVS (deep mode, verdict from the log) of the cell and the array against
-the Hdl21 CDL, and a stated no-logic check of the fill; the Metal2 cage of every cell, of
-the array and of the routed block; Magic extraction, the extracted cell against the Verilog
-model on a stimulus that visits every input transition at typical and slow, with extracted
-delays beside schematic and sg13g2_and2_1 (`docs/reports/skald_c2_delays.md` is a copy of
-one run's report); committed LEF (checked against the layout too), Liberty and Verilog
-against the regenerated ones and one arc's delay and transition re-simulated; the
-independent check of the committed Liberty (`skald.libcheck`: every arc and table point
-through kit-inverter drivers and real loads, ngspice against OpenSTA; capacitance by
-charge; leakage by DC operating point; damaged copies: a table doubled, rise/fall swapped,
-timing sense flipped, a range's min and max swapped, each caught); OpenSTA on the Liberty
-with constraints from `spec.toml`; the spec comparison with its one-value cases; an ORFS
-block of our cells with DRC, LVS, STA and cage of its merged GDS; XOR against every kit
-cell; damaged copies (spacing cut, only contact removed, inner node cut, inputs swapped,
-LEF pin moved, LEF pin grown, cage post removed, cage bar shortened, Liberty delay halved,
-kit cell against itself) each caught; every gate's cases just past and just inside its
-limit (`skald.gates`); a missing kit says `nokit`; the unit tests. It prints each step's
-result and wall time, then `UNMET.md`.
-A clean clone (`env -i HOME=$(mktemp -d) ...`, nothing installed by hand, no
-`$PYTHON_EXE`) took 4.2 minutes on 2 cores, including 0.6 minutes of set-up (December 2026).
+Steps run two at a time, each in its own folder under `build/ci/`, ngspice on one thread,
+every cell taken from the definitions:
+- kit and tools present; every view rebuilt from source, with the time of extraction and
+  characterization of each cell;
+- kit DRC (`--no_density`, zero items, every deck log completed) on each cell alone and on
+  the abutment array (every cell beside every other and itself, in all four orientation
+  pairs, each row once unflipped and once flipped about x; a Metal3 strap joins the VDD
+  rails as a power grid would);
+- kit LVS (deep mode, verdict from the log) of each cell with devices and of the array
+  against the Hdl21 CDL; the stated no-logic check of taps and fills; the Metal2 cage of
+  every cell, of the array and of the routed block;
+- the stated DC test of each tie (its output within `[dc] max_drop_mv` of its rail with
+  `[dc] load_ua` drawn, typ and slow);
+- each logic cell's Magic-extracted netlist against its Verilog model at typical and slow,
+  on a stimulus written from its logic that takes every single-input change from every
+  reachable state (checked apart from how it is made), with extracted delays beside
+  schematic (`docs/reports/postlayout.md` is one run's report);
+- committed LEF (checked against the layout too), Liberty and Verilog against the
+  regenerated ones, and one arc of every logic cell re-simulated (delay and transition);
+- the independent check of the committed Liberty (`skald.libcheck`: every arc and table
+  point through kit-inverter drivers and ideal capacitors of the table loads, ngspice against OpenSTA; capacitance
+  by charge; leakage by DC operating point; the order of each arc's two edges; each cell timed at
+  the input slew its simulation had; damaged copies each caught);
+- each cell beside its nearest kit cell, the kit cells characterized and the FO4 of our
+  inverter and of sg13g2_inv_1 measured in the same run (`docs/reports/cells_vs_kit.md` is
+  one run's report);
+- OpenSTA on the Liberty with constraints from `spec.toml`; the spec comparison with its
+  one-value cases; an ORFS block of every cell with logic (ties included, netlist from the
+  definitions) with DRC, LVS, cage and STA of its merged GDS, and a path through each
+  logic cell type; XOR against every kit cell;
+- damaged copies through the definitions, on every cell they fit: spacing cut, only
+  contact removed, inner node cut, two inputs swapped in the layout (LVS) and in the
+  schematic (the extracted simulation against the model, where the logic tells the two
+  apart), LEF pin moved and grown, cage post removed and bar shortened, Liberty delay
+  halved; kit cell against itself;
+- every gate's cases just past and just inside its limit (`skald.gates`); a missing kit
+  says `nokit`; the unit tests.
+It prints each step's result and wall time, then `UNMET.md`.

@@ -5,3 +5,6 @@ release is cut while a row stands here.
 
 | figure | wanted | measured | since |
 |---|---|---|---|
+| skald_c2_1 input A as a load under a fast edge: its Liberty capacitance against the charge it draws during the edge | within 3 % | 14 % high: two A pins load a 20 ps edge (kit driver, skald_inv_1 falling) like 8.1 fF, their Liberty figures sum to 9.2 fF (42.0 ps against 44.3 ps with an ideal 9.2 fF), typ | 2026-12-16 |
+| skald_inv_4 input as a load: the slew its driver makes at the pin against the one Liberty capacitance | within 3 % of OpenSTA's | 79 to 102 ps under a kit inv_2 (8 fF), for the cell's own output loads of 32 to 2 fF, where OpenSTA sees one 89.6 ps (the input's Miller charge grows as its output speeds up), slow | 2026-12-16 |
+| the characterizer's input edge at the fastest table slew (0.02 ns): a kit inverter edge within 15 % of it | within 15 % | the fan-out-4-fed kit inverter's fastest edges are 22 ps (rise) and 26 ps (fall) at typ, 35 and 40 ps at slow: compressed up to 2.0 times to 20 ps | 2026-12-16 |

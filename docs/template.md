@@ -19,14 +19,51 @@ Figures are for IHP SG13G2 (ihp-sg13g2 0.3.0).
 - Taps in every cell: a 0.30-high Activ strip under each rail, a contact every site at
   x = 0.24 + 0.48 k. The VSS strip is P+ (pSD 0.44 high, 0.07 past each side edge); the VDD
   strip is N+ inside the NWell. No tap cells are needed; latch-up rules hold in any row.
+  Where a stronger tie is wanted, place the tap cell (below).
 
 ## Wells and implants
 - **NWell starts at the fixed edge y = 2.52 um (mid-row)** and runs to y = 5.43
   (0.24 past the N+ tap), 0.31 past the left and right cell edges. The flipped row above
   shares it. Everything in y < 2.52 is substrate (NMOS), y > 2.52 is NWell (PMOS).
-- pSD over the PMOS half: y from 2.52 to 4.86, 0.07 past the side edges.
+- pSD over the PMOS half: y from 2.52 to 4.86, 0.06 past the side edges: just the
+  0.18 enclosure (pSD.c) of a device Activ 0.12 from the edge, and no more, so that a
+  tap cell's well tie beside it keeps 0.03 (pSD.d1) with a contact in it.
 - NMOS Activ grows up from y = 0.52, PMOS Activ grows down from y = 4.52: the largest
-  device is 1.71 um wide on either side (NWell enclosure 0.31 at the fixed edge).
+  device is 1.69 um wide on either side (NWell enclosure NW.c and space NW.d, 0.31, at
+  the fixed edge).
+
+## The tap cell
+`skald_tap_1` (stick keyword `tap`, two sites, 0.96 um) is a tie cell to place where a
+strong well and substrate tie is wanted: beside ring oscillators, at row ends, near pads.
+Besides the rails, the rail taps and the cage it holds (numbers in `skald/template.py`,
+`TIE_*`):
+- a **substrate tie**: P+ Activ x from 0.185 to W - 0.185, from the VSS tap up to
+  y = 2.18, under a pSD column x from 0.155 to W - 0.155 up to y = 2.21;
+- a **well tie**: N+ Activ (no pSD: the cell draws no pSD over its upper half) x from
+  0.105 to W - 0.105, from y = 2.76 up to the VDD tap;
+- in each tie as many columns of contacts as fit across it (one in the substrate tie,
+  two in the well tie), 5 and 6 contacts high on the 5.04 row, each column strapped in
+  Metal1 (0.26 wide) to its rail.
+
+The rules that set them, with a neighbour drawing as close to the edge as the template
+lets it (device Activ 0.12 in, pSD over its PMOS half 0.06 out), or another tap cell:
+
+| edge | value | rule |
+|---|---|---|
+| pSD column, side | 0.155 in | pSD.b 0.31 to the column of a tap beside it (half each); pSD.d 0.18 to a neighbour's N+ Activ needs only 0.06 |
+| substrate tie, side | 0.185 in | pSD.c1 0.03 enclosure by the column |
+| substrate tie, top | 2.18 | pSD.b 0.31 from the column (top 2.21 = tie + pSD.c1) to the neighbours' pSD at 2.52 (NW.f alone would allow 2.28) |
+| well tie, side | 0.105 in | Act.b 0.21 to the well tie of a tap beside it (half each); pSD.d1 0.03 to a neighbour's pSD overhang needs 0.09 |
+| well tie, bottom | 2.76 | NW.e 0.24 enclosure by the NWell |
+| width | 2 sites | one site is too narrow: a 0.48 cell with the columns above holds no contact (Cnt.c 0.07 each side of a 0.16 contact) |
+
+A tap cell one site wide cannot abut another: its pSD column would have to stand 0.155
+in (pSD.b against the other tap) and still enclose a contacted tie. The stick reader
+refuses `tap` on fewer than two sites.
+`python3 -m skald.ties GDS --top CELL [--tap]` checks that every tie is N+ in the NWell
+on VDD or P+ outside it on VSS, and that a tap cell's ties reach 2.18 and 2.76 with
+contacts; the kit DRC does not see a well tie drawn under pSD once the neighbours'
+pSD closes around it.
 
 ## The Metal2 cage
 Around each cell a Metal2 ring of the supplies:

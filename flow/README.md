@@ -1,9 +1,12 @@
 # Skald block flow (ORFS on IHP SG13G2)
 
-The block here is `skald_c2_tree.v`: a 16-input Muller C-element tree made of 15
-`skald_c2` cells (8 + 4 + 2 + 1). It is structural, so ORFS only copies it
+The block here is `skald_block.v`: every Skald cell with logic, three of each, ties
+included (each tie drives an input its constant does not decide), chained oldest signal
+first. `python3 -m skald.block` writes it from the cell definitions (`cells/*.toml`);
+`skald.flow` refuses to run when the committed file differs from what the definitions
+give. It is structural, so ORFS only copies it
 (`SYNTH_NETLIST_FILES`) and Yosys does no synthesis. The constraints are in
-`skald_c2_tree.sdc`: a virtual clock `vclk` (2 ns) with input and output
+`skald_block.sdc`: a virtual clock `vclk` (2 ns) with input and output
 delays, so that the input-to-output paths get timed. Its values are the
 `[sdc]` table of `spec.toml`; the file stays committed (ORFS reads it through
 `SDC_FILE`, and a user can read or run it without Python), and
@@ -30,10 +33,10 @@ Steps and outputs (everything goes under `--out`, which is outside git):
 | step | what | output |
 |---|---|---|
 | platform | copy of `$FLOW_HOME/platforms/ihp-sg13g2`, adapted (below) | `platform/` |
-| synth … finish | `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk PLATFORM_DIR=… WORK_HOME=… NUM_CORES=2 OR_SEED=42 <stage>`; old results are deleted first | `results/ihp-sg13g2/skald_c2_tree/base/6_final.{odb,gds,v,spef}`, `make/<stage>.log` |
-| cdl | `write_cdl -include_fillers -masters <cell CDLs>` from `6_final.odb`, then the cell subcircuits are appended to it | `lvs_in/skald_c2_tree.cdl` |
-| labels | copies `6_final.gds` to `lvs_in/skald_c2_tree.gds`. Pin text on datatype 16 is moved to 25 and 2 (this ORFS already writes 2 and 25, so nothing moves). It fails if any port lacks a datatype-25 label | `lvs_in/skald_c2_tree.gds` |
-| drc | `skald.drc` (kit `run_drc.py --no_density`), the same as `python3 -m skald.drc <gds> --top skald_c2_tree --run-dir <out>/drc` | `drc/` |
+| synth … finish | `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk PLATFORM_DIR=… WORK_HOME=… NUM_CORES=2 OR_SEED=42 <stage>`; old results are deleted first | `results/ihp-sg13g2/skald_block/base/6_final.{odb,gds,v,spef}`, `make/<stage>.log` |
+| cdl | `write_cdl -include_fillers -masters <cell CDLs>` from `6_final.odb`, then the cell subcircuits are appended to it | `lvs_in/skald_block.cdl` |
+| labels | copies `6_final.gds` to `lvs_in/skald_block.gds`. Pin text on datatype 16 is moved to 25 and 2 (this ORFS already writes 2 and 25, so nothing moves). It fails if any port lacks a datatype-25 label | `lvs_in/skald_block.gds` |
+| drc | `skald.drc` (kit `run_drc.py --no_density`), the same as `python3 -m skald.drc <gds> --top skald_block --run-dir <out>/drc` | `drc/` |
 | lvs | `skald.lvs` (kit `run_lvs.py --run_mode=deep`) | `lvs/` |
 | sta | `sta` on the script `skald.sta` writes (`sta.tcl`): the Liberty of the spec's `flow.sta_corner` (typ), `6_final.v`, `6_final.sdc`, `6_final.spef`, `report_checks` | `sta_report_checks.txt` |
 
@@ -50,7 +53,8 @@ committed.
   kit tie, buffer, tap or fill cell can get into the block. `config.mk` is
   written fresh. It sets `SC_LEF` to `skald.lef`, the Liberty files to ours,
   `GDS_FILES` to `skald.gds`, `CDL_FILE` to the cell CDLs, `PLACE_SITE` to
-  `SkaldSite` and `FILL_CELLS` to `skald_fill_1`. It leaves `TIEHI`, `TIELO`,
+  `SkaldSite`, `FILL_CELLS` to the fill cells (class fill, widest first) and
+  `DONT_USE_CELLS` to the fills and taps. It leaves `TIEHI`, `TIELO`,
   `MIN_BUF` and `ABC_DRIVER` unset.
 * **`make_tracks.tcl`:** horizontal layers (Metal1, 3, 5) get a 0.42 pitch,
   which gives 12 tracks per 5.04 um row. Vertical layers (Metal2, 4) get a 0.48
@@ -92,9 +96,9 @@ committed.
     buffers).
   * `SKIP_ANTENNA_REPAIR=1`: there is no diode cell. The router's antenna
     check still runs, and reports 0 net and 0 pin violations.
-* **Fill cells go in before routing.** `pre_grt.tcl` runs `filler_placement
-  skald_fill_1` ahead of global routing, and ORFS's own fill step after
-  routing then places 0. `skald_fill_1` carries the Metal2 cage, and its posts
+* **Fill cells go in before routing.** `pre_grt.tcl` runs `filler_placement`
+  with the fill cells ahead of global routing, and ORFS's own fill step after
+  routing then places 0. A fill cell carries the Metal2 cage, and its posts
   sit at x = 0.48 k, which is exactly on the Metal2 tracks. When the fill went
   in after routing (the ORFS default), the router had already run Metal2 wires
   through empty sites and across rails. The fill posts and bars then shorted

@@ -15,9 +15,9 @@ the Python version and the hash of requirements.txt; the script skips when both 
 
 ## Netlists
 
-    .venv-hdl/bin/python hdl/netlist.py --cell skald_c2 --fmt cdl   -o build/skald_c2.cdl    # M-lines, for kit LVS
-    .venv-hdl/bin/python hdl/netlist.py --cell skald_c2 --fmt spice -o build/skald_c2.spice  # X-lines, for ngspice
-    .venv-hdl/bin/python hdl/netlist.py --cell skald_c2 --fmt hdl21   # Hdl21's own h.netlist output, for comparison
+    .venv-hdl/bin/python hdl/netlist.py --cell skald_c2_1 --fmt cdl   -o build/skald_c2_1.cdl    # M-lines, for kit LVS
+    .venv-hdl/bin/python hdl/netlist.py --cell skald_c2_1 --fmt spice -o build/skald_c2_1.spice  # X-lines, for ngspice
+    .venv-hdl/bin/python hdl/netlist.py --cell skald_c2_1 --fmt hdl21   # Hdl21's own h.netlist output, for comparison
     .venv-hdl/bin/python hdl/netlist.py --list
 
 Hdl21 7.0.0 writes only X-lines and has no CDL format, so `cdl` and `spice` come from
@@ -31,7 +31,7 @@ module. The spice format adds the kit's schematic ad/as/pd/ps (as
 
     .venv-hdl/bin/python hdl/netlist.py --dump-json   # regenerate after editing skald_cells.py
     .venv-hdl/bin/python hdl/netlist.py --check       # exit 1 if cells.json is stale
-    python3 -m skald.spice_writer --cell skald_c2 --fmt cdl -o build/skald_c2.cdl
+    python3 -m skald.spice_writer --cell skald_c2_1 --fmt cdl -o build/skald_c2_1.cdl
 
 Both routes write byte-identical netlists. `hdl/netlist.py` run without Hdl21 falls back
 to the snapshot (it says so on stderr). Unknown cell: message naming the known cells,
@@ -41,5 +41,5 @@ exit 2. Output goes to a temp file and is renamed, so it is never half-written.
 
 In a run folder: copy `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit`, append
 `set num_threads=1`, `export PDK_ROOT PDK=ihp-sg13g2 OMP_NUM_THREADS=1`; the deck uses
-`.lib cornerMOSlv.lib mos_tt` and `.include skald_c2.spice`. A C-element bench is in
+`.lib cornerMOSlv.lib mos_tt` and `.include skald_c2_1.spice`. A C-element bench is in
 `tests/test_netlist.py` (`python3 -m pytest tests/test_netlist.py`).

@@ -1,0 +1,90 @@
+# Logic cells: extracted against the Verilog model, and extracted beside schematic
+
+(One run of `make test` on 2026-12-16, copied from build/ci/post.)
+
+Stimulus: every single-input change from every reachable state, 2 ns a step, 0.05 ns edges, 8 fF load, output sampled at 80 % of each step; ngspice on the Magic-extracted netlist (C mode) against Icarus on the model built from the Liberty.
+
+| cell | corner | steps | extracted = model |
+|---|---|---:|---|
+| skald_ac2_1 | typ | 15 | PASS |
+| skald_ac2_1 | slow | 15 | PASS |
+| skald_buf_2 | typ | 3 | PASS |
+| skald_buf_2 | slow | 3 | PASS |
+| skald_c2_1 | typ | 19 | PASS |
+| skald_c2_1 | slow | 19 | PASS |
+| skald_inv_1 | typ | 3 | PASS |
+| skald_inv_1 | slow | 3 | PASS |
+| skald_inv_2 | typ | 3 | PASS |
+| skald_inv_2 | slow | 3 | PASS |
+| skald_inv_4 | typ | 3 | PASS |
+| skald_inv_4 | slow | 3 | PASS |
+| skald_or4_1 | typ | 72 | PASS |
+| skald_or4_1 | slow | 72 | PASS |
+
+Delays at the middle table point: input transition 0.08 ns (20-80 %), load 0.008 pF, 50 %-50 %, ps.
+
+| cell | corner | arc | schematic | extracted | ext/sch |
+|---|---|---|---:|---:|---:|
+| skald_ac2_1 | typ | A->Q rise | 132.5 | 158.1 | 1.193 |
+| skald_ac2_1 | typ | A->Q fall | 130.8 | 155.3 | 1.187 |
+| skald_ac2_1 | typ | P->Q rise | 129.8 | 157.1 | 1.210 |
+| skald_ac2_1 | slow | A->Q rise | 188.3 | 229.7 | 1.220 |
+| skald_ac2_1 | slow | A->Q fall | 172.9 | 211.6 | 1.224 |
+| skald_ac2_1 | slow | P->Q rise | 178.3 | 221.8 | 1.244 |
+| skald_buf_2 | typ | A->X rise | 98.7 | 110.0 | 1.115 |
+| skald_buf_2 | typ | A->X fall | 101.0 | 113.1 | 1.119 |
+| skald_buf_2 | slow | A->X rise | 135.6 | 152.8 | 1.127 |
+| skald_buf_2 | slow | A->X fall | 138.1 | 156.3 | 1.132 |
+| skald_c2_1 | typ | A->Q rise | 132.3 | 156.3 | 1.181 |
+| skald_c2_1 | typ | A->Q fall | 165.0 | 195.2 | 1.183 |
+| skald_c2_1 | typ | B->Q rise | 139.8 | 165.8 | 1.186 |
+| skald_c2_1 | typ | B->Q fall | 169.2 | 200.4 | 1.184 |
+| skald_c2_1 | slow | A->Q rise | 188.2 | 227.4 | 1.208 |
+| skald_c2_1 | slow | A->Q fall | 232.4 | 281.3 | 1.211 |
+| skald_c2_1 | slow | B->Q rise | 193.7 | 236.2 | 1.220 |
+| skald_c2_1 | slow | B->Q fall | 228.9 | 280.0 | 1.223 |
+| skald_inv_1 | typ | A->Y rise | 67.9 | 73.2 | 1.079 |
+| skald_inv_1 | typ | A->Y fall | 65.2 | 70.1 | 1.075 |
+| skald_inv_1 | slow | A->Y rise | 88.2 | 95.7 | 1.086 |
+| skald_inv_1 | slow | A->Y fall | 85.7 | 92.7 | 1.082 |
+| skald_inv_2 | typ | A->Y rise | 52.0 | 54.8 | 1.052 |
+| skald_inv_2 | typ | A->Y fall | 50.6 | 53.1 | 1.050 |
+| skald_inv_2 | slow | A->Y rise | 67.8 | 71.3 | 1.053 |
+| skald_inv_2 | slow | A->Y fall | 66.3 | 69.7 | 1.051 |
+| skald_inv_4 | typ | A->Y rise | 42.1 | 44.2 | 1.050 |
+| skald_inv_4 | typ | A->Y fall | 41.4 | 43.3 | 1.047 |
+| skald_inv_4 | slow | A->Y rise | 55.8 | 58.3 | 1.045 |
+| skald_inv_4 | slow | A->Y fall | 54.8 | 57.2 | 1.044 |
+| skald_or4_1 | typ | A->X rise | 110.3 | 124.9 | 1.132 |
+| skald_or4_1 | typ | A->X fall | 195.5 | 233.0 | 1.192 |
+| skald_or4_1 | typ | B->X rise | 119.2 | 131.7 | 1.105 |
+| skald_or4_1 | typ | B->X fall | 226.7 | 257.4 | 1.135 |
+| skald_or4_1 | typ | C->X rise | 124.7 | 136.8 | 1.097 |
+| skald_or4_1 | typ | C->X fall | 244.3 | 272.4 | 1.115 |
+| skald_or4_1 | typ | D->X rise | 127.6 | 139.6 | 1.094 |
+| skald_or4_1 | typ | D->X fall | 251.4 | 277.6 | 1.104 |
+| skald_or4_1 | slow | A->X rise | 155.3 | 177.3 | 1.142 |
+| skald_or4_1 | slow | A->X fall | 294.5 | 354.9 | 1.205 |
+| skald_or4_1 | slow | B->X rise | 167.8 | 186.9 | 1.114 |
+| skald_or4_1 | slow | B->X fall | 344.0 | 392.7 | 1.142 |
+| skald_or4_1 | slow | C->X rise | 175.7 | 194.3 | 1.106 |
+| skald_or4_1 | slow | C->X fall | 370.8 | 415.5 | 1.120 |
+| skald_or4_1 | slow | D->X rise | 179.7 | 198.3 | 1.103 |
+| skald_or4_1 | slow | D->X fall | 381.7 | 423.4 | 1.109 |
+
+## Wall times (s)
+
+- skald_ac2_1 stimulus checks: 0.4
+- skald_ac2_1 schematic characterization: 64.6
+- skald_buf_2 stimulus checks: 0.2
+- skald_buf_2 schematic characterization: 5.2
+- skald_c2_1 stimulus checks: 0.5
+- skald_c2_1 schematic characterization: 17.7
+- skald_inv_1 stimulus checks: 0.2
+- skald_inv_1 schematic characterization: 2.5
+- skald_inv_2 stimulus checks: 0.2
+- skald_inv_2 schematic characterization: 4.1
+- skald_inv_4 stimulus checks: 0.2
+- skald_inv_4 schematic characterization: 7.1
+- skald_or4_1 stimulus checks: 2.1
+- skald_or4_1 schematic characterization: 40.3
