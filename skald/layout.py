@@ -30,9 +30,10 @@ class Shape:
     y1: int
     y2: int
     net: str | None = None
+    site: str | None = None   # a programming via site: kept clear, drawn only when programmed
 
     def moved(self, dx: int) -> "Shape":
-        return Shape(self.layer, self.x1 + dx, self.x2 + dx, self.y1, self.y2, self.net)
+        return Shape(self.layer, self.x1 + dx, self.x2 + dx, self.y1, self.y2, self.net, self.site)
 
 
 # class -> drawn GDS layer
@@ -52,6 +53,7 @@ SPACE = {
     ("PolyPad", "Activ"): (T.POLY_TO_ACT, False),
     ("GateField", "Activ"): (T.POLY_TO_ACT, False),
     ("ContPoly", "Activ"): (T.CONT_POLY_TO_ACT, False),
+    ("Activ", "Activ"): (T.ACT_SPACE, True),     # diffusion islands either side of a break
     ("M1", "M1"): (T.M1_SPACE, True),
     ("Via1", "Via1"): (T.VIA1_SPACE, False),
     ("M2", "M2"): (T.M2_SPACE, True),
@@ -103,6 +105,8 @@ class Builder:
         one contact high; 0 under a gate with no device on this strip)."""
         st = self.st
         ws = st.wp if side == "P" else st.wn
+        if st.kinds[c] == "b":
+            return 0
         if st.kinds[c] == "g":
             return _nm(ws[c])
         vals = [_nm(ws[i]) for i in (c - 1, c + 1) if 0 <= i < st.ncols and ws[i]]
@@ -129,11 +133,18 @@ class Builder:
         return (ks[0], ks[-1]) if ks else (None, None)
 
     # ------------------------------------------------------------ column shapes
+    def island(self, c: int, side: str) -> str:
+        """The Activ 'net' of column c on a strip: the strip side and the number of
+        breaks to its left (Activ of two islands keeps Act.b apart)."""
+        return f"{side}{self.st.kinds[:c].count('b')}"
+
     def build_columns(self):
         st = self.st
         self.strap: dict[tuple[int, str], tuple[int, int]] = {}
         for c, kind in enumerate(st.kinds):
             S = self.cols[c]
+            if kind == "b":
+                continue
             if kind == "g":
                 L = _nm(st.l[c])
                 S.append(Shape("Gate", -L // 2, L - L // 2, T.N_BASE - T.POLY_ENDCAP,
@@ -141,7 +152,7 @@ class Builder:
                 for side in ("P", "N"):
                     if st.device(c, side):
                         y0, y1 = self.yrange(side, self.strip_w(c, side))
-                        S.append(Shape("Activ", -L // 2, L - L // 2, y0, y1, side))
+                        S.append(Shape("Activ", -L // 2, L - L // 2, y0, y1, self.island(c, side)))
                 # poly over field between the strips (Gat.d against wider neighbours);
                 # on a strip with no device here (width 0) it spans that whole strip
                 fy0 = T.N_BASE + self.strip_w(c, "N")
@@ -155,7 +166,7 @@ class Builder:
                     if net == "-":
                         continue   # uncontacted: Activ only, drawn between gates
                     half = T.CONT // 2 + T.CONT_ACT_ENC
-                    S.append(Shape("Activ", -half, half, y0, y1, side))
+                    S.append(Shape("Activ", -half, half, y0, y1, self.island(c, side)))
                     cy = self.contacts_y(side, w)
                     if not cy:
                         st.err(row[c], f"the {side} strip is too narrow here for a contact ({w} nm)")
@@ -176,7 +187,7 @@ class Builder:
     def node_half(self, c: int, k: int) -> tuple[int, int]:
         """Half width and half height of the Metal1 node at column c, track k."""
         n = self.st.m1[k][c]
-        if n.via1:
+        if n.via1 or n.site:
             hx, hy = 145, T.M1_PAD // 2            # Via1 wants a 0.05 endcap one way
         elif n.pcont:
             hx, hy = T.M1_PAD // 2, T.M1_PAD // 2
@@ -227,7 +238,13 @@ class Builder:
                     v = T.VIA1 // 2
                     S.append(Shape("Via1", -v, v, y - v, y + v, n.net))
                     m = T.M2_PAD // 2
-                    S.append(Shape("M2", -m, m, y - m, y + m, n.net))
+                    h = self.m2_half_h(c, k)
+                    S.append(Shape("M2", -m, m, y - h, y + h, n.net))
+                if n.site:
+                    # kept clear whether programmed or not, so that every program of a
+                    # template is the same drawing but for its vias
+                    v = T.VIA1 // 2
+                    S.append(Shape("Via1", -v, v, y - v, y + v, None, n.site))
                 # vertical links inside the column, as wide as the wider end
                 up = st.m1.get(k + 1, [None] * st.ncols)[c] if k < khi else None
                 if up is not None and up.net == n.net:
@@ -271,6 +288,17 @@ class Builder:
                     st.err(n.tok, f"Metal1 of {n.net} on track {k} is {gap} nm from the "
                                   f"{side} contact strap (rule {T.M1_SPACE} nm)")
 
+    def m2_half_h(self, c: int, k: int) -> int:
+        """Half height of the Metal2 node at column c, track k: a node on a horizontal
+        Metal2 line (an m2 token with an m2 token of its net beside it) is a wire, 0.20
+        high, so that lines run on neighbouring tracks; any other node is a 0.29 pad."""
+        row = self.st.m2.get(k)
+        if row is not None and row[c] is not None:
+            for cc in (c - 1, c + 1):
+                if 0 <= cc < self.st.ncols and row[cc] is not None and row[cc].net == row[c].net:
+                    return T.M2_WIRE // 2
+        return T.M2_PAD // 2
+
     def _m2_shapes(self):
         st = self.st
         for k, row in st.m2.items():
@@ -279,7 +307,8 @@ class Builder:
                     continue
                 y = ty(k)
                 m = T.M2_PAD // 2
-                self.cols[c].append(Shape("M2", -m, m, y - m, y + m, n.net))
+                h = self.m2_half_h(c, k)
+                self.cols[c].append(Shape("M2", -m, m, y - h, y + h, n.net))
                 up = st.m2.get(k + 1, [None] * st.ncols)[c]
                 below_via = st.m1.get(k + 1, [None] * st.ncols)[c]
                 if (up is not None and up.net == n.net) or (below_via is not None and below_via.via1
@@ -304,10 +333,14 @@ class Builder:
         return [Shape("M2", -T.M2_WIRE // 2, T.M2_WIRE // 2, y0, y1, p.name)]
 
     # ------------------------------------------------------------ compaction
+    def own_pins(self):
+        """The pins this drawing draws: a half-gate's own (its images come with the mirror)."""
+        return self.st.half_pins if self.st.half else self.st.pins
+
     def place(self):
         st = self.st
-        pins_l = [p for p in st.pins if p.side == "left"]
-        pins_r = [p for p in st.pins if p.side == "right"]
+        pins_l = [p for p in self.own_pins() if p.side == "left"]
+        pins_r = [p for p in self.own_pins() if p.side == "right"]
         for side, ps in (("left", pins_l), ("right", pins_r)):
             for i, a in enumerate(ps):
                 for b in ps[i + 1:]:
@@ -334,6 +367,9 @@ class Builder:
             if not self.cols[j] or all(s.layer == "Activ" for s in self.cols[j]):
                 if 0 < j < st.ncols - 1 and st.kinds[j] == "d":
                     x[j] = _grid_down((x[j - 1] + x[j + 1]) // 2)
+        if st.half:
+            self._place_axis(x, pins_l)
+            return
         w0 = 0
         for j in range(st.ncols):
             for s in self.cols[j]:
@@ -350,28 +386,169 @@ class Builder:
         self.x = [v + shift for v in x]
         self.W = W
 
+    # ------------------------------------------------------------ half-gate
+    def crossings(self) -> list[dict]:
+        """The crossing pairs as the crossbar draws them (docs/stick_format.md): the
+        lower pair has its pads on its lower track and its outer bar below; the upper
+        pair (when there are two) its pads on its upper track and its outer bar above.
+        The 'straight' net ends on the pad track, the 'jog' net on the track beside it."""
+        st = self.st
+        last = st.ncols - 1
+        col = {k: row[last] for k, row in st.m1.items() if row[last] is not None}
+        out = []
+        pairs = sorted((min(k for k, n in col.items() if n.net in (a, b)), a, b) for a, b, _ in st.cross)
+        for i, (t, a, b) in enumerate(pairs):
+            upper = i == 1
+            pad, jog = (t + 1, t) if upper else (t, t + 1)
+            net_at = {k: n.net for k, n in col.items()}
+            out.append({"pad": pad, "jog": jog, "straight": net_at[pad], "jognet": net_at[jog],
+                        "outer": 1 if upper else -1})
+        return out
+
+    def xbar_shapes(self) -> list[Shape]:
+        """The crossbar's left half, x relative to the axis: per pair a poly pad with a
+        contact and a Metal1 pad for each of the two nets (the straight one at -C2, the
+        jog one at -C1, reached by a Metal1 jog from its track), and the left halves of
+        the two poly bars, XBAR_BAR_OFF above and below the pad track."""
+        out: list[Shape] = []
+        c1, c2 = T.XBAR_C1, T.XBAR_C2
+        pp, cc, mm = T.POLY_PAD // 2, T.CONT // 2, T.M1_PAD // 2
+        for x in self.crossings():
+            yp, yj = ty(x["pad"]), ty(x["jog"])
+            for xc, net in ((-c2, x["straight"]), (-c1, x["jognet"])):
+                out.append(Shape("PolyPad", xc - pp, xc + pp, yp - pp, yp + pp, net))
+                out.append(Shape("ContPoly", xc - cc, xc + cc, yp - cc, yp + cc, net))
+            out.append(Shape("M1", -c2 - mm, -c2 + mm, yp - mm, yp + mm, x["straight"]))
+            w = T.M1_WIRE // 2
+            out.append(Shape("M1", -c1 - mm, -c1 + mm, min(yp - mm, yj - w), max(yp + mm, yj + w),
+                             x["jognet"]))
+            out.append(Shape("M1", -c2 - mm, -c1, yj - w, yj + w, x["jognet"]))
+            h = T.L_MIN // 2
+            for sign in (-1, 1):
+                yb = yp + sign * T.XBAR_BAR_OFF
+                out.append(Shape("PolyPad", -c2 - h, 0, yb - h, yb + h, None))
+        return out
+
+    def jumper_boxes(self) -> list[tuple[str, db.Box]]:
+        """The jumpers that close the crossings, in cell coordinates: each net's pad
+        on the left and its pad on the right join one bar (the jog net the outer bar,
+        the straight net the inner one)."""
+        out = []
+        c1, c2, xc = T.XBAR_C1, T.XBAR_C2, self.axis
+        h, pp = T.L_MIN // 2, T.POLY_PAD // 2
+        for x in self.crossings():
+            yp = ty(x["pad"])
+            for net, xs, side in ((x["jognet"], (-c1, c2), x["outer"]), (x["straight"], (-c2, c1), -x["outer"])):
+                for dx in xs:
+                    y0 = yp + side * pp
+                    y1 = yp + side * (pp + T.JUMPER_L)
+                    where = "left" if dx < 0 else "right"
+                    bar = "outer" if side == x["outer"] else "inner"
+                    out.append((f"{net if dx < 0 else self.st.image(net)} {where} pad to the {bar} bar "
+                                f"of tracks {x['pad']}/{x['jog']}",
+                                db.Box(xc + dx - h, min(y0, y1), xc + dx + h, max(y0, y1))))
+        return out
+
+    def _place_axis(self, x: list[int], pins_l):
+        """A half-gate: the axis (the cell's vertical centre line) stands as near the
+        half as the crossbar and the mirror image allow, on a half-site, so the whole
+        cell is a whole number of sites; the half keeps its place at the left edge."""
+        st = self.st
+        xbar = self.xbar_shapes()
+        need = 0
+        for j in range(st.ncols):
+            for s in self.cols[j]:
+                need = max(need, x[j] + s.x2 + EDGE[s.layer])   # half a spacing from the image
+            if xbar:
+                need = max(need, x[j] + required(self.cols[j], xbar))
+        for p in pins_l:
+            if xbar:
+                need = max(need, T.SITE_W + required(self.pin_shape(p), xbar))
+        half_site = T.SITE_W // 2
+        self.axis = -(-int(need) // half_site) * half_site
+        self.x = x
+        self.W = 2 * self.axis
+
     # ------------------------------------------------------------ drawing
     def draw(self, ly: db.Layout) -> db.Cell:
         st = self.st
         cell = ly.create_cell(st.cell)
         li = {name: ly.layer(*ld) for name, ld in T.L.items()}
+        draw_frame(cell, li, self.W, tap=st.tap)
+        self.jumpers: list[tuple[str, db.Box]] = []
+        self.program_vias: list[tuple[str, db.Box]] = []
+        if not st.kinds:
+            return cell
+        if not st.half:
+            self._draw_grid(cell, li)
+            self._draw_program(cell, li)
+            return cell
+        # the half into a scratch cell, then R0 and mirrored about x = W/2
+        half = ly.create_cell(st.cell + "__half")
+        self._draw_grid(half, li)
+        self._draw_xbar(half, li)
+        mirror = db.Trans(db.Vector(self.W, 0)) * db.Trans(db.Trans.M90)
+        for lay in li.values():
+            src = half.shapes(lay)
+            dst = cell.shapes(lay)
+            for sh in src.each():
+                dst.insert(sh)
+                if sh.is_text():
+                    t = sh.text
+                    dst.insert(db.Text(st.image(t.string), t.trans).transformed(mirror))
+                else:
+                    dst.insert(sh.polygon.transformed(mirror) if not sh.is_box()
+                               else sh.box.transformed(mirror))
+        ly.delete_cell(half.cell_index())
+        for label, b in self.jumper_boxes():
+            cell.shapes(li["GatPoly"]).insert(b)
+            self.jumpers.append((label, b))
+        self._draw_program(cell, li)
+        return cell
+
+    def _draw_xbar(self, cell, li):
+        """The crossbar's left half and the Metal1 from the half's last column to it."""
+        xc = self.axis
+        for s in self.xbar_shapes():
+            cell.shapes(li[DRAW[s.layer]]).insert(db.Box(xc + s.x1, s.y1, xc + s.x2, s.y2))
+        last = self.st.ncols - 1
+        w = T.M1_WIRE // 2
+        for x in self.crossings():
+            for k, end in ((x["pad"], T.XBAR_C2), (x["jog"], T.XBAR_C1)):
+                cell.shapes(li["Metal1"]).insert(db.Box(self.x[last], ty(k) - w, xc - end, ty(k) + w))
+
+    def _draw_program(self, cell, li):
+        """The programming vias that the stick's 'program' lines name, on each side."""
+        st = self.st
+        v = T.VIA1 // 2
+        for side, toks in sorted(st.program.items()):
+            for t in toks[1:]:
+                c, k, net, _ = st.sites_at[t.text]
+                xs = self.x[c] if side != "mirror" else self.W - self.x[c]
+                b = db.Box(xs - v, ty(k) - v, xs + v, ty(k) + v)
+                cell.shapes(li["Via1"]).insert(b)
+                self.program_vias.append((f"{t.text} ({side})", b))
+
+    def _draw_grid(self, cell: db.Cell, li: dict):
+        """The grid's columns, diffusion, links and pins (a half-gate's half)."""
+        st = self.st
 
         def box(layer, x1, y1, x2, y2):
             cell.shapes(li[layer]).insert(db.Box(x1, y1, x2, y2))
 
-        W, H = self.W, T.ROW_H
-        draw_frame(cell, li, W, tap=st.tap)
-        if not st.kinds:
-            return cell
-        # column shapes
+        # column shapes (a programming via site is drawn by _draw_program)
         for c, shapes in enumerate(self.cols):
             for s in shapes:
+                if s.site:
+                    continue
                 t = s.moved(self.x[c])
                 box(DRAW[s.layer], t.x1, t.y1, t.x2, t.y2)
         # Activ between columns
         for side in ("P", "N"):
             for c in range(st.ncols - 1):
                 a, b = c, c + 1
+                if "g" not in (st.kinds[a], st.kinds[b]):
+                    continue   # a break: the strip ends on both sides
                 g = a if st.kinds[a] == "g" else b
                 if not st.device(g, side):
                     continue   # the strip is broken under this gate
@@ -392,19 +569,18 @@ class Builder:
             for k, row in table.items():
                 for c in range(st.ncols - 1):
                     a, b = row[c], row[c + 1]
-                    if a is None or b is None or a.net != b.net:
-                        continue
+                    if a is None or b is None or a.net != b.net or self.x[c] == self.x[c + 1]:
+                        continue   # (two columns at one x: their nodes already touch)
                     # as tall as the lower end: that end stays flush, so no notch
                     hw = min(self._node_extent(lay, c, k)[1], self._node_extent(lay, c + 1, k)[1])
                     box(lay, self.x[c], ty(k) - hw, self.x[c + 1], ty(k) + hw)
         self._draw_pins(cell, li)
-        return cell
 
     def _node_extent(self, lay: str, c: int, k: int) -> tuple[int, int]:
         """(half width, half height) of a routing node as drawn."""
         if lay == "Metal1":
             return self.node_half(c, k)
-        return T.M2_PAD // 2, T.M2_PAD // 2
+        return T.M2_PAD // 2, self.m2_half_h(c, k)
 
     def _m2_nodes(self):
         """(col, track, net) of every Metal2 node: m2 tokens and m1 vias."""
@@ -419,7 +595,7 @@ class Builder:
     def _draw_pins(self, cell, li):
         st = self.st
         nodes = self._m2_nodes()
-        for p in st.pins:
+        for p in self.own_pins():
             mine = [(c, k) for c, k, net in nodes if net == p.name]
             if p.side == "inner":
                 shapes = []
@@ -436,29 +612,33 @@ class Builder:
             y0, y1 = self.pin_span(p)
             lo, hi = p.tracks if p.tracks else (3, 9)
             links = 0
+            skipped: list[str] = []
             for k in range(lo, hi + 1):
                 on = [c for c, kk in mine if kk == k]
                 if not on:
                     continue
                 c = min(on) if p.side == "left" else max(on)
                 xa, xb = sorted((xp, self.x[c]))
-                for c2, k2, net in nodes:
-                    if k2 == k and net != p.name and xa - T.M2_PAD < self.x[c2] < xb + T.M2_PAD:
-                        raise StickError(st.path, p.line, 1,
-                                         f"the Metal2 from pin {p.name} to its node on track {k} "
-                                         f"would cross Metal2 of {net}")
+                blocked = [net for c2, k2, net in nodes
+                           if k2 == k and net != p.name and xa - T.M2_PAD < self.x[c2] < xb + T.M2_PAD]
+                if blocked:
+                    # Metal2 of another net lies between: the pin joins its net on its
+                    # other tracks (at least one, checked below)
+                    skipped.append(f"track {k} (Metal2 of {blocked[0]} in the way)")
+                    continue
                 hw = T.M2_WIRE // 2
                 # a pad nearer the strip than the Metal2 spacing would leave a notch
                 # (M2.b) above and below a thin link: make the link as tall as the pad
                 gap = abs(self.x[c] - xp) - T.M2_PAD // 2 - T.M2_WIRE // 2
-                if 0 < gap < T.M2_SPACE:
+                if 0 < gap < T.M2_SPACE and self.m2_half_h(c, k) == T.M2_PAD // 2:
                     hw = T.M2_PAD // 2
                 cell.shapes(li["Metal2"]).insert(db.Box(xa, ty(k) - hw, xb, ty(k) + hw))
                 links += 1
             if not links:
+                why = f": {'; '.join(skipped)}" if skipped else ""
                 raise StickError(st.path, p.line, 1,
-                                 f"pin {p.name} ({p.side}, tracks {lo}-{hi}) has no Metal2 node of "
-                                 f"its net on those tracks")
+                                 f"pin {p.name} ({p.side}, tracks {lo}-{hi}) reaches no Metal2 node of "
+                                 f"its net on those tracks{why}")
             b = db.Box(xp - T.M2_WIRE // 2, y0, xp + T.M2_WIRE // 2, y1)
             cell.shapes(li["Metal2"]).insert(b)
             cell.shapes(li["Metal2.pin"]).insert(b)
@@ -468,7 +648,7 @@ class Builder:
 def _half_act(b: Builder, c: int, side: str) -> int:
     """Half-width in x of the Activ drawn inside column c on one strip (0 where the
     strip is uncontacted: the Activ between the columns then meets at the centre)."""
-    acts = [s for s in b.cols[c] if s.layer == "Activ" and s.net == side]
+    acts = [s for s in b.cols[c] if s.layer == "Activ" and s.net.startswith(side)]
     return max((s.x2 for s in acts), default=0)
 
 

@@ -37,6 +37,7 @@ class Node:
     pcont: bool = False   # '*': poly contact (gate columns, Metal1 rows)
     via1: bool = False    # '^': Via1 up to Metal2 (Metal1 rows)
     tok: Tok | None = None
+    site: str | None = None   # '@NAME': a programming Via1 site (drawn when programmed)
 
 
 @dataclass
@@ -71,6 +72,14 @@ class Stick:
     sites_line: int = 1
     tap: bool = False                 # 'tap': a tap cell (ties drawn by the generator)
     tap_line: int = 0
+    # a half-gate ('mirror' lines): the grid is the left half, drawn R0 and mirrored
+    mirror: dict[str, str] = field(default_factory=dict)    # net -> its image, both ways
+    mirror_toks: dict[str, Tok] = field(default_factory=dict)
+    cross: list[tuple[str, str, Tok]] = field(default_factory=list)   # crossing net pairs
+    # programming vias: site -> (column, track, net, token); program side -> active sites
+    sites_at: dict[str, tuple[int, int, str, Tok]] = field(default_factory=dict)
+    program: dict[str, list[Tok]] = field(default_factory=dict)
+    half_pins: list[Pin] = field(default_factory=list)      # the half's own pins (half-gate)
 
     @property
     def ncols(self) -> int:
@@ -85,6 +94,17 @@ class Stick:
         """Whether gate column c has a transistor on strip side ('P' or 'N')."""
         row = self.prow if side == "P" else self.nrow
         return self.kinds[c] == "g" and row[c].text != "."
+
+    @property
+    def half(self) -> bool:
+        """A half-gate: the grid is drawn R0 and mirrored about the cell's centre line."""
+        return bool(self.mirror)
+
+    def image(self, net: str) -> str:
+        """The net's name in the mirrored half (rails stay; unnamed nets get '_m')."""
+        if net in RAILS:
+            return net
+        return self.mirror.get(net, f"{net}_m")
 
     def gate_net(self, c: int) -> str | None:
         for row in (self.prow, self.nrow):
@@ -144,12 +164,21 @@ def parse(path: str | Path) -> Stick:
                 st.tap, st.tap_line = True, lineno
             elif head == "pin":
                 _parse_pin(st, toks)
+            elif head == "mirror":
+                _parse_mirror(st, toks)
+            elif head == "cross":
+                if len(toks) != 3:
+                    st.err(toks[0], "expected 'cross NET IMAGE' (two nets of the half, each the other's image)")
+                st.cross.append((toks[1].text, toks[2].text, toks[0]))
+            elif head == "program":
+                _parse_program(st, toks)
             elif head == "grid":
                 if len(toks) != 1:
                     st.err(toks[1], "'grid' takes no arguments")
                 in_grid = True
             else:
-                st.err(toks[0], f"unknown keyword {head!r} (cell, ports, sites, tap, pin, grid)")
+                st.err(toks[0], f"unknown keyword {head!r} (cell, ports, sites, tap, pin, mirror, "
+                                f"cross, program, grid)")
             continue
         # ---- grid rows ----
         if head == "end":
@@ -161,8 +190,8 @@ def parse(path: str | Path) -> Stick:
         body = toks[1:]
         if head == "kind":
             for t in body:
-                if t.text not in ("d", "g"):
-                    st.err(t, f"column kind must be 'd' or 'g', got {t.text!r}")
+                if t.text not in ("d", "g", "b"):
+                    st.err(t, f"column kind must be 'd', 'g' or 'b' (a break in the diffusion), got {t.text!r}")
             st.kinds = [t.text for t in body]
             st.kind_toks = body
             _check_alternation(st)
@@ -217,6 +246,9 @@ def parse(path: str | Path) -> Stick:
     _sizes(st, size_rows)
     _check_diffusion(st)
     _check_routing(st)
+    _check_sites(st)
+    if st.half:
+        _check_half(st)
     _check_pins(st)
     return st
 
@@ -242,30 +274,154 @@ def _parse_pin(st: Stick, toks: list[Tok]):
     st.pins.append(Pin(name, direction, side, tracks, toks[0].line))
 
 
+def _parse_mirror(st: Stick, toks: list[Tok]):
+    body = toks[1:]
+    if not body or len(body) % 2:
+        st.err(toks[0], "expected 'mirror NET IMAGE [NET IMAGE ...]': nets of the half and their "
+                        "names in the mirrored half")
+    for a, b in zip(body[::2], body[1::2]):
+        for t in (a, b):
+            if not NET_RE.match(t.text):
+                st.err(t, f"bad net name {t.text!r}")
+            if t.text in RAILS:
+                st.err(t, f"{t.text} is its own image (the rails are symmetric); do not map it")
+            if t.text in st.mirror:
+                st.err(t, f"net {t.text} is mapped twice (first on line {st.mirror_toks[t.text].line})")
+        if a.text == b.text:
+            st.err(b, f"net {a.text} cannot be its own image: a net on the axis is not supported")
+        st.mirror[a.text], st.mirror[b.text] = b.text, a.text
+        st.mirror_toks[a.text], st.mirror_toks[b.text] = a, b
+
+
+def _parse_program(st: Stick, toks: list[Tok]):
+    if len(toks) < 2:
+        st.err(toks[0], "expected 'program [half|mirror] SITE ...'")
+    side, names = "cell", toks[1:]
+    if toks[1].text in ("half", "mirror"):
+        side, names = toks[1].text, toks[2:]
+    if side in st.program:
+        what = "program" if side == "cell" else f"program {side}"
+        st.err(toks[0], f"'{what}' given twice (first on line {st.program[side][0].line})")
+    for t in names:
+        if not NET_RE.match(t.text):
+            st.err(t, f"bad site name {t.text!r}")
+    st.program[side] = [toks[0]] + names
+
+
+def _check_sites(st: Stick):
+    """Programming vias: every site named in a program exists; every net that carries
+    sites (a programmable gate input) gets exactly one via on each side."""
+    sides = ("half", "mirror") if st.half else ("cell",)
+    for side, toks in st.program.items():
+        if side not in sides:
+            want = "'program half ...' and 'program mirror ...'" if st.half else "'program SITE ...'"
+            st.err(toks[0], f"this cell takes {want}")
+        seen = set()
+        for t in toks[1:]:
+            if t.text not in st.sites_at:
+                st.err(t, f"no programming via site {t.text} in the grid")
+            if t.text in seen:
+                st.err(t, f"site {t.text} programmed twice")
+            seen.add(t.text)
+    nets: dict[str, list[str]] = {}
+    for site, (_c, _k, net, _t) in st.sites_at.items():
+        nets.setdefault(net, []).append(site)
+    for side in sides:
+        active = {t.text for t in st.program.get(side, [])[1:]}
+        for net, sites in sorted(nets.items()):
+            on = sorted(s for s in sites if s in active)
+            if len(on) != 1:
+                where = st.program[side][0] if side in st.program else st.sites_at[sites[0]][3]
+                what = "no programming via" if not on else f"{len(on)} programming vias ({', '.join(on)})"
+                half = f" in the {side} half" if st.half else ""
+                st.err(where, f"net {net} has {what}{half}: exactly one of its sites "
+                              f"({', '.join(sorted(sites))}) must be programmed")
+
+
+def _check_half(st: Stick):
+    """A half-gate: the pins, the net images and the crossing pairs."""
+    if st.sites is not None:
+        raise StickError(st.path, st.sites_line, 1, "a half-gate takes its width from the grid: no 'sites'")
+    for p in st.pins:
+        if p.side == "right":
+            raise StickError(st.path, p.line, 1, f"pin {p.name}: a half-gate has its pins on the left "
+                                                 f"or inner; the mirror puts their images on the right")
+        if p.name not in st.mirror:
+            raise StickError(st.path, p.line, 1, f"pin {p.name} has no image: add 'mirror {p.name} NAME'")
+        if st.mirror[p.name] in {q.name for q in st.pins}:
+            raise StickError(st.path, p.line, 1, f"pin {p.name}'s image {st.mirror[p.name]} is also a "
+                                                 f"pin of the half")
+    last = st.ncols - 1
+    col = {k: row[last] for k, row in st.m1.items()}
+    pairs = []
+    for a, b, tok in st.cross:
+        if st.mirror.get(a) != b:
+            st.err(tok, f"cross {a} {b}: {b} must be the image of {a} (a 'mirror {a} {b}' line)")
+        tracks = []
+        for net in (a, b):
+            ks = [k for k, n in col.items() if n is not None and n.net == net]
+            if len(ks) != 1:
+                st.err(tok, f"cross {a} {b}: {net} must reach the half's last column (the axis side) "
+                            f"on exactly one m1 track, found {len(ks)}")
+            tracks.append(ks[0])
+        if abs(tracks[0] - tracks[1]) != 1:
+            st.err(tok, f"cross {a} {b}: the two nets must end on adjacent m1 tracks of the last "
+                        f"column, got tracks {tracks[0]} and {tracks[1]}")
+        pairs.append((min(tracks), a, b, tok))
+    if len(pairs) > 2:
+        st.err(pairs[2][3], "at most two crossing pairs fit the crossbar (one below, one above)")
+    pairs.sort()
+    if len(pairs) == 2 and pairs[1][0] < pairs[0][0] + 2:
+        st.err(pairs[1][3], "the two crossing pairs share a track")
+    crossing = {n for _, a, b, _ in pairs for n in (a, b)}
+    own = (st.prow[last].text, st.nrow[last].text) if st.kinds[last] == "d" else ()
+    for k, n in col.items():
+        if n is not None and n.net not in crossing and n.net not in RAILS and n.net not in own:
+            st.err(n.tok, f"net {n.net} ends on the axis side of the half but does not cross "
+                          f"(add a 'cross' line or end it earlier)")
+    used = set()
+    for table in (st.m1, st.m2):
+        for row in table.values():
+            used |= {n.net for n in row if n is not None}
+    used |= {t.text for t in st.prow + st.nrow}
+    for net in used:
+        if net.endswith("_m") and net[:-2] in used:
+            raise StickError(st.path, 1, 1, f"net {net} clashes with the default image of {net[:-2]}")
+    st.half_pins = list(st.pins)
+    st.pins = st.pins + [Pin(st.mirror[p.name], p.direction, "right" if p.side == "left" else p.side,
+                             p.tracks, p.line) for p in st.half_pins]
+
+
 def _check_alternation(st: Stick):
     k = st.kinds
     if not k:
         st.err(st.row_lines["kind"], "the 'kind' row has no columns")
     for i in range(1, len(k)):
-        if k[i] == k[i - 1]:
-            st.err(st.kind_toks[i], "columns must alternate d g d ... d")
-    for i in (0, len(k) - 1):
-        if k[i] != "d":
-            st.err(st.kind_toks[i], "the column row must start and end with a 'd' column")
+        if (k[i] == k[i - 1] and k[i] != "b") or {k[i], k[i - 1]} == {"g", "b"}:
+            st.err(st.kind_toks[i], "columns must alternate d g d ... d (a break 'b' stands between two "
+                                    "d columns, or after the last one)")
+    if k[0] != "d":
+        st.err(st.kind_toks[0], "the column row must start with a 'd' column")
+    if k[-1] == "g":
+        st.err(st.kind_toks[-1], "the column row must end with a 'd' column (or routing-only 'b' columns)")
+    if "g" not in k:
+        st.err(st.kind_toks[0], "the grid has no gate column")
 
 
 def _node(st: Stick, t: Tok, layer: str, c: int) -> Node | None:
     if t.text == ".":
         return None
-    m = re.fullmatch(r"([A-Za-z][A-Za-z0-9_]*)([*^]*)", t.text)
+    m = re.fullmatch(r"([A-Za-z][A-Za-z0-9_]*)([*^]*)(?:@([A-Za-z][A-Za-z0-9_]*))?", t.text)
     if not m:
-        st.err(t, f"bad routing token {t.text!r} (NET, NET*, NET^, NET*^ or '.')")
+        st.err(t, f"bad routing token {t.text!r} (NET, NET*, NET^, NET*^, NET@SITE, NET*@SITE or '.')")
     flags = m.group(2)
     if len(set(flags)) != len(flags):
         st.err(t, f"repeated flag in {t.text!r}")
-    n = Node(m.group(1), "*" in flags, "^" in flags, t)
-    if layer == "m2" and flags:
-        st.err(t, "flags '*' and '^' belong on m1 rows")
+    n = Node(m.group(1), "*" in flags, "^" in flags, t, m.group(3))
+    if layer == "m2" and (flags or n.site):
+        st.err(t, "flags '*', '^' and '@SITE' belong on m1 rows")
+    if n.via1 and n.site:
+        st.err(t, "a node has a Via1 '^' or a programming via site '@SITE', not both")
     if n.pcont and st.kinds[c] != "g":
         st.err(t, "poly contact '*' only on a 'g' column")
     return n
@@ -275,9 +431,10 @@ def _sizes(st: Stick, rows: dict[str, list[Tok]]):
     for name in rows:
         vals: list[float | None] = []
         for c, t in enumerate(rows[name]):
-            if st.kinds[c] == "d":
+            if st.kinds[c] != "g":
                 if t.text != ".":
-                    st.err(t, f"{name} is given on gate columns only; put '.' on a 'd' column")
+                    st.err(t, f"{name} is given on gate columns only; put '.' on a "
+                              f"'{st.kinds[c]}' column")
                 vals.append(None)
             else:
                 if t.text == "." and name != "l":
@@ -292,6 +449,10 @@ def _check_diffusion(st: Stick):
         for row, side, rail in ((st.prow, "P", "VDD"), (st.nrow, "N", "VSS")):
             t = row[c]
             w = (st.wp if side == "P" else st.wn)[c]
+            if kind == "b":
+                if t.text != ".":
+                    st.err(t, f"a break column has no diffusion: put '.' on the {side} strip")
+                continue
             if kind == "g":
                 if t.text == ".":
                     if w is not None:
@@ -333,6 +494,16 @@ def _check_diffusion(st: Stick):
                     st.err(t, f"the {side} strip ends here (gate {gate} has no device on {side}): "
                               f"this d column needs a contact, not '-'")
     for c, kind in enumerate(st.kinds):
+        if kind != "b":
+            continue
+        for d in (c - 1, c + 1):
+            if not 0 <= d < st.ncols or st.kinds[d] != "d":
+                continue
+            for row, side in ((st.prow, "P"), (st.nrow, "N")):
+                if row[d].text == "-":
+                    st.err(row[d], f"the {side} strip ends at the break beside this column: "
+                                   f"it needs a contact, not '-'")
+    for c, kind in enumerate(st.kinds):
         if kind != "d":
             continue
         for side in ("P", "N"):
@@ -354,10 +525,24 @@ def _check_routing(st: Stick):
             for c, n in enumerate(table[k]):
                 if n is None:
                     continue
-                if n.pcont and layer == "m1":
+                if n.pcont and layer == "m1" and st.kinds[c] == "g":
                     g = st.gate_net(c)
                     if n.net != g:
                         st.err(n.tok, f"poly contact on net {n.net} but the gate here is {g}")
+    for k, row in st.m1.items():
+        for c, n in enumerate(row):
+            if n is not None and n.site:
+                if n.site in st.sites_at:
+                    st.err(n.tok, f"programming via site {n.site} given twice (first on line "
+                                  f"{st.sites_at[n.site][3].line})")
+                st.sites_at[n.site] = (c, k, n.net, n.tok)
+                above = st.m2.get(k, [None] * st.ncols)[c]
+                if above is None:
+                    st.err(n.tok, f"programming via site {n.site} has no Metal2 above it "
+                                  f"(an m2.{k} token in this column)")
+                if above.net == n.net:
+                    st.err(n.tok, f"programming via site {n.site} joins {n.net} to itself: the Metal2 "
+                                  f"above must be the net it programs the node onto")
     for k, row in st.m2.items():
         for c, n in enumerate(row):
             if n is None:
@@ -377,7 +562,7 @@ def _check_pins(st: Stick):
         nets.add(t.text)
     m2nets = {n.net for row in st.m2.values() for n in row if n is not None}
     m2nets |= {n.net for row in st.m1.values() for n in row if n is not None and n.via1}
-    for p in st.pins:
+    for p in (st.half_pins if st.half else st.pins):
         if p.name not in nets:
             raise StickError(st.path, p.line, 1, f"pin {p.name} is not a net of the grid")
         if p.name not in m2nets:

@@ -103,6 +103,19 @@ TIE_N_INSET = max(PSD_P_EXT_X + PSD_TO_NACT_NW,           # pSD.d1: 90
                   ACT_SPACE // 2)                         # Act.b / 2: 105
 TIE_N_BOT = NWELL_Y + NW_ENC_NTIE                         # 2760
 
+# --- half-gate crossbar (docs/stick_format.md, "Half-gates") --------------------
+# Two crossing nets meet the axis on adjacent Metal1 tracks; each ends on a poly pad
+# (contact, 0.30 pad) at XBAR_C1 or XBAR_C2 from the axis, on the pad track; two poly
+# bars (Gat.a wide) run across the axis above and below the pads.  A jumper closes the
+# gap between a pad and a bar: Gat.a wide and exactly Gat.b long, the least gap that a
+# pad and a bar may leave open, so an unjumpered site is legal and a jumpered one is the
+# smallest poly that joins them.
+XBAR_C1 = SITE_W // 2                     # inner pads, 0.24 from the axis: Gat.b between them
+XBAR_C2 = XBAR_C1 + SITE_W                # outer pads: one pad pitch (0.30 + Gat.b) further out
+JUMPER_W = L_MIN                          # Gat.a
+JUMPER_L = POLY_SPACE                     # Gat.b
+XBAR_BAR_OFF = POLY_PAD // 2 + JUMPER_L + L_MIN // 2     # pad centre to bar centre: 0.395
+
 # --- GDS layers (layer, datatype) -------------------------------------------
 L = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),

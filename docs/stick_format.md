@@ -15,9 +15,17 @@ comment. Tokens are separated by blanks; their columns need not line up, only th
     pin NAME DIR SIDE [LO-HI]      DIR input|output|inout; SIDE left|right|inner;
                                    LO-HI the pin's track range on an edge (default 3-9)
 
+    mirror NET IMAGE [NET IMAGE ...]   a half-gate (below): each net of the half with its
+                                   name in the mirrored half (both ways)
+    cross NET IMAGE                a crossing pair of a half-gate (below)
+    program [half|mirror] SITE ... the programming vias that are drawn (below)
+
 ## The grid (`grid` ... `end`)
     kind   d g d g ... d           d = diffusion column, g = gate column (alternating,
-                                   first and last are d)
+                                   first is d, last is d); b = a break: the diffusion
+                                   ends on both sides, no poly; a b column stands
+                                   between two d columns, or after the last d column
+                                   (routing-only columns at the end of the grid)
     wp     . 1.5 . ...             PMOS width in um on each g column ('.' on d columns)
     wn     . 0.74 . ...            NMOS width
     l      . 0.13 . ...            gate length
@@ -30,11 +38,19 @@ comment. Tokens are separated by blanks; their columns need not line up, only th
 
 Routing tokens: `.` nothing, `NET` metal of that net at this column and track,
 `NET*` a poly contact (g columns only; NET must be the gate's net), `NET^` a Via1
-up to Metal2 (with `*`: `NET*^`). Equal nets next to each other in a row are joined
+up to Metal2 (with `*`: `NET*^`), `NET@SITE` a programming via site (below; with
+`*`: `NET*@SITE`). Equal nets next to each other in a row are joined
 by a wire along the track; equal nets on consecutive `m1` tracks of one column are
 joined vertically. A d column's diffusion contacts join the lowest `m1` track (N strip)
 or the highest (P strip) when the net is the same. `VDD` on the P strip and `VSS` on
 the N strip join their rail. The `m1` rows must cover consecutive tracks.
+
+Metal2: a node on a horizontal Metal2 line (an m2 token with a token of its net
+beside it in its row) is drawn as a wire, 0.20 high and 0.29 long (the Via1 under it
+keeps its 0.005 enclosure across the wire and 0.05 along it), so lines run on
+neighbouring tracks (0.22 apart); any other Metal2 node is a 0.29 pad. A left or right
+pin is linked to its net's nearest Metal2 node on each track of its range, except on a
+track where Metal2 of another net lies in the way; at least one link must be made.
 
 ## What the generator does with it
 Each column becomes a set of shapes about its centre; the columns are then compacted
@@ -65,12 +81,71 @@ under it and the two Xn contacts beside it are joined on track 6:
     m1.6     .    .     Xn   Xn    Xn   .  ...
     N        VSS  A     -    P     Xn   Q  ...
 
+## Breaks
+A `b` column ends the diffusion of both strips: the d columns on either side must
+be contacted on each strip (a net, not `-`), and their Activ keeps Act.b (0.21) apart.
+Routing tokens may stand on a `b` column (no poly contact: there is no gate). The grid
+may end with `b` columns: routing-only columns after the last device, where nets
+change layer before they leave the half (see Half-gates).
+
+## Half-gates: `mirror` and `cross`
+A stick file with `mirror` lines describes the left half of a cell. The generator
+draws the half R0, then its mirror image about the cell's vertical centre line
+x = W/2 (the axis), and closes the nets that cross the axis with minimum poly jumpers.
+The mirror is x -> W - x: it keeps every y, so the rails (y = 0 and 5.04), the fixed
+NWell edge (y = 2.52), the PMOS strip above it and the NMOS strip below it stay in
+place, and the image is a legal row cell; a mirror about a horizontal line would swap
+the wells. The axis stands on a half site (W is a whole number of sites, so the
+cage's Via1s, on x = 0.24 + 0.48 k, are symmetric too).
+
+- `mirror NET IMAGE` names the image of each pin and of each net that crosses; the
+  rails are their own images; any other net of the half gets the image `NET_m`.
+- Pins of the half are `left` or `inner`; the image of a left pin is a right pin of
+  the cell, at W - 0.48, on the same tracks. `ports` lists the whole cell's ports.
+- `cross NET IMAGE` is a pair of nets that both live in the half (NET made there,
+  IMAGE arriving from the mirrored half): each must end on the grid's last column on
+  an m1 track, the two on adjacent tracks. Nothing else ends on the last column.
+  At most two pairs: one below (its pads on its lower track) and one above (pads on
+  its upper track); their tracks must not overlap.
+
+The crossbar, between the half and its image, for each pair (numbers in
+`skald/template.py`, `XBAR_*`, `JUMPER_*`):
+- the net on the pad track (the "straight" one) ends on a poly pad (0.30, Cnt.d around
+  a contact) at 0.72 from the axis; the other (the "jog") runs to 0.24 from the axis
+  and down (or up) in Metal1 to its pad on the pad track. The image does the same on
+  the right, so four pads stand 0.48 apart (Gat.b between pads);
+- two poly bars, Gat.a (0.13) wide, cross the axis 0.395 above and below the pad
+  track: a pad and a bar leave exactly Gat.b (0.18) open;
+- a jumper is a GatPoly rectangle Gat.a wide and Gat.b long that closes one such gap:
+  the jog net's left pad and its right pad join the outer bar, the straight net's the
+  inner one. It is the least poly that joins a pad to a bar, and an unjumpered gap is
+  the least the rules allow, so the drawing is symmetric but for the four jumpers of
+  a pair (and their images in a mirror XOR). The generator lists them
+  (`Builder.jumpers`).
+
+## Programming vias: `NET@SITE` and `program`
+A node `NET@SITE` is a Via1 site: the Metal2 above it (an m2 token of another net at
+the same column and track) is the net NET is programmed onto. The site is always kept
+clear (the compaction treats it as a Via1), and the Via1 is drawn only where a
+`program` line names it, so every program of a template is the same drawing but for
+its vias. Every net that carries sites (a programmable gate input) takes exactly one
+programmed via: none would float the gate, two would short the alternatives.
+In a half-gate, `program half SITE ...` programs the half and `program mirror SITE ...`
+the image (each site stands at x and at W - x); in another cell, `program SITE ...`.
+
 ## Errors
 A cell with no grid (a fill, or a tap cell with `tap`) has only the ports VDD and VSS
 and no `pin` lines; `tap` on a cell with a grid, given twice or with an argument is an
 error.
 
-Every error reads `file:line:column: message` and nothing is written. Examples: a row
+Every error reads `file:line:column: message` and nothing is written. Half-gates and
+programs add: a right pin in a half, a pin without an image, a net mapped twice or onto
+itself, a mapped rail, a crossing pair that is not a net and its image, a crossing net
+that does not end on the last column or ends on a track not beside its partner, a net
+ending on the last column without a `cross`, more than two pairs, `sites` in a half, a
+site without Metal2 above, a program naming no site, a programmable net with no via or
+two, `program half` on a cell that is not a half-gate, a break beside a gate column, an
+uncontacted column beside a break. Examples: a row
 with the wrong number of columns, a poly contact on a d column, a poly contact whose net
 is not the gate's, a track too close to the diffusion for a poly contact, Metal1 of
 another net against a contact strap, a pin with no Metal2 of its net, two edge pins that
