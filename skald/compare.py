@@ -18,6 +18,12 @@ For every definition (cells/<cell>.toml) of class logic with a kit cell:
   Liberty's own value, bilinear in its table at that point); input capacitance
   of every pin; leakage (cell_leakage_power, the VDD rail's power; the kit
   Liberty's own figure beside it);
+* transistor density (skald.density): for every definition with devices
+  (classes logic and tie), its transistors in the extracted netlist (which
+  must equal the count in its schematic CDL DIR/cells/<cell>/<cell>.cdl) per
+  mm2 of its LEF SIZE, beside its kit cell's (kit spice netlist, kit LEF
+  SIZE); the mean over our cells and over every kit cell with transistors,
+  and SecLib's published figures for reference;
 * FO4: skald.fo4.fo4_delay of our inverter (the logic cell of drive 1 whose
   function is the inversion of its one input; extracted netlist) and of its kit
   cell, both in this run, at each corner; every delay is also given in FO4 of
@@ -39,6 +45,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells as D
+from . import density as T
 from . import liberty
 from .char.cells import find_arcs
 from .char.characterize import Characterizer
@@ -53,6 +60,13 @@ from .views import CORNER_NAMES, LOADS_FF, SLEWS, areas
 
 KIT_SPICE = ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 KIT_LIB_DIR = ("libs.ref", "sg13g2_stdcell", "lib")
+KIT_LEF = ("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
+# SecLib's published densities (end of section 3.3 of Guilley, Flament, Mathieu,
+# Pacalet, "Security Evaluation of a Balanced Quasi-Delay Insensitive Library
+# (SecLib)", DCIS 2008): its cells' average and its kit's standard cells', per mm2
+SECLIB = {"source": "Guilley et al., Security Evaluation of a Balanced Quasi-Delay Insensitive "
+                    "Library (SecLib), DCIS 2008, section 3.3",
+          "ours_per_mm2": 545527, "kit_per_mm2": 766586}
 REPORT_NAME = "cells_vs_kit"
 MID_I = len(SLEWS) // 2
 MID_J = len(LOADS_FF) // 2
@@ -164,11 +178,13 @@ class Plan:
     kit_spice: Path
     kit_libs: dict[str, liberty.Group]
     kit_lib_paths: dict[str, Path]
+    kit_lef: Path
 
 
 def plan(views: Path, defs: list[D.Cell] | None = None, corners: list[str] | None = None) -> Plan:
     corners = list(corners or CORNER_NAMES)
     kit_sp = kit_file(*KIT_SPICE)
+    kit_lef = kit_file(*KIT_LEF)
     paths = {c: kit_file(*KIT_LIB_DIR, KIT_LIBS[c]) for c in corners}
     libs = {c: liberty.read_liberty(p) for c, p in paths.items()}
     defs = D.library() if defs is None else defs
@@ -181,7 +197,7 @@ def plan(views: Path, defs: list[D.Cell] | None = None, corners: list[str] | Non
         if cd.kit in kits and kits[cd.kit] != lg:
             raise CompareError(f"{cd.path}: kit cell {cd.kit} read differently for two definitions")
         kits[cd.kit] = lg
-    return Plan(defs, inv, cells, kits, corners, kit_sp, libs, paths)
+    return Plan(defs, inv, cells, kits, corners, kit_sp, libs, paths, kit_lef)
 
 
 def simulate(p: Plan, views: Path, out: Path, workers: int) -> tuple[dict, dict, dict]:
@@ -391,7 +407,84 @@ def assemble(views: Path, p: Plan, kit_chars: dict, fo4: dict) -> dict:
             entry["corners"][c] = {"arcs": rows, "pins": pins, "leakage": leak,
                                    "fo4_ps": f4, "ours_json": str(src), "kit_json": str(ksrc)}
         out["cells"].append(entry)
+    out["density"] = density_figures(views, p)
     return out
+
+
+def _count(cell: str, net: Path, what: str) -> T.Count:
+    if not net.is_file():
+        raise MissingFigure(cell, f"{what} (transistor count)", str(net))
+    return T.count(net, cell)
+
+
+def density_figures(views: Path, p: Plan) -> dict:
+    """Transistors per mm2 of every definition with devices (extracted netlist, our
+    LEF SIZE) beside its kit cell's (kit spice netlist, kit LEF SIZE); the means
+    over our cells and over every kit cell with transistors (skald.density)."""
+    views = Path(views)
+    lef = views / "lef" / "skald.lef"
+    if not lef.is_file():
+        raise MissingFigure("library", "area (LEF)", str(lef))
+    our_area = areas(lef)
+    kit_area = areas(p.kit_lef)
+    kit_counts = T.counts(p.kit_spice)
+    try:
+        kit = T.library_density(kit_counts, kit_area, str(p.kit_lef))
+    except KeyError as e:
+        raise MissingFigure("kit", f"area (LEF SIZE): {e.args[0]}", str(p.kit_lef)) from None
+    first = p.corners[0]
+    lib_area = {}
+    for c in kit["cells"]:
+        try:
+            lib_area[c] = _kit_lib_attr(p.kit_libs[first], c, "area", str(p.kit_lib_paths[first]))
+        except KeyError:
+            raise MissingFigure(c, "area in the kit Liberty", str(p.kit_lib_paths[first])) from None
+    kit_lib = T.library_density({c: kit_counts[c] for c in kit["cells"]}, lib_area)
+    rows, ours_cnt = [], {}
+    for cd in (c for c in p.defs if c.has_devices):
+        d = views / "cells" / cd.name
+        k = _count(cd.name, d / f"{cd.name}_pex.spice", "extracted netlist")
+        kc = _count(cd.name, d / f"{cd.name}.cdl", "schematic CDL")
+        if k.transistors != kc.transistors:
+            raise CompareError(f"{cd.name}: {k.transistors} transistors in the extracted netlist "
+                               f"{d / (cd.name + '_pex.spice')} but {kc.transistors} in the schematic "
+                               f"{d / (cd.name + '.cdl')}")
+        if k.transistors == 0:
+            raise MissingFigure(cd.name, "transistors in the extracted netlist (it has none)",
+                                str(d / f"{cd.name}_pex.spice"))
+        if cd.name not in our_area:
+            raise MissingFigure(cd.name, "area (LEF macro SIZE)", str(lef))
+        ours_cnt[cd.name] = k
+        row = {"cell": cd.name, "class": cd.cls, "kit": cd.kit, "transistors": k.transistors,
+               "devices": k.devices, "area_um2": our_area[cd.name],
+               "per_mm2": round(T.per_mm2(k.transistors, our_area[cd.name]), 1)}
+        if cd.kit is not None:
+            kk = kit["cells"].get(cd.kit)
+            if kk is None:
+                raise MissingFigure(cd.kit, "transistors in the kit spice netlist", str(p.kit_spice))
+            row.update(kit_transistors=kk["transistors"], kit_area_um2=kk["area_um2"],
+                       kit_per_mm2=round(kk["per_mm2"], 1),
+                       ratio=round(row["per_mm2"] / kk["per_mm2"], 4))
+        rows.append(row)
+    if not rows:
+        raise CompareError("no definition with devices (classes logic, tie): no density to report")
+    ours = T.library_density(ours_cnt, {c: our_area[c] for c in ours_cnt})
+    seclib = dict(SECLIB, ratio=round(SECLIB["ours_per_mm2"] / SECLIB["kit_per_mm2"], 4))
+    summary = lambda lib: {k: (round(lib[k], 1) if isinstance(lib[k], float) else lib[k])
+                           for k in ("n", "mean_per_mm2", "pooled_per_mm2", "mean_devices_per_mm2")}
+    return {
+        "cells": rows,
+        "ours": summary(ours),
+        "kit": dict(summary(kit), spice=str(p.kit_spice), lef=str(p.kit_lef), excluded=kit["excluded"],
+                    cells={c: {k: (round(v, 1) if k == "per_mm2" else v) for k, v in x.items()}
+                           for c, x in kit["cells"].items()},
+                    mean_per_mm2_liberty_area=round(kit_lib["mean_per_mm2"], 1),
+                    liberty_area_differs={c: [kit_area[c], lib_area[c]] for c in kit["cells"]
+                                          if abs(kit_area[c] - lib_area[c]) > 1e-4}),
+        "ratio": {"mean": round(ours["mean_per_mm2"] / kit["mean_per_mm2"], 4),
+                  "pooled": round(ours["pooled_per_mm2"] / kit["pooled_per_mm2"], 4)},
+        "seclib": seclib,
+    }
 
 
 # ----------------------------------------------------------- the report
@@ -436,6 +529,9 @@ def markdown(d: dict, times: dict | None = None) -> str:
             L.append(f"| {e['cell']} | {e['kit']} | {a['ours']:.4f} | {a['kit']:.4f} | {a['ratio']:.3f} "
                      f"| {c} | {lk['ours_pw']:.2f} | {lk['kit_pw']:.2f} | {lk['kit_lib_pw']:.2f} |")
 
+    if "density" in d:
+        L += density_markdown(d["density"])
+
     def f(row, k, fmt="{:.1f}"):
         return fmt.format(row[k]) if k in row else "no arc"
 
@@ -468,6 +564,54 @@ def markdown(d: dict, times: dict | None = None) -> str:
         L += ["", "## Run times", "", "| step | wall (s) |", "|---|---:|"]
         L += [f"| {k} | {v:.1f} |" for k, v in times.items()]
     return "\n".join(L) + "\n"
+
+
+def _n(x: float) -> str:
+    """A density as SecLib prints it: whole transistors per mm2, thousands spaced."""
+    return f"{x:,.0f}".replace(",", " ")
+
+
+def density_markdown(t: dict) -> list[str]:
+    k, o = t["kit"], t["ours"]
+    sec = t["seclib"]
+    lib_diff = ", ".join(f"{c} {a[1]:g} against {a[0]:g} um2" for c, a in k["liberty_area_differs"].items())
+    L = ["", "## Transistor density", "",
+         "Transistors per mm2 of cell footprint (skald.density). A transistor is an M element or an "
+         "instance of a kit MOS device (sg13_lv_nmos, sg13_lv_pmos, ...), times its m= and its "
+         "gate fingers (ng=): each finger is a gate over a channel of its own, and Magic extracts it "
+         "as a device of its own. Ours: the extracted netlist (equal to the schematic CDL's count) on "
+         "our LEF SIZE; the kit's: its spice netlist (sg13g2_stdcell.spice) on its LEF SIZE. "
+         f"The kit's mean is over every sg13g2_stdcell cell with transistors ({k['n']}, decaps, ties "
+         f"and flip-flops included; {', '.join(k['excluded'])} have none and are left out); ours "
+         f"over every Skald cell with transistors ({o['n']}, classes logic and tie; taps and fills "
+         "have none). \"The kit's mean density\" is the mean of the per-cell densities (each cell "
+         "counts once, as in a cell list); the density of all transistors on all area is beside it.",
+         "",
+         "| cell | class | transistors | area (um2) | transistors/mm2 | kit cell | kit transistors "
+         "| kit area (um2) | kit transistors/mm2 | ours / kit |",
+         "|---|---|---:|---:|---:|---|---:|---:|---:|---:|"]
+    for r in t["cells"]:
+        kit = (f"{r['kit']} | {r['kit_transistors']} | {r['kit_area_um2']:.4f} | {_n(r['kit_per_mm2'])} "
+               f"| {r['ratio']:.3f}") if r.get("kit") else "- | - | - | - | -"
+        L.append(f"| {r['cell']} | {r['class']} | {r['transistors']} | {r['area_um2']:.4f} "
+                 f"| {_n(r['per_mm2'])} | {kit} |")
+    L += ["", "| library | cells | mean density (transistors/mm2) | all transistors / all area "
+              "(transistors/mm2) |", "|---|---:|---:|---:|",
+          f"| Skald | {o['n']} | {_n(o['mean_per_mm2'])} | {_n(o['pooled_per_mm2'])} |",
+          f"| sg13g2_stdcell | {k['n']} | {_n(k['mean_per_mm2'])} | {_n(k['pooled_per_mm2'])} |",
+          f"| Skald / sg13g2_stdcell | | {t['ratio']['mean']:.3f} | {t['ratio']['pooled']:.3f} |",
+          f"| SecLib / its kit (published) | | {_n(sec['ours_per_mm2'])} / {_n(sec['kit_per_mm2'])} "
+          f"= {sec['ratio']:.3f} | |",
+          "",
+          f"For reference, SecLib reports {_n(sec['ours_per_mm2'])} transistors/mm2 for its cells against "
+          f"{_n(sec['kit_per_mm2'])} for its kit's standard cells, a ratio of {sec['ratio']:.2f} "
+          f"({sec['source']}; how it counted is not stated there). Skald's ratio is "
+          f"{t['ratio']['mean']:.2f}. Counted with each multi-finger device once, the means are "
+          f"{_n(o['mean_devices_per_mm2'])} (Skald) and {_n(k['mean_devices_per_mm2'])} (kit). "
+          + (f"The kit's Liberty `area` differs from its LEF SIZE for {lib_diff}; with the Liberty "
+             f"area the kit's mean is {_n(k['mean_per_mm2_liberty_area'])}." if lib_diff else
+             "The kit's Liberty `area` equals its LEF SIZE for every cell counted.")]
+    return L
 
 
 @dataclass
@@ -526,7 +670,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         r = run(Path(a.views), Path(a.out), a.workers)
-    except (NoKit, MissingFigure, CompareError, D.DefError, StickError) as e:
+    except (NoKit, MissingFigure, CompareError, D.DefError, StickError, T.NetlistError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     if a.report:

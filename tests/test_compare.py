@@ -453,6 +453,55 @@ def test_our_area_from_lef(figs, views):
         assert e["area_um2"]["ratio"] == pytest.approx(e["area_um2"]["ours"] / e["area_um2"]["kit"], abs=1e-4)
 
 
+# ------------------------------------------------------------------ transistor density
+def _regex_transistors(text: str, cell: str) -> int:
+    """Transistors of one subckt counted here: lines naming a sg13_lv MOS, m times ng."""
+    m = re.search(r"^\.subckt\s+%s\b(.*?)^\.ends" % re.escape(cell), text, re.S | re.M | re.I)
+    assert m, cell
+    n = 0
+    for ln in m.group(1).splitlines():
+        if re.match(r"[XM]", ln) and re.search(r"\bsg13_lv_[np]mos\b", ln):
+            mm, ng = re.search(r"\bm=(\d+)", ln), re.search(r"\bng=(\d+)", ln)
+            n += int(mm.group(1) if mm else 1) * int(ng.group(1) if ng else 1)
+    return n
+
+
+def _lef_size(text: str, cell: str) -> float:
+    m = re.search(r"MACRO %s\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)" % re.escape(cell), text, re.S)
+    assert m, cell
+    return float(m.group(1)) * float(m.group(2))
+
+
+def test_density_figures(figs, views):
+    from skald import cells as D
+    t = figs["density"]
+    lef = (views / "lef" / "skald.lef").read_text()
+    kit_sp = Path(figs["kit_spice"]).read_text()
+    kit_lef = Path(t["kit"]["lef"]).read_text()
+    assert [r["cell"] for r in t["cells"]] == [c.name for c in D.library() if c.has_devices]
+    dens = []
+    for r in t["cells"]:
+        net = (views / "cells" / r["cell"] / f"{r['cell']}_pex.spice").read_text()
+        n = _regex_transistors(net, r["cell"])
+        area = _lef_size(lef, r["cell"])
+        assert r["transistors"] == n > 0 and r["area_um2"] == pytest.approx(area, abs=1e-6)
+        assert r["per_mm2"] == pytest.approx(n / area * 1e6, abs=0.1)
+        dens.append(n / area * 1e6)
+        if r["kit"]:
+            kn, ka = _regex_transistors(kit_sp, r["kit"]), _lef_size(kit_lef, r["kit"])
+            assert r["kit_transistors"] == kn and r["kit_per_mm2"] == pytest.approx(kn / ka * 1e6, abs=0.1)
+            assert r["ratio"] == pytest.approx((n / area) / (kn / ka), abs=1e-3)
+    assert t["ours"]["n"] == len(dens)
+    assert t["ours"]["mean_per_mm2"] == pytest.approx(sum(dens) / len(dens), abs=0.1)
+    kit = {c: _regex_transistors(kit_sp, c) for c in re.findall(r"^\.subckt\s+(\S+)", kit_sp, re.M)}
+    kd = [kit[c] / _lef_size(kit_lef, c) * 1e6 for c in kit if kit[c] > 0]
+    assert t["kit"]["n"] == len(kd) and t["kit"]["mean_per_mm2"] == pytest.approx(sum(kd) / len(kd), abs=0.1)
+    assert t["ratio"]["mean"] == pytest.approx(t["ours"]["mean_per_mm2"] / t["kit"]["mean_per_mm2"], abs=1e-4)
+    assert (t["seclib"]["ours_per_mm2"], t["seclib"]["kit_per_mm2"]) == (545527, 766586)
+    print(f"\ndensity: ours {t['ours']['mean_per_mm2']:.0f}, kit {t['kit']['mean_per_mm2']:.0f} "
+          f"transistors/mm2, ratio {t['ratio']['mean']:.3f} (SecLib {t['seclib']['ratio']:.3f})")
+
+
 # ------------------------------------------------------------------ leakage
 def _leak_by_hand(corner, netlist, subckt, inputs, output, states, run_dir) -> float:
     v = corner.voltage
@@ -540,7 +589,7 @@ def test_report_files(report, figs):
     ref = figs["fo4_reference"]["cell"]
     assert f"divided by the FO4 of {ref} at that corner" in md
     for header in re.findall(r"^\| (?:corner|cell) \|.*$", md, re.M):
-        assert "(ps)" in header or "(fF)" in header or "(pW)" in header, header
+        assert "(ps)" in header or "(fF)" in header or "(pW)" in header or "(um2)" in header, header
     for e in figs["cells"]:
         for c in figs["corners"]:
             assert f"## {c}: delay" in md

@@ -1,6 +1,6 @@
 # Skald cells beside their nearest kit cells
 
-(One run of `make test` on 2026-12-16, copied from build/ci/compare; `make report` writes it again.)
+(One run of `python3 -m skald.views` and `python3 -m skald.compare` on 2026-12-16, as `make report` runs them, with 2 workers; copied from its output folder.)
 
 Our figures are skald.char's results on the Magic-extracted netlist (C mode) that skald.views built. Each kit cell's spice netlist (sg13g2_stdcell.spice) is characterized in this run by the same characterizer, same table indices, same decks (input edges shaped as the kit inverter's output, delay 50 %-50 %, transition 20-80 %, load an ideal capacitor), its logic taken from the kit Liberty's `function`; "kit Liberty" is the kit's own table, interpolated bilinearly at the same point. Delays and transitions are at the middle table point (input transition 0.08 ns, load 0.008 pF). Input capacitance: charge drawn by the pin over its edges, mean of rise and fall (kit Liberty: its `capacitance`). Leakage: cell_leakage_power, the mean over the DC states of the power the VDD rail supplies (the kit Liberty's figure is its own, convention not stated there). FO4: a 5-stage chain of the inverter, each stage loaded by 4 copies, middle stage, mean of rise and fall (skald.fo4), run in this same run at each corner for our inverter skald_inv_1 (extracted) and for the kit's sg13g2_inv_1; delays "in FO4" are divided by the FO4 of sg13g2_inv_1 at that corner.
 
@@ -29,6 +29,31 @@ Our figures are skald.char's results on the Magic-extracted netlist (C mode) tha
 | skald_inv_4 | sg13g2_inv_4 | 14.5152 | 10.8864 | 1.333 | slow | 1207.21 | 1206.93 | 1225.71 |
 | skald_or4_1 | sg13g2_or4_1 | 21.7728 | 14.5152 | 1.500 | typ | 83.10 | 83.10 | 124.11 |
 | skald_or4_1 | sg13g2_or4_1 | 21.7728 | 14.5152 | 1.500 | slow | 536.12 | 536.10 | 547.85 |
+
+## Transistor density
+
+Transistors per mm2 of cell footprint (skald.density). A transistor is an M element or an instance of a kit MOS device (sg13_lv_nmos, sg13_lv_pmos, ...), times its m= and its gate fingers (ng=): each finger is a gate over a channel of its own, and Magic extracts it as a device of its own. Ours: the extracted netlist (equal to the schematic CDL's count) on our LEF SIZE; the kit's: its spice netlist (sg13g2_stdcell.spice) on its LEF SIZE. The kit's mean is over every sg13g2_stdcell cell with transistors (79, decaps, ties and flip-flops included; sg13g2_antennanp, sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8 have none and are left out); ours over every Skald cell with transistors (9, classes logic and tie; taps and fills have none). "The kit's mean density" is the mean of the per-cell densities (each cell counts once, as in a cell list); the density of all transistors on all area is beside it.
+
+| cell | class | transistors | area (um2) | transistors/mm2 | kit cell | kit transistors | kit area (um2) | kit transistors/mm2 | ours / kit |
+|---|---|---:|---:|---:|---|---:|---:|---:|---:|
+| skald_ac2_1 | logic | 7 | 21.7728 | 321 502 | sg13g2_and2_1 | 6 | 9.0720 | 661 376 | 0.486 |
+| skald_buf_2 | logic | 6 | 12.0960 | 496 032 | sg13g2_buf_2 | 6 | 9.0720 | 661 376 | 0.750 |
+| skald_c2_1 | logic | 8 | 21.7728 | 367 431 | sg13g2_and2_1 | 6 | 9.0720 | 661 376 | 0.556 |
+| skald_inv_1 | logic | 2 | 7.2576 | 275 573 | sg13g2_inv_1 | 2 | 5.4432 | 367 431 | 0.750 |
+| skald_inv_2 | logic | 4 | 9.6768 | 413 360 | sg13g2_inv_2 | 4 | 7.2576 | 551 146 | 0.750 |
+| skald_inv_4 | logic | 8 | 14.5152 | 551 146 | sg13g2_inv_4 | 8 | 10.8864 | 734 862 | 0.750 |
+| skald_or4_1 | logic | 10 | 21.7728 | 459 289 | sg13g2_or4_1 | 10 | 14.5152 | 688 933 | 0.667 |
+| skald_tiehi_1 | tie | 2 | 7.2576 | 275 573 | sg13g2_tiehi | 4 | 7.2576 | 551 146 | 0.500 |
+| skald_tielo_1 | tie | 2 | 7.2576 | 275 573 | sg13g2_tielo | 4 | 7.2576 | 551 146 | 0.500 |
+
+| library | cells | mean density (transistors/mm2) | all transistors / all area (transistors/mm2) |
+|---|---:|---:|---:|
+| Skald | 9 | 381 720 | 397 150 |
+| sg13g2_stdcell | 79 | 676 942 | 703 005 |
+| Skald / sg13g2_stdcell | | 0.564 | 0.565 |
+| SecLib / its kit (published) | | 545 527 / 766 586 = 0.712 | |
+
+For reference, SecLib reports 545 527 transistors/mm2 for its cells against 766 586 for its kit's standard cells, a ratio of 0.71 (Guilley et al., Security Evaluation of a Balanced Quasi-Delay Insensitive Library (SecLib), DCIS 2008, section 3.3; how it counted is not stated there). Skald's ratio is 0.56. Counted with each multi-finger device once, the means are 381 720 (Skald) and 530 493 (kit). The kit's Liberty `area` differs from its LEF SIZE for sg13g2_a22oi_1 10.8486 against 10.8864 um2, sg13g2_sdfrbpq_2 72.576 against 65.3184 um2; with the Liberty area the kit's mean is 676 122.
 
 ## typ: delay and transition at the middle point
 
@@ -130,23 +155,23 @@ Slew 0.08 ns, load 0.008 pF. FO4 = FO4 of sg13g2_inv_1 at slow, 121.3 ps. "kit" 
 
 | step | wall (s) |
 |---|---:|
-| read definitions and kit Liberty | 0.6 |
-| simulations (kit characterizations and FO4, pooled) | 130.5 |
-|   characterize sg13g2_or4_1 (kit) typ | 99.7 |
-|   characterize sg13g2_or4_1 (kit) slow | 102.3 |
-|   characterize sg13g2_and2_1 (kit) typ | 11.6 |
-|   characterize sg13g2_and2_1 (kit) slow | 11.4 |
-|   characterize sg13g2_buf_2 (kit) typ | 4.1 |
-|   characterize sg13g2_buf_2 (kit) slow | 4.2 |
-|   characterize sg13g2_inv_1 (kit) typ | 2.6 |
-|   characterize sg13g2_inv_1 (kit) slow | 2.5 |
-|   characterize sg13g2_inv_2 (kit) typ | 2.5 |
-|   characterize sg13g2_inv_2 (kit) slow | 2.4 |
-|   characterize sg13g2_inv_4 (kit) typ | 2.7 |
-|   characterize sg13g2_inv_4 (kit) slow | 2.4 |
-|   FO4 skald_inv_1 typ | 2.2 |
-|   FO4 sg13g2_inv_1 typ | 2.4 |
-|   FO4 skald_inv_1 slow | 2.7 |
-|   FO4 sg13g2_inv_1 slow | 2.7 |
-| assemble | 0.0 |
-| total | 131.2 |
+| read definitions and kit Liberty | 0.7 |
+| simulations (kit characterizations and FO4, pooled) | 176.0 |
+|   characterize sg13g2_or4_1 (kit) typ | 137.1 |
+|   characterize sg13g2_or4_1 (kit) slow | 135.7 |
+|   characterize sg13g2_and2_1 (kit) typ | 14.2 |
+|   characterize sg13g2_and2_1 (kit) slow | 14.0 |
+|   characterize sg13g2_buf_2 (kit) typ | 5.7 |
+|   characterize sg13g2_buf_2 (kit) slow | 6.1 |
+|   characterize sg13g2_inv_1 (kit) typ | 3.9 |
+|   characterize sg13g2_inv_1 (kit) slow | 3.8 |
+|   characterize sg13g2_inv_2 (kit) typ | 4.0 |
+|   characterize sg13g2_inv_2 (kit) slow | 3.8 |
+|   characterize sg13g2_inv_4 (kit) typ | 3.6 |
+|   characterize sg13g2_inv_4 (kit) slow | 3.6 |
+|   FO4 skald_inv_1 typ | 3.6 |
+|   FO4 sg13g2_inv_1 typ | 3.4 |
+|   FO4 skald_inv_1 slow | 4.1 |
+|   FO4 sg13g2_inv_1 slow | 3.8 |
+| assemble | 0.1 |
+| total | 176.8 |
