@@ -67,9 +67,10 @@ regenerated LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` a
 | `skald/lef.py` | LEF abstracts from the layout (pins are their pin shapes; other metal and the compartment's Metal2 are OBS) and their check against the layout |
 | `skald/cage.py` | the Metal2 cage check on every cell, array and routed block |
 | `skald/flow.py`, `flow/` | ORFS place and route of a block of our cells, DRC and LVS of its merged GDS, a path through each cell type |
-| `skald/block.py` | the block's netlist (`flow/skald_block.v`) written from the definitions: every cell with logic, ties driving inputs they do not decide |
+| `skald/block.py` | the block's netlist (`flow/skald_block.v`) written from the definitions: every cell with logic, ties driving inputs they do not decide, dual-rail cells chained on dual-rail signals (`<sig>_0` false rail, `<sig>_1` true rail) and the check of those rules |
 | `skald/array.py` | the abutment array: every cell beside every other and itself, all four orientation pairs, each row once unflipped and once flipped |
 | `skald/compare.py`, `skald/fo4.py` | each cell beside its nearest kit cell, kit cells characterized in the same run; FO4 of our inverter and of sg13g2_inv_1 |
+| `skald/density.py` | transistor count of a cell from a SPICE/CDL netlist (m= and gate fingers counted) and transistors per mm2; the report's density table and the kit's mean |
 | `skald/dctest.py`, `skald/ties.py`, `skald/nodevice.py` | the stated checks of cells without logic: a tie holds its rail under load; tap ties are N+ in the well and P+ in the substrate; no transistor, VDD apart from VSS |
 | `spec.toml`, `skald/spec.py` | the spec values (corners, RC pairing, block SDC, derates, limits, table indices, thresholds) and the check that every consumer uses them (`python3 -m skald.spec --cases`) |
 | `skald/sta.py` | OpenSTA scripts written from `spec.toml`, and the verdict read from OpenSTA's output |

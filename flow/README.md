@@ -2,7 +2,12 @@
 
 The block here is `skald_block.v`: every Skald cell with logic, three of each, ties
 included (each tie drives an input its constant does not decide), chained oldest signal
-first. `python3 -m skald.block` writes it from the cell definitions (`cells/*.toml`);
+first. Dual-rail cells (a definition with `[dual.pairs]`) are chained the same way on
+dual-rail signals: each input pair takes both rails of one signal (`<sig>_0` the false
+rail, `<sig>_1` the true rail; primary ones `din<k>` and `dout<k>`), a rail never
+reaches a single-rail input and no tie or single-rail net reaches a rail (the rules are
+in `skald/block.py`, and `python3 -m skald.block --check` checks them on the committed
+netlist). `python3 -m skald.block` writes it from the cell definitions (`cells/*.toml`);
 `skald.flow` refuses to run when the committed file differs from what the definitions
 give. It is structural, so ORFS only copies it
 (`SYNTH_NETLIST_FILES`) and Yosys does no synthesis. The constraints are in
