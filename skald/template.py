@@ -72,6 +72,7 @@ VIA1 = 190                # V1.a
 VIA1_SPACE = 220          # V1.b
 VIA2 = 190                # V2.a (Vn.a)
 VIA2_ENC = 50             # Vn.c1: Metal2/Metal3 past Via2 on two opposite sides
+VIA2_ENC_MIN = 5          # Vn.c: Metal2/Metal3 past Via2 on the other two sides
 
 # --- drawn widths used by the generator ---------------------------------------
 M1_WIRE = 200             # channel Metal1 wire
