@@ -66,6 +66,7 @@ regenerated LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` a
 | `skald/char/`, `skald/liberty.py`, `skald/verilog_model.py` | ngspice characterization, Liberty (NLDM, statetable), Verilog with specify |
 | `skald/lef.py` | LEF abstracts from the layout (pins are their pin shapes; other metal and the compartment's Metal2 are OBS) and their check against the layout |
 | `skald/cage.py` | the Metal2 cage check on every cell, array and routed block |
+| `skald/mirror.py`, `skald/pinrel.py`, `docs/dual_rail.md` | dual-rail cells: the XOR of a cell against its mirror about x = W/2 (only the generator's jumpers and programming vias may differ) and the pin relation of each input pair recomputed from the LEF |
 | `skald/flow.py`, `flow/` | ORFS place and route of a block of our cells, DRC and LVS of its merged GDS, a path through each cell type |
 | `skald/block.py` | the block's netlist (`flow/skald_block.v`) written from the definitions: every cell with logic, ties driving inputs they do not decide |
 | `skald/array.py` | the abutment array: every cell beside every other and itself, all four orientation pairs, each row once unflipped and once flipped |

@@ -1,0 +1,116 @@
+# Dual-rail cells: the mirror check and the pin relation
+
+A dual-rail cell (the first is `skald_san2_1`) is a half-gate placed R0 and mirrored
+about the cell's vertical centre line x = W/2 (W from the prBoundary, 189/4); the
+crossing nets are closed by minimum poly jumpers (GatPoly, 0.13 x 0.18 um), and a
+via-programmed template is specialised by programming vias (Via1). Two checks hold
+such a cell to that: `skald/mirror.py` on the layout, `skald/pinrel.py` on the LEF.
+Neither names a cell.
+
+## The XOR mirror check (`skald.mirror`)
+
+    python3 -m skald.mirror GDS --cell NAME [--stick cells/NAME.stick]
+
+The cell (flattened) is mirrored about x = W/2 (x -> W - x) and XORed against itself
+on every layer that holds a polygon (labels are not compared). Every merged polygon of
+an XOR is a difference region and is listed with its layer, its box (x1 y1 x2 y2, um),
+its size, whether it is drawn in the cell or only in the mirror image, and what it is:
+`allowed <label>`, `image of <label>` or `NOT ALLOWED`.
+
+The allowed boxes come from the generator: with `--stick`, the stick file is built on a
+fresh layout (`skald.layout.build`) and `Builder.jumpers` (GatPoly) and
+`Builder.program_vias` (Via1), lists of `(label, klayout.db.Box)` in dbu, are the shapes
+allowed to differ. Without `--stick` nothing may differ.
+
+It passes only when on every layer the XOR is exactly the union of the allowed boxes
+and their mirror images:
+
+| what | result |
+|---|---|
+| a difference region reaching outside every allowed box and image (an asymmetric shape on any layer, a jumper grown or moved across its bar) | fails: `NOT ALLOWED`, with where it spreads past an allowed box |
+| an allowed box or its image that is not wholly a difference (a jumper missing, moved along its bar, shrunk, drawn on both sides, or drawn over another shape of its layer) | fails, naming the box |
+| an allowed box centred on the axis (its own image: it can never differ) | fails |
+
+So the generator reports as allowed exactly the asymmetric shape: a jumper that fills
+the gap between two poly ends, a programming via cut. Exit 0 on a pass, 1 on a failure,
+2 on bad input (no file, no such cell, no prBoundary, a stick error, a generator that
+does not report `jumpers` / `program_vias`).
+
+From Python: `skald.mirror.mirror_check(layout, cell_name, allowed)` returns a
+`MirrorResult` (`.ok`, `.diffs`, `.problems`, `.report()`).
+
+## The pin relation (`skald.pinrel`)
+
+    python3 -m skald.pinrel LEF [--cell NAME ...] [--cells-dir cells]
+
+### The paper's relation, transposed to our vertical axis
+
+Section 3.3 of the SecLib paper (shared/refs/000_bfc04ec76165aef1.txt, Fig. 6) asks the
+false pin F and the true pin T of a pair to obey, at once, the routing's translation
+and the cell's glide reflection:
+
+    F = T_v(T)                    (routing: the pair is one route translated by v)
+    F = T_(v_par) o S_D(T)        (cell: reflection about the axis D, then a glide along it)
+
+with v_par the component of v along D. The paper's axis is horizontal (S_D: y -> 2 D_y - y,
+v_par = v_x). Our cells are mirrored about the **vertical** line x = W/2, so:
+
+    S_D(x, y) = (W - x, y)        v_par = v_y (along the axis)
+    routing:  (x, y) in T  <=>  (x + v_x, y + v_y) in F
+    cell:     (x, y) in T  <=>  (W - x, y + v_y) in F
+
+and the paper's local constraints become: each pin is its own mirror image about its
+own vertical axis, **T about x = W/2 - v_x/2, F about x = W/2 + v_x/2** (follow a point
+of T to F by the translation, and back to T by the inverse of the cell relation: it
+lands at (W - v_x - x, y)). For the template's edge pins, F on the first Metal2 track
+inside the left edge (x = 0.48) and T on the one inside the right edge (x = W - 0.48),
+over the same tracks, v = (0.96 - W, 0) and each pin's axis is its own track.
+
+### What is checked
+
+The pairs come from the cell definitions: `[dual.pairs]` in `cells/<cell>.toml`, each
+`pair = [false pin, true pin]`; only pairs of two inputs (`[pins]`) are checked, output
+pairs are listed as not checked. Every cell with `[dual]` is checked unless `--cell`
+names some. For each pair, from the pins' RECTs in the LEF (`skald.lef.parse_lef`;
+every SIZE and RECT value must lie on the 5 nm grid, else file:line and exit 2):
+
+1. v is recomputed from the shapes: the lower-left corner of F's bounding box less
+   T's (the only translation that can map T onto F);
+2. **routing translation**: F = T_v(T) on every layer, as point sets, exactly;
+3. **cell glide reflection**: F = T_(0,v_y)(S_D(T)) on every layer, exactly;
+4. **local symmetry** of T about x = W/2 - v_x/2 and of F about x = W/2 + v_x/2;
+5. **routing grid**: v maps the tracks onto the tracks: v_x a whole number of the
+   vertical pitch (Metal2/Metal4, 0.48 um = the site) and v_y of the horizontal one
+   (Metal1/Metal3, 0.42 um). The duplicated route is the true route translated by v,
+   so every wire of it must stay on a track;
+6. **routing offsets**: the router reaches an edge pin from a horizontal Metal3 track
+   (y = 0.42 k; a row is 12 tracks, so flipped rows keep them) by a Via2 down onto its
+   Metal2 strip. A *landing* on T at track k is a Via2 cut (0.19 um, Vn.a) centred on
+   T's axis at y = 0.42 k with T's Metal2 past it by 0.05 (Vn.c1) on two opposite sides
+   and 0.005 (Vn.c) on the others. The routing offsets are the tracks k whose landing
+   T_v maps onto a landing on F at a Metal3 track, k + v_y / 0.42, and the cell
+   relation maps onto the same cut: where the true route's Via2 and its translated twin
+   both land. They are printed as `tracks 2..5 on A1 (Via2 at x = ...) -> tracks 2..5
+   on A0 (x = ...): offset +0 track(s)`. There must be at least one.
+
+What each kind of damage breaks (the cases in `tests/cases/pinrel/`):
+
+| damage | fails |
+|---|---|
+| F moved 5 nm in x (either way) | cell glide reflection, local symmetries, routing grid (v_x), routing offsets (axis off grid) |
+| F or T moved 5 nm in y (either way) | routing grid (v_y), routing offsets |
+| T one grid step taller, shorter or wider | routing translation, cell glide reflection (wider: T's local symmetry) |
+| pins that translate but are not mirror images | cell glide reflection, local symmetries |
+| pins that are mirror images but do not translate | routing translation, local symmetries, routing grid |
+| both pins moved 5 nm inwards | routing grid (v_x) |
+| both pins 5 nm shorter than one landing (either end) | routing offsets |
+
+Just inside, these pass: both pins moved together by 5 nm in y, F one whole Metal3
+track below T (a glide of v_y = -0.42), both pins exactly one landing (0.29 um) tall.
+
+Exit 0 when every pair holds, 1 when one does not (each failure printed as
+`FAIL <cell> pair <P> (<F>/<T>): <relation>: <where>`), 2 on bad input (no LEF, no
+macro or pin, off-grid coordinates, a definition without `[dual]` or with a malformed
+pair, nothing to check). From Python: `skald.pinrel.check_lef(lef, {cell: {pair:
+(false, true)}})` returns one `PairResult` per pair (`.ok`, `.v`, `.offsets`,
+`.lines()`, `.failures()`); `skald.pinrel.input_pairs(toml)` reads a definition.
