@@ -111,6 +111,20 @@ def inner_node_cut(gds: Path, top: str, stick: Path, net: str, out: Path) -> Pat
     raise ValueError(f"no horizontal Metal1 run of {net} to cut")
 
 
+def jumper_deleted(gds: Path, top: str, stick: Path, out: Path, which: int = 0) -> tuple[Path, str]:
+    """Erase one crossing jumper of a half-gate (the generator's list, docs/stick_format.md):
+    the crossing net it closed is open."""
+    st, b = _builder(stick)
+    if not b.jumpers:
+        raise ValueError(f"{stick}: no crossing jumpers")
+    label, box = b.jumpers[which]
+    ly, cell = _load(gds, top)
+    li = ly.layer(*T.L["GatPoly"])
+    cell.shapes(li).erase(_one_box(cell, li, box, f"jumper ({label})"))
+    _save(ly, cell, out)
+    return out, label
+
+
 def swap_labels(gds: Path, top: str, a: str, b_: str, out: Path) -> Path:
     """Swap two pin labels (the two inputs of the cell)."""
     ly, cell = _load(gds, top)

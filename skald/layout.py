@@ -477,6 +477,7 @@ class Builder:
         draw_frame(cell, li, self.W, tap=st.tap)
         self.jumpers: list[tuple[str, db.Box]] = []
         self.program_vias: list[tuple[str, db.Box]] = []
+        self.program_asym: list[tuple[str, db.Box]] = []
         if not st.kinds:
             return cell
         if not st.half:
@@ -518,9 +519,13 @@ class Builder:
                 cell.shapes(li["Metal1"]).insert(db.Box(self.x[last], ty(k) - w, xc - end, ty(k) + w))
 
     def _draw_program(self, cell, li):
-        """The programming vias that the stick's 'program' lines name, on each side."""
+        """The programming vias that the stick's 'program' lines name, on each side.
+        program_vias lists every one drawn; in a half-gate, program_asym those of a
+        site programmed on one side only (the rest are their own mirror images)."""
         st = self.st
         v = T.VIA1 // 2
+        self.program_asym: list[tuple[str, db.Box]] = []
+        on = {side: {t.text for t in toks[1:]} for side, toks in st.program.items()}
         for side, toks in sorted(st.program.items()):
             for t in toks[1:]:
                 c, k, net, _ = st.sites_at[t.text]
@@ -528,6 +533,9 @@ class Builder:
                 b = db.Box(xs - v, ty(k) - v, xs + v, ty(k) + v)
                 cell.shapes(li["Via1"]).insert(b)
                 self.program_vias.append((f"{t.text} ({side})", b))
+                other = {"half": "mirror", "mirror": "half"}.get(side)
+                if other and t.text not in on.get(other, set()):
+                    self.program_asym.append((f"{t.text} ({side})", b))
 
     def _draw_grid(self, cell: db.Cell, li: dict):
         """The grid's columns, diffusion, links and pins (a half-gate's half)."""

@@ -27,7 +27,7 @@ allowed boxes of that layer and their mirror images:
 So the generator must report as an allowed box exactly the asymmetric shape: a
 jumper that fills a gap between two poly ends, a programming via cut.  The check
 knows no cell: the allowed boxes come from the caller (the CLI asks the
-generator for them with --stick: Builder.jumpers on GatPoly, Builder.program_vias
+generator for them with --stick: Builder.jumpers on GatPoly, Builder.program_asym
 on Via1).  Exit 0 on a pass, 1 on a failure, 2 on bad input.
 """
 from __future__ import annotations
@@ -43,7 +43,7 @@ from . import template as T
 
 BOUNDARY = "prBoundary"
 # the generator's reports of allowed differences: Builder attribute -> kit layer
-GENERATOR_ALLOWED = {"jumpers": "GatPoly", "program_vias": "Via1"}
+GENERATOR_ALLOWED = {"jumpers": "GatPoly", "program_asym": "Via1"}
 
 
 class MirrorInputError(ValueError):
@@ -230,10 +230,11 @@ def mirror_check(layout: db.Layout, cell_name: str, allowed: dict[str, list] | N
 
 def allowed_from_stick(stick: Path) -> tuple[str, dict[str, list]]:
     """(cell name, allowed boxes) from the generator: the stick built on a fresh
-    layout, Builder.jumpers on GatPoly and Builder.program_vias on Via1."""
+    layout, Builder.jumpers on GatPoly and Builder.program_asym on Via1 (the programming vias of a site programmed on one side only)."""
     from .layout import build, new_layout
     from .stick import parse
-    cell, b = build(parse(str(stick)), new_layout())
+    ly = new_layout()               # kept alive while the cell is read
+    cell, b = build(parse(str(stick)), ly)
     allowed = {}
     for attr, lname in GENERATOR_ALLOWED.items():
         if not hasattr(b, attr):

@@ -253,11 +253,11 @@ def test_cli_takes_allowed_boxes_from_the_generator(tmp_path, monkeypatch, capsy
     gds = _gds(tmp_path, draw())
     stick = tmp_path / "dual.stick"
     stick.write_text("cell dual\n")
-    _fake_generator(monkeypatch, SimpleNamespace(jumpers=[("J1", J1), ("J2", J2)], program_vias=[("P1", P1)]))
+    _fake_generator(monkeypatch, SimpleNamespace(jumpers=[("J1", J1), ("J2", J2)], program_asym=[("P1", P1)]))
     assert M.main([str(gds), "--cell", "dual", "--stick", str(stick)]) == 0
     assert "drawn: allowed P1" in capsys.readouterr().out
     # the generator reports one jumper fewer than is drawn
-    _fake_generator(monkeypatch, SimpleNamespace(jumpers=[("J1", J1)], program_vias=[("P1", P1)]))
+    _fake_generator(monkeypatch, SimpleNamespace(jumpers=[("J1", J1)], program_asym=[("P1", P1)]))
     assert M.main([str(gds), "--cell", "dual", "--stick", str(stick)]) == 1
 
 
@@ -267,7 +267,7 @@ def test_cli_generator_without_reports_is_bad_input(tmp_path, monkeypatch, capsy
     stick.write_text("cell dual\n")
     _fake_generator(monkeypatch, SimpleNamespace(jumpers=[]))
     assert M.main([str(gds), "--cell", "dual", "--stick", str(stick)]) == 2
-    assert "does not report 'program_vias'" in capsys.readouterr().err
-    _fake_generator(monkeypatch, SimpleNamespace(jumpers=[], program_vias=[]), name="other")
+    assert "does not report 'program_asym'" in capsys.readouterr().err
+    _fake_generator(monkeypatch, SimpleNamespace(jumpers=[], program_asym=[]), name="other")
     assert M.main([str(gds), "--cell", "dual", "--stick", str(stick)]) == 2
     assert "describes cell 'other'" in capsys.readouterr().err

@@ -19,8 +19,9 @@ its size, whether it is drawn in the cell or only in the mirror image, and what 
 
 The allowed boxes come from the generator: with `--stick`, the stick file is built on a
 fresh layout (`skald.layout.build`) and `Builder.jumpers` (GatPoly) and
-`Builder.program_vias` (Via1), lists of `(label, klayout.db.Box)` in dbu, are the shapes
-allowed to differ. Without `--stick` nothing may differ.
+`Builder.program_asym` (Via1: the programming vias of a site programmed on one side
+only; a site programmed on both sides is its own image), lists of `(label,
+klayout.db.Box)` in dbu, are the shapes allowed to differ. Without `--stick` nothing may differ.
 
 It passes only when on every layer the XOR is exactly the union of the allowed boxes
 and their mirror images:
@@ -34,7 +35,7 @@ and their mirror images:
 So the generator reports as allowed exactly the asymmetric shape: a jumper that fills
 the gap between two poly ends, a programming via cut. Exit 0 on a pass, 1 on a failure,
 2 on bad input (no file, no such cell, no prBoundary, a stick error, a generator that
-does not report `jumpers` / `program_vias`).
+does not report `jumpers` / `program_asym`).
 
 From Python: `skald.mirror.mirror_check(layout, cell_name, allowed)` returns a
 `MirrorResult` (`.ok`, `.diffs`, `.problems`, `.report()`).
