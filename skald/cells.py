@@ -4,7 +4,8 @@
 
 A cell is ``cells/<cell>.stick`` (layout), its Hdl21 module (schematic, snapshot in
 ``hdl/cells.json``) and ``cells/<cell>.toml`` (this definition: class, drive, pins,
-logic, nearest kit cell, damage sites, DC test).  Every step reads the definitions;
+logic or dual-rail pairs, nearest kit cell, damage sites, DC test).  Every step reads the
+definitions;
 no module under skald/ names a cell.  Every error reads ``file:line: message``.
 """
 from __future__ import annotations
@@ -25,7 +26,10 @@ SNAPSHOT = ROOT / "hdl" / "cells.json"
 CLASSES = ("logic", "tie", "tap", "fill")
 RAILS = ("VDD", "VSS")
 DIRECTIONS = ("input", "output")
-KEYS = {"name", "class", "drive", "description", "kit", "kit_pins", "pins", "logic", "damage", "dc"}
+KEYS = {"name", "class", "drive", "description", "kit", "kit_pins", "pins", "logic", "damage", "dc",
+        "dual"}
+DUAL_KEYS = ("pairs", "function")
+_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class DefError(Exception):
@@ -152,6 +156,9 @@ class Cell:
     damage: dict = field(default_factory=dict)
     dc: dict = field(default_factory=dict)
     lines: dict[str, int] = field(default_factory=dict)       # key -> line in the file
+    # a dual-rail cell: the TOML's [dual] table as a plain dict,
+    # {"pairs": {"A": ["A0", "A1"], ...}, "function": {"Z": "A*B"}}; None for single rail
+    dual: dict | None = None
 
     @property
     def stick(self) -> Path:
@@ -184,9 +191,13 @@ class Cell:
         return int(self.functions[self.outputs[0]])
 
     def logic(self) -> Logic:
-        """The characterizer's view of a logic cell (one output)."""
+        """The characterizer's view of a logic cell (one output).  A dual-rail cell has
+        one state table per output rail instead (skald.dual.Dual)."""
         if self.cls != "logic":
             raise ValueError(f"{self.name} is a {self.cls} cell: no logic to characterize")
+        if self.dual is not None:
+            raise ValueError(f"{self.name} is a dual-rail cell: its logic is skald.dual.Dual(cell), "
+                             f"one state table per output rail")
         out = self.outputs[0]
         if self.sequential:
             rows = []
@@ -216,14 +227,17 @@ def logic_from_function(inputs, output: str, function: str, state: str | None = 
 
 # ------------------------------------------------------------------ reading
 def _key_lines(text: str) -> dict[str, int]:
-    """'section.key' (and 'key' for the top level, 'section' for a table) -> line."""
+    """'section.key' (and 'key' for the top level, 'section' for a table) -> line.
+    A dotted table header [a.b] names 'a.b' and, if not yet seen, 'a'."""
     out, section = {}, ""
     for n, raw in enumerate(text.splitlines(), start=1):
         s = raw.split("#", 1)[0].strip()
-        m = re.fullmatch(r"\[([A-Za-z_]+)\]", s)
+        m = re.fullmatch(r"\[\s*([A-Za-z_][A-Za-z0-9_]*(?:\s*\.\s*[A-Za-z_][A-Za-z0-9_]*)*)\s*\]", s)
         if m:
-            section = m.group(1)
-            out.setdefault(section, n)
+            parts = [x.strip() for x in m.group(1).split(".")]
+            section = ".".join(parts)
+            for k in range(1, len(parts) + 1):
+                out.setdefault(".".join(parts[:k]), n)
             continue
         m = re.match(r"([A-Za-z_][A-Za-z0-9_]*)\s*=", s)
         if m:
@@ -256,7 +270,11 @@ def load(name_or_path) -> Cell:
     lines = _key_lines(text)
 
     def err(key, msg):
-        raise DefError(path, lines.get(key, 1), msg)
+        # the key's own line, else that of the nearest enclosing table or key
+        k = key
+        while k not in lines and "." in k:
+            k = k.rsplit(".", 1)[0]
+        raise DefError(path, lines.get(k, 1), msg)
 
     for k in d:
         if k not in KEYS:
@@ -283,7 +301,13 @@ def load(name_or_path) -> Cell:
              kit_pins=dict(d.get("kit_pins", {})), damage=dict(d.get("damage", {})),
              dc=dict(d.get("dc", {})), lines=lines)
     lg = d.get("logic", {})
-    if c.cls in ("tap", "fill"):
+    if "dual" in d:
+        if c.cls != "logic":
+            err("dual", f"[dual] describes a dual-rail logic cell; this is a {c.cls} cell")
+        if "logic" in d:
+            err("logic", "a dual-rail cell has no [logic]: its logic is derived from [dual]")
+        _read_dual(c, d["dual"], err)
+    elif c.cls in ("tap", "fill"):
         if pins:
             err("pins", f"a {c.cls} cell has no signal pins")
         if lg:
@@ -374,6 +398,82 @@ def _read_logic(c: Cell, lg: dict, err):
     c.functions = {k: str(v) for k, v in lg.items()}
     if len(c.outputs) != 1:
         err("pins", "a logic cell has one output (the characterizer's limit)")
+
+
+def _read_dual(c: Cell, dual, err):
+    """[dual]: pairs [false rail, true rail] covering exactly the signal pins, both
+    rails of a pair of one direction; a function of the input pairs for each output
+    pair, under which each output rail is reached by some complete code."""
+    if not isinstance(dual, dict):
+        err("dual", "[dual] must be a table with [dual.pairs] and [dual.function]")
+    for k in dual:
+        if k not in DUAL_KEYS:
+            err(f"dual.{k}", f"unknown key {k!r} in [dual] (known: {', '.join(DUAL_KEYS)})")
+    for k in DUAL_KEYS:
+        if k not in dual:
+            err("dual", f"[dual] needs [dual.{k}]")
+    pairs, funcs = dual["pairs"], dual["function"]
+    if not isinstance(pairs, dict) or not pairs:
+        err("dual.pairs", "[dual.pairs] must map each pair to [false rail, true rail]")
+    if not isinstance(funcs, dict):
+        err("dual.function", "[dual.function] must map each output pair to a function")
+    owner: dict[str, str] = {}
+    direction: dict[str, str] = {}
+    for name, rails in pairs.items():
+        key = f"dual.pairs.{name}"
+        if not _NAME.fullmatch(name):
+            err(key, f"pair name {name!r} is not a plain name")
+        if name in c.pins:
+            err(key, f"pair name {name} is also a pin name")
+        if (not isinstance(rails, list) or len(rails) != 2 or not all(isinstance(r, str) for r in rails)
+                or rails[0] == rails[1]):
+            err(key, f"pair {name} must list two different pins [false rail, true rail], got {rails!r}")
+        for r in rails:
+            if r not in c.pins:
+                err(key, f"pair {name}: {r} is not a pin of [pins] ({', '.join(c.pins)})")
+            if r in owner:
+                err(key, f"pin {r} is in two pairs ({owner[r]} and {name})")
+            owner[r] = name
+        dirs = {c.pins[r] for r in rails}
+        if len(dirs) != 1:
+            err(key, f"pair {name}: directions differ ({rails[0]} {c.pins[rails[0]]}, "
+                     f"{rails[1]} {c.pins[rails[1]]})")
+        direction[name] = dirs.pop()
+    loose = [p for p in c.pins if p not in owner]
+    if loose:
+        err("dual.pairs", f"pins not in any pair: {', '.join(loose)} (the pairs must cover every pin)")
+    ins = [p for p in pairs if direction[p] == "input"]
+    outs = [p for p in pairs if direction[p] == "output"]
+    if not ins:
+        err("dual.pairs", "a dual-rail cell needs an input pair")
+    if not outs:
+        err("dual.pairs", "a dual-rail cell needs an output pair")
+    nodes = {f"I{r}" for p in outs for r in pairs[p]}
+    clash = sorted(nodes & set(c.pins))
+    if clash:
+        err("pins", f"pin {clash[0]} has the name of an output rail's state node")
+    if set(funcs) != set(outs):
+        err("dual.function", f"[dual.function] must give a function for each output pair "
+                             f"({', '.join(outs)}) and nothing else, got {', '.join(funcs) or 'none'}")
+    for out, f in funcs.items():
+        key = f"dual.function.{out}"
+        if not isinstance(f, str):
+            err(key, f"function of {out} must be a string")
+        try:
+            tree = parse_function(f)
+        except ValueError as e:
+            err(key, str(e))
+        extra = names_of(tree) - set(ins)
+        if extra:
+            err(key, f"function of {out} names {', '.join(sorted(extra))}, not input pairs "
+                     f"({', '.join(ins)})")
+        values = {evaluate(tree, dict(zip(ins, code))) for code in product((0, 1), repeat=len(ins))}
+        if len(values) != 1:
+            continue
+        v = values.pop()
+        err(key, f"function of {out} is constant {v}: rail {pairs[out][1 - v]} never rises")
+    c.dual = {"pairs": {p: list(r) for p, r in pairs.items()},
+              "function": {o: str(funcs[o]) for o in outs}}
 
 
 # ---------------------------------------------------------- cross-checks
@@ -474,7 +574,9 @@ def main(argv=None) -> int:
         return 2
     for c in cells:
         what = (", ".join(f"{o} = {f}" for o, f in c.functions.items()) if c.functions
-                else f"statetable ({len(c.table)} rows)" if c.table else "-")
+                else f"statetable ({len(c.table)} rows)" if c.table
+                else "dual " + ", ".join(f"{o} = {f}" for o, f in c.dual["function"].items()) if c.dual
+                else "-")
         print(f"{c.name:<16} {c.cls:<6} x{c.drive}  pins {' '.join(c.pins) or '-':<12} {what:<22} "
               f"kit {c.kit or '-'}")
     return 0

@@ -121,3 +121,85 @@ def test_bad_definition_builds_nothing(tmp_path, monkeypatch):
     with pytest.raises(D.DefError):
         views.build_views(out, 1, log=lambda *_: None)
     assert not out.exists()
+
+
+# ------------------------------------------------------------ dual-rail cells
+def dual_definition(name: str = "skald_san2_1") -> Path:
+    """A dual-rail definition: in cells/ once its stick file has landed, until then
+    in cells/pending/ (docs/cell_definition.md); never in both."""
+    here = [p for p in (ROOT / "cells" / f"{name}.toml", ROOT / "cells" / "pending" / f"{name}.toml")
+            if p.is_file()]
+    assert len(here) == 1, f"{name}: expected one definition, found {here}"
+    return here[0]
+
+
+def test_dual_definition_reads():
+    c = D.load(dual_definition())
+    assert c.dual == {"pairs": {"A": ["A0", "A1"], "B": ["B0", "B1"], "Z": ["Z0", "Z1"]},
+                      "function": {"Z": "A*B"}}
+    assert type(c.dual) is dict and all(type(v) is list for v in c.dual["pairs"].values())
+    assert c.inputs == ["A0", "A1", "B0", "B1"] and c.outputs == ["Z0", "Z1"]
+    assert c.ports == ["A0", "A1", "B0", "B1", "Z0", "Z1", "VDD", "VSS"]
+    assert c.cls == "logic" and not c.functions and not c.table
+    assert c.damage == {"swap": ["A0", "A1"]}
+    assert c.kit_pins == {"A0": "A", "A1": "A", "B0": "B", "B1": "B", "Z0": "X", "Z1": "X"}
+    with pytest.raises(ValueError, match="dual-rail"):
+        c.logic()
+    assert D.load("skald_c2_1").dual is None
+
+
+def test_pending_definitions_are_not_in_the_library():
+    pending = {p.stem for p in (ROOT / "cells" / "pending").glob("*.toml")}
+    assert not pending & set(D.names())
+    for p in (ROOT / "cells" / "pending").glob("*.toml"):
+        assert not (ROOT / "cells" / f"{p.stem}.stick").exists(), \
+            f"{p.stem}.stick has landed: git mv {p.relative_to(ROOT)} cells/"
+
+
+_DUAL_OK = """name = "{name}"
+class = "logic"
+drive = 1
+description = "x"
+
+[pins]
+A0 = "input"
+A1 = "input"
+B0 = "input"
+B1 = "input"
+Z0 = "output"
+Z1 = "output"
+
+[dual.pairs]
+A = ["A0", "A1"]
+B = ["B0", "B1"]
+Z = ["Z0", "Z1"]
+
+[dual.function]
+Z = "{f}"
+"""
+
+
+@pytest.mark.parametrize("f", ["A", "!A*B", "A^B", "A+B"])
+def test_dual_just_inside(tmp_path, f):
+    """Functions just inside the limits: one that ignores a pair (its rails still
+    take part in the protocol), and ones whose both rails each rise for some code."""
+    p = tmp_path / "ok_dual.toml"
+    p.write_text(_DUAL_OK.format(name="ok_dual", f=f))
+    c = D.load(p)
+    assert c.dual["function"] == {"Z": f}
+
+
+def test_dual_inline_tables_and_line_numbers(tmp_path):
+    """[dual] written as one table with inline pairs reads the same; an error in it
+    names the line of the key."""
+    text = _DUAL_OK.format(name="inline", f="A*B").replace(
+        '[dual.pairs]\nA = ["A0", "A1"]\nB = ["B0", "B1"]\nZ = ["Z0", "Z1"]\n\n[dual.function]\nZ = "A*B"\n',
+        '[dual]\npairs = { A = ["A0", "A1"], B = ["B0", "B1"], Z = ["Z0", "Z1"] }\nfunction = { Z = "A*B" }\n')
+    p = tmp_path / "inline.toml"
+    p.write_text(text)
+    assert D.load(p).dual["pairs"]["B"] == ["B0", "B1"]
+    p.write_text(text.replace('function = { Z = "A*B" }', 'function = { Z = "A*B0" }'))
+    with pytest.raises(D.DefError) as e:
+        D.load(p)
+    assert e.value.line == text.splitlines().index('function = { Z = "A*B" }') + 1
+    assert "names B0, not input pairs" in e.value.msg

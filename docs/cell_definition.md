@@ -39,6 +39,20 @@ Names follow the kit: `skald_<function>_<drive>`.
                                     [pins] order, the current state L/H/-, the next
                                     state L/H/N (N: no change)
 
+    [dual.pairs]                    a dual-rail cell (class logic, no [logic]): every
+    A = ["A0", "A1"]                signal pin in exactly one pair [false rail, true
+    B = ["B0", "B1"]                rail], both rails of a pair of one direction;
+    Z = ["Z0", "Z1"]                spacer = both rails low (four-phase protocol)
+    [dual.function]
+    Z = "A*B"                       each output pair as a function of the input pairs
+                                    (names of input pairs, as in [logic]); each output
+                                    rail must be reached by some complete input code.
+                                    The logic is derived (skald/dual.py): one state
+                                    table per output rail over all input rails (next H
+                                    on a complete code whose value is that rail, L when
+                                    every input rail is low, N otherwise), state node
+                                    I<rail>; the four-phase sequences; the timing arcs
+
     [damage]                        where the damage tests cut (each key optional)
     contact = "A"                   the gate whose only poly contact is removed (LVS)
     inner   = "Xn"                  the inner net whose Metal1 run is cut (LVS)
@@ -60,6 +74,19 @@ Names follow the kit: `skald_<function>_<drive>`.
   whose rows have one entry per input; every name in a function is an input;
 - a tie has one output whose function is `1` or `0`; tap and fill cells have no pins
   and no devices;
+- a dual-rail cell is of class logic and has [dual] instead of [logic]: [dual] holds
+  `pairs` and `function` only; each pair lists two different pins of [pins] and is named
+  by a plain name that is no pin; the pairs cover every pin once; both rails of a pair
+  have one direction; there is an input and an output pair; [dual.function] gives a
+  function for each output pair and nothing else, naming only input pairs, and no
+  function is constant over the complete codes (then one rail would never rise); no pin
+  is named like a state node I<output rail>;
 - `kit` names a cell of the kit's Liberty and `kit_pins` maps every pin onto one of its
   pins; damage nets are nets of the stick file.
 A definition that fails any of these stops the build before anything is written.
+
+## A definition waiting for its layout
+`library()` reads `cells/*.toml` and needs each cell's stick file. A definition whose
+stick file has not landed yet waits in `cells/pending/` (read by its tests only); it
+moves to `cells/` (`git mv cells/pending/<cell>.toml cells/`) in the commit that adds
+`cells/<cell>.stick`.
