@@ -82,6 +82,8 @@ class Arc:
     # input vector sequence to set up the start state; the first vector has a
     # determined output, every later one differs in one input.
     setup: list[tuple[int, ...]] = field(default_factory=list)
+    # the output that switches; None: the logic's one output
+    out: str | None = None
 
 
 def _path_to(logic: Logic, target_ins, target_q):

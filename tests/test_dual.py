@@ -1,0 +1,246 @@
+"""Tests of the dual-rail logic derived from a definition's [dual] table (skald/dual.py).
+
+Expectations are written by hand from the dual-rail AND (Z = A AND B, rails
+[false, true], spacer = both low), not from skald.dual; each check also runs on
+wrong derivations (a swapped rail, a swapped pair) that it must reject.
+"""
+from __future__ import annotations
+
+from itertools import product
+from pathlib import Path
+
+import pytest
+
+from skald import cells as D
+from skald.char.cells import Logic
+from skald.dual import Dual, timing_sense
+
+ROOT = Path(__file__).resolve().parent.parent
+PINS = {"A0": "input", "A1": "input", "B0": "input", "B1": "input", "Z0": "output", "Z1": "output"}
+AND = {"pairs": {"A": ["A0", "A1"], "B": ["B0", "B1"], "Z": ["Z0", "Z1"]}, "function": {"Z": "A*B"}}
+
+# By hand: input rails (A0 A1 B0 B1) at which each output rail is set; reset only at
+# the all-low spacer; everything else holds.
+AND_SETS = {"Z0": {(1, 0, 1, 0), (1, 0, 0, 1), (0, 1, 1, 0)}, "Z1": {(0, 1, 0, 1)}}
+# By hand: the arcs of the AND, (input rail, output rail) -> the other input rails
+# during the rising edge (other pair already valid)
+AND_RISE = {("A0", "Z0"): {"A1": 0, "B0": 1, "B1": 0}, ("B0", "Z0"): {"A0": 1, "A1": 0, "B1": 0},
+            ("A1", "Z0"): {"A0": 0, "B0": 1, "B1": 0}, ("B1", "Z0"): {"A0": 1, "A1": 0, "B0": 0},
+            ("A1", "Z1"): {"A0": 0, "B0": 0, "B1": 1}, ("B1", "Z1"): {"A0": 0, "A1": 1, "B0": 0}}
+
+
+def dual_definition(name: str = "skald_san2_1") -> Path:
+    here = [p for p in (ROOT / "cells" / f"{name}.toml", ROOT / "cells" / "pending" / f"{name}.toml")
+            if p.is_file()]
+    assert len(here) == 1, f"{name}: expected one definition, found {here}"
+    return here[0]
+
+
+def and_table_mismatches(d: Dual) -> list[str]:
+    """Where the derived state tables differ from the hand-written AND."""
+    bad = []
+    for vec in product((0, 1), repeat=4):
+        for rail in ("Z0", "Z1"):
+            want = "H" if vec in AND_SETS[rail] else "L" if not any(vec) else "N"
+            got = d.next_rail(rail, vec)
+            if got != want:
+                bad.append(f"{rail} at {vec}: {got}, want {want}")
+            lg = d.rail_logic(rail)
+            for q in (0, 1):
+                n = lg.next_q(vec, q)
+                if n != (q if want == "N" else int(want == "H")):
+                    bad.append(f"{rail} Logic at {vec} from {q}: {n}, want {want}")
+    return bad
+
+
+def swapped_a() -> Dual:
+    return Dual(PINS, {**AND, "pairs": {**AND["pairs"], "A": ["A1", "A0"]}}, "swapped")
+
+
+def test_definition_gives_the_and():
+    d = Dual.of(D.load(dual_definition()))
+    assert d.inputs == ("A0", "A1", "B0", "B1") and d.outputs == ("Z0", "Z1")
+    assert d.in_pairs == ("A", "B") and d.out_pairs == ("Z",)
+    assert and_table_mismatches(d) == []
+    with pytest.raises(ValueError):
+        Dual.of(D.load("skald_c2_1"))
+
+
+def test_wrong_derivations_are_caught():
+    assert and_table_mismatches(swapped_a())
+    swapped_out = Dual(PINS, {**AND, "pairs": {**AND["pairs"], "Z": ["Z1", "Z0"]}})
+    assert and_table_mismatches(swapped_out)
+    nand = Dual(PINS, {**AND, "function": {"Z": "!(A*B)"}})
+    assert and_table_mismatches(nand)
+    orr = Dual(PINS, {**AND, "function": {"Z": "A+B"}})
+    assert and_table_mismatches(orr)
+
+
+def test_legal_vectors_and_codes():
+    d = Dual(PINS, AND)
+    legal = d.legal_vectors()
+    assert len(legal) == 9 and len(set(legal)) == 9
+    assert all(not (v[0] and v[1]) and not (v[2] and v[3]) for v in legal)
+    assert d.code((1, 0, 0, 1)) == {"A": 0, "B": 1}
+    assert d.code((0, 0, 0, 1)) == {"A": None, "B": 1}
+    with pytest.raises(ValueError, match="both rails high"):
+        d.code((1, 1, 0, 0))
+    assert d.vector({"A": 1, "B": 0}) == (0, 1, 1, 0)
+    assert [d.outputs_of(c) for c in d.codes()] == [(1, 0), (1, 0), (1, 0), (0, 1)]
+
+
+def _rows(d: Dual):
+    out = []
+    for r in d.statetable():
+        ins, cur, nxt = (x.split() for x in r.split(":"))
+        out.append((ins, cur, nxt))
+    return out
+
+
+def test_statetable_is_a_disjoint_cover_that_agrees():
+    for d in (Dual(PINS, AND), swapped_a()):
+        rows = _rows(d)
+        for vec in product((0, 1), repeat=4):
+            hit = [r for r in rows if all(c == "-" or (c == "H") == bool(b) for c, b in zip(r[0], vec))]
+            assert len(hit) == 1, (vec, hit)
+            ins, cur, nxt = hit[0]
+            assert cur == ["-", "-"]
+            assert nxt == [d.next_rail(r, vec) for r in d.outputs]
+    # the committed AND's rows, by hand
+    rows = {(" ".join(i), " ".join(n)) for i, _, n in _rows(Dual(PINS, AND))}
+    assert ("L L L L", "L L") in rows and ("L H L H", "N H") in rows
+    assert ("L H H L", "H N") in rows and ("H L L H", "H N") in rows and ("H L H L", "H N") in rows
+    assert ("H L L H", "H N") not in {(" ".join(i), " ".join(n)) for i, _, n in _rows(swapped_a())}
+
+
+def _settle(outs_before, vec):
+    """By hand: the AND's output rails after ``vec`` (four-phase, from ``outs_before``)."""
+    a0, a1, b0, b1 = vec
+    if not any(vec):
+        return (0, 0)
+    if (a0 or a1) and (b0 or b1):
+        z = int(a1 and b1)
+        return (1 - z, z)
+    return outs_before
+
+
+def test_sequences_are_four_phase_and_compute_and():
+    d = Dual(PINS, AND)
+    seqs = d.sequences()
+    assert len(seqs) == 2 * 4 * 2
+    assert len({(s.arrive, tuple(sorted(s.code.items())), s.leave) for s in seqs}) == 16
+    for s in seqs:
+        v = s.vectors
+        assert v[0] == v[-1] == (0, 0, 0, 0) and len(v) == 5
+        assert all(sum(x != y for x, y in zip(a, b)) == 1 for a, b in zip(v, v[1:]))
+        assert all(d.legal(x) for x in v)
+        outs, hand = d.outputs_along(list(v)), (0, 0)
+        for k, x in enumerate(v):
+            hand = _settle(hand, x)
+            assert outs[k] == hand, (s, k)
+        z = s.code["A"] & s.code["B"]
+        assert outs[2] == (1 - z, z)                 # valid once both pairs arrived
+        assert outs[1] == (0, 0) and outs[3] == (1 - z, z) and outs[4] == (0, 0)
+        # arrivals raise a rail, returns lower it
+        assert [sum(x) for x in v] == [0, 1, 2, 1, 0]
+
+
+def test_three_pairs():
+    pins = {"A0": "input", "A1": "input", "B0": "input", "B1": "input", "C0": "input",
+            "C1": "input", "Y0": "output", "Y1": "output"}
+    dual = {"pairs": {"A": ["A0", "A1"], "B": ["B0", "B1"], "C": ["C0", "C1"], "Y": ["Y0", "Y1"]},
+            "function": {"Y": "A*(B+C)"}}
+    d = Dual(pins, dual)
+    assert len(d.legal_vectors()) == 27
+    seqs = d.sequences()
+    assert len(seqs) == 6 * 8 * 6
+    for s in seqs[::7]:
+        y = s.code["A"] & (s.code["B"] | s.code["C"])
+        assert d.outputs_along(list(s.vectors))[3] == (1 - y, y)
+    # A0 only ever selects Y0; A1 both; C0 rises last on Y0 first with A = B = 0
+    arcs = {(a.pin, a.out, a.out_dir): a for a in d.arcs()}
+    assert ("A0", "Y1", "rise") not in arcs and ("A1", "Y1", "rise") in arcs
+    assert len(arcs) == 2 * (1 + 2 + 2 + 2 + 2 + 2)
+    assert arcs[("C0", "Y0", "rise")].others == {"A0": 1, "A1": 0, "B0": 1, "B1": 0, "C1": 0}
+    _check_walk(d)
+
+
+def test_arcs_of_the_and():
+    d = Dual(PINS, AND)
+    arcs = d.arcs()
+    got = {(a.pin, a.out, a.out_dir) for a in arcs}
+    assert got == {(p, o, e) for (p, o) in AND_RISE for e in ("rise", "fall")}
+    assert len(arcs) == 12
+    for a in arcs:
+        assert a.in_dir == a.out_dir
+        assert timing_sense(arcs, a.pin, a.out) == "positive_unate"
+        i, j = d.inputs.index(a.pin), d.outputs.index(a.out)
+        start = a.setup[-1]
+        assert a.setup[0] == (0, 0, 0, 0)
+        # each setup step is a four-phase step, the measured edge too
+        path = list(a.setup)
+        final = list(start)
+        final[i] ^= 1
+        path.append(tuple(final))
+        outs = d.outputs_along(path)
+        for k in range(1, len(path)):
+            assert [x for x in range(4) if path[k][x] != path[k - 1][x]][0] in \
+                d.protocol_steps(path[k - 1], outs[k - 1])
+        before, after = outs[-2], outs[-1]
+        if a.out_dir == "rise":
+            assert start[i] == 0 and before == (0, 0) and after[j] == 1
+            assert a.others == AND_RISE[(a.pin, a.out)]
+            # the other pair is valid, this pair still spacer: this rail rises last
+            other = [p for p in d.in_pairs if p != d.pair_of[a.pin]][0]
+            assert d.code(start)[other] is not None and d.code(start)[d.pair_of[a.pin]] is None
+        else:
+            assert start[i] == 1 and before[j] == 1 and after == (0, 0)
+            assert sum(start) == 1               # the others are back at spacer
+            assert a.others == {r: 0 for r in d.inputs if r != a.pin}
+        # nothing else switches on the measured edge
+        assert [x for x in range(2) if before[x] != after[x]] == [j]
+
+
+def test_swapped_rail_changes_the_arcs():
+    want = {(p, o) for (p, o) in AND_RISE}
+    got = {(a.pin, a.out) for a in swapped_a().arcs()}
+    assert got != want and ("A0", "Z1") in got
+
+
+def _check_walk(d: Dual):
+    walk = d.walk()
+    assert walk[0] == walk[-1] == d.spacer()
+    outs = d.outputs_along(walk)
+    taken = set()
+    for k in range(1, len(walk)):
+        diff = [x for x in range(len(d.inputs)) if walk[k][x] != walk[k - 1][x]]
+        assert len(diff) == 1 and diff[0] in d.protocol_steps(walk[k - 1], outs[k - 1])
+        taken.add((walk[k - 1], outs[k - 1], diff[0]))
+    every = set()
+    for s in d.sequences():
+        o = d.outputs_along(list(s.vectors))
+        for k in range(1, len(s.vectors)):
+            i = [x for x in range(len(d.inputs)) if s.vectors[k][x] != s.vectors[k - 1][x]][0]
+            every.add((s.vectors[k - 1], o[k - 1], i))
+    assert taken == every
+    return walk
+
+
+def test_walk_takes_every_four_phase_step():
+    walk = _check_walk(Dual(PINS, AND))
+    assert len(walk) < 40
+
+
+def test_walk_check_fails_on_a_short_walk(monkeypatch):
+    d = Dual(PINS, AND)
+    full = d.walk()
+    monkeypatch.setattr(d, "walk", lambda: full[:-4] + [(0, 0, 0, 0)])
+    with pytest.raises(AssertionError):
+        _check_walk(d)
+
+
+def test_rail_logic_is_a_logic():
+    d = Dual(PINS, AND)
+    lg = d.rail_logic("Z1")
+    assert isinstance(lg, Logic) and lg.inputs == d.inputs and lg.output == "Z1" and lg.state == "IZ1"
+    assert lg.sequential and lg.determined((0, 0, 0, 0)) and not lg.determined((0, 1, 0, 0))
