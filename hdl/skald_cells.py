@@ -60,6 +60,21 @@ TIELO_W_PDIODE = 0.3  # MPD  (d = g = n1, s = VDD: holds n1 high)
 TIELO_W_NDRV = 0.74  # MND   (g = n1, s = VSS, d = LO)
 
 
+# skald_san2_1: dual-rail QDI AND (SecLib SAN2), a mirrored half-gate.  Per half:
+# two C-elements (as skald_c2_1), two programmed NOR2 and a NAND2 (the OR4 of one
+# output rail, split as NAND2(NOR2, NOR2)).
+SAN2_W_CPSTACK = 1.5  # C-element series pull-up (A rail at VDD, B rail at x)
+SAN2_W_CNSTACK = 0.74  # C-element series pull-down (A rail at VSS, B rail at x)
+SAN2_W_CPKEEP = 0.15  # C-element weak keeper C -> x
+SAN2_W_CNKEEP = 0.15
+SAN2_W_CPINV = 1.12  # C-element output inverter x -> C
+SAN2_W_CNINV = 0.74
+SAN2_W_NORP = 1.0  # NOR2 series pull-up
+SAN2_W_NORN = 0.55  # NOR2 parallel pull-down
+SAN2_W_NANDP = 1.12  # NAND2 parallel pull-up
+SAN2_W_NANDN = 0.74  # NAND2 series pull-down
+
+
 def _nmos(w: float, l: float = L_MIN):
     return LV_NMOS(IhpMosParams(w=w * µ, l=l * µ, ng=1, m=1))
 
@@ -305,7 +320,99 @@ class skald_tap_1:
     VSS = h.Inout()
 
 
+# skald_san2_1, left half (false-rail side): (device, type, width, d, g, s) with the
+# NOR inputs G1..G4 still unprogrammed.  The right half is its mirror image with the
+# nets (and device names) renamed by SAN2_MIRROR.
+SAN2_HALF = (
+    # C00 = C(A0, B0): x00 = NOT C through the series stacks, keeper C00 -> x00
+    ("MP_C00_A", "p", SAN2_W_CPSTACK, "p00", "A0", "VDD"),
+    ("MP_C00_B", "p", SAN2_W_CPSTACK, "x00", "B0", "p00"),
+    ("MN_C00_A", "n", SAN2_W_CNSTACK, "n00", "A0", "VSS"),
+    ("MN_C00_B", "n", SAN2_W_CNSTACK, "x00", "B0", "n00"),
+    ("MP_C00_K", "p", SAN2_W_CPKEEP, "x00", "C00", "VDD"),
+    ("MN_C00_K", "n", SAN2_W_CNKEEP, "x00", "C00", "VSS"),
+    ("MP_C00_I", "p", SAN2_W_CPINV, "C00", "x00", "VDD"),
+    ("MN_C00_I", "n", SAN2_W_CNINV, "C00", "x00", "VSS"),
+    # C01 = C(A0, B1)
+    ("MP_C01_A", "p", SAN2_W_CPSTACK, "p01", "A0", "VDD"),
+    ("MP_C01_B", "p", SAN2_W_CPSTACK, "x01", "B1", "p01"),
+    ("MN_C01_A", "n", SAN2_W_CNSTACK, "n01", "A0", "VSS"),
+    ("MN_C01_B", "n", SAN2_W_CNSTACK, "x01", "B1", "n01"),
+    ("MP_C01_K", "p", SAN2_W_CPKEEP, "x01", "C01", "VDD"),
+    ("MN_C01_K", "n", SAN2_W_CNKEEP, "x01", "C01", "VSS"),
+    ("MP_C01_I", "p", SAN2_W_CPINV, "C01", "x01", "VDD"),
+    ("MN_C01_I", "n", SAN2_W_CNINV, "C01", "x01", "VSS"),
+    # P0L = NOR(G1, G2)
+    ("MP_P0L_G1", "p", SAN2_W_NORP, "m0", "G1", "VDD"),
+    ("MP_P0L_G2", "p", SAN2_W_NORP, "P0L", "G2", "m0"),
+    ("MN_P0L_G1", "n", SAN2_W_NORN, "P0L", "G1", "VSS"),
+    ("MN_P0L_G2", "n", SAN2_W_NORN, "P0L", "G2", "VSS"),
+    # P1L = NOR(G3, G4)
+    ("MP_P1L_G3", "p", SAN2_W_NORP, "m1", "G3", "VDD"),
+    ("MP_P1L_G4", "p", SAN2_W_NORP, "P1L", "G4", "m1"),
+    ("MN_P1L_G3", "n", SAN2_W_NORN, "P1L", "G3", "VSS"),
+    ("MN_P1L_G4", "n", SAN2_W_NORN, "P1L", "G4", "VSS"),
+    # Z0 = NAND(P0L, P0R), P0L at the VSS end of the series pull-down
+    ("MP_Z0_P0L", "p", SAN2_W_NANDP, "Z0", "P0L", "VDD"),
+    ("MP_Z0_P0R", "p", SAN2_W_NANDP, "Z0", "P0R", "VDD"),
+    ("MN_Z0_P0L", "n", SAN2_W_NANDN, "nz0", "P0L", "VSS"),
+    ("MN_Z0_P0R", "n", SAN2_W_NANDN, "Z0", "P0R", "nz0"),
+)
+# the mirror: nets of the left half -> nets of the right half (names not listed stay)
+SAN2_MIRROR = {
+    "A0": "A1", "B0": "B1", "B1": "B0", "C00": "C11", "C01": "C10", "x00": "x11", "x01": "x10",
+    "p00": "p11", "n00": "n11", "p01": "p10", "n01": "n10", "P0L": "P1R", "P1L": "P0R",
+    "P0R": "P1L", "Z0": "Z1", "m0": "m1r", "m1": "m0r", "nz0": "nz1",
+}
+# the programming (one via per NOR input): AND
+SAN2_PROGRAM_LEFT = {"G1": "C00", "G2": "C01", "G3": "VSS", "G4": "VSS"}
+SAN2_PROGRAM_RIGHT = {"G1": "C11", "G2": "VSS", "G3": "C10", "G4": "VSS"}
+
+
+def _san2_device_name(name: str) -> str:
+    """The right half's name of a left-half device (MP_C00_A -> MP_C11_A, MP_Z0_P0L ->
+    MP_Z1_P1R, ...)."""
+    return "_".join(SAN2_MIRROR.get(x, x) for x in name.split("_"))
+
+
+def _dual_rail_and():
+    """Dual-rail QDI AND, SecLib SAN2 (Fig. 1 of the reference): Z = A AND B.
+
+    Ports A0 A1 B0 B1 Z0 Z1 (rails X0 = false, X1 = true, spacer = both low),
+    then VDD VSS.  Four C-elements C<a><b> = C(A<a>, B<b>); per output rail an OR4
+    split as NAND2(NOR2, NOR2), each NOR input programmed to a C output or to VSS
+    (a dummy input, so both rails are built alike): Z0 = C00 + C01 + C10, Z1 = C11.
+    The left half (SAN2_HALF) drives Z0, its mirror image the right half Z1.
+    """
+    m = h.Module(name="skald_san2_1")
+    for p in ("A0", "A1", "B0", "B1"):
+        setattr(m, p, h.Input())
+    for p in ("Z0", "Z1"):
+        setattr(m, p, h.Output())
+    m.VDD = h.Inout()
+    m.VSS = h.Inout()
+    ports = {"A0", "A1", "B0", "B1", "Z0", "Z1", "VDD", "VSS"}
+    halves = []
+    for mirror, program in ((False, SAN2_PROGRAM_LEFT), (True, SAN2_PROGRAM_RIGHT)):
+        for name, kind, w, *nets in SAN2_HALF:
+            if mirror:
+                nets = [SAN2_MIRROR.get(n, n) for n in nets]
+                name = _san2_device_name(name)
+            halves.append((name, kind, w, *(program.get(n, n) for n in nets)))
+    for name, kind, w, d, g, s in halves:
+        for n in (d, g, s):
+            if n not in ports and not hasattr(m, n):
+                setattr(m, n, h.Signal())
+        dev = _pmos(w) if kind == "p" else _nmos(w)
+        bulk = m.VDD if kind == "p" else m.VSS
+        setattr(m, name, dev(d=getattr(m, d), g=getattr(m, g), s=getattr(m, s), b=bulk))
+    return m
+
+
+skald_san2_1 = _dual_rail_and()
+
+
 # All cells, in the order they are written to cells.json / netlists.
 CELLS = {m.name: m for m in (
     skald_c2_1, skald_ac2_1, skald_or4_1, skald_inv_1, skald_inv_2, skald_inv_4, skald_buf_2,
-    skald_tiehi_1, skald_tielo_1, skald_tap_1, skald_fill_1, skald_fill_2, skald_fill_4)}
+    skald_san2_1, skald_tiehi_1, skald_tielo_1, skald_tap_1, skald_fill_1, skald_fill_2, skald_fill_4)}

@@ -216,3 +216,132 @@ def test_c2_simulates_as_c_element(lib, tmp_path):
     for i, want in enumerate(C2_EXPECT_Q):
         v = got[i]
         assert (v > 1.1) if want else (v < 0.1), f"slot {i}: Q={v} V, want {want}\n{log[-2000:]}"
+
+
+# -- skald_san2_1: the dual-rail AND, as specified ------------------------------------
+SAN2_PORTS = "A0 A1 B0 B1 Z0 Z1 VDD VSS"
+# the left half by hand (device -> d g s, model, w), with the programming of the AND
+# (G1 = C00, G2 = C01, G3 = G4 = VSS); the right half is its mirror image
+SAN2_LEFT = [
+    ("p00", "A0", "VDD", "p", "1.5"), ("x00", "B0", "p00", "p", "1.5"),
+    ("n00", "A0", "VSS", "n", "0.74"), ("x00", "B0", "n00", "n", "0.74"),
+    ("x00", "C00", "VDD", "p", "0.15"), ("x00", "C00", "VSS", "n", "0.15"),
+    ("C00", "x00", "VDD", "p", "1.12"), ("C00", "x00", "VSS", "n", "0.74"),
+    ("p01", "A0", "VDD", "p", "1.5"), ("x01", "B1", "p01", "p", "1.5"),
+    ("n01", "A0", "VSS", "n", "0.74"), ("x01", "B1", "n01", "n", "0.74"),
+    ("x01", "C01", "VDD", "p", "0.15"), ("x01", "C01", "VSS", "n", "0.15"),
+    ("C01", "x01", "VDD", "p", "1.12"), ("C01", "x01", "VSS", "n", "0.74"),
+    ("m0", "C00", "VDD", "p", "1"), ("P0L", "C01", "m0", "p", "1"),
+    ("P0L", "C00", "VSS", "n", "0.55"), ("P0L", "C01", "VSS", "n", "0.55"),
+    ("m1", "VSS", "VDD", "p", "1"), ("P1L", "VSS", "m1", "p", "1"),
+    ("P1L", "VSS", "VSS", "n", "0.55"), ("P1L", "VSS", "VSS", "n", "0.55"),
+    ("Z0", "P0L", "VDD", "p", "1.12"), ("Z0", "P0R", "VDD", "p", "1.12"),
+    ("nz0", "P0L", "VSS", "n", "0.74"), ("Z0", "P0R", "nz0", "n", "0.74"),
+]
+SAN2_RENAME = {"A0": "A1", "B0": "B1", "B1": "B0", "C00": "C11", "C01": "C10", "x00": "x11",
+               "x01": "x10", "p00": "p11", "n00": "n11", "p01": "p10", "n01": "n10", "P0L": "P1R",
+               "P1L": "P0R", "P0R": "P1L", "Z0": "Z1", "nz0": "nz1"}
+# the right half's programming: G1' = C11, G2' = VSS, G3' = C10, G4' = VSS
+SAN2_RIGHT_NOR = [
+    ("m1r", "C11", "VDD", "p", "1"), ("P1R", "VSS", "m1r", "p", "1"),
+    ("P1R", "C11", "VSS", "n", "0.55"), ("P1R", "VSS", "VSS", "n", "0.55"),
+    ("m0r", "C10", "VDD", "p", "1"), ("P0R", "VSS", "m0r", "p", "1"),
+    ("P0R", "C10", "VSS", "n", "0.55"), ("P0R", "VSS", "VSS", "n", "0.55"),
+]
+
+
+def _san2_devices(lib):
+    cdl = sw.render(lib.get("skald_san2_1"), "cdl")
+    assert f".SUBCKT skald_san2_1 {SAN2_PORTS}" in cdl.splitlines()
+    out = []
+    for name, (d, g, s, b, model, prm) in parse_devices(cdl, "M").items():
+        kind = model[-4]
+        assert b == ("VDD" if kind == "p" else "VSS") and prm["l"] == "0.13u", name
+        out.append((d, g, s, kind, prm["w"][:-1]))
+    return out
+
+
+def test_san2_schematic_is_the_specified_mirror(lib):
+    devs = _san2_devices(lib)
+    assert len(devs) == 56
+    right = [tuple(SAN2_RENAME.get(n, n) for n in x[:3]) + x[3:] for x in SAN2_LEFT
+             if x[0] not in ("m0", "m1", "P0L", "P1L")] + SAN2_RIGHT_NOR
+    assert len(SAN2_LEFT) == len(right) == 28
+    assert sorted(devs) == sorted(SAN2_LEFT + right)
+
+
+SAN2_BENCH = """* skald_san2_1 four-phase bench
+.lib cornerMOSlv.lib mos_tt
+.include san2.spice
+.temp 25
+VDD vdd 0 1.2
+VSS vss 0 0
+{sources}
+X1 a0 a1 b0 b1 z0 z1 vdd vss skald_san2_1
+CL0 z0 0 5f
+CL1 z1 0 5f
+.tran 5p {tstop}n
+.control
+run
+{meas}
+.endc
+.end
+"""
+
+
+def _san2_hand(outs, vec):
+    """By hand: the AND's output rails (Z0, Z1) after input rails (A0, A1, B0, B1)."""
+    a0, a1, b0, b1 = vec
+    if not any(vec):
+        return (0, 0)
+    if (a0 or a1) and (b0 or b1):
+        return (0, 1) if (a1 and b1) else (1, 0)
+    return outs
+
+
+def test_san2_simulates_as_dual_rail_and(lib, tmp_path):
+    """Every code, arriving in both orders and returning in both orders (16 four-phase
+    sequences, 1 ns a step, 50 ps edges, typ): the output rails after each step."""
+    assert SPICEINIT.exists(), f"nokit: {SPICEINIT} not found (PDK_ROOT)"
+    assert shutil.which("ngspice"), "ngspice not on PATH"
+    from itertools import permutations, product
+    rails = {"A": (0, 1), "B": (2, 3)}
+    steps = [(0, 0, 0, 0)]
+    for order in permutations("AB"):
+        for a, b in product((0, 1), repeat=2):
+            code = {"A": a, "B": b}
+            for back in permutations("AB"):
+                v = [0, 0, 0, 0]
+                for p in order:
+                    v[rails[p][code[p]]] = 1
+                    steps.append(tuple(v))
+                for p in back:
+                    v[rails[p][code[p]]] = 0
+                    steps.append(tuple(v))
+    assert len(steps) == 1 + 16 * 4
+    srcs = []
+    for i, name in enumerate(("a0", "a1", "b0", "b1")):
+        pts = [(0.0, steps[0][i])]
+        for k in range(1, len(steps)):
+            if steps[k][i] != steps[k - 1][i]:
+                pts += [(float(k), steps[k - 1][i]), (k + 0.05, steps[k][i])]
+        srcs.append(f"V{name} {name} 0 PWL(" + " ".join(f"{t:g}n {1.2 * v:g}" for t, v in pts) + ")")
+    meas = "\n".join(f"meas tran z{r}_{k} find v(z{r}) at={k + 0.9:g}n" for k in range(len(steps))
+                     for r in (0, 1))
+    (tmp_path / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
+    (tmp_path / "san2.spice").write_text(sw.render(lib.get("skald_san2_1"), "spice"))
+    (tmp_path / "tb.cir").write_text(SAN2_BENCH.format(sources="\n".join(srcs), meas=meas,
+                                                       tstop=len(steps) + 1))
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    r = subprocess.run(["ngspice", "-b", "tb.cir"], cwd=tmp_path, env=env, capture_output=True, text=True,
+                       timeout=300)
+    log = r.stdout + r.stderr
+    got = {(int(m.group(1)), int(m.group(2))): float(m.group(3))
+           for m in re.finditer(r"^z([01])_(\d+)\s*=\s*(\S+)", log, re.M)}
+    assert len(got) == 2 * len(steps), log[-3000:]
+    outs = (0, 0)
+    for k, vec in enumerate(steps):
+        outs = _san2_hand(outs, vec)
+        for r in (0, 1):
+            v = got[(r, k)]
+            assert (v > 1.1) if outs[r] else (v < 0.1), f"step {k} inputs {vec}: Z{r}={v} V, want {outs[r]}"
