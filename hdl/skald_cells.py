@@ -69,8 +69,8 @@ SAN2_W_CPKEEP = 0.15  # C-element weak keeper C -> x
 SAN2_W_CNKEEP = 0.15
 SAN2_W_CPINV = 1.12  # C-element output inverter x -> C
 SAN2_W_CNINV = 0.74
-SAN2_W_NORP = 1.0  # NOR2 series pull-up
-SAN2_W_NORN = 0.55  # NOR2 parallel pull-down
+SAN2_W_NORP = 0.5  # NOR2 series pull-up (drives one NAND2 input; its rise is the return to spacer)
+SAN2_W_NORN = 0.42  # NOR2 parallel pull-down
 SAN2_W_NANDP = 1.12  # NAND2 parallel pull-up
 SAN2_W_NANDN = 0.74  # NAND2 series pull-down
 
@@ -347,16 +347,16 @@ SAN2_HALF = (
     ("MP_P0L_G2", "p", SAN2_W_NORP, "P0L", "G2", "m0"),
     ("MN_P0L_G1", "n", SAN2_W_NORN, "P0L", "G1", "VSS"),
     ("MN_P0L_G2", "n", SAN2_W_NORN, "P0L", "G2", "VSS"),
-    # P1L = NOR(G3, G4)
+    # P1L = NOR(G3, G4), G3 (a C00 or VSS input) at the VDD end
     ("MP_P1L_G3", "p", SAN2_W_NORP, "m1", "G3", "VDD"),
     ("MP_P1L_G4", "p", SAN2_W_NORP, "P1L", "G4", "m1"),
     ("MN_P1L_G3", "n", SAN2_W_NORN, "P1L", "G3", "VSS"),
     ("MN_P1L_G4", "n", SAN2_W_NORN, "P1L", "G4", "VSS"),
-    # Z0 = NAND(P0L, P0R), P0L at the VSS end of the series pull-down
+    # Z0 = NAND(P0L, P0R), P0R (from the other half) at the VSS end of the series pull-down
     ("MP_Z0_P0L", "p", SAN2_W_NANDP, "Z0", "P0L", "VDD"),
     ("MP_Z0_P0R", "p", SAN2_W_NANDP, "Z0", "P0R", "VDD"),
-    ("MN_Z0_P0L", "n", SAN2_W_NANDN, "nz0", "P0L", "VSS"),
-    ("MN_Z0_P0R", "n", SAN2_W_NANDN, "Z0", "P0R", "nz0"),
+    ("MN_Z0_P0R", "n", SAN2_W_NANDN, "nz0", "P0R", "VSS"),
+    ("MN_Z0_P0L", "n", SAN2_W_NANDN, "Z0", "P0L", "nz0"),
 )
 # the mirror: nets of the left half -> nets of the right half (names not listed stay)
 SAN2_MIRROR = {
@@ -364,9 +364,10 @@ SAN2_MIRROR = {
     "p00": "p11", "n00": "n11", "p01": "p10", "n01": "n10", "P0L": "P1R", "P1L": "P0R",
     "P0R": "P1L", "Z0": "Z1", "m0": "m1r", "m1": "m0r", "nz0": "nz1",
 }
-# the programming (one via per NOR input): AND
+# the programming (one via per NOR input; G1 and G3 take C00 or VSS, G2 and G4 C01 or
+# VSS, and their images C11 or VSS, C10 or VSS): AND
 SAN2_PROGRAM_LEFT = {"G1": "C00", "G2": "C01", "G3": "VSS", "G4": "VSS"}
-SAN2_PROGRAM_RIGHT = {"G1": "C11", "G2": "VSS", "G3": "C10", "G4": "VSS"}
+SAN2_PROGRAM_RIGHT = {"G1": "C11", "G2": "VSS", "G3": "VSS", "G4": "C10"}
 
 
 def _san2_device_name(name: str) -> str:

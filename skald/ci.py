@@ -363,6 +363,9 @@ def s_damage(ctx: Ctx) -> list[str]:
     from .lvs import run_lvs
     from .views import lib_name
     from .xor_kit import equal, _regions
+    from .mirror import allowed_from_stick, mirror_check
+    from .pinrel import check_lef, input_pairs
+    from .stick import parse as parse_stick
     import klayout.db as kdb
     d = D.fresh(ctx.out / "damage")
     lef = ROOT / "lef" / "skald.lef"
@@ -430,6 +433,24 @@ def s_damage(ctx: Ctx) -> list[str]:
             f = make(dc / "cage" / name.split()[1] / f"{c}.gds")
             probs = check_gds(f, [c])
             res.append(D.Outcome(f"{c}: {name}", "cage check", bool(probs), probs[0] if probs else "no problem found"))
+        if parse_stick(cd.stick).cross:
+            # a half-gate: one crossing jumper erased leaves its net open (LVS) and
+            # breaks the drawing's symmetry where the generator says it holds
+            f, label = D.jumper_deleted(gds, c, cd.stick, dc / "jumper" / f"{c}.gds")
+            r = run_lvs(f, cdl, c, dc / "jumper" / "lvs")
+            res.append(D.Outcome(f"{c}: crossing jumper deleted", "kit LVS", not r.ok,
+                                 f"{label}: {r.summary()}"))
+            mly = kdb.Layout()
+            mly.read(str(f))
+            m = mirror_check(mly, c, allowed_from_stick(cd.stick)[1])
+            res.append(D.Outcome(f"{c}: crossing jumper deleted", "mirror check", not m.ok,
+                                 m.problems[0] if m.problems else "no problem found"))
+        if getattr(cd, "dual", None):
+            pair, (fp, tp) = next(iter(input_pairs(cd.path)[0].items()))
+            f = D.lef_pin_moved(lef, c, tp, dc / "pin_step" / "skald.lef", dx_um=0.005)
+            fails = [x for r in check_lef(f, {c: {pair: (fp, tp)}}) for x in r.failures()]
+            res.append(D.Outcome(f"{c}: pin {tp} moved by one grid step (5 nm)", "pin relation",
+                                 bool(fails), fails[0] if fails else "no problem found"))
         if cd.cls == "logic":
             f = D.liberty_delay_halved(lib, c, dc / "lib" / lib.name)
             diffs = compare_files(f, lib)
@@ -547,6 +568,50 @@ def s_nokit(ctx: Ctx) -> list[str]:
     return lines
 
 
+def _half_gates() -> list:
+    """The definitions whose stick file is a half-gate (docs/stick_format.md)."""
+    from .stick import parse
+    return [cd for cd in defs() if parse(cd.stick).half]
+
+
+def s_mirror(ctx: Ctx) -> list[str]:
+    """The XOR of every half-gate cell against its own mirror: only the crossing
+    jumpers and the one-sided programming vias may differ (skald.mirror)."""
+    import klayout.db as kdb
+    from .mirror import allowed_from_stick, mirror_check
+    cells = _half_gates()
+    need(bool(cells), "no half-gate cell in the library: nothing to check")
+    lines, bad = [], []
+    for cd in cells:
+        gds, _ = cell_files(ctx, cd.name)
+        ly = kdb.Layout()
+        ly.read(str(gds))
+        _, allowed = allowed_from_stick(cd.stick)
+        r = mirror_check(ly, cd.name, allowed)
+        lines += r.report().splitlines()
+        if not r.ok:
+            bad.append(cd.name)
+    need(not bad, "\n".join(lines))
+    return lines
+
+
+def s_pinrel(ctx: Ctx) -> list[str]:
+    """The dual-rail pin relation, recomputed from the built and the committed LEF
+    (skald.pinrel): routing translation and the cell's glide reflection per input pair."""
+    from .pinrel import check_lef, input_pairs
+    cells = [cd for cd in defs() if getattr(cd, "dual", None)]
+    need(bool(cells), "no dual-rail cell in the library: nothing to check")
+    pairs = {cd.name: input_pairs(cd.path)[0] for cd in cells}
+    lines, fails = [], []
+    for lef in (ctx.views / "lef" / "skald.lef", ROOT / "lef" / "skald.lef"):
+        lines.append(f"from {lef.relative_to(ROOT) if lef.is_relative_to(ROOT) else lef}:")
+        for r in check_lef(lef, pairs):
+            lines += r.lines()
+            fails += r.failures()
+    need(not fails, "\n".join(lines + fails))
+    return lines
+
+
 STEPS = [
     Step("kit", "kit and tools present", s_kit),
     Step("views", "build every cell and view from source (layout, CDL, LEF, PEX, Liberty, Verilog)",
@@ -567,6 +632,10 @@ STEPS = [
     Step("sta", "OpenSTA reads the Liberty and reports a path", s_sta, ("kit",)),
     Step("flow", "OpenROAD block of our cells; merged GDS DRC and LVS", s_flow, ("views",)),
     Step("xor", "no cell equals a kit cell (XOR Activ/GatPoly/Metal1)", s_xor, ("views",)),
+    Step("mirror", "each half-gate cell XOR its mirror: only the listed jumpers and programming vias differ",
+         s_mirror, ("views",)),
+    Step("pinrel", "dual-rail pin relation (translation and glide reflection) recomputed from the LEF",
+         s_pinrel, ("views",)),
     Step("damage", "damaged copies caught", s_damage, ("views",)),
     Step("spec", "spec.toml values against the SDC, Liberty, flow, STA and decks in use; one-value cases",
          s_spec, ()),
