@@ -1,7 +1,8 @@
-// skald_block: every Skald cell with logic, 3 of each (skald_ac2_1, skald_buf_2, skald_c2_1, skald_inv_1, skald_inv_2, skald_inv_4, skald_or4_1, skald_tiehi_1, skald_tielo_1).
+// skald_block: every Skald cell with logic, 3 of each (skald_ac2_1, skald_buf_2, skald_c2_1, skald_inv_1, skald_inv_2, skald_inv_4, skald_or4_1, skald_san2_1, skald_tiehi_1, skald_tielo_1).
 // Written by python3 -m skald.block from cells/*.toml; do not edit.
 // Structural netlist for ORFS (SYNTH_NETLIST_FILES): no synthesis.
-module skald_block (in0, in1, in2, in3, in4, in5, in6, in7, in8, in9, out0);
+// Dual-rail cells (skald_san2_1): each input pair takes both rails of one dual-rail signal <sig>_0 (false) / <sig>_1 (true).
+module skald_block (in0, in1, in2, in3, in4, in5, in6, in7, in8, in9, din0_0, din0_1, din1_0, din1_1, din2_0, din2_1, din3_0, din3_1, out0, dout0_0, dout0_1);
   input in0;
   input in1;
   input in2;
@@ -12,7 +13,17 @@ module skald_block (in0, in1, in2, in3, in4, in5, in6, in7, in8, in9, out0);
   input in7;
   input in8;
   input in9;
+  input din0_0;
+  input din0_1;
+  input din1_0;
+  input din1_1;
+  input din2_0;
+  input din2_1;
+  input din3_0;
+  input din3_1;
   output out0;
+  output dout0_0;
+  output dout0_1;
   wire n_u_skald_ac2_1_0;
   wire n_u_skald_ac2_1_1;
   wire n_u_skald_ac2_1_2;
@@ -33,6 +44,10 @@ module skald_block (in0, in1, in2, in3, in4, in5, in6, in7, in8, in9, out0);
   wire n_u_skald_inv_4_2;
   wire n_u_skald_or4_1_0;
   wire n_u_skald_or4_1_1;
+  wire n_u_skald_san2_1_0_Z_0;
+  wire n_u_skald_san2_1_0_Z_1;
+  wire n_u_skald_san2_1_1_Z_0;
+  wire n_u_skald_san2_1_1_Z_1;
   wire n_u_skald_tiehi_1_0;
   wire n_u_skald_tiehi_1_1;
   wire n_u_skald_tiehi_1_2;
@@ -66,4 +81,7 @@ module skald_block (in0, in1, in2, in3, in4, in5, in6, in7, in8, in9, out0);
   skald_or4_1 u_skald_or4_1_0 (.A(n_u_skald_tielo_1_0), .B(n_u_skald_inv_4_2), .C(in4), .D(in5), .X(n_u_skald_or4_1_0));
   skald_or4_1 u_skald_or4_1_1 (.A(n_u_skald_tielo_1_1), .B(n_u_skald_or4_1_0), .C(in6), .D(in7), .X(n_u_skald_or4_1_1));
   skald_or4_1 u_skald_or4_1_2 (.A(n_u_skald_tielo_1_2), .B(n_u_skald_or4_1_1), .C(in8), .D(in9), .X(out0));
+  skald_san2_1 u_skald_san2_1_0 (.A0(din0_0), .A1(din0_1), .B0(din1_0), .B1(din1_1), .Z0(n_u_skald_san2_1_0_Z_0), .Z1(n_u_skald_san2_1_0_Z_1));
+  skald_san2_1 u_skald_san2_1_1 (.A0(n_u_skald_san2_1_0_Z_0), .A1(n_u_skald_san2_1_0_Z_1), .B0(din2_0), .B1(din2_1), .Z0(n_u_skald_san2_1_1_Z_0), .Z1(n_u_skald_san2_1_1_Z_1));
+  skald_san2_1 u_skald_san2_1_2 (.A0(n_u_skald_san2_1_1_Z_0), .A1(n_u_skald_san2_1_1_Z_1), .B0(din3_0), .B1(din3_1), .Z0(dout0_0), .Z1(dout0_1));
 endmodule

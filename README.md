@@ -7,7 +7,7 @@ ihp-hdl21, simulations in ngspice, place and route in OpenROAD (ORFS).
 
 ## The cells
 
-Thirteen cells, named in the kit's style (`skald_<function>_<drive>`), each carried from
+Fourteen cells, named in the kit's style (`skald_<function>_<drive>`), each carried from
 stick file, Hdl21 module and definition through DRC, LVS, extraction, characterization,
 Liberty/LEF/Verilog, an abutment array and a routed block (`python3 -m skald.cells`
 lists them):
@@ -17,6 +17,7 @@ lists them):
 | `skald_c2_1` | logic | Muller C-element, static, weak keeper | sg13g2_and2_1 |
 | `skald_ac2_1` | logic | asymmetric C-element: Q rises once A and P are high, falls once A is low | sg13g2_and2_1 |
 | `skald_or4_1` | logic | four-input OR (the dual-rail output stage) | sg13g2_or4_1 |
+| `skald_san2_1` | logic, dual-rail | SecLib's dual-rail AND (SAN2): inputs A0 A1 B0 B1, outputs Z0 (false) Z1 (true), four-phase, both rails low as the spacer; a half-gate drawn R0 and mirrored, its crossing nets closed by minimum poly jumpers, its OR stage programmed by vias | sg13g2_and2_1 |
 | `skald_inv_1`, `_2`, `_4` | logic | inverters | sg13g2_inv_1, _2, _4 |
 | `skald_buf_2` | logic | buffer | sg13g2_buf_2 |
 | `skald_tiehi_1`, `skald_tielo_1` | tie | tie-high, tie-low (output through a device) | sg13g2_tiehi, sg13g2_tielo |
@@ -149,12 +150,18 @@ every cell taken from the definitions:
 - OpenSTA on the Liberty with constraints from `spec.toml`; the spec comparison with its
   one-value cases; an ORFS block of every cell with logic (ties included, netlist from the
   definitions) with DRC, LVS, cage and STA of its merged GDS, and a path through each
-  logic cell type; XOR against every kit cell;
+  logic cell type (the dual-rail cells on dual-rail nets); XOR against every kit cell;
+- each half-gate cell XOR its own mirror about x = W/2, per layer: only the crossing
+  jumpers and the one-sided programming vias may differ, and CI lists them
+  (`skald.mirror`, `docs/dual_rail.md`); the dual-rail pin relation (routing translation
+  and the cell's glide reflection of each input pair) recomputed from the built and the
+  committed LEF, with the routing offsets for which it holds (`skald.pinrel`);
 - damaged copies through the definitions, on every cell they fit: spacing cut, only
   contact removed, inner node cut, two inputs swapped in the layout (LVS) and in the
   schematic (the extracted simulation against the model, where the logic tells the two
   apart), LEF pin moved and grown, cage post removed and bar shortened, Liberty delay
-  halved; kit cell against itself;
+  halved; a crossing jumper deleted (LVS and the mirror check), a dual-rail pin moved by
+  one grid step (the pin relation); kit cell against itself;
 - every gate's cases just past and just inside its limit (`skald.gates`); a missing kit
   says `nokit`; the unit tests.
 It prints each step's result and wall time, then `UNMET.md`.
