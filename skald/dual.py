@@ -38,7 +38,7 @@ from dataclasses import dataclass
 from itertools import permutations, product
 
 from .cells import Cell, evaluate, parse_function
-from .char.cells import Arc, Logic
+from .char.cells import Arc, Logic, timing_sense  # noqa: F401  (timing_sense(arcs, pin, out))
 
 
 @dataclass(frozen=True)
@@ -315,10 +315,7 @@ class Dual:
                          "function": dict(self.function)}}
 
 
-def timing_sense(arcs: list[Arc], pin: str, out: str) -> str:
-    kinds = {(a.in_dir == a.out_dir) for a in arcs if a.pin == pin and a.out == out}
-    if kinds == {True}:
-        return "positive_unate"
-    if kinds == {False}:
-        return "negative_unate"
-    return "non_unate"
+def cell_logic(cell: Cell):
+    """What the characterizer and the checks take for a logic cell: its Dual when it
+    is dual-rail, else its Logic (one output)."""
+    return Dual.of(cell) if cell.dual is not None else cell.logic()

@@ -102,16 +102,21 @@ def _logic_cell(w: _W, d: dict, area: float, power: str, ground: str):
         w.attr("when", _q(lk["when"]))
         w.attr("related_pg_pin", power)
         w.close()
+    # several outputs (a dual-rail cell): one statetable node per output, named by the
+    # output's internal_node; one output: its state (internal pin) or its function
+    multi = "outputs" in lg
     if lg["sequential"]:
         rows = lg["statetable"]
-        w.open(f"statetable ({_q(' '.join(lg['inputs']))}, {_q(lg['state'])})")
+        nodes = " ".join(lg["states"]) if multi else lg["state"]
+        w.open(f"statetable ({_q(' '.join(lg['inputs']))}, {_q(nodes)})")
         w.line("table : " + _q(", \\\n".join(
             ("  " * (w.depth + 4) if i else "") + r for i, r in enumerate(rows))) + ";")
         w.close()
-        w.open(f"pin ({lg['state']})")
-        w.attr("direction", "internal")
-        w.attr("internal_node", _q(lg["state"]))
-        w.close()
+        if not multi:
+            w.open(f"pin ({lg['state']})")
+            w.attr("direction", "internal")
+            w.attr("internal_node", _q(lg["state"]))
+            w.close()
     for pin in lg["inputs"]:
         p = d["pins"][pin]
         w.open(f"pin ({pin})")
@@ -125,27 +130,32 @@ def _logic_cell(w: _W, d: dict, area: float, power: str, ground: str):
         w.line(f"fall_capacitance_range ({', '.join(_num(x) for x in p['fall_capacitance_range'])});")
         w.attr("max_transition", _num(p["max_transition"]))
         w.close()
-    out = lg["output"]
-    w.open(f"pin ({out})")
-    w.attr("direction", "output")
-    w.attr("related_power_pin", power)
-    w.attr("related_ground_pin", ground)
-    if lg["sequential"]:
-        w.attr("state_function", _q(lg["state"]))
-    else:
-        w.attr("function", _q(lg["function"]))
-    if "max_capacitance" in d["pins"][out]:
-        w.attr("max_capacitance", _num(d["pins"][out]["max_capacitance"]))
-    for arc in d["arcs"]:
-        w.open("timing ()")
-        w.attr("related_pin", _q(arc["related_pin"]))
-        w.attr("timing_sense", arc["timing_sense"])
-        w.attr("timing_type", "combinational")
-        for g in TABLE_GROUPS:
-            if g in arc:
-                _table(w, g, tmpl, d["index_1"], d["index_2"], arc[g])
+    outs = lg["outputs"] if multi else [lg["output"]]
+    for k, out in enumerate(outs):
+        w.open(f"pin ({out})")
+        w.attr("direction", "output")
+        w.attr("related_power_pin", power)
+        w.attr("related_ground_pin", ground)
+        if multi:
+            w.attr("internal_node", _q(lg["states"][k]))
+        elif lg["sequential"]:
+            w.attr("state_function", _q(lg["state"]))
+        else:
+            w.attr("function", _q(lg["function"]))
+        if "max_capacitance" in d["pins"][out]:
+            w.attr("max_capacitance", _num(d["pins"][out]["max_capacitance"]))
+        for arc in d["arcs"]:
+            if arc["pin"] != out:
+                continue
+            w.open("timing ()")
+            w.attr("related_pin", _q(arc["related_pin"]))
+            w.attr("timing_sense", arc["timing_sense"])
+            w.attr("timing_type", "combinational")
+            for g in TABLE_GROUPS:
+                if g in arc:
+                    _table(w, g, tmpl, d["index_1"], d["index_2"], arc[g])
+            w.close()
         w.close()
-    w.close()
     w.close()
 
 

@@ -1,8 +1,10 @@
 """Behavioural Verilog models of Skald cells, with delays from a Liberty file.
 
 Logic comes from the Liberty cell itself: a ``statetable`` (one state
-variable, as for the C-element) becomes a ``casez`` on the inputs and the
-state; a ``function`` becomes a continuous assignment; a cell without signal
+variable, as for the C-element, or one per output, as for a dual-rail cell)
+becomes a ``casez`` on the inputs and the states; an output follows its
+``state_function`` or its ``internal_node`` (a statetable node) through a
+buffer; a ``function`` becomes a continuous assignment; a cell without signal
 pins (filler) becomes an empty module.
 
 Delays: one ``specify`` path per timing arc, ``(IN => OUT) = (rise, fall)``,
@@ -70,7 +72,7 @@ def _statetable_rows(st: Group):
         if not r:
             continue
         ins, cur, nxt = [x.split() for x in r.split(":")]
-        rows.append((ins, cur[0], nxt[0]))
+        rows.append((ins, cur, nxt))
     return rows
 
 
@@ -102,27 +104,36 @@ def cell_model(cell: Group, power_pins=("VDD", "VSS")) -> str:
     if sts:
         st = sts[0]
         st_ins = _unq(st.args[0]).split()
-        state = _unq(st.args[1])
-        L.append(f"  reg {state};")
-        L.append(f"  initial {state} = 1'bx;")
-        width = len(st_ins) + 1
+        states = _unq(st.args[1]).split()
+        L.append(f"  reg {', '.join(states)};")
+        for state in states:
+            L.append(f"  initial {state} = 1'bx;")
+        width = len(st_ins) + len(states)
+
+        def assign(pairs):
+            a = [f"{n} = 1'b{b};" for n, b in pairs]
+            return a[0] if len(a) == 1 else "begin " + " ".join(a) + " end"
+
         L.append(f"  always @({' or '.join(st_ins)}) begin")
-        L.append(f"    casez ({{{', '.join(st_ins + [state])}}})")
+        L.append(f"    casez ({{{', '.join(st_ins + states)}}})")
         for r_ins, cur, nxt in _statetable_rows(st):
-            pat = "".join(_BIT[x] for x in r_ins) + _BIT[cur]
-            comment = f"// {' '.join(r_ins)} : {cur} : {nxt}"
-            if nxt == "N":
+            pat = "".join(_BIT[x] for x in r_ins) + "".join(_BIT[x] for x in cur)
+            comment = f"// {' '.join(r_ins)} : {' '.join(cur)} : {' '.join(nxt)}"
+            sets = [(n, _BIT[x]) for n, x in zip(states, nxt) if x != "N"]
+            if not sets:
                 L.append(f"      {width}'b{pat}: ;  {comment} (hold)")
             else:
-                L.append(f"      {width}'b{pat}: {state} = 1'b{_BIT[nxt]};  {comment}")
-        L.append(f"      default: {state} = 1'bx;  // unknown inputs")
+                L.append(f"      {width}'b{pat}: {assign(sets)}  {comment}")
+        L.append(f"      default: {assign([(n, 'x') for n in states])}  // unknown inputs")
         L.append("    endcase")
         L.append("  end")
     for p in outs:
         o = p.args[0]
-        sf, fn = p.attr("state_function"), p.attr("function")
+        sf, fn, node = p.attr("state_function"), p.attr("function"), p.attr("internal_node")
         if sf is not None:
             L.append(f"  buf ({o}, {_function_to_verilog(sf)});")
+        elif node is not None:
+            L.append(f"  buf ({o}, {_unq(node)});")
         elif fn is not None:
             L.append(f"  assign {o} = {_function_to_verilog(fn)};")
     arcs = []
@@ -158,20 +169,22 @@ def library_models(lib_path, cells: list[str] | None = None) -> str:
 
 # --------------------------------------------------------------- Icarus side
 
-def testbench(cell: str, pins: list[str], steps, output: str = "Q") -> str:
-    """Testbench applying ``steps`` and printing 'time level' at each sample time."""
+def testbench(cell: str, pins: list[str], steps, output="Q") -> str:
+    """Testbench applying ``steps`` and printing 'time level' at each sample time;
+    ``output`` is one pin or a list of pins (their levels printed side by side)."""
+    outs = [output] if isinstance(output, str) else list(output)
     ts = sample_times(steps)
     L = ["`timescale 1ns/1ps", "module tb;"]
     L.append("  reg " + ", ".join(pins) + ";")
-    L.append(f"  wire {output};")
-    conns = ", ".join(f".{p}({p})" for p in pins + [output])
+    L.append(f"  wire {', '.join(outs)};")
+    conns = ", ".join(f".{p}({p})" for p in pins + outs)
     L.append(f"  {cell} dut ({conns});")
     L.append("  initial begin")
     events = []
     for t, vals in steps:
         events.append((t, 0, "  ".join(f"{p} = 1'b{v};" for p, v in zip(pins, vals))))
     for t in ts:
-        events.append((t, 1, f'$display("%0.3f %b", $realtime, {output});'))
+        events.append((t, 1, f'$display("%0.3f {"%b" * len(outs)}", $realtime, {", ".join(outs)});'))
     now = 0.0
     for t, _, stmt in sorted(events, key=lambda e: (e[0], e[1])):
         if t > now:
@@ -184,9 +197,10 @@ def testbench(cell: str, pins: list[str], steps, output: str = "Q") -> str:
     return "\n".join(L) + "\n"
 
 
-def icarus_sequence(model_v, cell: str, stim_path, work_dir, output: str = "Q"
+def icarus_sequence(model_v, cell: str, stim_path, work_dir, output="Q"
                     ) -> list[tuple[float, str]]:
-    """Run the stimulus on the model with Icarus; (sample time ns, level) per step."""
+    """Run the stimulus on the model with Icarus; (sample time ns, level) per step
+    (for a list of outputs, their levels side by side: '10')."""
     pins, steps = read_stimulus(stim_path)
     wd = Path(work_dir)
     if wd.exists():
@@ -212,7 +226,7 @@ def icarus_sequence(model_v, cell: str, stim_path, work_dir, output: str = "Q"
     (wd / "vvp.log").write_text(r.stdout)
     out = []
     for line in r.stdout.splitlines():
-        m = re.match(r"^([\d.]+) ([01xzXZ])$", line.strip())
+        m = re.match(r"^([\d.]+) ([01xzXZ]+)$", line.strip())
         if m:
             out.append((round(float(m.group(1)), 6), m.group(2).lower()))
     if len(out) != len(steps):

@@ -26,6 +26,7 @@ from . import liberty
 from .char.characterize import Characterizer, tie_characterize
 from .char.driver import reference_driver
 from .char.corners import CORNERS
+from .dual import cell_logic
 from .lef import parse_lef
 from .pex import extract
 from .spec import built_corners, load_spec, loads_ff
@@ -74,7 +75,7 @@ def build_views(out: Path, workers: int, log=print) -> dict:
                 chars[k.name][c] = tie_characterize(d / f"{c}_pex.spice", c, cd.outputs[0], cd.tie_level,
                                                     k, out / "char", LOADS_FF[-1] / 1000.0)
         else:
-            ch = Characterizer(d / f"{c}_pex.spice", c, cd.logic(), SLEWS, LOADS_FF,
+            ch = Characterizer(d / f"{c}_pex.spice", c, cell_logic(cd), SLEWS, LOADS_FF,
                                out_dir=out / "char", workers=workers, driver=reference_driver())
             paths = ch.run(corners)
             for k, p in paths.items():

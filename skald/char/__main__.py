@@ -1,4 +1,7 @@
-"""CLI: python3 -m skald.char --netlist F --cell NAME [--kind c_element] ..."""
+"""CLI: python3 -m skald.char --netlist F --cell NAME [--kind c_element | --definition TOML] ...
+
+--definition takes the logic from a cell definition (cells/<cell>.toml): its function,
+state table or, for a dual-rail cell, its [dual] pairs (skald.dual)."""
 from __future__ import annotations
 
 import argparse
@@ -19,6 +22,9 @@ def main(argv=None):
     ap.add_argument("--netlist", required=True, help="SPICE file holding the subckt")
     ap.add_argument("--cell", required=True, help="subckt name (also the Liberty cell name)")
     ap.add_argument("--kind", default="c_element", choices=sorted(KINDS))
+    ap.add_argument("--definition", help="cell definition (TOML) to take the logic from instead of --kind")
+    ap.add_argument("--driver", choices=("reference", "ramp"), default="ramp",
+                    help="measured edge: the library's reference kit inverter, or a linear ramp")
     ap.add_argument("--corners", default="typ,slow", help=f"comma list of {sorted(CORNERS)}")
     ap.add_argument("--slews", default="0.02,0.08,0.32", help="input 20-80%% times, ns")
     ap.add_argument("--loads", default="2,8,32", help="output loads, fF")
@@ -30,8 +36,21 @@ def main(argv=None):
     ap.add_argument("--workers", type=int, default=2, help="parallel ngspice runs")
     a = ap.parse_args(argv)
     extra = dict(t.split("=", 1) for t in a.tie)
-    ch = Characterizer(a.netlist, a.cell, KINDS[a.kind], _floats(a.slews), _floats(a.loads),
-                       a.power, a.ground, a.out, a.workers, extra)
+    logic = KINDS[a.kind]
+    if a.definition:
+        from .. import cells as D
+        from ..dual import cell_logic
+        try:
+            logic = cell_logic(D.load(a.definition))
+        except (D.DefError, ValueError) as e:
+            print(f"error: {e}", file=sys.stderr)
+            return 2
+    driver = None
+    if a.driver == "reference":
+        from .driver import reference_driver
+        driver = reference_driver()
+    ch = Characterizer(a.netlist, a.cell, logic, _floats(a.slews), _floats(a.loads),
+                       a.power, a.ground, a.out, a.workers, extra, driver)
     t0 = time.monotonic()
     paths = ch.run([CORNERS[c] for c in a.corners.split(",")])
     for c, p in paths.items():

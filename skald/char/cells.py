@@ -144,8 +144,9 @@ def find_arcs(logic: Logic) -> list[Arc]:
     return arcs
 
 
-def timing_sense(arcs: list[Arc], pin: str) -> str:
-    kinds = {(a.in_dir == a.out_dir) for a in arcs if a.pin == pin}
+def timing_sense(arcs: list[Arc], pin: str, out: str | None = None) -> str:
+    """The sense of the arcs from ``pin`` (to output ``out``: for several outputs)."""
+    kinds = {(a.in_dir == a.out_dir) for a in arcs if a.pin == pin and a.out == out}
     if kinds == {True}:
         return "positive_unate"
     if kinds == {False}:

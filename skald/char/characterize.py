@@ -26,6 +26,23 @@ Method (stated here once; the JSON repeats it under "method"):
   the power the VDD rail supplies, P = VDD * I(VDD source).  What the input
   sources deliver through the pins is not counted (the driving cells' rails
   supply it).  cell_leakage_power is the plain mean over those states.
+
+A dual-rail cell (skald.dual.Dual: several output rails, each with its own
+state table, driven by the four-phase protocol) is measured the same way, with
+these differences:
+
+* Arcs: one per (input rail, output rail it switches, edge), sensitised by the
+  four-phase setup from the all-spacer state (skald.dual: for a rise the other
+  pairs are already valid, for a fall already back at spacer).  The measured
+  output carries the table load; the other output rails are left unloaded.
+* The walk takes every step of every four-phase sequence (Dual.walk), every
+  output rail loaded by the middle load.
+* Leakage: the stored state of a dual-rail cell lies in internal nodes that no
+  output shows (which C-element holds), so it is not chosen by a .nodeset on the
+  outputs: an unloaded transient of the same walk records every node of the cell
+  at the end of each step, and the DC operating point of each step's state
+  starts from those voltages (.nodeset on every node of its instance).  A state
+  (input rails, output rails) reached several times is the mean of its visits.
 """
 from __future__ import annotations
 
@@ -38,7 +55,7 @@ from pathlib import Path
 from .cells import Arc, Logic, cover_walk, find_arcs, liberty_statetable, timing_sense
 from .corners import Corner
 from .netlist import map_ports, subckt_ports
-from .spice import run_ngspice, run_pool
+from .spice import read_raw_ascii, run_ngspice, run_pool
 
 T_SETUP = 1.0       # ns between setup vectors
 FAST_EDGE = 0.02    # ns, 0-100 % of setup edges
@@ -107,16 +124,23 @@ class Characterizer:
         self.workers = workers
         self.ports = subckt_ports(self.netlist, subckt)
         self.extra_ports = extra_ports or {}
-        self.arcs = find_arcs(logic)
+        # several outputs: a dual-rail cell (skald.dual.Dual), else one Logic
+        self.multi = hasattr(logic, "outputs")
+        self.outputs = list(logic.outputs) if self.multi else [logic.output]
+        self.arcs = logic.arcs() if self.multi else find_arcs(logic)
         # the measured edge's shape: a kit inverter's output (skald.char.driver), or,
         # with driver None, a linear ramp
         self.driver = driver
         self.driver_dir = Path(out_dir) / "driver"
 
     # ------------------------------------------------------------------ decks
-    def _nodes(self, out_node: str) -> list[str]:
+    def _nodes(self, out_node: str, out: str | None = None) -> list[str]:
+        """Ports -> nodes: output ``out`` (default the first) on ``out_node``, any
+        other output on ``<out_node>_<pin>``."""
         sig = {p: f"in_{p.lower()}" for p in self.logic.inputs}
-        sig[self.logic.output] = out_node
+        out = out or self.outputs[0]
+        for o in self.outputs:
+            sig[o] = out_node if o == out else f"{out_node}_{o.lower()}"
         return map_ports(self.ports, sig, self.power, self.ground, self.extra_ports)
 
     def arc_deck(self, corner: Corner, arc: Arc, slew: float) -> tuple[str, float]:
@@ -142,7 +166,7 @@ class Characterizer:
         for pin, p in pts.items():
             lines.append(f"V{pin} in_{pin.lower()} 0 {_pwl(p)}")
         for k, c in enumerate(self.loads_ff):
-            lines.append(_instance(f"c{k}", self.ports, self._nodes(f"{OUT_SUFFIX}{k}"), self.subckt))
+            lines.append(_instance(f"c{k}", self.ports, self._nodes(f"{OUT_SUFFIX}{k}", arc.out), self.subckt))
             lines.append(f"CL{k} {OUT_SUFFIX}{k} 0 {c:g}f")
         tmax = min(0.002, ramp / 50)
         lines.append(f".tran 0.1p {tstop:.6g}n 0 {tmax:.6g}n")
@@ -161,7 +185,7 @@ class Characterizer:
 
     def walk_deck(self, corner: Corner):
         vdd = corner.voltage
-        vectors = cover_walk(self.logic)
+        vectors = self.logic.walk() if self.multi else cover_walk(self.logic)
         period = 2.0 + 0.05 * max(self.loads_ff)
         times = [k * period for k in range(len(vectors))]
         slew = self.slews[len(self.slews) // 2]
@@ -172,12 +196,20 @@ class Characterizer:
             lines.append(f"V{pin} in_{pin.lower()} 0 {pwl}")
         lines.append(_instance("c0", self.ports, self._nodes("q0"), self.subckt))
         lines.append(f"CL0 q0 0 {load:g}f")
+        for o in self.outputs[1:]:
+            lines.append(f"CL0_{o.lower()} q0_{o.lower()} 0 {load:g}f")
         tstop = times[-1] + period
         lines.append(f".tran 0.1p {tstop:.6g}n 0 {0.005:g}n")
         steps = []
-        q = self.logic.next_q(vectors[0], None)
+        if self.multi:
+            outs = self.logic.outputs_along(vectors)
+        else:
+            q = self.logic.next_q(vectors[0], None)
         for k, v in enumerate(vectors):
-            q = self.logic.next_q(v, q)
+            if self.multi:
+                q = outs[k]
+            else:
+                q = self.logic.next_q(v, q)
             step = {"vector": v, "q": q, "t": times[k]}
             if k:
                 i = next(j for j in range(len(v)) if v[j] != vectors[k - 1][j])
@@ -219,6 +251,82 @@ class Characterizer:
         lines.append(".end")
         return "\n".join(lines) + "\n"
 
+    def state_walk_deck(self, corner: Corner, vectors, period: float = 2.0, offset: float = 0.1):
+        """Unloaded transient of ``vectors`` (vector k from k * period + offset on,
+        fast edges) that writes every node, sampled at the end of each step
+        (time (k + 1) * period), to states.raw (ngspice linearize, ASCII)."""
+        vdd = corner.voltage
+        times = [0.0] + [k * period + offset for k in range(1, len(vectors))]
+        edges = [FAST_EDGE] * len(vectors)
+        lines = _deck_head(corner, self.netlist)
+        for pin, pwl in _waveforms(self.logic, vectors, times, edges, vdd).items():
+            lines.append(f"V{pin} in_{pin.lower()} 0 {pwl}")
+        lines.append(_instance("w0", self.ports, self._nodes("q0"), self.subckt))
+        lines.append(f".tran {period:g}n {len(vectors) * period:g}n 0 0.02n")
+        lines += [".control", "set filetype=ascii", "run", "linearize", "write states.raw", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def leakage_deck_nodes(self, corner: Corner, states):
+        """One DC operating point, one instance per (inputs, outputs, node voltages)
+        state, each with its own sources; a .nodeset on every node of the instance
+        (from the state walk) picks the stored state.  Outputs unloaded."""
+        vdd = corner.voltage
+        lines = [l for l in _deck_head(corner, self.netlist) if not l.startswith("VVDD")]
+        lines.append(".option gmin=1e-15")
+        for k, (vec, outs, nodes) in enumerate(states):
+            sig = {p: f"l{k}_{p.lower()}" for p in self.logic.inputs}
+            sig.update({o: f"l{k}_{o.lower()}" for o in self.outputs})
+            ports = map_ports(self.ports, sig, self.power, self.ground, self.extra_ports)
+            ports = [f"l{k}_vdd" if n == "vdd" else n for n in ports]
+            lines.append(f"X{k} " + " ".join(ports) + f" {self.subckt}")
+            lines.append(f"VDD{k} l{k}_vdd 0 {vdd:g}")
+            for p, b in zip(self.logic.inputs, vec):
+                lines.append(f"VI{k}{p} l{k}_{p.lower()} 0 {b * vdd:g}")
+            sets = [f"v(x{k}.{n})={v:.6g}" for n, v in sorted(nodes.items())]
+            sets += [f"v(l{k}_{o.lower()})={b * vdd:g}" for o, b in zip(self.outputs, outs)]
+            for j in range(0, len(sets), 8):
+                lines.append(".nodeset " + " ".join(sets[j:j + 8]))
+        lines.append(".control")
+        lines.append("op")
+        for k in range(len(states)):
+            lines.append(f"echo lk_vdd{k} = $&vdd{k}#branch")
+            for j, o in enumerate(self.outputs):
+                lines.append(f"echo lq_{k}_{j} = $&v(l{k}_{o.lower()})")
+        lines.append(".endc")
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+    def _leakage_multi(self, corner, vectors, outs, rd: Path) -> tuple[dict, float]:
+        """Leakage of every state of the walk (see the module doc): (vec, outs) -> pW values."""
+        vdd = corner.voltage
+        res = run_ngspice(rd / "states", self.state_walk_deck(corner, vectors))
+        raw = read_raw_ascii(rd / "states" / "states.raw")
+        if len(raw["points"]) != len(vectors) + 1:
+            raise RuntimeError(f"state walk: {len(raw['points'])} samples for {len(vectors)} steps in {rd}")
+        inst = "v(xw0."
+        states = []
+        for k, (vec, q) in enumerate(zip(vectors, outs)):
+            row = dict(zip(raw["names"], raw["points"][k + 1]))
+            nodes = {n[len(inst):-1]: v for n, v in row.items() if n.startswith(inst) and n.endswith(")")}
+            if not nodes:
+                raise RuntimeError(f"state walk wrote no node of the cell in {rd}")
+            for j, o in enumerate(self.outputs):
+                v = row.get(f"v(q0)" if j == 0 else f"v(q0_{o.lower()})")
+                if v is None or abs(v / vdd - q[j]) > 0.1:
+                    raise RuntimeError(f"state walk step {k}: output {o} at {v} V, not {q[j]} ({rd})")
+            states.append((tuple(vec), tuple(q), nodes))
+        res2 = run_ngspice(rd / "op", self.leakage_deck_nodes(corner, states))
+        m = _echo_values(Path(res2["log"]).read_text())
+        leak: dict[tuple, list] = {}
+        for k, (vec, q, _) in enumerate(states):
+            for j in range(len(self.outputs)):
+                vq = m.get(f"lq_{k}_{j}")
+                if vq is None or abs(vq / vdd - q[j]) > 0.1:
+                    raise RuntimeError(f"leakage state {k} did not settle to {self.outputs[j]}={q[j]} "
+                                       f"(v={vq}) in {rd / 'op'}")
+            leak.setdefault((vec, q), []).append(-vdd * m[f"lk_vdd{k}"] * 1e12)   # VDD rail only
+        return leak, res["seconds"] + res2["seconds"]
+
     # ------------------------------------------------------------ measuring
     def _run_arc(self, corner, arc, si):
         deck, _ = self.arc_deck(corner, arc, self.slews[si])
@@ -250,6 +358,10 @@ class Characterizer:
                     {"pF": abs(qv) / vdd * 1e12,
                      "state": dict(zip(self.logic.inputs, vectors[k - 1])),
                      "q": steps[k - 1]["q"]})
+        if self.multi:
+            leak, secs = self._leakage_multi(corner, vectors, [st["q"] for st in steps],
+                                             self.out_dir / "runs" / corner.name / "leakage")
+            return caps, leak, res["seconds"] + secs
         states = sorted({(tuple(st["vector"]), st["q"]) for st in steps})
         rd2 = self.out_dir / "runs" / corner.name / "leakage"
         res2 = run_ngspice(rd2, self.leakage_deck(corner, states))
@@ -293,7 +405,7 @@ class Characterizer:
         for (kind, _, arc, si), r in items:
             if kind == "arc":
                 d, s, secs = r
-                key = (arc.pin, arc.out_dir)
+                key = (arc.pin, arc.out_dir, arc.out)
                 t = tables.setdefault(key, {"d": [None] * len(self.slews), "s": [None] * len(self.slews),
                                             "arc": arc})
                 t["d"][si], t["s"][si] = d, s
@@ -301,11 +413,17 @@ class Characterizer:
                 caps, leak, secs = r
             sim_s += secs
         arcs_out = []
-        for pin in lg.inputs:
-            entry = {"related_pin": pin, "pin": lg.output,
-                     "timing_sense": timing_sense(self.arcs, pin), "conditions": {}}
+        # (related pin, output): every input for one output; for several outputs the
+        # pairs the arcs have, outputs first
+        pairs = ([(pin, None) for pin in lg.inputs] if not self.multi else
+                 [(pin, o) for o in self.outputs for pin in lg.inputs
+                  if any(a.pin == pin and a.out == o for a in self.arcs)])
+        for pin, o in pairs:
+            sense = timing_sense(self.arcs, pin, o)
+            entry = {"related_pin": pin, "pin": o or lg.output,
+                     "timing_sense": sense, "conditions": {}}
             for out_dir in ("rise", "fall"):
-                t = tables.get((pin, out_dir))
+                t = tables.get((pin, out_dir, o))
                 if not t:
                     continue
                 entry[f"cell_{out_dir}"] = [[round(x, 6) for x in row] for row in t["d"]]
@@ -327,11 +445,14 @@ class Characterizer:
                          "fall_capacitance_range": [round(min(fv), 7), round(max(fv), 7)],
                          "max_transition": self.slews[-1],
                          "samples": c}
-        pins[lg.output] = {"direction": "output", "max_capacitance": self.loads_ff[-1] / 1000.0}
+        for o in self.outputs:
+            pins[o] = {"direction": "output", "max_capacitance": self.loads_ff[-1] / 1000.0}
         leakage = []
         for (vec, q), vals in sorted(leak.items()):
             terms = [(p if b else "!" + p) for p, b in zip(lg.inputs, vec)]
-            if lg.sequential:
+            if self.multi:
+                terms += [(o if b else "!" + o) for o, b in zip(self.outputs, q)]
+            elif lg.sequential:
                 terms.append(lg.output if q else "!" + lg.output)
             leakage.append({"when": "&".join(terms), "value": round(sum(vals) / len(vals), 4)})
         # combinational cells: several entries per input vector can't occur, fine
@@ -347,9 +468,10 @@ class Characterizer:
                            "slew_lower_threshold_pct": 20, "slew_upper_threshold_pct": 80,
                            "slew_derate_from_library": 1.0},
             "method": __doc__.strip(),
-            "logic": {"inputs": list(lg.inputs), "output": lg.output, "state": lg.state,
-                      "sequential": lg.sequential, "function": lg.function,
-                      "statetable": liberty_statetable(lg)},
+            "logic": (lg.describe() if self.multi else
+                      {"inputs": list(lg.inputs), "output": lg.output, "state": lg.state,
+                       "sequential": lg.sequential, "function": lg.function,
+                       "statetable": liberty_statetable(lg)}),
             "index_1": self.slews,
             "index_2": [c / 1000.0 for c in self.loads_ff],
             "arcs": arcs_out,

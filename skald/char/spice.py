@@ -69,6 +69,28 @@ def parse_meas(text: str) -> dict:
     return res
 
 
+def read_raw_ascii(path) -> dict:
+    """An ngspice ASCII raw file (set filetype=ascii; write): {'names': [vector names],
+    'points': [[value per name] per point]} (real data only)."""
+    text = Path(path).read_text()
+    head, sep, body = text.partition("Values:\n")
+    if not sep:
+        raise ValueError(f"{path}: no Values section (not an ASCII raw file?)")
+    m = re.search(r"^No\. Variables:\s*(\d+)", head, re.M)
+    k = re.search(r"^No\. Points:\s*(\d+)", head, re.M)
+    if not m or not k or "Flags: real" not in head:
+        raise ValueError(f"{path}: not a real ASCII raw file")
+    names = re.findall(r"^\t\d+\t(\S+)\t", head, re.M)
+    nv, npts = int(m.group(1)), int(k.group(1))
+    if len(names) != nv:
+        raise ValueError(f"{path}: {len(names)} variable names for {nv} variables")
+    toks = body.split()
+    if len(toks) != npts * (nv + 1):
+        raise ValueError(f"{path}: {len(toks)} numbers for {npts} points of {nv} variables")
+    points = [[float(x) for x in toks[i * (nv + 1) + 1:(i + 1) * (nv + 1)]] for i in range(npts)]
+    return {"names": names, "points": points}
+
+
 def run_pool(jobs, workers: int = 2):
     """Run callables in a pool of ``workers`` threads (each starts one
     ngspice process); results in job order."""

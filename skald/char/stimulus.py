@@ -87,18 +87,22 @@ def logic_level(v: float, vdd: float) -> str:
 
 
 def spice_sequence(netlist, cell: str, stim_path, corner: Corner | str, run_dir,
-                   output: str = "Q", load_ff: float = 8.0, edge_ns: float = 0.05,
+                   output="Q", load_ff: float = 8.0, edge_ns: float = 0.05,
                    power: str = "VDD", ground: str = "VSS") -> list[tuple[float, str]]:
-    """Run the stimulus on ``cell`` from ``netlist`` in ngspice; (time, level) per step."""
+    """Run the stimulus on ``cell`` from ``netlist`` in ngspice; (time, level) per step.
+    ``output`` is one pin or a list of pins (each loaded alike; their levels side by
+    side, as icarus_sequence gives them)."""
     if isinstance(corner, str):
         corner = CORNERS[corner]
+    outs = [output] if isinstance(output, str) else list(output)
     pins, steps = read_stimulus(stim_path)
     ts = sample_times(steps)
     vdd = corner.voltage
     netlist = Path(netlist)
     ports = subckt_ports(netlist, cell)
     sig = {p: f"in_{p.lower()}" for p in pins}
-    sig[output] = "out"
+    onode = {o: ("out" if j == 0 else f"out{j}") for j, o in enumerate(outs)}
+    sig.update(onode)
     nodes = map_ports(ports, sig, power, ground)
     lines = [f"* stimulus check {cell} corner {corner.name}",
              f".lib cornerMOSlv.lib {corner.section}",
@@ -108,18 +112,23 @@ def spice_sequence(netlist, cell: str, stim_path, corner: Corner | str, run_dir,
     for pin, pwl in stimulus_to_pwl(pins, steps, vdd, edge_ns).items():
         lines.append(f"V{pin} in_{pin.lower()} 0 {pwl}")
     lines.append(f"X0 {' '.join(nodes)} {cell}")
-    lines.append(f"CL out 0 {load_ff:g}f")
+    for j, o in enumerate(outs):
+        lines.append(f"CL{'' if j == 0 else j} {onode[o]} 0 {load_ff:g}f")
     lines.append(f".tran 1p {ts[-1] + 0.1:.6g}n 0 10p")
     for k, t in enumerate(ts):
-        lines.append(f".meas tran q{k} FIND v(out) AT={t:.6g}n")
+        for j, o in enumerate(outs):
+            lines.append(f".meas tran q{k}{'' if j == 0 else f'_{j}'} FIND v({onode[o]}) AT={t:.6g}n")
     lines.append(".end")
     res = run_ngspice(Path(run_dir), "\n".join(lines) + "\n", name="stim")
     out = []
     for k, t in enumerate(ts):
-        v = res["meas"].get(f"q{k}")
-        if v is None:
-            raise RuntimeError(f"no sample {k} in {res['log']}")
-        out.append((round(t, 6), logic_level(v, vdd)))
+        level = ""
+        for j in range(len(outs)):
+            v = res["meas"].get(f"q{k}" if j == 0 else f"q{k}_{j}")
+            if v is None:
+                raise RuntimeError(f"no sample {k} in {res['log']}")
+            level += logic_level(v, vdd)
+        out.append((round(t, 6), level))
     return out
 
 

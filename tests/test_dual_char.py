@@ -1,0 +1,245 @@
+"""skald_san2_1 (the dual-rail AND) characterized from its schematic netlist (Hdl21,
+through hdl/cells.json) at typ with a 2x2 table, its Liberty read by OpenSTA, its
+Verilog model run in Icarus and set against ngspice on the same netlist, through
+every four-phase sequence.  Expectations are written by hand from the AND.
+
+Needs the kit, ngspice, OpenSTA and Icarus (a few minutes on two cores).
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import subprocess
+import time
+from itertools import permutations, product
+from pathlib import Path
+
+import pytest
+
+from skald import cells as D
+from skald import liberty
+from skald import spice_writer as sw
+from skald.char.characterize import Characterizer
+from skald.char.corners import CORNERS
+from skald.char.driver import reference_driver
+from skald.char.stimulus import compare_sequences, spice_sequence
+from skald.dual import Dual
+from skald.verilog_model import icarus_sequence, library_models
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "skald_san2_1"
+SLEWS, LOADS_FF = [0.02, 0.32], [2, 32]
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+AREA = 40.32            # any area: the LEF gives the real one when the layout lands
+RAILS = {"A": (0, 1), "B": (2, 3)}
+# by hand: (input rail, output rail) of each arc, and the other input rails during the
+# rising edge (the other pair already valid)
+ARCS = {("A0", "Z0"): {"A1": 0, "B0": 1, "B1": 0}, ("B0", "Z0"): {"A0": 1, "A1": 0, "B1": 0},
+        ("A1", "Z0"): {"A0": 0, "B0": 1, "B1": 0}, ("B1", "Z0"): {"A0": 1, "A1": 0, "B0": 0},
+        ("A1", "Z1"): {"A0": 0, "B0": 0, "B1": 1}, ("B1", "Z1"): {"A0": 0, "A1": 1, "B0": 0}}
+
+
+def dual_definition() -> Path:
+    here = [p for p in (ROOT / "cells" / f"{CELL}.toml", ROOT / "cells" / "pending" / f"{CELL}.toml")
+            if p.is_file()]
+    assert len(here) == 1, here
+    return here[0]
+
+
+def hand_outputs(outs, vec):
+    """The AND's output rails (Z0, Z1) after input rails (A0, A1, B0, B1)."""
+    a0, a1, b0, b1 = vec
+    if not any(vec):
+        return (0, 0)
+    if (a0 or a1) and (b0 or b1):
+        return (0, 1) if (a1 and b1) else (1, 0)
+    return outs
+
+
+def four_phase_steps():
+    """Every code, arriving in both orders, returning in both orders (written by hand)."""
+    steps = [(0, 0, 0, 0)]
+    for order in permutations("AB"):
+        for a, b in product((0, 1), repeat=2):
+            code = {"A": a, "B": b}
+            for back in permutations("AB"):
+                v = [0, 0, 0, 0]
+                for p in order:
+                    v[RAILS[p][code[p]]] = 1
+                    steps.append(tuple(v))
+                for p in back:
+                    v[RAILS[p][code[p]]] = 0
+                    steps.append(tuple(v))
+    return steps
+
+
+def hand_states():
+    """(input rails, output rails) of every settled four-phase state."""
+    outs, out = (0, 0), set()
+    for v in four_phase_steps():
+        outs = hand_outputs(outs, v)
+        out.add((v, outs))
+    return out
+
+
+@pytest.fixture(scope="module")
+def san2(tmp_path_factory):
+    assert Path(PDK_ROOT, "ihp-sg13g2").is_dir(), f"nokit: no ihp-sg13g2 under PDK_ROOT={PDK_ROOT}"
+    out = tmp_path_factory.mktemp("san2")
+    net = out / f"{CELL}.spice"
+    net.write_text(sw.render(sw.Library.load(sw.DEFAULT_JSON).get(CELL), "spice"))
+    logic = Dual.of(D.load(dual_definition()))
+    ch = Characterizer(net, CELL, logic, SLEWS, LOADS_FF, out_dir=out / "char", workers=2,
+                       driver=reference_driver())
+    t0 = time.monotonic()
+    paths = ch.run([CORNERS["typ"]])
+    print(f"\ncharacterization of {CELL}, typ, 2x2: {time.monotonic() - t0:.1f} s")
+    d = json.loads(paths["typ"].read_text())
+    lib = out / "san2_typ.lib"
+    lib.write_text(liberty.write_liberty([d], {CELL: AREA}, {"skald_fill_1": 2.4192}))
+    model = out / "san2_typ.v"
+    model.write_text(library_models(lib))
+    return {"dir": out, "netlist": net, "data": d, "lib": lib, "model": model}
+
+
+def test_arcs_and_tables(san2):
+    d = san2["data"]
+    assert d["index_1"] == SLEWS and d["index_2"] == [c / 1000 for c in LOADS_FF]
+    got = {(a["related_pin"], a["pin"]): a for a in d["arcs"]}
+    assert set(got) == set(ARCS) and len(d["arcs"]) == 6
+    for (pin, out), a in got.items():
+        assert a["timing_sense"] == "positive_unate"
+        assert a["conditions"]["rise"]["others"] == ARCS[(pin, out)]
+        assert a["conditions"]["fall"]["others"] == {r: 0 for r in ("A0", "A1", "B0", "B1") if r != pin}
+        for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            for row in a[tab]:
+                assert all(0 < x < 1.5 for x in row) and row == sorted(row), (pin, out, tab, row)
+    # the mirror: Z1's arcs equal the matching Z0 arcs of the other half within 10 %
+    for (p1, p0) in (("A1", "A0"), ("B1", "B0")):
+        for tab in ("cell_rise", "cell_fall"):
+            x, y = got[(p1, "Z1")][tab][1][1], got[(p0, "Z0")][tab][1][1]
+            assert abs(x - y) < 0.1 * y, (p1, p0, tab, x, y)
+
+
+def test_pins_and_leakage(san2):
+    d = san2["data"]
+    for pin in ("A0", "A1", "B0", "B1"):
+        p = d["pins"][pin]
+        assert p["direction"] == "input" and 0.002 < p["capacitance"] < 0.015, (pin, p["capacitance"])
+        assert p["rise_capacitance_range"][0] <= p["rise_capacitance"] <= p["rise_capacitance_range"][1]
+    assert d["pins"]["Z0"] == d["pins"]["Z1"] == {"direction": "output", "max_capacitance": 0.032}
+    names = ("A0", "A1", "B0", "B1", "Z0", "Z1")
+    whens = {lk["when"] for lk in d["leakage"]}
+    want = {"&".join(n if b else "!" + n for n, b in zip(names, v + o)) for v, o in hand_states()}
+    assert whens == want and len(want) == 15
+    vals = [lk["value"] for lk in d["leakage"]]
+    assert all(0 < v < 1e5 for v in vals)
+    assert d["cell_leakage_power"] == pytest.approx(sum(vals) / len(vals), rel=1e-4)
+    assert d["logic"]["outputs"] == ["Z0", "Z1"] and d["logic"]["states"] == ["IZ0", "IZ1"]
+
+
+def test_liberty_and_opensta(san2, tmp_path):
+    lib = liberty.read_liberty(san2["lib"])
+    cell = next(c for c in lib.groups("cell") if c.args[0] == CELL)
+    st = cell.groups("statetable")
+    assert len(st) == 1 and st[0].args == ["A0 A1 B0 B1", "IZ0 IZ1"]
+    pins = {p.args[0]: p for p in cell.groups("pin")}
+    assert set(pins) == {"A0", "A1", "B0", "B1", "Z0", "Z1"}
+    for o in ("Z0", "Z1"):
+        assert pins[o].attr("internal_node") == f"I{o}" and pins[o].attr("state_function") is None
+        rel = {t.attr("related_pin") for t in pins[o].groups("timing")}
+        assert rel == {p for p, z in ARCS if z == o}
+    (tmp_path / "top.v").write_text("""module top (a0, a1, b0, b1, c0, c1, y0, y1);
+  input a0, a1, b0, b1, c0, c1;
+  output y0, y1;
+  wire z0, z1;
+  skald_san2_1 u1 (.A0(a0), .A1(a1), .B0(b0), .B1(b1), .Z0(z0), .Z1(z1));
+  skald_san2_1 u2 (.A0(z0), .A1(z1), .B0(c0), .B1(c1), .Z0(y0), .Z1(y1));
+  skald_san2_1 u3 (.A0(a0), .A1(a1), .B0(c0), .B1(c1), .Z0(), .Z1());
+endmodule
+""")
+    (tmp_path / "run.tcl").write_text(f"""read_liberty {san2['lib']}
+read_verilog top.v
+link_design top
+create_clock -name vclk -period 2
+set_input_delay 0 -clock vclk [all_inputs]
+set_output_delay 0 -clock vclk [all_outputs]
+set_input_transition 0.32 [all_inputs]
+set_load 0.032 [get_ports y1]
+report_checks -path_delay max -digits 5
+report_checks -rise_from [get_ports c1] -to [get_ports y1] -digits 5
+""")
+    r = subprocess.run(["sta", "-no_init", "-exit", "run.tcl"], cwd=tmp_path, capture_output=True,
+                       text=True, timeout=120)
+    log = r.stdout + r.stderr
+    assert r.returncode == 0, log
+    assert not re.search(r"warning|error", log, re.I), log
+    assert "u2/Z1 (skald_san2_1)" in log and "slack (MET)" in log, log
+    # c1 -> u2/Z1 -> y1 at input slew 0.32 ns and load 0.032 pF: the table corner
+    arc = next(a for a in san2["data"]["arcs"] if (a["related_pin"], a["pin"]) == ("B1", "Z1"))
+    m = re.search(r"([\d.]+)\s+([\d.]+) \^ y1 \(out\)", log)
+    assert m, log
+    assert float(m.group(2)) == pytest.approx(arc["cell_rise"][1][1], abs=2e-5)
+
+
+def _stimulus(path: Path, steps, step_ns: float = 2.0) -> Path:
+    lines = ["# four-phase sequences, by hand (tests/test_dual_char.py)", "time_ns A0 A1 B0 B1"]
+    lines += [f"{k * step_ns:g} " + " ".join(map(str, v)) for k, v in enumerate(steps)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def _expected(steps):
+    outs, res = (0, 0), []
+    for v in steps:
+        outs = hand_outputs(outs, v)
+        res.append("".join(map(str, outs)))
+    return res
+
+
+def test_verilog_model(san2, tmp_path):
+    text = san2["model"].read_text()
+    lib = liberty.read_liberty(san2["lib"])
+    cell = next(c for c in lib.groups("cell") if c.args[0] == CELL)
+    for a in san2["data"]["arcs"]:
+        r, f = a["cell_rise"][1][1], a["cell_fall"][1][1]
+        assert f"({a['related_pin']} => {a['pin']}) = ({r:.3f}, {f:.3f});" in text
+    assert "buf (Z0, IZ0);" in text and "buf (Z1, IZ1);" in text
+    assert cell.groups("statetable")
+    steps = four_phase_steps()
+    stim = _stimulus(tmp_path / "stim.txt", steps)
+    seq = icarus_sequence(san2["model"], CELL, stim, tmp_path / "iv", output=["Z0", "Z1"])
+    assert [q for _, q in seq] == _expected(steps)
+
+
+def test_verilog_model_catches_a_changed_row(san2, tmp_path):
+    text = san2["lib"].read_text().replace("H L L H : - - : H N", "H L L H : - - : N H")
+    assert text != san2["lib"].read_text()
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text)
+    steps = four_phase_steps()
+    stim = _stimulus(tmp_path / "stim.txt", steps)
+    seq = icarus_sequence(bad, CELL, stim, tmp_path / "iv", output=["Z0", "Z1"])
+    assert [q for _, q in seq] != _expected(steps)
+
+
+def test_ngspice_matches_model(san2, tmp_path):
+    steps = four_phase_steps()
+    stim = _stimulus(tmp_path / "stim.txt", steps)
+    exp = icarus_sequence(san2["model"], CELL, stim, tmp_path / "iv", output=["Z0", "Z1"])
+    got = spice_sequence(san2["netlist"], CELL, stim, "typ", tmp_path / "sp", output=["Z0", "Z1"])
+    ok, msg = compare_sequences(exp, got)
+    assert ok, msg
+    # A0 and A1 swapped inside the netlist (the devices' gates, not the port names): caught
+    swapped = tmp_path / "swapped.spice"
+    lines = []
+    for line in san2["netlist"].read_text().splitlines():
+        if line.startswith("X"):
+            line = " ".join({"A0": "A1", "A1": "A0"}.get(t, t) for t in line.split())
+        lines.append(line)
+    swapped.write_text("\n".join(lines) + "\n")
+    assert swapped.read_text() != san2["netlist"].read_text()
+    got = spice_sequence(swapped, CELL, stim, "typ", tmp_path / "sp2", output=["Z0", "Z1"])
+    ok, msg = compare_sequences(exp, got)
+    assert not ok, msg

@@ -57,6 +57,8 @@ regenerated LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` a
 |---|---|
 | `cells/*.stick`, `cells/*.toml` | one stick file (format: `docs/stick_format.md`) and one definition (`docs/cell_definition.md`) per cell |
 | `skald/cells.py` | reads and checks the definitions; the logic of each cell |
+| `skald/dual.py` | the logic of a dual-rail cell derived from its `[dual]` pairs and function: state tables, four-phase sequences, arcs, walk |
+| `cells/pending/` | definitions waiting for their stick file (not in the library until they move to `cells/`) |
 | `hdl/skald_cells.py` | one Hdl21 module per cell: the schematic, written apart from the layout |
 | `skald/template.py`, `docs/template.md` | the row template: 5.04 um rows, `SkaldSite`, rails, cage, NWell edge, taps |
 | `skald/stick.py`, `skald/layout.py` | stick reader and stick-to-layout generator (klayout.db) |
@@ -111,6 +113,15 @@ a block sees such edges, and the independent check (kit-inverter drivers) showed
 linear ramp put the fast cells' output transitions up to 40 % off. Pin capacitance is the
 charge each single-input change draws, every change of a walk through the reachable
 states on an instance of its own, from the DC state before it.
+
+Dual-rail cells (a definition with `[dual]`, docs/cell_definition.md) are characterized
+under the four-phase protocol (`skald/dual.py`): one arc from each input rail to each output
+rail it can switch, the rising edge with the other pairs already valid, the falling edge
+with them already back at spacer; pin capacitance over every four-phase step; leakage of
+every four-phase state at its DC operating point, the stored state (which C-element holds)
+taken from a transient of the walk (`.nodeset` on every node). The Liberty cell has one
+statetable with a node per output rail (`I<rail>`), each output naming its node with
+`internal_node`; the Verilog model follows that statetable.
 
 ## Leakage convention
 Every `leakage_power` and `cell_leakage_power` is the power the VDD rail supplies in a DC
