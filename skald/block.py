@@ -8,7 +8,8 @@ yet used (a primary input when none is left), each output becomes such a
 signal, and whatever is still unused at the end is a primary output.  Every
 tie output drives one input of a logic cell on which its constant does not
 decide the output (the other inputs still switch it), so no path is lost and
-the tie is used as a library user uses one.  ``--check`` fails when the
+the tie is used as a library user uses one; never a rail of a dual-rail cell,
+whose pairs follow the four-phase protocol.  ``--check`` fails when the
 committed netlist differs from the one the definitions give now.
 """
 from __future__ import annotations
@@ -61,6 +62,8 @@ def plan(defs: list[D.Cell], copies: int = COPIES):
         lvl = t.tie_level
         found = None
         for c in logic:
+            if c.dual is not None:
+                continue          # a constant rail breaks the four-phase protocol
             lg = c.logic()
             for i, p in enumerate(lg.inputs):
                 if len(lg.inputs) > 1 and _keeps_control(lg, i, lvl) and (c.name, p) not in tie_sinks:

@@ -263,6 +263,7 @@ def s_consistency(ctx: Ctx) -> list[str]:
     from .gates import equal_text
     from .lef import check_pins_on_shapes
     from .liberty import compare_files
+    from .dual import cell_logic
     from .postlayout import resim_check, resim_text
     from .verilog_model import library_models
     from .views import CORNER_NAMES, lib_name
@@ -291,7 +292,7 @@ def s_consistency(ctx: Ctx) -> list[str]:
     for cd in defs("logic"):
         r = resim_check(ctx.views / "cells" / cd.name / f"{cd.name}_pex.spice",
                         ROOT / "lib" / f"{lib_name('typ')}.lib", ctx.out / "resim",
-                        cd.name, cd.logic())
+                        cd.name, cell_logic(cd))
         lines.append(resim_text(r))
         bad += [] if r["ok"] else [f"resim {cd.name}"]
     need(not bad, "\n".join(lines))
@@ -454,10 +455,11 @@ def _swapped_schematic(ctx: Ctx, cd, out: Path):
     """The cell's two order-sensitive inputs swapped in its extracted netlist; the
     stimulus check against the model must fail where the logic tells them apart."""
     from . import damage as D
+    from .dual import cell_logic
     from .postlayout import stimulus_checks
     from .views import lib_name
     a_, b_ = cd.damage["swap"]
-    lg = cd.logic()
+    lg = cell_logic(cd)
     if not D.swap_changes_logic(lg, a_, b_):
         return None
     net = ctx.views / "cells" / cd.name / f"{cd.name}_pex.spice"

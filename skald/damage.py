@@ -271,9 +271,17 @@ def pin_grows(lef: Path, grown: Path, macro: str, pin: str) -> bool:
 
 
 def swap_changes_logic(logic, a: str, b: str) -> bool:
-    """Whether exchanging inputs a and b changes the cell's next-state function."""
+    """Whether exchanging inputs a and b changes the cell's next-state function
+    (for a dual-rail cell, skald.dual.Dual: the state table of any output rail)."""
     from itertools import product
     i, j = logic.inputs.index(a), logic.inputs.index(b)
+    if hasattr(logic, "outputs"):
+        for vec in product((0, 1), repeat=len(logic.inputs)):
+            w = list(vec)
+            w[i], w[j] = w[j], w[i]
+            if any(logic.next_rail(r, vec) != logic.next_rail(r, tuple(w)) for r in logic.outputs):
+                return True
+        return False
     for vec in product((0, 1), repeat=len(logic.inputs)):
         w = list(vec)
         w[i], w[j] = w[j], w[i]

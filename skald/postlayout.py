@@ -8,7 +8,11 @@ cell of class logic (cells/<cell>.toml) at every built corner (typ, slow):
    (checked independently of how it was made, ``missing_transitions``) runs
    on the extracted netlist in ngspice and on the Verilog model in Icarus;
    the sampled outputs must agree at every step.  The model is built from
-   the views' Liberty of that corner (``--model-lib CORNER=LIB`` for another);
+   the views' Liberty of that corner (``--model-lib CORNER=LIB`` for another).
+   A dual-rail cell (skald.dual) is driven by the four-phase protocol only:
+   its stimulus takes every step of every four-phase sequence (every input
+   rail transition from every protocol state), and every output rail is
+   compared;
 2. characterization of the schematic netlist (same tables), set beside the
    extracted figures the views already hold (<views>/char/<cell>/<corner>.json):
    the report OUT/postlayout.md gives every arc's delay at the middle table
@@ -37,6 +41,7 @@ from skald.char.driver import reference_driver
 from skald.char.corners import CORNERS, Corner
 from skald.char.spice import run_ngspice, run_pool
 from skald.char.stimulus import compare_sequences, spice_sequence
+from skald.dual import cell_logic
 from skald.spec import built_corners, load_spec, loads_ff
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -159,15 +164,24 @@ def resim_within(sim_ns: float, lib_ns: float) -> bool:
 _TRANSITION_OF = {"rise": "rise_transition", "fall": "fall_transition"}
 
 
+def _arcs(logic):
+    return logic.arcs() if hasattr(logic, "outputs") else find_arcs(logic)
+
+
+def _output(logic, out: str | None = None) -> str:
+    return out or (logic.outputs[0] if hasattr(logic, "outputs") else logic.output)
+
+
 def resim_arc(logic: Logic) -> tuple[str, str]:
-    """The arc a cell re-simulates: its first input's first arc (rise before fall)."""
-    a = find_arcs(logic)[0]
+    """The arc a cell re-simulates: its first input's first arc (rise before fall);
+    for a dual-rail cell, the first arc of skald.dual (its first output rail)."""
+    a = _arcs(logic)[0]
     return a.pin, f"cell_{a.out_dir}"
 
 
 def resim_check(netlist, lib_path, run_dir, cell: str, logic: Logic, pin: str | None = None,
                 table: str | None = None, index=(0, 2), corner: Corner | str | None = None,
-                extra_ports=None, driver="reference") -> dict:
+                extra_ports=None, driver="reference", output: str | None = None) -> dict:
     """Re-run one table point of one arc from scratch and compare its delay
     (``table``) and its output transition with the Liberty: each passes when
     resim_within(sim, lib).
@@ -178,6 +192,9 @@ def resim_check(netlist, lib_path, run_dir, cell: str, logic: Logic, pin: str | 
     """
     if pin is None or table is None:
         pin, table = resim_arc(logic)
+        if output is None and hasattr(logic, "outputs"):
+            output = _arcs(logic)[0].out
+    output = _output(logic, output)
     lib = liberty.read_liberty(lib_path)
     if corner is None:
         corner = lib_corner(lib)
@@ -185,13 +202,13 @@ def resim_check(netlist, lib_path, run_dir, cell: str, logic: Logic, pin: str | 
         corner = CORNERS[corner]
     out_dir, _ = _TABLE_EDGE[table]
     tables = [table, _TRANSITION_OF[out_dir]]
-    i1, i2, vals = lib_table(lib, cell, pin, table, logic.output)
+    i1, i2, vals = lib_table(lib, cell, pin, table, output)
     i, j = index
     slew, load_pf = i1[i], i2[j]
     ch = Characterizer(netlist, cell, logic, [slew], [load_pf * 1000.0],
                        out_dir=Path(run_dir), workers=1, extra_ports=extra_ports,
                        driver=reference_driver() if driver == "reference" else driver)
-    arc = next(a for a in ch.arcs if a.pin == pin and a.out_dir == out_dir)
+    arc = next(a for a in ch.arcs if a.pin == pin and a.out_dir == out_dir and (a.out or output) == output)
     deck, _ = ch.arc_deck(corner, arc, slew)
     rd = Path(run_dir) / f"resim_{cell}_{pin}_{table}_{i}_{j}_{corner.name}"
     res = run_ngspice(rd, deck)  # prepare_run_dir starts from an empty folder
@@ -202,12 +219,12 @@ def resim_check(netlist, lib_path, run_dir, cell: str, logic: Logic, pin: str | 
         if got is None:
             raise RuntimeError(f"re-simulation measurement failed; see {res['log']}")
         got *= 1e9
-        want = lib_table(lib, cell, pin, tb, logic.output)[2][i][j]
+        want = lib_table(lib, cell, pin, tb, output)[2][i][j]
         figs.append({"table": tb, "lib_ns": want, "sim_ns": got, "diff_ns": got - want,
                      "tol_ns": max(RESIM_REL * abs(want), RESIM_ABS_NS),
                      "ok": resim_within(got, want)})
     return {"cell": cell, "netlist": str(netlist), "lib": str(lib_path), "corner": corner.name,
-            "arc": f"{pin}->{logic.output}", "index": [i, j],
+            "arc": f"{pin}->{output}", "index": [i, j],
             "slew_ns": slew, "load_pf": load_pf, "figures": figs,
             "ok": all(f["ok"] for f in figs),
             "run_dir": str(rd), "seconds": round(res["seconds"], 2)}
@@ -233,10 +250,13 @@ def characterize(netlist, cell, logic, out_dir, workers, corners) -> dict[str, d
 
 
 def write_stimulus(logic: Logic, path: Path) -> Path:
-    """A stimulus file (skald.char.stimulus format) from the logic's cover walk."""
+    """A stimulus file (skald.char.stimulus format) from the logic's cover walk (for a
+    dual-rail cell, its four-phase walk, skald.dual.Dual.walk)."""
     from skald.char.cells import cover_walk
-    walk = cover_walk(logic)
-    lines = [f"# written by skald.postlayout from the cell's logic (cover walk, {len(walk)} steps)",
+    dual = hasattr(logic, "outputs")
+    walk = logic.walk() if dual else cover_walk(logic)
+    what = "four-phase walk" if dual else "cover walk"
+    lines = [f"# written by skald.postlayout from the cell's logic ({what}, {len(walk)} steps)",
              "time_ns " + " ".join(logic.inputs)]
     lines += [f"{k * STEP_NS:g} " + " ".join(str(b) for b in v) for k, v in enumerate(walk)]
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -244,11 +264,43 @@ def write_stimulus(logic: Logic, path: Path) -> Path:
     return path
 
 
+def missing_four_phase(dual, vectors) -> list[str]:
+    """For a dual-rail cell: the steps of the four-phase sequences (every arrival
+    order, code and return order, skald.dual.Dual.sequences) that the vector
+    sequence never takes, from the same inputs and output rails; also any step
+    that is no step of a four-phase sequence, and a start other than all-spacer."""
+    if not vectors or any(vectors[0]):
+        return ["the first vector is not the all-spacer state"]
+    every = set()
+    for sq in dual.sequences():
+        outs = dual.outputs_along(list(sq.vectors))
+        for k in range(1, len(sq.vectors)):
+            every.add((sq.vectors[k - 1], outs[k - 1], sq.vectors[k]))
+    bad, taken = [], set()
+    vecs = [tuple(v) for v in vectors]
+    outs = dual.outputs_along(vecs) if all(dual.legal(v) for v in vecs) else None
+    if outs is None:
+        return [f"vector {v} has a pair with both rails high" for v in vecs if not dual.legal(v)][:5]
+    for k in range(1, len(vecs)):
+        step = (vecs[k - 1], outs[k - 1], vecs[k])
+        if step not in every:
+            bad.append(f"step {vecs[k - 1]} -> {vecs[k]} with outputs {outs[k - 1]} is no four-phase step")
+        taken.add(step)
+    for a, o, b in sorted(every - taken):
+        pin = next(p for p, x, y in zip(dual.inputs, a, b) if x != y)
+        bad.append(f"{pin} never {'rises' if b[dual.inputs.index(pin)] else 'falls'} from inputs {a} "
+                   f"with {'/'.join(dual.outputs)}={o}")
+    return bad
+
+
 def missing_transitions(logic: Logic, vectors) -> list[str]:
     """Single-input changes from reachable (inputs, state) pairs that the
     vector sequence never takes; also any step that changes more than one
-    input, or a first vector whose state is not determined."""
+    input, or a first vector whose state is not determined.  For a dual-rail
+    cell: missing_four_phase."""
     from itertools import product
+    if hasattr(logic, "outputs"):
+        return missing_four_phase(logic, vectors)
     n = len(logic.inputs)
     if not vectors or not logic.determined(tuple(vectors[0])):
         return ["the first vector does not determine the output"]
@@ -296,10 +348,12 @@ def stimulus_checks(netlist, cell: str, logic: Logic, model_libs: dict[str, Path
     if gaps:
         raise RuntimeError(f"{cell}: the stimulus {stim} misses: " + "; ".join(gaps[:5]))
 
+    outputs = list(logic.outputs) if hasattr(logic, "outputs") else logic.output
+
     def job(c):
         rd = (out / "stimcheck" / c).resolve()  # icarus_sequence needs an absolute path
-        exp = icarus_sequence(model_libs[c], cell, stim, rd / "icarus", output=logic.output)
-        got = spice_sequence(netlist, cell, stim, c, rd / "ngspice", output=logic.output)
+        exp = icarus_sequence(model_libs[c], cell, stim, rd / "icarus", output=outputs)
+        got = spice_sequence(netlist, cell, stim, c, rd / "ngspice", output=outputs)
         ok, msg = compare_sequences(exp, got)
         return {"ok": ok, "msg": msg, "model_lib": str(model_libs[c]), "steps": len(steps)}
 
@@ -308,8 +362,8 @@ def stimulus_checks(netlist, cell: str, logic: Logic, model_libs: dict[str, Path
     return dict(zip(corners, res))
 
 
-def _mid(d: dict, pin: str, table: str) -> float | None:
-    arc = next(a for a in d["arcs"] if a["related_pin"] == pin)
+def _mid(d: dict, pin: str, table: str, out: str | None = None) -> float | None:
+    arc = next(a for a in d["arcs"] if a["related_pin"] == pin and (out is None or a["pin"] == out))
     vals = arc.get(table)
     if vals is None:
         return None
@@ -335,8 +389,8 @@ def report(out: Path, results: dict, times: dict) -> str:
             for arc in ext["arcs"]:
                 for edge in ("rise", "fall"):
                     tb = f"cell_{edge}"
-                    e = _mid(ext, arc["related_pin"], tb)
-                    sv = _mid(sch, arc["related_pin"], tb)
+                    e = _mid(ext, arc["related_pin"], tb, arc["pin"])
+                    sv = _mid(sch, arc["related_pin"], tb, arc["pin"])
                     if e is None or sv is None:
                         continue
                     L.append(f"| {cell} | {c} | {arc['related_pin']}->{arc['pin']} {edge} | "
@@ -366,7 +420,7 @@ def main(argv=None) -> int:
     defs = [c for c in D.by_class(D.library(), "logic") if not a.cells or c.name in a.cells]
     times, results, ok = {}, {}, True
     for cd in defs:
-        cell, logic = cd.name, cd.logic()
+        cell, logic = cd.name, cell_logic(cd)
         cdir = views / "cells" / cell
         t0 = time.monotonic()
         stim = stimulus_checks(cdir / f"{cell}_pex.spice", cell, logic, model_libs, out / cell, a.workers)

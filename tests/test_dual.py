@@ -244,3 +244,51 @@ def test_rail_logic_is_a_logic():
     lg = d.rail_logic("Z1")
     assert isinstance(lg, Logic) and lg.inputs == d.inputs and lg.output == "Z1" and lg.state == "IZ1"
     assert lg.sequential and lg.determined((0, 0, 0, 0)) and not lg.determined((0, 1, 0, 0))
+
+
+# ------------------------------------------------- post-layout stimulus, damage
+def test_postlayout_stimulus_takes_every_four_phase_step(tmp_path):
+    from skald.char.stimulus import read_stimulus
+    from skald.postlayout import missing_transitions, resim_arc, write_stimulus
+    d = Dual(PINS, AND)
+    pins, steps = read_stimulus(write_stimulus(d, tmp_path / "stim.txt"))
+    vecs = [v for _, v in steps]
+    assert pins == ["A0", "A1", "B0", "B1"] and missing_transitions(d, vecs) == []
+    # just past: one four-phase step missing, a step that is none, both rails high
+    short = vecs[:-2]
+    gaps = missing_transitions(d, short)
+    assert gaps and all("never" in g for g in gaps), gaps
+    early = vecs + [(1, 0, 0, 0), (0, 0, 0, 0)]          # A returns before B arrived
+    assert any("no four-phase step" in g for g in missing_transitions(d, early))
+    both = vecs + [(1, 0, 0, 0), (1, 1, 0, 0)]
+    assert any("both rails high" in g for g in missing_transitions(d, both))
+    assert missing_transitions(d, [(1, 0, 0, 0)] + vecs) == ["the first vector is not the all-spacer state"]
+    assert resim_arc(d) == ("A0", "cell_rise")
+
+
+def test_swap_changes_dual_logic():
+    from skald.damage import swap_changes_logic
+    assert swap_changes_logic(Dual(PINS, AND), "A0", "A1")
+    ignores_a = Dual(PINS, {**AND, "function": {"Z": "B"}})
+    assert swap_changes_logic(ignores_a, "A0", "A1") is False
+    assert swap_changes_logic(ignores_a, "B0", "B1")
+
+
+def test_block_plan_with_a_dual_cell():
+    """The routed block's netlist takes a dual-rail cell like any logic cell, and no tie
+    drives one of its rails."""
+    from skald import block
+    defs = [D.load(dual_definition())] + D.library()      # the dual cell first
+    insts, ins, outs = block.plan(defs)
+    san2 = [conn for cell, _, conn in insts if cell == "skald_san2_1"]
+    assert len(san2) == block.COPIES
+    cls = {c.name: c.cls for c in defs}
+    ties = {f"n_{n}" for cell, n, _ in insts if cls[cell] == "tie"}
+    for conn in san2:
+        assert set(conn) == {"A0", "A1", "B0", "B1", "Z0", "Z1"}
+        assert not {conn[p] for p in ("A0", "A1", "B0", "B1")} & ties
+    # the ties drive the same pins as in the library without it
+    def sinks(plan_insts):
+        tied = {f"n_{n}" for cell, n, _ in plan_insts if cls[cell] == "tie"}
+        return {(cell, p) for cell, _, conn in plan_insts for p, net in conn.items() if net in tied}
+    assert sinks(insts) == sinks(block.plan(D.library())[0]) and sinks(insts)

@@ -243,3 +243,36 @@ def test_ngspice_matches_model(san2, tmp_path):
     got = spice_sequence(swapped, CELL, stim, "typ", tmp_path / "sp2", output=["Z0", "Z1"])
     ok, msg = compare_sequences(exp, got)
     assert not ok, msg
+
+
+def test_postlayout_stimulus_check_and_swap(san2, tmp_path):
+    """skald.postlayout's stimulus check (the four-phase walk, every output rail, ngspice
+    against the model) passes on the netlist and catches A0 and A1 swapped inside it
+    (skald.damage.swap_ports, as CI's schematic swap does)."""
+    from skald.damage import swap_changes_logic, swap_ports
+    from skald.postlayout import stimulus_checks
+    logic = Dual.of(D.load(dual_definition()))
+    ok = stimulus_checks(san2["netlist"], CELL, logic, {"typ": san2["lib"]}, tmp_path / "ok", 1)["typ"]
+    assert ok["ok"], ok["msg"]
+    assert swap_changes_logic(logic, "A0", "A1")
+    bad_net = swap_ports(san2["netlist"], CELL, "A0", "A1", tmp_path / "swap" / f"{CELL}.spice")
+    bad = stimulus_checks(bad_net, CELL, logic, {"typ": san2["lib"]}, tmp_path / "bad", 1)["typ"]
+    assert not bad["ok"], bad["msg"]
+
+
+def test_resim_one_arc(san2, tmp_path):
+    """One arc re-simulated from scratch (skald.postlayout.resim_check) against the
+    Liberty written from the same netlist: within 5 % or 2 ps; halved: caught."""
+    from skald.postlayout import resim_check
+    logic = Dual.of(D.load(dual_definition()))
+    r = resim_check(san2["netlist"], san2["lib"], tmp_path / "rs", CELL, logic, index=(0, 1))
+    assert r["arc"] == "A0->Z0" and r["ok"], r
+    text = san2["lib"].read_text()
+    arc = next(a for a in san2["data"]["arcs"] if (a["related_pin"], a["pin"]) == ("A0", "Z0"))
+    v = arc["cell_rise"][0][1]
+    old = liberty._num(v)
+    assert text.count(old) == 1, old
+    bad = tmp_path / "halved.lib"
+    bad.write_text(text.replace(old, liberty._num(v / 2)))
+    r = resim_check(san2["netlist"], bad, tmp_path / "rs2", CELL, logic, index=(0, 1))
+    assert not r["ok"] and not r["figures"][0]["ok"], r
