@@ -41,6 +41,7 @@ from pathlib import Path
 from . import cells as D
 from . import liberty
 from .char.cells import find_arcs
+from .dual import Dual
 from .char.characterize import Characterizer
 from .char.driver import reference_driver
 from .char.corners import CORNERS
@@ -236,16 +237,19 @@ def _read_json(cell: str, path: Path, what: str) -> dict:
     return json.loads(path.read_text())
 
 
-def _arc_value(cell: str, data: dict, pin: str, table: str, src: str) -> float:
-    arc = next((a for a in data.get("arcs", []) if a.get("related_pin") == pin), None)
+def _arc_value(cell: str, data: dict, pin: str, table: str, src: str, out: str | None = None) -> float:
+    """The middle point of ``table`` of the arc from ``pin`` (to output ``out``: for a
+    cell with several outputs)."""
+    arc = next((a for a in data.get("arcs", []) if a.get("related_pin") == pin
+                and (out is None or a.get("pin") == out)), None)
     vals = arc.get(table) if arc else None
     try:
         v = vals[MID_I][MID_J]
     except (TypeError, IndexError):
         v = None
     if v is None:
-        raise MissingFigure(cell, f"{table} of arc {pin}->{data.get('logic', {}).get('output', '?')}"
-                                  f" at the middle point", src)
+        name = out or data.get('logic', {}).get('output', '?')
+        raise MissingFigure(cell, f"{table} of arc {pin}->{name} at the middle point", src)
     return float(v)
 
 
@@ -337,11 +341,19 @@ def assemble(views: Path, p: Plan, kit_chars: dict, fo4: dict) -> dict:
                                                    str(p.kit_lib_paths[p.corners[0]]))},
                  "corners": {}}
         entry["area_um2"]["ratio"] = round(entry["area_um2"]["ours"] / entry["area_um2"]["kit"], 4)
-        ours_arcs = {(a.pin, a.out_dir) for a in find_arcs(cd.logic())}
-        kit_arcs = {(inv_pins[a.pin], a.out_dir) for a in find_arcs(p.kit_cells[cd.kit])}
-        arcs = [(pin, d) for pin in cd.inputs for d in ("rise", "fall")
-                if (pin, d) in ours_arcs | kit_arcs]
-        kout = cd.kit_pins[cd.outputs[0]]
+        if cd.dual is None:
+            ours_arcs = {(a.pin, a.out_dir) for a in find_arcs(cd.logic())}
+            kit_arcs = {(inv_pins[a.pin], a.out_dir) for a in find_arcs(p.kit_cells[cd.kit])}
+            arcs = [(pin, cd.outputs[0], d) for pin in cd.inputs for d in ("rise", "fall")
+                    if (pin, d) in ours_arcs | kit_arcs]
+        else:
+            # a dual-rail cell: each of its arcs (input rail -> output rail) beside the kit
+            # arc of the pins its rails map onto (kit_pins), which every rail of a pair shares
+            dual_arcs = Dual.of(cd).arcs()
+            ours_arcs = {(a.pin, a.out, a.out_dir) for a in dual_arcs}
+            kit_arcs = {(a.pin, a.out_dir) for a in find_arcs(p.kit_cells[cd.kit])}
+            arcs = [(pin, o, d) for o in cd.outputs for pin in cd.inputs for d in ("rise", "fall")
+                    if (pin, o, d) in ours_arcs]
         for c in p.corners:
             src = views / "char" / cd.name / f"{c}.json"
             od = _read_json(cd.name, src, f"characterization at {c}")
@@ -360,14 +372,19 @@ def assemble(views: Path, p: Plan, kit_chars: dict, fo4: dict) -> dict:
             klib, klp = p.kit_libs[c], str(p.kit_lib_paths[c])
             f4 = out["fo4"][c]["kit"]["fo4_ps"]
             rows = []
-            for pin, d in arcs:
+            for pin, o, d in arcs:
                 kp = cd.kit_pins[pin]
-                row = {"arc": f"{pin}->{cd.outputs[0]} {d}", "pin": pin, "kit_arc": f"{kp}->{kout} {d}",
+                kout = cd.kit_pins[o]
+                row = {"arc": f"{pin}->{o} {d}", "pin": pin, "kit_arc": f"{kp}->{kout} {d}",
                        "kit_pin": kp, "out_dir": d}
-                if (pin, d) in ours_arcs:
-                    row["ours_delay_ps"] = _arc_value(cd.name, od, pin, f"cell_{d}", str(src)) * 1e3
-                    row["ours_transition_ps"] = _arc_value(cd.name, od, pin, f"{d}_transition", str(src)) * 1e3
-                if (pin, d) in kit_arcs:
+                ours = (pin, d) in ours_arcs if cd.dual is None else True
+                theirs = (pin, d) in kit_arcs if cd.dual is None else (kp, d) in kit_arcs
+                to = None if cd.dual is None else o
+                if ours:
+                    row["ours_delay_ps"] = _arc_value(cd.name, od, pin, f"cell_{d}", str(src), to) * 1e3
+                    row["ours_transition_ps"] = _arc_value(cd.name, od, pin, f"{d}_transition", str(src),
+                                                           to) * 1e3
+                if theirs:
                     row["kit_delay_ps"] = _arc_value(cd.kit, kd, kp, f"cell_{d}", str(ksrc)) * 1e3
                     row["kit_transition_ps"] = _arc_value(cd.kit, kd, kp, f"{d}_transition", str(ksrc)) * 1e3
                     row["kit_lib_delay_ps"] = _kit_lib_arc(klib, cd.kit, kp, kout, f"cell_{d}", klp) * 1e3

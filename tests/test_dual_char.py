@@ -276,3 +276,68 @@ def test_resim_one_arc(san2, tmp_path):
     bad.write_text(text.replace(old, liberty._num(v / 2)))
     r = resim_check(san2["netlist"], bad, tmp_path / "rs2", CELL, logic, index=(0, 1))
     assert not r["ok"] and not r["figures"][0]["ok"], r
+
+
+def test_kit_comparison_rows_of_a_dual_cell(tmp_path):
+    """skald.compare sets each arc of the dual-rail cell (input rail -> output rail)
+    beside the kit arc of the pins its rails map onto (kit_pins: A0, A1 -> A, ...),
+    each row with the figure of its own arc.  Our figures here are made up (one
+    distinct value per arc and table), the kit's are the kit Liberty's."""
+    import hashlib
+    from skald import compare as C
+    from skald.kit import kit_file
+    cd = D.load(dual_definition())
+    views = tmp_path / "views"
+    (views / "lef").mkdir(parents=True)
+    (views / "lef" / "skald.lef").write_text(
+        (ROOT / "lef" / "skald.lef").read_text().replace("END LIBRARY", "")
+        + f"MACRO {CELL}\n  CLASS CORE ;\n  SIZE 8.64 BY 5.04 ;\nEND {CELL}\n\nEND LIBRARY\n")
+    net = views / "cells" / CELL / f"{CELL}_pex.spice"
+    net.parent.mkdir(parents=True)
+    net.write_text(f".subckt {CELL} A0 A1 B0 B1 Z0 Z1 VDD VSS\n.ends\n")
+    i1, i2 = C.SLEWS, [c / 1000 for c in C.LOADS_FF]
+
+    def table(v):
+        return [[v] * len(i2) for _ in i1]
+
+    arcs = []
+    for k, (pin, out) in enumerate(sorted(ARCS)):
+        arcs.append({"related_pin": pin, "pin": out, "timing_sense": "positive_unate",
+                     "cell_rise": table(0.1 + k / 100), "cell_fall": table(0.2 + k / 100),
+                     "rise_transition": table(0.3 + k / 100), "fall_transition": table(0.4 + k / 100)})
+    pins = {p: {"capacitance": 0.005 + k / 1000} for k, p in enumerate(("A0", "A1", "B0", "B1"))}
+    ours = {"cell": CELL, "netlist_sha256": hashlib.sha256(net.read_bytes()).hexdigest(),
+            "index_1": i1, "index_2": i2, "arcs": arcs, "pins": pins, "cell_leakage_power": 1000.0}
+    (views / "char" / CELL).mkdir(parents=True)
+    (views / "char" / CELL / "typ.json").write_text(json.dumps(ours))
+    kit_sp = kit_file(*C.KIT_SPICE)
+    kd = {"cell": cd.kit, "netlist_sha256": hashlib.sha256(kit_sp.read_bytes()).hexdigest(),
+          "index_1": i1, "index_2": i2, "cell_leakage_power": 500.0,
+          "arcs": [{"related_pin": p, "pin": "X", **{t: table(v) for t, v in
+                    (("cell_rise", 0.05), ("cell_fall", 0.06), ("rise_transition", 0.07),
+                     ("fall_transition", 0.08))}} for p in ("A", "B")],
+          "pins": {"A": {"capacitance": 0.002}, "B": {"capacitance": 0.0021}}}
+    kjson = tmp_path / "kit_typ.json"
+    kjson.write_text(json.dumps(kd))
+    klib_path = kit_file(*C.KIT_LIB_DIR, C.KIT_LIBS["typ"])
+    klib = liberty.read_liberty(klib_path)
+    inv = C.reference_inverter(D.library())
+    plan = C.Plan([cd, inv], inv, [cd], {cd.kit: C.kit_logic(klib, cd)}, ["typ"], kit_sp,
+                  {"typ": klib}, {"typ": klib_path})
+    fo4 = {"typ": {w: {"rise_ps": 20.0, "fall_ps": 20.0, "fo4_ps": 20.0} for w in ("ours", "kit")}}
+    got = C.assemble(views, plan, {cd.kit: {"typ": kjson}}, fo4)
+    rows = got["cells"][0]["corners"]["typ"]["arcs"]
+    assert [r["arc"] for r in rows] == [f"{p}->{o} {d}" for o in ("Z0", "Z1") for p in ("A0", "A1", "B0", "B1")
+                                        for d in ("rise", "fall") if (p, o) in ARCS]
+    for r in rows:
+        pin, rest = r["arc"].split("->")
+        out, d = rest.split()
+        k = sorted(ARCS).index((pin, out))
+        base = {"rise": 0.1, "fall": 0.2}[d]
+        assert r["ours_delay_ps"] == pytest.approx((base + k / 100) * 1e3)
+        assert r["ours_transition_ps"] == pytest.approx((base + 0.2 + k / 100) * 1e3)
+        assert r["kit_arc"] == f"{cd.kit_pins[pin]}->X {d}"
+        assert r["kit_delay_ps"] == pytest.approx({"rise": 50.0, "fall": 60.0}[d])
+        assert r["kit_lib_delay_ps"] > 0
+    assert [p["kit_pin"] for p in got["cells"][0]["corners"]["typ"]["pins"]] == ["A", "A", "B", "B"]
+    assert got["cells"][0]["area_um2"]["ours"] == pytest.approx(8.64 * 5.04)
