@@ -292,3 +292,43 @@ def test_block_plan_with_a_dual_cell():
         tied = {f"n_{n}" for cell, n, _ in plan_insts if cls[cell] == "tie"}
         return {(cell, p) for cell, _, conn in plan_insts for p, net in conn.items() if net in tied}
     assert sinks(insts) == sinks(block.plan(D.library())[0]) and sinks(insts)
+
+
+RAW = """Title: t
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xw0.a_1_2#)\tvoltage
+\t2\ti(vvdd)\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t1.200000000000000e+00
+\t-1.0e-09
+
+ 1\t2.000000000000000e-09
+\t5.000000000000000e-01
+\t-2.0e-09
+
+"""
+
+
+def test_read_raw_ascii(tmp_path):
+    from skald.char.spice import read_raw_ascii
+    p = tmp_path / "a.raw"
+    p.write_text(RAW)
+    r = read_raw_ascii(p)
+    assert r["names"] == ["time", "v(xw0.a_1_2#)", "i(vvdd)"]
+    assert r["points"] == [[0.0, 1.2, -1e-9], [2e-9, 0.5, -2e-9]]
+    p.write_text(RAW.replace("No. Points: 2", "No. Points: 3"))
+    with pytest.raises(ValueError, match="numbers for 3 points"):
+        read_raw_ascii(p)
+    p.write_text(RAW.replace("Flags: real", "Flags: complex"))
+    with pytest.raises(ValueError, match="not a real ASCII raw"):
+        read_raw_ascii(p)
+    p.write_text(RAW.split("Values:")[0])
+    with pytest.raises(ValueError, match="no Values"):
+        read_raw_ascii(p)
