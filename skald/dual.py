@@ -275,6 +275,25 @@ class Dual:
             res.append(outs)
         return res
 
+    def codes_along(self, vectors) -> list[tuple | None]:
+        """The stored state of each vector of a sequence from the all-spacer state that
+        the output rails do not show: while the outputs are valid, the complete code
+        they were set from (input pair values in pair order), else None.  Two visits
+        of the same input and output rails with different codes hold different
+        internal states (which C-element keeps its output high)."""
+        outs = self.outputs_along(vectors)
+        res, code = [], None
+        for v, o in zip(vectors, outs):
+            if not any(o):
+                code = None
+            elif code is None:
+                c = self.code(v)
+                if any(x is None for x in c.values()):
+                    raise ValueError(f"outputs valid before a complete code at {tuple(v)}")
+                code = tuple(c[p] for p in self.in_pairs)
+            res.append(code)
+        return res
+
     # ---------------------------------------------------------- timing arcs
     def drives(self, pin: str, out: str) -> list[dict]:
         """The complete codes in which input rail ``pin`` is high and output rail

@@ -332,3 +332,20 @@ def test_read_raw_ascii(tmp_path):
     p.write_text(RAW.split("Values:")[0])
     with pytest.raises(ValueError, match="no Values"):
         read_raw_ascii(p)
+
+
+def test_walk_visits_every_stored_code():
+    """Every (input rails, output rails, stored code) state of the four-phase sequences
+    is visited by the walk (the leakage of a state is the mean over its codes)."""
+    d = Dual(PINS, AND)
+    w = d.walk()
+    got = set(zip(w, d.outputs_along(w), d.codes_along(w)))
+    want = set()
+    for s in d.sequences():
+        v = list(s.vectors)
+        want |= set(zip(v, d.outputs_along(v), d.codes_along(v)))
+        assert d.codes_along(v)[2:4] == [(s.code["A"], s.code["B"])] * 2
+        assert d.codes_along(v)[:2] == [None, None] and d.codes_along(v)[4] is None
+    assert got == want
+    # B0 alone with Z0 high: held after code (A=0, B=0) or (A=1, B=0)
+    assert {c for v, o, c in want if v == (0, 0, 1, 0) and o == (1, 0)} == {(0, 0), (1, 0)}

@@ -301,3 +301,109 @@ def test_extra_damages(tmp_path):
     info = read(D.entry_added(src, tmp_path / "e5.lib"))
     assert any("internal_power" in x for x in info.problems)
     assert len(D.extra_targets(src)) == 6
+
+
+# ------------------------------------------------------- dual-rail (four-phase)
+# the dual-rail AND's statetable, written by hand: Z0 set by codes 00, 01, 10, Z1 by 11,
+# both reset by the all-low spacer, everything else holds
+AND_ROWS = ["L L L L : - - : L L", "H L H L : - - : H N", "H L L H : - - : H N",
+            "L H H L : - - : H N", "L H L H : - - : N H",
+            "L L L H : - - : N N", "L L H L : - - : N N", "L H L L : - - : N N", "H L L L : - - : N N",
+            "H H - - : - - : N N", "L L H H : - - : N N", "L H H H : - - : N N", "H L H H : - - : N N"]
+PAIRS = (("A0", "A1"), ("B0", "B1"))
+
+
+def dual_and(pairs=PAIRS):
+    return cell_logic(["A0", "A1", "B0", "B1"], {"Z0": "IZ0", "Z1": "IZ1"},
+                      parse_statetable("A0 A1 B0 B1", "IZ0 IZ1", ", ".join(AND_ROWS)), pairs)
+
+
+def _hand_and_states():
+    """(inputs, nodes) of every four-phase state, by hand."""
+    out = set()
+    rails = {"A": (0, 1), "B": (2, 3)}
+    for a, b in product((0, 1), repeat=2):
+        z = (0, 1) if (a and b) else (1, 0)
+        for first in "AB":
+            second = "B" if first == "A" else "A"
+            v = [0, 0, 0, 0]
+            out.add((tuple(v), (0, 0)))
+            v[rails[first][(a, b)["AB".index(first)]]] = 1
+            out.add((tuple(v), (0, 0)))
+            v[rails[second][(a, b)["AB".index(second)]]] = 1
+            out.add((tuple(v), z))
+            v[rails[first][(a, b)["AB".index(first)]]] = 0
+            out.add((tuple(v), z))
+    return out
+
+
+def test_dual_rail_four_phase_logic():
+    lg = dual_and()
+    assert lg.start() == ((0, 0, 0, 0), (0, 0))
+    assert set(lg.reachable()) == _hand_and_states() and len(_hand_and_states()) == 15
+    assert lg.moves(((0, 0, 0, 0), (0, 0))) == [0, 1, 2, 3]
+    assert lg.moves(((1, 0, 0, 0), (0, 0))) == [2, 3]            # A valid: B arrives
+    assert lg.moves(((1, 0, 1, 0), (1, 0))) == [0, 2]            # outputs valid: return
+    arcs = arcs_of(lg)
+    assert set(arcs) == {("A0", "Z0"), ("A1", "Z0"), ("B0", "Z0"), ("B1", "Z0"), ("A1", "Z1"), ("B1", "Z1")}
+    assert {sense_of(e) for e in arcs.values()} == {"positive_unate"}
+    start, steps = walk(lg)
+    cur, taken = start, set()
+    for s in steps:
+        assert s.before == cur and lg.inputs.index(s.pin) in lg.moves(cur)
+        taken.add((cur, lg.inputs.index(s.pin)))
+        cur = s.after
+    assert taken == {(s, i) for s in lg.reachable() for i in lg.moves(s)}
+    # without the pairs the same table walks through states the protocol never makes
+    free = dual_and(())
+    assert any(v[0] and v[1] for v, _ in free.reachable())
+    # (A0 -> Z1 and non-unate senses that the cell never shows under the protocol)
+    assert ("A0", "Z1") in arcs_of(free) and sense_of(arcs_of(free)[("A0", "Z0")]) == "non_unate"
+
+
+def test_dual_rail_pairs_must_cover_the_inputs():
+    with pytest.raises(LogicError, match="pairs"):
+        dual_and((("A0", "A1"),))
+    with pytest.raises(LogicError, match="pairs"):
+        dual_and((("A0", "A1"), ("B0", "A1")))
+
+
+def test_dual_rail_state_variants():
+    from skald.libcheck.bench import state_path, state_variants
+    lg = dual_and()
+    st = ((0, 0, 1, 0), (1, 0))                   # B0 alone, Z0 high: after code 00 or 10
+    paths = state_variants(lg, st)
+    assert sorted(p[2] for p in paths) == [(0, 1, 1, 0), (1, 0, 1, 0)]
+    for p in paths:
+        assert p[0] == (0, 0, 0, 0) and p[-1] == st[0]
+        s = lg.start()
+        for a, b in zip(p, p[1:]):
+            i = next(k for k in range(4) if a[k] != b[k])
+            assert i in lg.moves(s)
+            s = lg.flip(s, i)
+        assert s == st
+    assert len(state_variants(lg, ((0, 1, 0, 1), (0, 1)))) == 1
+    assert state_variants(lg, ((1, 0, 0, 0), (0, 0))) == [state_path(lg, ((1, 0, 0, 0), (0, 0)))]
+    with pytest.raises(ValueError):
+        state_path(lg, ((1, 1, 0, 0), (0, 0)))
+
+
+def test_reader_dual_rail_internal_node(tmp_path):
+    lib = _lib().replace('statetable ("A B", "IQ") {{ table : "{}"; }}'.format(C_TABLE), "")
+    assert lib != _lib()
+    p = tmp_path / "d.lib"
+    text = lib.replace('pin (IQ) { direction : internal; internal_node : "IQ"; }',
+                       'statetable ("A B", "IQ IR") { table : "L L : - - : L L, H H : - - : H N, '
+                       'L H : - - : N N, H L : - - : N H"; }')
+    text = text.replace('state_function : "IQ"', 'internal_node : "IQ"')
+    p.write_text(text)
+    info = read(p, pairs=lambda c: [("A", "B")])
+    assert info.problems == [], info.problems
+    lg = info.cells["c"].logic
+    assert lg.pairs == (("A", "B"),) and lg.outputs["Q"].text == "IQ"
+    p.write_text(text.replace('internal_node : "IQ"', 'internal_node : "IX"'))
+    info = read(p, pairs=lambda c: [("A", "B")])
+    assert any("internal_node IX is not a statetable node" in x for x in info.problems), info.problems
+    p.write_text(text.replace('internal_node : "IQ"', 'internal_node : "IQ"; state_function : "IQ"'))
+    info = read(p, pairs=lambda c: [("A", "B")])
+    assert any("exactly one of function / state_function / internal_node" in x for x in info.problems)

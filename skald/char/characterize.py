@@ -41,8 +41,10 @@ these differences:
   output shows (which C-element holds), so it is not chosen by a .nodeset on the
   outputs: an unloaded transient of the same walk records every node of the cell
   at the end of each step, and the DC operating point of each step's state
-  starts from those voltages (.nodeset on every node of its instance).  A state
-  (input rails, output rails) reached several times is the mean of its visits.
+  starts from those voltages (.nodeset on every node of its instance).  The
+  walk reaches every (input rails, output rails) state with every complete code
+  it can hold (Dual.codes_along); the `when` of a state cannot tell them apart,
+  so its value is the mean over those codes (each code the mean of its visits).
 """
 from __future__ import annotations
 
@@ -305,6 +307,7 @@ class Characterizer:
             raise RuntimeError(f"state walk: {len(raw['points'])} samples for {len(vectors)} steps in {rd}")
         inst = "v(xw0."
         states = []
+        codes = self.logic.codes_along(vectors)
         for k, (vec, q) in enumerate(zip(vectors, outs)):
             row = dict(zip(raw["names"], raw["points"][k + 1]))
             nodes = {n[len(inst):-1]: v for n, v in row.items() if n.startswith(inst) and n.endswith(")")}
@@ -317,14 +320,18 @@ class Characterizer:
             states.append((tuple(vec), tuple(q), nodes))
         res2 = run_ngspice(rd / "op", self.leakage_deck_nodes(corner, states))
         m = _echo_values(Path(res2["log"]).read_text())
-        leak: dict[tuple, list] = {}
+        by_code: dict[tuple, dict] = {}
         for k, (vec, q, _) in enumerate(states):
             for j in range(len(self.outputs)):
                 vq = m.get(f"lq_{k}_{j}")
                 if vq is None or abs(vq / vdd - q[j]) > 0.1:
                     raise RuntimeError(f"leakage state {k} did not settle to {self.outputs[j]}={q[j]} "
                                        f"(v={vq}) in {rd / 'op'}")
-            leak.setdefault((vec, q), []).append(-vdd * m[f"lk_vdd{k}"] * 1e12)   # VDD rail only
+            by_code.setdefault((vec, q), {}).setdefault(codes[k], []).append(
+                -vdd * m[f"lk_vdd{k}"] * 1e12)                                    # VDD rail only
+        # per state: one value per stored code (the mean of its visits)
+        leak = {st: [sum(v) / len(v) for _, v in sorted(c.items(), key=lambda kv: str(kv[0]))]
+                for st, c in by_code.items()}
         return leak, res["seconds"] + res2["seconds"]
 
     # ------------------------------------------------------------ measuring

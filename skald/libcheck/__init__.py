@@ -17,6 +17,14 @@ every cell of a Liberty that has timing, at each corner:
   both ends of each range; leakage by DC operating point, VDD rail only;
   area against the LEF SIZE; max_transition / max_capacitance present and
   positive; every other entry of a cell fails the check (libview.KNOWN).
+* a dual-rail cell (its definition's [dual] pairs: the Liberty does not say
+  which pins pair up) is walked by the four-phase protocol only (logic.moves:
+  a spacer pair arrives while the outputs are low, a valid one returns once
+  they are high); its outputs follow their statetable nodes (internal_node);
+  each leakage state is simulated once per complete code it can hold (the
+  internal state no pin shows), each reached by ideal sources and held at its
+  DC point from every node of that walk (.nodeset), the `when` value being
+  their mean.
 
 Public API:
     run(views_dir, lib_paths, lef, run_dir, workers=2) -> Result

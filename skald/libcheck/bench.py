@@ -36,6 +36,7 @@ import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from itertools import product
 from pathlib import Path
 
 from skald.kit import NoKit, pdk_root
@@ -267,9 +268,109 @@ def pex_ports(path: Path, cell: str) -> list[str]:
     return subckt_ports(path, cell)
 
 
-def leakage_deck(cell: CellInfo, corner: Corner, pex: Path, states) -> str:
+STATE_STEP_NS = 1.0          # dual-rail state walk: one four-phase move per ns
+STATE_EDGE_NS = 0.02
+
+
+def state_path(logic, target) -> list[tuple[int, ...]]:
+    """Input vectors from the logic's start to state ``target`` by its moves (shortest)."""
+    start = logic.start()
+    prev, dq = {start: None}, [start]
+    while dq:
+        s = dq.pop(0)
+        if s == target:
+            break
+        for i in logic.moves(s):
+            t = logic.flip(s, i)
+            if t not in prev:
+                prev[t] = s
+                dq.append(t)
+    if target not in prev:
+        raise ValueError(f"state {target} is not reachable by the cell's moves")
+    path, s = [], target
+    while s is not None:
+        path.append(s[0])
+        s = prev[s]
+    return path[::-1]
+
+
+def state_variants(logic, target) -> list[list[tuple[int, ...]]]:
+    """Paths (input vectors from the start) to state ``target`` of a dual-rail cell, one
+    per complete code it can hold there: a state whose outputs are high was set by a
+    complete code (one rail of every pair) and keeps, inside, which one; the Liberty's
+    ``when`` cannot tell them apart.  A state with every output low: its shortest path."""
+    if not logic.pairs or not any(logic.output_values(target).values()):
+        return [state_path(logic, target)]
+    ins = dict(zip(logic.inputs, target[0]))
+    out = []
+    for choice in product((0, 1), repeat=len(logic.pairs)):
+        rails = [pr[c] for pr, c in zip(logic.pairs, choice)]
+        if any(ins[r] and r not in rails for r in logic.inputs):
+            continue
+        st = logic.start()
+        path = [st[0]]
+        for r in rails:                                   # arrive, pair by pair
+            st = logic.flip(st, logic.inputs.index(r))
+            path.append(st[0])
+        for r in rails:                                   # leave the pairs spacer in target
+            if not ins[r]:
+                st = logic.flip(st, logic.inputs.index(r))
+                path.append(st[0])
+        if st == target:
+            out.append(path)
+    if not out:
+        raise ValueError(f"no complete code leads to state {target}")
+    return out
+
+
+def state_walk_deck(cell: CellInfo, corner: Corner, pex: Path, states) -> str:
+    """A dual-rail cell's stored state lies in nodes no pin shows: one instance per
+    state (or per given path of input vectors), each walked from the start to its
+    state by four-phase moves (ideal sources, STATE_STEP_NS a move), every node
+    written at the end (ASCII raw file states.raw) for the .nodeset of its DC
+    operating point."""
+    lg = cell.logic
+    vdd = corner.voltage
+    paths = [p if isinstance(p, list) else state_path(lg, p) for p in states]
+    tstop = (max(len(p) for p in paths) + 1) * STATE_STEP_NS
+    L = [f"* skald.libcheck state walk of {cell.name}, corner {corner.name}",
+         f".lib cornerMOSlv.lib {corner.section}", f".include {pex.resolve()}",
+         f".temp {corner.temperature:g}", "Vvss vss 0 0", f"Vvdd vdd 0 {vdd:g}"]
+    for k, path in enumerate(paths):
+        sig = {}
+        for i, p in enumerate(lg.inputs):
+            sig[p] = f"s{k}_{node(p)}"
+            pts = [(0.0, path[0][i])]
+            for m in range(1, len(path)):
+                if path[m][i] != path[m - 1][i]:
+                    pts += [(m * STATE_STEP_NS, path[m - 1][i]), (m * STATE_STEP_NS + STATE_EDGE_NS, path[m][i])]
+            L.append(f"Vi{k}_{node(p)} {sig[p]} 0 PWL(" +
+                     " ".join(f"{t:.6g}n {v * vdd:g}" for t, v in pts) + ")")
+        for o in lg.outputs:
+            sig[o] = f"s{k}_o_{node(o)}"
+        L.append(f"X{k} " + " ".join(instance_nodes(pex_ports(pex, cell.name), cell, sig, "state walk"))
+                 + f" {cell.name}")
+    L.append(f".tran 0.01n {tstop:g}n {tstop - 0.05:g}n 0.01n")
+    L += [".control", "set filetype=ascii", "run", "write states.raw", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def read_raw_last(path: Path) -> dict[str, float]:
+    """Every vector of an ngspice ASCII raw file at its last point."""
+    text = Path(path).read_text()
+    head, _, body = text.partition("Values:\n")
+    names = re.findall(r"^\t\d+\t(\S+)\t", head, re.M)
+    nums = body.split()
+    if not names or not nums or len(nums) % (len(names) + 1):
+        raise RuntimeError(f"{path}: not an ASCII raw file of {len(names)} real vectors")
+    last = nums[-len(names):]
+    return {n.lower(): float(v) for n, v in zip(names, last)}
+
+
+def leakage_deck(cell: CellInfo, corner: Corner, pex: Path, states, nodesets=None) -> str:
     """One DC operating point: one instance per state, each with its own VDD
-    source (the power measured), ideal input levels, a .nodeset per output."""
+    source (the power measured), ideal input levels, a .nodeset per output
+    (and, given ``nodesets``, on every node of the instance: {k: {node: V}})."""
     lg = cell.logic
     vdd = corner.voltage
     L = [f"* skald.libcheck leakage of {cell.name}, corner {corner.name}",
@@ -290,6 +391,9 @@ def leakage_deck(cell: CellInfo, corner: Corner, pex: Path, states) -> str:
         nodes = [f"s{k}_vdd" if n == "vdd" else n for n in nodes]
         L.append(f"Vdd{k} s{k}_vdd 0 {vdd:g}")
         L.append(f"X{k} " + " ".join(nodes) + f" {cell.name}")
+        sets = [f"v(x{k}.{n})={v:.6g}" for n, v in sorted((nodesets or {}).get(k, {}).items())]
+        for j in range(0, len(sets), 8):
+            L.append(".nodeset " + " ".join(sets[j:j + 8]))
         prints.append(f"i(vdd{k})")
     L += [".control", "op"] + [f"print {p}" for p in prints] + [".endc", ".end"]
     return "\n".join(L) + "\n"

@@ -203,11 +203,27 @@ def _bench_job(b, deck, meas, cdir, vdd):
 
 def _leak_job(cell, corner, pex, states, cdir):
     def job():
-        deck = B.leakage_deck(cell, corner, pex, states)
+        nodesets, secs0, sts = None, 0.0, states
+        if cell.logic.pairs:
+            # a dual-rail cell: each state once per complete code it can hold (bench.state_variants),
+            # its internal nodes from a walk to it (bench.state_walk_deck)
+            var = [(st, path) for st in states for path in B.state_variants(cell.logic, st)]
+            sts = [st for st, _ in var]
+            rd = cdir / f"states_{cell.name}"
+            _, secs0 = B.run_ngspice(rd, B.state_walk_deck(cell, corner, pex, [p for _, p in var]))
+            vals = B.read_raw_last(rd / "states.raw")
+            nodesets = {}
+            for k in range(len(var)):
+                pre = f"v(x{k}."
+                nodesets[k] = {n[len(pre):-1]: v for n, v in vals.items() if n.startswith(pre)}
+                if not nodesets[k]:
+                    raise RuntimeError(f"state walk of {cell.name}: no node of instance {k} in {rd}")
+        deck = B.leakage_deck(cell, corner, pex, sts, nodesets)
         text, secs = B.run_ngspice(cdir / f"leak_{cell.name}", deck)
+        secs += secs0
         vals = B.read_values(text)
         out = []
-        for k, st in enumerate(states):
+        for k, st in enumerate(sts):
             i = vals.get(f"i(vdd{k})")
             outs = {o: vals.get(f"v(s{k}_o_{B.node(o)})") for o in cell.logic.outputs}
             out.append({"state": [list(st[0]), list(st[1])],
@@ -562,7 +578,9 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
                 problems.append(f"{name}: leakage state {st} did not hold its outputs "
                                 f"({r['outputs_V']}, expected {r['outputs_expected']})")
                 continue
-            sims_by[st] = r["pW"]
+            sims_by.setdefault(st, []).append(r["pW"])
+        # a state simulated more than once (a dual-rail state per stored code): their mean
+        sims_by = {st: statistics.mean(v) for st, v in sims_by.items()}
         for when, val, rel in c.leakage_states:
             if rel != c.power:
                 problems.append(f"{lib_path}: {name}: leakage_power when {when}: related_pg_pin {rel}, "

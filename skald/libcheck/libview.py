@@ -50,6 +50,8 @@ KNOWN: dict[tuple[str, str], str] = {
     ("pin:output", "max_capacitance"): "present and positive",
     ("pin:output", "function"): "gives the walk; simulated outputs must follow it",
     ("pin:output", "state_function"): "gives the walk; simulated outputs must follow it",
+    ("pin:output", "internal_node"): "a statetable node the output follows: gives the walk; "
+                                     "simulated outputs must follow it",
     ("pin:output", "timing"): "group: one per arc the logic has, and no other",
     ("pin:internal", "direction"): "internal: a statetable node",
     ("pin:internal", "internal_node"): "names a statetable node",
@@ -165,10 +167,24 @@ def _unit(lib: Group, attr: str, table: dict, path: Path) -> float:
     return table[v]
 
 
-def read(path: Path) -> LibInfo:
+def definition_pairs(cell: str) -> list[tuple[str, str]]:
+    """The input rail pairs of a dual-rail cell from its definition (cells/<cell>.toml,
+    [dual]); none for a cell without one (the Liberty does not say which pins pair up)."""
+    from skald import cells as D
+    if not D.definition_path(cell).is_file():
+        return []
+    c = D.load(cell)
+    if c.dual is None:
+        return []
+    return [tuple(r) for r in c.dual["pairs"].values() if c.pins.get(r[0]) == "input"]
+
+
+def read(path: Path, pairs=definition_pairs) -> LibInfo:
     """Read the Liberty at ``path`` for the check.  Structural problems
     (unknown entries, bad values, arcs or states the logic does not have) are
-    collected in ``problems``; an unreadable file raises LibertyCheckError."""
+    collected in ``problems``; an unreadable file raises LibertyCheckError.
+    ``pairs(cell)`` gives the input rail pairs of a dual-rail cell (four-phase
+    protocol), by default from its definition."""
     path = Path(path)
     text = path.read_text()
     try:
@@ -313,7 +329,7 @@ def read(path: Path) -> LibInfo:
         logic = None
         if not filler:
             try:
-                logic = _logic(cg, pins)
+                logic = _logic(cg, pins, pairs(name))
             except LogicError as e:
                 bad(f"logic: {e}")
         area = cg.attr("area")
@@ -329,17 +345,17 @@ def read(path: Path) -> LibInfo:
     return LibInfo(path, lib.args[0], volt, temp, th, cells, problems)
 
 
-def _logic(cg: Group, pins: dict[str, PinInfo]) -> CellLogic:
+def _logic(cg: Group, pins: dict[str, PinInfo], pairs=()) -> CellLogic:
     inputs = [p for p, pi in pins.items() if pi.direction == "input"]
     outs = {}
     for p, pi in pins.items():
         if pi.direction != "output":
             continue
-        f = pi.attrs.get("function")
-        sf = pi.attrs.get("state_function")
-        if (f is None) == (sf is None):
-            raise LogicError(f"output {p} needs exactly one of function / state_function")
-        outs[p] = str(f if f is not None else sf).strip('"')
+        given = [v for v in (pi.attrs.get(k) for k in ("function", "state_function", "internal_node"))
+                 if v is not None]
+        if len(given) != 1:
+            raise LogicError(f"output {p} needs exactly one of function / state_function / internal_node")
+        outs[p] = str(given[0]).strip('"')
     sts = cg.groups("statetable")
     table = None
     if len(sts) > 1:
@@ -354,9 +370,14 @@ def _logic(cg: Group, pins: dict[str, PinInfo]) -> CellLogic:
                 node = str(pi.attrs.get("internal_node", p)).strip('"')
                 if node not in table.nodes:
                     raise LogicError(f"internal pin {p}: internal_node {node} not a statetable node")
+    for p, pi in pins.items():
+        node = pi.attrs.get("internal_node")
+        if pi.direction == "output" and node is not None:
+            if table is None or str(node).strip('"') not in table.nodes:
+                raise LogicError(f"output {p}: internal_node {node} is not a statetable node")
     for p, t in outs.items():
         parse_expr(t)
-    return cell_logic(inputs, outs, table)
+    return cell_logic(inputs, outs, table, pairs)
 
 
 def when_states(logic: CellLogic, when: str) -> list:

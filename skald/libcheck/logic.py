@@ -7,6 +7,12 @@ Pure code, no simulator: the unit tests exercise it directly.
 A state of a cell is ``(inputs, internal)``: a tuple of 0/1 per input pin (in
 Liberty order) and a tuple of 0/1 per internal node of the statetable (empty
 for a combinational cell).  Output values are functions of a state.
+
+A dual-rail cell (its definition's [dual] pairs; the Liberty cannot say which
+pins pair up) is driven by the four-phase protocol only: from the state where
+every rail is low, while every output is low an input pair with both rails low
+may raise one rail; once an output is high, a high input rail may fall.  Its
+start, reachable states, walk and arcs follow those moves only (``moves``).
 """
 from __future__ import annotations
 
@@ -229,6 +235,8 @@ class CellLogic:
     inputs: tuple[str, ...]
     outputs: dict[str, Expr]                 # output pin -> function of inputs and nodes
     table: StateTable | None = None
+    # dual-rail: the input pairs (false rail, true rail); empty: any single-input change
+    pairs: tuple[tuple[str, str], ...] = ()
 
     @property
     def nodes(self) -> tuple[str, ...]:
@@ -267,8 +275,25 @@ class CellLogic:
             return True
         return len({self.settle(ins, c) for c in product((0, 1), repeat=len(self.nodes))}) == 1
 
+    def moves(self, st: State) -> list[int]:
+        """The inputs that may change from state ``st``: every input, or for a dual-rail
+        cell the four-phase moves (see the module doc)."""
+        if not self.pairs:
+            return list(range(len(self.inputs)))
+        v = dict(zip(self.inputs, st[0]))
+        if not any(self.output_values(st).values()):
+            return [i for i, p in enumerate(self.inputs)
+                    if not any(v[r] for r in next(pr for pr in self.pairs if p in pr))]
+        return [i for i, p in enumerate(self.inputs) if v[p]]
+
     def start(self) -> State:
-        """First input vector (binary order) whose state does not depend on the past."""
+        """First input vector (binary order) whose state does not depend on the past;
+        for a dual-rail cell, every rail low."""
+        if self.pairs:
+            ins = (0,) * len(self.inputs)
+            if not self.determined(ins):
+                raise LogicError("the all-low (spacer) state does not set the dual-rail cell's state")
+            return (ins, self.settle(ins, (0,) * len(self.nodes)))
         for ins in product((0, 1), repeat=len(self.inputs)):
             if self.determined(ins):
                 return (ins, self.settle(ins, (0,) * len(self.nodes)))
@@ -281,16 +306,19 @@ class CellLogic:
         return (ins, self.settle(ins, st[1]))
 
     def reachable(self) -> list[State]:
-        """States reachable from every determined vector by single-input changes."""
+        """States reachable from every determined vector by single-input changes (for a
+        dual-rail cell: from the start by four-phase moves)."""
         starts = []
         for ins in product((0, 1), repeat=len(self.inputs)):
             if self.determined(ins):
                 starts.append((ins, self.settle(ins, (0,) * len(self.nodes))))
+        if self.pairs:
+            starts = [self.start()]
         seen = set(starts)
         dq = deque(starts)
         while dq:
             s = dq.popleft()
-            for i in range(len(self.inputs)):
+            for i in self.moves(s):
                 t = self.flip(s, i)
                 if t not in seen:
                     seen.add(t)
@@ -298,9 +326,11 @@ class CellLogic:
         return sorted(seen)
 
 
-def cell_logic(inputs: list[str], outputs: dict[str, str], table: StateTable | None) -> CellLogic:
+def cell_logic(inputs: list[str], outputs: dict[str, str], table: StateTable | None,
+               pairs=()) -> CellLogic:
     """Build the logic of a cell: ``outputs`` maps output pins to their Liberty
-    ``function`` (combinational) or ``state_function``."""
+    ``function`` (combinational), ``state_function`` or ``internal_node``; ``pairs``
+    the input rail pairs of a dual-rail cell."""
     exprs = {o: parse_expr(t) for o, t in outputs.items()}
     known = set(inputs) | set(table.nodes if table else ())
     for o, e in exprs.items():
@@ -312,7 +342,11 @@ def cell_logic(inputs: list[str], outputs: dict[str, str], table: StateTable | N
         missing = set(table.inputs) - set(inputs)
         if missing:
             raise LogicError(f"statetable inputs {sorted(missing)} are not input pins")
-    return CellLogic(tuple(inputs), exprs, table)
+    pairs = tuple(tuple(p) for p in pairs)
+    rails = [r for p in pairs for r in p]
+    if pairs and (sorted(rails) != sorted(inputs) or any(len(p) != 2 for p in pairs)):
+        raise LogicError(f"dual-rail pairs {pairs} do not cover the input pins {inputs} once each")
+    return CellLogic(tuple(inputs), exprs, table, pairs)
 
 
 # --------------------------------------------------------------------- walk
@@ -338,7 +372,7 @@ def walk(logic: CellLogic) -> tuple[State, list[Step]]:
     (breadth-first) to the nearest state that still has one.  Deterministic."""
     states = logic.reachable()
     n = len(logic.inputs)
-    todo = {(s, i) for s in states for i in range(n)}
+    todo = {(s, i) for s in states for i in logic.moves(s)}
     cur = logic.start()
     first = cur
     steps: list[Step] = []
@@ -353,7 +387,7 @@ def walk(logic: CellLogic) -> tuple[State, list[Step]]:
         return t
 
     while todo:
-        free = [i for i in range(n) if (cur, i) in todo]
+        free = [i for i in logic.moves(cur) if (cur, i) in todo]
         if free:
             cur = take(cur, free[0])
             continue
@@ -362,7 +396,7 @@ def walk(logic: CellLogic) -> tuple[State, list[Step]]:
         goal = None
         while dq and goal is None:
             s = dq.popleft()
-            for i in range(n):
+            for i in logic.moves(s):
                 t = logic.flip(s, i)
                 if t in prev:
                     continue
@@ -387,7 +421,8 @@ def arcs_of(logic: CellLogic) -> dict[tuple[str, str], set[tuple[str, str]]]:
     """(input, output) -> {(input edge, output edge)} over every reachable state."""
     out: dict[tuple[str, str], set[tuple[str, str]]] = {}
     for s in logic.reachable():
-        for i, pin in enumerate(logic.inputs):
+        for i in logic.moves(s):
+            pin = logic.inputs[i]
             t = logic.flip(s, i)
             a, b = logic.output_values(s), logic.output_values(t)
             for o in a:
