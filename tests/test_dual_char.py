@@ -341,3 +341,16 @@ def test_kit_comparison_rows_of_a_dual_cell(tmp_path):
         assert r["kit_lib_delay_ps"] > 0
     assert [p["kit_pin"] for p in got["cells"][0]["corners"]["typ"]["pins"]] == ["A", "A", "B", "B"]
     assert got["cells"][0]["area_um2"]["ours"] == pytest.approx(8.64 * 5.04)
+
+
+def test_kit_neighbour_and_pins():
+    """kit names sg13g2_and2_1 of the kit Liberty and kit_pins map the rails onto its pins."""
+    from skald import compare as C
+    from skald.kit import kit_file
+    klib = liberty.read_liberty(kit_file(*C.KIT_LIB_DIR, C.KIT_LIBS["typ"]))
+    cd = D.load(dual_definition())
+    D.check_kit(cd, klib)
+    bad = D.load(dual_definition())
+    bad.kit_pins = dict(bad.kit_pins, Z1="Y")
+    with pytest.raises(D.DefError, match="has no pin Y"):
+        D.check_kit(bad, klib)
