@@ -1,0 +1,17 @@
+name = "dual_function_number"
+class = "logic"
+drive = 1
+description = "x"
+
+[pins]
+A0 = "input"
+A1 = "input"
+Z0 = "output"
+Z1 = "output"
+
+[dual.pairs]
+A = ["A0", "A1"]
+Z = ["Z0", "Z1"]
+
+[dual.function]
+Z = 1
