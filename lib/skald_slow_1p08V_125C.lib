@@ -611,11 +611,11 @@ library (skald_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0168875;
-      rise_capacitance : 0.0168786;
-      rise_capacitance_range (0.0168786, 0.0168786);
-      fall_capacitance : 0.0168964;
-      fall_capacitance_range (0.0168964, 0.0168964);
+      capacitance : 0.016874;
+      rise_capacitance : 0.0168651;
+      rise_capacitance_range (0.0168651, 0.0168651);
+      fall_capacitance : 0.0168829;
+      fall_capacitance_range (0.0168829, 0.0168829);
       max_transition : 0.32;
     }
     pin (Y) {
@@ -632,36 +632,36 @@ library (skald_slow_1p08V_125C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.027679, 0.035245, 0.062669", \
-            "0.047676, 0.05831, 0.090296", \
-            "0.087555, 0.112177, 0.177814" \
+            "0.027649, 0.035215, 0.062638", \
+            "0.047632, 0.058273, 0.090265", \
+            "0.087464, 0.112105, 0.177766" \
           );
         }
         cell_fall (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.026853, 0.033551, 0.057142", \
-            "0.046862, 0.057164, 0.087629", \
-            "0.089388, 0.112282, 0.174115" \
+            "0.026824, 0.033524, 0.057115", \
+            "0.04682, 0.057128, 0.087601", \
+            "0.089305, 0.112215, 0.17407" \
           );
         }
         rise_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.016262, 0.025334, 0.061994", \
-            "0.027415, 0.035538, 0.068017", \
-            "0.069645, 0.08472, 0.125945" \
+            "0.016239, 0.025308, 0.061969", \
+            "0.027399, 0.03552, 0.067997", \
+            "0.069601, 0.084688, 0.125924" \
           );
         }
         fall_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.013464, 0.020679, 0.049544", \
-            "0.02483, 0.032059, 0.059069", \
-            "0.064199, 0.078002, 0.115645" \
+            "0.013444, 0.020662, 0.049524", \
+            "0.024811, 0.032042, 0.059053", \
+            "0.06416, 0.077973, 0.115628" \
           );
         }
       }
@@ -969,6 +969,411 @@ library (skald_slow_1p08V_125C) {
             "0.078684, 0.112219, 0.224062", \
             "0.078698, 0.112234, 0.224078", \
             "0.080079, 0.113539, 0.225028" \
+          );
+        }
+      }
+    }
+  }
+  cell (skald_san2_1) {
+    area : 142.7328;
+    cell_leakage_power : 4356.823;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      value : 4583.434;
+      when : "!A0&!A1&!B0&!B1&!Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 4731.642;
+      when : "!A0&!A1&!B0&B1&!Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 4243.18;
+      when : "!A0&!A1&!B0&B1&!Z0&Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 4179.773;
+      when : "!A0&!A1&!B0&B1&Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 4731.642;
+      when : "!A0&!A1&B0&!B1&!Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 4203.112;
+      when : "!A0&!A1&B0&!B1&Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 4756.795;
+      when : "!A0&A1&!B0&!B1&!Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 4452.149;
+      when : "!A0&A1&!B0&!B1&!Z0&Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 4372.013;
+      when : "!A0&A1&!B0&!B1&Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 4016.228;
+      when : "!A0&A1&!B0&B1&!Z0&Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 3936.092;
+      when : "!A0&A1&B0&!B1&Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 4756.795;
+      when : "A0&!A1&!B0&!B1&!Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 4420.44;
+      when : "A0&!A1&!B0&!B1&Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 3952.822;
+      when : "A0&!A1&!B0&B1&Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 4016.228;
+      when : "A0&!A1&B0&!B1&Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    statetable ("A0 A1 B0 B1", "IZ0 IZ1") {
+      table : "L L L L : - - : L L, \
+              L L L H : - - : N N, \
+              L L H - : - - : N N, \
+              L H L L : - - : N N, \
+              L H L H : - - : N H, \
+              L H H L : - - : H N, \
+              L H H H : - - : N N, \
+              H L L L : - - : N N, \
+              H L L H : - - : H N, \
+              H L H L : - - : H N, \
+              H L H H : - - : N N, \
+              H H - - : - - : N N";
+    }
+    pin (A0) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0079413;
+      rise_capacitance : 0.007928;
+      rise_capacitance_range (0.0078041, 0.0080774);
+      fall_capacitance : 0.0079547;
+      fall_capacitance_range (0.0077697, 0.008237);
+      max_transition : 0.32;
+    }
+    pin (A1) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0080028;
+      rise_capacitance : 0.0080521;
+      rise_capacitance_range (0.0078348, 0.008205);
+      fall_capacitance : 0.0079536;
+      fall_capacitance_range (0.0077697, 0.0082573);
+      max_transition : 0.32;
+    }
+    pin (B0) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0140258;
+      rise_capacitance : 0.0140819;
+      rise_capacitance_range (0.0129819, 0.0157714);
+      fall_capacitance : 0.0139698;
+      fall_capacitance_range (0.0126677, 0.0159565);
+      max_transition : 0.32;
+    }
+    pin (B1) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0138592;
+      rise_capacitance : 0.0139352;
+      rise_capacitance_range (0.0129739, 0.0152313);
+      fall_capacitance : 0.0137832;
+      fall_capacitance_range (0.0126369, 0.0152261);
+      max_transition : 0.32;
+    }
+    pin (Z0) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      internal_node : "IZ0";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "A0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.349339, 0.380577, 0.487768", \
+            "0.378804, 0.410041, 0.51723", \
+            "0.495587, 0.526819, 0.634012" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.570508, 0.629002, 0.808727", \
+            "0.597701, 0.656196, 0.835921", \
+            "0.726701, 0.785194, 0.964916" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.048603, 0.081914, 0.225856", \
+            "0.048624, 0.081925, 0.225858", \
+            "0.048632, 0.081928, 0.225857" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.097475, 0.147343, 0.347365", \
+            "0.097488, 0.147349, 0.347367", \
+            "0.097487, 0.147348, 0.347367" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.362102, 0.393308, 0.500749", \
+            "0.391922, 0.423128, 0.530566", \
+            "0.509373, 0.540579, 0.648023" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.610166, 0.670253, 0.855377", \
+            "0.637425, 0.697511, 0.88264", \
+            "0.766662, 0.826746, 1.011883" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.054292, 0.087944, 0.231016", \
+            "0.054315, 0.087961, 0.231019", \
+            "0.054316, 0.087968, 0.231017" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.090949, 0.145238, 0.350597", \
+            "0.090953, 0.145241, 0.350599", \
+            "0.090926, 0.145226, 0.350592" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.357543, 0.388791, 0.496", \
+            "0.387898, 0.419143, 0.526348", \
+            "0.517458, 0.548691, 0.655877" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.569077, 0.627583, 0.807324", \
+            "0.597104, 0.655607, 0.835347", \
+            "0.759877, 0.818383, 0.99812" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.0486, 0.08191, 0.225856", \
+            "0.048627, 0.081925, 0.225858", \
+            "0.04864, 0.081937, 0.225858" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.097471, 0.147344, 0.347368", \
+            "0.097486, 0.147351, 0.34737", \
+            "0.097498, 0.147364, 0.347379" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.362701, 0.394109, 0.501168", \
+            "0.392801, 0.424203, 0.531253", \
+            "0.522464, 0.553853, 0.660904" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.578661, 0.637189, 0.817111", \
+            "0.606267, 0.664795, 0.844716", \
+            "0.768992, 0.827519, 1.007428" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.04859, 0.081748, 0.225479", \
+            "0.048612, 0.081762, 0.225482", \
+            "0.048648, 0.081785, 0.225498" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.097466, 0.147322, 0.347327", \
+            "0.097476, 0.147333, 0.347331", \
+            "0.097493, 0.147341, 0.347334" \
+          );
+        }
+      }
+    }
+    pin (Z1) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      internal_node : "IZ1";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.349437, 0.380624, 0.487789", \
+            "0.378902, 0.410088, 0.517251", \
+            "0.495684, 0.526865, 0.634031" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.567765, 0.626087, 0.805597", \
+            "0.594958, 0.653279, 0.832789", \
+            "0.723947, 0.782268, 0.961775" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.048479, 0.081806, 0.225841", \
+            "0.048498, 0.081817, 0.225844", \
+            "0.04851, 0.081819, 0.225842" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.096931, 0.146836, 0.34708", \
+            "0.096943, 0.146844, 0.347083", \
+            "0.096945, 0.146845, 0.347083" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.357659, 0.388855, 0.496038", \
+            "0.388011, 0.419205, 0.526383", \
+            "0.517561, 0.548743, 0.655902" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.566362, 0.624696, 0.804223", \
+            "0.59438, 0.652712, 0.832237", \
+            "0.757141, 0.815474, 0.994997" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.048476, 0.081802, 0.225842", \
+            "0.048505, 0.081815, 0.225844", \
+            "0.048518, 0.081828, 0.225844" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.09693, 0.146838, 0.347085", \
+            "0.096943, 0.146845, 0.347085", \
+            "0.096952, 0.14686, 0.347095" \
           );
         }
       }

@@ -611,11 +611,11 @@ library (skald_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0176902;
-      rise_capacitance : 0.0176966;
-      rise_capacitance_range (0.0176966, 0.0176966);
-      fall_capacitance : 0.0176838;
-      fall_capacitance_range (0.0176838, 0.0176838);
+      capacitance : 0.0176768;
+      rise_capacitance : 0.0176832;
+      rise_capacitance_range (0.0176832, 0.0176832);
+      fall_capacitance : 0.0176704;
+      fall_capacitance_range (0.0176704, 0.0176704);
       max_transition : 0.32;
     }
     pin (Y) {
@@ -632,36 +632,36 @@ library (skald_typ_1p20V_25C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.020208, 0.025149, 0.043079", \
-            "0.035201, 0.04425, 0.069506", \
-            "0.058767, 0.077528, 0.129406" \
+            "0.020187, 0.02513, 0.04306", \
+            "0.035166, 0.044221, 0.069484", \
+            "0.058702, 0.077474, 0.129369" \
           );
         }
         cell_fall (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.019293, 0.023766, 0.038698", \
-            "0.034872, 0.04332, 0.066675", \
-            "0.062084, 0.079475, 0.127018" \
+            "0.019274, 0.023749, 0.038681", \
+            "0.03484, 0.043293, 0.066655", \
+            "0.062023, 0.079426, 0.126984" \
           );
         }
         rise_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.011422, 0.016984, 0.040548", \
-            "0.024054, 0.030228, 0.051434", \
-            "0.055962, 0.068548, 0.103332" \
+            "0.011408, 0.016969, 0.040532", \
+            "0.024034, 0.030214, 0.051422", \
+            "0.055924, 0.068517, 0.103315" \
           );
         }
         fall_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.009429, 0.013664, 0.030781", \
-            "0.020948, 0.02634, 0.043898", \
-            "0.050975, 0.061927, 0.091832" \
+            "0.00942, 0.013653, 0.030769", \
+            "0.020935, 0.02633, 0.043889", \
+            "0.050943, 0.061903, 0.091818" \
           );
         }
       }
@@ -969,6 +969,411 @@ library (skald_typ_1p20V_25C) {
             "0.048979, 0.07009, 0.138711", \
             "0.049006, 0.070124, 0.138739", \
             "0.051324, 0.072584, 0.140892" \
+          );
+        }
+      }
+    }
+  }
+  cell (skald_san2_1) {
+    area : 142.7328;
+    cell_leakage_power : 930.1841;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      value : 1049.255;
+      when : "!A0&!A1&!B0&!B1&!Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 1015.829;
+      when : "!A0&!A1&!B0&B1&!Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 932.4324;
+      when : "!A0&!A1&!B0&B1&!Z0&Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 945.294;
+      when : "!A0&!A1&!B0&B1&Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 1015.829;
+      when : "!A0&!A1&B0&!B1&!Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 925.551;
+      when : "!A0&!A1&B0&!B1&Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 1020.529;
+      when : "!A0&A1&!B0&!B1&!Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 894.4416;
+      when : "!A0&A1&!B0&!B1&!Z0&Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 880.6788;
+      when : "!A0&A1&!B0&!B1&Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 838.1052;
+      when : "!A0&A1&!B0&B1&!Z0&Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 824.3424;
+      when : "!A0&A1&B0&!B1&Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 1020.529;
+      when : "A0&!A1&!B0&!B1&!Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 900.8724;
+      when : "A0&!A1&!B0&!B1&Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 850.968;
+      when : "A0&!A1&!B0&B1&Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 838.1052;
+      when : "A0&!A1&B0&!B1&Z0&!Z1";
+      related_pg_pin : VDD;
+    }
+    statetable ("A0 A1 B0 B1", "IZ0 IZ1") {
+      table : "L L L L : - - : L L, \
+              L L L H : - - : N N, \
+              L L H - : - - : N N, \
+              L H L L : - - : N N, \
+              L H L H : - - : N H, \
+              L H H L : - - : H N, \
+              L H H H : - - : N N, \
+              H L L L : - - : N N, \
+              H L L H : - - : H N, \
+              H L H L : - - : H N, \
+              H L H H : - - : N N, \
+              H H - - : - - : N N";
+    }
+    pin (A0) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0083436;
+      rise_capacitance : 0.0083288;
+      rise_capacitance_range (0.0082055, 0.0084774);
+      fall_capacitance : 0.0083584;
+      fall_capacitance_range (0.0081644, 0.0086498);
+      max_transition : 0.32;
+    }
+    pin (A1) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0084081;
+      rise_capacitance : 0.0084588;
+      rise_capacitance_range (0.0082343, 0.0086188);
+      fall_capacitance : 0.0083574;
+      fall_capacitance_range (0.0081643, 0.0086705);
+      max_transition : 0.32;
+    }
+    pin (B0) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0143254;
+      rise_capacitance : 0.0143879;
+      rise_capacitance_range (0.0132391, 0.0161148);
+      fall_capacitance : 0.0142629;
+      fall_capacitance_range (0.012893, 0.0163169);
+      max_transition : 0.32;
+    }
+    pin (B1) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0141591;
+      rise_capacitance : 0.0142419;
+      rise_capacitance_range (0.0132329, 0.0155831);
+      fall_capacitance : 0.0140764;
+      fall_capacitance_range (0.0128626, 0.0155867);
+      max_transition : 0.32;
+    }
+    pin (Z0) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      internal_node : "IZ0";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "A0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.217585, 0.237566, 0.306036", \
+            "0.247368, 0.267348, 0.335816", \
+            "0.343639, 0.363614, 0.432085" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.36237, 0.398884, 0.509189", \
+            "0.391034, 0.427549, 0.537854", \
+            "0.507982, 0.544496, 0.654797" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.030729, 0.052309, 0.145485", \
+            "0.030764, 0.052332, 0.145488", \
+            "0.030777, 0.052338, 0.145489" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.060393, 0.091322, 0.212666", \
+            "0.060407, 0.091335, 0.212669", \
+            "0.060417, 0.091335, 0.212671" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.225152, 0.24504, 0.31364", \
+            "0.25527, 0.275158, 0.343757", \
+            "0.351853, 0.371743, 0.440346" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.385333, 0.422522, 0.535915", \
+            "0.414079, 0.451269, 0.564663", \
+            "0.530941, 0.568129, 0.681524" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.034731, 0.056595, 0.149342", \
+            "0.034776, 0.056612, 0.149347", \
+            "0.034781, 0.056618, 0.149346" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.056105, 0.089518, 0.214528", \
+            "0.056109, 0.089533, 0.214529", \
+            "0.056116, 0.089521, 0.21453" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.22337, 0.243358, 0.311842", \
+            "0.257119, 0.277102, 0.345578", \
+            "0.367543, 0.387516, 0.455981" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.361471, 0.397994, 0.508311", \
+            "0.396795, 0.433316, 0.543631", \
+            "0.549562, 0.586093, 0.696437" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.030725, 0.052306, 0.145486", \
+            "0.030755, 0.052329, 0.145491", \
+            "0.03078, 0.052332, 0.145483" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.06039, 0.091322, 0.212669", \
+            "0.060404, 0.091338, 0.212671", \
+            "0.060431, 0.091372, 0.212731" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.226149, 0.246235, 0.314649", \
+            "0.259845, 0.279925, 0.348328", \
+            "0.370238, 0.390312, 0.458727" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.367372, 0.403908, 0.514324", \
+            "0.402562, 0.439099, 0.549514", \
+            "0.555237, 0.591781, 0.702205" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.030685, 0.052201, 0.145295", \
+            "0.030725, 0.052227, 0.145297", \
+            "0.030769, 0.05226, 0.145322" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.060385, 0.091305, 0.212639", \
+            "0.060402, 0.091324, 0.212644", \
+            "0.060427, 0.09135, 0.212679" \
+          );
+        }
+      }
+    }
+    pin (Z1) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      internal_node : "IZ1";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.217665, 0.237611, 0.306061", \
+            "0.247449, 0.267393, 0.33584", \
+            "0.343717, 0.363657, 0.432108" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.360766, 0.39718, 0.507342", \
+            "0.389428, 0.425841, 0.536004", \
+            "0.506373, 0.542786, 0.652944" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.030642, 0.052233, 0.145473", \
+            "0.030675, 0.052257, 0.145476", \
+            "0.030688, 0.052262, 0.145476" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.060075, 0.091012, 0.212471", \
+            "0.060098, 0.091026, 0.212475", \
+            "0.060095, 0.091021, 0.212476" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.223461, 0.243413, 0.311877", \
+            "0.257207, 0.277155, 0.345611", \
+            "0.367624, 0.387561, 0.456006" \
+          );
+        }
+        cell_fall (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.359884, 0.396307, 0.506482", \
+            "0.395202, 0.431621, 0.541794", \
+            "0.547962, 0.584392, 0.694595" \
+          );
+        }
+        rise_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.030638, 0.05223, 0.145474", \
+            "0.030668, 0.052254, 0.145479", \
+            "0.030689, 0.052256, 0.14547" \
+          );
+        }
+        fall_transition (skald_delay_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.002, 0.008, 0.032");
+          values ( \
+            "0.060075, 0.091014, 0.212475", \
+            "0.060093, 0.091026, 0.212477", \
+            "0.060117, 0.091068, 0.212538" \
           );
         }
       }
