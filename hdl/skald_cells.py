@@ -71,8 +71,8 @@ SAN2_W_CPINV = 1.12  # C-element output inverter x -> C
 SAN2_W_CNINV = 0.74
 SAN2_W_NORP = 0.5  # NOR2 series pull-up (drives one NAND2 input; its rise is the return to spacer)
 SAN2_W_NORN = 0.42  # NOR2 parallel pull-down
-SAN2_W_NANDP = 1.12  # NAND2 parallel pull-up
-SAN2_W_NANDN = 0.74  # NAND2 series pull-down
+SAN2_W_NANDP = 0.56  # NAND2 pull-up: two parallel fingers per input
+SAN2_W_NANDN = 0.5  # NAND2 pull-down: two series stacks in parallel, in opposite order
 
 
 def _nmos(w: float, l: float = L_MIN):
@@ -352,17 +352,23 @@ SAN2_HALF = (
     ("MP_P1L_G4", "p", SAN2_W_NORP, "P1L", "G4", "m1"),
     ("MN_P1L_G3", "n", SAN2_W_NORN, "P1L", "G3", "VSS"),
     ("MN_P1L_G4", "n", SAN2_W_NORN, "P1L", "G4", "VSS"),
-    # Z0 = NAND(P0L, P0R), P0R (from the other half) at the VSS end of the series pull-down
-    ("MP_Z0_P0L", "p", SAN2_W_NANDP, "Z0", "P0L", "VDD"),
-    ("MP_Z0_P0R", "p", SAN2_W_NANDP, "Z0", "P0R", "VDD"),
-    ("MN_Z0_P0R", "n", SAN2_W_NANDN, "nz0", "P0R", "VSS"),
-    ("MN_Z0_P0L", "n", SAN2_W_NANDN, "Z0", "P0L", "nz0"),
+    # Z0 = NAND(P0L, P0R): two PMOS fingers per input; two series stacks in parallel,
+    # P0L at the Z0 end of one and at the VSS end of the other, so that both inputs
+    # switch the output through the same stack (no data-dependent edge)
+    ("MP_Z0_P0L_1", "p", SAN2_W_NANDP, "Z0", "P0L", "VDD"),
+    ("MP_Z0_P0R_1", "p", SAN2_W_NANDP, "Z0", "P0R", "VDD"),
+    ("MP_Z0_P0L_2", "p", SAN2_W_NANDP, "Z0", "P0L", "VDD"),
+    ("MP_Z0_P0R_2", "p", SAN2_W_NANDP, "Z0", "P0R", "VDD"),
+    ("MN_Z0_P0L_1", "n", SAN2_W_NANDN, "Z0", "P0L", "nz0a"),
+    ("MN_Z0_P0R_1", "n", SAN2_W_NANDN, "nz0a", "P0R", "VSS"),
+    ("MN_Z0_P0L_2", "n", SAN2_W_NANDN, "nz0b", "P0L", "VSS"),
+    ("MN_Z0_P0R_2", "n", SAN2_W_NANDN, "Z0", "P0R", "nz0b"),
 )
 # the mirror: nets of the left half -> nets of the right half (names not listed stay)
 SAN2_MIRROR = {
     "A0": "A1", "B0": "B1", "B1": "B0", "C00": "C11", "C01": "C10", "x00": "x11", "x01": "x10",
     "p00": "p11", "n00": "n11", "p01": "p10", "n01": "n10", "P0L": "P1R", "P1L": "P0R",
-    "P0R": "P1L", "Z0": "Z1", "m0": "m1r", "m1": "m0r", "nz0": "nz1",
+    "P0R": "P1L", "Z0": "Z1", "m0": "m1r", "m1": "m0r", "nz0a": "nz1a", "nz0b": "nz1b",
 }
 # the programming (one via per NOR input; G1 and G3 take C00 or VSS, G2 and G4 C01 or
 # VSS, and their images C11 or VSS, C10 or VSS): AND

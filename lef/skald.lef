@@ -855,7 +855,7 @@ MACRO skald_san2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN skald_san2_1 0 0 ;
-  SIZE 28.32 BY 5.04 ;
+  SIZE 30.72 BY 5.04 ;
   SYMMETRY X Y ;
   SITE SkaldSite ;
   PIN A0
@@ -871,7 +871,7 @@ MACRO skald_san2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 27.74 2.375 27.94 3.925 ;
+        RECT 30.14 2.375 30.34 3.925 ;
     END
   END A1
   PIN B0
@@ -887,7 +887,7 @@ MACRO skald_san2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 27.74 0.695 27.94 1.825 ;
+        RECT 30.14 0.695 30.34 1.825 ;
     END
   END B1
   PIN Z0
@@ -903,7 +903,7 @@ MACRO skald_san2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 17.225 1.535 17.515 2.245 ;
+        RECT 19.625 1.535 19.915 2.245 ;
     END
   END Z1
   PIN VDD
@@ -912,19 +912,21 @@ MACRO skald_san2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 28.32 5.26 ;
+        RECT 0 4.82 30.72 5.26 ;
         RECT 1.5 3.49 1.76 4.82 ;
         RECT 3.46 3.13 3.72 4.82 ;
         RECT 5.375 3.49 5.635 4.82 ;
         RECT 8.46 4.14 8.72 4.82 ;
-        RECT 10.82 3.49 11.08 4.82 ;
-        RECT 12.085 3.49 12.345 4.82 ;
-        RECT 15.975 3.49 16.235 4.82 ;
-        RECT 17.24 3.49 17.5 4.82 ;
-        RECT 19.6 4.14 19.86 4.82 ;
-        RECT 22.685 3.49 22.945 4.82 ;
-        RECT 24.6 3.13 24.86 4.82 ;
-        RECT 26.56 3.49 26.82 4.82 ;
+        RECT 10.82 4.11 11.08 4.82 ;
+        RECT 12.075 4.11 12.335 4.82 ;
+        RECT 13.095 4.11 13.355 4.82 ;
+        RECT 17.365 4.11 17.625 4.82 ;
+        RECT 18.385 4.11 18.645 4.82 ;
+        RECT 19.64 4.11 19.9 4.82 ;
+        RECT 22 4.14 22.26 4.82 ;
+        RECT 25.085 3.49 25.345 4.82 ;
+        RECT 27 3.13 27.26 4.82 ;
+        RECT 28.96 3.49 29.22 4.82 ;
       LAYER Via1 ;
         RECT 0.145 4.945 0.335 5.135 ;
         RECT 0.625 4.945 0.815 5.135 ;
@@ -985,10 +987,15 @@ MACRO skald_san2_1
         RECT 27.025 4.945 27.215 5.135 ;
         RECT 27.505 4.945 27.695 5.135 ;
         RECT 27.985 4.945 28.175 5.135 ;
+        RECT 28.465 4.945 28.655 5.135 ;
+        RECT 28.945 4.945 29.135 5.135 ;
+        RECT 29.425 4.945 29.615 5.135 ;
+        RECT 29.905 4.945 30.095 5.135 ;
+        RECT 30.385 4.945 30.575 5.135 ;
       LAYER Metal2 ;
         RECT -0.1 2.73 0.1 4.84 ;
-        RECT -0.1 4.84 28.22 5.24 ;
-        RECT 28.22 2.73 28.42 5.24 ;
+        RECT -0.1 4.84 30.62 5.24 ;
+        RECT 30.62 2.73 30.82 5.24 ;
     END
   END VDD
   PIN VSS
@@ -997,7 +1004,7 @@ MACRO skald_san2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 28.32 0.22 ;
+        RECT 0 -0.22 30.72 0.22 ;
         RECT 1.5 0.22 1.76 1.19 ;
         RECT 3.46 0.22 3.72 1.19 ;
         RECT 5.375 0.22 5.635 1.19 ;
@@ -1007,17 +1014,17 @@ MACRO skald_san2_1
         RECT 8.46 0.22 8.72 1.13 ;
         RECT 10.295 1.13 10.585 1.39 ;
         RECT 10.31 0.22 10.57 1.13 ;
-        RECT 12.085 0.22 12.345 1.19 ;
-        RECT 15.975 0.22 16.235 1.19 ;
-        RECT 17.735 1.13 18.025 1.39 ;
-        RECT 17.75 0.22 18.01 1.13 ;
-        RECT 19.585 1.13 19.875 1.39 ;
-        RECT 19.6 0.22 19.86 1.13 ;
-        RECT 21.45 1.13 21.74 1.39 ;
-        RECT 21.465 0.22 21.725 1.13 ;
-        RECT 22.685 0.22 22.945 1.19 ;
-        RECT 24.6 0.22 24.86 1.19 ;
-        RECT 26.56 0.22 26.82 1.19 ;
+        RECT 12.075 0.22 12.335 0.9 ;
+        RECT 18.385 0.22 18.645 0.9 ;
+        RECT 20.135 1.13 20.425 1.39 ;
+        RECT 20.15 0.22 20.41 1.13 ;
+        RECT 21.985 1.13 22.275 1.39 ;
+        RECT 22 0.22 22.26 1.13 ;
+        RECT 23.85 1.13 24.14 1.39 ;
+        RECT 23.865 0.22 24.125 1.13 ;
+        RECT 25.085 0.22 25.345 1.19 ;
+        RECT 27 0.22 27.26 1.19 ;
+        RECT 28.96 0.22 29.22 1.19 ;
       LAYER Via1 ;
         RECT 0.145 -0.095 0.335 0.095 ;
         RECT 0.625 -0.095 0.815 0.095 ;
@@ -1078,10 +1085,15 @@ MACRO skald_san2_1
         RECT 27.025 -0.095 27.215 0.095 ;
         RECT 27.505 -0.095 27.695 0.095 ;
         RECT 27.985 -0.095 28.175 0.095 ;
+        RECT 28.465 -0.095 28.655 0.095 ;
+        RECT 28.945 -0.095 29.135 0.095 ;
+        RECT 29.425 -0.095 29.615 0.095 ;
+        RECT 29.905 -0.095 30.095 0.095 ;
+        RECT 30.385 -0.095 30.575 0.095 ;
       LAYER Metal2 ;
-        RECT -0.1 -0.2 28.22 0.2 ;
+        RECT -0.1 -0.2 30.62 0.2 ;
         RECT -0.1 0.2 0.1 2.31 ;
-        RECT 28.22 -0.2 28.42 2.31 ;
+        RECT 30.62 -0.2 30.82 2.31 ;
     END
   END VSS
   OBS
@@ -1138,127 +1150,142 @@ MACRO skald_san2_1
       RECT 10.31 3.68 10.54 3.78 ;
       RECT 10.31 3.78 10.57 4.4 ;
       RECT 10.805 1.26 11.095 2.1 ;
-      RECT 10.82 0.59 11.08 1.26 ;
-      RECT 10.82 2.1 11.08 2.84 ;
-      RECT 10.82 2.84 11.805 2.94 ;
-      RECT 10.85 2.94 11.835 3.04 ;
-      RECT 11.27 2.39 11.63 2.65 ;
-      RECT 11.575 3.04 11.835 4.43 ;
-      RECT 11.83 2.39 12.09 2.62 ;
-      RECT 11.83 2.62 12.09 2.65 ;
-      RECT 12.09 2.42 13.79 2.62 ;
-      RECT 12.27 1.55 12.56 1.58 ;
-      RECT 12.27 1.58 13.31 1.78 ;
-      RECT 12.27 1.78 12.56 1.81 ;
-      RECT 12.27 2.81 12.56 2.84 ;
-      RECT 12.27 2.84 13.31 3.04 ;
-      RECT 12.27 3.04 12.56 3.07 ;
-      RECT 12.74 1.97 13.1 2 ;
-      RECT 12.74 2 13.1 2.23 ;
-      RECT 13.1 2 13.79 2.2 ;
-      RECT 13.31 1.55 13.57 1.81 ;
-      RECT 13.31 2.81 13.57 3.07 ;
-      RECT 13.79 1.55 14.05 2.2 ;
-      RECT 13.79 2.42 14.05 3.07 ;
-      RECT 14.27 1.55 14.53 2 ;
-      RECT 14.27 2 15.22 2.2 ;
-      RECT 14.27 2.42 16.23 2.62 ;
-      RECT 14.27 2.62 14.53 3.07 ;
-      RECT 14.75 1.55 15.01 1.58 ;
-      RECT 14.75 1.58 15.76 1.78 ;
-      RECT 14.75 1.78 15.01 1.81 ;
-      RECT 14.75 2.81 15.01 2.84 ;
-      RECT 14.75 2.84 15.76 3.04 ;
-      RECT 14.75 3.04 15.01 3.07 ;
-      RECT 15.22 1.97 15.58 2.23 ;
-      RECT 15.76 1.55 16.05 1.81 ;
-      RECT 15.76 2.81 16.05 3.07 ;
-      RECT 16.23 2.39 16.49 2.65 ;
-      RECT 16.485 2.94 17.24 3.04 ;
-      RECT 16.485 3.04 16.745 4.43 ;
-      RECT 16.515 2.84 17.24 2.94 ;
-      RECT 16.69 2.39 17.05 2.65 ;
-      RECT 17.225 1.26 17.515 2.1 ;
-      RECT 17.24 0.59 17.5 1.26 ;
-      RECT 17.24 2.1 17.47 3.04 ;
-      RECT 17.47 2.1 17.5 2.94 ;
-      RECT 17.75 3.78 18.01 4.4 ;
-      RECT 17.78 3.68 18.01 3.78 ;
-      RECT 18.01 3.68 18.95 3.78 ;
-      RECT 18.01 3.78 18.905 3.88 ;
-      RECT 18.205 1.13 18.495 1.68 ;
-      RECT 18.205 2.1 18.495 2.65 ;
-      RECT 18.22 1.68 18.48 2.1 ;
-      RECT 18.66 2.94 18.95 3.68 ;
-      RECT 18.675 0.6 18.935 2.94 ;
-      RECT 19.115 1.13 19.405 1.81 ;
-      RECT 20.055 1.13 20.345 1.81 ;
-      RECT 20.51 2.52 20.8 3.36 ;
-      RECT 20.525 0.6 20.785 2.52 ;
-      RECT 20.525 3.36 20.785 3.78 ;
-      RECT 20.555 3.78 20.785 3.88 ;
-      RECT 20.785 3.68 21.465 3.88 ;
-      RECT 20.98 1.13 21.27 1.68 ;
-      RECT 20.98 2.1 21.27 2.65 ;
-      RECT 20.995 1.68 21.255 2.1 ;
-      RECT 21.465 3.68 21.695 3.78 ;
-      RECT 21.465 3.78 21.725 4.4 ;
-      RECT 21.96 2.1 22.25 2.94 ;
-      RECT 21.975 0.59 22.235 1.58 ;
-      RECT 21.975 1.58 22.97 1.78 ;
-      RECT 21.975 1.78 22.235 2.1 ;
-      RECT 21.975 2.94 22.235 4.43 ;
-      RECT 22.43 1.97 22.69 2 ;
-      RECT 22.43 2 23.41 2.2 ;
-      RECT 22.43 2.2 22.69 2.23 ;
-      RECT 22.97 1.55 23.23 1.81 ;
-      RECT 23.41 0.59 23.67 4.41 ;
-      RECT 23.85 3.36 24.14 3.91 ;
-      RECT 23.865 1.55 24.125 2.1 ;
-      RECT 23.895 2.1 24.095 3.36 ;
-      RECT 24.345 1.97 24.605 2 ;
-      RECT 24.345 2 24.855 2.1 ;
-      RECT 24.345 2.1 25.13 2.2 ;
-      RECT 24.345 2.2 24.605 2.23 ;
-      RECT 24.84 2.2 25.13 2.65 ;
-      RECT 24.855 1.97 25.115 2.1 ;
-      RECT 25.295 1.55 25.655 1.81 ;
-      RECT 25.835 0.59 26.095 2 ;
-      RECT 25.835 2 26.815 2.2 ;
-      RECT 25.835 2.2 26.095 4.41 ;
-      RECT 26.275 1.55 26.535 1.58 ;
-      RECT 26.275 1.58 27.255 1.78 ;
-      RECT 26.275 1.78 26.535 1.81 ;
-      RECT 26.815 1.97 27.075 2.23 ;
-      RECT 27.24 2.94 27.53 3.78 ;
-      RECT 27.255 0.59 27.515 2.94 ;
-      RECT 27.255 3.78 27.515 4.43 ;
+      RECT 10.82 0.64 11.08 1.16 ;
+      RECT 10.82 1.16 11.095 1.26 ;
+      RECT 10.82 2.1 10.85 3.78 ;
+      RECT 10.85 2.1 11.08 3.88 ;
+      RECT 11.08 3.68 12.585 3.88 ;
+      RECT 11.095 1.16 13.095 1.36 ;
+      RECT 11.26 2.81 11.62 3.07 ;
+      RECT 11.565 3.88 11.825 4.37 ;
+      RECT 11.82 2.39 12.08 2.42 ;
+      RECT 11.82 2.42 14.99 2.62 ;
+      RECT 11.82 2.62 12.08 2.65 ;
+      RECT 12.28 2.81 12.64 3.07 ;
+      RECT 12.585 3.68 12.815 3.78 ;
+      RECT 12.585 3.78 12.845 4.37 ;
+      RECT 12.84 2.39 13.1 2.42 ;
+      RECT 12.84 2.62 13.1 2.65 ;
+      RECT 13.095 0.64 13.355 1.26 ;
+      RECT 13.095 1.26 13.325 1.36 ;
+      RECT 13.28 1.55 13.57 1.58 ;
+      RECT 13.28 1.58 14.51 1.78 ;
+      RECT 13.28 1.78 13.57 1.81 ;
+      RECT 13.28 2.81 13.57 2.84 ;
+      RECT 13.28 2.84 14.51 3.04 ;
+      RECT 13.28 3.04 13.57 3.07 ;
+      RECT 13.75 1.97 14.11 2 ;
+      RECT 13.75 2 14.11 2.23 ;
+      RECT 14.11 2 14.99 2.2 ;
+      RECT 14.51 1.55 14.77 1.81 ;
+      RECT 14.51 2.81 14.77 3.07 ;
+      RECT 14.99 1.55 15.25 2.2 ;
+      RECT 14.99 2.42 15.25 3.07 ;
+      RECT 15.47 1.55 15.73 2 ;
+      RECT 15.47 2 16.61 2.2 ;
+      RECT 15.47 2.42 18.64 2.62 ;
+      RECT 15.47 2.62 15.73 3.07 ;
+      RECT 15.95 1.55 16.21 1.58 ;
+      RECT 15.95 1.58 17.15 1.78 ;
+      RECT 15.95 1.78 16.21 1.81 ;
+      RECT 15.95 2.81 16.21 2.84 ;
+      RECT 15.95 2.84 17.15 3.04 ;
+      RECT 15.95 3.04 16.21 3.07 ;
+      RECT 16.61 1.97 16.97 2.23 ;
+      RECT 17.15 1.55 17.44 1.81 ;
+      RECT 17.15 2.81 17.44 3.07 ;
+      RECT 17.365 0.64 17.625 1.16 ;
+      RECT 17.365 1.16 19.625 1.26 ;
+      RECT 17.395 1.26 19.625 1.36 ;
+      RECT 17.62 2.39 17.88 2.42 ;
+      RECT 17.62 2.62 17.88 2.65 ;
+      RECT 17.875 3.78 19.87 3.88 ;
+      RECT 17.875 3.88 18.135 4.37 ;
+      RECT 17.905 3.68 19.9 3.78 ;
+      RECT 18.08 2.81 18.44 3.07 ;
+      RECT 18.64 2.39 18.9 2.65 ;
+      RECT 18.895 3.88 19.155 4.37 ;
+      RECT 19.1 2.81 19.46 3.07 ;
+      RECT 19.625 1.16 19.9 1.26 ;
+      RECT 19.625 1.26 19.915 2.1 ;
+      RECT 19.64 0.64 19.9 1.16 ;
+      RECT 19.64 2.1 19.9 3.68 ;
+      RECT 20.15 3.78 20.41 4.4 ;
+      RECT 20.18 3.68 20.41 3.78 ;
+      RECT 20.41 3.68 21.35 3.78 ;
+      RECT 20.41 3.78 21.305 3.88 ;
+      RECT 20.605 1.13 20.895 1.68 ;
+      RECT 20.605 2.1 20.895 2.65 ;
+      RECT 20.62 1.68 20.88 2.1 ;
+      RECT 21.06 2.94 21.35 3.68 ;
+      RECT 21.075 0.6 21.335 2.94 ;
+      RECT 21.515 1.13 21.805 1.81 ;
+      RECT 22.455 1.13 22.745 1.81 ;
+      RECT 22.91 2.52 23.2 3.36 ;
+      RECT 22.925 0.6 23.185 2.52 ;
+      RECT 22.925 3.36 23.185 3.78 ;
+      RECT 22.955 3.78 23.185 3.88 ;
+      RECT 23.185 3.68 23.865 3.88 ;
+      RECT 23.38 1.13 23.67 1.68 ;
+      RECT 23.38 2.1 23.67 2.65 ;
+      RECT 23.395 1.68 23.655 2.1 ;
+      RECT 23.865 3.68 24.095 3.78 ;
+      RECT 23.865 3.78 24.125 4.4 ;
+      RECT 24.36 2.1 24.65 2.94 ;
+      RECT 24.375 0.59 24.635 1.58 ;
+      RECT 24.375 1.58 25.37 1.78 ;
+      RECT 24.375 1.78 24.635 2.1 ;
+      RECT 24.375 2.94 24.635 4.43 ;
+      RECT 24.83 1.97 25.09 2 ;
+      RECT 24.83 2 25.81 2.2 ;
+      RECT 24.83 2.2 25.09 2.23 ;
+      RECT 25.37 1.55 25.63 1.81 ;
+      RECT 25.81 0.59 26.07 4.41 ;
+      RECT 26.25 3.36 26.54 3.91 ;
+      RECT 26.265 1.55 26.525 2.1 ;
+      RECT 26.295 2.1 26.495 3.36 ;
+      RECT 26.745 1.97 27.005 2 ;
+      RECT 26.745 2 27.255 2.1 ;
+      RECT 26.745 2.1 27.53 2.2 ;
+      RECT 26.745 2.2 27.005 2.23 ;
+      RECT 27.24 2.2 27.53 2.65 ;
+      RECT 27.255 1.97 27.515 2.1 ;
+      RECT 27.695 1.55 28.055 1.81 ;
+      RECT 28.235 0.59 28.495 2 ;
+      RECT 28.235 2 29.215 2.2 ;
+      RECT 28.235 2.2 28.495 4.41 ;
+      RECT 28.675 1.55 28.935 1.58 ;
+      RECT 28.675 1.58 29.655 1.78 ;
+      RECT 28.675 1.78 28.935 1.81 ;
+      RECT 29.215 1.97 29.475 2.23 ;
+      RECT 29.64 2.94 29.93 3.78 ;
+      RECT 29.655 0.59 29.915 2.94 ;
+      RECT 29.655 3.78 29.915 4.43 ;
     LAYER Metal2 ;
-      RECT 0.1 0.2 28.195 0.44 ;
+      RECT 0.1 0.2 30.595 0.44 ;
       RECT 0.1 0.44 0.125 2.08 ;
       RECT 0.1 2.08 0.835 2.12 ;
       RECT 0.1 2.12 0.125 4.18 ;
-      RECT 0.1 4.18 28.22 4.84 ;
+      RECT 0.1 4.18 30.62 4.84 ;
       RECT 0.58 0.74 0.835 0.94 ;
       RECT 0.58 1.58 0.835 1.78 ;
       RECT 0.58 2.42 10.55 2.5 ;
-      RECT 0.58 2.5 27.485 2.62 ;
-      RECT 0.79 3.26 27.53 3.46 ;
-      RECT 0.835 0.44 17.735 1.28 ;
+      RECT 0.58 2.5 29.885 2.62 ;
+      RECT 0.79 3.26 29.93 3.46 ;
+      RECT 0.835 0.44 20.135 1.28 ;
       RECT 0.835 1.28 10.585 1.36 ;
       RECT 0.835 1.36 10.55 2.42 ;
-      RECT 0.835 2.62 27.485 3.26 ;
-      RECT 0.835 3.46 27.485 4.18 ;
-      RECT 11.305 2.375 17.015 2.5 ;
-      RECT 11.35 1.28 16.97 2.375 ;
-      RECT 17.735 0.44 27.485 1.36 ;
-      RECT 17.77 1.36 27.485 2.08 ;
-      RECT 17.77 2.08 28.195 2.12 ;
-      RECT 17.77 2.12 27.485 2.5 ;
-      RECT 27.485 0.74 27.74 0.94 ;
-      RECT 27.485 1.58 27.74 1.78 ;
-      RECT 27.485 2.42 27.74 2.62 ;
-      RECT 28.195 0.2 28.22 4.18 ;
+      RECT 0.835 2.62 29.885 3.26 ;
+      RECT 0.835 3.46 29.885 4.18 ;
+      RECT 11.35 1.28 19.37 2.5 ;
+      RECT 20.135 0.44 29.885 1.36 ;
+      RECT 20.17 1.36 29.885 2.08 ;
+      RECT 20.17 2.08 30.595 2.12 ;
+      RECT 20.17 2.12 29.885 2.5 ;
+      RECT 29.885 0.74 30.14 0.94 ;
+      RECT 29.885 1.58 30.14 1.78 ;
+      RECT 29.885 2.42 30.14 2.62 ;
+      RECT 30.595 0.2 30.62 4.18 ;
   END
 END skald_san2_1
 

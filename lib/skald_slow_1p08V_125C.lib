@@ -975,8 +975,8 @@ library (skald_slow_1p08V_125C) {
     }
   }
   cell (skald_san2_1) {
-    area : 142.7328;
-    cell_leakage_power : 4356.823;
+    area : 154.8288;
+    cell_leakage_power : 4348.283;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -986,77 +986,77 @@ library (skald_slow_1p08V_125C) {
       voltage_name : VSS;
     }
     leakage_power () {
-      value : 4583.434;
+      value : 4554.382;
       when : "!A0&!A1&!B0&!B1&!Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 4731.642;
+      value : 4702.59;
       when : "!A0&!A1&!B0&B1&!Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 4243.18;
+      value : 4240.717;
       when : "!A0&!A1&!B0&B1&!Z0&Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 4179.773;
+      value : 4177.31;
       when : "!A0&!A1&!B0&B1&Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 4731.642;
+      value : 4702.59;
       when : "!A0&!A1&B0&!B1&!Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 4203.112;
+      value : 4209.014;
       when : "!A0&!A1&B0&!B1&Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 4756.795;
+      value : 4727.743;
       when : "!A0&A1&!B0&!B1&!Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 4452.149;
+      value : 4449.676;
       when : "!A0&A1&!B0&!B1&!Z0&Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 4372.013;
+      value : 4386.269;
       when : "!A0&A1&!B0&!B1&Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 4016.228;
+      value : 4013.766;
       when : "!A0&A1&!B0&B1&!Z0&Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 3936.092;
+      value : 3950.359;
       when : "!A0&A1&B0&!B1&Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 4756.795;
+      value : 4727.743;
       when : "A0&!A1&!B0&!B1&!Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 4420.44;
+      value : 4417.972;
       when : "A0&!A1&!B0&!B1&Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 3952.822;
+      value : 3950.348;
       when : "A0&!A1&!B0&B1&Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 4016.228;
+      value : 4013.766;
       when : "A0&!A1&B0&!B1&Z0&!Z1";
       related_pg_pin : VDD;
     }
@@ -1100,22 +1100,22 @@ library (skald_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0140258;
-      rise_capacitance : 0.0140819;
-      rise_capacitance_range (0.0129819, 0.0157714);
-      fall_capacitance : 0.0139698;
-      fall_capacitance_range (0.0126677, 0.0159565);
+      capacitance : 0.0146019;
+      rise_capacitance : 0.0146581;
+      rise_capacitance_range (0.0135231, 0.0164844);
+      fall_capacitance : 0.0145456;
+      fall_capacitance_range (0.0132088, 0.0166676);
       max_transition : 0.32;
     }
     pin (B1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0138592;
-      rise_capacitance : 0.0139352;
-      rise_capacitance_range (0.0129739, 0.0152313);
-      fall_capacitance : 0.0137832;
-      fall_capacitance_range (0.0126369, 0.0152261);
+      capacitance : 0.014385;
+      rise_capacitance : 0.0144615;
+      rise_capacitance_range (0.0135171, 0.0157367);
+      fall_capacitance : 0.0143086;
+      fall_capacitance_range (0.0131783, 0.0157296);
       max_transition : 0.32;
     }
     pin (Z0) {
@@ -1132,36 +1132,36 @@ library (skald_slow_1p08V_125C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.349339, 0.380577, 0.487768", \
-            "0.378804, 0.410041, 0.51723", \
-            "0.495587, 0.526819, 0.634012" \
+            "0.373501, 0.404336, 0.51176", \
+            "0.402963, 0.433799, 0.541222", \
+            "0.519756, 0.550586, 0.65801" \
           );
         }
         cell_fall (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.570508, 0.629002, 0.808727", \
-            "0.597701, 0.656196, 0.835921", \
-            "0.726701, 0.785194, 0.964916" \
+            "0.602125, 0.651927, 0.800932", \
+            "0.629353, 0.679156, 0.828165", \
+            "0.758435, 0.808236, 0.957253" \
           );
         }
         rise_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.048603, 0.081914, 0.225856", \
-            "0.048624, 0.081925, 0.225858", \
-            "0.048632, 0.081928, 0.225857" \
+            "0.05704, 0.090546, 0.232707", \
+            "0.057061, 0.090557, 0.23271", \
+            "0.057058, 0.090553, 0.232709" \
           );
         }
         fall_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.097475, 0.147343, 0.347365", \
-            "0.097488, 0.147349, 0.347367", \
-            "0.097487, 0.147348, 0.347367" \
+            "0.093215, 0.133925, 0.290143", \
+            "0.093219, 0.133927, 0.290146", \
+            "0.093197, 0.133918, 0.290143" \
           );
         }
       }
@@ -1173,36 +1173,36 @@ library (skald_slow_1p08V_125C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.362102, 0.393308, 0.500749", \
-            "0.391922, 0.423128, 0.530566", \
-            "0.509373, 0.540579, 0.648023" \
+            "0.385669, 0.417822, 0.526207", \
+            "0.415485, 0.447639, 0.556022", \
+            "0.532956, 0.565107, 0.673495" \
           );
         }
         cell_fall (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.610166, 0.670253, 0.855377", \
-            "0.637425, 0.697511, 0.88264", \
-            "0.766662, 0.826746, 1.011883" \
+            "0.640603, 0.6945, 0.850766", \
+            "0.667843, 0.721739, 0.878009", \
+            "0.796996, 0.850887, 1.007158" \
           );
         }
         rise_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.054292, 0.087944, 0.231016", \
-            "0.054315, 0.087961, 0.231019", \
-            "0.054316, 0.087968, 0.231017" \
+            "0.059972, 0.092875, 0.233039", \
+            "0.060001, 0.092883, 0.233042", \
+            "0.060006, 0.092894, 0.233041" \
           );
         }
         fall_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.090949, 0.145238, 0.350597", \
-            "0.090953, 0.145241, 0.350599", \
-            "0.090926, 0.145226, 0.350592" \
+            "0.101042, 0.143058, 0.298852", \
+            "0.101045, 0.143063, 0.298853", \
+            "0.101017, 0.143048, 0.298849" \
           );
         }
       }
@@ -1214,36 +1214,36 @@ library (skald_slow_1p08V_125C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.357543, 0.388791, 0.496", \
-            "0.387898, 0.419143, 0.526348", \
-            "0.517458, 0.548691, 0.655877" \
+            "0.38171, 0.412557, 0.52005", \
+            "0.412053, 0.442897, 0.550378", \
+            "0.541681, 0.572507, 0.679929" \
           );
         }
         cell_fall (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.569077, 0.627583, 0.807324", \
-            "0.597104, 0.655607, 0.835347", \
-            "0.759877, 0.818383, 0.99812" \
+            "0.600236, 0.650059, 0.79909", \
+            "0.628361, 0.678179, 0.827213", \
+            "0.791438, 0.841251, 0.990289" \
           );
         }
         rise_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.0486, 0.08191, 0.225856", \
-            "0.048627, 0.081925, 0.225858", \
-            "0.04864, 0.081937, 0.225858" \
+            "0.057045, 0.090554, 0.23272", \
+            "0.057068, 0.090565, 0.23272", \
+            "0.057103, 0.090586, 0.232732" \
           );
         }
         fall_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.097471, 0.147344, 0.347368", \
-            "0.097486, 0.147351, 0.34737", \
-            "0.097498, 0.147364, 0.347379" \
+            "0.093201, 0.133922, 0.290149", \
+            "0.093209, 0.133932, 0.290152", \
+            "0.093203, 0.133933, 0.290163" \
           );
         }
       }
@@ -1255,36 +1255,36 @@ library (skald_slow_1p08V_125C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.362701, 0.394109, 0.501168", \
-            "0.392801, 0.424203, 0.531253", \
-            "0.522464, 0.553853, 0.660904" \
+            "0.387029, 0.417972, 0.525323", \
+            "0.417122, 0.448062, 0.555404", \
+            "0.546848, 0.577776, 0.6851" \
           );
         }
         cell_fall (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.578661, 0.637189, 0.817111", \
-            "0.606267, 0.664795, 0.844716", \
-            "0.768992, 0.827519, 1.007428" \
+            "0.610609, 0.660428, 0.809549", \
+            "0.6383, 0.688118, 0.837245", \
+            "0.801226, 0.851039, 1.000167" \
           );
         }
         rise_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.04859, 0.081748, 0.225479", \
-            "0.048612, 0.081762, 0.225482", \
-            "0.048648, 0.081785, 0.225498" \
+            "0.057025, 0.090384, 0.232322", \
+            "0.057048, 0.090395, 0.232327", \
+            "0.05708, 0.090423, 0.232343" \
           );
         }
         fall_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.097466, 0.147322, 0.347327", \
-            "0.097476, 0.147333, 0.347331", \
-            "0.097493, 0.147341, 0.347334" \
+            "0.093179, 0.133888, 0.290091", \
+            "0.093186, 0.133901, 0.290099", \
+            "0.093175, 0.133897, 0.290103" \
           );
         }
       }
@@ -1303,36 +1303,36 @@ library (skald_slow_1p08V_125C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.349437, 0.380624, 0.487789", \
-            "0.378902, 0.410088, 0.517251", \
-            "0.495684, 0.526865, 0.634031" \
+            "0.37357, 0.40437, 0.511771", \
+            "0.403033, 0.433833, 0.541233", \
+            "0.519825, 0.550619, 0.65802" \
           );
         }
         cell_fall (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.567765, 0.626087, 0.805597", \
-            "0.594958, 0.653279, 0.832789", \
-            "0.723947, 0.782268, 0.961775" \
+            "0.599371, 0.649034, 0.797833", \
+            "0.626598, 0.676261, 0.825064", \
+            "0.755671, 0.805332, 0.954143" \
           );
         }
         rise_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.048479, 0.081806, 0.225841", \
-            "0.048498, 0.081817, 0.225844", \
-            "0.04851, 0.081819, 0.225842" \
+            "0.056934, 0.090454, 0.232689", \
+            "0.056956, 0.090465, 0.232692", \
+            "0.056953, 0.090463, 0.232691" \
           );
         }
         fall_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.096931, 0.146836, 0.34708", \
-            "0.096943, 0.146844, 0.347083", \
-            "0.096945, 0.146845, 0.347083" \
+            "0.092775, 0.133507, 0.289855", \
+            "0.092779, 0.133516, 0.289858", \
+            "0.092762, 0.133503, 0.289857" \
           );
         }
       }
@@ -1344,36 +1344,36 @@ library (skald_slow_1p08V_125C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.357659, 0.388855, 0.496038", \
-            "0.388011, 0.419205, 0.526383", \
-            "0.517561, 0.548743, 0.655902" \
+            "0.3818, 0.41261, 0.520081", \
+            "0.41214, 0.442948, 0.550407", \
+            "0.541756, 0.572546, 0.679946" \
           );
         }
         cell_fall (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.566362, 0.624696, 0.804223", \
-            "0.59438, 0.652712, 0.832237", \
-            "0.757141, 0.815474, 0.994997" \
+            "0.597528, 0.647213, 0.796039", \
+            "0.625641, 0.675322, 0.824151", \
+            "0.788697, 0.838372, 0.987205" \
           );
         }
         rise_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.048476, 0.081802, 0.225842", \
-            "0.048505, 0.081815, 0.225844", \
-            "0.048518, 0.081828, 0.225844" \
+            "0.056941, 0.090463, 0.232704", \
+            "0.056962, 0.090475, 0.232703", \
+            "0.056997, 0.090496, 0.232715" \
           );
         }
         fall_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.09693, 0.146838, 0.347085", \
-            "0.096943, 0.146845, 0.347085", \
-            "0.096952, 0.14686, 0.347095" \
+            "0.092763, 0.133506, 0.289862", \
+            "0.092775, 0.133511, 0.289863", \
+            "0.092766, 0.133516, 0.289874" \
           );
         }
       }

@@ -975,8 +975,8 @@ library (skald_typ_1p20V_25C) {
     }
   }
   cell (skald_san2_1) {
-    area : 142.7328;
-    cell_leakage_power : 930.1841;
+    area : 154.8288;
+    cell_leakage_power : 960.1162;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -986,77 +986,77 @@ library (skald_typ_1p20V_25C) {
       voltage_name : VSS;
     }
     leakage_power () {
-      value : 1049.255;
+      value : 1096.772;
       when : "!A0&!A1&!B0&!B1&!Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1015.829;
+      value : 1063.346;
       when : "!A0&!A1&!B0&B1&!Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 932.4324;
+      value : 946.9152;
       when : "!A0&!A1&!B0&B1&!Z0&Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 945.294;
+      value : 959.7768;
       when : "!A0&!A1&!B0&B1&Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1015.829;
+      value : 1063.346;
       when : "!A0&!A1&B0&!B1&!Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 925.551;
+      value : 953.346;
       when : "!A0&!A1&B0&!B1&Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1020.529;
+      value : 1068.048;
       when : "!A0&A1&!B0&!B1&!Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 894.4416;
+      value : 908.9244;
       when : "!A0&A1&!B0&!B1&!Z0&Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 880.6788;
+      value : 921.786;
       when : "!A0&A1&!B0&!B1&Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 838.1052;
+      value : 852.588;
       when : "!A0&A1&!B0&B1&!Z0&Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 824.3424;
+      value : 865.4508;
       when : "!A0&A1&B0&!B1&Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1020.529;
+      value : 1068.048;
       when : "A0&!A1&!B0&!B1&!Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 900.8724;
+      value : 915.3552;
       when : "A0&!A1&!B0&!B1&Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 850.968;
+      value : 865.4508;
       when : "A0&!A1&!B0&B1&Z0&!Z1";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 838.1052;
+      value : 852.588;
       when : "A0&!A1&B0&!B1&Z0&!Z1";
       related_pg_pin : VDD;
     }
@@ -1100,22 +1100,22 @@ library (skald_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0143254;
-      rise_capacitance : 0.0143879;
-      rise_capacitance_range (0.0132391, 0.0161148);
-      fall_capacitance : 0.0142629;
-      fall_capacitance_range (0.012893, 0.0163169);
+      capacitance : 0.0149014;
+      rise_capacitance : 0.0149641;
+      rise_capacitance_range (0.0137802, 0.0168277);
+      fall_capacitance : 0.0148387;
+      fall_capacitance_range (0.0134341, 0.0170281);
       max_transition : 0.32;
     }
     pin (B1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0141591;
-      rise_capacitance : 0.0142419;
-      rise_capacitance_range (0.0132329, 0.0155831);
-      fall_capacitance : 0.0140764;
-      fall_capacitance_range (0.0128626, 0.0155867);
+      capacitance : 0.0146849;
+      rise_capacitance : 0.0147681;
+      rise_capacitance_range (0.0137763, 0.0160884);
+      fall_capacitance : 0.0146018;
+      fall_capacitance_range (0.0134041, 0.0160902);
       max_transition : 0.32;
     }
     pin (Z0) {
@@ -1132,36 +1132,36 @@ library (skald_typ_1p20V_25C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.217585, 0.237566, 0.306036", \
-            "0.247368, 0.267348, 0.335816", \
-            "0.343639, 0.363614, 0.432085" \
+            "0.232372, 0.251992, 0.320341", \
+            "0.262154, 0.281775, 0.350122", \
+            "0.358437, 0.378053, 0.4464" \
           );
         }
         cell_fall (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.36237, 0.398884, 0.509189", \
-            "0.391034, 0.427549, 0.537854", \
-            "0.507982, 0.544496, 0.654797" \
+            "0.380304, 0.411081, 0.502014", \
+            "0.408981, 0.439758, 0.530692", \
+            "0.52596, 0.556735, 0.647669" \
           );
         }
         rise_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.030729, 0.052309, 0.145485", \
-            "0.030764, 0.052332, 0.145488", \
-            "0.030777, 0.052338, 0.145489" \
+            "0.036218, 0.057792, 0.149308", \
+            "0.036259, 0.057808, 0.149313", \
+            "0.036251, 0.057812, 0.149311" \
           );
         }
         fall_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.060393, 0.091322, 0.212666", \
-            "0.060407, 0.091335, 0.212669", \
-            "0.060417, 0.091335, 0.212671" \
+            "0.057652, 0.082555, 0.176543", \
+            "0.057669, 0.08257, 0.17655", \
+            "0.057655, 0.082567, 0.176549" \
           );
         }
       }
@@ -1173,36 +1173,36 @@ library (skald_typ_1p20V_25C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.225152, 0.24504, 0.31364", \
-            "0.25527, 0.275158, 0.343757", \
-            "0.351853, 0.371743, 0.440346" \
+            "0.239167, 0.259579, 0.328536", \
+            "0.269286, 0.289699, 0.358653", \
+            "0.365891, 0.386301, 0.45526" \
           );
         }
         cell_fall (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.385333, 0.422522, 0.535915", \
-            "0.414079, 0.451269, 0.564663", \
-            "0.530941, 0.568129, 0.681524" \
+            "0.403934, 0.437212, 0.532819", \
+            "0.432663, 0.465941, 0.56155", \
+            "0.549473, 0.582747, 0.678353" \
           );
         }
         rise_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.034731, 0.056595, 0.149342", \
-            "0.034776, 0.056612, 0.149347", \
-            "0.034781, 0.056618, 0.149346" \
+            "0.037939, 0.059191, 0.149564", \
+            "0.037985, 0.059207, 0.149569", \
+            "0.037977, 0.059222, 0.149569" \
           );
         }
         fall_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.056105, 0.089518, 0.214528", \
-            "0.056109, 0.089533, 0.214529", \
-            "0.056116, 0.089521, 0.21453" \
+            "0.062266, 0.088152, 0.182312", \
+            "0.062284, 0.088169, 0.182319", \
+            "0.062272, 0.08816, 0.182314" \
           );
         }
       }
@@ -1214,36 +1214,36 @@ library (skald_typ_1p20V_25C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.22337, 0.243358, 0.311842", \
-            "0.257119, 0.277102, 0.345578", \
-            "0.367543, 0.387516, 0.455981" \
+            "0.238178, 0.257806, 0.326206", \
+            "0.271926, 0.29155, 0.359931", \
+            "0.382378, 0.401989, 0.470331" \
           );
         }
         cell_fall (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.361471, 0.397994, 0.508311", \
-            "0.396795, 0.433316, 0.543631", \
-            "0.549562, 0.586093, 0.696437" \
+            "0.379115, 0.409907, 0.500859", \
+            "0.414515, 0.445304, 0.536256", \
+            "0.567487, 0.598289, 0.689278" \
           );
         }
         rise_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.030725, 0.052306, 0.145486", \
-            "0.030755, 0.052329, 0.145491", \
-            "0.03078, 0.052332, 0.145483" \
+            "0.036231, 0.057805, 0.149324", \
+            "0.036276, 0.057827, 0.149328", \
+            "0.0363, 0.057845, 0.149334" \
           );
         }
         fall_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.06039, 0.091322, 0.212669", \
-            "0.060404, 0.091338, 0.212671", \
-            "0.060431, 0.091372, 0.212731" \
+            "0.05764, 0.082554, 0.17655", \
+            "0.057667, 0.082566, 0.176553", \
+            "0.057673, 0.082614, 0.176635" \
           );
         }
       }
@@ -1255,36 +1255,36 @@ library (skald_typ_1p20V_25C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.226149, 0.246235, 0.314649", \
-            "0.259845, 0.279925, 0.348328", \
-            "0.370238, 0.390312, 0.458727" \
+            "0.241044, 0.260732, 0.329066", \
+            "0.274739, 0.294423, 0.362743", \
+            "0.385184, 0.404864, 0.473179" \
           );
         }
         cell_fall (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.367372, 0.403908, 0.514324", \
-            "0.402562, 0.439099, 0.549514", \
-            "0.555237, 0.591781, 0.702205" \
+            "0.385505, 0.416292, 0.507286", \
+            "0.420759, 0.451546, 0.542544", \
+            "0.573544, 0.604339, 0.695346" \
           );
         }
         rise_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.030685, 0.052201, 0.145295", \
-            "0.030725, 0.052227, 0.145297", \
-            "0.030769, 0.05226, 0.145322" \
+            "0.036184, 0.057692, 0.149112", \
+            "0.036205, 0.057707, 0.149119", \
+            "0.03626, 0.057748, 0.14914" \
           );
         }
         fall_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.060385, 0.091305, 0.212639", \
-            "0.060402, 0.091324, 0.212644", \
-            "0.060427, 0.09135, 0.212679" \
+            "0.057628, 0.082529, 0.176505", \
+            "0.057653, 0.082546, 0.176516", \
+            "0.057662, 0.082574, 0.176548" \
           );
         }
       }
@@ -1303,36 +1303,36 @@ library (skald_typ_1p20V_25C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.217665, 0.237611, 0.306061", \
-            "0.247449, 0.267393, 0.33584", \
-            "0.343717, 0.363657, 0.432108" \
+            "0.232431, 0.252026, 0.320358", \
+            "0.262213, 0.281809, 0.350138", \
+            "0.358495, 0.378085, 0.446416" \
           );
         }
         cell_fall (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.360766, 0.39718, 0.507342", \
-            "0.389428, 0.425841, 0.536004", \
-            "0.506373, 0.542786, 0.652944" \
+            "0.378702, 0.409399, 0.500203", \
+            "0.407376, 0.438072, 0.528878", \
+            "0.524351, 0.555047, 0.645852" \
           );
         }
         rise_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.030642, 0.052233, 0.145473", \
-            "0.030675, 0.052257, 0.145476", \
-            "0.030688, 0.052262, 0.145476" \
+            "0.036142, 0.057727, 0.149294", \
+            "0.036183, 0.057742, 0.149299", \
+            "0.036174, 0.057748, 0.149296" \
           );
         }
         fall_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.060075, 0.091012, 0.212471", \
-            "0.060098, 0.091026, 0.212475", \
-            "0.060095, 0.091021, 0.212476" \
+            "0.057392, 0.082302, 0.176353", \
+            "0.057405, 0.08232, 0.176361", \
+            "0.057402, 0.082313, 0.176359" \
           );
         }
       }
@@ -1344,36 +1344,36 @@ library (skald_typ_1p20V_25C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.223461, 0.243413, 0.311877", \
-            "0.257207, 0.277155, 0.345611", \
-            "0.367624, 0.387561, 0.456006" \
+            "0.238248, 0.257851, 0.326234", \
+            "0.271993, 0.291593, 0.359956", \
+            "0.382437, 0.402023, 0.470348" \
           );
         }
         cell_fall (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.359884, 0.396307, 0.506482", \
-            "0.395202, 0.431621, 0.541794", \
-            "0.547962, 0.584392, 0.694595" \
+            "0.377541, 0.408253, 0.499079", \
+            "0.412931, 0.443639, 0.534465", \
+            "0.565891, 0.596614, 0.687477" \
           );
         }
         rise_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.030638, 0.05223, 0.145474", \
-            "0.030668, 0.052254, 0.145479", \
-            "0.030689, 0.052256, 0.14547" \
+            "0.036156, 0.057741, 0.14931", \
+            "0.036201, 0.057762, 0.149315", \
+            "0.036223, 0.057782, 0.14932" \
           );
         }
         fall_transition (skald_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.060075, 0.091014, 0.212475", \
-            "0.060093, 0.091026, 0.212477", \
-            "0.060117, 0.091068, 0.212538" \
+            "0.057383, 0.082303, 0.176362", \
+            "0.057404, 0.082317, 0.176366", \
+            "0.05742, 0.082365, 0.176448" \
           );
         }
       }

@@ -242,8 +242,13 @@ def resim_text(r: dict) -> str:
 
 # ----------------------------------------------------------------- the flow
 
-def characterize(netlist, cell, logic, out_dir, workers, corners) -> dict[str, dict]:
-    ch = Characterizer(netlist, cell, logic, SLEWS, LOADS_FF, out_dir=out_dir, workers=workers,
+def characterize(netlist, cell, logic, out_dir, workers, corners, middle_only: bool = False) -> dict[str, dict]:
+    """Characterize a netlist at the views' table points; with middle_only at the
+    middle point alone (the point the schematic-versus-extracted report compares)."""
+    slews, loads = SLEWS, LOADS_FF
+    if middle_only:
+        slews, loads = [SLEWS[len(SLEWS) // 2]], [LOADS_FF[len(LOADS_FF) // 2]]
+    ch = Characterizer(netlist, cell, logic, slews, loads, out_dir=out_dir, workers=workers,
                        driver=reference_driver())
     paths = ch.run([CORNERS[c] for c in corners])
     return {c: json.loads(p.read_text()) for c, p in paths.items()}
@@ -430,7 +435,10 @@ def main(argv=None) -> int:
             ok = ok and r["ok"]
         times[f"{cell} stimulus checks"] = time.monotonic() - t0
         t0 = time.monotonic()
-        sch = characterize(cdir / f"{cell}.spice", cell, logic, out / "char", a.workers, corners)
+        # the schematic at the middle table point only: that is the point the report
+        # sets beside the extracted figure
+        sch = characterize(cdir / f"{cell}.spice", cell, logic, out / "char", a.workers, corners,
+                           middle_only=True)
         ext = {c: json.loads((views / "char" / cell / f"{c}.json").read_text()) for c in corners}
         times[f"{cell} schematic characterization"] = time.monotonic() - t0
         results[cell] = {"stimulus": stim, "sch": sch, "ext": ext}

@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from skald import cells as D
+from skald.dual import cell_logic
 from skald.stick import StickError, parse
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,8 +34,9 @@ def test_library_reads_and_agrees():
     for c in lib:
         assert c.ports[-2:] == ["VDD", "VSS"]
         if c.cls == "logic":
-            lg = c.logic()
-            assert list(lg.inputs) == c.inputs and lg.output == c.outputs[0]
+            lg = cell_logic(c)
+            assert list(lg.inputs) == c.inputs
+            assert (list(lg.outputs) if c.dual is not None else [lg.output]) == c.outputs
 
 
 @pytest.mark.parametrize("fname,line,text", list(_cases()))

@@ -278,7 +278,9 @@ def test_block_plan_with_a_dual_cell():
     """The routed block's netlist takes a dual-rail cell like any logic cell, and no tie
     drives one of its rails."""
     from skald import block
-    defs = [D.load(dual_definition())] + D.library()      # the dual cell first
+    lib = D.library()
+    defs = [c for c in lib if c.name == "skald_san2_1"] or [D.load(dual_definition())]
+    defs += [c for c in lib if c.dual is None]
     insts, ins, outs = block.plan(defs)
     san2 = [conn for cell, _, conn in insts if cell == "skald_san2_1"]
     assert len(san2) == block.COPIES
@@ -291,7 +293,7 @@ def test_block_plan_with_a_dual_cell():
     def sinks(plan_insts):
         tied = {f"n_{n}" for cell, n, _ in plan_insts if cls[cell] == "tie"}
         return {(cell, p) for cell, _, conn in plan_insts for p, net in conn.items() if net in tied}
-    assert sinks(insts) == sinks(block.plan(D.library())[0]) and sinks(insts)
+    assert sinks(insts) == sinks(block.plan([c for c in lib if c.dual is None])[0]) and sinks(insts)
 
 
 RAW = """Title: t

@@ -278,7 +278,7 @@ def test_resim_one_arc(san2, tmp_path):
     assert not r["ok"] and not r["figures"][0]["ok"], r
 
 
-def test_kit_comparison_rows_of_a_dual_cell(tmp_path):
+def test_kit_comparison_rows_of_a_dual_cell(tmp_path, monkeypatch):
     """skald.compare sets each arc of the dual-rail cell (input rail -> output rail)
     beside the kit arc of the pins its rails map onto (kit_pins: A0, A1 -> A, ...),
     each row with the figure of its own arc.  Our figures here are made up (one
@@ -323,8 +323,11 @@ def test_kit_comparison_rows_of_a_dual_cell(tmp_path):
     klib = liberty.read_liberty(klib_path)
     inv = C.reference_inverter(D.library())
     plan = C.Plan([cd, inv], inv, [cd], {cd.kit: C.kit_logic(klib, cd)}, ["typ"], kit_sp,
-                  {"typ": klib}, {"typ": klib_path})
+                  {"typ": klib}, {"typ": klib_path}, kit_file(*C.KIT_LEF))
     fo4 = {"typ": {w: {"rise_ps": 20.0, "fall_ps": 20.0, "fo4_ps": 20.0} for w in ("ours", "kit")}}
+    # the transistor density has its own tests (tests/test_density.py, test_compare.py);
+    # these made-up views hold no netlists to count
+    monkeypatch.setattr(C, "density_figures", lambda views, p: {})
     got = C.assemble(views, plan, {cd.kit: {"typ": kjson}}, fo4)
     rows = got["cells"][0]["corners"]["typ"]["arcs"]
     assert [r["arc"] for r in rows] == [f"{p}->{o} {d}" for o in ("Z0", "Z1") for p in ("A0", "A1", "B0", "B1")

@@ -235,12 +235,14 @@ SAN2_LEFT = [
     ("P0L", "C00", "VSS", "n", "0.42"), ("P0L", "C01", "VSS", "n", "0.42"),
     ("m1", "VSS", "VDD", "p", "0.5"), ("P1L", "VSS", "m1", "p", "0.5"),
     ("P1L", "VSS", "VSS", "n", "0.42"), ("P1L", "VSS", "VSS", "n", "0.42"),
-    ("Z0", "P0L", "VDD", "p", "1.12"), ("Z0", "P0R", "VDD", "p", "1.12"),
-    ("nz0", "P0R", "VSS", "n", "0.74"), ("Z0", "P0L", "nz0", "n", "0.74"),
+    ("Z0", "P0L", "VDD", "p", "0.56"), ("Z0", "P0R", "VDD", "p", "0.56"),
+    ("Z0", "P0L", "VDD", "p", "0.56"), ("Z0", "P0R", "VDD", "p", "0.56"),
+    ("Z0", "P0L", "nz0a", "n", "0.5"), ("nz0a", "P0R", "VSS", "n", "0.5"),
+    ("nz0b", "P0L", "VSS", "n", "0.5"), ("Z0", "P0R", "nz0b", "n", "0.5"),
 ]
 SAN2_RENAME = {"A0": "A1", "B0": "B1", "B1": "B0", "C00": "C11", "C01": "C10", "x00": "x11",
                "x01": "x10", "p00": "p11", "n00": "n11", "p01": "p10", "n01": "n10", "P0L": "P1R",
-               "P1L": "P0R", "P0R": "P1L", "Z0": "Z1", "nz0": "nz1"}
+               "P1L": "P0R", "P0R": "P1L", "Z0": "Z1", "nz0a": "nz1a", "nz0b": "nz1b"}
 # the right half's programming: G1' = C11, G2' = VSS, G3' = VSS, G4' = C10
 SAN2_RIGHT_NOR = [
     ("m1r", "C11", "VDD", "p", "0.5"), ("P1R", "VSS", "m1r", "p", "0.5"),
@@ -263,10 +265,10 @@ def _san2_devices(lib):
 
 def test_san2_schematic_is_the_specified_mirror(lib):
     devs = _san2_devices(lib)
-    assert len(devs) == 56
+    assert len(devs) == 64
     right = [tuple(SAN2_RENAME.get(n, n) for n in x[:3]) + x[3:] for x in SAN2_LEFT
              if x[0] not in ("m0", "m1", "P0L", "P1L")] + SAN2_RIGHT_NOR
-    assert len(SAN2_LEFT) == len(right) == 28
+    assert len(SAN2_LEFT) == len(right) == 32
     assert sorted(devs) == sorted(SAN2_LEFT + right)
 
 

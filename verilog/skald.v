@@ -204,12 +204,12 @@ module skald_san2_1 (A0, A1, B0, B1, Z0, Z1
   buf (Z1, IZ1);
   specify
     // delays: cell_rise/cell_fall at the middle table point (index_1[n/2], index_2[n/2]), ns
-    (A0 => Z0) = (0.267, 0.428);
-    (A1 => Z0) = (0.275, 0.451);
-    (B0 => Z0) = (0.277, 0.433);
-    (B1 => Z0) = (0.280, 0.439);
-    (A1 => Z1) = (0.267, 0.426);
-    (B1 => Z1) = (0.277, 0.432);
+    (A0 => Z0) = (0.282, 0.440);
+    (A1 => Z0) = (0.290, 0.466);
+    (B0 => Z0) = (0.292, 0.445);
+    (B1 => Z0) = (0.294, 0.452);
+    (A1 => Z1) = (0.282, 0.438);
+    (B1 => Z1) = (0.292, 0.444);
   endspecify
 endmodule
 `endcelldefine
