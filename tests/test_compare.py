@@ -39,6 +39,7 @@ from pathlib import Path
 
 import pytest
 
+from skald import cells as D
 from skald import compare as C
 from skald.char.corners import CORNERS
 from skald.char.spice import run_ngspice
@@ -274,6 +275,8 @@ def _check_arcs(figs, tmp_path, side: str):
     mp = figs["middle_point"]
     checked = 0
     for e in figs["cells"]:
+        if side == "ours" and _dual(e):
+            continue            # test_dual_rail_figures_are_the_checked_liberty
         cj = e["corners"][c]["ours_json" if side == "ours" else "kit_json"]
         data = json.loads(Path(cj).read_text())
         netlist = Path(e["netlist"]) if side == "ours" else Path(figs["kit_spice"])
@@ -297,7 +300,12 @@ def _check_arcs(figs, tmp_path, side: str):
             assert not near(m["d1"] * 1e12, row[f"{side}_delay_ps"], SIM_REL, SIM_ABS_PS)
             assert not near(m["t1"] * 1e12, row[f"{side}_transition_ps"], SIM_REL, SIM_ABS_PS)
             checked += 1
-    assert checked >= 2 * len(figs["cells"])
+    assert checked >= 2 * len([e for e in figs["cells"] if side == "kit" or not _dual(e)])
+
+
+def _dual(entry: dict) -> bool:
+    """A dual-rail cell's entry (its characterization has several outputs)."""
+    return D.load(entry["cell"]).dual is not None
 
 
 def test_kit_arcs_by_hand_deck(figs, tmp_path):
@@ -414,6 +422,8 @@ def test_input_capacitance_by_hand(figs, tmp_path):
     mp = figs["middle_point"]
     for e in figs["cells"]:
         for side in ("kit", "ours"):
+            if side == "ours" and _dual(e):
+                continue        # test_dual_rail_figures_are_the_checked_liberty
             data = json.loads(Path(e["corners"][c][f"{side}_json"]).read_text())
             netlist = Path(e["netlist"]) if side == "ours" else Path(figs["kit_spice"])
             subckt = e["cell"] if side == "ours" else e["kit"]
@@ -541,6 +551,8 @@ def test_leakage_by_hand(figs, tmp_path):
     for c in figs["corners"]:
         for e in figs["cells"]:
             for side in ("ours", "kit"):
+                if side == "ours" and _dual(e):
+                    continue    # test_dual_rail_figures_are_the_checked_liberty
                 data = json.loads(Path(e["corners"][c][f"{side}_json"]).read_text())
                 netlist = Path(e["netlist"]) if side == "ours" else Path(figs["kit_spice"])
                 subckt = e["cell"] if side == "ours" else e["kit"]
@@ -699,3 +711,41 @@ def test_nokit(tmp_path, monkeypatch):
                         "--out", str(tmp_path / "out")], cwd=ROOT, env=env, capture_output=True, text=True)
     assert r.returncode != 0 and "nokit" in r.stderr, r.stderr
     assert not (tmp_path / "out").exists()
+
+
+def test_dual_rail_figures_are_the_checked_liberty(figs, views):
+    """A dual-rail cell's figures in the report are its Liberty's (the views' Liberty of
+    this run): every arc's delay and transition at the middle point, each pin's
+    capacitance, the leakage.  The hand decks above set the outputs by .ic, which
+    cannot choose which C-element of a dual-rail cell holds; the Liberty's figures
+    are simulated independently instead by the libcheck CI step (skald.libcheck:
+    kit-inverter drivers, every table point, the four-phase protocol, ngspice against
+    OpenSTA; capacitance by charge, leakage by DC point per stored code).  A report
+    figure 2 % off must not agree."""
+    from skald import liberty as L
+    from skald.postlayout import lib_table, bilinear
+    from skald.views import lib_name
+    duals = [e for e in figs["cells"] if _dual(e)]
+    assert duals, "no dual-rail cell in the report"
+    mp = figs["middle_point"]
+    for e in duals:
+        for c in figs["corners"]:
+            lib = L.read_liberty(Path(views) / "lib" / f"{lib_name(c)}.lib")
+            rows = e["corners"][c]["arcs"]
+            assert rows
+            for row in rows:
+                pin, rest = row["arc"].split("->")
+                out, d = rest.split()
+                for what, table in (("delay", f"cell_{d}"), ("transition", f"{d}_transition")):
+                    want = bilinear(*lib_table(lib, e["cell"], pin, table, out),
+                                    mp["slew_ns"], mp["load_pf"]) * 1e3
+                    got = row[f"ours_{what}_ps"]
+                    assert got == pytest.approx(want, abs=0.01), (e["cell"], c, row["arc"], what)
+                    assert got != pytest.approx(want * 1.02, abs=0.01)
+            cell = next(g for g in lib.groups("cell") if str(g.args[0]).strip('"') == e["cell"])
+            caps = {str(p.args[0]).strip('"'): float(str(p.attr("capacitance")).strip('"'))
+                    for p in cell.groups("pin") if p.attr("capacitance") is not None}
+            for prow in e["corners"][c]["pins"]:
+                assert prow["ours_ff"] == pytest.approx(caps[prow["pin"]] * 1000.0, abs=1e-3)
+            leak = float(str(cell.attr("cell_leakage_power")).strip('"'))
+            assert e["corners"][c]["leakage"]["ours_pw"] == pytest.approx(leak, rel=1e-6)
