@@ -618,6 +618,11 @@ STEPS = [
     Step("kit", "kit and tools present", s_kit),
     Step("views", "build every cell and view from source (layout, CDL, LEF, PEX, Liberty, Verilog)",
          s_views, ("kit",)),
+    # the two longest steps first after the views, so that the short ones fill the
+    # other worker around them (the order runs the steps, not their results)
+    Step("libcheck", "independent check of every Liberty entry: kit-inverter drivers, table loads, "
+         "ngspice vs OpenSTA; damaged Liberty copies caught", s_libcheck, ("views",)),
+    Step("unit", "unit tests (pytest tests/)", s_unit, ("views",)),
     Step("drc", "kit DRC --no_density on each cell", s_drc_cells, ("views",)),
     Step("drc-array", "kit DRC on the abutment array", s_drc_array, ("views",)),
     Step("lvs", "kit LVS against the Hdl21 schematic", s_lvs, ("drc-array",)),
@@ -629,8 +634,6 @@ STEPS = [
          s_postlayout, ("views",)),
     Step("consistency", "committed LEF/Liberty/Verilog vs regenerated; one arc re-simulated",
          s_consistency, ("views",)),
-    Step("libcheck", "independent check of every Liberty entry: kit-inverter drivers, table loads, "
-         "ngspice vs OpenSTA; damaged Liberty copies caught", s_libcheck, ("views",)),
     Step("sta", "OpenSTA reads the Liberty and reports a path", s_sta, ("kit",)),
     Step("flow", "OpenROAD block of our cells; merged GDS DRC and LVS", s_flow, ("views",)),
     Step("xor", "no cell equals a kit cell (XOR Activ/GatPoly/Metal1)", s_xor, ("views",)),
@@ -646,7 +649,6 @@ STEPS = [
     Step("hdl", "Hdl21 schematics match their snapshot", s_netlist_snapshot, ()),
     Step("compare", "each cell beside its nearest kit cell; FO4 of our inverter and the kit's, this run",
          s_compare, ("views",)),
-    Step("unit", "unit tests (pytest tests/)", s_unit, ("views",)),
 ]
 
 

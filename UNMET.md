@@ -8,4 +8,3 @@ release is cut while a row stands here.
 | skald_c2_1 input A as a load under a fast edge: its Liberty capacitance against the charge it draws during the edge | within 3 % | 14 % high: two A pins load a 20 ps edge (kit driver, skald_inv_1 falling) like 8.1 fF, their Liberty figures sum to 9.2 fF (42.0 ps against 44.3 ps with an ideal 9.2 fF), typ | 2026-12-16 |
 | skald_inv_4 input as a load: the slew its driver makes at the pin against the one Liberty capacitance | within 3 % of OpenSTA's | 79 to 102 ps under a kit inv_2 (8 fF), for the cell's own output loads of 32 to 2 fF, where OpenSTA sees one 89.6 ps (the input's Miller charge grows as its output speeds up), slow | 2026-12-16 |
 | the characterizer's input edge at the fastest table slew (0.02 ns): a kit inverter edge within 15 % of it | within 15 % | the fan-out-4-fed kit inverter's fastest edges are 22 ps (rise) and 26 ps (fall) at typ, 35 and 40 ps at slow: compressed up to 2.0 times to 20 ps | 2026-12-16 |
-| skald_san2_1 (not yet in the library; schematic netlist, typ, 2x2 tables): one B0->Z0 rise table for both codes that make that arc, A=0 (C00, NOR P0L, the NAND's VSS-end NMOS: its middle node nz0 still hangs on Z0) and A=1 (C10, NOR P0R, the Z0-end NMOS), against the independent check of every sensitisation | transition within 0.94-1.2 of the table | 0.847 at 2 fF (A=1: 22.4 ps, table from A=0: 26.4 ps; delays 154.7 / 158.6 ps, within), both slews | 2026-12-16 |

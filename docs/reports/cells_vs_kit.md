@@ -1,6 +1,6 @@
 # Skald cells beside their nearest kit cells
 
-(One run of `python3 -m skald.views` and `python3 -m skald.compare` on 2026-12-16, as `make report` runs them, with 2 workers; copied from its output folder.)
+(One run of `make test` on 2026-12-16/17, copied from build/ci/compare; `make report` writes it again.)
 
 Our figures are skald.char's results on the Magic-extracted netlist (C mode) that skald.views built. Each kit cell's spice netlist (sg13g2_stdcell.spice) is characterized in this run by the same characterizer, same table indices, same decks (input edges shaped as the kit inverter's output, delay 50 %-50 %, transition 20-80 %, load an ideal capacitor), its logic taken from the kit Liberty's `function`; "kit Liberty" is the kit's own table, interpolated bilinearly at the same point. Delays and transitions are at the middle table point (input transition 0.08 ns, load 0.008 pF). Input capacitance: charge drawn by the pin over its edges, mean of rise and fall (kit Liberty: its `capacitance`). Leakage: cell_leakage_power, the mean over the DC states of the power the VDD rail supplies (the kit Liberty's figure is its own, convention not stated there). FO4: a 5-stage chain of the inverter, each stage loaded by 4 copies, middle stage, mean of rise and fall (skald.fo4), run in this same run at each corner for our inverter skald_inv_1 (extracted) and for the kit's sg13g2_inv_1; delays "in FO4" are divided by the FO4 of sg13g2_inv_1 at that corner.
 
@@ -29,10 +29,12 @@ Our figures are skald.char's results on the Magic-extracted netlist (C mode) tha
 | skald_inv_4 | sg13g2_inv_4 | 14.5152 | 10.8864 | 1.333 | slow | 1207.21 | 1206.93 | 1225.71 |
 | skald_or4_1 | sg13g2_or4_1 | 21.7728 | 14.5152 | 1.500 | typ | 83.10 | 83.10 | 124.11 |
 | skald_or4_1 | sg13g2_or4_1 | 21.7728 | 14.5152 | 1.500 | slow | 536.12 | 536.10 | 547.85 |
+| skald_san2_1 | sg13g2_and2_1 | 154.8288 | 9.0720 | 17.067 | typ | 960.12 | 115.34 | 137.61 |
+| skald_san2_1 | sg13g2_and2_1 | 154.8288 | 9.0720 | 17.067 | slow | 4348.28 | 627.20 | 635.37 |
 
 ## Transistor density
 
-Transistors per mm2 of cell footprint (skald.density). A transistor is an M element or an instance of a kit MOS device (sg13_lv_nmos, sg13_lv_pmos, ...), times its m= and its gate fingers (ng=): each finger is a gate over a channel of its own, and Magic extracts it as a device of its own. Ours: the extracted netlist (equal to the schematic CDL's count) on our LEF SIZE; the kit's: its spice netlist (sg13g2_stdcell.spice) on its LEF SIZE. The kit's mean is over every sg13g2_stdcell cell with transistors (79, decaps, ties and flip-flops included; sg13g2_antennanp, sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8 have none and are left out); ours over every Skald cell with transistors (9, classes logic and tie; taps and fills have none). "The kit's mean density" is the mean of the per-cell densities (each cell counts once, as in a cell list); the density of all transistors on all area is beside it.
+Transistors per mm2 of cell footprint (skald.density). A transistor is an M element or an instance of a kit MOS device (sg13_lv_nmos, sg13_lv_pmos, ...), times its m= and its gate fingers (ng=): each finger is a gate over a channel of its own, and Magic extracts it as a device of its own. Ours: the extracted netlist (equal to the schematic CDL's count) on our LEF SIZE; the kit's: its spice netlist (sg13g2_stdcell.spice) on its LEF SIZE. The kit's mean is over every sg13g2_stdcell cell with transistors (79, decaps, ties and flip-flops included; sg13g2_antennanp, sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8 have none and are left out); ours over every Skald cell with transistors (10, classes logic and tie; taps and fills have none). "The kit's mean density" is the mean of the per-cell densities (each cell counts once, as in a cell list); the density of all transistors on all area is beside it.
 
 | cell | class | transistors | area (um2) | transistors/mm2 | kit cell | kit transistors | kit area (um2) | kit transistors/mm2 | ours / kit |
 |---|---|---:|---:|---:|---|---:|---:|---:|---:|
@@ -43,17 +45,18 @@ Transistors per mm2 of cell footprint (skald.density). A transistor is an M elem
 | skald_inv_2 | logic | 4 | 9.6768 | 413 360 | sg13g2_inv_2 | 4 | 7.2576 | 551 146 | 0.750 |
 | skald_inv_4 | logic | 8 | 14.5152 | 551 146 | sg13g2_inv_4 | 8 | 10.8864 | 734 862 | 0.750 |
 | skald_or4_1 | logic | 10 | 21.7728 | 459 289 | sg13g2_or4_1 | 10 | 14.5152 | 688 933 | 0.667 |
+| skald_san2_1 | logic | 64 | 154.8288 | 413 360 | sg13g2_and2_1 | 6 | 9.0720 | 661 376 | 0.625 |
 | skald_tiehi_1 | tie | 2 | 7.2576 | 275 573 | sg13g2_tiehi | 4 | 7.2576 | 551 146 | 0.500 |
 | skald_tielo_1 | tie | 2 | 7.2576 | 275 573 | sg13g2_tielo | 4 | 7.2576 | 551 146 | 0.500 |
 
 | library | cells | mean density (transistors/mm2) | all transistors / all area (transistors/mm2) |
 |---|---:|---:|---:|
-| Skald | 9 | 381 720 | 397 150 |
+| Skald | 10 | 384 884 | 406 171 |
 | sg13g2_stdcell | 79 | 676 942 | 703 005 |
-| Skald / sg13g2_stdcell | | 0.564 | 0.565 |
+| Skald / sg13g2_stdcell | | 0.569 | 0.578 |
 | SecLib / its kit (published) | | 545 527 / 766 586 = 0.712 | |
 
-For reference, SecLib reports 545 527 transistors/mm2 for its cells against 766 586 for its kit's standard cells, a ratio of 0.71 (Guilley et al., Security Evaluation of a Balanced Quasi-Delay Insensitive Library (SecLib), DCIS 2008, section 3.3; how it counted is not stated there). Skald's ratio is 0.56. Counted with each multi-finger device once, the means are 381 720 (Skald) and 530 493 (kit). The kit's Liberty `area` differs from its LEF SIZE for sg13g2_a22oi_1 10.8486 against 10.8864 um2, sg13g2_sdfrbpq_2 72.576 against 65.3184 um2; with the Liberty area the kit's mean is 676 122.
+For reference, SecLib reports 545 527 transistors/mm2 for its cells against 766 586 for its kit's standard cells, a ratio of 0.71 (Guilley et al., Security Evaluation of a Balanced Quasi-Delay Insensitive Library (SecLib), DCIS 2008, section 3.3; how it counted is not stated there). Skald's ratio is 0.57. Counted with each multi-finger device once, the means are 384 884 (Skald) and 530 493 (kit). The kit's Liberty `area` differs from its LEF SIZE for sg13g2_a22oi_1 10.8486 against 10.8864 um2, sg13g2_sdfrbpq_2 72.576 against 65.3184 um2; with the Liberty area the kit's mean is 676 122.
 
 ## typ: delay and transition at the middle point
 
@@ -85,6 +88,18 @@ Slew 0.08 ns, load 0.008 pF. FO4 = FO4 of sg13g2_inv_1 at typ, 78.2 ps. "kit" is
 | skald_or4_1 | C->X fall | sg13g2_or4_1 C->X fall | 272.4 | 3.484 | 226.7 | 2.900 | 213.6 | 2.733 | 70.1 | 61.5 | 58.0 |
 | skald_or4_1 | D->X rise | sg13g2_or4_1 D->X rise | 139.6 | 1.786 | 110.3 | 1.411 | 107.6 | 1.377 | 49.4 | 42.6 | 44.7 |
 | skald_or4_1 | D->X fall | sg13g2_or4_1 D->X fall | 277.6 | 3.551 | 195.5 | 2.501 | 188.3 | 2.408 | 70.1 | 61.5 | 58.0 |
+| skald_san2_1 | A0->Z0 rise | sg13g2_and2_1 A->X rise | 281.8 | 3.604 | 116.6 | 1.491 | 113.4 | 1.450 | 57.8 | 45.4 | 47.3 |
+| skald_san2_1 | A0->Z0 fall | sg13g2_and2_1 A->X fall | 439.8 | 5.625 | 102.5 | 1.312 | 100.6 | 1.287 | 82.6 | 35.2 | 36.7 |
+| skald_san2_1 | A1->Z0 rise | sg13g2_and2_1 A->X rise | 289.7 | 3.705 | 116.6 | 1.491 | 113.4 | 1.450 | 59.2 | 45.4 | 47.3 |
+| skald_san2_1 | A1->Z0 fall | sg13g2_and2_1 A->X fall | 465.9 | 5.960 | 102.5 | 1.312 | 100.6 | 1.287 | 88.2 | 35.2 | 36.7 |
+| skald_san2_1 | B0->Z0 rise | sg13g2_and2_1 B->X rise | 291.6 | 3.729 | 121.2 | 1.550 | 116.9 | 1.495 | 57.8 | 45.1 | 46.8 |
+| skald_san2_1 | B0->Z0 fall | sg13g2_and2_1 B->X fall | 445.3 | 5.696 | 110.4 | 1.412 | 107.7 | 1.377 | 82.6 | 35.6 | 37.0 |
+| skald_san2_1 | B1->Z0 rise | sg13g2_and2_1 B->X rise | 294.4 | 3.766 | 121.2 | 1.550 | 116.9 | 1.495 | 57.7 | 45.1 | 46.8 |
+| skald_san2_1 | B1->Z0 fall | sg13g2_and2_1 B->X fall | 451.5 | 5.776 | 110.4 | 1.412 | 107.7 | 1.377 | 82.5 | 35.6 | 37.0 |
+| skald_san2_1 | A1->Z1 rise | sg13g2_and2_1 A->X rise | 281.8 | 3.605 | 116.6 | 1.491 | 113.4 | 1.450 | 57.7 | 45.4 | 47.3 |
+| skald_san2_1 | A1->Z1 fall | sg13g2_and2_1 A->X fall | 438.1 | 5.603 | 102.5 | 1.312 | 100.6 | 1.287 | 82.3 | 35.2 | 36.7 |
+| skald_san2_1 | B1->Z1 rise | sg13g2_and2_1 B->X rise | 291.6 | 3.730 | 121.2 | 1.550 | 116.9 | 1.495 | 57.8 | 45.1 | 46.8 |
+| skald_san2_1 | B1->Z1 fall | sg13g2_and2_1 B->X fall | 443.6 | 5.675 | 110.4 | 1.412 | 107.7 | 1.377 | 82.3 | 35.6 | 37.0 |
 
 ## typ: input capacitance
 
@@ -97,11 +112,15 @@ Slew 0.08 ns, load 0.008 pF. FO4 = FO4 of sg13g2_inv_1 at typ, 78.2 ps. "kit" is
 | skald_c2_1 | B | sg13g2_and2_1 B | 4.418 | 2.606 | 2.536 |
 | skald_inv_1 | A | sg13g2_inv_1 A | 5.192 | 3.740 | 2.868 |
 | skald_inv_2 | A | sg13g2_inv_2 A | 9.398 | 6.706 | 5.675 |
-| skald_inv_4 | A | sg13g2_inv_4 A | 17.690 | 12.645 | 11.221 |
+| skald_inv_4 | A | sg13g2_inv_4 A | 17.677 | 12.645 | 11.221 |
 | skald_or4_1 | A | sg13g2_or4_1 A | 2.926 | 2.421 | 2.588 |
 | skald_or4_1 | B | sg13g2_or4_1 B | 2.954 | 2.051 | 2.497 |
 | skald_or4_1 | C | sg13g2_or4_1 C | 3.289 | 1.921 | 2.464 |
 | skald_or4_1 | D | sg13g2_or4_1 D | 3.292 | 1.945 | 2.382 |
+| skald_san2_1 | A0 | sg13g2_and2_1 A | 8.344 | 2.284 | 2.543 |
+| skald_san2_1 | A1 | sg13g2_and2_1 A | 8.408 | 2.284 | 2.543 |
+| skald_san2_1 | B0 | sg13g2_and2_1 B | 14.901 | 2.606 | 2.536 |
+| skald_san2_1 | B1 | sg13g2_and2_1 B | 14.685 | 2.606 | 2.536 |
 
 ## slow: delay and transition at the middle point
 
@@ -123,8 +142,8 @@ Slew 0.08 ns, load 0.008 pF. FO4 = FO4 of sg13g2_inv_1 at slow, 121.3 ps. "kit" 
 | skald_inv_1 | A->Y fall | sg13g2_inv_1 A->Y fall | 92.7 | 0.764 | 85.7 | 0.706 | 81.1 | 0.668 | 63.4 | 58.1 | 59.9 |
 | skald_inv_2 | A->Y rise | sg13g2_inv_2 A->Y rise | 71.3 | 0.588 | 64.5 | 0.531 | 60.7 | 0.500 | 47.0 | 42.8 | 46.3 |
 | skald_inv_2 | A->Y fall | sg13g2_inv_2 A->Y fall | 69.7 | 0.575 | 63.2 | 0.521 | 58.8 | 0.485 | 42.0 | 38.6 | 39.6 |
-| skald_inv_4 | A->Y rise | sg13g2_inv_4 A->Y rise | 58.3 | 0.481 | 51.1 | 0.421 | 48.9 | 0.404 | 35.5 | 32.0 | 34.4 |
-| skald_inv_4 | A->Y fall | sg13g2_inv_4 A->Y fall | 57.2 | 0.471 | 50.2 | 0.414 | 48.0 | 0.396 | 32.1 | 29.1 | 30.0 |
+| skald_inv_4 | A->Y rise | sg13g2_inv_4 A->Y rise | 58.3 | 0.480 | 51.1 | 0.421 | 48.9 | 0.404 | 35.5 | 32.0 | 34.4 |
+| skald_inv_4 | A->Y fall | sg13g2_inv_4 A->Y fall | 57.1 | 0.471 | 50.2 | 0.414 | 48.0 | 0.396 | 32.0 | 29.1 | 30.0 |
 | skald_or4_1 | A->X rise | sg13g2_or4_1 A->X rise | 177.3 | 1.462 | 179.7 | 1.481 | 176.6 | 1.456 | 73.1 | 69.4 | 71.3 |
 | skald_or4_1 | A->X fall | sg13g2_or4_1 A->X fall | 354.9 | 2.926 | 381.7 | 3.147 | 354.1 | 2.919 | 112.2 | 98.2 | 92.7 |
 | skald_or4_1 | B->X rise | sg13g2_or4_1 B->X rise | 186.9 | 1.541 | 175.7 | 1.448 | 173.3 | 1.429 | 73.8 | 67.7 | 70.0 |
@@ -133,6 +152,18 @@ Slew 0.08 ns, load 0.008 pF. FO4 = FO4 of sg13g2_inv_1 at slow, 121.3 ps. "kit" 
 | skald_or4_1 | C->X fall | sg13g2_or4_1 C->X fall | 415.5 | 3.425 | 344.0 | 2.836 | 322.6 | 2.659 | 112.2 | 98.2 | 92.6 |
 | skald_or4_1 | D->X rise | sg13g2_or4_1 D->X rise | 198.3 | 1.635 | 155.3 | 1.280 | 154.7 | 1.276 | 76.4 | 65.4 | 68.1 |
 | skald_or4_1 | D->X fall | sg13g2_or4_1 D->X fall | 423.4 | 3.491 | 294.5 | 2.428 | 282.7 | 2.331 | 112.2 | 98.2 | 92.9 |
+| skald_san2_1 | A0->Z0 rise | sg13g2_and2_1 A->X rise | 433.8 | 3.576 | 167.3 | 1.379 | 165.5 | 1.364 | 90.6 | 69.7 | 72.3 |
+| skald_san2_1 | A0->Z0 fall | sg13g2_and2_1 A->X fall | 679.2 | 5.599 | 143.6 | 1.184 | 143.7 | 1.185 | 133.9 | 56.1 | 58.1 |
+| skald_san2_1 | A1->Z0 rise | sg13g2_and2_1 A->X rise | 447.6 | 3.690 | 167.3 | 1.379 | 165.5 | 1.364 | 92.9 | 69.7 | 72.3 |
+| skald_san2_1 | A1->Z0 fall | sg13g2_and2_1 A->X fall | 721.7 | 5.950 | 143.6 | 1.184 | 143.7 | 1.185 | 143.1 | 56.1 | 58.1 |
+| skald_san2_1 | B0->Z0 rise | sg13g2_and2_1 B->X rise | 442.9 | 3.651 | 177.0 | 1.460 | 172.8 | 1.425 | 90.6 | 69.5 | 71.9 |
+| skald_san2_1 | B0->Z0 fall | sg13g2_and2_1 B->X fall | 678.2 | 5.591 | 153.9 | 1.269 | 152.7 | 1.259 | 133.9 | 57.0 | 58.7 |
+| skald_san2_1 | B1->Z0 rise | sg13g2_and2_1 B->X rise | 448.1 | 3.694 | 177.0 | 1.460 | 172.8 | 1.425 | 90.4 | 69.5 | 71.9 |
+| skald_san2_1 | B1->Z0 fall | sg13g2_and2_1 B->X fall | 688.1 | 5.673 | 153.9 | 1.269 | 152.7 | 1.259 | 133.9 | 57.0 | 58.7 |
+| skald_san2_1 | A1->Z1 rise | sg13g2_and2_1 A->X rise | 433.8 | 3.577 | 167.3 | 1.379 | 165.5 | 1.364 | 90.5 | 69.7 | 72.3 |
+| skald_san2_1 | A1->Z1 fall | sg13g2_and2_1 A->X fall | 676.3 | 5.575 | 143.6 | 1.184 | 143.7 | 1.185 | 133.5 | 56.1 | 58.1 |
+| skald_san2_1 | B1->Z1 rise | sg13g2_and2_1 B->X rise | 442.9 | 3.652 | 177.0 | 1.460 | 172.8 | 1.425 | 90.5 | 69.5 | 71.9 |
+| skald_san2_1 | B1->Z1 fall | sg13g2_and2_1 B->X fall | 675.3 | 5.567 | 153.9 | 1.269 | 152.7 | 1.259 | 133.5 | 57.0 | 58.7 |
 
 ## slow: input capacitance
 
@@ -145,33 +176,37 @@ Slew 0.08 ns, load 0.008 pF. FO4 = FO4 of sg13g2_inv_1 at slow, 121.3 ps. "kit" 
 | skald_c2_1 | B | sg13g2_and2_1 B | 4.272 | 2.459 | 2.365 |
 | skald_inv_1 | A | sg13g2_inv_1 A | 5.001 | 3.549 | 2.703 |
 | skald_inv_2 | A | sg13g2_inv_2 A | 9.017 | 6.320 | 5.343 |
-| skald_inv_4 | A | sg13g2_inv_4 A | 16.887 | 11.863 | 10.552 |
+| skald_inv_4 | A | sg13g2_inv_4 A | 16.874 | 11.863 | 10.552 |
 | skald_or4_1 | A | sg13g2_or4_1 A | 2.838 | 2.276 | 2.408 |
 | skald_or4_1 | B | sg13g2_or4_1 B | 2.848 | 1.953 | 2.323 |
 | skald_or4_1 | C | sg13g2_or4_1 C | 3.170 | 1.840 | 2.292 |
 | skald_or4_1 | D | sg13g2_or4_1 D | 3.147 | 1.865 | 2.229 |
+| skald_san2_1 | A0 | sg13g2_and2_1 A | 7.941 | 2.175 | 2.385 |
+| skald_san2_1 | A1 | sg13g2_and2_1 A | 8.003 | 2.175 | 2.385 |
+| skald_san2_1 | B0 | sg13g2_and2_1 B | 14.602 | 2.459 | 2.365 |
+| skald_san2_1 | B1 | sg13g2_and2_1 B | 14.385 | 2.459 | 2.365 |
 
 ## Run times
 
 | step | wall (s) |
 |---|---:|
-| read definitions and kit Liberty | 0.7 |
-| simulations (kit characterizations and FO4, pooled) | 176.0 |
-|   characterize sg13g2_or4_1 (kit) typ | 137.1 |
-|   characterize sg13g2_or4_1 (kit) slow | 135.7 |
-|   characterize sg13g2_and2_1 (kit) typ | 14.2 |
-|   characterize sg13g2_and2_1 (kit) slow | 14.0 |
-|   characterize sg13g2_buf_2 (kit) typ | 5.7 |
-|   characterize sg13g2_buf_2 (kit) slow | 6.1 |
-|   characterize sg13g2_inv_1 (kit) typ | 3.9 |
-|   characterize sg13g2_inv_1 (kit) slow | 3.8 |
-|   characterize sg13g2_inv_2 (kit) typ | 4.0 |
-|   characterize sg13g2_inv_2 (kit) slow | 3.8 |
-|   characterize sg13g2_inv_4 (kit) typ | 3.6 |
-|   characterize sg13g2_inv_4 (kit) slow | 3.6 |
+| read definitions and kit Liberty | 0.5 |
+| simulations (kit characterizations and FO4, pooled) | 161.9 |
+|   characterize sg13g2_or4_1 (kit) typ | 121.3 |
+|   characterize sg13g2_or4_1 (kit) slow | 118.7 |
+|   characterize sg13g2_and2_1 (kit) typ | 16.5 |
+|   characterize sg13g2_and2_1 (kit) slow | 17.4 |
+|   characterize sg13g2_buf_2 (kit) typ | 4.5 |
+|   characterize sg13g2_buf_2 (kit) slow | 5.4 |
+|   characterize sg13g2_inv_1 (kit) typ | 4.1 |
+|   characterize sg13g2_inv_1 (kit) slow | 3.4 |
+|   characterize sg13g2_inv_2 (kit) typ | 4.3 |
+|   characterize sg13g2_inv_2 (kit) slow | 4.6 |
+|   characterize sg13g2_inv_4 (kit) typ | 2.6 |
+|   characterize sg13g2_inv_4 (kit) slow | 4.0 |
 |   FO4 skald_inv_1 typ | 3.6 |
-|   FO4 sg13g2_inv_1 typ | 3.4 |
-|   FO4 skald_inv_1 slow | 4.1 |
-|   FO4 sg13g2_inv_1 slow | 3.8 |
+|   FO4 sg13g2_inv_1 typ | 3.7 |
+|   FO4 skald_inv_1 slow | 4.9 |
+|   FO4 sg13g2_inv_1 slow | 2.9 |
 | assemble | 0.1 |
-| total | 176.8 |
+| total | 162.6 |

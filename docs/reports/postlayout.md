@@ -1,6 +1,6 @@
 # Logic cells: extracted against the Verilog model, and extracted beside schematic
 
-(One run of `make test` on 2026-12-16, copied from build/ci/post.)
+(One run of `make test` on 2026-12-16/17, copied from build/ci/post.)
 
 Stimulus: every single-input change from every reachable state, 2 ns a step, 0.05 ns edges, 8 fF load, output sampled at 80 % of each step; ngspice on the Magic-extracted netlist (C mode) against Icarus on the model built from the Liberty.
 
@@ -20,6 +20,8 @@ Stimulus: every single-input change from every reachable state, 2 ns a step, 0.0
 | skald_inv_4 | slow | 3 | PASS |
 | skald_or4_1 | typ | 72 | PASS |
 | skald_or4_1 | slow | 72 | PASS |
+| skald_san2_1 | typ | 33 | PASS |
+| skald_san2_1 | slow | 33 | PASS |
 
 Delays at the middle table point: input transition 0.08 ns (20-80 %), load 0.008 pF, 50 %-50 %, ps.
 
@@ -52,9 +54,9 @@ Delays at the middle table point: input transition 0.08 ns (20-80 %), load 0.008
 | skald_inv_2 | slow | A->Y rise | 67.8 | 71.3 | 1.053 |
 | skald_inv_2 | slow | A->Y fall | 66.3 | 69.7 | 1.051 |
 | skald_inv_4 | typ | A->Y rise | 42.1 | 44.2 | 1.050 |
-| skald_inv_4 | typ | A->Y fall | 41.4 | 43.3 | 1.047 |
+| skald_inv_4 | typ | A->Y fall | 41.4 | 43.3 | 1.046 |
 | skald_inv_4 | slow | A->Y rise | 55.8 | 58.3 | 1.045 |
-| skald_inv_4 | slow | A->Y fall | 54.8 | 57.2 | 1.044 |
+| skald_inv_4 | slow | A->Y fall | 54.8 | 57.1 | 1.043 |
 | skald_or4_1 | typ | A->X rise | 110.3 | 124.9 | 1.132 |
 | skald_or4_1 | typ | A->X fall | 195.5 | 233.0 | 1.192 |
 | skald_or4_1 | typ | B->X rise | 119.2 | 131.7 | 1.105 |
@@ -71,20 +73,46 @@ Delays at the middle table point: input transition 0.08 ns (20-80 %), load 0.008
 | skald_or4_1 | slow | C->X fall | 370.8 | 415.5 | 1.120 |
 | skald_or4_1 | slow | D->X rise | 179.7 | 198.3 | 1.103 |
 | skald_or4_1 | slow | D->X fall | 381.7 | 423.4 | 1.109 |
+| skald_san2_1 | typ | A0->Z0 rise | 200.7 | 281.8 | 1.404 |
+| skald_san2_1 | typ | A0->Z0 fall | 305.7 | 439.8 | 1.438 |
+| skald_san2_1 | typ | A1->Z0 rise | 196.8 | 289.7 | 1.472 |
+| skald_san2_1 | typ | A1->Z0 fall | 297.5 | 465.9 | 1.566 |
+| skald_san2_1 | typ | B0->Z0 rise | 208.1 | 291.5 | 1.401 |
+| skald_san2_1 | typ | B0->Z0 fall | 309.8 | 445.3 | 1.437 |
+| skald_san2_1 | typ | B1->Z0 rise | 204.2 | 294.4 | 1.442 |
+| skald_san2_1 | typ | B1->Z0 fall | 301.7 | 451.5 | 1.497 |
+| skald_san2_1 | typ | A1->Z1 rise | 200.7 | 281.8 | 1.404 |
+| skald_san2_1 | typ | A1->Z1 fall | 304.9 | 438.1 | 1.437 |
+| skald_san2_1 | typ | B1->Z1 rise | 208.1 | 291.6 | 1.401 |
+| skald_san2_1 | typ | B1->Z1 fall | 309.0 | 443.6 | 1.436 |
+| skald_san2_1 | slow | A0->Z0 rise | 300.2 | 433.8 | 1.445 |
+| skald_san2_1 | slow | A0->Z0 fall | 459.8 | 679.2 | 1.477 |
+| skald_san2_1 | slow | A1->Z0 rise | 293.7 | 447.6 | 1.524 |
+| skald_san2_1 | slow | A1->Z0 fall | 446.6 | 721.7 | 1.616 |
+| skald_san2_1 | slow | B0->Z0 rise | 305.5 | 442.9 | 1.450 |
+| skald_san2_1 | slow | B0->Z0 fall | 456.2 | 678.2 | 1.487 |
+| skald_san2_1 | slow | B1->Z0 rise | 299.0 | 448.1 | 1.499 |
+| skald_san2_1 | slow | B1->Z0 fall | 443.2 | 688.1 | 1.553 |
+| skald_san2_1 | slow | A1->Z1 rise | 300.2 | 433.8 | 1.445 |
+| skald_san2_1 | slow | A1->Z1 fall | 458.5 | 676.3 | 1.475 |
+| skald_san2_1 | slow | B1->Z1 rise | 305.4 | 442.9 | 1.450 |
+| skald_san2_1 | slow | B1->Z1 fall | 454.9 | 675.3 | 1.485 |
 
 ## Wall times (s)
 
-- skald_ac2_1 stimulus checks: 0.4
-- skald_ac2_1 schematic characterization: 64.6
-- skald_buf_2 stimulus checks: 0.2
-- skald_buf_2 schematic characterization: 5.2
-- skald_c2_1 stimulus checks: 0.5
-- skald_c2_1 schematic characterization: 17.7
-- skald_inv_1 stimulus checks: 0.2
-- skald_inv_1 schematic characterization: 2.5
-- skald_inv_2 stimulus checks: 0.2
-- skald_inv_2 schematic characterization: 4.1
-- skald_inv_4 stimulus checks: 0.2
-- skald_inv_4 schematic characterization: 7.1
-- skald_or4_1 stimulus checks: 2.1
-- skald_or4_1 schematic characterization: 40.3
+- skald_ac2_1 stimulus checks: 1.3
+- skald_ac2_1 schematic characterization: 79.2
+- skald_buf_2 stimulus checks: 0.6
+- skald_buf_2 schematic characterization: 1.5
+- skald_c2_1 stimulus checks: 1.7
+- skald_c2_1 schematic characterization: 5.6
+- skald_inv_1 stimulus checks: 0.4
+- skald_inv_1 schematic characterization: 1.3
+- skald_inv_2 stimulus checks: 0.4
+- skald_inv_2 schematic characterization: 1.4
+- skald_inv_4 stimulus checks: 0.5
+- skald_inv_4 schematic characterization: 1.9
+- skald_or4_1 stimulus checks: 4.7
+- skald_or4_1 schematic characterization: 22.5
+- skald_san2_1 stimulus checks: 15.7
+- skald_san2_1 schematic characterization: 153.1
