@@ -33,12 +33,11 @@ cell):
 """
 from __future__ import annotations
 
-from collections import deque
 from dataclasses import dataclass
 from itertools import permutations, product
 
 from .cells import Cell, evaluate, parse_function
-from .char.cells import Arc, Logic, timing_sense  # noqa: F401  (timing_sense(arcs, pin, out))
+from .char.cells import Arc, Logic, cover_edges, timing_sense  # noqa: F401  (timing_sense(arcs, pin, out))
 
 
 @dataclass(frozen=True)
@@ -222,42 +221,8 @@ class Dual:
             v = tuple(v)
             return (v, self.step(v, st[1]))
 
-        reach, dq = {start}, deque([start])
-        while dq:
-            s = dq.popleft()
-            for i in self.protocol_steps(*s):
-                t = go(s, i)
-                if t not in reach:
-                    reach.add(t)
-                    dq.append(t)
-        todo = {(s, i) for s in reach for i in self.protocol_steps(*s)}
-        state, seq = start, [start[0]]
-        while todo:
-            prev, dq, goal = {state: None}, deque([state]), None
-            while dq:
-                s = dq.popleft()
-                cand = sorted(i for (t, i) in todo if t == s)
-                if cand:
-                    goal = (s, cand[0])
-                    break
-                for i in self.protocol_steps(*s):
-                    t = go(s, i)
-                    if t not in prev:
-                        prev[t] = (s, i)
-                        dq.append(t)
-            s, i = goal
-            path = []
-            while prev[s] is not None:
-                p, j = prev[s]
-                path.append((p, j))
-                s = p
-            for p, j in reversed(path):
-                todo.discard((p, j))
-                state = go(p, j)
-                seq.append(state[0])
-            todo.discard(goal)
-            state = go(*goal)
-            seq.append(state[0])
+        states = cover_edges(start, lambda st: self.protocol_steps(*st), go)
+        state, seq = states[-1], [st[0] for st in states]
         # end at the spacer so that walks can follow one another
         while any(state[0]):
             i = min(self.protocol_steps(*state))

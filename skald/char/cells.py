@@ -154,43 +154,32 @@ def timing_sense(arcs: list[Arc], pin: str, out: str | None = None) -> str:
     return "non_unate"
 
 
-def cover_walk(logic: Logic) -> list[tuple[int, ...]]:
-    """Input vector sequence (one input change per step) that starts at a
-    vector with a determined output and takes every single-input change from
-    every reachable (inputs, state) pair at least once.  Deterministic."""
-    n = len(logic.inputs)
-    start = next(v for v in product((0, 1), repeat=n) if logic.determined(v))
-    state = (start, logic.next_q(start, None))
-    seq = [start]
-
-    def step(st, i):
-        w = list(st[0])
-        w[i] ^= 1
-        w = tuple(w)
-        return (w, logic.next_q(w, st[1]))
-
-    # reachable states
-    reach, dq = {state}, deque([state])
+def cover_edges(start, moves, step) -> list:
+    """States along a walk from ``start`` that takes every move of every state
+    reachable from it at least once: ``moves(state)`` lists a state's moves (in the
+    order they are preferred), ``step(state, move)`` is the state a move leads to.
+    Greedy and deterministic: the nearest state (breadth-first) with a move not yet
+    taken, its first such move."""
+    reach, dq = {start}, deque([start])
     while dq:
         s = dq.popleft()
-        for i in range(n):
+        for i in moves(s):
             t = step(s, i)
             if t not in reach:
                 reach.add(t)
                 dq.append(t)
-    todo = {(s, i) for s in reach for i in range(n)}
+    todo = {(s, i) for s in reach for i in moves(s)}
+    state, seq = start, [start]
     while todo:
-        # BFS to the nearest state with an untaken edge
-        prev = {state: None}
-        dq = deque([state])
-        goal = None
+        # breadth-first to the nearest state with an untaken move
+        prev, dq, goal = {state: None}, deque([state]), None
         while dq:
             s = dq.popleft()
             cand = sorted(i for (t, i) in todo if t == s)
             if cand:
                 goal = (s, cand[0])
                 break
-            for i in range(n):
+            for i in moves(s):
                 t = step(s, i)
                 if t not in prev:
                     prev[t] = (s, i)
@@ -204,11 +193,27 @@ def cover_walk(logic: Logic) -> list[tuple[int, ...]]:
         for p, j in reversed(path):
             todo.discard((p, j))
             state = step(p, j)
-            seq.append(state[0])
+            seq.append(state)
         todo.discard(goal)
-        state = step(goal[0], goal[1])
-        seq.append(state[0])
+        state = step(*goal)
+        seq.append(state)
     return seq
+
+
+def cover_walk(logic: Logic) -> list[tuple[int, ...]]:
+    """Input vector sequence (one input change per step) that starts at a
+    vector with a determined output and takes every single-input change from
+    every reachable (inputs, state) pair at least once.  Deterministic."""
+    n = len(logic.inputs)
+    start = next(v for v in product((0, 1), repeat=n) if logic.determined(v))
+
+    def step(st, i):
+        w = list(st[0])
+        w[i] ^= 1
+        w = tuple(w)
+        return (w, logic.next_q(w, st[1]))
+
+    return [st[0] for st in cover_edges((start, logic.next_q(start, None)), lambda s: range(n), step)]
 
 
 def liberty_statetable(logic: Logic) -> list[str]:
