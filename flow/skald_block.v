@@ -1,8 +1,8 @@
-// skald_block: every Skald cell with logic, 3 of each (skald_ac2_1, skald_buf_2, skald_c2_1, skald_inv_1, skald_inv_2, skald_inv_4, skald_or4_1, skald_san2_1, skald_tiehi_1, skald_tielo_1).
+// skald_block: every Skald cell with logic, 3 of each (skald_ac2_1, skald_buf_2, skald_c2_1, skald_inv_1, skald_inv_2, skald_inv_4, skald_or4_1, skald_san2_1, skald_san2na_1, skald_san2nb_1, skald_snor2_1, skald_tiehi_1, skald_tielo_1).
 // Written by python3 -m skald.block from cells/*.toml; do not edit.
 // Structural netlist for ORFS (SYNTH_NETLIST_FILES): no synthesis.
-// Dual-rail cells (skald_san2_1): each input pair takes both rails of one dual-rail signal <sig>_0 (false) / <sig>_1 (true).
-module skald_block (in0, in1, in2, in3, in4, in5, in6, in7, in8, in9, din0_0, din0_1, din1_0, din1_1, din2_0, din2_1, din3_0, din3_1, out0, dout0_0, dout0_1);
+// Dual-rail cells (skald_san2_1, skald_san2na_1, skald_san2nb_1, skald_snor2_1): each input pair takes both rails of one dual-rail signal <sig>_0 (false) / <sig>_1 (true).
+module skald_block (in0, in1, in2, in3, in4, in5, in6, in7, in8, in9, din0_0, din0_1, din1_0, din1_1, din2_0, din2_1, din3_0, din3_1, din4_0, din4_1, din5_0, din5_1, din6_0, din6_1, din7_0, din7_1, din8_0, din8_1, din9_0, din9_1, din10_0, din10_1, din11_0, din11_1, din12_0, din12_1, out0, dout0_0, dout0_1);
   input in0;
   input in1;
   input in2;
@@ -21,6 +21,24 @@ module skald_block (in0, in1, in2, in3, in4, in5, in6, in7, in8, in9, din0_0, di
   input din2_1;
   input din3_0;
   input din3_1;
+  input din4_0;
+  input din4_1;
+  input din5_0;
+  input din5_1;
+  input din6_0;
+  input din6_1;
+  input din7_0;
+  input din7_1;
+  input din8_0;
+  input din8_1;
+  input din9_0;
+  input din9_1;
+  input din10_0;
+  input din10_1;
+  input din11_0;
+  input din11_1;
+  input din12_0;
+  input din12_1;
   output out0;
   output dout0_0;
   output dout0_1;
@@ -48,6 +66,24 @@ module skald_block (in0, in1, in2, in3, in4, in5, in6, in7, in8, in9, din0_0, di
   wire n_u_skald_san2_1_0_Z_1;
   wire n_u_skald_san2_1_1_Z_0;
   wire n_u_skald_san2_1_1_Z_1;
+  wire n_u_skald_san2_1_2_Z_0;
+  wire n_u_skald_san2_1_2_Z_1;
+  wire n_u_skald_san2na_1_0_Z_0;
+  wire n_u_skald_san2na_1_0_Z_1;
+  wire n_u_skald_san2na_1_1_Z_0;
+  wire n_u_skald_san2na_1_1_Z_1;
+  wire n_u_skald_san2na_1_2_Z_0;
+  wire n_u_skald_san2na_1_2_Z_1;
+  wire n_u_skald_san2nb_1_0_Z_0;
+  wire n_u_skald_san2nb_1_0_Z_1;
+  wire n_u_skald_san2nb_1_1_Z_0;
+  wire n_u_skald_san2nb_1_1_Z_1;
+  wire n_u_skald_san2nb_1_2_Z_0;
+  wire n_u_skald_san2nb_1_2_Z_1;
+  wire n_u_skald_snor2_1_0_Z_0;
+  wire n_u_skald_snor2_1_0_Z_1;
+  wire n_u_skald_snor2_1_1_Z_0;
+  wire n_u_skald_snor2_1_1_Z_1;
   wire n_u_skald_tiehi_1_0;
   wire n_u_skald_tiehi_1_1;
   wire n_u_skald_tiehi_1_2;
@@ -83,5 +119,14 @@ module skald_block (in0, in1, in2, in3, in4, in5, in6, in7, in8, in9, din0_0, di
   skald_or4_1 u_skald_or4_1_2 (.A(n_u_skald_tielo_1_2), .B(n_u_skald_or4_1_1), .C(in8), .D(in9), .X(out0));
   skald_san2_1 u_skald_san2_1_0 (.A0(din0_0), .A1(din0_1), .B0(din1_0), .B1(din1_1), .Z0(n_u_skald_san2_1_0_Z_0), .Z1(n_u_skald_san2_1_0_Z_1));
   skald_san2_1 u_skald_san2_1_1 (.A0(n_u_skald_san2_1_0_Z_0), .A1(n_u_skald_san2_1_0_Z_1), .B0(din2_0), .B1(din2_1), .Z0(n_u_skald_san2_1_1_Z_0), .Z1(n_u_skald_san2_1_1_Z_1));
-  skald_san2_1 u_skald_san2_1_2 (.A0(n_u_skald_san2_1_1_Z_0), .A1(n_u_skald_san2_1_1_Z_1), .B0(din3_0), .B1(din3_1), .Z0(dout0_0), .Z1(dout0_1));
+  skald_san2_1 u_skald_san2_1_2 (.A0(n_u_skald_san2_1_1_Z_0), .A1(n_u_skald_san2_1_1_Z_1), .B0(din3_0), .B1(din3_1), .Z0(n_u_skald_san2_1_2_Z_0), .Z1(n_u_skald_san2_1_2_Z_1));
+  skald_san2na_1 u_skald_san2na_1_0 (.A0(n_u_skald_san2_1_2_Z_0), .A1(n_u_skald_san2_1_2_Z_1), .B0(din4_0), .B1(din4_1), .Z0(n_u_skald_san2na_1_0_Z_0), .Z1(n_u_skald_san2na_1_0_Z_1));
+  skald_san2na_1 u_skald_san2na_1_1 (.A0(n_u_skald_san2na_1_0_Z_0), .A1(n_u_skald_san2na_1_0_Z_1), .B0(din5_0), .B1(din5_1), .Z0(n_u_skald_san2na_1_1_Z_0), .Z1(n_u_skald_san2na_1_1_Z_1));
+  skald_san2na_1 u_skald_san2na_1_2 (.A0(n_u_skald_san2na_1_1_Z_0), .A1(n_u_skald_san2na_1_1_Z_1), .B0(din6_0), .B1(din6_1), .Z0(n_u_skald_san2na_1_2_Z_0), .Z1(n_u_skald_san2na_1_2_Z_1));
+  skald_san2nb_1 u_skald_san2nb_1_0 (.A0(n_u_skald_san2na_1_2_Z_0), .A1(n_u_skald_san2na_1_2_Z_1), .B0(din7_0), .B1(din7_1), .Z0(n_u_skald_san2nb_1_0_Z_0), .Z1(n_u_skald_san2nb_1_0_Z_1));
+  skald_san2nb_1 u_skald_san2nb_1_1 (.A0(n_u_skald_san2nb_1_0_Z_0), .A1(n_u_skald_san2nb_1_0_Z_1), .B0(din8_0), .B1(din8_1), .Z0(n_u_skald_san2nb_1_1_Z_0), .Z1(n_u_skald_san2nb_1_1_Z_1));
+  skald_san2nb_1 u_skald_san2nb_1_2 (.A0(n_u_skald_san2nb_1_1_Z_0), .A1(n_u_skald_san2nb_1_1_Z_1), .B0(din9_0), .B1(din9_1), .Z0(n_u_skald_san2nb_1_2_Z_0), .Z1(n_u_skald_san2nb_1_2_Z_1));
+  skald_snor2_1 u_skald_snor2_1_0 (.A0(n_u_skald_san2nb_1_2_Z_0), .A1(n_u_skald_san2nb_1_2_Z_1), .B0(din10_0), .B1(din10_1), .Z0(n_u_skald_snor2_1_0_Z_0), .Z1(n_u_skald_snor2_1_0_Z_1));
+  skald_snor2_1 u_skald_snor2_1_1 (.A0(n_u_skald_snor2_1_0_Z_0), .A1(n_u_skald_snor2_1_0_Z_1), .B0(din11_0), .B1(din11_1), .Z0(n_u_skald_snor2_1_1_Z_0), .Z1(n_u_skald_snor2_1_1_Z_1));
+  skald_snor2_1 u_skald_snor2_1_2 (.A0(n_u_skald_snor2_1_1_Z_0), .A1(n_u_skald_snor2_1_1_Z_1), .B0(din12_0), .B1(din12_1), .Z0(dout0_0), .Z1(dout0_1));
 endmodule

@@ -370,10 +370,26 @@ SAN2_MIRROR = {
     "p00": "p11", "n00": "n11", "p01": "p10", "n01": "n10", "P0L": "P1R", "P1L": "P0R",
     "P0R": "P1L", "Z0": "Z1", "m0": "m1r", "m1": "m0r", "nz0a": "nz1a", "nz0b": "nz1b",
 }
-# the programming (one via per NOR input; G1 and G3 take C00 or VSS, G2 and G4 C01 or
-# VSS, and their images C11 or VSS, C10 or VSS): AND
-SAN2_PROGRAM_LEFT = {"G1": "C00", "G2": "C01", "G3": "VSS", "G4": "VSS"}
-SAN2_PROGRAM_RIGHT = {"G1": "C11", "G2": "VSS", "G3": "VSS", "G4": "C10"}
+# The programming of the two-input template (SecLib, appendix A): every NOR input takes
+# one via, G1 and G3 onto C00 or VSS, G2 and G4 onto C01 or VSS in the left half, and in
+# the right half their images, C11 or VSS, C10 or VSS.  Z0 = NAND(P0L, P0R) is the OR of
+# the C outputs on left G1, G2 and right G3, G4; Z1 = NAND(P1R, P1L) the OR of those on
+# right G1, G2 and left G3, G4.  A VSS input is a dummy, so both rails are built alike
+# whatever the function.  Per member: (left program, right program).
+DUAL2_PROGRAMS = {
+    # Z = A.B (SecLib SAN2): Z1 = C11, Z0 = C00 + C01 + C10
+    "skald_san2_1": ({"G1": "C00", "G2": "C01", "G3": "VSS", "G4": "VSS"},
+                     {"G1": "C11", "G2": "VSS", "G3": "VSS", "G4": "C10"}),
+    # Z = !A.!B (SecLib SNOR): Z1 = C00, Z0 = C01 + C11 + C10
+    "skald_snor2_1": ({"G1": "VSS", "G2": "C01", "G3": "C00", "G4": "VSS"},
+                      {"G1": "VSS", "G2": "VSS", "G3": "C11", "G4": "C10"}),
+    # Z = !A.B: Z1 = C01, Z0 = C00 + C11 + C10
+    "skald_san2na_1": ({"G1": "C00", "G2": "VSS", "G3": "VSS", "G4": "C01"},
+                       {"G1": "VSS", "G2": "VSS", "G3": "C11", "G4": "C10"}),
+    # Z = A.!B: Z1 = C10, Z0 = C00 + C01 + C11
+    "skald_san2nb_1": ({"G1": "C00", "G2": "C01", "G3": "VSS", "G4": "VSS"},
+                       {"G1": "VSS", "G2": "C10", "G3": "C11", "G4": "VSS"}),
+}
 
 
 def _san2_device_name(name: str) -> str:
@@ -382,16 +398,18 @@ def _san2_device_name(name: str) -> str:
     return "_".join(SAN2_MIRROR.get(x, x) for x in name.split("_"))
 
 
-def _dual_rail_and():
-    """Dual-rail QDI AND, SecLib SAN2 (Fig. 1 of the reference): Z = A AND B.
+def _dual2(name: str):
+    """A member of the two-input dual-rail template (SecLib SAN2, Fig. 1 of the
+    reference, and its family, section 3.3): Z = f(A, B), f by DUAL2_PROGRAMS[name].
 
     Ports A0 A1 B0 B1 Z0 Z1 (rails X0 = false, X1 = true, spacer = both low),
     then VDD VSS.  Four C-elements C<a><b> = C(A<a>, B<b>); per output rail an OR4
     split as NAND2(NOR2, NOR2), each NOR input programmed to a C output or to VSS
-    (a dummy input, so both rails are built alike): Z0 = C00 + C01 + C10, Z1 = C11.
-    The left half (SAN2_HALF) drives Z0, its mirror image the right half Z1.
+    (a dummy input, so both rails are built alike).  The left half (SAN2_HALF)
+    drives Z0, its mirror image the right half Z1.
     """
-    m = h.Module(name="skald_san2_1")
+    left, right = DUAL2_PROGRAMS[name]
+    m = h.Module(name=name)
     for p in ("A0", "A1", "B0", "B1"):
         setattr(m, p, h.Input())
     for p in ("Z0", "Z1"):
@@ -400,26 +418,29 @@ def _dual_rail_and():
     m.VSS = h.Inout()
     ports = {"A0", "A1", "B0", "B1", "Z0", "Z1", "VDD", "VSS"}
     halves = []
-    for mirror, program in ((False, SAN2_PROGRAM_LEFT), (True, SAN2_PROGRAM_RIGHT)):
-        for name, kind, w, *nets in SAN2_HALF:
+    for mirror, program in ((False, left), (True, right)):
+        for dev, kind, w, *nets in SAN2_HALF:
             if mirror:
                 nets = [SAN2_MIRROR.get(n, n) for n in nets]
-                name = _san2_device_name(name)
-            halves.append((name, kind, w, *(program.get(n, n) for n in nets)))
-    for name, kind, w, d, g, s in halves:
+                dev = _san2_device_name(dev)
+            halves.append((dev, kind, w, *(program.get(n, n) for n in nets)))
+    for dev, kind, w, d, g, s in halves:
         for n in (d, g, s):
             if n not in ports and not hasattr(m, n):
                 setattr(m, n, h.Signal())
-        dev = _pmos(w) if kind == "p" else _nmos(w)
+        mos = _pmos(w) if kind == "p" else _nmos(w)
         bulk = m.VDD if kind == "p" else m.VSS
-        setattr(m, name, dev(d=getattr(m, d), g=getattr(m, g), s=getattr(m, s), b=bulk))
+        setattr(m, dev, mos(d=getattr(m, d), g=getattr(m, g), s=getattr(m, s), b=bulk))
     return m
 
 
-skald_san2_1 = _dual_rail_and()
+skald_san2_1 = _dual2("skald_san2_1")
+skald_snor2_1 = _dual2("skald_snor2_1")
+skald_san2na_1 = _dual2("skald_san2na_1")
+skald_san2nb_1 = _dual2("skald_san2nb_1")
 
 
 # All cells, in the order they are written to cells.json / netlists.
 CELLS = {m.name: m for m in (
     skald_c2_1, skald_ac2_1, skald_or4_1, skald_inv_1, skald_inv_2, skald_inv_4, skald_buf_2,
-    skald_san2_1, skald_tiehi_1, skald_tielo_1, skald_tap_1, skald_fill_1, skald_fill_2, skald_fill_4)}
+    skald_san2_1, skald_snor2_1, skald_san2na_1, skald_san2nb_1, skald_tiehi_1, skald_tielo_1, skald_tap_1, skald_fill_1, skald_fill_2, skald_fill_4)}

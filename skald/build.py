@@ -56,7 +56,7 @@ def build_cell(cell: str, out: Path) -> Path:
     cd = D.load(cell)
     st = parse(stick_path(cell))
     if st.cell != cell:
-        raise StickError(st.path, 1, 1, f"file is named {cell} but says 'cell {st.cell}'")
+        raise StickError(st.cell_path, st.cell_line, 1, f"file is named {cell} but says 'cell {st.cell}'")
     D.check_stick(cd, st)          # the definition's pins and ports are the stick's
     ly = new_layout()
     c, b = draw(st, ly)

@@ -478,6 +478,7 @@ class Builder:
         self.jumpers: list[tuple[str, db.Box]] = []
         self.program_vias: list[tuple[str, db.Box]] = []
         self.program_asym: list[tuple[str, db.Box]] = []
+        self.site_vias: dict[str, db.Box] = {}
         if not st.kinds:
             return cell
         if not st.half:
@@ -525,6 +526,12 @@ class Builder:
         st = self.st
         v = T.VIA1 // 2
         self.program_asym: list[tuple[str, db.Box]] = []
+        # every site on every side, drawn or not: "<site> (<side>)" -> the box its via takes
+        self.site_vias: dict[str, db.Box] = {}
+        for side in (("half", "mirror") if st.half else ("cell",)):
+            for site, (c, k, _net, _t) in sorted(st.sites_at.items()):
+                xs = self.x[c] if side != "mirror" else self.W - self.x[c]
+                self.site_vias[f"{site} ({side})"] = db.Box(xs - v, ty(k) - v, xs + v, ty(k) + v)
         on = {side: {t.text for t in toks[1:]} for side, toks in st.program.items()}
         for side, toks in sorted(st.program.items()):
             for t in toks[1:]:

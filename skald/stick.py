@@ -28,6 +28,7 @@ class Tok:
     text: str
     line: int
     col: int          # 1-based character column in the file
+    path: str | None = None   # the file it was read from, when not the cell's own (a template)
 
 
 @dataclass
@@ -51,8 +52,12 @@ class Pin:
 
 @dataclass
 class Stick:
-    path: str
+    path: str                         # the file of the drawing (the template's, with 'template')
     cell: str = ""
+    cell_path: str = ""               # the cell's own stick file
+    cell_line: int = 1
+    template: str | None = None       # 'template NAME': the drawing is templates/NAME.stick
+    template_tok: Tok | None = None
     kinds: list[str] = field(default_factory=list)
     kind_toks: list[Tok] = field(default_factory=list)
     # per column (None for d columns)
@@ -80,6 +85,7 @@ class Stick:
     sites_at: dict[str, tuple[int, int, str, Tok]] = field(default_factory=dict)
     program: dict[str, list[Tok]] = field(default_factory=dict)
     half_pins: list[Pin] = field(default_factory=list)      # the half's own pins (half-gate)
+    size_rows: dict[str, list[Tok]] = field(default_factory=dict)
 
     @property
     def ncols(self) -> int:
@@ -87,7 +93,7 @@ class Stick:
 
     def err(self, tok_or_line, msg, col=1):
         if isinstance(tok_or_line, Tok):
-            raise StickError(self.path, tok_or_line.line, tok_or_line.col, msg)
+            raise StickError(tok_or_line.path or self.path, tok_or_line.line, tok_or_line.col, msg)
         raise StickError(self.path, tok_or_line, col, msg)
 
     def device(self, c: int, side: str) -> bool:
@@ -114,8 +120,8 @@ class Stick:
         return None
 
 
-def _tokens(line: str, lineno: int) -> list[Tok]:
-    return [Tok(m.group(0), lineno, m.start() + 1) for m in re.finditer(r"\S+", line)]
+def _tokens(line: str, lineno: int, path: str | None = None) -> list[Tok]:
+    return [Tok(m.group(0), lineno, m.start() + 1, path) for m in re.finditer(r"\S+", line)]
 
 
 def _float(st: Stick, tok: Tok, what: str) -> float:
@@ -128,24 +134,75 @@ def _float(st: Stick, tok: Tok, what: str) -> float:
     return v
 
 
+TEMPLATE_DIR = "templates"      # a cell's templates: <folder of its stick file>/templates/NAME.stick
+# the only lines of a cell drawn from a template: everything else is the template's
+MEMBER_KEYWORDS = ("cell", "template", "program")
+# lines a template cannot hold: they are each cell's own
+NOT_IN_TEMPLATE = ("cell", "template", "program")
+
+
+def template_path(stick: str | Path, name: str) -> Path:
+    """The file of template ``name`` for the cell stick file ``stick``."""
+    return Path(stick).parent / TEMPLATE_DIR / f"{name}.stick"
+
+
+def _lines(path: Path):
+    """(line number, tokens) of every line with something before its comment."""
+    for lineno, raw in enumerate(path.read_text().splitlines(), start=1):
+        line = raw.split("#", 1)[0].rstrip()
+        if line.strip():
+            yield lineno, _tokens(line, lineno, str(path))
+
+
 def parse(path: str | Path) -> Stick:
+    """A cell's stick file.  With a 'template NAME' line the drawing (every header
+    but 'cell' and 'program', and the grid) is read from templates/NAME.stick beside
+    it, and the cell's file gives its name and its program only."""
     path = Path(path)
     if not path.is_file():
         raise StickError(path, 0, 0, "stick file not found")
-    st = Stick(path=str(path))
+    st = Stick(path=str(path), cell_path=str(path))
+    tmpl = [toks for _, toks in _lines(path) if toks[0].text == "template"]
+    if tmpl:
+        toks = tmpl[0]
+        if len(tmpl) > 1:
+            st.err(tmpl[1][0], f"'template' given twice (first on line {toks[0].line})")
+        if len(toks) != 2 or not NET_RE.match(toks[1].text):
+            st.err(toks[0], "expected 'template NAME' (the drawing is templates/NAME.stick)")
+        tp = template_path(path, toks[1].text)
+        if not tp.is_file():
+            st.err(toks[1], f"template {toks[1].text}: no file {tp}")
+        st.path, st.template, st.template_tok = str(tp), toks[1].text, toks[1]
+        _read(st, tp, "template")
+        _read(st, path, "member")
+    else:
+        _read(st, path, "cell")
+    return _finish(st)
+
+
+def _read(st: Stick, path: Path, role: str):
+    """The header lines and the grid of one file into ``st``.  role: 'cell' (a whole
+    stick file), 'template' (a drawing without cell or program) or 'member' (a cell
+    drawn from a template: cell, template and program lines only)."""
     in_grid = False
     size_rows: dict[str, list[Tok]] = {}
-    for lineno, raw in enumerate(path.read_text().splitlines(), start=1):
-        line = raw.split("#", 1)[0].rstrip()
-        if not line.strip():
-            continue
-        toks = _tokens(line, lineno)
+    lineno = 0
+    for lineno, toks in _lines(path):
         head = toks[0].text
+        if role == "template" and not in_grid and head in NOT_IN_TEMPLATE:
+            st.err(toks[0], f"a template holds no '{head}' line: the name and the program are "
+                            f"each cell's own (in the cell's stick file)")
+        if role == "member" and (in_grid or head not in MEMBER_KEYWORDS):
+            st.err(toks[0], f"{head!r}: a cell drawn from template {st.template} holds only "
+                            f"'cell', 'template' and 'program' lines; the drawing is {st.path}")
         if not in_grid:
             if head == "cell":
                 if len(toks) != 2 or not NET_RE.match(toks[1].text):
                     st.err(toks[0], "expected 'cell NAME'")
-                st.cell = toks[1].text
+                st.cell, st.cell_line = toks[1].text, lineno
+            elif head == "template":
+                if role == "cell":
+                    st.err(toks[0], "unexpected 'template' line")
             elif head == "ports":
                 st.ports = [t.text for t in toks[1:]]
                 st.ports_line = lineno
@@ -177,8 +234,8 @@ def parse(path: str | Path) -> Stick:
                     st.err(toks[1], "'grid' takes no arguments")
                 in_grid = True
             else:
-                st.err(toks[0], f"unknown keyword {head!r} (cell, ports, sites, tap, pin, mirror, "
-                                f"cross, program, grid)")
+                st.err(toks[0], f"unknown keyword {head!r} (cell, template, ports, sites, tap, pin, "
+                                f"mirror, cross, program, grid)")
             continue
         # ---- grid rows ----
         if head == "end":
@@ -219,8 +276,15 @@ def parse(path: str | Path) -> Stick:
             table[k] = [_node(st, t, layer, c) for c, t in enumerate(body)]
     if in_grid:
         raise StickError(path, lineno, 1, "grid not closed with 'end'")
+    if size_rows:
+        st.size_rows.update(size_rows)
+
+
+def _finish(st: Stick) -> Stick:
+    """The checks of a whole stick (after every file of it is read)."""
+    path = Path(st.path)
     if not st.cell:
-        raise StickError(path, 1, 1, "no 'cell NAME' line")
+        raise StickError(st.cell_path, 1, 1, "no 'cell NAME' line")
     if st.tap and st.kinds:
         raise StickError(path, st.tap_line, 1, "'tap' is for a cell without a grid (the generator "
                                                "draws the ties): remove the grid or the 'tap' line")
@@ -243,7 +307,7 @@ def parse(path: str | Path) -> Stick:
     for name in ("P", "N", "wp", "wn", "l"):
         if name not in st.row_lines:
             raise StickError(path, max(st.row_lines.values(), default=1), 1, f"grid has no {name!r} row")
-    _sizes(st, size_rows)
+    _sizes(st, st.size_rows)
     _check_diffusion(st)
     _check_routing(st)
     _check_sites(st)

@@ -120,7 +120,7 @@ def test_every_program_is_the_same_drawing_but_its_vias(tmp_path):
 
 
 @pytest.mark.parametrize("cell", sorted(p.stem for p in (ROOT / "cells").glob("*.stick")
-                                        if "\nmirror " in p.read_text()))
+                                        if parse(p).half))
 def test_library_half_gates_differ_only_in_jumpers_and_program(cell):
     st, ly, c, b = _drawn(ROOT / "cells" / f"{cell}.stick")
     assert b.W == 2 * b.axis
