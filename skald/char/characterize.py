@@ -10,7 +10,9 @@ Method (stated here once; the JSON repeats it under "method"):
   before it are fast linear ramps.
 * Delay: input 50 % crossing to output 50 % crossing.  Transition: output
   20-80 % time (not scaled).  index_2 is the external load capacitance on the
-  output (an ideal capacitor to ground).
+  output (an ideal capacitor to ground).  ngspice's time step is at most a tenth
+  of the measured edge's 0-100 % ramp and at most 5 ps; a run ends once every
+  measurement is taken (.option autostop).
 * Each arc is sensitised the way the cell's state table allows; for the
   C-element, A->Q rise has B high first with Q low, then A ramps, etc.  The
   start state is reached from a vector with a determined output (A=B) by
@@ -61,6 +63,13 @@ from .spice import read_raw_ascii, run_ngspice, run_pool
 
 T_SETUP = 1.0       # ns between setup vectors
 FAST_EDGE = 0.02    # ns, 0-100 % of setup edges
+# ngspice's largest time step in an arc deck: a tenth of the measured edge's 0-100 %
+# ramp, at most ARC_TMAX_NS.  Against a step of 0.2 ps, 5 ps moved a delay by under
+# 0.1 % and an output transition by under 1 % (0.1 ps on skald_inv_4's 9.4 ps edge),
+# and made skald_san2_1's arc runs 3 to 7 times faster (measured December 2026 on
+# the extracted cells, typ, slew 0.02 ns).
+ARC_TMAX_NS = 0.005
+ARC_TMAX_OF_RAMP = 0.1
 OUT_SUFFIX = "q"
 
 
@@ -170,7 +179,10 @@ class Characterizer:
         for k, c in enumerate(self.loads_ff):
             lines.append(_instance(f"c{k}", self.ports, self._nodes(f"{OUT_SUFFIX}{k}", arc.out), self.subckt))
             lines.append(f"CL{k} {OUT_SUFFIX}{k} 0 {c:g}f")
-        tmax = min(0.002, ramp / 50)
+        tmax = min(ARC_TMAX_NS, ramp * ARC_TMAX_OF_RAMP)
+        # autostop: the run ends once every .meas is taken (the figures are those of
+        # the full run; only the settled tail is not simulated)
+        lines.append(".option autostop")
         lines.append(f".tran 0.1p {tstop:.6g}n 0 {tmax:.6g}n")
         io = "RISE" if arc.in_dir == "rise" else "FALL"
         oo = "RISE" if arc.out_dir == "rise" else "FALL"
