@@ -374,6 +374,9 @@ def s_damage(ctx: Ctx) -> list[str]:
     libgds = ctx.views / "gds" / "skald.gds"
     res: list[D.Outcome] = []
     unfit: list[str] = []
+    from .family import families
+    lib_defs = {cd.name: cd for cd in defs()}
+    member_of = {c: cells for cells in families(list(lib_defs.values())).values() for c in cells}
     for cd in defs():
         c = cd.name
         gds, cdl = cell_files(ctx, c)
@@ -446,6 +449,8 @@ def s_damage(ctx: Ctx) -> list[str]:
             m = mirror_check(mly, c, allowed_from_stick(cd.stick)[1])
             res.append(D.Outcome(f"{c}: crossing jumper deleted", "mirror check", not m.ok,
                                  m.problems[0] if m.problems else "no problem found"))
+        if c in member_of:
+            res += _program_damages(ctx, cd, member_of[c], lib_defs, dc / "program")
         if getattr(cd, "dual", None):
             pair, (fp, tp) = next(iter(input_pairs(cd.path)[0].items()))
             f = D.lef_pin_moved(lef, c, tp, dc / "pin_step" / "skald.lef", dx_um=0.005)
@@ -470,6 +475,36 @@ def s_damage(ctx: Ctx) -> list[str]:
     lines += [f"does not fit: {u}" for u in unfit]
     need(all(o.caught for o in res), "\n".join(lines))
     return lines
+
+
+def _program_damages(ctx: Ctx, cd, members: list[str], lib_defs: dict, out: Path) -> list:
+    """A template member's programming vias damaged: one moved to the neighbouring site,
+    one missing, and the template with two programs at once (the cell's and the next
+    member's); each must be caught by the kit LVS against the cell's schematic and by
+    the family check against the other members."""
+    from . import damage as D
+    from .family import family_check
+    from .lvs import run_lvs
+    c = cd.name
+    gds, cdl = cell_files(ctx, c)
+    other = members[(members.index(c) + 1) % len(members)]
+    makes = (("programming via moved to the neighbouring site",
+              lambda o: D.program_via_moved(gds, c, cd.stick, o)),
+             ("programming via missing", lambda o: D.program_via_missing(gds, c, cd.stick, o)),
+             (f"two programs at once (its own and {other}'s)",
+              lambda o: D.two_programs(gds, c, cd.stick, lib_defs[other].stick, o)))
+    res = []
+    for k, (name, make) in enumerate(makes):
+        sub = out / f"d{k}"
+        f, label = make(sub / f"{c}.gds")
+        r = run_lvs(f, cdl, c, sub / "lvs")
+        res.append(D.Outcome(f"{c}: {name}", "kit LVS", not r.ok, f"{label}: {r.summary()}"))
+        gdss = {m: cell_files(ctx, m)[0] for m in members}
+        gdss[c] = f
+        fr = family_check(gdss, {m: lib_defs[m].stick for m in members})
+        res.append(D.Outcome(f"{c}: {name}", "family check", not fr.ok,
+                             f"{label}: {fr.problems[0] if fr.problems else 'no problem found'}"))
+    return res
 
 
 def _swapped_schematic(ctx: Ctx, cd, out: Path):
@@ -597,6 +632,39 @@ def s_mirror(ctx: Ctx) -> list[str]:
     return lines
 
 
+def s_family(ctx: Ctx) -> list[str]:
+    """Every pair of members of each via-programmed template XORed: only their
+    programming vias may differ, exactly where their programs differ (skald.family)."""
+    from .family import families, family_check
+    lib = {cd.name: cd for cd in defs()}
+    fams = families(list(lib.values()))
+    need(bool(fams), "no cell is drawn from a template: nothing to check")
+    lines, ok = [], True
+    for tmpl, cells in fams.items():
+        r = family_check({c: cell_files(ctx, c)[0] for c in cells}, {c: lib[c].stick for c in cells})
+        lines.append(f"template {tmpl}: {len(cells)} members ({', '.join(cells)})")
+        lines += r.lines()
+        ok = ok and r.ok
+    need(ok, "\n".join(lines))
+    return lines
+
+
+def s_balance(ctx: Ctx) -> list[str]:
+    """The charge each dual-rail cell draws from VDD on each input code, evaluation and
+    return to spacer, extracted, typ (skald.balance; docs/reports/balance.md is one run's
+    copy).  Reported, never gated: the step fails only when a run fails or a cell's
+    outputs are wrong."""
+    from .balance import BalanceError, run as balance_run
+    out = ctx.out / "balance"
+    try:
+        r = balance_run(ctx.views, out, ctx.workers)
+    except BalanceError as e:
+        raise StepFail(str(e))
+    md = out / "balance.md"
+    md.write_text(r.markdown())
+    return r.lines() + [f"report {md}"]
+
+
 def s_pinrel(ctx: Ctx) -> list[str]:
     """The dual-rail pin relation, recomputed from the built and the committed LEF
     (skald.pinrel): routing translation and the cell's glide reflection per input pair."""
@@ -641,6 +709,10 @@ STEPS = [
          s_mirror, ("views",)),
     Step("pinrel", "dual-rail pin relation (translation and glide reflection) recomputed from the LEF",
          s_pinrel, ("views",)),
+    Step("family", "each template's members XORed pairwise: only the programming vias differ, as the "
+         "programs say", s_family, ("views",)),
+    Step("balance", "charge from VDD per input code of each dual-rail cell, extracted, typ (reported, "
+         "not gated)", s_balance, ("views",)),
     Step("damage", "damaged copies caught", s_damage, ("views",)),
     Step("spec", "spec.toml values against the SDC, Liberty, flow, STA and decks in use; one-value cases",
          s_spec, ()),

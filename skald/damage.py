@@ -337,3 +337,68 @@ def fresh(d: Path) -> Path:
         shutil.rmtree(d)
     d.mkdir(parents=True)
     return d
+
+
+# ------------------------------------------------- a template's programming vias
+def _program(stick: Path):
+    """(site label -> Via1 box, programmed labels) of a cell from its stick
+    (skald.family.expected: the generator's Builder.site_vias and program_vias)."""
+    from .family import expected
+    return expected(stick)
+
+
+def _side(label: str) -> str:
+    return label.rsplit("(", 1)[-1].rstrip(")")
+
+
+def program_via_moved(gds: Path, top: str, stick: Path, out: Path) -> tuple[Path, str]:
+    """Move the first programmed via (sorted label order) to the neighbouring via
+    site: the nearest site of the same side that is not programmed."""
+    sites, programmed = _program(stick)
+    if not programmed:
+        raise ValueError(f"{stick}: no programming via drawn")
+    label = sorted(programmed)[0]
+    box = sites[label]
+    free = [lab for lab in sorted(sites) if lab not in programmed and _side(lab) == _side(label)]
+    if not free:
+        raise ValueError(f"{stick}: no free programming via site on the {_side(label)} side")
+
+    def dist2(lab):
+        c, d = box.center(), sites[lab].center()
+        return (c.x - d.x) ** 2 + (c.y - d.y) ** 2
+    to = min(free, key=lambda lab: (dist2(lab), lab))
+    ly, cell = _load(gds, top)
+    li = ly.layer(*T.L["Via1"])
+    cell.shapes(li).erase(_one_box(cell, li, box, f"programming via ({label})"))
+    cell.shapes(li).insert(sites[to])
+    _save(ly, cell, out)
+    return out, f"{label} -> {to}"
+
+
+def program_via_missing(gds: Path, top: str, stick: Path, out: Path) -> tuple[Path, str]:
+    """Erase the first programmed via (sorted label order): its gate input floats."""
+    sites, programmed = _program(stick)
+    if not programmed:
+        raise ValueError(f"{stick}: no programming via drawn")
+    label = sorted(programmed)[0]
+    ly, cell = _load(gds, top)
+    li = ly.layer(*T.L["Via1"])
+    cell.shapes(li).erase(_one_box(cell, li, sites[label], f"programming via ({label})"))
+    _save(ly, cell, out)
+    return out, label
+
+
+def two_programs(gds: Path, top: str, stick: Path, other_stick: Path, out: Path) -> tuple[Path, str]:
+    """The template with two programs at once: the cell's vias plus every via of
+    another member's program (those it does not draw already)."""
+    sites, programmed = _program(stick)
+    o_sites, o_programmed = _program(other_stick)
+    added = sorted(o_programmed - programmed)
+    if not added:
+        raise ValueError(f"{other_stick}: its program adds no via to {top}'s")
+    ly, cell = _load(gds, top)
+    li = ly.layer(*T.L["Via1"])
+    for label in added:
+        cell.shapes(li).insert(o_sites[label])
+    _save(ly, cell, out)
+    return out, f"{Path(other_stick).stem}'s program added: {', '.join(added)}"

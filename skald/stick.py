@@ -395,7 +395,8 @@ def _check_sites(st: Stick):
         for net, sites in sorted(nets.items()):
             on = sorted(s for s in sites if s in active)
             if len(on) != 1:
-                where = st.program[side][0] if side in st.program else st.sites_at[sites[0]][3]
+                where = (st.program[side][0] if side in st.program else
+                         st.template_tok or st.sites_at[sites[0]][3])
                 what = "no programming via" if not on else f"{len(on)} programming vias ({', '.join(on)})"
                 half = f" in the {side} half" if st.half else ""
                 st.err(where, f"net {net} has {what}{half}: exactly one of its sites "

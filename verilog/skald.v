@@ -215,6 +215,153 @@ endmodule
 `endcelldefine
 
 `celldefine
+module skald_san2na_1 (A0, A1, B0, B1, Z0, Z1
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A0;
+  input A1;
+  input B0;
+  input B1;
+  output Z0;
+  output Z1;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  reg IZ0, IZ1;
+  initial IZ0 = 1'bx;
+  initial IZ1 = 1'bx;
+  always @(A0 or A1 or B0 or B1) begin
+    casez ({A0, A1, B0, B1, IZ0, IZ1})
+      6'b0000??: begin IZ0 = 1'b0; IZ1 = 1'b0; end  // L L L L : - - : L L
+      6'b0001??: ;  // L L L H : - - : N N (hold)
+      6'b001???: ;  // L L H - : - - : N N (hold)
+      6'b0100??: ;  // L H L L : - - : N N (hold)
+      6'b0101??: IZ0 = 1'b1;  // L H L H : - - : H N
+      6'b0110??: IZ0 = 1'b1;  // L H H L : - - : H N
+      6'b0111??: ;  // L H H H : - - : N N (hold)
+      6'b1000??: ;  // H L L L : - - : N N (hold)
+      6'b1001??: IZ1 = 1'b1;  // H L L H : - - : N H
+      6'b1010??: IZ0 = 1'b1;  // H L H L : - - : H N
+      6'b1011??: ;  // H L H H : - - : N N (hold)
+      6'b11????: ;  // H H - - : - - : N N (hold)
+      default: begin IZ0 = 1'bx; IZ1 = 1'bx; end  // unknown inputs
+    endcase
+  end
+  buf (Z0, IZ0);
+  buf (Z1, IZ1);
+  specify
+    // delays: cell_rise/cell_fall at the middle table point (index_1[n/2], index_2[n/2]), ns
+    (A0 => Z0) = (0.282, 0.438);
+    (A1 => Z0) = (0.290, 0.466);
+    (B0 => Z0) = (0.292, 0.444);
+    (B1 => Z0) = (0.304, 0.477);
+    (A0 => Z1) = (0.290, 0.466);
+    (B1 => Z1) = (0.303, 0.473);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module skald_san2nb_1 (A0, A1, B0, B1, Z0, Z1
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A0;
+  input A1;
+  input B0;
+  input B1;
+  output Z0;
+  output Z1;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  reg IZ0, IZ1;
+  initial IZ0 = 1'bx;
+  initial IZ1 = 1'bx;
+  always @(A0 or A1 or B0 or B1) begin
+    casez ({A0, A1, B0, B1, IZ0, IZ1})
+      6'b0000??: begin IZ0 = 1'b0; IZ1 = 1'b0; end  // L L L L : - - : L L
+      6'b0001??: ;  // L L L H : - - : N N (hold)
+      6'b001???: ;  // L L H - : - - : N N (hold)
+      6'b0100??: ;  // L H L L : - - : N N (hold)
+      6'b0101??: IZ0 = 1'b1;  // L H L H : - - : H N
+      6'b0110??: IZ1 = 1'b1;  // L H H L : - - : N H
+      6'b0111??: ;  // L H H H : - - : N N (hold)
+      6'b1000??: ;  // H L L L : - - : N N (hold)
+      6'b1001??: IZ0 = 1'b1;  // H L L H : - - : H N
+      6'b1010??: IZ0 = 1'b1;  // H L H L : - - : H N
+      6'b1011??: ;  // H L H H : - - : N N (hold)
+      6'b11????: ;  // H H - - : - - : N N (hold)
+      default: begin IZ0 = 1'bx; IZ1 = 1'bx; end  // unknown inputs
+    endcase
+  end
+  buf (Z0, IZ0);
+  buf (Z1, IZ1);
+  specify
+    // delays: cell_rise/cell_fall at the middle table point (index_1[n/2], index_2[n/2]), ns
+    (A0 => Z0) = (0.282, 0.440);
+    (A1 => Z0) = (0.294, 0.471);
+    (B0 => Z0) = (0.292, 0.445);
+    (B1 => Z0) = (0.294, 0.452);
+    (A1 => Z1) = (0.283, 0.445);
+    (B0 => Z1) = (0.294, 0.451);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module skald_snor2_1 (A0, A1, B0, B1, Z0, Z1
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A0;
+  input A1;
+  input B0;
+  input B1;
+  output Z0;
+  output Z1;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  reg IZ0, IZ1;
+  initial IZ0 = 1'bx;
+  initial IZ1 = 1'bx;
+  always @(A0 or A1 or B0 or B1) begin
+    casez ({A0, A1, B0, B1, IZ0, IZ1})
+      6'b0000??: begin IZ0 = 1'b0; IZ1 = 1'b0; end  // L L L L : - - : L L
+      6'b0001??: ;  // L L L H : - - : N N (hold)
+      6'b001???: ;  // L L H - : - - : N N (hold)
+      6'b0100??: ;  // L H L L : - - : N N (hold)
+      6'b0101??: IZ0 = 1'b1;  // L H L H : - - : H N
+      6'b0110??: IZ0 = 1'b1;  // L H H L : - - : H N
+      6'b0111??: ;  // L H H H : - - : N N (hold)
+      6'b1000??: ;  // H L L L : - - : N N (hold)
+      6'b1001??: IZ0 = 1'b1;  // H L L H : - - : H N
+      6'b1010??: IZ1 = 1'b1;  // H L H L : - - : N H
+      6'b1011??: ;  // H L H H : - - : N N (hold)
+      6'b11????: ;  // H H - - : - - : N N (hold)
+      default: begin IZ0 = 1'bx; IZ1 = 1'bx; end  // unknown inputs
+    endcase
+  end
+  buf (Z0, IZ0);
+  buf (Z1, IZ1);
+  specify
+    // delays: cell_rise/cell_fall at the middle table point (index_1[n/2], index_2[n/2]), ns
+    (A0 => Z0) = (0.283, 0.445);
+    (A1 => Z0) = (0.290, 0.466);
+    (B0 => Z0) = (0.303, 0.473);
+    (B1 => Z0) = (0.294, 0.451);
+    (A0 => Z1) = (0.294, 0.471);
+    (B0 => Z1) = (0.304, 0.476);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module skald_tiehi_1 (HI
 `ifdef USE_POWER_PINS
   , VDD, VSS

@@ -7,7 +7,7 @@ ihp-hdl21, simulations in ngspice, place and route in OpenROAD (ORFS).
 
 ## The cells
 
-Fourteen cells, named in the kit's style (`skald_<function>_<drive>`), each carried from
+Seventeen cells, named in the kit's style (`skald_<function>_<drive>`), each carried from
 stick file, Hdl21 module and definition through DRC, LVS, extraction, characterization,
 Liberty/LEF/Verilog, an abutment array and a routed block (`python3 -m skald.cells`
 lists them):
@@ -17,14 +17,19 @@ lists them):
 | `skald_c2_1` | logic | Muller C-element, static, weak keeper | sg13g2_and2_1 |
 | `skald_ac2_1` | logic | asymmetric C-element: Q rises once A and P are high, falls once A is low | sg13g2_and2_1 |
 | `skald_or4_1` | logic | four-input OR (the dual-rail output stage) | sg13g2_or4_1 |
-| `skald_san2_1` | logic, dual-rail | SecLib's dual-rail AND (SAN2): inputs A0 A1 B0 B1, outputs Z0 (false) Z1 (true), four-phase, both rails low as the spacer; a half-gate drawn R0 and mirrored, its crossing nets closed by minimum poly jumpers, its OR stage programmed by vias | sg13g2_and2_1 |
+| `skald_san2_1` | logic, dual-rail | SecLib's dual-rail AND (SAN2), Z = A.B: inputs A0 A1 B0 B1, outputs Z0 (false) Z1 (true), four-phase, both rails low as the spacer; a half-gate drawn R0 and mirrored, its crossing nets closed by minimum poly jumpers, its OR stage programmed by vias | sg13g2_and2_1 |
+| `skald_snor2_1` | logic, dual-rail | SecLib's dual-rail NOR (SNOR), Z = !A.!B: the same drawing (template `dual2`), another via program | sg13g2_nor2_1 |
+| `skald_san2na_1`, `skald_san2nb_1` | logic, dual-rail | Z = !A.B and Z = A.!B: the same drawing, other via programs | sg13g2_nor2b_1 |
 | `skald_inv_1`, `_2`, `_4` | logic | inverters | sg13g2_inv_1, _2, _4 |
 | `skald_buf_2` | logic | buffer | sg13g2_buf_2 |
 | `skald_tiehi_1`, `skald_tielo_1` | tie | tie-high, tie-low (output through a device) | sg13g2_tiehi, sg13g2_tielo |
 | `skald_tap_1` | tap | substrate and well tie, two sites | (none in the kit) |
 | `skald_fill_1`, `_2`, `_4` | fill | fills of 1, 2, 4 sites | sg13g2_fill_1, _2, _4 |
 
-A cell is three files that share its name: `cells/<cell>.stick` (layout),
+The four dual-rail cells are one via-programmed template, `cells/templates/dual2.stick`,
+each cell's stick file naming it and giving only its program (docs/stick_format.md,
+"Templates"); the complements (NAND, OR, A + !B, !A + B) are the same cells with Z0 and
+Z1 swapped. A cell is three files that share its name: `cells/<cell>.stick` (layout),
 its Hdl21 module in `hdl/skald_cells.py` (schematic) and `cells/<cell>.toml`, its
 definition: class, drive, pins and directions, function or state table, nearest kit cell,
 where the damage tests cut and, for a tie, its stated DC test
@@ -57,6 +62,7 @@ regenerated LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` a
 | path | what |
 |---|---|
 | `cells/*.stick`, `cells/*.toml` | one stick file (format: `docs/stick_format.md`) and one definition (`docs/cell_definition.md`) per cell |
+| `cells/templates/*.stick` | via-programmed templates: the drawing a family of cells shares (`dual2`: the two-input dual-rail gate) |
 | `skald/cells.py` | reads and checks the definitions; the logic of each cell |
 | `skald/dual.py` | the logic of a dual-rail cell derived from its `[dual]` pairs and function: state tables, four-phase sequences, arcs, walk |
 | `cells/pending/` | definitions waiting for their stick file (not in the library until they move to `cells/`) |

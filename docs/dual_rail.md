@@ -1,11 +1,12 @@
-# Dual-rail cells: the mirror check and the pin relation
+# Dual-rail cells: the mirror check, the family check and the pin relation
 
-A dual-rail cell (the first is `skald_san2_1`) is a half-gate placed R0 and mirrored
-about the cell's vertical centre line x = W/2 (W from the prBoundary, 189/4); the
-crossing nets are closed by minimum poly jumpers (GatPoly, 0.13 x 0.18 um), and a
-via-programmed template is specialised by programming vias (Via1). Two checks hold
-such a cell to that: `skald/mirror.py` on the layout, `skald/pinrel.py` on the LEF.
-Neither names a cell.
+A dual-rail cell (the four members of the template `dual2`: `skald_san2_1`,
+`skald_snor2_1`, `skald_san2na_1`, `skald_san2nb_1`) is a half-gate placed R0 and
+mirrored about the cell's vertical centre line x = W/2 (W from the prBoundary, 189/4);
+the crossing nets are closed by minimum poly jumpers (GatPoly, 0.13 x 0.18 um), and a
+via-programmed template is specialised by programming vias (Via1). Three checks hold
+such a cell to that: `skald/mirror.py` on the layout of each cell, `skald/family.py` on
+the layouts of a template's members, `skald/pinrel.py` on the LEF. None names a cell.
 
 ## The XOR mirror check (`skald.mirror`)
 
@@ -39,6 +40,62 @@ does not report `jumpers` / `program_asym`).
 
 From Python: `skald.mirror.mirror_check(layout, cell_name, allowed)` returns a
 `MirrorResult` (`.ok`, `.diffs`, `.problems`, `.report()`).
+
+## The family check (`skald.family`)
+
+    python3 -m skald.family [--views DIR] [--template NAME]
+
+A via-programmed template (`cells/templates/NAME.stick`) is one drawing for a family of
+cells: each member's stick file is its name, `template NAME` and its program, the Via1s
+drawn on some of the template's programming via sites (docs/stick_format.md). So a KLayout
+XOR between any two members may differ only in those vias. The families come from the
+definitions (`skald.cells.library()`) and each stick's `template` line (`families()`:
+`dual2` -> `skald_san2_1 skald_san2na_1 skald_san2nb_1 skald_snor2_1`); the GDS of each
+member is read from the views (`DIR/cells/<cell>/<cell>.gds`, default `build/`). Nothing
+names a cell or a template.
+
+What each member's stick file says is taken from the generator: the stick built on a fresh
+layout (`expected()`) gives `Builder.site_vias`, the Via1 box of every site on every side
+(`q00c (half)`, `q00c (mirror)`, ..., drawn or not), and `Builder.program_vias`, the sites
+the program draws. Then:
+
+- **each pair** (a, b): both cells flattened and XORed on every layer that holds a polygon
+  in either (text shapes and the text datatype 25 are not compared; the prBoundary, 189/4,
+  is compared, and both cells must have the same one). The XOR must be exactly the union
+  of the Via1 boxes of the sites programmed in exactly one of the two. Every such site is
+  listed as `site (side): in <a> / not in <b>`;
+- **each member alone**: its Via1 on the template's sites is exactly its program (each
+  programmed site wholly a Via1, no Via1 on another site, none spreading past a site), so a
+  damaged member is caught even against a member whose program shares the damaged site.
+
+| what | result |
+|---|---|
+| a difference region reaching outside those boxes, on any layer (a Metal1 box added, a GatPoly shape moved by 5 nm, a via on a site both or neither program) | fails: `<layer> difference (x1 y1 x2 y2) um drawn in <cell> only: NOT ALLOWED`, with the site a Via1 region stands on and whether both or neither member programs it |
+| a site programmed in one member only that is not wholly a difference | fails, naming the site: `is no difference` / `is only partly a difference` |
+| a programmed site of a member without its Via1, or only partly covered | fails, naming the member and the site |
+| a Via1 on a site its member does not program, or spreading past a site | fails, naming the member and the site |
+| two members with different prBoundaries | fails: `the prBoundary differs` (and the prBoundary XOR is `NOT ALLOWED`) |
+
+The four members of `dual2` pass: each of the six pairs differs in exactly eight Via1
+boxes (the stick files' program tables), nothing else on any of the 11 compared layers.
+Exit 0 on a pass, 1 on a failure, 2 on bad input, naming the file (no GDS, no such cell in
+it, no prBoundary, a cell that is no member of a family or has no stick file, members of
+different templates, fewer than two members, a stick error, an unknown `--template`).
+From Python: `skald.family.family_check({cell: gds}, {cell: stick})` returns a
+`FamilyResult` (`.ok`, `.problems`, `.pairs`, `.lines()`).
+
+The damages (`skald.damage`; `tests/test_family.py` makes each on `skald_san2_1`), and
+which check catches each (a run on the views of `skald_san2_1`):
+
+| damage | family | mirror (`skald.mirror`, allowed from the stick) | kit LVS |
+|---|---|---|---|
+| `program_via_moved`: the first programmed via (`q00c (half)`) moved to the nearest unprogrammed site of its side (`q00v (half)`) | fails: both sites, in the member's check and in every pair | fails (both sites are one-sided now) | mismatch |
+| `program_via_missing`: the first programmed via (`q00c (half)`) erased | fails: the site, in the member's check and in every pair | fails | mismatch |
+| `two_programs`: every via of another member's program added (`skald_snor2_1`'s: `q00v`, `r00c` on both sides) | fails: each added site, in the member's check and in every pair | **passes** (the added vias are mirror pairs); with `skald_san2na_1`'s or `skald_san2nb_1`'s program it fails | mismatch |
+| a Metal1 box added, a GatPoly shape moved by 5 nm, a Via1 moved by 5 nm, a wider prBoundary | fails (`NOT ALLOWED`, the site, the prBoundary) | not run | not run |
+
+So the mirror check alone cannot tell a member with two symmetric programs from a good
+one: the family check and LVS both can.
 
 ## The pin relation (`skald.pinrel`)
 

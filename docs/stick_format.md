@@ -15,6 +15,10 @@ comment. Tokens are separated by blanks; their columns need not line up, only th
     pin NAME DIR SIDE [LO-HI]      DIR input|output|inout; SIDE left|right|inner;
                                    LO-HI the pin's track range on an edge (default 3-9)
 
+    template NAME                  the drawing is templates/NAME.stick beside this file
+                                   (below): this file then holds only cell, template and
+                                   program lines
+
     mirror NET IMAGE [NET IMAGE ...]   a half-gate (below): each net of the half with its
                                    name in the mirrored half (both ways)
     cross NET IMAGE                a crossing pair of a half-gate (below)
@@ -133,13 +137,64 @@ programmed via: none would float the gate, two would short the alternatives.
 In a half-gate, `program half SITE ...` programs the half and `program mirror SITE ...`
 the image (each site stands at x and at W - x); in another cell, `program SITE ...`.
 
+## Templates: `template NAME`
+A via-programmed template is one drawing for a family of cells that differ only in
+their programming vias (SecLib, section 3.3 and appendix A). The drawing lives in
+`cells/templates/NAME.stick`: a stick file without `cell` and `program` lines (every
+other header line and the grid). Each member of the family is a cell of its own,
+whose stick file `cells/<cell>.stick` holds three kinds of line only:
+
+    cell skald_snor2_1
+    template dual2
+    program half   q00v q01c r00c r01v
+    program mirror q00v q01v r00c r01c
+
+The reader takes the template's lines first, then the member's, and checks the whole
+as one stick file; so every program of a template is checked against the template's
+sites (exactly one via per programmable net, on each side). An error in the template's
+lines names the template's file, an error in the name or the program the member's.
+`Stick.path` is the file of the drawing (the template's), `Stick.cell_path` the
+cell's own file, `Stick.template` the template's name.
+
+The library's template is `dual2` (`cells/templates/dual2.stick`): the two-input
+dual-rail gate of SecLib, four C-elements C<a><b> = C(A<a>, B<b>) and per output rail
+an OR4 split as NAND2(NOR2, NOR2) whose eight NOR2 inputs are each programmed onto a
+C-element or onto VSS (a dummy input, so both rails are built alike). Its header lists
+the sites and the program that sends each C-element to Z0 or to Z1. Four members:
+
+| cell | Z (true rail Z1) | Z1 = | kit neighbour |
+|---|---|---|---|
+| `skald_san2_1` | A.B (SecLib SAN2) | C11 | sg13g2_and2_1 |
+| `skald_snor2_1` | !A.!B (SecLib SNOR) | C00 | sg13g2_nor2_1 |
+| `skald_san2na_1` | !A.B | C01 | sg13g2_nor2b_1 (A = A, B_N = B) |
+| `skald_san2nb_1` | A.!B | C10 | sg13g2_nor2b_1 (A = B, B_N = A) |
+
+These are the family (A, B) -> {!A.!B, !A.B, A.!B, A.B}: the functions true on one
+code, whose rails are unbalanced (one C-element on Z1, three on Z0). **Their
+complements are the same cells with the output rails swapped**: NAND = `skald_san2_1`
+with Z0 read as the true rail, OR = `skald_snor2_1` so read, A + !B = `skald_san2na_1`,
+!A + B = `skald_san2nb_1`; a dual-rail netlist gets them by exchanging the two output
+nets, and no cell is drawn for them. Inverting an input is the same exchange on that
+input's rails, which is why A.!B and !A.B are also SAN2 with one pair crossed; they are
+cells of their own so that a netlist needs no crossed pair (a crossed pair breaks the
+routing translation of the pin relation, `docs/dual_rail.md`). The balanced functions
+(XOR, XNOR: two codes on each rail) take two C-elements per rail and are programs of the
+same template too; they are not in the library yet.
+
+`python3 -m skald.family` checks that the members differ only in their programming
+vias (`docs/dual_rail.md`, "The family check").
+
 ## Errors
 A cell with no grid (a fill, or a tap cell with `tap`) has only the ports VDD and VSS
 and no `pin` lines; `tap` on a cell with a grid, given twice or with an argument is an
 error.
 
-Every error reads `file:line:column: message` and nothing is written. Half-gates and
-programs add: a right pin in a half, a pin without an image, a net mapped twice or onto
+Every error reads `file:line:column: message` and nothing is written. Templates add:
+a template file that does not exist, `template` given twice or without a name, a
+member line other than cell, template and program (a pin, a grid), a template with a
+`cell`, `program` or `template` line, a member with no program or two vias on one net,
+a program naming a site the template lacks (cases in `tests/cases/bad_templates/`).
+Half-gates and programs add: a right pin in a half, a pin without an image, a net mapped twice or onto
 itself, a mapped rail, a crossing pair that is not a net and its image, a crossing net
 that does not end on the last column or ends on a track not beside its partner, a net
 ending on the last column without a `cross`, more than two pairs, `sites` in a half, a
