@@ -537,7 +537,7 @@ def s_libcheck(ctx: Ctx) -> list[str]:
     lines = list(r.lines)
     caught = True
     for k, lib in libs.items():
-        outs = LD.run_damages(r.sims, lib, ctx.out / "libcheck" / f"damaged_{k}", lef)
+        outs = LD.run_damages(r.sims, lib, ctx.out / "libcheck" / f"damaged_{k}", lef, workers=ctx.workers)
         lines += [f"{k:<5} {o.line()}" for o in outs]
         caught = caught and all(o.ok for o in outs)
     need(r.ok and caught, "\n".join(lines))

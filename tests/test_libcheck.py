@@ -268,9 +268,11 @@ def test_damages_change_what_they_say(tmp_path):
 def test_damage_targets_and_missing_target(tmp_path):
     src = tmp_path / "t.lib"
     src.write_text(_lib())
-    names = [n for n, _ in D.targets(src)]
+    names = [n for n, _, _ in D.targets(src)]
     # timing A: 2 tables doubled, a swap, a flip; timing B: 1 table, a flip; pin A: 2 ranges
     assert len(names) == 8, names
+    # each damage names the cell whose group it edits (its copy is checked on that cell)
+    assert {c for _, c, _ in D.targets(src) + D.extra_targets(src)} == {"c"}
     with pytest.raises(ValueError, match="t.lib"):
         D.rise_fall_swapped(src, tmp_path / "x.lib", None, 1)     # B has no cell_fall
     with pytest.raises(ValueError, match="t.lib"):

@@ -28,10 +28,11 @@ every cell of a Liberty that has timing, at each corner:
 
 Public API:
     run(views_dir, lib_paths, lef, run_dir, workers=2) -> Result
-    check_liberty(result_sims, lib_path, lef=None) -> list[str]
+    check_liberty(result_sims, lib_path, lef=None, cells=None) -> list[str]
     within(kind, sim, lib) -> bool ; LIMITS
-    damage.run_damages(result_sims, lib_path, out_dir, lef=None, only=None, extra=True)
-        -> list[Outcome]   (Outcome.ok, .line(); the first is the undamaged control)
+    damage.run_damages(result_sims, lib_path, out_dir, lef=None, only=None, extra=True, workers=1)
+        -> list[Outcome]   (Outcome.ok, .line(); the first is the undamaged control,
+        checked whole; each damaged copy is checked on the cell it damages)
 
 CLI: python3 -m skald.libcheck --views DIR --lib typ=PATH --lib slow=PATH --lef PATH
      --out DIR [--workers 2] [--damage]

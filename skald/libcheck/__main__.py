@@ -36,7 +36,8 @@ def main(argv=None) -> int:
     ok = r.ok
     if a.damage:
         for k, p in libs.items():
-            outs = damage.run_damages(r.sims, p, Path(a.out) / f"damaged_{k}", Path(a.lef))
+            outs = damage.run_damages(r.sims, p, Path(a.out) / f"damaged_{k}", Path(a.lef),
+                                      workers=a.workers)
             for o in outs:
                 print(f"{k:<5} {o.line()}")
             ok = ok and all(o.ok for o in outs)

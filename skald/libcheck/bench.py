@@ -52,8 +52,12 @@ FIRST_STAGE_DROP = 2           # chain's first stage: two sizes below its last
 PERIOD_MARGIN = 1.6            # period = margin x (pin arrival + pin slew + delay + transition)
 PERIOD_MIN_NS = 0.75
 PERIOD_STEP_NS = 0.25
-TSTEP_DIVISOR = 20.0           # ngspice max time step = fastest expected edge / this,
-TSTEP_RANGE_PS = (0.5, 5.0)    # clamped to this range (4x finer moved figures < 0.3 %)
+TSTEP_DIVISOR = 10.0           # ngspice max time step = fastest expected edge / this,
+TSTEP_RANGE_PS = (0.5, 5.0)    # clamped to this range.  Against a divisor of 20 (half the
+# step), at every cell's fastest table point (typ, December 2026): slews at the pins moved
+# by 0.29 % at most, transitions 0.24 %, delays 0.05 %, pin charges 0.07 %, and
+# skald_san2_1's bench ran 1.9 times faster (27.1 s against 14.6 s).  (Before that, 4x
+# finer than a divisor of 20 moved figures by less than 0.3 %.)
 SETTLE_FRACTION = 0.97         # output value read at this fraction of each period
 
 

@@ -2,6 +2,7 @@
 the simulations through OpenSTA.  See skald/libcheck/__init__.py."""
 from __future__ import annotations
 
+import dataclasses
 import hashlib
 import json
 import math
@@ -311,12 +312,21 @@ def _point(lib, b) -> tuple[float, float] | None:
         return None
 
 
-def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | None = None) -> dict:
+def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | None = None,
+            cells: set[str] | None = None) -> dict:
     """Compare one corner's simulations with the Liberty at ``lib_path``.
-    Returns {'problems': [...], 'delay': rows, 'cap': rows, 'leak': rows, 'area': rows}."""
+    Returns {'problems': [...], 'delay': rows, 'cap': rows, 'leak': rows, 'area': rows}.
+    ``cells``: compare only these cells (the library-wide figures, voltage and
+    temperature, are always compared); every cell by default."""
     lib_path = Path(lib_path)
     lib = libview.read(lib_path)
     problems = list(lib.problems)
+    if cells is not None:
+        missing = sorted(set(cells) - set(lib.cells))
+        if missing:
+            problems.append(f"{lib_path}: no cell {', '.join(missing)} to compare")
+        lib = dataclasses.replace(lib, cells={n: c for n, c in lib.cells.items() if n in cells})
+        sim = dict(sim, benches=[b for b in sim["benches"] if b["cell"] in cells])
     vdd = sim["corner"]["voltage"]
     if abs(lib.voltage - vdd) > 1e-9 or abs(lib.temperature - sim["corner"]["temperature"]) > 1e-9:
         problems.append(f"{lib_path}: {lib.voltage} V / {lib.temperature} C, simulated at "
@@ -612,10 +622,12 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
     return out
 
 
-def check_liberty(result_sims: dict, lib_path: Path, lef: Path | None = None) -> list[str]:
+def check_liberty(result_sims: dict, lib_path: Path, lef: Path | None = None,
+                  cells: set[str] | None = None) -> list[str]:
     """Problems of the Liberty at ``lib_path`` against simulations made once
     (``Result.sims``): the corner is the one whose library name it carries.
-    No ngspice run; OpenSTA runs on the stored bench netlist."""
+    No ngspice run; OpenSTA runs on the stored bench netlist.  ``cells``: only
+    these cells are compared (compare())."""
     lib_path = Path(lib_path)
     try:
         name = libview.read(lib_path).name
@@ -626,7 +638,7 @@ def check_liberty(result_sims: dict, lib_path: Path, lef: Path | None = None) ->
         return [f"{lib_path}: library {name} matches {len(hits)} simulated corners "
                 f"({[s['lib_name'] for s in result_sims.values()]})"]
     sim = hits[0]
-    return compare(sim, lib_path, lef if lef is not None else None)["problems"]
+    return compare(sim, lib_path, lef if lef is not None else None, cells=cells)["problems"]
 
 
 # ------------------------------------------------------------------- report

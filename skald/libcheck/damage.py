@@ -16,6 +16,7 @@ from __future__ import annotations
 
 import re
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -227,7 +228,7 @@ def entry_added(lib: Path, out: Path, entry: str = 'internal_power () { related_
     return _write(out, text[:hs] + entry + "\n      " + text[hs:])
 
 
-def extra_targets(lib: Path) -> list[tuple[str, object]]:
+def extra_targets(lib: Path) -> list[tuple[str, str, object]]:
     """Damages beyond the four of issue 5, one per other kind of check: an
     input capacitance 5 % high, a leakage value 2 % high, cell_leakage_power
     2 % low, the area one site larger, a statetable row changed, an
@@ -238,24 +239,25 @@ def extra_targets(lib: Path) -> list[tuple[str, object]]:
             if re.search(r"\bcapacitance\s*:", text[po:pc])]
     out = []
     if pins:
-        out.append((f"extra: {cname}/{pins[0]} capacitance x1.05",
+        out.append((f"extra: {cname}/{pins[0]} capacitance x1.05", cname,
                     lambda p: attr_scaled(lib, p, "capacitance", 1.05, pins[0], cname)))
-    out += [(f"extra: {cname} first leakage_power value x1.02",
+    out += [(f"extra: {cname} first leakage_power value x1.02", cname,
              lambda p: attr_scaled(lib, p, "value", 1.02, None, cname)),
-            (f"extra: {cname} cell_leakage_power x0.98",
+            (f"extra: {cname} cell_leakage_power x0.98", cname,
              lambda p: attr_scaled(lib, p, "cell_leakage_power", 0.98, None, cname)),
-            (f"extra: {cname} area x1.02",
+            (f"extra: {cname} area x1.02", cname,
              lambda p: attr_scaled(lib, p, "area", 1.02, None, cname)),
-            (f"extra: {cname} internal_power added",
+            (f"extra: {cname} internal_power added", cname,
              lambda p: entry_added(lib, p, cell=cname))]
     if _groups(text, "statetable", o, c):
-        out.append((f"extra: {cname} statetable next state inverted",
+        out.append((f"extra: {cname} statetable next state inverted", cname,
                     lambda p: statetable_row_changed(lib, p, cname)))
     return out
 
 
-def targets(lib: Path) -> list[tuple[str, object]]:
-    """(name, function(out) -> Path) of every damage on every target in the file."""
+def targets(lib: Path) -> list[tuple[str, str, object]]:
+    """(name, cell, function(out) -> Path) of every damage on every target in the
+    file; the damage edits that cell's group only."""
     text = Path(lib).read_text()
     out = []
     for cname, o, c in _cells_with_timing(text, lib):
@@ -264,12 +266,12 @@ def targets(lib: Path) -> list[tuple[str, object]]:
             arc = f"{cname} timing {k} ({rel.group(1) if rel else '?'})"
             present = [t for t in TABLES if re.search(rf"\b{t}\s*\(", text[to:tc])]
             for t in present:
-                out.append((f"{arc} {t} doubled",
+                out.append((f"{arc} {t} doubled", cname,
                             lambda p, t=t, cn=cname, k=k: table_doubled(lib, p, t, cn, k)))
             if {"cell_rise", "cell_fall"} <= set(present):
-                out.append((f"{arc} cell_rise/cell_fall swapped",
+                out.append((f"{arc} cell_rise/cell_fall swapped", cname,
                             lambda p, cn=cname, k=k: rise_fall_swapped(lib, p, cn, k)))
-            out.append((f"{arc} timing_sense flipped",
+            out.append((f"{arc} timing_sense flipped", cname,
                         lambda p, cn=cname, k=k: timing_sense_flipped(lib, p, cn, k)))
         for ps, po, pc, parg in _groups(text, "pin", o, c):
             for e in ("rise", "fall"):
@@ -277,16 +279,20 @@ def targets(lib: Path) -> list[tuple[str, object]]:
                               text[po:pc])
                 # a range of one sample (min = max) swapped is the same file: no damage
                 if m and float(m.group(1)) != float(m.group(2)):
-                    out.append((f"{cname}/{parg} {e}_capacitance_range min/max swapped",
+                    out.append((f"{cname}/{parg} {e}_capacitance_range min/max swapped", cname,
                                 lambda p, e=e, pa=parg, cn=cname: range_swapped(lib, p, pa, e, cn)))
     return out
 
 
 def run_damages(result_sims: dict, lib_path: Path, out_dir: Path, lef: Path | None = None,
-                only: list[str] | None = None, extra: bool = True) -> list[Outcome]:
+                only: list[str] | None = None, extra: bool = True, workers: int = 1) -> list[Outcome]:
     """Every damage on every target of ``lib_path`` (and, with ``extra``, one
     damage per other kind of check), each checked against the stored
-    simulations; the first Outcome is the undamaged control copy."""
+    simulations; the first Outcome is the undamaged control copy, checked whole.
+    A damaged copy differs from the control only inside one cell's group, so it
+    is checked on that cell (check_liberty(cells=...)): every other cell's
+    figures are the control's, which pass.  ``workers`` copies at once (each
+    check runs its own OpenSTA)."""
     lib_path, out_dir = Path(lib_path), Path(out_dir)
     if out_dir.exists():
         shutil.rmtree(out_dir)
@@ -295,13 +301,20 @@ def run_damages(result_sims: dict, lib_path: Path, out_dir: Path, lef: Path | No
     shutil.copyfile(lib_path, ctrl)
     probs = check_liberty(result_sims, ctrl, lef)
     res = [Outcome("undamaged copy", bool(probs), probs[0] if probs else "no problem", control=True)]
-    for k, (name, fn) in enumerate(targets(lib_path) + (extra_targets(lib_path) if extra else [])):
+    jobs = []
+    for k, (name, cell, fn) in enumerate(targets(lib_path) + (extra_targets(lib_path) if extra else [])):
         if only and not any(s in name for s in only):
             continue
-        p = fn(out_dir / f"d{k:02d}.lib")
-        probs = check_liberty(result_sims, p, lef)
+        jobs.append((name, cell, fn(out_dir / f"d{k:02d}.lib")))
+
+    def check(job) -> Outcome:
+        name, cell, p = job
+        probs = check_liberty(result_sims, p, lef, cells={cell})
         detail = probs[0] if probs else "no problem found"
         if len(probs) > 1:
             detail += f" (+{len(probs) - 1} more)"
-        res.append(Outcome(name, bool(probs), f"{p.name}: {detail}"))
+        return Outcome(name, bool(probs), f"{p.name}: {detail}")
+
+    with ThreadPoolExecutor(max_workers=max(1, int(workers))) as ex:
+        res += list(ex.map(check, jobs))
     return res

@@ -75,6 +75,8 @@ regenerated LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` a
 | `skald/char/`, `skald/liberty.py`, `skald/verilog_model.py` | ngspice characterization, Liberty (NLDM, statetable), Verilog with specify |
 | `skald/lef.py` | LEF abstracts from the layout (pins are their pin shapes; other metal and the compartment's Metal2 are OBS) and their check against the layout |
 | `skald/cage.py` | the Metal2 cage check on every cell, array and routed block |
+| `skald/family.py` | a template's family: every pair of members XORed, only the programming vias may differ (`docs/dual_rail.md`) |
+| `skald/balance.py` | the charge a dual-rail cell draws from VDD on each input code (evaluation, return to spacer) |
 | `skald/mirror.py`, `skald/pinrel.py`, `docs/dual_rail.md` | dual-rail cells: the XOR of a cell against its mirror about x = W/2 (only the generator's jumpers and programming vias may differ) and the pin relation of each input pair recomputed from the LEF |
 | `skald/flow.py`, `flow/` | ORFS place and route of a block of our cells, DRC and LVS of its merged GDS, a path through each cell type |
 | `skald/block.py` | the block's netlist (`flow/skald_block.v`) written from the definitions: every cell with logic, ties driving inputs they do not decide, dual-rail cells chained on dual-rail signals (`<sig>_0` false rail, `<sig>_1` true rail) and the check of those rules |
@@ -121,7 +123,11 @@ nearest in 20-80 % time is stretched to the table's slew), not a linear ramp: a 
 a block sees such edges, and the independent check (kit-inverter drivers) showed that a
 linear ramp put the fast cells' output transitions up to 40 % off. Pin capacitance is the
 charge each single-input change draws, every change of a walk through the reachable
-states on an instance of its own, from the DC state before it.
+states on an instance of its own, from the DC state before it. An arc run's time step is at
+most a tenth of the measured ramp and at most 5 ps, and the run stops once every
+measurement is taken (`.option autostop`): against the 0.67-2 ps steps used before, no
+table figure moved by more than 0.33 ps (1.8 % of a 11 ps transition of skald_inv_2), and
+a dual-rail cell characterizes in about a third of the time.
 
 Dual-rail cells (a definition with `[dual]`, docs/cell_definition.md) are characterized
 under the four-phase protocol (`skald/dual.py`): one arc from each input rail to each output
@@ -173,12 +179,21 @@ every cell taken from the definitions:
   (`skald.mirror`, `docs/dual_rail.md`); the dual-rail pin relation (routing translation
   and the cell's glide reflection of each input pair) recomputed from the built and the
   committed LEF, with the routing offsets for which it holds (`skald.pinrel`);
+- each template's members XORed pairwise: they differ only in the Via1 of the sites their
+  programs differ on, and each member's vias are exactly its program; CI lists every
+  differing site (`skald.family`, `docs/dual_rail.md`);
+- the balance of each dual-rail cell: the charge drawn from VDD on each input code,
+  evaluation and return to spacer, extracted, typ, and the largest relative difference
+  between codes (`skald.balance`; `docs/reports/balance.md` is one run's copy); reported,
+  never gated;
 - damaged copies through the definitions, on every cell they fit: spacing cut, only
   contact removed, inner node cut, two inputs swapped in the layout (LVS) and in the
   schematic (the extracted simulation against the model, where the logic tells the two
   apart), LEF pin moved and grown, cage post removed and bar shortened, Liberty delay
   halved; a crossing jumper deleted (LVS and the mirror check), a dual-rail pin moved by
-  one grid step (the pin relation); kit cell against itself;
+  one grid step (the pin relation); on every template member a programming via moved to
+  the neighbouring site, a programming via missing and the template with two programs at
+  once (LVS and the family check); kit cell against itself;
 - every gate's cases just past and just inside its limit (`skald.gates`); a missing kit
   says `nokit`; the unit tests.
 It prints each step's result and wall time, then `UNMET.md`.

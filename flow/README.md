@@ -17,8 +17,9 @@ delays, so that the input-to-output paths get timed. Its values are the
 `SDC_FILE`, and a user can read or run it without Python), and
 `python3 -m skald.spec` checks each of its values against the spec, as it
 checks this `config.mk` and the platform config below. The design settings are
-in `config.mk`: die 80.64 um square, core 40.32 um square (8 rows x 84 sites),
-both on the 3.36 um grid, and `OR_SEED = 42`.
+in `config.mk`: die 110.88 x 100.8 um, core 70.56 x 60.48 um (12 rows x 147
+sites, about half of it taken by the cells), both on the 3.36 um grid, and
+`OR_SEED = 42`.
 
 ## Run
 
