@@ -28,7 +28,7 @@ class Tok:
     text: str
     line: int
     col: int          # 1-based character column in the file
-    path: str | None = None   # the file it was read from, when not the cell's own (a template)
+    path: str | None = None   # the file it was read from (the cell's or its template's)
 
 
 @dataclass
@@ -135,10 +135,9 @@ def _float(st: Stick, tok: Tok, what: str) -> float:
 
 
 TEMPLATE_DIR = "templates"      # a cell's templates: <folder of its stick file>/templates/NAME.stick
-# the only lines of a cell drawn from a template: everything else is the template's
-MEMBER_KEYWORDS = ("cell", "template", "program")
-# lines a template cannot hold: they are each cell's own
-NOT_IN_TEMPLATE = ("cell", "template", "program")
+# the lines that are each cell's own: a template holds none of them, and a cell drawn
+# from a template holds nothing else
+OWN_KEYWORDS = ("cell", "template", "program")
 
 
 def template_path(stick: str | Path, name: str) -> Path:
@@ -189,10 +188,10 @@ def _read(st: Stick, path: Path, role: str):
     lineno = 0
     for lineno, toks in _lines(path):
         head = toks[0].text
-        if role == "template" and not in_grid and head in NOT_IN_TEMPLATE:
+        if role == "template" and not in_grid and head in OWN_KEYWORDS:
             st.err(toks[0], f"a template holds no '{head}' line: the name and the program are "
                             f"each cell's own (in the cell's stick file)")
-        if role == "member" and (in_grid or head not in MEMBER_KEYWORDS):
+        if role == "member" and head not in OWN_KEYWORDS:
             st.err(toks[0], f"{head!r}: a cell drawn from template {st.template} holds only "
                             f"'cell', 'template' and 'program' lines; the drawing is {st.path}")
         if not in_grid:
@@ -201,8 +200,7 @@ def _read(st: Stick, path: Path, role: str):
                     st.err(toks[0], "expected 'cell NAME'")
                 st.cell, st.cell_line = toks[1].text, lineno
             elif head == "template":
-                if role == "cell":
-                    st.err(toks[0], "unexpected 'template' line")
+                pass        # read by parse(), which reads the template first
             elif head == "ports":
                 st.ports = [t.text for t in toks[1:]]
                 st.ports_line = lineno
