@@ -10,13 +10,13 @@ Needs the kit and ngspice (about 20 s on two cores).
 """
 from __future__ import annotations
 
-import os
 import shutil
 from pathlib import Path
 
 import pytest
 
 from skald import balance as B
+from skald.kit import pdk_root
 from skald.char.corners import CORNERS
 from skald.dual import Dual
 
@@ -27,12 +27,6 @@ PINS = {"A0": "input", "A1": "input", "B0": "input", "B1": "input", "Z0": "outpu
 DUAL = {"pairs": {"A": ["A0", "A1"], "B": ["B0", "B1"], "Z": ["Z0", "Z1"]}, "function": {"Z": "A*B"}}
 EXTRA_FF = 10.0           # the capacitor added on net c11 (switched by code 11 only)
 WORKERS = 2
-
-needs_sim = pytest.mark.skipif(
-    shutil.which("ngspice") is None
-    or not Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2").is_dir(),
-    reason="needs ngspice and the IHP kit")
-
 
 # ------------------------------------------------------------- (a) arithmetic
 def test_rel_diff_made_up_numbers():
@@ -108,6 +102,8 @@ def _swapped(text: str) -> str:
 
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
+    pdk_root()           # no kit: fails here, saying nokit (never a skip)
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     tmp = tmp_path_factory.mktemp("balance")
     text = CASE.read_text()
     members = [_member(tmp, "balanced", text), _member(tmp, "capped", _with_cap(text)),
@@ -116,7 +112,6 @@ def measured(tmp_path_factory):
     return res, tmp
 
 
-@needs_sim
 def test_extra_capacitor_raises_its_code(measured):
     res, _ = measured
     vdd = CORNERS["typ"].voltage
@@ -142,7 +137,6 @@ def test_extra_capacitor_raises_its_code(measured):
     assert f"| capped | eval | " in res.markdown() and f"{cap.rel_diff_pct:.2f} % |" in res.markdown()
 
 
-@needs_sim
 def test_port_order_read_from_the_netlist(measured):
     res, _ = measured
     for ph in B.PHASES:
@@ -152,7 +146,6 @@ def test_port_order_read_from_the_netlist(measured):
             assert abs(a[c] - b[c]) < 0.01, (ph, c, a[c], b[c])
 
 
-@needs_sim
 def test_swapped_output_rails_are_an_error(measured):
     _, tmp = measured
     m = _member(tmp, "swapped", _swapped(CASE.read_text()))
@@ -165,7 +158,6 @@ def test_swapped_output_rails_are_an_error(measured):
     assert "the four-phase logic says high" in msg and "not settled" not in msg
 
 
-@needs_sim
 def test_unsettled_outputs_are_an_error(measured):
     """Loads far too heavy for the step: the outputs are still moving at the step ends."""
     _, tmp = measured
