@@ -14,6 +14,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import template as T
+from .family import expected
 from .layout import build as draw, new_layout
 from .stick import parse
 
@@ -340,13 +341,8 @@ def fresh(d: Path) -> Path:
 
 
 # ------------------------------------------------- a template's programming vias
-def _program(stick: Path):
-    """(site label -> Via1 box, programmed labels) of a cell from its stick
-    (skald.family.expected: the generator's Builder.site_vias and program_vias)."""
-    from .family import expected
-    return expected(stick)
-
-
+# (skald.family.expected: site label -> Via1 box, and the programmed labels, from the
+# generator's Builder.site_vias and program_vias)
 def _side(label: str) -> str:
     return label.rsplit("(", 1)[-1].rstrip(")")
 
@@ -354,7 +350,7 @@ def _side(label: str) -> str:
 def program_via_moved(gds: Path, top: str, stick: Path, out: Path) -> tuple[Path, str]:
     """Move the first programmed via (sorted label order) to the neighbouring via
     site: the nearest site of the same side that is not programmed."""
-    sites, programmed = _program(stick)
+    sites, programmed = expected(stick)
     if not programmed:
         raise ValueError(f"{stick}: no programming via drawn")
     label = sorted(programmed)[0]
@@ -377,7 +373,7 @@ def program_via_moved(gds: Path, top: str, stick: Path, out: Path) -> tuple[Path
 
 def program_via_missing(gds: Path, top: str, stick: Path, out: Path) -> tuple[Path, str]:
     """Erase the first programmed via (sorted label order): its gate input floats."""
-    sites, programmed = _program(stick)
+    sites, programmed = expected(stick)
     if not programmed:
         raise ValueError(f"{stick}: no programming via drawn")
     label = sorted(programmed)[0]
@@ -391,8 +387,8 @@ def program_via_missing(gds: Path, top: str, stick: Path, out: Path) -> tuple[Pa
 def two_programs(gds: Path, top: str, stick: Path, other_stick: Path, out: Path) -> tuple[Path, str]:
     """The template with two programs at once: the cell's vias plus every via of
     another member's program (those it does not draw already)."""
-    sites, programmed = _program(stick)
-    o_sites, o_programmed = _program(other_stick)
+    sites, programmed = expected(stick)
+    o_sites, o_programmed = expected(other_stick)
     added = sorted(o_programmed - programmed)
     if not added:
         raise ValueError(f"{other_stick}: its program adds no via to {top}'s")

@@ -10,7 +10,7 @@ those of the sites programmed in one member and not in the other.
 
 family_check() takes every member's GDS and stick file.  For every pair (a, b)
 it flattens both cells and XORs them on every layer that holds a polygon in
-either (text is not compared: neither text shapes nor the text datatypes; the
+either (text is not compared: neither text shapes nor the kit's text layers; the
 prBoundary, 189/4, is compared, and both cells must have the same one).  The
 allowed difference is the union of the via boxes of the sites programmed in
 exactly one of the two, on Via1 only, the boxes and programs taken from each
@@ -44,11 +44,11 @@ from pathlib import Path
 import klayout.db as db
 
 from . import template as T
+from .mirror import drawn_regions
 
 ROOT = Path(__file__).resolve().parent.parent
 BOUNDARY = "prBoundary"
 VIA = "Via1"                     # the layer of the programming vias
-TEXT_DATATYPE = 25               # the kit's text datatype (T.L "*.text")
 
 
 class FamilyInputError(ValueError):
@@ -137,37 +137,12 @@ class FamilyResult:
         return "\n".join(self.lines())
 
 
-def layer_name(info: db.LayerInfo) -> str:
-    for name, (l, d) in T.L.items():
-        if (info.layer, info.datatype) == (l, d):
-            return name
-    return f"{info.layer}/{info.datatype}"
-
-
 def _um(v: int, dbu: float = T.DBU_UM) -> str:
     return f"{v * dbu:.3f}".rstrip("0").rstrip(".")
 
 
 def where(b: db.Box) -> str:
     return f"({_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)}) um"
-
-
-def _regions(ly: db.Layout, cell: db.Cell) -> dict[str, db.Region]:
-    """Layer name -> the merged polygons (flattened, no text) of every layer that
-    holds one; text datatypes are left out."""
-    out: dict[str, db.Region] = {}
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
-        if info.datatype == TEXT_DATATYPE:
-            continue
-        it = cell.begin_shapes_rec(li)
-        it.shape_flags = db.Shapes.SAll & ~db.Shapes.STexts
-        reg = db.Region(it)
-        if reg.is_empty():
-            continue
-        name = layer_name(info)
-        out[name] = (out[name] + reg) if name in out else reg
-    return {n: r.merged() for n, r in out.items()}
 
 
 def _member(name: str, gds, stick) -> Member:
@@ -198,7 +173,7 @@ def _member(name: str, gds, stick) -> Member:
         raise FamilyInputError(f"{gds}: no cell {name!r}")
     if abs(ly.dbu - T.DBU_UM) > 1e-12:
         raise FamilyInputError(f"{gds}: database unit {ly.dbu} um, the generator's is {T.DBU_UM} um")
-    regions = _regions(ly, cell)
+    regions = drawn_regions(ly, cell)
     if BOUNDARY not in regions:
         raise FamilyInputError(f"{gds}: {name} has no prBoundary {T.L[BOUNDARY]}")
     return Member(name, gds, stick, st.template, sites, programmed, regions, regions[BOUNDARY].bbox())

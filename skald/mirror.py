@@ -137,6 +137,23 @@ def _polygons(ly: db.Layout, cell: db.Cell, lis: list[int]) -> db.Region:
     return reg.merged()
 
 
+def drawn_regions(ly: db.Layout, cell: db.Cell) -> dict[str, db.Region]:
+    """Layer name (layer_name) -> the merged polygons of that layer under ``cell``,
+    flattened, text left out (text shapes and the kit's text layers); a layer with
+    nothing drawn is absent.  Shared by the mirror and the family checks."""
+    names: dict[str, list[int]] = {}
+    for li in ly.layer_indexes():
+        names.setdefault(layer_name(ly.get_info(li)), []).append(li)
+    out: dict[str, db.Region] = {}
+    for name, lis in names.items():
+        if _is_text_layer(name):
+            continue
+        reg = _polygons(ly, cell, lis)
+        if not reg.is_empty():
+            out[name] = reg
+    return out
+
+
 def mirror_check(layout: db.Layout, cell_name: str, allowed: dict[str, list] | None = None) -> MirrorResult:
     """XOR a cell against its mirror about x = W/2 on every drawn layer.
 
@@ -148,14 +165,10 @@ def mirror_check(layout: db.Layout, cell_name: str, allowed: dict[str, list] | N
     cell = layout.cell(cell_name)
     if cell is None:
         raise MirrorInputError(f"no cell {cell_name!r} in the layout")
-    names: dict[str, list[int]] = {}
-    for li in layout.layer_indexes():
-        names.setdefault(layer_name(layout.get_info(li)), []).append(li)
-    if BOUNDARY not in names:
-        raise MirrorInputError(f"{cell_name}: no prBoundary layer {T.L[BOUNDARY]}")
-    bb = _polygons(layout, cell, names[BOUNDARY]).bbox()
-    if bb.empty():
+    regions = drawn_regions(layout, cell)
+    if BOUNDARY not in regions:
         raise MirrorInputError(f"{cell_name}: no prBoundary shape {T.L[BOUNDARY]}")
+    bb = regions[BOUNDARY].bbox()
     for lname in allowed:
         if lname not in T.L or _is_text_layer(lname):
             raise MirrorInputError(f"allowed boxes on unknown layer {lname!r} (kit names: "
@@ -165,13 +178,6 @@ def mirror_check(layout: db.Layout, cell_name: str, allowed: dict[str, list] | N
     mirror = db.Trans(db.Trans.M90, db.Vector(bb.left + bb.right, 0))    # x -> left + right - x
     res = MirrorResult(cell_name, bb.left, bb.right, layout.dbu)
 
-    regions: dict[str, db.Region] = {}
-    for name, lis in names.items():
-        if _is_text_layer(name):
-            continue
-        reg = _polygons(layout, cell, lis)
-        if not reg.is_empty():
-            regions[name] = reg
     for name in allow:
         regions.setdefault(name, db.Region())     # an allowed layer with nothing drawn still counts
     order = {n: i for i, n in enumerate(T.L)}
