@@ -138,17 +138,23 @@ def s_views(ctx: Ctx) -> list[str]:
 
 
 def s_drc_cells(ctx: Ctx) -> list[str]:
-    from .drc import run_drc
+    """Kit DRC of every cell: one run over all of them, each placed 20 um from the next
+    (skald.drc.run_drc_apart: no rule reaches across, each item given to its cell)."""
+    from .drc import run_drc_apart
+    t0 = time.monotonic()
+    names = [cd.name for cd in defs()]
+    whole, per = run_drc_apart(ctx.views / "gds" / "skald.gds", names, ctx.out / "drc" / "cells")
     lines, bad = [], []
-    for cd in defs():
-        t0 = time.monotonic()
-        r = run_drc(cell_files(ctx, cd.name)[0], cd.name, ctx.out / "drc" / cd.name)
-        lines.append(f"{r.summary().splitlines()[0]} ({time.monotonic() - t0:.1f} s)")
-        if not r.ok:
-            bad.append(cd.name)
+    for c in names:
+        r = per[c]
+        lines.append(r.summary().splitlines()[0])
+        if r.errors:
+            bad.append(c)
             lines += r.summary().splitlines()[1:]
-    need(not bad, "\n".join(lines))
-    return lines + [f"{len(lines)} cells, each alone: 0 DRC items"]
+    lines += [f"  problem: {p}" for p in whole.problems]
+    need(not bad and whole.ok, "\n".join(lines))
+    return lines + [f"{len(names)} cells in one run ({time.monotonic() - t0:.1f} s), each 20 um from "
+                    f"the next: 0 DRC items, every deck log complete"]
 
 
 def s_drc_array(ctx: Ctx) -> list[str]:
@@ -703,7 +709,7 @@ STEPS = [
     Step("rings", "the 8-stage ring of pipeline stages: layout DRC/LVS/extraction as a whole, cycle time "
          "at every K and corner (schematic, extracted cells, extracted ring) against the throughput "
          "model, hold check, faults caught", s_rings, ("views",)),
-    Step("drc", "kit DRC --no_density on each cell", s_drc_cells, ("views",)),
+    Step("drc", "kit DRC --no_density on each cell (one run, the cells apart)", s_drc_cells, ("views",)),
     Step("drc-array", "kit DRC on the abutment array", s_drc_array, ("views",)),
     Step("lvs", "kit LVS against the Hdl21 schematic", s_lvs, ("drc-array",)),
     Step("cage", "the Metal2 cage of every cell and of the array, as docs/template.md defines it",

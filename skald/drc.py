@@ -81,6 +81,78 @@ def run_drc(gds: Path, top: str, run_dir: Path, mp: int = 1, extra: list[str] | 
     return read_run(run_dir, top, p.returncode)
 
 
+APART_GAP_UM = 20.0     # between the cells of run_drc_apart: past every rule's reach
+
+
+def _item_box(it) -> "object | None":
+    """The bounding box (um) of what a report item marks, or None."""
+    import klayout.db as kdb
+    box = kdb.DBox()
+    for v in it.each_value():
+        for kind, get in (("is_box", "box"), ("is_polygon", "polygon"), ("is_edge", "edge"),
+                          ("is_edge_pair", "edge_pair"), ("is_path", "path")):
+            if getattr(v, kind)():
+                box += getattr(v, get)().bbox()
+    return box if not box.empty() else None
+
+
+def run_drc_apart(lib_gds: Path, cells: list[str], run_dir: Path, top: str = "skald_drc_cells"
+                  ) -> tuple[DrcResult, dict[str, DrcResult]]:
+    """Kit DRC of each cell with one run: the cells placed in a row, APART_GAP_UM apart
+    (no rule reaches from one to the next, and every cell is tapped), each item of the
+    report given to the cell the deck reports it in, or, for an item reported in the
+    top, to the cell whose frame, grown by half the gap, holds it.  Returns the
+    whole run's verdict (an item no cell holds is a problem of the run) and one per cell
+    (its items; the run's log problems)."""
+    import klayout.db as kdb
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    ly = kdb.Layout()
+    ly.read(str(lib_gds))
+    topc = ly.create_cell(top)
+    frames: dict[str, object] = {}
+    x = 0.0
+    for c in cells:
+        cell = ly.cell(c)
+        if cell is None:
+            raise ValueError(f"{lib_gds}: no cell {c}")
+        b = cell.dbbox()
+        t = kdb.DTrans(x - b.left, -b.bottom)
+        topc.insert(kdb.DCellInstArray(cell.cell_index(), t))
+        frames[c] = b.transformed(t).enlarged(APART_GAP_UM / 2, APART_GAP_UM / 2)
+        x += b.width() + APART_GAP_UM
+    gds = run_dir / f"{top}.gds"
+    opt = kdb.SaveLayoutOptions()
+    opt.select_cell(topc.cell_index())
+    ly.write(str(gds), opt)
+    whole = run_drc(gds, top, run_dir / "run")
+    per = {c: DrcResult(c, whole.run_dir, problems=list(whole.problems)) for c in cells}
+    reports = list(Path(whole.run_dir).glob("*_full.lyrdb"))
+    if len(reports) == 1:
+        r = rdb.ReportDatabase("")
+        r.load(str(reports[0]))
+        for cat in r.each_category():
+            for it in r.each_item_per_category(cat.rdb_id()):
+                # an item is reported in the cell it lies in (cell coordinates); one the
+                # deck reports in the top is given by where it lies
+                where = r.cell_by_id(it.cell_id()).name()
+                box = _item_box(it)
+                owner = where if where in frames else next(
+                    (c for c, f in frames.items() if where == top and box is not None
+                     and f.contains(box.center())), None)
+                if owner is None:
+                    whole.problems.append(f"{cat.name()} item at {box} in {where} lies in no cell's frame")
+                    continue
+                res = per[owner]
+                res.counts[cat.name()] = res.counts.get(cat.name(), 0) + 1
+                if len(res.samples.get(cat.name(), [])) < 3:
+                    res.samples.setdefault(cat.name(), []).append(
+                        "; ".join(str(v)[:120] for v in it.each_value()))
+    if sum(x.errors for x in per.values()) != whole.errors and not whole.problems:
+        whole.problems.append("the items given to the cells do not add up to the report's")
+    return whole, per
+
+
 def read_run(run_dir: Path, top: str, returncode: int) -> DrcResult:
     """The verdict of a finished run_drc.py run: items in the one *_full.lyrdb,
     every deck log completed and free of exceptions, an exit code that agrees."""

@@ -158,7 +158,9 @@ Steps run two at a time, each in its own folder under `build/ci/`, ngspice on on
 every cell taken from the definitions:
 - kit and tools present; every view rebuilt from source, with the time of extraction and
   characterization of each cell;
-- kit DRC (`--no_density`, zero items, every deck log completed) on each cell alone and on
+- kit DRC (`--no_density`, zero items, every deck log completed) on every cell, in one run
+  with the cells 20 um apart (past the reach of every rule of the deck, the latch-up
+  distance LU.a included) and each report item given to the cell it lies in, and on
   the abutment array (every cell beside every other and itself, in all four orientation
   pairs, each row once unflipped and once flipped about x; a Metal3 strap joins the VDD
   rails as a power grid would);
