@@ -16,7 +16,12 @@ Method (stated here once; the JSON repeats it under "method"):
 * Each arc is sensitised the way the cell's state table allows; for the
   C-element, A->Q rise has B high first with Q low, then A ramps, etc.  The
   start state is reached from a vector with a determined output (A=B) by
-  one-input changes with fast edges, 1 ns apart, before the measured edge.
+  one-input changes with fast edges, 1 ns apart, in a run of its own (time
+  step at most 20 ps) shared by the arc's slews; each measured run starts from
+  the voltage of every net of that run's end (.ic: the operating point found
+  with them held), the inputs at the last setup vector, and makes the measured
+  edge 0.1 ns in.  The re-simulation check (skald.postlayout.resim_check) runs
+  setup and measured edge in one deck, the time step bounded throughout.
 * Pin capacitance: charge delivered by the ideal source of the pin over one
   edge (integral of its current until everything settles) divided by VDD,
   for every single-input change of a walk through all reachable states
@@ -89,6 +94,15 @@ FAST_EDGE = 0.02    # ns, 0-100 % of setup edges
 # the extracted cells, typ, slew 0.02 ns).
 ARC_TMAX_NS = 0.005
 ARC_TMAX_OF_RAMP = 0.1
+# An arc's setup is a run of its own, shared by the arc's slews, its time step at most
+# SETUP_TMAX_NS; the measured run starts from the voltages of every net at its end and
+# makes the measured edge T_LEAD ns in.  Against the one-run deck (arc_deck: setup and
+# edge together, the step bounded by the measured edge's throughout), skald_san2_1's
+# extracted A0 -> Z0 fall at typ, slew 0.02 ns, loads 2/8/32 fF: the setup's end state
+# within 0.15 mV on every net, delays within 0.02 %, transitions within 0.01 %, and
+# 303 time points in the measured run against 1491 (December 2026).
+SETUP_TMAX_NS = 0.02
+T_LEAD = 0.1
 OUT_SUFFIX = "q"
 WALK_CHECK = 0.95   # the walk's outputs are read at this fraction of each step
 
@@ -190,40 +204,47 @@ class Characterizer:
             sig[o] = out_node if o == out else f"{out_node}_{o.lower()}"
         return map_ports(self.ports, sig, self.power, self.ground, self.extra_ports)
 
-    def arc_deck(self, corner: Corner, arc: Arc, slew: float) -> tuple[str, float]:
+    def _arc_vectors(self, arc: Arc) -> list[tuple[int, ...]]:
+        """The arc's setup vectors and, last, the vector its measured edge makes."""
+        final = list(arc.setup[-1])
+        final[self.logic.inputs.index(arc.pin)] ^= 1
+        return list(arc.setup) + [tuple(final)]
+
+    def _measured_edge(self, corner: Corner, arc: Arc, slew: float, t_m: float):
+        """PWL points of the measured edge starting at t_m, and its duration (ns)."""
         vdd = corner.voltage
-        pin_i = self.logic.inputs.index(arc.pin)
-        start = arc.setup[-1]
-        final = list(start)
-        final[pin_i] ^= 1
-        vectors = list(arc.setup) + [tuple(final)]
-        times = [k * T_SETUP for k in range(len(vectors))]
         ramp = slew / 0.6
-        edges = [FAST_EDGE] * (len(vectors) - 1) + [ramp]
-        t_m = times[-1]
-        pts = _points(self.logic, vectors, times, edges, vdd)
-        dur = ramp
         if self.driver is not None:
             from .driver import edge_points, shapes
             sh = shapes(self.driver, corner, self.driver_dir)
             edge, _, dur = edge_points(sh, arc.in_dir, slew, t_m, vdd)
-            pts[arc.pin] = pts[arc.pin][:-2] + edge      # the measured edge, shaped
-        tstop = t_m + dur + 1.5 + 0.05 * max(self.loads_ff)
-        lines = _deck_head(corner, self.netlist)
-        for pin, p in pts.items():
-            lines.append(f"V{pin} in_{pin.lower()} 0 {_pwl(p)}")
+            return edge, dur
+        lo, hi = (0.0, vdd) if arc.in_dir == "rise" else (vdd, 0.0)
+        return [(t_m, lo), (t_m + ramp, hi)], ramp
+
+    def _loaded_instances(self, arc: Arc | None) -> list[str]:
+        """One instance per table load, its output (the arc's) on that load; a stage's
+        other outputs on the same load."""
+        lines = []
+        out = (arc.out if arc is not None else None) or self.outputs[0]
         for k, c in enumerate(self.loads_ff):
-            lines.append(_instance(f"c{k}", self.ports, self._nodes(f"{OUT_SUFFIX}{k}", arc.out), self.subckt))
+            lines.append(_instance(f"c{k}", self.ports, self._nodes(f"{OUT_SUFFIX}{k}", out), self.subckt))
             lines.append(f"CL{k} {OUT_SUFFIX}{k} 0 {c:g}f")
             if self.all_loaded:
                 for o in self.outputs:
-                    if o != (arc.out or self.outputs[0]):
+                    if o != out:
                         lines.append(f"CL{k}_{o.lower()} {OUT_SUFFIX}{k}_{o.lower()} 0 {c:g}f")
-        tmax = min(ARC_TMAX_NS, ramp * ARC_TMAX_OF_RAMP)
+        return lines
+
+    def _measured_tail(self, corner: Corner, arc: Arc, slew: float, t_m: float, dur: float) -> list[str]:
+        """The transient of a measured edge at t_m and its measurements: delay and
+        transition per load, every output at t_m (the start state)."""
+        vdd = corner.voltage
+        tstop = t_m + dur + 1.5 + 0.05 * max(self.loads_ff)
+        tmax = min(ARC_TMAX_NS, slew / 0.6 * ARC_TMAX_OF_RAMP)
         # autostop: the run ends once every .meas is taken (the figures are those of
         # the full run; only the settled tail is not simulated)
-        lines.append(".option autostop")
-        lines.append(f".tran 0.1p {tstop:.6g}n 0 {tmax:.6g}n")
+        lines = [".option autostop", f".tran 0.1p {tstop:.6g}n 0 {tmax:.6g}n"]
         io = "RISE" if arc.in_dir == "rise" else "FALL"
         oo = "RISE" if arc.out_dir == "rise" else "FALL"
         lo, hi = 0.2 * vdd, 0.8 * vdd
@@ -239,7 +260,83 @@ class Characterizer:
             for j, node in enumerate(self._out_nodes(f"{OUT_SUFFIX}{k}", arc.out)):
                 lines.append(f".meas tran b{k}_{j} FIND v({node}) AT={t_m:.6g}n")
         lines.append(".end")
+        return lines
+
+    def arc_deck(self, corner: Corner, arc: Arc, slew: float) -> tuple[str, float]:
+        """One run that walks the arc's setup (fast edges, T_SETUP apart) and then
+        makes the measured edge, the time step bounded by the measured edge's
+        throughout.  The characterizer measures with setup_deck + measured_deck; this
+        deck is the re-simulation check's (skald.postlayout.resim_check), which so
+        compares the two ways in every run.  Returns (deck, time of the edge)."""
+        vdd = corner.voltage
+        vectors = self._arc_vectors(arc)
+        times = [k * T_SETUP for k in range(len(vectors))]
+        edges = [FAST_EDGE] * (len(vectors) - 1) + [slew / 0.6]
+        t_m = times[-1]
+        pts = _points(self.logic, vectors, times, edges, vdd)
+        edge, dur = self._measured_edge(corner, arc, slew, t_m)
+        pts[arc.pin] = pts[arc.pin][:-2] + edge      # the measured edge, shaped
+        lines = _deck_head(corner, self.netlist)
+        for pin, p in pts.items():
+            lines.append(f"V{pin} in_{pin.lower()} 0 {_pwl(p)}")
+        lines += self._loaded_instances(arc)
+        lines += self._measured_tail(corner, arc, slew, t_m, dur)
         return "\n".join(lines) + "\n", t_m
+
+    def setup_deck(self, corner: Corner, arc: Arc) -> str:
+        """The arc's setup alone (fast edges, T_SETUP apart, the loads of the arc
+        runs, time step at most SETUP_TMAX_NS), writing every node at its end, T_SETUP
+        after its last change, to state.raw (ASCII)."""
+        vdd = corner.voltage
+        vectors = list(arc.setup)
+        times = [k * T_SETUP for k in range(len(vectors))]
+        t_end = len(vectors) * T_SETUP
+        lines = _deck_head(corner, self.netlist)
+        for pin, pwl in _waveforms(self.logic, vectors, times, [FAST_EDGE] * len(vectors), vdd).items():
+            lines.append(f"V{pin} in_{pin.lower()} 0 {pwl}")
+        lines += self._loaded_instances(arc)
+        lines.append(f".tran {t_end:g}n {t_end:g}n 0 {SETUP_TMAX_NS:g}n")
+        lines += [".control", "set filetype=ascii", "run", "linearize", "write state.raw", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def start_state(self, raw: dict) -> dict[str, float]:
+        """The nets of the arc runs' instances and their outputs at the end of a
+        setup run (read_raw_ascii of its state.raw): every ``v(x<instance>.<net>)``
+        and every output node; not the sources' nodes nor the devices' own."""
+        outs = {n for k in range(len(self.loads_ff)) for n in self._out_nodes(f"{OUT_SUFFIX}{k}")}
+        outs |= {n for k in range(len(self.loads_ff)) for o in self.outputs
+                 for n in self._out_nodes(f"{OUT_SUFFIX}{k}", o)}
+        last = raw["points"][-1]
+        state = {}
+        for name, v in zip(raw["names"], last):
+            if not (name.startswith("v(") and name.endswith(")")):
+                continue
+            node = name[2:-1]
+            if node in outs or any(node.startswith(f"xc{k}.") for k in range(len(self.loads_ff))):
+                state[node] = v
+        if not any(n in outs for n in state):
+            raise RuntimeError("setup run wrote no output node of the arc's instances")
+        return state
+
+    def measured_deck(self, corner: Corner, arc: Arc, slew: float, state: dict[str, float]
+                      ) -> tuple[str, float]:
+        """The measured edge alone, T_LEAD after the start, from ``state`` (start_state:
+        .ic on every net of the instances, the operating point found with them held,
+        then released), the inputs at the setup's last vector.  Returns (deck, time of
+        the edge)."""
+        vdd = corner.voltage
+        start = arc.setup[-1]
+        lines = _deck_head(corner, self.netlist)
+        edge, dur = self._measured_edge(corner, arc, slew, T_LEAD)
+        for i, pin in enumerate(self.logic.inputs):
+            pts = [(0.0, start[i] * vdd)] + (edge if pin == arc.pin else [])
+            lines.append(f"V{pin} in_{pin.lower()} 0 {_pwl(pts)}")
+        lines += self._loaded_instances(arc)
+        sets = [f"v({n})={v:.9g}" for n, v in sorted(state.items())]
+        for j in range(0, len(sets), 8):
+            lines.append(".ic " + " ".join(sets[j:j + 8]))
+        lines += self._measured_tail(corner, arc, slew, T_LEAD, dur)
+        return "\n".join(lines) + "\n", T_LEAD
 
     def _out_nodes(self, out_node: str, out: str | None = None) -> list[str]:
         """The deck node of each output (self.outputs order), as _nodes connects them."""
@@ -424,22 +521,37 @@ class Characterizer:
 
     # ------------------------------------------------------------ measuring
     def _run_arc(self, corner, arc, si):
-        deck, _ = self.arc_deck(corner, arc, self.slews[si])
+        """One table row of one arc: the setup run, then the measured run of slew si."""
+        return self._run_arc_rows(corner, arc, [si])[0]
+
+    def _arc_dir(self, corner, arc) -> Path:
         out = f"{arc.out}_" if arc.out else ""       # several outputs: a folder per output
-        rd = self.out_dir / "runs" / corner.name / f"arc_{arc.pin}_{out}{arc.out_dir}_s{si}"
-        res = run_ngspice(rd, deck)
-        bad = self.arc_start_problems(res["meas"], arc, corner.voltage)
-        if bad:
-            raise RuntimeError(f"arc {arc.pin} -> {arc.out or self.outputs[0]} {arc.out_dir} did not start "
-                               f"in the logic's state: {'; '.join(bad[:4])}; see {res['log']}")
-        row_d, row_s = [], []
-        for k in range(len(self.loads_ff)):
-            d, s = res["meas"].get(f"d{k}"), res["meas"].get(f"s{k}")
-            if d is None or s is None:
-                raise RuntimeError(f"measurement failed in {rd} (load {k}); see {res['log']}")
-            row_d.append(d * 1e9)
-            row_s.append(s * 1e9)
-        return row_d, row_s, res["seconds"]
+        return self.out_dir / "runs" / corner.name / f"arc_{arc.pin}_{out}{arc.out_dir}"
+
+    def _run_arc_rows(self, corner, arc, slews_i: list[int]) -> list[tuple]:
+        """The arc's setup run once, then one measured run per slew index: per slew
+        (delays, transitions per load, seconds of its runs)."""
+        base = self._arc_dir(corner, arc)
+        res0 = run_ngspice(base / "setup", self.setup_deck(corner, arc))
+        state = self.start_state(read_raw_ascii(base / "setup" / "state.raw"))
+        rows = []
+        for n, si in enumerate(slews_i):
+            deck, _ = self.measured_deck(corner, arc, self.slews[si], state)
+            rd = base / f"s{si}"
+            res = run_ngspice(rd, deck)
+            bad = self.arc_start_problems(res["meas"], arc, corner.voltage)
+            if bad:
+                raise RuntimeError(f"arc {arc.pin} -> {arc.out or self.outputs[0]} {arc.out_dir} did not start "
+                                   f"in the logic's state: {'; '.join(bad[:4])}; see {res['log']}")
+            row_d, row_s = [], []
+            for k in range(len(self.loads_ff)):
+                d, s = res["meas"].get(f"d{k}"), res["meas"].get(f"s{k}")
+                if d is None or s is None:
+                    raise RuntimeError(f"measurement failed in {rd} (load {k}); see {res['log']}")
+                row_d.append(d * 1e9)
+                row_s.append(s * 1e9)
+            rows.append((row_d, row_s, res["seconds"] + (res0["seconds"] if n == 0 else 0.0)))
+        return rows
 
     def _run_walk(self, corner):
         deck, steps, vectors = self.walk_deck(corner)
@@ -485,9 +597,8 @@ class Characterizer:
         jobs, keys = [], []
         for c in corners:
             for arc in self.arcs:
-                for si in range(len(self.slews)):
-                    jobs.append(lambda c=c, a=arc, si=si: self._run_arc(c, a, si))
-                    keys.append(("arc", c.name, arc, si))
+                jobs.append(lambda c=c, a=arc: self._run_arc_rows(c, a, list(range(len(self.slews)))))
+                keys.append(("arc", c.name, arc, None))
             jobs.append(lambda c=c: self._run_walk(c))
             keys.append(("walk", c.name, None, None))
         t0 = time.monotonic()
@@ -510,14 +621,15 @@ class Characterizer:
         caps = leak = None
         for (kind, _, arc, si), r in items:
             if kind == "arc":
-                d, s, secs = r
                 key = (arc.pin, arc.out_dir, arc.out)
                 t = tables.setdefault(key, {"d": [None] * len(self.slews), "s": [None] * len(self.slews),
                                             "arc": arc})
-                t["d"][si], t["s"][si] = d, s
+                for si, (d, s, secs) in enumerate(r):
+                    t["d"][si], t["s"][si] = d, s
+                    sim_s += secs
             else:
                 caps, leak, secs = r
-            sim_s += secs
+                sim_s += secs
         arcs_out = []
         # (related pin, output): every input for one output; for several outputs the
         # pairs the arcs have, outputs first
