@@ -298,6 +298,12 @@ def test_damage_targets_and_missing_target(tmp_path):
     assert len(names) == 8, names
     # each damage names the cell whose group it edits (its copy is checked on that cell)
     assert {c for _, c, _ in D.targets(src) + D.extra_targets(src)} == {"c"}
+    # a damage inside one timing group names the arc it edits (OpenSTA times that arc
+    # alone on its copy); a capacitance range's damage names none (the whole cell)
+    arcs = {n: getattr(fn, "arc", None) for n, _, fn in D.targets(src)}
+    assert {a for n, a in arcs.items() if "timing 0 (A)" in n} == {("A", "Q")}
+    assert {a for n, a in arcs.items() if "timing 1 (B)" in n} == {("B", "Q")}
+    assert all(a is None for n, a in arcs.items() if "capacitance_range" in n)
     with pytest.raises(ValueError, match="t.lib"):
         D.rise_fall_swapped(src, tmp_path / "x.lib", None, 1)     # B has no cell_fall
     with pytest.raises(ValueError, match="t.lib"):

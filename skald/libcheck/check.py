@@ -372,11 +372,12 @@ def structure_problems(lib_path: Path, definitions=None) -> list[str]:
 
 
 def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | None = None,
-            cells: set[str] | None = None) -> dict:
+            cells: set[str] | None = None, arcs: set[tuple[str, str]] | None = None) -> dict:
     """Compare one corner's simulations with the Liberty at ``lib_path``.
     Returns {'problems': [...], 'delay': rows, 'cap': rows, 'leak': rows, 'area': rows}.
     ``cells``: compare only these cells (the library-wide figures, voltage and
-    temperature, are always compared); every cell by default.  The cell
+    temperature, are always compared); every cell by default.  ``arcs``: OpenSTA
+    times only these (related pin, output) arcs (every arc by default).  The cell
     definitions are the ones the simulations were made with."""
     lib_path = Path(lib_path)
     lib = libview.read(lib_path, **libview.lookups(sim.get("definitions")))
@@ -484,7 +485,7 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
         for s in b["steps"]:
             for o, od in s["out_edges"].items():
                 key = (s["pin"], s["in_dir"], o, od)
-                if key in seen:
+                if key in seen or (arcs is not None and (s["pin"], o) not in arcs):
                     continue
                 seen.add(key)
                 others = tuple((inst, p, o) for p in c.logic.inputs if p != s["pin"]
@@ -665,23 +666,29 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
     return out
 
 
+_LIB_NAME = re.compile(r"^\s*library\s*\(\s*\"?([^\s\")]+)\"?\s*\)\s*\{", re.M)
+
+
 def check_liberty(result_sims: dict, lib_path: Path, lef: Path | None = None,
-                  cells: set[str] | None = None) -> list[str]:
+                  cells: set[str] | None = None, arcs: set[tuple[str, str]] | None = None) -> list[str]:
     """Problems of the Liberty at ``lib_path`` against simulations made once
     (``Result.sims``): the corner is the one whose library name it carries.
     No ngspice run; OpenSTA runs on the stored bench netlist.  ``cells``: only
-    these cells are compared (compare())."""
+    these cells are compared; ``arcs``: only these (related pin, output) arcs
+    are timed by OpenSTA (compare())."""
     lib_path = Path(lib_path)
     try:
-        name = libview.read(lib_path).name
+        m = _LIB_NAME.search(lib_path.read_text())
+        # the file is read whole by compare(); a header it cannot find, by libview here
+        name = m.group(1) if m else libview.read(lib_path).name
+        hits = [s for s in result_sims.values() if s["lib_name"] == name]
+        if len(hits) != 1:
+            return [f"{lib_path}: library {name} matches {len(hits)} simulated corners "
+                    f"({[s['lib_name'] for s in result_sims.values()]})"]
+        return compare(hits[0], lib_path, lef if lef is not None else None, cells=cells,
+                       arcs=arcs)["problems"]
     except libview.LibertyCheckError as e:
         return [str(e)]
-    hits = [s for s in result_sims.values() if s["lib_name"] == name]
-    if len(hits) != 1:
-        return [f"{lib_path}: library {name} matches {len(hits)} simulated corners "
-                f"({[s['lib_name'] for s in result_sims.values()]})"]
-    sim = hits[0]
-    return compare(sim, lib_path, lef if lef is not None else None, cells=cells)["problems"]
 
 
 # ------------------------------------------------------------------- report

@@ -462,24 +462,34 @@ def stage_targets(lib: Path, definitions=None) -> list[tuple[str, str, object]]:
     return out
 
 
+def _on_arc(fn, arc: tuple[str, str] | None):
+    """Mark a damage that edits one timing group only: ``arc`` (related pin, output)."""
+    fn.arc = arc
+    return fn
+
+
 def targets(lib: Path) -> list[tuple[str, str, object]]:
     """(name, cell, function(out) -> Path) of every damage on every target in the
     file; the damage edits that cell's group only."""
     text = Path(lib).read_text()
     out = []
     for cname, o, c in _cells_with_timing(text, lib):
+        pins = _groups(text, "pin", o, c)
         for k, (hs, to, tc, _) in enumerate(_groups(text, "timing", o, c)):
             rel = re.search(r"related_pin\s*:\s*\"?(\w+)", text[to:tc])
             arc = f"{cname} timing {k} ({rel.group(1) if rel else '?'})"
+            # the arc the group times: (related pin, the output pin holding the group)
+            held = next((parg for _, po, pc, parg in pins if po < to < pc), None)
+            edits = (rel.group(1), held) if rel and held else None
             present = [t for t in TABLES if re.search(rf"\b{t}\s*\(", text[to:tc])]
             for t in present:
                 out.append((f"{arc} {t} doubled", cname,
-                            lambda p, t=t, cn=cname, k=k: table_doubled(lib, p, t, cn, k)))
+                            _on_arc(lambda p, t=t, cn=cname, k=k: table_doubled(lib, p, t, cn, k), edits)))
             if {"cell_rise", "cell_fall"} <= set(present):
                 out.append((f"{arc} cell_rise/cell_fall swapped", cname,
-                            lambda p, cn=cname, k=k: rise_fall_swapped(lib, p, cn, k)))
+                            _on_arc(lambda p, cn=cname, k=k: rise_fall_swapped(lib, p, cn, k), edits)))
             out.append((f"{arc} timing_sense flipped", cname,
-                        lambda p, cn=cname, k=k: timing_sense_flipped(lib, p, cn, k)))
+                        _on_arc(lambda p, cn=cname, k=k: timing_sense_flipped(lib, p, cn, k), edits)))
         for ps, po, pc, parg in _groups(text, "pin", o, c):
             for e in ("rise", "fall"):
                 m = re.search(rf"\b{e}_capacitance_range\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)",
@@ -499,8 +509,12 @@ def run_damages(result_sims: dict, lib_path: Path, out_dir: Path, lef: Path | No
     stored simulations; the first Outcome is the undamaged control copy, checked whole.
     A damaged copy differs from the control only inside one cell's group, so it
     is checked on that cell (check_liberty(cells=...)): every other cell's
-    figures are the control's, which pass.  ``workers`` copies at once (each
-    check runs its own OpenSTA)."""
+    figures are the control's, which pass.  A damage inside one timing group
+    (a table doubled, two tables swapped, the sense flipped) is timed by OpenSTA
+    on that group's arc only (check_liberty(arcs=...)): every other arc's query
+    disables the arcs into its output but its own, so it reads none of the
+    damaged group, and gives the control's figures.  ``workers`` copies at once
+    (each check runs its own OpenSTA)."""
     lib_path, out_dir = Path(lib_path), Path(out_dir)
     if out_dir.exists():
         shutil.rmtree(out_dir)
@@ -520,11 +534,12 @@ def run_damages(result_sims: dict, lib_path: Path, out_dir: Path, lef: Path | No
     for k, (name, cell, fn) in enumerate(every):
         if only and not any(s in name for s in only):
             continue
-        jobs.append((name, cell, fn(out_dir / f"d{k:02d}.lib")))
+        arc = getattr(fn, "arc", None)
+        jobs.append((name, cell, {arc} if arc else None, fn(out_dir / f"d{k:02d}.lib")))
 
     def check(job) -> Outcome:
-        name, cell, p = job
-        probs = check_liberty(result_sims, p, lef, cells={cell})
+        name, cell, arcs, p = job
+        probs = check_liberty(result_sims, p, lef, cells={cell}, arcs=arcs)
         detail = probs[0] if probs else "no problem found"
         if len(probs) > 1:
             detail += f" (+{len(probs) - 1} more)"
