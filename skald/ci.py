@@ -100,9 +100,10 @@ def s_kit(ctx: Ctx) -> list[str]:
 
 
 def s_unit(ctx: Ctx) -> list[str]:
-    # the comparison tests reuse this run's views instead of building their own
+    # the comparison tests reuse this run's views and step compare's report instead of
+    # building their own
     p = run([PY, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests"], check=False,
-            env={"SKALD_COMPARE_VIEWS": str(ctx.views)})
+            env={"SKALD_COMPARE_VIEWS": str(ctx.views), "SKALD_COMPARE_REPORT": str(ctx.out / "compare")})
     tail = [l for l in p.stdout.strip().splitlines() if l.strip()][-1:] or ["(no output)"]
     if p.returncode:
         raise StepFail(p.stdout[-4000:] + p.stderr[-2000:])
@@ -118,22 +119,31 @@ def s_netlist_snapshot(ctx: Ctx) -> list[str]:
 
 
 def s_views(ctx: Ctx) -> list[str]:
-    from .views import build_views
+    """Layout, netlists, library GDS and LEF, and the extracted netlists (skald.views,
+    steps 1-2); what needs no characterization starts from here."""
+    from .views import build_layout_views
     out = ctx.views
     if out.exists():
         shutil.rmtree(out)
     logs: list[str] = []
-    r = build_views(out, ctx.workers, log=logs.append)
+    r = build_layout_views(out, log=logs.append)
     from .lef import parse_lef
     m = parse_lef((out / "lef" / "skald.lef").read_text())
     for name, v in sorted(m.items()):
         w, h = v["size"]
         logs.append(f"{name}: {w:g} x {h:g} um = {w * h:.4f} um2")
     logs += [f"{k}: {v:.1f} s" for k, v in r["times"].items()]
-    per = [k for k in r["times"] if k.startswith(("extract ", "characterize "))]
-    if per:
-        logs.append(f"extraction and characterization per cell: {len(per) // 2} cells, "
-                    f"{sum(r['times'][k] for k in per):.1f} s in all")
+    return logs
+
+
+def s_char(ctx: Ctx) -> list[str]:
+    """Characterization of every extracted cell, the Liberty of each corner and the
+    Verilog model (skald.views, steps 3-5)."""
+    from .views import build_char_views
+    logs: list[str] = []
+    r = build_char_views(ctx.views, ctx.workers, log=logs.append)
+    logs += [f"{k}: {v:.1f} s" for k, v in r["times"].items()]
+    logs.append(f"characterization: {len(r['times'])} cells, {sum(r['times'].values()):.1f} s in all")
     return logs
 
 
@@ -697,15 +707,19 @@ def s_pinrel(ctx: Ctx) -> list[str]:
     return lines
 
 
+# Steps start in this order as a worker frees up and what they need has passed: the
+# longest first (libcheck and the characterization right after the layout views, the
+# unit tests as soon as the comparison they reuse is there), the short ones around them.
 STEPS = [
     Step("kit", "kit and tools present", s_kit),
-    Step("views", "build every cell and view from source (layout, CDL, LEF, PEX, Liberty, Verilog)",
+    Step("views", "build every cell from source: layout, CDL, library GDS and LEF, Magic extraction",
          s_views, ("kit",)),
-    # the two longest steps first after the views, so that the short ones fill the
-    # other worker around them (the order runs the steps, not their results)
     Step("libcheck", "independent check of every Liberty entry: kit-inverter drivers, table loads, "
          "ngspice vs OpenSTA; damaged Liberty copies caught", s_libcheck, ("views",)),
-    Step("unit", "unit tests (pytest tests/)", s_unit, ("views",)),
+    Step("char", "characterize every extracted cell; Liberty and Verilog of this run", s_char, ("views",)),
+    Step("compare", "each cell beside its nearest kit cell; FO4 of our inverter and the kit's, this run",
+         s_compare, ("char",)),
+    Step("unit", "unit tests (pytest tests/)", s_unit, ("compare",)),
     Step("rings", "the 8-stage ring of pipeline stages: layout DRC/LVS/extraction as a whole, cycle time "
          "at every K and corner (schematic, extracted cells, extracted ring) against the throughput "
          "model, hold check, faults caught", s_rings, ("views",)),
@@ -717,11 +731,11 @@ STEPS = [
     Step("dc", "stated DC test of the tie cells under load, every built corner", s_dc, ("views",)),
     Step("postlayout", "every logic cell extracted vs its Verilog model at typ and slow; delays beside "
          "schematic",
-         s_postlayout, ("views",)),
+         s_postlayout, ("char",)),
     Step("consistency", "committed LEF/Liberty/Verilog vs regenerated; one arc re-simulated",
-         s_consistency, ("views",)),
+         s_consistency, ("char",)),
     Step("sta", "OpenSTA reads the Liberty and reports a path", s_sta, ("kit",)),
-    Step("flow", "OpenROAD block of our cells; merged GDS DRC and LVS", s_flow, ("views",)),
+    Step("flow", "OpenROAD block of our cells; merged GDS DRC and LVS", s_flow, ("char",)),
     Step("xor", "no cell equals a kit cell (XOR Activ/GatPoly/Metal1)", s_xor, ("views",)),
     Step("mirror", "each half-gate cell XOR its mirror: only the listed jumpers and programming vias differ",
          s_mirror, ("views",)),
@@ -731,14 +745,12 @@ STEPS = [
          "programs say", s_family, ("views",)),
     Step("balance", "charge from VDD per input code of each dual-rail cell, extracted, typ (reported, "
          "not gated)", s_balance, ("views",)),
-    Step("damage", "damaged copies caught", s_damage, ("views",)),
+    Step("damage", "damaged copies caught", s_damage, ("char",)),
     Step("spec", "spec.toml values against the SDC, Liberty, flow, STA and decks in use; one-value cases",
          s_spec, ()),
     Step("gates", "every gate fails just past its limit and passes just inside", s_gates, ("views",)),
     Step("nokit", "a missing kit says nokit", s_nokit, ("views",)),
     Step("hdl", "Hdl21 schematics match their snapshot", s_netlist_snapshot, ()),
-    Step("compare", "each cell beside its nearest kit cell; FO4 of our inverter and the kit's, this run",
-         s_compare, ("views",)),
 ]
 
 
@@ -795,6 +807,9 @@ def main(argv=None):
     ctx = Ctx(Path(a.out).resolve(), a.workers)
     ctx.out.mkdir(parents=True, exist_ok=True)
     os.environ["OMP_NUM_THREADS"] = "1"
+    # the characterizer's driver edges (skald.char.driver), recorded once per corner for
+    # every step and process of this run
+    os.environ["SKALD_DRIVER_CACHE"] = str(ctx.out / "driver")
     unmet = (ROOT / "UNMET.md").read_text()
     print(unmet, flush=True)
     steps = STEPS

@@ -49,8 +49,9 @@ def areas(lef: Path) -> dict[str, float]:
     return {name: round(v["size"][0] * v["size"][1], 6) for name, v in m.items()}
 
 
-def build_views(out: Path, workers: int, log=print) -> dict:
-    """Every view of every cell; times per step and per cell in the result."""
+def build_layout_views(out: Path, log=print) -> dict:
+    """Steps 1 and 2: every cell's layout, netlists, the library GDS and LEF, and the
+    extracted netlist of every cell with devices; times per step and per cell."""
     t = {}
     t0 = time.monotonic()
     defs = D.library()
@@ -59,9 +60,6 @@ def build_views(out: Path, workers: int, log=print) -> dict:
         B.build_cell(c, out)
     B.build_library(names, out)
     t["layout, netlists, LEF"] = time.monotonic() - t0
-    area = areas(out / "lef" / "skald.lef")
-    chars: dict[str, dict] = {c: {} for c in CORNER_NAMES}
-    corners = [CORNERS[k] for k in CORNER_NAMES]
     for cd in D.by_class(defs, "logic", "tie"):
         c = cd.name
         t0 = time.monotonic()
@@ -69,18 +67,36 @@ def build_views(out: Path, workers: int, log=print) -> dict:
         net = extract(d / f"{c}.gds", c, d / f"{c}_pex.spice", run_root=out / "pex")
         log(f"{c}: extracted {len(net.devices)} devices, {len(net.nonzero_caps)} caps")
         t[f"extract {c}"] = time.monotonic() - t0
+    return {"times": t}
+
+
+def build_char_views(out: Path, workers: int, log=print) -> dict:
+    """Steps 3 to 5, on what build_layout_views made in ``out``: characterization,
+    the Liberty of each corner and the Verilog model; times per cell."""
+    t = {}
+    defs = D.library()
+    area = areas(out / "lef" / "skald.lef")
+    chars: dict[str, dict] = {c: {} for c in CORNER_NAMES}
+    corners = [CORNERS[k] for k in CORNER_NAMES]
+    for cd in D.by_class(defs, "logic", "tie"):
+        c = cd.name
+        d = out / "cells" / c
+        net = d / f"{c}_pex.spice"
+        if not net.is_file():
+            raise FileNotFoundError(f"{net} missing: the layout views (build_layout_views) come first")
         t0 = time.monotonic()
         if cd.cls == "tie":
             for k in corners:
-                chars[k.name][c] = tie_characterize(d / f"{c}_pex.spice", c, cd.outputs[0], cd.tie_level,
+                chars[k.name][c] = tie_characterize(net, c, cd.outputs[0], cd.tie_level,
                                                     k, out / "char", LOADS_FF[-1] / 1000.0)
         else:
-            ch = Characterizer(d / f"{c}_pex.spice", c, cell_logic(cd), SLEWS, LOADS_FF,
+            ch = Characterizer(net, c, cell_logic(cd), SLEWS, LOADS_FF,
                                out_dir=out / "char", workers=workers, driver=reference_driver())
             paths = ch.run(corners)
             for k, p in paths.items():
                 chars[k][c] = json.loads(Path(p).read_text())
         t[f"characterize {c}"] = time.monotonic() - t0
+        log(f"{c}: characterized at {', '.join(CORNER_NAMES)} ({t[f'characterize {c}']:.1f} s)")
     physical = {cd.name: cd.cls for cd in D.by_class(defs, "tap", "fill")}
     fills = {c: area[c] for c in physical}
     (out / "lib").mkdir(parents=True, exist_ok=True)
@@ -95,6 +111,13 @@ def build_views(out: Path, workers: int, log=print) -> dict:
     vdir.mkdir(parents=True, exist_ok=True)
     (vdir / "skald.v").write_text(library_models(libs["typ"]))
     return {"libs": libs, "times": t}
+
+
+def build_views(out: Path, workers: int, log=print) -> dict:
+    """Every view of every cell; times per step and per cell in the result."""
+    r1 = build_layout_views(out, log)
+    r2 = build_char_views(out, workers, log)
+    return {"libs": r2["libs"], "times": r1["times"] | r2["times"]}
 
 
 def install(out: Path):

@@ -85,6 +85,14 @@ def views(kit_spice, tmp_path_factory) -> Path:
 
 @pytest.fixture(scope="session")
 def report(views, tmp_path_factory):
+    given = os.environ.get("SKALD_COMPARE_REPORT")
+    if given:
+        # CI's step compare made it from the same views (skald.ci passes both)
+        d = Path(given).resolve()
+        js, md = d / f"{C.REPORT_NAME}.json", d / f"{C.REPORT_NAME}.md"
+        figures = json.loads(js.read_text())
+        assert Path(figures["views"]).resolve() == views, (figures["views"], views)
+        return C.Report(figures, md.read_text(), md, js, figures.get("times_s", {}))
     out = tmp_path_factory.mktemp("compare")
     t0 = time.monotonic()
     r = C.run(views, out, WORKERS)

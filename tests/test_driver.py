@@ -66,12 +66,13 @@ def test_edge_points_stretch_to_the_slew():
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_recorded_edges_of_the_kit_inverter(tmp_path, corner):
+def test_recorded_edges_of_the_kit_inverter(tmp_path, corner, monkeypatch):
     """Every table slew from 0.08 ns up has a recorded edge within 15 %.  The 0.02 ns
     point lies below the fastest edge the fan-out-4-fed inverter makes (22-26 ps at
     typ, 35-40 ps at slow): that edge is compressed to it, 2.1 times at the most
     (UNMET.md)."""
     from skald.views import SLEWS
+    monkeypatch.delenv(DR.CACHE_ENV, raising=False)       # CI's shared recordings: not here
     drv = DR.reference_driver()
     m = DR.shapes(drv, CORNERS[corner], tmp_path)          # measured, then kept
     for d in ("rise", "fall"):
@@ -89,3 +90,9 @@ def test_recorded_edges_of_the_kit_inverter(tmp_path, corner):
                 assert taus[0.999] > 1.5
     assert (tmp_path / f"driver_{corner}.json").is_file()
     assert DR.shapes(drv, CORNERS[corner], tmp_path) == m        # read back, not measured again
+    if corner == "typ":
+        # a recording kept from another deck (here: another key) is measured again
+        f = tmp_path / f"driver_{corner}.json"
+        f.write_text(f.read_text().replace(m["deck_key"], "0" * 64))
+        again = DR.shapes(drv, CORNERS[corner], tmp_path)
+        assert again["deck_key"] == m["deck_key"] and again["rise"] == m["rise"]

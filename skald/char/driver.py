@@ -16,8 +16,10 @@ The kit inverter is the kit neighbour of the library's inverter of drive 1
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import math
+import os
 import threading
 from dataclasses import dataclass
 from pathlib import Path
@@ -136,18 +138,37 @@ def measure(drv: Driver, corner: Corner, run_dir: Path) -> dict:
     return out
 
 
+CACHE_ENV = "SKALD_DRIVER_CACHE"
+
+
+def deck_key(drv: Driver, corner: Corner) -> str:
+    """What a recording depends on: its deck and the kit netlist it includes."""
+    h = hashlib.sha256(deck(drv, corner).encode())
+    h.update(Path(drv.netlist).read_bytes())
+    return h.hexdigest()
+
+
 def shapes(drv: Driver, corner: Corner, cache_dir: Path) -> dict:
-    """measure(), kept in cache_dir/driver_<corner>.json for the run's other decks."""
-    f = Path(cache_dir) / f"driver_{corner.name}.json"
+    """measure(), kept in cache_dir/driver_<corner>.json for the run's other decks; with
+    $SKALD_DRIVER_CACHE set (CI sets it for its whole run), in that folder instead,
+    shared by every process of the run.  A kept recording is used only when its deck
+    and kit netlist are the ones this call would simulate (deck_key)."""
+    shared = os.environ.get(CACHE_ENV)
+    cache_dir = Path(shared) if shared else Path(cache_dir)
+    f = cache_dir / f"driver_{corner.name}.json"
+    key = deck_key(drv, corner)
     with _lock:
         if f.is_file():
             d = json.loads(f.read_text())
-            if d.get("driver") == drv.subckt and d.get("corner") == corner.name:
+            if d.get("driver") == drv.subckt and d.get("corner") == corner.name and d.get("deck_key") == key:
                 return d
-        d = measure(drv, corner, Path(cache_dir) / f"driver_{corner.name}")
+        d = measure(drv, corner, cache_dir / f"driver_{corner.name}_{os.getpid()}")
+        d["deck_key"] = key
         f.parent.mkdir(parents=True, exist_ok=True)
         text = json.dumps(d, indent=1) + "\n"
-        f.write_text(text)
+        tmp = f.with_name(f".{f.name}.{os.getpid()}.tmp")     # whole or not at all, for the
+        tmp.write_text(text)                                 # other processes sharing it
+        os.replace(tmp, f)
         return json.loads(text)      # the same form as when read back
 
 
