@@ -258,7 +258,8 @@ def characterize(netlist, cell, logic, out_dir, workers, corners, middle_only: b
         slews, loads = [SLEWS[len(SLEWS) // 2]], [LOADS_FF[len(LOADS_FF) // 2]]
     ch = Characterizer(netlist, cell, logic, slews, loads, out_dir=out_dir, workers=workers,
                        driver=reference_driver())
-    paths = ch.run([CORNERS[c] for c in corners])
+    # the middle point is for the delay report alone: its tables, no pins nor leakage
+    paths = ch.run([CORNERS[c] for c in corners], tables_only=middle_only)
     return {c: json.loads(p.read_text()) for c, p in paths.items()}
 
 

@@ -153,6 +153,17 @@ def test_split_arc_runs_equal_the_one_run_deck(tmp_path):
                                                for n in state), sorted(state)
 
 
+def test_tables_only_has_no_pins_nor_leakage(tmp_path):
+    """A tables-only run (the post-layout report's middle point) measures the arcs and
+    neither the walk's capacitances nor leakage: its JSON says so by leaving them out."""
+    ch = Characterizer(FIXTURE, "skald_c2_1", C_ELEMENT, [0.08], [8], out_dir=tmp_path, workers=1)
+    d = json.loads(ch.run([CORNERS["typ"]], tables_only=True)["typ"].read_text())
+    assert {(a["related_pin"], a["pin"]) for a in d["arcs"]} == {("A", "Q"), ("B", "Q")}
+    assert all(0 < a["cell_rise"][0][0] < 1 for a in d["arcs"])
+    assert d["pins"] == {} and d["leakage"] == [] and d["cell_leakage_power"] is None
+    assert not (tmp_path / "skald_c2_1" / "runs" / "typ" / "walk").exists()
+
+
 def test_setup_run_without_outputs_fails(tmp_path):
     """A setup run whose raw file holds no output node of the instances: an error,
     not an empty start state."""

@@ -593,14 +593,18 @@ class Characterizer:
             leak[(vec, q)] = [p * 1e12]
         return caps, leak, res["seconds"] + res2["seconds"]
 
-    def run(self, corners: list[Corner]) -> dict[str, Path]:
+    def run(self, corners: list[Corner], tables_only: bool = False) -> dict[str, Path]:
+        """Every arc's tables, and (unless ``tables_only``) the walk's pin capacitances
+        and the leakage of every state, at each corner; one JSON per corner.  A
+        tables-only JSON has no pins and no leakage: it is not for a Liberty."""
         jobs, keys = [], []
         for c in corners:
             for arc in self.arcs:
                 jobs.append(lambda c=c, a=arc: self._run_arc_rows(c, a, list(range(len(self.slews)))))
                 keys.append(("arc", c.name, arc, None))
-            jobs.append(lambda c=c: self._run_walk(c))
-            keys.append(("walk", c.name, None, None))
+            if not tables_only:
+                jobs.append(lambda c=c: self._run_walk(c))
+                keys.append(("walk", c.name, None, None))
         t0 = time.monotonic()
         results = run_pool(jobs, self.workers)
         wall = time.monotonic() - t0
@@ -651,7 +655,7 @@ class Characterizer:
                                                 "output_before": 0 if out_dir == "rise" else 1}
             arcs_out.append(entry)
         pins = {}
-        for pin in lg.inputs:
+        for pin in (lg.inputs if caps is not None else []):
             c = caps.get(pin, {"rise": [], "fall": []})
             rv = [x["pF"] for x in c["rise"]]
             fv = [x["pF"] for x in c["fall"]]
@@ -665,10 +669,10 @@ class Characterizer:
                          "fall_capacitance_range": [round(min(fv), 7), round(max(fv), 7)],
                          "max_transition": self.slews[-1],
                          "samples": c}
-        for o in self.outputs:
+        for o in (self.outputs if caps is not None else []):
             pins[o] = {"direction": "output", "max_capacitance": self.loads_ff[-1] / 1000.0}
         leakage = []
-        for (vec, q), vals in sorted(leak.items()):
+        for (vec, q), vals in sorted((leak or {}).items()):
             terms = [(p if b else "!" + p) for p, b in zip(lg.inputs, vec)]
             if self.multi:
                 terms += [(o if b else "!" + o) for o, b in zip(self.outputs, q)]
@@ -676,7 +680,7 @@ class Characterizer:
                 terms.append(lg.output if q else "!" + lg.output)
             leakage.append({"when": "&".join(terms), "value": round(sum(vals) / len(vals), 4)})
         # combinational cells: several entries per input vector can't occur, fine
-        cell_leak = sum(x["value"] for x in leakage) / len(leakage)
+        cell_leak = sum(x["value"] for x in leakage) / len(leakage) if leakage else None
         return {
             "cell": self.subckt,
             "netlist": str(self.netlist),
@@ -697,7 +701,7 @@ class Characterizer:
             "arcs": arcs_out,
             "pins": pins,
             "leakage": leakage,
-            "cell_leakage_power": round(cell_leak, 4),
+            "cell_leakage_power": round(cell_leak, 4) if cell_leak is not None else None,
             "sim_seconds": round(sim_s, 2),
         }
 
