@@ -155,9 +155,14 @@ counted (the Liberty comment says so).
 
 ## What CI checks (`make test` -> `python3 -m skald.ci`)
 Steps run two at a time, each in its own folder under `build/ci/`, ngspice on one thread,
-every cell taken from the definitions:
-- kit and tools present; every view rebuilt from source, with the time of extraction and
-  characterization of each cell;
+every cell taken from the definitions, each step as soon as the steps it needs have passed
+(the layout checks and the Liberty check need the layout and extraction only, not the
+characterization):
+- kit and tools present; every view rebuilt from source in two steps, `views` (layout,
+  netlists, LEF, Magic extraction) and `char` (characterization, Liberty, Verilog), with
+  the time of each cell's extraction and characterization; the kit inverter's recorded
+  edges that shape the characterizer's input edges (`skald.char.driver`) are made once
+  per corner for the whole run;
 - kit DRC (`--no_density`, zero items, every deck log completed) on every cell, in one run
   with the cells 20 um apart (past the reach of every rule of the deck, the latch-up
   distance LU.a included) and each report item given to the cell it lies in, and on
