@@ -374,7 +374,7 @@ def s_damage(ctx: Ctx) -> list[str]:
     """The spine's damages, through the definitions, on every cell they fit."""
     from . import damage as D
     from .cage import check_gds
-    from .drc import run_drc
+    from .drc import gather_cells, run_drc_apart
     from .lef import check_pins_on_shapes
     from .liberty import compare_files
     from .lvs import run_lvs
@@ -393,6 +393,7 @@ def s_damage(ctx: Ctx) -> list[str]:
     from .family import families
     lib_defs = {cd.name: cd for cd in defs()}
     member_of = {c: cells for cells in families(list(lib_defs.values())).values() for c in cells}
+    spacing: dict[str, tuple[int, Path]] = {}   # cell -> (its place in res, its cut copy)
     for cd in defs():
         c = cd.name
         gds, cdl = cell_files(ctx, c)
@@ -400,9 +401,8 @@ def s_damage(ctx: Ctx) -> list[str]:
         if cd.has_devices:
             try:
                 f = D.m1_spacing_cut(gds, c, dc / "m1_spacing" / f"{c}.gds")
-                r = run_drc(f, c, dc / "m1_spacing" / "drc")
-                res.append(D.Outcome(f"{c}: Metal1 spacing cut below rule", "kit DRC",
-                                     r.counts.get("M1.b", 0) > 0, r.summary().splitlines()[0]))
+                spacing[c] = (len(res), f)
+                res.append(None)            # the one kit DRC run of every cut copy, below
             except ValueError as e:
                 unfit.append(f"{c}: Metal1 spacing cut: {e}")
         lvs_cuts = []
@@ -478,6 +478,16 @@ def s_damage(ctx: Ctx) -> list[str]:
             diffs = compare_files(f, lib)
             res.append(D.Outcome(f"{c}: Liberty delay halved", "Liberty check", bool(diffs),
                                  diffs[0] if diffs else "no difference found"))
+    # every cell's spacing-cut copy in one kit DRC run, the copies 20 um apart: each
+    # must get M1.b items of its own (skald.drc.run_drc_apart gives each item to its cell)
+    if spacing:
+        gathered = gather_cells({c: f for c, (_, f) in spacing.items()}, d / "m1_spacing_all.gds")
+        whole, per = run_drc_apart(gathered, list(spacing), d / "m1_spacing_drc")
+        for c, (k, _) in spacing.items():
+            r = per[c]
+            res[k] = D.Outcome(f"{c}: Metal1 spacing cut below rule", "kit DRC",
+                               r.counts.get("M1.b", 0) > 0 and not whole.problems,
+                               r.summary().splitlines()[0] + (f"; run: {whole.problems[0]}" if whole.problems else ""))
     # the XOR test must see a kit cell equal to itself
     from .kit import stdcell_gds
     kly = kdb.Layout()

@@ -96,6 +96,28 @@ def _item_box(it) -> "object | None":
     return box if not box.empty() else None
 
 
+def gather_cells(files: dict[str, Path], out_gds: Path) -> Path:
+    """One GDS holding cell ``name`` of each file (files: name -> GDS), each copied with
+    its own tree; a name met twice is an error, not a merge."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    for name, f in files.items():
+        src = kdb.Layout()
+        src.read(str(f))
+        c = src.cell(name)
+        if c is None:
+            raise ValueError(f"{f}: no cell {name}")
+        if ly.cell(name) is not None:
+            raise ValueError(f"cell {name} given twice")
+        if ly.dbu != src.dbu and not ly.cells():
+            ly.dbu = src.dbu
+        ly.create_cell(name).copy_tree(c)
+    out_gds = Path(out_gds)
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out_gds))
+    return out_gds
+
+
 def run_drc_apart(lib_gds: Path, cells: list[str], run_dir: Path, top: str = "skald_drc_cells"
                   ) -> tuple[DrcResult, dict[str, DrcResult]]:
     """Kit DRC of each cell with one run: the cells placed in a row, APART_GAP_UM apart

@@ -89,3 +89,22 @@ def test_unreadable_run_fails(lib, monkeypatch):
     whole, per = drc.run_drc_apart(gds, CLEAN, out / "none")
     assert not whole.ok and any("expected one *_full.lyrdb" in p for p in whole.problems)
     assert all(not r.ok for r in per.values())
+
+
+def test_gather_cells(lib, tmp_path):
+    """gather_cells copies each named cell of its file into one GDS; a name given twice
+    or a file without its cell is an error."""
+    out, _ = lib
+    files = {c: out / "cells" / c / f"{c}.gds" for c in CLEAN}
+    g = drc.gather_cells(files, tmp_path / "g.gds")
+    ly = kdb.Layout()
+    ly.read(str(g))
+    assert sorted(c.name for c in ly.each_cell()) == sorted(CLEAN)
+    with pytest.raises(ValueError, match="no cell skald_or4_1"):
+        drc.gather_cells({"skald_or4_1": files[CLEAN[0]]}, tmp_path / "x.gds")
+    two = tmp_path / "two.gds"
+    ly2 = kdb.Layout()
+    ly2.read(str(files[CLEAN[0]]))
+    ly2.cell(CLEAN[0]).name = "skald_copy"
+    ly2.write(str(two))
+    drc.gather_cells({CLEAN[0]: files[CLEAN[0]], "skald_copy": two}, tmp_path / "ok.gds")
