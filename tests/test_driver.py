@@ -66,15 +66,16 @@ def test_edge_points_stretch_to_the_slew():
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_recorded_edges_of_the_kit_inverter(tmp_path, corner, monkeypatch):
+def test_recorded_edges_of_the_kit_inverter(tmp_path, corner):
     """Every table slew from 0.08 ns up has a recorded edge within 15 %.  The 0.02 ns
     point lies below the fastest edge the fan-out-4-fed inverter makes (22-26 ps at
     typ, 35-40 ps at slow): that edge is compressed to it, 2.1 times at the most
-    (UNMET.md)."""
+    (UNMET.md).  The recordings are the run's own ($SKALD_DRIVER_CACHE in CI, the ones
+    every characterization of the run used), else measured here."""
     from skald.views import SLEWS
-    monkeypatch.delenv(DR.CACHE_ENV, raising=False)       # CI's shared recordings: not here
     drv = DR.reference_driver()
-    m = DR.shapes(drv, CORNERS[corner], tmp_path)          # measured, then kept
+    m = DR.shapes(drv, CORNERS[corner], tmp_path)
+    assert m["deck_key"] == DR.deck_key(drv, CORNERS[corner])
     for d in ("rise", "fall"):
         slews = [e["slew_ns"] for e in m[d]]
         assert slews == sorted(slews)
@@ -88,11 +89,28 @@ def test_recorded_edges_of_the_kit_inverter(tmp_path, corner, monkeypatch):
                 # a linear ramp ends 0.83 slews after its 50 % point; the inverter's
                 # edge has a tail well past that
                 assert taus[0.999] > 1.5
-    assert (tmp_path / f"driver_{corner}.json").is_file()
-    assert DR.shapes(drv, CORNERS[corner], tmp_path) == m        # read back, not measured again
-    if corner == "typ":
-        # a recording kept from another deck (here: another key) is measured again
-        f = tmp_path / f"driver_{corner}.json"
-        f.write_text(f.read_text().replace(m["deck_key"], "0" * 64))
-        again = DR.shapes(drv, CORNERS[corner], tmp_path)
-        assert again["deck_key"] == m["deck_key"] and again["rise"] == m["rise"]
+
+
+def test_recording_kept_and_measured_again(tmp_path, monkeypatch):
+    """shapes() measures once into its folder and reads the recording back after; a
+    kept recording of another deck (another key) is measured again, and with
+    $SKALD_DRIVER_CACHE set the recording goes there, not into the folder given.
+    measure() is a stand-in here (the recordings themselves: the test above)."""
+    calls = []
+
+    def fake_measure(drv, corner, run_dir):
+        calls.append(Path(run_dir))
+        return {"driver": drv.subckt, "corner": corner.name, "rise": [len(calls)], "fall": []}
+    monkeypatch.setattr(DR, "measure", fake_measure)
+    monkeypatch.delenv(DR.CACHE_ENV, raising=False)
+    drv, corner = DR.reference_driver(), CORNERS["typ"]
+    m = DR.shapes(drv, corner, tmp_path / "own")
+    assert len(calls) == 1 and (tmp_path / "own" / "driver_typ.json").is_file()
+    assert DR.shapes(drv, corner, tmp_path / "own") == m and len(calls) == 1   # read back
+    f = tmp_path / "own" / "driver_typ.json"
+    f.write_text(f.read_text().replace(m["deck_key"], "0" * 64))
+    again = DR.shapes(drv, corner, tmp_path / "own")
+    assert len(calls) == 2 and again["deck_key"] == m["deck_key"] and again["rise"] == [2]
+    monkeypatch.setenv(DR.CACHE_ENV, str(tmp_path / "shared"))
+    DR.shapes(drv, corner, tmp_path / "other")
+    assert (tmp_path / "shared" / "driver_typ.json").is_file() and not (tmp_path / "other").exists()
