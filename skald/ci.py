@@ -141,8 +141,7 @@ def s_char(ctx: Ctx) -> list[str]:
     Verilog model (skald.views, steps 3-5)."""
     from .views import build_char_views
     logs: list[str] = []
-    r = build_char_views(ctx.views, ctx.workers, log=logs.append)
-    logs += [f"{k}: {v:.1f} s" for k, v in r["times"].items()]
+    r = build_char_views(ctx.views, ctx.workers, log=logs.append)    # a line per cell, its time
     logs.append(f"characterization: {len(r['times'])} cells, {sum(r['times'].values()):.1f} s in all")
     return logs
 
