@@ -11,6 +11,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -102,12 +103,15 @@ def s_kit(ctx: Ctx) -> list[str]:
 def s_unit(ctx: Ctx) -> list[str]:
     # the comparison tests reuse this run's views and step compare's report instead of
     # building their own
-    p = run([PY, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests"], check=False,
+    p = run([PY, "-m", "pytest", "-q", "-p", "no:cacheprovider", "--durations=12", "tests"], check=False,
             env={"SKALD_COMPARE_VIEWS": str(ctx.views), "SKALD_COMPARE_REPORT": str(ctx.out / "compare")})
-    tail = [l for l in p.stdout.strip().splitlines() if l.strip()][-1:] or ["(no output)"]
+    out = [l for l in p.stdout.strip().splitlines() if l.strip()]
+    tail = out[-1:] or ["(no output)"]
     if p.returncode:
         raise StepFail(p.stdout[-4000:] + p.stderr[-2000:])
-    return [f"pytest: {tail[0]}"]
+    # the slowest tests, reported (speed is never judged here)
+    slow = [l for l in out if re.match(r"^\d+\.\d+s (setup|call|teardown) ", l)]
+    return [f"pytest: {tail[0]}"] + ["slowest: " + l for l in slow]
 
 
 def s_netlist_snapshot(ctx: Ctx) -> list[str]:
