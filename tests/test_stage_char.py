@@ -28,6 +28,7 @@ from skald import spice_writer as sw
 from skald.char.cells import cover_edges, timing_sense
 from skald.char.characterize import Characterizer
 from skald.char.corners import CORNERS
+from skald.char import driver as DR
 from skald.char.driver import reference_driver
 from skald.char.stimulus import compare_sequences, spice_sequence
 from skald.dual import cell_logic
@@ -586,7 +587,11 @@ def test_views_take_a_stage(tmp_path, monkeypatch):
     monkeypatch.setattr(V.B, "build_cell", lambda c, out: None)
     monkeypatch.setattr(V.B, "build_library", lambda names, out: None)
     monkeypatch.setattr(V, "areas", lambda lef: {CELL: AREA, "skald_fill_1": 2.4192})
-    monkeypatch.setattr(V, "extract", lambda *a, **k: SimpleNamespace(devices=[], nonzero_caps=[]))
+    def extract(gds, cell, out, **k):            # the netlist the characterization reads
+        Path(out).parent.mkdir(parents=True, exist_ok=True)
+        Path(out).write_text(f"* {cell}\n")
+        return SimpleNamespace(devices=[], nonzero_caps=[])
+    monkeypatch.setattr(V, "extract", extract)
     monkeypatch.setattr(V, "Characterizer", Char)
     monkeypatch.setattr(V, "reference_driver", lambda: None)
     r = V.build_views(tmp_path, 1, log=lambda s: None)
@@ -617,10 +622,11 @@ def test_postlayout_main_on_a_stage(wchb, tmp_path, monkeypatch, capsys):
     library = D.library()
     monkeypatch.setattr(D, "library", lambda: library + [D.load(definition(CELL))])
     out = tmp_path / "post"
-    # the driver's edges as the characterization recorded them (skald.char.driver.shapes)
+    # the driver's edges as the characterization recorded them (skald.char.driver.shapes:
+    # in its folder, or in the run's shared one)
     (out / "char" / "driver").mkdir(parents=True)
-    drv = wchb["dir"] / "char" / "driver" / "driver_typ.json"
-    (out / "char" / "driver" / drv.name).write_text(drv.read_text())
+    rec = DR.shapes(reference_driver(), CORNERS["typ"], wchb["dir"] / "char" / "driver")
+    (out / "char" / "driver" / "driver_typ.json").write_text(json.dumps(rec, indent=1) + "\n")
     rc = P.main(["--views", str(views), "--out", str(out), "--corners", "typ", "--workers", "2",
                  "--cells", CELL])
     printed = capsys.readouterr().out
