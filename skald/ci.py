@@ -373,19 +373,115 @@ def s_xor(ctx: Ctx) -> list[str]:
             f"{n} pairs, none equal"]
 
 
-def s_damage(ctx: Ctx) -> list[str]:
-    """The spine's damages, through the definitions, on every cell they fit."""
+def _cell_damages(ctx: Ctx, cd, d: Path, lef: Path, lib: Path, libgds: Path, lib_defs: dict,
+                  member_of: dict) -> tuple[list, list[str], tuple[int, Path] | None]:
+    """One cell's damaged copies, each checked (s_damage): its outcomes in order, what
+    does not fit it, and its Metal1 spacing-cut copy (its place among the outcomes and
+    the file) for s_damage's one DRC run of every cell's copy."""
     from . import damage as D
     from .cage import check_gds
-    from .drc import gather_cells, run_drc_apart
     from .lef import check_pins_on_shapes
     from .liberty import compare_files
     from .lvs import run_lvs
-    from .views import lib_name
-    from .xor_kit import equal, _regions
     from .mirror import allowed_from_stick, mirror_check
     from .pinrel import check_lef, input_pairs
     from .stick import parse as parse_stick
+    import klayout.db as kdb
+    res: list = []
+    unfit: list[str] = []
+    spacing = None
+    c = cd.name
+    gds, cdl = cell_files(ctx, c)
+    dc = d / c
+    if cd.has_devices:
+        try:
+            f = D.m1_spacing_cut(gds, c, dc / "m1_spacing" / f"{c}.gds")
+            spacing = (len(res), f)
+            res.append(None)            # the one kit DRC run of every cut copy, in s_damage
+        except ValueError as e:
+            unfit.append(f"{c}: Metal1 spacing cut: {e}")
+    lvs_cuts = []
+    if "contact" in cd.damage:
+        n = cd.damage["contact"]
+        lvs_cuts.append((f"only contact of gate {n} removed",
+                         lambda o, n=n: D.only_contact_removed(gds, c, cd.stick, n, o)))
+    if "inner" in cd.damage:
+        n = cd.damage["inner"]
+        lvs_cuts.append((f"inner node {n} cut", lambda o, n=n: D.inner_node_cut(gds, c, cd.stick, n, o)))
+    if "swap" in cd.damage:
+        a_, b_ = cd.damage["swap"]
+        lvs_cuts.append((f"inputs {a_} and {b_} swapped (layout)",
+                         lambda o, a_=a_, b_=b_: D.swap_labels(gds, c, a_, b_, o)))
+    for k, (name, make) in enumerate(lvs_cuts):
+        sub = dc / f"lvs{k}"
+        f = make(sub / f"{c}.gds")
+        r = run_lvs(f, cdl, c, sub / "lvs")
+        res.append(D.Outcome(f"{c}: {name}", "kit LVS", not r.ok, r.summary()))
+    if "swap" in cd.damage:
+        o = _swapped_schematic(ctx, cd, dc / "swap_schematic")
+        if o is None:
+            unfit.append(f"{c}: inputs {' and '.join(cd.damage['swap'])} swapped in the schematic: "
+                         f"the logic is symmetric in them (the layout swap, LVS, is the test)")
+        else:
+            res.append(o)
+    if cd.pins:
+        pin = next(iter(cd.pins))
+        f = D.lef_pin_moved(lef, c, pin, dc / "lef_moved" / "skald.lef")
+        probs = check_pins_on_shapes(f, libgds)
+        res.append(D.Outcome(f"{c}: LEF pin {pin} moved off its shape", "LEF pin check", bool(probs),
+                             probs[0] if probs else "no problem found"))
+        grown = None
+        for pin in cd.pins:
+            try:
+                grown = D.lef_pin_grown(lef, libgds, c, pin, dc / "lef_grown" / "skald.lef")
+                break
+            except ValueError:
+                continue
+        if grown is not None and D.pin_grows(lef, grown, c, pin):
+            probs = check_pins_on_shapes(grown, libgds)
+            res.append(D.Outcome(f"{c}: LEF pin {pin} grown over its net's Metal2", "LEF check",
+                                 bool(probs), probs[0] if probs else "no problem found"))
+        else:
+            unfit.append(f"{c}: LEF pin grown: no pin has Metal2 beyond its pin shape")
+    for name, make in (("cage post removed (lower left)", lambda o: D.cage_post_removed(gds, c, o)),
+                       ("cage bar shortened by 0.3 um", lambda o: D.cage_bar_shortened(gds, c, o))):
+        f = make(dc / "cage" / name.split()[1] / f"{c}.gds")
+        probs = check_gds(f, [c])
+        res.append(D.Outcome(f"{c}: {name}", "cage check", bool(probs), probs[0] if probs else "no problem found"))
+    if parse_stick(cd.stick).cross:
+        # a half-gate: one crossing jumper erased leaves its net open (LVS) and
+        # breaks the drawing's symmetry where the generator says it holds
+        f, label = D.jumper_deleted(gds, c, cd.stick, dc / "jumper" / f"{c}.gds")
+        r = run_lvs(f, cdl, c, dc / "jumper" / "lvs")
+        res.append(D.Outcome(f"{c}: crossing jumper deleted", "kit LVS", not r.ok,
+                             f"{label}: {r.summary()}"))
+        mly = kdb.Layout()
+        mly.read(str(f))
+        m = mirror_check(mly, c, allowed_from_stick(cd.stick)[1])
+        res.append(D.Outcome(f"{c}: crossing jumper deleted", "mirror check", not m.ok,
+                             m.problems[0] if m.problems else "no problem found"))
+    if c in member_of:
+        res += _program_damages(ctx, cd, member_of[c], lib_defs, dc / "program")
+    if getattr(cd, "dual", None) or getattr(cd, "stage", None):
+        pair, (fp, tp) = next(iter(input_pairs(cd.path)[0].items()))
+        f = D.lef_pin_moved(lef, c, tp, dc / "pin_step" / "skald.lef", dx_um=0.005)
+        fails = [x for r in check_lef(f, {c: {pair: (fp, tp)}}) for x in r.failures()]
+        res.append(D.Outcome(f"{c}: pin {tp} moved by one grid step (5 nm)", "pin relation",
+                             bool(fails), fails[0] if fails else "no problem found"))
+    if cd.cls == "logic":
+        f = D.liberty_delay_halved(lib, c, dc / "lib" / lib.name)
+        diffs = compare_files(f, lib)
+        res.append(D.Outcome(f"{c}: Liberty delay halved", "Liberty check", bool(diffs),
+                             diffs[0] if diffs else "no difference found"))
+    return res, unfit, spacing
+
+
+def s_damage(ctx: Ctx) -> list[str]:
+    """The spine's damages, through the definitions, on every cell they fit."""
+    from . import damage as D
+    from .drc import gather_cells, run_drc_apart
+    from .views import lib_name
+    from .xor_kit import equal, _regions
     import klayout.db as kdb
     d = D.fresh(ctx.out / "damage")
     lef = ROOT / "lef" / "skald.lef"
@@ -397,90 +493,15 @@ def s_damage(ctx: Ctx) -> list[str]:
     lib_defs = {cd.name: cd for cd in defs()}
     member_of = {c: cells for cells in families(list(lib_defs.values())).values() for c in cells}
     spacing: dict[str, tuple[int, Path]] = {}   # cell -> (its place in res, its cut copy)
-    for cd in defs():
-        c = cd.name
-        gds, cdl = cell_files(ctx, c)
-        dc = d / c
-        if cd.has_devices:
-            try:
-                f = D.m1_spacing_cut(gds, c, dc / "m1_spacing" / f"{c}.gds")
-                spacing[c] = (len(res), f)
-                res.append(None)            # the one kit DRC run of every cut copy, below
-            except ValueError as e:
-                unfit.append(f"{c}: Metal1 spacing cut: {e}")
-        lvs_cuts = []
-        if "contact" in cd.damage:
-            n = cd.damage["contact"]
-            lvs_cuts.append((f"only contact of gate {n} removed",
-                             lambda o, n=n: D.only_contact_removed(gds, c, cd.stick, n, o)))
-        if "inner" in cd.damage:
-            n = cd.damage["inner"]
-            lvs_cuts.append((f"inner node {n} cut", lambda o, n=n: D.inner_node_cut(gds, c, cd.stick, n, o)))
-        if "swap" in cd.damage:
-            a_, b_ = cd.damage["swap"]
-            lvs_cuts.append((f"inputs {a_} and {b_} swapped (layout)",
-                             lambda o, a_=a_, b_=b_: D.swap_labels(gds, c, a_, b_, o)))
-        for k, (name, make) in enumerate(lvs_cuts):
-            sub = dc / f"lvs{k}"
-            f = make(sub / f"{c}.gds")
-            r = run_lvs(f, cdl, c, sub / "lvs")
-            res.append(D.Outcome(f"{c}: {name}", "kit LVS", not r.ok, r.summary()))
-        if "swap" in cd.damage:
-            o = _swapped_schematic(ctx, cd, dc / "swap_schematic")
-            if o is None:
-                unfit.append(f"{c}: inputs {' and '.join(cd.damage['swap'])} swapped in the schematic: "
-                             f"the logic is symmetric in them (the layout swap, LVS, is the test)")
-            else:
-                res.append(o)
-        if cd.pins:
-            pin = next(iter(cd.pins))
-            f = D.lef_pin_moved(lef, c, pin, dc / "lef_moved" / "skald.lef")
-            probs = check_pins_on_shapes(f, libgds)
-            res.append(D.Outcome(f"{c}: LEF pin {pin} moved off its shape", "LEF pin check", bool(probs),
-                                 probs[0] if probs else "no problem found"))
-            grown = None
-            for pin in cd.pins:
-                try:
-                    grown = D.lef_pin_grown(lef, libgds, c, pin, dc / "lef_grown" / "skald.lef")
-                    break
-                except ValueError:
-                    continue
-            if grown is not None and D.pin_grows(lef, grown, c, pin):
-                probs = check_pins_on_shapes(grown, libgds)
-                res.append(D.Outcome(f"{c}: LEF pin {pin} grown over its net's Metal2", "LEF check",
-                                     bool(probs), probs[0] if probs else "no problem found"))
-            else:
-                unfit.append(f"{c}: LEF pin grown: no pin has Metal2 beyond its pin shape")
-        for name, make in (("cage post removed (lower left)", lambda o: D.cage_post_removed(gds, c, o)),
-                           ("cage bar shortened by 0.3 um", lambda o: D.cage_bar_shortened(gds, c, o))):
-            f = make(dc / "cage" / name.split()[1] / f"{c}.gds")
-            probs = check_gds(f, [c])
-            res.append(D.Outcome(f"{c}: {name}", "cage check", bool(probs), probs[0] if probs else "no problem found"))
-        if parse_stick(cd.stick).cross:
-            # a half-gate: one crossing jumper erased leaves its net open (LVS) and
-            # breaks the drawing's symmetry where the generator says it holds
-            f, label = D.jumper_deleted(gds, c, cd.stick, dc / "jumper" / f"{c}.gds")
-            r = run_lvs(f, cdl, c, dc / "jumper" / "lvs")
-            res.append(D.Outcome(f"{c}: crossing jumper deleted", "kit LVS", not r.ok,
-                                 f"{label}: {r.summary()}"))
-            mly = kdb.Layout()
-            mly.read(str(f))
-            m = mirror_check(mly, c, allowed_from_stick(cd.stick)[1])
-            res.append(D.Outcome(f"{c}: crossing jumper deleted", "mirror check", not m.ok,
-                                 m.problems[0] if m.problems else "no problem found"))
-        if c in member_of:
-            res += _program_damages(ctx, cd, member_of[c], lib_defs, dc / "program")
-        if getattr(cd, "dual", None) or getattr(cd, "stage", None):
-            pair, (fp, tp) = next(iter(input_pairs(cd.path)[0].items()))
-            f = D.lef_pin_moved(lef, c, tp, dc / "pin_step" / "skald.lef", dx_um=0.005)
-            fails = [x for r in check_lef(f, {c: {pair: (fp, tp)}}) for x in r.failures()]
-            res.append(D.Outcome(f"{c}: pin {tp} moved by one grid step (5 nm)", "pin relation",
-                                 bool(fails), fails[0] if fails else "no problem found"))
-        if cd.cls == "logic":
-            f = D.liberty_delay_halved(lib, c, dc / "lib" / lib.name)
-            diffs = compare_files(f, lib)
-            res.append(D.Outcome(f"{c}: Liberty delay halved", "Liberty check", bool(diffs),
-                                 diffs[0] if diffs else "no difference found"))
+    # the cells' damages two at a time (each LVS, DRC or ngspice run is a process of its own)
+    with ThreadPoolExecutor(max_workers=max(1, ctx.workers)) as ex:
+        per_cell = list(ex.map(lambda cd: (cd.name, _cell_damages(ctx, cd, d, lef, lib, libgds, lib_defs,
+                                                                   member_of)), defs()))
+    for c, (r, u, sp) in per_cell:
+        if sp is not None:
+            spacing[c] = (len(res) + sp[0], sp[1])
+        res += r
+        unfit += u
     # every cell's spacing-cut copy in one kit DRC run, the copies 20 um apart: each
     # must get M1.b items of its own (skald.drc.run_drc_apart gives each item to its cell)
     if spacing:
@@ -736,19 +757,22 @@ STEPS = [
     Step("rings", "the 8-stage ring of pipeline stages: layout DRC/LVS/extraction as a whole, cycle time "
          "at every K and corner (schematic, extracted cells, extracted ring) against the throughput "
          "model, hold check, faults caught", s_rings, ("views",)),
-    Step("drc", "kit DRC --no_density on each cell (one run, the cells apart)", s_drc_cells, ("views",)),
     Step("drc-array", "kit DRC on the abutment array", s_drc_array, ("views",)),
-    Step("lvs", "kit LVS against the Hdl21 schematic", s_lvs, ("drc-array",)),
-    Step("cage", "the Metal2 cage of every cell and of the array, as docs/template.md defines it",
-         s_cage, ("drc-array",)),
-    Step("dc", "stated DC test of the tie cells under load, every built corner", s_dc, ("views",)),
+    Step("damage", "damaged copies caught", s_damage, ("char",)),
     Step("postlayout", "every logic cell extracted vs its Verilog model at typ and slow; delays beside "
          "schematic",
          s_postlayout, ("char",)),
+    Step("flow", "OpenROAD block of our cells; merged GDS DRC and LVS", s_flow, ("char",)),
+    Step("lvs", "kit LVS against the Hdl21 schematic", s_lvs, ("drc-array",)),
+    Step("drc", "kit DRC --no_density on each cell (one run, the cells apart)", s_drc_cells, ("views",)),
+    Step("cage", "the Metal2 cage of every cell and of the array, as docs/template.md defines it",
+         s_cage, ("drc-array",)),
     Step("consistency", "committed LEF/Liberty/Verilog vs regenerated; one arc re-simulated",
          s_consistency, ("char",)),
-    Step("sta", "OpenSTA reads the Liberty and reports a path", s_sta, ("kit",)),
-    Step("flow", "OpenROAD block of our cells; merged GDS DRC and LVS", s_flow, ("char",)),
+    Step("balance", "charge from VDD per input code of each dual-rail cell, extracted, typ (reported, "
+         "not gated)", s_balance, ("views",)),
+    Step("gates", "every gate fails just past its limit and passes just inside", s_gates, ("views",)),
+    Step("dc", "stated DC test of the tie cells under load, every built corner", s_dc, ("views",)),
     Step("xor", "no cell equals a kit cell (XOR Activ/GatPoly/Metal1)", s_xor, ("views",)),
     Step("mirror", "each half-gate cell XOR its mirror: only the listed jumpers and programming vias differ",
          s_mirror, ("views",)),
@@ -756,13 +780,10 @@ STEPS = [
          s_pinrel, ("views",)),
     Step("family", "each template's members XORed pairwise: only the programming vias differ, as the "
          "programs say", s_family, ("views",)),
-    Step("balance", "charge from VDD per input code of each dual-rail cell, extracted, typ (reported, "
-         "not gated)", s_balance, ("views",)),
-    Step("damage", "damaged copies caught", s_damage, ("char",)),
+    Step("nokit", "a missing kit says nokit", s_nokit, ("views",)),
+    Step("sta", "OpenSTA reads the Liberty and reports a path", s_sta, ("kit",)),
     Step("spec", "spec.toml values against the SDC, Liberty, flow, STA and decks in use; one-value cases",
          s_spec, ()),
-    Step("gates", "every gate fails just past its limit and passes just inside", s_gates, ("views",)),
-    Step("nokit", "a missing kit says nokit", s_nokit, ("views",)),
     Step("hdl", "Hdl21 schematics match their snapshot", s_netlist_snapshot, ()),
 ]
 
