@@ -630,3 +630,18 @@ def test_stage_damages_change_what_they_say(tmp_path):
         D.leakage_scaled(src, tmp_path / "x.lib", "skald_wchb_1", "L0&L1", 1.02)
     with pytest.raises(ValueError, match="already"):
         D.statetable_entry_set(src, tmp_path / "x.lib", "skald_wchb_1", 0, 0, "L")
+
+
+def test_inverter_liberty_keeps_only_the_named_cells(tmp_path):
+    """The kit Liberty OpenSTA reads in the checks: the named inverters and every
+    library-level group, no other cell; a name the kit lacks is nokit."""
+    from skald.libcheck import kitlib
+    from skald.liberty import read_liberty
+    c = kitlib.corner("typ", 1.2, 25.0)
+    p = kitlib.inverter_liberty(c.kit_lib, ["sg13g2_inv_1", "sg13g2_inv_4"], tmp_path / "k.lib")
+    lib, full = read_liberty(p), read_liberty(c.kit_lib)
+    assert sorted(x.args[0].strip('"') for x in lib.groups("cell")) == ["sg13g2_inv_1", "sg13g2_inv_4"]
+    assert [g.name for g in lib.groups() if g.name != "cell"] == \
+        [g.name for g in full.groups() if g.name != "cell"]
+    with pytest.raises(Exception, match="nokit"):
+        kitlib.inverter_liberty(c.kit_lib, ["sg13g2_inv_3"], tmp_path / "x.lib")

@@ -67,6 +67,9 @@ def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path,
     invs = kitlib.inverters(corner.kit_lib)
     inv_by = {v.name: v for v in invs}
     kit_th = _kit_thresholds(corner.kit_lib)
+    # OpenSTA reads of the kit only the inverters the benches are built of
+    sta_kit = kitlib.inverter_liberty(corner.kit_lib, [v.name for v in invs],
+                                      run_dir / corner_name / "kit_inverters.lib")
     timed = [c for c in sorted(lib.cells) if lib.cells[c].timings]
     if not timed:
         raise ValueError(f"{lib_path}: no cell with timing")
@@ -103,7 +106,7 @@ def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path,
     for k, (c, pin, n, d) in enumerate(cand_benches):
         for e in ("rise", "fall"):
             qs.append(sta.Query(f"c{k}_{e}", f"c{k}_dut/{pin}", e))
-    res = sta.run(cdir, [corner.kit_lib, lib_path], vsel, "libcheck_select", B.RAMP_SLEW_NS, qs,
+    res = sta.run(cdir, [sta_kit, lib_path], vsel, "libcheck_select", B.RAMP_SLEW_NS, qs,
                   name="select", net_loads=cand_loads)
     cand_slew = {}
     for k, (c, pin, n, d) in enumerate(cand_benches):
@@ -169,7 +172,7 @@ def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path,
         decks.append((b, deck, meas))
     return {"lib": lib, "corner": corner, "decks": decks, "pex": pex, "walks": walks,
             "verilog": vpath, "top": top, "cdir": cdir, "net_loads": B.net_loads(benches, lib),
-            "load": {"cell": load_cell, "pin": load_pin, "ties": ties}}
+            "load": {"cell": load_cell, "pin": load_pin, "ties": ties}, "sta_kit_lib": sta_kit}
 
 
 def _bench_job(b, deck, meas, cdir, vdd):
@@ -264,6 +267,7 @@ def simulate(views_dir: Path, lib_paths: dict[str, Path], run_dir: Path, workers
         leaks = [r for key, r in zip(keys, results) if key == (k, "leak")]
         sims[k] = {
             "corner": asdict(d["corner"]) | {"kit_lib": str(d["corner"].kit_lib)},
+            "sta_kit_lib": str(d["sta_kit_lib"]),
             "lib_name": d["lib"].name, "lib_path": str(lib_paths[k]),
             "lib_sha256": hashlib.sha256(Path(lib_paths[k]).read_bytes()).hexdigest(),
             "views": str(views_dir), "verilog": str(d["verilog"]), "top": d["top"],
@@ -501,7 +505,8 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
                                          assign))
                 index.append((b, key, qk))
     rd = Path(run_dir or sim["run_dir"]) / ("sta_" + hashlib.sha256(lib_path.read_bytes()).hexdigest()[:10])
-    res = sta.run(rd, [Path(sim["corner"]["kit_lib"]), lib_path], Path(sim["verilog"]), sim["top"],
+    res = sta.run(rd, [Path(sim.get("sta_kit_lib") or sim["corner"]["kit_lib"]), lib_path],
+                  Path(sim["verilog"]), sim["top"],
                   sim["ramp_slew_ns"], queries, name="check",
                   net_loads=sim["net_loads"]) if queries else {}
     for b, (pin, idir, o, od), qk in index:

@@ -99,3 +99,32 @@ def subckt_ports(path: Path, name: str) -> list[str]:
         if len(w) >= 2 and w[0].lower() == ".subckt" and w[1].lower() == name.lower():
             return [t for t in w[2:] if "=" not in t]
     raise ValueError(f"{path}: no .subckt {name}")
+
+
+def inverter_liberty(kit_lib: Path, names: list[str], out: Path) -> Path:
+    """A copy of the kit Liberty holding, of its cells, only ``names`` (every library
+    attribute and template kept): what OpenSTA reads of the kit for a bench built of
+    those kit inverters, read in a fraction of the time."""
+    from .damage import _close
+    text = Path(kit_lib).read_text()
+    keep = set(names)
+    parts, at, seen = [], 0, set()
+    for m in re.finditer(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)\s*\{", text, re.M):
+        if m.start() < at:
+            continue                     # inside a cell already cut out
+        end = _close(text, m.end() - 1)
+        name = m.group(1)
+        if name in keep:
+            seen.add(name)
+            continue
+        parts.append(text[at:m.start()])
+        at = end + 1
+    parts.append(text[at:])
+    missing = keep - seen
+    if missing:
+        raise NoKit(f"nokit: {kit_lib} has no cell {', '.join(sorted(missing))}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("".join(parts))
+    return out
+
