@@ -645,3 +645,12 @@ def test_inverter_liberty_keeps_only_the_named_cells(tmp_path):
         [g.name for g in full.groups() if g.name != "cell"]
     with pytest.raises(Exception, match="nokit"):
         kitlib.inverter_liberty(c.kit_lib, ["sg13g2_inv_3"], tmp_path / "x.lib")
+
+
+def test_every_output_of_a_bench_is_loaded():
+    """A dual-rail cell's second rail has tables of its own: the bench loads it at the
+    table point like the first (it once carried no load, its tables checked only
+    below their first index)."""
+    from skald.libcheck import bench as B
+    assert B.loaded_outputs(None, ["Z0", "Z1"]) == ["Z0", "Z1"]
+    assert B.loaded_outputs(None, ["R0", "R1", "LE"]) == ["R0", "R1", "LE"]

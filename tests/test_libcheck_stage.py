@@ -53,7 +53,7 @@ def test_benches_walk_the_protocol(stage_run):
     assert len(benches) == 4                             # 2 x 2 table points
     moves = {(s, i) for s in lg.reachable() for i in lg.moves(s)}
     for b in benches:
-        assert b["all_outputs"] and b["load_pF"] > 0
+        assert b["load_pF"] > 0
         for o in ("r0", "r1", "le"):                     # every output carries the table's load
             assert sim["net_loads"][f"{b['name']}_o_{o}"] == b["load_pF"]
         taken = set()

@@ -4,8 +4,9 @@ Written apart from skald.char: its own benches, walk and measurements.  For
 every cell of a Liberty that has timing, at each corner:
 
 * benches from the cell's Magic-extracted netlist, each input driven by a
-  chain of kit inverters fed by an ideal ramp, the output loaded by input
-  pins of our own cells, so that slew and load come near each table point;
+  chain of kit inverters fed by an ideal ramp, every output loaded by an
+  ideal capacitor of the table point's load (bench.py), so that slew and load
+  come near each table point;
   the inputs walk through every single-input change from every reachable
   state of the Liberty's function/statetable; ngspice .meas gives the 50 %
   delay pin -> output, the output transition and the charge into each pin;

@@ -83,16 +83,14 @@ class Bench:
     period_ns: float
     t0_ns: float
     tstep_ps: float
-    load_pF: float = 0.0       # an ideal capacitor on the output (with n_loads 0)
-    # the capacitor on every output (a pipeline stage: each output is a table's
-    # output); False: on the first output only
-    all_outputs: bool = False
+    load_pF: float = 0.0       # an ideal capacitor on every output (with n_loads 0)
 
 
 def loaded_outputs(b: Bench, outputs) -> list[str]:
-    """The outputs that carry the bench's ideal capacitor."""
-    outs = list(outputs)
-    return outs if b.all_outputs else outs[:1]
+    """The outputs that carry the bench's ideal capacitor: every one, since each output
+    of a cell with several (a dual-rail cell's rails, a stage's rails and enable) has
+    tables of its own, timed at the bench's load point."""
+    return list(outputs)
 
 
 def node(pin: str) -> str:

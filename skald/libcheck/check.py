@@ -161,7 +161,7 @@ def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path,
                 benches.append(B.Bench(f"b{len(benches)}", c, corner_name, i, j,
                                        {p: chosen[(p, i)] for p in cell.logic.inputs},
                                        load_cell, load_pin, ties, nl, period, period, round(tstep, 2),
-                                       load_pF=cl, all_outputs=cell.logic.stage is not None))
+                                       load_pF=cl))
     top = f"libcheck_{corner_name}"
     vpath = cdir / "benches.v"
     vpath.write_text(B.verilog(top, benches, lib, inv_by))
