@@ -115,17 +115,17 @@ regions, the supply stripes, a repeatable track plan, the damaged copy's wrong n
 the garbled inputs; then, with the kit, the 8-stage ring of the real cells through kit
 DRC, kit LVS, Magic extraction and the damaged copy through kit LVS.
 
-## Figures of one run (this worktree, 2026-12-17, WCHB members 18.24 um wide, one heavy job at a time)
+## Figures of one run: CI step rings, commit c2486c1, 2026-12-17
 
-| ring | size (um) | layout (CLI, with the CDL) | kit DRC | kit LVS | extraction |
+(The fresh-clone CI run of commit c2486c1 on 2026-12-17, empty HOME, two cores, the
+other CI worker busy beside the step.)
+
+| ring | size (um) | layout (with the CDL) | kit DRC | kit LVS | extraction |
 |---|---|---|---|---|---|
-| skald_ring8k2 | 74.88 x 10.08 | 0.8 s | clean, 25.5 s | match, 7.0 s | 256 devices (8 x 32), 115 nets, 2.0 s |
-| damaged copy of skald_ring8k2 | | 0.8 s | | mismatch, 7.2 s | |
-| skald_ring16k2 | 147.84 x 10.08 | 1.7 s | clean, 27.8 s | match, 6.7 s | |
-| skald_ring16k3 | 147.84 x 10.08 | 1.7 s | clean, 24.1 s | match, 6.4 s | 512 devices, 3.2 s |
-| skald_ring32k4 | 293.76 x 10.08 | 4.9 s | clean, 26.4 s | match, 7.4 s | 1024 devices, 6.3 s |
+| skald_ring8k2 | 74.88 x 10.08 | 0.2 s | clean, 13.5 s | match, 5.1 s | 256 devices (8 x 32), 874 routing caps in the top, 2.0 s |
+| damaged copy of skald_ring8k2 (LE on the wrong side) | | | | mismatch, 4.6 s | |
+| skald_ring16k2 | 147.84 x 10.08 | 1.4 s | clean, 14.9 s | match, 4.0 s | |
 
-The whole `ci_check` (8 and 16 stages) took 80 s; `tests/test_ring_layout.py` 64 s, of
-which 6 s without the kit part.  The same code drew the 19.20 um version of the members
-(before the template shrank) clean and matching: nothing in it depends on the cell width
-or on where the pins sit.
+Rings of 16 stages at other K and of 32 stages are drawn by the same code (the CLI
+above); CI checks the 16-stage ring of K = 2 only, and no run of the larger rings is
+recorded here.  Nothing in the code depends on the cell width or on where the pins sit.

@@ -190,19 +190,21 @@ and 3. The run still names every net whose diffusion differs from the cells' own
 (`diffusion_problems`) and fails on it; a hierarchical netlist's wire load is its top's
 capacitance as it is.
 
-## Figures of one run (2026-12-17)
+## Figures of one run: CI step rings, commit c2486c1, 2026-12-17
 
-FO4 (skald.fo4, same run): skald_inv_1 110.3 / 174.0 ps, sg13g2_inv_1 78.2 / 121.3 ps
-(typ / slow). Stage bench of skald_wchb_1 (ps, mean of the rails):
+(The fresh-clone CI run of commit c2486c1 on 2026-12-17, empty HOME, two cores; its
+report is docs/reports/rings.md.)  FO4 (skald.fo4, same run): skald_inv_1 110.3 / 174.0
+ps, sg13g2_inv_1 78.2 / 121.3 ps (typ / slow). Stage bench of skald_wchb_1 (ps, mean of
+the rails):
 
 | view | corner | f_up | f_dn | le_dn | le_up | re_dn | re_up |
 |---|---|---|---|---|---|---|---|
 | schematic | typ | 135.7 | 169.8 | 68.2 | 55.8 | 154.6 | 144.2 |
 | schematic | slow | 209.9 | 262.5 | 108.0 | 88.3 | 237.9 | 225.8 |
-| extracted | typ | 218.2 | 259.8 | 116.0 | 91.9 | 252.0 | 223.1 |
-| extracted | slow | 341.7 | 405.1 | 187.1 | 147.3 | 392.8 | 352.9 |
-| ring layout | typ | 237.9 | 278.7 | 130.0 | 101.6 | 270.9 | 238.9 |
-| ring layout | slow | 372.2 | 435.3 | 210.0 | 163.4 | 422.6 | 377.5 |
+| extracted | typ | 218.2 | 259.8 | 116.1 | 91.9 | 252.0 | 223.1 |
+| extracted | slow | 341.8 | 405.2 | 187.1 | 147.3 | 393.0 | 353.0 |
+| ring layout | typ | 238.1 | 278.9 | 130.3 | 101.9 | 271.2 | 239.1 |
+| ring layout | slow | 372.5 | 435.6 | 210.4 | 163.8 | 423.1 | 377.9 |
 
 (ring layout: the extracted cells with the ring's wire load, 3.66 fF on each output-pair
 net and 2.52 fF on each enable net.) Cycle time, model against ngspice (the ring layout
@@ -216,24 +218,23 @@ row from its hierarchical extraction; FO4 of sg13g2_inv_1):
 | schematic | slow | 1 | 2099.8 | forward | 2086.2 | 0.65 % | 17.20 | 16 | 958.7 |
 | schematic | slow | 2 | 1320.0 | backward | 1308.0 | 0.92 % | 10.78 | 12 | 764.5 |
 | schematic | slow | 3 | 2640.0 | backward | 2620.9 | 0.73 % | 21.61 | 24 | 508.7 |
-| extracted | typ | 1 | 2078.1 | forward | 2074.3 | 0.18 % | 26.53 | 16 | 964.2 |
-| extracted | typ | 2 | 1366.0 | backward | 1362.4 | 0.26 % | 17.43 | 12 | 734.0 |
-| extracted | typ | 3 | 2731.9 | backward | 2722.6 | 0.34 % | 34.83 | 24 | 489.7 |
-| extracted | slow | 1 | 3240.5 | forward | 3232.3 | 0.25 % | 26.65 | 16 | 618.7 |
-| extracted | slow | 2 | 2160.2 | backward | 2152.4 | 0.36 % | 17.74 | 12 | 464.6 |
-| extracted | slow | 3 | 4320.3 | backward | 4301.5 | 0.44 % | 35.46 | 24 | 310.0 |
-| ring layout | typ | 1 | 2229.8 | forward | 2208.3 | 0.97 % | 28.25 | 16 | 905.7 |
-| ring layout | typ | 2 | 1482.9 | backward | 1481.3 | 0.11 % | 18.95 | 12 | 675.1 |
-| ring layout | typ | 3 | 2965.8 | backward | 2956.6 | 0.31 % | 37.82 | 24 | 451.0 |
-| ring layout | slow | 1 | 3482.8 | forward | 3446.7 | 1.05 % | 28.41 | 16 | 580.3 |
-| ring layout | slow | 2 | 2347.1 | backward | 2342.0 | 0.22 % | 19.31 | 12 | 427.0 |
-| ring layout | slow | 3 | 4694.1 | backward | 4674.7 | 0.42 % | 38.54 | 24 | 285.2 |
+| extracted | typ | 1 | 2078.6 | forward | 2074.8 | 0.18 % | 26.54 | 16 | 963.9 |
+| extracted | typ | 2 | 1366.4 | backward | 1362.9 | 0.26 % | 17.43 | 12 | 733.7 |
+| extracted | typ | 3 | 2732.8 | backward | 2723.5 | 0.34 % | 34.84 | 24 | 489.6 |
+| extracted | slow | 1 | 3241.3 | forward | 3233.1 | 0.25 % | 26.65 | 16 | 618.6 |
+| extracted | slow | 2 | 2160.9 | backward | 2153.1 | 0.36 % | 17.75 | 12 | 464.4 |
+| extracted | slow | 3 | 4321.8 | backward | 4303.0 | 0.44 % | 35.47 | 24 | 309.9 |
+| ring layout | typ | 1 | 2231.0 | forward | 2212.6 | 0.83 % | 28.30 | 16 | 903.9 |
+| ring layout | typ | 2 | 1484.9 | backward | 1481.9 | 0.20 % | 18.96 | 12 | 674.8 |
+| ring layout | typ | 3 | 2969.7 | backward | 2961.9 | 0.26 % | 37.89 | 24 | 450.2 |
+| ring layout | slow | 1 | 3484.7 | forward | 3453.4 | 0.91 % | 28.47 | 16 | 579.1 |
+| ring layout | slow | 2 | 2350.2 | backward | 2343.0 | 0.30 % | 19.32 | 12 | 426.8 |
+| ring layout | slow | 3 | 4700.4 | backward | 4683.6 | 0.36 % | 38.61 | 24 | 284.7 |
 
 K = 4 deadlocks in every view and corner, as the model predicts. The hold check passes
 all three members (schematic and extracted, typ and slow) and catches the copy without
-one keeper at both corners. Best K at typ: K = 2, 17.43 FO4 extracted (18.95 FO4 in the
-ring layout; 10.74 FO4 from the schematic): the 8 FO4 target is not met. The extracted
-stage is 1.5 to 1.6 times slower than its schematic.
+one keeper at both corners. Best K at typ: K = 2, 17.43 FO4 extracted (18.96 FO4 in the
+ring layout; 10.74 FO4 from the schematic): the 8 FO4 target is not met (UNMET.md). The
+extracted stage is 1.5 to 1.6 times slower than its schematic.
 
-Wall time on 2 workers: 394 s for the three views (schematic, extracted, ring layout);
-about 4.5 minutes without the ring layout.
+Wall time of the step in that run: 391 s (two workers, the other CI worker busy beside it).

@@ -1,6 +1,6 @@
 # Balance of the dual-rail cells: charge from VDD per input code
 
-(One run of `make test` on 2026-12-17, a fresh clone on two cores, copied from build/ci/balance.)
+(Copied from build/ci/balance of the CI run of commit c2486c1 on 2026-12-17 (a fresh clone, empty HOME, two cores).)
 
 One ngspice transient per member and input code on the Magic-extracted netlist, corner typ (mos_tt, 1.2 V, 25 C): a four-phase sequence from the all-spacer state, the input pairs valid one at a time in pair order (evaluation), then back to spacer one at a time in pair order (return), one edge every 3 ns.
 Inputs: ideal linear ramps, 0.08 ns 20-80 % (the middle table slew); every output rail loaded by 8 fF (the middle table load).
@@ -18,4 +18,4 @@ Max rel. diff = (max - min) / mean over the codes. Reported, not gated.
 | skald_snor2_1 | eval | 20.824 | 19.953 | 20.207 | 20.960 | 4.92 % |
 | skald_snor2_1 | return | 45.650 | 44.361 | 44.406 | 45.557 | 2.86 % |
 
-Largest relative difference: 7.23 % (skald_san2nb_1, eval); 16 ngspice runs, 23.7 s wall time.
+Largest relative difference: 7.23 % (skald_san2nb_1, eval); 16 ngspice runs, 27.6 s wall time.

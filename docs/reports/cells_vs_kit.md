@@ -1,6 +1,6 @@
 # Skald cells beside their nearest kit cells
 
-(One run of `make test` on 2026-12-17, a fresh clone on two cores, copied from build/ci/compare; `make report` writes it again.)
+(Copied from build/ci/compare of the CI run of commit c2486c1 on 2026-12-17 (a fresh clone, empty HOME, two cores); `make report` writes it again.)
 
 Our figures are skald.char's results on the Magic-extracted netlist (C mode) that skald.views built. Each kit cell's spice netlist (sg13g2_stdcell.spice) is characterized in this run by the same characterizer, same table indices, same decks (input edges shaped as the kit inverter's output, delay 50 %-50 %, transition 20-80 %, load an ideal capacitor), its logic taken from the kit Liberty's `function`; "kit Liberty" is the kit's own table, interpolated bilinearly at the same point. Delays and transitions are at the middle table point (input transition 0.08 ns, load 0.008 pF). Input capacitance: charge drawn by the pin over its edges, mean of rise and fall (kit Liberty: its `capacitance`). Leakage: cell_leakage_power, the mean over the DC states of the power the VDD rail supplies (the kit Liberty's figure is its own, convention not stated there). FO4: a 5-stage chain of the inverter, each stage loaded by 4 copies, middle stage, mean of rise and fall (skald.fo4), run in this same run at each corner for our inverter skald_inv_1 (extracted) and for the kit's sg13g2_inv_1; delays "in FO4" are divided by the FO4 of sg13g2_inv_1 at that corner.
 
@@ -40,7 +40,7 @@ Our figures are skald.char's results on the Magic-extracted netlist (C mode) tha
 
 ## Transistor density
 
-Transistors per mm2 of cell footprint (skald.density). A transistor is an M element or an instance of a kit MOS device (sg13_lv_nmos, sg13_lv_pmos, ...), times its m= and its gate fingers (ng=): each finger is a gate over a channel of its own, and Magic extracts it as a device of its own. Ours: the extracted netlist (equal to the schematic CDL's count) on our LEF SIZE; the kit's: its spice netlist (sg13g2_stdcell.spice) on its LEF SIZE. The kit's mean is over every sg13g2_stdcell cell with transistors (79, decaps, ties and flip-flops included; sg13g2_antennanp, sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8 have none and are left out); ours over every Skald cell with transistors (13, classes logic and tie; taps and fills have none). "The kit's mean density" is the mean of the per-cell densities (each cell counts once, as in a cell list); the density of all transistors on all area is beside it.
+Transistors per mm2 of cell footprint (skald.density). A transistor is an M element or an instance of a kit MOS device (sg13_lv_nmos, sg13_lv_pmos, ...), times its m= and its gate fingers (ng=): each finger is a gate over a channel of its own, and Magic extracts it as a device of its own. Ours: the extracted netlist (equal to the schematic CDL's count) on our LEF SIZE; the kit's: its spice netlist (sg13g2_stdcell.spice) on its LEF SIZE. The kit's mean is over every sg13g2_stdcell cell with transistors (79, decaps, ties and flip-flops included; sg13g2_antennanp, sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8 have none and are left out); ours over every Skald cell with transistors (16, classes logic and tie; taps and fills have none). "The kit's mean density" is the mean of the per-cell densities (each cell counts once, as in a cell list); the density of all transistors on all area is beside it.
 
 | cell | class | transistors | area (um2) | transistors/mm2 | kit cell | kit transistors | kit area (um2) | kit transistors/mm2 | ours / kit |
 |---|---|---:|---:|---:|---|---:|---:|---:|---:|
@@ -57,15 +57,18 @@ Transistors per mm2 of cell footprint (skald.density). A transistor is an M elem
 | skald_snor2_1 | logic | 64 | 154.8288 | 413 360 | sg13g2_nor2_1 | 4 | 7.2576 | 551 146 | 0.750 |
 | skald_tiehi_1 | tie | 2 | 7.2576 | 275 573 | sg13g2_tiehi | 4 | 7.2576 | 551 146 | 0.500 |
 | skald_tielo_1 | tie | 2 | 7.2576 | 275 573 | sg13g2_tielo | 4 | 7.2576 | 551 146 | 0.500 |
+| skald_wchb_1 | logic | 32 | 91.9296 | 348 092 | - | - | - | - | - |
+| skald_wchbt0_1 | logic | 32 | 91.9296 | 348 092 | - | - | - | - | - |
+| skald_wchbt1_1 | logic | 32 | 91.9296 | 348 092 | - | - | - | - | - |
 
 | library | cells | mean density (transistors/mm2) | all transistors / all area (transistors/mm2) |
 |---|---:|---:|---:|
-| Skald | 13 | 391 455 | 410 667 |
+| Skald | 16 | 383 325 | 393 723 |
 | sg13g2_stdcell | 79 | 676 942 | 703 005 |
-| Skald / sg13g2_stdcell | | 0.578 | 0.584 |
+| Skald / sg13g2_stdcell | | 0.566 | 0.560 |
 | SecLib / its kit (published) | | 545 527 / 766 586 = 0.712 | |
 
-For reference, SecLib reports 545 527 transistors/mm2 for its cells against 766 586 for its kit's standard cells, a ratio of 0.71 (Guilley et al., Security Evaluation of a Balanced Quasi-Delay Insensitive Library (SecLib), DCIS 2008, section 3.3; how it counted is not stated there). Skald's ratio is 0.58. Counted with each multi-finger device once, the means are 391 455 (Skald) and 530 493 (kit). The kit's Liberty `area` differs from its LEF SIZE for sg13g2_a22oi_1 10.8486 against 10.8864 um2, sg13g2_sdfrbpq_2 72.576 against 65.3184 um2; with the Liberty area the kit's mean is 676 122.
+For reference, SecLib reports 545 527 transistors/mm2 for its cells against 766 586 for its kit's standard cells, a ratio of 0.71 (Guilley et al., Security Evaluation of a Balanced Quasi-Delay Insensitive Library (SecLib), DCIS 2008, section 3.3; how it counted is not stated there). Skald's ratio is 0.57. Counted with each multi-finger device once, the means are 383 325 (Skald) and 530 493 (kit). The kit's Liberty `area` differs from its LEF SIZE for sg13g2_a22oi_1 10.8486 against 10.8864 um2, sg13g2_sdfrbpq_2 72.576 against 65.3184 um2; with the Liberty area the kit's mean is 676 122.
 
 ## typ: delay and transition at the middle point
 
@@ -80,7 +83,7 @@ Slew 0.08 ns, load 0.008 pF. FO4 = FO4 of sg13g2_inv_1 at typ, 78.2 ps. "kit" is
 | skald_buf_2 | A->X rise | sg13g2_buf_2 A->X rise | 110.1 | 1.408 | 93.8 | 1.200 | 96.4 | 1.233 | 32.0 | 27.9 | 31.1 |
 | skald_buf_2 | A->X fall | sg13g2_buf_2 A->X fall | 113.1 | 1.447 | 95.9 | 1.227 | 99.2 | 1.268 | 30.1 | 25.6 | 27.9 |
 | skald_c2_1 | A->Q rise | sg13g2_and2_1 A->X rise | 156.3 | 1.999 | 116.6 | 1.491 | 113.4 | 1.450 | 59.6 | 45.5 | 47.3 |
-| skald_c2_1 | A->Q fall | sg13g2_and2_1 A->X fall | 195.1 | 2.496 | 102.6 | 1.312 | 100.6 | 1.287 | 58.9 | 35.3 | 36.7 |
+| skald_c2_1 | A->Q fall | sg13g2_and2_1 A->X fall | 195.2 | 2.496 | 102.6 | 1.312 | 100.6 | 1.287 | 58.9 | 35.3 | 36.7 |
 | skald_c2_1 | B->Q rise | sg13g2_and2_1 B->X rise | 165.8 | 2.120 | 121.3 | 1.551 | 116.9 | 1.495 | 59.8 | 45.2 | 46.8 |
 | skald_c2_1 | B->Q fall | sg13g2_and2_1 B->X fall | 200.4 | 2.563 | 110.4 | 1.412 | 107.7 | 1.377 | 59.0 | 35.7 | 37.0 |
 | skald_inv_1 | A->Y rise | sg13g2_inv_1 A->Y rise | 73.2 | 0.937 | 67.9 | 0.869 | 61.5 | 0.787 | 54.8 | 50.6 | 51.6 |
@@ -98,51 +101,51 @@ Slew 0.08 ns, load 0.008 pF. FO4 = FO4 of sg13g2_inv_1 at typ, 78.2 ps. "kit" is
 | skald_or4_1 | D->X rise | sg13g2_or4_1 D->X rise | 139.6 | 1.786 | 110.4 | 1.412 | 107.6 | 1.377 | 49.5 | 42.7 | 44.7 |
 | skald_or4_1 | D->X fall | sg13g2_or4_1 D->X fall | 277.6 | 3.551 | 195.5 | 2.501 | 188.3 | 2.408 | 70.2 | 61.6 | 58.0 |
 | skald_san2_1 | A0->Z0 rise | sg13g2_and2_1 A->X rise | 281.8 | 3.605 | 116.6 | 1.491 | 113.4 | 1.450 | 57.9 | 45.5 | 47.3 |
-| skald_san2_1 | A0->Z0 fall | sg13g2_and2_1 A->X fall | 439.8 | 5.625 | 102.6 | 1.312 | 100.6 | 1.287 | 82.6 | 35.3 | 36.7 |
-| skald_san2_1 | A1->Z0 rise | sg13g2_and2_1 A->X rise | 289.7 | 3.706 | 116.6 | 1.491 | 113.4 | 1.450 | 59.3 | 45.5 | 47.3 |
-| skald_san2_1 | A1->Z0 fall | sg13g2_and2_1 A->X fall | 465.9 | 5.960 | 102.6 | 1.312 | 100.6 | 1.287 | 88.2 | 35.3 | 36.7 |
+| skald_san2_1 | A0->Z0 fall | sg13g2_and2_1 A->X fall | 439.8 | 5.626 | 102.6 | 1.312 | 100.6 | 1.287 | 82.6 | 35.3 | 36.7 |
+| skald_san2_1 | A1->Z0 rise | sg13g2_and2_1 A->X rise | 289.8 | 3.706 | 116.6 | 1.491 | 113.4 | 1.450 | 59.3 | 45.5 | 47.3 |
+| skald_san2_1 | A1->Z0 fall | sg13g2_and2_1 A->X fall | 466.0 | 5.960 | 102.6 | 1.312 | 100.6 | 1.287 | 88.2 | 35.3 | 36.7 |
 | skald_san2_1 | B0->Z0 rise | sg13g2_and2_1 B->X rise | 291.6 | 3.730 | 121.3 | 1.551 | 116.9 | 1.495 | 57.9 | 45.2 | 46.8 |
 | skald_san2_1 | B0->Z0 fall | sg13g2_and2_1 B->X fall | 445.3 | 5.696 | 110.4 | 1.412 | 107.7 | 1.377 | 82.7 | 35.7 | 37.0 |
 | skald_san2_1 | B1->Z0 rise | sg13g2_and2_1 B->X rise | 294.5 | 3.767 | 121.3 | 1.551 | 116.9 | 1.495 | 57.8 | 45.2 | 46.8 |
 | skald_san2_1 | B1->Z0 fall | sg13g2_and2_1 B->X fall | 451.5 | 5.776 | 110.4 | 1.412 | 107.7 | 1.377 | 82.6 | 35.7 | 37.0 |
-| skald_san2_1 | A1->Z1 rise | sg13g2_and2_1 A->X rise | 281.8 | 3.605 | 116.6 | 1.491 | 113.4 | 1.450 | 57.9 | 45.5 | 47.3 |
+| skald_san2_1 | A1->Z1 rise | sg13g2_and2_1 A->X rise | 281.9 | 3.605 | 116.6 | 1.491 | 113.4 | 1.450 | 57.9 | 45.5 | 47.3 |
 | skald_san2_1 | A1->Z1 fall | sg13g2_and2_1 A->X fall | 438.1 | 5.604 | 102.6 | 1.312 | 100.6 | 1.287 | 82.4 | 35.3 | 36.7 |
 | skald_san2_1 | B1->Z1 rise | sg13g2_and2_1 B->X rise | 291.6 | 3.730 | 121.3 | 1.551 | 116.9 | 1.495 | 57.9 | 45.2 | 46.8 |
-| skald_san2_1 | B1->Z1 fall | sg13g2_and2_1 B->X fall | 443.6 | 5.675 | 110.4 | 1.412 | 107.7 | 1.377 | 82.4 | 35.7 | 37.0 |
-| skald_san2na_1 | A0->Z0 rise | sg13g2_nor2b_1 A->Y rise | 281.8 | 3.605 | 103.1 | 1.319 | 97.9 | 1.252 | 57.9 | 91.4 | 93.4 |
+| skald_san2_1 | B1->Z1 fall | sg13g2_and2_1 B->X fall | 443.7 | 5.675 | 110.4 | 1.412 | 107.7 | 1.377 | 82.4 | 35.7 | 37.0 |
+| skald_san2na_1 | A0->Z0 rise | sg13g2_nor2b_1 A->Y rise | 281.9 | 3.605 | 103.1 | 1.319 | 97.9 | 1.252 | 57.9 | 91.4 | 93.4 |
 | skald_san2na_1 | A0->Z0 fall | sg13g2_nor2b_1 A->Y fall | 438.1 | 5.604 | 68.1 | 0.872 | 60.9 | 0.779 | 82.4 | 44.8 | 43.2 |
-| skald_san2na_1 | A1->Z0 rise | sg13g2_nor2b_1 A->Y rise | 289.7 | 3.706 | 103.1 | 1.319 | 97.9 | 1.252 | 59.3 | 91.4 | 93.4 |
+| skald_san2na_1 | A1->Z0 rise | sg13g2_nor2b_1 A->Y rise | 289.8 | 3.706 | 103.1 | 1.319 | 97.9 | 1.252 | 59.3 | 91.4 | 93.4 |
 | skald_san2na_1 | A1->Z0 fall | sg13g2_nor2b_1 A->Y fall | 466.0 | 5.961 | 68.1 | 0.872 | 60.9 | 0.779 | 88.3 | 44.8 | 43.2 |
 | skald_san2na_1 | B0->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 291.6 | 3.730 | 141.4 | 1.808 | 139.4 | 1.783 | 57.9 | 85.6 | 84.5 |
-| skald_san2na_1 | B0->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 443.6 | 5.675 | 101.9 | 1.303 | 102.4 | 1.310 | 82.4 | 40.0 | 39.9 |
+| skald_san2na_1 | B0->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 443.7 | 5.675 | 101.9 | 1.303 | 102.4 | 1.310 | 82.4 | 40.0 | 39.9 |
 | skald_san2na_1 | B1->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 303.9 | 3.888 | 141.4 | 1.808 | 139.4 | 1.783 | 59.7 | 85.6 | 84.5 |
 | skald_san2na_1 | B1->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 477.1 | 6.103 | 101.9 | 1.303 | 102.4 | 1.310 | 88.3 | 40.0 | 39.9 |
-| skald_san2na_1 | A0->Z1 rise | sg13g2_nor2b_1 A->Y rise | 289.8 | 3.706 | 103.1 | 1.319 | 97.9 | 1.252 | 59.3 | 91.4 | 93.4 |
-| skald_san2na_1 | A0->Z1 fall | sg13g2_nor2b_1 A->Y fall | 466.0 | 5.960 | 68.1 | 0.872 | 60.9 | 0.779 | 88.3 | 44.8 | 43.2 |
+| skald_san2na_1 | A0->Z1 rise | sg13g2_nor2b_1 A->Y rise | 289.8 | 3.707 | 103.1 | 1.319 | 97.9 | 1.252 | 59.3 | 91.4 | 93.4 |
+| skald_san2na_1 | A0->Z1 fall | sg13g2_nor2b_1 A->Y fall | 466.0 | 5.961 | 68.1 | 0.872 | 60.9 | 0.779 | 88.2 | 44.8 | 43.2 |
 | skald_san2na_1 | B1->Z1 rise | sg13g2_nor2b_1 B_N->Y rise | 303.3 | 3.880 | 141.4 | 1.808 | 139.4 | 1.783 | 59.3 | 85.6 | 84.5 |
 | skald_san2na_1 | B1->Z1 fall | sg13g2_nor2b_1 B_N->Y fall | 473.4 | 6.055 | 101.9 | 1.303 | 102.4 | 1.310 | 88.3 | 40.0 | 39.9 |
 | skald_san2nb_1 | A0->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 281.8 | 3.605 | 141.4 | 1.808 | 139.4 | 1.783 | 57.9 | 85.6 | 84.5 |
-| skald_san2nb_1 | A0->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 439.8 | 5.625 | 101.9 | 1.303 | 102.4 | 1.310 | 82.6 | 40.0 | 39.9 |
+| skald_san2nb_1 | A0->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 439.8 | 5.626 | 101.9 | 1.303 | 102.4 | 1.310 | 82.6 | 40.0 | 39.9 |
 | skald_san2nb_1 | A1->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 293.8 | 3.758 | 141.4 | 1.808 | 139.4 | 1.783 | 59.7 | 85.6 | 84.5 |
-| skald_san2nb_1 | A1->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 470.6 | 6.020 | 101.9 | 1.303 | 102.4 | 1.310 | 88.2 | 40.0 | 39.9 |
+| skald_san2nb_1 | A1->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 470.7 | 6.020 | 101.9 | 1.303 | 102.4 | 1.310 | 88.2 | 40.0 | 39.9 |
 | skald_san2nb_1 | B0->Z0 rise | sg13g2_nor2b_1 A->Y rise | 291.6 | 3.730 | 103.1 | 1.319 | 97.9 | 1.252 | 57.9 | 91.4 | 93.4 |
 | skald_san2nb_1 | B0->Z0 fall | sg13g2_nor2b_1 A->Y fall | 445.3 | 5.696 | 68.1 | 0.872 | 60.9 | 0.779 | 82.7 | 44.8 | 43.2 |
 | skald_san2nb_1 | B1->Z0 rise | sg13g2_nor2b_1 A->Y rise | 294.5 | 3.767 | 103.1 | 1.319 | 97.9 | 1.252 | 57.8 | 91.4 | 93.4 |
 | skald_san2nb_1 | B1->Z0 fall | sg13g2_nor2b_1 A->Y fall | 451.5 | 5.776 | 68.1 | 0.872 | 60.9 | 0.779 | 82.6 | 44.8 | 43.2 |
 | skald_san2nb_1 | A1->Z1 rise | sg13g2_nor2b_1 B_N->Y rise | 282.6 | 3.615 | 141.4 | 1.808 | 139.4 | 1.783 | 57.8 | 85.6 | 84.5 |
-| skald_san2nb_1 | A1->Z1 fall | sg13g2_nor2b_1 B_N->Y fall | 444.5 | 5.686 | 101.9 | 1.303 | 102.4 | 1.310 | 82.6 | 40.0 | 39.9 |
+| skald_san2nb_1 | A1->Z1 fall | sg13g2_nor2b_1 B_N->Y fall | 444.6 | 5.686 | 101.9 | 1.303 | 102.4 | 1.310 | 82.6 | 40.0 | 39.9 |
 | skald_san2nb_1 | B0->Z1 rise | sg13g2_nor2b_1 A->Y rise | 294.5 | 3.767 | 103.1 | 1.319 | 97.9 | 1.252 | 57.8 | 91.4 | 93.4 |
 | skald_san2nb_1 | B0->Z1 fall | sg13g2_nor2b_1 A->Y fall | 451.5 | 5.775 | 68.1 | 0.872 | 60.9 | 0.779 | 82.6 | 44.8 | 43.2 |
 | skald_snor2_1 | A0->Z0 rise | sg13g2_nor2_1 A->Y rise | 282.6 | 3.615 | 109.5 | 1.400 | 103.3 | 1.322 | 57.8 | 88.0 | 88.7 |
-| skald_snor2_1 | A0->Z0 fall | sg13g2_nor2_1 A->Y fall | 444.5 | 5.686 | 73.5 | 0.940 | 66.9 | 0.856 | 82.6 | 48.5 | 46.6 |
-| skald_snor2_1 | A1->Z0 rise | sg13g2_nor2_1 A->Y rise | 289.7 | 3.706 | 109.5 | 1.400 | 103.3 | 1.322 | 59.3 | 88.0 | 88.7 |
+| skald_snor2_1 | A0->Z0 fall | sg13g2_nor2_1 A->Y fall | 444.6 | 5.686 | 73.5 | 0.940 | 66.9 | 0.856 | 82.6 | 48.5 | 46.6 |
+| skald_snor2_1 | A1->Z0 rise | sg13g2_nor2_1 A->Y rise | 289.8 | 3.706 | 109.5 | 1.400 | 103.3 | 1.322 | 59.3 | 88.0 | 88.7 |
 | skald_snor2_1 | A1->Z0 fall | sg13g2_nor2_1 A->Y fall | 466.0 | 5.961 | 73.5 | 0.940 | 66.9 | 0.856 | 88.3 | 48.5 | 46.6 |
 | skald_snor2_1 | B0->Z0 rise | sg13g2_nor2_1 B->Y rise | 303.3 | 3.880 | 103.1 | 1.318 | 97.9 | 1.252 | 59.3 | 91.1 | 93.2 |
 | skald_snor2_1 | B0->Z0 fall | sg13g2_nor2_1 B->Y fall | 473.4 | 6.055 | 68.2 | 0.872 | 61.0 | 0.780 | 88.3 | 44.8 | 43.2 |
 | skald_snor2_1 | B1->Z0 rise | sg13g2_nor2_1 B->Y rise | 294.5 | 3.767 | 103.1 | 1.318 | 97.9 | 1.252 | 57.8 | 91.1 | 93.2 |
 | skald_snor2_1 | B1->Z0 fall | sg13g2_nor2_1 B->Y fall | 451.5 | 5.775 | 68.2 | 0.872 | 61.0 | 0.780 | 82.6 | 44.8 | 43.2 |
 | skald_snor2_1 | A0->Z1 rise | sg13g2_nor2_1 A->Y rise | 293.8 | 3.758 | 109.5 | 1.400 | 103.3 | 1.322 | 59.7 | 88.0 | 88.7 |
-| skald_snor2_1 | A0->Z1 fall | sg13g2_nor2_1 A->Y fall | 470.7 | 6.020 | 73.5 | 0.940 | 66.9 | 0.856 | 88.2 | 48.5 | 46.6 |
+| skald_snor2_1 | A0->Z1 fall | sg13g2_nor2_1 A->Y fall | 470.7 | 6.021 | 73.5 | 0.940 | 66.9 | 0.856 | 88.2 | 48.5 | 46.6 |
 | skald_snor2_1 | B0->Z1 rise | sg13g2_nor2_1 B->Y rise | 304.1 | 3.889 | 103.1 | 1.318 | 97.9 | 1.252 | 59.6 | 91.1 | 93.2 |
 | skald_snor2_1 | B0->Z1 fall | sg13g2_nor2_1 B->Y fall | 476.1 | 6.090 | 68.2 | 0.872 | 61.0 | 0.780 | 88.2 | 44.8 | 43.2 |
 
@@ -185,58 +188,58 @@ Slew 0.08 ns, load 0.008 pF. FO4 = FO4 of sg13g2_inv_1 at slow, 121.3 ps. "kit" 
 
 | cell | arc | kit arc | delay ours (ps) | (FO4) | delay kit (ps) | (FO4) | delay kit Liberty (ps) | (FO4) | transition ours (ps) | transition kit (ps) | transition kit Liberty (ps) |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| skald_ac2_1 | A->Q rise | sg13g2_and2_1 A->X rise | 229.7 | 1.894 | 167.3 | 1.380 | 165.5 | 1.364 | 91.0 | 69.8 | 72.3 |
+| skald_ac2_1 | A->Q rise | sg13g2_and2_1 A->X rise | 229.7 | 1.894 | 167.3 | 1.379 | 165.5 | 1.364 | 91.0 | 69.8 | 72.3 |
 | skald_ac2_1 | A->Q fall | sg13g2_and2_1 A->X fall | 211.6 | 1.744 | 143.6 | 1.184 | 143.7 | 1.185 | 78.4 | 56.2 | 58.1 |
 | skald_ac2_1 | P->Q rise | sg13g2_and2_1 B->X rise | 221.8 | 1.829 | 177.1 | 1.460 | 172.8 | 1.425 | 91.1 | 69.6 | 71.9 |
 | skald_ac2_1 | P->Q fall | sg13g2_and2_1 B->X fall | no arc | no arc | 153.9 | 1.269 | 152.7 | 1.259 | no arc | 57.1 | 58.7 |
 | skald_buf_2 | A->X rise | sg13g2_buf_2 A->X rise | 152.8 | 1.260 | 128.0 | 1.055 | 135.8 | 1.119 | 48.0 | 41.1 | 46.1 |
 | skald_buf_2 | A->X fall | sg13g2_buf_2 A->X fall | 156.2 | 1.288 | 130.1 | 1.073 | 138.0 | 1.138 | 46.4 | 38.9 | 42.3 |
-| skald_c2_1 | A->Q rise | sg13g2_and2_1 A->X rise | 227.4 | 1.874 | 167.3 | 1.380 | 165.5 | 1.364 | 91.2 | 69.8 | 72.3 |
+| skald_c2_1 | A->Q rise | sg13g2_and2_1 A->X rise | 227.4 | 1.875 | 167.3 | 1.379 | 165.5 | 1.364 | 91.2 | 69.8 | 72.3 |
 | skald_c2_1 | A->Q fall | sg13g2_and2_1 A->X fall | 281.3 | 2.319 | 143.6 | 1.184 | 143.7 | 1.185 | 91.5 | 56.2 | 58.1 |
 | skald_c2_1 | B->Q rise | sg13g2_and2_1 B->X rise | 236.2 | 1.947 | 177.1 | 1.460 | 172.8 | 1.425 | 91.4 | 69.6 | 71.9 |
 | skald_c2_1 | B->Q fall | sg13g2_and2_1 B->X fall | 279.9 | 2.308 | 153.9 | 1.269 | 152.7 | 1.259 | 91.6 | 57.1 | 58.7 |
 | skald_inv_1 | A->Y rise | sg13g2_inv_1 A->Y rise | 95.7 | 0.789 | 88.1 | 0.727 | 85.1 | 0.701 | 73.7 | 66.7 | 71.2 |
 | skald_inv_1 | A->Y fall | sg13g2_inv_1 A->Y fall | 92.7 | 0.764 | 85.7 | 0.706 | 81.1 | 0.668 | 63.5 | 58.1 | 59.9 |
-| skald_inv_2 | A->Y rise | sg13g2_inv_2 A->Y rise | 71.3 | 0.588 | 64.5 | 0.531 | 60.7 | 0.500 | 47.1 | 43.0 | 46.3 |
+| skald_inv_2 | A->Y rise | sg13g2_inv_2 A->Y rise | 71.3 | 0.588 | 64.4 | 0.531 | 60.7 | 0.500 | 47.1 | 43.0 | 46.3 |
 | skald_inv_2 | A->Y fall | sg13g2_inv_2 A->Y fall | 69.7 | 0.574 | 63.1 | 0.520 | 58.8 | 0.485 | 42.1 | 38.6 | 39.6 |
 | skald_inv_4 | A->Y rise | sg13g2_inv_4 A->Y rise | 58.3 | 0.480 | 51.1 | 0.421 | 48.9 | 0.404 | 35.6 | 32.3 | 34.4 |
 | skald_inv_4 | A->Y fall | sg13g2_inv_4 A->Y fall | 57.1 | 0.471 | 50.2 | 0.414 | 48.0 | 0.396 | 32.2 | 29.2 | 30.0 |
 | skald_or4_1 | A->X rise | sg13g2_or4_1 A->X rise | 177.3 | 1.462 | 179.7 | 1.482 | 176.6 | 1.456 | 73.1 | 69.4 | 71.3 |
-| skald_or4_1 | A->X fall | sg13g2_or4_1 A->X fall | 354.9 | 2.925 | 381.7 | 3.147 | 354.1 | 2.919 | 112.3 | 98.3 | 92.7 |
+| skald_or4_1 | A->X fall | sg13g2_or4_1 A->X fall | 354.9 | 2.925 | 381.7 | 3.146 | 354.1 | 2.919 | 112.3 | 98.3 | 92.7 |
 | skald_or4_1 | B->X rise | sg13g2_or4_1 B->X rise | 186.9 | 1.541 | 175.7 | 1.448 | 173.3 | 1.429 | 73.8 | 67.7 | 70.0 |
 | skald_or4_1 | B->X fall | sg13g2_or4_1 B->X fall | 392.7 | 3.238 | 370.8 | 3.057 | 346.8 | 2.859 | 112.3 | 98.3 | 92.8 |
 | skald_or4_1 | C->X rise | sg13g2_or4_1 C->X rise | 194.3 | 1.602 | 167.8 | 1.384 | 165.7 | 1.366 | 75.1 | 66.3 | 68.8 |
-| skald_or4_1 | C->X fall | sg13g2_or4_1 C->X fall | 415.5 | 3.425 | 344.0 | 2.836 | 322.6 | 2.659 | 112.3 | 98.3 | 92.6 |
+| skald_or4_1 | C->X fall | sg13g2_or4_1 C->X fall | 415.4 | 3.425 | 344.0 | 2.836 | 322.6 | 2.659 | 112.3 | 98.3 | 92.6 |
 | skald_or4_1 | D->X rise | sg13g2_or4_1 D->X rise | 198.3 | 1.635 | 155.3 | 1.280 | 154.7 | 1.276 | 76.5 | 65.5 | 68.1 |
 | skald_or4_1 | D->X fall | sg13g2_or4_1 D->X fall | 423.4 | 3.491 | 294.5 | 2.428 | 282.7 | 2.331 | 112.3 | 98.2 | 92.9 |
-| skald_san2_1 | A0->Z0 rise | sg13g2_and2_1 A->X rise | 433.8 | 3.576 | 167.3 | 1.380 | 165.5 | 1.364 | 90.6 | 69.8 | 72.3 |
-| skald_san2_1 | A0->Z0 fall | sg13g2_and2_1 A->X fall | 679.2 | 5.599 | 143.6 | 1.184 | 143.7 | 1.185 | 134.0 | 56.2 | 58.1 |
-| skald_san2_1 | A1->Z0 rise | sg13g2_and2_1 A->X rise | 447.7 | 3.691 | 167.3 | 1.380 | 165.5 | 1.364 | 93.0 | 69.8 | 72.3 |
-| skald_san2_1 | A1->Z0 fall | sg13g2_and2_1 A->X fall | 721.7 | 5.950 | 143.6 | 1.184 | 143.7 | 1.185 | 143.1 | 56.2 | 58.1 |
+| skald_san2_1 | A0->Z0 rise | sg13g2_and2_1 A->X rise | 433.9 | 3.577 | 167.3 | 1.379 | 165.5 | 1.364 | 90.6 | 69.8 | 72.3 |
+| skald_san2_1 | A0->Z0 fall | sg13g2_and2_1 A->X fall | 679.3 | 5.600 | 143.6 | 1.184 | 143.7 | 1.185 | 134.0 | 56.2 | 58.1 |
+| skald_san2_1 | A1->Z0 rise | sg13g2_and2_1 A->X rise | 447.7 | 3.691 | 167.3 | 1.379 | 165.5 | 1.364 | 93.0 | 69.8 | 72.3 |
+| skald_san2_1 | A1->Z0 fall | sg13g2_and2_1 A->X fall | 721.8 | 5.951 | 143.6 | 1.184 | 143.7 | 1.185 | 143.1 | 56.2 | 58.1 |
 | skald_san2_1 | B0->Z0 rise | sg13g2_and2_1 B->X rise | 442.9 | 3.651 | 177.1 | 1.460 | 172.8 | 1.425 | 90.7 | 69.6 | 71.9 |
 | skald_san2_1 | B0->Z0 fall | sg13g2_and2_1 B->X fall | 678.2 | 5.591 | 153.9 | 1.269 | 152.7 | 1.259 | 134.0 | 57.1 | 58.7 |
 | skald_san2_1 | B1->Z0 rise | sg13g2_and2_1 B->X rise | 448.1 | 3.694 | 177.1 | 1.460 | 172.8 | 1.425 | 90.5 | 69.6 | 71.9 |
 | skald_san2_1 | B1->Z0 fall | sg13g2_and2_1 B->X fall | 688.1 | 5.673 | 153.9 | 1.269 | 152.7 | 1.259 | 134.0 | 57.1 | 58.7 |
-| skald_san2_1 | A1->Z1 rise | sg13g2_and2_1 A->X rise | 433.9 | 3.577 | 167.3 | 1.380 | 165.5 | 1.364 | 90.5 | 69.8 | 72.3 |
-| skald_san2_1 | A1->Z1 fall | sg13g2_and2_1 A->X fall | 676.3 | 5.575 | 143.6 | 1.184 | 143.7 | 1.185 | 133.6 | 56.2 | 58.1 |
+| skald_san2_1 | A1->Z1 rise | sg13g2_and2_1 A->X rise | 433.9 | 3.577 | 167.3 | 1.379 | 165.5 | 1.364 | 90.5 | 69.8 | 72.3 |
+| skald_san2_1 | A1->Z1 fall | sg13g2_and2_1 A->X fall | 676.4 | 5.576 | 143.6 | 1.184 | 143.7 | 1.185 | 133.6 | 56.2 | 58.1 |
 | skald_san2_1 | B1->Z1 rise | sg13g2_and2_1 B->X rise | 443.0 | 3.652 | 177.1 | 1.460 | 172.8 | 1.425 | 90.6 | 69.6 | 71.9 |
-| skald_san2_1 | B1->Z1 fall | sg13g2_and2_1 B->X fall | 675.3 | 5.567 | 153.9 | 1.269 | 152.7 | 1.259 | 133.6 | 57.1 | 58.7 |
+| skald_san2_1 | B1->Z1 fall | sg13g2_and2_1 B->X fall | 675.4 | 5.568 | 153.9 | 1.269 | 152.7 | 1.259 | 133.6 | 57.1 | 58.7 |
 | skald_san2na_1 | A0->Z0 rise | sg13g2_nor2b_1 A->Y rise | 433.9 | 3.577 | 142.8 | 1.177 | 141.2 | 1.164 | 90.5 | 134.7 | 137.3 |
-| skald_san2na_1 | A0->Z0 fall | sg13g2_nor2b_1 A->Y fall | 676.3 | 5.575 | 89.7 | 0.739 | 84.8 | 0.699 | 133.6 | 60.9 | 61.7 |
-| skald_san2na_1 | A1->Z0 rise | sg13g2_nor2b_1 A->Y rise | 447.6 | 3.691 | 142.8 | 1.177 | 141.2 | 1.164 | 93.0 | 134.7 | 137.3 |
-| skald_san2na_1 | A1->Z0 fall | sg13g2_nor2b_1 A->Y fall | 721.9 | 5.951 | 89.7 | 0.739 | 84.8 | 0.699 | 143.2 | 60.9 | 61.7 |
+| skald_san2na_1 | A0->Z0 fall | sg13g2_nor2b_1 A->Y fall | 676.4 | 5.576 | 89.7 | 0.739 | 84.8 | 0.699 | 133.6 | 60.9 | 61.7 |
+| skald_san2na_1 | A1->Z0 rise | sg13g2_nor2b_1 A->Y rise | 447.7 | 3.691 | 142.8 | 1.177 | 141.2 | 1.164 | 93.0 | 134.7 | 137.3 |
+| skald_san2na_1 | A1->Z0 fall | sg13g2_nor2b_1 A->Y fall | 722.0 | 5.952 | 89.7 | 0.739 | 84.8 | 0.699 | 143.2 | 60.9 | 61.7 |
 | skald_san2na_1 | B0->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 442.9 | 3.652 | 206.3 | 1.701 | 205.3 | 1.692 | 90.6 | 133.1 | 131.1 |
-| skald_san2na_1 | B0->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 675.3 | 5.567 | 143.6 | 1.184 | 146.6 | 1.209 | 133.6 | 64.0 | 63.1 |
+| skald_san2na_1 | B0->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 675.4 | 5.568 | 143.6 | 1.184 | 146.6 | 1.209 | 133.6 | 64.0 | 63.1 |
 | skald_san2na_1 | B1->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 464.2 | 3.827 | 206.3 | 1.701 | 205.3 | 1.692 | 93.5 | 133.1 | 131.1 |
-| skald_san2na_1 | B1->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 730.3 | 6.021 | 143.6 | 1.184 | 146.6 | 1.209 | 143.2 | 64.0 | 63.1 |
+| skald_san2na_1 | B1->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 730.4 | 6.021 | 143.6 | 1.184 | 146.6 | 1.209 | 143.2 | 64.0 | 63.1 |
 | skald_san2na_1 | A0->Z1 rise | sg13g2_nor2b_1 A->Y rise | 447.7 | 3.691 | 142.8 | 1.177 | 141.2 | 1.164 | 93.0 | 134.7 | 137.3 |
-| skald_san2na_1 | A0->Z1 fall | sg13g2_nor2b_1 A->Y fall | 721.8 | 5.951 | 89.7 | 0.739 | 84.8 | 0.699 | 143.1 | 60.9 | 61.7 |
+| skald_san2na_1 | A0->Z1 fall | sg13g2_nor2b_1 A->Y fall | 721.9 | 5.951 | 89.7 | 0.739 | 84.8 | 0.699 | 143.1 | 60.9 | 61.7 |
 | skald_san2na_1 | B1->Z1 rise | sg13g2_nor2b_1 B_N->Y rise | 463.2 | 3.818 | 206.3 | 1.701 | 205.3 | 1.692 | 92.9 | 133.1 | 131.1 |
 | skald_san2na_1 | B1->Z1 fall | sg13g2_nor2b_1 B_N->Y fall | 723.8 | 5.967 | 143.6 | 1.184 | 146.6 | 1.209 | 143.1 | 64.0 | 63.1 |
-| skald_san2nb_1 | A0->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 433.8 | 3.576 | 206.3 | 1.701 | 205.3 | 1.692 | 90.6 | 133.1 | 131.1 |
-| skald_san2nb_1 | A0->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 679.2 | 5.599 | 143.6 | 1.184 | 146.6 | 1.209 | 134.0 | 64.0 | 63.1 |
+| skald_san2nb_1 | A0->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 433.9 | 3.577 | 206.3 | 1.701 | 205.3 | 1.692 | 90.6 | 133.1 | 131.1 |
+| skald_san2nb_1 | A0->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 679.3 | 5.600 | 143.6 | 1.184 | 146.6 | 1.209 | 134.0 | 64.0 | 63.1 |
 | skald_san2nb_1 | A1->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 454.5 | 3.747 | 206.3 | 1.701 | 205.3 | 1.692 | 93.5 | 133.1 | 131.1 |
-| skald_san2nb_1 | A1->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 729.7 | 6.016 | 143.6 | 1.184 | 146.6 | 1.209 | 143.0 | 64.0 | 63.1 |
+| skald_san2nb_1 | A1->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 729.9 | 6.017 | 143.6 | 1.184 | 146.6 | 1.209 | 143.0 | 64.0 | 63.1 |
 | skald_san2nb_1 | B0->Z0 rise | sg13g2_nor2b_1 A->Y rise | 442.9 | 3.651 | 142.8 | 1.177 | 141.2 | 1.164 | 90.6 | 134.7 | 137.3 |
 | skald_san2nb_1 | B0->Z0 fall | sg13g2_nor2b_1 A->Y fall | 678.2 | 5.591 | 89.7 | 0.739 | 84.8 | 0.699 | 134.0 | 60.9 | 61.7 |
 | skald_san2nb_1 | B1->Z0 rise | sg13g2_nor2b_1 A->Y rise | 448.1 | 3.694 | 142.8 | 1.177 | 141.2 | 1.164 | 90.5 | 134.7 | 137.3 |
@@ -244,19 +247,19 @@ Slew 0.08 ns, load 0.008 pF. FO4 = FO4 of sg13g2_inv_1 at slow, 121.3 ps. "kit" 
 | skald_san2nb_1 | A1->Z1 rise | sg13g2_nor2b_1 B_N->Y rise | 435.4 | 3.590 | 206.3 | 1.701 | 205.3 | 1.692 | 90.4 | 133.1 | 131.1 |
 | skald_san2nb_1 | A1->Z1 fall | sg13g2_nor2b_1 B_N->Y fall | 686.7 | 5.661 | 143.6 | 1.184 | 146.6 | 1.209 | 133.9 | 64.0 | 63.1 |
 | skald_san2nb_1 | B0->Z1 rise | sg13g2_nor2b_1 A->Y rise | 448.1 | 3.694 | 142.8 | 1.177 | 141.2 | 1.164 | 90.5 | 134.7 | 137.3 |
-| skald_san2nb_1 | B0->Z1 fall | sg13g2_nor2b_1 A->Y fall | 687.9 | 5.671 | 89.7 | 0.739 | 84.8 | 0.699 | 133.9 | 60.9 | 61.7 |
-| skald_snor2_1 | A0->Z0 rise | sg13g2_nor2_1 A->Y rise | 435.4 | 3.589 | 156.2 | 1.288 | 150.7 | 1.243 | 90.4 | 133.2 | 132.9 |
-| skald_snor2_1 | A0->Z0 fall | sg13g2_nor2_1 A->Y fall | 686.7 | 5.661 | 96.8 | 0.798 | 92.4 | 0.762 | 133.9 | 66.8 | 66.3 |
+| skald_san2nb_1 | B0->Z1 fall | sg13g2_nor2b_1 A->Y fall | 688.0 | 5.672 | 89.7 | 0.739 | 84.8 | 0.699 | 133.9 | 60.9 | 61.7 |
+| skald_snor2_1 | A0->Z0 rise | sg13g2_nor2_1 A->Y rise | 435.4 | 3.590 | 156.2 | 1.288 | 150.7 | 1.243 | 90.4 | 133.2 | 132.9 |
+| skald_snor2_1 | A0->Z0 fall | sg13g2_nor2_1 A->Y fall | 686.7 | 5.662 | 96.8 | 0.798 | 92.4 | 0.762 | 133.9 | 66.8 | 66.3 |
 | skald_snor2_1 | A1->Z0 rise | sg13g2_nor2_1 A->Y rise | 447.7 | 3.691 | 156.2 | 1.288 | 150.7 | 1.243 | 93.0 | 133.2 | 132.9 |
-| skald_snor2_1 | A1->Z0 fall | sg13g2_nor2_1 A->Y fall | 721.9 | 5.951 | 96.8 | 0.798 | 92.4 | 0.762 | 143.2 | 66.8 | 66.3 |
+| skald_snor2_1 | A1->Z0 fall | sg13g2_nor2_1 A->Y fall | 722.0 | 5.952 | 96.8 | 0.798 | 92.4 | 0.762 | 143.2 | 66.8 | 66.3 |
 | skald_snor2_1 | B0->Z0 rise | sg13g2_nor2_1 B->Y rise | 463.1 | 3.818 | 142.7 | 1.176 | 141.2 | 1.164 | 92.9 | 134.2 | 136.8 |
-| skald_snor2_1 | B0->Z0 fall | sg13g2_nor2_1 B->Y fall | 723.8 | 5.968 | 89.7 | 0.740 | 84.9 | 0.700 | 143.2 | 60.9 | 61.8 |
+| skald_snor2_1 | B0->Z0 fall | sg13g2_nor2_1 B->Y fall | 723.9 | 5.968 | 89.7 | 0.740 | 84.9 | 0.700 | 143.2 | 60.9 | 61.8 |
 | skald_snor2_1 | B1->Z0 rise | sg13g2_nor2_1 B->Y rise | 448.1 | 3.694 | 142.7 | 1.176 | 141.2 | 1.164 | 90.5 | 134.2 | 136.8 |
-| skald_snor2_1 | B1->Z0 fall | sg13g2_nor2_1 B->Y fall | 687.9 | 5.671 | 89.7 | 0.740 | 84.9 | 0.700 | 133.9 | 60.9 | 61.8 |
+| skald_snor2_1 | B1->Z0 fall | sg13g2_nor2_1 B->Y fall | 688.0 | 5.672 | 89.7 | 0.740 | 84.9 | 0.700 | 133.9 | 60.9 | 61.8 |
 | skald_snor2_1 | A0->Z1 rise | sg13g2_nor2_1 A->Y rise | 454.5 | 3.747 | 156.2 | 1.288 | 150.7 | 1.243 | 93.5 | 133.2 | 132.9 |
-| skald_snor2_1 | A0->Z1 fall | sg13g2_nor2_1 A->Y fall | 729.8 | 6.017 | 96.8 | 0.798 | 92.4 | 0.762 | 143.0 | 66.8 | 66.3 |
+| skald_snor2_1 | A0->Z1 fall | sg13g2_nor2_1 A->Y fall | 729.9 | 6.018 | 96.8 | 0.798 | 92.4 | 0.762 | 143.0 | 66.8 | 66.3 |
 | skald_snor2_1 | B0->Z1 rise | sg13g2_nor2_1 B->Y rise | 464.4 | 3.828 | 142.7 | 1.176 | 141.2 | 1.164 | 93.4 | 134.2 | 136.8 |
-| skald_snor2_1 | B0->Z1 fall | sg13g2_nor2_1 B->Y fall | 728.6 | 6.007 | 89.7 | 0.740 | 84.9 | 0.700 | 143.0 | 60.9 | 61.8 |
+| skald_snor2_1 | B0->Z1 fall | sg13g2_nor2_1 B->Y fall | 728.7 | 6.007 | 89.7 | 0.740 | 84.9 | 0.700 | 143.0 | 60.9 | 61.8 |
 
 ## slow: input capacitance
 
@@ -295,27 +298,27 @@ Slew 0.08 ns, load 0.008 pF. FO4 = FO4 of sg13g2_inv_1 at slow, 121.3 ps. "kit" 
 
 | step | wall (s) |
 |---|---:|
-| read definitions and kit Liberty | 0.4 |
-| simulations (kit characterizations and FO4, pooled) | 90.8 |
-|   characterize sg13g2_or4_1 (kit) typ | 61.2 |
-|   characterize sg13g2_or4_1 (kit) slow | 59.7 |
-|   characterize sg13g2_and2_1 (kit) typ | 5.3 |
-|   characterize sg13g2_and2_1 (kit) slow | 5.0 |
-|   characterize sg13g2_nor2b_1 (kit) typ | 4.8 |
-|   characterize sg13g2_nor2b_1 (kit) slow | 6.3 |
-|   characterize sg13g2_nor2_1 (kit) typ | 4.5 |
-|   characterize sg13g2_nor2_1 (kit) slow | 6.0 |
-|   characterize sg13g2_buf_2 (kit) typ | 3.5 |
-|   characterize sg13g2_buf_2 (kit) slow | 3.0 |
-|   characterize sg13g2_inv_1 (kit) typ | 1.3 |
-|   characterize sg13g2_inv_1 (kit) slow | 1.5 |
-|   characterize sg13g2_inv_2 (kit) typ | 1.7 |
-|   characterize sg13g2_inv_2 (kit) slow | 1.8 |
-|   characterize sg13g2_inv_4 (kit) typ | 2.0 |
-|   characterize sg13g2_inv_4 (kit) slow | 1.8 |
-|   FO4 skald_inv_1 typ | 2.4 |
-|   FO4 sg13g2_inv_1 typ | 3.2 |
-|   FO4 skald_inv_1 slow | 2.9 |
-|   FO4 sg13g2_inv_1 slow | 2.3 |
-| assemble | 0.1 |
-| total | 91.3 |
+| read definitions and kit Liberty | 1.5 |
+| simulations (kit characterizations and FO4, pooled) | 107.0 |
+|   characterize sg13g2_or4_1 (kit) typ | 39.8 |
+|   characterize sg13g2_or4_1 (kit) slow | 39.8 |
+|   characterize sg13g2_and2_1 (kit) typ | 10.6 |
+|   characterize sg13g2_and2_1 (kit) slow | 11.0 |
+|   characterize sg13g2_nor2b_1 (kit) typ | 11.9 |
+|   characterize sg13g2_nor2b_1 (kit) slow | 12.3 |
+|   characterize sg13g2_nor2_1 (kit) typ | 10.5 |
+|   characterize sg13g2_nor2_1 (kit) slow | 10.7 |
+|   characterize sg13g2_buf_2 (kit) typ | 5.6 |
+|   characterize sg13g2_buf_2 (kit) slow | 5.0 |
+|   characterize sg13g2_inv_1 (kit) typ | 3.9 |
+|   characterize sg13g2_inv_1 (kit) slow | 4.0 |
+|   characterize sg13g2_inv_2 (kit) typ | 3.4 |
+|   characterize sg13g2_inv_2 (kit) slow | 4.7 |
+|   characterize sg13g2_inv_4 (kit) typ | 4.9 |
+|   characterize sg13g2_inv_4 (kit) slow | 5.2 |
+|   FO4 skald_inv_1 typ | 7.2 |
+|   FO4 sg13g2_inv_1 typ | 6.6 |
+|   FO4 skald_inv_1 slow | 6.9 |
+|   FO4 sg13g2_inv_1 slow | 5.7 |
+| assemble | 0.2 |
+| total | 108.7 |

@@ -1,5 +1,7 @@
 # Self-timed rings: model against simulation (8 stages)
 
+(Copied from build/ci/rings/proof of the CI run of commit c2486c1 on 2026-12-17 (a fresh clone, empty HOME, two cores).)
+
 Written by `python3 -m skald.ring` (skald.ring, docs/rings.md); one run's figures. Verdict: **OK**.
 
 Stage cells: skald_wchb_1, skald_wchbt0_1, skald_wchbt1_1 (cells/). Tokens at stages 0, 2, 4, ..., values 0, 1, 0, ...; K = 1..3 keeps the ring live by the model, K = 4 deadlocks by it.
@@ -21,8 +23,10 @@ A chain of 5 stages, the stage under test in the middle, ideal sources beyond it
 |---|---|---|---|---|---|---|---|
 | schematic | typ | 135.7 (136.1/135.3) | 169.8 (169.4/170.1) | 144.2 (144.2/144.2) | 154.6 (154.6/154.6) | 68.2 (69.3/67.1) | 55.8 (56.4/55.2) |
 | schematic | slow | 209.9 (210.4/209.4) | 262.5 (261.9/263.0) | 225.8 (225.8/225.8) | 237.9 (237.9/237.9) | 108.0 (109.7/106.3) | 88.3 (89.3/87.3) |
-| extracted | typ | 218.2 (218.7/217.6) | 259.8 (259.5/260.0) | 223.1 (223.1/223.1) | 252.0 (252.0/252.0) | 116.0 (117.9/114.2) | 91.9 (92.7/91.1) |
-| extracted | slow | 341.7 (342.3/341.0) | 405.1 (404.7/405.5) | 352.9 (352.9/352.9) | 392.8 (392.8/392.9) | 187.1 (189.9/184.2) | 147.3 (148.6/145.9) |
+| extracted | typ | 218.2 (218.8/217.7) | 259.8 (259.6/260.1) | 223.1 (223.1/223.1) | 252.0 (252.0/252.0) | 116.1 (117.9/114.3) | 91.9 (92.7/91.1) |
+| extracted | slow | 341.8 (342.4/341.1) | 405.2 (404.8/405.6) | 353.0 (353.0/353.0) | 393.0 (393.0/393.0) | 187.1 (190.0/184.3) | 147.3 (148.7/145.9) |
+| ring layout | typ | 238.1 (238.6/237.6) | 278.9 (278.7/279.1) | 239.1 (239.1/239.1) | 271.2 (271.2/271.2) | 130.3 (132.2/128.4) | 101.9 (102.6/101.1) |
+| ring layout | slow | 372.5 (373.2/371.8) | 435.6 (435.2/435.9) | 377.9 (377.9/377.9) | 423.1 (423.1/423.1) | 210.4 (213.4/207.4) | 163.8 (165.1/162.4) |
 
 ## Cycle time: model against simulation
 
@@ -38,31 +42,39 @@ Model: the largest cycle ratio of the ring's marked graph (f_up, f_dn forward; r
 | schematic | slow | 2 | 1320.0 | backward, bubble-limited | 1308.0 | 0.92 % | 10.88 | 10.78 | 7.52 | 12.0 | 764.5 | live / live | 0.90 % |
 | schematic | slow | 3 | 2640.0 | backward, bubble-limited | 2620.9 | 0.73 % | 21.76 | 21.61 | 15.07 | 24.0 | 508.7 | live / live | 0.07 % |
 | schematic | slow | 4 | - | - | - | - | - | - | - | - | - | deadlock / deadlock | - |
-| extracted | typ | 1 | 2078.1 | forward, token-limited | 2074.3 | 0.18 % | 26.58 | 26.53 | 18.81 | 16.0 | 964.2 | live / live | 0.00 % |
-| extracted | typ | 2 | 1366.0 | backward, bubble-limited | 1362.4 | 0.26 % | 17.47 | 17.43 | 12.36 | 12.0 | 734.0 | live / live | 0.93 % |
-| extracted | typ | 3 | 2731.9 | backward, bubble-limited | 2722.6 | 0.34 % | 34.94 | 34.83 | 24.69 | 24.0 | 489.7 | live / live | 0.24 % |
+| extracted | typ | 1 | 2078.6 | forward, token-limited | 2074.8 | 0.18 % | 26.59 | 26.54 | 18.82 | 16.0 | 963.9 | live / live | 0.00 % |
+| extracted | typ | 2 | 1366.4 | backward, bubble-limited | 1362.9 | 0.26 % | 17.48 | 17.43 | 12.36 | 12.0 | 733.7 | live / live | 0.93 % |
+| extracted | typ | 3 | 2732.8 | backward, bubble-limited | 2723.5 | 0.34 % | 34.96 | 34.84 | 24.70 | 24.0 | 489.6 | live / live | 0.24 % |
 | extracted | typ | 4 | - | - | - | - | - | - | - | - | - | deadlock / deadlock | - |
-| extracted | slow | 1 | 3240.5 | forward, token-limited | 3232.3 | 0.25 % | 26.72 | 26.65 | 18.58 | 16.0 | 618.7 | live / live | 0.00 % |
-| extracted | slow | 2 | 2160.2 | backward, bubble-limited | 2152.4 | 0.36 % | 17.81 | 17.74 | 12.37 | 12.0 | 464.6 | live / live | 0.96 % |
-| extracted | slow | 3 | 4320.3 | backward, bubble-limited | 4301.5 | 0.44 % | 35.62 | 35.46 | 24.73 | 24.0 | 310.0 | live / live | 0.21 % |
+| extracted | slow | 1 | 3241.3 | forward, token-limited | 3233.1 | 0.25 % | 26.72 | 26.65 | 18.59 | 16.0 | 618.6 | live / live | 0.00 % |
+| extracted | slow | 2 | 2160.9 | backward, bubble-limited | 2153.1 | 0.36 % | 17.81 | 17.75 | 12.38 | 12.0 | 464.4 | live / live | 0.96 % |
+| extracted | slow | 3 | 4321.8 | backward, bubble-limited | 4303.0 | 0.44 % | 35.63 | 35.47 | 24.74 | 24.0 | 309.9 | live / live | 0.21 % |
 | extracted | slow | 4 | - | - | - | - | - | - | - | - | - | deadlock / deadlock | - |
+| ring layout | typ | 1 | 2231.0 | forward, token-limited | 2212.6 | 0.83 % | 28.54 | 28.30 | 20.06 | 16.0 | 903.9 | live / live | 0.00 % |
+| ring layout | typ | 2 | 1484.9 | backward, bubble-limited | 1481.9 | 0.20 % | 18.99 | 18.96 | 13.44 | 12.0 | 674.8 | live / live | 1.20 % |
+| ring layout | typ | 3 | 2969.7 | backward, bubble-limited | 2961.9 | 0.26 % | 37.99 | 37.89 | 26.86 | 24.0 | 450.2 | live / live | 0.32 % |
+| ring layout | typ | 4 | - | - | - | - | - | - | - | - | - | deadlock / deadlock | - |
+| ring layout | slow | 1 | 3484.7 | forward, token-limited | 3453.4 | 0.91 % | 28.73 | 28.47 | 19.85 | 16.0 | 579.1 | live / live | 0.00 % |
+| ring layout | slow | 2 | 2350.2 | backward, bubble-limited | 2343.0 | 0.30 % | 19.38 | 19.32 | 13.47 | 12.0 | 426.8 | live / live | 1.30 % |
+| ring layout | slow | 3 | 4700.4 | backward, bubble-limited | 4683.6 | 0.36 % | 38.75 | 38.61 | 26.92 | 24.0 | 284.7 | live / live | 0.28 % |
+| ring layout | slow | 4 | - | - | - | - | - | - | - | - | - | deadlock / deadlock | - |
 
 ## Schematic beside extracted (simulated cycle time, ps)
 
-| corner | K | schematic | extracted | extracted / schematic |
-|---|---|---|---|---|
-| typ | 1 | 1351.5 | 2074.3 | 1.535 |
-| typ | 2 | 839.8 | 1362.4 | 1.622 |
-| typ | 3 | 1680.6 | 2722.6 | 1.620 |
-| typ | 4 | deadlock | deadlock | - |
-| slow | 1 | 2086.2 | 3232.3 | 1.549 |
-| slow | 2 | 1308.0 | 2152.4 | 1.646 |
-| slow | 3 | 2620.9 | 4301.5 | 1.641 |
-| slow | 4 | deadlock | deadlock | - |
+| corner | K | schematic | extracted | ring layout | extracted / schematic | ring layout / schematic |
+|---|---|---|---|---|---|---|
+| typ | 1 | 1351.5 | 2074.8 | 2212.6 | 1.535 | 1.637 |
+| typ | 2 | 839.8 | 1362.9 | 1481.9 | 1.623 | 1.765 |
+| typ | 3 | 1680.6 | 2723.5 | 2961.9 | 1.621 | 1.762 |
+| typ | 4 | deadlock | deadlock | deadlock | - | - |
+| slow | 1 | 2086.2 | 3233.1 | 3453.4 | 1.550 | 1.655 |
+| slow | 2 | 1308.0 | 2153.1 | 2343.0 | 1.646 | 1.791 |
+| slow | 3 | 2620.9 | 4303.0 | 4683.6 | 1.642 | 1.787 |
+| slow | 4 | deadlock | deadlock | deadlock | - | - |
 
 ## Target
 
-target 8 FO4 at typ for the best K (extracted): K=2, 1362.4 ps = 17.43 FO4 of sg13g2_inv_1 (78.2 ps): NOT MET.
+target 8 FO4 at typ for the best K (ring layout): K=2, 1481.9 ps = 18.96 FO4 of sg13g2_inv_1 (78.2 ps): NOT MET.
 
 ## Hold check (keeper fault)
 
@@ -95,14 +107,22 @@ Every state the stage's environment reaches with a rail holding (its L and RE di
     ok   schematic slow K=2: model 1320.0 ps, simulation 1308.0 ps, 0.92 % within 5 %
     ok   schematic slow K=3: model 2640.0 ps, simulation 2620.9 ps, 0.73 % within 5 %
     ok   schematic slow K=4: deadlock, as the model predicts
-    ok   extracted typ K=1: model 2078.1 ps, simulation 2074.3 ps, 0.18 % within 5 %
-    ok   extracted typ K=2: model 1366.0 ps, simulation 1362.4 ps, 0.26 % within 5 %
-    ok   extracted typ K=3: model 2731.9 ps, simulation 2722.6 ps, 0.34 % within 5 %
+    ok   extracted typ K=1: model 2078.6 ps, simulation 2074.8 ps, 0.18 % within 5 %
+    ok   extracted typ K=2: model 1366.4 ps, simulation 1362.9 ps, 0.26 % within 5 %
+    ok   extracted typ K=3: model 2732.8 ps, simulation 2723.5 ps, 0.34 % within 5 %
     ok   extracted typ K=4: deadlock, as the model predicts
-    ok   extracted slow K=1: model 3240.5 ps, simulation 3232.3 ps, 0.25 % within 5 %
-    ok   extracted slow K=2: model 2160.2 ps, simulation 2152.4 ps, 0.36 % within 5 %
-    ok   extracted slow K=3: model 4320.3 ps, simulation 4301.5 ps, 0.44 % within 5 %
+    ok   extracted slow K=1: model 3241.3 ps, simulation 3233.1 ps, 0.25 % within 5 %
+    ok   extracted slow K=2: model 2160.9 ps, simulation 2153.1 ps, 0.36 % within 5 %
+    ok   extracted slow K=3: model 4321.8 ps, simulation 4303.0 ps, 0.44 % within 5 %
     ok   extracted slow K=4: deadlock, as the model predicts
+    ok   ring layout typ K=1: model 2231.0 ps, simulation 2212.6 ps, 0.83 % within 5 %
+    ok   ring layout typ K=2: model 1484.9 ps, simulation 1481.9 ps, 0.20 % within 5 %
+    ok   ring layout typ K=3: model 2969.7 ps, simulation 2961.9 ps, 0.26 % within 5 %
+    ok   ring layout typ K=4: deadlock, as the model predicts
+    ok   ring layout slow K=1: model 3484.7 ps, simulation 3453.4 ps, 0.91 % within 5 %
+    ok   ring layout slow K=2: model 2350.2 ps, simulation 2343.0 ps, 0.30 % within 5 %
+    ok   ring layout slow K=3: model 4700.4 ps, simulation 4683.6 ps, 0.36 % within 5 %
+    ok   ring layout slow K=4: deadlock, as the model predicts
 
 Committed cases (tests/cases/ring/cases.toml):
 
@@ -130,45 +150,55 @@ Committed cases (tests/cases/ring/cases.toml):
 
 | job | s |
 |---|---|
-| fo4 ours typ | 4.0 |
-| fo4 kit typ | 3.9 |
-| fo4 ours slow | 4.5 |
-| fo4 kit slow | 4.1 |
-| hold schematic skald_wchb_1 typ | 1.0 |
-| hold schematic skald_wchbt0_1 typ | 1.0 |
-| hold schematic skald_wchbt1_1 typ | 1.1 |
-| hold damaged schematic skald_wchb_1 typ | 1.0 |
-| hold schematic skald_wchb_1 slow | 1.1 |
-| hold schematic skald_wchbt0_1 slow | 1.1 |
-| hold schematic skald_wchbt1_1 slow | 1.1 |
-| hold damaged schematic skald_wchb_1 slow | 1.2 |
-| hold extracted skald_wchb_1 typ | 1.1 |
-| hold extracted skald_wchbt0_1 typ | 1.2 |
-| hold extracted skald_wchbt1_1 typ | 1.1 |
-| hold damaged extracted skald_wchb_1 typ | 1.2 |
-| hold extracted skald_wchb_1 slow | 1.1 |
-| hold extracted skald_wchbt0_1 slow | 1.0 |
-| hold extracted skald_wchbt1_1 slow | 1.1 |
-| hold damaged extracted skald_wchb_1 slow | 0.8 |
-| bench schematic typ | 21.3 |
-| bench schematic slow | 29.0 |
-| bench extracted typ | 21.7 |
-| bench extracted slow | 34.7 |
-| ring extracted slow K=3 | 48.7 |
-| ring extracted slow K=1 | 33.9 |
-| ring extracted typ K=3 | 27.7 |
-| ring schematic slow K=3 | 24.6 |
-| ring extracted slow K=2 | 19.5 |
-| ring schematic slow K=1 | 18.7 |
-| ring extracted typ K=1 | 16.5 |
-| ring schematic typ K=3 | 23.0 |
-| ring extracted typ K=2 | 15.8 |
-| ring schematic typ K=1 | 15.9 |
-| ring schematic slow K=2 | 16.8 |
-| ring extracted slow K=4 | 11.2 |
-| ring schematic typ K=2 | 12.8 |
-| ring extracted typ K=4 | 7.4 |
-| ring schematic slow K=4 | 6.2 |
-| ring schematic typ K=4 | 4.9 |
+| fo4 ours typ | 4.4 |
+| fo4 kit typ | 2.8 |
+| fo4 ours slow | 2.9 |
+| fo4 kit slow | 2.4 |
+| hold schematic skald_wchb_1 typ | 1.3 |
+| hold schematic skald_wchbt0_1 typ | 0.9 |
+| hold schematic skald_wchbt1_1 typ | 0.8 |
+| hold damaged schematic skald_wchb_1 typ | 1.4 |
+| hold schematic skald_wchb_1 slow | 0.6 |
+| hold schematic skald_wchbt0_1 slow | 0.6 |
+| hold schematic skald_wchbt1_1 slow | 0.6 |
+| hold damaged schematic skald_wchb_1 slow | 0.9 |
+| hold extracted skald_wchb_1 typ | 1.5 |
+| hold extracted skald_wchbt0_1 typ | 0.9 |
+| hold extracted skald_wchbt1_1 typ | 1.5 |
+| hold damaged extracted skald_wchb_1 typ | 1.8 |
+| hold extracted skald_wchb_1 slow | 1.3 |
+| hold extracted skald_wchbt0_1 slow | 2.3 |
+| hold extracted skald_wchbt1_1 slow | 1.4 |
+| hold damaged extracted skald_wchb_1 slow | 1.4 |
+| bench schematic typ | 29.1 |
+| bench schematic slow | 26.1 |
+| bench extracted typ | 22.7 |
+| bench extracted slow | 38.2 |
+| bench ring layout typ | 24.9 |
+| bench ring layout slow | 24.9 |
+| ring ring layout slow K=3 | 41.5 |
+| ring extracted slow K=3 | 48.3 |
+| ring ring layout slow K=1 | 23.6 |
+| ring extracted slow K=1 | 35.7 |
+| ring ring layout typ K=3 | 39.9 |
+| ring extracted typ K=3 | 27.0 |
+| ring schematic slow K=3 | 24.0 |
+| ring ring layout slow K=2 | 23.9 |
+| ring ring layout typ K=1 | 28.3 |
+| ring extracted slow K=2 | 16.8 |
+| ring schematic slow K=1 | 18.2 |
+| ring extracted typ K=1 | 18.5 |
+| ring schematic typ K=3 | 17.6 |
+| ring ring layout typ K=2 | 17.0 |
+| ring extracted typ K=2 | 10.8 |
+| ring schematic typ K=1 | 11.6 |
+| ring schematic slow K=2 | 13.1 |
+| ring ring layout slow K=4 | 8.5 |
+| ring extracted slow K=4 | 5.8 |
+| ring schematic typ K=2 | 10.7 |
+| ring ring layout typ K=4 | 4.1 |
+| ring extracted typ K=4 | 6.8 |
+| ring schematic slow K=4 | 4.2 |
+| ring schematic typ K=4 | 2.6 |
 
-Whole run: 234 s.
+Whole run: 340 s.
