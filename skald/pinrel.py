@@ -2,7 +2,7 @@
 
     python3 -m skald.pinrel LEF [--cell NAME ...] [--cells-dir cells]
 
-The paper (shared/refs/000_..., section 3.3, Fig. 6) asks the false pin F and the
+Security Evaluation of a Balanced Quasi-Delay Insensitive Library (SecLib) (section 3.3, Fig. 6) asks the false pin F and the
 true pin T of each input pair to obey two symmetries at once:
 
     routing:  F = T_v(T)                the routed pair is one route translated by v

@@ -31,7 +31,7 @@ AREA_C2 = 8 * 0.48 * 5.04        # 19.3536 um2, until the LEF gives it
 AREA_FILL1 = 0.48 * 5.04
 WORKERS = 2
 
-# Q sampled at 80 % of each 2 ns step of c2_stimulus.txt, worked out by hand
+# Q sampled at 80 % of each 2 ns step of c2_stimulus.txt, derived from the C-element rule
 # from the C-element rule (both high -> 1, both low -> 0, otherwise hold).
 EXPECTED_Q = [
     (1.6, "0"),   # 00

@@ -1,6 +1,6 @@
 """Tests of the dual-rail logic derived from a definition's [dual] table (skald/dual.py).
 
-Expectations are written by hand from the dual-rail AND (Z = A AND B, rails
+Expectations are derived from the dual-rail AND (Z = A AND B, rails
 [false, true], spacer = both low), not from skald.dual; each check also runs on
 wrong derivations (a swapped rail, a swapped pair) that it must reject.
 """

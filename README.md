@@ -102,7 +102,7 @@ its report to `docs/reports/rings.md`.
 | `skald/ci.py` | the CI steps, their checks and wall times |
 | `lef/`, `lib/`, `verilog/` | committed views (CI checks they equal the regenerated ones) |
 | `UNMET.md` | the one list of figures not yet met |
-| `tests/cases/` | inputs we wrote; `tests/fixtures/` files taken from elsewhere |
+| `tests/cases/` | inputs written for this project; `tests/fixtures/` files taken from elsewhere |
 
 ## Packages
 Our own Python packages (klayout, pytest and their dependencies) are pinned in

@@ -108,7 +108,7 @@ one: the family check and LVS both can.
 
 ### The paper's relation, transposed to our vertical axis
 
-Section 3.3 of the SecLib paper (shared/refs/000_bfc04ec76165aef1.txt, Fig. 6) asks the
+Section 3.3 of Security Evaluation of a Balanced Quasi-Delay Insensitive Library (SecLib) (Fig. 6) asks the
 false pin F and the true pin T of a pair to obey, at once, the routing's translation
 and the cell's glide reflection:
 
