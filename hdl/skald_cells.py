@@ -69,8 +69,8 @@ SAN2_W_CPKEEP = 0.15  # C-element weak keeper C -> x
 SAN2_W_CNKEEP = 0.15
 SAN2_W_CPINV = 1.12  # C-element output inverter x -> C
 SAN2_W_CNINV = 0.74
-SAN2_W_NORP = 0.5  # NOR2 series pull-up (drives one NAND2 input; its rise is the return to spacer)
-SAN2_W_NORN = 0.42  # NOR2 parallel pull-down
+SAN2_W_NORP = 0.3  # NOR2 pull-up: two series stacks in parallel, in opposite order
+SAN2_W_NORN = 0.3  # NOR2 pull-down: two parallel devices per input
 SAN2_W_NANDP = 0.56  # NAND2 pull-up: two parallel fingers per input
 SAN2_W_NANDN = 0.5  # NAND2 pull-down: two series stacks in parallel, in opposite order
 
@@ -342,16 +342,26 @@ SAN2_HALF = (
     ("MN_C01_K", "n", SAN2_W_CNKEEP, "x01", "C01", "VSS"),
     ("MP_C01_I", "p", SAN2_W_CPINV, "C01", "x01", "VDD"),
     ("MN_C01_I", "n", SAN2_W_CNINV, "C01", "x01", "VSS"),
-    # P0L = NOR(G1, G2)
-    ("MP_P0L_G1", "p", SAN2_W_NORP, "m0", "G1", "VDD"),
-    ("MP_P0L_G2", "p", SAN2_W_NORP, "P0L", "G2", "m0"),
-    ("MN_P0L_G1", "n", SAN2_W_NORN, "P0L", "G1", "VSS"),
-    ("MN_P0L_G2", "n", SAN2_W_NORN, "P0L", "G2", "VSS"),
-    # P1L = NOR(G3, G4), G3 (a C00 or VSS input) at the VDD end
-    ("MP_P1L_G3", "p", SAN2_W_NORP, "m1", "G3", "VDD"),
-    ("MP_P1L_G4", "p", SAN2_W_NORP, "P1L", "G4", "m1"),
-    ("MN_P1L_G3", "n", SAN2_W_NORN, "P1L", "G3", "VSS"),
-    ("MN_P1L_G4", "n", SAN2_W_NORN, "P1L", "G4", "VSS"),
+    # P0L = NOR(G1, G2): two series PMOS stacks in parallel, G1 at the VDD end of one
+    # and at the P0L end of the other, so that both inputs switch P0L through the same
+    # stack (an input's position would make a code's charge and edge differ)
+    ("MP_P0L_G1_1", "p", SAN2_W_NORP, "m0a", "G1", "VDD"),
+    ("MP_P0L_G2_1", "p", SAN2_W_NORP, "P0L", "G2", "m0a"),
+    ("MP_P0L_G1_2", "p", SAN2_W_NORP, "P0L", "G1", "m0b"),
+    ("MP_P0L_G2_2", "p", SAN2_W_NORP, "m0b", "G2", "VDD"),
+    ("MN_P0L_G1_1", "n", SAN2_W_NORN, "P0L", "G1", "VSS"),
+    ("MN_P0L_G2_1", "n", SAN2_W_NORN, "P0L", "G2", "VSS"),
+    ("MN_P0L_G1_2", "n", SAN2_W_NORN, "P0L", "G1", "VSS"),
+    ("MN_P0L_G2_2", "n", SAN2_W_NORN, "P0L", "G2", "VSS"),
+    # P1L = NOR(G3, G4), drawn as P0L
+    ("MP_P1L_G3_1", "p", SAN2_W_NORP, "m1a", "G3", "VDD"),
+    ("MP_P1L_G4_1", "p", SAN2_W_NORP, "P1L", "G4", "m1a"),
+    ("MP_P1L_G3_2", "p", SAN2_W_NORP, "P1L", "G3", "m1b"),
+    ("MP_P1L_G4_2", "p", SAN2_W_NORP, "m1b", "G4", "VDD"),
+    ("MN_P1L_G3_1", "n", SAN2_W_NORN, "P1L", "G3", "VSS"),
+    ("MN_P1L_G4_1", "n", SAN2_W_NORN, "P1L", "G4", "VSS"),
+    ("MN_P1L_G3_2", "n", SAN2_W_NORN, "P1L", "G3", "VSS"),
+    ("MN_P1L_G4_2", "n", SAN2_W_NORN, "P1L", "G4", "VSS"),
     # Z0 = NAND(P0L, P0R): two PMOS fingers per input; two series stacks in parallel,
     # P0L at the Z0 end of one and at the VSS end of the other, so that both inputs
     # switch the output through the same stack (no data-dependent edge)
@@ -368,10 +378,15 @@ SAN2_HALF = (
 SAN2_MIRROR = {
     "A0": "A1", "B0": "B1", "B1": "B0", "C00": "C11", "C01": "C10", "x00": "x11", "x01": "x10",
     "p00": "p11", "n00": "n11", "p01": "p10", "n01": "n10", "P0L": "P1R", "P1L": "P0R",
-    "P0R": "P1L", "Z0": "Z1", "m0": "m1r", "m1": "m0r", "nz0a": "nz1a", "nz0b": "nz1b",
+    "P0R": "P1L", "Z0": "Z1", "nz0a": "nz1a", "nz0b": "nz1b",
+    # a NOR's two stack nodes: the image of stack 1 lies nearer the right edge than that
+    # of stack 2, so its node takes the later name (kit LVS pairs the stack nodes, which
+    # their neighbours cannot tell apart when an input is a dummy, in name order)
+    "m0a": "m1rb", "m0b": "m1ra", "m1a": "m0rb", "m1b": "m0ra",
 }
-# The programming of the two-input template (SecLib, appendix A): every NOR input takes
-# one via, G1 and G3 onto C00 or VSS, G2 and G4 onto C01 or VSS in the left half, and in
+# The programming of the two-input template (SecLib, appendix A): every NOR input (both of
+# its stack positions: one via each in the layout) goes onto one net, G1 and G3 onto C00 or
+# VSS, G2 and G4 onto C01 or VSS in the left half, and in
 # the right half their images, C11 or VSS, C10 or VSS.  Z0 = NAND(P0L, P0R) is the OR of
 # the C outputs on left G1, G2 and right G3, G4; Z1 = NAND(P1R, P1L) the OR of those on
 # right G1, G2 and left G3, G4.  A VSS input is a dummy, so both rails are built alike

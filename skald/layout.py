@@ -352,18 +352,28 @@ class Builder:
                                          f"pins {a.name} and {b.name} share the {side} edge track: "
                                          f"give them track ranges that do not overlap")
         xl = T.SITE_W
-        x: list[int] = []
-        for j in range(st.ncols):
-            need = -math.inf
-            for s in self.cols[j]:
-                need = max(need, EDGE[s.layer] - s.x1)
-            for i in range(j):
-                need = max(need, x[i] + required(self.cols[i], self.cols[j]))
-            for p in pins_l:
-                need = max(need, xl + required(self.pin_shape(p), self.cols[j]))
-            if j:
-                need = max(need, x[j - 1])
-            x.append(_grid_up(need))
+        # 'match' runs: the least pitch before a column, raised until every matched pair
+        # of pitches is equal (pitches only grow, so this ends)
+        least: dict[int, int] = {}
+        for _ in range(100):
+            x = self._compact(pins_l, xl, least)
+            grown = False
+            for a, b, _ in st.match:
+                for k in range(len(a) - 1):
+                    ja, jb = max(a[k], a[k + 1]), max(b[k], b[k + 1])
+                    pa = abs(x[a[k + 1]] - x[a[k]])
+                    pb = abs(x[b[k + 1]] - x[b[k]])
+                    if pa != pb:
+                        want = max(pa, pb)
+                        for j in (ja, jb):
+                            least[j] = max(least.get(j, 0), want)
+                        grown = True
+            if not grown:
+                break
+        else:
+            t = st.match[0][2]
+            raise StickError(t.path or st.path, t.line, t.col,
+                             "match: the matched pitches did not settle in 100 rounds")
         # uncontacted d columns sit midway between their gates
         for j in range(st.ncols):
             if not self.cols[j] or all(s.layer == "Activ" for s in self.cols[j]):
@@ -387,6 +397,24 @@ class Builder:
         shift = _grid_down((W - w0) // 2)
         self.x = [v + shift for v in x]
         self.W = W
+
+    def _compact(self, pins_l, xl: int, least: dict[int, int]) -> list[int]:
+        """Each column as far left as the rules allow against every column before it,
+        the edge and the left pins, and at least ``least[j]`` right of column j - 1."""
+        st = self.st
+        x: list[int] = []
+        for j in range(st.ncols):
+            need = -math.inf
+            for s in self.cols[j]:
+                need = max(need, EDGE[s.layer] - s.x1)
+            for i in range(j):
+                need = max(need, x[i] + required(self.cols[i], self.cols[j]))
+            for p in pins_l:
+                need = max(need, xl + required(self.pin_shape(p), self.cols[j]))
+            if j:
+                need = max(need, x[j - 1], x[j - 1] + least.get(j, 0))
+            x.append(_grid_up(need))
+        return x
 
     # ------------------------------------------------------------ half-gate
     def crossings(self) -> list[dict]:

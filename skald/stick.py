@@ -87,6 +87,8 @@ class Stick:
     sites_at: dict[str, tuple[int, int, str, Tok]] = field(default_factory=dict)
     program: dict[str, list[Tok]] = field(default_factory=dict)
     half_pins: list[Pin] = field(default_factory=list)      # the half's own pins (half-gate)
+    # 'match A-B C-D': two column runs placed with equal pitches (C > D: mirrored)
+    match: list[tuple[list[int], list[int], Tok]] = field(default_factory=list)
     size_rows: dict[str, list[Tok]] = field(default_factory=dict)
 
     @property
@@ -232,13 +234,15 @@ def _read(st: Stick, path: Path, role: str):
                 st.cross.append((toks[1].text, toks[2].text, toks[0]))
             elif head == "program":
                 _parse_program(st, toks)
+            elif head == "match":
+                _parse_match(st, toks)
             elif head == "grid":
                 if len(toks) != 1:
                     st.err(toks[1], "'grid' takes no arguments")
                 in_grid = True
             else:
                 st.err(toks[0], f"unknown keyword {head!r} (cell, template, ports, sites, tap, pin, "
-                                f"mirror, axis, cross, program, grid)")
+                                f"mirror, axis, cross, program, match, grid)")
             continue
         # ---- grid rows ----
         if head == "end":
@@ -314,6 +318,7 @@ def _finish(st: Stick) -> Stick:
     _check_diffusion(st)
     _check_routing(st)
     _check_sites(st)
+    _check_match(st)
     if st.axis and not st.half:
         t = next(iter(st.axis.values()))
         st.err(t, "'axis' names nets of a half-gate (a cell with 'mirror' lines): this cell is "
@@ -322,6 +327,40 @@ def _finish(st: Stick) -> Stick:
         _check_half(st)
     _check_pins(st)
     return st
+
+
+def _parse_match(st: Stick, toks: list[Tok]):
+    """'match A-B C-D': columns A..B and C..D (C > D: read right to left, a mirror
+    image) are placed with equal pitches (Stick files, "Matched columns")."""
+    if len(toks) != 3:
+        st.err(toks[0], "expected 'match A-B C-D': two column runs of the grid with equal pitches")
+    runs = []
+    for t in toks[1:]:
+        m = re.fullmatch(r"(\d+)-(\d+)", t.text)
+        if not m:
+            st.err(t, f"expected a column run A-B, got {t.text!r}")
+        a, b = int(m.group(1)), int(m.group(2))
+        runs.append(list(range(a, b + 1)) if a <= b else list(range(a, b - 1, -1)))
+    st.match.append((runs[0], runs[1], toks[0]))
+
+
+def _check_match(st: Stick):
+    """Each 'match' pairs two runs of the grid's columns of the same length and the same
+    column kinds in order, that do not overlap (but for one shared end column)."""
+    for a, b, t in st.match:
+        for run in (a, b):
+            if len(run) < 2 or max(run) >= st.ncols:
+                st.err(t, f"match: a run of at least two columns inside the grid's "
+                          f"{st.ncols} columns, got {run[0]}-{run[-1]}")
+        if len(a) != len(b):
+            st.err(t, f"match: runs of {len(a)} and {len(b)} columns; a matched run has the "
+                      f"other's length")
+        ka, kb = [st.kinds[c] for c in a], [st.kinds[c] for c in b]
+        if ka != kb:
+            st.err(t, f"match: column kinds {''.join(ka)} and {''.join(kb)} differ; a matched run "
+                      f"has the other's kinds in order")
+        if len(set(a) & set(b)) > 1:
+            st.err(t, "match: the runs overlap in more than one column")
 
 
 def _parse_pin(st: Stick, toks: list[Tok]):

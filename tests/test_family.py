@@ -69,9 +69,11 @@ def test_families_finds_the_dual2_members():
 
 def test_expected_lists_every_site_and_the_program():
     sites, programmed = F.expected(CELLS / f"{CELL}.stick")
-    assert len(sites) == 16 and all(isinstance(b, db.Box) for b in sites.values())
-    assert programmed <= set(sites) and len(programmed) == 8
     st = parse(CELLS / f"{CELL}.stick")
+    # every site of the template on each side; one programmed via per programmable net
+    nets = {net for _, _, net, _ in st.sites_at.values()}
+    assert len(sites) == 2 * len(st.sites_at) and all(isinstance(b, db.Box) for b in sites.values())
+    assert programmed <= set(sites) and len(programmed) == 2 * len(nets)
     want = {f"{t.text} ({side})" for side, toks in st.program.items() for t in toks[1:]}
     assert programmed == want
 
@@ -88,7 +90,7 @@ def test_members_pass_pairwise_and_list_the_one_sided_sites(views):
         assert "prBoundary" in p.layers and "Via1" in p.layers
         assert not any(l.endswith(".text") for l in p.layers)
     text = res.report()
-    assert "OK" in text.splitlines()[-1] and "q00c (half): in skald_san2_1 / not in skald_snor2_1" in text
+    assert "OK" in text.splitlines()[-1] and "q00ac (half): in skald_san2_1 / not in skald_snor2_1" in text
 
 
 def _damaged(kind: str, views: Path, tmp_path: Path):

@@ -321,3 +321,40 @@ def test_library_cells_have_no_metal_notch():
         st, ly, cell, b = _drawn(path)
         for name, sp in (("Metal1", T.M1_SPACE), ("Metal2", T.M2_SPACE)):
             assert _region(ly, cell, name).notch_check(sp).count() == 0, (path.stem, name)
+
+
+# ------------------------------------------------------------ matched runs ('match')
+MATCH = ROOT / "tests" / "cases" / "match" / "pair.stick"
+
+
+def _pitches(st, run):
+    from skald.layout import Builder
+    b = Builder(st)
+    b.build_columns()
+    b.place()
+    return [abs(b.x[run[k + 1]] - b.x[run[k]]) for k in range(len(run) - 1)]
+
+
+def test_match_places_both_runs_at_equal_pitches():
+    st = parse(MATCH)
+    (a, b, _), = st.match
+    assert a == [0, 1, 2] and b == [6, 5, 4]
+    assert _pitches(st, a) == _pitches(st, b)
+
+
+def test_without_match_the_case_runs_differ():
+    # the case is one where the compaction alone gives the runs different pitches, so the
+    # test above can fail
+    st = parse(MATCH)
+    (a, b, _), = st.match
+    st.match = []
+    assert _pitches(st, a) != _pitches(st, b)
+
+
+def test_dual2_c_elements_are_placed_alike():
+    """The template dual2 places its two C-elements (and so their images) at the same
+    pitches: every 'match' of the template holds on the built layout."""
+    st = parse(ROOT / "cells" / "skald_san2_1.stick")
+    assert st.match, "the template dual2 has no 'match' line"
+    for a, b, _ in st.match:
+        assert _pitches(st, a) == _pitches(st, b)

@@ -53,12 +53,12 @@ words, not a reading of them (UNMET.md).
 
 Why: a via-programmed template's programming vias select the member's function, and
 the half and its mirror carry different parts of it. In `dual2` the half holds C00 and
-C01 and the mirror C11 and C10, and each C-element goes to Z0 or to Z1 by the two vias
+C01 and the mirror C11 and C10, and each C-element goes to Z0 or to Z1 by the four vias
 of its own sites (the template's header, `cells/templates/dual2.stick`); from that table
 a program is its own mirror only when C00 and C11 go to opposite rails and so do C01
 and C10, that is for a function with f(a, b) = !f(!a, !b). None of the four members'
 functions is such (each is true on one code of four: from the truth table), so each
-member has four sites programmed on one side only, eight Via1 regions in its XOR. In
+member has eight sites programmed on one side only, sixteen Via1 regions in its XOR. In
 `wchb` the half programs rail 0's reset and the mirror rail 1's: a token stage resets
 one rail high and the other low, so `skald_wchbt0_1` and `skald_wchbt1_1` each have
 four one-sided sites; `skald_wchb_1` resets both rails low, is programmed alike on both
@@ -90,7 +90,7 @@ names a cell or a template.
 
 What each member's stick file says is taken from the generator: the stick built on a fresh
 layout (`expected()`) gives `Builder.site_vias`, the Via1 box of every site on every side
-(`q00c (half)`, `q00c (mirror)`, ..., drawn or not), and `Builder.program_vias`, the sites
+(`q00ac (half)`, `q00ac (mirror)`, ..., drawn or not), and `Builder.program_vias`, the sites
 the program draws. Then:
 
 - **each pair** (a, b): both cells flattened and XORed on every layer that holds a polygon
@@ -134,9 +134,9 @@ whose commit and command are not recorded (the table came with commit be6e1ed of
 
 | damage | family | mirror (`skald.mirror`, allowed from the stick) | kit LVS |
 |---|---|---|---|
-| `program_via_moved`: the first programmed via (`q00c (half)`) moved to the nearest unprogrammed site of its side (`q00v (half)`) | fails: both sites, in the member's check and in every pair | fails (both sites are one-sided now) | mismatch |
-| `program_via_missing`: the first programmed via (`q00c (half)`) erased | fails: the site, in the member's check and in every pair | fails | mismatch |
-| `two_programs`: every via of another member's program added (`skald_snor2_1`'s: `q00v`, `r00c` on both sides) | fails: each added site, in the member's check and in every pair | **passes** (the added vias are mirror pairs); with `skald_san2na_1`'s or `skald_san2nb_1`'s program it fails | mismatch |
+| `program_via_moved`: the first programmed via (`q00ac (half)`) moved to the nearest unprogrammed site of its side (`q00av (half)`) | fails: both sites, in the member's check and in every pair | fails (both sites are one-sided now) | mismatch |
+| `program_via_missing`: the first programmed via (`q00ac (half)`) erased | fails: the site, in the member's check and in every pair | fails | mismatch |
+| `two_programs`: every via of another member's program added (`skald_snor2_1`'s: `q00av`, `q00bv`, `r00ac`, `r00bc` on both sides) | fails: each added site, in the member's check and in every pair | **passes** (the added vias are mirror pairs); with `skald_san2na_1`'s or `skald_san2nb_1`'s program it fails | mismatch |
 | a Metal1 box added, a GatPoly shape moved by 5 nm, a Via1 moved by 5 nm, a wider prBoundary | fails (`NOT ALLOWED`, the site, the prBoundary) | not run | not run |
 
 So the mirror check alone cannot tell a member with two symmetric programs from a good

@@ -26,6 +26,9 @@ comment. Tokens are separated by blanks; their columns need not line up, only th
     axis NET ...                   nets of a half-gate that are their own image and meet
                                    it on the axis (below, "Nets on the axis")
     program [half|mirror] SITE ... the programming vias that are drawn (below)
+    match A-B C-D                  two runs of grid columns placed at the same pitches
+                                   (C > D: the second run read right to left, a mirror
+                                   image of the first; below, "Matched columns")
 
 ## The grid (`grid` ... `end`)
     kind   d g d g ... d           d = diffusion column, g = gate column (alternating,
@@ -99,6 +102,22 @@ under it and the two Xn contacts beside it are joined on track 6:
     P        VDD  A     Xn   .     Xn   Q  ...
     m1.6     .    .     Xn   Xn    Xn   .  ...
     N        VSS  A     -    P     Xn   Q  ...
+
+## Matched columns: `match`
+`match A-B C-D` places two runs of columns of the grid at the same pitches: the distance
+between columns k and k+1 of the first run equals that between the k-th and (k+1)-th
+columns of the second. `C-D` with C > D reads the second run right to left, so the two
+runs are mirror images of each other (a block drawn once and once flipped). The
+compaction places every column as far left as the rules allow; for each matched pair
+of pitches it then raises the smaller to the larger and places the columns again, until
+every matched pair is equal (pitches only grow; more than 100 rounds is an error). Two
+blocks that carry the same devices are so drawn with the same diffusion, contacts and
+gates, whatever their routing: the extraction gives their devices the same junction
+areas and perimeters. The runs must lie inside the grid, be of the same length and of
+the same column kinds in order, and share at most one column (errors name the line).
+`cells/templates/dual2.stick` matches its two C-elements (mirror images about the break
+between them), the two stacks of each NOR2 and the two NOR2s, and the two stacks of the
+NAND2.
 
 ## Breaks
 A `b` column ends the diffusion of both strips: the d columns on either side must
@@ -203,8 +222,8 @@ whose stick file `cells/<cell>.stick` holds three kinds of line only:
 
     cell skald_snor2_1
     template dual2
-    program half   q00v q01c r00c r01v
-    program mirror q00v q01v r00c r01c
+    program half   q00av q00bv q01ac q01bc r00ac r00bc r01av r01bv
+    program mirror q00av q00bv q01av q01bv r00ac r00bc r01ac r01bc
 
 The reader takes the template's lines first, then the member's, and checks the whole
 as one stick file; so every program of a template is checked against the template's
@@ -216,7 +235,15 @@ cell's own file, `Stick.template` the template's name.
 The library's template is `dual2` (`cells/templates/dual2.stick`): the two-input
 dual-rail gate of SecLib, four C-elements C<a><b> = C(A<a>, B<b>) and per output rail
 an OR4 split as NAND2(NOR2, NOR2) whose eight NOR2 inputs are each programmed onto a
-C-element or onto VSS (a dummy input, so both rails are built alike). Its header lists
+C-element or onto VSS (a dummy input, so both rails are built alike). Each NOR2 is two
+series PMOS stacks in opposite order, so every input has a gate at the VDD end of one
+stack and at the output end of the other, and each of those sixteen gates takes its
+own via (a program sets both gates of an input alike; kit LVS against the schematic,
+which has one net per NOR2 input, fails one that does not). The two C-elements of the
+half are mirror images of each other about a break (`match`), so all four are copies of
+one C-element, and their outputs run to the NOR2s as two Metal2 lines of equal length
+between VSS lines (Security Evaluation of a Balanced Quasi-Delay Insensitive Library
+(SecLib), section 3.4: every code should load what it switches alike). Its header lists
 the sites and the program that sends each C-element to Z0 or to Z1. Four members:
 
 | cell | Z (true rail Z1) | Z1 = | kit neighbour |
