@@ -753,19 +753,29 @@ def s_family(ctx: Ctx) -> list[str]:
 
 
 def s_balance(ctx: Ctx) -> list[str]:
-    """The charge each dual-rail cell draws from VDD on each input code, evaluation and
-    return to spacer, extracted, typ (skald.balance; docs/reports/balance.md is one run's
-    copy).  Reported, never gated: the step fails only when a run fails or a cell's
-    outputs are wrong."""
-    from .balance import BalanceError, run as balance_run
+    """SecLib's metric of each dual-rail cell, every pair of events that share one input,
+    extracted and schematic, kit-inverter drivers and loads of M = 3 and 8, typ, with a
+    verdict line per cell against spec.toml [balance] (skald.balance;
+    docs/reports/balance.md is one run's copy); then a few Monte Carlo samples of the
+    cell with the WDDL AND's function and of the WDDL AND of kit cells (skald.montecarlo),
+    to show the Monte Carlo runs, repeats and parses.  Reported, never gated: the step
+    fails only when a run fails, an output is wrong or unsettled, or a figure is missing
+    or does not parse."""
+    from .balance import BadInput, BalanceError, run as balance_run
+    from .montecarlo import ci_check
     out = ctx.out / "balance"
     try:
         r = balance_run(ctx.views, out, ctx.workers)
-    except BalanceError as e:
+    except (BalanceError, BadInput) as e:
         raise StepFail(str(e))
-    md = out / "balance.md"
-    md.write_text(r.markdown())
-    return r.lines() + [f"report {md}"]
+    lines = r.lines() + [f"report {out / 'balance.md'}"]
+    try:
+        ok, mc = ci_check(ctx.views, out / "montecarlo", ctx.workers)
+    except (BalanceError, BadInput) as e:
+        raise StepFail("\n".join(lines + [f"montecarlo: {e}"]))
+    lines += mc
+    need(ok, "\n".join(lines))
+    return lines
 
 
 def s_rings(ctx: Ctx) -> list[str]:
@@ -827,8 +837,9 @@ STEPS = [
          s_cage, ("drc-array",)),
     Step("consistency", "committed LEF/Liberty/Verilog vs regenerated; one arc re-simulated",
          s_consistency, ("char",)),
-    Step("balance", "charge from VDD per input code of each dual-rail cell, extracted, typ (reported, "
-         "not gated)", s_balance, ("views",)),
+    Step("balance", "SecLib's metric of each dual-rail cell, every pair of events, extracted and "
+         "schematic, M = 3 and 8, typ, against its target; a few Monte Carlo samples beside a WDDL AND "
+         "of kit cells (reported, not gated)", s_balance, ("views",)),
     Step("gates", "every gate fails just past its limit and passes just inside", s_gates, ("views",)),
     Step("dc", "stated DC test of the tie cells under load, every built corner", s_dc, ("views",)),
     Step("xor", "no cell equals a kit cell (XOR Activ/GatPoly/Metal1)", s_xor, ("views",)),

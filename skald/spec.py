@@ -26,6 +26,8 @@ compares it with the spec:
 * the characterizer: skald.char.corners.CORNERS and the ngspice deck head it
   writes per corner (.lib section, .temp, VDD source); skald.views /
   skald.postlayout table indices and corner lists; skald.pex's extract style;
+* the balance target: the limit skald.balance's verdict applies, probed from its
+  verdicts;
 * the kit: the sg13g2_stdcell Liberty at each corner's voltage and
   temperature, its thresholds; Magic's extract styles; the ORFS platform's
   RCX rules.
@@ -75,6 +77,7 @@ SCHEMA = {
     "thresholds": {"input_pct": NUM, "output_pct": NUM, "slew_lower_pct": NUM, "slew_upper_pct": NUM,
                    "slew_derate_from_library": NUM},
     "ring": {"stages": NUM, "max_model_error_pct": NUM, "target_fo4": NUM, "target_corner": STR},
+    "balance": {"target_pct": NUM},
 }
 
 
@@ -177,6 +180,8 @@ def parse_spec(text: str, name: str = "spec.toml") -> dict:
     if r["target_corner"] not in out["corners"]:
         raise SpecError(f"{where('ring', 'target_corner')}: ring.target_corner = {r['target_corner']!r} "
                         f"names no corner")
+    if out["balance"]["target_pct"] <= 0:
+        raise SpecError(f"{where('balance', 'target_pct')}: balance.target_pct must be positive")
     for k in ("slews_ns", "loads_pf"):
         xs = out["tables"][k]
         if any(x <= 0 for x in xs) or any(b <= a for a, b in zip(xs, xs[1:])):
@@ -562,6 +567,13 @@ class _Gather:
                  "skald.ring.gate.judge_row (its limit, probed from its verdicts)", kind="num")
         self.add("ring.target_fo4", RL.TARGET_FO4, "skald.ring.limits.TARGET_FO4", kind="num")
         self.add("ring.target_corner", RL.TARGET_CORNER, "skald.ring.limits.TARGET_CORNER")
+
+    def balance(self):
+        """The balance target (skald.balance): the limit its verdict applies, probed from
+        the verdicts."""
+        from . import balance as BL
+        self.add("balance.target_pct", BL.probe_target(),
+                 "skald.balance.meets_target (its limit, probed from its verdicts)", kind="num")
 
     def views(self):
         from . import postlayout, views
@@ -1082,7 +1094,8 @@ def compare(root: Path = ROOT, spec_path: Path | str = SPEC_PATH, *, spec: dict 
         return res
     g = _Gather(Path(root), spec, edits)
     try:
-        for step in (g.characterizer, g.views, g.pex, g.liberty, g.kit, g.flow, g.sta, g.code, g.ring):
+        for step in (g.characterizer, g.views, g.pex, g.liberty, g.kit, g.flow, g.sta, g.code, g.ring,
+                     g.balance):
             step()
         if flow_run is not None:
             g.flow_run(Path(flow_run))

@@ -184,6 +184,11 @@ value = 9.0
 key = "ring.target_corner"
 value = "slow"
 
+# ---------------------------------------------------------------- balance
+[[spec]]
+key = "balance.target_pct"
+value = 0.1
+
 # ================================================================ consumers
 # the block SDC ORFS reads (flow/config.mk SDC_FILE)
 [[consumer]]
