@@ -7,6 +7,10 @@
 #   make rings    the self-timed ring: its layout checked and extracted, the proof (model
 #                 against ngspice, typ and slow, schematic, extracted cells, extracted ring),
 #                 into docs/reports/rings.md (docs/rings.md); what CI's step rings runs
+#   make montecarlo  per-device mismatch, 200 samples, fixed seed: SecLib's metric of
+#                 skald_san2_1 (extracted) beside a WDDL AND of kit cells, into
+#                 docs/reports/montecarlo.md (skald.montecarlo); CI's step balance runs a
+#                 few samples of it
 # Needs the kit at $(PDK_ROOT)/ihp-sg13g2 and the tools named in README.md.
 
 # the project's own venv (.venv, requirements.txt), made by tools/setup.sh
@@ -16,7 +20,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup venv cells views-build views test clean flow block report rings
+.PHONY: all setup venv cells views-build views test clean flow block report rings montecarlo
 
 all: setup views-build
 
@@ -46,6 +50,14 @@ report: views-build
 rings: views-build
 	$(PYTHON) -m skald.ring --views build --out build/rings --workers $(JOBS) --layout \
 	    --report docs/reports/rings.md
+
+# the cell is named here (data for the run); skald/ names none
+MC_CELL    ?= skald_san2_1
+MC_SAMPLES ?= 200
+MC_SEED    ?= 1
+montecarlo: views-build
+	$(PYTHON) -m skald.montecarlo --views build --out build/montecarlo --cell $(MC_CELL) \
+	    --samples $(MC_SAMPLES) --seed $(MC_SEED) --workers $(JOBS) --report docs/reports/montecarlo.md
 
 flow: views-build
 	$(PYTHON) -m skald.flow --out build/flow
