@@ -27,18 +27,21 @@ from VDD.
 
 Metric = (Q(X=0) - Q(X=1)) / mean(Q(X=0), Q(X=1)), in %, signed (``metric_pct``).
 
-The window, and why: every output and every driven node of the cells finishes its
-transition within about 1 ns of Y's edge, but the floating nodes of the series
-stacks of the C-elements (a node between two off transistors) do not settle in any
-practical window: on skald_san2_1 extracted one was measured at 0.87 V 10 ns after
-the edge and still rising (1.02 V) 2 us after it, and another sitting above VDD
-relaxing as slowly, the supply current falling as from 8 nA at 10 ns to the cell's
-leakage, under 1 nA, by microseconds (the report names the run).  No window
-completes that relaxation, so the window is fixed at WINDOW_NS = 10 ns (ten times
-the slowest transition, and about the cycle of a cell in a self-timed pipeline) and
-the metric is also given over half and twice the window, so that what the floating
-nodes and the leakage of the two final states add is seen.  The outputs are checked
-settled at the end of each window (as below) and before Y's edge.
+The window, and why: every output and every driven node finishes its transition
+within about 1 ns of Y's edge, but the floating nodes of the C-elements' series
+stacks (a node between two off transistors) do not settle in any practical window.
+A 2 us transient of the paper's pair on an extracted member (a scratch run of
+2026-12-18, not kept in the project) showed one such node at 0.87 V 10 ns after the
+edge and still rising at 2 us (1.02 V), another above VDD (1.34 V at 10 ns) falling
+as slowly, and the cell's supply current still 8 nA at 10 ns, near its leakage
+(0.8 nA) only after microseconds; the charge grows about logarithmically with the
+window.  No window completes that relaxation, so the window is fixed at
+WINDOW_NS = 10 ns (ten times the time the outputs take to switch), and the metric is
+also given over half and twice the window, so that what the floating nodes and the
+leakage of the two final states add is seen beside it.  The time between X's edge
+and Y's changed the metric by under 0.001 % from 2 to 40 ns in the same scratch
+runs; GAP_NS is 5 ns.  The outputs are checked settled before Y's edge and at the
+end of each window (below).
 
 The bench: the cell on its own supply (SUPPLY; only its current is integrated);
 each input rail driven by a kit inverter (KIT_DRIVER, from the kit's spice netlist
@@ -46,15 +49,19 @@ of the standard cells) of multiplicity M (``m=M`` on the instance), itself drive
 by an ideal linear ramp in the inverted sense (0-100 % in the middle table slew of
 spec.toml divided by 0.6); each output rail loaded by the input of a kit inverter
 of multiplicity M; drivers and loads on another supply (DRIVER_SUPPLY).  M = 3 and
-M = 8 (M_VALUES).  Corner typ (skald.char.corners).  Each pair of X arrives GAP_NS
-after the one before, the first at T0_NS; the run lasts to twice the window after
-Y's edge.  Each event starts from the DC operating point of the all-spacer state.
+M = 8 (M_VALUES).  Corner typ (skald.char.corners).  The first input pair becomes
+valid at T0_NS, each next one (Y last) GAP_NS later; the run lasts to twice the window
+after Y's edge.  Each event starts from the DC operating point of the all-spacer
+state.
 
 Time steps: ngspice's largest step is TMAX_NS, and a grid of breakpoints every
 GRID_PS for GRID_SPAN_NS after every input edge (a 0 V source with those PWL points,
-connected to nothing) makes the steps fine where the charge flows.  Each member's
-paper pair is run again with half the grid and half the largest step (extracted,
-M = 3), and the change of its metric is reported as the numerical resolution.
+connected to nothing) makes the steps fine where the charge flows.  In the scratch
+runs, a largest step of 5 ps alone moved the paper pair's metric by 0.005 to 0.01 %
+against 1 ps steps, and 20 ps by 0.03 %; this grid with 50 ps agrees with the 1 ps
+steps to 0.001 %.  Each member's paper pair is run again with half the grid and half
+the largest step (extracted, M = 3), and the change of its metric is reported as the
+numerical resolution.  ngspice keeps a measurement to 7 significant digits.
 
 Views: extracted (DIR/cells/<cell>/<cell>_pex.spice, Magic) and schematic
 (DIR/cells/<cell>/<cell>.spice, the ngspice netlist of the Hdl21 schematic);
@@ -89,7 +96,6 @@ import re
 import sys
 import time
 from dataclasses import dataclass, field, replace
-from itertools import product
 from pathlib import Path
 
 from . import runinfo
@@ -514,6 +520,10 @@ class BalanceResult:
     def members(self) -> list[str]:
         return list(dict.fromkeys(r.member for r in self.rows))
 
+    def judged(self) -> list[str]:
+        """The members with extracted rows (the ones the target is judged on)."""
+        return list(dict.fromkeys(r.member for r in self.rows if r.view == "extracted"))
+
     def verdict(self, member: str) -> tuple[Row, bool]:
         """The member's largest |metric| among its extracted rows, and whether it meets
         the target."""
@@ -543,7 +553,7 @@ class BalanceResult:
             out.append(f"numerical check {a.member} (extracted, M={a.m}, {a.pair.label}): metric "
                        f"{a.metric():+.4f} %, with half the time grid {b.metric():+.4f} % "
                        f"(change {b.metric() - a.metric():+.4f} %)")
-        out += [self.verdict_line(m) for m in self.members()]
+        out += [self.verdict_line(m) for m in self.judged()]
         return out
 
     def markdown(self) -> str:
@@ -598,7 +608,7 @@ class BalanceResult:
                 text.append(f"| {a.member} | {a.m} | {a.metric():+.4f} % | {b.metric():+.4f} % | "
                             f"{b.metric() - a.metric():+.4f} % |")
         text += ["", "Verdict per member (largest |metric| of its extracted rows, both M):", ""]
-        text += [f"- {self.verdict_line(m)}" for m in self.members()]
+        text += [f"- {self.verdict_line(m)}" for m in self.judged()]
         text += ["", f"{len(self.runs)} ngspice runs, {self.seconds:.1f} s wall time."]
         return "\n".join(text) + "\n"
 
@@ -613,7 +623,7 @@ class BalanceResult:
                                 "metric_pct": a.metric(), "half_grid_pct": b.metric()}
                                for a, b in self.grid_check],
                 "verdicts": {m: {"worst_pct": self.verdict(m)[0].metric(), "met": self.verdict(m)[1]}
-                             for m in self.members()},
+                             for m in self.judged()},
                 "runs": self.runs}
 
 

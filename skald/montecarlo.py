@@ -272,9 +272,11 @@ def markdown(results: list[MCResult], m: int, head: list[str] | None = None) -> 
         f"- the WDDL AND of kit cells: Z1 = {WDDL_TRUE}(A1, B1), Z0 = {WDDL_FALSE}(A0, B0) on the cell's "
         "own supply; A and B leave the spacer together, as WDDL evaluates.",
         "",
-        "Sample k draws with seed first + k (ngspice `setseed`, then `mc_source`); both events of a "
-        "sample run in one ngspice process with the same draw. Standard deviation: of the sample "
-        "(n - 1). Nominal: the same bench without mismatch.",
+        "Sample k (k = 0, 1, ...) draws with the seed first + k (ngspice `setseed`, then `mc_source`); "
+        "both events of a sample run in one ngspice process with the same draw, and a sample's figures "
+        "depend on its seed alone. A driver or load of multiplicity M is one drawn device scaled by M. "
+        "Standard deviation: of the sample (n - 1). Nominal: the same bench without mismatch. View "
+        "'kit cells': the kit's spice netlists of the standard cells (no extraction).",
         "",
         "| design | view | samples | seeds | mean | std | min | max | nominal | paper (Table 1) |",
         "|---|---|---:|---|---:|---:|---:|---:|---:|---:|",

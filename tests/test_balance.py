@@ -11,7 +11,6 @@ Needs the kit and ngspice (about 15 s on two cores).
 """
 from __future__ import annotations
 
-import math
 import shutil
 from pathlib import Path
 
@@ -263,4 +262,3 @@ def test_missing_netlist_is_bad_input(tmp_path, capsys):
     err = capsys.readouterr().err
     assert str(tmp_path / "views" / "cells" / duals[0] / f"{duals[0]}_pex.spice") in err
     assert str(tmp_path / "views" / "cells" / duals[0] / f"{duals[0]}.spice") in err
-    assert not math.isnan(B.TARGET_PCT)

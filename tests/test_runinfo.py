@@ -170,9 +170,16 @@ def test_without_it_the_default_then_the_process_command_line(tmp_path, monkeypa
 # ------------------------------------------------------------------ the report writers
 def _balance_md():
     from skald import balance as B
-    res = B.BalanceResult(rows=[B.Row("m", "eval", {"00": 1.0, "01": 1.1, "10": 1.0, "11": 1.0})],
-                          corner="typ", slew_ns=0.08, load_ff=8.0, step_ns=3.0)
+    q0, q1 = {"w": 1.1, "half": 1.1, "double": 1.1}, {"w": 1.0, "half": 1.0, "double": 1.0}
+    res = B.BalanceResult(rows=[B.Row("m", "extracted", 3, B.Pair("B", 1, "A"), True, q0, q1)],
+                          corner="typ", timing=B.Timing(ramp_ns=0.1), ms=(3,))
     return res.markdown()
+
+
+def _montecarlo_md():
+    from skald import montecarlo as M
+    s = [M.Sample(1, 1.1, 1.0), M.Sample(2, 1.0, 1.1)]
+    return M.markdown([M.MCResult("m", "extracted", "A=0|1, B:s->1", 3, 1, s)], 3)
 
 
 def _compare_md():
@@ -193,13 +200,13 @@ def _rings_md():
     return markdown(Result(n=8, kmax=3, corners=["typ"], inverter="inv", kit_inverter="kitinv"))
 
 
-@pytest.mark.parametrize("writer", ["balance", "compare", "postlayout", "rings"])
+@pytest.mark.parametrize("writer", ["balance", "montecarlo", "compare", "postlayout", "rings"])
 def test_every_report_opens_with_its_run(writer, tmp_path, monkeypatch):
-    """skald.balance, skald.compare, skald.postlayout and skald.ring write the head right
-    under the report's title (made-up figures: only the head is looked at)."""
+    """skald.balance, skald.montecarlo, skald.compare, skald.postlayout and skald.ring write
+    the head right under the report's title (made-up figures: only the head is looked at)."""
     monkeypatch.setenv(runinfo.ENV, "bash .ci/run (step test)")
     monkeypatch.setattr(runinfo, "_commit", lambda root: "c0ffee (made up)")
-    md = {"balance": _balance_md, "compare": _compare_md, "rings": _rings_md,
+    md = {"balance": _balance_md, "montecarlo": _montecarlo_md, "compare": _compare_md, "rings": _rings_md,
           "postlayout": lambda: _postlayout_md(tmp_path)}[writer]()
     lines = md.splitlines()
     assert lines[0].startswith("# ") and lines[1] == ""

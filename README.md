@@ -49,8 +49,8 @@ Every report in `docs/reports/` opens with the run that made it (`skald.runinfo`
 commit, marked when the tree had uncommitted changes, or `unknown` with the reason when
 git cannot tell; the UTC date; the command, `$SKALD_RUN_COMMAND` when set, else the
 process's own command line). The committed ones are copies from the fresh-clone CI run
-of commit c2486c1 on 2026-12-17 (`bash .ci/run`, steps compare, rings, balance and
-postlayout).
+of commit c2486c1 on 2026-12-17 (`bash .ci/run`, steps compare, rings and postlayout);
+`balance.md` and `montecarlo.md` are copies of the runs their heads name.
 
 ## Two commands, on a fresh machine
 
@@ -70,7 +70,9 @@ pinned, with Python 3.11. Everything Skald runs in Python runs in `.venv`; the k
 and stops; nothing else is needed. `make views` copies the
 regenerated LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and
 `verilog/`; `make rings` runs the ring's sign-off step (the layout, the proof) and copies
-its report to `docs/reports/rings.md`.
+its report to `docs/reports/rings.md`; `make montecarlo` runs 200 mismatch samples of
+SecLib's metric on skald_san2_1 and on a WDDL AND of kit cells into
+`docs/reports/montecarlo.md`.
 
 ## Layout of the repository
 
@@ -93,7 +95,8 @@ its report to `docs/reports/rings.md`.
 | `skald/stage.py` | the logic of a pipeline stage derived from its `[stage]` table: statetable, the environment's moves, walk from reset, arcs |
 | `skald/ring/`, `docs/rings.md`, `docs/ring_layout.md` | the self-timed ring of pipeline stages: description and netlists, layout (two folded rows, Metal3/Metal4 routing over the cells), ngspice runs, the stage bench, the throughput model, the hold check, the gate, the report; `skald.ring.step` is CI's step `rings` and `make rings` |
 | `skald/family.py` | a template's family: every pair of members XORed, only the programming vias may differ (`docs/dual_rail.md`) |
-| `skald/balance.py` | the charge a dual-rail cell draws from VDD on each input code (evaluation, return to spacer) |
+| `skald/balance.py` | SecLib's metric of balance for each dual-rail cell: the relative difference of the charge drawn from its own supply between two events that differ in one input's value, every pair of events that share one input, extracted and schematic, kit-inverter drivers and loads |
+| `skald/montecarlo.py` | the Monte Carlo of that metric (the kit's per-device mismatch) on a dual-rail cell beside a WDDL AND of kit cells (`make montecarlo`) |
 | `skald/mirror.py`, `skald/pinrel.py`, `docs/dual_rail.md` | dual-rail cells: the XOR of a cell against its mirror about x = W/2 (the generator's crossing jumpers may differ and, beyond the spec's words, its one-sided programming vias) and the pin relation of each input pair recomputed from the LEF |
 | `skald/flow.py`, `flow/` | ORFS place and route of a block of our cells, DRC and LVS of its merged GDS, a path through each cell type |
 | `skald/block.py` | the block's netlist (`flow/skald_block.v`) written from the definitions (the flow adds the tap cells with OpenROAD's `tapcell` and the fill cells): every cell with logic, ties driving inputs they do not decide, dual-rail cells chained on dual-rail signals (`<sig>_0` false rail, `<sig>_1` true rail) and the check of those rules |
@@ -235,10 +238,18 @@ characterization):
   DC while its inputs disagree) and a copy with one keeper removed, caught; a stage's
   enable wired to the wrong side, caught by LVS of the ring (`docs/reports/rings.md` is
   one run's copy);
-- the balance of each dual-rail cell: the charge drawn from VDD on each input code,
-  evaluation and return to spacer, extracted, typ, and the largest relative difference
-  between codes (`skald.balance`; `docs/reports/balance.md` is one run's copy); reported,
-  never gated;
+- the balance of each dual-rail cell on SecLib's metric ("Security Evaluation of a
+  Balanced Quasi-Delay Insensitive Library (SecLib)", section 3.4, Table 1): for each
+  input pair arriving last, each of its values and each other pair, the relative
+  difference of the charge drawn from the cell's own supply between that other pair
+  valid at 0 and at 1, extracted and schematic, typ, each input rail driven and each
+  output rail loaded by kit inverters of multiplicity 3 and 8, with a verdict line per
+  cell against the target of `spec.toml` `[balance]`; then three Monte Carlo samples
+  (the kit's per-device mismatch) of the cell with the WDDL AND's function and of a
+  WDDL AND of kit cells, run twice (one process, and one process per sample) to show
+  the same seeds give the same numbers (`skald.balance`, `skald.montecarlo`;
+  `docs/reports/balance.md` and `docs/reports/montecarlo.md` are one run's copies, the
+  latter of `make montecarlo`'s 200 samples); reported, never gated;
 - damaged copies through the definitions, on every cell they fit: spacing cut, only
   contact removed, inner node cut, two inputs swapped in the layout (LVS) and in the
   schematic (the extracted simulation against the model, where the logic tells the two
