@@ -185,7 +185,7 @@ class Pair:
     @property
     def label(self) -> str:
         r = "".join(f", {p}={v}" for p, v in self.rest)
-        return f"{self.x}=0|1{r}, {self.y}:s->{self.b}"
+        return f"{self.x}=0/1{r}, {self.y}:s->{self.b}"
 
     def code(self, xv: int) -> dict:
         c = dict(self.rest)
@@ -568,7 +568,8 @@ class BalanceResult:
             "between two events that differ in one input's value. Here, for each input pair Y (the last "
             "to arrive), each value b and each other pair X: event X=0 (X valid at 0, then Y: spacer -> b) "
             "and event X=1 (the same with X at 1); metric = (Q(X=0) - Q(X=1)) / mean(Q(X=0), Q(X=1)), "
-            "in %, signed. The paper's pair is A=0|1, B:s->1 (marked).",
+            "in %, signed. A pair is written X=0/1, Y:s->b (X valid at 0 or at 1, then Y from spacer "
+            "to b); the paper's pair is A=0/1, B:s->1 (marked).",
             "",
             f"Bench: the cell alone on its own {c.voltage:g} V supply, corner {self.corner} ({c.section}, "
             f"{c.temperature:g} C); each input rail driven by a kit {KIT_DRIVER} of multiplicity M (m=M, "

@@ -2,8 +2,8 @@
 largest |metric| in both orders), the events derived from the [dual] pairs, the deck,
 and the measurement on a four-phase dual-rail AND netlist written for this test
 (tests/cases/balance/dual_and.spice, not a Skald cell, not extracted): a capacitor on
-a net that only code 11 switches raises Q(A=1) of the pair A=0|1, B:s->1 by about
-C x VDD, moves its metric down and leaves the pair A=0|1, B:s->0 alone; the ports are
+a net that only code 11 switches raises Q(A=1) of the pair A=0/1, B:s->1 by about
+C x VDD, moves its metric down and leaves the pair A=0/1, B:s->0 alone; the ports are
 connected by name; output rails swapped, an output too heavy to settle, a garbled and
 a missing netlist are errors, not figures.
 
@@ -79,20 +79,20 @@ def test_worst_and_verdict_both_orders(order):
     assert (w1.view, w1.m, ok1) == ("extracted", 8, False)            # the schematic's -2 % not judged
     assert (w2.m, ok2) == (3, True)
     line = res.verdict_line("m1")
-    assert line == ("balance verdict m1: largest |metric| 0.500 % (extracted, M=8, B=0|1, A:s->1: "
+    assert line == ("balance verdict m1: largest |metric| 0.500 % (extracted, M=8, B=0/1, A:s->1: "
                     f"-0.500 %), target at most {B.TARGET_PCT:g} %: UNMET")
     assert res.verdict_line("m2").endswith(": MET")
     md = res.markdown()
-    assert "| m1 | schematic | 3 | A=0|1, B:s->1 | " in md and "-2.000 % |" in md
+    assert "| m1 | schematic | 3 | A=0/1, B:s->1 | " in md and "-2.000 % |" in md
 
 
 # ------------------------------------------------------------- (b) events and deck
 def test_events_come_from_dual():
     d = _dual()
-    assert [p.label for p in B.event_pairs(d)] == ["B=0|1, A:s->0", "B=0|1, A:s->1",
-                                                  "A=0|1, B:s->0", "A=0|1, B:s->1"]
+    assert [p.label for p in B.event_pairs(d)] == ["B=0/1, A:s->0", "B=0/1, A:s->1",
+                                                  "A=0/1, B:s->0", "A=0/1, B:s->1"]
     pp = B.paper_pair(d)
-    assert pp.label == "A=0|1, B:s->1" and pp.code(0) == {"A": 0, "B": 1} and pp.code(1) == {"A": 1, "B": 1}
+    assert pp.label == "A=0/1, B:s->1" and pp.code(0) == {"A": 0, "B": 1} and pp.code(1) == {"A": 1, "B": 1}
     t = B.default_timing()
     qdi = B.Design("case", "extracted", d, CASE, SUBCKT)
     arr, ty = B.schedule(qdi, pp, 1, t)
@@ -198,7 +198,7 @@ def test_extra_capacitor_moves_its_pair(runs):
     base, cap = r["balanced"], r["capped"]
     assert not base["errors"] and not cap["errors"], base["errors"] + cap["errors"]
     cv = EXTRA_FF * CORNERS["typ"].voltage
-    b1, b0 = "A=0|1, B:s->1", "A=0|1, B:s->0"
+    b1, b0 = "A=0/1, B:s->1", "A=0/1, B:s->0"
     for res in (base, cap):
         assert all(v > 0 for _, q in res["events"] for v in q.values())
     # c11 rises after B1 when A = 1 only: Q(A=1) of the pair B:s->1 takes C x VDD more
@@ -219,14 +219,14 @@ def test_port_order_read_from_the_netlist(runs):
     r, _ = runs
     assert not r["reordered"]["errors"]
     for xv in (0, 1):
-        assert _q(r["reordered"], "A=0|1, B:s->1", xv) == pytest.approx(_q(r["balanced"], "A=0|1, B:s->1", xv),
+        assert _q(r["reordered"], "A=0/1, B:s->1", xv) == pytest.approx(_q(r["balanced"], "A=0/1, B:s->1", xv),
                                                                        abs=0.01)
 
 
 def test_swapped_output_rails_are_an_error(runs):
     r, _ = runs
     msg = "\n".join(r["swapped"]["errors"])
-    assert "swapped (extracted) A=0|1, B:s->1 with A=0" in msg and "Z0 is low" in msg
+    assert "swapped (extracted) A=0/1, B:s->1 with A=0" in msg and "Z0 is low" in msg
     assert "the logic says high" in msg and "not settled" not in msg
 
 

@@ -49,7 +49,7 @@ def test_cells_chosen_by_function():
 
 def test_statistics_and_problems():
     s = [MC.Sample(1, 10.0, 9.0), MC.Sample(2, 9.0, 10.0), MC.Sample(3, 10.0, 10.0)]
-    r = MC.MCResult("d", "extracted", "A=0|1, B:s->1", 3, 1, s)
+    r = MC.MCResult("d", "extracted", "A=0/1, B:s->1", 3, 1, s)
     m = 100.0 / 9.5
     assert r.values == pytest.approx([m, -m, 0.0])
     assert r.mean == pytest.approx(0.0, abs=1e-12)
@@ -78,4 +78,4 @@ def test_two_samples_repeat_and_differ(tmp_path):
     assert a.samples[0].metric != a.samples[1].metric
     assert a.problems() == [] and math.isfinite(a.mean) and math.isfinite(a.std) and a.std > 0
     line = MC.lines([a])[0]
-    assert line.startswith(f"montecarlo case (extracted, M=3, A=0|1, B:s->1, 2 samples, seeds {SEED}..{SEED + 1}): mean ")
+    assert line.startswith(f"montecarlo case (extracted, M=3, A=0/1, B:s->1, 2 samples, seeds {SEED}..{SEED + 1}): mean ")

@@ -179,7 +179,7 @@ def _balance_md():
 def _montecarlo_md():
     from skald import montecarlo as M
     s = [M.Sample(1, 1.1, 1.0), M.Sample(2, 1.0, 1.1)]
-    return M.markdown([M.MCResult("m", "extracted", "A=0|1, B:s->1", 3, 1, s)], 3)
+    return M.markdown([M.MCResult("m", "extracted", "A=0/1, B:s->1", 3, 1, s)], 3)
 
 
 def _compare_md():
