@@ -249,7 +249,7 @@ characterization):
   WDDL AND of kit cells, run twice (one process, and one process per sample) to show
   the same seeds give the same numbers (`skald.balance`, `skald.montecarlo`;
   `docs/reports/balance.md` and `docs/reports/montecarlo.md` are one run's copies, the
-  latter of `make montecarlo`'s 200 samples); reported, never gated;
+  latter of 200 samples, as `make montecarlo` runs them); reported, never gated;
 - damaged copies through the definitions, on every cell they fit: spacing cut, only
   contact removed, inner node cut, two inputs swapped in the layout (LVS) and in the
   schematic (the extracted simulation against the model, where the logic tells the two
