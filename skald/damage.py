@@ -61,18 +61,26 @@ def _node_xy(st, b, net: str, want: str) -> tuple[int, int]:
 
 # ---------------------------------------------------------------- damages
 def m1_spacing_cut(gds: Path, top: str, out: Path) -> Path:
-    """A Metal1 bar put 0.10 um (rule 0.18) to the right of the widest M1 strap."""
+    """A Metal1 bar put 0.10 um (rule 0.18) to the right of a Metal1 piece that crosses
+    mid-row, clear of every other Metal1 shape."""
     ly, cell = _load(gds, top)
     li = ly.layer(*T.L["Metal1"])
     m1 = db.Region(cell.begin_shapes_rec(li)).merged()
     mid = T.ROW_H // 2
-    # a Metal1 piece that crosses mid-row: an output strap
-    cands = [p.bbox() for p in m1.each() if p.bbox().bottom < mid < p.bbox().top]
-    if not cands:
-        raise ValueError("no Metal1 crossing mid-row to cut against")
-    bb = max(cands, key=lambda b: b.right)
-    x0 = bb.right + 100
-    cell.shapes(li).insert(db.Box(x0, mid - 300, x0 + 200, mid + 300))
+    # a Metal1 piece that crosses mid-row (an output strap), the rightmost one beside which
+    # the bar stands clear of every other Metal1 shape by the rule: so the bar makes one
+    # spacing fault (M1.b) against that piece and joins nothing
+    cands = sorted((p for p in m1.each() if p.bbox().bottom < mid < p.bbox().top),
+                   key=lambda p: -p.bbox().right)
+    for piece in cands:
+        x0 = piece.bbox().right + 100
+        bar = db.Box(x0, mid - 300, x0 + 200, mid + 300)
+        near = m1.interacting(db.Region(bar.enlarged(T.M1_SPACE - 5, T.M1_SPACE - 5)))
+        if near.count() == 1 and next(iter(near.each())) == piece:
+            break
+    else:
+        raise ValueError("no Metal1 crossing mid-row with room beside it to cut against")
+    cell.shapes(li).insert(bar)
     _save(ly, cell, out)
     return out
 

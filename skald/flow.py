@@ -59,10 +59,11 @@ MAKE_STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 # 2 x TAP_DISTANCE in a row, neighbouring rows shifted by TAP_DISTANCE, the
 # bottom and top rows one every TAP_DISTANCE.  The Skald cells carry their own
 # rail ties (The Skald row template, "Supplies"), so the distance is no latch-up
-# limit; it is 42 sites (20.16 um, also the PDN stripe pitch), a multiple of
-# the 3.36 um grid, so that every tap sits on a site of the core.  In the
-# 90.72 x 60.48 um core of flow/config.mk this places 28 taps.
-TAP_DISTANCE = 20.16
+# limit; it is 56 sites (26.88 um), a multiple of the 3.36 um grid, so that every
+# tap sits on a site of the core, and wide enough that the widest cell (a dual-rail
+# cell of 39.84 um) fits between two taps of a row (2 x 26.88 less one tap).  The
+# count of taps it places in the core of flow/config.mk is in flow/README.md.
+TAP_DISTANCE = 26.88
 # The classes of cells the routed block must hold at least one instance of:
 # the cells of the netlist (logic and tie, skald.block) and the tap cell.
 BLOCK_CLASSES = ("logic", "tie", "tap")

@@ -158,3 +158,17 @@ def test_master_counts_of_the_logs():
     assert F.master_counts(stats) == {"cell_inv": 3, "cell_tap": 28}
     assert F.master_counts(labels) == {"VIA_Via2_YX": 95, "cell_tap": 28}
     assert F.master_counts("no such lines\n") == {}
+
+
+def test_widest_cell_fits_between_two_taps_of_a_row():
+    """tapcell's checkerboard leaves 2 x TAP_DISTANCE less one tap between the taps of a
+    row: the widest cell of the committed LEF must fit there, or detailed placement
+    cannot place it (ORFS DPL-0036)."""
+    from skald.lef import parse_lef
+    macros = parse_lef((ROOT / "lef" / "skald.lef").read_text())
+    widths = {name: m["size"][0] for name, m in macros.items()}
+    taps = [c.name for c in D.by_class(D.library(), "tap")]
+    assert taps and widths
+    gap = 2 * F.TAP_DISTANCE - max(widths[t] for t in taps)
+    widest = max(widths, key=widths.get)
+    assert widths[widest] <= gap + 1e-9, f"{widest} ({widths[widest]} um) > {gap} um between taps"

@@ -36,7 +36,14 @@ stages, each followed by an empty one (`docs/rings.md`).
 The four dual-rail cells are one via-programmed template, `cells/templates/dual2.stick`,
 each cell's stick file naming it and giving only its program (docs/stick_format.md,
 "Templates"); the complements (NAND, OR, A + !B, !A + B) are the same cells with Z0 and
-Z1 swapped. A cell is three files that share its name: `cells/<cell>.stick` (layout),
+Z1 swapped. The template is drawn so that every input code loads what it switches
+alike, the balance SecLib measures (its section 3.4): the four C-elements are copies of
+one drawing (two mirror images placed at the same pitches, stick `match`, and their
+images), each NOR2 of the OR stage has every input at both ends of its series stacks, the
+C outputs run as Metal2 lines of equal length, and P0L runs over a VDD line as P0R is
+coupled to P1L across the crossbar. On the schematic the members' metric is at most
+0.005 %; extracted it is not yet within the 0.05 % target (UNMET.md, `balance-target`):
+the crossbar's own coupling is not matched. A cell is three files that share its name: `cells/<cell>.stick` (layout),
 its Hdl21 module in `hdl/skald_cells.py` (schematic) and `cells/<cell>.toml`, its
 definition: class, drive, pins and directions, function or state table, nearest kit cell,
 where the damage tests cut and, for a tie, its stated DC test
