@@ -173,6 +173,22 @@ def s_char(ctx: Ctx) -> list[str]:
     logs: list[str] = []
     r = build_char_views(ctx.views, ctx.workers, log=logs.append)    # a line per cell, its time
     logs.append(f"characterization: {len(r['times'])} cells, {sum(r['times'].values()):.1f} s in all")
+    # the spread of each dual-rail member's evaluation delay over its input codes
+    # (skald.spread), at each built corner: reported, not gated
+    from .dual import Dual
+    from .spread import json_line
+    from .views import CORNER_NAMES
+    for cd in defs("logic"):
+        if getattr(cd, "dual", None) is None:
+            continue
+        d = Dual.of(cd)
+        if not any(len(d.drives(p, o)) > 1 for o in d.outputs for p in d.inputs):
+            continue                     # no arc that two codes switch: nothing to spread
+        for k in CORNER_NAMES:
+            ln = json_line(ctx.views / "char" / cd.name / f"{k}.json")
+            need(ln is not None, f"{cd.name} ({k}): the characterization holds no arc's codes, "
+                                 f"which its logic has")
+            logs.append(ln)
     return logs
 
 

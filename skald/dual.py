@@ -22,11 +22,13 @@ cell):
   vector;
 * ``sequences``: every four-phase sequence (each order in which the input
   pairs arrive, each complete code, each order in which they return);
-* ``arcs``: one timing arc per (input rail, output rail it can switch, edge),
-  sensitised by the four-phase setup: for a rise, the other pairs already
-  valid (with the first code, in ascending order, whose value selects the
-  output rail) and this rail rising last; for a fall, the other pairs already
-  back at spacer and this rail falling last;
+* ``arcs``: one timing arc per (input rail, output rail it can switch, edge,
+  complete code through which it switches it), sensitised by the four-phase
+  setup: for a rise, the other pairs already valid with the code's values and
+  this rail rising last; for a fall, the pairs valid with the code, the other
+  pairs back at spacer first and this rail falling last (the code then lives
+  only in the internal state); ``condition`` gives a rise's Liberty ``when``
+  (the other input rails at the code's values);
 * ``walk``: one vector sequence, all of whose steps are four-phase steps, that
   takes every step of every four-phase sequence (for pin capacitance, leakage
   and the post-layout stimulus).
@@ -267,28 +269,48 @@ class Dual:
         return [c for c in self.codes() if c[p] == lv and self.rail_value(out, c)]
 
     def arcs(self) -> list[Arc]:
-        """Every (input rail, output rail, edge) arc with its four-phase setup; output
-        rails in pin order, input rails in pin order, rise before fall.  Arc.out is
-        the output rail; the setup starts at the all-spacer state."""
+        """Every (input rail, output rail, edge) arc, once for each complete code
+        through which the input rail switches the output rail (drives), with its
+        four-phase setup; output rails in pin order, input rails in pin order, codes
+        ascending, rise before fall.  A rise (the other pairs already valid with the
+        code's values, this rail rising last) differs between codes in the other
+        inputs; a fall (the other pairs already back at spacer, this rail falling
+        last) only in the internal state the code left.  Arc.out is the output rail,
+        Arc.code the code; the setup starts at the all-spacer state."""
         arcs = []
         for out in self.outputs:
             for pin in self.inputs:
-                codes = self.drives(pin, out)
-                if not codes:
-                    continue
-                code = codes[0]
                 p = self.pair_of[pin]
                 others = [q for q in self.in_pairs if q != p]
-                rise = self.sequence(others + [p], code, [])
-                arcs.append(Arc(pin=pin, in_dir="rise", out_dir="rise",
-                                others={r: b for r, b in zip(self.inputs, rise.vectors[-1]) if r != pin},
-                                setup=list(rise.vectors[:-1]), out=out))
-                fall = self.sequence([p] + others, code, others + [p])
-                setup = list(fall.vectors[:-1])
-                arcs.append(Arc(pin=pin, in_dir="fall", out_dir="fall",
-                                others={r: b for r, b in zip(self.inputs, setup[-1]) if r != pin},
-                                setup=setup, out=out))
+                for code in self.drives(pin, out):
+                    rise = self.sequence(others + [p], code, [])
+                    arcs.append(Arc(pin=pin, in_dir="rise", out_dir="rise",
+                                    others={r: b for r, b in zip(self.inputs, rise.vectors[-1]) if r != pin},
+                                    setup=list(rise.vectors[:-1]), out=out, code=dict(code)))
+                    fall = self.sequence([p] + others, code, others + [p])
+                    setup = list(fall.vectors[:-1])
+                    arcs.append(Arc(pin=pin, in_dir="fall", out_dir="fall",
+                                    others={r: b for r, b in zip(self.inputs, setup[-1]) if r != pin},
+                                    setup=setup, out=out, code=dict(code)))
         return arcs
+
+    def code_name(self, code: dict) -> str:
+        """A code as text: each input pair's value in pair order ('10': A = 1, B = 0)."""
+        return "".join(str(code[p]) for p in self.in_pairs)
+
+    def condition(self, pin: str, code: dict) -> tuple[str, str]:
+        """The Liberty ``when`` and ``sdf_cond`` of input rail ``pin``'s rising arc
+        through ``code``: every other input rail at its value in that code (the other
+        pairs valid, ``pin``'s own pair spacer but for ``pin``), in pin order:
+        ("A0&!A1", "A0 == 1'b1 && A1 == 1'b0")."""
+        vec = dict(zip(self.inputs, self.vector({q: v for q, v in code.items()
+                                                 if q != self.pair_of[pin]})))
+        rails = [r for r in self.inputs if self.pair_of[r] != self.pair_of[pin]]
+        if not rails:
+            raise ValueError(f"{self.name}: one input pair: no other input to condition on")
+        when = "&".join(r if vec[r] else "!" + r for r in rails)
+        sdf = " && ".join(f"{r} == 1'b{vec[r]}" for r in rails)
+        return when, sdf
 
     def describe(self) -> dict:
         """The JSON form (characterization data, Liberty writer)."""

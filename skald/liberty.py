@@ -13,6 +13,20 @@ CLI::
 
 Only the standard library is used, so ``python3 skald/liberty.py ...`` works too.
 
+A dual-rail arc (input rail -> output rail) that more than one complete input code
+switches (characterization JSON arc with ``codes``) is written as one timing group
+per code for the rising output, its ``when`` and ``sdf_cond`` the other input rails
+at the code's values (the rail rises last, the other pairs valid), followed by a
+default group without ``when`` holding the worst (largest) of the codes at each table
+point: cell_rise and rise_transition over the codes, and cell_fall and
+fall_transition, measured once per code too (a fall happens with the other pairs back
+at spacer, the code held inside the cell, which no condition on the pins can name).
+A tool that takes one table per pin pair takes the default.  OpenSTA 3.1.0 without
+case analysis times the worst of all the groups (the default); with the other
+inputs set by set_case_analysis it takes the group whose when holds and disables
+the default, and with every condition false it takes the default alone
+(skald.libcheck selects each group so).
+
 A dual-rail pipeline stage (skald.stage, characterization JSON with ``output_nodes``)
 is one statetable over its inputs with a node per output rail (``I<rail>``, next
 states L, H, N and X where the stage leaves a rail undefined: a token rail reset with
@@ -87,6 +101,24 @@ def _table(w: _W, group: str, template: str, idx1, idx2, values):
         w.line("  " + r + (", \\" if i < len(rows) - 1 else " \\"))
     w.line(");")
     w.close()
+
+
+def _edge_of(table: str) -> str:
+    """'rise' or 'fall': the output edge of a table group."""
+    return "rise" if "rise" in table else "fall"
+
+
+def _conditioned(rec: dict) -> set[str]:
+    """The output edges a code record's when selects: the rise (its when is the other
+    inputs' values while the rail rises last); a fall happens with the other pairs at
+    spacer, its code held inside the cell, which no when over the pins can name."""
+    if not rec.get("when") or not rec.get("sdf_cond"):
+        raise ValueError(f"code {rec.get('code')}: no when / sdf_cond")
+    return {"rise"}
+
+
+def _code_text(code: dict) -> str:
+    return ", ".join(f"{p} = {v}" for p, v in code.items())
 
 
 def _pg_pins(w: _W, power: str, ground: str):
@@ -170,6 +202,26 @@ def _logic_cell(w: _W, d: dict, area: float, power: str, ground: str):
         for arc in d["arcs"]:
             if arc["pin"] != out:
                 continue
+            codes = arc.get("codes") or []
+            for rec in codes:
+                # one group per code for each edge the code's inputs select (the rise)
+                tabs = [g for g in TABLE_GROUPS if g in rec and _edge_of(g) in _conditioned(rec)]
+                if not tabs:
+                    continue
+                w.line(f"/* {arc['related_pin']} -> {out} {', '.join(sorted({_edge_of(g) for g in tabs}))} "
+                       f"through code {_code_text(rec['code'])} */")
+                w.open("timing ()")
+                w.attr("related_pin", _q(arc["related_pin"]))
+                w.attr("sdf_cond", _q(rec["sdf_cond"]))
+                w.attr("timing_sense", arc["timing_sense"])
+                w.attr("timing_type", "combinational")
+                w.attr("when", _q(rec["when"]))
+                for g in tabs:
+                    _table(w, g, tmpl, d["index_1"], d["index_2"], rec[g])
+                w.close()
+            if codes:
+                w.line(f"/* {arc['related_pin']} -> {out} default (no when): the worst of the "
+                       f"{len(codes)} codes at each table point */")
             w.open("timing ()")
             w.attr("related_pin", _q(arc["related_pin"]))
             w.attr("timing_sense", arc["timing_sense"])
@@ -224,7 +276,11 @@ def write_liberty(char_jsons: list[dict], areas: dict[str, float], fills: dict[s
     w.open(f"library ({name})")
     w.attr("comment", _q("Skald standard cells for IHP SG13G2; characterized with skald.char "
                          "(ngspice, input edges shaped as a kit inverter's output); leakage is the power of the VDD rail "
-                         "alone, VDD * I(VDD), input pin currents not counted"))
+                         "alone, VDD * I(VDD), input pin currents not counted; a dual-rail arc that more than "
+                         "one input code switches has a timing group per code for its rising output (when and "
+                         "sdf_cond: the other input rails at the code's values) and a default group without "
+                         "when holding the worst of the codes at each table point, rise and fall (a fall "
+                         "happens with the other pairs at spacer, its code held inside the cell)"))
     w.attr("delay_model", "table_lookup")
     w.attr("technology", "cmos")
     w.attr("time_unit", _q("1ns"))

@@ -94,8 +94,14 @@ def lib_cell(lib: liberty.Group, cell: str) -> liberty.Group:
     raise KeyError(f"no cell {cell} in library {lib.args[0]}")
 
 
-def lib_table(lib: liberty.Group, cell: str, related: str, table: str, output: str | None = None):
-    """(index_1 ns, index_2 pF, values ns) of one timing table."""
+ANY = "any timing group"
+
+
+def lib_table(lib: liberty.Group, cell: str, related: str, table: str, output: str | None = None,
+              when: str | None = ANY):
+    """(index_1 ns, index_2 pF, values ns) of one timing table: of the first timing
+    group of ``related`` that has it, or (``when`` given) of the one whose ``when`` is
+    ``when`` (None: a group without one)."""
     c = lib_cell(lib, cell)
     ts, cs = _time_scale_ns(lib), _cap_scale_pf(lib)
     for p in c.groups("pin"):
@@ -103,6 +109,9 @@ def lib_table(lib: liberty.Group, cell: str, related: str, table: str, output: s
             continue
         for t in p.groups("timing"):
             if _unq(t.attr("related_pin")) != related:
+                continue
+            tw = t.attr("when")
+            if when != ANY and (None if tw is None else _unq(tw)) != when:
                 continue
             g = t.groups(table)
             if not g:
@@ -112,7 +121,8 @@ def lib_table(lib: liberty.Group, cell: str, related: str, table: str, output: s
             i2 = [x * cs for x in _floats(g.attr("index_2"))]
             vals = [[x * ts for x in _floats(r)] for r in g.attr("values")]
             return i1, i2, vals
-    raise KeyError(f"no {table} table for {related} in {cell}")
+    raise KeyError(f"no {table} table for {related} in {cell}"
+                   + (f" when {when}" if when not in (None, ANY) else ""))
 
 
 def _seg(xs, x):
@@ -179,6 +189,15 @@ def _output(logic, out: str | None = None) -> str:
     return out or (logic.outputs[0] if hasattr(logic, "outputs") else logic.output)
 
 
+def _when(logic, arc) -> str | None:
+    """The Liberty when of the timing group that holds ``arc``'s table: a dual-rail
+    rise that more than one code switches has a group per code (skald.liberty), every
+    other arc (a fall: the default, the worst of the codes) a group without one."""
+    if arc.code is None or arc.out_dir != "rise" or len(logic.drives(arc.pin, arc.out)) < 2:
+        return None
+    return logic.condition(arc.pin, arc.code)[0]
+
+
 def resim_arc(logic: Logic) -> tuple[str, str]:
     """The arc a cell re-simulates: its first input's first arc (rise before fall);
     for a dual-rail cell, the first arc of skald.dual (its first output rail)."""
@@ -209,13 +228,17 @@ def resim_check(netlist, lib_path, run_dir, cell: str, logic: Logic, pin: str | 
         corner = CORNERS[corner]
     out_dir, _ = _TABLE_EDGE[table]
     tables = [table, _TRANSITION_OF[out_dir]]
-    i1, i2, vals = lib_table(lib, cell, pin, table, output)
+    arc = next(a for a in _arcs(logic) if a.pin == pin and a.out_dir == out_dir
+               and (a.out or output) == output)
+    when = _when(logic, arc)
+    i1, i2, vals = lib_table(lib, cell, pin, table, output, when)
     i, j = index
     slew, load_pf = i1[i], i2[j]
     ch = Characterizer(netlist, cell, logic, [slew], [load_pf * 1000.0],
                        out_dir=Path(run_dir), workers=1, extra_ports=extra_ports,
                        driver=reference_driver() if driver == "reference" else driver)
-    arc = next(a for a in ch.arcs if a.pin == pin and a.out_dir == out_dir and (a.out or output) == output)
+    arc = next(a for a in ch.arcs if a.pin == pin and a.out_dir == out_dir and (a.out or output) == output
+               and a.code == arc.code)
     deck, _ = ch.arc_deck(corner, arc, slew)
     rd = Path(run_dir) / f"resim_{cell}_{pin}_{table}_{i}_{j}_{corner.name}"
     res = run_ngspice(rd, deck)  # prepare_run_dir starts from an empty folder
@@ -230,12 +253,12 @@ def resim_check(netlist, lib_path, run_dir, cell: str, logic: Logic, pin: str | 
         if got is None:
             raise RuntimeError(f"re-simulation measurement failed; see {res['log']}")
         got *= 1e9
-        want = lib_table(lib, cell, pin, tb, output)[2][i][j]
+        want = lib_table(lib, cell, pin, tb, output, when)[2][i][j]
         figs.append({"table": tb, "lib_ns": want, "sim_ns": got, "diff_ns": got - want,
                      "tol_ns": max(RESIM_REL * abs(want), RESIM_ABS_NS),
                      "ok": resim_within(got, want)})
     return {"cell": cell, "netlist": str(netlist), "lib": str(lib_path), "corner": corner.name,
-            "arc": f"{pin}->{output}", "index": [i, j],
+            "arc": f"{pin}->{output}" + (f" when {when}" if when else ""), "index": [i, j],
             "slew_ns": slew, "load_pf": load_pf, "figures": figs,
             "ok": all(f["ok"] for f in figs),
             "run_dir": str(rd), "seconds": round(res["seconds"], 2)}

@@ -75,6 +75,7 @@ SCHEMA = {
     "thresholds": {"input_pct": NUM, "output_pct": NUM, "slew_lower_pct": NUM, "slew_upper_pct": NUM,
                    "slew_derate_from_library": NUM},
     "ring": {"stages": NUM, "max_model_error_pct": NUM, "target_fo4": NUM, "target_corner": STR},
+    "dual_timing": {"code_spread_target_pct": NUM},
 }
 
 
@@ -177,6 +178,9 @@ def parse_spec(text: str, name: str = "spec.toml") -> dict:
     if r["target_corner"] not in out["corners"]:
         raise SpecError(f"{where('ring', 'target_corner')}: ring.target_corner = {r['target_corner']!r} "
                         f"names no corner")
+    if not out["dual_timing"]["code_spread_target_pct"] > 0:
+        raise SpecError(f"{where('dual_timing', 'code_spread_target_pct')}: "
+                        f"dual_timing.code_spread_target_pct must be positive")
     for k in ("slews_ns", "loads_pf"):
         xs = out["tables"][k]
         if any(x <= 0 for x in xs) or any(b <= a for a, b in zip(xs, xs[1:])):
@@ -562,6 +566,13 @@ class _Gather:
                  "skald.ring.gate.judge_row (its limit, probed from its verdicts)", kind="num")
         self.add("ring.target_fo4", RL.TARGET_FO4, "skald.ring.limits.TARGET_FO4", kind="num")
         self.add("ring.target_corner", RL.TARGET_CORNER, "skald.ring.limits.TARGET_CORNER")
+
+    def dual_timing(self):
+        """The spread of a dual-rail member's evaluation delay over codes (skald.spread):
+        the target its verdict applies, probed from its verdicts."""
+        from . import spread as SP
+        self.add("dual_timing.code_spread_target_pct", SP.probe_target(),
+                 "skald.spread.met (its target, probed from its verdicts)", kind="num")
 
     def views(self):
         from . import postlayout, views
@@ -1082,7 +1093,8 @@ def compare(root: Path = ROOT, spec_path: Path | str = SPEC_PATH, *, spec: dict 
         return res
     g = _Gather(Path(root), spec, edits)
     try:
-        for step in (g.characterizer, g.views, g.pex, g.liberty, g.kit, g.flow, g.sta, g.code, g.ring):
+        for step in (g.characterizer, g.views, g.pex, g.liberty, g.kit, g.flow, g.sta, g.code, g.ring,
+                     g.dual_timing):
             step()
         if flow_run is not None:
             g.flow_run(Path(flow_run))

@@ -11,7 +11,11 @@ enable) or its ``internal_node`` (a statetable node) through a buffer; a
 
 Delays: one ``specify`` path per timing arc that has both tables, ``(IN => OUT) =
 (rise, fall)`` (an arc with one edge, such as a stage's reset arcs, has no path),
-taken from the ``cell_rise`` / ``cell_fall`` tables at the middle table point:
+taken from the ``cell_rise`` / ``cell_fall`` tables at the middle table point;
+a timing group with a ``when`` (a dual-rail arc's code) is a state-dependent path
+``if (A0 & ~A1) (B0 => Z0) = ...`` and the default group beside it (the worst of the
+codes) the ``ifnone`` path, which Icarus applies where no condition holds (the
+return to spacer).  The middle table point is
 index_1[n1 // 2] (input transition) and index_2[n2 // 2] (load); for the 3x3
 Skald tables that is 0.08 ns and 0.008 pF.  Times are ns under
 ```timescale 1ns/1ps``; Icarus needs ``-gspecify`` to apply them.
@@ -155,20 +159,29 @@ def cell_model(cell: Group, power_pins=("VDD", "VSS")) -> str:
             L.append(f"  assign {o} = {_function_to_verilog(fn)};")
     arcs = []
     for p in outs:
-        for t in p.groups("timing"):
+        groups = p.groups("timing")
+        conditional = {_unq(t.attr("related_pin")) for t in groups if t.attr("when") is not None}
+        for t in groups:
             rel = _unq(t.attr("related_pin"))
             r, f = mid_point_delay(t, "cell_rise"), mid_point_delay(t, "cell_fall")
             if r is None and f is None:
                 continue
-            # an arc with one edge (a C-element's P -> Q, a stage's RN -> R0): the other
-            # edge never follows it, so the path carries the one delay for both
-            arcs.append((rel, p.args[0], r if r is not None else f, f if f is not None else r))
+            # an arc with one edge (a C-element's P -> Q, a stage's RN -> R0, a dual-rail
+            # code's rising group): the other edge never follows it, so the path carries
+            # the one delay for both
+            when = t.attr("when")
+            cond = (f"if ({_function_to_verilog(when)}) " if when is not None else
+                    "ifnone " if rel in conditional else "")
+            arcs.append((cond, rel, p.args[0], r if r is not None else f, f if f is not None else r))
     if arcs:
         L.append("  specify")
         L.append("    // delays: cell_rise/cell_fall at the middle table point "
                  "(index_1[n/2], index_2[n/2]), ns")
-        for rel, o, r, f in arcs:
-            L.append(f"    ({rel} => {o}) = ({r:.3f}, {f:.3f});")
+        if any(a[0] for a in arcs):
+            L.append("    // a conditional group (Liberty when) is an if path; the default group "
+                     "beside it (the worst of the codes) the ifnone path")
+        for cond, rel, o, r, f in arcs:
+            L.append(f"    {cond}({rel} => {o}) = ({r:.3f}, {f:.3f});")
         L.append("  endspecify")
     L.append("endmodule")
     L.append("`endcelldefine")

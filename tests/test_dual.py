@@ -158,11 +158,20 @@ def test_three_pairs():
     for s in seqs[::7]:
         y = s.code["A"] & (s.code["B"] | s.code["C"])
         assert d.outputs_along(list(s.vectors))[3] == (1 - y, y)
-    # A0 only ever selects Y0; A1 both; C0 rises last on Y0 first with A = B = 0
-    arcs = {(a.pin, a.out, a.out_dir): a for a in d.arcs()}
-    assert ("A0", "Y1", "rise") not in arcs and ("A1", "Y1", "rise") in arcs
-    assert len(arcs) == 2 * (1 + 2 + 2 + 2 + 2 + 2)
-    assert arcs[("C0", "Y0", "rise")].others == {"A0": 1, "A1": 0, "B0": 1, "B1": 0, "C1": 0}
+    # A0 only ever selects Y0; A1 both; one arc per edge and code through which the
+    # rail switches the output (from Y = A*(B+C)): C0 rises last on Y0 with A = 0 (any
+    # B) or A = 1, B = 0
+    arcs = d.arcs()
+    keys = {(a.pin, a.out, a.out_dir) for a in arcs}
+    assert ("A0", "Y1", "rise") not in keys and ("A1", "Y1", "rise") in keys
+    rail = {("A", 0): "A0", ("A", 1): "A1", ("B", 0): "B0", ("B", 1): "B1", ("C", 0): "C0", ("C", 1): "C1"}
+    per_code = [(p, f"Y{a & (b | c)}") for a, b, c in product((0, 1), repeat=3)
+                for p in (rail[("A", a)], rail[("B", b)], rail[("C", c)])]
+    assert len(arcs) == 2 * len(per_code) == 2 * 24
+    c0 = [a for a in arcs if (a.pin, a.out, a.out_dir) == ("C0", "Y0", "rise")]
+    assert [a.others for a in c0] == [{"A0": 1, "A1": 0, "B0": 1, "B1": 0, "C1": 0},
+                                      {"A0": 1, "A1": 0, "B0": 0, "B1": 1, "C1": 0},
+                                      {"A0": 0, "A1": 1, "B0": 1, "B1": 0, "C1": 0}]
     _check_walk(d)
 
 
@@ -171,7 +180,13 @@ def test_arcs_of_the_and():
     arcs = d.arcs()
     got = {(a.pin, a.out, a.out_dir) for a in arcs}
     assert got == {(p, o, e) for (p, o) in AND_RISE for e in ("rise", "fall")}
-    assert len(arcs) == 12
+    # one arc per edge and code: each vector of AND_SETS that has the input rail high
+    assert len(arcs) == 2 * sum(v[d.inputs.index(p)] for o, vs in AND_SETS.items() for v in vs
+                                for p in d.inputs) == 16
+    first = {}
+    for a in arcs:
+        first.setdefault((a.pin, a.out, a.out_dir), a)
+    assert {k[:2]: a.others for k, a in first.items() if k[2] == "rise"} == AND_RISE
     for a in arcs:
         assert a.in_dir == a.out_dir
         assert timing_sense(arcs, a.pin, a.out) == "positive_unate"
@@ -190,7 +205,8 @@ def test_arcs_of_the_and():
         before, after = outs[-2], outs[-1]
         if a.out_dir == "rise":
             assert start[i] == 0 and before == (0, 0) and after[j] == 1
-            assert a.others == AND_RISE[(a.pin, a.out)]
+            assert path[-1] in AND_SETS[a.out]
+            assert a.others == {r: v for r, v in zip(d.inputs, path[-1]) if r != a.pin}
             # the other pair is valid, this pair still spacer: this rail rises last
             other = [p for p in d.in_pairs if p != d.pair_of[a.pin]][0]
             assert d.code(start)[other] is not None and d.code(start)[d.pair_of[a.pin]] is None

@@ -84,6 +84,9 @@ class Arc:
     setup: list[tuple[int, ...]] = field(default_factory=list)
     # the output that switches; None: the logic's one output
     out: str | None = None
+    # a dual-rail arc: the complete code (input pair -> 0/1) through which the edge
+    # switches the output (skald.dual: one arc per code); None: the cell has no codes
+    code: dict | None = None
 
 
 def _path_to(logic: Logic, target_ins, target_q):

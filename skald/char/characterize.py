@@ -39,10 +39,16 @@ A dual-rail cell (skald.dual.Dual: several output rails, each with its own
 state table, driven by the four-phase protocol) is measured the same way, with
 these differences:
 
-* Arcs: one per (input rail, output rail it switches, edge), sensitised by the
-  four-phase setup from the all-spacer state (skald.dual: for a rise the other
-  pairs are already valid, for a fall already back at spacer).  The measured
-  output carries the table load; the other output rails are left unloaded.
+* Arcs: one per (input rail, output rail it switches, edge, complete code
+  through which it switches it), sensitised by the four-phase setup from the
+  all-spacer state (skald.dual: for a rise the other pairs are already valid
+  with the code's values, for a fall already back at spacer, the code held in
+  the internal state).  The measured output carries the table load; the other
+  output rails are left unloaded.  Where several codes switch an output rail
+  from one input rail, the JSON arc holds each code's tables under "codes"
+  (with the rise's Liberty when and sdf_cond: the other input rails at the
+  code's values) and, as its own tables, the worst (largest) over the codes at
+  each table point, delay and transition each (skald.liberty writes them).
 * The walk takes every step of every four-phase sequence (Dual.walk), every
   output rail loaded by the middle load.
 * A pipeline stage (skald.stage.Stage) is measured as a dual-rail cell is, but in
@@ -153,6 +159,21 @@ def _echo_values(text: str) -> dict:
     for m in re.finditer(r"^(l[kq]_\w+) = (\S+)", text, re.M):
         out[m.group(1).lower()] = float(m.group(2))
     return out
+
+
+def worst_tables(tables: list[list[list[float]]]) -> list[list[float]]:
+    """The worst (largest) value at each table point over several tables of one
+    shape (the codes of a dual-rail arc); a table of another shape, an empty list or
+    a missing value raises ValueError."""
+    if not tables:
+        raise ValueError("no table to take the worst of")
+    shape = [len(r) for r in tables[0]]
+    for t in tables:
+        if [len(r) for r in t] != shape:
+            raise ValueError(f"tables of different shapes: {shape} and {[len(r) for r in t]}")
+        if any(x is None for r in t for x in r):
+            raise ValueError("a table with a missing value")
+    return [[max(t[i][j] for t in tables) for j in range(shape[i])] for i in range(len(shape))]
 
 
 def _mean_over_changes(samples: list[dict]) -> float:
@@ -526,7 +547,8 @@ class Characterizer:
 
     def _arc_dir(self, corner, arc) -> Path:
         out = f"{arc.out}_" if arc.out else ""       # several outputs: a folder per output
-        return self.out_dir / "runs" / corner.name / f"arc_{arc.pin}_{out}{arc.out_dir}"
+        code = f"_c{self.logic.code_name(arc.code)}" if arc.code is not None else ""   # and per code
+        return self.out_dir / "runs" / corner.name / f"arc_{arc.pin}_{out}{arc.out_dir}{code}"
 
     def _run_arc_rows(self, corner, arc, slews_i: list[int]) -> list[tuple]:
         """The arc's setup run once, then one measured run per slew index: per slew
@@ -626,11 +648,12 @@ class Characterizer:
         for (kind, _, arc, si), r in items:
             if kind == "arc":
                 key = (arc.pin, arc.out_dir, arc.out)
-                t = tables.setdefault(key, {"d": [None] * len(self.slews), "s": [None] * len(self.slews),
-                                            "arc": arc})
-                for si, (d, s, secs) in enumerate(r):
-                    t["d"][si], t["s"][si] = d, s
+                t = tables.setdefault(key, {"codes": []})
+                d, s = [None] * len(self.slews), [None] * len(self.slews)
+                for si, (dd, ss, secs) in enumerate(r):
+                    d[si], s[si] = dd, ss
                     sim_s += secs
+                t["codes"].append({"arc": arc, "d": d, "s": s})
             else:
                 caps, leak, secs = r
                 sim_s += secs
@@ -640,19 +663,41 @@ class Characterizer:
         pairs = ([(pin, None) for pin in lg.inputs] if not self.multi else
                  [(pin, o) for o in self.outputs for pin in lg.inputs
                   if any(a.pin == pin and a.out == o for a in self.arcs)])
+
+        def rounded(m):
+            return [[round(x, 6) for x in row] for row in m]
+
         for pin, o in pairs:
             sense = timing_sense(self.arcs, pin, o)
             entry = {"related_pin": pin, "pin": o or lg.output,
                      "timing_sense": sense, "conditions": {}}
+            per_code: dict[str, dict] = {}
             for out_dir in ("rise", "fall"):
                 t = tables.get((pin, out_dir, o))
                 if not t:
                     continue
-                entry[f"cell_{out_dir}"] = [[round(x, 6) for x in row] for row in t["d"]]
-                entry[f"{out_dir}_transition"] = [[round(x, 6) for x in row] for row in t["s"]]
-                a = t["arc"]
+                # one code (every single-rail cell): its tables; several (a dual-rail arc
+                # that more than one code switches): the worst over them at each point
+                # (worst_tables), each code's own kept under "codes"
+                d, s = worst_tables([c["d"] for c in t["codes"]]), worst_tables([c["s"] for c in t["codes"]])
+                entry[f"cell_{out_dir}"] = rounded(d)
+                entry[f"{out_dir}_transition"] = rounded(s)
+                a = t["codes"][0]["arc"]
                 entry["conditions"][out_dir] = {"input_edge": a.in_dir, "others": a.others,
                                                 "output_before": 0 if out_dir == "rise" else 1}
+                for c in t["codes"]:
+                    ca = c["arc"]
+                    if ca.code is None:
+                        continue
+                    name = lg.code_name(ca.code)
+                    rec = per_code.setdefault(name, {"code": dict(ca.code)})
+                    if out_dir == "rise":
+                        rec["when"], rec["sdf_cond"] = lg.condition(pin, ca.code)
+                        rec["others_rise"] = ca.others
+                    rec[f"cell_{out_dir}"] = rounded(c["d"])
+                    rec[f"{out_dir}_transition"] = rounded(c["s"])
+            if len(per_code) > 1:
+                entry["codes"] = [per_code[k] for k in sorted(per_code)]
             arcs_out.append(entry)
         pins = {}
         for pin in (lg.inputs if caps is not None else []):

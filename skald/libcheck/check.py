@@ -14,7 +14,10 @@ from pathlib import Path
 
 from . import bench as B
 from . import kitlib, libview, sta
-from .logic import CellLogic, arcs_of, sense_of, walk
+from itertools import product
+
+from .libview import TABLES
+from .logic import CellLogic, LogicError, arcs_of, events_of, held_codes, parse_expr, sense_of, walk
 from .tolerance import LIMITS, order_agrees, within
 
 LEVEL_HI, LEVEL_LO = 0.9, 0.1      # settled output: above 90 % / below 10 % of VDD
@@ -323,37 +326,134 @@ def _point(lib, b) -> tuple[float, float] | None:
         return None
 
 
+def _when(t, inputs) -> "Expr | None":
+    """The parsed when of a timing group (None: unconditional); LogicError when it
+    names anything but the cell's inputs other than the group's related pin."""
+    if t.when is None:
+        return None
+    e = parse_expr(t.when)
+    bad = e.names - (set(inputs) - {t.related_pin})
+    if bad:
+        raise LogicError(f"when {t.when!r} names {sorted(bad)}: not another input of the cell")
+    return e
+
+
+def select_group(groups, default, others: dict[str, int], inputs):
+    """The timing group OpenSTA times for a change with the other inputs at ``others``
+    (OpenSTA 3.1.0 under set_case_analysis of those inputs, skald.libcheck.sta): the
+    one whose when holds, else the group without when.  ValueError when more than
+    one when holds."""
+    hits = [t for t in groups if t.when is not None and _when(t, inputs).eval(others)]
+    if len(hits) > 1:
+        raise ValueError(f"the whens {[t.when for t in hits]} all hold at "
+                         + " ".join(f"{p}={v}" for p, v in others.items()))
+    return hits[0] if hits else default
+
+
 def arc_problems(lib_path: Path, c) -> list[str]:
     """The timing groups of cell ``c`` (libview.CellInfo) against the arcs its logic
-    has under its moves: one group per arc and no other, each with the sense the
-    logic gives and the tables of exactly the output edges the logic makes.  No
-    simulation: the structure alone."""
+    has under its moves: per arc one group without when, and any number of groups
+    with a when over the other inputs (never two holding at once, each selected by
+    a change the logic makes with the tables of exactly the output edges those
+    changes make, its sdf_cond the same condition); the group without when has
+    the tables of exactly the output edges the logic makes and, at each point of a
+    table the conditional groups also have, their worst (largest); every group the
+    sense the logic gives.  No simulation: the structure alone."""
     problems: list[str] = []
     name = c.name
     arcs = arcs_of(c.logic)
-    have = {}
+    events = events_of(c.logic)
+    have: dict[tuple[str, str], list] = {}
     for t in c.timings:
-        if (t.related_pin, t.output) in have:
-            problems.append(f"{lib_path}: cell {name}: two timing groups {t.related_pin} -> {t.output}")
-        have[(t.related_pin, t.output)] = t
+        have.setdefault((t.related_pin, t.output), []).append(t)
+    for key, ts in sorted(have.items()):
+        plain = [t for t in ts if t.when is None]
+        if len(plain) != 1:
+            problems.append(f"{lib_path}: cell {name}: {len(plain)} timing groups without when "
+                            f"{key[0]} -> {key[1]} (one expected)")
+        whens = [t.when for t in ts if t.when is not None]
+        if len(set(whens)) != len(whens):
+            problems.append(f"{lib_path}: cell {name}: {key[0]} -> {key[1]}: two groups with one when")
+        for t in ts:
+            if t.when is None:
+                continue
+            try:
+                e = _when(t, c.logic.inputs)
+                terms = libview.sdf_cond_terms(t.sdf_cond) if t.sdf_cond is not None else None
+            except LogicError as err:
+                problems.append(f"{lib_path}: cell {name}: {key[0]} -> {key[1]}: {err}")
+                continue
+            if terms is None:
+                problems.append(f"{lib_path}: cell {name}: {key[0]} -> {key[1]} when {t.when}: no sdf_cond")
+                continue
+            rest = [p for p in c.logic.inputs if p != key[0]]
+            same = all(e.eval(dict(zip(rest, v))) == all(dict(zip(rest, v)).get(p) == b
+                                                          for p, b in terms.items())
+                       for v in product((0, 1), repeat=len(rest))) and set(terms) <= set(rest)
+            if not same:
+                problems.append(f"{lib_path}: cell {name}: {key[0]} -> {key[1]}: sdf_cond "
+                                f"{t.sdf_cond!r} is not the condition of when {t.when!r}")
     for key, edges in sorted(arcs.items()):
-        t = have.get(key)
-        if t is None:
+        ts = have.get(key)
+        if not ts:
             problems.append(f"{lib_path}: cell {name}: no timing group {key[0]} -> {key[1]}, "
                             f"which the logic switches")
             continue
         want = sense_of(edges)
-        if t.sense != want:
-            problems.append(f"{lib_path}: cell {name}: {key[0]} -> {key[1]} timing_sense "
-                            f"{t.sense}, the logic gives {want}")
+        for t in ts:
+            if t.sense != want:
+                problems.append(f"{lib_path}: cell {name}: {key[0]} -> {key[1]}"
+                                + (f" when {t.when}" if t.when else "")
+                                + f" timing_sense {t.sense}, the logic gives {want}")
+        plain = [t for t in ts if t.when is None]
+        default = plain[0] if len(plain) == 1 else None
         outs = {o for _, o in edges}
-        for d in ("rise", "fall"):
-            for g in (f"cell_{d}", f"{d}_transition"):
-                if d in outs and g not in t.tables:
-                    problems.append(f"{lib_path}: cell {name}: {key[0]} -> {key[1]}: no {g}")
-                if d not in outs and g in t.tables:
-                    problems.append(f"{lib_path}: cell {name}: {key[0]} -> {key[1]}: {g} for an "
-                                    f"edge the logic never makes")
+        if default is not None:
+            for d in ("rise", "fall"):
+                for g in (f"cell_{d}", f"{d}_transition"):
+                    if d in outs and g not in default.tables:
+                        problems.append(f"{lib_path}: cell {name}: {key[0]} -> {key[1]}: no {g}")
+                    if d not in outs and g in default.tables:
+                        problems.append(f"{lib_path}: cell {name}: {key[0]} -> {key[1]}: {g} for an "
+                                        f"edge the logic never makes")
+        conds = [t for t in ts if t.when is not None]
+        if not conds:
+            continue
+        used: dict[int, set[str]] = {id(t): set() for t in conds}
+        for _, od, others in sorted(events.get(key, ())):
+            try:
+                g = select_group(ts, default, dict(others), c.logic.inputs)
+            except (ValueError, LogicError) as err:
+                problems.append(f"{lib_path}: cell {name}: {key[0]} -> {key[1]}: {err}")
+                continue
+            if g is None:
+                continue
+            if id(g) in used:
+                used[id(g)].add(od)
+            for tb in (f"cell_{od}", f"{od}_transition"):
+                if tb not in g.tables:
+                    problems.append(f"{lib_path}: cell {name}: {key[0]} -> {key[1]} {od} with "
+                                    + " ".join(f"{p}={v}" for p, v in others)
+                                    + f": the group it selects ({g.when or 'no when'}) has no {tb}")
+        for t in conds:
+            for tb in t.tables:
+                if ("rise" if "rise" in tb else "fall") not in used[id(t)]:
+                    problems.append(f"{lib_path}: cell {name}: {key[0]} -> {key[1]} when {t.when}: "
+                                    f"{tb} for an edge no change under that condition makes")
+        if default is None:
+            continue
+        for tb in TABLES:
+            mine = [t.tables[tb] for t in conds if tb in t.tables]
+            if not mine or tb not in default.tables:
+                continue
+            dv = default.tables[tb].values
+            for i, row in enumerate(dv):
+                for j, v in enumerate(row):
+                    worst = max(m.values[i][j] for m in mine)
+                    if abs(v - worst) > 1e-9 + 1e-6 * abs(worst):
+                        problems.append(f"{lib_path}: cell {name}: {key[0]} -> {key[1]} {tb} "
+                                        f"without when at point ({i},{j}): {v:g}, the worst of the "
+                                        f"conditional groups {worst:g}")
     for key in have:
         if key not in arcs:
             problems.append(f"{lib_path}: cell {name}: timing group {key[0]} -> {key[1]} for an "
@@ -479,46 +579,127 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
                 elif before.get(o) != want.get(o) and o not in s["out_edges"]:
                     problems.append(f"{b['name']}: step {s['step']}: {o} switched without a measurement")
     # ---- STA on the bench netlist with this Liberty
+    # A cell with timing groups that carry a when (a dual-rail arc per input code) is
+    # timed with its other inputs set by set_case_analysis to their values before the
+    # simulated change, which selects the group OpenSTA takes for it (select_group):
+    # a rise through one code its code's group, a return to spacer the group without
+    # when.  Where the changes timed against one group came through more than one
+    # code (a return to spacer: the code is held inside the cell), that group holds
+    # the worst of the codes: the largest of the codes' simulated figures (each the
+    # mean of its samples) is compared, and every code must have been simulated.  The
+    # group without when of an arc with conditional groups is timed once more for
+    # those groups' edges with every when false, against the worst of all the codes.
     queries, index = [], []
+    codes_of: dict[str, list] = {}
     for b in sim["benches"]:
         c = lib.cells.get(b["cell"])
         if c is None or c.logic is None:
             continue
         inst = f"{b['name']}_dut"
+        conditional = any(t.when is not None for t in c.timings)
+        start = sim["walks"][b["cell"]]["start"][0]
+        try:
+            codes_of[b["name"]] = held_codes(c.logic, start, b["steps"]) if conditional else \
+                [None] * len(b["steps"])
+        except Exception as e:     # noqa: BLE001 - a logic that cannot replay is reported above
+            problems.append(f"{lib_path}: cell {b['cell']}: no input codes along {b['name']}: {e}")
+            continue
         seen = set()
+        worst_keys = set()
         for s in b["steps"]:
+            before = dict(zip(c.logic.inputs, s["before"][0]))
             for o, od in s["out_edges"].items():
-                key = (s["pin"], s["in_dir"], o, od)
+                others = tuple((p, before[p]) for p in c.logic.inputs if p != s["pin"]) if conditional else ()
+                key = (s["pin"], s["in_dir"], o, od, others)
                 if key in seen or (arcs is not None and (s["pin"], o) not in arcs):
                     continue
                 seen.add(key)
-                others = tuple((inst, p, o) for p in c.logic.inputs if p != s["pin"]
-                               and any(t.related_pin == p and t.output == o for t in c.timings))
-                qk = f"{b['name']}:{s['pin']}:{s['in_dir']}:{o}:{od}"
+                disable = tuple((inst, p, o) for p in c.logic.inputs if p != s["pin"]
+                                and any(t.related_pin == p and t.output == o for t in c.timings))
+                tag = "".join(f"{p}{v}" for p, v in others)
+                qk = f"{b['name']}:{s['pin']}:{s['in_dir']}:{o}:{od}:{tag}"
                 # the cell's tables are timed at the input slew the simulation had at
                 # the pin: its driver's slew there depends on the cell's own output
                 # load (its input's Miller charge), which one Liberty capacitance
                 # cannot follow (UNMET.md); the capacitance is checked by charge
                 assign = ((f"{inst}/{s['pin']}", s["in_dir"], s["pin_slew"]),) \
                     if s.get("pin_slew") else ()
-                queries.append(sta.Query(qk, f"{inst}/{s['pin']}", s["in_dir"], f"{inst}/{o}", od, others,
-                                         assign))
+                case = tuple((f"{inst}/{p}", v) for p, v in others)
+                queries.append(sta.Query(qk, f"{inst}/{s['pin']}", s["in_dir"], f"{inst}/{o}", od, disable,
+                                         assign, case))
                 index.append((b, key, qk))
+                groups = [t for t in c.timings if t.related_pin == s["pin"] and t.output == o]
+                if any(t.when is not None and any(od in tb for tb in t.tables) for t in groups):
+                    worst_keys.add((s["pin"], s["in_dir"], o, od))
+        for pin, idir, o, od in sorted(worst_keys):
+            # the group without when: every when false (the first such vector of the
+            # other inputs, ascending), the worst of every code
+            groups = [t for t in c.timings if t.related_pin == pin and t.output == o]
+            plain = [t for t in groups if t.when is None]
+            rest = [p for p in c.logic.inputs if p != pin]
+            free = None
+            for v in product((0, 1), repeat=len(rest)):
+                try:
+                    if plain and select_group(groups, plain[0], dict(zip(rest, v)), c.logic.inputs) is plain[0]:
+                        free = tuple(zip(rest, v))
+                        break
+                except (ValueError, LogicError):
+                    break
+            if free is None:
+                problems.append(f"{lib_path}: cell {b['cell']}: {pin} -> {o}: no group without when that "
+                                f"every when false selects")
+                continue
+            key = (pin, idir, o, od, "worst")
+            pin_slews = [s["pin_slew"] for s in b["steps"] if s["pin"] == pin and s["in_dir"] == idir
+                         and s["out_edges"].get(o) == od and s.get("pin_slew")]
+            assign = ((f"{inst}/{pin}", idir, statistics.mean(pin_slews)),) if pin_slews else ()
+            qk = f"{b['name']}:{pin}:{idir}:{o}:{od}:worst"
+            disable = tuple((inst, p, o) for p in c.logic.inputs if p != pin
+                            and any(t.related_pin == p and t.output == o for t in c.timings))
+            queries.append(sta.Query(qk, f"{inst}/{pin}", idir, f"{inst}/{o}", od, disable, assign,
+                                     tuple((f"{inst}/{p}", v) for p, v in free)))
+            index.append((b, key, qk))
     rd = Path(run_dir or sim["run_dir"]) / ("sta_" + hashlib.sha256(lib_path.read_bytes()).hexdigest()[:10])
     res = sta.run(rd, [Path(sim.get("sta_kit_lib") or sim["corner"]["kit_lib"]), lib_path],
                   Path(sim["verilog"]), sim["top"],
                   sim["ramp_slew_ns"], queries, name="check",
                   net_loads=sim["net_loads"]) if queries else {}
-    for b, (pin, idir, o, od), qk in index:
+    for b, (pin, idir, o, od, others), qk in index:
         r = res.get(qk)
         inst = f"{b['name']}_dut"
-        samples = [s for s in b["steps"] if s["pin"] == pin and s["in_dir"] == idir
-                   and s["out_edges"].get(o) == od]
+        c = lib.cells[b["cell"]]
+        codes = codes_of[b["name"]]
+        worst = others == "worst"
+        picked = [(k, s) for k, s in enumerate(b["steps"]) if s["pin"] == pin and s["in_dir"] == idir
+                  and s["out_edges"].get(o) == od
+                  and (worst or not others or tuple((p, s["before"][0][c.logic.inputs.index(p)])
+                                                    for p, _ in others) == others)]
+        samples = [s for _, s in picked]
+        by_code: dict = {}
+        for k, s in picked:
+            by_code.setdefault(codes[k], []).append(s)
+        groups = [t for t in c.timings if t.related_pin == pin and t.output == o]
+        plain = [t for t in groups if t.when is None]
+        try:
+            g = None if worst or not others else select_group(groups, plain[0] if plain else None,
+                                                              dict(others), c.logic.inputs)
+        except (ValueError, LogicError):
+            g = None                         # reported by arc_problems
+        label = "" if not others else (" (worst of the codes)" if worst else " with " + " ".join(
+            f"{p}={v}" for p, v in others) + (f" (when {g.when})" if g is not None and g.when else ""))
         row = {"corner": sim["corner"]["name"], "cell": b["cell"], "bench": b["name"],
                "arc": f"{pin} {idir} -> {o} {od}", "point": (b["slew_index"], b["load_index"]),
-               "index": _point(lib, b), "n_loads": b["n_loads"]}
+               "index": _point(lib, b), "n_loads": b["n_loads"], "group": label.strip(),
+               "when": g.when if g is not None else None,
+               "codes": sorted("".join(map(str, k)) for k in by_code if k is not None)}
+        # the codes through which the pin switches the output, as this bench's simulated
+        # rises show them: a group without when that more than one of them reaches holds
+        # the worst of them
+        want = {codes[k] for k, s in enumerate(b["steps"]) if s["pin"] == pin
+                and s["out_edges"].get(o) == "rise" and s["in_dir"] == "rise"} - {None}
+        row["worst"] = worst or len(by_code) > 1 or (len(want) > 1 and (g is None or g.when is None))
         if r is None or f"{inst}/{pin}" not in r or f"{inst}/{o}" not in r:
-            problems.append(f"{lib_path}: cell {b['cell']}: STA has no path {pin} {idir} -> {o} {od} "
+            problems.append(f"{lib_path}: cell {b['cell']}: STA has no path {pin} {idir} -> {o} {od}{label} "
                             f"in bench {b['name']} (simulated: {len(samples)} such edge(s)); "
                             f"timing_sense or arc wrong")
             row.update({"sta_delay": None, "sta_tran": None})
@@ -532,31 +713,48 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
                     "sim_delay": [s["delay"].get(o) for s in samples],
                     "sim_tran": [s["transition"].get(o) for s in samples]})
         out["delay"].append(row)
-        for s in samples:
-            for kind, simv, stav in (("delay", s["delay"].get(o), d_sta),
-                                     ("transition", s["transition"].get(o), t_sta)):
-                if simv is None:
-                    problems.append(f"{b['name']}: step {s['step']} {pin} {idir} -> {o} {od}: "
-                                    f"{kind} not measured")
-                elif not within(kind, simv, stav):
-                    problems.append(f"{lib_path}: cell {b['cell']}: {pin} {idir} -> {o} {od} at point "
-                                    f"{row['point']} ({b['name']}): {kind} sim {simv * 1000:.1f} ps, "
-                                    f"STA {stav * 1000:.1f} ps, ratio {simv / stav:.3f} outside "
-                                    f"{LIMITS[kind]}")
-    # ---- the order of the two output edges of each input at each point
+        where = f"{pin} {idir} -> {o} {od}{label} at point {row['point']} ({b['name']})"
+        missing = [s for s in samples for kind in ("delay", "transition")
+                   if (s["delay"] if kind == "delay" else s["transition"]).get(o) is None]
+        if missing:
+            problems.append(f"{b['name']}: step {missing[0]['step']} {pin} {idir} -> {o} {od}: not measured")
+            continue
+        if row["worst"] and None not in by_code:
+            # every code must be among the samples
+            if want - set(by_code):
+                problems.append(f"{lib_path}: cell {b['cell']}: {where}: codes "
+                                f"{sorted(''.join(map(str, k)) for k in want - set(by_code))} not simulated "
+                                f"(the group holds the worst of {len(want)} codes)")
+            figs = {kind: max(statistics.mean((s["delay"] if kind == "delay" else s["transition"])[o]
+                                              for s in v) for v in by_code.values())
+                    for kind in ("delay", "transition")}
+            row["sim_ref"], row["sim_ref_tran"] = figs["delay"], figs["transition"]
+            judged = [("delay", figs["delay"], d_sta, "worst of the codes"),
+                      ("transition", figs["transition"], t_sta, "worst of the codes")]
+        else:
+            row["sim_ref"] = statistics.mean(s["delay"][o] for s in samples) if samples else None
+            judged = [(kind, (s["delay"] if kind == "delay" else s["transition"])[o], stav, f"step {s['step']}")
+                      for s in samples for kind, stav in (("delay", d_sta), ("transition", t_sta))]
+        for kind, simv, stav, what in judged:
+            if not within(kind, simv, stav):
+                problems.append(f"{lib_path}: cell {b['cell']}: {where}: {kind} sim {simv * 1000:.1f} ps "
+                                f"({what}), STA {stav * 1000:.1f} ps, ratio {simv / stav:.3f} outside "
+                                f"{LIMITS[kind]}")
+    # ---- the order of the two output edges of each input at each point: of the
+    # rows timed against the group without when (a cell's only group, or the worst
+    # of the codes)
     pairs: dict[tuple, dict] = {}
     for row in out["delay"]:
-        if row.get("sta_delay") is None or not row.get("sim_delay"):
+        if row.get("sta_delay") is None or row.get("sim_ref") is None:
+            continue
+        if row["when"] is not None:
             continue
         pin, idir, _, o, od = row["arc"].split()
-        pairs.setdefault((row["cell"], row["bench"], pin, o), {})[od] = row
+        pairs.setdefault((row["cell"], row["bench"], pin, o), {}).setdefault(od, row)
     for (cell, bench, pin, o), by in sorted(pairs.items()):
         if set(by) != {"rise", "fall"}:
             continue
-        sims = {e: [x for x in by[e]["sim_delay"] if x is not None] for e in by}
-        if not sims["rise"] or not sims["fall"]:
-            continue
-        sr, sf = (sum(sims[e]) / len(sims[e]) for e in ("rise", "fall"))
+        sr, sf = by["rise"]["sim_ref"], by["fall"]["sim_ref"]
         if not order_agrees(sr, sf, by["rise"]["sta_delay"], by["fall"]["sta_delay"]):
             problems.append(f"{lib_path}: cell {cell}: {pin} -> {o} at point {by['rise']['point']} "
                             f"({bench}): simulated {o} rise {sr * 1000:.1f} ps and fall {sf * 1000:.1f} ps, "
@@ -709,10 +907,11 @@ def report_lines(corner: str, lib_name: str, cmp: dict, sim: dict) -> list[str]:
          "| cell | arc | point ns, pF | pin slew sim/STA ps | load fF (cells) | delay sim/STA ps | ratio "
          "| transition sim/STA ps | ratio |",
          "|---|---|---|---|---|---|---|---|---|"]
-    for r in sorted(cmp["delay"], key=lambda r: (r["cell"], r["arc"], r["point"])):
+    for r in sorted(cmp["delay"], key=lambda r: (r["cell"], r["arc"], r.get("group", ""), r["point"])):
         pt = f"{r['index'][0]:g}, {r['index'][1]:g}" if r.get("index") else str(r["point"])
+        arc = r["arc"] + (f" {r['group']}" if r.get("group") else "")
         if r.get("sta_delay") is None:
-            L.append(f"| {r['cell']} | {r['arc']} | {pt} | - | - | no STA path | - | - | - |")
+            L.append(f"| {r['cell']} | {arc} | {pt} | - | - | no STA path | - | - | - |")
             continue
         sd = [x for x in r["sim_delay"] if x is not None]
         st = [x for x in r["sim_tran"] if x is not None]
@@ -723,7 +922,9 @@ def report_lines(corner: str, lib_name: str, cmp: dict, sim: dict) -> list[str]:
                 return "-"
             lo, hi = min(v) / ref, max(v) / ref
             return f"{lo:.3f}" if abs(hi - lo) < 5e-4 else f"{lo:.3f}-{hi:.3f}"
-        L.append(f"| {r['cell']} | {r['arc']} | {pt} | {_fmt(statistics.mean(ps) if ps else None)}/"
+        if r.get("worst") and r.get("sim_ref_tran") is not None:
+            sd, st = [r["sim_ref"]], [r["sim_ref_tran"]]     # the worst of the codes is compared
+        L.append(f"| {r['cell']} | {arc} | {pt} | {_fmt(statistics.mean(ps) if ps else None)}/"
                  f"{_fmt(r['sta_pin_slew'])} | {_fmt(r['sta_load'], 1e3, 2)} ({r['n_loads']}) | "
                  f"{_fmt(statistics.mean(sd) if sd else None)}/{_fmt(r['sta_delay'])} | "
                  f"{span(sd, r['sta_delay'])} | {_fmt(statistics.mean(st) if st else None)}/"

@@ -8,6 +8,7 @@ and KNOWN together.
 """
 from __future__ import annotations
 
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -63,6 +64,10 @@ KNOWN: dict[tuple[str, str], str] = {
     ("timing", "related_pin"): "an input pin whose changes switch this output",
     ("timing", "timing_sense"): "equals the sense the logic gives; STA edge paths follow it",
     ("timing", "timing_type"): "combinational only",
+    ("timing", "when"): "over the cell's other input pins; selects the group for the simulated "
+                        "changes it holds at (OpenSTA set_case_analysis); groups of one arc never "
+                        "both hold; beside them one group without when, the worst of theirs",
+    ("timing", "sdf_cond"): "the same condition as the group's when, written for SDF",
     ("timing", "cell_rise"): "STA arrival difference vs simulated 50 % delay, output rising",
     ("timing", "cell_fall"): "STA arrival difference vs simulated 50 % delay, output falling",
     ("timing", "rise_transition"): "STA output slew vs simulated output transition, rising",
@@ -106,6 +111,23 @@ class Timing:
     output: str
     sense: str
     tables: dict[str, Table]
+    when: str | None = None         # the group's condition; None: unconditional
+    sdf_cond: str | None = None
+
+
+_SDF_TERM = re.compile(r"^\s*\(?\s*([A-Za-z_]\w*)\s*==\s*1'b([01])\s*\)?\s*$")
+
+
+def sdf_cond_terms(text: str) -> dict[str, int]:
+    """An sdf_cond of the form 'A == 1'b1 && B == 1'b0' as {pin: value}; LogicError
+    for anything else (the check reads that form only)."""
+    out: dict[str, int] = {}
+    for part in text.split("&&"):
+        m = _SDF_TERM.match(part)
+        if not m or m.group(1) in out:
+            raise LogicError(f"sdf_cond {text!r}: not a conjunction of 'PIN == 1'b0|1' terms")
+        out[m.group(1)] = int(m.group(2))
+    return out
 
 
 @dataclass
@@ -358,7 +380,12 @@ def read(path: Path, pairs=definition_pairs, stage=definition_stage) -> LibInfo:
                     rows = [vals[k * len(i2):(k + 1) * len(i2)] for k in range(len(i1))]
                     tabs[tb.name] = Table(i1, i2, rows)
                     table_groups.append(tb.name)
-                timings.append(Timing(rel, pname, str(tg.attr("timing_sense", "")), tabs))
+                when, sdf = tg.attr("when"), tg.attr("sdf_cond")
+                when = None if when is None else str(when).strip('"')
+                sdf = None if sdf is None else str(sdf).strip('"')
+                if sdf is not None and when is None:
+                    bad(f"pin {pname} timing from {rel}: sdf_cond without when", "sdf_cond")
+                timings.append(Timing(rel, pname, str(tg.attr("timing_sense", "")), tabs, when, sdf))
         signal = {p: pi for p, pi in pins.items() if pi.direction in ("input", "output")}
         filler = not signal
         for a in FILLER_ONLY:

@@ -646,6 +646,62 @@ def arcs_of(logic: CellLogic) -> dict[tuple[str, str], set[tuple[str, str]]]:
     return out
 
 
+def events_of(logic: CellLogic) -> dict[tuple[str, str], set[tuple[str, str, tuple]]]:
+    """(input, output) -> {(input edge, output edge, the other inputs' values)} over
+    every reachable state: what a timing group's ``when`` is judged on (the other
+    inputs as ((pin, 0|1), ...) in input order)."""
+    out: dict[tuple[str, str], set] = {}
+    for s in logic.reachable():
+        for i in logic.moves(s):
+            pin = logic.inputs[i]
+            t = logic.flip(s, i)
+            a, b = logic.output_values(s), logic.output_values(t)
+            others = tuple((p, v) for p, v in zip(logic.inputs, s[0]) if p != pin)
+            for o in a:
+                if a[o] != b[o]:
+                    out.setdefault((pin, o), set()).add(
+                        ("rise" if t[0][i] else "fall", "rise" if b[o] else "fall", others))
+    return out
+
+
+def held_codes(logic: CellLogic, start_ins, steps) -> list[tuple | None]:
+    """For a dual-rail cell (``logic.pairs``), the complete code each step of a walk
+    goes through: for the step that raises the outputs, the input code it completes
+    (each pair's value, 0 for its first rail high, 1 for its second, in pair order);
+    for a step while an output is high, that code, still held inside the cell; for
+    any other step None.
+    ``steps``: dicts with 'pin' (the walk's changes, from ``start_ins``).  A cell
+    without pairs: None for every step.  Written apart from skald.dual."""
+    if not logic.pairs:
+        return [None] * len(steps)
+
+    def code(ins):
+        v = dict(zip(logic.inputs, ins))
+        c = []
+        for f, t in logic.pairs:
+            if v[f] == v[t]:
+                return None
+            c.append(1 if v[t] else 0)
+        return tuple(c)
+
+    ins = tuple(start_ins)
+    st = (ins, logic.settle(ins, (0,) * len(logic.nodes)))
+    held, out = None, []
+    for s in steps:
+        valid = any(logic.output_values(st).values())
+        nxt = logic.flip(st, logic.inputs.index(s["pin"]))
+        now = any(logic.output_values(nxt).values())
+        if now and not valid:
+            held = code(nxt[0])          # the step completes the code: the outputs rise
+            out.append(held)
+        else:
+            out.append(held if valid else None)
+            if not now:
+                held = None
+        st = nxt
+    return out
+
+
 def sense_of(edges: set[tuple[str, str]]) -> str:
     same = {a == b for a, b in edges}
     if same == {True}:

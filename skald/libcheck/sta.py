@@ -13,6 +13,14 @@ Every other arc into the same output is disabled (set_disable_timing) while an
 arc is queried, so that the output slew STA reports is the queried arc's own
 (OpenSTA keeps one slew per pin and edge, the worst over its arcs).
 
+A query may set the cell's other inputs by set_case_analysis first: that is how
+one timing group of several with a ``when`` between the same pins is selected.
+OpenSTA 3.1.0 (measured here on a cell with two conditional groups and a default
+group without when between one pair of pins): without case analysis it times
+every group and reports the worst; with the other inputs set so that one
+group's when holds, that group alone (the default group is disabled, its other
+edge too); with every when false, the default group alone.
+
 A query without an output pin asks only for the arrival and slew of one edge at
 an input pin (the drivers' selection): those come from report_arrival and
 report_slews (min:max) at the pin, since a path may not continue past it (an
@@ -41,6 +49,7 @@ class Query:
     out_dir: str | None = None
     disable: tuple[tuple[str, str, str], ...] = ()   # (instance, from pin, to pin)
     assign: tuple[tuple[str, str, float], ...] = ()  # (pin, rise|fall, slew ns) set before the query
+    case: tuple[tuple[str, int], ...] = ()           # (pin, 0|1) set_case_analysis for the query
 
 
 def sta_exe() -> str:
@@ -74,6 +83,8 @@ def script(libs: list[Path], verilog: Path, top: str, input_slew_ns: float,
             L.append(f"set_disable_timing -from {a} -to {b} [get_cells {inst}]")
         for pin, edge, slew in q.assign:
             L.append(f"set_assigned_transition -{edge} {slew:.6g} [get_pins {pin}]")
+        for pin, v in q.case:
+            L.append(f"set_case_analysis {int(v)} [get_pins {pin}]")
         args = [f"-{q.in_dir}_through [get_pins {q.in_pin}]"]
         if q.out_pin:
             args.append(f"-{q.out_dir}_through [get_pins {q.out_pin}]")
@@ -83,6 +94,8 @@ def script(libs: list[Path], verilog: Path, top: str, input_slew_ns: float,
                      + " ".join(args) + " -fields {slew capacitance} -format json")
         for inst, a, b in q.disable:
             L.append(f"unset_disable_timing -from {a} -to {b} [get_cells {inst}]")
+        if q.case:
+            L.append(f"unset_case_analysis [get_pins {_tcl_list(p for p, _ in q.case)}]")
     L.append(f'puts "{MARK}end"')
     return "\n".join(L) + "\n"
 

@@ -184,6 +184,11 @@ value = 9.0
 key = "ring.target_corner"
 value = "slow"
 
+# ---------------------------------------------------------------- dual-rail timing
+[[spec]]
+key = "dual_timing.code_spread_target_pct"
+value = 3.0
+
 # ================================================================ consumers
 # the block SDC ORFS reads (flow/config.mk SDC_FILE)
 [[consumer]]
