@@ -468,3 +468,48 @@ def test_spread_garbled_input_fails(bad):
         arc_spread(bad)
     with pytest.raises(ValueError):
         member_spread({"cell": "x", "arcs": [bad]})
+
+
+def _and_logic(n: int):
+    """The n-pair dual-rail AND as the check reads it (a statetable written here)."""
+    from skald.libcheck.logic import cell_logic, parse_statetable
+    ins = [f"{chr(65 + k)}{r}" for k in range(n) for r in (0, 1)]
+    rows = []
+    for v in product((0, 1), repeat=2 * n):
+        pairs = [(v[2 * k], v[2 * k + 1]) for k in range(n)]
+        if any(a and b for a, b in pairs):
+            nxt = "N N"
+        elif not any(v):
+            nxt = "L L"
+        elif all(a or b for a, b in pairs):
+            nxt = "N H" if all(b for _, b in pairs) else "H N"
+        else:
+            nxt = "N N"
+        rows.append(" ".join("H" if x else "L" for x in v) + " : - - : " + nxt)
+    return cell_logic(ins, {"Z0": "IZ0", "Z1": "IZ1"},
+                      parse_statetable(" ".join(ins), "IZ0 IZ1", ", ".join(rows)),
+                      tuple((f"{chr(65 + k)}0", f"{chr(65 + k)}1") for k in range(n)))
+
+
+@pytest.mark.parametrize("n", [2, 3])
+def test_code_steps_give_every_return_after_every_code(n):
+    from skald.libcheck.logic import code_steps, held_codes, walk
+    lg = _and_logic(n)
+    start, steps = walk(lg)
+    extra = code_steps(lg, start, steps)
+    if n == 2:
+        assert extra == []                   # the walk has them all already
+    else:
+        assert extra                         # three pairs: the walk alone misses some
+    allsteps = steps + extra
+    cur = start
+    for s in allsteps:                       # one walk, every step a protocol move
+        assert s.before == cur and lg.inputs.index(s.pin) in lg.moves(cur)
+        cur = s.after
+    codes = held_codes(lg, start[0], [{"pin": s.pin} for s in allsteps])
+    falls = {(s.pin, o, c) for s, c in zip(allsteps, codes) if s.in_dir == "fall"
+             for o, od in s.out_edges.items() if od == "fall"}
+    # from the AND: Z0 falls from rail X0 after every code with X = 0 (2^(n-1) of them)
+    want = {(f"{chr(65 + k)}0", "Z0", c) for k in range(n) for c in product((0, 1), repeat=n) if c[k] == 0}
+    assert want <= falls
+    assert {(p, o, c) for p, o, c in falls if o == "Z0" and p.endswith("0")} == want

@@ -26,6 +26,19 @@ every cell of a Liberty that has timing, at each corner:
   internal state no pin shows), each reached by ideal sources and held at its
   DC point from every node of that walk (.nodeset), the `when` value being
   their mean.
+  Its timing groups with a ``when`` (one per input code of an arc that several
+  codes switch, skald.liberty) are each timed by OpenSTA with the cell's other
+  inputs set (set_case_analysis) to their values before the simulated change, so
+  that OpenSTA takes the group whose when holds (every when false: the group
+  without when); a group that changes through more than one code reach (the
+  return to spacer, whose code is held inside the cell, and the default group's
+  rise, timed once more with every when false) is compared with the worst of
+  those codes' simulated figures (each code the mean of its samples), and every
+  code through which the pin switches the output must be among them
+  (logic.held_codes follows the code along the walk).  The structure: per arc one
+  group without when, whose tables are the worst of the conditional groups' at
+  every point, whens over the other inputs that never hold together, each with the
+  same condition as its sdf_cond.
 
 * a pipeline stage (its definition's [stage] table: which pins are the left
   pair, the right pair, the enables and the reset) is walked by its

@@ -17,7 +17,8 @@ from . import kitlib, libview, sta
 from itertools import product
 
 from .libview import TABLES
-from .logic import CellLogic, LogicError, arcs_of, events_of, held_codes, parse_expr, sense_of, walk
+from .logic import (CellLogic, LogicError, arcs_of, code_steps, events_of, held_codes, parse_expr,
+                    sense_of, walk)
 from .tolerance import LIMITS, order_agrees, within
 
 LEVEL_HI, LEVEL_LO = 0.9, 0.1      # settled output: above 90 % / below 10 % of VDD
@@ -144,6 +145,7 @@ def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path,
                 pin_time[(pin, i)] = arr + smax
                 pin_slew[(pin, i)] = s
         start, steps = walk(cell.logic)
+        steps = steps + code_steps(cell.logic, start, steps)    # every return after every code
         walks[c] = (start, steps)
         for i in range(len(idx1)):
             for j, cl in enumerate(idx2):

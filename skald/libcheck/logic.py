@@ -702,6 +702,60 @@ def held_codes(logic: CellLogic, start_ins, steps) -> list[tuple | None]:
     return out
 
 
+def code_steps(logic: CellLogic, start: State, steps: list[Step]) -> list[Step]:
+    """For a dual-rail cell, the steps to add after a walk so that every output rail
+    an input rail switches back to spacer does so after every code through which that
+    rail raised it in the walk (a return's code is held inside the cell: a walk over
+    the states the pins and nodes show may reach the last fall from one code only).
+    For each (rail, output, code) missing: back to the spacer, then the code's pairs
+    arriving (the rail's own first), the others returning, the rail last.  Empty for
+    a cell without pairs, and for one whose walk already has every such fall (every
+    two-pair cell: the last rail's fall is the one move from its state, which each
+    code's return reaches)."""
+    if not logic.pairs:
+        return []
+    codes = held_codes(logic, start[0], [{"pin": s.pin} for s in steps])
+    rises: dict[tuple[str, str], set] = {}
+    falls = set()
+    for s, c in zip(steps, codes):
+        for o, od in s.out_edges.items():
+            if s.in_dir == od == "rise":
+                rises.setdefault((s.pin, o), set()).add(c)
+            elif s.in_dir == od == "fall":
+                falls.add((s.pin, o, c))
+    missing = sorted((p, o, c) for (p, o), cs in rises.items() for c in cs if (p, o, c) not in falls)
+    out: list[Step] = []
+    cur = steps[-1].after if steps else start
+
+    def take(i: int):
+        nonlocal cur
+        if i not in logic.moves(cur):
+            raise LogicError(f"code steps: {logic.inputs[i]} may not change at {logic.describe(*cur)}")
+        t = logic.flip(cur, i)
+        before, after = logic.output_values(cur), logic.output_values(t)
+        edges = {o: ("rise" if after[o] else "fall") for o in before if before[o] != after[o]}
+        out.append(Step(len(steps) + len(out) + 1, logic.inputs[i], "rise" if t[0][i] else "fall",
+                        cur, t, edges, after))
+        cur = t
+
+    for pin, o, code in missing:
+        while any(cur[0]):                    # back to the spacer by protocol moves
+            if any(logic.output_values(cur).values()):
+                take(logic.moves(cur)[0])     # a high rail returns
+            else:
+                take(logic.moves(cur)[0])     # a spacer pair arrives: complete, then return
+        own = next(k for k, pr in enumerate(logic.pairs) if pin in pr)
+        order = [own] + [k for k in range(len(logic.pairs)) if k != own]
+        for k in order:
+            take(logic.inputs.index(logic.pairs[k][code[k]]))
+        for k in order[1:] + [own]:
+            take(logic.inputs.index(logic.pairs[k][code[k]]))
+        if not any(st.pin == pin and st.in_dir == "fall" and st.out_edges.get(o) == "fall"
+                   for st in out[-1:]):
+            raise LogicError(f"code steps: {pin} -> {o} did not fall through code {code}")
+    return out
+
+
 def sense_of(edges: set[tuple[str, str]]) -> str:
     same = {a == b for a, b in edges}
     if same == {True}:

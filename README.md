@@ -153,12 +153,31 @@ and 258 s after, its figures within 0.7 %, without naming its run either.
 
 Dual-rail cells (a definition with `[dual]`, docs/cell_definition.md) are characterized
 under the four-phase protocol (`skald/dual.py`): one arc from each input rail to each output
-rail it can switch, the rising edge with the other pairs already valid, the falling edge
-with them already back at spacer; pin capacitance over every four-phase step; leakage of
+rail it can switch for each complete input code through which it switches it, the rising
+edge with the other pairs already valid with the code's values, the falling edge with them
+already back at spacer (the code then held inside the cell); pin capacitance over every
+four-phase step; leakage of
 every four-phase state at its DC operating point, the stored state (which C-element holds)
 taken from a transient of the walk (`.nodeset` on every node). The Liberty cell has one
 statetable with a node per output rail (`I<rail>`), each output naming its node with
 `internal_node`; the Verilog model follows that statetable.
+
+Where more than one code switches an output rail from one input rail, the Liberty holds
+a timing group per code for the rising output, its `when` (and the same condition as
+`sdf_cond`) the other input rails at the code's values (`"!A0&A1"`: A valid at 1), and
+after them a default group without `when` holding the worst (largest) of the codes at
+each table point, delay and transition: the rise over the codes' groups, the fall over
+the codes measured one by one (a fall happens with the other pairs back at spacer, so no
+condition on the pins can tell its codes apart). A tool that takes one table per pair of
+pins takes the default. OpenSTA 3.1.0 reads the groups without a warning; without case
+analysis it times the worst of them (the default), with the other inputs set by
+`set_case_analysis` the group whose `when` holds (and then not the default, its fall
+included), with every `when` false the default alone. The Verilog model writes a code's
+group as `if (~A0&A1) (B0 => Z0)` and the default as `ifnone`, which Icarus applies to
+the return to spacer. The spread of a member's evaluation delay over its codes
+(`skald.spread`: (max - min) / min of the codes' cell_rise at each table point, the
+largest over the points and arcs) is reported by CI's step `char` for each built corner
+against the target of `spec.toml` `[dual_timing]`, not gated.
 
 ## Leakage convention
 Every `leakage_power` and `cell_leakage_power` is the power the VDD rail supplies in a DC
@@ -193,7 +212,10 @@ characterization):
 - committed LEF (checked against the layout too), Liberty and Verilog against the
   regenerated ones, and one arc of every logic cell re-simulated (delay and transition);
 - the independent check of the committed Liberty (`skald.libcheck`: every arc and table
-  point through kit-inverter drivers and ideal capacitors of the table loads, ngspice against OpenSTA; capacitance
+  point through kit-inverter drivers and ideal capacitors of the table loads, ngspice against OpenSTA, each
+  timing group with a `when` selected by `set_case_analysis` of the cell's other inputs and
+  compared with the changes made through its code, a group several codes reach with the worst
+  of them (every code simulated); capacitance
   by charge; leakage by DC operating point; the order of each arc's two edges; each cell timed at
   the input slew its simulation had; damaged copies each caught);
 - each cell beside its nearest kit cell, the kit cells characterized and the FO4 of our
