@@ -29,6 +29,9 @@ compares it with the spec:
 * the kit: the sg13g2_stdcell Liberty at each corner's voltage and
   temperature, its thresholds; Magic's extract styles; the ORFS platform's
   RCX rules.
+* the ring proof's values and gate limit (skald.ring), and the target of the
+  spread of a dual-rail member's evaluation delay over its input codes
+  (skald.spread, [dual_timing]), each limit probed from its verdicts.
 
 A spec value that no consumer is compared with is an error too.
 ``run_cases()`` applies the committed cases of tests/cases/spec/cases.toml

@@ -33,7 +33,8 @@ def test_spec_has_the_corners_and_values(spec):
     assert spec["limits"] == {"max_transition_ns": 0.32, "max_capacitance_pf": 0.032}
     assert spec["ring"] == {"stages": 8.0, "max_model_error_pct": 5.0, "target_fo4": 8.0,
                             "target_corner": "typ"}
-    assert len(S.leaves(spec)) == 53
+    assert spec["dual_timing"] == {"code_spread_target_pct": 2.0}
+    assert len(S.leaves(spec)) == 54
 
 
 def test_producers_read_the_spec(spec):
@@ -270,7 +271,7 @@ def test_runner_reports_missed_cases(tmp_path):
     assert lines[3].endswith("MISSED (0 other problem(s))"), lines[3]
     assert "MISSED (invalid case" in lines[4], lines[4]
     no_case = [l for l in lines[5:] if l.endswith("MISSED (no case changes this value)")]
-    assert len(no_case) == 52          # every value but sdc.clock_period_ns
+    assert len(no_case) == 53          # every value but sdc.clock_period_ns
     assert not S.cases_ok(lines)
 
 

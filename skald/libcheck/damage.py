@@ -477,7 +477,9 @@ def targets(lib: Path) -> list[tuple[str, str, object]]:
         pins = _groups(text, "pin", o, c)
         for k, (hs, to, tc, _) in enumerate(_groups(text, "timing", o, c)):
             rel = re.search(r"related_pin\s*:\s*\"?(\w+)", text[to:tc])
-            arc = f"{cname} timing {k} ({rel.group(1) if rel else '?'})"
+            when = re.search(r'\bwhen\s*:\s*"([^"]*)"', text[to:tc])
+            arc = f"{cname} timing {k} ({rel.group(1) if rel else '?'}" + \
+                (f" when {when.group(1)})" if when else ")")
             # the arc the group times: (related pin, the output pin holding the group)
             held = next((parg for _, po, pc, parg in pins if po < to < pc), None)
             edits = (rel.group(1), held) if rel and held else None
