@@ -117,6 +117,18 @@ def test_arcs_and_tables(san2):
         for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             for row in a[tab]:
                 assert all(0 < x < 1.5 for x in row) and row == sorted(row), (pin, out, tab, row)
+    # the arcs that two codes switch (from the truth table: A0 -> Z0 with B = 0 or 1,
+    # B0 -> Z0 with A = 0 or 1) hold each code's tables and, as their own, the worst
+    two = {("A0", "Z0"): [{"A": 0, "B": 0}, {"A": 0, "B": 1}], ("B0", "Z0"): [{"A": 0, "B": 0}, {"A": 1, "B": 0}]}
+    for key, a in got.items():
+        if key not in two:
+            assert "codes" not in a, key
+            continue
+        assert [c["code"] for c in a["codes"]] == two[key]
+        for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert a[tab] == [[max(c[tab][i][j] for c in a["codes"]) for j in range(len(LOADS_FF))]
+                              for i in range(len(SLEWS))], (key, tab)
+        assert a["codes"][0]["cell_rise"] != a["codes"][1]["cell_rise"], key
     # the mirror: Z1's arcs equal the matching Z0 arcs of the other half within 10 %
     for (p1, p0) in (("A1", "A0"), ("B1", "B0")):
         for tab in ("cell_rise", "cell_fall"):
@@ -268,14 +280,16 @@ def test_resim_one_arc(san2, tmp_path):
     from skald.postlayout import resim_check
     logic = Dual.of(D.load(dual_definition()))
     r = resim_check(san2["netlist"], san2["lib"], tmp_path / "rs", CELL, logic, index=(0, 1))
-    assert r["arc"] == "A0->Z0" and r["ok"], r
+    # A0 -> Z0 rises through codes 00 and 01: the first code's group (B valid at 0)
+    assert r["arc"] == "A0->Z0 when B0&!B1" and r["ok"], r
     text = san2["lib"].read_text()
     arc = next(a for a in san2["data"]["arcs"] if (a["related_pin"], a["pin"]) == ("A0", "Z0"))
-    v = arc["cell_rise"][0][1]
+    v = arc["codes"][0]["cell_rise"][0][1]
     old = liberty._num(v)
-    assert text.count(old) == 1, old
+    at = text.index("values", text.index("cell_rise", text.index('when : "B0&!B1"')))
+    assert old in text[at:at + 200], old
     bad = tmp_path / "halved.lib"
-    bad.write_text(text.replace(old, liberty._num(v / 2)))
+    bad.write_text(text[:at] + text[at:].replace(old, liberty._num(v / 2), 1))
     r = resim_check(san2["netlist"], bad, tmp_path / "rs2", CELL, logic, index=(0, 1))
     assert not r["ok"] and not r["figures"][0]["ok"], r
 

@@ -601,8 +601,7 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
         conditional = any(t.when is not None for t in c.timings)
         start = sim["walks"][b["cell"]]["start"][0]
         try:
-            codes_of[b["name"]] = held_codes(c.logic, start, b["steps"]) if conditional else \
-                [None] * len(b["steps"])
+            codes_of[b["name"]] = held_codes(c.logic, start, b["steps"])     # None without pairs
         except Exception as e:     # noqa: BLE001 - a logic that cannot replay is reported above
             problems.append(f"{lib_path}: cell {b['cell']}: no input codes along {b['name']}: {e}")
             continue
