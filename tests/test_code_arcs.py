@@ -341,6 +341,21 @@ def simulated(tmp_path, lib: Path, moves=None) -> dict:
             "definitions": [str(defs)]}
 
 
+def _scaled(lib: Path, out: Path, table: str, timing: int, k: float) -> Path:
+    """A copy of ``lib`` with every value of ``table`` in timing group ``timing`` of the
+    cell times ``k``."""
+    import re
+    from skald.libcheck import damage as LD
+    text = lib.read_text()
+    _, o, c, _ = LD._groups(text, "timing", text.index(f"cell ({CELL})"))[timing]
+    _, to, tc, _ = LD._groups(text, table, o, c)[0]
+    a = text.index("values", to)
+    b = text.index(");", a)
+    new = re.sub(r"\d+\.\d+", lambda m: f"{float(m.group(0)) * k:.7g}", text[a:b])
+    out.write_text(text[:a] + new + text[b:])
+    return out
+
+
 def timing_problems(sim, lib: Path) -> list[str]:
     """The check's findings on the arcs (every other kind of entry has nothing simulated here)."""
     from skald.libcheck.check import compare
@@ -357,6 +372,15 @@ def test_check_selects_each_code_group(tmp_path):
     lib, _ = written(tmp_path)
     sim = simulated(tmp_path, lib)
     assert timing_problems(sim, lib) == []
+    from skald.libcheck.check import compare
+    rows = {(r["arc"], r["group"]): r for r in compare(sim, lib)["delay"]}
+    for code, grp in (((0, 0), "with A0=1 A1=0 B1=0 (when A0&!A1)"), ((1, 0), "with A0=0 A1=1 B1=0 (when !A0&A1)")):
+        r = rows[("B0 rise -> Z0 rise", grp)]
+        assert r["sta_delay"] == pytest.approx(made_up("B0", "Z0", code, "rise", "d", 1, 1), abs=1e-6)
+        assert r["tran_from"] == "table"
+        assert r["sta_tran"] == pytest.approx(made_up("B0", "Z0", code, "rise", "s", 1, 1), abs=1e-6)
+    r = rows[("B0 rise -> Z0 rise", "(worst of the codes)")]
+    assert r["sta_delay"] == pytest.approx(made_up("B0", "Z0", (1, 0), "rise", "d", 1, 1), abs=1e-6)
     # the groups of Z0 in file order: A0 (00, 01, default), A1, B0 (00, 10, default), B1
     text = lib.read_text()
     cell_o = text.index(f"cell ({CELL})")
@@ -367,6 +391,11 @@ def test_check_selects_each_code_group(tmp_path):
     assert 'when : "!A0&A1"' in bad.read_text().split("timing ()")[second_b0 + 1]
     probs = timing_problems(sim, bad)
     assert any("B0 rise -> Z0 rise with A0=0 A1=1" in p and "delay" in p for p in probs), probs
+    # its rise_transition halved: caught on the transition, read from the group's own
+    # table (OpenSTA gives the output pin one slew over every group into it)
+    half = _scaled(lib, tmp_path / "d1t.lib", "rise_transition", second_b0, 0.5)
+    probs = timing_problems(sim, half)
+    assert any("B0 rise -> Z0 rise with A0=0 A1=1" in p and "transition sim" in p for p in probs), probs
     first_b0 = groups[4]
     bad = LD.table_doubled(lib, tmp_path / "d2.lib", "cell_rise", CELL, first_b0)
     probs = timing_problems(sim, bad)
@@ -381,6 +410,16 @@ def test_check_selects_each_code_group(tmp_path):
     sim2 = simulated(tmp_path / "drop", lib, moves=["A0", "B0", "A0", "B0", "A1", "B0", "B0", "A1"])
     probs = timing_problems(sim2, lib)
     assert any("not simulated" in p and "'10'" in p for p in probs), probs
+
+
+def test_table_at_is_bilinear_both_ways():
+    from skald.libcheck.check import table_at
+    from skald.libcheck.libview import Table
+    t = Table([0.0, 1.0], [0.0, 2.0], [[1.0, 3.0], [5.0, 11.0]])
+    assert table_at(t, 0.0, 0.0) == 1.0 and table_at(t, 1.0, 2.0) == 11.0
+    assert table_at(t, 0.5, 1.0) == pytest.approx((1 + 3 + 5 + 11) / 4)
+    assert table_at(t, 0.5, 0.0) == pytest.approx(3.0) and table_at(t, 0.0, 1.0) == pytest.approx(2.0)
+    assert table_at(t, 2.0, 0.0) == pytest.approx(9.0)          # beyond the end: linear
 
 
 def test_held_codes_follow_the_walk():

@@ -316,6 +316,21 @@ def _replay(logic: CellLogic, start_ins, steps):
     return out
 
 
+def table_at(t, x: float, y: float) -> float:
+    """A Liberty table (libview.Table) at input transition ``x`` and load ``y``:
+    bilinear between the neighbouring points, linear beyond the ends (as OpenSTA)."""
+    def seg(xs, v):
+        if len(xs) < 2:
+            return 0, 0.0
+        k = next((k for k in range(len(xs) - 1) if v <= xs[k + 1]), len(xs) - 2)
+        return k, (v - xs[k]) / (xs[k + 1] - xs[k])
+    (i, u), (j, w) = seg(t.index_1, x), seg(t.index_2, y)
+    i1, j1 = min(i + 1, len(t.index_1) - 1), min(j + 1, len(t.index_2) - 1)
+    v = t.values
+    return ((1 - u) * (1 - w) * v[i][j] + u * (1 - w) * v[i1][j] + (1 - u) * w * v[i][j1]
+            + u * w * v[i1][j1])
+
+
 def _point(lib, b) -> tuple[float, float] | None:
     """(index_1, index_2) values of a bench's table point in the Liberty's first table of the cell."""
     c = lib.cells.get(b["cell"])
@@ -708,6 +723,20 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
             continue
         d_sta = r[f"{inst}/{o}"]["arrival"] - r[f"{inst}/{pin}"]["arrival"]
         t_sta = r[f"{inst}/{o}"]["slew"]
+        tab = f"{od}_transition"
+        if sum(tab in t.tables for t in groups) > 1:
+            # OpenSTA 3.1.0 times the path through the group case analysis selects, but
+            # gives an output pin one slew per edge over every group into it, those a
+            # when disables included (the smallest for min paths, the largest for max):
+            # the group's own transition is read from its table at OpenSTA's pin slew
+            # and load
+            sel = g if g is not None else (plain[0] if plain else None)
+            if sel is None or tab not in sel.tables:
+                problems.append(f"{lib_path}: cell {b['cell']}: {pin} -> {o}{label}: no {tab} in the "
+                                f"group OpenSTA takes")
+                continue
+            t_sta = table_at(sel.tables[tab], r[f"{inst}/{pin}"]["slew"], r[f"{inst}/{o}"]["cap"])
+            row["tran_from"] = "table"
         row.update({"sta_pin_slew": r[f"{inst}/{pin}"]["slew"], "sta_load": r[f"{inst}/{o}"]["cap"],
                     "sta_delay": d_sta, "sta_tran": t_sta,
                     "sim_pin_slew": [s["pin_slew"] for s in samples],

@@ -19,7 +19,11 @@ OpenSTA 3.1.0 (measured here on a cell with two conditional groups and a default
 group without when between one pair of pins): without case analysis it times
 every group and reports the worst; with the other inputs set so that one
 group's when holds, that group alone (the default group is disabled, its other
-edge too); with every when false, the default group alone.
+edge too); with every when false, the default group alone.  The output pin's slew
+is not the selected group's, though: OpenSTA keeps one slew per pin and edge
+over every group into it, those a when disables included (the smallest for min
+paths, the largest for max), so the check reads a conditional group's own
+transition from its table at OpenSTA's pin slew and load (check.table_at).
 
 A query without an output pin asks only for the arrival and slew of one edge at
 an input pin (the drivers' selection): those come from report_arrival and
