@@ -760,7 +760,9 @@ def test_dual_rail_figures_are_the_checked_liberty(figs, views):
                 pin, rest = row["arc"].split("->")
                 out, d = rest.split()
                 for what, table in (("delay", f"cell_{d}"), ("transition", f"{d}_transition")):
-                    want = bilinear(*lib_table(lib, e["cell"], pin, table, out),
+                    # the group without when: an arc that several codes switch has one per
+                    # code for the rise and this one, the worst of them (skald.liberty)
+                    want = bilinear(*lib_table(lib, e["cell"], pin, table, out, None),
                                     mp["slew_ns"], mp["load_pf"]) * 1e3
                     got = row[f"ours_{what}_ps"]
                     assert got == pytest.approx(want, abs=0.01), (e["cell"], c, row["arc"], what)
