@@ -31,6 +31,9 @@ compares it with the spec:
 * the kit: the sg13g2_stdcell Liberty at each corner's voltage and
   temperature, its thresholds; Magic's extract styles; the ORFS platform's
   RCX rules.
+* the ring proof's values and gate limit (skald.ring), and the target of the
+  spread of a dual-rail member's evaluation delay over its input codes
+  (skald.spread, [dual_timing]), each limit probed from its verdicts.
 
 A spec value that no consumer is compared with is an error too.
 ``run_cases()`` applies the committed cases of tests/cases/spec/cases.toml
@@ -78,6 +81,7 @@ SCHEMA = {
                    "slew_derate_from_library": NUM},
     "ring": {"stages": NUM, "max_model_error_pct": NUM, "target_fo4": NUM, "target_corner": STR},
     "balance": {"target_pct": NUM},
+    "dual_timing": {"code_spread_target_pct": NUM},
 }
 
 
@@ -182,6 +186,9 @@ def parse_spec(text: str, name: str = "spec.toml") -> dict:
                         f"names no corner")
     if out["balance"]["target_pct"] <= 0:
         raise SpecError(f"{where('balance', 'target_pct')}: balance.target_pct must be positive")
+    if not out["dual_timing"]["code_spread_target_pct"] > 0:
+        raise SpecError(f"{where('dual_timing', 'code_spread_target_pct')}: "
+                        f"dual_timing.code_spread_target_pct must be positive")
     for k in ("slews_ns", "loads_pf"):
         xs = out["tables"][k]
         if any(x <= 0 for x in xs) or any(b <= a for a, b in zip(xs, xs[1:])):
@@ -574,6 +581,13 @@ class _Gather:
         from . import balance as BL
         self.add("balance.target_pct", BL.probe_target(),
                  "skald.balance.meets_target (its limit, probed from its verdicts)", kind="num")
+
+    def dual_timing(self):
+        """The spread of a dual-rail member's evaluation delay over codes (skald.spread):
+        the target its verdict applies, probed from its verdicts."""
+        from . import spread as SP
+        self.add("dual_timing.code_spread_target_pct", SP.probe_target(),
+                 "skald.spread.met (its target, probed from its verdicts)", kind="num")
 
     def views(self):
         from . import postlayout, views
@@ -1095,7 +1109,7 @@ def compare(root: Path = ROOT, spec_path: Path | str = SPEC_PATH, *, spec: dict 
     g = _Gather(Path(root), spec, edits)
     try:
         for step in (g.characterizer, g.views, g.pex, g.liberty, g.kit, g.flow, g.sta, g.code, g.ring,
-                     g.balance):
+                     g.balance, g.dual_timing):
             step()
         if flow_run is not None:
             g.flow_run(Path(flow_run))

@@ -34,7 +34,8 @@ def test_spec_has_the_corners_and_values(spec):
     assert spec["ring"] == {"stages": 8.0, "max_model_error_pct": 5.0, "target_fo4": 8.0,
                             "target_corner": "typ"}
     assert spec["balance"] == {"target_pct": 0.05}
-    assert len(S.leaves(spec)) == 54
+    assert spec["dual_timing"] == {"code_spread_target_pct": 2.0}
+    assert len(S.leaves(spec)) == 55
 
 
 def test_producers_read_the_spec(spec):

@@ -646,6 +646,116 @@ def arcs_of(logic: CellLogic) -> dict[tuple[str, str], set[tuple[str, str]]]:
     return out
 
 
+def events_of(logic: CellLogic) -> dict[tuple[str, str], set[tuple[str, str, tuple]]]:
+    """(input, output) -> {(input edge, output edge, the other inputs' values)} over
+    every reachable state: what a timing group's ``when`` is judged on (the other
+    inputs as ((pin, 0|1), ...) in input order)."""
+    out: dict[tuple[str, str], set] = {}
+    for s in logic.reachable():
+        for i in logic.moves(s):
+            pin = logic.inputs[i]
+            t = logic.flip(s, i)
+            a, b = logic.output_values(s), logic.output_values(t)
+            others = tuple((p, v) for p, v in zip(logic.inputs, s[0]) if p != pin)
+            for o in a:
+                if a[o] != b[o]:
+                    out.setdefault((pin, o), set()).add(
+                        ("rise" if t[0][i] else "fall", "rise" if b[o] else "fall", others))
+    return out
+
+
+def held_codes(logic: CellLogic, start_ins, steps) -> list[tuple | None]:
+    """For a dual-rail cell (``logic.pairs``), the complete code each step of a walk
+    goes through: for the step that raises the outputs, the input code it completes
+    (each pair's value, 0 for its first rail high, 1 for its second, in pair order);
+    for a step while an output is high, that code, still held inside the cell; for
+    any other step None.
+    ``steps``: dicts with 'pin' (the walk's changes, from ``start_ins``).  A cell
+    without pairs: None for every step.  Written apart from skald.dual."""
+    if not logic.pairs:
+        return [None] * len(steps)
+
+    def code(ins):
+        v = dict(zip(logic.inputs, ins))
+        c = []
+        for f, t in logic.pairs:
+            if v[f] == v[t]:
+                return None
+            c.append(1 if v[t] else 0)
+        return tuple(c)
+
+    ins = tuple(start_ins)
+    st = (ins, logic.settle(ins, (0,) * len(logic.nodes)))
+    held, out = None, []
+    for s in steps:
+        valid = any(logic.output_values(st).values())
+        nxt = logic.flip(st, logic.inputs.index(s["pin"]))
+        now = any(logic.output_values(nxt).values())
+        if now and not valid:
+            held = code(nxt[0])          # the step completes the code: the outputs rise
+            out.append(held)
+        else:
+            out.append(held if valid else None)
+            if not now:
+                held = None
+        st = nxt
+    return out
+
+
+def code_steps(logic: CellLogic, start: State, steps: list[Step]) -> list[Step]:
+    """For a dual-rail cell, the steps to add after a walk so that every output rail
+    an input rail switches back to spacer does so after every code through which that
+    rail raised it in the walk (a return's code is held inside the cell: a walk over
+    the states the pins and nodes show may reach the last fall from one code only).
+    For each (rail, output, code) missing: back to the spacer, then the code's pairs
+    arriving (the rail's own first), the others returning, the rail last.  Empty for
+    a cell without pairs, and for one whose walk already has every such fall (every
+    two-pair cell: the last rail's fall is the one move from its state, which each
+    code's return reaches)."""
+    if not logic.pairs:
+        return []
+    codes = held_codes(logic, start[0], [{"pin": s.pin} for s in steps])
+    rises: dict[tuple[str, str], set] = {}
+    falls = set()
+    for s, c in zip(steps, codes):
+        for o, od in s.out_edges.items():
+            if s.in_dir == od == "rise":
+                rises.setdefault((s.pin, o), set()).add(c)
+            elif s.in_dir == od == "fall":
+                falls.add((s.pin, o, c))
+    missing = sorted((p, o, c) for (p, o), cs in rises.items() for c in cs if (p, o, c) not in falls)
+    out: list[Step] = []
+    cur = steps[-1].after if steps else start
+
+    def take(i: int):
+        nonlocal cur
+        if i not in logic.moves(cur):
+            raise LogicError(f"code steps: {logic.inputs[i]} may not change at {logic.describe(*cur)}")
+        t = logic.flip(cur, i)
+        before, after = logic.output_values(cur), logic.output_values(t)
+        edges = {o: ("rise" if after[o] else "fall") for o in before if before[o] != after[o]}
+        out.append(Step(len(steps) + len(out) + 1, logic.inputs[i], "rise" if t[0][i] else "fall",
+                        cur, t, edges, after))
+        cur = t
+
+    for pin, o, code in missing:
+        while any(cur[0]):                    # back to the spacer by protocol moves
+            if any(logic.output_values(cur).values()):
+                take(logic.moves(cur)[0])     # a high rail returns
+            else:
+                take(logic.moves(cur)[0])     # a spacer pair arrives: complete, then return
+        own = next(k for k, pr in enumerate(logic.pairs) if pin in pr)
+        order = [own] + [k for k in range(len(logic.pairs)) if k != own]
+        for k in order:
+            take(logic.inputs.index(logic.pairs[k][code[k]]))
+        for k in order[1:] + [own]:
+            take(logic.inputs.index(logic.pairs[k][code[k]]))
+        if not any(st.pin == pin and st.in_dir == "fall" and st.out_edges.get(o) == "fall"
+                   for st in out[-1:]):
+            raise LogicError(f"code steps: {pin} -> {o} did not fall through code {code}")
+    return out
+
+
 def sense_of(edges: set[tuple[str, str]]) -> str:
     same = {a == b for a, b in edges}
     if same == {True}:

@@ -189,6 +189,11 @@ value = "slow"
 key = "balance.target_pct"
 value = 0.1
 
+# ---------------------------------------------------------------- dual-rail timing
+[[spec]]
+key = "dual_timing.code_spread_target_pct"
+value = 3.0
+
 # ================================================================ consumers
 # the block SDC ORFS reads (flow/config.mk SDC_FILE)
 [[consumer]]
