@@ -205,12 +205,17 @@ module skald_san2_1 (A0, A1, B0, B1, Z0, Z1
   buf (Z1, IZ1);
   specify
     // delays: cell_rise/cell_fall at the middle table point (index_1[n/2], index_2[n/2]), ns
-    (A0 => Z0) = (0.282, 0.440);
-    (A1 => Z0) = (0.290, 0.466);
-    (B0 => Z0) = (0.292, 0.445);
-    (B1 => Z0) = (0.294, 0.452);
-    (A1 => Z1) = (0.282, 0.438);
-    (B1 => Z1) = (0.292, 0.444);
+    // a conditional group (Liberty when) is an if path; the default group beside it (the worst of the codes) the ifnone path
+    if (B0&~B1) (A0 => Z0) = (0.298, 0.298);
+    if (~B0&B1) (A0 => Z0) = (0.298, 0.298);
+    ifnone (A0 => Z0) = (0.298, 0.460);
+    (A1 => Z0) = (0.301, 0.473);
+    if (A0&~A1) (B0 => Z0) = (0.308, 0.308);
+    if (~A0&A1) (B0 => Z0) = (0.311, 0.311);
+    ifnone (B0 => Z0) = (0.311, 0.478);
+    (B1 => Z0) = (0.309, 0.465);
+    (A1 => Z1) = (0.298, 0.461);
+    (B1 => Z1) = (0.308, 0.466);
   endspecify
 endmodule
 `endcelldefine
@@ -254,12 +259,17 @@ module skald_san2na_1 (A0, A1, B0, B1, Z0, Z1
   buf (Z1, IZ1);
   specify
     // delays: cell_rise/cell_fall at the middle table point (index_1[n/2], index_2[n/2]), ns
-    (A0 => Z0) = (0.282, 0.438);
-    (A1 => Z0) = (0.290, 0.466);
-    (B0 => Z0) = (0.292, 0.444);
-    (B1 => Z0) = (0.304, 0.477);
-    (A0 => Z1) = (0.290, 0.466);
-    (B1 => Z1) = (0.303, 0.473);
+    // a conditional group (Liberty when) is an if path; the default group beside it (the worst of the codes) the ifnone path
+    (A0 => Z0) = (0.298, 0.461);
+    if (B0&~B1) (A1 => Z0) = (0.301, 0.301);
+    if (~B0&B1) (A1 => Z0) = (0.301, 0.301);
+    ifnone (A1 => Z0) = (0.301, 0.472);
+    if (A0&~A1) (B0 => Z0) = (0.308, 0.308);
+    if (~A0&A1) (B0 => Z0) = (0.311, 0.311);
+    ifnone (B0 => Z0) = (0.311, 0.477);
+    (B1 => Z0) = (0.313, 0.477);
+    (A0 => Z1) = (0.301, 0.473);
+    (B1 => Z1) = (0.311, 0.478);
   endspecify
 endmodule
 `endcelldefine
@@ -303,12 +313,17 @@ module skald_san2nb_1 (A0, A1, B0, B1, Z0, Z1
   buf (Z1, IZ1);
   specify
     // delays: cell_rise/cell_fall at the middle table point (index_1[n/2], index_2[n/2]), ns
-    (A0 => Z0) = (0.282, 0.440);
-    (A1 => Z0) = (0.294, 0.471);
-    (B0 => Z0) = (0.292, 0.445);
-    (B1 => Z0) = (0.294, 0.452);
-    (A1 => Z1) = (0.283, 0.445);
-    (B0 => Z1) = (0.294, 0.451);
+    // a conditional group (Liberty when) is an if path; the default group beside it (the worst of the codes) the ifnone path
+    if (B0&~B1) (A0 => Z0) = (0.298, 0.298);
+    if (~B0&B1) (A0 => Z0) = (0.298, 0.298);
+    ifnone (A0 => Z0) = (0.298, 0.460);
+    (A1 => Z0) = (0.301, 0.473);
+    (B0 => Z0) = (0.308, 0.465);
+    if (A0&~A1) (B1 => Z0) = (0.309, 0.309);
+    if (~A0&A1) (B1 => Z0) = (0.313, 0.313);
+    ifnone (B1 => Z0) = (0.313, 0.478);
+    (A1 => Z1) = (0.298, 0.461);
+    (B0 => Z1) = (0.309, 0.466);
   endspecify
 endmodule
 `endcelldefine
@@ -352,12 +367,17 @@ module skald_snor2_1 (A0, A1, B0, B1, Z0, Z1
   buf (Z1, IZ1);
   specify
     // delays: cell_rise/cell_fall at the middle table point (index_1[n/2], index_2[n/2]), ns
-    (A0 => Z0) = (0.283, 0.445);
-    (A1 => Z0) = (0.290, 0.466);
-    (B0 => Z0) = (0.303, 0.473);
-    (B1 => Z0) = (0.294, 0.451);
-    (A0 => Z1) = (0.294, 0.471);
-    (B0 => Z1) = (0.304, 0.476);
+    // a conditional group (Liberty when) is an if path; the default group beside it (the worst of the codes) the ifnone path
+    (A0 => Z0) = (0.298, 0.461);
+    if (B0&~B1) (A1 => Z0) = (0.301, 0.301);
+    if (~B0&B1) (A1 => Z0) = (0.301, 0.301);
+    ifnone (A1 => Z0) = (0.301, 0.472);
+    (B0 => Z0) = (0.311, 0.477);
+    if (A0&~A1) (B1 => Z0) = (0.309, 0.309);
+    if (~A0&A1) (B1 => Z0) = (0.313, 0.313);
+    ifnone (B1 => Z0) = (0.313, 0.477);
+    (A0 => Z1) = (0.301, 0.473);
+    (B0 => Z1) = (0.313, 0.478);
   endspecify
 endmodule
 `endcelldefine

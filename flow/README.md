@@ -19,12 +19,8 @@ delays, so that the input-to-output paths get timed. Its values are the
 `SDC_FILE`, and a user can read or run it without Python), and
 `python3 -m skald.spec` checks each of its values against the spec, as it
 checks this `config.mk` and the platform config below. The design settings are
-in `config.mk`: die 131.04 x 100.8 um, core 90.72 x 60.48 um (12 rows x 189
-sites), both on the 3.36 um grid, and `OR_SEED = 42`. The cells took about 56 % of the
-core (ORFS's report: design area 3055 um2, 56 % utilization) in the CI run of commit
-c2486c1 (2026-12-17, `bash .ci/run`, step flow). With the 28 tap cells the flow
-places since, ORFS's report gives design area 3191 um2, 58 % utilization, in the CI run
-of commit 626aaf4 (2026-12-17, `bash .ci/run`, fresh clone, step flow).
+in `config.mk`: die 151.2 x 100.8 um, core 110.88 x 60.48 um (12 rows x 231
+sites), both on the 3.36 um grid, and `OR_SEED = 42`. FLOWFIGURES
 
 Pipeline stages (a definition with `[stage]`) make one pipeline after the dual-rail
 cells: each stage's left pair takes the oldest dual-rail signal, its right enable the
@@ -101,13 +97,17 @@ committed.
     75.6 needs about 54 um; a run whose commit and command are not recorded,
     commit ca475a0 of 2026-12-16 added it). With 20.16, that core gets one VDD
     and one VSS stripe on each TopMetal layer.
-* **`tapcell.tcl`:** `tapcell -distance 20.16 -tapcell_master <the tap cell>`, the
+* **`tapcell.tcl`:** `tapcell -distance 26.88 -tapcell_master <the tap cell>`, the
   tap cell being the one definition of class tap (`skald_tap_1`; the name comes from
   the definitions, `skald/flow.py` names no cell). This is how ORFS platforms with a
-  tap cell place theirs: a checkerboard, one tap every 40.32 um in a row, the rows
-  shifted by 20.16 um against their neighbours, the bottom and top rows one every
-  20.16 um; 28 taps in this 12-row core, each on a site (20.16 um is 42 sites, and the
-  PDN stripe pitch). The Skald cells carry their own rail ties, so the distance is no
+  tap cell place theirs: a checkerboard, one tap every 53.76 um in a row, the rows
+  shifted by 26.88 um against their neighbours, the bottom and top rows one every
+  26.88 um, each tap on a site (26.88 um is 56 sites and lies on the 3.36 um grid). The
+  distance leaves 52.80 um between two taps of a row, room for the widest cell (a
+  dual-rail cell, 39.84 um; at 20.16 um, 39.36 um were left and detailed placement
+  failed with DPL-0036 on the redrawn dual-rail cells, a run of this work on
+  2026-12-18; `tests/test_flow_tap.py` holds the widest cell of the committed LEF to
+  it). The Skald cells carry their own rail ties, so the distance is no
   latch-up limit: the tap cell is there as a library user places it, so that the
   routed block, its DRC and its LVS hold every cell of the library. `tapcell`
   also cuts the rows around blockages (none here); no endcap cell is used. A library
