@@ -42,8 +42,9 @@ one drawing (two mirror images placed at the same pitches, stick `match`, and th
 images), each NOR2 of the OR stage has every input at both ends of its series stacks, the
 C outputs run as Metal2 lines of equal length, and P0L runs over a VDD line as P0R is
 coupled to P1L across the crossbar. On the schematic the members' metric is at most
-0.005 %; extracted it is not yet within the 0.05 % target (UNMET.md, `balance-target`):
-the crossbar's own coupling is not matched. A cell is three files that share its name: `cells/<cell>.stick` (layout),
+0.005 %; extracted it is 1.5 to 2.8 %, not yet within the 0.05 % target (UNMET.md,
+`balance-target`): the crossbar's own coupling is not matched (CI step balance of the
+run of commit b1a9bab, 2026-12-18; docs/dual_rail.md, "Balance of the dual2 members"). A cell is three files that share its name: `cells/<cell>.stick` (layout),
 its Hdl21 module in `hdl/skald_cells.py` (schematic) and `cells/<cell>.toml`, its
 definition: class, drive, pins and directions, function or state table, nearest kit cell,
 where the damage tests cut and, for a tie, its stated DC test

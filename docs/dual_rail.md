@@ -65,9 +65,10 @@ four one-sided sites; `skald_wchb_1` resets both rails low, is programmed alike 
 sides (`t_vss e_rn`) and has none. So the departure concerns six cells: `skald_san2_1`,
 `skald_san2na_1`, `skald_san2nb_1`, `skald_snor2_1`, `skald_wchbt0_1` and
 `skald_wchbt1_1`. A check that allowed the jumpers alone would fail each of them on
-vias its function needs. In the CI run of commit c2486c1 (2026-12-17, `bash .ci/run`,
-step mirror) the four `dual2` members each listed 24 difference regions (16 GatPoly:
-jumpers and their images; 8 Via1: one-sided vias and their images), `skald_wchb_1` 8
+vias its function needs. In the CI run of commit b1a9bab (2026-12-18, `python -m
+skald.ci`, step mirror) the four `dual2` members each listed 32 difference regions (16
+GatPoly: jumpers and their images; 16 Via1: one-sided vias and their images); in the CI
+run of commit c2486c1 (2026-12-17, `bash .ci/run`, step mirror) `skald_wchb_1` listed 8
 (GatPoly only) and the two token stages 16 each (8 GatPoly, 8 Via1), all allowed.
 
 What the check still holds: a one-sided via that is missing, moved along the row to
@@ -110,10 +111,10 @@ the program draws. Then:
 | a Via1 on a site its member does not program, or spreading past a site | fails, naming the member and the site |
 | two members with different prBoundaries | fails: `the prBoundary differs` (and the prBoundary XOR is `NOT ALLOWED`) |
 
-In the CI run of commit c2486c1 (2026-12-17, `bash .ci/run`, step family) the four
-members of `dual2` pass: each of the six pairs differs in exactly eight Via1 boxes (the
-stick files' program tables give the same eight), nothing else on any of the 11 compared
-layers. The three members of `wchb` pass too: `skald_wchb_1` differs from `skald_wchbt0_1`
+In the CI run of commit b1a9bab (2026-12-18, `python -m skald.ci`, step family) the
+four members of `dual2` pass: each of the six pairs differs in exactly sixteen Via1 boxes
+(the stick files' program tables give the same sixteen), nothing else on any of the 11
+compared layers; the three members of `wchb` pass too: `skald_wchb_1` differs from `skald_wchbt0_1`
 and from `skald_wchbt1_1` in the four reset sites of one side, `skald_wchbt0_1` from
 `skald_wchbt1_1` in all eight.
 Exit 0 on a pass, 1 on a failure, 2 on bad input, naming the file (no GDS, no such cell in
@@ -124,13 +125,13 @@ From Python: `skald.family.family_check({cell: gds}, {cell: stick})` returns a
 
 The damages (`skald.damage`; `tests/test_family.py` makes each on `skald_san2_1`), and
 which check catches each. The family column is what `tests/test_family.py` asserts (it
-passed in the CI run of commit c2486c1, 2026-12-17, `bash .ci/run`, step unit). In the same
-run step damage made the first three on every template member, with other programs added
-for `two_programs` (on `skald_san2_1` it added `skald_san2na_1`'s), and kit LVS and the
-family check caught each; it runs no mirror check on them. The mirror column, and the LVS
-verdicts with `skald_snor2_1`'s program, come from a run on the views of `skald_san2_1`
-whose commit and command are not recorded (the table came with commit be6e1ed of
-2026-12-17).
+passed in the CI run of commit b1a9bab, 2026-12-18, `python -m skald.ci`, step unit); in
+the same run step damage made the first three on every template member, with other
+programs added for `two_programs` (on `skald_san2_1` it added `skald_san2na_1`'s), and kit
+LVS and the family check caught each; that step runs no mirror check on them. The mirror
+column and the LVS verdicts with `skald_snor2_1`'s program come from a run of the same
+damage functions, `python -m skald.mirror --stick` and `python -m skald.lvs` on that CI
+run's views of `skald_san2_1` (commit b1a9bab, 2026-12-18).
 
 | damage | family | mirror (`skald.mirror`, allowed from the stick) | kit LVS |
 |---|---|---|---|
@@ -141,6 +142,59 @@ whose commit and command are not recorded (the table came with commit be6e1ed of
 
 So the mirror check alone cannot tell a member with two symmetric programs from a good
 one: the family check and LVS both can.
+
+## Balance of the `dual2` members (SecLib's metric)
+
+SecLib measures balance as the relative difference of the charge a gate draws from its own
+supply between two events that differ in one input's value ("Security Evaluation of a
+Balanced Quasi-Delay Insensitive Library (SecLib)", section 3.4, Table 1); CI step balance
+measures it for every member and every pair of events that share one input
+(`skald.balance`, `docs/reports/balance.md`). The template `dual2` is drawn for it:
+
+- **C-elements**: the half's two C-elements are mirror images about the break between
+  them, placed at the same pitches (stick `match`), so the four C-elements of a cell are
+  copies of one drawing with the same junction areas; their outputs start side by side
+  at the break and run to the NOR2s as two Metal2 lines of equal length between VSS
+  lines; B0 is drawn up beside C00's stack node as B1 is beside C01's.
+- **NOR2s**: each is two series PMOS stacks in opposite order and four parallel NMOS,
+  so every input has a gate at the VDD end and one at the output end; the code that
+  fires a C-element no longer picks a stack position.
+- **The crossing**: P0R reaches the NAND2 of Z0 through the crossbar, whose poly pads
+  and bars couple it to P1L (and P1L to P0R) by about 1 fF; a falling input of a NAND2
+  coupled to a node held high draws that charge from the supply. P0L and its image P1R
+  run over a VDD line instead, which matches that coupling in part.
+
+Figures of CI step balance (extracted, typ, kit-inverter drivers and loads of M = 3, the
+largest |metric| of a member over its four pairs of events), before the redraw (the
+cells of commit f654111, a run of `python -m skald.balance` at commit 5f1970f on
+2026-12-18) and after it (the CI run of commit b1a9bab, `python -m skald.ci`, 2026-12-18):
+
+| member | before, extracted | after, extracted | before, schematic | after, schematic |
+|---|---:|---:|---:|---:|
+| `skald_san2_1` | 2.498 % | 1.670 % | 0.63 % | 0.005 % |
+| `skald_san2na_1` | 4.018 % | 1.532 % | 0.63 % | 0.005 % |
+| `skald_san2nb_1` | 4.101 % | 2.815 % | 0.63 % | 0.005 % |
+| `skald_snor2_1` | 4.018 % | 2.802 % | 0.63 % | 0.005 % |
+
+The schematic is within the target of `spec.toml` `[balance]` (0.05 %); the extracted
+cells are not (UNMET.md, `balance-target`). What is left is wiring that no mirror can
+pair: the crossbar's coupling of the crossing pair, and the input lines (B0 along the
+bottom track from its pin to the crossbar, B1 along the top track from the crossbar to
+C01) running beside the NOR2 outputs. A scratch sensitivity bench (each coupling
+capacitor between two signal nets of the extracted `skald_san2_1` moved to ground in
+turn, 2026-12-18, not kept in the project) showed the P0R-P1L coupling alone worth
+about 3.5 points of the pair A=0/1, B:s->0 before the VDD line, and each
+C-element-to-stack-node coupling about 1.8 points of the pairs it fires in, so every
+coupling of a switching node must match its counterpart to about 3 % for the target.
+The same redraw evens the members' evaluation delay over the input codes (Liberty: a
+timing group per code, README "Characterization"): the spread (skald.spread, the
+largest (max - min) / min of the codes' cell_rise at a table point) was 3.6 to 4.8 % at
+typ and 3.8 to 5.1 % at slow on the cells of commit f654111 (`python -m skald.char` on
+their extracted netlists, branch commit 9ce9a91, 2026-12-18) and is 1.3 to 1.4 % at typ
+and 1.4 to 1.5 % at slow after it (CI step char of the run of commit b1a9bab), within the
+2 % of `spec.toml` `[dual_timing]`.
+The area cost of the redraw: 39.84 um wide against 30.72 um (200.79 um2 against
+154.83 um2), 80 devices against 64.
 
 ## The pin relation (`skald.pinrel`)
 

@@ -2,9 +2,9 @@
 
 The run that made this report:
 
-- commit: 06bd798be5f5b633d8dcdb186d8dc10b0a9d205a
+- commit: b1a9babc58e7608c87726e6acf0f15b9471df861
 - date: 2026-12-18 (UTC)
-- command: `/work/main/.venv/bin/python -m skald.montecarlo --views /work/main/build --out /work/runs/balance/mc200 --cell skald_san2_1 --samples 200 --seed 1 --workers 2 --report /work/runs/balance/mc200/report.md`
+- command: `make montecarlo`
 
 The metric of "Security Evaluation of a Balanced Quasi-Delay Insensitive Library (SecLib)", section 3.4, Table 1: (Q(A=0) - Q(A=1)) / mean, in %, signed, Q the charge drawn from the cell's own supply for the event A=0, B:0->1 and for A=1, B:0->1. Compared with the paper's figures, never gated.
 
@@ -17,14 +17,14 @@ Sample k (k = 0, 1, ...) draws with the seed first + k (ngspice `setseed`, then 
 
 | design | view | samples | seeds | mean | std | min | max | nominal | paper (Table 1) |
 |---|---|---:|---|---:|---:|---:|---:|---:|---:|
-| skald_san2_1 | extracted | 200 | 1..200 | +1.229 % | 0.972 % | -1.295 % | +3.442 % | +1.227 % | +0.01 +- 0.33 % |
+| skald_san2_1 | extracted | 200 | 1..200 | +0.553 % | 1.014 % | -2.084 % | +2.936 % | +0.466 % | +0.01 +- 0.33 % |
 | WDDL AND (sg13g2_and2_1, sg13g2_or2_1) | kit cells | 200 | 1..200 | -0.163 % | 0.960 % | -2.823 % | +2.631 % | -0.186 % | +1.63 +- 0.22 % |
 
 Mean charges (fC):
 
 | design | Q(A=0) | Q(A=1) |
 |---|---:|---:|
-| skald_san2_1 | 29.8075 | 29.4437 |
+| skald_san2_1 | 33.3909 | 33.2066 |
 | wddl_and | 15.7145 | 15.7401 |
 
-18 ngspice runs, 393.1 s wall time.
+18 ngspice runs, 826.9 s wall time.
