@@ -231,10 +231,16 @@ SAN2_LEFT = [
     ("n01", "A0", "VSS", "n", "0.74"), ("x01", "B1", "n01", "n", "0.74"),
     ("x01", "C01", "VDD", "p", "0.15"), ("x01", "C01", "VSS", "n", "0.15"),
     ("C01", "x01", "VDD", "p", "1.12"), ("C01", "x01", "VSS", "n", "0.74"),
-    ("m0", "C00", "VDD", "p", "0.5"), ("P0L", "C01", "m0", "p", "0.5"),
-    ("P0L", "C00", "VSS", "n", "0.42"), ("P0L", "C01", "VSS", "n", "0.42"),
-    ("m1", "VSS", "VDD", "p", "0.5"), ("P1L", "VSS", "m1", "p", "0.5"),
-    ("P1L", "VSS", "VSS", "n", "0.42"), ("P1L", "VSS", "VSS", "n", "0.42"),
+    # each NOR2: two series PMOS stacks in opposite order (G1 at the VDD end of one and at
+    # the output end of the other), four parallel NMOS
+    ("m0a", "C00", "VDD", "p", "0.3"), ("P0L", "C01", "m0a", "p", "0.3"),
+    ("P0L", "C00", "m0b", "p", "0.3"), ("m0b", "C01", "VDD", "p", "0.3"),
+    ("P0L", "C00", "VSS", "n", "0.3"), ("P0L", "C01", "VSS", "n", "0.3"),
+    ("P0L", "C00", "VSS", "n", "0.3"), ("P0L", "C01", "VSS", "n", "0.3"),
+    ("m1a", "VSS", "VDD", "p", "0.3"), ("P1L", "VSS", "m1a", "p", "0.3"),
+    ("P1L", "VSS", "m1b", "p", "0.3"), ("m1b", "VSS", "VDD", "p", "0.3"),
+    ("P1L", "VSS", "VSS", "n", "0.3"), ("P1L", "VSS", "VSS", "n", "0.3"),
+    ("P1L", "VSS", "VSS", "n", "0.3"), ("P1L", "VSS", "VSS", "n", "0.3"),
     ("Z0", "P0L", "VDD", "p", "0.56"), ("Z0", "P0R", "VDD", "p", "0.56"),
     ("Z0", "P0L", "VDD", "p", "0.56"), ("Z0", "P0R", "VDD", "p", "0.56"),
     ("Z0", "P0L", "nz0a", "n", "0.5"), ("nz0a", "P0R", "VSS", "n", "0.5"),
@@ -245,10 +251,14 @@ SAN2_RENAME = {"A0": "A1", "B0": "B1", "B1": "B0", "C00": "C11", "C01": "C10", "
                "P1L": "P0R", "P0R": "P1L", "Z0": "Z1", "nz0a": "nz1a", "nz0b": "nz1b"}
 # the right half's programming: G1' = C11, G2' = VSS, G3' = VSS, G4' = C10
 SAN2_RIGHT_NOR = [
-    ("m1r", "C11", "VDD", "p", "0.5"), ("P1R", "VSS", "m1r", "p", "0.5"),
-    ("P1R", "C11", "VSS", "n", "0.42"), ("P1R", "VSS", "VSS", "n", "0.42"),
-    ("m0r", "VSS", "VDD", "p", "0.5"), ("P0R", "C10", "m0r", "p", "0.5"),
-    ("P0R", "VSS", "VSS", "n", "0.42"), ("P0R", "C10", "VSS", "n", "0.42"),
+    ("m1rb", "C11", "VDD", "p", "0.3"), ("P1R", "VSS", "m1rb", "p", "0.3"),
+    ("P1R", "C11", "m1ra", "p", "0.3"), ("m1ra", "VSS", "VDD", "p", "0.3"),
+    ("P1R", "C11", "VSS", "n", "0.3"), ("P1R", "VSS", "VSS", "n", "0.3"),
+    ("P1R", "C11", "VSS", "n", "0.3"), ("P1R", "VSS", "VSS", "n", "0.3"),
+    ("m0rb", "VSS", "VDD", "p", "0.3"), ("P0R", "C10", "m0rb", "p", "0.3"),
+    ("P0R", "VSS", "m0ra", "p", "0.3"), ("m0ra", "C10", "VDD", "p", "0.3"),
+    ("P0R", "VSS", "VSS", "n", "0.3"), ("P0R", "C10", "VSS", "n", "0.3"),
+    ("P0R", "VSS", "VSS", "n", "0.3"), ("P0R", "C10", "VSS", "n", "0.3"),
 ]
 
 
@@ -265,10 +275,10 @@ def _san2_devices(lib):
 
 def test_san2_schematic_is_the_specified_mirror(lib):
     devs = _san2_devices(lib)
-    assert len(devs) == 64
+    assert len(devs) == 80
     right = [tuple(SAN2_RENAME.get(n, n) for n in x[:3]) + x[3:] for x in SAN2_LEFT
-             if x[0] not in ("m0", "m1", "P0L", "P1L")] + SAN2_RIGHT_NOR
-    assert len(SAN2_LEFT) == len(right) == 32
+             if not {x[0], x[2]} & {"m0a", "m0b", "m1a", "m1b", "P0L", "P1L"}] + SAN2_RIGHT_NOR
+    assert len(SAN2_LEFT) == len(right) == 40
     assert sorted(devs) == sorted(SAN2_LEFT + right)
 
 
