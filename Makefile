@@ -9,8 +9,8 @@
 #                 into docs/reports/rings.md (docs/rings.md); what CI's step rings runs
 #   make montecarlo  per-device mismatch, 200 samples, fixed seed: SecLib's metric of
 #                 skald_san2_1 (extracted) beside a WDDL AND of kit cells, into
-#                 docs/reports/montecarlo.md (skald.montecarlo); CI's step balance runs a
-#                 few samples of it
+#                 docs/reports/montecarlo.md (skald.montecarlo); CI's step balance runs
+#                 the same command with 3 samples and parses its report
 # Needs the kit at $(PDK_ROOT)/ihp-sg13g2 and the tools named in README.md.
 
 # the project's own venv (.venv, requirements.txt), made by tools/setup.sh

@@ -30,8 +30,8 @@ Metric = (Q(X=0) - Q(X=1)) / mean(Q(X=0), Q(X=1)), in %, signed (``metric_pct``)
 The window, and why: every output and every driven node finishes its transition
 within about 1 ns of Y's edge, but the floating nodes of the C-elements' series
 stacks (a node between two off transistors) do not settle in any practical window.
-A 2 us transient of the paper's pair on an extracted member (a scratch run of
-2026-12-18, not kept in the project) showed one such node at 0.87 V 10 ns after the
+A 2 us transient of the paper's pair on an extracted member (a scratch run on the
+views of commit f654111, 2026-12-18, not kept in the project) showed one such node at 0.87 V 10 ns after the
 edge and still rising at 2 us (1.02 V), another above VDD (1.34 V at 10 ns) falling
 as slowly, and the cell's supply current still 8 nA at 10 ns, near its leakage
 (0.8 nA) only after microseconds; the charge grows about logarithmically with the
@@ -57,7 +57,7 @@ state.
 Time steps: ngspice's largest step is TMAX_NS, and a grid of breakpoints every
 GRID_PS for GRID_SPAN_NS after every input edge (a 0 V source with those PWL points,
 connected to nothing) makes the steps fine where the charge flows.  In the scratch
-runs, a largest step of 5 ps alone moved the paper pair's metric by 0.005 to 0.01 %
+runs (the views of commit f654111, 2026-12-18), a largest step of 5 ps alone moved the paper pair's metric by 0.005 to 0.01 %
 against 1 ps steps, and 20 ps by 0.03 %; this grid with 50 ps agrees with the 1 ps
 steps to 0.001 %.  Each member's paper pair is run again with half the grid and half
 the largest step (extracted, M = 3), and the change of its metric is reported as the
@@ -153,23 +153,10 @@ def meets_target(metric: float, target_pct: float = TARGET_PCT) -> bool:
 
 
 def probe_target() -> float | None:
-    """The limit meets_target applies, found from its verdicts alone (bisection on each
-    sign); None when the two signs disagree (skald.spec compares it with spec.toml)."""
-    def boundary(sign: int) -> float:
-        lo, hi = 0.0, 100.0
-        if not meets_target(0.0):
-            return -1.0
-        for _ in range(200):
-            mid = (lo + hi) / 2
-            if meets_target(sign * mid):
-                lo = mid
-            else:
-                hi = mid
-            if hi - lo < 1e-13:
-                break
-        return lo
-    a, b = boundary(+1), boundary(-1)
-    return round(a, 9) if a >= 0 and abs(a - b) < 1e-9 else None
+    """The limit meets_target applies, found from its verdicts alone (skald.probe, on
+    each sign); None when the two signs disagree (skald.spec compares it with spec.toml)."""
+    from .probe import two_sided
+    return two_sided(meets_target)
 
 
 # ------------------------------------------------------------------ the events
@@ -449,13 +436,23 @@ def judge_event(design: Design, plan: EventPlan, vals: dict, vdd: float) -> tupl
             if v is None or u is None:
                 bad.append(f"{at}: no value of {o}")
                 continue
-            level = 1 if v > vdd / 2 else 0
-            if abs(v - level * vdd) > LEVEL_TOL * vdd or abs(v - u) > STILL_TOL * vdd:
-                bad.append(f"{at}: {o} has not settled ({u:.4g} V then {v:.4g} V)")
-            elif level != wv:
-                bad.append(f"{at}: {o} is {'high' if level else 'low'} ({v:.4g} V), the logic says "
-                           f"{'high' if wv else 'low'}")
+            why = settle_problem(v, u, vdd, wv)
+            if why:
+                bad.append(f"{at}: {o} {why}")
     return q, bad
+
+
+def settle_problem(v: float, u: float, vdd: float, want: int) -> str | None:
+    """Why an output rail read at v (and a quarter step earlier at u) is not settled at
+    the level ``want`` (1 high, 0 low), or None: it must lie within LEVEL_TOL of VDD of
+    its rail and have moved less than STILL_TOL of VDD."""
+    level = 1 if v > vdd / 2 else 0
+    if abs(v - level * vdd) > LEVEL_TOL * vdd or abs(v - u) > STILL_TOL * vdd:
+        return f"has not settled ({u:.4g} V then {v:.4g} V)"
+    if level != want:
+        return (f"is {'high' if level else 'low'} ({v:.4g} V), the logic says "
+                f"{'high' if want else 'low'}")
+    return None
 
 
 def simulate(design: Design, events: list[tuple[Pair, int]], corner: Corner, m: int, timing: Timing,

@@ -321,6 +321,32 @@ def ci_check(views: Path, out: Path, workers: int = 2, samples: int = 3, seed: i
     a = run_mc(designs, out / "once", samples, seed, m, workers, chunk=samples, nominal=False)
     b = run_mc(designs, out / "split", samples, seed, m, workers, chunk=1, nominal=False)
     ok, text = True, lines(a)
+    # the command `make montecarlo` runs (this module's entry point, its report
+    # included), with the same samples: its report must parse and give these figures
+    rep = out / "target" / "montecarlo_report.md"
+    args = ["--views", str(views), "--out", str(out / "target"), "--samples", str(samples),
+            "--seed", str(seed), "--m", str(m), "--workers", str(workers), "--chunk", str(samples),
+            "--report", str(rep)]
+    rc = main(args)
+    if rc or not rep.is_file():
+        return False, text + [f"montecarlo target (python -m skald.montecarlo {' '.join(args)}): "
+                              f"exit {rc}, report {'written' if rep.is_file() else 'missing'}"]
+    try:
+        rows = report_rows(rep.read_text())
+    except ValueError as e:
+        return False, text + [str(e)]
+    for x in a:
+        name = f"WDDL AND ({WDDL_TRUE}, {WDDL_FALSE})" if x.design == REFERENCE else x.design
+        r = rows.get(name)
+        want = {"samples": float(len(x.samples)), "mean": round(x.mean, 3), "std": round(x.std, 3),
+                "min": round(min(x.values), 3), "max": round(max(x.values), 3)}
+        if r != want:
+            ok = False
+            text.append(f"montecarlo target report {name}: {r} where the samples give {want}")
+        else:
+            text.append(f"montecarlo target report {name}: {len(x.samples)} samples, mean {r['mean']:+.3f} %, "
+                        f"std {r['std']:.3f} %, min {r['min']:+.3f} %, max {r['max']:+.3f} %: parsed, "
+                        f"equal to the samples")
     for x, y in zip(a, b):
         bad = x.problems()
         same = [(s.seed, s.q0, s.q1) for s in x.samples] == [(s.seed, s.q0, s.q1) for s in y.samples]
@@ -369,14 +395,33 @@ def main(argv=None) -> int:
     (out / "montecarlo.md").write_text(text)
     (out / "montecarlo.json").write_text(json.dumps(as_dict(res), indent=1) + "\n")
     print("\n".join(lines(res)))
+    if bad:
+        # a run with problems writes no report where one is asked for (--report): the
+        # committed one stays as its run left it
+        print("error: " + "; ".join(bad), file=sys.stderr)
+        return 1
     if a.report:
         Path(a.report).parent.mkdir(parents=True, exist_ok=True)
         Path(a.report).write_text(text)
         print(f"report: {a.report}")
-    if bad:
-        print("error: " + "; ".join(bad), file=sys.stderr)
-        return 1
     return 0
+
+
+def report_rows(text: str) -> dict[str, dict[str, float]]:
+    """The figures of a montecarlo.md's table, per design as named in it: mean, std, min,
+    max (%) and samples.  ValueError on a row that does not parse."""
+    rows = {}
+    for line in text.splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) != 10 or cells[0] in ("design", "---") or cells[0].startswith("---"):
+            continue
+        try:
+            rows[cells[0]] = {"samples": float(cells[2]),
+                              **{k: float(cells[i].removesuffix("%").strip())
+                                 for k, i in (("mean", 4), ("std", 5), ("min", 6), ("max", 7))}}
+        except ValueError as e:
+            raise ValueError(f"montecarlo report row does not parse: {line!r} ({e})")
+    return rows
 
 
 if __name__ == "__main__":

@@ -105,20 +105,10 @@ def met(pct: float, target: float = TARGET_PCT) -> bool:
 
 
 def probe_target() -> float | None:
-    """The target ``met`` applies, found from its verdicts alone (bisection), for the
+    """The target ``met`` applies, found from its verdicts alone (skald.probe), for the
     spec check; None when it is not a single boundary."""
-    lo, hi = 0.0, 1000.0
-    if not met(lo) or met(hi):
-        return None
-    for _ in range(200):
-        mid = (lo + hi) / 2
-        if met(mid):
-            lo = mid
-        else:
-            hi = mid
-        if hi - lo < 1e-12:
-            break
-    return round(lo, 9)
+    from .probe import one_sided
+    return one_sided(met, 1000.0)
 
 
 def line(cell: str, corner: str, s: Spread, index_1=None, index_2=None) -> str:

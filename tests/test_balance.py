@@ -262,3 +262,29 @@ def test_missing_netlist_is_bad_input(tmp_path, capsys):
     err = capsys.readouterr().err
     assert str(tmp_path / "views" / "cells" / duals[0] / f"{duals[0]}_pex.spice") in err
     assert str(tmp_path / "views" / "cells" / duals[0] / f"{duals[0]}.spice") in err
+
+
+# ------------------------------------------------------------- the settle gate
+VDD = 1.2
+EPS = 1e-6
+
+
+@pytest.mark.parametrize("want", [0, 1])
+def test_settle_gate_edges(want):
+    """An output rail is settled within LEVEL_TOL of its rail and STILL_TOL of motion:
+    just inside passes, just past fails, on each side of each term and at each level."""
+    rail = want * VDD
+    toward = -1 if want else 1                     # away from the rail, into the row
+    lv, st = B.LEVEL_TOL * VDD, B.STILL_TOL * VDD
+    # level term: just inside, just past
+    v_in = rail + toward * (lv - EPS)
+    assert B.settle_problem(v_in, v_in, VDD, want) is None
+    v_out = rail + toward * (lv + EPS)
+    assert "has not settled" in B.settle_problem(v_out, v_out, VDD, want)
+    # still term, both directions of motion
+    for sign in (1, -1):
+        assert B.settle_problem(rail, rail + sign * (st - EPS), VDD, want) is None
+        assert "has not settled" in B.settle_problem(rail, rail + sign * (st + EPS), VDD, want)
+    # settled at the other rail: wrong level, not a pass
+    other = (1 - want) * VDD
+    assert "the logic says" in B.settle_problem(other, other, VDD, want)

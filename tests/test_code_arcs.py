@@ -410,6 +410,11 @@ def test_check_selects_each_code_group(tmp_path):
     sim2 = simulated(tmp_path / "drop", lib, moves=["A0", "B0", "A0", "B0", "A1", "B0", "B0", "A1"])
     probs = timing_problems(sim2, lib)
     assert any("not simulated" in p and "'10'" in p for p in probs), probs
+    # a walk in which B0 never rises with A valid at 1: the group of that code (when
+    # !A0&A1) is timed by no simulated change, which is a problem, not a pass
+    sim3 = simulated(tmp_path / "untimed", lib, moves=["A0", "B0", "A0", "B0", "A1", "B1", "A1", "B1"])
+    probs = timing_problems(sim3, lib)
+    assert any("B0 -> Z0 (when !A0&A1) rise: timed by no simulated change" in p for p in probs), probs
 
 
 def test_table_at_is_bilinear_both_ways():
@@ -552,3 +557,24 @@ def test_code_steps_give_every_return_after_every_code(n):
     want = {(f"{chr(65 + k)}0", "Z0", c) for k in range(n) for c in product((0, 1), repeat=n) if c[k] == 0}
     assert want <= falls
     assert {(p, o, c) for p, o, c in falls if o == "Z0" and p.endswith("0")} == want
+
+
+@pytest.mark.parametrize("rel, caught", [(+2e-6, True), (-2e-6, True), (+0.5e-6, False), (-0.5e-6, False)])
+def test_default_group_worst_tolerance_edges(tmp_path, rel, caught):
+    """The group without when holds the worst of the conditional groups to 1e-9 + 1e-6 of
+    it: a first value 2e-6 above or below the worst is caught, 0.5e-6 is not."""
+    from skald.libcheck.check import arc_problems
+    from skald.libcheck.libview import read
+    lib, _ = written(tmp_path)
+    text = lib.read_text()
+    i = text.index("/* B0 -> Z0 default")
+    j = text.index("cell_rise", i)
+    v = text.index('"', text.index("values", j)) + 1
+    end = text.index(",", v)
+    bad = text[:v] + f"{float(text[v:end]) * (1 + rel):.12g}" + text[end:]
+    assert bad != text
+    p = tmp_path / "edge.lib"
+    p.write_text(bad)
+    info = read(p, pairs=lambda c: [("A0", "A1"), ("B0", "B1")], stage=lambda c: None)
+    probs = [x for x in info.problems + arc_problems(p, info.cells[CELL]) if "without when at point (0,0)" in x]
+    assert bool(probs) is caught, probs

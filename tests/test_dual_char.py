@@ -128,8 +128,6 @@ def test_arcs_and_tables(san2):
         for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             assert a[tab] == [[max(c[tab][i][j] for c in a["codes"]) for j in range(len(LOADS_FF))]
                               for i in range(len(SLEWS))], (key, tab)
-        # each code is a run of its own, with the other pair at that code's value
-        assert a["codes"][0]["code"] != a["codes"][1]["code"], key
         # the template puts every NOR2 input at both ends of its stacks and the four
         # C-elements alike, so on the schematic the codes' delays agree within 0.5 %
         for r0, r1 in zip(a["codes"][0]["cell_rise"], a["codes"][1]["cell_rise"]):

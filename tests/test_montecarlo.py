@@ -79,3 +79,41 @@ def test_two_samples_repeat_and_differ(tmp_path):
     assert a.problems() == [] and math.isfinite(a.mean) and math.isfinite(a.std) and a.std > 0
     line = MC.lines([a])[0]
     assert line.startswith(f"montecarlo case (extracted, M=3, A=0/1, B:s->1, 2 samples, seeds {SEED}..{SEED + 1}): mean ")
+
+
+def _report(samples):
+    return MC.markdown([MC.MCResult("cellx", "extracted", "A=0/1, B:s->1", 3, 5, samples)], 3,
+                       head=["(made-up samples)", ""])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_min_max_and_parse_both_orders(order):
+    """The report's min and max columns, on unequal samples in both orders, read back by
+    report_rows (what CI compares with the samples)."""
+    s = [MC.Sample(5, 10.0, 9.0), MC.Sample(6, 9.0, 10.0), MC.Sample(7, 10.0, 9.5)][::order]
+    r = MC.MCResult("cellx", "extracted", "A=0/1, B:s->1", 3, 5, s)
+    row = MC.report_rows(_report(s))["cellx"]
+    assert row["min"] == round(min(r.values), 3) < 0 < row["max"] == round(max(r.values), 3)
+    assert row["samples"] == 3 and row["mean"] == round(r.mean, 3) and row["std"] == round(r.std, 3)
+
+
+def test_garbled_report_row_fails():
+    text = _report([MC.Sample(5, 10.0, 9.0), MC.Sample(6, 9.0, 10.0)])
+    bad = text.replace("| cellx | extracted | 2 |", "| cellx | extracted | two |")
+    assert bad != text
+    with pytest.raises(ValueError, match="does not parse"):
+        MC.report_rows(bad)
+
+
+def test_no_report_written_on_problems(tmp_path, monkeypatch):
+    """A run whose samples have a problem (here: all alike) exits 1 and leaves --report
+    as it was."""
+    same = MC.MCResult("cellx", "extracted", "p", 3, 1, [MC.Sample(1, 10.0, 9.0), MC.Sample(2, 10.0, 9.0)])
+    monkeypatch.setattr(MC, "cells_of", lambda views, cells=None: [])
+    monkeypatch.setattr(MC, "reference_design", lambda out: None)
+    monkeypatch.setattr(MC, "run_mc", lambda *a, **k: [same])
+    rep = tmp_path / "report.md"
+    rep.write_text("the committed report\n")
+    rc = MC.main(["--views", str(tmp_path), "--out", str(tmp_path / "run"), "--samples", "2",
+                  "--report", str(rep)])
+    assert rc == 1 and rep.read_text() == "the committed report\n"

@@ -622,6 +622,7 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
             continue
         seen = set()
         worst_keys = set()
+        timed_groups: set[tuple[int, str]] = set()     # (group, output edge) a query times
         for s in b["steps"]:
             before = dict(zip(c.logic.inputs, s["before"][0]))
             for o, od in s["out_edges"].items():
@@ -647,6 +648,23 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
                 groups = [t for t in c.timings if t.related_pin == s["pin"] and t.output == o]
                 if any(t.when is not None and any(od in tb for tb in t.tables) for t in groups):
                     worst_keys.add((s["pin"], s["in_dir"], o, od))
+                if conditional and groups:
+                    try:
+                        g = select_group(groups, None, dict(others), c.logic.inputs)
+                    except (ValueError, LogicError):
+                        g = None            # two whens at once: arc_problems names it
+                    if g is not None:
+                        timed_groups.add((id(g), od))
+        # every group with a when is timed by at least one simulated change, for each
+        # output edge it has a table of (a group the walk never selects is no check)
+        for t in c.timings:
+            if t.when is None:
+                continue
+            for od in ("rise", "fall"):
+                if any(od in tb for tb in t.tables) and (id(t), od) not in timed_groups:
+                    problems.append(f"{lib_path}: cell {b['cell']}: {t.related_pin} -> {t.output} "
+                                    f"(when {t.when}) {od}: timed by no simulated change of "
+                                    f"{b['name']}")
         for pin, idir, o, od in sorted(worst_keys):
             # the group without when: every when false (the first such vector of the
             # other inputs, ascending), the worst of every code

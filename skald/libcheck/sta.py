@@ -15,8 +15,9 @@ arc is queried, so that the output slew STA reports is the queried arc's own
 
 A query may set the cell's other inputs by set_case_analysis first: that is how
 one timing group of several with a ``when`` between the same pins is selected.
-OpenSTA 3.1.0 (measured here on a cell with two conditional groups and a default
-group without when between one pair of pins): without case analysis it times
+OpenSTA 3.1.0 (runs on a cell with two conditional groups and a default group
+without when between one pair of pins, in the work of commit 9ce9a91, 2026-12-18;
+tests/test_code_arcs.py times each group so in every unit step): without case analysis it times
 every group and reports the worst; with the other inputs set so that one
 group's when holds, that group alone (the default group is disabled, its other
 edge too); with every when false, the default group alone.  The output pin's slew

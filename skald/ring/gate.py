@@ -111,25 +111,11 @@ def judge(rows: list[Row], kmax: int, limit: float = MAX_MODEL_ERROR_PCT,
 
 
 def probe_limit() -> float | None:
-    """The limit judge_row applies, found from its verdicts alone (bisection on the
+    """The limit judge_row applies, found from its verdicts alone (skald.probe, on the
     error, prediction high and prediction low): the boundary when both sides agree to
-    1e-12 of a percentage point, else None."""
-    def boundary(sign: int) -> float:
-        lo, hi = 0.0, 100.0
-        if not judge_row(Row("probe", "probe", 1, 1000.0, 1000.0))[0]:
-            return -1.0
-        for _ in range(200):
-            mid = (lo + hi) / 2
-            p = 1000.0 * (1 + sign * mid / 100.0)
-            if judge_row(Row("probe", "probe", 1, p, 1000.0))[0]:
-                lo = mid
-            else:
-                hi = mid
-            if hi - lo < 1e-13:
-                break
-        return lo
-    a, b = boundary(+1), boundary(-1)
-    return round(a, 9) if a >= 0 and abs(a - b) < 1e-9 else None
+    1e-9 of a percentage point, else None."""
+    from ..probe import two_sided
+    return two_sided(lambda e: judge_row(Row("probe", "probe", 1, 1000.0 * (1 + e / 100.0), 1000.0))[0])
 
 
 def worst(rows: list[Row]) -> tuple[float, Row] | None:

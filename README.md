@@ -277,7 +277,9 @@ characterization):
   cell against the target of `spec.toml` `[balance]`; then three Monte Carlo samples
   (the kit's per-device mismatch) of the cell with the WDDL AND's function and of a
   WDDL AND of kit cells, run twice (one process, and one process per sample) to show
-  the same seeds give the same numbers (`skald.balance`, `skald.montecarlo`;
+  the same seeds give the same numbers, and once more by the command `make montecarlo`
+  runs (`python -m skald.montecarlo`, 3 samples), whose report must parse to the same
+  figures (`skald.balance`, `skald.montecarlo`;
   `docs/reports/balance.md` and `docs/reports/montecarlo.md` are one run's copies, the
   latter of 200 samples, as `make montecarlo` runs them); reported, never gated;
 - damaged copies through the definitions, on every cell they fit: spacing cut, only

@@ -182,7 +182,8 @@ pair: the crossbar's coupling of the crossing pair, and the input lines (B0 alon
 bottom track from its pin to the crossbar, B1 along the top track from the crossbar to
 C01) running beside the NOR2 outputs. A scratch sensitivity bench (each coupling
 capacitor between two signal nets of the extracted `skald_san2_1` moved to ground in
-turn, 2026-12-18, not kept in the project) showed the P0R-P1L coupling alone worth
+turn, on a draft of this redraw that commit 299b436 then finished, 2026-12-18, not
+kept in the project) showed the P0R-P1L coupling alone worth
 about 3.5 points of the pair A=0/1, B:s->0 before the VDD line, and each
 C-element-to-stack-node coupling about 1.8 points of the pairs it fires in, so every
 coupling of a switching node must match its counterpart to about 3 % for the target.

@@ -108,8 +108,8 @@ committed.
   26.88 um, each tap on a site (26.88 um is 56 sites and lies on the 3.36 um grid). The
   distance leaves 52.80 um between two taps of a row, room for the widest cell (a
   dual-rail cell, 39.84 um; at 20.16 um, 39.36 um were left and detailed placement
-  failed with DPL-0036 on the redrawn dual-rail cells, a run of this work on
-  2026-12-18; `tests/test_flow_tap.py` holds the widest cell of the committed LEF to
+  failed with DPL-0036 on the redrawn dual-rail cells: a run of `python -m skald.flow`
+  on the views of commit 299b436, 2026-12-18; `tests/test_flow_tap.py` holds the widest cell of the committed LEF to
   it). The Skald cells carry their own rail ties, so the distance is no
   latch-up limit: the tap cell is there as a library user places it, so that the
   routed block, its DRC and its LVS hold every cell of the library. `tapcell`
