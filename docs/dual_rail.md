@@ -125,8 +125,9 @@ From Python: `skald.family.family_check({cell: gds}, {cell: stick})` returns a
 
 The damages (`skald.damage`; `tests/test_family.py` makes each on `skald_san2_1`), and
 which check catches each. The family column is what `tests/test_family.py` asserts (it
-passed in the CI run of commit b1a9bab, 2026-12-18, `python -m skald.ci`, step unit); in
-the same run step damage made the first three on every template member, with other
+passed in the CI run of commit b1a9bab, 2026-12-18, `python -m skald.ci`, whose step unit
+failed on two other tests that still expected the old template, mended in commit
+e66d2e5); in the same run step damage made the first three on every template member, with other
 programs added for `two_programs` (on `skald_san2_1` it added `skald_san2na_1`'s), and kit
 LVS and the family check caught each; that step runs no mirror check on them. The mirror
 column and the LVS verdicts with `skald_snor2_1`'s program come from a run of the same
