@@ -44,7 +44,8 @@ C outputs run as Metal2 lines of equal length, and P0L runs over a VDD line as P
 coupled to P1L across the crossbar. On the schematic the members' metric is at most
 0.005 %; extracted it is 1.5 to 2.8 %, not yet within the 0.05 % target (UNMET.md,
 `balance-target`): the crossbar's own coupling is not matched (CI step balance of the
-run of commit b1a9bab, 2026-12-18; docs/dual_rail.md, "Balance of the dual2 members"). A cell is three files that share its name: `cells/<cell>.stick` (layout),
+fresh-clone CI run of commit df1f4c8, 2026-12-18, `bash .ci/run`; Dual-rail cells,
+"Balance of the dual2 members"). A cell is three files that share its name: `cells/<cell>.stick` (layout),
 its Hdl21 module in `hdl/skald_cells.py` (schematic) and `cells/<cell>.toml`, its
 definition: class, drive, pins and directions, function or state table, nearest kit cell,
 where the damage tests cut and, for a tie, its stated DC test
@@ -57,8 +58,8 @@ Every report in `docs/reports/` opens with the run that made it (`skald.runinfo`
 commit, marked when the tree had uncommitted changes, or `unknown` with the reason when
 git cannot tell; the UTC date; the command, `$SKALD_RUN_COMMAND` when set, else the
 process's own command line). The committed ones are copies from the fresh-clone CI run
-of commit c2486c1 on 2026-12-17 (`bash .ci/run`, steps compare, rings and postlayout);
-`balance.md` and `montecarlo.md` are copies of the runs their heads name.
+of commit df1f4c8 on 2026-12-18 (`bash .ci/run`, steps compare, rings, postlayout and
+balance); `montecarlo.md` is the copy of the `make montecarlo` run its head names.
 
 ## Two commands, on a fresh machine
 

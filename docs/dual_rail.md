@@ -65,8 +65,8 @@ four one-sided sites; `skald_wchb_1` resets both rails low, is programmed alike 
 sides (`t_vss e_rn`) and has none. So the departure concerns six cells: `skald_san2_1`,
 `skald_san2na_1`, `skald_san2nb_1`, `skald_snor2_1`, `skald_wchbt0_1` and
 `skald_wchbt1_1`. A check that allowed the jumpers alone would fail each of them on
-vias its function needs. In the CI run of commit b1a9bab (2026-12-18, `python -m
-skald.ci`, step mirror) the four `dual2` members each listed 32 difference regions (16
+vias its function needs. In the fresh-clone CI run of commit df1f4c8 (2026-12-18,
+`bash .ci/run`, step mirror) the four `dual2` members each listed 32 difference regions (16
 GatPoly: jumpers and their images; 16 Via1: one-sided vias and their images); in the CI
 run of commit c2486c1 (2026-12-17, `bash .ci/run`, step mirror) `skald_wchb_1` listed 8
 (GatPoly only) and the two token stages 16 each (8 GatPoly, 8 Via1), all allowed.
@@ -111,7 +111,7 @@ the program draws. Then:
 | a Via1 on a site its member does not program, or spreading past a site | fails, naming the member and the site |
 | two members with different prBoundaries | fails: `the prBoundary differs` (and the prBoundary XOR is `NOT ALLOWED`) |
 
-In the CI run of commit b1a9bab (2026-12-18, `python -m skald.ci`, step family) the
+In the fresh-clone CI run of commit df1f4c8 (2026-12-18, `bash .ci/run`, step family) the
 four members of `dual2` pass: each of the six pairs differs in exactly sixteen Via1 boxes
 (the stick files' program tables give the same sixteen), nothing else on any of the 11
 compared layers; the three members of `wchb` pass too: `skald_wchb_1` differs from `skald_wchbt0_1`
@@ -125,14 +125,14 @@ From Python: `skald.family.family_check({cell: gds}, {cell: stick})` returns a
 
 The damages (`skald.damage`; `tests/test_family.py` makes each on `skald_san2_1`), and
 which check catches each. The family column is what `tests/test_family.py` asserts (it
-passed in the CI run of commit b1a9bab, 2026-12-18, `python -m skald.ci`, whose step unit
-failed on two other tests that still expected the old template, mended in commit
-e66d2e5); in the same run step damage made the first three on every template member, with other
+passed in the fresh-clone CI run of commit df1f4c8, 2026-12-18, `bash .ci/run`, step
+unit); in the same run step damage made the first three on every template member, with other
 programs added for `two_programs` (on `skald_san2_1` it added `skald_san2na_1`'s), and kit
 LVS and the family check caught each; that step runs no mirror check on them. The mirror
 column and the LVS verdicts with `skald_snor2_1`'s program come from a run of the same
-damage functions, `python -m skald.mirror --stick` and `python -m skald.lvs` on that CI
-run's views of `skald_san2_1` (commit b1a9bab, 2026-12-18).
+damage functions, `python -m skald.mirror --stick` and `python -m skald.lvs` on the views
+of `skald_san2_1` that a CI run (`python -m skald.ci`) of commit b1a9bab built on
+2026-12-18 (the same layout as df1f4c8's).
 
 | damage | family | mirror (`skald.mirror`, allowed from the stick) | kit LVS |
 |---|---|---|---|
@@ -168,7 +168,8 @@ measures it for every member and every pair of events that share one input
 Figures of CI step balance (extracted, typ, kit-inverter drivers and loads of M = 3, the
 largest |metric| of a member over its four pairs of events), before the redraw (the
 cells of commit f654111, a run of `python -m skald.balance` at commit 5f1970f on
-2026-12-18) and after it (the CI run of commit b1a9bab, `python -m skald.ci`, 2026-12-18):
+2026-12-18) and after it (the fresh-clone CI run of commit df1f4c8, `bash .ci/run`,
+2026-12-18):
 
 | member | before, extracted | after, extracted | before, schematic | after, schematic |
 |---|---:|---:|---:|---:|
@@ -193,7 +194,7 @@ timing group per code, README "Characterization"): the spread (skald.spread, the
 largest (max - min) / min of the codes' cell_rise at a table point) was 3.6 to 4.8 % at
 typ and 3.8 to 5.1 % at slow on the cells of commit f654111 (`python -m skald.char` on
 their extracted netlists, branch commit 9ce9a91, 2026-12-18) and is 1.3 to 1.4 % at typ
-and 1.4 to 1.5 % at slow after it (CI step char of the run of commit b1a9bab), within the
+and 1.4 to 1.5 % at slow after it (CI step char of the same run of df1f4c8), within the
 2 % of `spec.toml` `[dual_timing]`.
 The area cost of the redraw: 39.84 um wide against 30.72 um (200.79 um2 against
 154.83 um2), 80 devices against 64.

@@ -22,8 +22,8 @@ checks this `config.mk` and the platform config below. The design settings are
 in `config.mk`: die 151.2 x 100.8 um, core 110.88 x 60.48 um (12 rows x 231
 sites), both on the 3.36 um grid, and `OR_SEED = 42`. With the 48 cells (twelve of them
 the 39.84 um dual-rail cells) and the 28 tap cells OpenROAD's tapcell places, ORFS's
-report gives design area 3743 um2, 56 % utilization, in the CI run of commit b1a9bab
-(2026-12-18, `python -m skald.ci`, step flow; DRC 0 items, LVS match).
+report gives design area 3743 um2, 56 % utilization, in the fresh-clone CI
+run of commit df1f4c8 (2026-12-18, `bash .ci/run`, step flow; DRC 0 items, LVS match).
 
 Pipeline stages (a definition with `[stage]`) make one pipeline after the dual-rail
 cells: each stage's left pair takes the oldest dual-rail signal, its right enable the

@@ -2,9 +2,9 @@
 
 The run that made this report:
 
-- commit: 5f1970f470d0b421c2cc2e09c8716fd5f3dbaee8
+- commit: df1f4c8ae98f76dafefc6ca4be0dda242d6f22c3
 - date: 2026-12-18 (UTC)
-- command: `/work/main/.venv/bin/python -m skald.balance --views /work/main/build --out /work/runs/balance/nominal3 --workers 2 --report /work/runs/balance/nominal3/report.md`
+- command: `bash .ci/run` (step balance)
 
 The metric of "Security Evaluation of a Balanced Quasi-Delay Insensitive Library (SecLib)", section 3.4, Table 1: the relative difference of the charge drawn from the cell's supply between two events that differ in one input's value. Here, for each input pair Y (the last to arrive), each value b and each other pair X: event X=0 (X valid at 0, then Y: spacer -> b) and event X=1 (the same with X at 1); metric = (Q(X=0) - Q(X=1)) / mean(Q(X=0), Q(X=1)), in %, signed. A pair is written X=0/1, Y:s->b (X valid at 0 or at 1, then Y from spacer to b); the paper's pair is A=0/1, B:s->1 (marked).
 
@@ -16,85 +16,85 @@ Target: |metric| at most 0.05 % for every member and pair, extracted (spec.toml 
 
 | member | view | M | pair | Q(X=0) fC | Q(X=1) fC | metric | over 5 ns | over 20 ns |
 |---|---|---:|---|---:|---:|---:|---:|---:|
-| skald_san2_1 | extracted | 3 | B=0/1, A:s->0 | 31.5274 | 31.5326 | -0.017 % | -0.059 % | +0.024 % |
-| skald_san2_1 | extracted | 3 | B=0/1, A:s->1 | 31.5571 | 31.5323 | +0.079 % | +0.121 % | +0.038 % |
-| skald_san2_1 | extracted | 3 | A=0/1, B:s->0 | 29.3587 | 30.1013 | -2.498 % | -2.547 % | -2.451 % |
-| skald_san2_1 | extracted | 3 | A=0/1, B:s->1 (paper) | 29.7991 | 29.4357 | +1.227 % | +1.274 % | +1.182 % |
-| skald_san2_1 | extracted | 8 | B=0/1, A:s->0 | 54.2031 | 54.2149 | -0.022 % | -0.047 % | +0.002 % |
-| skald_san2_1 | extracted | 8 | B=0/1, A:s->1 | 54.2180 | 54.2079 | +0.019 % | +0.043 % | -0.005 % |
-| skald_san2_1 | extracted | 8 | A=0/1, B:s->0 | 52.0500 | 52.8053 | -1.441 % | -1.468 % | -1.415 % |
-| skald_san2_1 | extracted | 8 | A=0/1, B:s->1 (paper) | 52.5003 | 52.1270 | +0.714 % | +0.740 % | +0.689 % |
-| skald_san2_1 | schematic | 3 | B=0/1, A:s->0 | 22.1144 | 21.9772 | +0.622 % | +0.569 % | +0.673 % |
-| skald_san2_1 | schematic | 3 | B=0/1, A:s->1 | 21.9773 | 22.1158 | -0.628 % | -0.575 % | -0.679 % |
-| skald_san2_1 | schematic | 3 | A=0/1, B:s->0 | 23.3163 | 23.1796 | +0.588 % | +0.538 % | +0.636 % |
-| skald_san2_1 | schematic | 3 | A=0/1, B:s->1 (paper) | 23.1796 | 23.3180 | -0.595 % | -0.544 % | -0.643 % |
-| skald_san2_1 | schematic | 8 | B=0/1, A:s->0 | 44.7335 | 44.5891 | +0.323 % | +0.297 % | +0.349 % |
-| skald_san2_1 | schematic | 8 | B=0/1, A:s->1 | 44.5893 | 44.7346 | -0.325 % | -0.299 % | -0.351 % |
-| skald_san2_1 | schematic | 8 | A=0/1, B:s->0 | 45.9504 | 45.8064 | +0.314 % | +0.288 % | +0.339 % |
-| skald_san2_1 | schematic | 8 | A=0/1, B:s->1 (paper) | 45.8065 | 45.9518 | -0.317 % | -0.291 % | -0.342 % |
-| skald_san2na_1 | extracted | 3 | B=0/1, A:s->0 | 31.5322 | 31.4710 | +0.194 % | +0.152 % | +0.235 % |
-| skald_san2na_1 | extracted | 3 | B=0/1, A:s->1 | 31.5566 | 32.8504 | -4.018 % | -3.981 % | -4.051 % |
-| skald_san2na_1 | extracted | 3 | A=0/1, B:s->0 | 29.3638 | 30.1012 | -2.480 % | -2.529 % | -2.433 % |
-| skald_san2na_1 | extracted | 3 | A=0/1, B:s->1 (paper) | 30.0866 | 30.8167 | -2.397 % | -2.358 % | -2.435 % |
-| skald_san2na_1 | extracted | 8 | B=0/1, A:s->0 | 54.2079 | 54.1319 | +0.140 % | +0.116 % | +0.164 % |
-| skald_san2na_1 | extracted | 8 | B=0/1, A:s->1 | 54.2175 | 55.5199 | -2.374 % | -2.351 % | -2.395 % |
-| skald_san2na_1 | extracted | 8 | A=0/1, B:s->0 | 52.0549 | 52.8053 | -1.431 % | -1.458 % | -1.406 % |
-| skald_san2na_1 | extracted | 8 | A=0/1, B:s->1 (paper) | 52.7906 | 53.5017 | -1.338 % | -1.314 % | -1.360 % |
-| skald_san2na_1 | schematic | 3 | B=0/1, A:s->0 | 22.1158 | 21.9774 | +0.628 % | +0.574 % | +0.679 % |
-| skald_san2na_1 | schematic | 3 | B=0/1, A:s->1 | 21.9773 | 22.1144 | -0.622 % | -0.569 % | -0.673 % |
-| skald_san2na_1 | schematic | 3 | A=0/1, B:s->0 | 23.3180 | 23.1797 | +0.595 % | +0.544 % | +0.643 % |
-| skald_san2na_1 | schematic | 3 | A=0/1, B:s->1 (paper) | 23.1796 | 23.3163 | -0.588 % | -0.537 % | -0.636 % |
-| skald_san2na_1 | schematic | 8 | B=0/1, A:s->0 | 44.7346 | 44.5893 | +0.325 % | +0.299 % | +0.351 % |
-| skald_san2na_1 | schematic | 8 | B=0/1, A:s->1 | 44.5891 | 44.7335 | -0.323 % | -0.297 % | -0.349 % |
-| skald_san2na_1 | schematic | 8 | A=0/1, B:s->0 | 45.9518 | 45.8064 | +0.317 % | +0.291 % | +0.342 % |
-| skald_san2na_1 | schematic | 8 | A=0/1, B:s->1 (paper) | 45.8065 | 45.9505 | -0.314 % | -0.288 % | -0.339 % |
-| skald_san2nb_1 | extracted | 3 | B=0/1, A:s->0 | 31.5275 | 31.5327 | -0.017 % | -0.059 % | +0.024 % |
-| skald_san2nb_1 | extracted | 3 | B=0/1, A:s->1 | 31.5340 | 32.8541 | -4.101 % | -4.064 % | -4.134 % |
-| skald_san2nb_1 | extracted | 3 | A=0/1, B:s->0 | 29.3587 | 29.7305 | -1.258 % | -1.306 % | -1.213 % |
-| skald_san2nb_1 | extracted | 3 | A=0/1, B:s->1 (paper) | 29.7992 | 30.8208 | -3.371 % | -3.332 % | -3.407 % |
-| skald_san2nb_1 | extracted | 8 | B=0/1, A:s->0 | 54.2032 | 54.2150 | -0.022 % | -0.047 % | +0.002 % |
-| skald_san2nb_1 | extracted | 8 | B=0/1, A:s->1 | 54.2163 | 55.5235 | -2.382 % | -2.360 % | -2.404 % |
-| skald_san2nb_1 | extracted | 8 | A=0/1, B:s->0 | 52.0500 | 52.4321 | -0.731 % | -0.758 % | -0.706 % |
-| skald_san2nb_1 | extracted | 8 | A=0/1, B:s->1 (paper) | 52.5003 | 53.5057 | -1.897 % | -1.873 % | -1.919 % |
-| skald_san2nb_1 | schematic | 3 | B=0/1, A:s->0 | 22.1144 | 21.9773 | +0.622 % | +0.569 % | +0.673 % |
-| skald_san2nb_1 | schematic | 3 | B=0/1, A:s->1 | 21.9774 | 22.1158 | -0.628 % | -0.574 % | -0.679 % |
-| skald_san2nb_1 | schematic | 3 | A=0/1, B:s->0 | 23.3163 | 23.1796 | +0.588 % | +0.537 % | +0.636 % |
-| skald_san2nb_1 | schematic | 3 | A=0/1, B:s->1 (paper) | 23.1797 | 23.3180 | -0.595 % | -0.544 % | -0.643 % |
-| skald_san2nb_1 | schematic | 8 | B=0/1, A:s->0 | 44.7335 | 44.5891 | +0.323 % | +0.297 % | +0.349 % |
-| skald_san2nb_1 | schematic | 8 | B=0/1, A:s->1 | 44.5893 | 44.7346 | -0.325 % | -0.299 % | -0.351 % |
-| skald_san2nb_1 | schematic | 8 | A=0/1, B:s->0 | 45.9505 | 45.8065 | +0.314 % | +0.288 % | +0.339 % |
-| skald_san2nb_1 | schematic | 8 | A=0/1, B:s->1 (paper) | 45.8064 | 45.9518 | -0.317 % | -0.291 % | -0.342 % |
-| skald_snor2_1 | extracted | 3 | B=0/1, A:s->0 | 32.7684 | 31.5339 | +3.840 % | +3.803 % | +3.874 % |
-| skald_snor2_1 | extracted | 3 | B=0/1, A:s->1 | 31.5566 | 32.8504 | -4.018 % | -3.981 % | -4.051 % |
-| skald_snor2_1 | extracted | 3 | A=0/1, B:s->0 | 30.6832 | 30.1013 | +1.914 % | +1.874 % | +1.953 % |
-| skald_snor2_1 | extracted | 3 | A=0/1, B:s->1 (paper) | 29.8001 | 30.8168 | -3.354 % | -3.316 % | -3.391 % |
-| skald_snor2_1 | extracted | 8 | B=0/1, A:s->0 | 55.4376 | 54.2161 | +2.228 % | +2.205 % | +2.249 % |
-| skald_snor2_1 | extracted | 8 | B=0/1, A:s->1 | 54.2176 | 55.5200 | -2.374 % | -2.351 % | -2.395 % |
-| skald_snor2_1 | extracted | 8 | A=0/1, B:s->0 | 53.3693 | 52.8054 | +1.062 % | +1.038 % | +1.085 % |
-| skald_snor2_1 | extracted | 8 | A=0/1, B:s->1 (paper) | 52.5012 | 53.5018 | -1.888 % | -1.865 % | -1.910 % |
-| skald_snor2_1 | schematic | 3 | B=0/1, A:s->0 | 22.1158 | 21.9773 | +0.628 % | +0.575 % | +0.679 % |
-| skald_snor2_1 | schematic | 3 | B=0/1, A:s->1 | 21.9772 | 22.1144 | -0.622 % | -0.569 % | -0.673 % |
-| skald_snor2_1 | schematic | 3 | A=0/1, B:s->0 | 23.3180 | 23.1796 | +0.595 % | +0.544 % | +0.643 % |
-| skald_snor2_1 | schematic | 3 | A=0/1, B:s->1 (paper) | 23.1796 | 23.3163 | -0.588 % | -0.538 % | -0.636 % |
-| skald_snor2_1 | schematic | 8 | B=0/1, A:s->0 | 44.7346 | 44.5893 | +0.325 % | +0.299 % | +0.351 % |
-| skald_snor2_1 | schematic | 8 | B=0/1, A:s->1 | 44.5891 | 44.7335 | -0.323 % | -0.297 % | -0.349 % |
-| skald_snor2_1 | schematic | 8 | A=0/1, B:s->0 | 45.9518 | 45.8065 | +0.317 % | +0.291 % | +0.342 % |
-| skald_snor2_1 | schematic | 8 | A=0/1, B:s->1 (paper) | 45.8064 | 45.9504 | -0.314 % | -0.288 % | -0.339 % |
+| skald_san2_1 | extracted | 3 | B=0/1, A:s->0 | 36.5828 | 36.4584 | +0.341 % | +0.341 % | +0.341 % |
+| skald_san2_1 | extracted | 3 | B=0/1, A:s->1 | 37.0686 | 36.6050 | +1.258 % | +1.261 % | +1.256 % |
+| skald_san2_1 | extracted | 3 | A=0/1, B:s->0 | 33.1067 | 33.6641 | -1.670 % | -1.673 % | -1.666 % |
+| skald_san2_1 | extracted | 3 | A=0/1, B:s->1 (paper) | 33.3527 | 33.1975 | +0.466 % | +0.467 % | +0.465 % |
+| skald_san2_1 | extracted | 8 | B=0/1, A:s->0 | 59.2529 | 59.1240 | +0.218 % | +0.218 % | +0.218 % |
+| skald_san2_1 | extracted | 8 | B=0/1, A:s->1 | 59.7258 | 59.2746 | +0.758 % | +0.759 % | +0.757 % |
+| skald_san2_1 | extracted | 8 | A=0/1, B:s->0 | 55.7797 | 56.3290 | -0.980 % | -0.981 % | -0.979 % |
+| skald_san2_1 | extracted | 8 | A=0/1, B:s->1 (paper) | 56.0543 | 55.8704 | +0.329 % | +0.329 % | +0.328 % |
+| skald_san2_1 | schematic | 3 | B=0/1, A:s->0 | 22.8367 | 22.8367 | +0.000 % | +0.000 % | +0.000 % |
+| skald_san2_1 | schematic | 3 | B=0/1, A:s->1 | 22.8378 | 22.8378 | -0.000 % | -0.000 % | -0.000 % |
+| skald_san2_1 | schematic | 3 | A=0/1, B:s->0 | 24.0400 | 24.0412 | -0.005 % | -0.005 % | -0.005 % |
+| skald_san2_1 | schematic | 3 | A=0/1, B:s->1 (paper) | 24.0400 | 24.0412 | -0.005 % | -0.005 % | -0.005 % |
+| skald_san2_1 | schematic | 8 | B=0/1, A:s->0 | 45.4413 | 45.4413 | +0.000 % | +0.000 % | +0.000 % |
+| skald_san2_1 | schematic | 8 | B=0/1, A:s->1 | 45.4423 | 45.4423 | -0.000 % | -0.000 % | -0.000 % |
+| skald_san2_1 | schematic | 8 | A=0/1, B:s->0 | 46.6597 | 46.6608 | -0.002 % | -0.002 % | -0.002 % |
+| skald_san2_1 | schematic | 8 | A=0/1, B:s->1 (paper) | 46.6597 | 46.6608 | -0.002 % | -0.002 % | -0.002 % |
+| skald_san2na_1 | extracted | 3 | B=0/1, A:s->0 | 36.6050 | 37.1545 | -1.490 % | -1.493 % | -1.487 % |
+| skald_san2na_1 | extracted | 3 | B=0/1, A:s->1 | 37.0459 | 37.4096 | -0.977 % | -0.978 % | -0.976 % |
+| skald_san2na_1 | extracted | 3 | A=0/1, B:s->0 | 33.1300 | 33.6413 | -1.532 % | -1.535 % | -1.528 % |
+| skald_san2na_1 | extracted | 3 | A=0/1, B:s->1 (paper) | 33.8048 | 34.2844 | -1.409 % | -1.411 % | -1.406 % |
+| skald_san2na_1 | extracted | 8 | B=0/1, A:s->0 | 59.2746 | 59.8119 | -0.902 % | -0.904 % | -0.901 % |
+| skald_san2na_1 | extracted | 8 | B=0/1, A:s->1 | 59.7038 | 60.0626 | -0.599 % | -0.599 % | -0.599 % |
+| skald_san2na_1 | extracted | 8 | A=0/1, B:s->0 | 55.8032 | 56.3062 | -0.897 % | -0.899 % | -0.896 % |
+| skald_san2na_1 | extracted | 8 | A=0/1, B:s->1 (paper) | 56.4686 | 56.9744 | -0.892 % | -0.893 % | -0.891 % |
+| skald_san2na_1 | schematic | 3 | B=0/1, A:s->0 | 22.8378 | 22.8378 | -0.000 % | -0.000 % | -0.000 % |
+| skald_san2na_1 | schematic | 3 | B=0/1, A:s->1 | 22.8367 | 22.8367 | +0.000 % | +0.000 % | +0.000 % |
+| skald_san2na_1 | schematic | 3 | A=0/1, B:s->0 | 24.0412 | 24.0400 | +0.005 % | +0.005 % | +0.005 % |
+| skald_san2na_1 | schematic | 3 | A=0/1, B:s->1 (paper) | 24.0412 | 24.0400 | +0.005 % | +0.005 % | +0.005 % |
+| skald_san2na_1 | schematic | 8 | B=0/1, A:s->0 | 45.4423 | 45.4423 | -0.000 % | -0.000 % | -0.000 % |
+| skald_san2na_1 | schematic | 8 | B=0/1, A:s->1 | 45.4413 | 45.4413 | +0.000 % | +0.000 % | +0.000 % |
+| skald_san2na_1 | schematic | 8 | A=0/1, B:s->0 | 46.6608 | 46.6597 | +0.002 % | +0.002 % | +0.002 % |
+| skald_san2na_1 | schematic | 8 | A=0/1, B:s->1 (paper) | 46.6608 | 46.6597 | +0.002 % | +0.002 % | +0.002 % |
+| skald_san2nb_1 | extracted | 3 | B=0/1, A:s->0 | 36.5828 | 36.4584 | +0.341 % | +0.341 % | +0.341 % |
+| skald_san2nb_1 | extracted | 3 | B=0/1, A:s->1 | 36.4796 | 37.4301 | -2.572 % | -2.575 % | -2.568 % |
+| skald_san2nb_1 | extracted | 3 | A=0/1, B:s->0 | 33.1067 | 33.3074 | -0.604 % | -0.605 % | -0.603 % |
+| skald_san2nb_1 | extracted | 3 | A=0/1, B:s->1 (paper) | 33.3527 | 34.3050 | -2.815 % | -2.820 % | -2.810 % |
+| skald_san2nb_1 | extracted | 8 | B=0/1, A:s->0 | 59.2529 | 59.1240 | +0.218 % | +0.218 % | +0.218 % |
+| skald_san2nb_1 | extracted | 8 | B=0/1, A:s->1 | 59.1445 | 60.0824 | -1.573 % | -1.574 % | -1.572 % |
+| skald_san2nb_1 | extracted | 8 | A=0/1, B:s->0 | 55.7797 | 56.0086 | -0.409 % | -0.410 % | -0.409 % |
+| skald_san2nb_1 | extracted | 8 | A=0/1, B:s->1 (paper) | 56.0543 | 56.9943 | -1.663 % | -1.665 % | -1.661 % |
+| skald_san2nb_1 | schematic | 3 | B=0/1, A:s->0 | 22.8367 | 22.8367 | +0.000 % | +0.000 % | +0.000 % |
+| skald_san2nb_1 | schematic | 3 | B=0/1, A:s->1 | 22.8378 | 22.8378 | +0.000 % | +0.000 % | +0.000 % |
+| skald_san2nb_1 | schematic | 3 | A=0/1, B:s->0 | 24.0400 | 24.0412 | -0.005 % | -0.005 % | -0.005 % |
+| skald_san2nb_1 | schematic | 3 | A=0/1, B:s->1 (paper) | 24.0400 | 24.0412 | -0.005 % | -0.005 % | -0.005 % |
+| skald_san2nb_1 | schematic | 8 | B=0/1, A:s->0 | 45.4413 | 45.4413 | +0.000 % | +0.000 % | +0.000 % |
+| skald_san2nb_1 | schematic | 8 | B=0/1, A:s->1 | 45.4423 | 45.4423 | +0.000 % | +0.000 % | +0.000 % |
+| skald_san2nb_1 | schematic | 8 | A=0/1, B:s->0 | 46.6597 | 46.6608 | -0.002 % | -0.002 % | -0.002 % |
+| skald_san2nb_1 | schematic | 8 | A=0/1, B:s->1 (paper) | 46.6597 | 46.6608 | -0.002 % | -0.002 % | -0.002 % |
+| skald_snor2_1 | extracted | 3 | B=0/1, A:s->0 | 37.5164 | 36.4796 | +2.802 % | +2.806 % | +2.798 % |
+| skald_snor2_1 | extracted | 3 | B=0/1, A:s->1 | 37.0459 | 37.4096 | -0.977 % | -0.978 % | -0.976 % |
+| skald_snor2_1 | extracted | 3 | A=0/1, B:s->0 | 34.3224 | 33.6413 | +2.004 % | +2.008 % | +2.001 % |
+| skald_snor2_1 | extracted | 3 | A=0/1, B:s->1 (paper) | 33.3749 | 34.2845 | -2.689 % | -2.694 % | -2.684 % |
+| skald_snor2_1 | extracted | 8 | B=0/1, A:s->0 | 60.1686 | 59.1445 | +1.717 % | +1.718 % | +1.715 % |
+| skald_snor2_1 | extracted | 8 | B=0/1, A:s->1 | 59.7038 | 60.0626 | -0.599 % | -0.599 % | -0.599 % |
+| skald_snor2_1 | extracted | 8 | A=0/1, B:s->0 | 57.0117 | 56.3062 | +1.245 % | +1.246 % | +1.244 % |
+| skald_snor2_1 | extracted | 8 | A=0/1, B:s->1 (paper) | 56.0759 | 56.9744 | -1.590 % | -1.591 % | -1.588 % |
+| skald_snor2_1 | schematic | 3 | B=0/1, A:s->0 | 22.8378 | 22.8378 | +0.000 % | +0.000 % | +0.000 % |
+| skald_snor2_1 | schematic | 3 | B=0/1, A:s->1 | 22.8367 | 22.8367 | +0.000 % | +0.000 % | +0.000 % |
+| skald_snor2_1 | schematic | 3 | A=0/1, B:s->0 | 24.0412 | 24.0400 | +0.005 % | +0.005 % | +0.005 % |
+| skald_snor2_1 | schematic | 3 | A=0/1, B:s->1 (paper) | 24.0412 | 24.0400 | +0.005 % | +0.005 % | +0.005 % |
+| skald_snor2_1 | schematic | 8 | B=0/1, A:s->0 | 45.4423 | 45.4423 | +0.000 % | +0.000 % | +0.000 % |
+| skald_snor2_1 | schematic | 8 | B=0/1, A:s->1 | 45.4413 | 45.4413 | +0.000 % | +0.000 % | +0.000 % |
+| skald_snor2_1 | schematic | 8 | A=0/1, B:s->0 | 46.6608 | 46.6597 | +0.002 % | +0.002 % | +0.002 % |
+| skald_snor2_1 | schematic | 8 | A=0/1, B:s->1 (paper) | 46.6608 | 46.6597 | +0.002 % | +0.002 % | +0.002 % |
 
 Numerical check (the paper's pair, extracted, half the breakpoint grid and half the largest step):
 
 | member | M | metric | half grid | change |
 |---|---:|---:|---:|---:|
-| skald_san2_1 | 3 | +1.2269 % | +1.2271 % | +0.0002 % |
-| skald_san2na_1 | 3 | -2.3974 % | -2.3971 % | +0.0003 % |
-| skald_san2nb_1 | 3 | -3.3706 % | -3.3686 % | +0.0020 % |
-| skald_snor2_1 | 3 | -3.3543 % | -3.3521 % | +0.0022 % |
+| skald_san2_1 | 3 | +0.4662 % | +0.4664 % | +0.0002 % |
+| skald_san2na_1 | 3 | -1.4088 % | -1.4082 % | +0.0007 % |
+| skald_san2nb_1 | 3 | -2.8151 % | -2.8148 % | +0.0003 % |
+| skald_snor2_1 | 3 | -2.6888 % | -2.6884 % | +0.0004 % |
 
 Verdict per member (largest |metric| of its extracted rows, both M):
 
-- balance verdict skald_san2_1: largest |metric| 2.498 % (extracted, M=3, A=0/1, B:s->0: -2.498 %), target at most 0.05 %: UNMET
-- balance verdict skald_san2na_1: largest |metric| 4.018 % (extracted, M=3, B=0/1, A:s->1: -4.018 %), target at most 0.05 %: UNMET
-- balance verdict skald_san2nb_1: largest |metric| 4.101 % (extracted, M=3, B=0/1, A:s->1: -4.101 %), target at most 0.05 %: UNMET
-- balance verdict skald_snor2_1: largest |metric| 4.018 % (extracted, M=3, B=0/1, A:s->1: -4.018 %), target at most 0.05 %: UNMET
+- balance verdict skald_san2_1: largest |metric| 1.670 % (extracted, M=3, A=0/1, B:s->0: -1.670 %), target at most 0.05 %: UNMET
+- balance verdict skald_san2na_1: largest |metric| 1.532 % (extracted, M=3, A=0/1, B:s->0: -1.532 %), target at most 0.05 %: UNMET
+- balance verdict skald_san2nb_1: largest |metric| 2.815 % (extracted, M=3, A=0/1, B:s->1: -2.815 %), target at most 0.05 %: UNMET
+- balance verdict skald_snor2_1: largest |metric| 2.802 % (extracted, M=3, B=0/1, A:s->0: +2.802 %), target at most 0.05 %: UNMET
 
-20 ngspice runs, 141.2 s wall time.
+20 ngspice runs, 161.7 s wall time.

@@ -2,8 +2,8 @@
 
 The run that made this report:
 
-- commit: c2486c1910b4c4eb4ce99f4f88f4d54a82627c3a
-- date: 2026-12-17 (UTC)
+- commit: df1f4c8ae98f76dafefc6ca4be0dda242d6f22c3
+- date: 2026-12-18 (UTC)
 - command: `bash .ci/run` (step compare)
 
 Our figures are skald.char's results on the Magic-extracted netlist (C mode) that skald.views built. Each kit cell's spice netlist (sg13g2_stdcell.spice) is characterized in this run by the same characterizer, same table indices, same decks (input edges shaped as the kit inverter's output, delay 50 %-50 %, transition 20-80 %, load an ideal capacitor), its logic taken from the kit Liberty's `function`; "kit Liberty" is the kit's own table, interpolated bilinearly at the same point. Delays and transitions are at the middle table point (input transition 0.08 ns, load 0.008 pF). Input capacitance: charge drawn by the pin over its edges, mean of rise and fall (kit Liberty: its `capacitance`). Leakage: cell_leakage_power, the mean over the DC states of the power the VDD rail supplies (the kit Liberty's figure is its own, convention not stated there). FO4: a 5-stage chain of the inverter, each stage loaded by 4 copies, middle stage, mean of rise and fall (skald.fo4), run in this same run at each corner for our inverter skald_inv_1 (extracted) and for the kit's sg13g2_inv_1; delays "in FO4" are divided by the FO4 of sg13g2_inv_1 at that corner.
@@ -33,14 +33,14 @@ Our figures are skald.char's results on the Magic-extracted netlist (C mode) tha
 | skald_inv_4 | sg13g2_inv_4 | 14.5152 | 10.8864 | 1.333 | slow | 1207.21 | 1206.93 | 1225.71 |
 | skald_or4_1 | sg13g2_or4_1 | 21.7728 | 14.5152 | 1.500 | typ | 83.10 | 83.10 | 124.11 |
 | skald_or4_1 | sg13g2_or4_1 | 21.7728 | 14.5152 | 1.500 | slow | 536.12 | 536.10 | 547.85 |
-| skald_san2_1 | sg13g2_and2_1 | 154.8288 | 9.0720 | 17.067 | typ | 960.12 | 115.34 | 137.61 |
-| skald_san2_1 | sg13g2_and2_1 | 154.8288 | 9.0720 | 17.067 | slow | 4348.28 | 627.20 | 635.37 |
-| skald_san2na_1 | sg13g2_nor2b_1 | 154.8288 | 9.0720 | 17.067 | typ | 960.12 | 102.17 | 130.26 |
-| skald_san2na_1 | sg13g2_nor2b_1 | 154.8288 | 9.0720 | 17.067 | slow | 4348.28 | 624.86 | 634.15 |
-| skald_san2nb_1 | sg13g2_nor2b_1 | 154.8288 | 9.0720 | 17.067 | typ | 960.12 | 102.17 | 130.26 |
-| skald_san2nb_1 | sg13g2_nor2b_1 | 154.8288 | 9.0720 | 17.067 | slow | 4348.28 | 624.86 | 634.15 |
-| skald_snor2_1 | sg13g2_nor2_1 | 154.8288 | 7.2576 | 21.333 | typ | 960.12 | 53.96 | 82.92 |
-| skald_snor2_1 | sg13g2_nor2_1 | 154.8288 | 7.2576 | 21.333 | slow | 4348.28 | 401.40 | 408.95 |
+| skald_san2_1 | sg13g2_and2_1 | 200.7936 | 9.0720 | 22.133 | typ | 983.11 | 115.34 | 137.61 |
+| skald_san2_1 | sg13g2_and2_1 | 200.7936 | 9.0720 | 22.133 | slow | 4466.48 | 627.20 | 635.37 |
+| skald_san2na_1 | sg13g2_nor2b_1 | 200.7936 | 9.0720 | 22.133 | typ | 983.11 | 102.17 | 130.26 |
+| skald_san2na_1 | sg13g2_nor2b_1 | 200.7936 | 9.0720 | 22.133 | slow | 4466.48 | 624.86 | 634.15 |
+| skald_san2nb_1 | sg13g2_nor2b_1 | 200.7936 | 9.0720 | 22.133 | typ | 983.11 | 102.17 | 130.26 |
+| skald_san2nb_1 | sg13g2_nor2b_1 | 200.7936 | 9.0720 | 22.133 | slow | 4466.48 | 624.86 | 634.15 |
+| skald_snor2_1 | sg13g2_nor2_1 | 200.7936 | 7.2576 | 27.667 | typ | 983.11 | 53.96 | 82.92 |
+| skald_snor2_1 | sg13g2_nor2_1 | 200.7936 | 7.2576 | 27.667 | slow | 4466.48 | 401.40 | 408.95 |
 
 ## Transistor density
 
@@ -55,10 +55,10 @@ Transistors per mm2 of cell footprint (skald.density). A transistor is an M elem
 | skald_inv_2 | logic | 4 | 9.6768 | 413 360 | sg13g2_inv_2 | 4 | 7.2576 | 551 146 | 0.750 |
 | skald_inv_4 | logic | 8 | 14.5152 | 551 146 | sg13g2_inv_4 | 8 | 10.8864 | 734 862 | 0.750 |
 | skald_or4_1 | logic | 10 | 21.7728 | 459 289 | sg13g2_or4_1 | 10 | 14.5152 | 688 933 | 0.667 |
-| skald_san2_1 | logic | 64 | 154.8288 | 413 360 | sg13g2_and2_1 | 6 | 9.0720 | 661 376 | 0.625 |
-| skald_san2na_1 | logic | 64 | 154.8288 | 413 360 | sg13g2_nor2b_1 | 6 | 9.0720 | 661 376 | 0.625 |
-| skald_san2nb_1 | logic | 64 | 154.8288 | 413 360 | sg13g2_nor2b_1 | 6 | 9.0720 | 661 376 | 0.625 |
-| skald_snor2_1 | logic | 64 | 154.8288 | 413 360 | sg13g2_nor2_1 | 4 | 7.2576 | 551 146 | 0.750 |
+| skald_san2_1 | logic | 80 | 200.7936 | 398 419 | sg13g2_and2_1 | 6 | 9.0720 | 661 376 | 0.602 |
+| skald_san2na_1 | logic | 80 | 200.7936 | 398 419 | sg13g2_nor2b_1 | 6 | 9.0720 | 661 376 | 0.602 |
+| skald_san2nb_1 | logic | 80 | 200.7936 | 398 419 | sg13g2_nor2b_1 | 6 | 9.0720 | 661 376 | 0.602 |
+| skald_snor2_1 | logic | 80 | 200.7936 | 398 419 | sg13g2_nor2_1 | 4 | 7.2576 | 551 146 | 0.723 |
 | skald_tiehi_1 | tie | 2 | 7.2576 | 275 573 | sg13g2_tiehi | 4 | 7.2576 | 551 146 | 0.500 |
 | skald_tielo_1 | tie | 2 | 7.2576 | 275 573 | sg13g2_tielo | 4 | 7.2576 | 551 146 | 0.500 |
 | skald_wchb_1 | logic | 32 | 91.9296 | 348 092 | - | - | - | - | - |
@@ -67,12 +67,12 @@ Transistors per mm2 of cell footprint (skald.density). A transistor is an M elem
 
 | library | cells | mean density (transistors/mm2) | all transistors / all area (transistors/mm2) |
 |---|---:|---:|---:|
-| Skald | 16 | 383 325 | 393 723 |
+| Skald | 16 | 379 590 | 386 745 |
 | sg13g2_stdcell | 79 | 676 942 | 703 005 |
-| Skald / sg13g2_stdcell | | 0.566 | 0.560 |
+| Skald / sg13g2_stdcell | | 0.561 | 0.550 |
 | SecLib / its kit (published) | | 545 527 / 766 586 = 0.712 | |
 
-For reference, SecLib reports 545 527 transistors/mm2 for its cells against 766 586 for its kit's standard cells, a ratio of 0.71 (Guilley et al., Security Evaluation of a Balanced Quasi-Delay Insensitive Library (SecLib), DCIS 2008, section 3.3; how it counted is not stated there). Skald's ratio is 0.57. Counted with each multi-finger device once, the means are 383 325 (Skald) and 530 493 (kit). The kit's Liberty `area` differs from its LEF SIZE for sg13g2_a22oi_1 10.8486 against 10.8864 um2, sg13g2_sdfrbpq_2 72.576 against 65.3184 um2; with the Liberty area the kit's mean is 676 122.
+For reference, SecLib reports 545 527 transistors/mm2 for its cells against 766 586 for its kit's standard cells, a ratio of 0.71 (Guilley et al., Security Evaluation of a Balanced Quasi-Delay Insensitive Library (SecLib), DCIS 2008, section 3.3; how it counted is not stated there). Skald's ratio is 0.56. Counted with each multi-finger device once, the means are 379 590 (Skald) and 530 493 (kit). The kit's Liberty `area` differs from its LEF SIZE for sg13g2_a22oi_1 10.8486 against 10.8864 um2, sg13g2_sdfrbpq_2 72.576 against 65.3184 um2; with the Liberty area the kit's mean is 676 122.
 
 ## typ: delay and transition at the middle point
 
@@ -104,54 +104,54 @@ Slew 0.08 ns, load 0.008 pF. FO4 = FO4 of sg13g2_inv_1 at typ, 78.2 ps. "kit" is
 | skald_or4_1 | C->X fall | sg13g2_or4_1 C->X fall | 272.4 | 3.484 | 226.7 | 2.900 | 213.6 | 2.733 | 70.2 | 61.6 | 58.0 |
 | skald_or4_1 | D->X rise | sg13g2_or4_1 D->X rise | 139.6 | 1.786 | 110.4 | 1.412 | 107.6 | 1.377 | 49.5 | 42.7 | 44.7 |
 | skald_or4_1 | D->X fall | sg13g2_or4_1 D->X fall | 277.6 | 3.551 | 195.5 | 2.501 | 188.3 | 2.408 | 70.2 | 61.6 | 58.0 |
-| skald_san2_1 | A0->Z0 rise | sg13g2_and2_1 A->X rise | 281.8 | 3.605 | 116.6 | 1.491 | 113.4 | 1.450 | 57.9 | 45.5 | 47.3 |
-| skald_san2_1 | A0->Z0 fall | sg13g2_and2_1 A->X fall | 439.8 | 5.626 | 102.6 | 1.312 | 100.6 | 1.287 | 82.6 | 35.3 | 36.7 |
-| skald_san2_1 | A1->Z0 rise | sg13g2_and2_1 A->X rise | 289.8 | 3.706 | 116.6 | 1.491 | 113.4 | 1.450 | 59.3 | 45.5 | 47.3 |
-| skald_san2_1 | A1->Z0 fall | sg13g2_and2_1 A->X fall | 466.0 | 5.960 | 102.6 | 1.312 | 100.6 | 1.287 | 88.2 | 35.3 | 36.7 |
-| skald_san2_1 | B0->Z0 rise | sg13g2_and2_1 B->X rise | 291.6 | 3.730 | 121.3 | 1.551 | 116.9 | 1.495 | 57.9 | 45.2 | 46.8 |
-| skald_san2_1 | B0->Z0 fall | sg13g2_and2_1 B->X fall | 445.3 | 5.696 | 110.4 | 1.412 | 107.7 | 1.377 | 82.7 | 35.7 | 37.0 |
-| skald_san2_1 | B1->Z0 rise | sg13g2_and2_1 B->X rise | 294.5 | 3.767 | 121.3 | 1.551 | 116.9 | 1.495 | 57.8 | 45.2 | 46.8 |
-| skald_san2_1 | B1->Z0 fall | sg13g2_and2_1 B->X fall | 451.5 | 5.776 | 110.4 | 1.412 | 107.7 | 1.377 | 82.6 | 35.7 | 37.0 |
-| skald_san2_1 | A1->Z1 rise | sg13g2_and2_1 A->X rise | 281.9 | 3.605 | 116.6 | 1.491 | 113.4 | 1.450 | 57.9 | 45.5 | 47.3 |
-| skald_san2_1 | A1->Z1 fall | sg13g2_and2_1 A->X fall | 438.1 | 5.604 | 102.6 | 1.312 | 100.6 | 1.287 | 82.4 | 35.3 | 36.7 |
-| skald_san2_1 | B1->Z1 rise | sg13g2_and2_1 B->X rise | 291.6 | 3.730 | 121.3 | 1.551 | 116.9 | 1.495 | 57.9 | 45.2 | 46.8 |
-| skald_san2_1 | B1->Z1 fall | sg13g2_and2_1 B->X fall | 443.7 | 5.675 | 110.4 | 1.412 | 107.7 | 1.377 | 82.4 | 35.7 | 37.0 |
-| skald_san2na_1 | A0->Z0 rise | sg13g2_nor2b_1 A->Y rise | 281.9 | 3.605 | 103.1 | 1.319 | 97.9 | 1.252 | 57.9 | 91.4 | 93.4 |
-| skald_san2na_1 | A0->Z0 fall | sg13g2_nor2b_1 A->Y fall | 438.1 | 5.604 | 68.1 | 0.872 | 60.9 | 0.779 | 82.4 | 44.8 | 43.2 |
-| skald_san2na_1 | A1->Z0 rise | sg13g2_nor2b_1 A->Y rise | 289.8 | 3.706 | 103.1 | 1.319 | 97.9 | 1.252 | 59.3 | 91.4 | 93.4 |
-| skald_san2na_1 | A1->Z0 fall | sg13g2_nor2b_1 A->Y fall | 466.0 | 5.961 | 68.1 | 0.872 | 60.9 | 0.779 | 88.3 | 44.8 | 43.2 |
-| skald_san2na_1 | B0->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 291.6 | 3.730 | 141.4 | 1.808 | 139.4 | 1.783 | 57.9 | 85.6 | 84.5 |
-| skald_san2na_1 | B0->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 443.7 | 5.675 | 101.9 | 1.303 | 102.4 | 1.310 | 82.4 | 40.0 | 39.9 |
-| skald_san2na_1 | B1->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 303.9 | 3.888 | 141.4 | 1.808 | 139.4 | 1.783 | 59.7 | 85.6 | 84.5 |
-| skald_san2na_1 | B1->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 477.1 | 6.103 | 101.9 | 1.303 | 102.4 | 1.310 | 88.3 | 40.0 | 39.9 |
-| skald_san2na_1 | A0->Z1 rise | sg13g2_nor2b_1 A->Y rise | 289.8 | 3.707 | 103.1 | 1.319 | 97.9 | 1.252 | 59.3 | 91.4 | 93.4 |
-| skald_san2na_1 | A0->Z1 fall | sg13g2_nor2b_1 A->Y fall | 466.0 | 5.961 | 68.1 | 0.872 | 60.9 | 0.779 | 88.2 | 44.8 | 43.2 |
-| skald_san2na_1 | B1->Z1 rise | sg13g2_nor2b_1 B_N->Y rise | 303.3 | 3.880 | 141.4 | 1.808 | 139.4 | 1.783 | 59.3 | 85.6 | 84.5 |
-| skald_san2na_1 | B1->Z1 fall | sg13g2_nor2b_1 B_N->Y fall | 473.4 | 6.055 | 101.9 | 1.303 | 102.4 | 1.310 | 88.3 | 40.0 | 39.9 |
-| skald_san2nb_1 | A0->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 281.8 | 3.605 | 141.4 | 1.808 | 139.4 | 1.783 | 57.9 | 85.6 | 84.5 |
-| skald_san2nb_1 | A0->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 439.8 | 5.626 | 101.9 | 1.303 | 102.4 | 1.310 | 82.6 | 40.0 | 39.9 |
-| skald_san2nb_1 | A1->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 293.8 | 3.758 | 141.4 | 1.808 | 139.4 | 1.783 | 59.7 | 85.6 | 84.5 |
-| skald_san2nb_1 | A1->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 470.7 | 6.020 | 101.9 | 1.303 | 102.4 | 1.310 | 88.2 | 40.0 | 39.9 |
-| skald_san2nb_1 | B0->Z0 rise | sg13g2_nor2b_1 A->Y rise | 291.6 | 3.730 | 103.1 | 1.319 | 97.9 | 1.252 | 57.9 | 91.4 | 93.4 |
-| skald_san2nb_1 | B0->Z0 fall | sg13g2_nor2b_1 A->Y fall | 445.3 | 5.696 | 68.1 | 0.872 | 60.9 | 0.779 | 82.7 | 44.8 | 43.2 |
-| skald_san2nb_1 | B1->Z0 rise | sg13g2_nor2b_1 A->Y rise | 294.5 | 3.767 | 103.1 | 1.319 | 97.9 | 1.252 | 57.8 | 91.4 | 93.4 |
-| skald_san2nb_1 | B1->Z0 fall | sg13g2_nor2b_1 A->Y fall | 451.5 | 5.776 | 68.1 | 0.872 | 60.9 | 0.779 | 82.6 | 44.8 | 43.2 |
-| skald_san2nb_1 | A1->Z1 rise | sg13g2_nor2b_1 B_N->Y rise | 282.6 | 3.615 | 141.4 | 1.808 | 139.4 | 1.783 | 57.8 | 85.6 | 84.5 |
-| skald_san2nb_1 | A1->Z1 fall | sg13g2_nor2b_1 B_N->Y fall | 444.6 | 5.686 | 101.9 | 1.303 | 102.4 | 1.310 | 82.6 | 40.0 | 39.9 |
-| skald_san2nb_1 | B0->Z1 rise | sg13g2_nor2b_1 A->Y rise | 294.5 | 3.767 | 103.1 | 1.319 | 97.9 | 1.252 | 57.8 | 91.4 | 93.4 |
-| skald_san2nb_1 | B0->Z1 fall | sg13g2_nor2b_1 A->Y fall | 451.5 | 5.775 | 68.1 | 0.872 | 60.9 | 0.779 | 82.6 | 44.8 | 43.2 |
-| skald_snor2_1 | A0->Z0 rise | sg13g2_nor2_1 A->Y rise | 282.6 | 3.615 | 109.5 | 1.400 | 103.3 | 1.322 | 57.8 | 88.0 | 88.7 |
-| skald_snor2_1 | A0->Z0 fall | sg13g2_nor2_1 A->Y fall | 444.6 | 5.686 | 73.5 | 0.940 | 66.9 | 0.856 | 82.6 | 48.5 | 46.6 |
-| skald_snor2_1 | A1->Z0 rise | sg13g2_nor2_1 A->Y rise | 289.8 | 3.706 | 109.5 | 1.400 | 103.3 | 1.322 | 59.3 | 88.0 | 88.7 |
-| skald_snor2_1 | A1->Z0 fall | sg13g2_nor2_1 A->Y fall | 466.0 | 5.961 | 73.5 | 0.940 | 66.9 | 0.856 | 88.3 | 48.5 | 46.6 |
-| skald_snor2_1 | B0->Z0 rise | sg13g2_nor2_1 B->Y rise | 303.3 | 3.880 | 103.1 | 1.318 | 97.9 | 1.252 | 59.3 | 91.1 | 93.2 |
-| skald_snor2_1 | B0->Z0 fall | sg13g2_nor2_1 B->Y fall | 473.4 | 6.055 | 68.2 | 0.872 | 61.0 | 0.780 | 88.3 | 44.8 | 43.2 |
-| skald_snor2_1 | B1->Z0 rise | sg13g2_nor2_1 B->Y rise | 294.5 | 3.767 | 103.1 | 1.318 | 97.9 | 1.252 | 57.8 | 91.1 | 93.2 |
-| skald_snor2_1 | B1->Z0 fall | sg13g2_nor2_1 B->Y fall | 451.5 | 5.775 | 68.2 | 0.872 | 61.0 | 0.780 | 82.6 | 44.8 | 43.2 |
-| skald_snor2_1 | A0->Z1 rise | sg13g2_nor2_1 A->Y rise | 293.8 | 3.758 | 109.5 | 1.400 | 103.3 | 1.322 | 59.7 | 88.0 | 88.7 |
-| skald_snor2_1 | A0->Z1 fall | sg13g2_nor2_1 A->Y fall | 470.7 | 6.021 | 73.5 | 0.940 | 66.9 | 0.856 | 88.2 | 48.5 | 46.6 |
-| skald_snor2_1 | B0->Z1 rise | sg13g2_nor2_1 B->Y rise | 304.1 | 3.889 | 103.1 | 1.318 | 97.9 | 1.252 | 59.6 | 91.1 | 93.2 |
-| skald_snor2_1 | B0->Z1 fall | sg13g2_nor2_1 B->Y fall | 476.1 | 6.090 | 68.2 | 0.872 | 61.0 | 0.780 | 88.2 | 44.8 | 43.2 |
+| skald_san2_1 | A0->Z0 rise | sg13g2_and2_1 A->X rise | 297.8 | 3.809 | 116.6 | 1.491 | 113.4 | 1.450 | 57.9 | 45.5 | 47.3 |
+| skald_san2_1 | A0->Z0 fall | sg13g2_and2_1 A->X fall | 460.3 | 5.888 | 102.6 | 1.312 | 100.6 | 1.287 | 82.3 | 35.3 | 36.7 |
+| skald_san2_1 | A1->Z0 rise | sg13g2_and2_1 A->X rise | 301.0 | 3.851 | 116.6 | 1.491 | 113.4 | 1.450 | 58.3 | 45.5 | 47.3 |
+| skald_san2_1 | A1->Z0 fall | sg13g2_and2_1 A->X fall | 472.7 | 6.047 | 102.6 | 1.312 | 100.6 | 1.287 | 84.2 | 35.3 | 36.7 |
+| skald_san2_1 | B0->Z0 rise | sg13g2_and2_1 B->X rise | 311.4 | 3.983 | 121.3 | 1.551 | 116.9 | 1.495 | 58.3 | 45.2 | 46.8 |
+| skald_san2_1 | B0->Z0 fall | sg13g2_and2_1 B->X fall | 477.7 | 6.111 | 110.4 | 1.412 | 107.7 | 1.377 | 84.2 | 35.7 | 37.0 |
+| skald_san2_1 | B1->Z0 rise | sg13g2_and2_1 B->X rise | 309.1 | 3.954 | 121.3 | 1.551 | 116.9 | 1.495 | 57.9 | 45.2 | 46.8 |
+| skald_san2_1 | B1->Z0 fall | sg13g2_and2_1 B->X fall | 465.5 | 5.954 | 110.4 | 1.412 | 107.7 | 1.377 | 82.3 | 35.7 | 37.0 |
+| skald_san2_1 | A1->Z1 rise | sg13g2_and2_1 A->X rise | 297.8 | 3.809 | 116.6 | 1.491 | 113.4 | 1.450 | 57.9 | 45.5 | 47.3 |
+| skald_san2_1 | A1->Z1 fall | sg13g2_and2_1 A->X fall | 461.3 | 5.900 | 102.6 | 1.312 | 100.6 | 1.287 | 82.2 | 35.3 | 36.7 |
+| skald_san2_1 | B1->Z1 rise | sg13g2_and2_1 B->X rise | 307.9 | 3.938 | 121.3 | 1.551 | 116.9 | 1.495 | 57.9 | 45.2 | 46.8 |
+| skald_san2_1 | B1->Z1 fall | sg13g2_and2_1 B->X fall | 466.3 | 5.964 | 110.4 | 1.412 | 107.7 | 1.377 | 82.2 | 35.7 | 37.0 |
+| skald_san2na_1 | A0->Z0 rise | sg13g2_nor2b_1 A->Y rise | 297.8 | 3.809 | 103.1 | 1.319 | 97.9 | 1.252 | 57.9 | 91.4 | 93.4 |
+| skald_san2na_1 | A0->Z0 fall | sg13g2_nor2b_1 A->Y fall | 461.3 | 5.900 | 68.1 | 0.872 | 60.9 | 0.779 | 82.2 | 44.8 | 43.2 |
+| skald_san2na_1 | A1->Z0 rise | sg13g2_nor2b_1 A->Y rise | 301.4 | 3.856 | 103.1 | 1.319 | 97.9 | 1.252 | 58.3 | 91.4 | 93.4 |
+| skald_san2na_1 | A1->Z0 fall | sg13g2_nor2b_1 A->Y fall | 472.4 | 6.042 | 68.1 | 0.872 | 60.9 | 0.779 | 84.3 | 44.8 | 43.2 |
+| skald_san2na_1 | B0->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 311.4 | 3.984 | 141.4 | 1.808 | 139.4 | 1.783 | 58.3 | 85.6 | 84.5 |
+| skald_san2na_1 | B0->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 476.8 | 6.099 | 101.9 | 1.303 | 102.4 | 1.310 | 84.3 | 40.0 | 39.9 |
+| skald_san2na_1 | B1->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 312.6 | 3.998 | 141.4 | 1.808 | 139.4 | 1.783 | 58.3 | 85.6 | 84.5 |
+| skald_san2na_1 | B1->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 477.4 | 6.106 | 101.9 | 1.303 | 102.4 | 1.310 | 84.3 | 40.0 | 39.9 |
+| skald_san2na_1 | A0->Z1 rise | sg13g2_nor2b_1 A->Y rise | 301.0 | 3.850 | 103.1 | 1.319 | 97.9 | 1.252 | 58.2 | 91.4 | 93.4 |
+| skald_san2na_1 | A0->Z1 fall | sg13g2_nor2b_1 A->Y fall | 472.7 | 6.046 | 68.1 | 0.872 | 60.9 | 0.779 | 84.2 | 44.8 | 43.2 |
+| skald_san2na_1 | B1->Z1 rise | sg13g2_nor2b_1 B_N->Y rise | 311.4 | 3.983 | 141.4 | 1.808 | 139.4 | 1.783 | 58.3 | 85.6 | 84.5 |
+| skald_san2na_1 | B1->Z1 fall | sg13g2_nor2b_1 B_N->Y fall | 477.7 | 6.110 | 101.9 | 1.303 | 102.4 | 1.310 | 84.2 | 40.0 | 39.9 |
+| skald_san2nb_1 | A0->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 297.8 | 3.809 | 141.4 | 1.808 | 139.4 | 1.783 | 58.0 | 85.6 | 84.5 |
+| skald_san2nb_1 | A0->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 460.3 | 5.888 | 101.9 | 1.303 | 102.4 | 1.310 | 82.3 | 40.0 | 39.9 |
+| skald_san2nb_1 | A1->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 301.4 | 3.856 | 141.4 | 1.808 | 139.4 | 1.783 | 58.3 | 85.6 | 84.5 |
+| skald_san2nb_1 | A1->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 473.3 | 6.054 | 101.9 | 1.303 | 102.4 | 1.310 | 84.2 | 40.0 | 39.9 |
+| skald_san2nb_1 | B0->Z0 rise | sg13g2_nor2b_1 A->Y rise | 307.9 | 3.938 | 103.1 | 1.319 | 97.9 | 1.252 | 58.0 | 91.4 | 93.4 |
+| skald_san2nb_1 | B0->Z0 fall | sg13g2_nor2b_1 A->Y fall | 465.4 | 5.952 | 68.1 | 0.872 | 60.9 | 0.779 | 82.3 | 44.8 | 43.2 |
+| skald_san2nb_1 | B1->Z0 rise | sg13g2_nor2b_1 A->Y rise | 312.6 | 3.998 | 103.1 | 1.319 | 97.9 | 1.252 | 58.3 | 91.4 | 93.4 |
+| skald_san2nb_1 | B1->Z0 fall | sg13g2_nor2b_1 A->Y fall | 478.3 | 6.118 | 68.1 | 0.872 | 60.9 | 0.779 | 84.2 | 44.8 | 43.2 |
+| skald_san2nb_1 | A1->Z1 rise | sg13g2_nor2b_1 B_N->Y rise | 297.8 | 3.809 | 141.4 | 1.808 | 139.4 | 1.783 | 57.9 | 85.6 | 84.5 |
+| skald_san2nb_1 | A1->Z1 fall | sg13g2_nor2b_1 B_N->Y fall | 461.1 | 5.898 | 101.9 | 1.303 | 102.4 | 1.310 | 82.2 | 40.0 | 39.9 |
+| skald_san2nb_1 | B0->Z1 rise | sg13g2_nor2b_1 A->Y rise | 309.1 | 3.953 | 103.1 | 1.319 | 97.9 | 1.252 | 57.9 | 91.4 | 93.4 |
+| skald_san2nb_1 | B0->Z1 fall | sg13g2_nor2b_1 A->Y fall | 466.4 | 5.965 | 68.1 | 0.872 | 60.9 | 0.779 | 82.2 | 44.8 | 43.2 |
+| skald_snor2_1 | A0->Z0 rise | sg13g2_nor2_1 A->Y rise | 297.8 | 3.809 | 109.5 | 1.400 | 103.3 | 1.322 | 57.9 | 88.0 | 88.7 |
+| skald_snor2_1 | A0->Z0 fall | sg13g2_nor2_1 A->Y fall | 461.1 | 5.898 | 73.5 | 0.940 | 66.9 | 0.856 | 82.2 | 48.5 | 46.6 |
+| skald_snor2_1 | A1->Z0 rise | sg13g2_nor2_1 A->Y rise | 301.4 | 3.856 | 109.5 | 1.400 | 103.3 | 1.322 | 58.3 | 88.0 | 88.7 |
+| skald_snor2_1 | A1->Z0 fall | sg13g2_nor2_1 A->Y fall | 472.4 | 6.042 | 73.5 | 0.940 | 66.9 | 0.856 | 84.3 | 48.5 | 46.6 |
+| skald_snor2_1 | B0->Z0 rise | sg13g2_nor2_1 B->Y rise | 311.4 | 3.984 | 103.1 | 1.318 | 97.9 | 1.252 | 58.3 | 91.1 | 93.2 |
+| skald_snor2_1 | B0->Z0 fall | sg13g2_nor2_1 B->Y fall | 476.8 | 6.099 | 68.2 | 0.872 | 61.0 | 0.780 | 84.3 | 44.8 | 43.2 |
+| skald_snor2_1 | B1->Z0 rise | sg13g2_nor2_1 B->Y rise | 312.6 | 3.998 | 103.1 | 1.318 | 97.9 | 1.252 | 58.3 | 91.1 | 93.2 |
+| skald_snor2_1 | B1->Z0 fall | sg13g2_nor2_1 B->Y fall | 477.4 | 6.106 | 68.2 | 0.872 | 61.0 | 0.780 | 84.3 | 44.8 | 43.2 |
+| skald_snor2_1 | A0->Z1 rise | sg13g2_nor2_1 A->Y rise | 301.4 | 3.855 | 109.5 | 1.400 | 103.3 | 1.322 | 58.3 | 88.0 | 88.7 |
+| skald_snor2_1 | A0->Z1 fall | sg13g2_nor2_1 A->Y fall | 473.3 | 6.054 | 73.5 | 0.940 | 66.9 | 0.856 | 84.2 | 48.5 | 46.6 |
+| skald_snor2_1 | B0->Z1 rise | sg13g2_nor2_1 B->Y rise | 312.6 | 3.998 | 103.1 | 1.318 | 97.9 | 1.252 | 58.3 | 91.1 | 93.2 |
+| skald_snor2_1 | B0->Z1 fall | sg13g2_nor2_1 B->Y fall | 478.3 | 6.117 | 68.2 | 0.872 | 61.0 | 0.780 | 84.2 | 44.8 | 43.2 |
 
 ## typ: input capacitance
 
@@ -169,22 +169,22 @@ Slew 0.08 ns, load 0.008 pF. FO4 = FO4 of sg13g2_inv_1 at typ, 78.2 ps. "kit" is
 | skald_or4_1 | B | sg13g2_or4_1 B | 2.954 | 2.051 | 2.497 |
 | skald_or4_1 | C | sg13g2_or4_1 C | 3.289 | 1.921 | 2.464 |
 | skald_or4_1 | D | sg13g2_or4_1 D | 3.292 | 1.945 | 2.382 |
-| skald_san2_1 | A0 | sg13g2_and2_1 A | 8.344 | 2.284 | 2.543 |
-| skald_san2_1 | A1 | sg13g2_and2_1 A | 8.408 | 2.284 | 2.543 |
-| skald_san2_1 | B0 | sg13g2_and2_1 B | 14.901 | 2.606 | 2.536 |
-| skald_san2_1 | B1 | sg13g2_and2_1 B | 14.685 | 2.606 | 2.536 |
-| skald_san2na_1 | A0 | sg13g2_nor2b_1 A | 8.344 | 2.842 | 2.924 |
-| skald_san2na_1 | A1 | sg13g2_nor2b_1 A | 8.408 | 2.842 | 2.924 |
-| skald_san2na_1 | B0 | sg13g2_nor2b_1 B_N | 14.901 | 2.797 | 2.266 |
-| skald_san2na_1 | B1 | sg13g2_nor2b_1 B_N | 15.005 | 2.797 | 2.266 |
-| skald_san2nb_1 | A0 | sg13g2_nor2b_1 B_N | 8.344 | 2.797 | 2.266 |
-| skald_san2nb_1 | A1 | sg13g2_nor2b_1 B_N | 8.408 | 2.797 | 2.266 |
-| skald_san2nb_1 | B0 | sg13g2_nor2b_1 A | 14.668 | 2.842 | 2.924 |
-| skald_san2nb_1 | B1 | sg13g2_nor2b_1 A | 14.772 | 2.842 | 2.924 |
-| skald_snor2_1 | A0 | sg13g2_nor2_1 A | 8.344 | 3.258 | 3.041 |
-| skald_snor2_1 | A1 | sg13g2_nor2_1 A | 8.408 | 3.258 | 3.041 |
-| skald_snor2_1 | B0 | sg13g2_nor2_1 B | 15.002 | 2.975 | 2.919 |
-| skald_snor2_1 | B1 | sg13g2_nor2_1 B | 14.772 | 2.975 | 2.919 |
+| skald_san2_1 | A0 | sg13g2_and2_1 A | 9.886 | 2.284 | 2.543 |
+| skald_san2_1 | A1 | sg13g2_and2_1 A | 9.958 | 2.284 | 2.543 |
+| skald_san2_1 | B0 | sg13g2_and2_1 B | 17.195 | 2.606 | 2.536 |
+| skald_san2_1 | B1 | sg13g2_and2_1 B | 17.476 | 2.606 | 2.536 |
+| skald_san2na_1 | A0 | sg13g2_nor2b_1 A | 9.885 | 2.842 | 2.924 |
+| skald_san2na_1 | A1 | sg13g2_nor2b_1 A | 9.961 | 2.842 | 2.924 |
+| skald_san2na_1 | B0 | sg13g2_nor2b_1 B_N | 17.195 | 2.797 | 2.266 |
+| skald_san2na_1 | B1 | sg13g2_nor2b_1 B_N | 17.519 | 2.797 | 2.266 |
+| skald_san2nb_1 | A0 | sg13g2_nor2b_1 B_N | 9.886 | 2.797 | 2.266 |
+| skald_san2nb_1 | A1 | sg13g2_nor2b_1 B_N | 9.963 | 2.797 | 2.266 |
+| skald_san2nb_1 | B0 | sg13g2_nor2b_1 A | 17.453 | 2.842 | 2.924 |
+| skald_san2nb_1 | B1 | sg13g2_nor2b_1 A | 17.792 | 2.842 | 2.924 |
+| skald_snor2_1 | A0 | sg13g2_nor2_1 A | 9.890 | 3.258 | 3.041 |
+| skald_snor2_1 | A1 | sg13g2_nor2_1 A | 9.961 | 3.258 | 3.041 |
+| skald_snor2_1 | B0 | sg13g2_nor2_1 B | 17.510 | 2.975 | 2.919 |
+| skald_snor2_1 | B1 | sg13g2_nor2_1 B | 17.792 | 2.975 | 2.919 |
 
 ## slow: delay and transition at the middle point
 
@@ -216,54 +216,54 @@ Slew 0.08 ns, load 0.008 pF. FO4 = FO4 of sg13g2_inv_1 at slow, 121.3 ps. "kit" 
 | skald_or4_1 | C->X fall | sg13g2_or4_1 C->X fall | 415.4 | 3.425 | 344.0 | 2.836 | 322.6 | 2.659 | 112.3 | 98.3 | 92.6 |
 | skald_or4_1 | D->X rise | sg13g2_or4_1 D->X rise | 198.3 | 1.635 | 155.3 | 1.280 | 154.7 | 1.276 | 76.5 | 65.5 | 68.1 |
 | skald_or4_1 | D->X fall | sg13g2_or4_1 D->X fall | 423.4 | 3.491 | 294.5 | 2.428 | 282.7 | 2.331 | 112.3 | 98.2 | 92.9 |
-| skald_san2_1 | A0->Z0 rise | sg13g2_and2_1 A->X rise | 433.9 | 3.577 | 167.3 | 1.379 | 165.5 | 1.364 | 90.6 | 69.8 | 72.3 |
-| skald_san2_1 | A0->Z0 fall | sg13g2_and2_1 A->X fall | 679.3 | 5.600 | 143.6 | 1.184 | 143.7 | 1.185 | 134.0 | 56.2 | 58.1 |
-| skald_san2_1 | A1->Z0 rise | sg13g2_and2_1 A->X rise | 447.7 | 3.691 | 167.3 | 1.379 | 165.5 | 1.364 | 93.0 | 69.8 | 72.3 |
-| skald_san2_1 | A1->Z0 fall | sg13g2_and2_1 A->X fall | 721.8 | 5.951 | 143.6 | 1.184 | 143.7 | 1.185 | 143.1 | 56.2 | 58.1 |
-| skald_san2_1 | B0->Z0 rise | sg13g2_and2_1 B->X rise | 442.9 | 3.651 | 177.1 | 1.460 | 172.8 | 1.425 | 90.7 | 69.6 | 71.9 |
-| skald_san2_1 | B0->Z0 fall | sg13g2_and2_1 B->X fall | 678.2 | 5.591 | 153.9 | 1.269 | 152.7 | 1.259 | 134.0 | 57.1 | 58.7 |
-| skald_san2_1 | B1->Z0 rise | sg13g2_and2_1 B->X rise | 448.1 | 3.694 | 177.1 | 1.460 | 172.8 | 1.425 | 90.5 | 69.6 | 71.9 |
-| skald_san2_1 | B1->Z0 fall | sg13g2_and2_1 B->X fall | 688.1 | 5.673 | 153.9 | 1.269 | 152.7 | 1.259 | 134.0 | 57.1 | 58.7 |
-| skald_san2_1 | A1->Z1 rise | sg13g2_and2_1 A->X rise | 433.9 | 3.577 | 167.3 | 1.379 | 165.5 | 1.364 | 90.5 | 69.8 | 72.3 |
-| skald_san2_1 | A1->Z1 fall | sg13g2_and2_1 A->X fall | 676.4 | 5.576 | 143.6 | 1.184 | 143.7 | 1.185 | 133.6 | 56.2 | 58.1 |
-| skald_san2_1 | B1->Z1 rise | sg13g2_and2_1 B->X rise | 443.0 | 3.652 | 177.1 | 1.460 | 172.8 | 1.425 | 90.6 | 69.6 | 71.9 |
-| skald_san2_1 | B1->Z1 fall | sg13g2_and2_1 B->X fall | 675.4 | 5.568 | 153.9 | 1.269 | 152.7 | 1.259 | 133.6 | 57.1 | 58.7 |
-| skald_san2na_1 | A0->Z0 rise | sg13g2_nor2b_1 A->Y rise | 433.9 | 3.577 | 142.8 | 1.177 | 141.2 | 1.164 | 90.5 | 134.7 | 137.3 |
-| skald_san2na_1 | A0->Z0 fall | sg13g2_nor2b_1 A->Y fall | 676.4 | 5.576 | 89.7 | 0.739 | 84.8 | 0.699 | 133.6 | 60.9 | 61.7 |
-| skald_san2na_1 | A1->Z0 rise | sg13g2_nor2b_1 A->Y rise | 447.7 | 3.691 | 142.8 | 1.177 | 141.2 | 1.164 | 93.0 | 134.7 | 137.3 |
-| skald_san2na_1 | A1->Z0 fall | sg13g2_nor2b_1 A->Y fall | 722.0 | 5.952 | 89.7 | 0.739 | 84.8 | 0.699 | 143.2 | 60.9 | 61.7 |
-| skald_san2na_1 | B0->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 442.9 | 3.652 | 206.3 | 1.701 | 205.3 | 1.692 | 90.6 | 133.1 | 131.1 |
-| skald_san2na_1 | B0->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 675.4 | 5.568 | 143.6 | 1.184 | 146.6 | 1.209 | 133.6 | 64.0 | 63.1 |
-| skald_san2na_1 | B1->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 464.2 | 3.827 | 206.3 | 1.701 | 205.3 | 1.692 | 93.5 | 133.1 | 131.1 |
-| skald_san2na_1 | B1->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 730.4 | 6.021 | 143.6 | 1.184 | 146.6 | 1.209 | 143.2 | 64.0 | 63.1 |
-| skald_san2na_1 | A0->Z1 rise | sg13g2_nor2b_1 A->Y rise | 447.7 | 3.691 | 142.8 | 1.177 | 141.2 | 1.164 | 93.0 | 134.7 | 137.3 |
-| skald_san2na_1 | A0->Z1 fall | sg13g2_nor2b_1 A->Y fall | 721.9 | 5.951 | 89.7 | 0.739 | 84.8 | 0.699 | 143.1 | 60.9 | 61.7 |
-| skald_san2na_1 | B1->Z1 rise | sg13g2_nor2b_1 B_N->Y rise | 463.2 | 3.818 | 206.3 | 1.701 | 205.3 | 1.692 | 92.9 | 133.1 | 131.1 |
-| skald_san2na_1 | B1->Z1 fall | sg13g2_nor2b_1 B_N->Y fall | 723.8 | 5.967 | 143.6 | 1.184 | 146.6 | 1.209 | 143.1 | 64.0 | 63.1 |
-| skald_san2nb_1 | A0->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 433.9 | 3.577 | 206.3 | 1.701 | 205.3 | 1.692 | 90.6 | 133.1 | 131.1 |
-| skald_san2nb_1 | A0->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 679.3 | 5.600 | 143.6 | 1.184 | 146.6 | 1.209 | 134.0 | 64.0 | 63.1 |
-| skald_san2nb_1 | A1->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 454.5 | 3.747 | 206.3 | 1.701 | 205.3 | 1.692 | 93.5 | 133.1 | 131.1 |
-| skald_san2nb_1 | A1->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 729.9 | 6.017 | 143.6 | 1.184 | 146.6 | 1.209 | 143.0 | 64.0 | 63.1 |
-| skald_san2nb_1 | B0->Z0 rise | sg13g2_nor2b_1 A->Y rise | 442.9 | 3.651 | 142.8 | 1.177 | 141.2 | 1.164 | 90.6 | 134.7 | 137.3 |
-| skald_san2nb_1 | B0->Z0 fall | sg13g2_nor2b_1 A->Y fall | 678.2 | 5.591 | 89.7 | 0.739 | 84.8 | 0.699 | 134.0 | 60.9 | 61.7 |
-| skald_san2nb_1 | B1->Z0 rise | sg13g2_nor2b_1 A->Y rise | 448.1 | 3.694 | 142.8 | 1.177 | 141.2 | 1.164 | 90.5 | 134.7 | 137.3 |
-| skald_san2nb_1 | B1->Z0 fall | sg13g2_nor2b_1 A->Y fall | 688.1 | 5.673 | 89.7 | 0.739 | 84.8 | 0.699 | 134.0 | 60.9 | 61.7 |
-| skald_san2nb_1 | A1->Z1 rise | sg13g2_nor2b_1 B_N->Y rise | 435.4 | 3.590 | 206.3 | 1.701 | 205.3 | 1.692 | 90.4 | 133.1 | 131.1 |
-| skald_san2nb_1 | A1->Z1 fall | sg13g2_nor2b_1 B_N->Y fall | 686.7 | 5.661 | 143.6 | 1.184 | 146.6 | 1.209 | 133.9 | 64.0 | 63.1 |
-| skald_san2nb_1 | B0->Z1 rise | sg13g2_nor2b_1 A->Y rise | 448.1 | 3.694 | 142.8 | 1.177 | 141.2 | 1.164 | 90.5 | 134.7 | 137.3 |
-| skald_san2nb_1 | B0->Z1 fall | sg13g2_nor2b_1 A->Y fall | 688.0 | 5.672 | 89.7 | 0.739 | 84.8 | 0.699 | 133.9 | 60.9 | 61.7 |
-| skald_snor2_1 | A0->Z0 rise | sg13g2_nor2_1 A->Y rise | 435.4 | 3.590 | 156.2 | 1.288 | 150.7 | 1.243 | 90.4 | 133.2 | 132.9 |
-| skald_snor2_1 | A0->Z0 fall | sg13g2_nor2_1 A->Y fall | 686.7 | 5.662 | 96.8 | 0.798 | 92.4 | 0.762 | 133.9 | 66.8 | 66.3 |
-| skald_snor2_1 | A1->Z0 rise | sg13g2_nor2_1 A->Y rise | 447.7 | 3.691 | 156.2 | 1.288 | 150.7 | 1.243 | 93.0 | 133.2 | 132.9 |
-| skald_snor2_1 | A1->Z0 fall | sg13g2_nor2_1 A->Y fall | 722.0 | 5.952 | 96.8 | 0.798 | 92.4 | 0.762 | 143.2 | 66.8 | 66.3 |
-| skald_snor2_1 | B0->Z0 rise | sg13g2_nor2_1 B->Y rise | 463.1 | 3.818 | 142.7 | 1.176 | 141.2 | 1.164 | 92.9 | 134.2 | 136.8 |
-| skald_snor2_1 | B0->Z0 fall | sg13g2_nor2_1 B->Y fall | 723.9 | 5.968 | 89.7 | 0.740 | 84.9 | 0.700 | 143.2 | 60.9 | 61.8 |
-| skald_snor2_1 | B1->Z0 rise | sg13g2_nor2_1 B->Y rise | 448.1 | 3.694 | 142.7 | 1.176 | 141.2 | 1.164 | 90.5 | 134.2 | 136.8 |
-| skald_snor2_1 | B1->Z0 fall | sg13g2_nor2_1 B->Y fall | 688.0 | 5.672 | 89.7 | 0.740 | 84.9 | 0.700 | 133.9 | 60.9 | 61.8 |
-| skald_snor2_1 | A0->Z1 rise | sg13g2_nor2_1 A->Y rise | 454.5 | 3.747 | 156.2 | 1.288 | 150.7 | 1.243 | 93.5 | 133.2 | 132.9 |
-| skald_snor2_1 | A0->Z1 fall | sg13g2_nor2_1 A->Y fall | 729.9 | 6.018 | 96.8 | 0.798 | 92.4 | 0.762 | 143.0 | 66.8 | 66.3 |
-| skald_snor2_1 | B0->Z1 rise | sg13g2_nor2_1 B->Y rise | 464.4 | 3.828 | 142.7 | 1.176 | 141.2 | 1.164 | 93.4 | 134.2 | 136.8 |
-| skald_snor2_1 | B0->Z1 fall | sg13g2_nor2_1 B->Y fall | 728.7 | 6.007 | 89.7 | 0.740 | 84.9 | 0.700 | 143.0 | 60.9 | 61.8 |
+| skald_san2_1 | A0->Z0 rise | sg13g2_and2_1 A->X rise | 459.0 | 3.784 | 167.3 | 1.379 | 165.5 | 1.364 | 90.6 | 69.8 | 72.3 |
+| skald_san2_1 | A0->Z0 fall | sg13g2_and2_1 A->X fall | 718.6 | 5.925 | 143.6 | 1.184 | 143.7 | 1.185 | 134.9 | 56.2 | 58.1 |
+| skald_san2_1 | A1->Z0 rise | sg13g2_and2_1 A->X rise | 464.6 | 3.830 | 167.3 | 1.379 | 165.5 | 1.364 | 91.1 | 69.8 | 72.3 |
+| skald_san2_1 | A1->Z0 fall | sg13g2_and2_1 A->X fall | 739.3 | 6.095 | 143.6 | 1.184 | 143.7 | 1.185 | 138.2 | 56.2 | 58.1 |
+| skald_san2_1 | B0->Z0 rise | sg13g2_and2_1 B->X rise | 474.3 | 3.910 | 177.1 | 1.460 | 172.8 | 1.425 | 91.1 | 69.6 | 71.9 |
+| skald_san2_1 | B0->Z0 fall | sg13g2_and2_1 B->X fall | 737.2 | 6.077 | 153.9 | 1.269 | 152.7 | 1.259 | 138.2 | 57.1 | 58.7 |
+| skald_san2_1 | B1->Z0 rise | sg13g2_and2_1 B->X rise | 470.1 | 3.875 | 177.1 | 1.460 | 172.8 | 1.425 | 90.6 | 69.6 | 71.9 |
+| skald_san2_1 | B1->Z0 fall | sg13g2_and2_1 B->X fall | 716.7 | 5.909 | 153.9 | 1.269 | 152.7 | 1.259 | 134.9 | 57.1 | 58.7 |
+| skald_san2_1 | A1->Z1 rise | sg13g2_and2_1 A->X rise | 458.9 | 3.784 | 167.3 | 1.379 | 165.5 | 1.364 | 90.6 | 69.8 | 72.3 |
+| skald_san2_1 | A1->Z1 fall | sg13g2_and2_1 A->X fall | 720.0 | 5.936 | 143.6 | 1.184 | 143.7 | 1.185 | 134.7 | 56.2 | 58.1 |
+| skald_san2_1 | B1->Z1 rise | sg13g2_and2_1 B->X rise | 468.2 | 3.860 | 177.1 | 1.460 | 172.8 | 1.425 | 90.6 | 69.6 | 71.9 |
+| skald_san2_1 | B1->Z1 fall | sg13g2_and2_1 B->X fall | 718.0 | 5.919 | 153.9 | 1.269 | 152.7 | 1.259 | 134.8 | 57.1 | 58.7 |
+| skald_san2na_1 | A0->Z0 rise | sg13g2_nor2b_1 A->Y rise | 458.9 | 3.784 | 142.8 | 1.177 | 141.2 | 1.164 | 90.6 | 134.7 | 137.3 |
+| skald_san2na_1 | A0->Z0 fall | sg13g2_nor2b_1 A->Y fall | 720.0 | 5.936 | 89.7 | 0.739 | 84.8 | 0.699 | 134.7 | 60.9 | 61.7 |
+| skald_san2na_1 | A1->Z0 rise | sg13g2_nor2b_1 A->Y rise | 465.3 | 3.836 | 142.8 | 1.177 | 141.2 | 1.164 | 91.2 | 134.7 | 137.3 |
+| skald_san2na_1 | A1->Z0 fall | sg13g2_nor2b_1 A->Y fall | 739.0 | 6.092 | 89.7 | 0.739 | 84.8 | 0.699 | 138.4 | 60.9 | 61.7 |
+| skald_san2na_1 | B0->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 474.3 | 3.910 | 206.3 | 1.701 | 205.3 | 1.692 | 91.1 | 133.1 | 131.1 |
+| skald_san2na_1 | B0->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 735.8 | 6.066 | 143.6 | 1.184 | 146.6 | 1.209 | 138.4 | 64.0 | 63.1 |
+| skald_san2na_1 | B1->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 476.2 | 3.926 | 206.3 | 1.701 | 205.3 | 1.692 | 91.2 | 133.1 | 131.1 |
+| skald_san2na_1 | B1->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 736.9 | 6.075 | 143.6 | 1.184 | 146.6 | 1.209 | 138.4 | 64.0 | 63.1 |
+| skald_san2na_1 | A0->Z1 rise | sg13g2_nor2b_1 A->Y rise | 464.6 | 3.830 | 142.8 | 1.177 | 141.2 | 1.164 | 91.1 | 134.7 | 137.3 |
+| skald_san2na_1 | A0->Z1 fall | sg13g2_nor2b_1 A->Y fall | 739.2 | 6.094 | 89.7 | 0.739 | 84.8 | 0.699 | 138.2 | 60.9 | 61.7 |
+| skald_san2na_1 | B1->Z1 rise | sg13g2_nor2b_1 B_N->Y rise | 474.2 | 3.909 | 206.3 | 1.701 | 205.3 | 1.692 | 91.1 | 133.1 | 131.1 |
+| skald_san2na_1 | B1->Z1 fall | sg13g2_nor2b_1 B_N->Y fall | 737.1 | 6.077 | 143.6 | 1.184 | 146.6 | 1.209 | 138.2 | 64.0 | 63.1 |
+| skald_san2nb_1 | A0->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 459.0 | 3.784 | 206.3 | 1.701 | 205.3 | 1.692 | 90.6 | 133.1 | 131.1 |
+| skald_san2nb_1 | A0->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 718.6 | 5.925 | 143.6 | 1.184 | 146.6 | 1.209 | 134.9 | 64.0 | 63.1 |
+| skald_san2nb_1 | A1->Z0 rise | sg13g2_nor2b_1 B_N->Y rise | 465.3 | 3.836 | 206.3 | 1.701 | 205.3 | 1.692 | 91.2 | 133.1 | 131.1 |
+| skald_san2nb_1 | A1->Z0 fall | sg13g2_nor2b_1 B_N->Y fall | 740.3 | 6.103 | 143.6 | 1.184 | 146.6 | 1.209 | 138.2 | 64.0 | 63.1 |
+| skald_san2nb_1 | B0->Z0 rise | sg13g2_nor2b_1 A->Y rise | 468.2 | 3.860 | 142.8 | 1.177 | 141.2 | 1.164 | 90.6 | 134.7 | 137.3 |
+| skald_san2nb_1 | B0->Z0 fall | sg13g2_nor2b_1 A->Y fall | 716.6 | 5.907 | 89.7 | 0.739 | 84.8 | 0.699 | 134.9 | 60.9 | 61.7 |
+| skald_san2nb_1 | B1->Z0 rise | sg13g2_nor2b_1 A->Y rise | 476.2 | 3.926 | 142.8 | 1.177 | 141.2 | 1.164 | 91.2 | 134.7 | 137.3 |
+| skald_san2nb_1 | B1->Z0 fall | sg13g2_nor2b_1 A->Y fall | 738.2 | 6.086 | 89.7 | 0.739 | 84.8 | 0.699 | 138.2 | 60.9 | 61.7 |
+| skald_san2nb_1 | A1->Z1 rise | sg13g2_nor2b_1 B_N->Y rise | 458.9 | 3.783 | 206.3 | 1.701 | 205.3 | 1.692 | 90.6 | 133.1 | 131.1 |
+| skald_san2nb_1 | A1->Z1 fall | sg13g2_nor2b_1 B_N->Y fall | 719.7 | 5.933 | 143.6 | 1.184 | 146.6 | 1.209 | 134.7 | 64.0 | 63.1 |
+| skald_san2nb_1 | B0->Z1 rise | sg13g2_nor2b_1 A->Y rise | 470.0 | 3.875 | 142.8 | 1.177 | 141.2 | 1.164 | 90.6 | 134.7 | 137.3 |
+| skald_san2nb_1 | B0->Z1 fall | sg13g2_nor2b_1 A->Y fall | 718.0 | 5.919 | 89.7 | 0.739 | 84.8 | 0.699 | 134.7 | 60.9 | 61.7 |
+| skald_snor2_1 | A0->Z0 rise | sg13g2_nor2_1 A->Y rise | 458.9 | 3.783 | 156.2 | 1.288 | 150.7 | 1.243 | 90.6 | 133.2 | 132.9 |
+| skald_snor2_1 | A0->Z0 fall | sg13g2_nor2_1 A->Y fall | 719.7 | 5.933 | 96.8 | 0.798 | 92.4 | 0.762 | 134.7 | 66.8 | 66.3 |
+| skald_snor2_1 | A1->Z0 rise | sg13g2_nor2_1 A->Y rise | 465.3 | 3.836 | 156.2 | 1.288 | 150.7 | 1.243 | 91.2 | 133.2 | 132.9 |
+| skald_snor2_1 | A1->Z0 fall | sg13g2_nor2_1 A->Y fall | 739.0 | 6.092 | 96.8 | 0.798 | 92.4 | 0.762 | 138.4 | 66.8 | 66.3 |
+| skald_snor2_1 | B0->Z0 rise | sg13g2_nor2_1 B->Y rise | 474.3 | 3.910 | 142.7 | 1.176 | 141.2 | 1.164 | 91.1 | 134.2 | 136.8 |
+| skald_snor2_1 | B0->Z0 fall | sg13g2_nor2_1 B->Y fall | 735.8 | 6.066 | 89.7 | 0.740 | 84.9 | 0.700 | 138.3 | 60.9 | 61.8 |
+| skald_snor2_1 | B1->Z0 rise | sg13g2_nor2_1 B->Y rise | 476.2 | 3.926 | 142.7 | 1.176 | 141.2 | 1.164 | 91.2 | 134.2 | 136.8 |
+| skald_snor2_1 | B1->Z0 fall | sg13g2_nor2_1 B->Y fall | 736.9 | 6.075 | 89.7 | 0.740 | 84.9 | 0.700 | 138.4 | 60.9 | 61.8 |
+| skald_snor2_1 | A0->Z1 rise | sg13g2_nor2_1 A->Y rise | 465.2 | 3.835 | 156.2 | 1.288 | 150.7 | 1.243 | 91.2 | 133.2 | 132.9 |
+| skald_snor2_1 | A0->Z1 fall | sg13g2_nor2_1 A->Y fall | 740.2 | 6.102 | 96.8 | 0.798 | 92.4 | 0.762 | 138.2 | 66.8 | 66.3 |
+| skald_snor2_1 | B0->Z1 rise | sg13g2_nor2_1 B->Y rise | 476.1 | 3.925 | 142.7 | 1.176 | 141.2 | 1.164 | 91.2 | 134.2 | 136.8 |
+| skald_snor2_1 | B0->Z1 fall | sg13g2_nor2_1 B->Y fall | 738.1 | 6.085 | 89.7 | 0.740 | 84.9 | 0.700 | 138.2 | 60.9 | 61.8 |
 
 ## slow: input capacitance
 
@@ -281,48 +281,48 @@ Slew 0.08 ns, load 0.008 pF. FO4 = FO4 of sg13g2_inv_1 at slow, 121.3 ps. "kit" 
 | skald_or4_1 | B | sg13g2_or4_1 B | 2.848 | 1.953 | 2.323 |
 | skald_or4_1 | C | sg13g2_or4_1 C | 3.170 | 1.840 | 2.292 |
 | skald_or4_1 | D | sg13g2_or4_1 D | 3.147 | 1.865 | 2.229 |
-| skald_san2_1 | A0 | sg13g2_and2_1 A | 7.941 | 2.175 | 2.385 |
-| skald_san2_1 | A1 | sg13g2_and2_1 A | 8.003 | 2.175 | 2.385 |
-| skald_san2_1 | B0 | sg13g2_and2_1 B | 14.602 | 2.459 | 2.365 |
-| skald_san2_1 | B1 | sg13g2_and2_1 B | 14.385 | 2.459 | 2.365 |
-| skald_san2na_1 | A0 | sg13g2_nor2b_1 A | 7.941 | 2.711 | 2.763 |
-| skald_san2na_1 | A1 | sg13g2_nor2b_1 A | 8.003 | 2.711 | 2.763 |
-| skald_san2na_1 | B0 | sg13g2_nor2b_1 B_N | 14.602 | 2.652 | 2.118 |
-| skald_san2na_1 | B1 | sg13g2_nor2b_1 B_N | 14.705 | 2.652 | 2.118 |
-| skald_san2nb_1 | A0 | sg13g2_nor2b_1 B_N | 7.941 | 2.652 | 2.118 |
-| skald_san2nb_1 | A1 | sg13g2_nor2b_1 B_N | 8.003 | 2.652 | 2.118 |
-| skald_san2nb_1 | B0 | sg13g2_nor2b_1 A | 14.368 | 2.711 | 2.763 |
-| skald_san2nb_1 | B1 | sg13g2_nor2b_1 A | 14.472 | 2.711 | 2.763 |
-| skald_snor2_1 | A0 | sg13g2_nor2_1 A | 7.941 | 3.077 | 2.840 |
-| skald_snor2_1 | A1 | sg13g2_nor2_1 A | 8.003 | 3.077 | 2.840 |
-| skald_snor2_1 | B0 | sg13g2_nor2_1 B | 14.703 | 2.834 | 2.758 |
-| skald_snor2_1 | B1 | sg13g2_nor2_1 B | 14.472 | 2.834 | 2.758 |
+| skald_san2_1 | A0 | sg13g2_and2_1 A | 9.478 | 2.175 | 2.385 |
+| skald_san2_1 | A1 | sg13g2_and2_1 A | 9.549 | 2.175 | 2.385 |
+| skald_san2_1 | B0 | sg13g2_and2_1 B | 16.892 | 2.459 | 2.365 |
+| skald_san2_1 | B1 | sg13g2_and2_1 B | 17.174 | 2.459 | 2.365 |
+| skald_san2na_1 | A0 | sg13g2_nor2b_1 A | 9.477 | 2.711 | 2.763 |
+| skald_san2na_1 | A1 | sg13g2_nor2b_1 A | 9.553 | 2.711 | 2.763 |
+| skald_san2na_1 | B0 | sg13g2_nor2b_1 B_N | 16.892 | 2.652 | 2.118 |
+| skald_san2na_1 | B1 | sg13g2_nor2b_1 B_N | 17.217 | 2.652 | 2.118 |
+| skald_san2nb_1 | A0 | sg13g2_nor2b_1 B_N | 9.478 | 2.652 | 2.118 |
+| skald_san2nb_1 | A1 | sg13g2_nor2b_1 B_N | 9.554 | 2.652 | 2.118 |
+| skald_san2nb_1 | B0 | sg13g2_nor2b_1 A | 17.151 | 2.711 | 2.763 |
+| skald_san2nb_1 | B1 | sg13g2_nor2b_1 A | 17.490 | 2.711 | 2.763 |
+| skald_snor2_1 | A0 | sg13g2_nor2_1 A | 9.482 | 3.077 | 2.840 |
+| skald_snor2_1 | A1 | sg13g2_nor2_1 A | 9.553 | 3.077 | 2.840 |
+| skald_snor2_1 | B0 | sg13g2_nor2_1 B | 17.208 | 2.834 | 2.758 |
+| skald_snor2_1 | B1 | sg13g2_nor2_1 B | 17.490 | 2.834 | 2.758 |
 
 ## Run times
 
 | step | wall (s) |
 |---|---:|
-| read definitions and kit Liberty | 1.5 |
-| simulations (kit characterizations and FO4, pooled) | 107.0 |
-|   characterize sg13g2_or4_1 (kit) typ | 39.8 |
-|   characterize sg13g2_or4_1 (kit) slow | 39.8 |
-|   characterize sg13g2_and2_1 (kit) typ | 10.6 |
-|   characterize sg13g2_and2_1 (kit) slow | 11.0 |
-|   characterize sg13g2_nor2b_1 (kit) typ | 11.9 |
-|   characterize sg13g2_nor2b_1 (kit) slow | 12.3 |
-|   characterize sg13g2_nor2_1 (kit) typ | 10.5 |
-|   characterize sg13g2_nor2_1 (kit) slow | 10.7 |
-|   characterize sg13g2_buf_2 (kit) typ | 5.6 |
-|   characterize sg13g2_buf_2 (kit) slow | 5.0 |
-|   characterize sg13g2_inv_1 (kit) typ | 3.9 |
-|   characterize sg13g2_inv_1 (kit) slow | 4.0 |
-|   characterize sg13g2_inv_2 (kit) typ | 3.4 |
-|   characterize sg13g2_inv_2 (kit) slow | 4.7 |
-|   characterize sg13g2_inv_4 (kit) typ | 4.9 |
-|   characterize sg13g2_inv_4 (kit) slow | 5.2 |
-|   FO4 skald_inv_1 typ | 7.2 |
-|   FO4 sg13g2_inv_1 typ | 6.6 |
-|   FO4 skald_inv_1 slow | 6.9 |
-|   FO4 sg13g2_inv_1 slow | 5.7 |
+| read definitions and kit Liberty | 1.1 |
+| simulations (kit characterizations and FO4, pooled) | 74.6 |
+|   characterize sg13g2_or4_1 (kit) typ | 27.2 |
+|   characterize sg13g2_or4_1 (kit) slow | 27.9 |
+|   characterize sg13g2_and2_1 (kit) typ | 7.5 |
+|   characterize sg13g2_and2_1 (kit) slow | 7.7 |
+|   characterize sg13g2_nor2b_1 (kit) typ | 7.6 |
+|   characterize sg13g2_nor2b_1 (kit) slow | 8.4 |
+|   characterize sg13g2_nor2_1 (kit) typ | 6.5 |
+|   characterize sg13g2_nor2_1 (kit) slow | 6.7 |
+|   characterize sg13g2_buf_2 (kit) typ | 3.4 |
+|   characterize sg13g2_buf_2 (kit) slow | 3.4 |
+|   characterize sg13g2_inv_1 (kit) typ | 3.1 |
+|   characterize sg13g2_inv_1 (kit) slow | 3.2 |
+|   characterize sg13g2_inv_2 (kit) typ | 3.7 |
+|   characterize sg13g2_inv_2 (kit) slow | 3.8 |
+|   characterize sg13g2_inv_4 (kit) typ | 3.9 |
+|   characterize sg13g2_inv_4 (kit) slow | 3.2 |
+|   FO4 skald_inv_1 typ | 4.4 |
+|   FO4 sg13g2_inv_1 typ | 4.1 |
+|   FO4 skald_inv_1 slow | 4.3 |
+|   FO4 sg13g2_inv_1 slow | 4.4 |
 | assemble | 0.2 |
-| total | 108.7 |
+| total | 75.9 |

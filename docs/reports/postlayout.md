@@ -2,8 +2,8 @@
 
 The run that made this report:
 
-- commit: c2486c1910b4c4eb4ce99f4f88f4d54a82627c3a
-- date: 2026-12-17 (UTC)
+- commit: df1f4c8ae98f76dafefc6ca4be0dda242d6f22c3
+- date: 2026-12-18 (UTC)
 - command: `bash .ci/run` (step postlayout)
 
 Stimulus: every single-input change from every reachable state, 2 ns a step, 0.05 ns edges, 8 fF load, output sampled at 80 % of each step; ngspice on the Magic-extracted netlist (C mode) against Icarus on the model built from the Liberty.
@@ -89,102 +89,102 @@ Delays at the middle table point: input transition 0.08 ns (20-80 %), load 0.008
 | skald_or4_1 | slow | C->X fall | 370.8 | 415.4 | 1.120 |
 | skald_or4_1 | slow | D->X rise | 179.7 | 198.3 | 1.103 |
 | skald_or4_1 | slow | D->X fall | 381.7 | 423.4 | 1.109 |
-| skald_san2_1 | typ | A0->Z0 rise | 200.8 | 281.8 | 1.404 |
-| skald_san2_1 | typ | A0->Z0 fall | 305.8 | 439.8 | 1.438 |
-| skald_san2_1 | typ | A1->Z0 rise | 196.9 | 289.8 | 1.472 |
-| skald_san2_1 | typ | A1->Z0 fall | 297.6 | 466.0 | 1.566 |
-| skald_san2_1 | typ | B0->Z0 rise | 208.1 | 291.6 | 1.401 |
-| skald_san2_1 | typ | B0->Z0 fall | 309.9 | 445.3 | 1.437 |
-| skald_san2_1 | typ | B1->Z0 rise | 204.2 | 294.5 | 1.442 |
-| skald_san2_1 | typ | B1->Z0 fall | 301.8 | 451.5 | 1.496 |
-| skald_san2_1 | typ | A1->Z1 rise | 200.8 | 281.9 | 1.404 |
-| skald_san2_1 | typ | A1->Z1 fall | 305.0 | 438.1 | 1.436 |
-| skald_san2_1 | typ | B1->Z1 rise | 208.1 | 291.6 | 1.401 |
-| skald_san2_1 | typ | B1->Z1 fall | 309.1 | 443.7 | 1.435 |
-| skald_san2_1 | slow | A0->Z0 rise | 300.3 | 433.9 | 1.445 |
-| skald_san2_1 | slow | A0->Z0 fall | 459.9 | 679.3 | 1.477 |
-| skald_san2_1 | slow | A1->Z0 rise | 293.8 | 447.7 | 1.524 |
-| skald_san2_1 | slow | A1->Z0 fall | 446.7 | 721.8 | 1.616 |
-| skald_san2_1 | slow | B0->Z0 rise | 305.5 | 442.9 | 1.450 |
-| skald_san2_1 | slow | B0->Z0 fall | 456.3 | 678.2 | 1.486 |
-| skald_san2_1 | slow | B1->Z0 rise | 299.0 | 448.1 | 1.499 |
-| skald_san2_1 | slow | B1->Z0 fall | 443.2 | 688.1 | 1.553 |
-| skald_san2_1 | slow | A1->Z1 rise | 300.3 | 433.9 | 1.445 |
-| skald_san2_1 | slow | A1->Z1 fall | 458.6 | 676.4 | 1.475 |
-| skald_san2_1 | slow | B1->Z1 rise | 305.5 | 443.0 | 1.450 |
-| skald_san2_1 | slow | B1->Z1 fall | 455.0 | 675.4 | 1.484 |
-| skald_san2na_1 | typ | A0->Z0 rise | 200.8 | 281.9 | 1.404 |
-| skald_san2na_1 | typ | A0->Z0 fall | 305.0 | 438.1 | 1.436 |
-| skald_san2na_1 | typ | A1->Z0 rise | 196.9 | 289.8 | 1.472 |
-| skald_san2na_1 | typ | A1->Z0 fall | 297.7 | 466.0 | 1.566 |
-| skald_san2na_1 | typ | B0->Z0 rise | 208.1 | 291.6 | 1.401 |
-| skald_san2na_1 | typ | B0->Z0 fall | 309.1 | 443.7 | 1.435 |
-| skald_san2na_1 | typ | B1->Z0 rise | 208.1 | 303.9 | 1.461 |
-| skald_san2na_1 | typ | B1->Z0 fall | 309.9 | 477.1 | 1.540 |
-| skald_san2na_1 | typ | A0->Z1 rise | 196.9 | 289.8 | 1.472 |
-| skald_san2na_1 | typ | A0->Z1 fall | 297.6 | 466.0 | 1.566 |
-| skald_san2na_1 | typ | B1->Z1 rise | 204.2 | 303.3 | 1.485 |
-| skald_san2na_1 | typ | B1->Z1 fall | 301.7 | 473.4 | 1.569 |
-| skald_san2na_1 | slow | A0->Z0 rise | 300.3 | 433.9 | 1.445 |
-| skald_san2na_1 | slow | A0->Z0 fall | 458.6 | 676.4 | 1.475 |
-| skald_san2na_1 | slow | A1->Z0 rise | 293.8 | 447.7 | 1.524 |
-| skald_san2na_1 | slow | A1->Z0 fall | 446.9 | 722.0 | 1.616 |
-| skald_san2na_1 | slow | B0->Z0 rise | 305.5 | 442.9 | 1.450 |
-| skald_san2na_1 | slow | B0->Z0 fall | 455.0 | 675.4 | 1.484 |
-| skald_san2na_1 | slow | B1->Z0 rise | 305.5 | 464.2 | 1.519 |
-| skald_san2na_1 | slow | B1->Z0 fall | 456.3 | 730.4 | 1.601 |
-| skald_san2na_1 | slow | A0->Z1 rise | 293.8 | 447.7 | 1.524 |
-| skald_san2na_1 | slow | A0->Z1 fall | 446.7 | 721.9 | 1.616 |
-| skald_san2na_1 | slow | B1->Z1 rise | 299.0 | 463.2 | 1.549 |
-| skald_san2na_1 | slow | B1->Z1 fall | 443.0 | 723.8 | 1.634 |
-| skald_san2nb_1 | typ | A0->Z0 rise | 200.8 | 281.8 | 1.404 |
-| skald_san2nb_1 | typ | A0->Z0 fall | 305.8 | 439.8 | 1.438 |
-| skald_san2nb_1 | typ | A1->Z0 rise | 200.8 | 293.8 | 1.463 |
-| skald_san2nb_1 | typ | A1->Z0 fall | 305.0 | 470.7 | 1.543 |
-| skald_san2nb_1 | typ | B0->Z0 rise | 208.1 | 291.6 | 1.401 |
-| skald_san2nb_1 | typ | B0->Z0 fall | 309.9 | 445.3 | 1.437 |
-| skald_san2nb_1 | typ | B1->Z0 rise | 204.2 | 294.5 | 1.442 |
-| skald_san2nb_1 | typ | B1->Z0 fall | 301.8 | 451.5 | 1.496 |
-| skald_san2nb_1 | typ | A1->Z1 rise | 196.9 | 282.6 | 1.435 |
-| skald_san2nb_1 | typ | A1->Z1 fall | 297.6 | 444.6 | 1.494 |
-| skald_san2nb_1 | typ | B0->Z1 rise | 204.2 | 294.5 | 1.442 |
-| skald_san2nb_1 | typ | B0->Z1 fall | 301.7 | 451.5 | 1.497 |
-| skald_san2nb_1 | slow | A0->Z0 rise | 300.3 | 433.9 | 1.445 |
-| skald_san2nb_1 | slow | A0->Z0 fall | 459.9 | 679.3 | 1.477 |
-| skald_san2nb_1 | slow | A1->Z0 rise | 300.3 | 454.5 | 1.514 |
-| skald_san2nb_1 | slow | A1->Z0 fall | 458.6 | 729.9 | 1.591 |
-| skald_san2nb_1 | slow | B0->Z0 rise | 305.5 | 442.9 | 1.450 |
-| skald_san2nb_1 | slow | B0->Z0 fall | 456.3 | 678.2 | 1.486 |
-| skald_san2nb_1 | slow | B1->Z0 rise | 299.0 | 448.1 | 1.499 |
-| skald_san2nb_1 | slow | B1->Z0 fall | 443.2 | 688.1 | 1.553 |
-| skald_san2nb_1 | slow | A1->Z1 rise | 293.8 | 435.4 | 1.482 |
-| skald_san2nb_1 | slow | A1->Z1 fall | 446.7 | 686.7 | 1.537 |
-| skald_san2nb_1 | slow | B0->Z1 rise | 299.0 | 448.1 | 1.498 |
-| skald_san2nb_1 | slow | B0->Z1 fall | 443.0 | 688.0 | 1.553 |
-| skald_snor2_1 | typ | A0->Z0 rise | 196.9 | 282.6 | 1.435 |
-| skald_snor2_1 | typ | A0->Z0 fall | 297.6 | 444.6 | 1.494 |
-| skald_snor2_1 | typ | A1->Z0 rise | 196.9 | 289.8 | 1.472 |
-| skald_snor2_1 | typ | A1->Z0 fall | 297.7 | 466.0 | 1.566 |
-| skald_snor2_1 | typ | B0->Z0 rise | 204.2 | 303.3 | 1.485 |
-| skald_snor2_1 | typ | B0->Z0 fall | 301.8 | 473.4 | 1.569 |
-| skald_snor2_1 | typ | B1->Z0 rise | 204.2 | 294.5 | 1.442 |
-| skald_snor2_1 | typ | B1->Z0 fall | 301.7 | 451.5 | 1.497 |
-| skald_snor2_1 | typ | A0->Z1 rise | 200.8 | 293.8 | 1.463 |
-| skald_snor2_1 | typ | A0->Z1 fall | 305.0 | 470.7 | 1.543 |
-| skald_snor2_1 | typ | B0->Z1 rise | 208.1 | 304.1 | 1.461 |
-| skald_snor2_1 | typ | B0->Z1 fall | 309.1 | 476.1 | 1.540 |
-| skald_snor2_1 | slow | A0->Z0 rise | 293.8 | 435.4 | 1.482 |
-| skald_snor2_1 | slow | A0->Z0 fall | 446.7 | 686.7 | 1.537 |
-| skald_snor2_1 | slow | A1->Z0 rise | 293.8 | 447.7 | 1.524 |
-| skald_snor2_1 | slow | A1->Z0 fall | 446.9 | 722.0 | 1.616 |
-| skald_snor2_1 | slow | B0->Z0 rise | 299.0 | 463.1 | 1.549 |
-| skald_snor2_1 | slow | B0->Z0 fall | 443.2 | 723.9 | 1.633 |
-| skald_snor2_1 | slow | B1->Z0 rise | 299.0 | 448.1 | 1.498 |
-| skald_snor2_1 | slow | B1->Z0 fall | 443.0 | 688.0 | 1.553 |
-| skald_snor2_1 | slow | A0->Z1 rise | 300.3 | 454.5 | 1.514 |
-| skald_snor2_1 | slow | A0->Z1 fall | 458.6 | 729.9 | 1.592 |
-| skald_snor2_1 | slow | B0->Z1 rise | 305.5 | 464.4 | 1.520 |
-| skald_snor2_1 | slow | B0->Z1 fall | 455.0 | 728.7 | 1.602 |
+| skald_san2_1 | typ | A0->Z0 rise | 193.2 | 297.8 | 1.542 |
+| skald_san2_1 | typ | A0->Z0 fall | 295.0 | 460.3 | 1.560 |
+| skald_san2_1 | typ | A1->Z0 rise | 193.2 | 301.0 | 1.559 |
+| skald_san2_1 | typ | A1->Z0 fall | 294.5 | 472.7 | 1.605 |
+| skald_san2_1 | typ | B0->Z0 rise | 200.5 | 311.4 | 1.553 |
+| skald_san2_1 | typ | B0->Z0 fall | 299.1 | 477.7 | 1.597 |
+| skald_san2_1 | typ | B1->Z0 rise | 200.5 | 309.1 | 1.542 |
+| skald_san2_1 | typ | B1->Z0 fall | 299.1 | 465.5 | 1.556 |
+| skald_san2_1 | typ | A1->Z1 rise | 193.2 | 297.8 | 1.542 |
+| skald_san2_1 | typ | A1->Z1 fall | 294.5 | 461.3 | 1.566 |
+| skald_san2_1 | typ | B1->Z1 rise | 200.5 | 307.9 | 1.536 |
+| skald_san2_1 | typ | B1->Z1 fall | 298.6 | 466.3 | 1.562 |
+| skald_san2_1 | slow | A0->Z0 rise | 288.1 | 459.0 | 1.593 |
+| skald_san2_1 | slow | A0->Z0 fall | 447.3 | 718.6 | 1.606 |
+| skald_san2_1 | slow | A1->Z0 rise | 288.1 | 464.6 | 1.612 |
+| skald_san2_1 | slow | A1->Z0 fall | 446.4 | 739.3 | 1.656 |
+| skald_san2_1 | slow | B0->Z0 rise | 293.4 | 474.3 | 1.617 |
+| skald_san2_1 | slow | B0->Z0 fall | 443.7 | 737.2 | 1.662 |
+| skald_san2_1 | slow | B1->Z0 rise | 293.4 | 470.1 | 1.602 |
+| skald_san2_1 | slow | B1->Z0 fall | 443.7 | 716.7 | 1.615 |
+| skald_san2_1 | slow | A1->Z1 rise | 288.1 | 458.9 | 1.593 |
+| skald_san2_1 | slow | A1->Z1 fall | 446.4 | 720.0 | 1.613 |
+| skald_san2_1 | slow | B1->Z1 rise | 293.3 | 468.2 | 1.596 |
+| skald_san2_1 | slow | B1->Z1 fall | 442.8 | 717.9 | 1.622 |
+| skald_san2na_1 | typ | A0->Z0 rise | 193.2 | 297.8 | 1.542 |
+| skald_san2na_1 | typ | A0->Z0 fall | 294.5 | 461.3 | 1.566 |
+| skald_san2na_1 | typ | A1->Z0 rise | 193.2 | 301.4 | 1.561 |
+| skald_san2na_1 | typ | A1->Z0 fall | 295.0 | 472.4 | 1.601 |
+| skald_san2na_1 | typ | B0->Z0 rise | 200.5 | 311.4 | 1.553 |
+| skald_san2na_1 | typ | B0->Z0 fall | 299.1 | 476.8 | 1.594 |
+| skald_san2na_1 | typ | B1->Z0 rise | 200.5 | 312.6 | 1.559 |
+| skald_san2na_1 | typ | B1->Z0 fall | 299.1 | 477.4 | 1.596 |
+| skald_san2na_1 | typ | A0->Z1 rise | 193.2 | 301.0 | 1.558 |
+| skald_san2na_1 | typ | A0->Z1 fall | 294.5 | 472.7 | 1.605 |
+| skald_san2na_1 | typ | B1->Z1 rise | 200.5 | 311.4 | 1.553 |
+| skald_san2na_1 | typ | B1->Z1 fall | 298.6 | 477.7 | 1.600 |
+| skald_san2na_1 | slow | A0->Z0 rise | 288.1 | 458.9 | 1.593 |
+| skald_san2na_1 | slow | A0->Z0 fall | 446.4 | 720.0 | 1.613 |
+| skald_san2na_1 | slow | A1->Z0 rise | 288.1 | 465.3 | 1.615 |
+| skald_san2na_1 | slow | A1->Z0 fall | 447.3 | 739.0 | 1.652 |
+| skald_san2na_1 | slow | B0->Z0 rise | 293.4 | 474.3 | 1.617 |
+| skald_san2na_1 | slow | B0->Z0 fall | 443.7 | 735.8 | 1.658 |
+| skald_san2na_1 | slow | B1->Z0 rise | 293.4 | 476.2 | 1.623 |
+| skald_san2na_1 | slow | B1->Z0 fall | 443.7 | 736.9 | 1.661 |
+| skald_san2na_1 | slow | A0->Z1 rise | 288.1 | 464.6 | 1.612 |
+| skald_san2na_1 | slow | A0->Z1 fall | 446.4 | 739.2 | 1.656 |
+| skald_san2na_1 | slow | B1->Z1 rise | 293.3 | 474.2 | 1.617 |
+| skald_san2na_1 | slow | B1->Z1 fall | 442.8 | 737.1 | 1.665 |
+| skald_san2nb_1 | typ | A0->Z0 rise | 193.2 | 297.8 | 1.542 |
+| skald_san2nb_1 | typ | A0->Z0 fall | 295.0 | 460.3 | 1.560 |
+| skald_san2nb_1 | typ | A1->Z0 rise | 193.2 | 301.4 | 1.561 |
+| skald_san2nb_1 | typ | A1->Z0 fall | 294.5 | 473.3 | 1.607 |
+| skald_san2nb_1 | typ | B0->Z0 rise | 200.5 | 307.9 | 1.536 |
+| skald_san2nb_1 | typ | B0->Z0 fall | 299.1 | 465.4 | 1.556 |
+| skald_san2nb_1 | typ | B1->Z0 rise | 200.5 | 312.6 | 1.559 |
+| skald_san2nb_1 | typ | B1->Z0 fall | 299.1 | 478.3 | 1.599 |
+| skald_san2nb_1 | typ | A1->Z1 rise | 193.2 | 297.8 | 1.542 |
+| skald_san2nb_1 | typ | A1->Z1 fall | 294.5 | 461.1 | 1.566 |
+| skald_san2nb_1 | typ | B0->Z1 rise | 200.5 | 309.1 | 1.542 |
+| skald_san2nb_1 | typ | B0->Z1 fall | 298.6 | 466.4 | 1.562 |
+| skald_san2nb_1 | slow | A0->Z0 rise | 288.1 | 459.0 | 1.593 |
+| skald_san2nb_1 | slow | A0->Z0 fall | 447.3 | 718.6 | 1.606 |
+| skald_san2nb_1 | slow | A1->Z0 rise | 288.1 | 465.3 | 1.615 |
+| skald_san2nb_1 | slow | A1->Z0 fall | 446.4 | 740.3 | 1.658 |
+| skald_san2nb_1 | slow | B0->Z0 rise | 293.4 | 468.2 | 1.596 |
+| skald_san2nb_1 | slow | B0->Z0 fall | 443.7 | 716.6 | 1.615 |
+| skald_san2nb_1 | slow | B1->Z0 rise | 293.4 | 476.2 | 1.623 |
+| skald_san2nb_1 | slow | B1->Z0 fall | 443.7 | 738.2 | 1.664 |
+| skald_san2nb_1 | slow | A1->Z1 rise | 288.1 | 458.9 | 1.593 |
+| skald_san2nb_1 | slow | A1->Z1 fall | 446.4 | 719.7 | 1.612 |
+| skald_san2nb_1 | slow | B0->Z1 rise | 293.3 | 470.0 | 1.602 |
+| skald_san2nb_1 | slow | B0->Z1 fall | 442.8 | 718.0 | 1.622 |
+| skald_snor2_1 | typ | A0->Z0 rise | 193.2 | 297.8 | 1.542 |
+| skald_snor2_1 | typ | A0->Z0 fall | 294.5 | 461.1 | 1.566 |
+| skald_snor2_1 | typ | A1->Z0 rise | 193.2 | 301.4 | 1.561 |
+| skald_snor2_1 | typ | A1->Z0 fall | 295.0 | 472.4 | 1.601 |
+| skald_snor2_1 | typ | B0->Z0 rise | 200.5 | 311.4 | 1.553 |
+| skald_snor2_1 | typ | B0->Z0 fall | 299.1 | 476.8 | 1.594 |
+| skald_snor2_1 | typ | B1->Z0 rise | 200.5 | 312.6 | 1.559 |
+| skald_snor2_1 | typ | B1->Z0 fall | 299.1 | 477.4 | 1.596 |
+| skald_snor2_1 | typ | A0->Z1 rise | 193.2 | 301.4 | 1.560 |
+| skald_snor2_1 | typ | A0->Z1 fall | 294.5 | 473.3 | 1.607 |
+| skald_snor2_1 | typ | B0->Z1 rise | 200.5 | 312.6 | 1.559 |
+| skald_snor2_1 | typ | B0->Z1 fall | 298.6 | 478.3 | 1.602 |
+| skald_snor2_1 | slow | A0->Z0 rise | 288.1 | 458.9 | 1.593 |
+| skald_snor2_1 | slow | A0->Z0 fall | 446.4 | 719.7 | 1.612 |
+| skald_snor2_1 | slow | A1->Z0 rise | 288.1 | 465.3 | 1.615 |
+| skald_snor2_1 | slow | A1->Z0 fall | 447.3 | 739.0 | 1.652 |
+| skald_snor2_1 | slow | B0->Z0 rise | 293.4 | 474.3 | 1.617 |
+| skald_snor2_1 | slow | B0->Z0 fall | 443.7 | 735.8 | 1.658 |
+| skald_snor2_1 | slow | B1->Z0 rise | 293.4 | 476.2 | 1.623 |
+| skald_snor2_1 | slow | B1->Z0 fall | 443.7 | 736.9 | 1.661 |
+| skald_snor2_1 | slow | A0->Z1 rise | 288.1 | 465.2 | 1.615 |
+| skald_snor2_1 | slow | A0->Z1 fall | 446.4 | 740.2 | 1.658 |
+| skald_snor2_1 | slow | B0->Z1 rise | 293.3 | 476.1 | 1.623 |
+| skald_snor2_1 | slow | B0->Z1 fall | 442.8 | 738.1 | 1.667 |
 | skald_wchb_1 | typ | L0->R0 rise | 161.9 | 219.7 | 1.357 |
 | skald_wchb_1 | typ | L0->R0 fall | 195.5 | 263.0 | 1.345 |
 | skald_wchb_1 | typ | RE->R0 rise | 172.8 | 229.2 | 1.326 |
@@ -286,31 +286,31 @@ Delays at the middle table point: input transition 0.08 ns (20-80 %), load 0.008
 
 ## Wall times (s)
 
-- skald_ac2_1 stimulus checks: 0.9
-- skald_ac2_1 schematic characterization: 2.1
+- skald_ac2_1 stimulus checks: 0.8
+- skald_ac2_1 schematic characterization: 1.9
 - skald_buf_2 stimulus checks: 0.4
 - skald_buf_2 schematic characterization: 1.2
-- skald_c2_1 stimulus checks: 1.2
-- skald_c2_1 schematic characterization: 2.5
-- skald_inv_1 stimulus checks: 0.5
-- skald_inv_1 schematic characterization: 1.3
+- skald_c2_1 stimulus checks: 1.0
+- skald_c2_1 schematic characterization: 2.2
+- skald_inv_1 stimulus checks: 0.4
+- skald_inv_1 schematic characterization: 1.0
 - skald_inv_2 stimulus checks: 0.4
-- skald_inv_2 schematic characterization: 1.1
-- skald_inv_4 stimulus checks: 0.6
-- skald_inv_4 schematic characterization: 1.0
-- skald_or4_1 stimulus checks: 3.8
-- skald_or4_1 schematic characterization: 5.5
-- skald_san2_1 stimulus checks: 10.9
-- skald_san2_1 schematic characterization: 19.0
-- skald_san2na_1 stimulus checks: 10.2
-- skald_san2na_1 schematic characterization: 18.2
-- skald_san2nb_1 stimulus checks: 8.5
-- skald_san2nb_1 schematic characterization: 17.4
-- skald_snor2_1 stimulus checks: 11.0
-- skald_snor2_1 schematic characterization: 18.8
-- skald_wchb_1 stimulus checks: 4.8
-- skald_wchb_1 schematic characterization: 19.3
-- skald_wchbt0_1 stimulus checks: 5.4
-- skald_wchbt0_1 schematic characterization: 18.7
-- skald_wchbt1_1 stimulus checks: 4.7
-- skald_wchbt1_1 schematic characterization: 18.5
+- skald_inv_2 schematic characterization: 1.0
+- skald_inv_4 stimulus checks: 0.4
+- skald_inv_4 schematic characterization: 0.8
+- skald_or4_1 stimulus checks: 3.6
+- skald_or4_1 schematic characterization: 4.2
+- skald_san2_1 stimulus checks: 10.6
+- skald_san2_1 schematic characterization: 24.7
+- skald_san2na_1 stimulus checks: 8.7
+- skald_san2na_1 schematic characterization: 18.4
+- skald_san2nb_1 stimulus checks: 8.6
+- skald_san2nb_1 schematic characterization: 20.6
+- skald_snor2_1 stimulus checks: 8.1
+- skald_snor2_1 schematic characterization: 17.7
+- skald_wchb_1 stimulus checks: 2.8
+- skald_wchb_1 schematic characterization: 10.8
+- skald_wchbt0_1 stimulus checks: 2.5
+- skald_wchbt0_1 schematic characterization: 10.9
+- skald_wchbt1_1 stimulus checks: 2.3
+- skald_wchbt1_1 schematic characterization: 11.5

@@ -2,8 +2,8 @@
 
 The run that made this report:
 
-- commit: c2486c1910b4c4eb4ce99f4f88f4d54a82627c3a
-- date: 2026-12-17 (UTC)
+- commit: df1f4c8ae98f76dafefc6ca4be0dda242d6f22c3
+- date: 2026-12-18 (UTC)
 - command: `bash .ci/run` (step rings)
 
 Written by skald.ring (docs/rings.md); the figures of the run above. Verdict: **OK**.
@@ -154,55 +154,55 @@ Committed cases (tests/cases/ring/cases.toml):
 
 | job | s |
 |---|---|
-| fo4 ours typ | 4.4 |
-| fo4 kit typ | 2.8 |
-| fo4 ours slow | 2.9 |
-| fo4 kit slow | 2.4 |
-| hold schematic skald_wchb_1 typ | 1.3 |
-| hold schematic skald_wchbt0_1 typ | 0.9 |
-| hold schematic skald_wchbt1_1 typ | 0.8 |
-| hold damaged schematic skald_wchb_1 typ | 1.4 |
-| hold schematic skald_wchb_1 slow | 0.6 |
-| hold schematic skald_wchbt0_1 slow | 0.6 |
-| hold schematic skald_wchbt1_1 slow | 0.6 |
-| hold damaged schematic skald_wchb_1 slow | 0.9 |
-| hold extracted skald_wchb_1 typ | 1.5 |
-| hold extracted skald_wchbt0_1 typ | 0.9 |
-| hold extracted skald_wchbt1_1 typ | 1.5 |
-| hold damaged extracted skald_wchb_1 typ | 1.8 |
-| hold extracted skald_wchb_1 slow | 1.3 |
-| hold extracted skald_wchbt0_1 slow | 2.3 |
-| hold extracted skald_wchbt1_1 slow | 1.4 |
-| hold damaged extracted skald_wchb_1 slow | 1.4 |
-| bench schematic typ | 29.1 |
-| bench schematic slow | 26.1 |
-| bench extracted typ | 22.7 |
-| bench extracted slow | 38.2 |
-| bench ring layout typ | 24.9 |
-| bench ring layout slow | 24.9 |
-| ring ring layout slow K=3 | 41.5 |
-| ring extracted slow K=3 | 48.3 |
-| ring ring layout slow K=1 | 23.6 |
-| ring extracted slow K=1 | 35.7 |
-| ring ring layout typ K=3 | 39.9 |
-| ring extracted typ K=3 | 27.0 |
-| ring schematic slow K=3 | 24.0 |
-| ring ring layout slow K=2 | 23.9 |
-| ring ring layout typ K=1 | 28.3 |
-| ring extracted slow K=2 | 16.8 |
-| ring schematic slow K=1 | 18.2 |
-| ring extracted typ K=1 | 18.5 |
-| ring schematic typ K=3 | 17.6 |
-| ring ring layout typ K=2 | 17.0 |
-| ring extracted typ K=2 | 10.8 |
-| ring schematic typ K=1 | 11.6 |
-| ring schematic slow K=2 | 13.1 |
-| ring ring layout slow K=4 | 8.5 |
-| ring extracted slow K=4 | 5.8 |
-| ring schematic typ K=2 | 10.7 |
+| fo4 ours typ | 4.0 |
+| fo4 kit typ | 3.9 |
+| fo4 ours slow | 4.3 |
+| fo4 kit slow | 4.0 |
+| hold schematic skald_wchb_1 typ | 1.2 |
+| hold schematic skald_wchbt0_1 typ | 1.3 |
+| hold schematic skald_wchbt1_1 typ | 1.2 |
+| hold damaged schematic skald_wchb_1 typ | 1.2 |
+| hold schematic skald_wchb_1 slow | 1.2 |
+| hold schematic skald_wchbt0_1 slow | 1.2 |
+| hold schematic skald_wchbt1_1 slow | 1.2 |
+| hold damaged schematic skald_wchb_1 slow | 1.3 |
+| hold extracted skald_wchb_1 typ | 1.3 |
+| hold extracted skald_wchbt0_1 typ | 1.2 |
+| hold extracted skald_wchbt1_1 typ | 1.3 |
+| hold damaged extracted skald_wchb_1 typ | 0.7 |
+| hold extracted skald_wchb_1 slow | 0.6 |
+| hold extracted skald_wchbt0_1 slow | 1.2 |
+| hold extracted skald_wchbt1_1 slow | 0.6 |
+| hold damaged extracted skald_wchb_1 slow | 0.6 |
+| bench schematic typ | 12.7 |
+| bench schematic slow | 24.1 |
+| bench extracted typ | 15.6 |
+| bench extracted slow | 29.5 |
+| bench ring layout typ | 18.3 |
+| bench ring layout slow | 20.8 |
+| ring ring layout slow K=3 | 32.0 |
+| ring extracted slow K=3 | 35.8 |
+| ring ring layout slow K=1 | 32.6 |
+| ring extracted slow K=1 | 19.0 |
+| ring ring layout typ K=3 | 28.1 |
+| ring extracted typ K=3 | 21.2 |
+| ring schematic slow K=3 | 16.1 |
+| ring ring layout slow K=2 | 31.9 |
+| ring ring layout typ K=1 | 24.2 |
+| ring extracted slow K=2 | 27.1 |
+| ring schematic slow K=1 | 12.4 |
+| ring extracted typ K=1 | 13.8 |
+| ring schematic typ K=3 | 23.8 |
+| ring ring layout typ K=2 | 19.7 |
+| ring extracted typ K=2 | 17.6 |
+| ring schematic typ K=1 | 8.4 |
+| ring schematic slow K=2 | 7.6 |
+| ring ring layout slow K=4 | 11.3 |
+| ring extracted slow K=4 | 10.5 |
+| ring schematic typ K=2 | 13.3 |
 | ring ring layout typ K=4 | 4.1 |
-| ring extracted typ K=4 | 6.8 |
-| ring schematic slow K=4 | 4.2 |
+| ring extracted typ K=4 | 3.7 |
+| ring schematic slow K=4 | 3.4 |
 | ring schematic typ K=4 | 2.6 |
 
-Whole run: 340 s.
+Whole run: 295 s.
