@@ -1,6 +1,8 @@
 # Skald -- balanced dual-rail QDI cells for IHP SG13G2.
 #   make          set up the machine (tools/setup.sh: tools, .venv, .venv-hdl) and build
-#                 every cell and every view into build/
+#                 every cell and every view into build/; again, only the cells whose
+#                 stick file, definition, template, Hdl21 module or view code changed
+#                 (skald.stamps), and the library files
 #   make test     the CI check (what .ci/run calls)
 #   make views    copy the regenerated LEF, Liberty and Verilog over the committed ones
 #   make report   the comparison with the kit cells, into docs/reports/cells_vs_kit.md
@@ -15,7 +17,10 @@
 
 # the project's own venv (.venv, requirements.txt), made by tools/setup.sh
 PYTHON := $(CURDIR)/.venv/bin/python
-JOBS   ?= 2
+# parallel runs: the cores this make may use (nproc counts a taskset's own)
+JOBS   ?= $(shell nproc)
+# progress lines as each cell finishes, also when the output goes to a file
+export PYTHONUNBUFFERED := 1
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1

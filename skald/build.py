@@ -40,8 +40,14 @@ def stick_path(cell: str) -> Path:
     return p
 
 
-def write_netlist(cell: str, fmt: str, out: Path):
+def write_netlist(cell: str, fmt: str, out: Path, schematics=None):
+    """A cell's netlist (fmt cdl or spice) into ``out``: from ``schematics`` (the
+    description of every cell, schematics()) when given, else from a run of its own."""
     out.parent.mkdir(parents=True, exist_ok=True)
+    if schematics is not None:
+        from . import spice_writer as sw
+        sw.write_atomic(out, sw.render(schematics.get(cell), fmt))
+        return
     if VENV_PY.exists():
         cmd = [str(VENV_PY), str(ROOT / "hdl" / "netlist.py"), "--cell", cell, "--fmt", fmt, "-o", str(out)]
     else:
@@ -52,7 +58,27 @@ def write_netlist(cell: str, fmt: str, out: Path):
         raise SystemExit(f"error: netlist {cell} ({fmt}) failed:\n{p.stdout}{p.stderr}")
 
 
-def build_cell(cell: str, out: Path) -> Path:
+def schematics(out: Path):
+    """The description of every cell's schematic, from one run of the Hdl21 modules
+    (hdl/netlist.py --dump-json into out/hdl/schematics.json) through .venv-hdl, else
+    the committed snapshot hdl/cells.json (said on stderr): what write_netlist renders
+    each cell's CDL and ngspice netlist from."""
+    from . import spice_writer as sw
+    if not VENV_PY.exists():
+        print(f"note: {VENV_PY} missing; the netlists are written from hdl/cells.json", file=sys.stderr)
+        return sw.Library.load(ROOT / "hdl" / "cells.json")
+    dump = Path(out).resolve() / "hdl" / "schematics.json"
+    dump.parent.mkdir(parents=True, exist_ok=True)
+    p = subprocess.run([str(VENV_PY), str(ROOT / "hdl" / "netlist.py"), "--dump-json", str(dump)],
+                       cwd=ROOT, capture_output=True, text=True)
+    if p.returncode:
+        raise SystemExit(f"error: the Hdl21 schematics failed:\n{p.stdout}{p.stderr}")
+    return sw.Library.load(dump)
+
+
+def build_cell(cell: str, out: Path, schematics=None) -> Path:
+    """A cell's layout, CDL and ngspice netlist into out/cells/<cell>/ (the netlists
+    from ``schematics`` when given, see write_netlist)."""
     cd = D.load(cell)
     st = parse(stick_path(cell))
     if st.cell != cell:
@@ -62,8 +88,8 @@ def build_cell(cell: str, out: Path) -> Path:
     c, b = draw(st, ly)
     d = out / "cells" / cell
     gds = d / f"{cell}.gds"
-    write_netlist(cell, "cdl", d / f"{cell}.cdl")
-    write_netlist(cell, "spice", d / f"{cell}.spice")
+    write_netlist(cell, "cdl", d / f"{cell}.cdl", schematics)
+    write_netlist(cell, "spice", d / f"{cell}.spice", schematics)
     # the layout's ports must be the schematic's, in the same order
     from .array import subckt_ports
     sch = subckt_ports(d / f"{cell}.cdl", cell)
@@ -109,8 +135,9 @@ def main(argv=None):
     out = Path(a.out)
     cells = a.cells or all_cells()
     try:
+        sch = schematics(out)
         for cell in cells:
-            build_cell(cell, out)
+            build_cell(cell, out, sch)
         build_library(all_cells() if not a.cells else cells, out)
     except (StickError, D.DefError) as e:
         print(f"error: {e}", file=sys.stderr)

@@ -190,6 +190,20 @@ class Cell:
         return bool(self.table)
 
     @property
+    def kind(self) -> str:
+        """What the cell is, in the words of the spec's CI order (spec.toml [ci]): a
+        pipeline stage (a [stage] table), a dual-rail cell (a [dual] table), a
+        C-element (single-rail logic with a state table), combinational logic, or its
+        class (tie, tap, fill)."""
+        if self.stage is not None:
+            return "pipeline-stage"
+        if self.dual is not None:
+            return "dual-rail"
+        if self.cls == "logic":
+            return "c-element" if self.sequential else "combinational"
+        return self.cls
+
+    @property
     def tie_level(self) -> int | None:
         if self.cls != "tie":
             return None

@@ -40,9 +40,25 @@ class Step:
     title: str
     fn: Callable[["Ctx"], list[str]]
     deps: tuple[str, ...] = ()
+    stage: int = 1
+    # the cells a per-cell step takes in this stage: "central" (spec.toml [ci]
+    # central_kinds), "rest" (every other cell), or None (every cell, or none)
+    cells: str | None = None
     ok: bool | None = None
     lines: list[str] = field(default_factory=list)
     seconds: float = 0.0
+
+    @property
+    def key(self) -> str:
+        """The step and the part of the library it takes (a per-cell step runs once in
+        each stage, on that stage's cells)."""
+        return f"{self.name}[{self.cells}]" if self.cells else self.name
+
+
+STAGES = {1: "the central cells through every step, and the routed block",
+          2: "the other cells, and the library-wide checks"}
+# the cells of the step a thread runs (Step.cells as names; None: every cell)
+_scope = threading.local()
 
 
 @dataclass
@@ -81,10 +97,41 @@ def need(cond: bool, msg: str):
         raise StepFail(msg)
 
 
+def central_kinds() -> list[str]:
+    """The kinds of cell (skald.cells.Cell.kind) CI takes first: spec.toml [ci]."""
+    from .spec import load_spec
+    return list(load_spec()["ci"]["central_kinds"])
+
+
+def central(cd) -> bool:
+    return cd.kind in central_kinds()
+
+
+def part_names(part: str | None) -> set[str] | None:
+    """The cells of a part of the library ("central", "rest"; None: every cell)."""
+    if part is None:
+        return None
+    from . import cells as D
+    if part not in ("central", "rest"):
+        raise ValueError(f"no part {part!r} of the library")
+    return {cd.name for cd in D.library() if central(cd) == (part == "central")}
+
+
+def scope() -> str | None:
+    """The part of the library the running step takes (Step.cells)."""
+    return getattr(_scope, "part", None)
+
+
 def defs(*classes: str):
-    """The cell definitions (cells/*.toml), of the given classes (all by default)."""
+    """The cell definitions (cells/*.toml) of the running step's part of the library
+    (Step.cells; every cell for a step without one), of the given classes (all by
+    default).  Central cells come first."""
     from . import cells as D
     lib = D.library()
+    names = part_names(scope())
+    if names is not None:
+        lib = [cd for cd in lib if cd.name in names]
+    lib = sorted(lib, key=lambda cd: not central(cd))
     return D.by_class(lib, *classes) if classes else lib
 
 
@@ -150,19 +197,25 @@ def s_netlist_snapshot(ctx: Ctx) -> list[str]:
 
 def s_views(ctx: Ctx) -> list[str]:
     """Layout, netlists, library GDS and LEF, and the extracted netlists (skald.views,
-    steps 1-2); what needs no characterization starts from here."""
+    steps 1-2), every cell drawn from source into an empty folder; what needs no
+    characterization starts from here."""
     from .views import build_layout_views
     out = ctx.views
     if out.exists():
         shutil.rmtree(out)
     logs: list[str] = []
+    t0 = time.monotonic()
     r = build_layout_views(out, log=logs.append)
     from .lef import parse_lef
     m = parse_lef((out / "lef" / "skald.lef").read_text())
+    n = len(m)
+    need(len(r["built"]["layout"]) == n, f"{n} cells in the LEF, {len(r['built']['layout'])} drawn: "
+                                         f"an empty folder must draw every cell")
     for name, v in sorted(m.items()):
         w, h = v["size"]
         logs.append(f"{name}: {w:g} x {h:g} um = {w * h:.4f} um2")
-    logs += [f"{k}: {v:.1f} s" for k, v in r["times"].items()]
+    logs.append(f"layout, netlists, LEF: {n} cells drawn from source, "
+                f"{len(r['built']['pex'])} extracted, {time.monotonic() - t0:.1f} s")
     return logs
 
 
@@ -298,10 +351,13 @@ def s_lvs(ctx: Ctx) -> list[str]:
                  f"cells' ties reach the template's limits with contacts (skald.ties): "
                  + ("OK" if not tprobs else "; ".join(tprobs)))
     bad += tprobs
-    d = ctx.out / "array"
-    r = run_lvs(d / "skald_array.gds", d / "skald_array.cdl", "skald_array", ctx.out / "lvs" / "array")
-    lines.append(r.summary() + " (the abutment array: every cell, fills and taps included)")
-    bad += [] if r.ok else ["array"]
+    if scope() != "central":
+        # the abutment array holds every cell: it is checked with the other cells, after
+        # the central ones passed
+        d = ctx.out / "array"
+        r = run_lvs(d / "skald_array.gds", d / "skald_array.cdl", "skald_array", ctx.out / "lvs" / "array")
+        lines.append(r.summary() + " (the abutment array: every cell, fills and taps included)")
+        bad += [] if r.ok else ["array"]
     need(not bad, "\n".join(lines))
     return lines
 
@@ -327,10 +383,14 @@ def s_dc(ctx: Ctx) -> list[str]:
 
 
 def s_postlayout(ctx: Ctx) -> list[str]:
+    """Every logic cell of the step's part of the library, extracted, against its
+    Verilog model at every built corner (skald.postlayout), in a folder per part."""
     from .views import CORNER_NAMES
-    out = ctx.out / "post"
+    cells = [cd.name for cd in defs("logic")]
+    need(bool(cells), "no logic cell in this part of the library")
+    out = ctx.out / "post" / (scope() or "all")
     cmd = [PY, "-m", "skald.postlayout", "--out", str(out), "--views", str(ctx.views),
-           "--workers", str(ctx.workers), "--corners", ",".join(CORNER_NAMES)]
+           "--workers", str(ctx.workers), "--corners", ",".join(CORNER_NAMES), "--cells", *cells]
     p = run(cmd, check=False)
     keep = [l for l in p.stdout.splitlines()
             if l.startswith(("stimulus check", "postlayout:"))]
@@ -550,7 +610,7 @@ def s_damage(ctx: Ctx) -> list[str]:
     from . import damage as D
     from .drc import gather_cells, run_drc_apart
     from .views import lib_name
-    d = D.fresh(ctx.out / "damage")
+    d = D.fresh(ctx.out / "damage" / (scope() or "all"))
     lef = ROOT / "lef" / "skald.lef"
     lib = ROOT / "lib" / f"{lib_name('typ')}.lib"
     libgds = ctx.views / "gds" / "skald.gds"
@@ -579,8 +639,11 @@ def s_damage(ctx: Ctx) -> list[str]:
             res[k] = D.Outcome(f"{c}: Metal1 spacing cut below rule", "kit DRC",
                                r.counts.get("M1.b", 0) > 0 and not whole.problems,
                                r.summary().splitlines()[0] + (f"; run: {whole.problems[0]}" if whole.problems else ""))
+    if scope() == "central":
+        return _damage_lines(res, unfit)
     # a kit cell copied into the library under a name of ours (moved off the origin):
-    # the XOR against every kit cell (the xor step's own function) must name that pair
+    # the XOR against every kit cell (the xor step's own function) must name that pair;
+    # once, with the other cells
     from .kit import stdcell_gds
     from .xor_kit import compare as xor_compare
     kit = next(cd.kit for cd in defs("logic") if cd.kit)    # a kit neighbour named in a definition
@@ -589,6 +652,10 @@ def s_damage(ctx: Ctx) -> list[str]:
     _, hits = xor_compare(f)
     res.append(D.Outcome(f"{kit} copied in as {copy_name}", "XOR check", (copy_name, kit) in hits,
                          f"pairs found equal: {', '.join(f'{a}=={b}' for a, b in hits) or 'none'}"))
+    return _damage_lines(res, unfit)
+
+
+def _damage_lines(res: list, unfit: list[str]) -> list[str]:
     lines = [o.line() for o in res]
     lines.append(f"{len(res)} damaged copies, {sum(o.caught for o in res)} caught")
     lines += [f"does not fit: {u}" for u in unfit]
@@ -825,39 +892,38 @@ def s_pinrel(ctx: Ctx) -> list[str]:
     return lines
 
 
-# Steps start in this order as a worker frees up and what they need has passed: the
-# longest first (libcheck and the characterization right after the layout views, the
-# unit tests as soon as the comparison they reuse is there), the short ones around them.
+# The spec's CI order: stage 1 takes the central cells (spec.toml [ci] central_kinds)
+# through every per-cell step, and the routed block; stage 2, which starts only after
+# every step of stage 1 passed, takes the other cells through the same steps, and the
+# checks of the whole library (the abutment array and its cage and LVS, the tie cells'
+# DC test).  The characterization takes every cell in stage 1: the routed block places
+# every cell and needs each one's Liberty.  Within a stage, steps start in this order
+# as a worker frees up and what they need has passed: the longest first.
 STEPS = [
     Step("kit", "kit and tools present", s_kit),
     Step("views", "build every cell from source: layout, CDL, library GDS and LEF, Magic extraction",
          s_views, ("kit",)),
     Step("libcheck", "independent check of every Liberty entry: kit-inverter drivers, table loads, "
-         "ngspice vs OpenSTA; damaged Liberty copies caught", s_libcheck, ("views",)),
+         "ngspice vs OpenSTA; damaged Liberty copies caught", s_libcheck, ("views",), cells="central"),
     Step("char", "characterize every extracted cell; Liberty and Verilog of this run", s_char, ("views",)),
-    Step("compare", "each cell beside its nearest kit cell; FO4 of our inverter and the kit's, this run",
-         s_compare, ("char",)),
-    Step("unit", "unit tests (pytest tests/)", s_unit, ("compare",)),
+    Step("unit", "unit tests (pytest tests/)", s_unit, ()),
     Step("rings", "the 8-stage ring of pipeline stages: layout DRC/LVS/extraction as a whole, cycle time "
          "at every K and corner (schematic, extracted cells, extracted ring) against the throughput "
          "model, hold check, faults caught", s_rings, ("views",)),
-    Step("drc-array", "kit DRC on the abutment array", s_drc_array, ("views",)),
-    Step("damage", "damaged copies caught", s_damage, ("char",)),
-    Step("postlayout", "every logic cell extracted vs its Verilog model at typ and slow; delays beside "
-         "schematic",
-         s_postlayout, ("char",)),
     Step("flow", "OpenROAD block of our cells; merged GDS DRC and LVS", s_flow, ("char",)),
-    Step("lvs", "kit LVS against the Hdl21 schematic", s_lvs, ("drc-array",)),
-    Step("drc", "kit DRC --no_density on each cell (one run, the cells apart)", s_drc_cells, ("views",)),
-    Step("cage", "the Metal2 cage of every cell and of the array, as docs/template.md defines it",
-         s_cage, ("drc-array",)),
-    Step("consistency", "committed LEF/Liberty/Verilog vs regenerated; one arc re-simulated",
-         s_consistency, ("char",)),
+    Step("damage", "damaged copies caught", s_damage, ("char",), cells="central"),
     Step("balance", "SecLib's metric of each dual-rail cell, every pair of events, extracted and "
          "schematic, M = 3 and 8, typ, against its target; a few Monte Carlo samples beside a WDDL AND "
          "of kit cells (reported, not gated)", s_balance, ("views",)),
+    Step("postlayout", "every logic cell extracted vs its Verilog model at typ and slow; delays beside "
+         "schematic", s_postlayout, ("char",), cells="central"),
+    Step("compare", "each cell beside its nearest kit cell; FO4 of our inverter and the kit's, this run",
+         s_compare, ("char",)),
+    Step("lvs", "kit LVS against the Hdl21 schematic", s_lvs, ("views",), cells="central"),
+    Step("drc", "kit DRC --no_density on each cell (one run, the cells apart)", s_drc_cells, ("views",)),
+    Step("consistency", "committed LEF/Liberty/Verilog vs regenerated; one arc re-simulated",
+         s_consistency, ("char",)),
     Step("gates", "every gate fails just past its limit and passes just inside", s_gates, ("views",)),
-    Step("dc", "stated DC test of the tie cells under load, every built corner", s_dc, ("views",)),
     Step("xor", "no cell equals a kit cell (XOR Activ/GatPoly/Metal1)", s_xor, ("views",)),
     Step("mirror", "each half-gate cell XOR its mirror: only the listed jumpers and programming vias differ",
          s_mirror, ("views",)),
@@ -870,10 +936,24 @@ STEPS = [
     Step("spec", "spec.toml values against the SDC, Liberty, flow, STA and decks in use; one-value cases",
          s_spec, ()),
     Step("hdl", "Hdl21 schematics match their snapshot", s_netlist_snapshot, ()),
+    # ---- stage 2
+    Step("drc-array", "kit DRC on the abutment array", s_drc_array, (), stage=2),
+    Step("libcheck", "independent check of every Liberty entry: kit-inverter drivers, table loads, "
+         "ngspice vs OpenSTA; damaged Liberty copies caught", s_libcheck, (), stage=2, cells="rest"),
+    Step("damage", "damaged copies caught", s_damage, (), stage=2, cells="rest"),
+    Step("postlayout", "every logic cell extracted vs its Verilog model at typ and slow; delays beside "
+         "schematic", s_postlayout, (), stage=2, cells="rest"),
+    Step("lvs", "kit LVS against the Hdl21 schematic; the abutment array", s_lvs, ("drc-array",), stage=2,
+         cells="rest"),
+    Step("cage", "the Metal2 cage of every cell and of the array, as docs/template.md defines it",
+         s_cage, ("drc-array",), stage=2),
+    Step("dc", "stated DC test of the tie cells under load, every built corner", s_dc, (), stage=2),
 ]
 
 
 def execute(steps: list[Step], ctx: Ctx) -> bool:
+    """Run one stage's steps, at most ctx.workers at once, each when the steps of its
+    stage it needs have passed (a step it needs that failed: it is not run)."""
     by = {s.name: s for s in steps}
     pending = list(steps)
     running = {}
@@ -887,11 +967,11 @@ def execute(steps: list[Step], ctx: Ctx) -> bool:
                     s.ok = False
                     s.lines = ["not run: a step it needs failed"]
                     pending.remove(s)
-                    say(s.name, "not run: a step it needs failed")
+                    say(s.key, "not run: a step it needs failed")
                     continue
                 if all(x is True for x in dep_state):
                     pending.remove(s)
-                    say(s.name, f"start: {s.title}")
+                    say(s.key, f"start: {s.title}")
                     running[ex.submit(_run_step, s, ctx)] = s
             if not running:
                 if pending:
@@ -903,10 +983,54 @@ def execute(steps: list[Step], ctx: Ctx) -> bool:
     return all(s.ok for s in steps)
 
 
+def step_names() -> list[str]:
+    """The names a proof of the inventory may give: every step, and "order" (the lines
+    of run_stages: what each stage held and that the second began after the first
+    passed)."""
+    return sorted({s.name for s in STEPS}) + ["order"]
+
+
+def run_stages(steps: list[Step], ctx: Ctx) -> tuple[bool, list[str]]:
+    """Each stage in turn; a stage starts only when every step of the one before
+    passed, else its steps are not run (each says why).  Returns (all passed, the
+    lines of the order: what each stage held, its result and wall time)."""
+    lines = []
+    ok = True
+    for k in sorted({s.stage for s in steps}):
+        mine = [s for s in steps if s.stage == k]
+        cells = sorted(part_names("central" if k == 1 else "rest"))
+        head = f"stage {k} ({STAGES[k]}; cells: {', '.join(cells)})"
+        if not ok:
+            failed = [s.key for s in steps if s.stage < k and not s.ok]
+            for s in mine:
+                s.ok, s.lines = False, [f"not run: stage {k - 1} failed ({', '.join(failed)})"]
+                say(s.key, s.lines[0])
+            lines.append(f"{head}: not run, stage {k - 1} failed in {', '.join(failed)}")
+            continue
+        print(f"\n==== {head}: {', '.join(s.key for s in mine)}", flush=True)
+        t0 = time.monotonic()
+        ok = execute(mine, ctx)
+        lines.append(f"{head}: {len(mine)} steps, {'passed' if ok else 'FAILED'} "
+                     f"({time.monotonic() - t0:.1f} s)"
+                     + (f"; started after stage {k - 1} passed" if k > 1 else ""))
+    return ok, lines
+
+
+def merged(steps: list[Step]) -> dict[str, tuple[bool, list[str]]]:
+    """Each step's result over its parts (a per-cell step runs in each stage): passed
+    when every part ran and passed, its lines those of every part."""
+    out: dict[str, tuple[bool, list[str]]] = {}
+    for s in steps:
+        ok0, lines0 = out.get(s.name, (True, []))
+        out[s.name] = (ok0 and bool(s.ok), lines0 + list(s.lines))
+    return out
+
+
 def _run_step(s: Step, ctx: Ctx):
     from .runinfo import set_step
     t0 = time.monotonic()
     set_step(s.name)
+    _scope.part = s.cells
     try:
         s.lines = s.fn(ctx)
         s.ok = True
@@ -917,13 +1041,15 @@ def _run_step(s: Step, ctx: Ctx):
         s.lines = [f"{type(e).__name__}: {e}"] + traceback.format_exc().splitlines()[-12:]
     finally:
         set_step(None)
+        _scope.part = None
     s.seconds = time.monotonic() - t0
-    say(s.name, ("PASS" if s.ok else "FAIL") + f" ({s.seconds:.1f} s)\n" + "\n".join(s.lines))
+    say(s.key, ("PASS" if s.ok else "FAIL") + f" ({s.seconds:.1f} s)\n" + "\n".join(s.lines))
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--workers", type=int, default=2)
+    ap.add_argument("--workers", type=int, default=cores(),
+                    help="steps at once, and ngspice runs within a step (default: the cores found)")
     ap.add_argument("--out", default=str(ROOT / "build" / "ci"))
     ap.add_argument("--only", nargs="*", help="run only these steps (their needs must pass too)")
     a = ap.parse_args(argv)
@@ -938,6 +1064,7 @@ def main(argv=None):
     os.environ.setdefault("SKALD_RUN_COMMAND", " ".join(["python -m skald.ci"] + list(argv or sys.argv[1:])))
     unmet = (ROOT / "UNMET.md").read_text()
     print(unmet, flush=True)
+    print(f"workers: {ctx.workers} ({cores()} cores found)", flush=True)
     steps = STEPS
     if a.only:
         want = set(a.only)
@@ -952,26 +1079,39 @@ def main(argv=None):
                             grow = True
         steps = [s for s in STEPS if s.name in want]
     t0 = time.monotonic()
-    ok = execute(steps, ctx)
+    ok, order = run_stages(steps, ctx)
+    say("order", "\n".join(order))
     # the spec inventory, after every step: each built entry's steps ran, passed and
     # printed its line; each unmet one has its row in UNMET.md, each row an entry
     inv = Step("inventory", "the spec inventory (inventory.toml) against this run and UNMET.md",
                lambda c: [])
     t1 = time.monotonic()
-    inv.ok, inv.lines = inventory_check({s.name: (s.ok, s.lines) for s in steps}, [s.name for s in STEPS])
+    results = merged(steps) | {"order": (ok, order)}
+    inv.ok, inv.lines = inventory_check(results, step_names())
     inv.seconds = time.monotonic() - t1
     say(inv.name, ("PASS" if inv.ok else "FAIL") + f" ({inv.seconds:.1f} s)\n" + "\n".join(inv.lines))
     ok = ok and inv.ok
     total = time.monotonic() - t0
     print("\n==== Skald CI summary ====")
     for s in steps + [inv]:
-        res = "PASS" if s.ok else "FAIL"
-        print(f"{res}  {s.seconds:7.1f} s  {s.name:<12} {s.title}")
+        res = "PASS" if s.ok else ("FAIL" if s.ok is False else "----")
+        where = f"stage {s.stage}" if s is not inv else "after"
+        print(f"{res}  {s.seconds:7.1f} s  {s.key:<19} {where:<8} {s.title}")
+    print("\n".join(order))
     print(f"wall time {total:.1f} s ({total / 60:.1f} min) with {ctx.workers} workers")
     print("\n" + unmet)
     print(unmet_count_line())
     print("CI:", "GREEN" if ok else "RED")
     return 0 if ok else 1
+
+
+def cores() -> int:
+    """The cores this process may run on (its affinity: a run pinned by taskset sees
+    its own)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
 
 
 def inventory_check(results: dict, step_names: list[str]) -> tuple[bool, list[str]]:

@@ -362,8 +362,8 @@ def main(argv=None) -> int:
     ap.add_argument("--inventory", default=str(INVENTORY))
     ap.add_argument("--unmet", default=str(UNMET))
     a = ap.parse_args(argv)
-    from .ci import STEPS
-    ok, lines = check(None, [s.name for s in STEPS], Path(a.inventory), Path(a.unmet))
+    from .ci import step_names
+    ok, lines = check(None, step_names(), Path(a.inventory), Path(a.unmet))
     print("\n".join(lines))
     return 0 if ok else 1
 

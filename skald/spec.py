@@ -63,7 +63,7 @@ class SpecError(ValueError):
 
 # ====================================================================== loading
 
-NUM, STR, BOOL, NUMS = "number", "string", "boolean", "list of numbers"
+NUM, STR, BOOL, NUMS, STRS = "number", "string", "boolean", "list of numbers", "list of strings"
 _CORNER = {"built": BOOL, "section": STR, "process": NUM, "voltage_v": NUM, "temperature_c": NUM,
            "liberty": STR, "kit_liberty": STR, "rc": STR}
 _CORNER_OPTIONAL = {"rc"}
@@ -82,7 +82,10 @@ SCHEMA = {
     "ring": {"stages": NUM, "max_model_error_pct": NUM, "target_fo4": NUM, "target_corner": STR},
     "balance": {"target_pct": NUM},
     "dual_timing": {"code_spread_target_pct": NUM},
+    "ci": {"central_kinds": STRS},
 }
+# what a cell can be (skald.cells.Cell.kind), for [ci] central_kinds
+CELL_KINDS = ("c-element", "dual-rail", "pipeline-stage", "combinational", "tie", "tap", "fill")
 
 
 def _line_of(text: str, table: str, key: str | None) -> int | None:
@@ -118,6 +121,10 @@ def _typed(kind: str, v):
         if not isinstance(v, list) or not v:
             raise TypeError
         return [_typed(NUM, x) for x in v]
+    if kind == STRS:
+        if not isinstance(v, list) or not v:
+            raise TypeError
+        return [_typed(STR, x) for x in v]
     raise AssertionError(kind)
 
 
@@ -189,6 +196,11 @@ def parse_spec(text: str, name: str = "spec.toml") -> dict:
     if not out["dual_timing"]["code_spread_target_pct"] > 0:
         raise SpecError(f"{where('dual_timing', 'code_spread_target_pct')}: "
                         f"dual_timing.code_spread_target_pct must be positive")
+    ks = out["ci"]["central_kinds"]
+    bad = [k for k in ks if k not in CELL_KINDS]
+    if bad or len(set(ks)) != len(ks):
+        raise SpecError(f"{where('ci', 'central_kinds')}: ci.central_kinds must name kinds of cell "
+                        f"({', '.join(CELL_KINDS)}) once each, not {', '.join(map(repr, bad or ks))}")
     for k in ("slews_ns", "loads_pf"):
         xs = out["tables"][k]
         if any(x <= 0 for x in xs) or any(b <= a for a, b in zip(xs, xs[1:])):
@@ -581,6 +593,11 @@ class _Gather:
         from . import balance as BL
         self.add("balance.target_pct", BL.probe_target(),
                  "skald.balance.meets_target (its limit, probed from its verdicts)", kind="num")
+
+    def ci(self):
+        """The CI order (skald.ci): the kinds of cell its first stage takes."""
+        from . import ci as CI
+        self.add("ci.central_kinds", CI.central_kinds(), "skald.ci.central_kinds (its first stage's cells)")
 
     def dual_timing(self):
         """The spread of a dual-rail member's evaluation delay over codes (skald.spread):
@@ -1109,7 +1126,7 @@ def compare(root: Path = ROOT, spec_path: Path | str = SPEC_PATH, *, spec: dict 
     g = _Gather(Path(root), spec, edits)
     try:
         for step in (g.characterizer, g.views, g.pex, g.liberty, g.kit, g.flow, g.sta, g.code, g.ring,
-                     g.balance, g.dual_timing):
+                     g.balance, g.dual_timing, g.ci):
             step()
         if flow_run is not None:
             g.flow_run(Path(flow_run))

@@ -8,6 +8,12 @@
 4. one Liberty per corner (build/lib/skald_<corner>.lib), fill cells included;
 5. the Verilog model with specify delays from the typ Liberty (build/verilog/skald.v).
 
+Incremental: a cell is drawn, extracted and characterized again only when what that
+view is made from changed since it was built into --out (skald.stamps: its stick file,
+definition, template, Hdl21 module, spec.toml and the code of the view); the library
+GDS, LEF, Liberty and Verilog are written on every run.  A line is printed per cell as
+it finishes, and a summary at the end.
+
 --install copies the regenerated LEF, Liberty and Verilog over the committed
 ones (lef/, lib/, verilog/); CI checks that they agree.
 """
@@ -49,54 +55,111 @@ def areas(lef: Path) -> dict[str, float]:
     return {name: round(v["size"][0] * v["size"][1], 6) for name, v in m.items()}
 
 
+def _say(log, text: str):
+    log(text)
+    if log is print:
+        sys.stdout.flush()
+
+
 def build_layout_views(out: Path, log=print) -> dict:
     """Steps 1 and 2: every cell's layout, netlists, the library GDS and LEF, and the
-    extracted netlist of every cell with devices; times per step and per cell."""
+    extracted netlist of every cell with devices; times per step and per cell.  A
+    cell whose inputs are those its views in ``out`` were made from (skald.stamps) is
+    not drawn or extracted again; the library GDS and LEF are always rewritten.  A
+    line per cell as it finishes."""
+    from . import stamps
     t = {}
     t0 = time.monotonic()
     defs = D.library()
     names = [c.name for c in defs]
-    for c in names:
-        B.build_cell(c, out)
-    B.build_library(names, out)
-    t["layout, netlists, LEF"] = time.monotonic() - t0
-    for cd in D.by_class(defs, "logic", "tie"):
+    sch = B.schematics(out)
+    t["schematics (one Hdl21 run)"] = time.monotonic() - t0
+    done = {"layout": [], "pex": []}
+    for n, cd in enumerate(defs, 1):
         c = cd.name
-        t0 = time.monotonic()
         d = out / "cells" / c
-        net = extract(d / f"{c}.gds", c, d / f"{c}_pex.spice", run_root=out / "pex")
-        log(f"{c}: extracted {len(net.devices)} devices, {len(net.nonzero_caps)} caps")
-        t[f"extract {c}"] = time.monotonic() - t0
-    return {"times": t}
+        t1 = time.monotonic()
+        stick = B.stick_path(c)
+        from .stick import parse
+        key = stamps.layout_digest(cd.path, stick, Path(parse(stick).path), sch.get(c).to_json())
+        files = [d / f"{c}.gds", d / f"{c}.cdl", d / f"{c}.spice"]
+        what = []
+        if stamps.fresh(d, "layout", key, files):
+            what.append("layout as before")
+        else:
+            stamps.forget(d, "layout")
+            stamps.forget(d, "pex")
+            B.build_cell(c, out, sch)
+            stamps.store(d, "layout", key)
+            done["layout"].append(c)
+            what.append("drawn")
+        if cd.cls in ("logic", "tie"):
+            pkey = stamps.pex_digest(key)
+            net_path = d / f"{c}_pex.spice"
+            if stamps.fresh(d, "pex", pkey, [net_path]):
+                what.append("extraction as before")
+            else:
+                stamps.forget(d, "pex")
+                net = extract(d / f"{c}.gds", c, net_path, run_root=out / "pex")
+                stamps.store(d, "pex", pkey)
+                done["pex"].append(c)
+                what.append(f"extracted ({len(net.devices)} devices, {len(net.nonzero_caps)} caps)")
+        t[f"layout {c}"] = time.monotonic() - t1
+        _say(log, f"[{n}/{len(defs)}] {c}: {', '.join(what)} ({t[f'layout {c}']:.1f} s)")
+    t0 = time.monotonic()
+    B.build_library(names, out)
+    t["library GDS and LEF"] = time.monotonic() - t0
+    _say(log, f"layout views: {len(done['layout'])} of {len(defs)} cells drawn, "
+              f"{len(done['pex'])} extracted; library GDS and LEF written")
+    return {"times": t, "built": done}
 
 
 def build_char_views(out: Path, workers: int, log=print) -> dict:
     """Steps 3 to 5, on what build_layout_views made in ``out``: characterization,
-    the Liberty of each corner and the Verilog model; times per cell."""
+    the Liberty of each corner and the Verilog model; times per cell.  A cell whose
+    extracted netlist, characterizer and spec.toml are those its characterization in
+    ``out`` was made from (skald.stamps) is not characterized again; the Liberty and
+    Verilog are always rewritten.  A line per cell as it finishes."""
+    from . import stamps
     t = {}
     defs = D.library()
     area = areas(out / "lef" / "skald.lef")
     chars: dict[str, dict] = {c: {} for c in CORNER_NAMES}
     corners = [CORNERS[k] for k in CORNER_NAMES]
-    for cd in D.by_class(defs, "logic", "tie"):
+    timed = D.by_class(defs, "logic", "tie")
+    redone = []
+    for n, cd in enumerate(timed, 1):
         c = cd.name
         d = out / "cells" / c
         net = d / f"{c}_pex.spice"
         if not net.is_file():
             raise FileNotFoundError(f"{net} missing: the layout views (build_layout_views) come first")
         t0 = time.monotonic()
-        if cd.cls == "tie":
-            for k in corners:
-                chars[k.name][c] = tie_characterize(net, c, cd.outputs[0], cd.tie_level,
-                                                    k, out / "char", LOADS_FF[-1] / 1000.0)
+        cdir = out / "char" / c
+        key = stamps.char_digest(net, ROOT / "spec.toml")
+        jsons = [cdir / f"{k}.json" for k in CORNER_NAMES]
+        if stamps.fresh(cdir, "char", key, jsons):
+            for k, p in zip(CORNER_NAMES, jsons):
+                chars[k][c] = json.loads(p.read_text())
+            how = "as before"
         else:
-            ch = Characterizer(net, c, cell_logic(cd), SLEWS, LOADS_FF,
-                               out_dir=out / "char", workers=workers, driver=reference_driver())
-            paths = ch.run(corners)
-            for k, p in paths.items():
-                chars[k][c] = json.loads(Path(p).read_text())
+            stamps.forget(cdir, "char")
+            if cd.cls == "tie":
+                for k in corners:
+                    chars[k.name][c] = tie_characterize(net, c, cd.outputs[0], cd.tie_level,
+                                                        k, out / "char", LOADS_FF[-1] / 1000.0)
+            else:
+                ch = Characterizer(net, c, cell_logic(cd), SLEWS, LOADS_FF,
+                                   out_dir=out / "char", workers=workers, driver=reference_driver())
+                paths = ch.run(corners)
+                for k, p in paths.items():
+                    chars[k][c] = json.loads(Path(p).read_text())
+            stamps.store(cdir, "char", key)
+            redone.append(c)
+            how = "characterized"
         t[f"characterize {c}"] = time.monotonic() - t0
-        log(f"{c}: characterized at {', '.join(CORNER_NAMES)} ({t[f'characterize {c}']:.1f} s)")
+        _say(log, f"[{n}/{len(timed)}] {c}: {how} at {', '.join(CORNER_NAMES)} "
+                  f"({t[f'characterize {c}']:.1f} s)")
     physical = {cd.name: cd.cls for cd in D.by_class(defs, "tap", "fill")}
     fills = {c: area[c] for c in physical}
     (out / "lib").mkdir(parents=True, exist_ok=True)
@@ -110,14 +173,17 @@ def build_char_views(out: Path, workers: int, log=print) -> dict:
     vdir = out / "verilog"
     vdir.mkdir(parents=True, exist_ok=True)
     (vdir / "skald.v").write_text(library_models(libs["typ"]))
-    return {"libs": libs, "times": t}
+    _say(log, f"characterization: {len(redone)} of {len(timed)} cells characterized; "
+              f"Liberty ({', '.join(CORNER_NAMES)}) and Verilog written")
+    return {"libs": libs, "times": t, "built": redone}
 
 
 def build_views(out: Path, workers: int, log=print) -> dict:
     """Every view of every cell; times per step and per cell in the result."""
     r1 = build_layout_views(out, log)
     r2 = build_char_views(out, workers, log)
-    return {"libs": r2["libs"], "times": r1["times"] | r2["times"]}
+    return {"libs": r2["libs"], "times": r1["times"] | r2["times"],
+            "built": r1["built"] | {"char": r2["built"]}}
 
 
 def install(out: Path):
@@ -143,13 +209,17 @@ def main(argv=None):
     if a.install:
         install(out)
         return 0
+    t0 = time.monotonic()
     try:
         r = build_views(out, a.workers)
     except (StickError, D.DefError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    for k, v in r["times"].items():
-        print(f"  {k}: {v:.1f} s")
+    b = r["built"]
+    n = len(D.names())
+    print(f"views: {len(b['layout'])} of {n} cells drawn, {len(b['pex'])} extracted, "
+          f"{len(b['char'])} characterized, the rest as before; library GDS, LEF, Liberty and "
+          f"Verilog written; {time.monotonic() - t0:.1f} s", flush=True)
     return 0
 
 

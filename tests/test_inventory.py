@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from skald import inventory as I
-from skald.ci import STEPS
+from skald.ci import step_names
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "inventory"
@@ -34,7 +34,7 @@ def ran(**change):
 
 # ------------------------------------------------------------------ the committed inventory
 def test_committed_inventory_and_unmet_agree():
-    ok, lines = I.check(None, [s.name for s in STEPS])
+    ok, lines = I.check(None, step_names())
     assert ok, "\n".join(lines)
     entries = I.load()
     assert I.counts(entries)["built"] > 0 and I.counts(entries)["unmet"] > 0

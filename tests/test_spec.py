@@ -35,7 +35,8 @@ def test_spec_has_the_corners_and_values(spec):
                             "target_corner": "typ"}
     assert spec["balance"] == {"target_pct": 0.05}
     assert spec["dual_timing"] == {"code_spread_target_pct": 2.0}
-    assert len(S.leaves(spec)) == 55
+    assert spec["ci"] == {"central_kinds": ["c-element", "dual-rail", "pipeline-stage"]}
+    assert len(S.leaves(spec)) == 56
 
 
 def test_producers_read_the_spec(spec):
@@ -71,6 +72,15 @@ def _line(text: str, s: str) -> int:
     ('rc = "nominal"\n', 'rc = "hot"\n', 'rc = "nominal"', ":{n}: corners.typ.rc = 'hot' names no [rc.hot]"),
     ("[derate]", "[derates]", "[derate]", ":{n}: unknown table [derates]"),
     ("slews_ns = [0.02, 0.08, 0.32]", "slews_ns = [0.02, 0.32, 0.08]", "slews_ns", ":{n}: tables.slews_ns must"),
+    # [ci] central_kinds: a kind no cell can be, a kind twice, an empty list, not strings
+    ('central_kinds = ["c-element", "dual-rail", "pipeline-stage"]',
+     'central_kinds = ["c-element", "dual-rail", "pipeline"]', "central_kinds", ":{n}: ci.central_kinds must"),
+    ('central_kinds = ["c-element", "dual-rail", "pipeline-stage"]',
+     'central_kinds = ["c-element", "dual-rail", "c-element"]', "central_kinds", ":{n}: ci.central_kinds must"),
+    ('central_kinds = ["c-element", "dual-rail", "pipeline-stage"]', 'central_kinds = []', "central_kinds",
+     ":{n}: [ci] central_kinds must be a list of strings"),
+    ('central_kinds = ["c-element", "dual-rail", "pipeline-stage"]', 'central_kinds = [1, 2]', "central_kinds",
+     ":{n}: [ci] central_kinds must be a list of strings"),
 ])
 def test_bad_spec_names_file_line_key(tmp_path, old, new, at, what):
     text = S.SPEC_PATH.read_text()

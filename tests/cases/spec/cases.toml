@@ -194,6 +194,10 @@ value = 0.1
 key = "dual_timing.code_spread_target_pct"
 value = 3.0
 
+[[spec]]
+key = "ci.central_kinds"
+value = ["c-element", "dual-rail"]
+
 # ================================================================ consumers
 # the block SDC ORFS reads (flow/config.mk SDC_FILE)
 [[consumer]]
