@@ -66,6 +66,13 @@ balance); `montecarlo.md` is the copy of the `make montecarlo` run its head name
     make            # sets up the machine and builds every cell and view into build/
     make test       # the CI check; .ci/run calls exactly this
 
+`make` is incremental: a second `make` draws, extracts and characterizes again only the
+cells whose stick file, definition, template, Hdl21 module or view code changed since
+they were built into `build/` (`skald.stamps`), and rewrites the library files (GDS, LEF,
+Liberty, Verilog); it prints a line per cell as the cell finishes and a summary at the
+end. Both commands run as many jobs as the cores they may use (`nproc`; `JOBS=` sets
+another count).
+
 Both first run `tools/setup.sh`: it looks up every tool the project runs on PATH
 (make, git, tclsh, KLayout, Magic, ngspice, Icarus Verilog, Yosys, OpenROAD, OpenSTA),
 installs the missing ones that Debian packages with `apt-get` (after `apt-get update`),
@@ -197,10 +204,18 @@ state, VDD x I(VDD); current drawn through the input pins is the driving cells' 
 counted (the Liberty comment says so).
 
 ## What CI checks (`make test` -> `python3 -m skald.ci`)
-Steps run two at a time, each in its own folder under `build/ci/`, ngspice on one thread,
-every cell taken from the definitions, each step as soon as the steps it needs have passed
-(the layout checks and the Liberty check need the layout and extraction only, not the
-characterization):
+CI runs in the spec's order, in two stages. Stage 1 takes the central cells (the kinds
+`spec.toml` `[ci] central_kinds` names: the C-elements, the dual-rail cells and the
+pipeline stages) through every per-cell step, and the routed block; stage 2 starts only
+when every step of stage 1 has passed, and takes the other cells through the same steps,
+with the checks of the whole library (the abutment array with its DRC, LVS and cage, the
+ties' DC test). A failure in stage 1 ends the run with its reason. The characterization
+takes every cell in stage 1, since the routed block places every cell and needs each
+one's Liberty. Within a stage, steps run as many at a time as the cores found, each in
+its own folder under `build/ci/`, ngspice on one thread, every cell taken from the
+definitions, each step as soon as the steps it needs have passed (the layout checks and
+the Liberty check need the layout and extraction only, not the characterization); CI
+prints each step's wall time as it ends, and a table of every step, its stage and time:
 - kit and tools present; every view rebuilt from source in two steps, `views` (layout,
   netlists, LEF, Magic extraction) and `char` (characterization, Liberty, Verilog), with
   the time of each cell's extraction and characterization; the kit inverter's recorded
