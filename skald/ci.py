@@ -1,13 +1,16 @@
 """The CI check: every sign-off step of the library, each failing the run on a miss.
 
-    python3 -m skald.ci [--workers 2] [--out build/ci] [--only STEP ...]
+    python3 -m skald.ci [--workers N] [--out build/ci] [--only STEP ...]
 
-Steps run in dependency order, at most --workers at once (each step keeps to
-its own run folder under --out and runs ngspice with one thread).  At the end
-the spec inventory is judged against the run (skald.inventory: every built entry's
-steps ran and passed, every unmet one has its row in UNMET.md), the table of steps
-with their results and wall times is printed, then UNMET.md and the count of its
-rows.  Exit 1 if any step or the inventory failed.
+Steps run in the spec's order (run_stages): stage 1 takes the central cells (spec.toml
+[ci] central_kinds) through every per-cell step, and the routed block; stage 2, only
+once every step of stage 1 passed, the other cells and the checks of the whole library.
+Within a stage, steps run in dependency order, at most --workers at once (default: the
+cores this process may use; each step keeps to its own run folder under --out and runs
+ngspice with one thread).  At the end the spec inventory is judged against the run
+(skald.inventory: every built entry's steps ran and passed, every unmet one has its row
+in UNMET.md), the table of steps with their stage, results and wall times is printed,
+then UNMET.md and the count of its rows.  Exit 1 if any step or the inventory failed.
 """
 from __future__ import annotations
 
@@ -620,7 +623,7 @@ def s_damage(ctx: Ctx) -> list[str]:
     lib_defs = {cd.name: cd for cd in defs()}
     member_of = {c: cells for cells in families(list(lib_defs.values())).values() for c in cells}
     spacing: dict[str, tuple[int, Path]] = {}   # cell -> (its place in res, its cut copy)
-    # the cells' damages two at a time (each LVS, DRC or ngspice run is a process of its own)
+    # the cells' damages --workers at a time (each LVS, DRC or ngspice run is a process of its own)
     with ThreadPoolExecutor(max_workers=max(1, ctx.workers)) as ex:
         per_cell = list(ex.map(lambda cd: (cd.name, _cell_damages(ctx, cd, d, lef, lib, libgds, lib_defs,
                                                                    member_of)), defs()))
