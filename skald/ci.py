@@ -163,6 +163,19 @@ def s_views(ctx: Ctx) -> list[str]:
         w, h = v["size"]
         logs.append(f"{name}: {w:g} x {h:g} um = {w * h:.4f} um2")
     logs += [f"{k}: {v:.1f} s" for k, v in r["times"].items()]
+    # every extraction against its cell's schematic (skald.pex.check): as many devices as
+    # the schematic holds, and parasitic caps that are not all zero
+    from .pex import check as pex_check, count_schematic_devices, parse_netlist
+    ext = defs("logic", "tie")
+    bad = []
+    for cd in ext:
+        d = out / "cells" / cd.name
+        net = parse_netlist((d / f"{cd.name}_pex.spice").read_text(), cd.name)
+        bad += [f"{cd.name}: {p}" for p in pex_check(net, count_schematic_devices(d / f"{cd.name}.spice",
+                                                                                   cd.name))]
+    logs.append(f"Magic extraction of every logic and tie cell ({len(ext)}): the schematic's device count, "
+                f"nonzero parasitic caps: " + ("yes" if ext and not bad else f"NO, {len(bad)} problem(s)"))
+    need(bool(ext) and not bad, "\n".join(logs + bad))
     return logs
 
 

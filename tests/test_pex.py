@@ -1,15 +1,21 @@
 """Tests of the Magic extraction (skald.pex) and the post-layout checks
-(skald.postlayout) of skald_c2_1: device and cap counts, the 'nokit' error,
-the stimulus check of the extracted netlist against the Verilog model at typ
-and slow, and the one-arc re-simulation check (passes on the true Liberty,
-flags a copy whose A->Q cell_rise values are halved).
+(skald.postlayout) on a small C-element of the tests' own (tests/cases/pex/tc2.stick,
+not a library cell): device and cap counts against its schematic, the 'nokit' error,
+the stimulus check of the extracted netlist against the Verilog model of its own
+Liberty at typ and slow, and the one-arc re-simulation check (passes on the true
+Liberty, flags a copy whose A->Q cell_rise values are halved).
 
-The cell is built from source into a temporary folder (python3 -m
-skald.build --out TMP skald_c2_1); the extracted netlist is characterized once
-per session (2 corners, 3x3, 2 workers).
+The cell is drawn by the generator from its stick file and extracted once per module;
+it is characterized at one slew and three loads (typ and slow) with linear input
+ramps (driver=None: the kit-inverter driver is skald.char.driver's, tested in
+tests/test_driver.py).  The library cells' own checks run in CI: step views
+(every extraction's device count against its schematic, nonzero caps), postlayout
+(every logic cell's extraction against its Verilog model at typ and slow) and
+consistency (one arc of every logic cell re-simulated against the committed Liberty).
 """
 from __future__ import annotations
 
+import json
 import re
 import subprocess
 import sys
@@ -17,76 +23,94 @@ from pathlib import Path
 
 import pytest
 
-from skald import cells, liberty, pex
+from skald import liberty, pex
+from skald.char.cells import C_ELEMENT
+from skald.char.characterize import Characterizer
+from skald.char.corners import CORNERS
 from skald.kit import NoKit
-from skald.postlayout import (LOADS_FF, SLEWS, bilinear, characterize, lef_area, missing_transitions,
-                              resim_check, stimulus_checks)
+from skald.layout import build, new_layout, write_atomic
+from skald.postlayout import (LOADS_FF, SLEWS, bilinear, missing_transitions, resim_check,
+                              stimulus_checks)
+from skald.stick import parse
 
 ROOT = Path(__file__).resolve().parent.parent
-WORKERS = 2
-CELL = "skald_c2_1"
-LOGIC = cells.load(CELL).logic()
+CASES = ROOT / "tests" / "cases" / "pex"
+CELL = "tc2"                       # tests/cases/pex/tc2.stick
+LOGIC = C_ELEMENT                  # Q = C(A, B), state IQ
+# its schematic (the stick's devices): name d g s b model w l
+SCHEMATIC = f"""* {CELL}: the C-element of tests/cases/pex/tc2.stick
+.subckt {CELL} A B Q VDD VSS
+XMPA p1 A VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XMPB Xn B p1 VDD sg13_lv_pmos w=1.5u l=0.13u
+XMNA n1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMNB Xn B n1 VSS sg13_lv_nmos w=0.74u l=0.13u
+XMPK Xn Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XMNK Xn Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMPI Q Xn VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMNI Q Xn VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends {CELL}
+"""
+SLEW_NS, LOADS = [0.02], [1.0, 4.0, 16.0]       # the tests' table: one slew, three loads (fF)
 
 
-def write_libs(data: dict, area: float, lib_dir: Path, tag: str) -> dict:
-    out = {}
-    lib_dir.mkdir(parents=True, exist_ok=True)
-    for c, d in data.items():
-        p = lib_dir / f"{CELL}_{tag}_{d['corner']['lib_name']}.lib"
-        p.write_text(liberty.write_liberty([d], {CELL: area}, {}))
-        out[c] = p
-    return out
-
-
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    r = subprocess.run([sys.executable, "-m", "skald.build", "--out", str(out), CELL],
-                       cwd=ROOT, capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
-    gds = out / "cells" / CELL / f"{CELL}.gds"
-    assert gds.is_file()
+    ly = new_layout()
+    c, _ = build(parse(CASES / f"{CELL}.stick"), ly)
+    gds = out / f"{CELL}.gds"
+    write_atomic(ly, gds, c.cell_index())
+    (out / f"{CELL}.spice").write_text(SCHEMATIC)
     return out
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def extracted(built, tmp_path_factory):
     wd = tmp_path_factory.mktemp("pex")
     sp = wd / f"{CELL}_pex.spice"
-    net = pex.extract(built / "cells" / CELL / f"{CELL}.gds", CELL, sp, run_root=wd / "runs")
+    net = pex.extract(built / f"{CELL}.gds", CELL, sp, run_root=wd / "runs")
     return {"net": net, "spice": sp, "dir": wd}
 
 
-@pytest.fixture(scope="session")
-def ext_libs(extracted, built):
+@pytest.fixture(scope="module")
+def ext_libs(extracted):
     wd = extracted["dir"]
-    data = characterize(extracted["spice"], CELL, LOGIC, wd / "char", WORKERS,
-                        ["typ", "slow"])
-    area = lef_area(CELL, built / "lef" / "skald.lef")
-    return write_libs(data, area, wd / "lib", "extracted")
+    ch = Characterizer(extracted["spice"], CELL, LOGIC, SLEW_NS, LOADS, out_dir=wd / "char", workers=2,
+                       driver=None)
+    paths = ch.run([CORNERS["typ"], CORNERS["slow"]])
+    out = {}
+    for c, p in paths.items():
+        d = json.loads(Path(p).read_text())
+        out[c] = wd / "lib" / f"{CELL}_{d['corner']['lib_name']}.lib"
+        out[c].parent.mkdir(parents=True, exist_ok=True)
+        out[c].write_text(liberty.write_liberty([d], {CELL: 1.0}, {}))
+    return out
 
 
 def test_extraction_devices_and_caps(extracted, built):
     net = extracted["net"]
     assert len(net.devices) == 8
-    assert len(net.devices) == pex.count_schematic_devices(
-        built / "cells" / CELL / f"{CELL}.spice", CELL)
+    assert len(net.devices) == pex.count_schematic_devices(built / f"{CELL}.spice", CELL)
+    assert pex.check(net, 8) == [] and pex.check(net, 7) == ["8 devices extracted, expected 7"]
     assert {d.model for d in net.devices} == {"sg13_lv_nmos", "sg13_lv_pmos"}
     assert len(net.nonzero_caps) > 0
     assert {p.upper() for p in net.ports} >= {"A", "B", "Q", "VDD", "VSS"}
     assert net.node_cap("Q") > 0
     drv = net.driver_gate_nodes()
-    assert len(drv) == 1 and net.node_cap(drv[0]) > 0   # the xn node
+    assert len(drv) == 1 and net.node_cap(drv[0]) > 0   # the Xn node
     text = extracted["spice"].read_text()
     assert re.search(rf"^\.subckt {CELL} ", text, re.M | re.I)
     assert not list(extracted["spice"].parent.glob(".*.tmp*"))   # atomic write left nothing
+    # a netlist without a nonzero cap is flagged
+    net.caps = [(n, a, b, 0.0) for n, a, b, _ in net.caps]
+    assert pex.check(net, 8) == ["no nonzero parasitic caps extracted"]
 
 
 def test_nokit(tmp_path, monkeypatch, built):
     empty = tmp_path / "empty"
     empty.mkdir()
     monkeypatch.setenv("PDK_ROOT", str(empty))
-    gds = built / "cells" / CELL / f"{CELL}.gds"
+    gds = built / f"{CELL}.gds"
     out = tmp_path / "x.spice"
     with pytest.raises(NoKit, match="nokit"):
         pex.extract(gds, CELL, out, run_root=tmp_path / "runs")
@@ -98,10 +122,22 @@ def test_nokit(tmp_path, monkeypatch, built):
 
 
 def test_stimulus_on_extracted(extracted, ext_libs):
-    res = stimulus_checks(extracted["spice"], CELL, LOGIC, ext_libs, extracted["dir"] / "stim", WORKERS)
+    res = stimulus_checks(extracted["spice"], CELL, LOGIC, ext_libs, extracted["dir"] / "stim", 2)
     assert set(res) == {"typ", "slow"}
     for c, r in res.items():
         assert r["ok"], f"{c}: {r['msg']}"
+
+
+def test_stimulus_against_the_wrong_model_fails(extracted, ext_libs, tmp_path):
+    """The extracted C-element against a model that resets on A=1, B=0 (its Liberty's
+    statetable row 'H L : - : N' made 'H L : - : L', a deliberate test bug): the step
+    where the cell holds its 1 there differs."""
+    text = ext_libs["typ"].read_text()
+    assert text.count("H L : - : N") == 1
+    bad = tmp_path / "wrong.lib"
+    bad.write_text(text.replace("H L : - : N", "H L : - : L"))
+    res = stimulus_checks(extracted["spice"], CELL, LOGIC, {"typ": bad}, tmp_path / "stim", 1)
+    assert not res["typ"]["ok"], res
 
 
 def test_stimulus_coverage():
@@ -119,7 +155,8 @@ def test_stimulus_coverage():
 
 
 def _halve_a_cell_rise(text: str) -> str:
-    """Copy of a Skald Liberty text with the A->Q cell_rise values halved."""
+    """Copy of a Skald Liberty text with the A->Q cell_rise values halved (a deliberate
+    test bug)."""
     m = re.search(r'related_pin : "A";', text)
     assert m
     t = re.compile(r"(cell_rise \([^)]*\) \{.*?values \()(.*?)(\);)", re.S)
@@ -132,7 +169,7 @@ def _halve_a_cell_rise(text: str) -> str:
 
 def test_resim_true_and_damaged(extracted, ext_libs, tmp_path):
     good = ext_libs["typ"]
-    r = resim_check(extracted["spice"], good, tmp_path / "good", CELL, LOGIC)
+    r = resim_check(extracted["spice"], good, tmp_path / "good", CELL, LOGIC, driver=None)
     assert r["ok"], r
     assert r["index"] == [0, 2] and r["arc"] == "A->Q"
     assert [f["table"] for f in r["figures"]] == ["cell_rise", "rise_transition"]
@@ -140,7 +177,7 @@ def test_resim_true_and_damaged(extracted, ext_libs, tmp_path):
     bad.write_text(_halve_a_cell_rise(good.read_text()))
     lib = liberty.read_liberty(bad)   # still a valid Liberty file
     assert lib.args
-    r2 = resim_check(extracted["spice"], bad, tmp_path / "bad", CELL, LOGIC)
+    r2 = resim_check(extracted["spice"], bad, tmp_path / "bad", CELL, LOGIC, driver=None)
     assert abs(r2["figures"][0]["lib_ns"] - r["figures"][0]["lib_ns"] / 2) < 1e-6
     assert not r2["figures"][0]["ok"] and r2["figures"][1]["ok"], r2
     assert not r2["ok"], r2
