@@ -1,15 +1,20 @@
-"""The family check (skald.family) on the members of the dual2 template, built
-here from their stick files (the views are not needed).
+"""The family check (skald.family) on a small via-programmed template of the tests' own
+(tests/cases/family/templates/tfam.stick: two inverters, each gate programmed onto its
+input or onto VSS) and its three members (tests/cases/family/*.stick), drawn here by the
+generator.
 
 The members pass pairwise and list exactly the sites programmed in one of each
 pair; a programming via moved to the neighbouring site, a programming via
 missing and the template with two programs at once (skald.damage) each fail,
 naming the site, against every other member and in the member's own check; a
 Metal1 box added, a GatPoly shape nudged by 5 nm, a Via1 nudged by 5 nm and a
-wider prBoundary each fail; bad input raises; the CLI exits 0, 1 and 2."""
-import subprocess
-import sys
+wider prBoundary each fail; bad input raises; the command exits 0, 1 and 2.  The
+library's templates (dual2, wchb) and their members are checked in CI: step family
+(every pair of members of each template) and step damage (each member's programming
+via moved and missing, and two programs at once, against its kit LVS and the family
+check)."""
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
@@ -21,16 +26,16 @@ from skald.layout import build, new_layout, write_atomic
 from skald.stick import parse
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ROOT / "cells"
-DUAL2 = ["skald_san2_1", "skald_san2na_1", "skald_san2nb_1", "skald_snor2_1"]
-CELL = "skald_san2_1"          # the member the damages are made on
-OTHER = "skald_snor2_1"        # the member whose program two_programs adds
+CASES = ROOT / "tests" / "cases" / "family"
+MEMBERS = ["fam_a", "fam_b", "fam_c"]   # programs: g_a h_b | g_a h_v | g_v h_v
+CELL = "fam_a"                 # the member the damages are made on
+OTHER = "fam_c"                # the member whose program two_programs adds
 
 
-def _build(cell: str, views: Path) -> Path:
+def _build(cell: str, views: Path, stick: Path | None = None) -> Path:
     out = views / "cells" / cell / f"{cell}.gds"
     ly = new_layout()
-    c, _ = build(parse(CELLS / f"{cell}.stick"), ly)
+    c, _ = build(parse(stick or CASES / f"{cell}.stick"), ly)
     write_atomic(ly, out, c.cell_index())
     return out
 
@@ -38,17 +43,17 @@ def _build(cell: str, views: Path) -> Path:
 @pytest.fixture(scope="module")
 def views(tmp_path_factory):
     d = tmp_path_factory.mktemp("views")
-    for c in DUAL2:
+    for c in MEMBERS:
         _build(c, d)
     return d
 
 
-def gds_of(views: Path, cells=DUAL2) -> dict:
+def gds_of(views: Path, cells=MEMBERS) -> dict:
     return {c: views / "cells" / c / f"{c}.gds" for c in cells}
 
 
-def sticks(cells=DUAL2) -> dict:
-    return {c: CELLS / f"{c}.stick" for c in cells}
+def sticks(cells=MEMBERS) -> dict:
+    return {c: CASES / f"{c}.stick" for c in cells}
 
 
 def _edit(src: Path, out: Path, cell: str, fn) -> Path:
@@ -61,19 +66,21 @@ def _edit(src: Path, out: Path, cell: str, fn) -> Path:
     return out
 
 
-def test_families_finds_the_dual2_members():
-    fams = F.families()
-    assert fams["dual2"] == DUAL2
-    assert all(len(m) > 0 for m in fams.values())
+def test_families_groups_the_members_by_template():
+    defs = [SimpleNamespace(name=c, stick=CASES / f"{c}.stick") for c in reversed(MEMBERS)]
+    defs.append(SimpleNamespace(name="prog_ok", stick=ROOT / "tests" / "cases" / "half" / "prog_ok.stick"))
+    assert F.families(defs) == {"tfam": MEMBERS}
 
 
 def test_expected_lists_every_site_and_the_program():
-    sites, programmed = F.expected(CELLS / f"{CELL}.stick")
-    st = parse(CELLS / f"{CELL}.stick")
-    # every site of the template on each side; one programmed via per programmable net
+    sites, programmed = F.expected(CASES / f"{CELL}.stick")
+    st = parse(CASES / f"{CELL}.stick")
+    # every site of the template (on each side of a half-gate: not this template); one
+    # programmed via per programmable net
+    assert not st.half
     nets = {net for _, _, net, _ in st.sites_at.values()}
-    assert len(sites) == 2 * len(st.sites_at) and all(isinstance(b, db.Box) for b in sites.values())
-    assert programmed <= set(sites) and len(programmed) == 2 * len(nets)
+    assert len(sites) == len(st.sites_at) == 4 and all(isinstance(b, db.Box) for b in sites.values())
+    assert programmed <= set(sites) and len(programmed) == len(nets) == 2
     want = {f"{t.text} ({side})" for side, toks in st.program.items() for t in toks[1:]}
     assert programmed == want
 
@@ -81,8 +88,8 @@ def test_expected_lists_every_site_and_the_program():
 def test_members_pass_pairwise_and_list_the_one_sided_sites(views):
     res = F.family_check(gds_of(views), sticks())
     assert res.ok, res.report()
-    assert res.template == "dual2" and len(res.pairs) == 6
-    progs = {c: F.expected(CELLS / f"{c}.stick")[1] for c in DUAL2}
+    assert res.template == "tfam" and len(res.pairs) == 3
+    progs = {c: F.expected(CASES / f"{c}.stick")[1] for c in MEMBERS}
     for p in res.pairs:
         want = sorted([f"{s}: in {p.a} / not in {p.b}" for s in progs[p.a] - progs[p.b]]
                       + [f"{s}: in {p.b} / not in {p.a}" for s in progs[p.b] - progs[p.a]])
@@ -90,11 +97,11 @@ def test_members_pass_pairwise_and_list_the_one_sided_sites(views):
         assert "prBoundary" in p.layers and "Via1" in p.layers
         assert not any(l.endswith(".text") for l in p.layers)
     text = res.report()
-    assert "OK" in text.splitlines()[-1] and "q00ac (half): in skald_san2_1 / not in skald_snor2_1" in text
+    assert "OK" in text.splitlines()[-1] and "h_b (cell): in fam_a / not in fam_b" in text
 
 
 def _damaged(kind: str, views: Path, tmp_path: Path):
-    src, stick = views / "cells" / CELL / f"{CELL}.gds", CELLS / f"{CELL}.stick"
+    src, stick = views / "cells" / CELL / f"{CELL}.gds", CASES / f"{CELL}.stick"
     out = tmp_path / kind / "cells" / CELL / f"{CELL}.gds"
     if kind == "moved":
         path, label = D.program_via_moved(src, CELL, stick, out)
@@ -103,7 +110,7 @@ def _damaged(kind: str, views: Path, tmp_path: Path):
         path, label = D.program_via_missing(src, CELL, stick, out)
         sites = [label]
     else:
-        path, label = D.two_programs(src, CELL, stick, CELLS / f"{OTHER}.stick", out)
+        path, label = D.two_programs(src, CELL, stick, CASES / f"{OTHER}.stick", out)
         sites = label.split(": ", 1)[1].split(", ")
     return path, label, sites
 
@@ -111,7 +118,7 @@ def _damaged(kind: str, views: Path, tmp_path: Path):
 @pytest.mark.parametrize("kind", ["moved", "missing", "two"])
 def test_each_damage_fails_naming_the_site(kind, views, tmp_path):
     path, label, sites = _damaged(kind, views, tmp_path)
-    _s, programmed = F.expected(CELLS / f"{CELL}.stick")
+    _s, programmed = F.expected(CASES / f"{CELL}.stick")
     if kind == "moved":
         a, b = sites
         assert a in programmed and b not in programmed and a.split()[1] == b.split()[1]
@@ -123,7 +130,7 @@ def test_each_damage_fails_naming_the_site(kind, views, tmp_path):
     res = F.family_check(gds, sticks())
     assert not res.ok
     text = res.report()
-    assert text.splitlines()[-1].startswith("family check of template dual2: FAIL")
+    assert text.splitlines()[-1].startswith("family check of template tfam: FAIL")
     for s in sites:
         # the member's own check names the site
         assert any(p.startswith(f"{CELL}: site {s} ") for p in res.problems), text
@@ -144,7 +151,7 @@ def test_each_damage_fails_naming_the_site(kind, views, tmp_path):
 @pytest.mark.parametrize("kind", ["moved", "missing", "two"])
 def test_each_damage_fails_against_each_member_alone(kind, views, tmp_path):
     path, _label, _sites = _damaged(kind, views, tmp_path)
-    for other in DUAL2:
+    for other in MEMBERS:
         if other == CELL:
             continue
         res = F.family_check({CELL: path, other: gds_of(views)[other]}, sticks([CELL, other]))
@@ -154,7 +161,7 @@ def test_each_damage_fails_against_each_member_alone(kind, views, tmp_path):
 def test_metal1_box_added_fails_as_not_allowed(views, tmp_path):
     src = views / "cells" / CELL / f"{CELL}.gds"
 
-    box = db.Box(10000, 2000, 10200, 2200)
+    box = db.Box(1800, 2900, 2000, 3100)
     new = []
 
     def add(ly, c):
@@ -169,7 +176,7 @@ def test_metal1_box_added_fails_as_not_allowed(views, tmp_path):
     bad = [p for p in res.problems if "NOT ALLOWED" in p]
     want = f"Metal1 difference {F.where(new[0].bbox())} drawn in {CELL} only"
     assert bad and all(p.split(": ", 1)[1].startswith(want) for p in bad), res.report()
-    assert len(bad) == 3          # once per pair with the damaged member
+    assert len(bad) == 2          # once per pair with the damaged member
 
 
 @pytest.mark.parametrize("dx, dy", [(5, 0), (-5, 0), (0, 5), (0, -5)])
@@ -190,7 +197,7 @@ def test_gatpoly_nudged_by_5nm_fails_as_not_allowed(dx, dy, views, tmp_path):
 
 def test_programming_via_nudged_by_5nm_fails(views, tmp_path):
     src = views / "cells" / CELL / f"{CELL}.gds"
-    sites, programmed = F.expected(CELLS / f"{CELL}.stick")
+    sites, programmed = F.expected(CASES / f"{CELL}.stick")
     label = sorted(programmed)[0]
 
     def nudge(ly, c):
@@ -229,13 +236,13 @@ def test_bad_input(views, tmp_path):
     with pytest.raises(F.FamilyInputError, match="nope.gds: no such file"):
         F.family_check(missing, sticks())
     # a cell that is no member of a family
-    inv = "skald_inv_1"
-    inv_gds = _build(inv, tmp_path)
+    one = ROOT / "tests" / "cases" / "half" / "prog_ok.stick"      # programmed, no template
+    one_gds = _build("prog_ok", tmp_path, one)
     with pytest.raises(F.FamilyInputError, match="no member"):
-        F.family_check(dict(gds, **{inv: inv_gds}), dict(sticks(), **{inv: CELLS / f"{inv}.stick"}))
+        F.family_check(dict(gds, prog_ok=one_gds), dict(sticks(), prog_ok=one))
     # an unknown cell: a GDS without a stick file
     with pytest.raises(F.FamilyInputError, match="unknown cell"):
-        F.family_check(dict(gds, skald_nothing_1=gds[CELL]), sticks())
+        F.family_check(dict(gds, fam_nothing=gds[CELL]), sticks())
     # the GDS holds another cell
     with pytest.raises(F.FamilyInputError, match="no cell"):
         F.family_check(dict(gds, **{CELL: gds[OTHER]}), sticks())
@@ -243,32 +250,37 @@ def test_bad_input(views, tmp_path):
         F.family_check({CELL: gds[CELL]}, sticks([CELL]))
 
 
-def _cli(*args):
-    return subprocess.run([sys.executable, "-m", "skald.family", *args], cwd=ROOT,
-                          capture_output=True, text=True)
+def _cli(monkeypatch, capsys, *args):
+    """skald.family's command (its main) with the definitions the test's members."""
+    import skald.cells
+    defs = [SimpleNamespace(name=c, stick=CASES / f"{c}.stick") for c in MEMBERS]
+    monkeypatch.setattr(skald.cells, "library", lambda: defs)
+    rc = F.main(list(args))
+    out = capsys.readouterr()
+    return SimpleNamespace(returncode=rc, stdout=out.out, stderr=out.err)
 
 
-def test_cli_exit_codes(views, tmp_path):
-    p = _cli("--views", str(views), "--template", "dual2")
+def test_cli_exit_codes(views, tmp_path, monkeypatch, capsys):
+    p = _cli(monkeypatch, capsys, "--views", str(views), "--template", "tfam")
     assert p.returncode == 0, p.stdout + p.stderr
     assert "OK" in p.stdout.splitlines()[-1]
 
     bad = tmp_path / "bad"
-    for c in DUAL2:
+    for c in MEMBERS:
         dst = bad / "cells" / c / f"{c}.gds"
         dst.parent.mkdir(parents=True)
         dst.write_bytes((views / "cells" / c / f"{c}.gds").read_bytes())
-    D.program_via_missing(views / "cells" / CELL / f"{CELL}.gds", CELL, CELLS / f"{CELL}.stick",
+    D.program_via_missing(views / "cells" / CELL / f"{CELL}.gds", CELL, CASES / f"{CELL}.stick",
                           bad / "cells" / CELL / f"{CELL}.gds")
-    p = _cli("--views", str(bad), "--template", "dual2")
+    p = _cli(monkeypatch, capsys, "--views", str(bad))
     assert p.returncode == 1, p.stdout + p.stderr
     assert "FAIL" in p.stdout
 
     (bad / "cells" / OTHER / f"{OTHER}.gds").unlink()
-    p = _cli("--views", str(bad), "--template", "dual2")
+    p = _cli(monkeypatch, capsys, "--views", str(bad), "--template", "tfam")
     assert p.returncode == 2 and f"{OTHER}.gds" in p.stderr
 
-    p = _cli("--views", str(views), "--template", "no_such_template")
+    p = _cli(monkeypatch, capsys, "--views", str(views), "--template", "no_such_template")
     assert p.returncode == 2 and "no_such_template" in p.stderr
 
 
@@ -296,8 +308,8 @@ def test_more_bad_input(views, tmp_path):
     # members of two templates: a copy of the template under another name, and a member of it
     tdir = tmp_path / "cells" / "templates"
     tdir.mkdir(parents=True)
-    (tdir / "copy2.stick").write_text((CELLS / "templates" / "dual2.stick").read_text())
-    own = (CELLS / f"{CELL}.stick").read_text()
+    (tdir / "copy2.stick").write_text((CASES / "templates" / "tfam.stick").read_text())
+    own = (CASES / f"{CELL}.stick").read_text()
     lines = [l for l in own.splitlines() if l.split()[:1] == ["program"]]
     stick = tmp_path / "cells" / "skald_copy_1.stick"
     stick.write_text("cell skald_copy_1\ntemplate copy2\n" + "\n".join(lines) + "\n")
@@ -307,53 +319,4 @@ def test_more_bad_input(views, tmp_path):
     write_atomic(ly, cgds, c.cell_index())
     with pytest.raises(F.FamilyInputError, match="different templates"):
         F.family_check({CELL: gds[CELL], "skald_copy_1": cgds},
-                       {CELL: CELLS / f"{CELL}.stick", "skald_copy_1": stick})
-
-
-# ---------------------------------------------------------------- the WCHB template
-WCHB = ["skald_wchb_1", "skald_wchbt0_1", "skald_wchbt1_1"]
-
-
-@pytest.fixture(scope="module")
-def wchb_views(tmp_path_factory):
-    d = tmp_path_factory.mktemp("wchb_views")
-    for c in WCHB:
-        _build(c, d)
-    return d
-
-
-def test_families_finds_the_wchb_members():
-    assert F.families()["wchb"] == WCHB
-
-
-def test_wchb_members_differ_only_in_their_reset_sites(wchb_views):
-    """Each rail's reset is two programming vias (T0 onto VSS or RST, E0 onto RN or
-    VDD): skald_wchb_1 and skald_wchbt0_1 differ on the half's four sites, skald_wchbt0_1
-    and skald_wchbt1_1 on all eight."""
-    res = F.family_check(gds_of(wchb_views, WCHB), sticks(WCHB))
-    assert res.ok, res.report()
-    assert res.template == "wchb" and len(res.pairs) == 3
-    n = {(p.a, p.b): len(p.allowed) for p in res.pairs}
-    assert n == {("skald_wchb_1", "skald_wchbt0_1"): 4, ("skald_wchb_1", "skald_wchbt1_1"): 4,
-                 ("skald_wchbt0_1", "skald_wchbt1_1"): 8}
-    assert "t_rst (half): in skald_wchbt0_1 / not in skald_wchb_1" in res.report()
-
-
-@pytest.mark.parametrize("kind", ["moved", "missing"])
-def test_wchb_damage_fails_naming_the_site(kind, wchb_views, tmp_path):
-    cell = "skald_wchb_1"
-    src, stick = wchb_views / "cells" / cell / f"{cell}.gds", CELLS / f"{cell}.stick"
-    out = tmp_path / kind / "cells" / cell / f"{cell}.gds"
-    if kind == "moved":
-        path, label = D.program_via_moved(src, cell, stick, out)
-        sites = label.split(" -> ")
-    else:
-        path, label = D.program_via_missing(src, cell, stick, out)
-        sites = [label]
-    gds = gds_of(wchb_views, WCHB)
-    gds[cell] = path
-    res = F.family_check(gds, sticks(WCHB))
-    assert not res.ok
-    text = "\n".join(res.problems)
-    for s in sites:
-        assert s.split(" (")[0] in text, (s, text)
+                       {CELL: CASES / f"{CELL}.stick", "skald_copy_1": stick})
