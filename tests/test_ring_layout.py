@@ -10,12 +10,11 @@ drawn wires with KLayout regions, the track plan and that the plan is the same t
 Garbled input (a cell without a needed pin, a label off its pin, an odd N, a cell that is
 not a stage, a cell missing from the GDS) fails with a message naming it.
 
-Kit, about two minutes: the three stage cells and the tap cell are built from their
-stick files; the 8-stage ring with two tokens passes kit DRC (zero items, every deck log
-complete) and kit LVS against the ring's CDL (skald.ring.cdl, from the description), its
-Magic extraction holds N x the stage's devices and the description's net names, and kit
-LVS of the damaged copy (a stage's LE on the wrong side) reports a mismatch.  Without the
-kit these fail (nokit); nothing is skipped."""
+The judge of the ring's extraction (device count, ports, every net named by its label)
+on netlists written here, each fault named.  The library ring itself (the stage and tap
+cells built from their stick files, the 8-stage ring with two tokens: kit DRC, kit LVS
+against its CDL and of the copy with a stage's LE on the wrong side, the Metal2 cage,
+the Magic extraction) is CI's step rings (skald.ring.layout.ci_check), not run here."""
 from pathlib import Path
 
 import klayout.db as db
@@ -381,69 +380,37 @@ def test_rule_values_are_the_kits():
         assert abs(v - want) < 1e-6, f"{k}: {v} here, {rules[k]} in the kit"
 
 
-@pytest.fixture(scope="module")
-def views(tmp_path_factory):
-    """The three stage members and the tap cell built from their stick files, with their
-    CDL and SPICE (skald.build), and a library GDS of them."""
-    from skald import build as B
-    from skald.ring.members import find
-    d = tmp_path_factory.mktemp("views")
-    taps = [c.name for c in D.library(check=False) if c.cls == "tap"]
-    cells = find().names + taps
-    for c in cells:
-        B.build_cell(c, d)
-    B.build_library(cells, d)
-    return d
+def _ring_netlist(ring, rename=None, ports="rn VDD VSS") -> str:
+    """A hierarchical netlist of the ring as its extraction gives it: one instance of a
+    made-up stage per stage on the description's nets and a routing cap on every net;
+    ``rename`` maps a net to the name a lost label leaves (Magic's a_x_y#)."""
+    rename = rename or {}
+    lines = [f".subckt {ring.name} {ports}"]
+    nets_all = []
+    for i in range(ring.n):
+        nets = stage_nets(ring, i)
+        pins = [rename.get(nets[r], nets[r]) for r in ("L0", "L1", "RE", "RN", "R0", "R1", "LE")]
+        lines.append(f"X{i} " + " ".join(pins + ["VDD", "VSS"]) + f" {STAGE}")
+        nets_all += [p for p in pins if p not in nets_all]
+    lines += [f"C{k} {x} VSS 1e-17" for k, x in enumerate(nets_all + ["VDD"])]
+    lines.append(f".ends {ring.name}")
+    return "\n".join(lines) + "\n"
 
 
-@pytest.fixture(scope="module")
-def ring8(views, tmp_path_factory):
-    from skald.ring.cdl import write_cdl
-    out = tmp_path_factory.mktemp("ring8")
-    ring, cells = L.stage_cells(8, 2)
-    gds = out / f"{ring.name}.gds"
-    plan = L.ring_layout(views / "gds" / "skald.gds", cells, ring.name, gds)
-    cdl = write_cdl(out / f"{ring.name}.cdl", 2, views, 8)
-    return ring, cells, plan, gds, cdl, out
-
-
-def test_ring8_passes_kit_drc(ring8):
-    from skald.drc import run_drc
-    ring, _, _, gds, _, out = ring8
-    res = run_drc(gds, ring.name, out / "drc")
-    assert res.ok, res.summary()
-    assert res.errors == 0 and not res.problems
-
-
-def test_ring8_keeps_every_cage_whole(ring8):
-    from skald.cage import check_array
-    ring, _, _, gds, _, _ = ring8
-    assert check_array(gds, ring.name) == []
-
-
-def test_ring8_matches_its_cdl_in_kit_lvs(ring8):
-    from skald.lvs import run_lvs
-    ring, _, _, gds, cdl, out = ring8
-    text = cdl.read_text()
-    assert f".SUBCKT {ring.name} rn VDD VSS" in text and text.count("\nX") == 8
-    res = run_lvs(gds, cdl, ring.name, out / "lvs")
-    assert res.ok, res.summary()
-
-
-def test_ring8_damaged_copy_fails_kit_lvs(ring8, views):
-    from skald.lvs import run_lvs
-    ring, cells, _, _, cdl, out = ring8
-    bad = out / "le_wrong_side.gds"
-    L.damaged_enable_wrong_side(views / "gds" / "skald.gds", cells, ring.name, bad)
-    res = run_lvs(bad, cdl, ring.name, out / "lvs_bad")
-    assert not res.ok and res.detail.startswith("netlists don't match"), res.summary()
-
-
-def test_ring8_extraction_keeps_the_names_and_the_devices(ring8, views):
-    from skald.pex import extract
-    ring, cells, _, gds, _, out = ring8
-    net = extract(gds, ring.name, out / "pex.spice", out / "pex")
-    n_dev = L.expected_devices(cells, views)
-    assert n_dev > 0 and n_dev % 8 == 0
-    assert L.extraction_problems(net, ring, n_dev) == []
-    assert sorted(net.ports) == ["VDD", "VSS", "rn"]
+def test_extraction_problems_name_each_fault():
+    """The ring extraction's judge (skald.ring.layout.extraction_problems, which step
+    rings applies to the extracted ring): the device count, the ports and every net's
+    name; each fault named."""
+    from skald.pex import parse_netlist
+    from skald.ring.description import place
+    ring = place(4, 1)
+    good = parse_netlist(_ring_netlist(ring), ring.name)
+    assert L.extraction_problems(good, ring, 4 * 30, count=4 * 30) == []
+    assert L.extraction_problems(good, ring, 4 * 30, count=4 * 30 - 1) == \
+        [f"{4 * 30 - 1} devices extracted, the stages hold {4 * 30}"]
+    shuffled = parse_netlist(_ring_netlist(ring, ports="VDD rn VSS"), ring.name)
+    assert L.extraction_problems(shuffled, ring, 1, count=1) == []          # by name, not order
+    no_rn = parse_netlist(_ring_netlist(ring, ports="VDD VSS"), ring.name)
+    assert L.extraction_problems(no_rn, ring, 1, count=1) == ["ports VDD VSS, expected rn VDD VSS"]
+    lost = parse_netlist(_ring_netlist(ring, rename={"le2": "a_120_40#"}), ring.name)
+    assert L.extraction_problems(lost, ring, 1, count=1) == ["nets not named by their labels: le2"]
