@@ -1,7 +1,8 @@
 """spec.toml and skald.spec: the spec loads and validates with file:line
 errors, the producers read it, every consumer agrees with it, every spec
 value is compared with a consumer, every committed case (one value changed)
-is caught, and the runner itself reports a case that is not caught.
+is caught (run in CI's step spec, not here), and the runner itself reports a case that
+is not caught.
 A few seconds; OpenSTA runs once on the script skald.sta writes."""
 from __future__ import annotations
 
@@ -248,13 +249,9 @@ def test_flow_run_folder(tmp_path):
 
 # ------------------------------------------------------------------ cases
 
-def test_committed_cases_all_caught(spec):
-    lines = S.run_cases()
-    assert lines[0].endswith("clean"), lines[0]
-    assert S.cases_ok(lines), [l for l in lines if "MISSED" in l]
-    cases = S.load_cases()
-    assert len(lines) == 1 + len(cases["spec"]) + len(cases["consumer"])
-    assert {c["key"] for c in cases["spec"]} == set(S.leaves(spec))
+# the committed cases (tests/cases/spec/cases.toml) run once, in CI's step spec
+# (skald.spec.run_cases: every case caught, every spec value with a case, the unchanged
+# spec clean); here the runner on cases of the test's own
 
 
 def test_runner_reports_missed_cases(tmp_path):
