@@ -8,6 +8,7 @@ Run inside .venv-hdl (bash hdl/setup_venv.sh):
     .venv-hdl/bin/python hdl/netlist.py --cell skald_c2_1 --fmt hdl21   # h.netlist's own output
     .venv-hdl/bin/python hdl/netlist.py --dump-json                 # rewrite hdl/cells.json
     .venv-hdl/bin/python hdl/netlist.py --check                     # cells.json up to date?
+                                                # (and the writers agree, writer_problems)
 
 Hdl21 7.0.0's own netlister (h.netlist) writes X-lines only and has no CDL
 format, so the cdl and spice formats are written by the plain writer in
@@ -122,6 +123,47 @@ def hdl21_native(cell_name: str) -> str:
     return buf.getvalue()
 
 
+def native_devices(text: str) -> dict:
+    """{device: (d, g, s, b, model, w, l)} of the X-lines of Hdl21's own SPICE output
+    (its '+' continuation lines joined; w and l as written, e.g. '1.12u')."""
+    import re
+
+    out = {}
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        tok = line.split()
+        if tok and tok[0][:1].lower() == "x":
+            prm = dict(t.replace("'", "").split("=", 1) for t in tok[6:] if "=" in t)
+            out[tok[0][1:]] = (*tok[1:6], prm.get("w"), prm.get("l"))
+    return out
+
+
+def writer_problems(lib: sw.Library, snapshot: sw.Library, native=None) -> list:
+    """What --check finds besides a stale snapshot, for every cell of ``lib`` (the Hdl21
+    modules): the plain writer's CDL and SPICE from the snapshot (the fallback) differ
+    from those written from the module, or Hdl21's own netlister (``native``: cell ->
+    its text, hdl21_native by default) gives other devices, pins, models or sizes than
+    the description walked out of the module."""
+    native = native or hdl21_native
+    probs = []
+    for name in lib.cells:
+        cell = lib.get(name)
+        try:
+            snap = snapshot.get(name)
+        except sw.UnknownCellError:
+            probs.append(f"{name}: not in the snapshot")
+            continue
+        for fmt in sw.FORMATS:
+            if sw.render(snap, fmt) != sw.render(cell, fmt):
+                probs.append(f"{name}: the fallback's {fmt} differs from the one written from Hdl21")
+        want = {d.name: (d.d, d.g, d.s, d.b, d.model, f"{sw._fmt(d.w)}u", f"{sw._fmt(d.l)}u")
+                for d in cell.devices}
+        got = native_devices(native(name))
+        if got != want:
+            diff = sorted(set(got.items()) ^ set(want.items()))
+            probs.append(f"{name}: Hdl21's own netlister and the walked description differ: {diff[:4]}")
+    return probs
+
+
 # ---------------------------------------------------------------------------
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="hdl/netlist.py", description=__doc__.split("\n\n")[0])
@@ -176,6 +218,16 @@ def main(argv=None) -> int:
             rc = 1
         else:
             print(f"check: {args.json} is up to date", file=sys.stderr)
+        try:
+            probs = writer_problems(lib, sw.Library.from_json_text(have_text))
+        except ValueError as e:
+            probs = [f"{args.json} cannot be read as a snapshot: {e}"]
+        for p in probs:
+            print(f"check: {p}", file=sys.stderr)
+        print(f"check: the fallback writer's CDL and SPICE of every cell ({len(lib.cells)}) equal those "
+              f"written from Hdl21, and Hdl21's own netlister gives the same devices, pins, models and "
+              f"sizes: " + ("yes" if not probs else f"NO, {len(probs)} problem(s)"), file=sys.stderr)
+        rc = rc or (1 if probs else 0)
     if args.cell:
         try:
             if args.fmt == "hdl21":

@@ -144,8 +144,13 @@ def s_netlist_snapshot(ctx: Ctx) -> list[str]:
     venv = ROOT / ".venv-hdl" / "bin" / "python"
     need(venv.exists(), f"{venv} missing: run 'make venv' (the Hdl21 venv)")
     p = run([str(venv), "hdl/netlist.py", "--check"], check=False)
-    need(p.returncode == 0, f"hdl/cells.json differs from the Hdl21 modules:\n{p.stdout}{p.stderr}")
-    return ["hdl/cells.json equals the Hdl21 modules (schematics from Hdl21 via .venv-hdl)"]
+    need(p.returncode == 0, f"hdl/cells.json differs from the Hdl21 modules, or the writers disagree:\n"
+                            f"{p.stdout}{p.stderr}")
+    # the fallback writer and Hdl21's own netlister against the modules, every cell
+    # (hdl/netlist.py writer_problems)
+    writers = [l[len("check: "):] for l in p.stderr.splitlines() if l.startswith("check: the fallback writer")]
+    need(len(writers) == 1, f"hdl/netlist.py --check printed no line on the writers:\n{p.stderr}")
+    return ["hdl/cells.json equals the Hdl21 modules (schematics from Hdl21 via .venv-hdl)"] + writers
 
 
 def s_views(ctx: Ctx) -> list[str]:

@@ -1,12 +1,15 @@
 """Schematic netlists of the Skald cells (hdl/, skald/spice_writer.py).
 
-Runs under the system python3.  Tests that need .venv-hdl (Hdl21), ngspice or
-the IHP kit fail when those are absent (the kit case says nokit).
+Runs under the system python3.  The writers are tested on a cell made up here: the
+JSON snapshot round trip renders the same CDL and SPICE, and hdl/netlist.py's
+writer_problems (run by its --check in CI's step hdl, on every cell: the fallback's
+netlists against those written from Hdl21, Hdl21's own netlister against the walked
+description) finds each disagreement.  Whether the library's schematics behave as
+their logic is CI's: step postlayout simulates every logic cell's extraction against
+its Verilog model (a dual-rail cell along its four-phase walk) and step lvs holds the
+layout to the schematic.
 """
 
-import os
-import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -33,18 +36,6 @@ C2_EXPECTED = {
     "MPK": ("xn", "Q", "VDD", "VDD", "sg13_lv_pmos", "0.15", "0.13"),
     "MNK": ("xn", "Q", "VSS", "VSS", "sg13_lv_nmos", "0.15", "0.13"),
 }
-
-def _require_venv():
-    assert VENV_PY.exists(), f"{VENV_PY} missing: run 'make venv' (bash hdl/setup_venv.sh)"
-
-
-needs_venv = pytest.mark.usefixtures("venv_present")
-
-
-@pytest.fixture
-def venv_present():
-    _require_venv()
-
 
 def run(py, *args, **kw):
     return subprocess.run([str(py), *map(str, args)], cwd=ROOT, capture_output=True, text=True, **kw)
@@ -101,38 +92,63 @@ def test_fill_has_no_devices(lib):
     assert not parse_devices(cdl, "M")
 
 
-# -- fallback == venv -------------------------------------------------------------
-@needs_venv
-def test_cells_json_is_current():
-    r = run(VENV_PY, NETLIST, "--check")
-    assert r.returncode == 0, r.stderr
+# -- the writers, on a made-up cell -------------------------------------------------
+def _netlist_py():
+    """hdl/netlist.py as a module (no Hdl21 needed to import it)."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("hdl_netlist", NETLIST)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
 
 
-@needs_venv
-@pytest.mark.parametrize("fmt", ["cdl", "spice"])
-@pytest.mark.parametrize("cell", ["skald_c2_1", "skald_fill_1"])
-def test_fallback_equals_venv(cell, fmt):
-    a = run(VENV_PY, NETLIST, "--cell", cell, "--fmt", fmt)
-    b = fallback("--cell", cell, "--fmt", fmt)
-    assert a.returncode == 0 and b.returncode == 0, a.stderr + b.stderr
-    assert "note:" not in a.stderr  # really came from Hdl21, not the snapshot
-    assert a.stdout == b.stdout
+def _made_up(w_n="0.74") -> "sw.Cell":
+    from decimal import Decimal
+    return sw.Cell("mk_inv", [sw.Port("A", "input"), sw.Port("Y", "output"), sw.Port("VDD"), sw.Port("VSS")],
+                   [], [sw.Mos("MP1", "sg13_lv_pmos", "Y", "A", "VDD", "VDD", Decimal("1.12"), Decimal("0.13")),
+                        sw.Mos("MN1", "sg13_lv_nmos", "Y", "A", "VSS", "VSS", Decimal(w_n), Decimal("0.13"))])
 
 
-@needs_venv
-def test_hdl21_native_netlist_same_connectivity(lib):
-    """h.netlist's own X-lines agree with ours on devices, pins and sizes."""
-    r = run(VENV_PY, NETLIST, "--cell", "skald_c2_1", "--fmt", "hdl21")
-    assert r.returncode == 0, r.stderr
-    # join "+ " continuation lines
-    flat = re.sub(r"\n\+", " ", r.stdout)
-    native = {}
-    for line in flat.splitlines():
-        tok = line.split()
-        if tok and tok[0].lower().startswith("xm"):
-            prm = dict(t.replace("'", "").split("=", 1) for t in tok[6:])
-            native[tok[0][1:]] = (*tok[1:6], prm["w"], prm["l"])
-    assert native == {k: (d, g, s, b, m, w + "u", l + "u") for k, (d, g, s, b, m, w, l) in C2_EXPECTED.items()}
+# Hdl21's own netlister's output for the made-up cell (its format: h.netlist, spice)
+NATIVE = """* Anonymous `circuit.Package`
+.SUBCKT mk_inv
++ A Y VDD VSS
+xMP1
++ Y A VDD VDD
++ sg13_lv_pmos
++ w='1.12u' l='0.13u' ng='1' m='1'
+
+xMN1
++ Y A VSS VSS
++ sg13_lv_nmos
++ w='0.74u' l='0.13u' ng='1' m='1'
+
+.ENDS
+"""
+
+
+def test_snapshot_round_trip_renders_alike():
+    lib = sw.Library([_made_up()])
+    back = sw.Library.from_json_text(lib.to_json_text())
+    for fmt in sw.FORMATS:
+        assert sw.render(back.get("mk_inv"), fmt) == sw.render(lib.get("mk_inv"), fmt)
+
+
+def test_writer_problems_finds_each_disagreement():
+    nl = _netlist_py()
+    lib = sw.Library([_made_up()])
+    assert nl.native_devices(NATIVE) == {"MP1": ("Y", "A", "VDD", "VDD", "sg13_lv_pmos", "1.12u", "0.13u"),
+                                         "MN1": ("Y", "A", "VSS", "VSS", "sg13_lv_nmos", "0.74u", "0.13u")}
+    assert nl.writer_problems(lib, lib, native=lambda c: NATIVE) == []
+    # Hdl21's netlister with another width (a deliberate test bug)
+    wide = NATIVE.replace("w='0.74u'", "w='0.75u'")
+    probs = nl.writer_problems(lib, lib, native=lambda c: wide)
+    assert len(probs) == 1 and probs[0].startswith("mk_inv: Hdl21's own netlister"), probs
+    # a snapshot with another width: both of the fallback's netlists differ
+    snap = sw.Library([_made_up(w_n="0.75")])
+    assert nl.writer_problems(lib, snap, native=lambda c: NATIVE) == [
+        f"mk_inv: the fallback's {f} differs from the one written from Hdl21" for f in sw.FORMATS]
+    assert nl.writer_problems(lib, sw.Library([]), native=lambda c: NATIVE) == ["mk_inv: not in the snapshot"]
 
 
 # -- errors ---------------------------------------------------------------------
@@ -173,49 +189,6 @@ def test_atomic_write_keeps_old_file_on_error(tmp_path, monkeypatch):
         sw.write_atomic(out, "new\n")
     assert out.read_text() == "old\n"
     assert [p.name for p in tmp_path.iterdir()] == ["a.cdl"]
-
-
-# -- ngspice: skald_c2_1 behaves as a C-element (typical, 1.2 V, 25 C) ---------------
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-SPICEINIT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-
-BENCH = """* skald_c2_1 C-element bench
-.lib cornerMOSlv.lib mos_tt
-.include c2.spice
-.temp 25
-VDD vdd 0 1.2
-VSS vss 0 0
-* A B per 2 ns slot: 00 10 11 01 00 01 11 10
-VA a 0 PWL(0 0 2n 0 2.05n 1.2 6n 1.2 6.05n 0 12n 0 12.05n 1.2)
-VB b 0 PWL(0 0 4n 0 4.05n 1.2 8n 1.2 8.05n 0 10n 0 10.05n 1.2 14n 1.2 14.05n 0)
-X1 a b q vdd vss skald_c2_1
-CL q 0 5f
-.tran 5p 16n
-.control
-run
-{meas}
-.endc
-.end
-"""
-# value of Q expected at the end of each slot: set on 11, reset on 00, else hold
-C2_EXPECT_Q = [0, 0, 1, 1, 0, 0, 1, 1]
-
-
-def test_c2_simulates_as_c_element(lib, tmp_path):
-    assert SPICEINIT.exists(), f"nokit: {SPICEINIT} not found (PDK_ROOT)"
-    assert shutil.which("ngspice"), "ngspice not on PATH"
-    (tmp_path / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
-    (tmp_path / "c2.spice").write_text(sw.render(lib.get("skald_c2_1"), "spice"))
-    meas = "\n".join(f"meas tran q{i} find v(q) at={2 * i + 1.8}n" for i in range(8))
-    (tmp_path / "tb.cir").write_text(BENCH.format(meas=meas))
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    r = subprocess.run(["ngspice", "-b", "tb.cir"], cwd=tmp_path, env=env, capture_output=True, text=True, timeout=120)
-    log = r.stdout + r.stderr
-    got = {int(m.group(1)): float(m.group(2)) for m in re.finditer(r"^q(\d)\s*=\s*(\S+)", log, re.M)}
-    assert len(got) == 8, log[-3000:]
-    for i, want in enumerate(C2_EXPECT_Q):
-        v = got[i]
-        assert (v > 1.1) if want else (v < 0.1), f"slot {i}: Q={v} V, want {want}\n{log[-2000:]}"
 
 
 # -- skald_san2_1: the dual-rail AND, as specified ------------------------------------
@@ -280,81 +253,3 @@ def test_san2_schematic_is_the_specified_mirror(lib):
              if not {x[0], x[2]} & {"m0a", "m0b", "m1a", "m1b", "P0L", "P1L"}] + SAN2_RIGHT_NOR
     assert len(SAN2_LEFT) == len(right) == 40
     assert sorted(devs) == sorted(SAN2_LEFT + right)
-
-
-SAN2_BENCH = """* skald_san2_1 four-phase bench
-.lib cornerMOSlv.lib mos_tt
-.include san2.spice
-.temp 25
-VDD vdd 0 1.2
-VSS vss 0 0
-{sources}
-X1 a0 a1 b0 b1 z0 z1 vdd vss skald_san2_1
-CL0 z0 0 5f
-CL1 z1 0 5f
-.tran 5p {tstop}n
-.control
-run
-{meas}
-.endc
-.end
-"""
-
-
-def _san2_and(outs, vec):
-    """The AND's output rails (Z0, Z1) after input rails (A0, A1, B0, B1), from its truth
-    table and the four-phase protocol."""
-    a0, a1, b0, b1 = vec
-    if not any(vec):
-        return (0, 0)
-    if (a0 or a1) and (b0 or b1):
-        return (0, 1) if (a1 and b1) else (1, 0)
-    return outs
-
-
-def test_san2_simulates_as_dual_rail_and(lib, tmp_path):
-    """Every code, arriving in both orders and returning in both orders (16 four-phase
-    sequences, 1 ns a step, 50 ps edges, typ): the output rails after each step."""
-    assert SPICEINIT.exists(), f"nokit: {SPICEINIT} not found (PDK_ROOT)"
-    assert shutil.which("ngspice"), "ngspice not on PATH"
-    from itertools import permutations, product
-    rails = {"A": (0, 1), "B": (2, 3)}
-    steps = [(0, 0, 0, 0)]
-    for order in permutations("AB"):
-        for a, b in product((0, 1), repeat=2):
-            code = {"A": a, "B": b}
-            for back in permutations("AB"):
-                v = [0, 0, 0, 0]
-                for p in order:
-                    v[rails[p][code[p]]] = 1
-                    steps.append(tuple(v))
-                for p in back:
-                    v[rails[p][code[p]]] = 0
-                    steps.append(tuple(v))
-    assert len(steps) == 1 + 16 * 4
-    srcs = []
-    for i, name in enumerate(("a0", "a1", "b0", "b1")):
-        pts = [(0.0, steps[0][i])]
-        for k in range(1, len(steps)):
-            if steps[k][i] != steps[k - 1][i]:
-                pts += [(float(k), steps[k - 1][i]), (k + 0.05, steps[k][i])]
-        srcs.append(f"V{name} {name} 0 PWL(" + " ".join(f"{t:g}n {1.2 * v:g}" for t, v in pts) + ")")
-    meas = "\n".join(f"meas tran z{r}_{k} find v(z{r}) at={k + 0.9:g}n" for k in range(len(steps))
-                     for r in (0, 1))
-    (tmp_path / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
-    (tmp_path / "san2.spice").write_text(sw.render(lib.get("skald_san2_1"), "spice"))
-    (tmp_path / "tb.cir").write_text(SAN2_BENCH.format(sources="\n".join(srcs), meas=meas,
-                                                       tstop=len(steps) + 1))
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    r = subprocess.run(["ngspice", "-b", "tb.cir"], cwd=tmp_path, env=env, capture_output=True, text=True,
-                       timeout=300)
-    log = r.stdout + r.stderr
-    got = {(int(m.group(1)), int(m.group(2))): float(m.group(3))
-           for m in re.finditer(r"^z([01])_(\d+)\s*=\s*(\S+)", log, re.M)}
-    assert len(got) == 2 * len(steps), log[-3000:]
-    outs = (0, 0)
-    for k, vec in enumerate(steps):
-        outs = _san2_and(outs, vec)
-        for r in (0, 1):
-            v = got[(r, k)]
-            assert (v > 1.1) if outs[r] else (v < 0.1), f"step {k} inputs {vec}: Z{r}={v} V, want {outs[r]}"
