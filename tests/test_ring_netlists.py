@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from skald.build import write_netlist
+from skald import spice_writer as sw
 from skald.char.corners import CORNERS
 from skald.ring import hold as H
 from skald.ring import sim as S
@@ -25,12 +25,16 @@ def members():
 
 @pytest.fixture(scope="module")
 def nets(members, tmp_path_factory):
+    """The stage cells' schematic netlists, written in this process by the plain writer
+    from the snapshot hdl/cells.json (CI's step hdl holds them to those written from
+    Hdl21: hdl/netlist.py --check)."""
     d = tmp_path_factory.mktemp("ring_netlists")
+    lib = sw.Library.load()
     out = {}
     for c in members.names:
         for fmt in ("spice", "cdl"):
             p = d / f"{c}.{fmt}"
-            write_netlist(c, fmt, p)
+            p.write_text(sw.render(lib.get(c), fmt))
             out[(c, fmt)] = p
     return out
 
