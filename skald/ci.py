@@ -181,6 +181,15 @@ def s_views(ctx: Ctx) -> list[str]:
     logs.append(f"Magic extraction of every logic and tie cell ({len(ext)}): the schematic's device count, "
                 f"nonzero parasitic caps: " + ("yes" if ext and not bad else f"NO, {len(bad)} problem(s)"))
     need(bool(ext) and not bad, "\n".join(logs + bad))
+    # every cell's drawing against its stick file (skald.drawcheck: whole sites, gates on
+    # the strips the stick gives them, Metal2 spacing, no Metal1/Metal2 notch, no box of
+    # zero area, matched runs at equal pitches)
+    from .drawcheck import check_stick
+    every = defs()
+    bad = [f"{cd.name}: {p}" for cd in every for p in check_stick(cd.stick)]
+    logs.append(f"drawing of every cell against its stick file ({len(every)}, skald.drawcheck): "
+                + ("as the stick says" if every and not bad else f"NO, {len(bad)} problem(s)"))
+    need(bool(every) and not bad, "\n".join(logs + bad))
     return logs
 
 

@@ -1,5 +1,8 @@
 """Stick reader and generator: malformed files name file, line and column;
-nothing is written on error; the C2 stick builds."""
+nothing is written on error; the tests' own small cells (tests/cases/drawing/,
+tests/cases/pex/tc2.stick) build as their sticks say (skald.drawcheck), and each fault
+the check looks for is found when drawn in.  Every library cell's drawing is checked
+by CI's step views (skald.drawcheck.check_stick on cells/*.stick)."""
 import re
 import subprocess
 import sys
@@ -52,7 +55,7 @@ def test_missing_file():
 
 
 def test_c2_builds_on_sites():
-    st = parse(ROOT / "cells/skald_c2_1.stick")
+    st = parse(ROOT / "tests/cases/pex/tc2.stick")
     _, b = build(st, new_layout())
     assert b.W % 480 == 0 and b.W > 0
     assert st.ports == ["A", "B", "Q", "VDD", "VSS"]
@@ -61,9 +64,13 @@ def test_c2_builds_on_sites():
 # ---------------------------------------------------------------- one-strip gates
 import klayout.db as db  # noqa: E402
 
+from skald import drawcheck as C  # noqa: E402
 from skald import template as T  # noqa: E402
 
-CELLS = sorted((ROOT / "cells").glob("*.stick"))
+DRAWING = ROOT / "tests" / "cases" / "drawing"
+OWN = sorted(DRAWING.glob("*.stick")) + [ROOT / "tests/cases/pex/tc2.stick",
+                                         ROOT / "tests/cases/half/half_ok.stick",
+                                         ROOT / "tests/cases/half/prog_ok.stick"]
 
 
 def _drawn(path):
@@ -73,102 +80,63 @@ def _drawn(path):
     return st, ly, cell, b
 
 
-def _region(ly, cell, name):
-    return db.Region(cell.shapes(ly.layer(*T.L[name]))).merged()
-
-
-def one_strip_faults(st, ly, cell, b) -> list[str]:
-    """Faults of the strips against the stick: a transistor where the stick has
-    none, none where it has one, diffusion nearer than Gat.d to a gate's poly over
-    a broken strip, a broken strip whose two ends are one diffusion, or an
-    uncontacted column that breaks its strip."""
-    act, poly, cont = (_region(ly, cell, n) for n in ("Activ", "GatPoly", "Cont"))
-    halves = {"P": db.Box(0, T.NWELL_Y, b.W, T.P_BASE), "N": db.Box(0, T.N_BASE, b.W, T.NWELL_Y)}
-    faults = []
-    for c, kind in enumerate(st.kinds):
-        if kind != "g":
-            continue
-        L = round(st.l[c] * 1000)
-        for side, half in halves.items():
-            col = db.Region(db.Box(b.x[c] - L // 2, half.bottom, b.x[c] + L - L // 2, half.top)) & poly
-            gate = col & act
-            if st.device(c, side):
-                if gate.is_empty():
-                    faults.append(f"column {c}: no transistor on {side}")
-                continue
-            if not gate.is_empty():
-                faults.append(f"column {c}: a transistor on {side} where the stick has none")
-            near = act & halves[side] & col.sized(T.POLY_TO_ACT - 1, 0)
-            if not near.is_empty():
-                faults.append(f"column {c}: Activ within Gat.d of the poly on {side}")
-            ends = []
-            for d in (c - 1, c + 1):
-                cs = cont & db.Region(db.Box(b.x[d] - 1, half.bottom, b.x[d] + 1, half.top))
-                ends.append([p for p in (act & halves[side]).each() if not (db.Region(p) & cs).is_empty()])
-            if not all(len(e) == 1 for e in ends) or ends[0][0] == ends[1][0]:
-                faults.append(f"column {c}: the {side} strip is not broken between its contacts")
-    # an uncontacted ('-') column: the diffusion runs through it, one Activ piece
-    # under both gates beside it
-    for c, kind in enumerate(st.kinds):
-        for side, row in (("P", st.prow), ("N", st.nrow)):
-            if kind != "d" or row[c].text != "-":
-                continue
-            pieces = set()
-            for g in (c - 1, c + 1):
-                probe = db.Region(db.Box(b.x[g] - 1, halves[side].bottom, b.x[g] + 1, halves[side].top))
-                pieces |= {p.to_s() for p in (act & halves[side]).each() if not (db.Region(p) & probe).is_empty()}
-            if len(pieces) != 1:
-                faults.append(f"column {c}: the uncontacted {side} strip is not one diffusion")
-    return faults
-
-
-@pytest.mark.parametrize("path", CELLS, ids=[p.stem for p in CELLS])
-def test_gate_columns_match_stick(path):
-    assert one_strip_faults(*_drawn(path)) == []
+@pytest.mark.parametrize("path", OWN, ids=[p.stem for p in OWN])
+def test_small_cells_build_as_their_sticks_say(path):
+    assert C.check_stick(path) == []
 
 
 def test_a_cell_uses_one_strip_gates():
-    used = [p.stem for p in CELLS
-            if any(k == "g" and not (parse(p).device(c, "P") and parse(p).device(c, "N"))
-                   for c, k in enumerate(parse(p).kinds))]
-    assert used, "no cell exercises a gate with a device on one strip only"
+    st = parse(DRAWING / "tac2.stick")
+    assert any(k == "g" and not (st.device(c, "P") and st.device(c, "N")) for c, k in enumerate(st.kinds)), \
+        "tac2 has no gate with a device on one strip only"
 
 
 def test_one_strip_check_catches_activ_under_the_gate():
-    st, ly, cell, b = _drawn(ROOT / "cells/skald_ac2_1.stick")
+    st, ly, cell, b = _drawn(DRAWING / "tac2.stick")
+    assert C.one_strip_faults(st, ly, cell, b) == []
     c = next(c for c, k in enumerate(st.kinds) if k == "g" and not st.device(c, "P"))
     # bridge the broken PMOS strip under the poly: a transistor the stick does not have
     cell.shapes(ly.layer(*T.L["Activ"])).insert(db.Box(b.x[c - 1], T.P_BASE - 300, b.x[c + 1], T.P_BASE))
-    faults = one_strip_faults(st, ly, cell, b)
+    faults = C.one_strip_faults(st, ly, cell, b)
     assert any("transistor on P where the stick has none" in f for f in faults), faults
     assert any("not broken" in f for f in faults), faults
-
-
-def _metal2_space_faults(ly, cell) -> int:
-    return _region(ly, cell, "Metal2").space_check(T.M2_SPACE).count()
-
-
-@pytest.mark.parametrize("path", CELLS, ids=[p.stem for p in CELLS])
-def test_metal2_keeps_its_spacing(path):
-    _, ly, cell, _ = _drawn(path)
-    assert _metal2_space_faults(ly, cell) == 0
+    assert faults == [f for f in C.problems(st, ly, cell, b) if f.startswith("column ")]
 
 
 def test_metal2_check_catches_a_thin_link_notch(monkeypatch):
-    # with the link never widened, skald_or4_1's A pad leaves a notch by its strip
+    # with the link never widened, tor4's A pad leaves a notch by its strip
     import skald.layout as L
+    assert C.metal_faults(*_drawn(DRAWING / "tor4.stick")[1:3]) == []
     monkeypatch.setattr(L.T, "M2_SPACE", 0)
-    _, ly, cell, _ = _drawn(ROOT / "cells/skald_or4_1.stick")
+    _, ly, cell, _ = _drawn(DRAWING / "tor4.stick")
     monkeypatch.undo()
-    assert _metal2_space_faults(ly, cell) > 0
+    faults = C.metal_faults(ly, cell)
+    assert faults and all(f.startswith("Metal2: ") for f in faults), faults
 
 
-@pytest.mark.parametrize("path", CELLS, ids=[p.stem for p in CELLS])
-def test_no_degenerate_shapes(path):
-    _, ly, cell, _ = _drawn(path)
-    bad = [(ly.get_info(li).to_s(), s.box) for li in ly.layer_indexes()
-           for s in cell.shapes(li).each() if s.is_box() and s.box.area() == 0]
-    assert bad == []
+def test_metal1_notch_and_degenerate_box_are_found():
+    st, ly, cell, b = _drawn(DRAWING / "tinv.stick")
+    assert C.problems(st, ly, cell, b) == []
+    # a U of Metal1 above the cell whose prongs stand 100 nm apart (one polygon): a notch
+    u = db.Region([db.Box(0, 6000, 700, 6200), db.Box(0, 6200, 300, 6800), db.Box(400, 6200, 700, 6800)])
+    cell.shapes(ly.layer(*T.L["Metal1"])).insert(u.merged())
+    cell.shapes(ly.layer(*T.L["GatPoly"])).insert(db.Box(100, 100, 100, 300))
+    probs = C.problems(st, ly, cell, b)
+    assert any(p.startswith("Metal1: ") and "notch" in p for p in probs), probs
+    assert any("a box of zero area" in p for p in probs), probs
+
+
+def test_width_and_matched_pitches_are_checked():
+    st, ly, cell, b = _drawn(DRAWING / "tinv.stick")
+    b.W += 5
+    assert any("not a whole number" in p for p in C.problems(st, ly, cell, b))
+    # the match case built without its 'match': the runs' pitches differ, and the check says so
+    st = parse(MATCH)
+    assert C.match_faults(st, _drawn(MATCH)[3]) == []
+    free = parse(MATCH)
+    free.match = []
+    b2 = build(free, new_layout())[1]
+    assert C.match_faults(st, b2) and C.match_faults(free, b2) == []
 
 
 def _region(ly, cell, name):
@@ -178,9 +146,9 @@ def _region(ly, cell, name):
 
 
 def test_tap_keyword_read():
-    st = parse(ROOT / "cells/skald_tap_1.stick")
+    st = parse(DRAWING / "ttap.stick")
     assert st.tap and not st.kinds and st.sites == 2 and st.ports == ["VDD", "VSS"]
-    assert not parse(ROOT / "cells/skald_fill_1.stick").tap
+    assert not parse(DRAWING / "tfill.stick").tap
 
 
 def test_tap_cell_draws_ties_outside_psd():
@@ -190,8 +158,8 @@ def test_tap_cell_draws_ties_outside_psd():
     import klayout.db as db
     from skald import template as T
     ly = new_layout()
-    tap, b = build(parse(ROOT / "cells/skald_tap_1.stick"), ly)
-    fill, _ = build(parse(ROOT / "cells/skald_fill_1.stick"), ly)
+    tap, b = build(parse(DRAWING / "ttap.stick"), ly)
+    fill, _ = build(parse(DRAWING / "tfill.stick"), ly)
     assert b.W == T.TAP_SITES * T.SITE_W
     act, psd, nw = (_region(ly, tap, n) for n in ("Activ", "pSD", "NWell"))
     nplus, pplus = (act - psd) & nw, (act & psd) - nw
@@ -234,19 +202,19 @@ def test_template_rule_values_are_the_kits():
         assert abs(getattr(T, name) - want) < 1e-6, f"template {name} = {getattr(T, name)}, kit {rule} = {rules[rule]}"
 
 
-def _row(cells: list[str]):
-    """The cells abutted left to right in one row: (layout, top cell)."""
+def _row(cells: list):
+    """The cells (stick files) abutted left to right in one row: (layout, top cell)."""
     ly = new_layout()
     top = ly.create_cell("row")
     x = 0
     for name in cells:
-        c, b = build(parse(ROOT / "cells" / f"{name}.stick"), ly)
+        c, b = build(parse(name), ly)
         top.insert(db.CellInstArray(c.cell_index(), db.Trans(x, 0)))
         x += b.W
     return ly, top
 
 
-def tie_rule_problems(cells: list[str]) -> list[str]:
+def tie_rule_problems(cells: list) -> list[str]:
     """The rules the tap cell's tie limits answer (docs/template.md, "The tap cell"),
     measured on the drawn row with the kit's rule values: pSD.b between pSD shapes;
     pSD.c1 enclosure of the substrate tie; pSD.d from the pSD to N+ device Activ
@@ -273,7 +241,7 @@ def tie_rule_problems(cells: list[str]) -> list[str]:
         "NW.f to the substrate tie": nw.separation_check(ptie, rules["NW_f"]).count(),
         "pSD.c enclosure of P+ device Activ": psd.enclosing_check(pdev, rules["pSD_c"]).count(),
     }
-    return [f"{' | '.join(cells)}: {what}: {n} violation(s)" for what, n in found.items() if n]
+    return [f"{' | '.join(Path(c).stem for c in cells)}: {what}: {n} violation(s)" for what, n in found.items() if n]
 
 
 def test_tap_geometry_from_rules():
@@ -282,7 +250,8 @@ def test_tap_geometry_from_rules():
     measured on the drawn row; and the widths the rules leave (pSD.a, Cnt.c) fit, which
     is why a tap cell is two sites wide."""
     from skald import template as T
-    assert tie_rule_problems(["skald_inv_1", "skald_tap_1", "skald_tap_1", "skald_c2_1"]) == []
+    row = [DRAWING / "tinv.stick", DRAWING / "ttap.stick", DRAWING / "ttap.stick", ROOT / "tests/cases/pex/tc2.stick"]
+    assert tie_rule_problems(row) == []
     assert T.NWELL_Y - (T.TIE_P_TOP + T.PSD_ENC_PW) == T.PSD_SPACE              # pSD.b, not NW.f, sets the top
     W = T.TAP_SITES * T.SITE_W
     assert W - 2 * T.TIE_PSD_INSET >= T.PSD_W                                   # pSD.a
@@ -316,13 +285,6 @@ def test_fill_notches_closes_a_slit_inside_one_polygon():
     assert ((after - before) ^ slits).is_empty()
 
 
-def test_library_cells_have_no_metal_notch():
-    for path in CELLS:
-        st, ly, cell, b = _drawn(path)
-        for name, sp in (("Metal1", T.M1_SPACE), ("Metal2", T.M2_SPACE)):
-            assert _region(ly, cell, name).notch_check(sp).count() == 0, (path.stem, name)
-
-
 # ------------------------------------------------------------ matched runs ('match')
 MATCH = ROOT / "tests" / "cases" / "match" / "pair.stick"
 
@@ -349,12 +311,3 @@ def test_without_match_the_case_runs_differ():
     (a, b, _), = st.match
     st.match = []
     assert _pitches(st, a) != _pitches(st, b)
-
-
-def test_dual2_c_elements_are_placed_alike():
-    """The template dual2 places its two C-elements (and so their images) at the same
-    pitches: every 'match' of the template holds on the built layout."""
-    st = parse(ROOT / "cells" / "skald_san2_1.stick")
-    assert st.match, "the template dual2 has no 'match' line"
-    for a, b, _ in st.match:
-        assert _pitches(st, a) == _pitches(st, b)
