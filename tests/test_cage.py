@@ -109,11 +109,12 @@ def test_generator_frame_passes(sites):
     assert cage.check_cell(ly, c) == []
 
 
-def test_real_cells_pass(tmp_path):
+def test_small_cells_pass(tmp_path):
+    """The tests' own C-element and fill (the library's cells: CI's step cage)."""
     ly = new_layout()
-    for name in ("skald_c2_1", "skald_fill_1"):
-        c, _ = build(parse(ROOT / "cells" / f"{name}.stick"), ly)
-        assert cage.check_cell(ly, c) == [], name
+    for stick in (ROOT / "tests/cases/pex/tc2.stick", ROOT / "tests/cases/drawing/tfill.stick"):
+        c, _ = build(parse(stick), ly)
+        assert cage.check_cell(ly, c) == [], stick.stem
 
 
 def test_missing_post_fails():

@@ -119,18 +119,8 @@ def test_every_program_is_the_same_drawing_but_its_vias(tmp_path):
             assert (r1 ^ r2).is_empty(), name
 
 
-@pytest.mark.parametrize("cell", sorted(p.stem for p in (ROOT / "cells").glob("*.stick")
-                                        if parse(p).half))
-def test_library_half_gates_differ_only_in_jumpers_and_program(cell):
-    st, ly, c, b = _drawn(ROOT / "cells" / f"{cell}.stick")
-    assert b.W == 2 * b.axis
-    assert len(b.jumpers) == 4 * len(st.cross)
-    diff = _asymmetry(ly, c, b.W)
-    assert set(diff) <= {"GatPoly", "Via1"}, set(diff)
-    assert _boxes(diff["GatPoly"]) == _with_images(
-        {(j.left, j.bottom, j.right, j.top) for _, j in b.jumpers}, b.W)
-    vias = {(v.left, v.bottom, v.right, v.top) for _, v in b.program_vias}
-    assert _boxes(diff.get("Via1", db.Region())) <= _with_images(vias, b.W)
+# the library's half-gates: CI's step mirror (each one's XOR against its mirror is
+# exactly its jumpers and one-sided programming vias, skald.mirror) and step lvs
 
 
 # ---------------------------------------------------------------- nets on the axis

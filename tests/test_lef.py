@@ -128,17 +128,20 @@ def test_pin_clearance_from_the_kit_rules():
     assert L.PIN_CLEARANCE == round((r["Mn_b"] + (pad - r["Mn_a"]) / 2) * 1000)
 
 
-def test_real_c2(tmp_path):
+def test_c2_drawn_by_the_generator(tmp_path):
+    """The tests' own C-element (tests/cases/pex/tc2.stick; the library's LEF against its
+    layout: CI's steps views and consistency)."""
+    stick = ROOT / "tests" / "cases" / "pex" / "tc2.stick"
     ly = new_layout()
-    c, _ = build(parse(ROOT / "cells" / "skald_c2_1.stick"), ly)
+    c, _ = build(parse(stick), ly)
     gds = tmp_path / "c2.gds"
     ly.write(str(gds))
     lef = tmp_path / "c2.lef"
-    st = parse(ROOT / "cells" / "skald_c2_1.stick")
+    st = parse(stick)
     dirs = {p.name: p.direction for p in st.pins} | {"VDD": "inout", "VSS": "inout"}
     L.write_lef(lef, [L.macro_text(ly, c, dirs)])
     assert L.check_lef(lef, gds) == []
-    m = L.parse_lef(lef.read_text())["skald_c2_1"]
+    m = L.parse_lef(lef.read_text())["tc2"]
     b = region(m["pins"]["B"]["Metal2"]).bbox()
     assert b.width() == T.M2_WIRE and b.right == 4320 - T.SITE_W + T.M2_WIRE // 2
 

@@ -1,5 +1,7 @@
-"""The tie check (skald.ties): the real cells pass; a tap whose well tie is drawn
-under pSD, a tap drawn without ties and a tap whose straps short VDD to VSS fail."""
+"""The tie check (skald.ties) on the tests' own small cells (tests/cases/drawing/,
+tests/cases/pex/tc2.stick): they pass; a fill taken for a tap, a tap whose well tie is
+drawn under pSD, a tap drawn without ties and a tap whose straps short VDD to VSS fail.
+Every library cell's ties are checked by CI's step lvs."""
 from pathlib import Path
 
 import pytest
@@ -10,12 +12,13 @@ from skald import ties
 from skald.stick import parse
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = sorted(p.stem for p in (ROOT / "cells").glob("*.stick"))
+DRAWING = ROOT / "tests" / "cases" / "drawing"
+STICKS = {p.stem: p for p in sorted(DRAWING.glob("*.stick")) + [ROOT / "tests/cases/pex/tc2.stick"]}
 REAL_TIES = L.draw_ties
 
 
 def _gds(tmp_path, name, draw_ties=None):
-    st = parse(ROOT / "cells" / f"{name}.stick")
+    st = parse(STICKS[name])
     ly = L.new_layout()
     if draw_ties is None:
         cell, _ = L.build(st, ly)
@@ -31,14 +34,14 @@ def _gds(tmp_path, name, draw_ties=None):
     return out
 
 
-@pytest.mark.parametrize("name", CELLS)
-def test_real_cells_pass(tmp_path, name):
-    tap = parse(ROOT / "cells" / f"{name}.stick").tap
+@pytest.mark.parametrize("name", sorted(STICKS))
+def test_small_cells_pass(tmp_path, name):
+    tap = parse(STICKS[name]).tap
     assert ties.check(_gds(tmp_path, name), name, tap=tap) == []
 
 
 def test_a_fill_is_not_a_tap(tmp_path):
-    probs = ties.check(_gds(tmp_path, "skald_fill_1"), "skald_fill_1", tap=True)
+    probs = ties.check(_gds(tmp_path, "tfill"), "tfill", tap=True)
     assert any("substrate tie on VSS must reach" in p for p in probs)
     assert any("well tie on VDD must reach" in p for p in probs)
 
@@ -47,12 +50,12 @@ def test_well_tie_under_psd_caught(tmp_path):
     def under(box, W):
         REAL_TIES(box, W)
         box("pSD", -T.PSD_P_EXT_X, T.NWELL_Y, W + T.PSD_P_EXT_X, T.PSD_P_TOP)
-    probs = ties.check(_gds(tmp_path, "skald_tap_1", under), "skald_tap_1", tap=True)
+    probs = ties.check(_gds(tmp_path, "ttap", under), "ttap", tap=True)
     assert any("P+ tie Activ in the NWell on VDD" in p for p in probs), probs
 
 
 def test_no_ties_caught(tmp_path):
-    probs = ties.check(_gds(tmp_path, "skald_tap_1", lambda box, W: None), "skald_tap_1", tap=True)
+    probs = ties.check(_gds(tmp_path, "ttap", lambda box, W: None), "ttap", tap=True)
     assert len(probs) == 2, probs
 
 
@@ -60,6 +63,6 @@ def test_short_caught(tmp_path):
     def short(box, W):
         REAL_TIES(box, W)
         box("Metal1", 110, 1000, 370, 4000)   # the VSS strap joined to the VDD strap
-    probs = ties.check(_gds(tmp_path, "skald_tap_1", short), "skald_tap_1", tap=True)
+    probs = ties.check(_gds(tmp_path, "ttap", short), "ttap", tap=True)
     assert any("on VDD,VSS" in p for p in probs), probs
     assert any("no well tie" in p for p in probs), probs
