@@ -195,47 +195,6 @@ def test_bad_stage_definitions_name_file_and_line(tmp_path, stage, msg):
     assert msg in str(e.value)
 
 
-def _wchb_lef(tmp_path, nudge=0):
-    """A LEF of the library's WCHB stage cells written from a fresh drawing (skald.lef);
-    nudge: move L1's pin shapes of skald_wchb_1 by this many nm in x first."""
-    import klayout.db as db
-    from skald import lef as L
-    from skald import template as T
-    from skald.layout import build, new_layout
-    from skald.stick import parse
-    macros = []
-    for cell in ("skald_wchb_1", "skald_wchbt0_1", "skald_wchbt1_1"):
-        st = parse(ROOT / "cells" / f"{cell}.stick")
-        ly = new_layout()
-        c, _ = build(st, ly)
-        if nudge and cell == "skald_wchb_1":
-            pin = ly.layer(*T.L["Metal2.pin"])
-            for s in list(c.shapes(pin).each()):
-                b = s.box
-                if b.left > c.bbox().width() // 2 and 2 * T.TRACK * 4 < b.top < 11 * T.TRACK and b.width() == 200:
-                    s.box = b.moved(nudge, 0)
-                    c.shapes(ly.layer(*T.L["Metal2"])).insert(s.box)
-        dirs = {p.name: p.direction for p in st.pins}
-        dirs.update({"VDD": "inout", "VSS": "inout"})
-        macros.append(L.macro_text(ly, c, dirs))
-    out = tmp_path / "wchb.lef"
-    L.write_lef(out, macros)
-    return out
-
-
-def test_wchb_left_pairs_hold(tmp_path):
-    lef = _wchb_lef(tmp_path)
-    pairs = {c: P.input_pairs(ROOT / "cells" / f"{c}.toml")[0]
-             for c in ("skald_wchb_1", "skald_wchbt0_1", "skald_wchbt1_1")}
-    assert all(p == {"left": ("L0", "L1")} for p in pairs.values())
-    res = P.check_lef(lef, pairs)
-    assert len(res) == 3 and all(r.ok for r in res), "\n".join(l for r in res for l in r.lines())
-    for r in res:          # L0 on the left edge track, L1 on the right one, tracks 8-10
-        assert r.v == (T_SITE * 2 - r.W, 0) and [k for k, _ in r.offsets] == [8, 9, 10]
-
-
-def test_wchb_left_pair_moved_one_grid_step_fails(tmp_path):
-    lef = _wchb_lef(tmp_path, nudge=5)
-    res = P.check_lef(lef, {"skald_wchb_1": {"left": ("L0", "L1")}})
-    assert not res[0].ok
-    assert any("cell glide reflection" in f for f in res[0].failures())
+# the library's stage cells (the WCHB members' left pairs): CI's step pinrel (every
+# dual-rail and stage cell's pairs, from the built and the committed LEF) and step
+# damage (each one's pin moved by one grid step must fail)
