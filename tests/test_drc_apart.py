@@ -2,14 +2,16 @@
 cell's Metal1 spacing cut): cells placed apart in one kit DRC run, each report item given
 to the cell it lies on.
 
-One kit DRC run for the module, on a library of three small cells drawn here with
-klayout.db (Metal1 bars, not library cells): two clean ones and one with two bars
-0.10 um apart (below M1.b); its items go to that cell alone and the clean cells get
-none.  The rest runs on reports written here (klayout.rdb) in place of the deck's: an
-item reported in the top goes to the cell whose frame holds it, in either order of the
-cells; an item in no frame is a problem of the run; a clean report passes the run and
-every cell; a missing cell and a run without a report fail.  The library cells' DRC
-is CI's (steps drc and damage)."""
+On a library of three small cells drawn here with klayout.db (Metal1 bars, not library
+cells), with reports written here (klayout.rdb, as the kit's deck writes them: an item
+in the cell it lies in, in that cell's coordinates, as an edge pair) in place of the
+deck's run: a cut cell's items go to it alone, whatever the order of the cells; an item
+reported in the top goes to the cell whose frame holds it; an item in no frame is a
+problem of the run; a clean report passes the run and every cell; a missing cell, a
+deck log that never completes and a run without a report fail.  The kit's deck itself
+runs in CI: step drc (every library cell, zero items) and step damage (every cell's
+Metal1 spacing cut, M1.b items on that cell alone), both through run_drc_apart.
+"""
 from __future__ import annotations
 
 from pathlib import Path
@@ -19,7 +21,6 @@ import klayout.rdb as rdb
 import pytest
 
 from skald import drc
-from skald.kit import pdk_root
 
 CLEAN = ["apart_a", "apart_c"]
 CUT = "apart_b"
@@ -37,7 +38,6 @@ def _cell(ly, name, boxes):
 def lib(tmp_path_factory):
     """A library GDS of two clean cells (Metal1 bars 0.5 um apart) and one whose bars are
     0.10 um apart (M1.b asks 0.18)."""
-    pdk_root()                               # no kit: fails here, saying nokit
     out = tmp_path_factory.mktemp("apart")
     ly = kdb.Layout()
     ly.dbu = 0.001
@@ -49,28 +49,12 @@ def lib(tmp_path_factory):
     return out, gds
 
 
-@pytest.fixture(scope="module")
-def kit_run(lib):
-    """The module's one kit DRC run: the cut cell between the clean ones."""
-    out, gds = lib
-    return drc.run_drc_apart(gds, [CLEAN[0], CUT, CLEAN[1]], out / "run")
-
-
-def test_items_go_to_the_damaged_cell_only(kit_run):
-    whole, per = kit_run
-    assert not whole.ok and not whole.problems, whole.summary()
-    assert per[CUT].counts.get("M1.b", 0) > 0, per[CUT].summary()
-    assert sum(per[CUT].counts.values()) == whole.errors
-    for c in CLEAN:
-        assert per[c].ok and per[c].errors == 0, per[c].summary()
-
-
 # ------------------------------------------------------------------ reports written here
 def fake_deck(items, monkeypatch, returncode=None):
     """run_drc replaced by a writer of a report: items [(category, cell, (x, y))], each
-    a 0.1 um box at (x, y) um in the placed instance of ``cell``, reported in the top
-    (cell coordinates turned into the top's) or, with cell given as "=name", in that
-    cell itself; every deck log complete."""
+    at (x, y) um in the placed instance of ``cell``: a 0.1 um box reported in the top
+    (cell coordinates turned into the top's) or, with cell given as "=name", an edge
+    pair reported in that cell itself; every deck log complete."""
     def run(gds, top, run_dir, **kw):
         run_dir = Path(run_dir)
         run_dir.mkdir(parents=True, exist_ok=True)
@@ -82,19 +66,33 @@ def fake_deck(items, monkeypatch, returncode=None):
         for cat, cell, (x, y) in items:
             own = cell.startswith("=")
             name = cell[1:] if own else top
-            box = kdb.DBox(x, y, x + 0.1, y + 0.1)
-            if not own:
-                box = box.transformed(at[cell])
             if name not in cells:
                 cells[name] = r.create_cell(name)
             if cat not in cats:
                 cats[cat] = r.create_category(cat)
-            r.create_item(cells[name].rdb_id(), cats[cat].rdb_id()).add_value(box)
+            item = r.create_item(cells[name].rdb_id(), cats[cat].rdb_id())
+            if own:         # the two facing edges of a space, as the deck marks an M1.b
+                item.add_value(kdb.DEdgePair(kdb.DEdge(x + 0.1, y, x + 0.1, y + 1.0),
+                                             kdb.DEdge(x, y + 1.0, x, y)))
+            else:
+                item.add_value(kdb.DBox(x, y, x + 0.1, y + 0.1).transformed(at[cell]))
         r.save(str(run_dir / f"{top}_{top}_full.lyrdb"))
         (run_dir / f"{top}_{top}_main.log").write_text("KLayout DRC run for tables 'main' completed\n")
         rc = returncode if returncode is not None else (1 if items else 0)
         return drc.read_run(run_dir, top, rc)
     monkeypatch.setattr(drc, "run_drc", run)
+
+
+@pytest.mark.parametrize("order", [[CLEAN[0], CUT, CLEAN[1]], [CUT] + CLEAN, CLEAN + [CUT]])
+def test_items_go_to_the_damaged_cell_only(lib, monkeypatch, order):
+    out, gds = lib
+    fake_deck([("M1.b", f"={CUT}", (0.3, 0.0)), ("M1.b", f"={CUT}", (0.3, 0.0))], monkeypatch)
+    whole, per = drc.run_drc_apart(gds, order, out / "cut")
+    assert not whole.ok and not whole.problems, whole.summary()
+    assert per[CUT].counts == {"M1.b": 2} and sum(per[CUT].counts.values()) == whole.errors
+    assert "edge-pair" in per[CUT].summary()
+    for c in CLEAN:
+        assert per[c].ok and per[c].errors == 0, per[c].summary()
 
 
 def test_clean_report_passes_the_run_and_every_cell(lib, monkeypatch):

@@ -32,7 +32,7 @@ from skald.ring.netlists import View
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "ring_sim"
 TYP = CORNERS["typ"]
-TICK_NS = 0.05          # one tick of the bench's windows: the made-up stages switch in ~30 ps
+TICK_NS = 0.03          # one tick of the bench's windows: the made-up stages switch in ~30 ps
 
 
 @pytest.fixture(scope="module")
@@ -66,9 +66,11 @@ def test_hold_check_and_its_damage(setup):
 
 
 def test_bench_measures_every_delay_on_both_rails(bench):
+    shortest_window_ps = (1 + B.WINDOW_SPARE) * TICK_NS * 1000
     for k in B.KINDS:
         for rail in (0, 1):
-            assert 0.0 < bench.rails[(k, rail)] < 1000 * TICK_NS, (k, rail, bench.lines())
+            assert 0.0 < bench.rails[(k, rail)] < shortest_window_ps, (k, rail, bench.lines())
+        assert bench.rail_diff_pct(k) < 5.0, (k, bench.lines())      # the two rails are drawn alike
     assert bench.windows > 0 and bench.stop_ns > 0
 
 
