@@ -123,10 +123,11 @@ different templates, fewer than two members, a stick error, an unknown `--templa
 From Python: `skald.family.family_check({cell: gds}, {cell: stick})` returns a
 `FamilyResult` (`.ok`, `.problems`, `.pairs`, `.lines()`).
 
-The damages (`skald.damage`; `tests/test_family.py` makes each on `skald_san2_1`), and
-which check catches each. The family column is what `tests/test_family.py` asserts (it
-passed in the fresh-clone CI run of commit df1f4c8, 2026-12-18, `bash .ci/run`, step
-unit); in the same run step damage made the first three on every template member, with other
+The damages (`skald.damage`), and which check catches each. The family column is what
+`tests/test_family.py` asserted on `skald_san2_1` at commit df1f4c8 (it passed in the
+fresh-clone CI run of commit df1f4c8, 2026-12-18, `bash .ci/run`, step unit; the test
+now makes the same damages on a small template of its own, `tests/cases/family/`, and
+builds no library cell); in the same run step damage made the first three on every template member, with other
 programs added for `two_programs` (on `skald_san2_1` it added `skald_san2na_1`'s), and kit
 LVS and the family check caught each; that step runs no mirror check on them. The mirror
 column and the LVS verdicts with `skald_snor2_1`'s program come from a run of the same

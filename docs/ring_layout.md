@@ -118,8 +118,10 @@ run whose commit and command are not recorded (commit cdbb5d0 of 2026-12-17 adde
 the nets rebuilt from the drawn wires and vias alone (each joins exactly the pins of one
 description net, and carries its name), width, space, area and enclosure by KLayout
 regions, the supply stripes, a repeatable track plan, the damaged copy's wrong nets and
-the garbled inputs; then, with the kit, the 8-stage ring of the real cells through kit
-DRC, kit LVS, Magic extraction and the damaged copy through kit LVS.
+the garbled inputs; and the extraction's judge (device count, ports, net names) on ring
+netlists the test writes. The 8-stage ring of the real cells (kit DRC, kit LVS, the
+Metal2 cage, Magic extraction, the damaged copy through kit LVS) runs once, in CI's step
+rings (`skald.ring.layout.ci_check`).
 
 ## Figures of one run: the CI run of commit c2486c1, 2026-12-17, `bash .ci/run`, step rings
 

@@ -41,5 +41,9 @@ exit 2. Output goes to a temp file and is renamed, so it is never half-written.
 
 In a run folder: copy `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit`, append
 `set num_threads=1`, `export PDK_ROOT PDK=ihp-sg13g2 OMP_NUM_THREADS=1`; the deck uses
-`.lib cornerMOSlv.lib mos_tt` and `.include skald_c2_1.spice`. A C-element bench is in
-`tests/test_netlist.py` (`python3 -m pytest tests/test_netlist.py`).
+`.lib cornerMOSlv.lib mos_tt` and `.include skald_c2_1.spice`. The unit tests hold no
+bench of a library cell: CI's step postlayout simulates every logic cell's extraction
+against its Verilog model, and step lvs holds the layout to this schematic.
+`hdl/netlist.py --check` (CI's step hdl) also holds, for every cell, the fallback
+writer's netlists to those written from Hdl21 and Hdl21's own netlister to the walked
+description; `tests/test_netlist.py` tests those checks on a made-up cell.
