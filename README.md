@@ -95,6 +95,7 @@ SecLib's metric on skald_san2_1 and on a WDDL AND of kit cells into
 | `hdl/skald_cells.py` | one Hdl21 module per cell: the schematic, written apart from the layout |
 | `skald/template.py`, `docs/template.md` | the row template: 5.04 um rows, `SkaldSite`, rails, cage, NWell edge, taps |
 | `skald/stick.py`, `skald/layout.py` | stick reader and stick-to-layout generator (klayout.db) |
+| `skald/drawcheck.py` | a cell's drawing against its stick file: gates on the strips the stick gives them, Metal2 spacing, no notch, no zero-area box, whole sites, matched runs |
 | `skald/spice_writer.py`, `hdl/netlist.py` | CDL (M-lines, for LVS) and ngspice netlists from the Hdl21 modules |
 | `skald/drc.py`, `skald/lvs.py` | the kit's `run_drc.py --no_density` and `run_lvs.py --run_mode=deep`, verdicts read from reports and logs |
 | `skald/pex.py` | Magic extraction (C mode) |
@@ -202,7 +203,9 @@ every cell taken from the definitions, each step as soon as the steps it needs h
 (the layout checks and the Liberty check need the layout and extraction only, not the
 characterization):
 - kit and tools present; every view rebuilt from source in two steps, `views` (layout,
-  netlists, LEF, Magic extraction) and `char` (characterization, Liberty, Verilog), with
+  netlists, LEF, Magic extraction; every cell's drawing against its stick file,
+  `skald.drawcheck`; every extraction's device count against its schematic) and `char`
+  (characterization, Liberty, Verilog), with
   the time of each cell's extraction and characterization; the kit inverter's recorded
   edges that shape the characterizer's input edges (`skald.char.driver`) are made once
   per corner for the whole run;
@@ -293,7 +296,10 @@ characterization):
   once (LVS and the family check); a kit cell copied into the library under a name of
   ours and moved off the origin (the XOR against every kit cell must name it);
 - every gate's cases just past and just inside its limit (`skald.gates`); a missing kit
-  says `nokit`; the unit tests.
+  says `nokit`; the Hdl21 snapshot against the modules, and the fallback writer and Hdl21's
+  own netlister against them on every cell (`hdl/netlist.py --check`); the unit tests,
+  which run small cases of their own (made-up cells, stick files and netlists under
+  `tests/cases/`) and no check of a library cell that a step above makes.
 After the steps, the spec inventory is judged against the run (`skald.inventory`): a
 built entry whose step did not run and pass, or did not print the line its proof names,
 fails CI, as do an unmet entry without its row in `UNMET.md` and a row that no entry
