@@ -159,11 +159,8 @@ def test_sta_script_runs_in_opensta(tmp_path):
 
 # ------------------------------------------------------------------ the check
 
-def test_repo_agrees_with_spec():
-    r = S.compare()
-    assert r.ok, r.problems
-    assert set(r.compared_keys) == set(S.leaves(S.load_spec()))
-    assert len(r.comparisons) > 150
+# the repository against spec.toml (every value compared with a consumer, every consumer
+# agreeing) is CI's step spec (skald.spec.compare); here the check's verdicts on copies
 
 
 def test_value_compared_with_nothing_fails(spec):
