@@ -6,7 +6,7 @@
 What is checked (each a line naming the cell's column, layer or run):
 
 * the width is a whole number of sites;
-* gates against the stick (the one-strip gates of docs/stick_format.md): a transistor
+* gates against the stick ("Stick files", "A gate with a device on one strip only"): a transistor
   on each strip where the stick has a device and none where it has none; no diffusion
   within Gat.d of the poly of a gate without a device on that strip; such a strip
   broken between its contacts, its two ends two diffusions; an uncontacted ('-')
