@@ -194,8 +194,13 @@ def s_netlist_snapshot(ctx: Ctx) -> list[str]:
     venv = ROOT / ".venv-hdl" / "bin" / "python"
     need(venv.exists(), f"{venv} missing: run 'make venv' (the Hdl21 venv)")
     p = run([str(venv), "hdl/netlist.py", "--check"], check=False)
-    need(p.returncode == 0, f"hdl/cells.json differs from the Hdl21 modules:\n{p.stdout}{p.stderr}")
-    return ["hdl/cells.json equals the Hdl21 modules (schematics from Hdl21 via .venv-hdl)"]
+    need(p.returncode == 0, f"hdl/cells.json differs from the Hdl21 modules, or the writers disagree:\n"
+                            f"{p.stdout}{p.stderr}")
+    # the fallback writer and Hdl21's own netlister against the modules, every cell
+    # (hdl/netlist.py writer_problems)
+    writers = [l[len("check: "):] for l in p.stderr.splitlines() if l.startswith("check: the fallback writer")]
+    need(len(writers) == 1, f"hdl/netlist.py --check printed no line on the writers:\n{p.stderr}")
+    return ["hdl/cells.json equals the Hdl21 modules (schematics from Hdl21 via .venv-hdl)"] + writers
 
 
 def s_views(ctx: Ctx) -> list[str]:
@@ -219,6 +224,28 @@ def s_views(ctx: Ctx) -> list[str]:
         logs.append(f"{name}: {w:g} x {h:g} um = {w * h:.4f} um2")
     logs.append(f"layout, netlists, LEF: {n} cells drawn from source, "
                 f"{len(r['built']['pex'])} extracted, {time.monotonic() - t0:.1f} s")
+    # every extraction against its cell's schematic (skald.pex.check): as many devices as
+    # the schematic holds, and parasitic caps that are not all zero
+    from .pex import check as pex_check, count_schematic_devices, parse_netlist
+    ext = defs("logic", "tie")
+    bad = []
+    for cd in ext:
+        d = out / "cells" / cd.name
+        net = parse_netlist((d / f"{cd.name}_pex.spice").read_text(), cd.name)
+        bad += [f"{cd.name}: {p}" for p in pex_check(net, count_schematic_devices(d / f"{cd.name}.spice",
+                                                                                   cd.name))]
+    logs.append(f"Magic extraction of every logic and tie cell ({len(ext)}): the schematic's device count, "
+                f"nonzero parasitic caps: " + ("yes" if ext and not bad else f"NO, {len(bad)} problem(s)"))
+    need(bool(ext) and not bad, "\n".join(logs + bad))
+    # every cell's drawing against its stick file (skald.drawcheck: whole sites, gates on
+    # the strips the stick gives them, Metal2 spacing, no Metal1/Metal2 notch, no box of
+    # zero area, matched runs at equal pitches)
+    from .drawcheck import check_stick
+    every = defs()
+    bad = [f"{cd.name}: {p}" for cd in every for p in check_stick(cd.stick)]
+    logs.append(f"drawing of every cell against its stick file ({len(every)}, skald.drawcheck): "
+                + ("as the stick says" if every and not bad else f"NO, {len(bad)} problem(s)"))
+    need(bool(every) and not bad, "\n".join(logs + bad))
     return logs
 
 
