@@ -34,6 +34,9 @@ compares it with the spec:
 * the ring proof's values and gate limit (skald.ring), and the target of the
   spread of a dual-rail member's evaluation delay over its input codes
   (skald.spread, [dual_timing]), each limit probed from its verdicts.
+* the table points the independent Liberty check simulates and judges
+  (skald.libcheck.points.bench_points, [libcheck] table_points), for a table of
+  the spec's size and for larger ones, against the spec's positions.
 
 A spec value that no consumer is compared with is an error too.
 ``run_cases()`` applies the committed cases of tests/cases/spec/cases.toml
@@ -64,6 +67,7 @@ class SpecError(ValueError):
 # ====================================================================== loading
 
 NUM, STR, BOOL, NUMS = "number", "string", "boolean", "list of numbers"
+POINTS = "list of [index_1, index_2] position pairs"
 _CORNER = {"built": BOOL, "section": STR, "process": NUM, "voltage_v": NUM, "temperature_c": NUM,
            "liberty": STR, "kit_liberty": STR, "rc": STR}
 _CORNER_OPTIONAL = {"rc"}
@@ -82,7 +86,37 @@ SCHEMA = {
     "ring": {"stages": NUM, "max_model_error_pct": NUM, "target_fo4": NUM, "target_corner": STR},
     "balance": {"target_pct": NUM},
     "dual_timing": {"code_spread_target_pct": NUM},
+    "libcheck": {"table_points": POINTS},
 }
+
+# The positions a table point of [libcheck] table_points names, in each of a table's
+# two indices: "first" index 0, "last" index n - 1, "centre" the middle index, (n - 1)
+# // 2 (of an even n the lower of the two middle ones: spec.toml [libcheck] says why).
+TABLE_POSITIONS = ("first", "centre", "last")
+# The points every set must hold: each table's four corners and its centre.
+REQUIRED_POINTS = (("first", "first"), ("first", "last"), ("last", "first"), ("last", "last"),
+                   ("centre", "centre"))
+
+
+def table_index(position: str, n: int) -> int:
+    """The index a named position (TABLE_POSITIONS) stands for in a table index of ``n``
+    values; ValueError for another name or an empty index."""
+    if n < 1:
+        raise ValueError(f"a table index of {n} values has no {position!r} point")
+    if position == "first":
+        return 0
+    if position == "last":
+        return n - 1
+    if position == "centre":
+        return (n - 1) // 2
+    raise ValueError(f"unknown table position {position!r} (known: {', '.join(TABLE_POSITIONS)})")
+
+
+def table_points(points, n1: int, n2: int) -> list[tuple[int, int]]:
+    """The (index_1, index_2) indices of named points in a table of n1 x n2 values,
+    ascending, each once (in a table of one or two values a corner and the centre
+    can be one point)."""
+    return sorted({(table_index(a, n1), table_index(b, n2)) for a, b in points})
 
 
 def _line_of(text: str, table: str, key: str | None) -> int | None:
@@ -118,6 +152,11 @@ def _typed(kind: str, v):
         if not isinstance(v, list) or not v:
             raise TypeError
         return [_typed(NUM, x) for x in v]
+    if kind == POINTS:
+        if not isinstance(v, list) or any(not isinstance(p, list) or len(p) != 2 or
+                                          not all(isinstance(x, str) for x in p) for p in v):
+            raise TypeError
+        return [list(p) for p in v]
     raise AssertionError(kind)
 
 
@@ -193,7 +232,35 @@ def parse_spec(text: str, name: str = "spec.toml") -> dict:
         xs = out["tables"][k]
         if any(x <= 0 for x in xs) or any(b <= a for a, b in zip(xs, xs[1:])):
             raise SpecError(f"{where('tables', k)}: tables.{k} must be positive and increasing")
+    problem = points_problem(out["libcheck"]["table_points"])
+    if problem:
+        raise SpecError(f"{where('libcheck', 'table_points')}: libcheck.table_points {problem}")
     return out
+
+
+def points_problem(points) -> str | None:
+    """What is wrong with a set of named table points ([libcheck] table_points), or
+    None: it must be a non-empty list of [index_1, index_2] position pairs, each
+    position one of TABLE_POSITIONS, no point twice, every point of REQUIRED_POINTS
+    in it."""
+    if not points:
+        return ("is empty: the independent Liberty check would judge no table point (it needs "
+                "each table's four corners and its centre)")
+    for p in points:
+        bad = [x for x in p if x not in TABLE_POSITIONS]
+        if bad:
+            return (f"point {list(p)} names {bad[0]!r}: a position is one of "
+                    f"{', '.join(TABLE_POSITIONS)}")
+    seen = [tuple(p) for p in points]
+    twice = sorted({p for p in seen if seen.count(p) > 1})
+    if twice:
+        return f"names the point {list(twice[0])} twice"
+    missing = [p for p in REQUIRED_POINTS if p not in seen]
+    if missing:
+        what = "the centre" if missing[0] == ("centre", "centre") else "the corner"
+        return (f"lacks {what} {list(missing[0])}: the set holds each table's four corners "
+                f"and its centre")
+    return None
 
 
 def load_spec(path: Path | str = SPEC_PATH) -> dict:
@@ -588,6 +655,21 @@ class _Gather:
         from . import spread as SP
         self.add("dual_timing.code_spread_target_pct", SP.probe_target(),
                  "skald.spread.met (its target, probed from its verdicts)", kind="num")
+
+    def libcheck(self):
+        """The table points the independent Liberty check simulates and judges
+        (skald.libcheck.points.bench_points), for a table of the spec's own size and
+        for larger ones of even and odd length, against the named points of
+        [libcheck] table_points as the spec's positions (table_index) give them."""
+        from .libcheck import points as LP
+        sizes = [(len(self.spec["tables"]["slews_ns"]), len(self.spec["tables"]["loads_pf"])), (4, 4),
+                 (7, 7), (2, 5)]
+        for n1, n2 in sizes:
+            got = [list(p) for p in LP.bench_points(n1, n2)]
+            self.add("libcheck.table_points", got,
+                     f"skald.libcheck.points.bench_points({n1}, {n2}) (indices of a {n1} x {n2} table)",
+                     expect=lambda s, n1=n1, n2=n2: [list(p) for p in
+                                                     table_points(s["libcheck"]["table_points"], n1, n2)])
 
     def views(self):
         from . import postlayout, views
@@ -1109,7 +1191,7 @@ def compare(root: Path = ROOT, spec_path: Path | str = SPEC_PATH, *, spec: dict 
     g = _Gather(Path(root), spec, edits)
     try:
         for step in (g.characterizer, g.views, g.pex, g.liberty, g.kit, g.flow, g.sta, g.code, g.ring,
-                     g.balance, g.dual_timing):
+                     g.balance, g.dual_timing, g.libcheck):
             step()
         if flow_run is not None:
             g.flow_run(Path(flow_run))

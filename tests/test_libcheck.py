@@ -694,3 +694,69 @@ def test_every_output_of_a_bench_is_loaded():
     from skald.libcheck import bench as B
     assert B.loaded_outputs(None, ["Z0", "Z1"]) == ["Z0", "Z1"]
     assert B.loaded_outputs(None, ["R0", "R1", "LE"]) == ["R0", "R1", "LE"]
+
+
+# ------------------------------------------------------------ fixed table points
+def _record(points, at, names=True):
+    """A simulation record of skald_inv_1 (committed typ Liberty, 3 x 3 tables) with one
+    bench, no step simulated, at each point of ``at``; ``names``: the table points it
+    says it was made on (False: none recorded)."""
+    from skald.libcheck.logic import walk
+    lib = ROOT / "lib" / "skald_typ_1p20V_25C.lib"
+    lg = read(lib).cells["skald_inv_1"].logic
+    start, _ = walk(lg)
+    sim = {"corner": {"name": "typ", "voltage": 1.2, "temperature": 25.0}, "lib_name": "x",
+           "benches": [{"name": f"b{k}", "cell": "skald_inv_1", "slew_index": i, "load_index": j,
+                        "n_loads": 0, "steps": []} for k, (i, j) in enumerate(at)],
+           "walks": {"skald_inv_1": {"start": [list(start[0]), list(start[1])]}},
+           "pex_ports": {"skald_inv_1": ["A", "Y"]}, "leakage": {}, "run_dir": "unused",
+           "verilog": "unused", "top": "unused", "ramp_slew_ns": 0.04, "net_loads": {}}
+    if names:
+        sim["table_points"] = points
+    return lib, sim
+
+
+def _point_problems(points, at, names=True) -> list[str]:
+    from skald.libcheck.check import compare
+    lib, sim = _record(points, at, names)
+    return [p for p in compare(sim, lib)["problems"] if "table point" in p]
+
+
+FIVE = [["first", "first"], ["first", "last"], ["last", "first"], ["last", "last"], ["centre", "centre"]]
+
+
+def test_compare_judges_exactly_the_fixed_points():
+    """compare() asks for one bench of each cell at every point of the set its
+    simulations were made on, resolved in the cell's own tables, and at no other:
+    just inside (the five points) passes; a corner or the centre missing, a point more,
+    a record without its set or with an unreadable one fail (a check that cannot say
+    where it judged does not pass)."""
+    five = [(0, 0), (0, 2), (2, 0), (2, 2), (1, 1)]
+    assert _point_problems(FIVE, five) == []
+    for gone in five:
+        probs = _point_problems(FIVE, [p for p in five if p != gone])
+        assert len(probs) == 1 and f"no bench at table point {gone}" in probs[0], probs
+    probs = _point_problems(FIVE, [(0, 0), (0, 2), (2, 0), (1, 1)])
+    assert "no bench at table point (2, 2) (last/last of 3 x 3)" in probs[0], probs
+    probs = _point_problems(FIVE, five + [(1, 0)])
+    assert len(probs) == 1 and "a bench at table point (1, 0), no point of the set" in probs[0], probs
+    probs = _point_problems(FIVE, five, names=False)
+    assert len(probs) == 1 and "table points ([libcheck] table_points) missing" in probs[0], probs
+    for bad, what in (([], "is empty"), (FIVE[:4], "lacks the centre"),
+                      (FIVE[:4] + [["centre", "middle"]], "names 'middle'")):
+        probs = _point_problems(bad, five)
+        assert len(probs) == 1 and what in probs[0], (bad, probs)
+
+
+def test_bench_time_step_rule():
+    """The bench's largest time step: a tenth of the fastest edge's 0-100 % ramp (its
+    20-80 % time / 0.6), within TSTEP_RANGE_PS; a faster edge never gets a coarser step."""
+    from skald.libcheck import bench as B
+    assert B.tstep_ps(0.0199, 0.6) == pytest.approx(3.3167, abs=1e-3)
+    assert B.tstep_ps(0.0096, 0.6) == pytest.approx(1.6)
+    assert B.tstep_ps(0.040, 0.6) == B.TSTEP_RANGE_PS[1] == 5.0
+    assert B.tstep_ps(0.001, 0.6) == B.TSTEP_RANGE_PS[0] == 0.5
+    assert B.tstep_ps(0.012, 0.6) < B.tstep_ps(0.024, 0.6)
+    for bad in ((0.0, 0.6), (-0.01, 0.6), (0.02, 0.0), (0.02, 1.5)):
+        with pytest.raises(ValueError):
+            B.tstep_ps(*bad)

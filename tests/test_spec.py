@@ -35,7 +35,9 @@ def test_spec_has_the_corners_and_values(spec):
                             "target_corner": "typ"}
     assert spec["balance"] == {"target_pct": 0.05}
     assert spec["dual_timing"] == {"code_spread_target_pct": 2.0}
-    assert len(S.leaves(spec)) == 55
+    assert spec["libcheck"] == {"table_points": [["first", "first"], ["first", "last"], ["last", "first"],
+                                                 ["last", "last"], ["centre", "centre"]]}
+    assert len(S.leaves(spec)) == 56
 
 
 def test_producers_read_the_spec(spec):
@@ -85,6 +87,93 @@ def test_bad_spec_names_file_line_key(tmp_path, old, new, at, what):
     # the check reports it as its one problem instead of raising
     probs = S.check(ROOT, p)
     assert len(probs) == 1 and want in probs[0], probs
+
+
+FIVE = '[["first", "first"], ["first", "last"], ["last", "first"], ["last", "last"], ["centre", "centre"]]'
+
+
+@pytest.mark.parametrize("value, what", [
+    # just inside: the four corners and the centre, in any order, and more points
+    ('[["centre", "centre"], ["last", "last"], ["last", "first"], ["first", "last"], ["first", "first"]]', None),
+    (FIVE[:-1] + ', ["first", "centre"], ["centre", "last"]]', None),
+    # just past: an unknown position (on either index), each corner missing, the centre
+    # missing, a point named twice, an empty set, a point that is no pair
+    (FIVE.replace('["centre", "centre"]', '["middle", "centre"]'), "names 'middle': a position is one of"),
+    (FIVE.replace('["centre", "centre"]', '["centre", "mid"]'), "names 'mid': a position is one of"),
+    (FIVE.replace('["first", "first"], ', ''), "lacks the corner ['first', 'first']"),
+    (FIVE.replace('["first", "last"], ', ''), "lacks the corner ['first', 'last']"),
+    (FIVE.replace('["last", "first"], ', ''), "lacks the corner ['last', 'first']"),
+    (FIVE.replace(', ["last", "last"]', ''), "lacks the corner ['last', 'last']"),
+    (FIVE.replace(', ["centre", "centre"]', ''), "lacks the centre ['centre', 'centre']"),
+    (FIVE[:-1] + ', ["last", "last"]]', "names the point ['last', 'last'] twice"),
+    ("[]", "is empty"),
+    ('[["first", "first", "last"]]', "must be a list of [index_1, index_2] position pairs"),
+])
+def test_table_points_gate(tmp_path, value, what):
+    """[libcheck] table_points: the reader passes a set of the four corners and the
+    centre (and a larger one) and fails, naming file, line and key, an unknown
+    position, a set without one of the corners or the centre, a point twice, an empty
+    set; the check reports it as its one problem."""
+    text = S.SPEC_PATH.read_text()
+    old = "table_points = " + FIVE
+    assert old in text
+    p = tmp_path / "spec.toml"
+    p.write_text(text.replace(old, "table_points = " + value, 1))
+    if what is None:
+        assert S.load_spec(p)["libcheck"]["table_points"] == [list(x) for x in eval(value)]
+        return
+    with pytest.raises(S.SpecError) as e:
+        S.load_spec(p)
+    msg = str(e.value)
+    n = _line(text, "table_points = ")
+    assert msg.startswith(f"{p}:{n}: ") and what in msg, msg
+    assert "libcheck.table_points" in msg or "[libcheck] table_points" in msg, msg
+    probs = S.check(ROOT, p)
+    assert len(probs) == 1 and what in probs[0], probs
+
+
+@pytest.mark.parametrize("n, first, centre, last", [(1, 0, 0, 0), (2, 0, 0, 1), (3, 0, 1, 2), (4, 0, 1, 3),
+                                                    (7, 0, 3, 6), (8, 0, 3, 7)])
+def test_table_positions(n, first, centre, last):
+    """first, centre (of an even length the lower middle) and last, as the spec reads
+    them and as skald.libcheck resolves them."""
+    from skald.libcheck import points as LP
+    assert [S.table_index(x, n) for x in ("first", "centre", "last")] == [first, centre, last]
+    assert [LP.index_of(x, n) for x in ("first", "centre", "last")] == [first, centre, last]
+    for bad in ("middle", "First"):
+        with pytest.raises(ValueError):
+            S.table_index(bad, n)
+        with pytest.raises(ValueError):
+            LP.index_of(bad, n)
+    with pytest.raises(ValueError):
+        S.table_index("first", 0)
+
+
+def test_table_points_index_order():
+    """index_1 positions read against index_1's length, index_2 against index_2's, in
+    both orders of unequal lengths: a swap of the two is caught."""
+    from skald.libcheck import points as LP
+    pts = [["first", "last"], ["last", "first"], ["centre", "centre"]]
+    assert S.table_points(pts, 2, 5) == [(0, 2), (0, 4), (1, 0)]
+    assert S.table_points(pts, 5, 2) == [(0, 1), (2, 0), (4, 0)]
+    assert LP.bench_points(2, 5, pts) == S.table_points(pts, 2, 5)
+    assert LP.bench_points(5, 2, pts) == S.table_points(pts, 5, 2)
+    # the spec's set on today's 3 x 3 tables: the four corners and the centre
+    assert LP.bench_points(3, 3) == [(0, 0), (0, 2), (1, 1), (2, 0), (2, 2)]
+    # in a 2 x 2 table the centre is a corner: four points, each once
+    assert LP.bench_points(2, 2) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+
+
+def test_table_points_consumer_compared(spec):
+    """The check compares the indices skald.libcheck simulates with the spec's set: a
+    spec with a point more, or one that the consumer reads otherwise, is a problem."""
+    s2 = copy.deepcopy(spec)
+    s2["libcheck"]["table_points"] = spec["libcheck"]["table_points"] + [["first", "centre"]]
+    probs = S.check(spec=s2)
+    assert all(p.startswith("libcheck.table_points: spec ") and "skald.libcheck.points.bench_points(" in p
+               for p in probs), probs
+    # 3 x 3, 4 x 4, 7 x 7; in a 2 x 5 table first/centre is centre/centre
+    assert [p.split("bench_points(")[1].split(")")[0] for p in probs] == ["3, 3", "4, 4", "7, 7"], probs
 
 
 def test_missing_spec_file(tmp_path):

@@ -6,7 +6,10 @@ every cell of a Liberty that has timing, at each corner:
 * benches from the cell's Magic-extracted netlist, each input driven by a
   chain of kit inverters fed by an ideal ramp, every output loaded by an
   ideal capacitor of the table point's load (bench.py), so that slew and load
-  come near each table point;
+  come near the table point; one bench per point of a fixed set named in
+  spec.toml ([libcheck] table_points: each table's four corners and its centre,
+  by position; points.py), and the Liberty and its damaged copies are judged at
+  exactly those points;
   the inputs walk through every single-input change from every reachable
   state of the Liberty's function/statetable; ngspice .meas gives the 50 %
   delay pin -> output, the output transition and the charge into each pin;
@@ -49,7 +52,7 @@ every cell of a Liberty that has timing, at each corner:
   (reachable state, edge); its leakage states are reached by the moves.
 
 Public API:
-    run(views_dir, lib_paths, lef, run_dir, workers=2, definitions=None) -> Result
+    run(views_dir, lib_paths, lef, run_dir, workers=2, definitions=None, points=TABLE_POINTS) -> Result
     check_liberty(result_sims, lib_path, lef=None, cells=None) -> list[str]
     within(kind, sim, lib) -> bool ; LIMITS
     damage.run_damages(result_sims, lib_path, out_dir, lef=None, only=None, extra=True, workers=1)

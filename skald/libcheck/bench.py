@@ -52,12 +52,25 @@ FIRST_STAGE_DROP = 2           # chain's first stage: two sizes below its last
 PERIOD_MARGIN = 1.6            # period = margin x (pin arrival + pin slew + delay + transition)
 PERIOD_MIN_NS = 0.75
 PERIOD_STEP_NS = 0.25
-TSTEP_DIVISOR = 10.0           # ngspice max time step = fastest expected edge / this,
-TSTEP_RANGE_PS = (0.5, 5.0)    # clamped to this range.  Against a divisor of 20 (half the
-# step), at every cell's fastest table point (typ, December 2026): slews at the pins moved
-# by 0.29 % at most, transitions 0.24 %, delays 0.05 %, pin charges 0.07 %, and
-# skald_san2_1's bench ran 1.9 times faster (27.1 s against 14.6 s).  (Before that, 4x
-# finer than a divisor of 20 moved figures by less than 0.3 %.)
+TSTEP_OF_RAMP = 0.1            # ngspice max time step = this fraction of the fastest expected
+TSTEP_RANGE_PS = (0.5, 5.0)    # edge's 0-100 % ramp (its 20-80 % time / 0.6), clamped to this
+# range: the characterizer's rule (skald.char.characterize ARC_TMAX_OF_RAMP, ARC_TMAX_NS),
+# applied to the fastest of the pins' slews and the outputs' transitions at the point.
+# Measured 2026-12-18 (commit dfa4d1f's cells, /work/main/build, typ, one ngspice run each,
+# against a 0.5 ps step; every .meas of the bench): skald_san2_1 at slew point 0, load
+# point 0 (fastest edge 19.9 ps, 32 steps over 33 ns):
+#   step            delay    transition  pin charge  pin slew   seconds
+#   1.99 ps (old)   0.008 %  0.12 %      0.008 %     0.29 %     17.9
+#   3.33 ps (rule)  0.022 %  0.35 %      0.068 %     0.66 %     10.9
+#   5 ps            0.049 %  0.72 %      0.19 %      1.3 %       7.5
+#   10 ps           0.17 %   3.0 %       0.52 %      5.4 %       4.5
+# (largest relative change of any measurement; seconds on a machine shared with other
+# runs).  skald_inv_4 at point 0, 0 (fastest edge 9.6 ps): 1.6 ps (the rule) against
+# 0.2 ps moved a transition by 0.65 %, a delay 0.05 %, a charge 0.02 %.  The tolerances
+# (skald.libcheck.tolerance) leave 3.3 % to the right tables' delays, 2.9 % to their
+# transitions and 1.8 % to their charges: the rule's changes are 5 to 100 times smaller.
+# The pin slew is no figure judged: OpenSTA times the cell at it (0.66 % of a 20 ps
+# slew moves a delay by well under 0.1 %).  10 ps moves transitions by 3 %: not taken.
 SETTLE_FRACTION = 0.97         # output value read at this fraction of each period
 
 
@@ -439,7 +452,7 @@ def run_ngspice(run_dir: Path, deck: str) -> tuple[str, float]:
         finest = TSTEP_RANGE_PS[0]
         if "Timestep too small" in p.stdout + p.stderr and tran and float(tran.group(3)) > finest:
             # ngspice stalled at a breakpoint: the same deck with the finest time
-            # step of the range (figures move < 0.3 % between steps of the range)
+            # step of the range (figures move < 1 % between steps of the range: TSTEP_OF_RAMP)
             finer = deck[:tran.start()] + f".tran {tran.group(1)} {tran.group(2)} 0 {finest:g}p" + deck[tran.end():]
             text, s2 = run_ngspice(run_dir, finer)
             return text, secs + s2
@@ -463,6 +476,16 @@ def pool(jobs, workers: int):
 
 
 # ------------------------------------------------------------- bench design
+def tstep_ps(fastest_ns: float, slew_fraction: float) -> float:
+    """ngspice's largest time step (ps) in a bench whose fastest expected edge has the
+    20-80 % (``slew_fraction`` of the swing) time ``fastest_ns``: TSTEP_OF_RAMP of that
+    edge's 0-100 % ramp, within TSTEP_RANGE_PS."""
+    if not fastest_ns > 0 or not 0 < slew_fraction <= 1:
+        raise ValueError(f"no time step for an edge of {fastest_ns} ns ({slew_fraction} of the swing)")
+    lo, hi = TSTEP_RANGE_PS
+    return min(hi, max(lo, fastest_ns / slew_fraction * TSTEP_OF_RAMP * 1000.0))
+
+
 def candidates(invs: list[Inverter]) -> list[Driver]:
     out = []
     for r, last in enumerate(invs):

@@ -13,13 +13,14 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import bench as B
-from . import kitlib, libview, sta
+from . import kitlib, libview, points as P, sta
 from itertools import product
 
 from .libview import TABLES
 from .logic import (CellLogic, LogicError, arcs_of, code_steps, events_of, held_codes, parse_expr,
                     sense_of, walk)
 from .tolerance import LIMITS, order_agrees, within
+from skald.spec import points_problem
 
 LEVEL_HI, LEVEL_LO = 0.9, 0.1      # settled output: above 90 % / below 10 % of VDD
 
@@ -64,9 +65,13 @@ def _kit_thresholds(kit_lib: Path) -> dict:
 
 
 def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path,
-            definitions=None) -> dict:
-    """Choose drivers and loads, write decks and the Verilog of one corner."""
+            definitions=None, points=P.TABLE_POINTS) -> dict:
+    """Choose drivers and loads, write decks and the Verilog of one corner: one bench
+    per cell with timing and named table point of ``points`` (skald.libcheck.points)."""
     lib = libview.read(lib_path, **libview.lookups(definitions))
+    th = lib.thresholds
+    slew_fraction = min(th[f"slew_upper_threshold_pct_{d}"] - th[f"slew_lower_threshold_pct_{d}"]
+                        for d in ("rise", "fall")) / 100.0
     corner = kitlib.corner(corner_name, lib.voltage, lib.temperature)
     invs = kitlib.inverters(corner.kit_lib)
     inv_by = {v.name: v for v in invs}
@@ -147,26 +152,25 @@ def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path,
         start, steps = walk(cell.logic)
         steps = steps + code_steps(cell.logic, start, steps)    # every return after every code
         walks[c] = (start, steps)
-        for i in range(len(idx1)):
-            for j, cl in enumerate(idx2):
-                nl = 0                      # an ideal capacitor of cl instead (bench.py)
-                # settling: the slowest pin, then the slowest arc at this point
-                dt = max(t.tables[g].values[i][j] + t.tables[h].values[i][j]
-                         for t in cell.timings
-                         for g, h in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
-                         if g in t.tables and h in t.tables)
-                fastest = min(min(pin_slew[(p, i)] for p in cell.logic.inputs),
-                              min(t.tables[h].values[i][j] for t in cell.timings
-                                  for h in ("rise_transition", "fall_transition") if h in t.tables))
-                settle = max(pin_time[(p, i)] for p in cell.logic.inputs) + dt
-                period = max(B.PERIOD_MIN_NS, math.ceil(B.PERIOD_MARGIN * settle / B.PERIOD_STEP_NS)
-                             * B.PERIOD_STEP_NS)
-                lo, hi = B.TSTEP_RANGE_PS
-                tstep = min(hi, max(lo, fastest * 1000 / B.TSTEP_DIVISOR))
-                benches.append(B.Bench(f"b{len(benches)}", c, corner_name, i, j,
-                                       {p: chosen[(p, i)] for p in cell.logic.inputs},
-                                       load_cell, load_pin, ties, nl, period, period, round(tstep, 2),
-                                       load_pF=cl))
+        for i, j in P.bench_points(len(idx1), len(idx2), points):
+            cl = idx2[j]
+            nl = 0                      # an ideal capacitor of cl instead (bench.py)
+            # settling: the slowest pin, then the slowest arc at this point
+            dt = max(t.tables[g].values[i][j] + t.tables[h].values[i][j]
+                     for t in cell.timings
+                     for g, h in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
+                     if g in t.tables and h in t.tables)
+            fastest = min(min(pin_slew[(p, i)] for p in cell.logic.inputs),
+                          min(t.tables[h].values[i][j] for t in cell.timings
+                              for h in ("rise_transition", "fall_transition") if h in t.tables))
+            settle = max(pin_time[(p, i)] for p in cell.logic.inputs) + dt
+            period = max(B.PERIOD_MIN_NS, math.ceil(B.PERIOD_MARGIN * settle / B.PERIOD_STEP_NS)
+                         * B.PERIOD_STEP_NS)
+            tstep = B.tstep_ps(fastest, slew_fraction)
+            benches.append(B.Bench(f"b{len(benches)}", c, corner_name, i, j,
+                                   {p: chosen[(p, i)] for p in cell.logic.inputs},
+                                   load_cell, load_pin, ties, nl, period, period, round(tstep, 2),
+                                   load_pF=cl))
     top = f"libcheck_{corner_name}"
     vpath = cdir / "benches.v"
     vpath.write_text(B.verilog(top, benches, lib, inv_by))
@@ -246,25 +250,36 @@ def _leak_job(cell, corner, pex, states, cdir):
 
 
 def simulate(views_dir: Path, lib_paths: dict[str, Path], run_dir: Path, workers: int = 2,
-             definitions=None) -> dict:
+             definitions=None, points=P.TABLE_POINTS) -> dict:
     """All ngspice runs of every corner (one pool); returns corner -> record.
     ``definitions``: folders of the cell definitions that say which pins of a
     dual-rail cell pair up and what a pipeline stage's pins are (None: cells/);
-    recorded, so that every comparison with these simulations reads the same."""
+    recorded, so that every comparison with these simulations reads the same.
+    ``points``: the named table points (spec.toml [libcheck] table_points), one
+    bench per cell and point; recorded, and compare() judges at exactly these."""
     views_dir, run_dir = Path(views_dir), Path(run_dir)
-    designs = {k: _design(k, Path(p), views_dir, run_dir, definitions) for k, p in lib_paths.items()}
-    jobs, keys = [], []
+    designs = {k: _design(k, Path(p), views_dir, run_dir, definitions, points) for k, p in lib_paths.items()}
+    jobs, keys, cost = [], [], []
     for k, d in designs.items():
         for b, deck, meas in d["decks"]:
             jobs.append(_bench_job(b, deck, meas, d["cdir"], d["corner"].voltage))
             keys.append((k, "bench"))
+            # ngspice's time points: its run time is near proportional to them
+            cost.append(len(meas) * b.period_ns * 1000.0 / b.tstep_ps)
         for c in sorted(d["walks"]):
             cell = d["lib"].cells[c]
             jobs.append(_leak_job(cell, d["corner"], d["pex"][c], cell.logic.reachable(), d["cdir"]))
             keys.append((k, "leak"))
+            cost.append(0.0)
+    # the longest runs first, so that no worker is left with a long one at the end;
+    # the results keep the order of the jobs
+    order = sorted(range(len(jobs)), key=lambda n: -cost[n])
     t0 = time.monotonic()
-    results = B.pool(jobs, workers)
+    done = B.pool([jobs[n] for n in order], workers)
     wall = time.monotonic() - t0
+    results = [None] * len(jobs)
+    for n, r in zip(order, done):
+        results[n] = r
     sims = {}
     for k, d in designs.items():
         mine = [r for key, r in zip(keys, results) if key[0] == k]
@@ -286,6 +301,7 @@ def simulate(views_dir: Path, lib_paths: dict[str, Path], run_dir: Path, workers
             "sim_seconds": round(sum(r["seconds"] for r in mine), 1),
             "wall_seconds_all_corners": round(wall, 1),
             "definitions": [str(Path(x).resolve()) for x in definitions] if definitions else None,
+            "table_points": [list(p) for p in points],
         }
     return sims
 
@@ -572,6 +588,28 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
             if c.pins[p].direction in ("input", "output") and p not in sim["pex_ports"].get(name, []):
                 problems.append(f"{lib_path}: cell {name}: pin {p} is no port of the extracted netlist")
         problems.extend(arc_problems(lib_path, c))
+    # ---- one bench per cell at every point of the fixed set the simulations were made
+    # on (spec.toml [libcheck] table_points), and at no other: the Liberty is judged on
+    # that set, at the indices it gives in the cell's own tables
+    names = sim.get("table_points")
+    bad = points_problem(names) if names is not None else "missing"
+    if bad:
+        problems.append(f"{lib_path}: the simulations' table points ([libcheck] table_points) {bad}")
+    else:
+        for name in timed:
+            c = lib.cells.get(name)
+            if c is None or not c.timings or not c.timings[0].tables:
+                continue
+            t = next(iter(c.timings[0].tables.values()))
+            n1, n2 = len(t.index_1), len(t.index_2)
+            want = set(P.bench_points(n1, n2, names))
+            have = {(b["slew_index"], b["load_index"]) for b in sim["benches"] if b["cell"] == name}
+            for i, j in sorted(want - have):
+                problems.append(f"{lib_path}: cell {name}: no bench at table point ({i}, {j}) "
+                                f"({', '.join(P.names_of(i, j, n1, n2, names))} of {n1} x {n2})")
+            for i, j in sorted(have - want):
+                problems.append(f"{lib_path}: cell {name}: a bench at table point ({i}, {j}), no point "
+                                f"of the set {names} in a {n1} x {n2} table")
     # ---- simulated outputs follow the Liberty's logic
     for b in sim["benches"]:
         c = lib.cells.get(b["cell"])
@@ -948,8 +986,10 @@ def _fmt(x, k=1000.0, nd=1):
 
 
 def report_lines(corner: str, lib_name: str, cmp: dict, sim: dict) -> list[str]:
+    pts = ", ".join("/".join(p) for p in sim.get("table_points") or [])
     L = [f"### skald.libcheck {lib_name} ({corner})", "",
-         f"Benches: {len(sim['benches'])}; output loads: ideal capacitors of index_2; "
+         f"Benches: {len(sim['benches'])}, one per cell at each table point ({pts}: "
+         f"index_1/index_2, spec.toml [libcheck]); output loads: ideal capacitors of index_2; "
          f"chain input ramp {sim['ramp_slew_ns'] * 1000:.0f} ps; "
          f"ngspice {sim['sim_seconds']} s summed", "",
          "| cell | arc | point ns, pF | pin slew sim/STA ps | load fF (cells) | delay sim/STA ps | ratio "
@@ -993,15 +1033,16 @@ def report_lines(corner: str, lib_name: str, cmp: dict, sim: dict) -> list[str]:
 
 
 def run(views_dir: Path, lib_paths: dict[str, Path], lef: Path, run_dir: Path,
-        workers: int = 2, definitions=None) -> Result:
-    """Simulate every cell with timing of every corner's Liberty, compare each
-    Liberty through OpenSTA; Result.ok when no problem was found.  ``definitions``:
-    the folders of the cell definitions (None: cells/; simulate())."""
+        workers: int = 2, definitions=None, points=P.TABLE_POINTS) -> Result:
+    """Simulate every cell with timing of every corner's Liberty at the named table
+    points ``points`` (spec.toml [libcheck] table_points), compare each Liberty
+    through OpenSTA; Result.ok when no problem was found.  ``definitions``: the
+    folders of the cell definitions (None: cells/; simulate())."""
     t0 = time.monotonic()
     kitlib.kit_spice(), sta.sta_exe(), B.ngspice_exe()      # NoKit ('nokit: ...') before any output
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    sims = simulate(views_dir, lib_paths, run_dir, workers, definitions)
+    sims = simulate(views_dir, lib_paths, run_dir, workers, definitions, points)
     save_sims(sims, run_dir / "sims.json")
     lines, problems, rows = [], [], {}
     for k, p in lib_paths.items():

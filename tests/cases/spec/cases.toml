@@ -193,6 +193,24 @@ value = 0.1
 [[spec]]
 key = "dual_timing.code_spread_target_pct"
 value = 3.0
+# ---------------------------------------------------------------- independent Liberty check
+# a valid set with one point more than the check simulates, and the reader's gates: an
+# unknown position, a corner missing, the centre missing, an empty set
+[[spec]]
+key = "libcheck.table_points"
+value = [["first", "first"], ["first", "last"], ["last", "first"], ["last", "last"], ["centre", "centre"], ["first", "centre"]]
+[[spec]]
+key = "libcheck.table_points"
+value = [["first", "first"], ["first", "last"], ["last", "first"], ["last", "last"], ["middle", "middle"]]
+[[spec]]
+key = "libcheck.table_points"
+value = [["first", "first"], ["first", "last"], ["last", "last"], ["centre", "centre"]]
+[[spec]]
+key = "libcheck.table_points"
+value = [["first", "first"], ["first", "last"], ["last", "first"], ["last", "last"]]
+[[spec]]
+key = "libcheck.table_points"
+value = []
 
 # ================================================================ consumers
 # the block SDC ORFS reads (flow/config.mk SDC_FILE)
