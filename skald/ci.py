@@ -656,7 +656,9 @@ def s_libcheck(ctx: Ctx) -> list[str]:
     lines = list(r.lines)
     caught = True
     for k, lib in libs.items():
-        outs = LD.run_damages(r.sims, lib, ctx.out / "libcheck" / f"damaged_{k}", lef, workers=ctx.workers)
+        # the undamaged copy's outcome: the check of the same Liberty above (no OpenSTA run twice)
+        outs = LD.run_damages(r.sims, lib, ctx.out / "libcheck" / f"damaged_{k}", lef, workers=ctx.workers,
+                              control_problems=r.rows[k]["problems"])
         lines += [f"{k:<5} {o.line()}" for o in outs]
         caught = caught and all(o.ok for o in outs)
     need(r.ok and caught, "\n".join(lines))

@@ -760,3 +760,22 @@ def test_bench_time_step_rule():
     for bad in ((0.0, 0.6), (-0.01, 0.6), (0.02, 0.0), (0.02, 1.5)):
         with pytest.raises(ValueError):
             B.tstep_ps(*bad)
+
+
+def test_damage_control_from_the_run(tmp_path):
+    """The undamaged copy's outcome is the run's own check of the same Liberty (no second
+    OpenSTA run) only when the copy is the Liberty the simulations were made for (its
+    SHA-256); any other file is checked itself, and against a record of another library
+    it fails.  The run's problems decide: none passes, one fails."""
+    import hashlib
+    lib = ROOT / "lib" / "skald_typ_1p20V_25C.lib"
+    sha = hashlib.sha256(lib.read_bytes()).hexdigest()
+    sims = {"typ": {"lib_name": "another_library", "lib_sha256": sha}}
+    none = ["no damage has this name"]
+    outs = D.run_damages(sims, lib, tmp_path / "a", only=none, control_problems=[])
+    assert len(outs) == 1 and outs[0].control and outs[0].ok and "the same bytes" in outs[0].detail
+    outs = D.run_damages(sims, lib, tmp_path / "b", only=none, control_problems=["a problem"])
+    assert len(outs) == 1 and not outs[0].ok
+    sims["typ"]["lib_sha256"] = "0" * 64
+    outs = D.run_damages(sims, lib, tmp_path / "c", only=none, control_problems=[])
+    assert len(outs) == 1 and not outs[0].ok and "matches 0 simulated corners" in outs[0].detail, outs[0].line()

@@ -40,7 +40,7 @@ def main(argv=None) -> int:
     if a.damage:
         for k, p in libs.items():
             outs = damage.run_damages(r.sims, p, Path(a.out) / f"damaged_{k}", Path(a.lef),
-                                      workers=a.workers)
+                                      workers=a.workers, control_problems=r.rows[k]["problems"])
             for o in outs:
                 print(f"{k:<5} {o.line()}")
             ok = ok and all(o.ok for o in outs)

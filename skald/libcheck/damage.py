@@ -11,7 +11,12 @@ damage per other kind of check (extra_targets: a capacitance, a leakage
 value, cell_leakage_power, the area, a statetable row, an unknown group),
 runs check_liberty() on each copy against simulations made once (OpenSTA
 only, no ngspice), and first checks that the undamaged copy passes (else no
-damage result would mean anything).
+damage result would mean anything; when the caller gives the problems its own run
+found in the same Liberty, the same bytes, those are the copy's outcome and the
+whole-library OpenSTA run is not repeated).  The simulations are the ones the
+check made at its fixed table points (spec.toml [libcheck] table_points): every
+damage changes a whole table, a group or a pin or cell attribute, never one table
+point, so each is judged at every point of the set.
 
 A pipeline stage (its definition's [stage]) has entries no other cell has, and
 each gets damages of its own (stage_targets): a statetable next state that a
@@ -24,6 +29,7 @@ an unknown group) on the stage itself.
 """
 from __future__ import annotations
 
+import hashlib
 import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
@@ -504,7 +510,8 @@ def targets(lib: Path) -> list[tuple[str, str, object]]:
 
 
 def run_damages(result_sims: dict, lib_path: Path, out_dir: Path, lef: Path | None = None,
-                only: list[str] | None = None, extra: bool = True, workers: int = 1) -> list[Outcome]:
+                only: list[str] | None = None, extra: bool = True, workers: int = 1,
+                control_problems: list[str] | None = None) -> list[Outcome]:
     """Every damage on every target of ``lib_path`` (and, with ``extra``, one
     damage per other kind of check, and every pipeline stage's own damages with
     the definitions the simulations were made with), each checked against the
@@ -516,15 +523,25 @@ def run_damages(result_sims: dict, lib_path: Path, out_dir: Path, lef: Path | No
     on that group's arc only (check_liberty(arcs=...)): every other arc's query
     disables the arcs into its output but its own, so it reads none of the
     damaged group, and gives the control's figures.  ``workers`` copies at once
-    (each check runs its own OpenSTA)."""
+    (each check runs its own OpenSTA).  ``control_problems``: the problems the whole
+    check (compare() of every cell, with ``lef``) found in ``lib_path`` against these
+    same simulations (check.run's Result.rows[corner]['problems']); the control copy
+    is the same bytes, so they are its outcome and its OpenSTA run is not made twice
+    (None: the control copy is checked)."""
     lib_path, out_dir = Path(lib_path), Path(out_dir)
     if out_dir.exists():
         shutil.rmtree(out_dir)
     out_dir.mkdir(parents=True)
     ctrl = out_dir / "undamaged.lib"
     shutil.copyfile(lib_path, ctrl)
-    probs = check_liberty(result_sims, ctrl, lef)
-    res = [Outcome("undamaged copy", bool(probs), probs[0] if probs else "no problem", control=True)]
+    sha = hashlib.sha256(ctrl.read_bytes()).hexdigest()
+    if control_problems is not None and not any(s.get("lib_sha256") == sha for s in result_sims.values()):
+        control_problems = None          # not the Liberty these simulations were made for: check it
+    if control_problems is None:
+        probs, how = check_liberty(result_sims, ctrl, lef), ""
+    else:
+        probs, how = list(control_problems), f" (the check of {lib_path.name} in this run: the same bytes)"
+    res = [Outcome("undamaged copy", bool(probs), (probs[0] if probs else "no problem") + how, control=True)]
     jobs = []
     defs = next((s.get("definitions") for s in result_sims.values() if s.get("definitions")), None)
     more = (extra_targets(lib_path) + stage_targets(lib_path, defs)) if extra else []

@@ -223,8 +223,9 @@ characterization):
   schematic (`docs/reports/postlayout.md` is one run's report);
 - committed LEF (checked against the layout too), Liberty and Verilog against the
   regenerated ones, and one arc of every logic cell re-simulated (delay and transition);
-- the independent check of the committed Liberty (`skald.libcheck`: every arc and table
-  point through kit-inverter drivers and ideal capacitors of the table loads, ngspice against OpenSTA, each
+- the independent check of the committed Liberty (`skald.libcheck`: every arc, both edges,
+  at a fixed set of table points named in `spec.toml` `[libcheck]` (each table's four corners
+  and its centre), through kit-inverter drivers and ideal capacitors of the table loads, ngspice against OpenSTA, each
   timing group with a `when` selected by `set_case_analysis` of the cell's other inputs and
   compared with the changes made through its code, a group several codes reach with the worst
   of them (every code simulated); capacitance
