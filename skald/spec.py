@@ -90,8 +90,8 @@ SCHEMA = {
 }
 
 # The positions a table point of [libcheck] table_points names, in each of a table's
-# two indices: "first" index 0, "last" index n - 1, "centre" the middle index, (n - 1)
-# // 2 (of an even n the lower of the two middle ones: spec.toml [libcheck] says why).
+# two indices: "first" index 0, "last" index n - 1, "centre" the middle index, n // 2
+# (of an even n the upper of the two middle ones: spec.toml [libcheck] says why).
 TABLE_POSITIONS = ("first", "centre", "last")
 # The points every set must hold: each table's four corners and its centre.
 REQUIRED_POINTS = (("first", "first"), ("first", "last"), ("last", "first"), ("last", "last"),
@@ -108,7 +108,7 @@ def table_index(position: str, n: int) -> int:
     if position == "last":
         return n - 1
     if position == "centre":
-        return (n - 1) // 2
+        return n // 2
     raise ValueError(f"unknown table position {position!r} (known: {', '.join(TABLE_POSITIONS)})")
 
 

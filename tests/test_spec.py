@@ -132,11 +132,11 @@ def test_table_points_gate(tmp_path, value, what):
     assert len(probs) == 1 and what in probs[0], probs
 
 
-@pytest.mark.parametrize("n, first, centre, last", [(1, 0, 0, 0), (2, 0, 0, 1), (3, 0, 1, 2), (4, 0, 1, 3),
-                                                    (7, 0, 3, 6), (8, 0, 3, 7)])
+@pytest.mark.parametrize("n, first, centre, last", [(1, 0, 0, 0), (2, 0, 1, 1), (3, 0, 1, 2), (4, 0, 2, 3),
+                                                    (7, 0, 3, 6), (8, 0, 4, 7)])
 def test_table_positions(n, first, centre, last):
-    """first, centre (of an even length the lower middle) and last, as the spec reads
-    them and as skald.libcheck resolves them."""
+    """first, centre (n // 2: of an even length the upper middle, the characterizer's
+    middle point) and last, as the spec reads them and as skald.libcheck resolves them."""
     from skald.libcheck import points as LP
     assert [S.table_index(x, n) for x in ("first", "centre", "last")] == [first, centre, last]
     assert [LP.index_of(x, n) for x in ("first", "centre", "last")] == [first, centre, last]
@@ -154,14 +154,16 @@ def test_table_points_index_order():
     both orders of unequal lengths: a swap of the two is caught."""
     from skald.libcheck import points as LP
     pts = [["first", "last"], ["last", "first"], ["centre", "centre"]]
-    assert S.table_points(pts, 2, 5) == [(0, 2), (0, 4), (1, 0)]
-    assert S.table_points(pts, 5, 2) == [(0, 1), (2, 0), (4, 0)]
+    assert S.table_points(pts, 2, 5) == [(0, 4), (1, 0), (1, 2)]
+    assert S.table_points(pts, 5, 2) == [(0, 1), (2, 1), (4, 0)]
     assert LP.bench_points(2, 5, pts) == S.table_points(pts, 2, 5)
     assert LP.bench_points(5, 2, pts) == S.table_points(pts, 5, 2)
     # the spec's set on today's 3 x 3 tables: the four corners and the centre
     assert LP.bench_points(3, 3) == [(0, 0), (0, 2), (1, 1), (2, 0), (2, 2)]
-    # in a 2 x 2 table the centre is a corner: four points, each once
+    # in a 2 x 2 table the centre is a corner: four points, each once; in a 4 x 4 the
+    # upper middle
     assert LP.bench_points(2, 2) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    assert LP.bench_points(4, 4) == [(0, 0), (0, 3), (2, 2), (3, 0), (3, 3)]
 
 
 def test_table_points_consumer_compared(spec):
@@ -172,8 +174,7 @@ def test_table_points_consumer_compared(spec):
     probs = S.check(spec=s2)
     assert all(p.startswith("libcheck.table_points: spec ") and "skald.libcheck.points.bench_points(" in p
                for p in probs), probs
-    # 3 x 3, 4 x 4, 7 x 7; in a 2 x 5 table first/centre is centre/centre
-    assert [p.split("bench_points(")[1].split(")")[0] for p in probs] == ["3, 3", "4, 4", "7, 7"], probs
+    assert [p.split("bench_points(")[1].split(")")[0] for p in probs] == ["3, 3", "4, 4", "7, 7", "2, 5"], probs
 
 
 def test_missing_spec_file(tmp_path):

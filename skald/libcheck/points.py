@@ -5,8 +5,9 @@ load), and the Liberty and each damaged copy are judged at those points only.
 
 A point is named by position, not by index, so that the set holds for tables of any
 size: [index_1 position, index_2 position], each position "first" (index 0),
-"last" (index n - 1) or "centre" (index (n - 1) // 2: the middle one, of an even n
-the lower of the two middle ones).  skald.spec compares the indices bench_points
+"last" (index n - 1) or "centre" (index n // 2: the middle one, of an even n the
+upper of the two middle ones, the point where the characterizer measures pin
+capacitance).  skald.spec compares the indices bench_points
 gives with the spec's own reading of the names (skald.spec.table_index)."""
 from __future__ import annotations
 
@@ -19,7 +20,7 @@ def index_of(position: str, n: int) -> int:
     """The index ``position`` names in a table index of ``n`` values."""
     if n < 1:
         raise ValueError(f"a table index of {n} values has no {position!r} point")
-    at = {"first": 0, "centre": (n - 1) // 2, "last": n - 1}
+    at = {"first": 0, "centre": n // 2, "last": n - 1}
     if position not in at:
         raise ValueError(f"unknown table position {position!r} (known: first, centre, last)")
     return at[position]
