@@ -56,7 +56,7 @@ TSTEP_OF_RAMP = 0.1            # ngspice max time step = this fraction of the fa
 TSTEP_RANGE_PS = (0.5, 5.0)    # edge's 0-100 % ramp (its 20-80 % time / 0.6), clamped to this
 # range: the characterizer's rule (skald.char.characterize ARC_TMAX_OF_RAMP, ARC_TMAX_NS),
 # applied to the fastest of the pins' slews and the outputs' transitions at the point.
-# Measured 2026-12-18 (commit dfa4d1f's cells, /work/main/build, typ, one ngspice run each,
+# Measured 2026-12-18 (the views built from dfa4d1f, typ, one ngspice run each,
 # against a 0.5 ps step; every .meas of the bench): skald_san2_1 at slew point 0, load
 # point 0 (fastest edge 19.9 ps, 32 steps over 33 ns):
 #   step            delay    transition  pin charge  pin slew   seconds
@@ -66,11 +66,16 @@ TSTEP_RANGE_PS = (0.5, 5.0)    # edge's 0-100 % ramp (its 20-80 % time / 0.6), c
 #   10 ps           0.17 %   3.0 %       0.52 %      5.4 %       4.5
 # (largest relative change of any measurement; seconds on a machine shared with other
 # runs).  skald_inv_4 at point 0, 0 (fastest edge 9.6 ps): 1.6 ps (the rule) against
-# 0.2 ps moved a transition by 0.65 %, a delay 0.05 %, a charge 0.02 %.  The tolerances
-# (skald.libcheck.tolerance) leave 3.3 % to the right tables' delays, 2.9 % to their
-# transitions and 1.8 % to their charges: the rule's changes are 5 to 100 times smaller.
-# The pin slew is no figure judged: OpenSTA times the cell at it (0.66 % of a 20 ps
-# slew moves a delay by well under 0.1 %).  10 ps moves transitions by 3 %: not taken.
+# 0.2 ps moved a transition by 0.65 %, a delay 0.05 %, a charge 0.02 %: 10 to 100 times
+# less than the limits lie from 1 (skald.libcheck.tolerance: delay -6/+15 %, transition
+# -6/+20 %, capacitance +-3 %).  The pin slew is no figure judged: OpenSTA times the cell
+# at it (0.66 % of a 20 ps slew moves a delay by well under 0.1 %).  A coarser step
+# measures transitions longer (both cells above).  The ratios nearest a limit at the
+# fixed table points: in the CI run of dfa4d1f (2026-12-18, the old step) a transition
+# at 0.9445 (skald_wchbt1_1 RE -> LE, typ), a capacitance range at 0.9728, the largest
+# transition at 1.1729; with this rule (libcheck step alone, b875d6c, 2026-12-18)
+# 0.9465, 0.9728 and 1.1763 (skald_inv_4 A -> Y, slow).  10 ps moves transitions by 3 %:
+# not taken.
 SETTLE_FRACTION = 0.97         # output value read at this fraction of each period
 
 
