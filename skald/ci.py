@@ -743,19 +743,22 @@ def _swapped_schematic(ctx: Ctx, cd, out: Path):
 
 
 def s_libcheck(ctx: Ctx) -> list[str]:
-    """The independent check of the committed Liberty (skald.libcheck), and its damaged copies."""
+    """The independent check of the committed Liberty (skald.libcheck) on the step's part
+    of the library, and its damaged copies on the same cells."""
     from .libcheck import damage as LD, run as libcheck_run
     from .spec import built_corners, load_spec
     spec = load_spec()
     libs = {k: ROOT / "lib" / f"{spec['corners'][k]['liberty']}.lib" for k in built_corners(spec)}
     lef = ROOT / "lef" / "skald.lef"
-    r = libcheck_run(ctx.views, libs, lef, ctx.out / "libcheck", ctx.workers)
+    cells = part_names(scope())
+    out = ctx.out / "libcheck" / (scope() or "all")
+    r = libcheck_run(ctx.views, libs, lef, out, ctx.workers, cells=cells)
     lines = list(r.lines)
     caught = True
     for k, lib in libs.items():
         # the undamaged copy's outcome: the check of the same Liberty above (no OpenSTA run twice)
-        outs = LD.run_damages(r.sims, lib, ctx.out / "libcheck" / f"damaged_{k}", lef, workers=ctx.workers,
-                              control_problems=r.rows[k]["problems"])
+        outs = LD.run_damages(r.sims, lib, out / f"damaged_{k}", lef, workers=ctx.workers,
+                              control_problems=r.rows[k]["problems"], cells=cells)
         lines += [f"{k:<5} {o.line()}" for o in outs]
         caught = caught and all(o.ok for o in outs)
     need(r.ok and caught, "\n".join(lines))

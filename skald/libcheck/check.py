@@ -65,7 +65,7 @@ def _kit_thresholds(kit_lib: Path) -> dict:
 
 
 def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path,
-            definitions=None, points=P.TABLE_POINTS) -> dict:
+            definitions=None, points=P.TABLE_POINTS, cells: set[str] | None = None) -> dict:
     """Choose drivers and loads, write decks and the Verilog of one corner: one bench
     per cell with timing and named table point of ``points`` (skald.libcheck.points)."""
     lib = libview.read(lib_path, **libview.lookups(definitions))
@@ -80,8 +80,15 @@ def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path,
     sta_kit = kitlib.inverter_liberty(corner.kit_lib, [v.name for v in invs],
                                       run_dir / corner_name / "kit_inverters.lib")
     timed = [c for c in sorted(lib.cells) if lib.cells[c].timings]
+    if cells is not None:
+        # a part of the library (skald.ci's stages): every named cell must be in the Liberty
+        missing = sorted(set(cells) - set(lib.cells))
+        if missing:
+            raise ValueError(f"{lib_path}: no cell {', '.join(missing)}")
+        timed = [c for c in timed if c in cells]
     if not timed:
-        raise ValueError(f"{lib_path}: no cell with timing")
+        raise ValueError(f"{lib_path}: no cell with timing" + (" among " + ", ".join(sorted(cells))
+                                                              if cells is not None else ""))
     bad = [c for c in timed if lib.cells[c].logic is None]
     if bad:
         raise ValueError(f"{lib_path}: cannot read the logic of {bad}: "
@@ -250,7 +257,7 @@ def _leak_job(cell, corner, pex, states, cdir):
 
 
 def simulate(views_dir: Path, lib_paths: dict[str, Path], run_dir: Path, workers: int = 2,
-             definitions=None, points=P.TABLE_POINTS) -> dict:
+             definitions=None, points=P.TABLE_POINTS, cells: set[str] | None = None) -> dict:
     """All ngspice runs of every corner (one pool); returns corner -> record.
     ``definitions``: folders of the cell definitions that say which pins of a
     dual-rail cell pair up and what a pipeline stage's pins are (None: cells/);
@@ -258,7 +265,8 @@ def simulate(views_dir: Path, lib_paths: dict[str, Path], run_dir: Path, workers
     ``points``: the named table points (spec.toml [libcheck] table_points), one
     bench per cell and point; recorded, and compare() judges at exactly these."""
     views_dir, run_dir = Path(views_dir), Path(run_dir)
-    designs = {k: _design(k, Path(p), views_dir, run_dir, definitions, points) for k, p in lib_paths.items()}
+    designs = {k: _design(k, Path(p), views_dir, run_dir, definitions, points, cells)
+               for k, p in lib_paths.items()}
     jobs, keys, cost = [], [], []
     for k, d in designs.items():
         for b, deck, meas in d["decks"]:
@@ -1033,20 +1041,26 @@ def report_lines(corner: str, lib_name: str, cmp: dict, sim: dict) -> list[str]:
 
 
 def run(views_dir: Path, lib_paths: dict[str, Path], lef: Path, run_dir: Path,
-        workers: int = 2, definitions=None, points=P.TABLE_POINTS) -> Result:
+        workers: int = 2, definitions=None, points=P.TABLE_POINTS, cells: set[str] | None = None) -> Result:
     """Simulate every cell with timing of every corner's Liberty at the named table
     points ``points`` (spec.toml [libcheck] table_points), compare each Liberty
     through OpenSTA; Result.ok when no problem was found.  ``definitions``: the
-    folders of the cell definitions (None: cells/; simulate())."""
+    folders of the cell definitions (None: cells/; simulate()).  ``cells``: only these
+    cells of the library, simulated and compared (skald.ci's stages take the library in
+    two parts); every cell by default."""
     t0 = time.monotonic()
     kitlib.kit_spice(), sta.sta_exe(), B.ngspice_exe()      # NoKit ('nokit: ...') before any output
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    sims = simulate(views_dir, lib_paths, run_dir, workers, definitions, points)
+    sims = simulate(views_dir, lib_paths, run_dir, workers, definitions, points, cells)
     save_sims(sims, run_dir / "sims.json")
     lines, problems, rows = [], [], {}
     for k, p in lib_paths.items():
-        cmp = compare(sims[k], Path(p), lef)
+        # a part of the library: its cells the Liberty holds (a cell without timing is
+        # still compared: area, leakage, pins)
+        part = (None if cells is None else
+                set(cells) & set(libview.read(Path(p), **libview.lookups(definitions)).cells))
+        cmp = compare(sims[k], Path(p), lef, cells=part)
         rows[k] = cmp
         lines += report_lines(k, sims[k]["lib_name"], cmp, sims[k]) + [""]
         problems += cmp["problems"]

@@ -511,7 +511,7 @@ def targets(lib: Path) -> list[tuple[str, str, object]]:
 
 def run_damages(result_sims: dict, lib_path: Path, out_dir: Path, lef: Path | None = None,
                 only: list[str] | None = None, extra: bool = True, workers: int = 1,
-                control_problems: list[str] | None = None) -> list[Outcome]:
+                control_problems: list[str] | None = None, cells: set[str] | None = None) -> list[Outcome]:
     """Every damage on every target of ``lib_path`` (and, with ``extra``, one
     damage per other kind of check, and every pipeline stage's own damages with
     the definitions the simulations were made with), each checked against the
@@ -527,7 +527,8 @@ def run_damages(result_sims: dict, lib_path: Path, out_dir: Path, lef: Path | No
     check (compare() of every cell, with ``lef``) found in ``lib_path`` against these
     same simulations (check.run's Result.rows[corner]['problems']); the control copy
     is the same bytes, so they are its outcome and its OpenSTA run is not made twice
-    (None: the control copy is checked)."""
+    (None: the control copy is checked).  ``cells``: damage only these cells (the part
+    of the library the simulations hold; every target by default)."""
     lib_path, out_dir = Path(lib_path), Path(out_dir)
     if out_dir.exists():
         shutil.rmtree(out_dir)
@@ -544,9 +545,15 @@ def run_damages(result_sims: dict, lib_path: Path, out_dir: Path, lef: Path | No
     res = [Outcome("undamaged copy", bool(probs), (probs[0] if probs else "no problem") + how, control=True)]
     jobs = []
     defs = next((s.get("definitions") for s in result_sims.values() if s.get("definitions")), None)
-    more = (extra_targets(lib_path) + stage_targets(lib_path, defs)) if extra else []
+    # the extra damages on the first cell with timing (of the part, with ``cells``)
+    first = None
+    if cells is not None:
+        first = next((x[0] for x in _cells_with_timing(lib_path.read_text(), lib_path) if x[0] in cells), None)
+    more = (extra_targets(lib_path, first) + stage_targets(lib_path, defs)) if extra else []
     every, names = [], set()
     for t in targets(lib_path) + more:           # a stage that is the first cell: its extras once
+        if cells is not None and t[1] not in cells:
+            continue
         if t[0] not in names:
             names.add(t[0])
             every.append(t)
