@@ -173,6 +173,17 @@ def s_char(ctx: Ctx) -> list[str]:
     logs: list[str] = []
     r = build_char_views(ctx.views, ctx.workers, log=logs.append)    # a line per cell, its time
     logs.append(f"characterization: {len(r['times'])} cells, {sum(r['times'].values()):.1f} s in all")
+    # the kit inverter's recorded edges every characterization of this run was driven
+    # with (skald.char.driver): a recorded edge near every table slew, each with its tail
+    from .char import driver as DR
+    from .char.corners import CORNERS
+    from .views import CORNER_NAMES, SLEWS
+    drv, bad = DR.reference_driver(), []
+    for k in CORNER_NAMES:
+        rec = DR.shapes(drv, CORNERS[k], ctx.views / "char" / "driver")
+        logs.append(DR.recording_line(rec, SLEWS))
+        bad += DR.recording_problems(rec, SLEWS)
+    need(not bad, "\n".join(logs))
     # the spread of each dual-rail member's evaluation delay over its input codes
     # (skald.spread), at each built corner: reported, not gated
     from .dual import Dual
@@ -308,8 +319,9 @@ def s_lvs(ctx: Ctx) -> list[str]:
 
 def s_dc(ctx: Ctx) -> list[str]:
     """The stated DC test of the cells without a timing arc: ties hold their rail
-    through their device under the load the definition states, at every built corner."""
-    from .dctest import tie_dc, tie_within
+    through their device under the load the definition states, at every built corner;
+    and each tie's controls fail: its output's device removed, twenty times its load."""
+    from .dctest import LOAD_PAST, DcTestError, output_device_removed, tie_dc, tie_within
     from .views import CORNER_NAMES
     lines, bad = [], []
     for cd in defs("tie"):
@@ -322,6 +334,32 @@ def s_dc(ctx: Ctx) -> list[str]:
                          f"drawn, {r['drop_mv']:.2f} mV from its rail (limit {cd.dc['max_drop_mv']:g} mV, "
                          f"{cd.path.name}): {'PASS' if ok else 'FAIL'}")
             bad += [] if ok else [cd.name]
+        # the controls, each of which must fail: the output's device removed (first
+        # corner) and LOAD_PAST times the stated load (last corner)
+        lim = cd.dc["max_drop_mv"]
+        k = CORNER_NAMES[0]
+        try:
+            dmg, dev = output_device_removed(net, cd.name, cd.outputs[0], ctx.out / "dc" / cd.name / "damaged"
+                                             / f"{cd.name}_pex.spice")
+            r = tie_dc(dmg, cd.name, cd.ports, cd.outputs[0], cd.tie_level, cd.dc["load_ua"], k,
+                       ctx.out / "dc" / cd.name / f"damaged_{k}")
+            caught = not r["ok"] and bool(r["op_trouble"]) and not tie_within(r["drop_mv"], lim)
+            what = (f"{cd.outputs[0]} = {r['v_out']:.4f} V, operating point: "
+                    f"{', '.join(r['op_trouble']) or 'sound'}")
+        except DcTestError as e:
+            caught, dev, what = False, "?", f"not run: {e}"
+        lines.append(f"control {cd.name} {k}: output device {dev} removed: {what}: "
+                     f"{'FAIL, as it must' if caught else 'NOT CAUGHT'}")
+        bad += [] if caught else [f"{cd.name} device removed"]
+        k = CORNER_NAMES[-1]
+        load = LOAD_PAST * cd.dc["load_ua"]
+        r = tie_dc(net, cd.name, cd.ports, cd.outputs[0], cd.tie_level, load, k,
+                   ctx.out / "dc" / cd.name / f"load_past_{k}")
+        caught = not tie_within(r["drop_mv"], lim)
+        lines.append(f"control {cd.name} {k}: {load:g} uA drawn ({LOAD_PAST} times the stated load): "
+                     f"{r['drop_mv']:.2f} mV from its rail (limit {lim:g} mV): "
+                     f"{'FAIL, as it must' if caught else 'NOT CAUGHT'}")
+        bad += [] if caught else [f"{cd.name} load past"]
     need(not bad and lines, "\n".join(lines) or "no tie cell to test")
     return lines
 

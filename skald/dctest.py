@@ -161,6 +161,44 @@ def tie_dc(netlist: Path, cell: str, ports: list[str], output: str, level: int,
             "run_dir": str(run_dir), "log": res["log"]}
 
 
+# The controls CI's step dc runs beside each tie's test, each of which must fail: the
+# output's device removed (the output floats: an unsound operating point) at the first
+# built corner, and LOAD_PAST times the stated load at the last.
+LOAD_PAST = 20
+
+
+def output_device_removed(netlist: Path, cell: str, output: str, dst: Path) -> tuple[Path, str]:
+    """A copy of ``netlist`` at ``dst`` without the one device of subckt ``cell`` whose
+    drain or source is ``output`` (a tie's output device): a deliberate test bug,
+    said in the copy's first line.  Returns (the copy, the device's name).
+    DcTestError unless exactly one device touches the output."""
+    from .pex import PexError, parse_netlist
+    text = Path(netlist).read_text()
+    try:
+        net = parse_netlist(text, cell)
+    except PexError as e:
+        raise DcTestError(f"{netlist}: {e}") from None
+    out = output.lower()
+    drv = [d.name for d in net.devices if out in (d.nodes[0].lower(), d.nodes[2].lower())]
+    if len(drv) != 1:
+        raise DcTestError(f"{netlist}: {len(drv)} devices of {cell} have {output} as drain or source "
+                          f"({', '.join(drv) or 'none'}), not one")
+    lines = text.splitlines()
+    head = next(k for k, ln in enumerate(lines)
+                if ln.split()[:2] and ln.split()[0].lower() == ".subckt" and ln.split()[1].lower() == cell.lower())
+    end = next((k for k in range(head, len(lines)) if lines[k].split()[:1] and
+                lines[k].split()[0].lower() == ".ends"), len(lines))
+    at = [k for k in range(head, end) if lines[k].split()[:1] == [drv[0]]]
+    if len(at) != 1 or (at[0] + 1 < len(lines) and lines[at[0] + 1].lstrip().startswith("+")):
+        raise DcTestError(f"{netlist}: device {drv[0]} is not on one line of its own")
+    kept = lines[:at[0]] + lines[at[0] + 1:]
+    dst = Path(dst)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text(f"* deliberate test bug: {cell} with device {drv[0]} (its output {output}'s) "
+                   f"removed, a copy of {netlist}\n" + "\n".join(kept) + "\n")
+    return dst, drv[0]
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m skald.dctest",
                                  description="DC test of a tie cell: output loaded towards the other rail.")

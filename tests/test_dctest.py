@@ -4,22 +4,21 @@ The tie cells are found from their definitions (cells/*.toml, class "tie"); the
 load and the limit are each definition's [dc] section.  The gate
 tie_within(drop_mv, max_drop_mv) gets a case just inside and just past the limit
 for each tie (its output held towards the other rail) and for an output beyond
-its rail.  Then each tie is built from source, extracted with Magic, and run in
-ngspice at typ and slow: it passes.  Damaged runs fail: the output's device
-removed from the extracted netlist, and a load twenty times the stated one.
+its rail.  Then tie cells written for these tests (tests/cases/dc/ties.spice) are
+run in ngspice at typ and slow with each definition's load and limit: they pass.
+Damaged runs fail: the output's device removed (skald.dctest.output_device_removed),
+and a load twenty times the stated one.  CI's step dc runs the test and both
+controls on the extracted library ties.
 """
 from __future__ import annotations
 
 import math
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from skald import pex
-from skald.dctest import DcTestError, tie_dc, tie_deck, tie_within
+from skald.dctest import LOAD_PAST, DcTestError, output_device_removed, tie_dc, tie_deck, tie_within
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("typ", "slow")
@@ -104,35 +103,23 @@ def test_deck_errors(tmp_path):
         tie_deck(g, "tcell", ["HI", "VDD", "VSS"], "HI", 1, 10, "typ")
 
 
-# ------------------------------------------------------------ real ngspice runs
-@pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    """Each tie built from source and extracted with Magic."""
-    out = tmp_path_factory.mktemp("tie_build")
-    cells = [t["cell"] for t in TIES]
-    r = subprocess.run([sys.executable, "-m", "skald.build", "--out", str(out), *cells],
-                       cwd=ROOT, capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
-    nets = {}
-    for t in TIES:
-        c = t["cell"]
-        sp = out / "pex" / f"{c}_pex.spice"
-        net = pex.extract(out / "cells" / c / f"{c}.gds", c, sp, run_root=out / "pexruns")
-        assert len(net.devices) == pex.count_schematic_devices(out / "cells" / c / f"{c}.spice", c)
-        nets[c] = (sp, net)
-    return {"dir": out, "nets": nets}
+# ------------------------------------------------------------ ngspice runs
+# on the tie cells of tests/cases/dc/ties.spice (written for these tests), with each
+# definition's stated load and limit; CI's step dc runs the same test and the same two
+# controls on the extracted library ties, at every built corner
+SYNTHETIC = ROOT / "tests" / "cases" / "dc" / "ties.spice"
+SYN = {1: ("syn_tiehi", "HI"), 0: ("syn_tielo", "LO")}
 
 
 def _run(tie, netlist, load_ua, corner, run_dir):
-    return tie_dc(netlist, tie["cell"], tie["ports"], tie["output"], tie["level"], load_ua,
-                  corner, run_dir)
+    cell, out = SYN[tie["level"]]
+    return tie_dc(netlist, cell, [out, "VDD", "VSS"], out, tie["level"], load_ua, corner, run_dir)
 
 
 @pytest.mark.parametrize("tie", TIES, ids=IDS)
-def test_extracted_tie_holds_its_rail(tie, extracted, tmp_path):
-    sp, _ = extracted["nets"][tie["cell"]]
+def test_tie_holds_its_rail(tie, tmp_path):
     for corner in CORNERS:
-        r = _run(tie, sp, tie["load_ua"], corner, tmp_path / corner)
+        r = _run(tie, SYNTHETIC, tie["load_ua"], corner, tmp_path / corner)
         assert r["ok"] and not r["op_trouble"], r
         assert 0 < r["drop_mv"] and tie_within(r["drop_mv"], tie["max_drop_mv"]), r
         rail = r["vdd"] if tie["level"] == 1 else 0.0
@@ -140,23 +127,30 @@ def test_extracted_tie_holds_its_rail(tie, extracted, tmp_path):
 
 
 @pytest.mark.parametrize("tie", TIES, ids=IDS)
-def test_output_device_removed_fails(tie, extracted, tmp_path):
-    sp, net = extracted["nets"][tie["cell"]]
-    out = tie["output"].lower()
-    drv = [d.name for d in net.devices if out in (d.nodes[0].lower(), d.nodes[2].lower())]
-    assert len(drv) == 1, drv
-    lines = sp.read_text().splitlines()
-    bad = [l for l in lines if not (l.split()[:1] == [drv[0]])]
-    assert len(bad) == len(lines) - 1
-    dmg = tmp_path / "damaged.spice"
-    dmg.write_text("\n".join(bad) + "\n")
+def test_output_device_removed_fails(tie, tmp_path):
+    cell, out = SYN[tie["level"]]
+    dmg, dev = output_device_removed(SYNTHETIC, cell, out, tmp_path / "damaged.spice")
+    assert dev == {"HI": "XP", "LO": "XN"}[out]
+    text = dmg.read_text()
+    assert text.startswith("* deliberate test bug: ")
+    body = text.split(f".subckt {cell} ", 1)[1].split(".ends", 1)[0]
+    assert f"\n{dev} " not in body and body.count("\n") == 4, body     # only that device gone
     r = _run(tie, dmg, tie["load_ua"], "typ", tmp_path / "run")
     assert not r["ok"] and r["op_trouble"], r
     assert not tie_within(r["drop_mv"], tie["max_drop_mv"]), r
 
 
+def test_output_device_removed_needs_one_device(tmp_path):
+    f = tmp_path / "two.spice"
+    f.write_text(".subckt two VSS VDD HI\nXP1 HI n VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+                 "XP2 HI n VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ends\n")
+    with pytest.raises(DcTestError, match="2 devices of two have HI"):
+        output_device_removed(f, "two", "HI", tmp_path / "x.spice")
+    with pytest.raises(DcTestError, match="0 devices of two have LO"):
+        output_device_removed(f, "two", "LO", tmp_path / "x.spice")
+
+
 @pytest.mark.parametrize("tie", TIES, ids=IDS)
-def test_load_far_past_the_stated_one_fails(tie, extracted, tmp_path):
-    sp, _ = extracted["nets"][tie["cell"]]
-    r = _run(tie, sp, 20 * tie["load_ua"], "slow", tmp_path / "run")
+def test_load_far_past_the_stated_one_fails(tie, tmp_path):
+    r = _run(tie, SYNTHETIC, LOAD_PAST * tie["load_ua"], "slow", tmp_path / "run")
     assert not tie_within(r["drop_mv"], tie["max_drop_mv"]), r

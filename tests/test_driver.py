@@ -1,8 +1,9 @@
 """Tests of the characterizer's input edges (skald/char/driver.py): an edge's shape
 is read from a waveform by its level crossings; an edge stretched to a table slew
-has exactly that 20-80 % time and its 50 % point where the function says; the
-recorded edges of the kit inverter grow with their load and carry the tail a
-linear ramp lacks."""
+has exactly that 20-80 % time and its 50 % point where the function says; the check
+of a recording against the table slews (a recorded edge near each, with the tail a
+linear ramp lacks), on made-up recordings: CI's step char applies it to the run's
+recordings of the kit inverter.  No test here simulates."""
 from __future__ import annotations
 
 import math
@@ -65,30 +66,56 @@ def test_edge_points_stretch_to_the_slew():
     assert pts[-1][1] == 0.0
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_recorded_edges_of_the_kit_inverter(tmp_path, corner):
-    """Every table slew from 0.08 ns up has a recorded edge within 15 %.  The 0.02 ns
-    point lies below the fastest edge the fan-out-4-fed inverter makes (22-26 ps at
-    typ, 35-40 ps at slow): that edge is compressed to it, 2.1 times at the most
-    (UNMET.md).  The recordings are the run's own ($SKALD_DRIVER_CACHE in CI, the ones
-    every characterization of the run used), else measured here."""
+def _recording(slews, corner="typ"):
+    from conftest import made_up_recording
+    return made_up_recording(DR.reference_driver(), CORNERS[corner], slews)
+
+
+def test_recording_check_passes_a_recording_that_fits():
+    """The check CI's step char applies to the run's recordings of the kit inverter
+    (skald.char.driver.recording_problems; the real recordings are checked there, in
+    every run): the made-up recording of tests/conftest.py fits every table slew."""
+    from conftest import MADE_UP_SLEWS_NS
     from skald.views import SLEWS
-    drv = DR.reference_driver()
-    m = DR.shapes(drv, CORNERS[corner], tmp_path)
-    assert m["deck_key"] == DR.deck_key(drv, CORNERS[corner])
-    for d in ("rise", "fall"):
-        slews = [e["slew_ns"] for e in m[d]]
-        assert slews == sorted(slews)
-        for s in SLEWS:
-            worst = min(abs(math.log(x / s)) for x in slews)
-            limit = math.log(1.15) if s >= 0.05 else math.log(2.1)
-            assert worst < limit, (corner, d, s, slews)
-        if corner == "typ":
-            for e in m[d]:
-                taus = dict((lv, tau) for tau, lv in e["shape"])
-                # a linear ramp ends 0.83 slews after its 50 % point; the inverter's
-                # edge has a tail well past that
-                assert taus[0.999] > 1.5
+    rec = _recording(MADE_UP_SLEWS_NS)
+    assert DR.recording_problems(rec, SLEWS) == []
+    line = DR.recording_line(rec, SLEWS)
+    assert line.startswith("driver edges typ (") and line.endswith("tails past 1.5 slews: OK"), line
+
+
+@pytest.mark.parametrize("slew, limit", [(0.08, DR.FIT), (0.05, DR.FIT), (0.02, DR.FAST_FIT)])
+def test_recording_fit_just_inside_and_just_past(slew, limit):
+    """A table slew whose nearest recorded edge is stretched or compressed by just
+    under the limit passes, by just over it fails, on each side (the edge slower and
+    faster than the table slew); the 15 % limit holds from 0.05 ns up, 2.1 times below."""
+    assert DR.fit_limit(slew) == limit
+    for side in (1, -1):                                  # recorded edge slower / faster
+        inside = _recording([slew * (limit * (1 - 1e-4)) ** side])
+        past = _recording([slew * (limit * (1 + 1e-4)) ** side])
+        assert DR.recording_problems(inside, [slew]) == [], (slew, side)
+        probs = DR.recording_problems(past, [slew])
+        assert len(probs) == 2 and all(f"table slew {slew:g} ns has no recorded edge within {limit:g}"
+                                       in p for p in probs), probs
+
+
+def test_recording_check_catches_order_a_missing_side_and_a_short_tail():
+    rec = _recording([0.08, 0.02, 0.32])
+    assert any("rise edges not in order" in p for p in DR.recording_problems(rec, [0.08]))
+    rec = _recording([0.08])
+    rec["fall"] = []
+    assert DR.recording_problems(rec, [0.08]) == ["no recorded fall edge"]
+    assert "PROBLEM: no recorded fall edge" in DR.recording_line(rec, [0.08])
+    # a linear ramp's shape: it reaches 99.9 % 0.83 slews after its 50 % point
+    rec = _recording([0.08])
+    ramp = [((lv - 0.5) / 0.6, lv) for _, lv in rec["rise"][0]["shape"]]
+    rec["rise"][0] = {"slew_ns": 0.08, "shape": ramp}
+    probs = DR.recording_problems(rec, [0.08])
+    assert len(probs) == 1 and "99.9 % reached 0.83" in probs[0] and "not more than 1.5" in probs[0], probs
+    # just past and just inside the tail limit
+    for tail, ok in ((DR.TAIL_SLEWS * (1 + 1e-4), True), (DR.TAIL_SLEWS, False)):
+        rec = _recording([0.08])
+        rec["rise"][0]["shape"] = [(tail if lv == 0.999 else tau, lv) for tau, lv in rec["rise"][0]["shape"]]
+        assert (DR.recording_problems(rec, [0.08]) == []) is ok, tail
 
 
 def test_recording_kept_and_measured_again(tmp_path, monkeypatch):

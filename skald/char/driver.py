@@ -186,3 +186,60 @@ def edge_points(sh: dict, direction: str, slew_ns: float, t_start: float, vdd: f
     end = pts[-1][0]
     pts.append((end + 0.001, vdd if direction == "rise" else 0.0))
     return pts, t_start - tau0 * slew_ns, end + 0.001 - t_start
+
+
+# What a recording must give the tables (CI's step char checks the run's own recordings
+# with recording_problems): every table slew from FIT_FROM_NS up has a recorded edge
+# within FIT (15 %) in 20-80 % time, so no edge is stretched by more than that; a table
+# slew below it (0.02 ns: faster than the fastest edge a fan-out-4-fed kit inverter
+# makes) is compressed FAST_FIT (2.1) times at the most (UNMET.md, char-fast-edge); every
+# edge's tail reaches 99.9 % of its swing more than TAIL_SLEWS of its 20-80 % times
+# after its 50 % point (a linear ramp ends 0.83 of them after it).
+FIT, FAST_FIT, FIT_FROM_NS, TAIL_SLEWS = 1.15, 2.1, 0.05, 1.5
+
+
+def fit_limit(slew_ns: float) -> float:
+    """The largest stretch or compression (a ratio >= 1) allowed at table slew slew_ns."""
+    return FIT if slew_ns >= FIT_FROM_NS else FAST_FIT
+
+
+def worst_fit(rec: dict, direction: str, slew_ns: float) -> float:
+    """The stretch or compression (>= 1) of the recorded edge nearest slew_ns in 20-80 % time."""
+    return min(max(e["slew_ns"] / slew_ns, slew_ns / e["slew_ns"]) for e in rec[direction])
+
+
+def recording_problems(rec: dict, slews: list[float]) -> list[str]:
+    """What a recording (measure(), shapes()) lacks for tables of slews ``slews``: an
+    edge direction without edges or out of order, a table slew without an edge within
+    fit_limit (strictly inside), an edge without its tail."""
+    probs = []
+    for d in ("rise", "fall"):
+        edges = rec.get(d) or []
+        if not edges:
+            probs.append(f"no recorded {d} edge")
+            continue
+        got = [e["slew_ns"] for e in edges]
+        if got != sorted(got):
+            probs.append(f"{d} edges not in order of 20-80 % time: {got}")
+        for s in slews:
+            w, lim = worst_fit(rec, d, s), fit_limit(s)
+            if not w < lim:
+                probs.append(f"{d}: table slew {s:g} ns has no recorded edge within {lim:g} times "
+                             f"(nearest {w:.3f} times)")
+        for e in edges:
+            tail = dict((lv, tau) for tau, lv in e["shape"]).get(0.999)
+            if tail is None or not tail > TAIL_SLEWS:
+                probs.append(f"{d} edge of {e['slew_ns']:.4g} ns: 99.9 % reached {tail} slews after "
+                             f"its 50 % point, not more than {TAIL_SLEWS:g}")
+    return probs
+
+
+def recording_line(rec: dict, slews: list[float]) -> str:
+    """One line on a recording against the table slews, with its verdict."""
+    probs = recording_problems(rec, slews)
+    fits = "none" if any(not rec.get(d) for d in ("rise", "fall")) else ", ".join(
+        f"{s:g} ns {max(worst_fit(rec, d, s) for d in ('rise', 'fall')):.3f}x (limit {fit_limit(s):g})"
+        for s in slews)
+    return (f"driver edges {rec.get('corner')} ({rec.get('driver')}, {len(rec.get('rise', []))} recorded "
+            f"per direction): nearest edge per table slew {fits}; tails past {TAIL_SLEWS:g} slews: "
+            + ("OK" if not probs else "PROBLEM: " + "; ".join(probs)))

@@ -35,7 +35,7 @@ that fails: it stays in, and the unit step fails when it passes, until its row g
 | `balance-target` | SecLib's metric (the relative difference of the charge from the cell's own supply between two events that differ in one input's value: Security Evaluation of a Balanced Quasi-Delay Insensitive Library (SecLib), section 3.4, Table 1) of every dual-rail member, every pair of events sharing one input, extracted, nominal, typ, kit-inverter drivers and loads of M = 3 and 8 (CI step balance) | absolute metric at most 0.05 % (spec.toml [balance]) | largest extracted: skald_san2_1 1.670 %, skald_san2na_1 1.532 %, skald_san2nb_1 2.815 %, skald_snor2_1 2.802 % (M = 3; at M = 8 each smaller); the paper's pair of skald_san2_1 +0.466 % nominal and +0.553 +- 1.014 % over 200 mismatch samples (the Monte Carlo report in docs/reports); schematic at most 0.005 % (met there); before the redraw of dual2 (commit f654111, run of commit 5f1970f on 2026-12-18, python -m skald.balance): 2.498, 4.018, 4.101, 4.018 % extracted, 0.59 to 0.63 % schematic. What is left: the crossbar couples P0R to P1L (and P1L to P0R) by about 1 fF, which P0L and P1R match only in part (the VDD line under them), and the input lines run beside NOR outputs (Dual-rail cells, "Balance of the dual2 members"). Figures of CI step balance in the fresh-clone CI run of commit df1f4c8 (`bash .ci/run`, 2026-12-18); the Monte Carlo figures of the `make montecarlo` run of commit b1a9bab (same cells) | 2026-12-18 |
 | `c2-input-cap` | skald_c2_1 input A as a load under a fast edge: its Liberty capacitance against the charge it draws during the edge | within 3 % | 14 % high: two A pins load a 20 ps edge (kit driver, skald_inv_1 falling) like 8.1 fF, their Liberty figures sum to 9.2 fF (42.0 ps against 44.3 ps with an ideal 9.2 fF), typ; measured in the work of commit 76bcd12 (2026-12-16), its run not recorded, and no CI step prints it again (CI step libcheck checks input capacitance by charge instead) | 2026-12-16 |
 | `inv4-input-slew` | skald_inv_4 input as a load: the slew its driver makes at the pin against the one Liberty capacitance | within 3 % of OpenSTA's | 79 to 102 ps under a kit inv_2 (8 fF), for the cell's own output loads of 32 to 2 fF, where OpenSTA sees one 89.6 ps (the input's Miller charge grows as its output speeds up), slow; measured in the work of commit 76bcd12 (2026-12-16), its run not recorded, and no CI step prints it again | 2026-12-16 |
-| `char-fast-edge` | the characterizer's input edge at the fastest table slew (0.02 ns): a kit inverter edge within 15 % of it | within 15 % | the fan-out-4-fed kit inverter's fastest edges are 22 ps (rise) and 26 ps (fall) at typ, 35 and 40 ps at slow: compressed up to 2.0 times to 20 ps; measured in the work of commit 76bcd12 (2026-12-16), its run not recorded; the unit test tests/test_driver.py::test_recorded_edges_of_the_kit_inverter measures the edges again in every CI run and holds the 0.02 ns point to 2.1 times | 2026-12-16 |
+| `char-fast-edge` | the characterizer's input edge at the fastest table slew (0.02 ns): a kit inverter edge within 15 % of it | within 15 % | the fan-out-4-fed kit inverter's fastest edges are 22 ps (rise) and 26 ps (fall) at typ, 35 and 40 ps at slow: compressed up to 2.0 times to 20 ps; measured in the work of commit 76bcd12 (2026-12-16), its run not recorded; CI's step char checks the recordings every run's characterizations were driven with (its `driver edges` lines) and holds the 0.02 ns point to 2.1 times | 2026-12-16 |
 | `ring-8fo4` | the 8-stage ring of WCHB stages: its cycle time at typ for its best K (K = 2), in FO4 of sg13g2_inv_1 measured in the same run (CI step rings) | at most 8 FO4 | 18.96 FO4 (1481.9 ps) on the extracted ring layout, 17.43 FO4 (1362.9 ps) on the extracted cells, 10.74 FO4 (839.8 ps) on the schematic; CI step rings of the fresh-clone run of commit c2486c1 (`bash .ci/run`) on 2026-12-17; there the extracted stage's delays are 1.53 to 1.73 times its schematic's (docs/rings.md); its wiring adds about 3.7 fF on each C-element node and 5 fF on each output rail (from the work of commit 05e5965, 2026-12-17, its run not recorded) | 2026-12-17 |
 | `ci-time` | CI wall time on two cores (`.ci/run`, fresh clone, empty HOME, `taskset -c 0,1` on this machine) | within 60 min every run | 64 min 43 s (real, set-up included; steps 64.0 min) for commit df1f4c8 (GREEN, fresh clone, `taskset -c 0,1`, 2026-12-18): the limit is missed; against the run of f654111 (43 min 6 s) the characterization took 1862 s (1040 s: an arc per input code of the dual-rail cells, whose redrawn cells hold 80 devices), libcheck 2737 s (1763 s: every code's timing group timed by OpenSTA, and the walk's groups checked), unit 927 s, balance 198 s (21 s: SecLib's metric at M = 3 and 8, extracted and schematic, and the Monte Carlo samples); earlier: 54 min 10 s for commit c2486c1 (GREEN); 60 min 5 s (GREEN) for the docs-only commit 01a24fa after it, same code, same cores, 2026-12-17: the machine ran slower in the second run (step char 1364 s against 1105 s, libcheck 2369 s against 2196 s), so the limit is missed by seconds there and holds with no margin; libcheck's ngspice runs (about 2200-2400 s) and the characterization are the largest parts; commit 626aaf4 (GREEN, 2026-12-17): 53 min 58 s in all on two cores (`taskset -c 2,3`) while another CI run used two others, step char 1601 s and libcheck 2300 s, so two runs at once slow each other and that figure is no measure of one run alone | 2026-12-17 |
 
