@@ -119,11 +119,10 @@ def s_unit(ctx: Ctx) -> list[str]:
         shutil.rmtree(d)
     d.mkdir(parents=True)
     junit = d / "junit.xml"
-    # the comparison tests reuse this run's views and step compare's report instead of
-    # building their own
+    # the unit tests simulate small cases of their own only: no view of this run, no
+    # other step's output (each check of a library cell runs in the step that owns it)
     p = run([PY, "-m", "pytest", "-q", "-p", "no:cacheprovider", "--durations=12", f"--junitxml={junit}",
-             "-o", "junit_family=xunit2", "tests"], check=False,
-            env={"SKALD_COMPARE_VIEWS": str(ctx.views), "SKALD_COMPARE_REPORT": str(ctx.out / "compare")})
+             "-o", "junit_family=xunit2", "tests"], check=False)
     out = [l for l in p.stdout.strip().splitlines() if l.strip()]
     tail = out[-1:] or ["(no output)"]
     # 0: all passed, 1: some failed; anything else (interrupted, internal error, usage,
@@ -371,7 +370,7 @@ def s_postlayout(ctx: Ctx) -> list[str]:
            "--workers", str(ctx.workers), "--corners", ",".join(CORNER_NAMES)]
     p = run(cmd, check=False)
     keep = [l for l in p.stdout.splitlines()
-            if l.startswith(("stimulus check", "postlayout:"))]
+            if l.startswith(("stimulus check", "schematic codes", "schematic mirror", "postlayout:"))]
     if p.returncode:
         raise StepFail("\n".join(keep) + "\n" + p.stdout[-3000:] + p.stderr[-3000:])
     rep = (out / "postlayout.md").read_text().splitlines()
@@ -703,10 +702,20 @@ def s_libcheck(ctx: Ctx) -> list[str]:
 
 def s_compare(ctx: Ctx) -> list[str]:
     """Each cell beside its nearest kit cell, with FO4 of our inverter and the kit's
-    measured in this run (skald.compare; docs/reports/cells_vs_kit.md is one run's copy)."""
+    measured in this run (skald.compare; docs/reports/cells_vs_kit.md is one run's copy),
+    and every figure of that report checked by other means (skald.compare_check)."""
     from .compare import run as compare_run
+    from .compare_check import check
     logs: list[str] = []
     r = compare_run(ctx.views, ctx.out / "compare", ctx.workers, log=logs.append)
+    # every figure of the report checked by other means (skald.compare_check: plain
+    # decks, the Liberty text read here, counts here), failing the step on a problem
+    t0 = time.monotonic()
+    lines, probs = check(r.figures, r.markdown, r.md_path, r.json_path, ctx.views, ctx.out / "compare" / "check",
+                         ctx.workers)
+    logs += [f"check of the report (skald.compare_check), {time.monotonic() - t0:.1f} s: "
+             + ("PASS" if not probs else f"FAIL, {len(probs)} problem(s)")] + lines
+    need(not probs, "\n".join(logs))
     return logs + [f"report {r.md_path}:"] + r.markdown.splitlines()
 
 
@@ -864,8 +873,8 @@ def s_pinrel(ctx: Ctx) -> list[str]:
 
 
 # Steps start in this order as a worker frees up and what they need has passed: the
-# longest first (libcheck and the characterization right after the layout views, the
-# unit tests as soon as the comparison they reuse is there), the short ones around them.
+# longest first (libcheck and the characterization right after the layout views; the
+# unit tests need the kit alone), the short ones around them.
 STEPS = [
     Step("kit", "kit and tools present", s_kit),
     Step("views", "build every cell from source: layout, CDL, library GDS and LEF, Magic extraction",
@@ -875,7 +884,7 @@ STEPS = [
     Step("char", "characterize every extracted cell; Liberty and Verilog of this run", s_char, ("views",)),
     Step("compare", "each cell beside its nearest kit cell; FO4 of our inverter and the kit's, this run",
          s_compare, ("char",)),
-    Step("unit", "unit tests (pytest tests/)", s_unit, ("compare",)),
+    Step("unit", "unit tests (pytest tests/)", s_unit, ("kit",)),
     Step("rings", "the 8-stage ring of pipeline stages: layout DRC/LVS/extraction as a whole, cycle time "
          "at every K and corner (schematic, extracted cells, extracted ring) against the throughput "
          "model, hold check, faults caught", s_rings, ("views",)),

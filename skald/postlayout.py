@@ -20,7 +20,10 @@ cell of class logic (cells/<cell>.toml) at every built corner (typ, slow):
 2. characterization of the schematic netlist (same tables), set beside the
    extracted figures the views already hold (<views>/char/<cell>/<corner>.json):
    the report OUT/postlayout.md gives every arc's delay at the middle table
-   point, schematic and extracted, and their ratio;
+   point, schematic and extracted, and their ratio; on a dual-rail cell or a
+   stage the schematic's symmetries are checked there (schematic_symmetry: the
+   codes of an arc within 0.5 %, an arc and its rail-swapped image within 10 %,
+   a stage's within 5 %), a line each;
 3. per-cell wall times.
 
 The report opens with the run that made it (skald.runinfo: commit, UTC date, command).
@@ -287,6 +290,77 @@ def characterize(netlist, cell, logic, out_dir, workers, corners, middle_only: b
     # the middle point is for the delay report alone: its tables, no pins nor leakage
     paths = ch.run([CORNERS[c] for c in corners], tables_only=middle_only)
     return {c: json.loads(p.read_text()) for c, p in paths.items()}
+
+
+# ----------------------------------------------------- the schematic's symmetries
+# Checked on the schematic's characterization at the middle point (main), every corner:
+# * a dual-rail arc that several codes switch rises alike through each of them: their
+#   cell_rise within CODES_REL of the smallest (the template draws the C-elements alike
+#   and puts every NOR2 input at both ends of its stacks);
+# * an arc and its image with the rails of every pair swapped (a dual-rail cell's input
+#   and output pairs, a stage's left and right pairs; a pin of no pair is its own image)
+#   delay alike, each of cell_rise and cell_fall both have, within MIRROR_REL of the
+#   smaller: each cell is drawn as a half and its mirror.
+CODES_REL = 0.005
+MIRROR_REL = {"dual": 0.10, "stage": 0.05}
+
+
+def _rail_swap(logic) -> dict[str, str]:
+    """Each rail of a pair -> the other rail (a dual-rail cell's pairs, a stage's left
+    and right pairs)."""
+    if _is_stage(logic):
+        pairs = [logic.spec.left, logic.spec.right]
+    else:
+        pairs = list(logic.pairs.values())
+    swap = {}
+    for a, b in pairs:
+        swap[a], swap[b] = b, a
+    return swap
+
+
+def codes_alike(codes: list[float], rel: float = CODES_REL) -> bool:
+    """The codes' delays of one arc within ``rel`` of the smallest (ends included)."""
+    return min(codes) > 0 and max(codes) - min(codes) <= rel * min(codes)
+
+
+def mirror_alike(x: float, y: float, rel: float) -> bool:
+    """An arc's delay and its image's within ``rel`` of the smaller (ends excluded)."""
+    return min(x, y) > 0 and abs(x - y) < rel * min(x, y)
+
+
+def schematic_symmetry(cell: str, logic, data: dict, corner: str) -> tuple[list[str], list[str]]:
+    """(lines, problems) of the two checks above on one characterization JSON (at its
+    middle table point) of a dual-rail cell or a stage; nothing for another cell."""
+    if not hasattr(logic, "outputs"):
+        return [], []
+    kind = "stage" if _is_stage(logic) else "dual"
+    i, j = len(data["index_1"]) // 2, len(data["index_2"]) // 2
+    lines, probs = [], []
+    arcs = {(a["related_pin"], a["pin"]): a for a in data["arcs"]}
+    for (p, o), a in arcs.items():
+        if len(a.get("codes", [])) > 1:
+            v = [c["cell_rise"][i][j] for c in a["codes"]]
+            ok = codes_alike(v)
+            lines.append(f"schematic codes {cell} {corner} {p}->{o} rise: " + ", ".join(f"{x * 1e3:.2f}" for x in v)
+                         + f" ps, spread {(max(v) - min(v)) / min(v) * 100:.3f} % (limit {CODES_REL * 100:g} %): "
+                         + ("PASS" if ok else "FAIL"))
+            probs += [] if ok else [lines[-1]]
+    swap = _rail_swap(logic)
+    for (p, o), a in arcs.items():
+        img = (swap.get(p, p), swap.get(o, o))
+        if img == (p, o) or img not in arcs or img < (p, o):
+            continue
+        b = arcs[img]
+        for tb in ("cell_rise", "cell_fall"):
+            if tb not in a or tb not in b:
+                continue
+            x, y = a[tb][i][j], b[tb][i][j]
+            ok = mirror_alike(x, y, MIRROR_REL[kind])
+            lines.append(f"schematic mirror {cell} {corner} {p}->{o} against {img[0]}->{img[1]} {tb}: "
+                         f"{x * 1e3:.2f} and {y * 1e3:.2f} ps, {abs(x - y) / min(x, y) * 100:.3f} % apart "
+                         f"(limit {MIRROR_REL[kind] * 100:g} %): " + ("PASS" if ok else "FAIL"))
+            probs += [] if ok else [lines[-1]]
+    return lines, probs
 
 
 def write_stimulus(logic: Logic, path: Path) -> Path:
@@ -577,6 +651,11 @@ def main(argv=None) -> int:
                            middle_only=True)
         ext = {c: json.loads((views / "char" / cell / f"{c}.json").read_text()) for c in corners}
         times[f"{cell} schematic characterization"] = time.monotonic() - t0
+        for c in corners:
+            sym, bad = schematic_symmetry(cell, logic, sch[c], c)
+            for ln in sym:
+                print(ln)
+            ok = ok and not bad
         results[cell] = {"stimulus": stim, "sch": sch, "ext": ext}
     text = report(out, results, times)
     print(text)

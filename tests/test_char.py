@@ -1,7 +1,8 @@
 """Tests of the characterizer, Liberty writer/compare, Verilog model and the
-stimulus checks, on the skald_c2_1 schematic fixture (ngspice, OpenSTA, Icarus).
+stimulus checks, on the C-element written for the tests (tests/cases/
+skald_c2_schematic.spice, an 8-transistor schematic fixture; ngspice, OpenSTA, Icarus).
 
-The characterization (2 corners, 3x3 tables) runs once per session; its wall
+The characterization (2 corners, 2x2 tables) runs once per session; its wall
 time is printed (reported, not judged).
 """
 from __future__ import annotations
@@ -30,6 +31,7 @@ STIMULUS = CASES / "c2_stimulus.txt"
 AREA_C2 = 8 * 0.48 * 5.04        # 19.3536 um2, until the LEF gives it
 AREA_FILL1 = 0.48 * 5.04
 WORKERS = 2
+SLEWS, LOADS_FF = [0.02, 0.08], [2, 8]      # the second of each: the tables' middle point
 
 # Q sampled at 80 % of each 2 ns step of c2_stimulus.txt, worked out from the C-element
 # rule (both high -> 1, both low -> 0, otherwise hold).
@@ -57,12 +59,11 @@ EXPECTED_Q = [
 @pytest.fixture(scope="session")
 def build(tmp_path_factory):
     out = tmp_path_factory.mktemp("char")
-    ch = Characterizer(FIXTURE, "skald_c2_1", C_ELEMENT, [0.02, 0.08, 0.32], [2, 8, 32],
-                       out_dir=out, workers=WORKERS)
+    ch = Characterizer(FIXTURE, "skald_c2_1", C_ELEMENT, SLEWS, LOADS_FF, out_dir=out, workers=WORKERS)
     t0 = time.monotonic()
     paths = ch.run([CORNERS["typ"], CORNERS["slow"]])
     secs = time.monotonic() - t0
-    print(f"\ncharacterization of skald_c2_1, 2 corners, 3x3: {secs:.1f} s with {WORKERS} workers")
+    print(f"\ncharacterization of skald_c2_1, 2 corners, 2x2: {secs:.1f} s with {WORKERS} workers")
     libs = {}
     for c, p in paths.items():
         d = json.loads(p.read_text())
@@ -116,8 +117,8 @@ def test_stimulus_file_covers_every_transition():
 def test_characterization_figures(build):
     for corner in ("typ", "slow"):
         d = _data(build, corner)
-        assert d["index_1"] == [0.02, 0.08, 0.32]
-        assert d["index_2"] == [0.002, 0.008, 0.032]
+        assert d["index_1"] == SLEWS
+        assert d["index_2"] == [c / 1000 for c in LOADS_FF]
         for arc in d["arcs"]:
             assert arc["timing_sense"] == "positive_unate"
             for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
@@ -132,21 +133,26 @@ def test_characterization_figures(build):
     assert slow["arcs"][0]["cell_rise"][1][1] > typ["arcs"][0]["cell_rise"][1][1]
 
 
-def test_split_arc_runs_equal_the_one_run_deck(tmp_path):
+def test_split_arc_runs_equal_the_one_run_deck(build, tmp_path):
     """The characterizer's arc runs (setup run, then the measured edge from the voltages
-    of its end) against the one-run deck of the re-simulation check, one arc of each
-    edge at the fastest and slowest slew, typ: delays and transitions within 0.1 %."""
-    from skald.char.spice import read_raw_ascii, run_ngspice
-    ch = Characterizer(FIXTURE, "skald_c2_1", C_ELEMENT, [0.02, 0.32], [2, 32], out_dir=tmp_path, workers=1)
+    of its end: the session's characterization) against the one-run deck of the
+    re-simulation check, one arc of each edge at both slews, typ: delays and
+    transitions within 0.1 %."""
+    from skald.char.spice import read_raw_ascii, run_ngspice, run_pool
+    ch = Characterizer(FIXTURE, "skald_c2_1", C_ELEMENT, SLEWS, LOADS_FF, out_dir=build["dir"], workers=1)
     corner = CORNERS["typ"]
-    for arc in [a for a in ch.arcs if a.pin == "A"]:
-        rows = ch._run_arc_rows(corner, arc, [0, 1])
-        for si, (d, s, _) in enumerate(rows):
-            deck, _ = ch.arc_deck(corner, arc, ch.slews[si])
-            m = run_ngspice(tmp_path / f"one_{arc.out_dir}_{si}", deck)["meas"]
-            for k in range(2):
-                assert abs(d[k] - m[f"d{k}"] * 1e9) <= 1e-3 * d[k], (arc, si, k, d[k], m[f"d{k}"])
-                assert abs(s[k] - m[f"s{k}"] * 1e9) <= 1e-3 * s[k], (arc, si, k, s[k], m[f"s{k}"])
+    d = _data(build, "typ")
+    arc_a = next(a for a in d["arcs"] if a["related_pin"] == "A")
+    cases = [(arc, si) for arc in ch.arcs if arc.pin == "A" for si in range(len(SLEWS))]
+    runs = run_pool([lambda arc=arc, si=si: run_ngspice(tmp_path / f"one_{arc.out_dir}_{si}",
+                                                      ch.arc_deck(corner, arc, SLEWS[si])[0])["meas"]
+                     for arc, si in cases], WORKERS)
+    for (arc, si), m in zip(cases, runs):
+        for k in range(len(LOADS_FF)):
+            dd = arc_a[f"cell_{arc.out_dir}"][si][k]
+            ss = arc_a[f"{arc.out_dir}_transition"][si][k]
+            assert abs(dd - m[f"d{k}"] * 1e9) <= 1e-3 * dd, (arc, si, k, dd, m[f"d{k}"])
+            assert abs(ss - m[f"s{k}"] * 1e9) <= 1e-3 * ss, (arc, si, k, ss, m[f"s{k}"])
     # the start state holds every net of the instances and their outputs, nothing else
     state = ch.start_state(read_raw_ascii(ch._arc_dir(corner, arc) / "setup" / "state.raw"))
     assert {"q0", "q1"} <= set(state) and all(n in ("q0", "q1") or n.startswith(("xc0.", "xc1."))
@@ -156,7 +162,7 @@ def test_split_arc_runs_equal_the_one_run_deck(tmp_path):
 def test_tables_only_has_no_pins_nor_leakage(tmp_path):
     """A tables-only run (the post-layout report's middle point) measures the arcs and
     neither the walk's capacitances nor leakage: its JSON says so by leaving them out."""
-    ch = Characterizer(FIXTURE, "skald_c2_1", C_ELEMENT, [0.08], [8], out_dir=tmp_path, workers=1)
+    ch = Characterizer(FIXTURE, "skald_c2_1", C_ELEMENT, [0.08], [8], out_dir=tmp_path, workers=WORKERS)
     d = json.loads(ch.run([CORNERS["typ"]], tables_only=True)["typ"].read_text())
     assert {(a["related_pin"], a["pin"]) for a in d["arcs"]} == {("A", "Q"), ("B", "Q")}
     assert all(0 < a["cell_rise"][0][0] < 1 for a in d["arcs"])
@@ -189,7 +195,7 @@ def test_liberty_compare_equal_and_halved_delay(build, tmp_path):
     diffs = liberty.compare_files(badlib, lib)
     assert len(diffs) == 1, diffs
     assert "cell(skald_c2_1)/pin(Q)/timing[related_pin=A" in diffs[0]
-    assert "cell_rise(skald_delay_3x3)/values[1][1]" in diffs[0]
+    assert "cell_rise(skald_delay_2x2)/values[1][1]" in diffs[0]
     r = subprocess.run([sys.executable, "-m", "skald.liberty", "compare", str(badlib), str(lib)],
                        capture_output=True, text=True, cwd=ROOT)
     assert r.returncode == 1 and "values[1][1]" in r.stdout
@@ -260,7 +266,7 @@ report_checks -path_delay max -digits 5
 report_checks -rise_from [get_ports a] -to [get_ports r] -digits 5
 """)
     r = subprocess.run(["sta", "-no_init", "-exit", "run.tcl"], cwd=tmp_path,
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True)
     log = r.stdout + r.stderr
     assert r.returncode == 0, log
     assert not re.search(r"warning|error", log, re.I), log

@@ -1,643 +1,382 @@
-"""Tests of skald.fo4 and of the cells-vs-kit comparison (skald.compare).
+"""Tests of skald.fo4, of the cells-vs-kit comparison (skald.compare) and of its
+independent check (skald.compare_check), on small cases of their own:
 
-Every figure the report gives is checked here by other means than the code
-that made it:
+* FO4 of an inverter written for these tests (tests/cases/compare/syn_cells.spice)
+  by skald.fo4 against the check's plain chain, within its limit; fan-out 1 (skald.fo4)
+  and 2 (the plain chain) must miss it;
+* the check's plain decks (arcs, pin capacitance, leakage) against our characterizer
+  on a NAND2 written for these tests, standing for our cell and for its kit neighbour
+  in a small report of skald.compare's form, through the very jobs and verdicts CI's
+  step compare runs (skald.compare_check.sim_jobs); a figure off by 5 % is caught;
+* the checks without simulation (the FO4 reference and its known figure, the middle
+  point, the kit Liberty read and interpolated, area and transistor counts, FO4
+  units, the report's files, a dual-rail cell's figures against its Liberty) on a
+  report skald.compare.assemble makes from made-up views and made-up figures: each
+  passes, and each is shown a copy it must refuse, just past its limit where it has one;
+* a missing figure raises MissingFigure naming the cell and the figure; a missing kit
+  says nokit.
 
-* FO4 of the kit's sg13g2_inv_1 against the figure recorded in the project notes
-  "Kit and tool facts, measured on these machines (December 2026)", section
-  "ngspice 45" (78 ps typ, 121 ps slow), and FO1 must miss it; our inverter's FO4
-  against a chain deck written out here line by line;
-* delay and transition (ours, and the kit cell through our characterizer):
-  the first input's rise and fall arcs of every compared cell re-simulated with
-  a plain deck (DC sources on the other inputs, the output started by .ic, one
-  ramp, one capacitor), and the same deck at four times the load must disagree;
-* the kit Liberty's value: a reading of the Liberty text and a bilinear
-  interpolation written in this file;
-* input capacitance: each edge the characterizer sampled, re-simulated alone
-  from .ic, the charge of the pin's source integrated;
-* leakage: one operating point per state, the VDD source's current;
-* area: the LEF SIZE and the kit Liberty's area read with regexes in this file;
-* FO4 units: every delay divided by the kit inverter's FO4 of its corner;
-* a missing figure (damaged copy of the views) raises MissingFigure naming
-  the cell and the figure; a missing kit says nokit.
-
-The views are built once (python3 -m skald.views, 2 workers) unless
-$SKALD_COMPARE_VIEWS names a folder already built; the comparison runs once.
-Both need a definition of an inverter of drive 1 (the FO4 reference).
+CI's step compare runs the comparison and the check on the library's cells (the
+figures of a run are checked there, once).  The input edges are the made-up driver
+recording of tests/conftest.py.
 """
 from __future__ import annotations
 
 import copy
+import hashlib
 import json
 import os
 import re
-import tempfile
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
 
 from skald import cells as D
 from skald import compare as C
+from skald import compare_check as K
+from skald.char.characterize import Characterizer
 from skald.char.corners import CORNERS
-from skald.char.spice import run_ngspice
+from skald.char.driver import reference_driver
+from skald.char.spice import run_pool
 from skald.fo4 import fo4_delay
 from skald.kit import NoKit, kit_file
 
 ROOT = Path(__file__).resolve().parent.parent
+NET = ROOT / "tests" / "cases" / "compare" / "syn_cells.spice"
+C2_NET = ROOT / "tests" / "cases" / "skald_c2_schematic.spice"
 WORKERS = 2
-KIT_SPICE = ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-# FO4 of sg13g2_inv_1 on the kit spice netlist (5-stage chain, each stage loaded by four
-# sg13g2_inv_1, middle stage, .meas): the project notes "Kit and tool facts, measured on
-# these machines (December 2026)", section "ngspice 45"
-KNOWN_FO4_PS = {"typ": 78.0, "slow": 121.0}
-KNOWN_FO4_CELL = "sg13g2_inv_1"
-FO4_REL = 0.03          # FO4 against the known figure and the plain chain
-SIM_REL = 0.03          # plain decks against the report's figures
-SIM_ABS_PS = 0.5        # ... or this, whichever is larger (delays and transitions)
-LEAK_REL = 0.01
-INTERP_REL = 1e-4
 
 
-def near(x: float, ref: float, rel: float, abs_: float = 0.0) -> bool:
-    return abs(x - ref) <= max(rel * abs(ref), abs_)
-
-
-# ------------------------------------------------------------------ fixtures
-@pytest.fixture(scope="session")
-def kit_spice() -> Path:
-    return kit_file(*KIT_SPICE)      # NoKit: 'nokit: ...' when $PDK_ROOT has no kit
-
-
-@pytest.fixture(scope="session")
-def views(kit_spice, tmp_path_factory) -> Path:
-    given = os.environ.get("SKALD_COMPARE_VIEWS")
-    if given:
-        return Path(given).resolve()
-    out = tmp_path_factory.mktemp("views")
-    t0 = time.monotonic()
-    r = subprocess.run([sys.executable, "-m", "skald.views", "--out", str(out), "--workers", str(WORKERS)],
-                       cwd=ROOT, capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
-    print(f"\nviews built in {time.monotonic() - t0:.1f} s")
-    return out
-
-
-@pytest.fixture(scope="session")
-def report(views, tmp_path_factory):
-    given = os.environ.get("SKALD_COMPARE_REPORT")
-    if given:
-        # CI's step compare made it from the same views (skald.ci passes both)
-        d = Path(given).resolve()
-        js, md = d / f"{C.REPORT_NAME}.json", d / f"{C.REPORT_NAME}.md"
-        figures = json.loads(js.read_text())
-        assert Path(figures["views"]).resolve() == views, (figures["views"], views)
-        return C.Report(figures, md.read_text(), md, js, figures.get("times_s", {}))
-    out = tmp_path_factory.mktemp("compare")
-    t0 = time.monotonic()
-    r = C.run(views, out, WORKERS)
-    print(f"\ncompare: {time.monotonic() - t0:.1f} s at {WORKERS} workers")
-    return r
-
-
-@pytest.fixture(scope="session")
-def figs(report) -> dict:
-    return report.figures
+# ------------------------------------------------------------------ the gate near()
+@pytest.mark.parametrize("sign", [1, -1])
+def test_near_just_inside_and_just_past(sign):
+    """The tolerance of every check by simulation: within rel of the reference or abs,
+    whichever is larger, on each side (sign), each regime."""
+    ref = 100.0
+    for rel, abs_ in ((K.SIM_REL, K.SIM_ABS_PS), (K.FO4_REL, 0.0), (K.LEAK_REL, 0.0)):
+        lim = max(rel * ref, abs_)
+        assert K.near(ref + sign * lim * (1 - 1e-6), ref, rel, abs_)
+        assert not K.near(ref + sign * lim * (1 + 1e-6), ref, rel, abs_)
+    ref = 10.0                                      # the absolute term governs: 0.5 ps > 3 %
+    assert K.near(ref + sign * K.SIM_ABS_PS * (1 - 1e-6), ref, K.SIM_REL, K.SIM_ABS_PS)
+    assert not K.near(ref + sign * K.SIM_ABS_PS * (1 + 1e-6), ref, K.SIM_REL, K.SIM_ABS_PS)
 
 
 # ------------------------------------------------------------------ plain decks
-def _ports(netlist: Path, subckt: str) -> list[str]:
-    lines = []
-    for raw in netlist.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for ln in lines:
-        t = ln.split()
-        if len(t) > 1 and t[0].lower() == ".subckt" and t[1].lower() == subckt.lower():
-            return [x for x in t[2:] if "=" not in x]
-    raise AssertionError(f"no .subckt {subckt} in {netlist}")
+@pytest.fixture(scope="module")
+def small(made_up_driver, tmp_path_factory):
+    """A report of skald.compare's form for one cell (the test NAND2) and its kit
+    neighbour (the same circuit under another name), at typ, its figures our
+    characterizer's on the test netlist at the middle point; the FO4 of the test
+    inverter by skald.fo4.  Returns (figures, run folder)."""
+    out = tmp_path_factory.mktemp("small")
+    lg = D.logic_from_function(("A", "B"), "Y", "!(A&B)")
+    ch = Characterizer(NET, "syn_nand2", lg, [C.MID_SLEW_NS], [C.MID_LOAD_PF * 1000], out_dir=out / "char",
+                       workers=WORKERS, driver=reference_driver())
+    (ours,), fo4 = run_pool([lambda: tuple(ch.run([CORNERS["typ"]]).values()),
+                             lambda: fo4_delay(NET, "syn_inv", "A", "Y", CORNERS["typ"], out / "fo4")], 1)
+    data = json.loads(ours.read_text())
+    kit = dict(data, cell="syn_nand2k")
+    kit_json = out / "kit_typ.json"
+    kit_json.write_text(json.dumps(kit))
+    rows, pins = [], []
+    for pin in ("A", "B"):
+        a = next(x for x in data["arcs"] if x["related_pin"] == pin)
+        for d in ("rise", "fall"):
+            rows.append({"arc": f"{pin}->Y {d}", "pin": pin, "kit_arc": f"{pin}->Y {d}", "kit_pin": pin,
+                         "out_dir": d} | {f"{s}_{w}_ps": a[t][0][0] * 1e3 for s in ("ours", "kit")
+                                          for w, t in (("delay", f"cell_{d}"), ("transition", f"{d}_transition"))})
+        pins.append({"pin": pin, "kit_pin": pin, "ours_ff": data["pins"][pin]["capacitance"] * 1e3,
+                     "kit_ff": data["pins"][pin]["capacitance"] * 1e3})
+    leak = data["cell_leakage_power"]
+    figs = {"middle_point": {"slew_ns": C.MID_SLEW_NS, "load_pf": C.MID_LOAD_PF}, "corners": ["typ"],
+            "kit_spice": str(NET), "fo4": {"typ": {"ours": fo4, "kit": fo4}},
+            "cells": [{"cell": "syn_nand2", "kit": "syn_nand2k", "netlist": str(NET),
+                       "corners": {"typ": {"arcs": rows, "pins": pins,
+                                           "leakage": {"ours_pw": leak, "kit_pw": leak},
+                                           "ours_json": str(ours), "kit_json": str(kit_json)}}}]}
+    return figs, out
 
 
-def _xline(name: str, netlist: Path, subckt: str, nodes: dict[str, str], vdd: str = "vdd") -> str:
-    conn = []
-    for p in _ports(netlist, subckt):
-        if p in nodes:
-            conn.append(nodes[p])
-        elif p.upper() == "VDD":
-            conn.append(vdd)
-        elif p.upper() in ("VSS", "GND", "VSUBS", "SUB"):
-            conn.append("0")
-        else:
-            raise AssertionError(f"port {p} of {subckt} unconnected")
-    return f"X{name} " + " ".join(conn) + f" {subckt}"
-
-
-def _head(corner, netlist: Path, title: str) -> list[str]:
-    return [f"* {title}", f".lib cornerMOSlv.lib {corner.section}", f".include {netlist}",
-            f".temp {corner.temperature}", ".option reltol=1e-4", f"Vsup vdd 0 {corner.voltage}"]
-
-
-def _values(log: str) -> dict[str, float]:
-    out = {}
-    for m in re.finditer(r"^\s*([a-z]\w*)\s*=\s*([-+0-9.eE]+)", log, re.M):
-        out[m.group(1).lower()] = float(m.group(2))
-    return out
-
-
-def _run(run_dir: Path, deck: str) -> dict[str, float]:
-    res = run_ngspice(run_dir, deck, name="plain")
-    return _values(Path(res["log"]).read_text())
-
-
-def arc_deck(corner, netlist, subckt, inputs, output, pin, conds, out_dir, slew_ns, loads_pf):
-    """Plain deck: one instance per load, other inputs on DC sources, the output
-    started at its 'before' level by .ic, one edge on ``pin`` at 1 ns, of the shape
-    the characterizer states (skald.char.driver: a kit inverter's recorded edge
-    nearest in 20-80 % time, stretched to slew_ns)."""
-    from skald.char.driver import edge_points, measure, reference_driver
-    v = corner.voltage
-    rising_in = conds["input_edge"] == "rise"
-    if corner.name not in _SHAPES:
-        _SHAPES[corner.name] = measure(reference_driver(), corner,
-                                       Path(tempfile.mkdtemp(prefix="plain_driver_")))
-    pts, _, dur = edge_points(_SHAPES[corner.name], "rise" if rising_in else "fall", slew_ns, 1.0, v)
-    ramp = dur
-    lines = _head(corner, netlist, f"plain arc {subckt} {pin}->{output} {out_dir}")
-    lines.append(f"Vpin pin 0 PWL(0 {0 if rising_in else v} "
-                 + " ".join(f"{t:.6g}n {x:.6g}" for t, x in pts) + ")")
-    for k, load in enumerate(loads_pf):
-        nodes = {pin: "pin", output: f"y{k}"}
-        for o, b in conds["others"].items():
-            lines.append(f"Vo{k}{o} o{k}{o} 0 {b * v}")
-            nodes[o] = f"o{k}{o}"
-        lines.append(_xline(f"u{k}", netlist, subckt, nodes))
-        lines.append(f"Cl{k} y{k} 0 {load}p")
-        lines.append(f".ic v(y{k})={conds['output_before'] * v}")
-    lines.append(f".tran 0.1p {1 + ramp + 3}n 0 1p")
-    e_in, e_out = ("RISE" if rising_in else "FALL"), ("RISE" if out_dir == "rise" else "FALL")
-    lo, hi = (0.2 * v, 0.8 * v) if out_dir == "rise" else (0.8 * v, 0.2 * v)
-    for k in range(len(loads_pf)):
-        lines.append(f".meas tran d{k} TRIG v(pin) VAL={v / 2} {e_in}=1 TARG v(y{k}) VAL={v / 2} {e_out}=1")
-        lines.append(f".meas tran t{k} TRIG v(y{k}) VAL={lo} {e_out}=1 TARG v(y{k}) VAL={hi} {e_out}=1")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
-
-
-_SHAPES: dict = {}     # corner -> the driver's recorded edges, measured once by the tests
-
-
-def _arc_conditions(char_json: dict, pin: str, out_dir: str) -> dict:
-    arc = next(a for a in char_json["arcs"] if a["related_pin"] == pin)
-    return arc["conditions"][out_dir]
-
-
-def _first_pin_arcs(entry: dict, corner: str):
-    rows = entry["corners"][corner]["arcs"]
-    pin = rows[0]["pin"]
-    return [r for r in rows if r["pin"] == pin]
-
-
-# ------------------------------------------------------------------ FO4
-@pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_fo4_kit_inverter_known_figure(kit_spice, tmp_path, corner):
-    r = fo4_delay(kit_spice, KNOWN_FO4_CELL, "A", "Y", CORNERS[corner], tmp_path / "fo4")
-    print(f"\n{KNOWN_FO4_CELL} {corner}: rise {r['rise_ps']} fall {r['fall_ps']} FO4 {r['fo4_ps']} ps")
-    assert r["rise_ps"] > 0 and r["fall_ps"] > 0
+def test_fo4_follows_the_load(small, tmp_path):
+    """skald.fo4 on the test inverter: rise and fall positive, FO4 their mean; known-bad
+    load: fan-out 1 must miss its FO4 by far (the plain chain's agreement with it and its
+    fan-out-2 control: test_plain_decks_agree_with_the_characterizer)."""
+    figs, _ = small
+    r = figs["fo4"]["typ"]["ours"]
+    assert r["rise_ps"] > 0 and r["fall_ps"] > 0 and (r["subckt"], r["inp"], r["out"]) == ("syn_inv", "A", "Y")
     assert r["fo4_ps"] == pytest.approx((r["rise_ps"] + r["fall_ps"]) / 2, abs=0.01)
-    assert near(r["fo4_ps"], KNOWN_FO4_PS[corner], FO4_REL), (r, KNOWN_FO4_PS[corner])
+    r1 = fo4_delay(NET, "syn_inv", "A", "Y", CORNERS["typ"], tmp_path / "fo1", fanout=1)
+    print(f"\nsyn_inv typ: FO4 {r['fo4_ps']} ps, FO1 {r1['fo4_ps']} ps")
+    assert not K.near(r1["fo4_ps"], r["fo4_ps"], K.FO4_REL) and r1["fo4_ps"] < 0.5 * r["fo4_ps"]
 
 
-def test_fo4_follows_the_load(kit_spice, tmp_path):
-    """Known-bad input: fan-out 1 instead of 4 must miss the known FO4 figure."""
-    r1 = fo4_delay(kit_spice, KNOWN_FO4_CELL, "A", "Y", CORNERS["typ"], tmp_path / "fo1", fanout=1)
-    print(f"\n{KNOWN_FO4_CELL} typ FO1: {r1['fo4_ps']} ps")
-    assert not near(r1["fo4_ps"], KNOWN_FO4_PS["typ"], FO4_REL)
-    assert r1["fo4_ps"] < 0.5 * KNOWN_FO4_PS["typ"]
+def _judged(figs, results, out):
+    """The check's verdict lines on ``figs`` given the plain decks' ``results``."""
+    jobs, judges, missing = K.sim_jobs(figs, out, Path("unused"))
+    assert len(judges) == len(results) and missing == []
+    return [j(r) for j, r in zip(judges, results)]
 
 
-def plain_chain(corner, netlist: Path, subckt: str, a: str, y: str, fanout: int, run_dir: Path) -> float:
-    """FO-n of a 5-stage chain written out here: mean of the middle stage's two delays."""
-    v = corner.voltage
-    lines = _head(corner, netlist, f"plain FO{fanout} chain of {subckt}")
-    lines.append(f"Vin c0 0 PWL(0 0 0.5n 0 0.6n {v} 2.5n {v} 2.6n 0)")
-    for s in range(1, 6):
-        lines.append(_xline(f"s{s}", netlist, subckt, {a: f"c{s - 1}", y: f"c{s}"}))
-        for j in range(fanout - 1 if s < 5 else fanout):
-            lines.append(_xline(f"x{s}_{j}", netlist, subckt, {a: f"c{s}", y: f"z{s}_{j}"}))
-    lines.append(".tran 0.5p 4.5n 0 0.5p")
-    h = v / 2
-    # stage 3 of an inverting chain: its input c2 rises with the chain input
-    lines.append(f".meas tran dfall TRIG v(c2) VAL={h} RISE=1 TARG v(c3) VAL={h} FALL=1")
-    lines.append(f".meas tran drise TRIG v(c2) VAL={h} FALL=1 TARG v(c3) VAL={h} RISE=1")
-    lines.append(".end")
-    m = _run(run_dir, "\n".join(lines) + "\n")
-    assert "dfall" in m and "drise" in m, f"plain chain failed in {run_dir}"
-    return (m["dfall"] + m["drise"]) / 2 * 1e12
+def test_plain_decks_agree_with_the_characterizer(small, made_up_driver):
+    """The step's plain decks (FO4 chain and its fan-out-2 control, the first input's
+    two arcs on each side with the four-times-load control, each side's pin
+    capacitance, each side's leakage) agree with what the characterizer and skald.fo4
+    gave; then a copy with each kind of figure 5 % off is refused, kind by kind, on
+    the same simulations."""
+    figs, out = small
+    jobs, judges, missing = K.sim_jobs(figs, out / "check", made_up_driver)
+    assert missing == []
+    results = run_pool(jobs, WORKERS)
+    verdicts = [j(r) for j, r in zip(judges, results)]
+    for line, bad in verdicts:
+        print(line)
+        assert bad == [], line
+    kinds = [ln.split()[0] for ln, _ in verdicts]
+    assert kinds == ["FO4", "control", "arc", "arc", "arc", "arc", "capacitance", "capacitance",
+                     "leakage", "leakage"], kinds
+    # each kind of figure 5 % off (a delay, a transition, a capacitance, a leakage, FO4)
+    for where, edit in (("arc", lambda f: _scale(f["cells"][0]["corners"]["typ"]["arcs"][0], "ours_delay_ps")),
+                        ("arc", lambda f: _scale(f["cells"][0]["corners"]["typ"]["arcs"][1], "kit_transition_ps")),
+                        ("capacitance", lambda f: _scale(f["cells"][0]["corners"]["typ"]["pins"][1], "kit_ff")),
+                        ("leakage", lambda f: _scale(f["cells"][0]["corners"]["typ"]["leakage"], "ours_pw")),
+                        ("FO4", lambda f: _scale(f["fo4"]["typ"]["ours"], "fo4_ps"))):
+        bad = copy.deepcopy(figs)
+        edit(bad)
+        flagged = [ln.split()[0] for ln, b in _judged(bad, results, out / "bad") if b]
+        assert flagged == [where], (where, flagged)
 
 
-def test_fo4_ours_by_plain_chain(figs, tmp_path):
-    for c in figs["corners"]:
-        o = figs["fo4"][c]["ours"]
-        got = plain_chain(CORNERS[c], Path(o["netlist"]), o["subckt"], o["inp"], o["out"], 4, tmp_path / c)
-        print(f"\n{o['subckt']} {c}: report FO4 {o['fo4_ps']} ps, plain chain {got:.2f} ps")
-        assert near(got, o["fo4_ps"], FO4_REL), (c, got, o["fo4_ps"])
-    # known-bad: the same plain chain at fan-out 2 must not agree
-    o = figs["fo4"]["typ"]["ours"]
-    bad = plain_chain(CORNERS["typ"], Path(o["netlist"]), o["subckt"], o["inp"], o["out"], 2, tmp_path / "fo2")
-    assert not near(bad, o["fo4_ps"], FO4_REL), (bad, o["fo4_ps"])
+def _scale(d: dict, key: str, by: float = 1.05):
+    d[key] *= by
 
 
-def test_fo4_reference_is_the_inverters_kit_cell(figs):
-    ref = figs["fo4_reference"]
-    assert ref["fanout"] == 4
-    # the reference is the kit cell our drive-1 inverter's definition names, the cell
-    # whose FO4 is known (a reference without a known figure fails here, never skips)
-    assert ref["cell"] == D.load(ref["ours"]).kit == KNOWN_FO4_CELL
-    for c in figs["corners"]:
-        assert figs["fo4"][c]["kit"]["subckt"] == ref["cell"]
-        assert figs["fo4"][c]["ours"]["subckt"] == ref["ours"]
-        assert Path(figs["fo4"][c]["ours"]["netlist"]).name.endswith("_pex.spice")
-        # the kit figure of this run against the known one
-        assert near(figs["fo4"][c]["kit"]["fo4_ps"], KNOWN_FO4_PS[c], FO4_REL)
+# ------------------------------------------------------------------ made-up views
+def _net(cell: str, src: Path, sub: str) -> str:
+    """The subckt ``sub`` of ``src`` renamed ``cell`` (the made-up views' netlists)."""
+    text = src.read_text()
+    m = re.search(r"^\.subckt\s+%s\b.*?^\.ends.*?$" % re.escape(sub), text, re.S | re.M | re.I)
+    return m.group(0).replace(f".subckt {sub}", f".subckt {cell}", 1) + "\n"
 
 
-# ------------------------------------------------------------------ delays, transitions
-def test_middle_point_is_the_tables_middle(figs):
-    """The point every figure is taken at: the middle of spec.toml's table indices
-    (read here with tomllib), equal slew and load for ours and the kit."""
-    import tomllib
-    t = tomllib.loads((ROOT / "spec.toml").read_text())["tables"]
-    s, l = t["slews_ns"], t["loads_pf"]
-    assert len(s) % 2 == 1 and len(l) % 2 == 1
-    assert figs["middle_point"]["slew_ns"] == s[len(s) // 2]
-    assert figs["middle_point"]["load_pf"] == pytest.approx(l[len(l) // 2], rel=1e-9)
-    for e in figs["cells"]:
-        for c in figs["corners"]:
-            for side in ("ours", "kit"):
-                d = json.loads(Path(e["corners"][c][f"{side}_json"]).read_text())
-                assert d["index_1"] == s and d["index_2"] == pytest.approx(l, rel=1e-9)
+def _table(v: float) -> list[list[float]]:
+    return [[round(v * (1 + i / 10 + j / 5), 6) for j in range(len(C.LOADS_FF))] for i in range(len(C.SLEWS))]
 
 
-def _check_arcs(figs, tmp_path, side: str):
-    c = "typ"
-    corner = CORNERS[c]
-    mp = figs["middle_point"]
-    checked = 0
-    for e in figs["cells"]:
-        if side == "ours" and _dual(e):
-            continue            # test_dual_rail_figures_are_the_checked_liberty
-        cj = e["corners"][c]["ours_json" if side == "ours" else "kit_json"]
-        data = json.loads(Path(cj).read_text())
-        netlist = Path(e["netlist"]) if side == "ours" else Path(figs["kit_spice"])
-        subckt = e["cell"] if side == "ours" else e["kit"]
-        output = data["logic"]["output"]
-        for row in _first_pin_arcs(e, c):
-            if f"{side}_delay_ps" not in row:
-                continue
-            pin = row["pin"] if side == "ours" else row["kit_pin"]
-            conds = _arc_conditions(data, pin, row["out_dir"])
-            inputs = data["logic"]["inputs"]
-            deck = arc_deck(corner, netlist, subckt, inputs, output, pin, conds, row["out_dir"],
-                            mp["slew_ns"], [mp["load_pf"], 4 * mp["load_pf"]])
-            m = _run(tmp_path / f"{side}_{subckt}_{pin}_{row['out_dir']}", deck)
-            d, t = m["d0"] * 1e12, m["t0"] * 1e12
-            print(f"\n{subckt} {pin} {row['out_dir']}: delay report {row[f'{side}_delay_ps']} plain {d:.2f}; "
-                  f"transition report {row[f'{side}_transition_ps']} plain {t:.2f} ps")
-            assert near(d, row[f"{side}_delay_ps"], SIM_REL, SIM_ABS_PS), (subckt, row, d)
-            assert near(t, row[f"{side}_transition_ps"], SIM_REL, SIM_ABS_PS), (subckt, row, t)
-            # known-bad: four times the load must not agree
-            assert not near(m["d1"] * 1e12, row[f"{side}_delay_ps"], SIM_REL, SIM_ABS_PS)
-            assert not near(m["t1"] * 1e12, row[f"{side}_transition_ps"], SIM_REL, SIM_ABS_PS)
-            checked += 1
-    assert checked >= 2 * len([e for e in figs["cells"] if side == "kit" or not _dual(e)])
+def _made_up_json(cell: str, net: Path, logic, inputs, k: int, sha: str) -> dict:
+    """A characterization JSON of made-up figures (distinct per arc, table and cell)."""
+    from skald.char.cells import find_arcs
+    arcs = []
+    for n, pin in enumerate(inputs):
+        a = {"related_pin": pin, "pin": logic.output}
+        for t, base in (("cell_rise", 0.05), ("cell_fall", 0.06), ("rise_transition", 0.03),
+                        ("fall_transition", 0.025)):
+            a[t] = _table(base + k / 100 + n / 1000)
+        arcs.append(a)
+    return {"cell": cell, "netlist_sha256": sha, "index_1": C.SLEWS, "index_2": [c / 1000 for c in C.LOADS_FF],
+            "logic": {"inputs": list(inputs), "output": logic.output}, "arcs": arcs,
+            "pins": {p: {"capacitance": 0.002 + k / 1000 + n / 10000} for n, p in enumerate(inputs)},
+            "cell_leakage_power": 40.0 + k, "arcs_found": len(find_arcs(logic))}
 
 
-def _dual(entry: dict) -> bool:
-    """A dual-rail cell's entry (its characterization has several outputs)."""
-    return D.load(entry["cell"]).dual is not None
+@pytest.fixture(scope="module")
+def made_up(tmp_path_factory):
+    """Views of two cells (skald_inv_1, the FO4 reference, and skald_c2_1; their
+    definitions, not their netlists: the test inverter and the C-element fixture stand
+    for them), made-up characterizations of them and of their kit cells, made-up FO4
+    figures (the kit's the known ones), assembled by skald.compare.assemble (the kit
+    Liberty, LEF and spice netlist read as the step reads them).  No simulation."""
+    out = tmp_path_factory.mktemp("made_up")
+    views = out / "views"
+    inv, c2 = D.load("skald_inv_1"), D.load("skald_c2_1")
+    p = C.plan(views, [inv, c2])
+    nets = {inv.name: _net(inv.name, NET, "syn_inv"), c2.name: _net(c2.name, C2_NET, "skald_c2_1")}
+    lef = []
+    for k, cd in enumerate((inv, c2)):
+        d = views / "cells" / cd.name
+        d.mkdir(parents=True)
+        (d / f"{cd.name}_pex.spice").write_text(nets[cd.name])
+        (d / f"{cd.name}.cdl").write_text(nets[cd.name])
+        lef.append(f"MACRO {cd.name}\n  CLASS CORE ;\n  SIZE {2.4 + k * 1.44:g} BY 5.04 ;\nEND {cd.name}\n")
+    (views / "lef").mkdir()
+    (views / "lef" / "skald.lef").write_text("VERSION 5.8 ;\n" + "\n".join(lef) + "END LIBRARY\n")
+    kit_sha = hashlib.sha256(p.kit_spice.read_bytes()).hexdigest()
+    kit_chars = {}
+    for k, cd in enumerate((inv, c2)):
+        net = views / "cells" / cd.name / f"{cd.name}_pex.spice"
+        sha = hashlib.sha256(net.read_bytes()).hexdigest()
+        kl = p.kit_cells[cd.kit]
+        for c in p.corners:
+            (views / "char" / cd.name).mkdir(parents=True, exist_ok=True)
+            (views / "char" / cd.name / f"{c}.json").write_text(json.dumps(
+                _made_up_json(cd.name, net, cd.logic(), cd.inputs, k, sha)))
+            kj = out / "kit" / cd.kit / f"{c}.json"
+            kj.parent.mkdir(parents=True, exist_ok=True)
+            kj.write_text(json.dumps(_made_up_json(cd.kit, p.kit_spice, kl, kl.inputs, 10 + k, kit_sha)))
+            kit_chars.setdefault(cd.kit, {})[c] = kj
+    fo4 = {c: {"ours": {"rise_ps": 100.0, "fall_ps": 120.0, "fo4_ps": 110.0, "subckt": inv.name, "inp": "A",
+                        "out": "Y", "netlist": str(views / "cells" / inv.name / f"{inv.name}_pex.spice")},
+               "kit": {"rise_ps": K.KNOWN_FO4_PS[c] - 2, "fall_ps": K.KNOWN_FO4_PS[c] + 2,
+                       "fo4_ps": K.KNOWN_FO4_PS[c], "subckt": inv.kit, "inp": "A", "out": "Y",
+                       "netlist": str(p.kit_spice)}} for c in p.corners}
+    figs = C.assemble(views, p, kit_chars, fo4)
+    md = C.markdown(figs, head=["(made-up figures)", ""])
+    (out / "r.md").write_text(md)
+    (out / "r.json").write_text(json.dumps(figs, indent=1) + "\n")
+    return {"views": views, "plan": p, "kit_chars": kit_chars, "fo4": fo4, "figs": figs, "md": md,
+            "out": out, "defs": [inv, c2]}
 
 
-def test_kit_arcs_by_plain_deck(figs, tmp_path):
-    _check_arcs(figs, tmp_path, "kit")
+def test_made_up_report_passes_every_check_without_simulation(made_up):
+    f, v = made_up["figs"], made_up["views"]
+    assert K.reference_problems(f) == []
+    assert K.middle_point_problems(f) == []
+    assert K.kit_liberty_problems(f) == []
+    assert K.area_density_problems(f, v, made_up["defs"]) == []
+    assert K.fo4_unit_problems(f) == [] and K.fo4_units_control(f) == []
+    assert K.report_problems(f, made_up["md"], made_up["out"] / "r.md", made_up["out"] / "r.json") == []
+    assert len(f["cells"]) == 2 and [e["cell"] for e in f["density"]["cells"]] == ["skald_inv_1", "skald_c2_1"]
 
 
-def test_our_arcs_by_plain_deck(figs, tmp_path):
-    _check_arcs(figs, tmp_path, "ours")
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_known_fo4_just_inside_and_just_past(made_up, corner, sign):
+    """The kit inverter's FO4 of a run against the known figure: within 3 % passes,
+    just past fails, on each side; another reference cell or ours not extracted fails."""
+    for by, ok in ((1 + sign * K.FO4_REL * (1 - 1e-4), True), (1 + sign * K.FO4_REL * (1 + 1e-4), False)):
+        f = copy.deepcopy(made_up["figs"])
+        f["fo4"][corner]["kit"]["fo4_ps"] = K.KNOWN_FO4_PS[corner] * by
+        probs = K.reference_problems(f)
+        assert (probs == []) is ok, (by, probs)
+    f = copy.deepcopy(made_up["figs"])
+    f["fo4"][corner]["ours"]["netlist"] = f["fo4"][corner]["ours"]["netlist"].replace("_pex.spice", ".spice")
+    assert any("not on its extracted netlist" in p for p in K.reference_problems(f))
+    f = copy.deepcopy(made_up["figs"])
+    f["fo4_reference"]["cell"] = "sg13g2_inv_2"
+    assert any("not the kit cell" in p for p in K.reference_problems(f))
 
 
-def _lib_text_table(text: str, cell: str, related: str, table: str):
-    """(index_1, index_2, values) of one table, read from the Liberty text with regexes."""
-    m = re.search(r"\n\s*cell\s*\(\s*\"?%s\"?\s*\)\s*\{" % re.escape(cell), text)
-    assert m, cell
-    body = text[m.end():]
-    nxt = re.search(r"\n\s*cell\s*\(", body)
-    body = body[:nxt.start()] if nxt else body
-    for tm in re.finditer(r"timing\s*\(\s*\)\s*\{", body):
-        seg = body[tm.end():]
-        rp = re.search(r'related_pin\s*:\s*"?(\w+)"?', seg).group(1)
-        if rp != related:
-            continue
-        t = re.search(table + r"\s*\([^)]*\)\s*\{(.*?)\}", seg, re.S).group(1)
-        nums = lambda s: [float(x) for x in re.findall(r"[-+0-9.eE]+", s)]
-        i1 = nums(re.search(r'index_1\s*\("([^"]*)"', t).group(1))
-        i2 = nums(re.search(r'index_2\s*\("([^"]*)"', t).group(1))
-        rows = re.findall(r'"([^"]*)"', re.search(r"values\s*\((.*?)\);", t, re.S).group(1))
-        return i1, i2, [nums(r) for r in rows]
-    raise AssertionError(f"no {table} for {related} in {cell}")
+def test_kit_liberty_check_refuses_the_nearest_point_and_a_figure_off(made_up):
+    """The kit Liberty's value read and interpolated in the check (regexes, its own
+    bilinear) against skald.compare's (skald.liberty, skald.postlayout.bilinear): the
+    nearest table point instead, and a figure just past 1e-4, are refused; just inside passes."""
+    f0 = made_up["figs"]
+    row = f0["cells"][0]["corners"]["typ"]["arcs"][0]
+    text = Path(f0["kit_liberty"]["typ"]).read_text()
+    i1, i2, vals = K.lib_text_table(text, f0["cells"][0]["kit"], row["kit_pin"], f"cell_{row['out_dir']}")
+    a = min(range(len(i1)), key=lambda k: abs(i1[k] - C.MID_SLEW_NS))
+    b = min(range(len(i2)), key=lambda k: abs(i2[k] - C.MID_LOAD_PF))
+    want = row["kit_lib_delay_ps"]
+    for value, ok in ((vals[a][b] * 1e3, False), (want * (1 + 2e-4), False), (want * (1 + 0.5e-4), True)):
+        f = copy.deepcopy(f0)
+        f["cells"][0]["corners"]["typ"]["arcs"][0]["kit_lib_delay_ps"] = value
+        assert (K.kit_liberty_problems(f) == []) is ok, (value, want)
+    for key, by in (("kit_lib_ff", 1.01), ("kit_lib_pw", 1.01)):
+        f = copy.deepcopy(f0)
+        c = f["cells"][1]["corners"]["slow"]
+        (c["pins"][0] if key == "kit_lib_ff" else c["leakage"])[key] *= by
+        assert K.kit_liberty_problems(f), key
+    f = copy.deepcopy(f0)
+    f["cells"][0]["area_um2"]["kit"] *= 1.001
+    assert K.kit_liberty_problems(f)
 
 
-def _interp(i1, i2, vals, x, y):
-    a = max(k for k in range(len(i1) - 1) if i1[k] <= x) if x >= i1[0] else 0
-    b = max(k for k in range(len(i2) - 1) if i2[k] <= y) if y >= i2[0] else 0
-    u = (x - i1[a]) / (i1[a + 1] - i1[a])
-    w = (y - i2[b]) / (i2[b + 1] - i2[b])
-    top = vals[a][b] + w * (vals[a][b + 1] - vals[a][b])
-    bot = vals[a + 1][b] + w * (vals[a + 1][b + 1] - vals[a + 1][b])
-    return top + u * (bot - top)
+def test_area_density_and_middle_point_refuse_copies(made_up):
+    f0, v = made_up["figs"], made_up["views"]
+    for edit in (lambda f: f["cells"][1]["area_um2"].update(ours=f["cells"][1]["area_um2"]["ours"] + 0.01),
+                 lambda f: f["density"]["cells"][0].update(transistors=f["density"]["cells"][0]["transistors"] + 1),
+                 lambda f: f["density"]["kit"].update(n=f["density"]["kit"]["n"] - 1),
+                 lambda f: f["density"]["seclib"].update(ours_per_mm2=545528)):
+        f = copy.deepcopy(f0)
+        edit(f)
+        assert K.area_density_problems(f, v, made_up["defs"]), edit
+    # every definition with devices in the density table: the library's has more
+    assert any("not every cell with devices" in p for p in K.area_density_problems(f0, v))
+    f = copy.deepcopy(f0)
+    f["middle_point"]["slew_ns"] = C.SLEWS[0]
+    assert K.middle_point_problems(f)
 
 
-def test_kit_liberty_values(figs):
-    """Kit Liberty delay/transition by the reading and interpolation of this file; the
-    nearest table point instead of the interpolation must not agree.  Every row that
-    holds the kit's characterized arc holds its Liberty figure too."""
-    mp = figs["middle_point"]
-    for c in figs["corners"]:
-        text = Path(figs["kit_liberty"][c]).read_text()
-        assert re.search(r"time_unit\s*:\s*\"1ns\"", text) and re.search(r"capacitive_load_unit\s*\(1,\s*pf\)", text)
-        checked = 0
-        for e in figs["cells"]:
-            for row in e["corners"][c]["arcs"]:
-                assert ("kit_delay_ps" in row) == ("kit_lib_delay_ps" in row), (e["cell"], c, row)
-                if "kit_lib_delay_ps" not in row:
-                    continue
-                checked += 1
-                for tb, key in ((f"cell_{row['out_dir']}", "kit_lib_delay_ps"),
-                                (f"{row['out_dir']}_transition", "kit_lib_transition_ps")):
-                    i1, i2, vals = _lib_text_table(text, e["kit"], row["kit_pin"], tb)
-                    want = _interp(i1, i2, vals, mp["slew_ns"], mp["load_pf"]) * 1e3
-                    assert near(row[key], want, INTERP_REL, 1e-3), (e["cell"], c, row, tb, want)
-                    a = min(range(len(i1)), key=lambda k: abs(i1[k] - mp["slew_ns"]))
-                    b = min(range(len(i2)), key=lambda k: abs(i2[k] - mp["load_pf"]))
-                    assert not near(row[key], vals[a][b] * 1e3, INTERP_REL, 1e-3)
-        assert checked, f"no kit Liberty figure in the report at {c}"
+def test_delays_in_fo4_units(made_up):
+    f = made_up["figs"]
+    assert K.fo4_unit_problems(f) == []
+    # known-bad: divided by our inverter's FO4 instead of the kit's (the step's control)
+    assert K.fo4_units_control(f) == []
+    bad = copy.deepcopy(f)
+    for e in bad["cells"]:
+        for r in e["corners"]["typ"]["arcs"]:
+            r["ours_delay_fo4"] = r["ours_delay_ps"] / bad["fo4"]["typ"]["ours"]["fo4_ps"]
+    assert K.fo4_unit_problems(bad)
+    none = copy.deepcopy(f)
+    for e in none["cells"]:
+        for c in none["corners"]:
+            for r in e["corners"][c]["arcs"]:
+                r.pop("ours_delay_ps", None)
+                r.pop("ours_delay_fo4", None)
+    assert K.fo4_units_control(none)           # a control with nothing to change is no control
 
 
-# ------------------------------------------------------------------ capacitance
-def _logic_of(data: dict):
-    """The characterizer's logic record as a Logic (rows of its statetable)."""
-    from skald.char.cells import Logic
-    lg = data["logic"]
+def test_report_files_refused_when_they_differ(made_up):
+    f, out = made_up["figs"], made_up["out"]
+    md = made_up["md"]
+    assert "divided by the FO4 of sg13g2_inv_1 at that corner" in md
+    (out / "bad.md").write_text(md.replace("| skald_c2_1 |", "| skald_c2_x |", 1))
+    assert K.report_problems(f, md, out / "bad.md", out / "r.json")
+    j = json.loads((out / "r.json").read_text())
+    j["cells"][0]["area_um2"]["ours"] += 1
+    (out / "bad.json").write_text(json.dumps(j))
+    assert K.report_problems(f, md, out / "r.md", out / "bad.json")
+
+
+def test_dual_rail_figures_against_their_liberty(made_up):
+    """A dual-rail cell's report figures against its Liberty (here the committed typ
+    Liberty, read, and its own figures interpolated by the test): equal passes; a delay
+    just past 0.01 ps fails, just inside passes; the step's control (the Liberty 2 % off)
+    is refused."""
+    from skald import liberty as L
+    from skald.postlayout import lib_table
+    cell = "skald_san2_1"
+    lib_path = ROOT / "lib" / f"{CORNERS['typ'].lib_name}.lib"
+    lib = L.read_liberty(lib_path)
+    mp = {"slew_ns": C.MID_SLEW_NS, "load_pf": C.MID_LOAD_PF}
     rows = []
-    for r in lg["statetable"]:
-        ins, cur, nxt = (x.split() for x in r.split(":"))
-        rows.append((tuple(ins), cur[0], nxt[0]))
-    return Logic(tuple(lg["inputs"]), lg["output"], lg["state"] or "IQ", tuple(rows),
-                 sequential=lg["sequential"], function=lg["function"])
-
-
-def _cap_by_plain_deck(corner, netlist, subckt, data, pin, load_pf, slew_ns, run_dir) -> float:
-    """The pin's charge per edge over the walk through every reachable state (the
-    walk the characterizer states), in a deck written here: one instance, a linear
-    edge of slew_ns per step, 3.6 ns a step, the charge of the pin's source over
-    0.9 of each step; the mean of the rising and of the falling edges' means."""
-    from skald.char.cells import cover_walk
-    lg = _logic_of(data)
-    walk = cover_walk(lg)
-    v = corner.voltage
-    ramp = slew_ns / 0.6
-    step = 3.6
-    lines = _head(corner, netlist, f"plain pin capacitance walk {subckt}.{pin}")
-    for i, p in enumerate(lg.inputs):
-        pts = [(0.0, walk[0][i] * v)]
-        for k in range(1, len(walk)):
-            if walk[k][i] != walk[k - 1][i]:
-                pts += [(k * step, walk[k - 1][i] * v), (k * step + ramp, walk[k][i] * v)]
-        lines.append(f"Vp{p} n{p} 0 PWL(" + " ".join(f"{t:.6g}n {x:.6g}" for t, x in pts) + ")")
-    lines.append(_xline("u0", netlist, subckt, {**{p: f"n{p}" for p in lg.inputs}, lg.output: "y"}))
-    lines.append(f"Cl y 0 {load_pf}p")
-    i = lg.inputs.index(pin)
-    edges = []
-    for k in range(1, len(walk)):
-        if walk[k][i] != walk[k - 1][i]:
-            edges.append("rise" if walk[k][i] else "fall")
-            lines.append(f".meas tran q{len(edges) - 1} INTEG i(Vp{pin}) FROM={k * step:.6g}n "
-                         f"TO={k * step + 0.9 * step:.6g}n")
-    lines.append(f".tran 0.1p {len(walk) * step:.6g}n 0 5p")
-    lines.append(".end")
-    m = _run(run_dir, "\n".join(lines) + "\n")
-    by = {"rise": [], "fall": []}
-    for k, d in enumerate(edges):
-        by[d].append(abs(m[f"q{k}"]) / v * 1e15)
-    return (sum(by["rise"]) / len(by["rise"]) + sum(by["fall"]) / len(by["fall"])) / 2
-
-
-def test_input_capacitance_by_plain_deck(figs, tmp_path):
-    c = "typ"
-    mp = figs["middle_point"]
-    for e in figs["cells"]:
-        for side in ("kit", "ours"):
-            if side == "ours" and _dual(e):
-                continue        # test_dual_rail_figures_are_the_checked_liberty
-            data = json.loads(Path(e["corners"][c][f"{side}_json"]).read_text())
-            netlist = Path(e["netlist"]) if side == "ours" else Path(figs["kit_spice"])
-            subckt = e["cell"] if side == "ours" else e["kit"]
-            for prow in e["corners"][c]["pins"]:
-                pin = prow["pin"] if side == "ours" else prow["kit_pin"]
-                got = _cap_by_plain_deck(CORNERS[c], netlist, subckt, data, pin, mp["load_pf"], mp["slew_ns"],
-                                   tmp_path / f"{side}_{subckt}_{pin}")
-                want = prow[f"{side}_ff"]
-                print(f"\n{subckt}.{pin}: report {want} fF, plain {got:.3f} fF")
-                assert near(got, want, SIM_REL), (subckt, pin, got, want)
-                assert not near(got, want * 1.1, SIM_REL)   # known-bad: a figure 10 % off
-
-
-def test_kit_liberty_capacitance_area_leakage(figs):
-    for c in figs["corners"]:
-        text = Path(figs["kit_liberty"][c]).read_text()
-        assert re.search(r'leakage_power_unit\s*:\s*"1pW"', text)
-        for e in figs["cells"]:
-            m = re.search(r"\n\s*cell\s*\(\s*\"?%s\"?\s*\)\s*\{" % re.escape(e["kit"]), text)
-            body = text[m.end():]
-            area = float(re.search(r"\barea\s*:\s*([0-9.eE+-]+)", body).group(1))
-            leak = float(re.search(r"cell_leakage_power\s*:\s*([0-9.eE+-]+)", body).group(1))
-            assert e["area_um2"]["kit"] == pytest.approx(area, rel=1e-9)
-            assert e["corners"][c]["leakage"]["kit_lib_pw"] == pytest.approx(leak, rel=1e-6)
-            for prow in e["corners"][c]["pins"]:
-                pm = re.search(r"pin\s*\(\s*\"?%s\"?\s*\)\s*\{[^}]*?\bcapacitance\s*:\s*([0-9.eE+-]+)"
-                               % re.escape(prow["kit_pin"]), body, re.S)
-                assert prow["kit_lib_ff"] == pytest.approx(float(pm.group(1)) * 1000, abs=1e-4)
-
-
-def test_our_area_from_lef(figs, views):
-    text = (views / "lef" / "skald.lef").read_text()
-    for e in figs["cells"]:
-        m = re.search(r"MACRO %s\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)" % re.escape(e["cell"]), text, re.S)
-        assert m, e["cell"]
-        assert e["area_um2"]["ours"] == pytest.approx(float(m.group(1)) * float(m.group(2)), abs=1e-6)
-        assert e["area_um2"]["ratio"] == pytest.approx(e["area_um2"]["ours"] / e["area_um2"]["kit"], abs=1e-4)
-
-
-# ------------------------------------------------------------------ transistor density
-def _regex_transistors(text: str, cell: str) -> int:
-    """Transistors of one subckt counted here: lines naming a sg13_lv MOS, m times ng."""
-    m = re.search(r"^\.subckt\s+%s\b(.*?)^\.ends" % re.escape(cell), text, re.S | re.M | re.I)
-    assert m, cell
-    n = 0
-    for ln in m.group(1).splitlines():
-        if re.match(r"[XM]", ln) and re.search(r"\bsg13_lv_[np]mos\b", ln):
-            mm, ng = re.search(r"\bm=(\d+)", ln), re.search(r"\bng=(\d+)", ln)
-            n += int(mm.group(1) if mm else 1) * int(ng.group(1) if ng else 1)
-    return n
-
-
-def _lef_size(text: str, cell: str) -> float:
-    m = re.search(r"MACRO %s\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)" % re.escape(cell), text, re.S)
-    assert m, cell
-    return float(m.group(1)) * float(m.group(2))
-
-
-def test_density_figures(figs, views):
-    from skald import cells as D
-    t = figs["density"]
-    lef = (views / "lef" / "skald.lef").read_text()
-    kit_sp = Path(figs["kit_spice"]).read_text()
-    kit_lef = Path(t["kit"]["lef"]).read_text()
-    assert [r["cell"] for r in t["cells"]] == [c.name for c in D.library() if c.has_devices]
-    dens = []
-    for r in t["cells"]:
-        net = (views / "cells" / r["cell"] / f"{r['cell']}_pex.spice").read_text()
-        n = _regex_transistors(net, r["cell"])
-        area = _lef_size(lef, r["cell"])
-        assert r["transistors"] == n > 0 and r["area_um2"] == pytest.approx(area, abs=1e-6)
-        assert r["per_mm2"] == pytest.approx(n / area * 1e6, abs=0.1)
-        dens.append(n / area * 1e6)
-        if r["kit"]:
-            kn, ka = _regex_transistors(kit_sp, r["kit"]), _lef_size(kit_lef, r["kit"])
-            assert r["kit_transistors"] == kn and r["kit_per_mm2"] == pytest.approx(kn / ka * 1e6, abs=0.1)
-            assert r["ratio"] == pytest.approx((n / area) / (kn / ka), abs=1e-3)
-    assert t["ours"]["n"] == len(dens)
-    assert t["ours"]["mean_per_mm2"] == pytest.approx(sum(dens) / len(dens), abs=0.1)
-    kit = {c: _regex_transistors(kit_sp, c) for c in re.findall(r"^\.subckt\s+(\S+)", kit_sp, re.M)}
-    kd = [kit[c] / _lef_size(kit_lef, c) * 1e6 for c in kit if kit[c] > 0]
-    assert t["kit"]["n"] == len(kd) and t["kit"]["mean_per_mm2"] == pytest.approx(sum(kd) / len(kd), abs=0.1)
-    assert t["ratio"]["mean"] == pytest.approx(t["ours"]["mean_per_mm2"] / t["kit"]["mean_per_mm2"], abs=1e-4)
-    # the SecLib paper, "Security Evaluation of a Balanced Quasi-Delay Insensitive Library
-    # (SecLib)", section 3.3: "The average density of SecLib is 545 527 transistors/mm2,
-    # versus 766 586 for the standard cells."
-    assert (t["seclib"]["ours_per_mm2"], t["seclib"]["kit_per_mm2"]) == (545527, 766586)
-    assert "section 3.3" in t["seclib"]["source"]
-    print(f"\ndensity: ours {t['ours']['mean_per_mm2']:.0f}, kit {t['kit']['mean_per_mm2']:.0f} "
-          f"transistors/mm2, ratio {t['ratio']['mean']:.3f} (SecLib {t['seclib']['ratio']:.3f})")
-
-
-# ------------------------------------------------------------------ leakage
-def _leak_by_plain_deck(corner, netlist, subckt, inputs, output, states, run_dir) -> float:
-    v = corner.voltage
-    lines = [l for l in _head(corner, netlist, f"plain leakage {subckt}") if not l.startswith("Vsup")]
-    lines.append(".option gmin=1e-15")
-    for k, (vec, q) in enumerate(states):
-        nodes = {output: f"y{k}"}
-        for p in inputs:
-            nodes[p] = f"i{k}{p}"
-            lines.append(f"Vi{k}{p} i{k}{p} 0 {vec[p] * v}")
-        lines.append(f"Vd{k} d{k} 0 {v}")
-        lines.append(_xline(f"u{k}", netlist, subckt, nodes, vdd=f"d{k}"))
-        if q is not None:
-            lines.append(f".nodeset v(y{k})={q * v}")
-    lines += [".control", "op"] + [f"print i(Vd{k}) v(y{k})" for k in range(len(states))] + [".endc", ".end"]
-    log = Path(run_ngspice(run_dir, "\n".join(lines) + "\n", name="plain")["log"]).read_text()
-    total = 0.0
-    for k, (vec, q) in enumerate(states):
-        i = float(re.search(r"i\(vd%d\)\s*=\s*([-+0-9.eE]+)" % k, log, re.I).group(1))
-        y = float(re.search(r"v\(y%d\)\s*=\s*([-+0-9.eE]+)" % k, log, re.I).group(1))
-        if q is not None:
-            assert abs(y - q * v) < 0.1 * v, (subckt, vec, q, y)
-        total += -i * v * 1e12
-    return total / len(states)
-
-
-def _states(data: dict):
-    ins, out = data["logic"]["inputs"], data["logic"]["output"]
-    states = []
-    for e in data["leakage"]:
-        terms = dict((t.lstrip("!"), 0 if t.startswith("!") else 1) for t in e["when"].split("&"))
-        states.append(({p: terms[p] for p in ins}, terms.get(out)))
-    return states
-
-
-def test_leakage_by_plain_deck(figs, tmp_path):
-    for c in figs["corners"]:
-        for e in figs["cells"]:
-            for side in ("ours", "kit"):
-                if side == "ours" and _dual(e):
-                    continue    # test_dual_rail_figures_are_the_checked_liberty
-                data = json.loads(Path(e["corners"][c][f"{side}_json"]).read_text())
-                netlist = Path(e["netlist"]) if side == "ours" else Path(figs["kit_spice"])
-                subckt = e["cell"] if side == "ours" else e["kit"]
-                got = _leak_by_plain_deck(CORNERS[c], netlist, subckt, data["logic"]["inputs"], data["logic"]["output"],
-                                    _states(data), tmp_path / f"{c}_{side}_{subckt}")
-                want = e["corners"][c]["leakage"][f"{side}_pw"]
-                print(f"\n{subckt} {c}: leakage report {want} pW, plain {got:.3f} pW")
-                assert near(got, want, LEAK_REL), (subckt, c, got, want)
-                assert not near(got, want * 1.05, LEAK_REL)   # known-bad: 5 % off
-
-
-# ------------------------------------------------------------------ FO4 units, report
-def fo4_unit_problems(figs) -> list[str]:
-    bad = []
-    for c in figs["corners"]:
-        f4 = figs["fo4"][c]["kit"]["fo4_ps"]
-        for e in figs["cells"]:
-            if e["corners"][c]["fo4_ps"] != f4:
-                bad.append(f"{e['cell']} {c}: FO4 {e['corners'][c]['fo4_ps']} is not the kit's {f4}")
-            for r in e["corners"][c]["arcs"]:
-                for k in ("ours_delay", "kit_delay", "kit_lib_delay"):
-                    if f"{k}_ps" in r and not near(r[f"{k}_fo4"], r[f"{k}_ps"] / f4, 1e-3, 1e-4):
-                        bad.append(f"{e['cell']} {c} {r['arc']} {k}")
-                    if (f"{k}_ps" in r) != (f"{k}_fo4" in r):
-                        bad.append(f"{e['cell']} {c} {r['arc']} {k}: ps and FO4 not both given")
-    return bad
-
-
-def test_delays_in_fo4_units(figs):
-    assert fo4_unit_problems(figs) == []
-    # known-bad: divided by our inverter's FO4 instead of the kit's
-    bad = copy.deepcopy(figs)
-    for c in bad["corners"]:
-        f4 = bad["fo4"][c]["ours"]["fo4_ps"]
-        for e in bad["cells"]:
-            for r in e["corners"][c]["arcs"]:
-                if "ours_delay_ps" in r:
-                    r["ours_delay_fo4"] = r["ours_delay_ps"] / f4
-    assert fo4_unit_problems(bad)
-
-
-def test_report_files(report, figs):
-    assert json.loads(report.json_path.read_text())["cells"] == json.loads(json.dumps(figs["cells"]))
-    md = report.md_path.read_text()
-    assert md == report.markdown
-    ref = figs["fo4_reference"]["cell"]
-    assert f"divided by the FO4 of {ref} at that corner" in md
-    for header in re.findall(r"^\| (?:corner|cell) \|.*$", md, re.M):
-        assert "(ps)" in header or "(fF)" in header or "(pW)" in header or "(um2)" in header, header
-    for e in figs["cells"]:
-        for c in figs["corners"]:
-            assert f"## {c}: delay" in md
-            for r in e["corners"][c]["arcs"]:
-                if "ours_delay_ps" in r:
-                    assert f"| {e['cell']} | {r['arc']} | {e['kit']} {r['kit_arc']} | {r['ours_delay_ps']:.1f} |" in md
-    assert figs["cells"], "no definition with a kit cell was compared"
-    print("\n" + report.markdown)
+    for pin, out in (("A0", "Z0"), ("B1", "Z1")):
+        for d in ("rise", "fall"):
+            r = {"arc": f"{pin}->{out} {d}"}
+            for what, tb in (("delay", f"cell_{d}"), ("transition", f"{d}_transition")):
+                r[f"ours_{what}_ps"] = K.interp(*lib_table(lib, cell, pin, tb, out, None),
+                                                mp["slew_ns"], mp["load_pf"]) * 1e3
+            rows.append(r)
+    g = next(x for x in lib.groups("cell") if str(x.args[0]).strip('"') == cell)
+    caps = {str(p.args[0]).strip('"'): float(str(p.attr("capacitance")).strip('"'))
+            for p in g.groups("pin") if p.attr("capacitance") is not None}
+    ours = made_up["out"] / "dual_typ.json"
+    ours.write_text(json.dumps({"logic": {"outputs": ["Z0", "Z1"]}}))
+    figs = {"middle_point": mp, "corners": ["typ"],
+            "cells": [{"cell": cell, "corners": {"typ": {
+                "arcs": rows, "pins": [{"pin": p, "ours_ff": caps[p] * 1e3} for p in ("A0", "B1")],
+                "leakage": {"ours_pw": float(str(g.attr("cell_leakage_power")).strip('"'))},
+                "ours_json": str(ours)}}}]}
+    libs = {"typ": lib_path}
+    n, probs = K.dual_liberty_problems(figs, libs)
+    assert n == 4 * 2 + 2 + 1 and probs == []
+    assert len(K.dual_liberty_problems(figs, libs, scale=1.02)[1]) == n
+    for off, ok in ((K.DUAL_ABS_PS * 1.01, False), (K.DUAL_ABS_PS * 0.99, True)):
+        for sign in (1, -1):
+            f = copy.deepcopy(figs)
+            f["cells"][0]["corners"]["typ"]["arcs"][2]["ours_transition_ps"] += sign * off
+            assert (K.dual_liberty_problems(f, libs)[1] == []) is ok, (off, sign)
+    # a single-rail entry (one output) is not the dual check's
+    ours.write_text(json.dumps({"logic": {"output": "Z0"}}))
+    assert K.dual_liberty_problems(figs, libs) == (0, [])
 
 
 # ------------------------------------------------------------------ missing figures
 def _views_copy(views: Path, dst: Path) -> Path:
-    shutil.copytree(views, dst, ignore=shutil.ignore_patterns("runs", "pex", "gds", "*.gds"))
+    shutil.copytree(views, dst)
     return dst
 
 
@@ -691,32 +430,26 @@ def _damage_netlist(v: Path, figs):
 
 @pytest.mark.parametrize("damage", [_damage_arc, _damage_cap, _damage_leak, _damage_json, _damage_lef,
                                     _damage_netlist])
-def test_missing_figure_is_loud(figs, views, tmp_path, damage):
-    plan = C.plan(views)
-    kit_chars = {}
-    for e in figs["cells"]:
-        kit_chars[e["kit"]] = {c: Path(e["corners"][c]["kit_json"]) for c in figs["corners"]}
-    fo4 = {c: figs["fo4"][c] for c in figs["corners"]}
-    good = C.assemble(_views_copy(views, tmp_path / "good"), plan, kit_chars, fo4)
+def test_missing_figure_is_loud(made_up, tmp_path, damage):
+    figs, p = made_up["figs"], made_up["plan"]
+    good = C.assemble(_views_copy(made_up["views"], tmp_path / "good"), p, made_up["kit_chars"], made_up["fo4"])
     for a, b in zip(good["cells"], figs["cells"], strict=True):    # the undamaged copy gives the report's
         for c in figs["corners"]:
             for k in ("arcs", "pins", "leakage"):
                 assert a["corners"][c][k] == b["corners"][c][k], (a["cell"], c, k)
-    v = _views_copy(views, tmp_path / "bad")
+    v = _views_copy(made_up["views"], tmp_path / "bad")
     cell, figure = damage(v, figs)
     with pytest.raises(C.MissingFigure) as ei:
-        C.assemble(v, plan, kit_chars, fo4)
+        C.assemble(v, p, made_up["kit_chars"], made_up["fo4"])
     msg = str(ei.value)
     assert cell in msg and figure in msg, msg
 
 
-def test_missing_fo4_is_loud(figs, views):
-    plan = C.plan(views)
-    kit_chars = {e["kit"]: {c: Path(e["corners"][c]["kit_json"]) for c in figs["corners"]} for e in figs["cells"]}
-    fo4 = copy.deepcopy({c: figs["fo4"][c] for c in figs["corners"]})
+def test_missing_fo4_is_loud(made_up):
+    fo4 = copy.deepcopy(made_up["fo4"])
     del fo4["slow"]["kit"]
-    with pytest.raises(C.MissingFigure, match=r"%s: FO4 at slow" % figs["fo4_reference"]["cell"]):
-        C.assemble(views, plan, kit_chars, fo4)
+    with pytest.raises(C.MissingFigure, match=r"%s: FO4 at slow" % made_up["figs"]["fo4_reference"]["cell"]):
+        C.assemble(made_up["views"], made_up["plan"], made_up["kit_chars"], fo4)
 
 
 # ------------------------------------------------------------------ nokit
@@ -736,41 +469,5 @@ def test_nokit(tmp_path, monkeypatch):
     assert not (tmp_path / "out").exists()
 
 
-def test_dual_rail_figures_are_the_checked_liberty(figs, views):
-    """A dual-rail cell's figures in the report are its Liberty's (the views' Liberty of
-    this run): every arc's delay and transition at the middle point, each pin's
-    capacitance, the leakage.  The plain decks above set the outputs by .ic, which
-    cannot choose which C-element of a dual-rail cell holds; the Liberty's figures
-    are simulated independently instead by the libcheck CI step (skald.libcheck:
-    kit-inverter drivers, every table point, the four-phase protocol, ngspice against
-    OpenSTA; capacitance by charge, leakage by DC point per stored code).  A report
-    figure 2 % off must not agree."""
-    from skald import liberty as L
-    from skald.postlayout import lib_table, bilinear
-    from skald.views import lib_name
-    duals = [e for e in figs["cells"] if _dual(e)]
-    assert duals, "no dual-rail cell in the report"
-    mp = figs["middle_point"]
-    for e in duals:
-        for c in figs["corners"]:
-            lib = L.read_liberty(Path(views) / "lib" / f"{lib_name(c)}.lib")
-            rows = e["corners"][c]["arcs"]
-            assert rows
-            for row in rows:
-                pin, rest = row["arc"].split("->")
-                out, d = rest.split()
-                for what, table in (("delay", f"cell_{d}"), ("transition", f"{d}_transition")):
-                    # the group without when: an arc that several codes switch has one per
-                    # code for the rise and this one, the worst of them (skald.liberty)
-                    want = bilinear(*lib_table(lib, e["cell"], pin, table, out, None),
-                                    mp["slew_ns"], mp["load_pf"]) * 1e3
-                    got = row[f"ours_{what}_ps"]
-                    assert got == pytest.approx(want, abs=0.01), (e["cell"], c, row["arc"], what)
-                    assert got != pytest.approx(want * 1.02, abs=0.01)
-            cell = next(g for g in lib.groups("cell") if str(g.args[0]).strip('"') == e["cell"])
-            caps = {str(p.args[0]).strip('"'): float(str(p.attr("capacitance")).strip('"'))
-                    for p in cell.groups("pin") if p.attr("capacitance") is not None}
-            for prow in e["corners"][c]["pins"]:
-                assert prow["ours_ff"] == pytest.approx(caps[prow["pin"]] * 1000.0, abs=1e-3)
-            leak = float(str(cell.attr("cell_leakage_power")).strip('"'))
-            assert e["corners"][c]["leakage"]["ours_pw"] == pytest.approx(leak, rel=1e-6)
+def test_kit_present():
+    assert kit_file(*C.KIT_SPICE).is_file()      # NoKit: 'nokit: ...' when $PDK_ROOT has no kit

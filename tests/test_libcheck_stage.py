@@ -1,13 +1,14 @@
-"""Simulated check of one pipeline stage (skald_wchb_1) by skald.libcheck: its
-schematic netlist (hdl/netlist.py, in .venv-hdl) driven through the stage's
-protocol from reset, against tests/cases/stage/wchb_typ.lib, a Liberty whose
-figures come from a quick ngspice run of the same netlist
-(tests/cases/stage/quick_char.py); every entry compared and every damaged copy
-caught.  Needs the kit, ngspice, OpenSTA and .venv-hdl: without them the tests
-fail (nokit), they are never skipped.  About a minute on two cores."""
+"""Simulated check of one pipeline stage by skald.libcheck: syn_wchb, a stage written for
+these tests (tests/cases/stage/syn_wchb.spice, its definition tests/cases/stage/defs/;
+not a Skald cell), driven through the stage's protocol from reset, against
+tests/cases/stage/syn_wchb_typ.lib, a Liberty of one slew and two loads whose figures
+come from a quick ngspice run of the same netlist (tests/cases/stage/quick_char.py);
+every entry compared and every damaged copy caught.  CI's step libcheck runs the check
+on the library's stages.  Needs the kit, ngspice and OpenSTA: without them the tests
+fail (nokit), they are never skipped."""
 from __future__ import annotations
 
-import subprocess
+import shutil
 from pathlib import Path
 
 import pytest
@@ -18,19 +19,20 @@ from skald.libcheck.logic import arcs_of
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stage"
-CELL = "skald_wchb_1"
-LIB = CASES / "wchb_typ.lib"
-LEF = CASES / "wchb.lef"
-# the stage definitions (cells/*.toml with [stage])
-DEFS = [ROOT / "cells"]
+CELL = "syn_wchb"
+NETLIST = CASES / "syn_wchb.spice"
+LIB = CASES / "syn_wchb_typ.lib"
+LEF = CASES / "syn_wchb.lef"
+POINTS = {(0, 0), (0, 1)}                                # the Liberty's 1 x 2 table points
+# the stage's definition (a <cell>.toml with [stage])
+DEFS = [CASES / "defs"]
 
 
 def schematic_views(d: Path) -> Path:
-    """A views folder holding the schematic netlist where the check reads the extracted one."""
+    """A views folder holding the stage's netlist where the check reads the extracted one."""
     net = d / "views" / "cells" / CELL / f"{CELL}_pex.spice"
     net.parent.mkdir(parents=True)
-    subprocess.run([str(ROOT / ".venv-hdl" / "bin" / "python"), "hdl/netlist.py", "--cell", CELL,
-                    "--fmt", "spice", "-o", str(net)], cwd=ROOT, check=True)
+    shutil.copyfile(NETLIST, net)
     return d / "views"
 
 
@@ -50,7 +52,7 @@ def test_benches_walk_the_protocol(stage_run):
     assert sim["walks"][CELL]["start"] == [list(start[0]), list(start[1])]
     assert start[0] == (0, 0, 1, 0)                      # reset: L spacer, RE high, RN low
     benches = sim["benches"]
-    assert len(benches) == 4                             # 2 x 2 table points
+    assert len(benches) == len(POINTS)                   # every table point
     moves = {(s, i) for s in lg.reachable() for i in lg.moves(s)}
     for b in benches:
         assert b["load_pF"] > 0
@@ -75,7 +77,7 @@ def test_stage_liberty_passes(stage_run):
         pin, idir, _, o, od = r["arc"].split()
         have.setdefault((pin, idir, o, od), set()).add(r["point"])
     assert set(have) == want                             # every arc edge ...
-    assert all(v == {(0, 0), (0, 1), (1, 0), (1, 1)} for v in have.values())   # ... at every point
+    assert all(v == POINTS for v in have.values())       # ... at every point
     assert {r["pin"] for r in cmp["cap"]} == {"L0", "L1", "RE", "RN"}
     assert len(cmp["leak"]) == len(lg.reachable()) + 1   # every state and cell_leakage_power
     assert cmp["area"] == [{"cell": CELL, "lib": 50.8032, "lef": pytest.approx(50.8032)}]

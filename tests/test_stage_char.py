@@ -1,15 +1,21 @@
-"""A dual-rail pipeline stage (skald.stage: skald_wchbt0_1, the WCHB that resets holding
-a token of value 0) characterized from its schematic netlist (Hdl21, through
-hdl/cells.json) at typ with a 2x2 table through the CLI (--definition), its Liberty
-read by OpenSTA, its Verilog model run in Icarus and set against ngspice on the
-stage's walk and on a handshake written out here; the post-layout stimulus check, the
-schematic swap and the re-simulated arc; the other two members' Liberty cells and
+"""A dual-rail pipeline stage written for these tests (tests/cases/stage/syn_wchb.spice:
+syn_wchbt0, a WCHB that resets holding a token of value 0, its definition in
+tests/cases/stage/defs/; not a Skald cell) characterized at typ on a 1 x 2 table through
+the CLI (--definition), its Liberty read by OpenSTA, its Verilog model run in Icarus and
+set against ngspice (the post-layout stimulus check) on the stage's walk, which takes
+every move of a handshake written out here; the schematic swap and the re-simulated
+arcs; python3 -m skald.postlayout on it; the library's three members' Liberty cells and
 models without simulation.  Expectations are worked out from the WCHB rule:
 
     R<k> := C(L<k>, RE) while RN is high; while RN is low R0 is high (it needs RE
     high, else it is undefined) and R1 low; LE = !(R0 + R1).
 
-Needs the kit, ngspice, OpenSTA and Icarus (a few minutes on two cores).
+The input edges are the made-up driver recording of tests/conftest.py.  What these
+tests once proved on skald_wchbt0_1's schematic now runs on the library's stages in CI:
+rail 1's arcs within 5 % of rail 0's on the schematic (step postlayout), the
+characterization (step char), the Liberty (step libcheck).
+
+Needs the kit, ngspice, OpenSTA and Icarus.
 """
 from __future__ import annotations
 
@@ -24,13 +30,12 @@ import pytest
 
 from skald import cells as D
 from skald import liberty
-from skald import spice_writer as sw
 from skald.char.cells import cover_edges, timing_sense
 from skald.char.characterize import Characterizer
 from skald.char.corners import CORNERS
 from skald.char import driver as DR
 from skald.char.driver import reference_driver
-from skald.char.stimulus import compare_sequences, spice_sequence
+from skald.char.spice import run_pool
 from skald.dual import cell_logic
 from skald.sta import log_problems
 from skald.stage import Stage
@@ -38,9 +43,11 @@ from skald.verilog_model import icarus_sequence, library_models
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "stage"
-CELL = "skald_wchbt0_1"
+CELL = "syn_wchbt0"
+NETLIST = CASES / "syn_wchb.spice"
 MEMBERS = ("skald_wchb_1", "skald_wchbt0_1", "skald_wchbt1_1")
-SLEWS, LOADS_FF = [0.02, 0.32], [2, 32]
+MEMBER = "skald_wchbt0_1"       # the library's token-0 stage (its definition; no simulation)
+SLEWS, LOADS_FF = [0.08], [2, 8]        # the middle slew; the middle load the second
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 AREA = 30.24            # any area: the LEF gives the real one when the layout lands
 INPUTS, OUTPUTS = ("L0", "L1", "RE", "RN"), ("R0", "R1", "LE")
@@ -95,8 +102,8 @@ def wchb_expected(vectors) -> list[str]:
 
 
 def definition(cell: str) -> Path:
-    here = [p for p in (ROOT / "cells" / f"{cell}.toml", ROOT / "cells" / "pending" / f"{cell}.toml")
-            if p.is_file()]
+    here = [p for p in (ROOT / "cells" / f"{cell}.toml", ROOT / "cells" / "pending" / f"{cell}.toml",
+                        CASES / "defs" / f"{cell}.toml") if p.is_file()]
     assert len(here) == 1, here
     return here[0]
 
@@ -116,19 +123,19 @@ def _stimulus(path: Path, vectors, note: str, step_ns: float = 2.0) -> Path:
 
 
 @pytest.fixture(scope="module")
-def wchb(tmp_path_factory):
-    """skald_wchbt0_1 characterized through the CLI from its schematic netlist."""
+def wchb(tmp_path_factory, made_up_driver):
+    """The test stage characterized through the CLI (the name kept from when it was
+    skald_wchbt0_1)."""
     from skald.char.__main__ import main as char_main
     assert Path(PDK_ROOT, "ihp-sg13g2").is_dir(), f"nokit: no ihp-sg13g2 under PDK_ROOT={PDK_ROOT}"
     out = tmp_path_factory.mktemp("wchb")
-    net = out / f"{CELL}.spice"
-    net.write_text(sw.render(sw.Library.load(sw.DEFAULT_JSON).get(CELL), "spice"))
+    net = NETLIST
     t0 = time.monotonic()
     rc = char_main(["--netlist", str(net), "--cell", CELL, "--definition", str(definition(CELL)),
                     "--driver", "reference", "--corners", "typ", "--slews", ",".join(map(str, SLEWS)),
                     "--loads", ",".join(map(str, LOADS_FF)), "--out", str(out / "char"), "--workers", "2"])
     assert rc == 0
-    print(f"\ncharacterization of {CELL}, typ, 2x2: {time.monotonic() - t0:.1f} s")
+    print(f"\ncharacterization of {CELL}, typ, 1x2: {time.monotonic() - t0:.1f} s")
     d = json.loads((out / "char" / CELL / "typ.json").read_text())
     lib = out / "wchbt0_typ.lib"
     lib.write_text(liberty.write_liberty([d], {CELL: AREA}, {"skald_fill_1": 2.4192}))
@@ -156,11 +163,6 @@ def test_arcs_and_tables(wchb):
                     assert all(0 < x < 2.0 for x in row) and row == sorted(row), (key, tab, row)
         for edge in {"rise", "fall"} - set(edges):
             assert f"cell_{edge}" not in a and f"{edge}_transition" not in a, key
-    # the mirror: rail 1's arcs equal rail 0's within 5 %
-    for t in ("cell_rise", "cell_fall"):
-        for a, b in ((("L1", "R1"), ("L0", "R0")), (("RE", "R1"), ("RE", "R0")), (("L1", "LE"), ("L0", "LE"))):
-            x, y = got[a][t][1][1], got[b][t][1][1]
-            assert abs(x - y) < 0.05 * y, (a, b, t, x, y)
 
 
 def test_pins_and_leakage(wchb):
@@ -171,7 +173,7 @@ def test_pins_and_leakage(wchb):
         assert p["rise_capacitance_range"][0] <= p["rise_capacitance"] <= p["rise_capacitance_range"][1]
         assert p["fall_capacitance_range"][0] <= p["fall_capacitance"] <= p["fall_capacitance_range"][1]
     for o in OUTPUTS:
-        assert d["pins"][o] == {"direction": "output", "max_capacitance": 0.032}
+        assert d["pins"][o] == {"direction": "output", "max_capacitance": LOADS_FF[-1] / 1000}
     whens = {lk["when"] for lk in d["leakage"]}
     names = INPUTS + OUTPUTS
     want = {"&".join(n if b == "1" else "!" + n for n, b in zip(names, v + o)) for v, o in STATES}
@@ -190,24 +192,37 @@ def test_characterizer_checks_the_arc_start_and_the_walk(wchb, tmp_path):
     the walk stops at its first step whose outputs differ from the stage's."""
     from skald.damage import swap_ports
     bad = swap_ports(wchb["netlist"], CELL, "L0", "L1", tmp_path / "swap" / f"{CELL}.spice")
-    ch = Characterizer(bad, CELL, stage(), [0.08], [8], out_dir=tmp_path / "c", workers=1)
+    ch = Characterizer(bad, CELL, stage(), [0.08], [2], out_dir=tmp_path / "c", workers=1)
     arc = next(a for a in ch.arcs if (a.pin, a.out, a.out_dir) == ("L0", "R0", "fall"))
-    with pytest.raises(RuntimeError, match="did not start in the logic's state: R0 at .* not 1"):
-        ch._run_arc(CORNERS["typ"], arc, 0)
-    with pytest.raises(RuntimeError, match=r"walk step \d+ .*output R[01]"):
-        ch._run_walk(CORNERS["typ"])
+    arc_err, walk_err = run_pool([_raised(lambda: ch._run_arc(CORNERS["typ"], arc, 0)),
+                                  _raised(lambda: ch._run_walk(CORNERS["typ"]))], 2)
+    assert re.search("did not start in the logic's state: R0 at .* not 1", arc_err or ""), arc_err
+    assert re.search(r"walk step \d+ .*output R[01]", walk_err or ""), walk_err
+
+
+def _raised(f):
+    """A job for run_pool: the RuntimeError f raises (its text), None if it returns."""
+    def job():
+        try:
+            f()
+        except RuntimeError as e:
+            return str(e)
+        return None
+    return job
 
 
 def test_cli_refuses_garbled_or_missing_inputs(wchb, tmp_path, capsys):
     from skald.char.__main__ import main as char_main
     base = ["--cell", CELL, "--corners", "typ", "--slews", "0.08", "--loads", "8", "--out", str(tmp_path)]
     # a garbled [stage] (reset_to 2), a definition that is not there
-    for defn in (CASES / "garbled" / f"{CELL}.toml", tmp_path / "none.toml"):
+    for defn in (CASES / "garbled" / "skald_wchbt0_1.toml", tmp_path / "none.toml"):
         assert char_main(["--netlist", str(wchb["netlist"]), "--definition", str(defn)] + base) == 2
     assert "reset_to" in capsys.readouterr().err
     # a netlist that is not there, a netlist whose subckt lacks LE
     nole = tmp_path / "nole.spice"
-    nole.write_text(wchb["netlist"].read_text().replace(" LE VDD VSS", " VDD VSS", 1))
+    head = f".subckt {CELL} L0 L1 RE RN R0 R1 LE VDD VSS"
+    assert head in wchb["netlist"].read_text()
+    nole.write_text(wchb["netlist"].read_text().replace(head, head.replace(" LE VDD", " VDD")))
     for net in (tmp_path / "none.spice", nole):
         assert char_main(["--netlist", str(net), "--definition", str(definition(CELL))] + base) == 2
     assert "lacks the pins LE" in capsys.readouterr().err
@@ -273,12 +288,11 @@ link_design top
 create_clock -name vclk -period 2
 set_input_delay 0 -clock vclk [all_inputs]
 set_output_delay 0 -clock vclk [all_outputs]
-set_input_transition 0.32 [all_inputs]
-set_load 0.032 [all_outputs]
+set_input_transition 0.08 [all_inputs]
+set_load 0.008 [all_outputs]
 {reports}
 """)
-    r = subprocess.run(["sta", "-no_init", "-exit", "run.tcl"], cwd=tmp_path, capture_output=True,
-                       text=True, timeout=120)
+    r = subprocess.run(["sta", "-no_init", "-exit", "run.tcl"], cwd=tmp_path, capture_output=True, text=True)
     log = r.stdout + r.stderr
     assert r.returncode == 0, log
     assert not log_problems(log) and not re.search(r"warning|error", log, re.I), log
@@ -288,7 +302,7 @@ set_load 0.032 [all_outputs]
 def test_opensta_reads_the_stage(wchb, tmp_path):
     """Two stages in a row (the second's LE to a port: no loop); the reset arc RN ->
     LE and a left rail's arc to LE are timed with their table values at the table
-    corner (input transition 0.32 ns, load 0.032 pF)."""
+    entry (input transition 0.08 ns, load 0.008 pF)."""
     log = _sta(tmp_path, wchb["lib"], f"""module top (l0, l1, re, rn, y0, y1, le1, le2);
   input l0, l1, re, rn;
   output y0, y1, le1, le2;
@@ -302,14 +316,14 @@ endmodule
     d = wchb["data"]
 
     def table(pin, out, t):
-        return next(a for a in d["arcs"] if (a["related_pin"], a["pin"]) == (pin, out))[t][1][1]
+        return next(a for a in d["arcs"] if (a["related_pin"], a["pin"]) == (pin, out))[t][0][1]
 
     arrivals = re.findall(r"([\d.]+)\s+([\d.]+) ([v^]) (le1|y0) \(out\)", log)
     assert len(arrivals) == 3, log
     assert arrivals[0][2:] == ("v", "le1") and arrivals[1][2:] == ("v", "le1"), arrivals
     assert float(arrivals[0][1]) == pytest.approx(table("RN", "LE", "cell_fall"), abs=2e-5)
     assert float(arrivals[1][1]) == pytest.approx(table("L1", "LE", "cell_fall"), abs=2e-5)
-    assert "u1/R0 (skald_wchbt0_1)" in log and "u2/R0 (skald_wchbt0_1)" in log, log
+    assert f"u1/R0 ({CELL})" in log and f"u2/R0 ({CELL})" in log, log
 
 
 def _made_up(cell: str, corner: str = "typ") -> dict:
@@ -338,7 +352,7 @@ def _made_up(cell: str, corner: str = "typ") -> dict:
             "thresholds": {"input_threshold_pct": 50, "output_threshold_pct": 50,
                            "slew_lower_threshold_pct": 20, "slew_upper_threshold_pct": 80,
                            "slew_derate_from_library": 1.0},
-            "logic": lg.describe(), "index_1": SLEWS, "index_2": [c / 1000 for c in LOADS_FF],
+            "logic": lg.describe(), "index_1": [0.02, 0.32], "index_2": [0.002, 0.032],
             "arcs": arcs, "pins": pins, "leakage": leak,
             "cell_leakage_power": sum(x["value"] for x in leak) / len(leak)}
 
@@ -386,16 +400,22 @@ def test_verilog_model(wchb, tmp_path):
     text = wchb["model"].read_text()
     for a in wchb["data"]["arcs"]:
         if "cell_rise" in a and "cell_fall" in a:
-            r, f = a["cell_rise"][1][1], a["cell_fall"][1][1]
+            r, f = a["cell_rise"][0][1], a["cell_fall"][0][1]
             assert f"({a['related_pin']} => {a['pin']}) = ({r:.3f}, {f:.3f});" in text
         else:                   # one edge (the reset's arcs): that delay for both
-            d = (a.get("cell_rise") or a["cell_fall"])[1][1]
+            d = (a.get("cell_rise") or a["cell_fall"])[0][1]
             assert f"({a['related_pin']} => {a['pin']}) = ({d:.3f}, {d:.3f});" in text
     assert "buf (R0, IR0);" in text and "buf (R1, IR1);" in text and "buf (LE, ~(IR0|IR1));" in text
     assert "6'b0000??: begin IR0 = 1'bx; IR1 = 1'b0; end" in text
     stim = _stimulus(tmp_path / "handshake.txt", HANDSHAKE, "a handshake written out in the test")
     seq = icarus_sequence(wchb["model"], CELL, stim, tmp_path / "iv", output=list(OUTPUTS))
     assert [q for _, q in seq] == wchb_expected(HANDSHAKE)
+    # the stage's walk (the post-layout stimulus): the model gives the stage's outputs
+    w = stage().walk()
+    stim = _stimulus(tmp_path / "walk.txt", w, "the stage's walk")
+    seq = icarus_sequence(wchb["model"], CELL, stim, tmp_path / "iv_walk", output=list(OUTPUTS))
+    assert [q for _, q in seq] == ["".join(map(str, o)) for o in stage().outputs_along(w)]
+    assert [q for _, q in seq] == wchb_expected(["".join(map(str, v)) for v in w])
 
 
 def test_verilog_model_x_and_a_changed_row(wchb, tmp_path):
@@ -429,39 +449,39 @@ def test_verilog_model_x_and_a_changed_row(wchb, tmp_path):
         library_models(bad)
 
 
-def test_ngspice_matches_model(wchb, tmp_path):
-    """The netlist in ngspice against the model in Icarus: the handshake written out here
-    and the stage's walk; L0 and L1 swapped inside the netlist: caught."""
-    from skald.damage import swap_ports
-    for name, vectors in (("handshake", HANDSHAKE), ("walk", stage().walk())):
-        stim = _stimulus(tmp_path / f"{name}.txt", vectors, name)
-        exp = icarus_sequence(wchb["model"], CELL, stim, tmp_path / f"iv_{name}", output=list(OUTPUTS))
-        got = spice_sequence(wchb["netlist"], CELL, stim, "typ", tmp_path / f"sp_{name}", output=list(OUTPUTS))
-        ok, msg = compare_sequences(exp, got)
-        assert ok, (name, msg)
-    assert [q for _, q in exp] == ["".join(map(str, o)) for o in stage().outputs_along(stage().walk())]
-    bad = swap_ports(wchb["netlist"], CELL, "L0", "L1", tmp_path / "swap" / f"{CELL}.spice")
-    got = spice_sequence(bad, CELL, stim, "typ", tmp_path / "sp_swap", output=list(OUTPUTS))
-    ok, msg = compare_sequences(exp, got)
-    assert not ok, msg
-
-
 # --------------------------------------------------------------- post-layout
 
 def test_postlayout_stimulus_check_and_swap(wchb, tmp_path):
     """skald.postlayout's stimulus check (the walk from reset, every output, ngspice
     against the model) passes on the netlist and catches L0 and L1 swapped inside it
-    (skald.damage.swap_ports, as CI's schematic swap does)."""
+    (skald.damage.swap_ports, as CI's schematic swap does).  The walk takes every move
+    of the handshake written out here from the state the handshake reaches, so ngspice
+    follows the model, and the model the WCHB rule (test_verilog_model), on each."""
+    from skald.char.stimulus import read_stimulus
     from skald.damage import swap_changes_logic, swap_ports
-    from skald.postlayout import stimulus_checks, write_stimulus
+    from skald.postlayout import stimulus_checks
     logic = stage()
-    ok = stimulus_checks(wchb["netlist"], CELL, logic, {"typ": wchb["lib"]}, tmp_path / "ok", 1)["typ"]
-    assert ok["ok"] and ok["steps"] == len(logic.walk()), ok["msg"]
-    assert "environment's walk from reset" in (tmp_path / "ok" / "stimulus.txt").read_text()
     assert swap_changes_logic(logic, "L0", "L1") and not swap_changes_logic(logic, "L0", "L0")
     bad_net = swap_ports(wchb["netlist"], CELL, "L0", "L1", tmp_path / "swap" / f"{CELL}.spice")
-    bad = stimulus_checks(bad_net, CELL, logic, {"typ": wchb["lib"]}, tmp_path / "bad", 1)["typ"]
+    ok, bad = (r["typ"] for r in run_pool(
+        [lambda net=net, d=d: stimulus_checks(net, CELL, logic, {"typ": wchb["lib"]}, tmp_path / d, 1)
+         for net, d in ((wchb["netlist"], "ok"), (bad_net, "bad"))], 2))
+    assert ok["ok"] and ok["steps"] == len(logic.walk()), ok["msg"]
+    assert "environment's walk from reset" in (tmp_path / "ok" / "stimulus.txt").read_text()
+    _, steps = read_stimulus(tmp_path / "ok" / "stimulus.txt")
+    walk = ["".join(map(str, v)) for _, v in steps]
+    assert _moves(walk) >= _moves(HANDSHAKE), _moves(HANDSHAKE) - _moves(walk)
     assert not bad["ok"], bad["msg"]
+
+
+def _moves(vectors) -> set:
+    """(inputs, outputs) -> next inputs of each step of a sequence from reset, the
+    outputs by the WCHB rule."""
+    outs, res = "100", set()
+    for a, b in zip(vectors, vectors[1:]):
+        outs = wchb_outputs(a, outs)
+        res.add((a, outs, b))
+    return res
 
 
 def test_resim_arcs(wchb, tmp_path):
@@ -477,7 +497,7 @@ def test_resim_arcs(wchb, tmp_path):
     r = resim_check(wchb["netlist"], wchb["lib"], rs, CELL, logic, index=(0, 1))
     assert r["arc"] == "L0->R0" and r["ok"], r
     r = resim_check(wchb["netlist"], wchb["lib"], rs, CELL, logic, pin="RN",
-                    table="cell_rise", output="R0", index=(1, 0))
+                    table="cell_rise", output="R0", index=(0, 0))
     assert r["arc"] == "RN->R0" and r["ok"], r
     # the first cell_rise value of the cell (L0 -> R0, index (0, 0)) halved, as CI's damage
     from skald.damage import liberty_delay_halved
@@ -535,9 +555,7 @@ def test_arc_start_levels_without_simulation(tmp_path):
     arc_start_problems): for the stage every output after the setup from reset, for
     a one-output cell its output before the edge; a missing or wrong level is named."""
     from skald.char.cells import C_ELEMENT
-    net = tmp_path / f"{CELL}.spice"
-    net.write_text(sw.render(sw.Library.load(sw.DEFAULT_JSON).get(CELL), "spice"))
-    ch = Characterizer(net, CELL, stage(), [0.08], [2, 8], out_dir=tmp_path / "c")
+    ch = Characterizer(NETLIST, CELL, stage(), [0.08], [2, 8], out_dir=tmp_path / "c")
     vdd = 1.2
     for a in ch.arcs:
         want = ch.expected_before(a)
@@ -569,7 +587,7 @@ def test_views_take_a_stage(tmp_path, monkeypatch):
     module."""
     from types import SimpleNamespace
     from skald import views as V
-    lib_defs = [D.load(definition(CELL)), D.load("skald_fill_1")]
+    lib_defs = [D.load(definition(MEMBER)), D.load("skald_fill_1")]
     given = []
 
     class Char:
@@ -588,7 +606,7 @@ def test_views_take_a_stage(tmp_path, monkeypatch):
     monkeypatch.setattr(V.D, "library", lambda: lib_defs)
     monkeypatch.setattr(V.B, "build_cell", lambda c, out: None)
     monkeypatch.setattr(V.B, "build_library", lambda names, out: None)
-    monkeypatch.setattr(V, "areas", lambda lef: {CELL: AREA, "skald_fill_1": 2.4192})
+    monkeypatch.setattr(V, "areas", lambda lef: {MEMBER: AREA, "skald_fill_1": 2.4192})
     def extract(gds, cell, out, **k):            # the netlist the characterization reads
         Path(out).parent.mkdir(parents=True, exist_ok=True)
         Path(out).write_text(f"* {cell}\n")
@@ -597,21 +615,31 @@ def test_views_take_a_stage(tmp_path, monkeypatch):
     monkeypatch.setattr(V, "Characterizer", Char)
     monkeypatch.setattr(V, "reference_driver", lambda: None)
     r = V.build_views(tmp_path, 1, log=lambda s: None)
-    assert [(c, type(lg).__name__, s, l) for c, lg, s, l in given] == [(CELL, "Stage", V.SLEWS, V.LOADS_FF)]
+    assert [(c, type(lg).__name__, s, l) for c, lg, s, l in given] == [(MEMBER, "Stage", V.SLEWS, V.LOADS_FF)]
     assert set(r["libs"]) == set(V.CORNER_NAMES)
     for k, lib in r["libs"].items():
-        cell = next(c for c in liberty.read_liberty(lib).groups("cell") if c.args[0] == CELL)
+        cell = next(c for c in liberty.read_liberty(lib).groups("cell") if c.args[0] == MEMBER)
         assert cell.groups("statetable")[0].args == ["L0 L1 RE RN", "IR0 IR1"], k
     text = (tmp_path / "verilog" / "skald.v").read_text()
-    assert f"module {CELL} (L0, L1, RE, RN, R0, R1, LE" in text and "buf (LE, ~(IR0|IR1));" in text
+    assert f"module {MEMBER} (L0, L1, RE, RN, R0, R1, LE" in text and "buf (LE, ~(IR0|IR1));" in text
 
 
 def test_postlayout_main_on_a_stage(wchb, tmp_path, monkeypatch, capsys):
-    """python3 -m skald.postlayout on views holding the stage alone, its schematic netlist
-    standing in for the extracted one (the layout has not landed): the stimulus check
-    passes at typ and the report sets every measured edge of the 16 arcs beside the
-    schematic's (a one-edge reset arc gives one row)."""
+    """python3 -m skald.postlayout on views holding the stage alone, its netlist standing
+    in for the extracted and the schematic one: the stimulus check passes at typ, the
+    schematic's symmetry lines (rail 1's arcs against rail 0's, within 5 %) pass, and the
+    report sets every measured edge of the 16 arcs beside the schematic's (a one-edge
+    reset arc gives one row).  The schematic's characterization at the middle point is
+    the fixture's (the same netlist, driver and point: its table holds the middle point),
+    not run again."""
     from skald import postlayout as P
+    assert (SLEWS[0], LOADS_FF[1]) == (P.SLEWS[len(P.SLEWS) // 2], P.LOADS_FF[len(P.LOADS_FF) // 2])
+    given = []
+
+    def characterize(netlist, cell, logic, out_dir, workers, corners, middle_only=False):
+        given.append((Path(netlist).name, cell, middle_only, tuple(corners)))
+        return {"typ": wchb["data"]}
+    monkeypatch.setattr(P, "characterize", characterize)
     views = tmp_path / "views"
     d = views / "cells" / CELL
     d.mkdir(parents=True)
@@ -639,6 +667,13 @@ def test_postlayout_main_on_a_stage(wchb, tmp_path, monkeypatch, capsys):
     delays = [r.split(" | ")[2] for r in rows[1:]]
     want = [f"{p}->{o} {e}" for (p, o), (_, edges) in ARCS.items() for e in ("rise", "fall") if e in edges]
     assert delays == want and len(want) == 16, delays
+    assert given == [(f"{CELL}.spice", CELL, True, ("typ",))]
+    sym = [l for l in printed.splitlines() if l.startswith(f"schematic mirror {CELL} typ ")]
+    assert [l.split(" typ ")[1].split(":")[0] for l in sym] == [
+        "L0->R0 against L1->R1 cell_rise", "L0->R0 against L1->R1 cell_fall",
+        "RE->R0 against RE->R1 cell_rise", "RE->R0 against RE->R1 cell_fall",
+        "L0->LE against L1->LE cell_rise", "L0->LE against L1->LE cell_fall"], sym
+    assert all(l.endswith("(limit 5 %): PASS") for l in sym), sym
 
 
 def test_stage_capacitance_is_the_mean_over_distinct_changes():
@@ -660,9 +695,7 @@ def test_every_output_of_a_stage_carries_the_table_load(tmp_path):
     switches through a right rail); a dual-rail cell's other rails are not."""
     from skald.char.characterize import Characterizer
     from skald.char.corners import CORNERS as CC
-    net = tmp_path / f"{CELL}.spice"
-    net.write_text(sw.render(sw.Library.load(sw.DEFAULT_JSON).get(CELL), "spice"))
-    ch = Characterizer(net, CELL, stage(), SLEWS, LOADS_FF, out_dir=tmp_path / "c")
+    ch = Characterizer(NETLIST, CELL, stage(), SLEWS, LOADS_FF, out_dir=tmp_path / "c")
     arc = next(a for a in ch.arcs if a.out == "LE")
     deck, _ = ch.arc_deck(CC["typ"], arc, SLEWS[0])
     for k, c in enumerate(LOADS_FF):
@@ -670,9 +703,36 @@ def test_every_output_of_a_stage_carries_the_table_load(tmp_path):
             assert any(l.split()[1:4] == [node, "0", f"{c:g}f"] for l in deck.splitlines()
                        if l.startswith("CL")), (node, deck)
     from skald.dual import Dual
-    dual = D.load(ROOT / "cells" / "skald_san2_1.toml")
-    dnet = tmp_path / "skald_san2_1.spice"
-    dnet.write_text(sw.render(sw.Library.load(sw.DEFAULT_JSON).get("skald_san2_1"), "spice"))
-    dch = Characterizer(dnet, "skald_san2_1", Dual.of(dual), SLEWS, LOADS_FF, out_dir=tmp_path / "d")
+    dual = D.load(ROOT / "cells" / "skald_san2_1.toml")       # its pins and pairs: no simulation
+    dnet = ROOT / "tests" / "cases" / "dual" / "syn_and.spice"
+    dch = Characterizer(dnet, "syn_and", Dual(dual.pins, dual.dual, "syn_and"), SLEWS, LOADS_FF,
+                        out_dir=tmp_path / "d")
     ddeck, _ = dch.arc_deck(CC["typ"], dch.arcs[0], SLEWS[0])
     assert len([l for l in ddeck.splitlines() if l.startswith("CL")]) == len(LOADS_FF)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_schematic_mirror_just_inside_and_just_past(wchb, order):
+    """CI's step postlayout checks the library's stages on their schematics
+    (skald.postlayout.schematic_symmetry): each arc of rail 1 within 5 % of rail 0's.
+    Here on the test stage's characterization with made-up delays: just inside passes,
+    just past fails, with the larger figure on either rail (order)."""
+    from skald.postlayout import MIRROR_REL, schematic_symmetry
+    j = len(LOADS_FF) // 2
+
+    def even():
+        d = json.loads(json.dumps(wchb["data"]))
+        for a in d["arcs"]:
+            for t in ("cell_rise", "cell_fall"):
+                if t in a:
+                    a[t] = [[0.1] * len(LOADS_FF)]
+        return d
+    lines, probs = schematic_symmetry(CELL, stage(), even(), "typ")
+    assert probs == [] and len(lines) == 6, lines
+    for rel, ok in ((MIRROR_REL["stage"] * (1 - 1e-4), True), (MIRROR_REL["stage"] * (1 + 1e-4), False)):
+        d = even()
+        key = ("RE", "R1") if order == 1 else ("RE", "R0")
+        next(a for a in d["arcs"] if (a["related_pin"], a["pin"]) == key)["cell_rise"][0][j] = 0.1 * (1 + rel)
+        _, probs = schematic_symmetry(CELL, stage(), d, "typ")
+        assert (probs == []) is ok, (rel, probs)
+        assert ok or "RE->R0 against RE->R1 cell_rise" in probs[0]

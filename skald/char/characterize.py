@@ -620,13 +620,16 @@ class Characterizer:
         and the leakage of every state, at each corner; one JSON per corner.  A
         tables-only JSON has no pins and no leakage: it is not for a Liberty."""
         jobs, keys = [], []
+        # each corner's walk first: it is the longest job (the walk, then the leakage
+        # runs), so the arcs' runs fill the other workers beside it rather than after it
+        if not tables_only:
+            for c in corners:
+                jobs.append(lambda c=c: self._run_walk(c))
+                keys.append(("walk", c.name, None, None))
         for c in corners:
             for arc in self.arcs:
                 jobs.append(lambda c=c, a=arc: self._run_arc_rows(c, a, list(range(len(self.slews)))))
                 keys.append(("arc", c.name, arc, None))
-            if not tables_only:
-                jobs.append(lambda c=c: self._run_walk(c))
-                keys.append(("walk", c.name, None, None))
         t0 = time.monotonic()
         results = run_pool(jobs, self.workers)
         wall = time.monotonic() - t0

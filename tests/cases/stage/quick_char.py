@@ -1,8 +1,9 @@
-"""Quick characterization of a pipeline stage (skald_wchb_1, resets empty; skald_wchbt0_1
-and skald_wchbt1_1, reset holding a token of value 0 or 1), from a SPICE netlist of it:
-the figures of tests/cases/stage/wchb_typ.lib (a Liberty written for the tests, not by skald.char),
-which the independent check (skald.libcheck) is tested against until the library's own
-Liberty of the stage exists.  Not the library's characterizer (skald.char): only a
+"""Quick characterization of a pipeline stage (skald_wchb_1 or the test stage syn_wchb,
+resets empty; skald_wchbt0_1, syn_wchbt0 and skald_wchbt1_1, reset holding a token of value
+0 or 1), from a SPICE netlist of it: the figures of tests/cases/stage/syn_wchb_typ.lib (a
+Liberty written for the tests, not by skald.char, of the stage written for the tests in
+tests/cases/stage/syn_wchb.spice), which the tests of the independent check
+(skald.libcheck) run against.  Not the library's characterizer (skald.char): only a
 second, plain way to the figures, written apart from skald.libcheck (nothing imported from
 skald).
 
@@ -38,7 +39,9 @@ from collections import deque
 from pathlib import Path
 
 CELL = "skald_wchb_1"
-RESET_TO = {"skald_wchb_1": "spacer", "skald_wchbt0_1": 0, "skald_wchbt1_1": 1}
+RESET_TO = {"skald_wchb_1": "spacer", "skald_wchbt0_1": 0, "skald_wchbt1_1": 1,
+            # the stages written for the tests (tests/cases/stage/syn_wchb.spice)
+            "syn_wchb": "spacer", "syn_wchbt0": 0}
 INPUTS = ("L0", "L1", "RE", "RN")
 OUTPUTS = ("R0", "R1", "LE")
 CORNERS = {"typ": ("mos_tt", 1.2, 25.0, "skald_typ_1p20V_25C", 2.0),

@@ -1,11 +1,11 @@
-# A LEF abstract of skald_wchb_1 for the tests of skald.libcheck (the stage's layout has
-# not landed): its pins with their directions and use, and a SIZE whose area is the one
-# the test Liberty wchb_typ.lib states (21 sites of 0.48 um by the 5.04 um row); no
-# geometry beyond what the check reads (MACRO, SIZE, PIN, DIRECTION, USE).
+# A LEF abstract of syn_wchb, the pipeline stage written for the tests of skald.libcheck
+# (tests/cases/stage/syn_wchb.spice): its pins with their directions and use, and a SIZE
+# whose area is the one the test Liberty syn_wchb_typ.lib states (21 sites of 0.48 um by
+# the 5.04 um row); no geometry beyond what the check reads (MACRO, SIZE, PIN, DIRECTION, USE).
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
-MACRO skald_wchb_1
+MACRO syn_wchb
   CLASS CORE ;
   ORIGIN 0 0 ;
   SIZE 10.08 BY 5.04 ;
@@ -46,5 +46,5 @@ MACRO skald_wchb_1
     DIRECTION INOUT ;
     USE GROUND ;
   END VSS
-END skald_wchb_1
+END syn_wchb
 END LIBRARY

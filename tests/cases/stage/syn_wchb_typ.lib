@@ -1,5 +1,5 @@
 library (stage_wchb_typ_1p20V_25C) {
-  comment : "skald_wchb_1: figures from a quick ngspice run of its schematic netlist (tests/cases/stage/quick_char.py: kit-inverter-shaped edges at the pins, every output loaded, the neighbours' moves from reset), written for the tests of skald.libcheck; leakage is the power of the VDD rail alone";
+  comment : "syn_wchb: figures from a quick ngspice run of its schematic netlist (tests/cases/stage/quick_char.py: kit-inverter-shaped edges at the pins, every output loaded, the neighbours' moves from reset), written for the tests of skald.libcheck; leakage is the power of the VDD rail alone";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -21,15 +21,15 @@ library (stage_wchb_typ_1p20V_25C) {
   nom_voltage : 1.2;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  lu_table_template (stage_2x2) {
+  lu_table_template (stage_1x2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.08");
+    index_1 ("0.08");
     index_2 ("0.002, 0.008");
   }
-  cell (skald_wchb_1) {
+  cell (syn_wchb) {
     area : 50.8032;
-    cell_leakage_power : 511.1088;
+    cell_leakage_power : 444.0479;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -39,57 +39,57 @@ library (stage_wchb_typ_1p20V_25C) {
       voltage_name : VSS;
     }
     leakage_power () {
-      value : 528.1368;
+      value : 453.5088;
       when : "!L0&!L1&!RE&RN&!R0&!R1&LE";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 445.7592;
+      value : 397.872;
       when : "!L0&!L1&RE&!RN&!R0&!R1&LE";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 513.7584;
+      value : 439.1304;
       when : "!L0&!L1&RE&RN&!R0&!R1&LE";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 554.298;
+      value : 489.0864;
       when : "!L0&!L1&RE&RN&!R0&R1&!LE";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 554.298;
+      value : 489.0852;
       when : "!L0&!L1&RE&RN&R0&!R1&!LE";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 517.494;
+      value : 442.866;
       when : "!L0&L1&!RE&RN&!R0&!R1&LE";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 521.1456;
+      value : 455.934;
       when : "!L0&L1&!RE&RN&!R0&R1&!LE";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 474.3336;
+      value : 409.122;
       when : "!L0&L1&RE&RN&!R0&R1&!LE";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 517.494;
+      value : 442.866;
       when : "L0&!L1&!RE&RN&!R0&!R1&LE";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 521.1456;
+      value : 455.934;
       when : "L0&!L1&!RE&RN&R0&!R1&!LE";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 474.3336;
+      value : 409.122;
       when : "L0&!L1&RE&RN&R0&!R1&!LE";
       related_pg_pin : VDD;
     }
@@ -108,44 +108,44 @@ library (stage_wchb_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.003908304;
-      rise_capacitance : 0.003586368;
-      rise_capacitance_range (0.002875508, 0.004296208);
-      fall_capacitance : 0.00423024;
-      fall_capacitance_range (0.003707483, 0.00474975);
+      capacitance : 0.003917186;
+      rise_capacitance : 0.003595265;
+      rise_capacitance_range (0.002894358, 0.0042962);
+      fall_capacitance : 0.004239108;
+      fall_capacitance_range (0.003728392, 0.004749725);
       max_transition : 0.08;
     }
     pin (L1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.003909674;
-      rise_capacitance : 0.003589645;
-      rise_capacitance_range (0.002885108, 0.004296808);
-      fall_capacitance : 0.004229704;
-      fall_capacitance_range (0.003707483, 0.00474975);
+      capacitance : 0.003916422;
+      rise_capacitance : 0.003597421;
+      rise_capacitance_range (0.00289835, 0.004296808);
+      fall_capacitance : 0.004235423;
+      fall_capacitance_range (0.003713933, 0.004749725);
       max_transition : 0.08;
     }
     pin (RE) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00768583;
-      rise_capacitance : 0.008150133;
-      rise_capacitance_range (0.007450467, 0.008500833);
-      fall_capacitance : 0.007221527;
-      fall_capacitance_range (0.00631555, 0.008125725);
+      capacitance : 0.007700075;
+      rise_capacitance : 0.008160523;
+      rise_capacitance_range (0.007483592, 0.00850075);
+      fall_capacitance : 0.007239627;
+      fall_capacitance_range (0.006348642, 0.00812565);
       max_transition : 0.08;
     }
     pin (RN) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.007757665;
-      rise_capacitance : 0.007756214;
-      rise_capacitance_range (0.007629, 0.007978025);
-      fall_capacitance : 0.007759117;
-      fall_capacitance_range (0.007622225, 0.007837667);
+      capacitance : 0.004569793;
+      rise_capacitance : 0.004563739;
+      rise_capacitance_range (0.004458533, 0.004774075);
+      fall_capacitance : 0.004575847;
+      fall_capacitance_range (0.004457867, 0.004635317);
       max_transition : 0.08;
     }
     pin (R0) {
@@ -158,45 +158,45 @@ library (stage_wchb_typ_1p20V_25C) {
         related_pin : "L0";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (stage_2x2) {
-          values ("0.1094036, 0.1308031", "0.1391298, 0.1606827");
+        cell_rise (stage_1x2) {
+          values ("0.1356945, 0.1570764");
         }
-        rise_transition (stage_2x2) {
-          values ("0.05204248, 0.07511809", "0.05275631, 0.07568569");
+        rise_transition (stage_1x2) {
+          values ("0.05223154, 0.07528486");
         }
-        cell_fall (stage_2x2) {
-          values ("0.1430311, 0.1666316", "0.1699359, 0.1936441");
+        cell_fall (stage_1x2) {
+          values ("0.1657424, 0.1891393");
         }
-        fall_transition (stage_2x2) {
-          values ("0.04965801, 0.06818543", "0.049894, 0.0683233");
+        fall_transition (stage_1x2) {
+          values ("0.04923833, 0.06764433");
         }
       }
       timing () {
         related_pin : "RE";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (stage_2x2) {
-          values ("0.1242702, 0.1458276", "0.1502683, 0.1718987");
+        cell_rise (stage_1x2) {
+          values ("0.1468408, 0.1683059");
         }
-        rise_transition (stage_2x2) {
-          values ("0.05211126, 0.07520086", "0.05277056, 0.07563495");
+        rise_transition (stage_1x2) {
+          values ("0.05219192, 0.07522458");
         }
-        cell_fall (stage_2x2) {
-          values ("0.1329664, 0.1564948", "0.1674573, 0.1911182");
+        cell_fall (stage_1x2) {
+          values ("0.1634155, 0.1867652");
         }
-        fall_transition (stage_2x2) {
-          values ("0.04964538, 0.06817484", "0.05004947, 0.06835817");
+        fall_transition (stage_1x2) {
+          values ("0.04927856, 0.06768413");
         }
       }
       timing () {
         related_pin : "RN";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_fall (stage_2x2) {
-          values ("0.3409592, 0.3992458", "0.3871861, 0.4449905");
+        cell_fall (stage_1x2) {
+          values ("0.3750288, 0.4318994");
         }
-        fall_transition (stage_2x2) {
-          values ("0.07565176, 0.09685158", "0.07579797, 0.09693715");
+        fall_transition (stage_1x2) {
+          values ("0.07402472, 0.09506193");
         }
       }
     }
@@ -210,45 +210,45 @@ library (stage_wchb_typ_1p20V_25C) {
         related_pin : "L1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (stage_2x2) {
-          values ("0.1093931, 0.1307921", "0.1391234, 0.1606761");
+        cell_rise (stage_1x2) {
+          values ("0.135688, 0.1570699");
         }
-        rise_transition (stage_2x2) {
-          values ("0.05204001, 0.07511896", "0.05275751, 0.0756921");
+        rise_transition (stage_1x2) {
+          values ("0.05223111, 0.07528056");
         }
-        cell_fall (stage_2x2) {
-          values ("0.1430303, 0.1666309", "0.169936, 0.1936441");
+        cell_fall (stage_1x2) {
+          values ("0.1657424, 0.1891393");
         }
-        fall_transition (stage_2x2) {
-          values ("0.04965812, 0.06818575", "0.04989418, 0.06832352");
+        fall_transition (stage_1x2) {
+          values ("0.0492385, 0.06764454");
         }
       }
       timing () {
         related_pin : "RE";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (stage_2x2) {
-          values ("0.1242702, 0.1458277", "0.1502681, 0.1718985");
+        cell_rise (stage_1x2) {
+          values ("0.1468406, 0.1683056");
         }
-        rise_transition (stage_2x2) {
-          values ("0.05211126, 0.07520086", "0.05277053, 0.07563495");
+        rise_transition (stage_1x2) {
+          values ("0.05219188, 0.0752247");
         }
-        cell_fall (stage_2x2) {
-          values ("0.1329924, 0.1565213", "0.1674992, 0.1911579");
+        cell_fall (stage_1x2) {
+          values ("0.1634601, 0.1868056");
         }
-        fall_transition (stage_2x2) {
-          values ("0.04963917, 0.06816536", "0.05003636, 0.06837843");
+        fall_transition (stage_1x2) {
+          values ("0.04924514, 0.06769337");
         }
       }
       timing () {
         related_pin : "RN";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_fall (stage_2x2) {
-          values ("0.3409592, 0.3992458", "0.3871861, 0.4449905");
+        cell_fall (stage_1x2) {
+          values ("0.3750288, 0.4318994");
         }
-        fall_transition (stage_2x2) {
-          values ("0.07565176, 0.09685158", "0.07579797, 0.09693715");
+        fall_transition (stage_1x2) {
+          values ("0.07402472, 0.09506193");
         }
       }
     }
@@ -262,62 +262,62 @@ library (stage_wchb_typ_1p20V_25C) {
         related_pin : "L0";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (stage_2x2) {
-          values ("0.1837291, 0.2281237", "0.2107372, 0.2551788");
+        cell_rise (stage_1x2) {
+          values ("0.2063943, 0.2505458");
         }
-        rise_transition (stage_2x2) {
-          values ("0.02567334, 0.04471214", "0.02596098, 0.04485784");
+        rise_transition (stage_1x2) {
+          values ("0.02599831, 0.04484064");
         }
-        cell_fall (stage_2x2) {
-          values ("0.1621917, 0.2113935", "0.1920005, 0.2413428");
+        cell_fall (stage_1x2) {
+          values ("0.1884349, 0.2376523");
         }
-        fall_transition (stage_2x2) {
-          values ("0.03142268, 0.05277581", "0.03161731, 0.05289999");
+        fall_transition (stage_1x2) {
+          values ("0.03163007, 0.0529125");
         }
       }
       timing () {
         related_pin : "L1";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (stage_2x2) {
-          values ("0.1837293, 0.2281239", "0.2107378, 0.2551795");
+        cell_rise (stage_1x2) {
+          values ("0.2063949, 0.2505464");
         }
-        rise_transition (stage_2x2) {
-          values ("0.0256733, 0.044712", "0.02596108, 0.0448578");
+        rise_transition (stage_1x2) {
+          values ("0.02599837, 0.04484059");
         }
-        cell_fall (stage_2x2) {
-          values ("0.1621822, 0.2113821", "0.1919962, 0.2413375");
+        cell_fall (stage_1x2) {
+          values ("0.1884289, 0.2376464");
         }
-        fall_transition (stage_2x2) {
-          values ("0.03142404, 0.052775", "0.03160831, 0.05289275");
+        fall_transition (stage_1x2) {
+          values ("0.03162943, 0.0529129");
         }
       }
       timing () {
         related_pin : "RE";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (stage_2x2) {
-          values ("0.173674, 0.2179931", "0.2082555, 0.2526735");
+        cell_rise (stage_1x2) {
+          values ("0.2040647, 0.2481851");
         }
-        rise_transition (stage_2x2) {
-          values ("0.02569234, 0.04471105", "0.0261034, 0.04491004");
+        rise_transition (stage_1x2) {
+          values ("0.0259452, 0.04483147");
         }
-        cell_fall (stage_2x2) {
-          values ("0.1770892, 0.2264572", "0.2031387, 0.2525511");
+        cell_fall (stage_1x2) {
+          values ("0.199598, 0.2488793");
         }
-        fall_transition (stage_2x2) {
-          values ("0.03141858, 0.05278803", "0.03164093, 0.05293635");
+        fall_transition (stage_1x2) {
+          values ("0.03164881, 0.05288047");
         }
       }
       timing () {
         related_pin : "RN";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (stage_2x2) {
-          values ("0.3847594, 0.4636638", "0.4310857, 0.5094775");
+        cell_rise (stage_1x2) {
+          values ("0.418587, 0.4960715");
         }
-        rise_transition (stage_2x2) {
-          values ("0.02714563, 0.04584533", "0.02749351, 0.04595824");
+        rise_transition (stage_1x2) {
+          values ("0.02731998, 0.04592252");
         }
       }
     }

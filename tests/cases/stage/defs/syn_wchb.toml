@@ -1,0 +1,25 @@
+# syn_wchb -- the pipeline stage written for the tests of skald.libcheck
+# (tests/cases/stage/syn_wchb.spice; not a Skald cell): a weak-conditioned half-buffer
+# of one dual-rail bit that resets empty, defined as the library's stages are
+# (docs/cell_definition.md, [stage]).
+name        = "syn_wchb"
+class       = "logic"
+drive       = 1
+description = "Weak-conditioned half-buffer written for the tests; resets empty (spacer)"
+
+[pins]
+L0 = "input"
+L1 = "input"
+RE = "input"
+RN = "input"
+R0 = "output"
+R1 = "output"
+LE = "output"
+
+[stage]
+left         = ["L0", "L1"]
+right        = ["R0", "R1"]
+right_enable = "RE"
+left_enable  = "LE"
+reset        = "RN"
+reset_to     = "spacer"
