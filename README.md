@@ -110,7 +110,7 @@ SecLib's metric on skald_san2_1 and on a WDDL AND of kit cells into
 | `skald/flow.py`, `flow/` | ORFS place and route of a block of our cells, DRC and LVS of its merged GDS, a path through each cell type |
 | `skald/block.py` | the block's netlist (`flow/skald_block.v`) written from the definitions (the flow adds the tap cells with OpenROAD's `tapcell` and the fill cells): every cell with logic, ties driving inputs they do not decide, dual-rail cells chained on dual-rail signals (`<sig>_0` false rail, `<sig>_1` true rail) and the check of those rules |
 | `skald/array.py` | the abutment array: every cell beside every other and itself, all four orientation pairs, each row once unflipped and once flipped |
-| `skald/compare.py`, `skald/fo4.py` | each cell beside its nearest kit cell, kit cells characterized in the same run; FO4 of our inverter and of sg13g2_inv_1 |
+| `skald/compare.py`, `skald/fo4.py`, `skald/compare_check.py` | each cell beside its nearest kit cell, kit cells characterized in the same run; FO4 of our inverter and of sg13g2_inv_1; the independent check of that report |
 | `skald/density.py` | transistor count of a cell from a SPICE/CDL netlist (m= and gate fingers counted) and transistors per mm2; the report's density table and the kit's mean |
 | `skald/dctest.py`, `skald/ties.py`, `skald/nodevice.py` | the stated checks of cells without logic: a tie holds its rail under load; tap ties are N+ in the well and P+ in the substrate; no transistor, VDD apart from VSS |
 | `spec.toml`, `skald/spec.py` | the spec values (corners, RC pairing, block SDC, derates, limits, table indices, thresholds) and the check that every consumer uses them (`python3 -m skald.spec --cases`) |
@@ -205,7 +205,8 @@ characterization):
   netlists, LEF, Magic extraction) and `char` (characterization, Liberty, Verilog), with
   the time of each cell's extraction and characterization; the kit inverter's recorded
   edges that shape the characterizer's input edges (`skald.char.driver`) are made once
-  per corner for the whole run;
+  per corner for the whole run and checked against the table slews (a recorded edge
+  within 15 % of each from 0.05 ns up, 2.1 times below; every edge with its tail);
 - kit DRC (`--no_density`, zero items, every deck log completed) on every cell, in one run
   with the cells 20 um apart (past the reach of every rule of the deck, the latch-up
   distance LU.a included) and each report item given to the cell it lies in, and on
@@ -216,11 +217,14 @@ characterization):
   against the Hdl21 CDL; the stated no-logic check of taps and fills; the Metal2 cage of
   every cell, of the array and of the routed block;
 - the stated DC test of each tie (its output within `[dc] max_drop_mv` of its rail with
-  `[dc] load_ua` drawn, typ and slow);
+  `[dc] load_ua` drawn, typ and slow) and its controls, each of which must fail: its
+  output's device removed from the extracted netlist, twenty times its load;
 - each logic cell's Magic-extracted netlist against its Verilog model at typical and slow,
   on a stimulus written from its logic that takes every single-input change from every
   reachable state (checked apart from how it is made), with extracted delays beside
-  schematic (`docs/reports/postlayout.md` is one run's report);
+  schematic (`docs/reports/postlayout.md` is one run's report); on the schematic, the
+  codes of a dual-rail arc within 0.5 % of each other and each arc of a dual-rail cell
+  or stage within 10 % (a stage's 5 %) of its image with every pair's rails swapped;
 - committed LEF (checked against the layout too), Liberty and Verilog against the
   regenerated ones, and one arc of every logic cell re-simulated (delay and transition);
 - the independent check of the committed Liberty (`skald.libcheck`: every arc and table
@@ -232,7 +236,12 @@ characterization):
   the input slew its simulation had; damaged copies each caught);
 - each cell beside its nearest kit cell, the kit cells characterized and the FO4 of our
   inverter and of sg13g2_inv_1 measured in the same run (`docs/reports/cells_vs_kit.md` is
-  one run's report);
+  one run's report), and every figure of that report checked by other means in the same
+  step (`skald.compare_check`: plain decks of the first input's arcs, the pin capacitance
+  and the leakage of every single-rail cell and kit cell, the FO4 chain of our inverter,
+  the kit inverter's FO4 against the figure of the project notes, the kit Liberty read
+  and interpolated apart, transistors counted apart, a dual-rail cell's figures against
+  its Liberty; each with a control that must miss);
 - OpenSTA on the Liberty with constraints from `spec.toml`; the spec comparison with its
   one-value cases; an ORFS block of every cell with logic (ties included, netlist from the
   definitions), the tap cell placed by OpenROAD's `tapcell` and the fill cells, with
@@ -293,7 +302,10 @@ characterization):
   once (LVS and the family check); a kit cell copied into the library under a name of
   ours and moved off the origin (the XOR against every kit cell must name it);
 - every gate's cases just past and just inside its limit (`skald.gates`); a missing kit
-  says `nokit`; the unit tests.
+  says `nokit`; the unit tests (those of the characterizer, the comparison, the DC test,
+  the balance and the Liberty check on small cases of their own: netlists written for
+  them in `tests/cases/`, tables of one or two points, a made-up recording of the driver
+  edges; none reads a view of the run).
 After the steps, the spec inventory is judged against the run (`skald.inventory`): a
 built entry whose step did not run and pass, or did not print the line its proof names,
 fails CI, as do an unmet entry without its row in `UNMET.md` and a row that no entry
