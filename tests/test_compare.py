@@ -51,6 +51,15 @@ WORKERS = 2
 
 
 # ------------------------------------------------------------------ the gate near()
+def test_limits_are_the_stated_ones():
+    """The check's limits as skald.compare_check states them (and tests/test_compare.py
+    stated them before it): never widened.  The known FO4 figures are the project notes'
+    ("Kit and tool facts, measured on these machines (December 2026)", "ngspice 45")."""
+    assert (K.FO4_REL, K.SIM_REL, K.SIM_ABS_PS, K.LEAK_REL, K.INTERP_REL) == (0.03, 0.03, 0.5, 0.01, 1e-4)
+    assert (K.DUAL_ABS_PS, K.DUAL_ABS_FF, K.DUAL_REL_LEAK) == (0.01, 1e-3, 1e-6)
+    assert K.KNOWN_FO4_PS == {"typ": 78.0, "slow": 121.0} and K.KNOWN_FO4_CELL == "sg13g2_inv_1"
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_near_just_inside_and_just_past(sign):
     """The tolerance of every check by simulation: within rel of the reference or abs,

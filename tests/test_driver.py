@@ -71,6 +71,12 @@ def _recording(slews, corner="typ"):
     return made_up_recording(DR.reference_driver(), CORNERS[corner], slews)
 
 
+def test_recording_limits_are_the_stated_ones():
+    """15 % from 0.05 ns up, 2.1 times below (UNMET.md, char-fast-edge), tails past 1.5
+    slews: as the check states them, never widened."""
+    assert (DR.FIT, DR.FAST_FIT, DR.FIT_FROM_NS, DR.TAIL_SLEWS) == (1.15, 2.1, 0.05, 1.5)
+
+
 def test_recording_check_passes_a_recording_that_fits():
     """The check CI's step char applies to the run's recordings of the kit inverter
     (skald.char.driver.recording_problems; the real recordings are checked there, in

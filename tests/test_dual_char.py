@@ -401,6 +401,8 @@ def test_schematic_symmetry_just_inside_and_just_past(san2, order):
     AND's characterization with made-up delays: just inside passes, just past fails,
     with the larger figure on either side (order)."""
     from skald.postlayout import CODES_REL, MIRROR_REL, schematic_symmetry
+    # the limits as the tests of skald_san2_1's and skald_wchbt0_1's schematics had them
+    assert (CODES_REL, MIRROR_REL) == (0.005, {"dual": 0.10, "stage": 0.05})
     j = len(LOADS_FF) // 2
     d = _even(san2["data"])
     lines, probs = schematic_symmetry(CELL, logic(), d, "typ")

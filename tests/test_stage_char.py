@@ -718,6 +718,7 @@ def test_schematic_mirror_just_inside_and_just_past(wchb, order):
     Here on the test stage's characterization with made-up delays: just inside passes,
     just past fails, with the larger figure on either rail (order)."""
     from skald.postlayout import MIRROR_REL, schematic_symmetry
+    assert MIRROR_REL["stage"] == 0.05          # as the test of skald_wchbt0_1's schematic had it
     j = len(LOADS_FF) // 2
 
     def even():
