@@ -15,6 +15,7 @@ import pytest
 
 from skald import balance as B
 from skald import montecarlo as MC
+from skald.char.spice import run_pool
 from skald.char.netlist import subckt_ports
 from skald.dual import Dual
 from skald.kit import pdk_root
@@ -71,8 +72,11 @@ def test_two_samples_repeat_and_differ(tmp_path):
     pdk_root()
     d = Dual(MC.REF_PINS, MC.REF_DUAL, "case")
     des = B.Design("case", "extracted", d, CASE, "bal_and")
-    a = MC.run_mc([des], tmp_path / "once", samples=2, seed=SEED, workers=WORKERS, chunk=2, nominal=False)[0]
-    b = MC.run_mc([des], tmp_path / "split", samples=2, seed=SEED, workers=WORKERS, chunk=1, nominal=False)[0]
+    # both runs at once (one process for the two samples beside one process per sample)
+    a, b = (r[0] for r in run_pool(
+        [lambda: MC.run_mc([des], tmp_path / "once", samples=2, seed=SEED, workers=1, chunk=2, nominal=False),
+         lambda: MC.run_mc([des], tmp_path / "split", samples=2, seed=SEED, workers=1, chunk=1, nominal=False)],
+        WORKERS))
     assert [s.seed for s in a.samples] == [SEED, SEED + 1]
     assert [(s.seed, s.q0, s.q1) for s in a.samples] == [(s.seed, s.q0, s.q1) for s in b.samples]
     assert a.samples[0].metric != a.samples[1].metric

@@ -494,24 +494,24 @@ def test_resim_arcs(wchb, tmp_path):
     # every re-simulation in one folder beside the characterization's, as CI keeps them
     # (each in a run folder of its own; the driver's edges recorded once)
     rs = wchb["dir"] / "char"
-    r = resim_check(wchb["netlist"], wchb["lib"], rs, CELL, logic, index=(0, 1))
-    assert r["arc"] == "L0->R0" and r["ok"], r
-    r = resim_check(wchb["netlist"], wchb["lib"], rs, CELL, logic, pin="RN",
-                    table="cell_rise", output="R0", index=(0, 0))
-    assert r["arc"] == "RN->R0" and r["ok"], r
     # the first cell_rise value of the cell (L0 -> R0, index (0, 0)) halved, as CI's damage
-    from skald.damage import liberty_delay_halved
+    from skald.damage import liberty_delay_halved, swap_ports
     bad = liberty_delay_halved(wchb["lib"], CELL, tmp_path / "halved.lib")
     assert liberty.compare_files(bad, wchb["lib"])
-    r = resim_check(wchb["netlist"], bad, rs, CELL, logic, index=(0, 0))
-    assert r["arc"] == "L0->R0" and not r["ok"] and not r["figures"][0]["ok"], r
     # L0 and L1 swapped inside the netlist: L0 -> R0 fall sets up with L0 rising, which
     # raises R1: the re-simulation stops before comparing
-    from skald.damage import swap_ports
     net = swap_ports(wchb["netlist"], CELL, "L0", "L1", tmp_path / "swap" / f"{CELL}.spice")
-    with pytest.raises(RuntimeError, match="did not start in the logic's state"):
-        resim_check(net, wchb["lib"], rs, CELL, logic, pin="L0", table="cell_fall",
-                    output="R0", index=(0, 0))
+    first, reset, halved, swapped = run_pool([
+        lambda: resim_check(wchb["netlist"], wchb["lib"], rs, CELL, logic, index=(0, 1)),
+        lambda: resim_check(wchb["netlist"], wchb["lib"], rs, CELL, logic, pin="RN",
+                            table="cell_rise", output="R0", index=(0, 0)),
+        lambda: resim_check(wchb["netlist"], bad, rs, CELL, logic, index=(0, 0)),
+        _raised(lambda: resim_check(net, wchb["lib"], rs, CELL, logic, pin="L0", table="cell_fall",
+                                    output="R0", index=(0, 0)))], 2)
+    assert first["arc"] == "L0->R0" and first["ok"], first
+    assert reset["arc"] == "RN->R0" and reset["ok"], reset
+    assert halved["arc"] == "L0->R0" and not halved["ok"] and not halved["figures"][0]["ok"], halved
+    assert "did not start in the logic's state" in (swapped or ""), swapped
 
 
 def test_stage_walk_checked_apart_from_how_it_is_made():
