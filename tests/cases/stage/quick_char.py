@@ -1,8 +1,9 @@
 """Quick characterization of a pipeline stage (skald_wchb_1 or the test stage syn_wchb,
 resets empty; skald_wchbt0_1, syn_wchbt0 and skald_wchbt1_1, reset holding a token of value
-0 or 1), from a SPICE netlist of it: the figures of tests/cases/stage/syn_wchb_typ.lib (a
-Liberty written for the tests, not by skald.char, of the stage written for the tests in
-tests/cases/stage/syn_wchb.spice), which the tests of the independent check
+0 or 1), from a SPICE netlist of it: the figures of tests/cases/stage/wchb_typ.lib (of
+skald_wchb_1's schematic, 2 x 2 points) and of tests/cases/stage/syn_wchb_typ.lib (of the
+stage written for the tests in tests/cases/stage/syn_wchb.spice, 1 x 2 points), Liberty
+files written for the tests, not by skald.char, which the tests of the independent check
 (skald.libcheck) run against.  Not the library's characterizer (skald.char): only a
 second, plain way to the figures, written apart from skald.libcheck (nothing imported from
 skald).
