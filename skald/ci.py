@@ -169,11 +169,10 @@ def s_unit(ctx: Ctx) -> list[str]:
         shutil.rmtree(d)
     d.mkdir(parents=True)
     junit = d / "junit.xml"
-    # the comparison tests reuse this run's views and step compare's report instead of
-    # building their own
+    # the unit tests simulate small cases of their own only: no view of this run, no
+    # other step's output (each check of a library cell runs in the step that owns it)
     p = run([PY, "-m", "pytest", "-q", "-p", "no:cacheprovider", "--durations=12", f"--junitxml={junit}",
-             "-o", "junit_family=xunit2", "tests"], check=False,
-            env={"SKALD_COMPARE_VIEWS": str(ctx.views), "SKALD_COMPARE_REPORT": str(ctx.out / "compare")})
+             "-o", "junit_family=xunit2", "tests"], check=False)
     out = [l for l in p.stdout.strip().splitlines() if l.strip()]
     tail = out[-1:] or ["(no output)"]
     # 0: all passed, 1: some failed; anything else (interrupted, internal error, usage,
@@ -256,6 +255,17 @@ def s_char(ctx: Ctx) -> list[str]:
     logs: list[str] = []
     r = build_char_views(ctx.views, ctx.workers, log=logs.append)    # a line per cell, its time
     logs.append(f"characterization: {len(r['times'])} cells, {sum(r['times'].values()):.1f} s in all")
+    # the kit inverter's recorded edges every characterization of this run was driven
+    # with (skald.char.driver): a recorded edge near every table slew, each with its tail
+    from .char import driver as DR
+    from .char.corners import CORNERS
+    from .views import CORNER_NAMES, SLEWS
+    drv, bad = DR.reference_driver(), []
+    for k in CORNER_NAMES:
+        rec = DR.shapes(drv, CORNERS[k], ctx.views / "char" / "driver")
+        logs.append(DR.recording_line(rec, SLEWS))
+        bad += DR.recording_problems(rec, SLEWS)
+    need(not bad, "\n".join(logs))
     # the spread of each dual-rail member's evaluation delay over its input codes
     # (skald.spread), at each built corner: reported, not gated
     from .dual import Dual
@@ -394,8 +404,9 @@ def s_lvs(ctx: Ctx) -> list[str]:
 
 def s_dc(ctx: Ctx) -> list[str]:
     """The stated DC test of the cells without a timing arc: ties hold their rail
-    through their device under the load the definition states, at every built corner."""
-    from .dctest import tie_dc, tie_within
+    through their device under the load the definition states, at every built corner;
+    and each tie's controls fail: its output's device removed, twenty times its load."""
+    from .dctest import LOAD_PAST, DcTestError, output_device_removed, tie_dc, tie_within
     from .views import CORNER_NAMES
     lines, bad = [], []
     for cd in defs("tie"):
@@ -408,6 +419,32 @@ def s_dc(ctx: Ctx) -> list[str]:
                          f"drawn, {r['drop_mv']:.2f} mV from its rail (limit {cd.dc['max_drop_mv']:g} mV, "
                          f"{cd.path.name}): {'PASS' if ok else 'FAIL'}")
             bad += [] if ok else [cd.name]
+        # the controls, each of which must fail: the output's device removed (first
+        # corner) and LOAD_PAST times the stated load (last corner)
+        lim = cd.dc["max_drop_mv"]
+        k = CORNER_NAMES[0]
+        try:
+            dmg, dev = output_device_removed(net, cd.name, cd.outputs[0], ctx.out / "dc" / cd.name / "damaged"
+                                             / f"{cd.name}_pex.spice")
+            r = tie_dc(dmg, cd.name, cd.ports, cd.outputs[0], cd.tie_level, cd.dc["load_ua"], k,
+                       ctx.out / "dc" / cd.name / f"damaged_{k}")
+            caught = not r["ok"] and bool(r["op_trouble"]) and not tie_within(r["drop_mv"], lim)
+            what = (f"{cd.outputs[0]} = {r['v_out']:.4f} V, operating point: "
+                    f"{', '.join(r['op_trouble']) or 'sound'}")
+        except DcTestError as e:
+            caught, dev, what = False, "?", f"not run: {e}"
+        lines.append(f"control {cd.name} {k}: output device {dev} removed: {what}: "
+                     f"{'FAIL, as it must' if caught else 'NOT CAUGHT'}")
+        bad += [] if caught else [f"{cd.name} device removed"]
+        k = CORNER_NAMES[-1]
+        load = LOAD_PAST * cd.dc["load_ua"]
+        r = tie_dc(net, cd.name, cd.ports, cd.outputs[0], cd.tie_level, load, k,
+                   ctx.out / "dc" / cd.name / f"load_past_{k}")
+        caught = not tie_within(r["drop_mv"], lim)
+        lines.append(f"control {cd.name} {k}: {load:g} uA drawn ({LOAD_PAST} times the stated load): "
+                     f"{r['drop_mv']:.2f} mV from its rail (limit {lim:g} mV): "
+                     f"{'FAIL, as it must' if caught else 'NOT CAUGHT'}")
+        bad += [] if caught else [f"{cd.name} load past"]
     need(not bad and lines, "\n".join(lines) or "no tie cell to test")
     return lines
 
@@ -423,7 +460,7 @@ def s_postlayout(ctx: Ctx) -> list[str]:
            "--workers", str(ctx.workers), "--corners", ",".join(CORNER_NAMES), "--cells", *cells]
     p = run(cmd, check=False)
     keep = [l for l in p.stdout.splitlines()
-            if l.startswith(("stimulus check", "postlayout:"))]
+            if l.startswith(("stimulus check", "schematic codes", "schematic mirror", "postlayout:"))]
     if p.returncode:
         raise StepFail("\n".join(keep) + "\n" + p.stdout[-3000:] + p.stderr[-3000:])
     rep = (out / "postlayout.md").read_text().splitlines()
@@ -767,10 +804,20 @@ def s_libcheck(ctx: Ctx) -> list[str]:
 
 def s_compare(ctx: Ctx) -> list[str]:
     """Each cell beside its nearest kit cell, with FO4 of our inverter and the kit's
-    measured in this run (skald.compare; docs/reports/cells_vs_kit.md is one run's copy)."""
+    measured in this run (skald.compare; docs/reports/cells_vs_kit.md is one run's copy),
+    and every figure of that report checked by other means (skald.compare_check)."""
     from .compare import run as compare_run
+    from .compare_check import check
     logs: list[str] = []
     r = compare_run(ctx.views, ctx.out / "compare", ctx.workers, log=logs.append)
+    # every figure of the report checked by other means (skald.compare_check: plain
+    # decks, the Liberty text read here, counts here), failing the step on a problem
+    t0 = time.monotonic()
+    lines, probs = check(r.figures, r.markdown, r.md_path, r.json_path, ctx.views, ctx.out / "compare" / "check",
+                         ctx.workers)
+    logs += [f"check of the report (skald.compare_check), {time.monotonic() - t0:.1f} s: "
+             + ("PASS" if not probs else f"FAIL, {len(probs)} problem(s)")] + lines
+    need(not probs, "\n".join(logs))
     return logs + [f"report {r.md_path}:"] + r.markdown.splitlines()
 
 
@@ -941,7 +988,7 @@ STEPS = [
     Step("libcheck", "independent check of every Liberty entry: kit-inverter drivers, table loads, "
          "ngspice vs OpenSTA; damaged Liberty copies caught", s_libcheck, ("views",), cells="central"),
     Step("char", "characterize every extracted cell; Liberty and Verilog of this run", s_char, ("views",)),
-    Step("unit", "unit tests (pytest tests/)", s_unit, ()),
+    Step("unit", "unit tests (pytest tests/)", s_unit, ("kit",)),
     Step("rings", "the 8-stage ring of pipeline stages: layout DRC/LVS/extraction as a whole, cycle time "
          "at every K and corner (schematic, extracted cells, extracted ring) against the throughput "
          "model, hold check, faults caught", s_rings, ("views",)),
