@@ -585,7 +585,6 @@ def test_views_take_a_stage(tmp_path, monkeypatch):
     characterizer replaced: they have their own tests): the characterizer is given
     the stage's logic, both corners' Liberty hold its cell and the Verilog model its
     module."""
-    from types import SimpleNamespace
     from skald import views as V
     lib_defs = [D.load(definition(MEMBER)), D.load("skald_fill_1")]
     given = []
@@ -604,18 +603,25 @@ def test_views_take_a_stage(tmp_path, monkeypatch):
             return paths
 
     monkeypatch.setattr(V.D, "library", lambda: lib_defs)
-    monkeypatch.setattr(V.B, "build_cell", lambda c, out: None)
-    monkeypatch.setattr(V.B, "build_library", lambda names, out: None)
+
+    def layout_views(out, log=print):             # the netlist the characterization reads
+        for cd in lib_defs:
+            if cd.has_devices:
+                p = Path(out) / "cells" / cd.name / f"{cd.name}_pex.spice"
+                p.parent.mkdir(parents=True, exist_ok=True)
+                p.write_text(f"* {cd.name}\n")
+        return {"times": {}, "built": {"layout": [c.name for c in lib_defs], "pex": []}}
+    monkeypatch.setattr(V, "build_layout_views", layout_views)
     monkeypatch.setattr(V, "areas", lambda lef: {MEMBER: AREA, "skald_fill_1": 2.4192})
-    def extract(gds, cell, out, **k):            # the netlist the characterization reads
-        Path(out).parent.mkdir(parents=True, exist_ok=True)
-        Path(out).write_text(f"* {cell}\n")
-        return SimpleNamespace(devices=[], nonzero_caps=[])
-    monkeypatch.setattr(V, "extract", extract)
     monkeypatch.setattr(V, "Characterizer", Char)
     monkeypatch.setattr(V, "reference_driver", lambda: None)
     r = V.build_views(tmp_path, 1, log=lambda s: None)
     assert [(c, type(lg).__name__, s, l) for c, lg, s, l in given] == [(MEMBER, "Stage", V.SLEWS, V.LOADS_FF)]
+    assert r["built"]["char"] == [MEMBER]
+    # a second build from the same netlist, spec and code characterizes nothing again
+    given.clear()
+    r = V.build_views(tmp_path, 1, log=lambda s: None)
+    assert given == [] and r["built"]["char"] == []
     assert set(r["libs"]) == set(V.CORNER_NAMES)
     for k, lib in r["libs"].items():
         cell = next(c for c in liberty.read_liberty(lib).groups("cell") if c.args[0] == MEMBER)
