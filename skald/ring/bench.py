@@ -24,6 +24,7 @@ mean of the two rails (the tokens' values alternate); the rails' difference is r
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -46,6 +47,15 @@ RAMP_NS = 0.05          # ideal source edges (0-100 %)
 T0_NS = 0.2             # the first window (RN release) starts here
 MAX_STEP_PS = 5.0       # largest time step
 SETTLE_FRACTION = 0.1   # a level within this fraction of VDD of its rail
+
+# The bench's bounds, a gate of step rings (skald.ring.run): on the BOUNDS_VIEW cells at
+# BOUNDS_CORNER, each kind's delay (the mean of its two rails) strictly between the two
+# BOUNDS_PS, and the two rails of each kind within RAIL_DIFF_PCT of their mean (the
+# rails are drawn alike).  Cases: tests/cases/gates/bench.tsv (skald.gates).
+BOUNDS_VIEW = "schematic"
+BOUNDS_CORNER = "typ"
+BOUNDS_PS = (20.0, 400.0)
+RAIL_DIFF_PCT = 5.0
 
 
 class BenchError(RuntimeError):
@@ -78,6 +88,48 @@ class BenchResult:
         return [f"{self.member} {self.view} {self.corner}: " + ", ".join(
             f"{k} {self.kind_ps(k):.1f} ps (rails {self.rails[(k, 0)]:.1f}/{self.rails[(k, 1)]:.1f})"
             for k in KINDS)]
+
+
+def _ps(v) -> float | None:
+    """A readable delay: a finite number above zero; None otherwise."""
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        return None
+    v = float(v)
+    return v if math.isfinite(v) and v > 0 else None
+
+
+def bounds(rails: dict, where: str = f"{BOUNDS_VIEW} {BOUNDS_CORNER}", lo: float = BOUNDS_PS[0],
+           hi: float = BOUNDS_PS[1], rail_pct: float = RAIL_DIFF_PCT) -> tuple[bool, list[str]]:
+    """The bench's bounds on one bench's rails {(kind, rail): ps}: (ok, lines).  Every
+    kind of KINDS on both rails, each a number above zero; each kind's mean strictly
+    between lo and hi; each kind's rails within rail_pct of their mean.  The least and
+    the greatest mean and the largest rail difference are named in the verdict line;
+    a missing or unreadable figure fails."""
+    bad, means, diffs = [], {}, {}
+    for k in KINDS:
+        a, b = _ps(rails.get((k, 0))), _ps(rails.get((k, 1)))
+        if a is None or b is None:
+            bad.append(f"{k}: rails ({rails.get((k, 0))!r}, {rails.get((k, 1))!r}) are not both numbers "
+                       f"above zero")
+            continue
+        means[k] = (a + b) / 2
+        diffs[k] = 100.0 * abs(a - b) / means[k]
+        if not lo < means[k] < hi:
+            bad.append(f"{k}: {means[k]:.2f} ps (rails {a:.2f}/{b:.2f}) is not between {lo:g} and {hi:g} ps")
+        if not diffs[k] < rail_pct:
+            bad.append(f"{k}: rails {a:.2f}/{b:.2f} ps differ by {diffs[k]:.2f} % of their mean, "
+                       f"not less than {rail_pct:g} %")
+    head = f"stage bench bounds ({where})"
+    if not means:
+        return False, [f"FAIL {head}: no readable delay"] + [f"FAIL {head}: {x}" for x in bad]
+    kmin, kmax = min(means, key=means.get), max(means, key=means.get)
+    kdiff = max(diffs, key=diffs.get)
+    ok = not bad
+    line = (f"{'OK  ' if ok else 'FAIL'} {head}: delays {means[kmin]:.2f} ps ({kmin}) .. {means[kmax]:.2f} ps "
+            f"({kmax}), each strictly between {lo:g} and {hi:g} ps; rails differ by at most "
+            f"{diffs[kdiff]:.2f} % ({kdiff}), less than {rail_pct:g} % of their mean: "
+            + ("yes" if ok else f"NO, {len(bad)} problem(s)"))
+    return ok, [line] + [f"FAIL {head}: {x}" for x in bad]
 
 
 def chain_nets(j: int, m: int) -> dict[str, str]:

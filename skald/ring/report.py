@@ -123,6 +123,7 @@ def lines(r) -> list[str]:
             L.append(f"{c.view.name} {c.corner}: gate transitions L->R {c.depths.f}, R->LE {c.depths.le}, "
                      f"RE->R {c.depths.re}")
         L += [f"PROBLEM {c.view.name} {c.corner}: {p}" for p in c.problems]
+    L += r.bounds_lines
     L.append("view        corner K  model ps  term      sim ps   error   model FO4  sim FO4  trans/cyc  "
              "R0 toggle MHz  deadlock (model/sim)")
     for row in table_rows(r):
@@ -169,6 +170,7 @@ def markdown(r, head: list[str] | None = None) -> str:
             b = c.bench
             M_.append(f"| {c.view.name} | {c.corner} | " + " | ".join(
                 f"{b.kind_ps(k):.1f} ({b.rails[(k, 0)]:.1f}/{b.rails[(k, 1)]:.1f})" for k in KINDS) + " |")
+    M_ += [""] + [f"- {x}" for x in r.bounds_lines]
     M_ += ["", "## Cycle time: model against simulation", "",
            "Model: the largest cycle ratio of the ring's marked graph (f_up, f_dn forward; "
            "r_dn = le_dn + re_dn and r_up = le_up + re_up backward), equal to the closed form "

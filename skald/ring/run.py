@@ -72,6 +72,8 @@ class Result:
     gate_lines: list[str] = field(default_factory=list)
     cases_ok: bool = False
     case_lines: list[str] = field(default_factory=list)
+    bounds_ok: bool = False                         # the stage bench's bounds (skald.ring.bench.bounds)
+    bounds_lines: list[str] = field(default_factory=list)
     notes: list[str] = field(default_factory=list)
     problems: list[str] = field(default_factory=list)
     times: dict = field(default_factory=dict)
@@ -79,7 +81,7 @@ class Result:
 
     @property
     def ok(self) -> bool:
-        return (not self.problems and self.gate_ok and self.cases_ok and bool(self.hold)
+        return (not self.problems and self.gate_ok and self.cases_ok and self.bounds_ok and bool(self.hold)
                 and all(h.ok for h in self.hold) and bool(self.damaged)
                 and not any(h.ok for h in self.damaged)
                 and not any(c.problems for c in self.cases))
@@ -237,6 +239,7 @@ def run(views: Path | None, out: Path, workers: int = 2, ring_netlist: Path | No
     got = _pool(res, jobs, workers)
     for cs in cases:
         cs.bench = got.get(f"bench {cs.view.name} {cs.corner}")
+    res.bounds_ok, res.bounds_lines = _bounds(cases, members)
     # ------------------------------------------------------------ model
     for cs in cases:
         if cs.bench is None:
@@ -263,6 +266,17 @@ def run(views: Path | None, out: Path, workers: int = 2, ring_netlist: Path | No
     res.cases_ok, res.case_lines = G.run_cases()
     res.seconds = time.monotonic() - t0
     return res
+
+
+def _bounds(cases: list[Case], members: Members) -> tuple[bool, list[str]]:
+    """The stage bench's bounds (skald.ring.bench.bounds) on the bench of the empty
+    member on the BOUNDS_VIEW cells at BOUNDS_CORNER; no such bench fails."""
+    where = f"{B.BOUNDS_VIEW} {B.BOUNDS_CORNER}"
+    got = [cs.bench for cs in cases if cs.view.name == B.BOUNDS_VIEW and cs.corner == B.BOUNDS_CORNER]
+    if len(got) != 1 or got[0] is None:
+        return False, [f"FAIL stage bench bounds ({where}): no bench of {members.empty.name} on the "
+                       f"{B.BOUNDS_VIEW} cells at {B.BOUNDS_CORNER} to judge"]
+    return B.bounds(got[0].rails, f"{members.empty.name} {where}")
 
 
 def _damaged(v: View, cell: D.Cell, rail: str, corner: str, members: Members, out: Path) -> H.HoldResult:
