@@ -298,6 +298,44 @@ def check_pair(macro: dict, false_pin: str, true_pin: str, pair: str = "", cell:
     return res
 
 
+def declared_check(res: PairResult, declared: dict) -> Check:
+    """The pair's pins where its stick program declares them (a gate of step pinrel):
+    declared = {pin: (side, (lo, hi) or None)} from the cell's stick file (skald.stick
+    Pin.side and Pin.tracks).  The false pin on its declared edge track and the true pin
+    on the other one (v = (2 SITE_W - W, 0) for a false pin on the left edge, (W - 2 SITE_W,
+    0) on the right), and the routing offsets exactly the declared tracks, lo to hi, on
+    both pins (a track more or less fails).  A pin with no declared edge or tracks
+    fails: there is nothing to hold it to."""
+    f, t = res.false, res.true
+    name = "declared tracks"
+    df, dt = declared.get(f), declared.get(t)
+    if df is None or dt is None:
+        return Check(name, False, f"the stick program declares no pin {f if df is None else t}")
+    (fs, ft), (ts, tt) = df, dt
+    if fs not in ("left", "right") or {fs, ts} != {"left", "right"}:
+        return Check(name, False, f"the stick program puts {f} on side {fs} and {t} on side {ts}: "
+                                  f"not one on each edge")
+    if ft is None or tt is None or tuple(ft) != tuple(tt):
+        return Check(name, False, f"the stick program declares tracks {ft} for {f} and {tt} for {t}: "
+                                  f"no common track range to hold the pins to")
+    lo, hi = ft
+    W = res.W
+    want_v = (2 * V_PITCH - W, 0) if fs == "left" else (W - 2 * V_PITCH, 0)
+    want = [(k, k) for k in range(lo, hi + 1)]
+    bad = []
+    if res.v != want_v:
+        bad.append(f"v = ({_um(res.v[0])}, {_um(res.v[1])}) um, not ({_um(want_v[0])}, {_um(want_v[1])}) "
+                   f"um of {f} on the {fs} edge track and {t} on the {ts} one")
+    if res.offsets != want:
+        got = (f"tracks {_ranges([k for k, _ in res.offsets])} on {t} -> {_ranges([k for _, k in res.offsets])} "
+               f"on {f}" if res.offsets else "none")
+        bad.append(f"routing offsets {got}, not tracks {lo}..{hi} on both")
+    detail = (f"{f} on the {fs} edge track, {t} on the {ts} one, Via2 landings on tracks {lo}..{hi} "
+              f"of both, as the stick program declares ({lo}-{hi})")
+    return Check(name, not bad, detail if not bad else "; ".join(bad) + f" (the stick program: {f} {fs} "
+                 f"{lo}-{hi}, {t} {ts} {lo}-{hi})")
+
+
 # ------------------------------------------------------------------ the definitions
 def _line(text: str, pattern: str, after: str | None = None) -> int:
     start = 0
@@ -393,8 +431,11 @@ def dual_cells(cells_dir: Path) -> list[str]:
                   if {"dual", "stage"} & set(read_definition(p)))
 
 
-def check_lef(lef: Path, pairs: dict[str, dict[str, tuple[str, str]]]) -> list[PairResult]:
-    """Every pair of every cell: pairs = {cell: {pair: (false, true)}}."""
+def check_lef(lef: Path, pairs: dict[str, dict[str, tuple[str, str]]],
+              declared: dict[str, dict] | None = None) -> list[PairResult]:
+    """Every pair of every cell: pairs = {cell: {pair: (false, true)}}; with declared =
+    {cell: {pin: (side, tracks)}} (the stick programs' pins), each pair's declared_check
+    too (a cell missing from declared fails it)."""
     macros = read_lef(lef)
     out = []
     for cell, cp in pairs.items():
@@ -402,6 +443,8 @@ def check_lef(lef: Path, pairs: dict[str, dict[str, tuple[str, str]]]) -> list[P
             raise PinRelInputError(f"{lef}: no MACRO {cell}")
         for pair, (f, t) in cp.items():
             out.append(check_pair(macros[cell], f, t, pair, cell, f"{lef}: MACRO {cell}"))
+            if declared is not None:
+                out[-1].checks.append(declared_check(out[-1], declared.get(cell, {})))
     return out
 
 
