@@ -234,20 +234,72 @@ def mirror_check(layout: db.Layout, cell_name: str, allowed: dict[str, list] | N
     return res
 
 
-def allowed_from_stick(stick: Path) -> tuple[str, dict[str, list]]:
-    """(cell name, allowed boxes) from the generator: the stick built on a fresh
-    layout, Builder.jumpers on GatPoly and Builder.program_asym on Via1 (the programming vias of a site programmed on one side only)."""
+@dataclass
+class Drawn:
+    """What the generator reports of a stick it built: the cell's name, the allowed
+    boxes (layer -> (label, Box)), its mirror axis x (dbu, from the cell's left edge),
+    and its crossing pairs (the stick's 'cross' lines)."""
+    cell: str
+    allowed: dict[str, list]
+    axis: int | None              # None: the generator drew no half-gate
+    crossings: int
+
+    @property
+    def jumpers(self) -> int:
+        return len(self.allowed.get(GENERATOR_ALLOWED["jumpers"], []))
+
+
+def drawn_from_stick(stick: Path) -> Drawn:
+    """The stick built on a fresh layout: Builder.jumpers on GatPoly and
+    Builder.program_asym on Via1 (the programming vias of a site programmed on one
+    side only) as the allowed boxes, Builder.axis, and the stick's crossing pairs."""
     from .layout import build, new_layout
     from .stick import parse
     ly = new_layout()               # kept alive while the cell is read
-    cell, b = build(parse(str(stick)), ly)
+    st = parse(str(stick))
+    cell, b = build(st, ly)
     allowed = {}
     for attr, lname in GENERATOR_ALLOWED.items():
         if not hasattr(b, attr):
             raise MirrorInputError(f"{stick}: the generator (skald.layout.Builder) does not report "
                                    f"{attr!r}; it cannot say which {lname} shapes may differ")
         allowed.setdefault(lname, []).extend(getattr(b, attr))
-    return cell.name, allowed
+    axis = getattr(b, "axis", None)          # a half-gate's only
+    return Drawn(cell.name, allowed, None if axis is None else int(axis), len(getattr(st, "cross", ())))
+
+
+def allowed_from_stick(stick: Path) -> tuple[str, dict[str, list]]:
+    """(cell name, allowed boxes) from the generator (drawn_from_stick)."""
+    d = drawn_from_stick(stick)
+    return d.cell, d.allowed
+
+
+JUMPERS_PER_CROSSING = 4     # a crossing pair: a jumper at each end of each of its two nets
+
+
+def half_structure(res: MirrorResult, axis: int | None, jumpers: int, crossings: int) -> tuple[bool, str]:
+    """The half-gate's structure, a gate of step mirror: the drawn cell's prBoundary
+    from x = 0 to W with W = 2 x the generator's axis (the half placed R0 and mirrored
+    about x = axis fills the cell exactly), and JUMPERS_PER_CROSSING jumpers per
+    crossing pair of its stick.  A cell with no crossing pair fails (it is no
+    half-gate with crossing nets to close)."""
+    W = res.right - res.left
+    if axis is None:
+        return False, (f"FAIL half-gate structure of {res.cell}: the generator reports no mirror axis "
+                       f"(no half-gate drawn)")
+    bad = []
+    if res.left != 0 or W != 2 * axis:
+        bad.append(f"prBoundary x {res.um(res.left)} .. {res.um(res.right)} um (W {res.um(W)}), not 0 .. "
+                   f"2 x axis {res.um(axis)} = {res.um(2 * axis)} um")
+    if crossings < 1:
+        bad.append("no crossing pair in its stick")
+    if jumpers != JUMPERS_PER_CROSSING * crossings:
+        bad.append(f"{jumpers} jumper(s) for {crossings} crossing pair(s), not {JUMPERS_PER_CROSSING} per "
+                   f"crossing ({JUMPERS_PER_CROSSING * crossings})")
+    ok = not bad
+    return ok, (f"{'OK  ' if ok else 'FAIL'} half-gate structure of {res.cell}: W {res.um(W)} um = 2 x axis "
+                f"{res.um(axis)} um, {jumpers} jumper(s) = {JUMPERS_PER_CROSSING} x {crossings} crossing "
+                f"pair(s): " + ("yes" if ok else "NO: " + "; ".join(bad)))
 
 
 def main(argv=None) -> int:
