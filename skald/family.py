@@ -301,6 +301,58 @@ def family_check(gds_by_cell: dict, sticks: dict) -> FamilyResult:
     return res
 
 
+def program_sites(stick_path) -> set[str]:
+    """Every "<site> (<side>)" the stick file's program lines name, read from its text
+    (skald.stick: 'program [half|mirror] SITE ...'; side "cell" for a whole cell),
+    not from what the generator draws."""
+    from .stick import parse
+    st = parse(str(stick_path))
+    return {f"{t.text} ({side})" for side, toks in st.program.items() for t in toks[1:]}
+
+
+def program_differences(res: FamilyResult, programs: dict[str, set[str]]) -> tuple[bool, list[str]]:
+    """A gate of step family, on a family check's result: every pair of its members
+    compared once (n (n - 1) / 2 pairs), on prBoundary and Via1 among its layers; each
+    pair's allowed differences exactly the sites where the two members' stick programs
+    differ (programs: cell -> program_sites), named and counted, and at least one (two
+    members with one program are one cell).  (ok, a line per pair, a verdict line)."""
+    lines, bad = [], []
+    names = sorted(res.members)
+    want_pairs = {(a, b) for i, a in enumerate(names) for b in names[i + 1:]}
+    got_pairs = [tuple(sorted((p.a, p.b))) for p in res.pairs]
+    if sorted(got_pairs) != sorted(want_pairs):
+        bad.append(f"pairs compared {sorted(got_pairs)}, not every pair of {names} once")
+    counts = []
+    for p in res.pairs:
+        if p.a not in programs or p.b not in programs:
+            bad.append(f"{p.a} / {p.b}: no stick program of {p.a if p.a not in programs else p.b}")
+            continue
+        pa, pb = programs[p.a], programs[p.b]
+        want = sorted([f"{s}: in {p.a} / not in {p.b}" for s in pa - pb]
+                      + [f"{s}: in {p.b} / not in {p.a}" for s in pb - pa])
+        why = []
+        if p.allowed != want:
+            extra = sorted(set(p.allowed) - set(want))
+            missing = sorted(set(want) - set(p.allowed))
+            why.append(f"listed {len(p.allowed)}, the programs differ on {len(want)}"
+                       + (f"; not in the programs' difference: {', '.join(extra)}" if extra else "")
+                       + (f"; not listed: {', '.join(missing)}" if missing else ""))
+        if not want:
+            why.append("their stick programs are the same: one cell under two names")
+        no = [x for x in (BOUNDARY, VIA) if x not in p.layers]
+        if no:
+            why.append(f"{' and '.join(no)} not compared")
+        counts.append(str(len(want)))
+        lines.append(f"  {'OK  ' if not why else 'FAIL'} {p.a} / {p.b}: {len(p.allowed)} site(s) differ, where "
+                     f"their stick programs differ ({len(want)})" + (": " + "; ".join(why) if why else ""))
+        bad += [f"{p.a} / {p.b}: {w}" for w in why]
+    ok = not bad and bool(res.pairs)
+    lines.append(f"programs of template {res.template}: {len(res.pairs)} pair(s) of {len(names)} member(s), "
+                 f"each differing on exactly the sites where their stick programs differ "
+                 f"({', '.join(counts) or '-'}), at least one: " + ("yes" if ok else f"NO, {len(bad) or 1} problem(s)"))
+    return ok, lines + [f"FAIL {x}" for x in bad]
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="XOR every pair of members of each via-programmed "
                                              "template: only their programming vias may differ.")
