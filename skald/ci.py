@@ -203,6 +203,39 @@ def s_netlist_snapshot(ctx: Ctx) -> list[str]:
     return ["hdl/cells.json equals the Hdl21 modules (schematics from Hdl21 via .venv-hdl)"] + writers
 
 
+def extraction_checks(out: Path) -> tuple[bool, list[str]]:
+    """Step views' checks of the extracted netlists in ``out``: every extraction against
+    its cell's schematic (skald.pex.check: as many devices as the schematic holds,
+    parasitic caps that are not all zero), and every C-element's (skald.cells kind
+    c-element) one driver node per output carrying capacitance (skald.views.driver_node).
+    (ok, lines: a verdict line for each, then the problems)."""
+    from .pex import check as pex_check, count_schematic_devices, parse_netlist
+    from .views import driver_node
+    ext = defs("logic", "tie")
+    bad, nets = [], {}
+    for cd in ext:
+        d = out / "cells" / cd.name
+        nets[cd.name] = net = parse_netlist((d / f"{cd.name}_pex.spice").read_text(), cd.name)
+        bad += [f"{cd.name}: {p}" for p in pex_check(net, count_schematic_devices(d / f"{cd.name}.spice",
+                                                                                   cd.name))]
+    lines = [f"Magic extraction of every logic and tie cell ({len(ext)}): the schematic's device count, "
+             f"nonzero parasitic caps: " + ("yes" if ext and not bad else f"NO, {len(bad)} problem(s)")]
+    ok = bool(ext) and not bad
+    cel = [cd for cd in ext if cd.kind == "c-element"]
+    found, wrong = [], []
+    for cd in cel:
+        good, what = driver_node(nets[cd.name], len(cd.outputs))
+        found.append(f"{cd.name} {what}")
+        if not good:
+            wrong.append(f"{cd.name}: {what}")
+    lines.append(f"C-elements' extractions ({len(cel)}): one driver node per output, carrying capacitance: "
+                 + ("yes" if cel and not wrong else f"NO, {len(wrong)} problem(s)" if cel
+                    else "NO, no C-element to check")
+                 + f" ({'; '.join(found)})")
+    ok = ok and bool(cel) and not wrong
+    return ok, lines + bad + wrong
+
+
 def s_views(ctx: Ctx) -> list[str]:
     """Layout, netlists, library GDS and LEF, and the extracted netlists (skald.views,
     steps 1-2), every cell drawn from source into an empty folder; what needs no
@@ -224,19 +257,9 @@ def s_views(ctx: Ctx) -> list[str]:
         logs.append(f"{name}: {w:g} x {h:g} um = {w * h:.4f} um2")
     logs.append(f"layout, netlists, LEF: {n} cells drawn from source, "
                 f"{len(r['built']['pex'])} extracted, {time.monotonic() - t0:.1f} s")
-    # every extraction against its cell's schematic (skald.pex.check): as many devices as
-    # the schematic holds, and parasitic caps that are not all zero
-    from .pex import check as pex_check, count_schematic_devices, parse_netlist
-    ext = defs("logic", "tie")
-    bad = []
-    for cd in ext:
-        d = out / "cells" / cd.name
-        net = parse_netlist((d / f"{cd.name}_pex.spice").read_text(), cd.name)
-        bad += [f"{cd.name}: {p}" for p in pex_check(net, count_schematic_devices(d / f"{cd.name}.spice",
-                                                                                   cd.name))]
-    logs.append(f"Magic extraction of every logic and tie cell ({len(ext)}): the schematic's device count, "
-                f"nonzero parasitic caps: " + ("yes" if ext and not bad else f"NO, {len(bad)} problem(s)"))
-    need(bool(ext) and not bad, "\n".join(logs + bad))
+    ok, lines = extraction_checks(out)
+    logs += lines
+    need(ok, "\n".join(logs))
     # every cell's drawing against its stick file (skald.drawcheck: whole sites, gates on
     # the strips the stick gives them, Metal2 spacing, no Metal1/Metal2 notch, no box of
     # zero area, matched runs at equal pitches)
@@ -829,29 +852,37 @@ def _half_gates() -> list:
 
 def s_mirror(ctx: Ctx) -> list[str]:
     """The XOR of every half-gate cell against its own mirror: only the crossing
-    jumpers and the one-sided programming vias may differ (skald.mirror)."""
+    jumpers and the one-sided programming vias may differ (skald.mirror); and each
+    one's structure: W = 2 x the generator's axis, four jumpers per crossing pair."""
     import klayout.db as kdb
-    from .mirror import allowed_from_stick, mirror_check
+    from .mirror import drawn_from_stick, half_structure, mirror_check
     cells = _half_gates()
     need(bool(cells), "no half-gate cell in the library: nothing to check")
-    lines, bad = [], []
+    lines, bad, shaped = [], [], 0
     for cd in cells:
         gds, _ = cell_files(ctx, cd.name)
         ly = kdb.Layout()
         ly.read(str(gds))
-        _, allowed = allowed_from_stick(cd.stick)
-        r = mirror_check(ly, cd.name, allowed)
+        drawn = drawn_from_stick(cd.stick)
+        r = mirror_check(ly, cd.name, drawn.allowed)
         lines += r.report().splitlines()
-        if not r.ok:
+        ok, line = half_structure(r, drawn.axis, drawn.jumpers, drawn.crossings)
+        lines.append(line)
+        shaped += ok
+        if not (r.ok and ok):
             bad.append(cd.name)
+    lines.append(f"half-gate structure of every half-gate cell ({len(cells)}): W = 2 x axis, 4 jumpers per "
+                 f"crossing pair: " + ("yes" if shaped == len(cells) else f"NO, {len(cells) - shaped} cell(s)"))
     need(not bad, "\n".join(lines))
     return lines
 
 
 def s_family(ctx: Ctx) -> list[str]:
     """Every pair of members of each via-programmed template XORed: only their
-    programming vias may differ, exactly where their programs differ (skald.family)."""
-    from .family import families, family_check
+    programming vias may differ, exactly where their programs differ (skald.family);
+    each pair's differing sites named and counted against their stick programs'
+    difference, none empty (skald.family.program_differences)."""
+    from .family import families, family_check, program_differences, program_sites
     lib = {cd.name: cd for cd in defs()}
     fams = families(list(lib.values()))
     need(bool(fams), "no cell is drawn from a template: nothing to check")
@@ -860,7 +891,9 @@ def s_family(ctx: Ctx) -> list[str]:
         r = family_check({c: cell_files(ctx, c)[0] for c in cells}, {c: lib[c].stick for c in cells})
         lines.append(f"template {tmpl}: {len(cells)} members ({', '.join(cells)})")
         lines += r.lines()
-        ok = ok and r.ok
+        pok, plines = program_differences(r, {c: program_sites(lib[c].stick) for c in cells})
+        lines += plines
+        ok = ok and r.ok and pok
     need(ok, "\n".join(lines))
     return lines
 
@@ -902,18 +935,26 @@ def s_rings(ctx: Ctx) -> list[str]:
 
 def s_pinrel(ctx: Ctx) -> list[str]:
     """The dual-rail pin relation, recomputed from the built and the committed LEF
-    (skald.pinrel): routing translation and the cell's glide reflection per input pair."""
+    (skald.pinrel): routing translation and the cell's glide reflection per input pair,
+    and each pair's pins on the edge tracks and Metal3 tracks its stick program declares."""
     from .pinrel import check_lef, edge_inputs, input_pairs
+    from .stick import parse
     cells = [cd for cd in defs() if getattr(cd, "dual", None) or getattr(cd, "stage", None)]
     need(bool(cells), "no dual-rail cell in the library: nothing to check")
     pairs = {cd.name: input_pairs(cd.path)[0] for cd in cells}
+    declared = {cd.name: {p.name: (p.side, p.tracks) for p in parse(cd.stick).pins} for cd in cells}
     inputs = {cd.name: cd.inputs for cd in defs() if cd.inputs}
     lines, fails = [], []
     for lef in (ctx.views / "lef" / "skald.lef", ROOT / "lef" / "skald.lef"):
         lines.append(f"from {lef.relative_to(ROOT) if lef.is_relative_to(ROOT) else lef}:")
-        for r in check_lef(lef, pairs):
+        res = check_lef(lef, pairs, declared)
+        for r in res:
             lines += r.lines()
             fails += r.failures()
+        held = [r for r in res if r.checks and r.checks[-1].relation == "declared tracks" and r.checks[-1].ok]
+        lines.append(f"input pairs of every dual-rail and stage cell ({len(res)} in {len(pairs)} cells) on the "
+                     f"edge tracks and Metal3 tracks their stick programs declare: "
+                     + ("yes" if res and len(held) == len(res) else f"NO, {len(res) - len(held)} pair(s)"))
         el, ep = edge_inputs(lef, inputs)
         lines += el + [f"input pins of every cell with inputs ({len(inputs)}) on Metal2 at the left and "
                        f"right edges: " + ("yes" if not ep else f"NO, {len(ep)} problem(s)")]

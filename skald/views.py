@@ -61,6 +61,18 @@ def _say(log, text: str):
         sys.stdout.flush()
 
 
+def driver_node(net, outputs: int) -> tuple[bool, str]:
+    """A gate of step views on a C-element's extraction (skald.pex.PexNetlist): exactly
+    one driver node per output (an internal node gating a device on a signal port:
+    the input of its output stage, PexNetlist.driver_gate_nodes), each carrying
+    parasitic capacitance above zero.  (ok, what was found)."""
+    nodes = net.driver_gate_nodes()
+    caps = {n: net.node_cap(n) for n in nodes}
+    found = ", ".join(f"{n} {c * 1e15:.3g} fF" for n, c in caps.items()) or "none"
+    ok = outputs >= 1 and len(nodes) == outputs and all(c > 0 for c in caps.values())
+    return ok, f"{len(nodes)} driver node(s) for {outputs} output(s): {found}"
+
+
 def build_layout_views(out: Path, log=print) -> dict:
     """Steps 1 and 2: every cell's layout, netlists, the library GDS and LEF, and the
     extracted netlist of every cell with devices; times per step and per cell.  A
