@@ -92,6 +92,22 @@ GATES: list[Gate] = [
          "max_model_error_pct of the ngspice ring, every K, corner and view; deadlock exactly where the "
          "model says (skald.ring.gate.judge)", "rings",
          "../ring/cases.toml (skald.ring.gate: just past and inside each side, one K of several, garbled)"),
+    Gate("bench-bounds", "verdict", "the stage bench of the empty stage member on the schematic cells at "
+         "typ: each kind's delay (mean of its rails) strictly between 20 and 400 ps, its two rails "
+         "within 5 % of their mean (skald.ring.bench.bounds)", "rings", "bench.tsv"),
+    Gate("pin-tracks", "equality", "each input pair of a dual-rail or stage cell: the false pin on its "
+         "declared edge track, the true pin on the other, Via2 landings on exactly the Metal3 tracks "
+         "its stick program declares (skald.pinrel.declared_check)", "pinrel",
+         "pin_tracks.tsv (LEF cases in ../pinrel/)"),
+    Gate("half-structure", "equality", "each half-gate cell: prBoundary 0 .. W with W = 2 x the "
+         "generator's axis, 4 jumpers per crossing pair (skald.mirror.half_structure)", "mirror",
+         "half.tsv (sticks in ../half/)"),
+    Gate("c-driver", "count", "each C-element's extraction: one driver node per output, each "
+         "carrying capacitance above zero (skald.views.driver_node)", "views",
+         "driver.tsv (netlist in ../pex/)"),
+    Gate("family-programs", "equality", "each template family: every pair of members once, each "
+         "pair's listed differences exactly the sites where their stick programs differ, at "
+         "least one (skald.family.program_differences)", "family", "family.tsv (sticks in ../family/)"),
 ]
 
 # figure kind -> the Liberty compare's number class (skald.liberty._kind)
@@ -353,6 +369,166 @@ def log_cases(path: Path = CASES / "logs.tsv") -> list[Result]:
     return out
 
 
+# ------------------------------------------------------------------ the steps' gates on library cells
+BENCH_BASE_PS = 100.0      # bench.tsv: every delay not replaced by a case, both rails
+
+
+def bench_cases(path: Path = CASES / "bench.tsv") -> list[Result]:
+    """The stage bench's bounds: equal rails of BENCH_BASE_PS with one kind's rails
+    replaced ('-': left out; a word: unreadable)."""
+    from .ring.bench import KINDS, bounds
+    out = []
+    for n, (name, kind, r0, r1, expect) in read_table(path, 5):
+        if kind not in KINDS:
+            raise CaseError(f"{path.name}:{n}: unknown kind {kind!r} (kinds: {', '.join(KINDS)})")
+        rails = {(k, r): BENCH_BASE_PS for k in KINDS for r in (0, 1)}
+        for r, v in ((0, r0), (1, r1)):
+            if v == "-":
+                del rails[(kind, r)]
+                continue
+            try:
+                rails[(kind, r)] = float(v)
+            except ValueError:
+                rails[(kind, r)] = v
+        ok, lines = bounds(rails, f"case {name}")
+        out.append(Result("bench-bounds", f"{name}: {kind} rails {r0}/{r1} ps", expect, ok,
+                          lines[0] if ok else "; ".join(lines[1:]) or lines[0]))
+    return out
+
+
+def _declared(text: str, where: str) -> dict:
+    """'PIN:SIDE:LO-HI ...' ('-' for no tracks) -> {pin: (side, (lo, hi) or None)}."""
+    out = {}
+    for item in text.split():
+        try:
+            pin, side, rng = item.split(":")
+            out[pin] = (side, None if rng == "-" else tuple(int(x) for x in rng.split("-")))
+        except ValueError:
+            raise CaseError(f"{where}: declared pin {item!r} is not PIN:SIDE:LO-HI") from None
+    return out
+
+
+def pin_track_cases(path: Path = CASES / "pin_tracks.tsv") -> list[Result]:
+    """The declared tracks on the pin relation's LEF cases (tests/cases/pinrel/, the
+    pairs of its definition cells/skald_dualpin_1.toml): only LEF cases whose pin
+    relation holds, so that the verdict is the declared check's alone."""
+    from .pinrel import check_lef, input_pairs
+    base = ROOT / "tests" / "cases" / "pinrel"
+    out = []
+    for n, (lef, cell, decl, expect) in read_table(path, 4):
+        where = f"{path.name}:{n}"
+        src = base / f"{lef}.lef"
+        if not src.is_file():
+            raise CaseError(f"{where}: no LEF case {src}")
+        pairs = {cell: input_pairs(base / "cells" / f"{cell}.toml")[0]}
+        res = check_lef(src, pairs, {cell: _declared(decl, where)})
+        rel = [c for r in res for c in r.checks[:-1] if not c.ok]
+        if rel:
+            raise CaseError(f"{where}: the pin relation fails on {lef} ({rel[0].relation}): the case "
+                            f"would not judge the declared tracks alone")
+        dc = [r.checks[-1] for r in res]
+        bad = [c.detail for c in dc if not c.ok]
+        out.append(Result("pin-tracks", f"{lef} declared {decl}", expect, not bad,
+                          bad[0] if bad else dc[0].detail))
+    return out
+
+
+def half_cases(path: Path = CASES / "half.tsv") -> list[Result]:
+    """The half-gate structure on sticks of the tests (tests/cases/half/), drawn here:
+    the prBoundary's right edge moved by dx nm, the jumper count changed by dj (a copy
+    of the generator's report)."""
+    import klayout.db as db
+    from . import template as T
+    from .layout import build, new_layout
+    from .mirror import drawn_from_stick, half_structure, mirror_check
+    from .stick import parse
+    base = ROOT / "tests" / "cases" / "half"
+    out = []
+    for n, (stick, dx, dj, expect) in read_table(path, 4):
+        src = base / f"{stick}.stick"
+        if not src.is_file():
+            raise CaseError(f"{path.name}:{n}: no stick {src}")
+        ly = new_layout()
+        cell, _b = build(parse(src), ly)
+        if int(dx):
+            li = ly.layer(*T.L["prBoundary"])
+            shapes = list(cell.shapes(li).each())
+            if len(shapes) != 1:
+                raise CaseError(f"{path.name}:{n}: {stick} has {len(shapes)} prBoundary shapes, not one")
+            bb = shapes[0].bbox()
+            cell.shapes(li).erase(shapes[0])
+            cell.shapes(li).insert(db.Box(bb.left, bb.bottom, bb.right + int(dx), bb.top))
+        drawn = drawn_from_stick(src)
+        res = mirror_check(ly, cell.name, drawn.allowed)
+        ok, line = half_structure(res, drawn.axis, drawn.jumpers + int(dj), drawn.crossings)
+        out.append(Result("half-structure", f"{stick}: prBoundary right {int(dx):+d} nm, jumpers "
+                          f"{int(dj):+d}", expect, ok, line))
+    return out
+
+
+def driver_cases(path: Path = CASES / "driver.tsv") -> list[Result]:
+    """A C-element's driver node on an extracted netlist written for the tests
+    (tests/cases/pex/tc2_ext.spice), one text replaced per case ('\\n' a new line)."""
+    from .pex import parse_netlist
+    from .views import driver_node
+    base = ROOT / "tests" / "cases" / "pex" / "tc2_ext.spice"
+    text = base.read_text()
+    out = []
+    for n, (old, new, outputs, expect) in read_table(path, 4):
+        where = f"{path.name}:{n}"
+        cand = text if old == "-" else _replace_once(text, old.replace("\\n", "\n"),
+                                                      new.replace("\\n", "\n"), where)
+        ok, what = driver_node(parse_netlist(cand, "tc2"), int(outputs))
+        out.append(Result("c-driver", f"{old!r} -> {new!r}, {outputs} output(s)", expect, ok, what))
+    return out
+
+
+def family_cases(path: Path = CASES / "family.tsv") -> list[Result]:
+    """The program differences of a family of the tests (tests/cases/family/: template
+    tfam and its members), drawn here; a patch 'CELL+SITE (SIDE)' or 'CELL-SITE (SIDE)'
+    adds a site to or drops one from a copy of that member's program as read, and
+    'drop-pair' drops the last pair compared."""
+    import tempfile as tf
+    from .family import family_check, program_differences, program_sites
+    from .layout import build, new_layout, write_atomic
+    from .stick import parse
+    base = ROOT / "tests" / "cases" / "family"
+    out = []
+    with tf.TemporaryDirectory() as tmp:
+        for n, (members, patch, expect) in read_table(path, 3):
+            where = f"{path.name}:{n}"
+            cells = members.split(",")
+            gds = {}
+            for c in cells:
+                src = base / f"{c}.stick"
+                if not src.is_file():
+                    raise CaseError(f"{where}: no stick {src}")
+                ly = new_layout()
+                cc, _ = build(parse(src), ly)
+                gds[c] = Path(tmp) / f"{n}_{c}.gds"
+                write_atomic(ly, gds[c], cc.cell_index())
+            res = family_check(gds, {c: base / f"{c}.stick" for c in cells})
+            progs = {c: program_sites(base / f"{c}.stick") for c in cells}
+            if patch == "drop-pair":
+                res.pairs = res.pairs[:-1]
+            elif patch != "-":
+                m = re.fullmatch(r"(\w+)([+-])(.+)", patch)
+                if not m or m.group(1) not in progs:
+                    raise CaseError(f"{where}: patch {patch!r} is not CELL+SITE (SIDE) or CELL-SITE (SIDE)")
+                c, op, site = m.groups()
+                if (site in progs[c]) == (op == "+"):
+                    raise CaseError(f"{where}: patch {patch!r} changes nothing")
+                progs[c] = progs[c] | {site} if op == "+" else progs[c] - {site}
+            if not res.ok:
+                raise CaseError(f"{where}: the family check itself fails on {members}: the case would "
+                                f"not judge the program differences alone")
+            ok, lines = program_differences(res, progs)
+            bad = [x for x in lines if x.startswith("FAIL")]
+            out.append(Result("family-programs", f"{members} {patch}", expect, ok,
+                              bad[0] if bad else lines[-1]))
+    return out
+
+
 # ------------------------------------------------------------------ count gates with the kit's tools
 def _um(v: str) -> int:
     return int(round(float(v) * 1000))
@@ -459,7 +635,7 @@ def cage_cases(views: Path, out: Path, path: Path = CASES / "cage.tsv") -> list[
 def run(views: Path | None, out: Path) -> Report:
     rep = Report()
     for fn in (tolerance_cases, equality_cases, stimulus_cases, cover_cases, order_cases, stage_cases,
-               log_cases, ring_cases):
+               log_cases, ring_cases, bench_cases, pin_track_cases, half_cases, driver_cases, family_cases):
         try:
             rep.results += fn()
         except CaseError as e:
