@@ -43,6 +43,15 @@ does not report `jumpers` / `program_asym`).
 From Python: `skald.mirror.mirror_check(layout, cell_name, allowed)` returns a
 `MirrorResult` (`.ok`, `.diffs`, `.problems`, `.report()`).
 
+CI's step mirror also holds each half-gate cell's structure (`skald.mirror.half_structure`,
+a line `half-gate structure of <cell>: W ... = 2 x axis ..., N jumper(s) = 4 x K crossing
+pair(s): yes`; the step fails on a `NO`): the drawn prBoundary runs from x = 0 to W with
+W = 2 x the generator's axis (`Builder.axis`), and the generator reports four jumpers per
+crossing pair of the stick (`cross` lines: a jumper at each end of each of the pair's two
+nets). Its cases (`tests/cases/gates/half.tsv`, on the generator's test sticks): the
+prBoundary's right edge one grid step (5 nm) out or in, a jumper more or fewer, a stick
+with no half-gate, each fails; the sticks as drawn pass.
+
 ### The spec's words, and what the check allows beyond them
 
 The spec says that a KLayout XOR of each cell against its own mirror may differ only in
@@ -117,6 +126,18 @@ four members of `dual2` pass: each of the six pairs differs in exactly sixteen V
 compared layers; the three members of `wchb` pass too: `skald_wchb_1` differs from `skald_wchbt0_1`
 and from `skald_wchbt1_1` in the four reset sites of one side, `skald_wchbt0_1` from
 `skald_wchbt1_1` in all eight.
+CI's step family then holds each family's pairs to the members' stick programs as
+written (`skald.family.program_differences`, the sites each `program` line names, read
+from the stick's text rather than from what the generator draws): every pair of members
+compared once, each pair's listed differences exactly the sites where the two programs
+differ, named and counted, and at least one (two members with one program would be one
+cell under two names). The step prints a line per pair (`<a> / <b>: N site(s) differ,
+where their stick programs differ (N)`) and one per template (`programs of template wchb:
+3 pair(s) of 3 member(s), ... (4, 4, 8), at least one: yes`) and fails on a `FAIL`. Its
+cases (`tests/cases/gates/family.tsv`, on the test template of the family check): a site
+added to or dropped from one member's program, a pair not compared, a member with
+another's program, each fails; the members as drawn pass.
+
 Exit 0 on a pass, 1 on a failure, 2 on bad input, naming the file (no GDS, no such cell in
 it, no prBoundary, a cell that is no member of a family or has no stick file, members of
 different templates, fewer than two members, a stick error, an unknown `--template`).
@@ -238,7 +259,15 @@ pair is an output pair, listed). Every cell with `[dual]` or `[stage]` is checke
 edge track and L1 on the right one, tracks 8-10: v = (0.96 - W, 0), routing offsets on
 tracks 8, 9 and 10 (the CI run of commit c2486c1, 2026-12-17, `bash .ci/run`, step pinrel:
 v = (-17.28, 0) um for W = 18.24 um, offsets on tracks 8..10, from the built and the
-committed LEF). For each pair, from the pins' RECTs in the LEF (`skald.lef.parse_lef`;
+committed LEF). CI's step pinrel holds every pair to what its cell's stick program declares
+(`skald.pinrel.declared_check`, a check `declared tracks` under each pair and a line
+`input pairs of every dual-rail and stage cell ... on the edge tracks and Metal3 tracks
+their stick programs declare: yes`; the step fails on a `FAIL`): the false pin on its
+declared edge track and the true pin on the other one (v = (0.96 - W, 0) for a false pin
+on the left), and the routing offsets exactly the declared track range on both pins
+(`pin L0 input left 8-10` in `cells/templates/wchb.stick`: tracks 8, 9 and 10; a track
+more or fewer fails; a pin with no declared range fails). Its cases
+(`tests/cases/gates/pin_tracks.tsv`) run on the relation's LEF cases below. For each pair, from the pins' RECTs in the LEF (`skald.lef.parse_lef`;
 every SIZE and RECT value must lie on the 5 nm grid, else file:line and exit 2):
 
 1. v is recomputed from the shapes: the lower-left corner of F's bounding box less

@@ -102,6 +102,16 @@ runs. Largest time step 5 ps (against 2 ps it moved le_up by 0.15 % and every ot
 delay by less than 0.1 %; 10 ps moved le_up by 0.5 %: the run of this comparison is not
 recorded, commit 2f9076f of 2026-12-17 added the figures without naming it).
 
+The bench's bounds are a gate of step rings (`skald.ring.bench.bounds`, a line `stage
+bench bounds (<member> schematic typ): ...: yes`; the step fails on a `FAIL`): on the
+schematic cells at typ, each kind's delay (the mean of its two rails) strictly between 20
+and 400 ps, and the two rails of each kind within 5 % of their mean. A missing bench there,
+or a figure that is not a number above zero, fails. The other views and corners are
+reported and not held to these bounds: in the fresh-clone CI run of commit dfa4d1f
+(2026-12-18, `bash .ci/run`, step rings) the extracted cells at slow gave f_dn 405.2 ps. Its
+cases: `tests/cases/gates/bench.tsv` (each bound at, just past and just inside, the rails
+5.1 % and 4.9 % apart either way round, a missing or unreadable rail).
+
 ## The ring simulation (`skald/ring/sim.py`)
 
 One ngspice run per (view, corner, K), one thread (`.spiceinit` with `num_threads=1`),
