@@ -104,7 +104,7 @@ GATES: list[Gate] = [
          "half.tsv (sticks in ../half/)"),
     Gate("c-driver", "count", "each C-element's extraction: one driver node per output, each "
          "carrying capacitance above zero (skald.views.driver_node)", "views",
-         "driver.tsv (netlist in ../pex/)"),
+         "driver.tsv (netlists in ../pex/)"),
     Gate("family-programs", "equality", "each template family: every pair of members once, each "
          "pair's listed differences exactly the sites where their stick programs differ, at "
          "least one (skald.family.program_differences)", "family", "family.tsv (sticks in ../family/)"),
@@ -410,8 +410,8 @@ def _declared(text: str, where: str) -> dict:
 
 def pin_track_cases(path: Path = CASES / "pin_tracks.tsv") -> list[Result]:
     """The declared tracks on the pin relation's LEF cases (tests/cases/pinrel/, the
-    pairs of its definition cells/skald_dualpin_1.toml): only LEF cases whose pin
-    relation holds, so that the verdict is the declared check's alone."""
+    pairs of the definition the case names in its cells/ folder): only LEF cases whose
+    pin relation holds, so that the verdict is the declared check's alone."""
     from .pinrel import check_lef, input_pairs
     base = ROOT / "tests" / "cases" / "pinrel"
     out = []
@@ -467,18 +467,24 @@ def half_cases(path: Path = CASES / "half.tsv") -> list[Result]:
 
 
 def driver_cases(path: Path = CASES / "driver.tsv") -> list[Result]:
-    """A C-element's driver node on an extracted netlist written for the tests
-    (tests/cases/pex/tc2_ext.spice), one text replaced per case ('\\n' a new line)."""
+    """A C-element's driver node on an extracted netlist written for the tests (the
+    case's base in tests/cases/pex/, its cell the first .subckt in it), one text
+    replaced per case ('\\n' a new line)."""
     from .pex import parse_netlist
     from .views import driver_node
-    base = ROOT / "tests" / "cases" / "pex" / "tc2_ext.spice"
-    text = base.read_text()
     out = []
-    for n, (old, new, outputs, expect) in read_table(path, 4):
+    for n, (base, old, new, outputs, expect) in read_table(path, 5):
         where = f"{path.name}:{n}"
+        src = ROOT / "tests" / "cases" / "pex" / base
+        if not src.is_file():
+            raise CaseError(f"{where}: no netlist {src}")
+        text = src.read_text()
+        m = re.search(r"^\.subckt\s+(\S+)", text, re.M | re.I)
+        if not m:
+            raise CaseError(f"{where}: no .subckt in {src}")
         cand = text if old == "-" else _replace_once(text, old.replace("\\n", "\n"),
                                                       new.replace("\\n", "\n"), where)
-        ok, what = driver_node(parse_netlist(cand, "tc2"), int(outputs))
+        ok, what = driver_node(parse_netlist(cand, m.group(1)), int(outputs))
         out.append(Result("c-driver", f"{old!r} -> {new!r}, {outputs} output(s)", expect, ok, what))
     return out
 
