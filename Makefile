@@ -11,6 +11,9 @@
 #                 skald_san2_1 (extracted) beside a WDDL AND of kit cells, into
 #                 docs/reports/montecarlo.md (skald.montecarlo); CI's step balance runs
 #                 the same command with 3 samples and parses its report
+#   make bench    the characterization's CPU seconds per table point and for the library,
+#                 beside the committed figure of the old way (docs/reports/bench_before.json),
+#                 into docs/reports/bench.md (skald.char.bench); it reports, never gates
 # Needs the kit at $(PDK_ROOT)/ihp-sg13g2 and the tools named in README.md.
 
 # the project's own venv (.venv, requirements.txt), made by tools/setup.sh
@@ -20,7 +23,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup venv cells views-build views test clean flow block report rings montecarlo
+.PHONY: all setup venv cells views-build views test clean flow block report rings montecarlo bench
 
 all: setup views-build
 
@@ -58,6 +61,10 @@ MC_SEED    ?= 1
 montecarlo: views-build
 	$(PYTHON) -m skald.montecarlo --views build --out build/montecarlo --cell $(MC_CELL) \
 	    --samples $(MC_SAMPLES) --seed $(MC_SEED) --workers $(JOBS) --report docs/reports/montecarlo.md
+
+bench: views-build
+	$(PYTHON) -m skald.char.bench --views build --out build/bench --workers $(JOBS) \
+	    --before docs/reports/bench_before.json --json build/bench.json --report docs/reports/bench.md
 
 flow: views-build
 	$(PYTHON) -m skald.flow --out build/flow

@@ -72,6 +72,17 @@ output determined) by environment moves; the walk from the reset state takes eve
 move from every reachable state; leakage of every reachable state at its DC point
 (the rails' nodes are the outputs: one code per state, Stage.codes_along).
 
+Runs (skald.char.spice.Session): a characterization's runs go to ngspice processes in
+pipe mode, each running several decks; per corner one for the walk, one for the leakage
+and one per group of at most ARCS_PER_SESSION arcs of one output.  In a group, the arcs'
+setups share one circuit (a setup differs from the one before in its sources alone:
+they are changed by alter), and each arc's measured runs share the arc's circuit (one
+slew after the other, the measured input's source changed by alter).  What is simulated
+is what the decks in the run folders give alone (``ngspice -b deck.cir``): the same
+circuit, sources, analysis and measurements; only the parse of the kit's models is not
+repeated (a measured deck of skald_san2_1, three instances: 0.52 s of parse and
+expansion before its 1.0 s of analysis, December 2026).
+
 Checks of what is measured, every cell: each arc run reads every output at the
 start of the measured edge and stops unless each is at the level the logic gives
 at the end of the setup (within a tenth of VDD); the loaded walk reads every
@@ -89,7 +100,7 @@ from pathlib import Path
 from .cells import Arc, Logic, cover_walk, find_arcs, liberty_statetable, timing_sense
 from .corners import Corner
 from .netlist import map_ports, subckt_ports
-from .spice import read_raw_ascii, run_ngspice, run_pool
+from .spice import Session, read_raw_ascii, run_ngspice, run_pool
 
 T_SETUP = 1.0       # ns between setup vectors
 FAST_EDGE = 0.02    # ns, 0-100 % of setup edges
@@ -109,6 +120,10 @@ ARC_TMAX_OF_RAMP = 0.1
 # 303 time points in the measured run against 1491 (December 2026).
 SETUP_TMAX_NS = 0.02
 T_LEAD = 0.1
+# A run's arcs go to ngspice sessions (skald.char.spice.Session) in groups of at most this
+# many arcs of one output: each group sources its setup circuit once and each arc's
+# measured circuit once (the parse of a deck, not its start-up, is what a run repeats).
+ARCS_PER_SESSION = 4
 OUT_SUFFIX = "q"
 WALK_CHECK = 0.95   # the walk's outputs are read at this fraction of each step
 
@@ -304,10 +319,11 @@ class Characterizer:
         lines += self._measured_tail(corner, arc, slew, t_m, dur)
         return "\n".join(lines) + "\n", t_m
 
-    def setup_deck(self, corner: Corner, arc: Arc) -> str:
+    def setup_deck(self, corner: Corner, arc: Arc, control: bool = True) -> str:
         """The arc's setup alone (fast edges, T_SETUP apart, the loads of the arc
         runs, time step at most SETUP_TMAX_NS), writing every node at its end, T_SETUP
-        after its last change, to state.raw (ASCII)."""
+        after its last change, to state.raw (ASCII).  Without ``control`` the deck ends
+        at its .tran (what a Session runs; the write is then the session's)."""
         vdd = corner.voltage
         vectors = list(arc.setup)
         times = [k * T_SETUP for k in range(len(vectors))]
@@ -317,7 +333,9 @@ class Characterizer:
             lines.append(f"V{pin} in_{pin.lower()} 0 {pwl}")
         lines += self._loaded_instances(arc)
         lines.append(f".tran {t_end:g}n {t_end:g}n 0 {SETUP_TMAX_NS:g}n")
-        lines += [".control", "set filetype=ascii", "run", "linearize", "write state.raw", ".endc", ".end"]
+        if control:
+            lines += [".control", "set filetype=ascii", "run", "linearize", "write state.raw", ".endc"]
+        lines.append(".end")
         return "\n".join(lines) + "\n"
 
     def start_state(self, raw: dict) -> dict[str, float]:
@@ -504,10 +522,13 @@ class Characterizer:
         lines.append(".end")
         return "\n".join(lines) + "\n"
 
-    def _leakage_multi(self, corner, vectors, outs, rd: Path) -> tuple[dict, float]:
-        """Leakage of every state of the walk (see the module doc): (vec, outs) -> pW values."""
+    def _leakage_multi(self, corner, vectors, outs, rd: Path, session: Session | None = None
+                       ) -> tuple[dict, float]:
+        """Leakage of every state of the walk (see the module doc): (vec, outs) -> pW values.
+        Its two runs in ``session`` when given, else each in an ngspice of its own."""
         vdd = corner.voltage
-        res = run_ngspice(rd / "states", self.state_walk_deck(corner, vectors))
+        run = session.run if session is not None else run_ngspice
+        res = run(rd / "states", self.state_walk_deck(corner, vectors))
         raw = read_raw_ascii(rd / "states" / "states.raw")
         if len(raw["points"]) != len(vectors) + 1:
             raise RuntimeError(f"state walk: {len(raw['points'])} samples for {len(vectors)} steps in {rd}")
@@ -524,7 +545,7 @@ class Characterizer:
                 if v is None or abs(v / vdd - q[j]) > 0.1:
                     raise RuntimeError(f"state walk step {k}: output {o} at {v} V, not {q[j]} ({rd})")
             states.append((tuple(vec), tuple(q), nodes))
-        res2 = run_ngspice(rd / "op", self.leakage_deck_nodes(corner, states))
+        res2 = run(rd / "op", self.leakage_deck_nodes(corner, states))
         m = _echo_values(Path(res2["log"]).read_text())
         by_code: dict[tuple, dict] = {}
         for k, (vec, q, _) in enumerate(states):
@@ -550,39 +571,77 @@ class Characterizer:
         code = f"_c{self.logic.code_name(arc.code)}" if arc.code is not None else ""   # and per code
         return self.out_dir / "runs" / corner.name / f"arc_{arc.pin}_{out}{arc.out_dir}{code}"
 
-    def _run_arc_rows(self, corner, arc, slews_i: list[int]) -> list[tuple]:
+    def _run_arc_rows(self, corner, arc, slews_i: list[int], session: Session | None = None
+                      ) -> list[tuple]:
         """The arc's setup run once, then one measured run per slew index: per slew
-        (delays, transitions per load, seconds of its runs)."""
-        base = self._arc_dir(corner, arc)
-        res0 = run_ngspice(base / "setup", self.setup_deck(corner, arc))
-        state = self.start_state(read_raw_ascii(base / "setup" / "state.raw"))
-        rows = []
-        for n, si in enumerate(slews_i):
-            deck, _ = self.measured_deck(corner, arc, self.slews[si], state)
-            rd = base / f"s{si}"
-            res = run_ngspice(rd, deck)
-            bad = self.arc_start_problems(res["meas"], arc, corner.voltage)
-            if bad:
-                raise RuntimeError(f"arc {arc.pin} -> {arc.out or self.outputs[0]} {arc.out_dir} did not start "
-                                   f"in the logic's state: {'; '.join(bad[:4])}; see {res['log']}")
-            row_d, row_s = [], []
-            for k in range(len(self.loads_ff)):
-                d, s = res["meas"].get(f"d{k}"), res["meas"].get(f"s{k}")
-                if d is None or s is None:
-                    raise RuntimeError(f"measurement failed in {rd} (load {k}); see {res['log']}")
-                row_d.append(d * 1e9)
-                row_s.append(s * 1e9)
-            rows.append((row_d, row_s, res["seconds"] + (res0["seconds"] if n == 0 else 0.0)))
-        return rows
+        (delays, transitions per load, seconds of its runs).  In ``session`` when given,
+        else in a session of its own (in the arc's folder, closed at the end)."""
+        if session is not None:
+            return self._run_arc_group(corner, [arc], slews_i, session)[0]
+        with Session(self._arc_dir(corner, arc) / "session") as own:
+            return self._run_arc_group(corner, [arc], slews_i, own)[0]
 
-    def _run_walk(self, corner):
+    def _run_arc_group(self, corner, arcs, slews_i: list[int], session: Session) -> list[list[tuple]]:
+        """Several arcs at one corner in one ngspice session (skald.char.spice.Session):
+        first every arc's setup run (arcs whose instances are wired alike share one
+        circuit, each setup run by alter of the inputs' sources), each writing every node
+        at its end to its setup/state.raw; then per arc its measured runs, one circuit
+        per arc (its .ic is the arc's start state), one run per slew by alter of the
+        measured input's source.  Each run folder holds the deck its run is equal to
+        alone (``ngspice -b deck.cir``) and ngspice's output for it.  Per arc, per slew
+        as _run_arc_rows."""
+        states = {}
+        for arc in sorted(arcs, key=lambda a: str(a.out)):      # alike wired next to each other
+            rd = self._arc_dir(corner, arc) / "setup"
+            res0 = session.run_tran(rd, self.setup_deck(corner, arc, control=False),
+                                    after=["linearize", f"write {Session._path(rd / 'state.raw')}"],
+                                    record=self.setup_deck(corner, arc))
+            if not (rd / "state.raw").is_file():
+                raise RuntimeError(f"setup run wrote no state.raw in {rd}; see {res0['log']}")
+            states[id(arc)] = (self.start_state(read_raw_ascii(rd / "state.raw")), res0)
+        out = []
+        for arc in arcs:
+            base = self._arc_dir(corner, arc)
+            state, res0 = states[id(arc)]
+            rows = []
+            for n, si in enumerate(slews_i):
+                deck, _ = self.measured_deck(corner, arc, self.slews[si], state)
+                rd = base / f"s{si}"
+                res = session.run_tran(rd, deck)
+                bad = self.arc_start_problems(res["meas"], arc, corner.voltage)
+                if bad:
+                    raise RuntimeError(f"arc {arc.pin} -> {arc.out or self.outputs[0]} {arc.out_dir} did not start "
+                                       f"in the logic's state: {'; '.join(bad[:4])}; see {res['log']}")
+                row_d, row_s = [], []
+                for k in range(len(self.loads_ff)):
+                    d, s = res["meas"].get(f"d{k}"), res["meas"].get(f"s{k}")
+                    if d is None or s is None:
+                        raise RuntimeError(f"measurement failed in {rd} (load {k}); see {res['log']}")
+                    row_d.append(d * 1e9)
+                    row_s.append(s * 1e9)
+                rows.append((row_d, row_s, res["seconds"] + (res0["seconds"] if n == 0 else 0.0)))
+            out.append(rows)
+        return out
+
+    def _run_walk(self, corner, session: Session | None = None):
+        """The walk's pin capacitances and the leakage of every state at ``corner``:
+        (caps, leak, seconds); in ``session`` when given, else in a session of its own."""
+        if session is None:
+            with Session(self.out_dir / "runs" / corner.name / "session_walk") as own:
+                return self._run_walk(corner, own)
+        caps, s1 = self._walk_caps(corner, session)
+        leak, s2 = self._leakage(corner, session)
+        return caps, leak, s1 + s2
+
+    def _walk_caps(self, corner, session: Session) -> tuple[dict, float]:
+        """The loaded walk (walk_deck): every output checked at the end of each step,
+        the charge of each step's input edge; (caps by pin and edge, seconds)."""
         deck, steps, vectors = self.walk_deck(corner)
         rd = self.out_dir / "runs" / corner.name / "walk"
-        res = run_ngspice(rd, deck)
+        res = session.run(rd, deck)
         m = res["meas"]
         vdd = corner.voltage
         caps: dict[str, dict[str, list]] = {}
-        leak: dict[tuple, list] = {}
         for k, st in enumerate(steps):
             want = st["q"] if self.multi else (st["q"],)
             for j, o in enumerate(self.outputs):
@@ -598,13 +657,18 @@ class Characterizer:
                     {"pF": abs(qv) / vdd * 1e12,
                      "state": dict(zip(self.logic.inputs, vectors[k - 1])),
                      "q": steps[k - 1]["q"]})
-        if self.multi:
-            leak, secs = self._leakage_multi(corner, vectors, [st["q"] for st in steps],
-                                             self.out_dir / "runs" / corner.name / "leakage")
-            return caps, leak, res["seconds"] + secs
-        states = sorted({(tuple(st["vector"]), st["q"]) for st in steps})
+        return caps, res["seconds"]
+
+    def _leakage(self, corner, session: Session) -> tuple[dict, float]:
+        """The leakage of every state the walk reaches: ((inputs, outputs) -> pW values,
+        seconds)."""
+        _, steps, vectors = self.walk_deck(corner)
+        vdd = corner.voltage
         rd2 = self.out_dir / "runs" / corner.name / "leakage"
-        res2 = run_ngspice(rd2, self.leakage_deck(corner, states))
+        if self.multi:
+            return self._leakage_multi(corner, vectors, [st["q"] for st in steps], rd2, session)
+        states = sorted({(tuple(st["vector"]), st["q"]) for st in steps})
+        res2 = session.run(rd2, self.leakage_deck(corner, states))
         m2 = _echo_values(Path(res2["log"]).read_text())
         leak = {}
         for k, (vec, q) in enumerate(states):
@@ -613,27 +677,69 @@ class Characterizer:
                 raise RuntimeError(f"leakage state {k} did not settle to Q={q} (v={vq}) in {rd2}")
             p = -vdd * m2[f"lk_vdd{k}"]   # VDD rail only
             leak[(vec, q)] = [p * 1e12]
-        return caps, leak, res["seconds"] + res2["seconds"]
+        return leak, res2["seconds"]
+
+    def _jobs(self, corners: list[Corner], tables_only: bool) -> list[tuple]:
+        """The sessions of a run: (kind, corner, arcs) -- per corner the walk and the
+        leakage (unless ``tables_only``) and the arcs in groups of at most
+        ARCS_PER_SESSION arcs of one output (alike wired: their setups share a
+        circuit); the walks first, the leakage last (the longest runs first)."""
+        walks, groups, leaks = [], [], []
+        for c in corners:
+            if not tables_only:
+                walks.append(("walk", c, []))
+                leaks.append(("leakage", c, []))
+            by_out: dict = {}
+            for arc in self.arcs:
+                by_out.setdefault(arc.out, []).append(arc)
+            for arcs in by_out.values():
+                n = -(-len(arcs) // ARCS_PER_SESSION)               # groups
+                size = -(-len(arcs) // n)                             # even sizes
+                groups += [("arcs", c, arcs[i:i + size]) for i in range(0, len(arcs), size)]
+        return walks + groups + leaks
+
+    def _job(self, kind: str, corner: Corner, arcs: list, k: int):
+        """One session of a run (see _jobs): (result, CPU seconds of its ngspice)."""
+        home = self.out_dir / "runs" / corner.name / f"session_{k}_{kind}"
+        with Session(home) as ses:
+            if kind == "walk":
+                r = self._walk_caps(corner, ses)
+            elif kind == "leakage":
+                r = self._leakage(corner, ses)
+            else:
+                r = self._run_arc_group(corner, arcs, list(range(len(self.slews))), ses)
+        return r, ses.cpu
 
     def run(self, corners: list[Corner], tables_only: bool = False) -> dict[str, Path]:
         """Every arc's tables, and (unless ``tables_only``) the walk's pin capacitances
         and the leakage of every state, at each corner; one JSON per corner.  A
-        tables-only JSON has no pins and no leakage: it is not for a Liberty."""
-        jobs, keys = [], []
-        for c in corners:
-            for arc in self.arcs:
-                jobs.append(lambda c=c, a=arc: self._run_arc_rows(c, a, list(range(len(self.slews)))))
-                keys.append(("arc", c.name, arc, None))
-            if not tables_only:
-                jobs.append(lambda c=c: self._run_walk(c))
-                keys.append(("walk", c.name, None, None))
+        tables-only JSON has no pins and no leakage: it is not for a Liberty.
+        The runs go to sessions (_jobs: one ngspice process each), ``workers`` at once."""
+        jobs = self._jobs(corners, tables_only)
         t0 = time.monotonic()
-        results = run_pool(jobs, self.workers)
+        results = run_pool([lambda j=j, k=k: self._job(*j, k) for k, j in enumerate(jobs)], self.workers)
         wall = time.monotonic() - t0
         paths = {}
         for c in corners:
-            data = self._assemble(c, [(k, r) for k, r in zip(keys, results) if k[1] == c.name])
-            data["runtime"] = {"wall_s_all_corners": round(wall, 2), "workers": self.workers}
+            items, caps, leak, secs, cpu, n = [], None, None, 0.0, 0.0, 0
+            for (kind, jc, arcs), (r, job_cpu) in zip(jobs, results):
+                if jc.name != c.name:
+                    continue
+                n += 1
+                cpu = None if cpu is None or job_cpu is None else cpu + job_cpu
+                if kind == "arcs":
+                    items += [(("arc", c.name, arc, None), rows) for arc, rows in zip(arcs, r)]
+                elif kind == "walk":
+                    caps, s = r
+                    secs += s
+                else:
+                    leak, s = r
+                    secs += s
+            if not tables_only:
+                items.append((("walk", c.name, None, None), (caps, leak, secs)))
+            data = self._assemble(c, items)
+            data["runtime"] = {"wall_s_all_corners": round(wall, 2), "workers": self.workers,
+                               "sessions": n, "ngspice_cpu_s": None if cpu is None else round(cpu, 2)}
             self.out_dir.mkdir(parents=True, exist_ok=True)
             p = self.out_dir / f"{c.name}.json"
             p.write_text(json.dumps(data, indent=1) + "\n")

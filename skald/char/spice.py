@@ -1,6 +1,7 @@
 """Running ngspice: one run folder per simulation, a worker pool, .meas parsing."""
 from __future__ import annotations
 
+import json
 import os
 import re
 import shutil
@@ -13,10 +14,9 @@ PDK = "ihp-sg13g2"
 
 
 def pdk_root() -> str:
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    if not Path(root, PDK).is_dir():
-        raise RuntimeError(f"PDK_ROOT={root} holds no {PDK}")
-    return root
+    """$PDK_ROOT, the folder holding the kit (skald.kit.pdk_root: no kit says nokit)."""
+    from ..kit import pdk_root as kit_root
+    return str(kit_root().parent)
 
 
 def prepare_run_dir(run_dir: Path) -> Path:
@@ -97,3 +97,218 @@ def run_pool(jobs, workers: int = 2):
     workers = max(1, int(workers))
     with ThreadPoolExecutor(max_workers=workers) as ex:
         return list(ex.map(lambda j: j(), jobs))
+
+
+# ---------------------------------------------------------------- batched runs
+# what in a run's output says that ngspice did not do what it was asked: an error (not a
+# measurement that failed: that one leaves its value out, which the caller checks, as
+# after ``ngspice -b``), an aborted analysis, a time step too small
+_ERROR = re.compile(r"^(?:ngspice \d+ -> )?\s*((?:error|fatal)\b(?!: measure).*|.*simulation\(s\) aborted.*|"
+                    r".*timestep too small.*|doanalyses:.*)$", re.M | re.I)
+
+
+def _cpu_seconds(pid: int) -> float | None:
+    """User + system CPU seconds of a live process (Linux /proc), None if unreadable."""
+    try:
+        f = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(f[11]) + int(f[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, IndexError, ValueError):
+        return None
+
+
+_PWL = re.compile(r"^(V\S+)\s+(\S+)\s+(\S+)\s+PWL\((.*)\)\s*$", re.I)
+
+
+def _variant(base: list[str], lines: list[str]) -> list[str] | None:
+    """The commands that turn the loaded circuit, as deck ``base`` gives it, into deck ``lines``
+    (each a deck's lines, no .control): an ``alter`` of each independent source whose
+    PWL differs (same name and nodes) and the ``tran`` of the .tran line; None when the
+    decks differ in anything else (another circuit: it must be sourced)."""
+    if len(base) != len(lines):
+        return None
+    alters, tran = [], None
+    for a, b in zip(base, lines):
+        if b.lower().startswith(".tran"):
+            if not a.lower().startswith(".tran"):
+                return None
+            tran = b[1:]
+            continue
+        if a == b:
+            continue
+        ma, mb = _PWL.match(a), _PWL.match(b)
+        if not (ma and mb and ma.group(1, 2, 3) == mb.group(1, 2, 3)):
+            return None
+        alters.append(f"alter @{mb.group(1).lower()}[pwl] = [ {mb.group(4).strip()} ]")
+    if tran is None:
+        return None
+    return alters + [tran]
+
+
+class Session:
+    """One ngspice process (pipe mode, ``ngspice -p``) that runs decks one after
+    another, so that a deck which differs from the one before only in its sources'
+    PWL values and its .tran line is not parsed again.
+
+    * run(run_dir, deck): a whole deck in a circuit of its own (sourced; a deck with a
+      .control block runs it, one without is run by ``run``; removed afterwards).
+    * run_tran(run_dir, deck): a deck without .control.  If the circuit loaded by the
+      previous run_tran came from a deck that differs from this one only in PWL
+      sources (same name and nodes) and the .tran line, those sources are changed by
+      ``alter`` and the transient is run by ``tran`` with the deck's .tran arguments;
+      otherwise the deck is sourced (the circuit loaded until another is needed) and
+      run by ``tran``.  ngspice builds the same matrix either way; a run by alter gives
+      the same figures as the deck run alone in ``ngspice -b`` (tests/test_batch.py).
+
+    Each run writes its deck (``record``, when given, in place of it: the standalone
+    deck the run is equivalent to) and what ngspice printed for it into its own run
+    folder, as run_ngspice does.  A run whose output holds an error line (``Error``,
+    ``simulation(s) aborted``, ``Timestep too small``) raises RuntimeError naming its
+    deck, as does a process that ends before the run's end marker (ngspice crashed);
+    either closes the session.  No time limit: a run is done when its marker comes."""
+
+    def __init__(self, home: Path):
+        self.home = prepare_run_dir(Path(home).resolve())
+        env = dict(os.environ, PDK_ROOT=pdk_root(), PDK=PDK, OMP_NUM_THREADS="1")
+        self.proc = subprocess.Popen(["ngspice", "-p"], cwd=self.home, env=env, text=True,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, bufsize=1)
+        self.n = 0
+        self.base: list[str] | None = None      # lines of the deck whose circuit is loaded
+        self.broken: str | None = None
+        self.cpu: float | None = None            # CPU seconds of the process, once closed
+        self.closed = False
+        self.runs = 0                            # runs done
+        self.circuits = 0                        # circuits sourced by run_tran
+        self.record: list[dict] = []             # per run: folder, how (deck, source, alter), s, CPU s
+        self._exchange(self.home / "start.log", ["set noaskquit", "set filetype=ascii"], "start")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    @staticmethod
+    def _path(p: Path) -> str:
+        s = str(Path(p).resolve())
+        if re.search(r"\s", s):
+            raise ValueError(f"{s}: a path with white space cannot be given to ngspice")
+        return s
+
+    def _exchange(self, log: Path, cmds: list[str], what: str) -> str:
+        """Send ``cmds``, read what ngspice prints up to the end marker into ``log``."""
+        if self.broken:
+            raise RuntimeError(f"ngspice session in {self.home} is closed: {self.broken}")
+        self.n += 1
+        mark = f"@@skald_end_{self.n}@@"
+        try:
+            self.proc.stdin.write("".join(c + "\n" for c in cmds) + f"echo {mark}\n")
+            self.proc.stdin.flush()
+        except OSError as e:
+            self._fail(f"ngspice session ended before {what} ({e})")
+        out = []
+        for line in self.proc.stdout:
+            if line.rstrip("\n") == mark:
+                break
+            out.append(line)
+        else:
+            text = "".join(out)
+            log.write_text(text)
+            self.proc.wait()
+            self._fail(f"ngspice session ended (rc {self.proc.returncode}) while running {what}; see {log}")
+        text = "".join(out)
+        log.write_text(text)
+        bad = _ERROR.search(text)
+        if bad:
+            self._fail(f"ngspice failed on {what}: {bad.group(1).strip()}; see {log}")
+        return text
+
+    def _finish(self, run_dir: Path, name: str, cmds: list[str], t0: float, how: str) -> dict:
+        log = run_dir / f"{name}.log"
+        c0 = _cpu_seconds(self.proc.pid)
+        text = self._exchange(log, cmds, str(run_dir / f"{name}.cir"))
+        c1 = _cpu_seconds(self.proc.pid)
+        self.runs += 1
+        secs = time.monotonic() - t0
+        cpu = c1 - c0 if c0 is not None and c1 is not None else None
+        self.record.append({"run": str(run_dir), "how": how, "seconds": round(secs, 3),
+                            "cpu": None if cpu is None else round(cpu, 3)})
+        return {"meas": parse_meas(text), "log": str(log), "seconds": secs, "cpu": cpu}
+
+    def run(self, run_dir: Path, deck: str, name: str = "deck") -> dict:
+        """As run_ngspice: the whole deck, in a circuit of its own."""
+        self.unload()
+        run_dir = Path(run_dir)
+        prepare_run_dir(run_dir)
+        cir = run_dir / f"{name}.cir"
+        cir.write_text(deck)
+        t0 = time.monotonic()
+        has_control = re.search(r"^\s*\.control\b", deck, re.M | re.I) is not None
+        cmds = [f"cd {self._path(run_dir)}", f"source {self._path(cir)}",
+                *([] if has_control else ["run"]), "remcirc", "destroy all", f"cd {self._path(self.home)}"]
+        return self._finish(run_dir, name, cmds, t0, "deck")
+
+    def run_tran(self, run_dir: Path, deck: str, name: str = "deck", after: list[str] = (),
+                 record: str | None = None) -> dict:
+        """A transient deck (no .control) by alter on the loaded circuit when it allows,
+        else sourced; ``after``: commands run after the transient (e.g. a write)."""
+        if re.search(r"^\s*\.control\b", deck, re.M | re.I):
+            raise ValueError("run_tran takes a deck without .control")
+        run_dir = Path(run_dir)
+        prepare_run_dir(run_dir)
+        (run_dir / f"{name}.cir").write_text(record if record is not None else deck)
+        lines = deck.splitlines()
+        t0 = time.monotonic()
+        cmds = _variant(self.base, lines) if self.base is not None else None
+        how = "alter"
+        if cmds is None:
+            how = "source"
+            self.unload()
+            self.circuits += 1
+            src = self.home / f"circuit{self.circuits}.cir"
+            src.write_text(deck)
+            tran = next((l[1:] for l in lines if l.lower().startswith(".tran")), None)
+            if tran is None:
+                raise ValueError("run_tran takes a deck with a .tran line")
+            cmds = [f"source {self._path(src)}", tran]
+        self.base = lines                   # the loaded circuit's sources are now this deck's
+        return self._finish(run_dir, name, [*cmds, *after, "destroy all"], t0, how)
+
+    def unload(self):
+        """Remove the loaded circuit, if any."""
+        if self.base is not None and not self.broken:
+            self.base = None
+            self._exchange(self.home / "unload.log", ["remcirc", "destroy all"], "remcirc")
+
+    def _fail(self, why: str):
+        self.broken = why
+        self.close()
+        raise RuntimeError(why)
+
+    def close(self) -> float | None:
+        """End the session (quit) and wait for its process; its CPU seconds (user +
+        system), also kept in ``cpu``.  Writes session.json in its folder: the CPU
+        seconds, the exit code, why it broke (if it did) and each run (folder, how it
+        ran: a deck of its own, a sourced circuit or an alter, seconds, CPU seconds)."""
+        p = self.proc
+        if self.closed:
+            return self.cpu
+        self.closed = True
+        if p.poll() is None:
+            try:
+                p.stdin.write("quit\n")
+                p.stdin.close()
+            except OSError:
+                pass
+            for _ in p.stdout:             # drain until ngspice ends
+                pass
+        try:
+            _, status, ru = os.wait4(p.pid, 0)
+            p.returncode = os.waitstatus_to_exitcode(status)
+            self.cpu = ru.ru_utime + ru.ru_stime
+        except ChildProcessError:          # already reaped (a crash: Popen.wait in _exchange)
+            self.cpu = None
+        (self.home / "session.json").write_text(json.dumps(
+            {"cpu_s": None if self.cpu is None else round(self.cpu, 3), "rc": p.returncode,
+             "broken": self.broken, "runs": self.record}, indent=1) + "\n")
+        return self.cpu
