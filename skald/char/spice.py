@@ -1,4 +1,6 @@
-"""Running ngspice: one run folder per simulation, a worker pool, .meas parsing."""
+"""Running ngspice: one run folder per simulation, a worker pool, .meas parsing, and
+sessions (Session): one ngspice process that runs many decks, changing the loaded
+circuit's sources by alter where a deck differs from the one before in them alone."""
 from __future__ import annotations
 
 import json

@@ -81,7 +81,9 @@ regenerated LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` a
 `verilog/`; `make rings` runs the ring's sign-off step (the layout, the proof) and copies
 its report to `docs/reports/rings.md`; `make montecarlo` runs 200 mismatch samples of
 SecLib's metric on skald_san2_1 and on a WDDL AND of kit cells into
-`docs/reports/montecarlo.md`.
+`docs/reports/montecarlo.md`; `make bench` characterizes the library once more and
+reports the CPU seconds per table point beside the old way's committed figure
+(`docs/reports/bench.md`; it never gates).
 
 ## Layout of the repository
 
@@ -162,6 +164,20 @@ a dual-rail cell characterizes in about a third of the time. The runs behind the
 figures are not recorded: commit 5b5a50b of 2026-12-17 added them without naming a run,
 and commit 3f86514 (the change itself) gives skald_san2_1's ngspice time as 830 s before
 and 258 s after, its figures within 0.7 %, without naming its run either.
+
+The runs are batched (`skald/char/spice.py`, `Session`): an ngspice process in pipe mode
+runs a group of arcs at one corner (their setups in one circuit, each arc's slews in the
+arc's circuit, the sources changed by `alter` between runs), and one each runs the walk
+and the leakage. What is simulated is what each run folder's `deck.cir` gives alone; only
+the parse and expansion of the kit's models (each transistor instance of the kit's
+subcircuits carries its own model cards) is not repeated: 0.52 s before 0.97 s of
+analysis in a measured deck of skald_san2_1 (three instances), against under 0.01 s for
+ngspice's start-up with the kit's `.spiceinit` (ngspice 45 `.option acct`, a deck of CI
+step char at commit dfa4d1f, 2026-12-18). The step char run alone on the same extracted
+views (2 workers, 2026-12-18) at commit dfa4d1f and at commit fffdefb (this change) wrote
+the same Liberty to the last digit and the same characterization records; `make bench`
+reports the CPU seconds per table point, before and after ("Characterization benchmark:
+CPU seconds per table point").
 
 Dual-rail cells (a definition with `[dual]`, docs/cell_definition.md) are characterized
 under the four-phase protocol (`skald/dual.py`): one arc from each input rail to each output
