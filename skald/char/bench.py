@@ -19,7 +19,8 @@ corner), and measures
   leakage) and the session's own (start-up, removing circuits).
 
 The figure of the old way is a file this module wrote (--json) in a run at an earlier
-commit, given by --before; the report sets the two side by side.  The machine may be
+commit, given by --before (its "note", if any, is printed with it, as is the run's own); the report sets the two side by side.  --figures F reports
+the figures of F (written by --json) in place of running.  The machine may be
 shared: CPU seconds, not wall seconds, are the figure (the load average at start and
 end is reported).  It reports; it never gates (exit 0 unless the characterization
 itself fails).
@@ -112,6 +113,7 @@ def run_bench(views: Path, out: Path, workers: int, log=print) -> dict:
         if p.exists():
             import shutil
             shutil.rmtree(p)
+    head = runinfo.head()                  # the tree as it is when the run starts
     load0 = os.getloadavg()
     t0 = time.monotonic()
     c0, s0 = _usage()
@@ -144,7 +146,7 @@ def run_bench(views: Path, out: Path, workers: int, log=print) -> dict:
            "points": sum(r["points"] for r in cells.values())}
     lib["cpu_s"] = round(lib["ngspice_cpu_s"] + lib["python_cpu_s"], 1)
     lib["cpu_s_per_point"] = round(lib["cpu_s"] / lib["points"], 4) if lib["points"] else None
-    return {"run": runinfo.head(), "workers": workers, "corners": list(CORNER_NAMES),
+    return {"run": head, "workers": workers, "corners": list(CORNER_NAMES),
             "load_average": [round(load0[0], 2), round(os.getloadavg()[0], 2)],
             "driver": driver, "cells": cells, "library": lib,
             "sessions": session_kinds(out / "char")}
@@ -152,6 +154,10 @@ def run_bench(views: Path, out: Path, workers: int, log=print) -> dict:
 
 def _cpu(r: dict) -> float:
     return r["ngspice_cpu_s"] + r["python_cpu_s"]
+
+
+def _workers(n: int) -> str:
+    return f"{n} worker" + ("" if n == 1 else "s")
 
 
 def _run_line(head: list[str]) -> str:
@@ -163,16 +169,18 @@ def markdown(now: dict, before: dict | None) -> str:
     L = ["# Characterization benchmark: CPU seconds per table point", ""]
     L += now["run"]
     L += ["The library's logic and tie cells characterized as the views are (skald.views, "
-          f"corners {', '.join(now['corners'])}, {now['workers']} workers), CPU seconds of the ngspice "
+          f"corners {', '.join(now['corners'])}, {_workers(now['workers'])}), CPU seconds of the ngspice "
           "processes and of the Python process (getrusage); a table point is one slew and load of one "
           "timing arc, edge and input code, at one corner (skald.char.bench).  The CPU figures are the "
           "comparison; wall seconds depend on the machine's load (load average "
           f"{now['load_average'][0]} at the start, {now['load_average'][1]} at the end of this run).  "
           "Reported, never gated.", ""]
+    if now.get("note"):
+        L += [now["note"], ""]
     if before is not None:
         L += ["Before (one ngspice process per run): the same module run at "
               f"{_run_line(before['run'])}; load average {before['load_average'][0]} at the start, "
-              f"{before['load_average'][1]} at the end.", ""]
+              f"{before['load_average'][1]} at the end." + (f"  {before['note']}" if before.get("note") else ""), ""]
     else:
         L += ["Before: no figure given (--before); the table holds this run alone.", ""]
     b = before or {}
@@ -198,12 +206,12 @@ def markdown(now: dict, before: dict | None) -> str:
     lib = now["library"]
     L += [f"Library now: {lib['cpu_s']:.1f} CPU s ({lib['ngspice_cpu_s']:.1f} ngspice, {lib['python_cpu_s']:.1f} "
           f"Python) for {lib['points']} table points, {lib['cpu_s_per_point']:.3f} CPU s per point; "
-          f"{lib['wall_s']:.1f} s wall with {now['workers']} workers."]
+          f"{lib['wall_s']:.1f} s wall with {_workers(now['workers'])}."]
     if before is not None:
         lb = before["library"]
         L += [f"Library before: {lb['cpu_s']:.1f} CPU s ({lb['ngspice_cpu_s']:.1f} ngspice, {lb['python_cpu_s']:.1f} "
               f"Python) for {lb['points']} table points, {lb['cpu_s_per_point']:.3f} CPU s per point; "
-              f"{lb['wall_s']:.1f} s wall with {before['workers']} workers.",
+              f"{lb['wall_s']:.1f} s wall with {_workers(before['workers'])}.",
               f"Now / before: {lib['cpu_s'] / lb['cpu_s']:.2f} in CPU seconds."]
     s = now.get("sessions")
     if s:
@@ -219,16 +227,22 @@ def markdown(now: dict, before: dict | None) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m skald.char.bench", description=__doc__.splitlines()[0])
-    ap.add_argument("--views", required=True, help="built views (cells/<cell>/<cell>_pex.spice, lef/)")
-    ap.add_argument("--out", required=True, help="folder of the benchmark's characterization")
+    ap.add_argument("--views", help="built views (cells/<cell>/<cell>_pex.spice, lef/)")
+    ap.add_argument("--out", help="folder of the benchmark's characterization")
+    ap.add_argument("--figures", help="report the figures of this JSON (written by --json), no run")
     ap.add_argument("--workers", type=int, default=2)
     ap.add_argument("--before", help="a JSON this module wrote (--json) at an earlier commit")
     ap.add_argument("--json", help="write the figures here")
     ap.add_argument("--report", help="write the Markdown report here")
     a = ap.parse_args(argv)
-    now = run_bench(Path(a.views), Path(a.out), a.workers)
+    if a.figures:
+        now = json.loads(Path(a.figures).read_text())
+    elif a.views and a.out:
+        now = run_bench(Path(a.views), Path(a.out), a.workers)
+    else:
+        ap.error("give --views and --out (a run), or --figures")
     before = json.loads(Path(a.before).read_text()) if a.before else None
-    if a.json:
+    if a.json and not a.figures:
         Path(a.json).write_text(json.dumps(now, indent=1) + "\n")
     text = markdown(now, before)
     if a.report:

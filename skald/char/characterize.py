@@ -81,7 +81,8 @@ slew after the other, the measured input's source changed by alter).  What is si
 is what the decks in the run folders give alone (``ngspice -b deck.cir``): the same
 circuit, sources, analysis and measurements; only the parse of the kit's models is not
 repeated (a measured deck of skald_san2_1, three instances: 0.52 s of parse and
-expansion before its 1.0 s of analysis, December 2026).
+expansion before its 0.97 s of analysis, ngspice 45 .option acct, a deck of CI step char
+at commit dfa4d1f, 2026-12-18).
 
 Checks of what is measured, every cell: each arc run reads every output at the
 start of the measured edge and stops unless each is at the level the logic gives
