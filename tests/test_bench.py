@@ -66,3 +66,14 @@ def test_report_sets_now_beside_before():
     assert "Now / before: 0.59 in CPU seconds." in text and "- commit: abc" in text
     alone = markdown(now, None)
     assert "| skald_a | 18 | - | 10.0 | - | 0.556 | - |" in alone and "no figure given" in alone
+
+
+def test_the_views_cell_lines_are_read():
+    from skald.char.bench import _CELL_LINE
+    m = _CELL_LINE.match("[3/16] skald_c2_1: characterized at typ, slow (3.5 s)")
+    assert m and m.groups() == ("skald_c2_1", "characterized")
+    m = _CELL_LINE.match("skald_c2_1: characterized at typ, slow (3.5 s)")
+    assert m and m.group(1) == "skald_c2_1"
+    assert _CELL_LINE.match("[3/16] skald_c2_1: as before at typ, slow (0.0 s)").group(2) == "as before"
+    assert _CELL_LINE.match("characterization: 16 of 16 cells characterized; Liberty (typ, slow) "
+                            "and Verilog written") is None

@@ -30,12 +30,17 @@ from __future__ import annotations
 import argparse
 import json
 import os
+import re
 import resource
 import sys
 import time
 from pathlib import Path
 
 from .. import runinfo
+
+
+# the line skald.views.build_char_views writes as each cell finishes
+_CELL_LINE = re.compile(r"^(?:\[\d+/\d+\] )?(\S+): (characterized|as before) at ")
 
 
 def _usage() -> tuple[float, float]:
@@ -108,7 +113,7 @@ def run_bench(views: Path, out: Path, workers: int, log=print) -> dict:
             if not (views / sub).is_dir():
                 raise FileNotFoundError(f"{views / sub} missing: build the views first (make views-build)")
             link.symlink_to(views / sub)
-    for old in ("char", "lib", "verilog"):    # a fresh characterization every time
+    for old in ("char", "lib", "verilog"):    # a fresh characterization every time (no stamp)
         p = out / old
         if p.exists():
             import shutil
@@ -128,8 +133,14 @@ def run_bench(views: Path, out: Path, workers: int, log=print) -> dict:
     last = [time.monotonic(), c1, s1]
 
     def cell_done(line: str):
+        m = _CELL_LINE.match(line)
+        if not m:                          # the views' other lines (a summary)
+            log(line)
+            return
+        if m.group(2) != "characterized":
+            raise RuntimeError(f"the bench's characterization took a cell from before: {line}")
         now, (c, s) = time.monotonic(), _usage()
-        name = line.split(":", 1)[0]
+        name = m.group(1)
         cells[name] = {"wall_s": round(now - last[0], 1), "ngspice_cpu_s": round(c - last[1], 1),
                        "python_cpu_s": round(s - last[2], 1)}
         last[:] = [now, c, s]

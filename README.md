@@ -66,6 +66,13 @@ balance); `montecarlo.md` is the copy of the `make montecarlo` run its head name
     make            # sets up the machine and builds every cell and view into build/
     make test       # the CI check; .ci/run calls exactly this
 
+`make` is incremental: a second `make` draws, extracts and characterizes again only the
+cells whose stick file, definition, template, Hdl21 module or view code changed since
+they were built into `build/` (`skald.stamps`), and rewrites the library files (GDS, LEF,
+Liberty, Verilog); it prints a line per cell as the cell finishes and a summary at the
+end. Both commands run as many jobs as the cores they may use (`nproc`; `JOBS=` sets
+another count).
+
 Both first run `tools/setup.sh`: it looks up every tool the project runs on PATH
 (make, git, tclsh, KLayout, Magic, ngspice, Icarus Verilog, Yosys, OpenROAD, OpenSTA),
 installs the missing ones that Debian packages with `apt-get` (after `apt-get update`),
@@ -97,6 +104,7 @@ reports the CPU seconds per table point beside the old way's committed figure
 | `hdl/skald_cells.py` | one Hdl21 module per cell: the schematic, written apart from the layout |
 | `skald/template.py`, `docs/template.md` | the row template: 5.04 um rows, `SkaldSite`, rails, cage, NWell edge, taps |
 | `skald/stick.py`, `skald/layout.py` | stick reader and stick-to-layout generator (klayout.db) |
+| `skald/drawcheck.py` | a cell's drawing against its stick file: gates on the strips the stick gives them, Metal2 spacing, no notch, no zero-area box, whole sites, matched runs |
 | `skald/spice_writer.py`, `hdl/netlist.py` | CDL (M-lines, for LVS) and ngspice netlists from the Hdl21 modules |
 | `skald/drc.py`, `skald/lvs.py` | the kit's `run_drc.py --no_density` and `run_lvs.py --run_mode=deep`, verdicts read from reports and logs |
 | `skald/pex.py` | Magic extraction (C mode) |
@@ -112,7 +120,7 @@ reports the CPU seconds per table point beside the old way's committed figure
 | `skald/flow.py`, `flow/` | ORFS place and route of a block of our cells, DRC and LVS of its merged GDS, a path through each cell type |
 | `skald/block.py` | the block's netlist (`flow/skald_block.v`) written from the definitions (the flow adds the tap cells with OpenROAD's `tapcell` and the fill cells): every cell with logic, ties driving inputs they do not decide, dual-rail cells chained on dual-rail signals (`<sig>_0` false rail, `<sig>_1` true rail) and the check of those rules |
 | `skald/array.py` | the abutment array: every cell beside every other and itself, all four orientation pairs, each row once unflipped and once flipped |
-| `skald/compare.py`, `skald/fo4.py` | each cell beside its nearest kit cell, kit cells characterized in the same run; FO4 of our inverter and of sg13g2_inv_1 |
+| `skald/compare.py`, `skald/fo4.py`, `skald/compare_check.py` | each cell beside its nearest kit cell, kit cells characterized in the same run; FO4 of our inverter and of sg13g2_inv_1; the independent check of that report |
 | `skald/density.py` | transistor count of a cell from a SPICE/CDL netlist (m= and gate fingers counted) and transistors per mm2; the report's density table and the kit's mean |
 | `skald/dctest.py`, `skald/ties.py`, `skald/nodevice.py` | the stated checks of cells without logic: a tie holds its rail under load; tap ties are N+ in the well and P+ in the substrate; no transistor, VDD apart from VSS |
 | `spec.toml`, `skald/spec.py` | the spec values (corners, RC pairing, block SDC, derates, limits, table indices, thresholds) and the check that every consumer uses them (`python3 -m skald.spec --cases`) |
@@ -213,15 +221,26 @@ state, VDD x I(VDD); current drawn through the input pins is the driving cells' 
 counted (the Liberty comment says so).
 
 ## What CI checks (`make test` -> `python3 -m skald.ci`)
-Steps run two at a time, each in its own folder under `build/ci/`, ngspice on one thread,
-every cell taken from the definitions, each step as soon as the steps it needs have passed
-(the layout checks and the Liberty check need the layout and extraction only, not the
-characterization):
+CI runs in the spec's order, in two stages. Stage 1 takes the central cells (the kinds
+`spec.toml` `[ci] central_kinds` names: the C-elements, the dual-rail cells and the
+pipeline stages) through every per-cell step, and the routed block; stage 2 starts only
+when every step of stage 1 has passed, and takes the other cells through the same steps,
+with the checks of the whole library (the abutment array with its DRC, LVS and cage, the
+ties' DC test). A failure in stage 1 ends the run with its reason. The characterization
+takes every cell in stage 1, since the routed block places every cell and needs each
+one's Liberty. Within a stage, steps run as many at a time as the cores found, each in
+its own folder under `build/ci/`, ngspice on one thread, every cell taken from the
+definitions, each step as soon as the steps it needs have passed (the layout checks and
+the Liberty check need the layout and extraction only, not the characterization); CI
+prints each step's wall time as it ends, and a table of every step, its stage and time:
 - kit and tools present; every view rebuilt from source in two steps, `views` (layout,
-  netlists, LEF, Magic extraction) and `char` (characterization, Liberty, Verilog), with
+  netlists, LEF, Magic extraction; every cell's drawing against its stick file,
+  `skald.drawcheck`; every extraction's device count against its schematic) and `char`
+  (characterization, Liberty, Verilog), with
   the time of each cell's extraction and characterization; the kit inverter's recorded
   edges that shape the characterizer's input edges (`skald.char.driver`) are made once
-  per corner for the whole run;
+  per corner for the whole run and checked against the table slews (a recorded edge
+  within 15 % of each from 0.05 ns up, 2.1 times below; every edge with its tail);
 - kit DRC (`--no_density`, zero items, every deck log completed) on every cell, in one run
   with the cells 20 um apart (past the reach of every rule of the deck, the latch-up
   distance LU.a included) and each report item given to the cell it lies in, and on
@@ -232,15 +251,19 @@ characterization):
   against the Hdl21 CDL; the stated no-logic check of taps and fills; the Metal2 cage of
   every cell, of the array and of the routed block;
 - the stated DC test of each tie (its output within `[dc] max_drop_mv` of its rail with
-  `[dc] load_ua` drawn, typ and slow);
+  `[dc] load_ua` drawn, typ and slow) and its controls, each of which must fail: its
+  output's device removed from the extracted netlist, twenty times its load;
 - each logic cell's Magic-extracted netlist against its Verilog model at typical and slow,
   on a stimulus written from its logic that takes every single-input change from every
   reachable state (checked apart from how it is made), with extracted delays beside
-  schematic (`docs/reports/postlayout.md` is one run's report);
+  schematic (`docs/reports/postlayout.md` is one run's report); on the schematic, the
+  codes of a dual-rail arc within 0.5 % of each other and each arc of a dual-rail cell
+  or stage within 10 % (a stage's 5 %) of its image with every pair's rails swapped;
 - committed LEF (checked against the layout too), Liberty and Verilog against the
   regenerated ones, and one arc of every logic cell re-simulated (delay and transition);
-- the independent check of the committed Liberty (`skald.libcheck`: every arc and table
-  point through kit-inverter drivers and ideal capacitors of the table loads, ngspice against OpenSTA, each
+- the independent check of the committed Liberty (`skald.libcheck`: every arc, both edges,
+  at a fixed set of table points named in `spec.toml` `[libcheck]` (each table's four corners
+  and its centre), through kit-inverter drivers and ideal capacitors of the table loads, ngspice against OpenSTA, each
   timing group with a `when` selected by `set_case_analysis` of the cell's other inputs and
   compared with the changes made through its code, a group several codes reach with the worst
   of them (every code simulated); capacitance
@@ -248,7 +271,12 @@ characterization):
   the input slew its simulation had; damaged copies each caught);
 - each cell beside its nearest kit cell, the kit cells characterized and the FO4 of our
   inverter and of sg13g2_inv_1 measured in the same run (`docs/reports/cells_vs_kit.md` is
-  one run's report);
+  one run's report), and every figure of that report checked by other means in the same
+  step (`skald.compare_check`: plain decks of the first input's arcs, the pin capacitance
+  and the leakage of every single-rail cell and kit cell, the FO4 chain of our inverter,
+  the kit inverter's FO4 against the figure of the project notes, the kit Liberty read
+  and interpolated apart, transistors counted apart, a dual-rail cell's figures against
+  its Liberty; each with a control that must miss);
 - OpenSTA on the Liberty with constraints from `spec.toml`; the spec comparison with its
   one-value cases; an ORFS block of every cell with logic (ties included, netlist from the
   definitions), the tap cell placed by OpenROAD's `tapcell` and the fill cells, with
@@ -309,7 +337,11 @@ characterization):
   once (LVS and the family check); a kit cell copied into the library under a name of
   ours and moved off the origin (the XOR against every kit cell must name it);
 - every gate's cases just past and just inside its limit (`skald.gates`); a missing kit
-  says `nokit`; the unit tests.
+  says `nokit`; the Hdl21 snapshot against the modules, and the fallback writer and Hdl21's
+  own netlister against them on every cell (`hdl/netlist.py --check`); the unit tests,
+  which run small cases of their own (made-up cells, stick files and netlists under
+  `tests/cases/`, tables of one or two points, a made-up recording of the driver edges)
+  and no check of a library cell that a step above makes; none reads a view of the run.
 After the steps, the spec inventory is judged against the run (`skald.inventory`): a
 built entry whose step did not run and pass, or did not print the line its proof names,
 fails CI, as do an unmet entry without its row in `UNMET.md` and a row that no entry
