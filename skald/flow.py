@@ -416,6 +416,25 @@ def run(cmd: list[str], log: Path, cwd: Path, env: dict | None = None) -> int:
     return p.returncode
 
 
+# an ORFS step log is named <stage number>_<step>.log and ends with its wall time
+_STAGE_OF = {str(k): st for k, st in enumerate(MAKE_STAGES, 1)}
+_ELAPSED = re.compile(r"Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)")
+
+
+def stage_seconds(log_dir: Path) -> dict[str, float]:
+    """Wall seconds per make stage (MAKE_STAGES), the sum of the 'Elapsed time' of its
+    ORFS step logs in log_dir; a stage without such a log is absent."""
+    out: dict[str, float] = {}
+    for f in sorted(Path(log_dir).glob("*.log")) if Path(log_dir).is_dir() else []:
+        st = _STAGE_OF.get(f.name.split("_", 1)[0])
+        if st is None:
+            continue
+        for m in _ELAPSED.finditer(f.read_text(errors="replace")):
+            h, mi, s = m.groups()
+            out[st] = out.get(st, 0.0) + 3600 * int(h or 0) + 60 * int(mi) + float(s)
+    return {st: out[st] for st in MAKE_STAGES if st in out}
+
+
 def tail(path: Path, n: int = 25) -> str:
     try:
         return "\n".join(path.read_text(errors="replace").splitlines()[-n:])
@@ -560,14 +579,28 @@ def flow(a) -> int:
             f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}", f"PLATFORM_DIR={platform}",
             f"WORK_HOME={out}", f"FLOW_HOME={flow_home}", f"NUM_CORES={NUM_CORES}",
             f"OR_SEED={OR_SEED}"]
+    # every stage in one make: ORFS's synthesis target (its canonicalized RTLIL) is never
+    # written when the netlist is only copied, so a make per stage ran every earlier
+    # stage again (routing twice, placement four times); one make runs each once
+    log = out / "make" / "flow.log"
+    rc = timed("make", lambda: run(make + MAKE_STAGES, log, out))
+    stage_s = stage_seconds(out / "logs" / PLATFORM / DESIGN / "base")
     for st in MAKE_STAGES:
-        log = out / "make" / f"{st}.log"
-        rc = timed(st, lambda: run(make + [st], log, out))
-        print(f"[{st}] {'ok' if rc == 0 else 'FAILED'} in {times[st]:.1f} s", flush=True)
-        if rc:
-            print(tail(log), file=sys.stderr)
-            failures.append(f"make {st} exited {rc} (see {log})")
-            return report(summary, times, failures)
+        if st in stage_s:
+            times[st] = stage_s[st]
+            print(f"[{st}] ran in {stage_s[st]:.1f} s (its ORFS logs)", flush=True)
+    print(f"[make] {' '.join(MAKE_STAGES)}: {'ok' if rc == 0 else 'FAILED'} in {times['make']:.1f} s",
+          flush=True)
+    if rc:
+        print(tail(log), file=sys.stderr)
+        failures.append(f"make {' '.join(MAKE_STAGES)} exited {rc} (see {log}); stages with logs: "
+                        + (", ".join(stage_s) or "none"))
+        return report(summary, times, failures)
+    lacking = [st for st in MAKE_STAGES if st not in stage_s]
+    if lacking:
+        failures.append(f"no ORFS log with an elapsed time for stage(s) {', '.join(lacking)} "
+                        f"in {out / 'logs'}")
+        return report(summary, times, failures)
 
     res = out / "results" / PLATFORM / DESIGN / "base"
     odb, final_gds, final_v = res / "6_final.odb", res / "6_final.gds", res / "6_final.v"

@@ -55,7 +55,7 @@ Steps and outputs (everything goes under `--out`, which is outside git):
 | step | what | output |
 |---|---|---|
 | platform | copy of `$FLOW_HOME/platforms/ihp-sg13g2`, adapted (below) | `platform/` |
-| synth … finish | `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk PLATFORM_DIR=… WORK_HOME=… NUM_CORES=2 OR_SEED=42 <stage>`; old results are deleted first | `results/ihp-sg13g2/skald_block/base/6_final.{odb,gds,v,spef}`, `make/<stage>.log` |
+| synth … finish | one `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk PLATFORM_DIR=… WORK_HOME=… NUM_CORES=2 OR_SEED=42 synth floorplan place cts route finish`; old results are deleted first. One make, not one per stage: ORFS's synthesis target (its canonicalized RTLIL) is never written when the netlist is only copied, so a make per stage ran every earlier stage again. Each stage's time is the sum of its ORFS step logs' elapsed times | `results/ihp-sg13g2/skald_block/base/6_final.{odb,gds,v,spef}`, `make/flow.log` |
 | cdl | `write_cdl -include_fillers -masters <cell CDLs>` from `6_final.odb`, then the cell subcircuits are appended to it | `lvs_in/skald_block.cdl` |
 | labels | copies `6_final.gds` to `lvs_in/skald_block.gds`. Pin text on datatype 16 is moved to 25 and 2 (this ORFS already writes 2 and 25, so nothing moves). It fails if any port lacks a datatype-25 label | `lvs_in/skald_block.gds` |
 | drc | `skald.drc` (kit `run_drc.py --no_density`), the same as `python3 -m skald.drc <gds> --top skald_block --run-dir <out>/drc` | `drc/` |
