@@ -194,18 +194,26 @@ def s_char(ctx: Ctx) -> list[str]:
 
 def s_drc_cells(ctx: Ctx) -> list[str]:
     """Kit DRC of every cell: one run over all of them, each placed 20 um from the next
-    (skald.drc.run_drc_apart: no rule reaches across, each item given to its cell)."""
-    from .drc import run_drc_apart
+    (skald.drc.run_drc_apart: no rule reaches across, each item given to its cell); a
+    cell with items (every cell, when the run has a problem) DRC'd again alone for its
+    report (skald.drc.reports_alone)."""
+    from .drc import reports_alone, run_drc_apart
     t0 = time.monotonic()
     names = [cd.name for cd in defs()]
     whole, per = run_drc_apart(ctx.views / "gds" / "skald.gds", names, ctx.out / "drc" / "cells")
     lines, bad = [], []
+    alone = reports_alone({c: (cell_files(ctx, c)[0], c) for c in names}, per, ctx.out / "drc" / "alone",
+                          whole)
     for c in names:
         r = per[c]
         lines.append(r.summary().splitlines()[0])
         if r.errors:
             bad.append(c)
             lines += r.summary().splitlines()[1:]
+        if c in alone:
+            a = alone[c]
+            lines.append(f"  alone: {a.summary().splitlines()[0]}, report in {a.run_dir}")
+            lines += [f"  alone: problem: {p}" for p in a.problems]
     lines += [f"  problem: {p}" for p in whole.problems]
     need(not bad and whole.ok, "\n".join(lines))
     return lines + [f"{len(names)} cells in one run ({time.monotonic() - t0:.1f} s), each 20 um from "

@@ -69,14 +69,51 @@ def count_lyrdb(path: Path) -> tuple[dict[str, int], dict[str, list[str]]]:
 DRC_THREADS = 1
 
 
+# The run mode of each deck (run_drc.py --run_mode: deep by default, one mode for both
+# decks).  Measured on this machine, one thread, the views of commit dfa4d1f
+# (2026-12-18; decks' own 'completed in' times, main + maximal):
+#   the 3270-instance abutment array (517 701 um2):  deep 160 + 142 s, flat 87 + 230 s
+#   the routed block (15 241 um2):                   deep 10.5 + 18.8 s, flat 4.9 + 6.6 s
+#   the 20 cells apart (skald.drc.run_drc_apart):    deep 5.7 + 8.3 s, flat 3.8 + 3.0 s
+# The main deck is faster flat on all of them; the maximal deck too, but on the array,
+# where its latch-up rules, growing regions step by step, gain from the hierarchy.
+# The items are the same in both modes: on the cells apart with their taps removed
+# (Act.d, Cnt.c, Cnt.g, LU.a, LU.b: 13, 2, 1012, 90, 89 items in either mode, the same
+# marked shapes); on the copies with a Metal1 spacing cut the same marked shapes, which
+# deep mode splits into more items (67 against 27), none on the clean array.  So both
+# decks run flat (run_drc.py --run_mode=flat), but the maximal deck runs deep on a
+# layout of MAXIMAL_DEEP_FROM_UM2 or more (skald.drc_decks: each deck in its own mode,
+# with run_drc.py's own functions).
+MAIN_MODE = "flat"
+MAXIMAL_DEEP_FROM_UM2 = 100_000.0
+
+
+def deck_modes(gds: Path, top: str) -> tuple[str, str]:
+    """(main deck mode, maximal deck mode) for the layout: its top cell's area decides."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(top)
+    area = c.dbbox().area() if c is not None else 0.0
+    return MAIN_MODE, ("deep" if area >= MAXIMAL_DEEP_FROM_UM2 else "flat")
+
+
 def run_drc(gds: Path, top: str, run_dir: Path, mp: int = 1, extra: list[str] | None = None) -> DrcResult:
     script = kit_file("libs.tech", "klayout", "tech", "drc", "run_drc.py")
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    cmd = [kit_python(), str(script), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", "--no_density", f"--mp={mp}", f"--density_thr={DRC_THREADS}"] + (extra or [])
+    opts = [f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}", "--no_density",
+            f"--mp={mp}", f"--density_thr={DRC_THREADS}"] + (extra or [])
+    main_mode, max_mode = deck_modes(gds, top) if gds.is_file() else (MAIN_MODE, MAIN_MODE)
+    if mp != 1 or extra:
+        cmd = [kit_python(), str(script)] + opts            # run_drc.py as the caller asks
+    elif main_mode == max_mode:
+        cmd = [kit_python(), str(script)] + opts + [f"--run_mode={main_mode}"]
+    else:
+        cmd = [kit_python(), str(Path(__file__).resolve().parent / "drc_decks.py"), str(script)] + opts + [
+            f"--main_mode={main_mode}", f"--maximal_mode={max_mode}"]
     p = subprocess.run(cmd, cwd=run_dir, env=kit_env(), capture_output=True, text=True)
     (run_dir / "run_drc.stdout.log").write_text(p.stdout + p.stderr)
     return read_run(run_dir, top, p.returncode)
@@ -100,14 +137,22 @@ def _item_box(it) -> "object | None":
 def gather_cells(files: dict[str, Path], out_gds: Path) -> Path:
     """One GDS holding cell ``name`` of each file (files: name -> GDS), each copied with
     its own tree; a name met twice is an error, not a merge."""
+    return gather_copies({name: (f, name) for name, f in files.items()}, out_gds)
+
+
+def gather_copies(copies: dict[str, tuple[Path, str]], out_gds: Path) -> Path:
+    """One GDS holding, under each new name, a copy of cell ``cell`` of its file
+    (copies: new name -> (GDS, cell)), each with its own tree (several copies of one
+    cell, each changed in its own way, side by side); a new name met twice is an error,
+    not a merge."""
     import klayout.db as kdb
     ly = kdb.Layout()
-    for name, f in files.items():
+    for name, (f, cell) in copies.items():
         src = kdb.Layout()
         src.read(str(f))
-        c = src.cell(name)
+        c = src.cell(cell)
         if c is None:
-            raise ValueError(f"{f}: no cell {name}")
+            raise ValueError(f"{f}: no cell {cell}")
         if ly.cell(name) is not None:
             raise ValueError(f"cell {name} given twice")
         if ly.dbu != src.dbu and not ly.cells():
@@ -117,6 +162,29 @@ def gather_cells(files: dict[str, Path], out_gds: Path) -> Path:
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out_gds))
     return out_gds
+
+
+def reports_alone(alone: dict[str, tuple[Path, str]], per: dict[str, DrcResult], run_dir: Path,
+                  whole: DrcResult | None = None) -> dict[str, DrcResult]:
+    """Each layout to which a run apart gave items, DRC'd again on its own for a report
+    of its own (alone: name in the run apart -> (GDS, top cell); per: that run's
+    verdicts); every one of them when the whole run (``whole``) has a problem (an item
+    it could give to no layout, a deck that did not complete).  The run alone must find
+    as many items of each rule as the run apart gave the layout, else its result
+    carries that as a problem; the verdict stays the run apart's."""
+    out = {}
+    every = whole is not None and bool(whole.problems)
+    for name, r in per.items():
+        if not (r.errors or every) or name not in alone:
+            continue
+        gds, top = alone[name]
+        a = run_drc(gds, top, Path(run_dir) / name)
+        if a.counts != r.counts:
+            a.problems.append(f"the run apart gave {name} " + (" ".join(
+                f"{k}={v}" for k, v in sorted(r.counts.items())) or "no item") + ", this run finds "
+                + (" ".join(f"{k}={v}" for k, v in sorted(a.counts.items())) or "none"))
+        out[name] = a
+    return out
 
 
 def run_drc_apart(lib_gds: Path, cells: list[str], run_dir: Path, top: str = "skald_drc_cells"

@@ -359,13 +359,20 @@ def _um(v: str) -> int:
 
 
 def drc_cases(views: Path, out: Path, path: Path = CASES / "drc.tsv") -> list[Result]:
+    """The DRC count gate's cases in one kit DRC run, as CI's step drc runs its cells
+    (skald.drc.run_drc_apart): each case a copy of a built cell with one box added,
+    under the case's own name, the copies apart from each other, each item given to
+    the copy it lies in; a case must get exactly the items it plants."""
     import klayout.db as db
     from . import template as T
-    from .drc import run_drc
-    res = []
+    from .drc import gather_copies, run_drc_apart
+    rows = []
+    copies = {}
     for n, (name, cell, layer, x1, y1, x2, y2, expect, items) in read_table(path, 9):
         if layer not in T.L:
             raise CaseError(f"{path}:{n}: unknown layer {layer!r}")
+        if name in copies:
+            raise CaseError(f"{path}:{n}: case {name} given twice")
         src = views / "cells" / cell / f"{cell}.gds"
         ly = db.Layout()
         ly.read(str(src))
@@ -376,10 +383,18 @@ def drc_cases(views: Path, out: Path, path: Path = CASES / "drc.tsv") -> list[Re
         d = out / "drc" / name
         d.mkdir(parents=True, exist_ok=True)
         ly.write(str(d / f"{cell}.gds"))
-        r = run_drc(d / f"{cell}.gds", cell, d / "run")
-        right_count = r.errors == int(items) and not r.problems
+        copies[name] = (d / f"{cell}.gds", cell)
+        rows.append((name, expect, items))
+    run = out / "drc" / "apart"
+    gathered = gather_copies(copies, run / "cases.gds")
+    whole, per = run_drc_apart(gathered, list(copies), run)
+    res = []
+    for name, expect, items in rows:
+        r = per[name]
+        right_count = r.errors == int(items) and not r.problems and not whole.problems
         res.append(Result("drc-items", f"{name} ({r.errors} item(s), want {items})", expect, r.ok,
-                          r.summary().splitlines()[0] + ("" if right_count else " -- WRONG COUNT"),
+                          r.summary().splitlines()[0] + ("" if right_count else " -- WRONG COUNT")
+                          + "".join(f"; run: {p}" for p in whole.problems),
                           count_ok=right_count))
     return res
 

@@ -820,14 +820,20 @@ def extract_ring(gds: Path, ring: Ring, cells: list[str], views: Path, out: Path
     return net, count, text
 
 
-def ring_netlist(views: Path, out: Path, n: int, ks: list[int]) -> Path:
+def ring_netlist(views: Path, out: Path, n: int, ks: list[int], done: dict[int, Path] | None = None) -> Path:
     """One netlist file holding the Magic extraction (C mode, hierarchical: extract_ring)
     of the ring of n stages for each K of ``ks`` (subcircuits skald_ring<N>k<K>, ports rn
     VDD VSS), for the ring proof's --ring-netlist; each extraction's device count and
-    net names checked."""
+    net names checked.  ``done``: K -> the netlist extract_ring already wrote in this
+    run for that ring (ci_check's), used as it is instead of laying out and extracting
+    the same ring again."""
     out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
     parts = []
     for k in ks:
+        if done and k in done:
+            parts.append(Path(done[k]).read_text())
+            continue
         ring, cells = stage_cells(n, k)
         gds = out / f"{ring.name}.gds"
         ring_layout(Path(views) / "gds" / "skald.gds", cells, ring.name, gds)
@@ -842,15 +848,16 @@ def ci_check(views: Path, out: Path, n: int = 8, k: int = 2, also: tuple = (16,)
     """The ring layout as one CI step: (ok, lines to print).
 
     From the views (VIEWS/gds/skald.gds, VIEWS/cells/<cell>/<cell>.{cdl,spice}): the ring
-    of ``n`` stages and ``k`` tokens (placement rule of skald.ring.description), its kit DRC
-    (zero items, every deck log complete), kit LVS against the ring's CDL (written from the
-    description by skald.ring.cdl), the Metal2 cage around every placed cell (skald.cage),
-    its Magic extraction (device count N x the stage's, the
-    taps none; ports rn VDD VSS; every net named by its label); the damaged copy
-    (``damaged_enable_wrong_side``), whose kit LVS must report that the netlists don't
-    match; and kit DRC, LVS and the cage of the ring of each N in ``also``.  Every step's wall time
-    is in its line.  A step that cannot run fails."""
-    from ..drc import run_drc
+    of ``n`` stages and ``k`` tokens (placement rule of skald.ring.description), kit LVS
+    against the ring's CDL (written from the description by skald.ring.cdl), the Metal2
+    cage around every placed cell (skald.cage), its Magic extraction (device count N x
+    the stage's, the taps none; ports rn VDD VSS; every net named by its label); the
+    damaged copy (``damaged_enable_wrong_side``), whose kit LVS must report that the
+    netlists don't match; kit LVS and the cage of the ring of each N in ``also``; and the
+    kit DRC of every ring laid out, in one run with the rings apart (skald.drc.run_drc_apart:
+    zero items each, every deck log complete), a ring with items DRC'd again alone for its
+    report.  Every step's wall time is in its line.  A step that cannot run fails."""
+    from ..drc import APART_GAP_UM, gather_cells, reports_alone, run_drc_apart
     from ..kit import NoKit
     from ..lvs import run_lvs
     from ..pex import PexError, extract
@@ -871,6 +878,7 @@ def ci_check(views: Path, out: Path, n: int = 8, k: int = 2, also: tuple = (16,)
         lines.append(f"{'ok  ' if good else 'FAIL'} {what}: {text} ({time.monotonic() - t0:.1f} s)")
         return good
 
+    laid: dict[str, Path] = {}          # ring name -> its GDS, for the one DRC run
     for nn in (n,) + tuple(x for x in also if x != n):
         ring, cells = stage_cells(nn, k)
         gds, cdl = out / f"{ring.name}.gds", out / f"{ring.name}.cdl"
@@ -884,10 +892,7 @@ def ci_check(views: Path, out: Path, n: int = 8, k: int = 2, also: tuple = (16,)
 
         if not step(f"{ring.name} layout and CDL", lay):
             continue
-
-        def drc(ring=ring, gds=gds):
-            r = run_drc(gds, ring.name, out / f"drc_{ring.name}")
-            return r.ok, r.summary()
+        laid[ring.name] = gds
 
         def lvs(ring=ring, gds=gds, cdl=cdl):
             r = run_lvs(gds, cdl, ring.name, out / f"lvs_{ring.name}")
@@ -898,7 +903,6 @@ def ci_check(views: Path, out: Path, n: int = 8, k: int = 2, also: tuple = (16,)
             probs = check_array(gds, ring.name)
             return not probs, "; ".join(probs[:5]) if probs else "every placed cell's Metal2 cage whole"
 
-        step(f"{ring.name} kit DRC", drc)
         step(f"{ring.name} kit LVS", lvs)
         step(f"{ring.name} Metal2 cage (skald.cage)", cage)
         if nn != n:
@@ -918,6 +922,29 @@ def ci_check(views: Path, out: Path, n: int = 8, k: int = 2, also: tuple = (16,)
 
         step(f"{ring.name} Magic extraction", pex)
         step(f"{ring.name} with a stage's LE on the wrong side (kit LVS must mismatch)", damaged)
+    if laid:
+        held: dict = {}
+
+        def drc_all():
+            d = out / "drc_rings"
+            gathered = gather_cells(laid, d / "rings.gds")
+            whole, per = run_drc_apart(gathered, list(laid), d, top="skald_drc_rings")
+            held.update(whole=whole, per=per, alone=reports_alone(
+                {r: (g, r) for r, g in laid.items()}, per, d / "alone", whole))
+            return whole.ok and all(per[r].ok for r in laid), (
+                f"{len(laid)} ring(s) in one run, each {APART_GAP_UM:g} um from the next"
+                + "".join(f"; problem: {p}" for p in whole.problems))
+
+        step(f"kit DRC of {', '.join(laid)}", drc_all)
+        for r in laid:
+            if "per" not in held:
+                break
+            res = held["per"][r]
+            a = held["alone"].get(r)
+            ok &= res.ok
+            lines.append(f"{'ok  ' if res.ok else 'FAIL'} {r} kit DRC: {res.summary().splitlines()[0]}"
+                         + (f"; alone: {a.summary().splitlines()[0]}, report in {a.run_dir}" if a else "")
+                         + "".join(f"; alone: problem: {p}" for p in (a.problems if a else [])))
     return ok, lines
 
 

@@ -22,20 +22,26 @@ import time
 from pathlib import Path
 
 from .description import kmax
-from .layout import RingLayoutError, ci_check as layout_check, ring_netlist
+from .layout import RingLayoutError, ci_check as layout_check, ring_netlist, stage_cells
 from .limits import STAGES
 from .run import ci_check as proof_check
+
+LAYOUT_K = 2        # tokens of the ring the layout check lays out (and extracts)
 
 
 def check(views: Path, out: Path, workers: int = 2) -> tuple[bool, list[str]]:
     views, out = Path(views), Path(out)
     t0 = time.monotonic()
-    ok1, lay = layout_check(views, out / "layout")
+    ok1, lay = layout_check(views, out / "layout", STAGES, LAYOUT_K)
     lines = ["ring layout:"] + [f"  {l}" for l in lay]
     _, kpast = kmax(STAGES)
     t1 = time.monotonic()
+    # the ring the layout check extracted (its whole check passed in this run) is not
+    # extracted again
+    ring, _ = stage_cells(STAGES, LAYOUT_K)
+    done = {LAYOUT_K: out / "layout" / f"{ring.name}_pex.spice"} if ok1 else {}
     try:
-        net = ring_netlist(views, out / "extracted", STAGES, list(range(1, kpast + 1)))
+        net = ring_netlist(views, out / "extracted", STAGES, list(range(1, kpast + 1)), done)
     except (RingLayoutError, OSError, ValueError, RuntimeError) as e:
         return False, lines + [f"FAIL the rings of {STAGES} stages, K = 1..{kpast}, laid out and "
                                f"extracted for the proof: {e}"]

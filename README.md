@@ -96,7 +96,7 @@ SecLib's metric on skald_san2_1 and on a WDDL AND of kit cells into
 | `skald/template.py`, `docs/template.md` | the row template: 5.04 um rows, `SkaldSite`, rails, cage, NWell edge, taps |
 | `skald/stick.py`, `skald/layout.py` | stick reader and stick-to-layout generator (klayout.db) |
 | `skald/spice_writer.py`, `hdl/netlist.py` | CDL (M-lines, for LVS) and ngspice netlists from the Hdl21 modules |
-| `skald/drc.py`, `skald/lvs.py` | the kit's `run_drc.py --no_density` and `run_lvs.py --run_mode=deep`, verdicts read from reports and logs |
+| `skald/drc.py`, `skald/lvs.py` | the kit's `run_drc.py --no_density` (both decks flat; on a layout of 0.1 mm2 or more the maximal deck deep, through `skald/drc_decks.py`, which runs each deck in its own mode with `run_drc.py`'s own functions) and `run_lvs.py --run_mode=deep`, verdicts read from reports and logs |
 | `skald/pex.py` | Magic extraction (C mode) |
 | `skald/char/`, `skald/liberty.py`, `skald/verilog_model.py` | ngspice characterization, Liberty (NLDM, statetable), Verilog with specify |
 | `skald/lef.py` | LEF abstracts from the layout (pins are their pin shapes; other metal and the compartment's Metal2 are OBS) and their check against the layout |
@@ -208,7 +208,8 @@ characterization):
   per corner for the whole run;
 - kit DRC (`--no_density`, zero items, every deck log completed) on every cell, in one run
   with the cells 20 um apart (past the reach of every rule of the deck, the latch-up
-  distance LU.a included) and each report item given to the cell it lies in, and on
+  distance LU.a included) and each report item given to the cell it lies in (a cell with
+  items DRC'd again alone for its report), and on
   the abutment array (every cell beside every other and itself, in all four orientation
   pairs, each row once unflipped and once flipped about x; a Metal3 strap joins the VDD
   rails as a power grid would);

@@ -94,17 +94,19 @@ runs, with the wall time of each:
 | check | what passes |
 |---|---|
 | layout and CDL of the ring of 8 stages, 2 tokens | the plan settles; the CDL from the description (`skald.ring.cdl.write_cdl`: the members' CDL subcircuits, then the ring) |
-| kit DRC (`skald.drc`, `--no_density`) | zero items, every deck log complete, no exception |
+| kit DRC (`skald.drc`, `--no_density`), the rings of 8 and of 16 stages in one run, apart (`skald.drc.run_drc_apart`; a ring with items is DRC'd again alone for its report) | zero items each, every deck log complete, no exception |
 | kit LVS (`skald.lvs`, deep) | "Netlists match" in the deck's log |
 | Metal2 cage (`skald.cage`, every placed instance) | every cell's cage whole, no other net on it |
 | Magic extraction (`skald.pex`, C mode, hierarchical: `extract_ring`) | devices through the cells' subcircuits = N x the stage's schematic count (the taps hold none); ports rn VDD VSS; every net of the description named by its label |
 | the damaged copy: a stage's LE on the wrong side | kit LVS against the same CDL says the netlists don't match |
-| layout, kit DRC, LVS and cage of the ring of 16 stages | as above |
+| layout, LVS and cage of the ring of 16 stages | as above |
 
 `ring_netlist(views, out, n, ks)` writes one netlist file with the hierarchical
 extraction of the ring of n stages for each K (`extract_ring`; why hierarchical:
 `docs/rings.md`), for the ring proof's `--ring-netlist` (`skald.ring`); CI's step
-`rings` (`skald.ring.step`) runs `ci_check`, then `ring_netlist`, then the proof.
+`rings` (`skald.ring.step`) runs `ci_check`, then `ring_netlist` (the ring `ci_check`
+extracted, when its whole check passed, is not laid out and extracted again), then the
+proof.
 
 **The damaged copy** (`damaged_enable_wrong_side`, a deliberate test bug; the ring's
 build has no option for it) routes stage s's LE (default s = N/2) to the RE of stage s+1
