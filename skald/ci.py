@@ -941,6 +941,11 @@ def main(argv=None):
     # the characterizer's driver edges (skald.char.driver), recorded once per corner for
     # every step and process of this run
     os.environ["SKALD_DRIVER_CACHE"] = str(ctx.out / "driver")
+    # the FO4 chains (skald.fo4) and the kit LVS runs (skald.lvs), each run once in this
+    # run for every step that wants it (folders of this run's own: emptied first)
+    for name, env in (("fo4", "SKALD_FO4_CACHE"), ("lvs_verdicts", "SKALD_LVS_CACHE")):
+        shutil.rmtree(ctx.out / name, ignore_errors=True)
+        os.environ[env] = str(ctx.out / name)
     # the command a report written in this run names in its head (skald.runinfo); .ci/run
     # sets its own
     os.environ.setdefault("SKALD_RUN_COMMAND", " ".join(["python -m skald.ci"] + list(argv or sys.argv[1:])))

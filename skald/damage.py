@@ -40,6 +40,9 @@ def _save(ly: db.Layout, cell: db.Cell, out: Path):
     out.parent.mkdir(parents=True, exist_ok=True)
     opt = db.SaveLayoutOptions()
     opt.select_cell(cell.cell_index())
+    # no write time in the file: the same damage gives the same bytes wherever it is made
+    # (a check already run on those bytes in this run is not run again, skald.lvs)
+    opt.gds2_write_timestamps = False
     ly.write(str(out), opt)
 
 

@@ -23,6 +23,10 @@ the run is an error naming the run folder.
 from __future__ import annotations
 
 import argparse
+import fcntl
+import hashlib
+import json
+import os
 import sys
 from pathlib import Path
 
@@ -88,17 +92,56 @@ def chain_deck(netlist: Path, subckt: str, inp: str, out: str, corner: Corner,
     return "\n".join(lines) + "\n", meta
 
 
+# CI sets this for its whole run: a chain already simulated in the run (the same deck on
+# the same netlist bytes) is read back instead of simulated again (steps compare and
+# rings both want FO4 of the library's inverter and of its kit cell at each corner)
+CACHE_ENV = "SKALD_FO4_CACHE"
+
+
+def deck_key(deck: str, netlist: Path) -> str:
+    """What a chain's figures depend on: its deck and the netlist it includes."""
+    h = hashlib.sha256(deck.encode())
+    h.update(Path(netlist).read_bytes())
+    return h.hexdigest()
+
+
 def fo4_delay(netlist: Path, subckt: str, inp: str, out: str, corner: Corner, run_dir: Path,
               fanout: int = FANOUT) -> dict:
     """FO4 delay of ``subckt`` (input ``inp``, output ``out``) in ``netlist`` at
     ``corner``: {'rise_ps', 'fall_ps', 'fo4_ps' (their mean), 'run_dir', ...}.
     ``run_dir`` is emptied and holds the deck and log.  ``fanout`` other than 4
-    is for tests (the figure must move with the load)."""
+    is for tests (the figure must move with the load).  With $SKALD_FO4_CACHE set,
+    the figures of a chain that folder holds, made from the same deck and netlist
+    bytes (deck_key), are returned as they were recorded ('run_dir' then names the run
+    that made them); a caller that finds another one simulating the same chain waits
+    for it."""
     pdk_root()   # NoKit ('nokit: ...') before anything is written
     netlist, run_dir = Path(netlist), Path(run_dir)
     if not netlist.is_file():
         raise FileNotFoundError(f"fo4: no netlist {netlist}")
     deck, meta = chain_deck(netlist, subckt, inp, out, corner, fanout=fanout)
+    shared = os.environ.get(CACHE_ENV)
+    if not shared:
+        return _measure(deck, meta, netlist, subckt, inp, out, corner, run_dir)
+    key = deck_key(deck, netlist)
+    f = Path(shared) / f"fo4_{key[:32]}.json"
+    f.parent.mkdir(parents=True, exist_ok=True)
+    with open(f.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)      # other threads and processes of the run wait
+        if f.is_file():
+            d = json.loads(f.read_text())
+            if d.get("deck_key") == key:
+                return d
+        d = _measure(deck, meta, netlist, subckt, inp, out, corner, run_dir)
+        d["deck_key"] = key
+        tmp = f.with_name(f".{f.name}.{os.getpid()}.tmp")
+        tmp.write_text(json.dumps(d, indent=1) + "\n")
+        os.replace(tmp, f)
+        return d
+
+
+def _measure(deck: str, meta: dict, netlist: Path, subckt: str, inp: str, out: str, corner: Corner,
+             run_dir: Path) -> dict:
     res = run_ngspice(run_dir, deck, name="fo4")
     m = res["meas"]
     where = f"{subckt} in {netlist} at {corner.name} ({run_dir}, see {res['log']})"

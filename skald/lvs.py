@@ -7,6 +7,10 @@ netlists don't match.  --ignore_top_ports_mismatch is never passed.
 from __future__ import annotations
 
 import argparse
+import fcntl
+import hashlib
+import json
+import os
 import shutil
 import subprocess
 import sys
@@ -31,18 +35,56 @@ class LvsResult:
             "" if self.ok else f" ({self.detail})")
 
 
+# CI sets this for its whole run: an LVS already run in the run (the same layout and
+# netlist bytes, top cell and options) gives its verdict again instead of running twice
+# (step gates' clean case is step lvs's run of that cell, its one-fault case a damaged
+# copy step damage checks too)
+CACHE_ENV = "SKALD_LVS_CACHE"
+
+
 def run_lvs(gds: Path, netlist: Path, top: str, run_dir: Path, extra: list[str] | None = None) -> LvsResult:
+    """Kit LVS of ``top`` in ``gds`` against ``netlist`` in ``run_dir`` (emptied first).
+    With $SKALD_LVS_CACHE set, a verdict that folder holds for the same bytes of layout
+    and netlist, top cell and options is returned as it was recorded (its run_dir then
+    the run that made it); a caller that finds another one running the same LVS waits
+    for it."""
     script = kit_file("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
     gds, netlist, run_dir = Path(gds).resolve(), Path(netlist).resolve(), Path(run_dir).resolve()
     for f in (gds, netlist):
         if not f.is_file():
             raise FileNotFoundError(f"LVS input missing: {f}")
+    extra = list(extra or [])
+    if any("ignore_top_ports_mismatch" in e for e in extra):
+        raise ValueError("--ignore_top_ports_mismatch is not allowed")
+    shared = os.environ.get(CACHE_ENV)
+    if not shared:
+        return _run_lvs(script, gds, netlist, top, run_dir, extra)
+    h = hashlib.sha256()
+    for part in (gds.read_bytes(), netlist.read_bytes(), top.encode(), json.dumps(extra).encode(),
+                 str(script).encode(), gds.name.encode()):
+        h.update(hashlib.sha256(part).digest())
+    key = h.hexdigest()
+    f = Path(shared) / f"lvs_{key[:32]}.json"
+    f.parent.mkdir(parents=True, exist_ok=True)
+    with open(f.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)      # other threads and processes of the run wait
+        if f.is_file():
+            d = json.loads(f.read_text())
+            if d.get("key") == key and d.get("top") == top:
+                return LvsResult(top, Path(d["run_dir"]), bool(d["ok"]), d["detail"])
+        r = _run_lvs(script, gds, netlist, top, run_dir, extra)
+        tmp = f.with_name(f".{f.name}.{os.getpid()}.tmp")
+        tmp.write_text(json.dumps({"key": key, "top": top, "ok": r.ok, "detail": r.detail,
+                                   "run_dir": str(r.run_dir), "layout": str(gds),
+                                   "netlist": str(netlist)}, indent=1) + "\n")
+        os.replace(tmp, f)
+        return r
+
+
+def _run_lvs(script: Path, gds: Path, netlist: Path, top: str, run_dir: Path, extra: list[str]) -> LvsResult:
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    extra = extra or []
-    if any("ignore_top_ports_mismatch" in e for e in extra):
-        raise ValueError("--ignore_top_ports_mismatch is not allowed")
     cmd = [kit_python(), str(script), f"--layout={gds}", f"--netlist={netlist}",
            f"--topcell={top}", "--run_mode=deep", f"--run_dir={run_dir}"] + extra
     p = subprocess.run(cmd, cwd=run_dir, env=kit_env(), capture_output=True, text=True)
