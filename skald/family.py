@@ -70,19 +70,31 @@ def families(defs=None) -> dict[str, list[str]]:
     return {t: sorted(m) for t, m in sorted(out.items())}
 
 
+_EXPECTED: dict = {}     # (stick file, its text, its template's text) -> expected()'s answer
+
+
 def expected(stick_path) -> tuple[dict[str, db.Box], set[str]]:
     """(every programming via site "<site> (<side>)" -> its Via1 box in dbu,
     the labels of the sites the program draws), from the stick built on a
-    fresh layout."""
+    fresh layout.  A stick file built once in this process, its text and its
+    template's unchanged, is not built again (a family check builds every member,
+    and CI's step damage checks each template's family once per damaged copy)."""
     from .layout import build, new_layout
     from .stick import parse
-    ly = new_layout()
-    _cell, b = build(parse(str(stick_path)), ly)
-    for attr in ("site_vias", "program_vias"):
-        if not hasattr(b, attr):
-            raise FamilyInputError(f"{stick_path}: the generator (skald.layout.Builder) does not "
-                                   f"report {attr!r}")
-    return dict(b.site_vias), {label for label, _ in b.program_vias}
+    st = parse(str(stick_path))
+    texts = tuple(Path(f).read_text() if Path(f).is_file() else None
+                  for f in dict.fromkeys([str(stick_path), st.path]))
+    key = (str(Path(stick_path).resolve()), texts)
+    if key not in _EXPECTED:
+        ly = new_layout()
+        _cell, b = build(st, ly)
+        for attr in ("site_vias", "program_vias"):
+            if not hasattr(b, attr):
+                raise FamilyInputError(f"{stick_path}: the generator (skald.layout.Builder) does not "
+                                       f"report {attr!r}")
+        _EXPECTED[key] = (dict(b.site_vias), {label for label, _ in b.program_vias})
+    sites, programmed = _EXPECTED[key]
+    return {k: db.Box(v) for k, v in sites.items()}, set(programmed)
 
 
 @dataclass
