@@ -313,24 +313,25 @@ def as_dict(results: list[MCResult]) -> dict:
 def ci_check(views: Path, out: Path, workers: int = 2, samples: int = 3, seed: int = SEED,
              m: int = M_DEFAULT) -> tuple[bool, list[str]]:
     """A few samples to show the Monte Carlo works and its figures parse: every cell with
-    the reference's function and the reference; the samples run twice, once in one
-    process per design and once one process per sample, and must give the same numbers;
-    mean and deviation finite, the samples different from each other."""
+    the reference's function and the reference, through the command `make montecarlo`
+    runs (this module's entry point, its report included: one process per design); its
+    report must parse and give the figures of its own samples; the samples run again one
+    process per sample and must give the same numbers; mean and deviation finite, the
+    samples different from each other."""
     out = Path(out)
-    designs = cells_of(views) + [reference_design(out)]
-    a = run_mc(designs, out / "once", samples, seed, m, workers, chunk=samples, nominal=False)
-    b = run_mc(designs, out / "split", samples, seed, m, workers, chunk=1, nominal=False)
-    ok, text = True, lines(a)
-    # the command `make montecarlo` runs (this module's entry point, its report
-    # included), with the same samples: its report must parse and give these figures
+    # the command `make montecarlo` runs, with these samples in one process per design
     rep = out / "target" / "montecarlo_report.md"
     args = ["--views", str(views), "--out", str(out / "target"), "--samples", str(samples),
             "--seed", str(seed), "--m", str(m), "--workers", str(workers), "--chunk", str(samples),
             "--report", str(rep)]
-    rc = main(args)
-    if rc or not rep.is_file():
-        return False, text + [f"montecarlo target (python -m skald.montecarlo {' '.join(args)}): "
-                              f"exit {rc}, report {'written' if rep.is_file() else 'missing'}"]
+    rc, a = _main(args)
+    if rc or a is None or not rep.is_file():
+        return False, (lines(a) if a else []) + [
+            f"montecarlo target (python -m skald.montecarlo {' '.join(args)}): exit {rc}, report "
+            f"{'written' if rep.is_file() else 'missing'}"]
+    designs = cells_of(views) + [reference_design(out)]
+    b = run_mc(designs, out / "split", samples, seed, m, workers, chunk=1, nominal=False)
+    ok, text = True, lines(a)
     try:
         rows = report_rows(rep.read_text())
     except ValueError as e:
@@ -347,12 +348,15 @@ def ci_check(views: Path, out: Path, workers: int = 2, samples: int = 3, seed: i
             text.append(f"montecarlo target report {name}: {len(x.samples)} samples, mean {r['mean']:+.3f} %, "
                         f"std {r['std']:.3f} %, min {r['min']:+.3f} %, max {r['max']:+.3f} %: parsed, "
                         f"equal to the samples")
-    for x, y in zip(a, b):
+    by = {y.design: y for y in b}
+    for x in a:
+        y = by.get(x.design)
         bad = x.problems()
-        same = [(s.seed, s.q0, s.q1) for s in x.samples] == [(s.seed, s.q0, s.q1) for s in y.samples]
+        same = y is not None and [(s.seed, s.q0, s.q1) for s in x.samples] == [
+            (s.seed, s.q0, s.q1) for s in y.samples]
         if not same:
             bad.append(f"{x.design}: the same seeds gave other numbers in another split "
-                       f"({x.values} against {y.values})")
+                       f"({x.values} against {y.values if y else 'none'})")
         ok = ok and not bad
         text += bad
         text.append(f"montecarlo repeat {x.design}: {len(x.samples)} samples, one process and one process "
@@ -362,6 +366,11 @@ def ci_check(views: Path, out: Path, workers: int = 2, samples: int = 3, seed: i
 
 # ------------------------------------------------------------------ entry point
 def main(argv=None) -> int:
+    return _main(argv)[0]
+
+
+def _main(argv=None) -> tuple[int, list[MCResult] | None]:
+    """main(), also giving the results it reported (None when it measured nothing)."""
     ap = argparse.ArgumentParser(prog="python3 -m skald.montecarlo", description=__doc__.splitlines()[0])
     ap.add_argument("--views", required=True, help="folder python3 -m skald.views --out built")
     ap.add_argument("--out", required=True, help="folder for the runs, montecarlo.md and montecarlo.json")
@@ -378,17 +387,17 @@ def main(argv=None) -> int:
     from .stick import StickError
     if a.samples < 2:
         print("error: --samples must be 2 or more (a deviation needs two)", file=sys.stderr)
-        return 2
+        return 2, None
     out = Path(a.out)
     try:
         designs = cells_of(Path(a.views), a.cell) + [reference_design(out)]
         res = run_mc(designs, out, a.samples, a.seed, a.m, a.workers, a.chunk)
     except (BadInput, DefError, StickError, NoKit) as e:
         print(f"error: {e}", file=sys.stderr)
-        return 2
+        return 2, None
     except BalanceError as e:
         print(f"error: {e}", file=sys.stderr)
-        return 1
+        return 1, None
     bad = [p for mr in res for p in mr.problems()]
     text = markdown(res, a.m)
     out.mkdir(parents=True, exist_ok=True)
@@ -399,12 +408,12 @@ def main(argv=None) -> int:
         # a run with problems writes no report where one is asked for (--report): the
         # committed one stays as its run left it
         print("error: " + "; ".join(bad), file=sys.stderr)
-        return 1
+        return 1, res
     if a.report:
         Path(a.report).parent.mkdir(parents=True, exist_ok=True)
         Path(a.report).write_text(text)
         print(f"report: {a.report}")
-    return 0
+    return 0, res
 
 
 def report_rows(text: str) -> dict[str, dict[str, float]]:
