@@ -57,8 +57,12 @@ def main(argv: list[str]) -> int:
     spec = importlib.util.spec_from_file_location("kit_run_drc", script)
     kit = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(kit)
-    sys.argv = [str(script)] + kept
-    args = kit.parse_args()
+    argv0 = sys.argv
+    sys.argv = [str(script)] + kept           # the kit's parser reads sys.argv
+    try:
+        args = kit.parse_args()
+    finally:
+        sys.argv = argv0
     if args.table or args.antenna or args.antenna_only or args.density_only or not args.no_density \
             or args.disable_extra_rules or (args.mp or 1) != 1:
         print("drc_decks runs the main and the maximal deck with --no_density, one process: "
