@@ -80,8 +80,9 @@ def say(step: str, text: str):
             print(f"[{step}] {line}", flush=True)
 
 
-def run(cmd: list[str], cwd=ROOT, env=None, check=True) -> subprocess.CompletedProcess:
-    e = dict(os.environ)
+def run(cmd: list[str], cwd=ROOT, env=None, check=True, drop=()) -> subprocess.CompletedProcess:
+    """A command of a step (``drop``: variables of this run's environment it must not see)."""
+    e = {k: v for k, v in os.environ.items() if k not in drop}
     e.update({"OMP_NUM_THREADS": "1", "PDK": "ihp-sg13g2"})
     from .runinfo import ENV, command
     run_command = command()
@@ -159,6 +160,10 @@ def s_kit(ctx: Ctx) -> list[str]:
             f"tools found: {', '.join(tools)}"]
 
 
+# what the steps of one run share (main sets each to a folder of the run)
+SHARED_ENV = ("SKALD_DRIVER_CACHE", "SKALD_FO4_CACHE", "SKALD_LVS_CACHE")
+
+
 def s_unit(ctx: Ctx) -> list[str]:
     """pytest tests/, judged from its JUnit report (skald.inventory.judge_cases): a case
     that fails passes the step only as a row of UNMET.md; a listed case that passes, a
@@ -171,8 +176,9 @@ def s_unit(ctx: Ctx) -> list[str]:
     junit = d / "junit.xml"
     # the unit tests simulate small cases of their own only: no view of this run, no
     # other step's output (each check of a library cell runs in the step that owns it)
+    # (nor the run's shared recordings: the driver edges, FO4 chains and LVS verdicts)
     p = run([PY, "-m", "pytest", "-q", "-p", "no:cacheprovider", "--durations=12", f"--junitxml={junit}",
-             "-o", "junit_family=xunit2", "tests"], check=False)
+             "-o", "junit_family=xunit2", "tests"], check=False, drop=SHARED_ENV)
     out = [l for l in p.stdout.strip().splitlines() if l.strip()]
     tail = out[-1:] or ["(no output)"]
     # 0: all passed, 1: some failed; anything else (interrupted, internal error, usage,
