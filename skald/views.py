@@ -117,7 +117,7 @@ def build_layout_views(out: Path, log=print) -> dict:
                 done["pex"].append(c)
                 what.append(f"extracted ({len(net.devices)} devices, {len(net.nonzero_caps)} caps)")
         t[f"layout {c}"] = time.monotonic() - t1
-        _say(log, f"[{n}/{len(defs)}] {c}: {', '.join(what)} ({t[f'layout {c}']:.1f} s)")
+        _say(log, f"{c}: {', '.join(what)} ({t[f'layout {c}']:.1f} s) [{n}/{len(defs)}]")
     t0 = time.monotonic()
     B.build_library(names, out)
     t["library GDS and LEF"] = time.monotonic() - t0
@@ -170,8 +170,8 @@ def build_char_views(out: Path, workers: int, log=print) -> dict:
             redone.append(c)
             how = "characterized"
         t[f"characterize {c}"] = time.monotonic() - t0
-        _say(log, f"[{n}/{len(timed)}] {c}: {how} at {', '.join(CORNER_NAMES)} "
-                  f"({t[f'characterize {c}']:.1f} s)")
+        _say(log, f"{c}: {how} at {', '.join(CORNER_NAMES)} "
+                  f"({t[f'characterize {c}']:.1f} s) [{n}/{len(timed)}]")
     physical = {cd.name: cd.cls for cd in D.by_class(defs, "tap", "fill")}
     fills = {c: area[c] for c in physical}
     (out / "lib").mkdir(parents=True, exist_ok=True)
