@@ -74,6 +74,8 @@ def test_the_views_cell_lines_are_read():
     assert m and m.groups() == ("skald_c2_1", "characterized")
     m = _CELL_LINE.match("skald_c2_1: characterized at typ, slow (3.5 s)")
     assert m and m.group(1) == "skald_c2_1"
+    m = _CELL_LINE.match("skald_c2_1: characterized at typ, slow (3.5 s) [3/16]")     # as views writes it
+    assert m and m.groups() == ("skald_c2_1", "characterized")
     assert _CELL_LINE.match("[3/16] skald_c2_1: as before at typ, slow (0.0 s)").group(2) == "as before"
     assert _CELL_LINE.match("characterization: 16 of 16 cells characterized; Liberty (typ, slow) "
                             "and Verilog written") is None
