@@ -20,15 +20,16 @@
 
 # the project's own venv (.venv, requirements.txt), made by tools/setup.sh
 PYTHON := $(CURDIR)/.venv/bin/python
-# parallel runs: the cores this make may use (nproc counts a taskset's own)
-JOBS   ?= $(shell nproc)
+# parallel runs: the cores this make may use (nproc counts a taskset's own; it also
+# obeys OMP_NUM_THREADS, which is 1 here for ngspice, so that is taken out for it)
+JOBS   ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 # progress lines as each cell finishes, also when the output goes to a file
 export PYTHONUNBUFFERED := 1
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup venv cells views-build views test clean flow block report rings montecarlo bench
+.PHONY: jobs all setup venv cells views-build views test clean flow block report rings montecarlo bench
 
 all: setup views-build
 
@@ -73,6 +74,10 @@ bench: views-build
 
 flow: views-build
 	$(PYTHON) -m skald.flow --out build/flow
+
+# the count of parallel runs make uses (JOBS)
+jobs:
+	@echo $(JOBS)
 
 test: setup
 	$(PYTHON) -m skald.ci --workers $(JOBS)

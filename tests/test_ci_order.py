@@ -134,3 +134,19 @@ def test_the_unit_step_sees_none_of_the_runs_shared_recordings(monkeypatch):
     assert p.stdout.strip() == str(["/nowhere/shared"] * len(ci.SHARED_ENV))
     src = ci.s_unit.__code__.co_names
     assert "SHARED_ENV" in src
+
+
+@pytest.mark.parametrize("omp", ["1", None])
+def test_make_runs_as_many_jobs_as_the_cores_it_may_use(omp):
+    """The Makefile's JOBS (what make test gives CI as --workers): the cores of this
+    process's affinity, whatever OMP_NUM_THREADS says (GNU nproc obeys it)."""
+    import subprocess
+    env = {k: v for k, v in os.environ.items() if k not in ("OMP_NUM_THREADS", "OMP_THREAD_LIMIT", "JOBS",
+                                                            "MAKEFLAGS")}
+    if omp:
+        env["OMP_NUM_THREADS"] = omp
+    root = ci.ROOT
+    p = subprocess.run(["make", "-s", "--no-print-directory", "-C", str(root), "jobs"], env=env,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    assert int(p.stdout.strip()) == len(os.sched_getaffinity(0))
