@@ -58,8 +58,10 @@ Every report in `docs/reports/` opens with the run that made it (`skald.runinfo`
 commit, marked when the tree had uncommitted changes, or `unknown` with the reason when
 git cannot tell; the UTC date; the command, `$SKALD_RUN_COMMAND` when set, else the
 process's own command line). The committed ones are copies from the fresh-clone CI run
-of commit df1f4c8 on 2026-12-18 (`bash .ci/run`, steps compare, rings, postlayout and
-balance); `montecarlo.md` is the copy of the `make montecarlo` run its head names.
+of commit a0c638f on 2026-12-18 (`bash .ci/run`, steps compare, rings, postlayout and
+balance; `postlayout.md` holds the step's report of each stage, the central cells first);
+`montecarlo.md` is the copy of the `make montecarlo` run its head names, and `bench.md`
+that of the `python -m skald.char.bench` run its head names.
 
 ## Two commands, on a fresh machine
 
@@ -71,7 +73,10 @@ cells whose stick file, definition, template, Hdl21 module or view code changed 
 they were built into `build/` (`skald.stamps`), and rewrites the library files (GDS, LEF,
 Liberty, Verilog); it prints a line per cell as the cell finishes and a summary at the
 end. Both commands run as many jobs as the cores they may use (`nproc`; `JOBS=` sets
-another count).
+another count). In a fresh clone of commit a0c638f on two cores (`taskset -c 2,3 make`,
+2026-12-18) the first `make` took 718 s (set-up 39 s, every view 679 s), a second one 3 s,
+and one after a line was added to `cells/skald_c2_1.stick` 7 s (that cell drawn,
+extracted and characterized again, the library files rewritten).
 
 Both first run `tools/setup.sh`: it looks up every tool the project runs on PATH
 (make, git, tclsh, KLayout, Magic, ngspice, Icarus Verilog, Yosys, OpenROAD, OpenSTA),

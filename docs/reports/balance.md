@@ -2,7 +2,7 @@
 
 The run that made this report:
 
-- commit: df1f4c8ae98f76dafefc6ca4be0dda242d6f22c3
+- commit: a0c638fefd31d4dfef50ac93f9570c5b9132b66f
 - date: 2026-12-18 (UTC)
 - command: `bash .ci/run` (step balance)
 
@@ -97,4 +97,4 @@ Verdict per member (largest |metric| of its extracted rows, both M):
 - balance verdict skald_san2nb_1: largest |metric| 2.815 % (extracted, M=3, A=0/1, B:s->1: -2.815 %), target at most 0.05 %: UNMET
 - balance verdict skald_snor2_1: largest |metric| 2.802 % (extracted, M=3, B=0/1, A:s->0: +2.802 %), target at most 0.05 %: UNMET
 
-20 ngspice runs, 161.7 s wall time.
+20 ngspice runs, 231.4 s wall time.

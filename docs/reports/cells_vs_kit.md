@@ -2,7 +2,7 @@
 
 The run that made this report:
 
-- commit: df1f4c8ae98f76dafefc6ca4be0dda242d6f22c3
+- commit: a0c638fefd31d4dfef50ac93f9570c5b9132b66f
 - date: 2026-12-18 (UTC)
 - command: `bash .ci/run` (step compare)
 
@@ -302,27 +302,27 @@ Slew 0.08 ns, load 0.008 pF. FO4 = FO4 of sg13g2_inv_1 at slow, 121.3 ps. "kit" 
 
 | step | wall (s) |
 |---|---:|
-| read definitions and kit Liberty | 1.1 |
-| simulations (kit characterizations and FO4, pooled) | 74.6 |
-|   characterize sg13g2_or4_1 (kit) typ | 27.2 |
-|   characterize sg13g2_or4_1 (kit) slow | 27.9 |
-|   characterize sg13g2_and2_1 (kit) typ | 7.5 |
-|   characterize sg13g2_and2_1 (kit) slow | 7.7 |
-|   characterize sg13g2_nor2b_1 (kit) typ | 7.6 |
-|   characterize sg13g2_nor2b_1 (kit) slow | 8.4 |
-|   characterize sg13g2_nor2_1 (kit) typ | 6.5 |
-|   characterize sg13g2_nor2_1 (kit) slow | 6.7 |
-|   characterize sg13g2_buf_2 (kit) typ | 3.4 |
-|   characterize sg13g2_buf_2 (kit) slow | 3.4 |
-|   characterize sg13g2_inv_1 (kit) typ | 3.1 |
-|   characterize sg13g2_inv_1 (kit) slow | 3.2 |
-|   characterize sg13g2_inv_2 (kit) typ | 3.7 |
-|   characterize sg13g2_inv_2 (kit) slow | 3.8 |
-|   characterize sg13g2_inv_4 (kit) typ | 3.9 |
-|   characterize sg13g2_inv_4 (kit) slow | 3.2 |
-|   FO4 skald_inv_1 typ | 4.4 |
-|   FO4 sg13g2_inv_1 typ | 4.1 |
-|   FO4 skald_inv_1 slow | 4.3 |
-|   FO4 sg13g2_inv_1 slow | 4.4 |
+| read definitions and kit Liberty | 0.5 |
+| simulations (kit characterizations and FO4, pooled) | 49.2 |
+|   characterize sg13g2_or4_1 (kit) typ | 21.2 |
+|   characterize sg13g2_or4_1 (kit) slow | 23.1 |
+|   characterize sg13g2_and2_1 (kit) typ | 5.3 |
+|   characterize sg13g2_and2_1 (kit) slow | 6.2 |
+|   characterize sg13g2_nor2b_1 (kit) typ | 5.9 |
+|   characterize sg13g2_nor2b_1 (kit) slow | 8.0 |
+|   characterize sg13g2_nor2_1 (kit) typ | 4.6 |
+|   characterize sg13g2_nor2_1 (kit) slow | 4.8 |
+|   characterize sg13g2_buf_2 (kit) typ | 2.6 |
+|   characterize sg13g2_buf_2 (kit) slow | 2.3 |
+|   characterize sg13g2_inv_1 (kit) typ | 1.4 |
+|   characterize sg13g2_inv_1 (kit) slow | 2.2 |
+|   characterize sg13g2_inv_2 (kit) typ | 2.1 |
+|   characterize sg13g2_inv_2 (kit) slow | 2.0 |
+|   characterize sg13g2_inv_4 (kit) typ | 2.6 |
+|   characterize sg13g2_inv_4 (kit) slow | 2.0 |
+|   FO4 skald_inv_1 typ | 0.0 |
+|   FO4 sg13g2_inv_1 typ | 0.0 |
+|   FO4 skald_inv_1 slow | 0.0 |
+|   FO4 sg13g2_inv_1 slow | 0.0 |
 | assemble | 0.2 |
-| total | 75.9 |
+| total | 49.9 |

@@ -2,7 +2,7 @@
 
 The run that made this report:
 
-- commit: df1f4c8ae98f76dafefc6ca4be0dda242d6f22c3
+- commit: a0c638fefd31d4dfef50ac93f9570c5b9132b66f
 - date: 2026-12-18 (UTC)
 - command: `bash .ci/run` (step postlayout)
 
@@ -12,18 +12,8 @@ Stimulus: every single-input change from every reachable state, 2 ns a step, 0.0
 |---|---|---:|---|
 | skald_ac2_1 | typ | 15 | PASS |
 | skald_ac2_1 | slow | 15 | PASS |
-| skald_buf_2 | typ | 3 | PASS |
-| skald_buf_2 | slow | 3 | PASS |
 | skald_c2_1 | typ | 19 | PASS |
 | skald_c2_1 | slow | 19 | PASS |
-| skald_inv_1 | typ | 3 | PASS |
-| skald_inv_1 | slow | 3 | PASS |
-| skald_inv_2 | typ | 3 | PASS |
-| skald_inv_2 | slow | 3 | PASS |
-| skald_inv_4 | typ | 3 | PASS |
-| skald_inv_4 | slow | 3 | PASS |
-| skald_or4_1 | typ | 72 | PASS |
-| skald_or4_1 | slow | 72 | PASS |
 | skald_san2_1 | typ | 33 | PASS |
 | skald_san2_1 | slow | 33 | PASS |
 | skald_san2na_1 | typ | 33 | PASS |
@@ -49,10 +39,6 @@ Delays at the middle table point: input transition 0.08 ns (20-80 %), load 0.008
 | skald_ac2_1 | slow | A->Q rise | 188.3 | 229.7 | 1.220 |
 | skald_ac2_1 | slow | A->Q fall | 172.9 | 211.6 | 1.224 |
 | skald_ac2_1 | slow | P->Q rise | 178.3 | 221.8 | 1.244 |
-| skald_buf_2 | typ | A->X rise | 98.7 | 110.1 | 1.115 |
-| skald_buf_2 | typ | A->X fall | 101.0 | 113.1 | 1.119 |
-| skald_buf_2 | slow | A->X rise | 135.6 | 152.8 | 1.127 |
-| skald_buf_2 | slow | A->X fall | 138.1 | 156.2 | 1.132 |
 | skald_c2_1 | typ | A->Q rise | 132.4 | 156.3 | 1.181 |
 | skald_c2_1 | typ | A->Q fall | 165.0 | 195.2 | 1.183 |
 | skald_c2_1 | typ | B->Q rise | 139.8 | 165.8 | 1.186 |
@@ -61,34 +47,6 @@ Delays at the middle table point: input transition 0.08 ns (20-80 %), load 0.008
 | skald_c2_1 | slow | A->Q fall | 232.4 | 281.3 | 1.211 |
 | skald_c2_1 | slow | B->Q rise | 193.6 | 236.2 | 1.220 |
 | skald_c2_1 | slow | B->Q fall | 228.9 | 279.9 | 1.223 |
-| skald_inv_1 | typ | A->Y rise | 67.9 | 73.2 | 1.079 |
-| skald_inv_1 | typ | A->Y fall | 65.2 | 70.1 | 1.075 |
-| skald_inv_1 | slow | A->Y rise | 88.1 | 95.7 | 1.086 |
-| skald_inv_1 | slow | A->Y fall | 85.7 | 92.7 | 1.082 |
-| skald_inv_2 | typ | A->Y rise | 52.0 | 54.7 | 1.052 |
-| skald_inv_2 | typ | A->Y fall | 50.5 | 53.0 | 1.050 |
-| skald_inv_2 | slow | A->Y rise | 67.7 | 71.3 | 1.053 |
-| skald_inv_2 | slow | A->Y fall | 66.3 | 69.7 | 1.051 |
-| skald_inv_4 | typ | A->Y rise | 42.1 | 44.2 | 1.050 |
-| skald_inv_4 | typ | A->Y fall | 41.3 | 43.2 | 1.047 |
-| skald_inv_4 | slow | A->Y rise | 55.7 | 58.3 | 1.045 |
-| skald_inv_4 | slow | A->Y fall | 54.7 | 57.1 | 1.043 |
-| skald_or4_1 | typ | A->X rise | 110.4 | 124.9 | 1.132 |
-| skald_or4_1 | typ | A->X fall | 195.5 | 233.0 | 1.192 |
-| skald_or4_1 | typ | B->X rise | 119.3 | 131.8 | 1.105 |
-| skald_or4_1 | typ | B->X fall | 226.7 | 257.4 | 1.135 |
-| skald_or4_1 | typ | C->X rise | 124.7 | 136.8 | 1.097 |
-| skald_or4_1 | typ | C->X fall | 244.3 | 272.4 | 1.115 |
-| skald_or4_1 | typ | D->X rise | 127.6 | 139.6 | 1.094 |
-| skald_or4_1 | typ | D->X fall | 251.4 | 277.6 | 1.104 |
-| skald_or4_1 | slow | A->X rise | 155.3 | 177.3 | 1.142 |
-| skald_or4_1 | slow | A->X fall | 294.5 | 354.9 | 1.205 |
-| skald_or4_1 | slow | B->X rise | 167.8 | 186.9 | 1.114 |
-| skald_or4_1 | slow | B->X fall | 344.0 | 392.7 | 1.142 |
-| skald_or4_1 | slow | C->X rise | 175.7 | 194.3 | 1.106 |
-| skald_or4_1 | slow | C->X fall | 370.8 | 415.4 | 1.120 |
-| skald_or4_1 | slow | D->X rise | 179.7 | 198.3 | 1.103 |
-| skald_or4_1 | slow | D->X fall | 381.7 | 423.4 | 1.109 |
 | skald_san2_1 | typ | A0->Z0 rise | 193.2 | 297.8 | 1.542 |
 | skald_san2_1 | typ | A0->Z0 fall | 295.0 | 460.3 | 1.560 |
 | skald_san2_1 | typ | A1->Z0 rise | 193.2 | 301.0 | 1.559 |
@@ -286,31 +244,98 @@ Delays at the middle table point: input transition 0.08 ns (20-80 %), load 0.008
 
 ## Wall times (s)
 
-- skald_ac2_1 stimulus checks: 0.8
-- skald_ac2_1 schematic characterization: 1.9
-- skald_buf_2 stimulus checks: 0.4
-- skald_buf_2 schematic characterization: 1.2
+- skald_ac2_1 stimulus checks: 0.9
+- skald_ac2_1 schematic characterization: 1.3
 - skald_c2_1 stimulus checks: 1.0
-- skald_c2_1 schematic characterization: 2.2
-- skald_inv_1 stimulus checks: 0.4
-- skald_inv_1 schematic characterization: 1.0
-- skald_inv_2 stimulus checks: 0.4
-- skald_inv_2 schematic characterization: 1.0
+- skald_c2_1 schematic characterization: 1.3
+- skald_san2_1 stimulus checks: 12.5
+- skald_san2_1 schematic characterization: 21.1
+- skald_san2na_1 stimulus checks: 13.5
+- skald_san2na_1 schematic characterization: 28.5
+- skald_san2nb_1 stimulus checks: 16.1
+- skald_san2nb_1 schematic characterization: 30.2
+- skald_snor2_1 stimulus checks: 22.4
+- skald_snor2_1 schematic characterization: 26.7
+- skald_wchb_1 stimulus checks: 5.2
+- skald_wchb_1 schematic characterization: 16.2
+- skald_wchbt0_1 stimulus checks: 4.2
+- skald_wchbt0_1 schematic characterization: 11.4
+- skald_wchbt1_1 stimulus checks: 4.6
+- skald_wchbt1_1 schematic characterization: 12.3
+
+---
+
+The same step on the other cells, in the second stage of the same run:
+
+# Logic cells: extracted against the Verilog model, and extracted beside schematic
+
+The run that made this report:
+
+- commit: a0c638fefd31d4dfef50ac93f9570c5b9132b66f
+- date: 2026-12-18 (UTC)
+- command: `bash .ci/run` (step postlayout)
+
+Stimulus: every single-input change from every reachable state, 2 ns a step, 0.05 ns edges, 8 fF load, output sampled at 80 % of each step; ngspice on the Magic-extracted netlist (C mode) against Icarus on the model built from the Liberty.
+
+| cell | corner | steps | extracted = model |
+|---|---|---:|---|
+| skald_buf_2 | typ | 3 | PASS |
+| skald_buf_2 | slow | 3 | PASS |
+| skald_inv_1 | typ | 3 | PASS |
+| skald_inv_1 | slow | 3 | PASS |
+| skald_inv_2 | typ | 3 | PASS |
+| skald_inv_2 | slow | 3 | PASS |
+| skald_inv_4 | typ | 3 | PASS |
+| skald_inv_4 | slow | 3 | PASS |
+| skald_or4_1 | typ | 72 | PASS |
+| skald_or4_1 | slow | 72 | PASS |
+
+Delays at the middle table point: input transition 0.08 ns (20-80 %), load 0.008 pF, 50 %-50 %, ps.
+
+| cell | corner | arc | schematic | extracted | ext/sch |
+|---|---|---|---:|---:|---:|
+| skald_buf_2 | typ | A->X rise | 98.7 | 110.1 | 1.115 |
+| skald_buf_2 | typ | A->X fall | 101.0 | 113.1 | 1.119 |
+| skald_buf_2 | slow | A->X rise | 135.6 | 152.8 | 1.127 |
+| skald_buf_2 | slow | A->X fall | 138.1 | 156.2 | 1.132 |
+| skald_inv_1 | typ | A->Y rise | 67.9 | 73.2 | 1.079 |
+| skald_inv_1 | typ | A->Y fall | 65.2 | 70.1 | 1.075 |
+| skald_inv_1 | slow | A->Y rise | 88.1 | 95.7 | 1.086 |
+| skald_inv_1 | slow | A->Y fall | 85.7 | 92.7 | 1.082 |
+| skald_inv_2 | typ | A->Y rise | 52.0 | 54.7 | 1.052 |
+| skald_inv_2 | typ | A->Y fall | 50.5 | 53.0 | 1.050 |
+| skald_inv_2 | slow | A->Y rise | 67.7 | 71.3 | 1.053 |
+| skald_inv_2 | slow | A->Y fall | 66.3 | 69.7 | 1.051 |
+| skald_inv_4 | typ | A->Y rise | 42.1 | 44.2 | 1.050 |
+| skald_inv_4 | typ | A->Y fall | 41.3 | 43.2 | 1.047 |
+| skald_inv_4 | slow | A->Y rise | 55.7 | 58.3 | 1.045 |
+| skald_inv_4 | slow | A->Y fall | 54.7 | 57.1 | 1.043 |
+| skald_or4_1 | typ | A->X rise | 110.4 | 124.9 | 1.132 |
+| skald_or4_1 | typ | A->X fall | 195.5 | 233.0 | 1.192 |
+| skald_or4_1 | typ | B->X rise | 119.3 | 131.8 | 1.105 |
+| skald_or4_1 | typ | B->X fall | 226.7 | 257.4 | 1.135 |
+| skald_or4_1 | typ | C->X rise | 124.7 | 136.8 | 1.097 |
+| skald_or4_1 | typ | C->X fall | 244.3 | 272.4 | 1.115 |
+| skald_or4_1 | typ | D->X rise | 127.6 | 139.6 | 1.094 |
+| skald_or4_1 | typ | D->X fall | 251.4 | 277.6 | 1.104 |
+| skald_or4_1 | slow | A->X rise | 155.3 | 177.3 | 1.142 |
+| skald_or4_1 | slow | A->X fall | 294.5 | 354.9 | 1.205 |
+| skald_or4_1 | slow | B->X rise | 167.8 | 186.9 | 1.114 |
+| skald_or4_1 | slow | B->X fall | 344.0 | 392.7 | 1.142 |
+| skald_or4_1 | slow | C->X rise | 175.7 | 194.3 | 1.106 |
+| skald_or4_1 | slow | C->X fall | 370.8 | 415.4 | 1.120 |
+| skald_or4_1 | slow | D->X rise | 179.7 | 198.3 | 1.103 |
+| skald_or4_1 | slow | D->X fall | 381.7 | 423.4 | 1.109 |
+
+## Wall times (s)
+
+- skald_buf_2 stimulus checks: 0.4
+- skald_buf_2 schematic characterization: 1.0
+- skald_inv_1 stimulus checks: 0.3
+- skald_inv_1 schematic characterization: 0.6
+- skald_inv_2 stimulus checks: 0.3
+- skald_inv_2 schematic characterization: 0.6
 - skald_inv_4 stimulus checks: 0.4
-- skald_inv_4 schematic characterization: 0.8
+- skald_inv_4 schematic characterization: 0.6
 - skald_or4_1 stimulus checks: 3.6
-- skald_or4_1 schematic characterization: 4.2
-- skald_san2_1 stimulus checks: 10.6
-- skald_san2_1 schematic characterization: 24.7
-- skald_san2na_1 stimulus checks: 8.7
-- skald_san2na_1 schematic characterization: 18.4
-- skald_san2nb_1 stimulus checks: 8.6
-- skald_san2nb_1 schematic characterization: 20.6
-- skald_snor2_1 stimulus checks: 8.1
-- skald_snor2_1 schematic characterization: 17.7
-- skald_wchb_1 stimulus checks: 2.8
-- skald_wchb_1 schematic characterization: 10.8
-- skald_wchbt0_1 stimulus checks: 2.5
-- skald_wchbt0_1 schematic characterization: 10.9
-- skald_wchbt1_1 stimulus checks: 2.3
-- skald_wchbt1_1 schematic characterization: 11.5
+- skald_or4_1 schematic characterization: 2.5

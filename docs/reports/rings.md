@@ -2,7 +2,7 @@
 
 The run that made this report:
 
-- commit: df1f4c8ae98f76dafefc6ca4be0dda242d6f22c3
+- commit: a0c638fefd31d4dfef50ac93f9570c5b9132b66f
 - date: 2026-12-18 (UTC)
 - command: `bash .ci/run` (step rings)
 
@@ -31,6 +31,8 @@ A chain of 5 stages, the stage under test in the middle, ideal sources beyond it
 | extracted | slow | 341.8 (342.4/341.1) | 405.2 (404.8/405.6) | 353.0 (353.0/353.0) | 393.0 (393.0/393.0) | 187.1 (190.0/184.3) | 147.3 (148.7/145.9) |
 | ring layout | typ | 238.1 (238.6/237.6) | 278.9 (278.7/279.1) | 239.1 (239.1/239.1) | 271.2 (271.2/271.2) | 130.3 (132.2/128.4) | 101.9 (102.6/101.1) |
 | ring layout | slow | 372.5 (373.2/371.8) | 435.6 (435.2/435.9) | 377.9 (377.9/377.9) | 423.1 (423.1/423.1) | 210.4 (213.4/207.4) | 163.8 (165.1/162.4) |
+
+- OK   stage bench bounds (skald_wchb_1 schematic typ): delays 55.78 ps (le_up) .. 169.76 ps (f_dn), each strictly between 20 and 400 ps; rails differ by at most 3.22 % (le_dn), less than 5 % of their mean: yes
 
 ## Cycle time: model against simulation
 
@@ -154,55 +156,55 @@ Committed cases (tests/cases/ring/cases.toml):
 
 | job | s |
 |---|---|
-| fo4 ours typ | 4.0 |
-| fo4 kit typ | 3.9 |
-| fo4 ours slow | 4.3 |
-| fo4 kit slow | 4.0 |
-| hold schematic skald_wchb_1 typ | 1.2 |
-| hold schematic skald_wchbt0_1 typ | 1.3 |
-| hold schematic skald_wchbt1_1 typ | 1.2 |
-| hold damaged schematic skald_wchb_1 typ | 1.2 |
-| hold schematic skald_wchb_1 slow | 1.2 |
-| hold schematic skald_wchbt0_1 slow | 1.2 |
-| hold schematic skald_wchbt1_1 slow | 1.2 |
-| hold damaged schematic skald_wchb_1 slow | 1.3 |
-| hold extracted skald_wchb_1 typ | 1.3 |
-| hold extracted skald_wchbt0_1 typ | 1.2 |
-| hold extracted skald_wchbt1_1 typ | 1.3 |
-| hold damaged extracted skald_wchb_1 typ | 0.7 |
-| hold extracted skald_wchb_1 slow | 0.6 |
-| hold extracted skald_wchbt0_1 slow | 1.2 |
-| hold extracted skald_wchbt1_1 slow | 0.6 |
-| hold damaged extracted skald_wchb_1 slow | 0.6 |
-| bench schematic typ | 12.7 |
-| bench schematic slow | 24.1 |
-| bench extracted typ | 15.6 |
-| bench extracted slow | 29.5 |
-| bench ring layout typ | 18.3 |
-| bench ring layout slow | 20.8 |
-| ring ring layout slow K=3 | 32.0 |
-| ring extracted slow K=3 | 35.8 |
-| ring ring layout slow K=1 | 32.6 |
-| ring extracted slow K=1 | 19.0 |
-| ring ring layout typ K=3 | 28.1 |
-| ring extracted typ K=3 | 21.2 |
-| ring schematic slow K=3 | 16.1 |
-| ring ring layout slow K=2 | 31.9 |
-| ring ring layout typ K=1 | 24.2 |
-| ring extracted slow K=2 | 27.1 |
-| ring schematic slow K=1 | 12.4 |
-| ring extracted typ K=1 | 13.8 |
-| ring schematic typ K=3 | 23.8 |
-| ring ring layout typ K=2 | 19.7 |
-| ring extracted typ K=2 | 17.6 |
-| ring schematic typ K=1 | 8.4 |
-| ring schematic slow K=2 | 7.6 |
+| fo4 ours typ | 3.6 |
+| fo4 kit typ | 2.3 |
+| fo4 ours slow | 2.3 |
+| fo4 kit slow | 3.6 |
+| hold schematic skald_wchb_1 typ | 0.7 |
+| hold schematic skald_wchbt0_1 typ | 0.7 |
+| hold schematic skald_wchbt1_1 typ | 1.0 |
+| hold damaged schematic skald_wchb_1 typ | 1.3 |
+| hold schematic skald_wchb_1 slow | 0.6 |
+| hold schematic skald_wchbt0_1 slow | 0.7 |
+| hold schematic skald_wchbt1_1 slow | 1.4 |
+| hold damaged schematic skald_wchb_1 slow | 0.7 |
+| hold extracted skald_wchb_1 typ | 1.1 |
+| hold extracted skald_wchbt0_1 typ | 1.5 |
+| hold extracted skald_wchbt1_1 typ | 1.5 |
+| hold damaged extracted skald_wchb_1 typ | 1.5 |
+| hold extracted skald_wchb_1 slow | 1.4 |
+| hold extracted skald_wchbt0_1 slow | 1.5 |
+| hold extracted skald_wchbt1_1 slow | 0.7 |
+| hold damaged extracted skald_wchb_1 slow | 0.7 |
+| bench schematic typ | 14.9 |
+| bench schematic slow | 36.3 |
+| bench extracted typ | 23.0 |
+| bench extracted slow | 36.2 |
+| bench ring layout typ | 20.5 |
+| bench ring layout slow | 30.3 |
+| ring ring layout slow K=3 | 65.6 |
+| ring extracted slow K=3 | 59.2 |
+| ring ring layout slow K=1 | 39.0 |
+| ring extracted slow K=1 | 37.9 |
+| ring ring layout typ K=3 | 23.3 |
+| ring extracted typ K=3 | 25.0 |
+| ring schematic slow K=3 | 27.4 |
+| ring ring layout slow K=2 | 16.6 |
+| ring ring layout typ K=1 | 20.4 |
+| ring extracted slow K=2 | 16.9 |
+| ring schematic slow K=1 | 23.9 |
+| ring extracted typ K=1 | 20.7 |
+| ring schematic typ K=3 | 22.8 |
+| ring ring layout typ K=2 | 19.6 |
+| ring extracted typ K=2 | 16.6 |
+| ring schematic typ K=1 | 17.4 |
+| ring schematic slow K=2 | 12.7 |
 | ring ring layout slow K=4 | 11.3 |
-| ring extracted slow K=4 | 10.5 |
-| ring schematic typ K=2 | 13.3 |
-| ring ring layout typ K=4 | 4.1 |
-| ring extracted typ K=4 | 3.7 |
-| ring schematic slow K=4 | 3.4 |
-| ring schematic typ K=4 | 2.6 |
+| ring extracted slow K=4 | 9.5 |
+| ring schematic typ K=2 | 11.8 |
+| ring ring layout typ K=4 | 6.6 |
+| ring extracted typ K=4 | 11.1 |
+| ring schematic slow K=4 | 4.3 |
+| ring schematic typ K=4 | 4.3 |
 
-Whole run: 295 s.
+Whole run: 366 s.
