@@ -274,6 +274,14 @@ def s_views(ctx: Ctx) -> list[str]:
     logs.append(f"drawing of every cell against its stick file ({len(every)}, skald.drawcheck): "
                 + ("as the stick says" if every and not bad else f"NO, {len(bad)} problem(s)"))
     need(bool(every) and not bad, "\n".join(logs + bad))
+    # the dual-rail cells' C-elements are drawn alike (docs/dual_rail.md): each drawing
+    # holds its 'match' lines, which the drawing check above holds to equal pitches
+    from .stick import parse as parse_stick
+    duals = [cd for cd in every if cd.kind == "dual-rail"]
+    unmatched = [cd.name for cd in duals if not parse_stick(cd.stick).match]
+    logs.append(f"matched runs ('match') in the drawing of every dual-rail cell ({len(duals)}): "
+                + ("yes" if duals and not unmatched else f"NO: {', '.join(unmatched) or 'no dual-rail cell'}"))
+    need(bool(duals) and not unmatched, "\n".join(logs))
     return logs
 
 

@@ -352,7 +352,11 @@ def schematic_symmetry(cell: str, logic, data: dict, corner: str) -> tuple[list[
             continue
         b = arcs[img]
         for tb in ("cell_rise", "cell_fall"):
-            if tb not in a or tb not in b:
+            if (tb in a) != (tb in b):        # an arc and its image: the same tables, or it cannot judge
+                probs.append(f"schematic mirror {cell} {corner} {p}->{o} against {img[0]}->{img[1]}: "
+                             f"{tb} in only one of them")
+                continue
+            if tb not in a:
                 continue
             x, y = a[tb][i][j], b[tb][i][j]
             ok = mirror_alike(x, y, MIRROR_REL[kind])
@@ -360,6 +364,9 @@ def schematic_symmetry(cell: str, logic, data: dict, corner: str) -> tuple[list[
                          f"{x * 1e3:.2f} and {y * 1e3:.2f} ps, {abs(x - y) / min(x, y) * 100:.3f} % apart "
                          f"(limit {MIRROR_REL[kind] * 100:g} %): " + ("PASS" if ok else "FAIL"))
             probs += [] if ok else [lines[-1]]
+    if not any(l.startswith("schematic mirror ") for l in lines):
+        probs.append(f"schematic mirror {cell} {corner}: no arc with its rail image to compare "
+                     f"(the check cannot judge)")
     return lines, probs
 
 

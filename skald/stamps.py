@@ -5,8 +5,8 @@ A cell's layout and netlists depend on its stick file, its definition, the templ
 its stick file draws from and its Hdl21 module (the cell's entry of the schematics'
 description, written by one Hdl21 run for every cell), and on the code that draws
 them; its extracted netlist on its layout and the extraction's code; its
-characterization on its extracted netlist, the characterizer's code and spec.toml
-(table indices, corners).  The code of a view is every module of the skald package
+characterization on its extracted netlist, its definition (the logic it walks), the
+characterizer's code and spec.toml (table indices, corners).  The code of a view is every module of the skald package
 that its entry module imports, directly or through others (read from the source,
 not imported), so a change in the characterizer rebuilds every characterization and
 touches no layout.
@@ -112,9 +112,11 @@ def pex_digest(layout: str) -> str:
     return _digest([("layout", layout.encode()), ("code", code_digest("pex").encode())])
 
 
-def char_digest(pex_netlist: Path, spec_toml: Path) -> str:
+def char_digest(pex_netlist: Path, spec_toml: Path, definition: Path) -> str:
+    """A cell's characterization: its extracted netlist, spec.toml, its definition (the
+    logic the characterizer walks) and the characterizer's code."""
     return _digest([("netlist", pex_netlist.read_bytes()), ("spec", spec_toml.read_bytes()),
-                    ("code", code_digest("char").encode())])
+                    ("definition", definition.read_bytes()), ("code", code_digest("char").encode())])
 
 
 def stored(folder: Path) -> dict:

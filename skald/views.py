@@ -148,7 +148,7 @@ def build_char_views(out: Path, workers: int, log=print) -> dict:
             raise FileNotFoundError(f"{net} missing: the layout views (build_layout_views) come first")
         t0 = time.monotonic()
         cdir = out / "char" / c
-        key = stamps.char_digest(net, ROOT / "spec.toml")
+        key = stamps.char_digest(net, ROOT / "spec.toml", cd.path)
         jsons = [cdir / f"{k}.json" for k in CORNER_NAMES]
         if stamps.fresh(cdir, "char", key, jsons):
             for k, p in zip(CORNER_NAMES, jsons):

@@ -424,3 +424,20 @@ def test_schematic_symmetry_just_inside_and_just_past(san2, order):
         _, probs = schematic_symmetry(CELL, logic(), d, "typ")
         assert (probs == []) is ok, (rel, probs)
         assert ok or "A0->Z0 against A1->Z1 cell_fall" in probs[0]
+
+
+@pytest.mark.parametrize("garble", ["no image", "table in one only"])
+def test_schematic_symmetry_that_cannot_judge_fails(san2, garble):
+    """The symmetry check with nothing to compare fails (a check that cannot run is no
+    pass): every rail image's arc removed, or one table of an arc and not of its image."""
+    from skald.postlayout import schematic_symmetry
+    d = _even(san2["data"])
+    if garble == "no image":
+        d["arcs"] = [a for a in d["arcs"] if a["pin"] != "Z1"]
+        want = "no arc with its rail image to compare"
+    else:
+        a = next(x for x in d["arcs"] if (x["related_pin"], x["pin"]) == ("A1", "Z1"))
+        del a["cell_fall"]
+        want = "cell_fall in only one of them"
+    _, probs = schematic_symmetry(CELL, logic(), d, "typ")
+    assert probs and any(want in p for p in probs), probs

@@ -762,6 +762,17 @@ def test_bench_time_step_rule():
             B.tstep_ps(*bad)
 
 
+def test_damages_of_a_part_without_a_target_fail(tmp_path):
+    """A part of the library (cells=) that no damage fits: the run shows nothing caught,
+    so it fails (one outcome says so), beside the undamaged copy."""
+    import hashlib
+    lib = ROOT / "lib" / "skald_typ_1p20V_25C.lib"
+    sims = {"typ": {"lib_name": "x", "lib_sha256": hashlib.sha256(lib.read_bytes()).hexdigest()}}
+    outs = D.run_damages(sims, lib, tmp_path / "a", control_problems=[], cells={"nokit_cell"}, extra=False)
+    assert [o.control for o in outs] == [True, False]
+    assert outs[0].ok and not outs[1].ok and "no damage made" in outs[1].detail
+
+
 def test_damage_control_from_the_run(tmp_path):
     """The undamaged copy's outcome is the run's own check of the same Liberty (no second
     OpenSTA run) only when the copy is the Liberty the simulations were made for (its

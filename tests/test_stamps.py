@@ -33,14 +33,17 @@ def test_layout_digest_follows_each_input(tmp_path, change):
 
 def test_pex_and_char_digests_follow_their_inputs(tmp_path):
     assert S.pex_digest("a") != S.pex_digest("b")
-    net, spec = tmp_path / "x_pex.spice", tmp_path / "spec.toml"
+    net, spec, dfn = tmp_path / "x_pex.spice", tmp_path / "spec.toml", tmp_path / "x.toml"
     net.write_text("* net\n")
     spec.write_text("[tables]\n")
-    d = S.char_digest(net, spec)
+    dfn.write_text("[logic]\n")
+    d = S.char_digest(net, spec, dfn)
     spec.write_text("[tables]\nslews_ns = [1]\n")
-    d2 = S.char_digest(net, spec)
+    d2 = S.char_digest(net, spec, dfn)
     net.write_text("* net 2\n")
-    assert len({d, d2, S.char_digest(net, spec)}) == 3
+    d3 = S.char_digest(net, spec, dfn)
+    dfn.write_text("[logic]\ntable = []\n")           # the definition alone changed
+    assert len({d, d2, d3, S.char_digest(net, spec, dfn)}) == 4
 
 
 def test_a_view_is_fresh_only_with_its_digest_and_every_file(tmp_path):

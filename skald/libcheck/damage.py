@@ -571,6 +571,12 @@ def run_damages(result_sims: dict, lib_path: Path, out_dir: Path, lef: Path | No
             detail += f" (+{len(probs) - 1} more)"
         return Outcome(name, bool(probs), f"{p.name}: {detail}")
 
+    if not jobs and not only:
+        # no damaged copy to check (``only`` names none on purpose): the run could not
+        # show that the check catches one
+        res.append(Outcome("no damaged copy (none fits the cells given)", False,
+                           f"{lib_path.name}: no damage made", control=False))
+        return res
     with ThreadPoolExecutor(max_workers=max(1, int(workers))) as ex:
         res += list(ex.map(check, jobs))
     return res
