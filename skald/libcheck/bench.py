@@ -75,7 +75,14 @@ TSTEP_RANGE_PS = (0.5, 5.0)    # edge's 0-100 % ramp (its 20-80 % time / 0.6), c
 # at 0.9445 (skald_wchbt1_1 RE -> LE, typ), a capacitance range at 0.9728, the largest
 # transition at 1.1729; with this rule (libcheck step alone, b875d6c, 2026-12-18)
 # 0.9465, 0.9728 and 1.1763 (skald_inv_4 A -> Y, slow).  10 ps moves transitions by 3 %:
-# not taken.
+# not taken.  A larger step with ngspice's truncation-error control tightened instead
+# (trtol=1; the views of commit 19908ca, 2026-12-18, one ngspice run each, against a
+# 0.5 ps or 0.2 ps step): skald_san2_1 slow, slew point 2, load point 2 (107 ns): the
+# rule's 5 ps 21652 time points, largest change 0.023 %; trtol=1 with 20 ps 6088 points,
+# 0.17 % (transition).  But skald_ac2_1 typ at point 0, 0 (edges near 20 ps): trtol=1
+# with 10 ps moved a transition by 3.0 % and a delay by 0.29 %, with 20 ps 3.9 %; and
+# a characterizer edge of skald_san2_1 (slow, 0.02 ns) moved 0.6 to 1.9 % for trtol 0.1
+# to 1 at 20 ps.  The error control alone does not hold a fast edge: not taken.
 SETTLE_FRACTION = 0.97         # output value read at this fraction of each period
 
 
