@@ -259,6 +259,12 @@ def edge_times(design: Design, timing: Timing) -> list[float]:
 
 
 # ------------------------------------------------------------------ the deck
+def stop_ns(edges: list[float], windows, timing: Timing) -> float:
+    """The transient's end: the latest input edge, then the longest of the windows
+    (and a hundredth of a window)."""
+    return max(edges) + max(WINDOW_TAGS[w] for w in windows) * timing.window_ns + timing.window_ns / 100
+
+
 def _s(t_ns: float) -> str:
     return f"{t_ns * 1e-9:.9g}"
 
@@ -348,9 +354,7 @@ def deck(design: Design, events: list[tuple[Pair, int]], corner: Corner, m: int,
     ticks = sorted({round(t + k * step, 9) for t in edge_times(design, timing)
                     for k in range(int(round(timing.grid_span_ns / step)) + 1)})
     lines.append("VGRID grid 0 PWL(0 0 " + " ".join(f"{_s(t)} 0" for t in ticks if t > 0) + ")")
-    span = max(WINDOW_TAGS[w] for w in windows) * timing.window_ns
-    ty_max = max(edge_times(design, timing))
-    t_stop = ty_max + span + timing.window_ns / 100
+    t_stop = stop_ns(edge_times(design, timing), windows, timing)
     lines += [".control", "set numdgt=12"]
     plans: list[EventPlan] = []
     for seed in (samples if samples is not None else [None]):

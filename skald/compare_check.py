@@ -312,6 +312,11 @@ def lib_text_table(text: str, cell: str, related: str, table: str):
     raise CheckError(f"no {table} for {related} in {cell}")
 
 
+def nearest_index(index: list[float], v: float) -> int:
+    """The position of the table index value nearest ``v``."""
+    return min(range(len(index)), key=lambda k: abs(index[k] - v))
+
+
 def interp(i1, i2, vals, x, y) -> float:
     """Bilinear interpolation in a table (linear extrapolation beyond its edges)."""
     a = max(k for k in range(len(i1) - 1) if i1[k] <= x) if x >= i1[0] else 0
@@ -427,8 +432,7 @@ def kit_liberty_problems(figs: dict) -> list[str]:
                                 (f"{row['out_dir']}_transition", "kit_lib_transition_ps")):
                     i1, i2, vals = lib_text_table(text, e["kit"], row["kit_pin"], tb)
                     want = interp(i1, i2, vals, mp["slew_ns"], mp["load_pf"]) * 1e3
-                    a = min(range(len(i1)), key=lambda k: abs(i1[k] - mp["slew_ns"]))
-                    b = min(range(len(i2)), key=lambda k: abs(i2[k] - mp["load_pf"]))
+                    a, b = nearest_index(i1, mp["slew_ns"]), nearest_index(i2, mp["load_pf"])
                     if not near(row[key], want, INTERP_REL, 1e-3):
                         bad.append(f"{e['cell']} {c} {row['arc']} {key}: {row[key]}, the kit Liberty "
                                    f"interpolated here {want:.4f}")

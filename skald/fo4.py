@@ -140,6 +140,11 @@ def fo4_delay(netlist: Path, subckt: str, inp: str, out: str, corner: Corner, ru
         return d
 
 
+def rail_distance(v: float) -> float:
+    """How far a level ``v`` (a fraction of VDD) lies from the nearer rail."""
+    return min(abs(v), abs(v - 1.0))
+
+
 def _measure(deck: str, meta: dict, netlist: Path, subckt: str, inp: str, out: str, corner: Corner,
              run_dir: Path) -> dict:
     res = run_ngspice(run_dir, deck, name="fo4")
@@ -153,7 +158,7 @@ def _measure(deck: str, meta: dict, netlist: Path, subckt: str, inp: str, out: s
     levels = []
     for k in ("v0", "v1", "v2"):
         v = vals[k] / vdd
-        if min(abs(v), abs(v - 1.0)) > SETTLE_FRACTION:
+        if rail_distance(v) > SETTLE_FRACTION:
             raise FO4Error(f"fo4: middle-stage output at {vals[k]:.4g} V ({k}), not at a rail, for {where}")
         levels.append(round(v))
     if not (levels[0] != levels[1] != levels[2]):

@@ -310,6 +310,13 @@ def as_dict(results: list[MCResult]) -> dict:
 
 
 # ------------------------------------------------------------------ CI
+def summary(x: MCResult) -> dict[str, float]:
+    """A design's figures as the report's table gives them (what report_rows reads back):
+    samples, mean, std, the least and the greatest metric (%, rounded to 1e-3)."""
+    return {"samples": float(len(x.samples)), "mean": round(x.mean, 3), "std": round(x.std, 3),
+            "min": round(min(x.values), 3), "max": round(max(x.values), 3)}
+
+
 def ci_check(views: Path, out: Path, workers: int = 2, samples: int = 3, seed: int = SEED,
              m: int = M_DEFAULT) -> tuple[bool, list[str]]:
     """A few samples to show the Monte Carlo works and its figures parse: every cell with
@@ -339,8 +346,7 @@ def ci_check(views: Path, out: Path, workers: int = 2, samples: int = 3, seed: i
     for x in a:
         name = f"WDDL AND ({WDDL_TRUE}, {WDDL_FALSE})" if x.design == REFERENCE else x.design
         r = rows.get(name)
-        want = {"samples": float(len(x.samples)), "mean": round(x.mean, 3), "std": round(x.std, 3),
-                "min": round(min(x.values), 3), "max": round(max(x.values), 3)}
+        want = summary(x)
         if r != want:
             ok = False
             text.append(f"montecarlo target report {name}: {r} where the samples give {want}")

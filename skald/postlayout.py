@@ -176,9 +176,14 @@ _TABLE_EDGE = {"cell_rise": ("rise", "d"), "cell_fall": ("fall", "d"),
                "rise_transition": ("rise", "s"), "fall_transition": ("fall", "s")}
 
 
+def resim_tol_ns(lib_ns: float) -> float:
+    """The re-simulation gate's tolerance: 5 % of the table value or 2 ps, whichever is larger."""
+    return max(RESIM_REL * abs(lib_ns), RESIM_ABS_NS)
+
+
 def resim_within(sim_ns: float, lib_ns: float) -> bool:
     """The re-simulation gate: within 5 % of the table value or 2 ps, whichever is larger."""
-    return abs(sim_ns - lib_ns) <= max(RESIM_REL * abs(lib_ns), RESIM_ABS_NS) + 1e-12
+    return abs(sim_ns - lib_ns) <= resim_tol_ns(lib_ns) + 1e-12
 
 
 _TRANSITION_OF = {"rise": "rise_transition", "fall": "fall_transition"}
@@ -258,7 +263,7 @@ def resim_check(netlist, lib_path, run_dir, cell: str, logic: Logic, pin: str | 
         got *= 1e9
         want = lib_table(lib, cell, pin, tb, output, when)[2][i][j]
         figs.append({"table": tb, "lib_ns": want, "sim_ns": got, "diff_ns": got - want,
-                     "tol_ns": max(RESIM_REL * abs(want), RESIM_ABS_NS),
+                     "tol_ns": resim_tol_ns(want),
                      "ok": resim_within(got, want)})
     return {"cell": cell, "netlist": str(netlist), "lib": str(lib_path), "corner": corner.name,
             "arc": f"{pin}->{output}" + (f" when {when}" if when else ""), "index": [i, j],

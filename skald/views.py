@@ -29,7 +29,7 @@ from pathlib import Path
 from . import build as B
 from . import cells as D
 from . import liberty
-from .char.characterize import Characterizer, tie_characterize
+from .char.characterize import Characterizer, output_max_capacitance_pf, tie_characterize
 from .char.driver import reference_driver
 from .char.corners import CORNERS
 from .dual import cell_logic
@@ -159,7 +159,7 @@ def build_char_views(out: Path, workers: int, log=print) -> dict:
             if cd.cls == "tie":
                 for k in corners:
                     chars[k.name][c] = tie_characterize(net, c, cd.outputs[0], cd.tie_level,
-                                                        k, out / "char", LOADS_FF[-1] / 1000.0)
+                                                        k, out / "char", output_max_capacitance_pf(LOADS_FF))
             else:
                 ch = Characterizer(net, c, cell_logic(cd), SLEWS, LOADS_FF,
                                    out_dir=out / "char", workers=workers, driver=reference_driver())

@@ -819,10 +819,10 @@ class Characterizer:
                          "rise_capacitance": round(r, 7), "fall_capacitance": round(f, 7),
                          "rise_capacitance_range": [round(min(rv), 7), round(max(rv), 7)],
                          "fall_capacitance_range": [round(min(fv), 7), round(max(fv), 7)],
-                         "max_transition": self.slews[-1],
+                         "max_transition": max(self.slews),
                          "samples": c}
         for o in (self.outputs if caps is not None else []):
-            pins[o] = {"direction": "output", "max_capacitance": self.loads_ff[-1] / 1000.0}
+            pins[o] = {"direction": "output", "max_capacitance": output_max_capacitance_pf(self.loads_ff)}
         leakage = []
         for (vec, q), vals in sorted((leak or {}).items()):
             terms = [(p if b else "!" + p) for p, b in zip(lg.inputs, vec)]
@@ -858,12 +858,17 @@ class Characterizer:
         }
 
 
+def output_max_capacitance_pf(loads_ff) -> float:
+    """An output's max_capacitance (pF): the largest load of the tables (fF)."""
+    return max(loads_ff) / 1000.0
+
+
 def tie_characterize(netlist, subckt: str, output: str, level: int, corner: Corner,
                      out_dir, max_capacitance_pf: float, power="VDD", ground="VSS") -> dict:
     """A tie cell at one corner: its output level and leakage at the DC operating
     point, output unloaded; leakage is the VDD rail's power, as for every cell.
-    The output's max_capacitance is the library's limit (every cell's is the last
-    load of the tables).
+    The output's max_capacitance is the library's limit (every cell's is the largest
+    load of the tables, output_max_capacitance_pf).
     The output must sit within 10 % of VDD of its rail, else RuntimeError."""
     netlist = Path(netlist)
     ports = subckt_ports(netlist, subckt)

@@ -353,6 +353,11 @@ def state_variants(logic, target) -> list[list[tuple[int, ...]]]:
     return out
 
 
+def walk_stop_ns(paths: list[list]) -> float:
+    """A state walk's end: the longest path's moves, and one more (STATE_STEP_NS each)."""
+    return (max(len(p) for p in paths) + 1) * STATE_STEP_NS
+
+
 def state_walk_deck(cell: CellInfo, corner: Corner, pex: Path, states) -> str:
     """A dual-rail cell's stored state lies in nodes no pin shows: one instance per
     state (or per given path of input vectors), each walked from the start to its
@@ -362,7 +367,7 @@ def state_walk_deck(cell: CellInfo, corner: Corner, pex: Path, states) -> str:
     lg = cell.logic
     vdd = corner.voltage
     paths = [p if isinstance(p, list) else state_path(lg, p) for p in states]
-    tstop = (max(len(p) for p in paths) + 1) * STATE_STEP_NS
+    tstop = walk_stop_ns(paths)
     L = [f"* skald.libcheck state walk of {cell.name}, corner {corner.name}",
          f".lib cornerMOSlv.lib {corner.section}", f".include {pex.resolve()}",
          f".temp {corner.temperature:g}", "Vvss vss 0 0", f"Vvdd vdd 0 {vdd:g}"]

@@ -64,14 +64,46 @@ def _kit_thresholds(kit_lib: Path) -> dict:
     return {"lo": vals["slew_lower_threshold_pct_rise"], "hi": vals["slew_upper_threshold_pct_rise"]}
 
 
+def slew_fraction(th: dict) -> float:
+    """The 20-80 % share of the swing a Liberty's slew thresholds span: the smaller of
+    the rise's and the fall's (the bench's time step follows the fastest edge)."""
+    return min(th[f"slew_upper_threshold_pct_{d}"] - th[f"slew_lower_threshold_pct_{d}"]
+               for d in ("rise", "fall")) / 100.0
+
+
+def candidate_figures(vals: list[tuple[float, float]]) -> tuple[float, float, float]:
+    """A driver candidate's (slew, arrival) at the pin for its rise and its fall, as
+    (the slews' geometric mean, the later arrival, the slower slew)."""
+    return math.sqrt(vals[0][0] * vals[1][0]), max(v[1] for v in vals), max(v[0] for v in vals)
+
+
+def nearest_candidate(inside: list[int], slew_of, target: float) -> int:
+    """Of the candidates ``inside`` the one whose slew (``slew_of(n)``) is nearest the
+    table slew ``target`` by ratio."""
+    return min(inside, key=lambda n: abs(math.log(slew_of(n) / target)))
+
+
+def settle_and_fastest(timings, inputs, i: int, j: int, pin_time: dict, pin_slew: dict) -> tuple[float, float]:
+    """A bench's settling time and its fastest edge at table point (i, j): the latest
+    pin's arrival and slew plus the slowest arc's delay and transition there; the fastest
+    of the pins' slews and the arcs' transitions there (ns)."""
+    dt = max(t.tables[g].values[i][j] + t.tables[h].values[i][j]
+             for t in timings
+             for g, h in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
+             if g in t.tables and h in t.tables)
+    fastest = min(min(pin_slew[(p, i)] for p in inputs),
+                  min(t.tables[h].values[i][j] for t in timings
+                      for h in ("rise_transition", "fall_transition") if h in t.tables))
+    return max(pin_time[(p, i)] for p in inputs) + dt, fastest
+
+
 def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path,
             definitions=None, points=P.TABLE_POINTS, cells: set[str] | None = None) -> dict:
     """Choose drivers and loads, write decks and the Verilog of one corner: one bench
     per cell with timing and named table point of ``points`` (skald.libcheck.points)."""
     lib = libview.read(lib_path, **libview.lookups(definitions))
     th = lib.thresholds
-    slew_fraction = min(th[f"slew_upper_threshold_pct_{d}"] - th[f"slew_lower_threshold_pct_{d}"]
-                        for d in ("rise", "fall")) / 100.0
+    fraction = slew_fraction(th)
     corner = kitlib.corner(corner_name, lib.voltage, lib.temperature)
     invs = kitlib.inverters(corner.kit_lib)
     inv_by = {v.name: v for v in invs}
@@ -132,8 +164,7 @@ def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path,
             if r is None or f"c{k}_dut/{pin}" not in r:
                 raise RuntimeError(f"STA found no path to candidate c{k} ({c}/{pin}); see {cdir}")
             vals.append((r[f"c{k}_dut/{pin}"]["slew"], r[f"c{k}_dut/{pin}"]["arrival"]))
-        cand_slew[(c, pin, n)] = (math.sqrt(vals[0][0] * vals[1][0]), max(v[1] for v in vals),
-                                  max(v[0] for v in vals))
+        cand_slew[(c, pin, n)] = candidate_figures(vals)
     # 2. benches
     benches: list[B.Bench] = []
     walks = {}
@@ -150,8 +181,7 @@ def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path,
             if not inside:
                 raise RuntimeError(f"{c}/{pin}: no driver candidate within max_transition {limit} ns")
             for i, target in enumerate(idx1):
-                n = min(inside,
-                        key=lambda n: abs(math.log(cand_slew[(c, pin, n)][0] / target)))
+                n = nearest_candidate(inside, lambda n: cand_slew[(c, pin, n)][0], target)
                 chosen[(pin, i)] = cands[n]
                 s, arr, smax = cand_slew[(c, pin, n)]
                 pin_time[(pin, i)] = arr + smax
@@ -163,17 +193,10 @@ def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path,
             cl = idx2[j]
             nl = 0                      # an ideal capacitor of cl instead (bench.py)
             # settling: the slowest pin, then the slowest arc at this point
-            dt = max(t.tables[g].values[i][j] + t.tables[h].values[i][j]
-                     for t in cell.timings
-                     for g, h in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
-                     if g in t.tables and h in t.tables)
-            fastest = min(min(pin_slew[(p, i)] for p in cell.logic.inputs),
-                          min(t.tables[h].values[i][j] for t in cell.timings
-                              for h in ("rise_transition", "fall_transition") if h in t.tables))
-            settle = max(pin_time[(p, i)] for p in cell.logic.inputs) + dt
+            settle, fastest = settle_and_fastest(cell.timings, cell.logic.inputs, i, j, pin_time, pin_slew)
             period = max(B.PERIOD_MIN_NS, math.ceil(B.PERIOD_MARGIN * settle / B.PERIOD_STEP_NS)
                          * B.PERIOD_STEP_NS)
-            tstep = B.tstep_ps(fastest, slew_fraction)
+            tstep = B.tstep_ps(fastest, fraction)
             benches.append(B.Bench(f"b{len(benches)}", c, corner_name, i, j,
                                    {p: chosen[(p, i)] for p in cell.logic.inputs},
                                    load_cell, load_pin, ties, nl, period, period, round(tstep, 2),
@@ -516,6 +539,29 @@ def structure_problems(lib_path: Path, definitions=None) -> list[str]:
                            for p in arc_problems(Path(lib_path), c)]
 
 
+def worst_of_codes(by_code: dict, o: str) -> dict[str, float]:
+    """The worst of the codes (code -> simulated changes of output ``o``): per kind
+    (delay, transition) the largest of the codes' figures, each the mean of its samples."""
+    return {kind: max(statistics.mean(s[kind][o] for s in v)
+                      for v in by_code.values())
+            for kind in ("delay", "transition")}
+
+
+def charge_sign_problem(where: str, rise: list[float], fall: list[float]) -> str | None:
+    """A pin's charges (pF*V/V) drawn on its rising and its falling edges: every rise's
+    above zero and every fall's below, else the problem naming the rise's least and the
+    fall's greatest."""
+    if min(rise) <= 0 or max(fall) >= 0:
+        return f"{where}: charge of wrong sign (rise {min(rise)}, fall {max(fall)} pF*V/V)"
+    return None
+
+
+def range_items(d: str, vals: list[float], lo: float, hi: float) -> list[tuple[str, float, float]]:
+    """The two entries of a ``<d>_capacitance_range (lo, hi)`` to judge: the smallest
+    charge against lo, the largest against hi."""
+    return [(f"{d}_capacitance_range min", min(vals), lo), (f"{d}_capacitance_range max", max(vals), hi)]
+
+
 def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | None = None,
             cells: set[str] | None = None, arcs: set[tuple[str, str]] | None = None) -> dict:
     """Compare one corner's simulations with the Liberty at ``lib_path``.
@@ -819,9 +865,7 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
                 problems.append(f"{lib_path}: cell {b['cell']}: {where}: codes "
                                 f"{sorted(''.join(map(str, k)) for k in want - set(by_code))} not simulated "
                                 f"(the group holds the worst of {len(want)} codes)")
-            figs = {kind: max(statistics.mean((s["delay"] if kind == "delay" else s["transition"])[o]
-                                              for s in v) for v in by_code.values())
-                    for kind in ("delay", "transition")}
+            figs = worst_of_codes(by_code, o)
             row["sim_ref"], row["sim_ref_tran"] = figs["delay"], figs["transition"]
             judged = [("delay", figs["delay"], d_sta, "worst of the codes"),
                       ("transition", figs["transition"], t_sta, "worst of the codes")]
@@ -872,9 +916,9 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
             if not q["rise"] or not q["fall"]:
                 problems.append(f"{name}/{pin}: no charge measured for both edges")
                 continue
-            if min(q["rise"]) <= 0 or max(q["fall"]) >= 0:
-                problems.append(f"{name}/{pin}: charge of wrong sign (rise {min(q['rise'])}, "
-                                f"fall {max(q['fall'])} pF*V/V)")
+            sign = charge_sign_problem(f"{name}/{pin}", q["rise"], q["fall"])
+            if sign:
+                problems.append(sign)
             qr = [abs(x) for x in q["rise"]]
             qf = [abs(x) for x in q["fall"]]
             mr, mf = statistics.mean(qr), statistics.mean(qf)
@@ -894,8 +938,7 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
                 rng = a.get(f"{d}_capacitance_range")
                 if isinstance(rng, list) and len(rng) == 2:
                     lo, hi = float(rng[0]), float(rng[1])
-                    items.append((f"{d}_capacitance_range min", min(vals), lo))
-                    items.append((f"{d}_capacitance_range max", max(vals), hi))
+                    items += range_items(d, vals, lo, hi)
                     mid = a.get(f"{d}_capacitance")
                     if lo > hi or (mid is not None and not lo <= float(mid) <= hi):
                         problems.append(f"{lib_path}: {name}/{pin}: {d}_capacitance_range ({lo}, {hi}) "
@@ -993,6 +1036,15 @@ def _fmt(x, k=1000.0, nd=1):
     return "-" if x is None or x != x else f"{x * k:.{nd}f}"
 
 
+def ratio_span(v: list[float], ref: float) -> str:
+    """The least and the greatest of ``v`` over ``ref`` ("lo-hi", one figure when they
+    agree to 5e-4; "-" for none), as the report prints a row's samples."""
+    if not v:
+        return "-"
+    lo, hi = min(v) / ref, max(v) / ref
+    return f"{lo:.3f}" if abs(hi - lo) < 5e-4 else f"{lo:.3f}-{hi:.3f}"
+
+
 def report_lines(corner: str, lib_name: str, cmp: dict, sim: dict) -> list[str]:
     pts = ", ".join("/".join(p) for p in sim.get("table_points") or [])
     L = [f"### skald.libcheck {lib_name} ({corner})", "",
@@ -1012,19 +1064,13 @@ def report_lines(corner: str, lib_name: str, cmp: dict, sim: dict) -> list[str]:
         sd = [x for x in r["sim_delay"] if x is not None]
         st = [x for x in r["sim_tran"] if x is not None]
         ps = [x for x in r["sim_pin_slew"] if x is not None]
-
-        def span(v, ref):
-            if not v:
-                return "-"
-            lo, hi = min(v) / ref, max(v) / ref
-            return f"{lo:.3f}" if abs(hi - lo) < 5e-4 else f"{lo:.3f}-{hi:.3f}"
         if r.get("worst") and r.get("sim_ref_tran") is not None:
             sd, st = [r["sim_ref"]], [r["sim_ref_tran"]]     # the worst of the codes is compared
         L.append(f"| {r['cell']} | {arc} | {pt} | {_fmt(statistics.mean(ps) if ps else None)}/"
                  f"{_fmt(r['sta_pin_slew'])} | {_fmt(r['sta_load'], 1e3, 2)} ({r['n_loads']}) | "
                  f"{_fmt(statistics.mean(sd) if sd else None)}/{_fmt(r['sta_delay'])} | "
-                 f"{span(sd, r['sta_delay'])} | {_fmt(statistics.mean(st) if st else None)}/"
-                 f"{_fmt(r['sta_tran'])} | {span(st, r['sta_tran'])} |")
+                 f"{ratio_span(sd, r['sta_delay'])} | {_fmt(statistics.mean(st) if st else None)}/"
+                 f"{_fmt(r['sta_tran'])} | {ratio_span(st, r['sta_tran'])} |")
     L += ["", "| cell | pin | entry | by charge fF | Liberty fF | ratio | edges |", "|---|---|---|---|---|---|---|"]
     for r in cmp["cap"]:
         L.append(f"| {r['cell']} | {r['pin']} | {r['what']} | {_fmt(r['sim'], 1e3, 4)} | "

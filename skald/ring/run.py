@@ -224,7 +224,7 @@ def run(views: Path | None, out: Path, workers: int = 2, ring_netlist: Path | No
                 held = ring_subckts(cs.view.ring, n)
                 if not held:
                     raise NetlistError(f"no ring of {n} stages (subcircuit skald_ring{n}k<K>) in it")
-                caps = wire_caps(cs.view.ring, place(n, min(held)), members, cs.view.cells)
+                caps = wire_caps(cs.view.ring, place(n, caps_k(held)), members, cs.view.cells)
                 for k in sorted(held):
                     bad = diffusion_problems(cs.view.ring, place(n, k), members, cs.view.cells)
                     if bad:
@@ -289,6 +289,29 @@ def _damaged(v: View, cell: D.Cell, rail: str, corner: str, members: Members, ou
     return r
 
 
+def caps_k(held) -> int:
+    """The K of the ring (of those a ring layout holds) whose wire caps load the stage
+    bench: the fewest tokens."""
+    return min(held)
+
+
+def ring_plans(n: int, live: dict, d: M.StageDelays, view: str, corner, kpast: int) -> dict:
+    """K -> RingPlan: each live K (``live``: K -> CycleTime) over the span of its count
+    of cycles, the time step from the shortest stage delay; Kmax + 1 (``kpast``, which
+    the model finds deadlocked) over the longest live span, the step DEADLOCK_STEP_FACTOR
+    times as long."""
+    plans = {}
+    step = S.max_step_ps(min(d.f_up, d.f_dn, d.le_dn, d.le_up, d.re_dn, d.re_up))
+    spans = {}
+    for k, ct in live.items():
+        count = S.count_for(k, ct.tokens)
+        spans[k] = S.span_ns(ct.ps, count)
+        plans[k] = S.RingPlan(place(n, k), view, corner, ct.ps, spans[k], step, count)
+    plans[kpast] = S.RingPlan(place(n, kpast), view, corner, None,
+                              max(spans.values()), step * DEADLOCK_STEP_FACTOR, 0)
+    return plans
+
+
 def _model(cs: Case, members: Members, n: int, kmax: int, kpast: int) -> None:
     e = members.empty
     net = cs.view.cells[e.name]
@@ -329,14 +352,7 @@ def _model(cs: Case, members: Members, n: int, kmax: int, kpast: int) -> None:
         cs.problems.append(f"the model with the bench's delays is live for K = {sorted(live)}, "
                            f"Kmax says 1..{kmax}")
         return
-    step = S.max_step_ps(min(d.f_up, d.f_dn, d.le_dn, d.le_up, d.re_dn, d.re_up))
-    spans = {}
-    for k, ct in live.items():
-        count = S.count_for(k, ct.tokens)
-        spans[k] = S.span_ns(ct.ps, count)
-        cs.plans[k] = S.RingPlan(place(n, k), cs.view.name, CORNERS[cs.corner], ct.ps, spans[k], step, count)
-    cs.plans[kpast] = S.RingPlan(place(n, kpast), cs.view.name, CORNERS[cs.corner], None,
-                                 max(spans.values()), step * DEADLOCK_STEP_FACTOR, 0)
+    cs.plans.update(ring_plans(n, live, d, cs.view.name, CORNERS[cs.corner], kpast))
     if cs.view.ring is not None:
         # a ring layout holds the rings it holds: simulate those
         held = ring_subckts(cs.view.ring, n)
