@@ -363,10 +363,35 @@ def _flat_ring(members, nets, ring) -> str:
     return "\n".join(lines) + "\n"
 
 
-def test_diffusion_of_a_flat_ring(members, nets, tmp_path):
-    """A flat extraction whose devices carry the cells' own diffusion passes; one that puts
-    more on a net between stages is named."""
-    from skald.ring.netlists import diffusion_problems, hierarchical
+def _scaled(text: str, net: str, what: str, factor: float) -> str:
+    """Every drain or source diffusion on ``net``: its area (what 'a': ad/as) or perimeter
+    ('p': pd/ps) multiplied by factor."""
+    from skald.pex import _value
+    out, hit = [], 0
+    for line in text.splitlines():
+        w = line.split()
+        if len(w) > 5 and w[0][:1] == "X":
+            for node, key in ((w[1], f"{what}d"), (w[3], f"{what}s")):
+                if node == net:
+                    w = [f"{key}={_value(x[len(key) + 1:]) * factor:.12g}" if x.startswith(key + "=") else x
+                         for x in w]
+                    hit += 1
+            line = " ".join(w)
+        out.append(line)
+    assert hit
+    return "\n".join(out) + "\n"
+
+
+@pytest.mark.parametrize("net", ["r3_0", "le5"])
+@pytest.mark.parametrize("what", ["a", "p"])
+@pytest.mark.parametrize("factor,ok", [(1.0101, False), (1.0099, True), (0.9899, False), (0.9901, True)])
+def test_diffusion_of_a_flat_ring(members, nets, tmp_path, net, what, factor, ok):
+    """A flat extraction whose devices carry the cells' own diffusion passes; one whose
+    devices put 1.01 % more or less drain and source area (or perimeter) on one net between
+    stages than the cells' own (just past DIFFUSION_TOLERANCE, 1 %) is named, and 0.99 %
+    (just inside) passes."""
+    from skald.ring.netlists import DIFFUSION_TOLERANCE, diffusion_problems, hierarchical
+    assert DIFFUSION_TOLERANCE == 0.01
     ring = place(8, 1)
     cells = {c: nets[(c, "spice")] for c in members.names}
     text = _flat_ring(members, nets, ring)
@@ -374,10 +399,30 @@ def test_diffusion_of_a_flat_ring(members, nets, tmp_path):
     p.write_text(text)
     assert not hierarchical(text, ring.name)
     assert diffusion_problems(p, ring, members, cells) == []
-    # one output inverter's drain on r3_0 made larger
-    line = next(l for l in text.splitlines() if " r3_0 " in f" {l} " and l.split()[3] == "VDD"
-                and l.split()[1] == "r3_0")
-    bad = line.replace(" ad=", " ad=9").replace(" pd=", " pd=9")
-    p.write_text(text.replace(line, bad))
+    p.write_text(_scaled(text, net, what, factor))
     probs = diffusion_problems(p, ring, members, cells)
-    assert len(probs) == 1 and "net r3_0" in probs[0]
+    if ok:
+        assert probs == []
+    else:
+        assert len(probs) == 1 and f"net {net}:" in probs[0], probs
+
+
+def test_diffusion_with_nothing_to_compare_fails(members, nets, tmp_path):
+    """Cells whose netlists carry no diffusion at all, and a ring likewise: every net
+    fails (nothing to compare), never a pass of 0 against 0; a garbled value fails."""
+    from skald.ring.netlists import diffusion_problems
+    ring = place(8, 1)
+    bare = {}
+    for c in members.names:
+        bare[c] = tmp_path / f"{c}.spice"
+        bare[c].write_text(re.sub(r"\s(ad|as|pd|ps)=\S+", "", nets[(c, "spice")].read_text()))
+    p = tmp_path / "flat.spice"
+    p.write_text(re.sub(r"\s(ad|as|pd|ps)=\S+", "", _flat_ring(members, nets, ring)))
+    probs = diffusion_problems(p, ring, members, bare)
+    assert len(probs) == 3 * ring.n and all("nothing to compare" in x for x in probs)
+    cells = {c: nets[(c, "spice")] for c in members.names}
+    text = _flat_ring(members, nets, ring)
+    line = next(l for l in text.splitlines() if l.split()[1:2] == ["r3_0"] and " ad=" in l)
+    p.write_text(text.replace(line, re.sub(r" ad=\S+", " ad=0.5q", line)))
+    probs = diffusion_problems(p, ring, members, cells)
+    assert len(probs) == 1 and "net r3_0" in probs[0] and "unknown unit" in probs[0]

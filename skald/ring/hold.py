@@ -22,6 +22,7 @@ corner:
 """
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -31,7 +32,7 @@ from ..char.netlist import map_ports, subckt_ports
 from ..char.spice import run_ngspice
 from ..stage import Stage
 
-HOLD_FRACTION = 0.1
+HOLD_FRACTION = 0.1     # a module constant (no spec.toml value): the band around each held value
 
 
 class HoldError(RuntimeError):
@@ -127,21 +128,32 @@ def hold_check(cell: str, netlist: Path, st: Stage, corner: Corner, run_dir: Pat
         raise HoldError(f"hold {cell} {corner.name}: {e}") from None
     res.seconds = r["seconds"]
     log = Path(r["log"]).read_text()
+    res.failures += judge(log, checks, corner.voltage, f"hold {cell} {corner.name}", r["log"])
+    return res
+
+
+def judge(log: str, checks, vdd: float, where: str = "hold", log_path="the log") -> list[str]:
+    """The hold check's verdict on one ngspice run's log: one failure per output of
+    ``checks`` ((state, pin, node, held value, inputs), as deck() gives them) whose
+    printed operating point lies more than HOLD_FRACTION x vdd from its held value
+    (0 or vdd), either way.  An output with no printed value, or one that is no finite
+    number, is a HoldError (the check cannot decide), never a pass."""
     got = {m.group(1).lower(): m.group(2) for m in _PRINT.finditer(log)}
     stepped = re.search(r"(gmin|source) stepping", log, re.I)
-    vdd = corner.voltage
+    out = []
     for k, pin, node, want, ins in checks:
         raw = got.get(node.lower())
         try:
             x = float(raw)
         except (TypeError, ValueError):
-            raise HoldError(f"hold {cell} {corner.name}: no operating point for {node} "
-                            f"(see {r['log']})") from None
+            raise HoldError(f"{where}: no operating point for {node} (see {log_path})") from None
+        if not math.isfinite(x):
+            raise HoldError(f"{where}: the operating point of {node} is {raw} (see {log_path})")
         if abs(x - want * vdd) > HOLD_FRACTION * vdd:
-            res.failures.append(f"state {k} ({' '.join(f'{p}={b}' for p, b in ins.items())}): {pin} "
-                                f"{x:.3f} V, held {want}" + (f" (the operating point needed "
-                                                             f"{stepped.group(0)})" if stepped else ""))
-    return res
+            out.append(f"state {k} ({' '.join(f'{p}={b}' for p, b in ins.items())}): {pin} "
+                       f"{x:.3f} V, held {want}" + (f" (the operating point needed "
+                                                    f"{stepped.group(0)})" if stepped else ""))
+    return out
 
 
 # ------------------------------------------------------------------ the damaged copy

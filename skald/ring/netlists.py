@@ -326,7 +326,8 @@ def _diffusion(devices, node: str) -> tuple[float, float]:
     return a, p
 
 
-DIFFUSION_TOLERANCE = 0.01     # the ring's extraction and the cells' agree on each net's diffusion
+DIFFUSION_TOLERANCE = 0.01     # a module constant (no spec.toml value): the ring's extraction and the
+                               # cells' agree on each net's diffusion within 1 % of the cells'
 
 
 def diffusion_problems(ring_netlist: Path, ring: Ring, members: Members, cells: dict[str, Path]) -> list[str]:
@@ -351,9 +352,18 @@ def diffusion_problems(ring_netlist: Path, ring: Ring, members: Members, cells: 
         for name, pins in ((nets["R0"], [(me, me.stage["right"][0]), (nxt, nxt.stage["left"][0])]),
                            (nets["R1"], [(me, me.stage["right"][1]), (nxt, nxt.stage["left"][1])]),
                            (nets["LE"], [(me, me.stage["left_enable"]), (prv, prv.stage["right_enable"])])):
-            ra, rp = _diffusion(net.devices, name)
-            ca = sum(_diffusion(cellnets[c.name].devices, p)[0] for c, p in pins)
-            cp = sum(_diffusion(cellnets[c.name].devices, p)[1] for c, p in pins)
+            try:
+                ra, rp = _diffusion(net.devices, name)
+                ca = sum(_diffusion(cellnets[c.name].devices, p)[0] for c, p in pins)
+                cp = sum(_diffusion(cellnets[c.name].devices, p)[1] for c, p in pins)
+            except PexError as e:
+                out.append(f"{ring.name} net {name}: {e}")
+                continue
+            if ca <= 0 or cp <= 0:
+                out.append(f"{ring.name} net {name}: the cells' own extractions put no drain or source "
+                           f"diffusion (area {ca * 1e12:.3f} pm2, perimeter {cp * 1e6:.2f} um) on the pins "
+                           f"it joins: nothing to compare the ring's with")
+                continue
             if abs(ra - ca) > DIFFUSION_TOLERANCE * ca or abs(rp - cp) > DIFFUSION_TOLERANCE * cp:
                 out.append(f"{ring.name} net {name}: the ring's extraction puts {ra * 1e12:.3f} pm2 / "
                            f"{rp * 1e6:.2f} um of drain and source diffusion on it, the cells' own "
