@@ -25,6 +25,7 @@ a cell of the definitions missing from the block, any DRC item, an LVS mismatch.
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -503,13 +504,45 @@ def through_reports(cells: list[str]) -> list[str]:
     return out
 
 
+def _sections(text: str) -> list[tuple[str, str]]:
+    parts = re.split(rf"^{THROUGH} (\S+)\s*$", text, flags=re.M)
+    return list(zip(parts[1::2], parts[2::2]))
+
+
+def _arrival(cell: str, body: str) -> str | None:
+    """The arrival time of a through-report's path, when it reads as a finite number and
+    the path passes an instance of ``cell`` (OpenSTA writes 'inst/pin (cell)'), else None."""
+    m = re.search(r"^\s*(\S+)\s+data arrival time", body, re.M)
+    if not m or not re.search(rf"\({re.escape(cell)}\)\s*$", body, re.M):
+        return None
+    try:
+        return m.group(1) if math.isfinite(float(m.group(1))) else None
+    except ValueError:
+        return None
+
+
 def paths_through(text: str) -> dict[str, str | None]:
     """Per cell type of the through-reports: the arrival time of its path, or None."""
-    out = {}
-    parts = re.split(rf"^{THROUGH} (\S+)\s*$", text, flags=re.M)
-    for cell, body in zip(parts[1::2], parts[2::2]):
-        m = re.search(r"^\s*([-\d.]+)\s+data arrival time", body, re.M)
-        out[cell] = m.group(1) if m else None
+    return {cell: _arrival(cell, body) for cell, body in _sections(text)}
+
+
+def through_problems(text: str, cells: list[str]) -> list[str]:
+    """The flow's verdict on the through-reports (a gate of step flow): one problem per
+    cell type of ``cells`` whose report is missing or given twice, or reports no path
+    through an instance of it, or an arrival time that is no number; none to time is a
+    problem too."""
+    if not cells:
+        return ["no cell type with timing arcs to report a path through"]
+    seen: dict[str, int] = {}
+    for cell, _ in _sections(text):
+        seen[cell] = seen.get(cell, 0) + 1
+    thr = paths_through(text)
+    out = []
+    for c in cells:
+        if seen.get(c, 0) != 1:
+            out.append(f"{c}: {seen.get(c, 0)} through-reports, not one")
+        elif thr.get(c) is None:
+            out.append(f"{c}: no path through an instance of it with an arrival time")
     return out
 
 
@@ -716,10 +749,11 @@ def flow(a) -> int:
                                    f"{ep.group(1) if ep else '?'} (SPEF: {'yes' if spef.is_file() else 'no'})")
     thr = paths_through(text)
     want = timed_cells()
-    lacking = [c for c in want if thr.get(c) is None]
+    lacking = through_problems(text, want)
     summary["STA through"] = ", ".join(f"{c} {thr[c]} ns" for c in want if thr.get(c) is not None)
     if lacking:
-        failures.append(f"OpenSTA reports no path through {', '.join(lacking)} (see {sta_rpt})")
+        failures.append(f"OpenSTA reports no path through each cell type (see {sta_rpt}): "
+                        + "; ".join(lacking))
     return report(summary, times, failures)
 
 
