@@ -108,6 +108,36 @@ GATES: list[Gate] = [
     Gate("family-programs", "equality", "each template family: every pair of members once, each "
          "pair's listed differences exactly the sites where their stick programs differ, at "
          "least one (skald.family.program_differences)", "family", "family.tsv (sticks in ../family/)"),
+    Gate("mirror-xor", "equality", "each half-gate cell XOR its mirror about the prBoundary's centre line: "
+         "exactly the generator's allowed boxes (crossing jumpers on GatPoly, one-sided programming vias "
+         "on Via1) and their images, each wholly a difference, nothing else on any drawn layer "
+         "(skald.mirror.mirror_check)", "mirror", "mirror.tsv (sticks in ../half/)"),
+    Gate("family-xor", "equality", "each pair of a template's members XORed on every drawn layer: only "
+         "the Via1 of the sites programmed in one and not the other, each wholly a difference; each "
+         "member's Via1 on the sites exactly its program (skald.family.family_check)", "family",
+         "family_xor.tsv (sticks in ../family/)"),
+    Gate("pin-relation", "equality", "each input pair of a dual-rail or stage cell: false pin = true pin "
+         "translated by v, = its mirror moved by v_y, each pin its own mirror image, v on the routing "
+         "grid, a Via2 landing on a Metal3 track that both relations map (skald.pinrel.check_lef)",
+         "pinrel", "pin_relation.tsv (LEF cases in ../pinrel/)"),
+    Gate("edge-inputs", "equality", "every input pin Metal2 alone, each strip M2_W (0.20 um) wide and "
+         "centred on the edge track x = 0.48 um or W - 0.48 um (skald.pinrel.edge_inputs)", "pinrel",
+         "edge_inputs.tsv (LEF cases in ../edge_inputs/)"),
+    Gate("ring-hold", "tolerance", "each output of a stage whose rail holds: its DC operating point within "
+         "HOLD_FRACTION (0.1, a module constant of skald.ring.hold, not a spec.toml value) x VDD of the "
+         "value it holds, either way; no value or no number fails (skald.ring.hold.judge)", "rings",
+         "hold.tsv", ("held 0", "held 1"), ("rel",)),
+    Gate("ring-diffusion", "tolerance", "each net between the stages of a flat ring extraction: drain and "
+         "source diffusion, area and perimeter, within DIFFUSION_TOLERANCE (0.01, a module constant of "
+         "skald.ring.netlists, not a spec.toml value) of the stage cells' own on the pins it joins "
+         "(skald.ring.netlists.diffusion_problems)", "rings", "diffusion.tsv (a ring written flat from "
+         "the ring members' schematic netlists)", ("area", "perimeter"), ("rel",)),
+    Gate("block-paths", "count", "0 cell types with timing arcs (class logic) lacking exactly one "
+         "through-report of OpenSTA on the routed block with a path through an instance of the type "
+         "and an arrival time (skald.flow.through_problems)", "flow", "paths.tsv (report paths_base.txt)"),
+    Gate("block-cells", "count", "0 logic, tie or tap cells without an instance in the routed block's "
+         "final ODB, merged GDS or CDL; 0 masters no definition names in the ODB and the CDL "
+         "(skald.flow.block_problems)", "flow", "block_cells.tsv"),
 ]
 
 # figure kind -> the Liberty compare's number class (skald.liberty._kind)
@@ -535,6 +565,490 @@ def family_cases(path: Path = CASES / "family.tsv") -> list[Result]:
     return out
 
 
+# ------------------------------------------------------------------ the mirror and family XORs
+_EDGES = ("left", "right", "bottom", "top")
+
+
+def _strip(b, edge: str, nm: int, out: bool):
+    """The strip nm wide along one edge of box b: outside it (out) or inside it."""
+    import klayout.db as db
+    if edge not in _EDGES:
+        raise CaseError(f"edge {edge!r} is not one of {', '.join(_EDGES)}")
+    x1, y1, x2, y2 = b.left, b.bottom, b.right, b.top
+    if edge == "left":
+        return db.Box(x1 - nm, y1, x1, y2) if out else db.Box(x1, y1, x1 + nm, y2)
+    if edge == "right":
+        return db.Box(x2, y1, x2 + nm, y2) if out else db.Box(x2 - nm, y1, x2, y2)
+    if edge == "bottom":
+        return db.Box(x1, y1 - nm, x2, y1) if out else db.Box(x1, y1, x2, y1 + nm)
+    return db.Box(x1, y2, x2, y2 + nm) if out else db.Box(x1, y2 - nm, x2, y2)
+
+
+def _redraw(ly, cell, layer: str, add=(), cut=()):
+    """One layer of a flat cell redrawn as its merged polygons with boxes added and cut."""
+    import klayout.db as db
+    from . import template as T
+    li = ly.layer(*T.L[layer])
+    reg = db.Region(cell.shapes(li))
+    for b in add:
+        reg += db.Region(b)
+    for b in cut:
+        reg -= db.Region(b)
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(reg.merged())
+
+
+def _box_nm(words: list[str], where: str):
+    import klayout.db as db
+    try:
+        x1, y1, x2, y2 = (int(w) for w in words)
+    except ValueError:
+        raise CaseError(f"{where}: {' '.join(words)!r} is not X1 Y1 X2 Y2 in nm") from None
+    return db.Box(x1, y1, x2, y2)
+
+
+def _case_key(gate: str, side: str, expect: str, where: str) -> tuple:
+    """The coverage key of a case of these tables: (gate, '-', '-', side, expect), side
+    above (more than the limit allows), below (less) or garbled (the input removed or
+    unreadable; must fail)."""
+    if side not in ("above", "below", "garbled"):
+        raise CaseError(f"{where}: side must be above, below or garbled, not {side!r}")
+    if side == "garbled" and expect != "fail":
+        raise CaseError(f"{where}: a garbled case must fail")
+    return (gate, "-", "-", side, expect)
+
+
+def mirror_cases(path: Path = CASES / "mirror.tsv") -> list[Result]:
+    """The mirror XOR (skald.mirror.mirror_check, the check step mirror makes on every
+    half-gate cell) on the generator's half-gate sticks of the tests (tests/cases/half/),
+    drawn here and flattened, one edit per case (mirror.tsv's header lists them); the
+    allowed boxes are the generator's report (layer#N: the Nth on that layer)."""
+    import klayout.db as db
+    from . import template as T
+    from .layout import build, new_layout
+    from .mirror import MirrorInputError, drawn_from_stick, mirror_check
+    from .stick import parse
+    base = ROOT / "tests" / "cases" / "half"
+    out = []
+    for n, (stick, edit, side, expect) in read_table(path, 4):
+        where = f"{path.name}:{n}"
+        key = _case_key("mirror-xor", side, expect, where)
+        src = base / f"{stick}.stick"
+        if not src.is_file():
+            raise CaseError(f"{where}: no stick {src}")
+        ly = new_layout()
+        cell, _b = build(parse(src), ly)
+        cell.flatten(-1, True)
+        drawn = drawn_from_stick(src)
+        allowed = {k: list(v) for k, v in drawn.allowed.items()}
+        bb = db.Region(cell.shapes(ly.layer(*T.L["prBoundary"]))).bbox()
+        mirror = db.Trans(db.Trans.M90, db.Vector(bb.left + bb.right, 0))
+        name = cell.name
+        w = edit.split()
+
+        def target(ref: str):
+            lay, _, k = ref.partition("#")
+            boxes = allowed.get(lay, [])
+            if not k.isdigit() or not 1 <= int(k) <= len(boxes):
+                raise CaseError(f"{where}: {ref!r} names none of the {len(boxes)} allowed box(es) on {lay}")
+            return lay, boxes[int(k) - 1][1]
+
+        op = w[0] if w else ""
+        if op == "-" and len(w) == 1:
+            pass
+        elif op in ("grow", "shrink") and len(w) in (4, 5) and w[3].isdigit():
+            lay, b = target(w[1])
+            s = _strip(b, w[2], int(w[3]), op == "grow")
+            sym = w[4:] == ["sym"]
+            if w[4:] and not sym:
+                raise CaseError(f"{where}: {edit!r}: only 'sym' may follow the width")
+            both = [s, s.transformed(mirror)] if sym else [s]
+            _redraw(ly, cell, lay, add=both if op == "grow" else (), cut=both if op == "shrink" else ())
+        elif op in ("delete", "double") and len(w) == 2:
+            lay, b = target(w[1])
+            _redraw(ly, cell, lay, cut=[b] if op == "delete" else (),
+                    add=[b.transformed(mirror)] if op == "double" else ())
+        elif op == "add" and len(w) in (6, 7) and w[1] in T.L:
+            b = _box_nm(w[2:6], where)
+            if w[6:] not in ([], ["sym"]):
+                raise CaseError(f"{where}: {edit!r}: only 'sym' may follow the box")
+            _redraw(ly, cell, w[1], add=[b] + ([b.transformed(mirror)] if w[6:] else []))
+        elif op == "no-boundary" and len(w) == 1:
+            cell.shapes(ly.layer(*T.L["prBoundary"])).clear()
+        elif op == "no-report" and len(w) == 1:
+            allowed = {}
+        elif op == "no-cell" and len(w) == 1:
+            name = name + "_absent"
+        else:
+            raise CaseError(f"{where}: unknown edit {edit!r}")
+        try:
+            r = mirror_check(ly, name, allowed)
+            ok, detail = r.ok, (r.problems[0] if r.problems else r.report().splitlines()[-1])
+        except MirrorInputError as e:
+            ok, detail = False, f"bad input: {e}"
+        out.append(Result("mirror-xor", f"{stick}: {edit}", expect, ok, detail, key=key))
+    return out
+
+
+def family_xor_cases(path: Path = CASES / "family_xor.tsv") -> list[Result]:
+    """The family XOR (skald.family.family_check, the check step family makes on every
+    template's members) on the family check's test members (tests/cases/family/), drawn
+    here, one edit per case on copies of some members' GDS (family_xor.tsv's header lists
+    them); a site's box is the generator's (skald.family.expected)."""
+    from . import template as T
+    from .family import FamilyInputError, expected, family_check
+    from .layout import build, new_layout, write_atomic
+    from .stick import parse
+    base = ROOT / "tests" / "cases" / "family"
+    out = []
+    with tempfile.TemporaryDirectory() as tmp:
+        for n, (members, edit, side, expect) in read_table(path, 4):
+            where = f"{path.name}:{n}"
+            key = _case_key("family-xor", side, expect, where)
+            cells = members.split(",")
+            sticks = {c: base / f"{c}.stick" for c in cells}
+            for c, s in sticks.items():
+                if not s.is_file():
+                    raise CaseError(f"{where}: no stick {s}")
+            w = edit.split()
+            who = w[0].split(",") if w and w[0] != "-" else []
+            if set(who) - set(cells):
+                raise CaseError(f"{where}: {edit!r} edits a cell not among {members}")
+            gds = {}
+            for c in cells:
+                ly = new_layout()
+                cc, _ = build(parse(sticks[c]), ly)
+                cc.flatten(-1, True)
+                if c in who:
+                    op = w[1] if len(w) > 1 else ""
+                    if op in ("grow", "shrink", "delete"):
+                        sites, _prog = expected(sticks[c])
+                        site = next((b for lab, b in sites.items() if lab.split()[0] == w[2]), None) \
+                            if len(w) > 2 else None
+                        if site is None:
+                            raise CaseError(f"{where}: {edit!r}: no programming via site named so")
+                        if op == "delete" and len(w) == 3:
+                            _redraw(ly, cc, "Via1", cut=[site])
+                        elif op != "delete" and len(w) == 5 and w[4].isdigit():
+                            s = _strip(site, w[3], int(w[4]), op == "grow")
+                            _redraw(ly, cc, "Via1", add=[s] if op == "grow" else (),
+                                    cut=[s] if op == "shrink" else ())
+                        else:
+                            raise CaseError(f"{where}: unknown edit {edit!r}")
+                    elif op == "add" and len(w) == 7 and w[2] in T.L:
+                        _redraw(ly, cc, w[2], add=[_box_nm(w[3:7], where)])
+                    elif op == "no-boundary" and len(w) == 2:
+                        cc.shapes(ly.layer(*T.L["prBoundary"])).clear()
+                    elif op in ("no-gds", "garbled-gds") and len(w) == 2:
+                        pass
+                    else:
+                        raise CaseError(f"{where}: unknown edit {edit!r}")
+                gds[c] = Path(tmp) / f"{n}_{c}.gds"
+                write_atomic(ly, gds[c], cc.cell_index())
+                if c in who and w[1] == "no-gds":
+                    gds[c].unlink()
+                elif c in who and w[1] == "garbled-gds":
+                    data = gds[c].read_bytes()
+                    gds[c].write_bytes(data[:len(data) // 2])
+            if w and w[0] == "-" and len(w) != 1:
+                raise CaseError(f"{where}: unknown edit {edit!r}")
+            try:
+                r = family_check(gds, sticks)
+                ok, detail = r.ok, (r.problems[0] if r.problems else r.lines()[-1])
+            except FamilyInputError as e:
+                ok, detail = False, f"bad input: {e}"
+            out.append(Result("family-xor", f"{members} {edit}", expect, ok, detail.replace(tmp, "<tmp>"),
+                              key=key))
+    return out
+
+
+# ------------------------------------------------------------------ the pin relation and the edge inputs
+def pin_relation_cases(path: Path = CASES / "pin_relation.tsv") -> list[Result]:
+    """The pin relation of every input pair (skald.pinrel.check_lef, the relations step
+    pinrel judges on the built and the committed LEF: routing translation, cell glide
+    reflection, each pin's local symmetry, the routing grid, the routing offsets), on the
+    relation's LEF cases (tests/cases/pinrel/, README.md there) with the definitions in
+    its cells/ folder; a LEF the relation cannot read (PinRelInputError) fails."""
+    from .pinrel import PinRelInputError, check_lef, dual_cells, input_pairs
+    base = ROOT / "tests" / "cases" / "pinrel"
+    out = []
+    for n, (lef, side, expect) in read_table(path, 3):
+        where = f"{path.name}:{n}"
+        key = _case_key("pin-relation", side, expect, where)
+        src = base / f"{lef}.lef"
+        try:
+            pairs = {c: input_pairs(base / "cells" / f"{c}.toml")[0] for c in dual_cells(base / "cells")}
+            if not pairs:
+                raise CaseError(f"{where}: no dual-rail definition in {base / 'cells'}")
+            res = check_lef(src, pairs)
+            bad = [f for r in res for f in r.failures()]
+            ok = bool(res) and not bad
+            detail = bad[0] if bad else f"{len(res)} pair(s) hold every relation"
+        except PinRelInputError as e:
+            ok, detail = False, f"bad input: {e}"
+        out.append(Result("pin-relation", lef, expect, ok, detail.replace(str(ROOT) + "/", ""), key=key))
+    return out
+
+
+def _inputs(text: str, where: str) -> dict[str, list[str]]:
+    """'CELL:PIN,PIN ...' -> {cell: [pins]}."""
+    out = {}
+    for item in text.split():
+        cell, sep, pins = item.partition(":")
+        if not sep or not pins:
+            raise CaseError(f"{where}: inputs {item!r} is not CELL:PIN,PIN")
+        out[cell] = pins.split(",")
+    return out
+
+
+def edge_input_cases(path: Path = CASES / "edge_inputs.tsv") -> list[Result]:
+    """The spec's 'input pins on Metal2 at the left and right edges' (skald.pinrel.
+    edge_inputs, which step pinrel applies to every cell with inputs on the built and the
+    committed LEF) on its LEF cases (tests/cases/edge_inputs/, each one's first line says
+    what it changes); a LEF it cannot read (PinRelInputError) fails."""
+    from .pinrel import PinRelInputError, edge_inputs
+    base = ROOT / "tests" / "cases" / "edge_inputs"
+    out = []
+    for n, (lef, inputs, side, expect) in read_table(path, 4):
+        where = f"{path.name}:{n}"
+        key = _case_key("edge-inputs", side, expect, where)
+        try:
+            lines, probs = edge_inputs(base / f"{lef}.lef", _inputs(inputs, where))
+            ok, detail = not probs, (probs[0] if probs else "; ".join(lines))
+        except PinRelInputError as e:
+            ok, detail = False, f"bad input: {e}"
+        out.append(Result("edge-inputs", f"{lef} [{inputs}]", expect, ok, detail.replace(str(ROOT) + "/", ""),
+                          key=key))
+    return out
+
+
+# ------------------------------------------------------------------ the ring's hold check and diffusion
+def hold_cases(path: Path = CASES / "hold.tsv") -> list[Result]:
+    """The hold check's band (skald.ring.hold.judge, step rings' verdict on each hold
+    run's ngspice log): every output's operating point within HOLD_FRACTION x VDD of
+    the value it holds.  Each case is a log of 'print' lines as ngspice writes them, one
+    output Z<k> per held value given ('-': its line left out), judged as one state."""
+    from .ring.hold import HoldError, judge
+    out = []
+    for n, (name, vdd, held, printed, side, expect) in read_table(path, 6):
+        where = f"{path.name}:{n}"
+        hv, pv = held.split(), printed.split()
+        if not hv or len(hv) != len(pv) or any(h not in ("0", "1") for h in hv):
+            raise CaseError(f"{where}: held must be 0 or 1 for each printed value")
+        kind = f"held {hv[0]}" if len(set(hv)) == 1 else "held " + "/".join(hv)
+        checks = [(0, f"Z{k}", f"s0_z{k}", int(h), {"A": 1}) for k, h in enumerate(hv)]
+        log = "".join(f"v(s0_z{k}) = {v}\n" for k, v in enumerate(pv) if v != "-")
+        try:
+            bad = judge(log, checks, float(vdd), f"case {name}")
+            ok, detail = not bad, (bad[0] if bad else f"{len(checks)} output(s) kept their values")
+        except HoldError as e:
+            ok, detail = False, f"cannot decide: {e}"
+        if side == "garbled" and expect != "fail":
+            raise CaseError(f"{where}: a garbled case must fail")
+        out.append(Result("ring-hold", f"{name}: held {held}, printed {printed} at VDD {vdd}", expect, ok,
+                          detail, key=("ring-hold", kind, "rel", side, expect)))
+    return out
+
+
+def _flat_ring(members, cells: dict, ring) -> str:
+    """A flat ring netlist written for the cases: every stage's devices at the top of
+    subcircuit ring.name, each stage's pins on the ring's nets (skald.ring.netlists.
+    stage_nets), its inner nodes prefixed by the stage ('s<i>/'), its devices' names
+    suffixed by it: the diffusion on each net is exactly the cells' own."""
+    from .ring.netlists import stage_nets
+    lines = [f".subckt {ring.name} rn VDD VSS"]
+    for i in range(ring.n):
+        cd = members.cell(ring.reset[i])
+        text = Path(cells[cd.name]).read_text()
+        m = re.search(rf"^\.subckt {re.escape(cd.name)} (.*)$", text, re.M | re.I)
+        if not m:
+            raise CaseError(f"no .subckt {cd.name} in {cells[cd.name]}")
+        roles, st = stage_nets(ring, i), cd.stage
+        pinmap = {st["left"][0]: roles["L0"], st["left"][1]: roles["L1"], st["right"][0]: roles["R0"],
+                  st["right"][1]: roles["R1"], st["right_enable"]: roles["RE"],
+                  st["left_enable"]: roles["LE"], st["reset"]: "rn", "VDD": "VDD", "VSS": "VSS"}
+        if set(m.group(1).split()) - set(pinmap):
+            raise CaseError(f"{cd.name}: ports {m.group(1)} beyond its stage pins")
+        for line in text[m.end():text.index(".ends", m.end())].strip().splitlines():
+            w = line.split()
+            lines.append(" ".join([f"{w[0]}_{i}"] + [pinmap.get(x, f"s{i}/{x}") for x in w[1:5]] + w[5:]))
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+_DIFF_KEYS = {"area": ("ad", "as"), "perimeter": ("pd", "ps")}
+
+
+def _scale_diffusion(text: str, top: str, net: str, what: str, factor: float) -> str:
+    """Every device of subcircuit ``top`` with its drain or source on ``net``: that
+    terminal's diffusion area or perimeter ('what') multiplied by factor."""
+    from .pex import _value
+    out, inside, hit = [], False, 0
+    for line in text.splitlines():
+        w = line.split()
+        if w and w[0].lower() == ".subckt":
+            inside = len(w) > 1 and w[1] == top
+        if inside and w and w[0][:1].lower() in "xm" and len(w) > 5:
+            for node, key in ((w[1], _DIFF_KEYS[what][0]), (w[3], _DIFF_KEYS[what][1])):
+                if node == net:
+                    w = [f"{key}={_value(t.split('=', 1)[1]) * factor:.12g}" if t.startswith(key + "=") else t
+                         for t in w]
+                    hit += 1
+            line = " ".join(w)
+        out.append(line)
+    if not hit:
+        raise CaseError(f"no device of {top} has its drain or source on {net}")
+    return "\n".join(out) + "\n"
+
+
+def diffusion_cases(path: Path = CASES / "diffusion.tsv") -> list[Result]:
+    """The ring extraction's diffusion against the cells' (skald.ring.netlists.
+    diffusion_problems, step rings' check of a flat ring layout's netlist): each net
+    between stages carries the drain and source diffusion (area and perimeter) the stage
+    cells' own netlists put on the pins it joins, within DIFFUSION_TOLERANCE of theirs.
+    The cells are the library's ring members (skald.ring.members.find), their netlists
+    the schematic ones written from the committed snapshot (skald.spice_writer, as the
+    ring's unit tests write them); the ring (8 stages, 1 token) is written flat from
+    them (_flat_ring), so every net starts with exactly the cells' diffusion; each case
+    edits one net or garbles the input (diffusion.tsv's header lists the edits)."""
+    from . import spice_writer as sw
+    from .ring.description import place
+    from .ring.members import find
+    from .pex import PexError
+    from .ring.netlists import NetlistError, diffusion_problems, stage_nets
+    members = find()
+    ring = place(8, 1)
+    lib = sw.Library.load()
+    out = []
+    with tempfile.TemporaryDirectory() as tmp:
+        base_cells = {}
+        for c in members.names:
+            base_cells[c] = Path(tmp) / f"{c}.spice"
+            base_cells[c].write_text(sw.render(lib.get(c), "spice"))
+        flat = _flat_ring(members, base_cells, ring)
+        for n, (net, edit, side, expect) in read_table(path, 4):
+            where = f"{path.name}:{n}"
+            w = edit.split()
+            cells, text, kind = dict(base_cells), flat, "-"
+            name = "-"
+            if net != "-":
+                role, _, i = net.partition("@")
+                if not i.isdigit() or role not in ("R0", "R1", "LE"):
+                    raise CaseError(f"{where}: net {net!r} is not R0@I, R1@I or LE@I")
+                name = stage_nets(ring, int(i))[role]
+            if len(w) == 3 and w[0] == "scale" and w[1] in _DIFF_KEYS and name != "-":
+                kind = w[1]
+                try:
+                    text = _scale_diffusion(flat, ring.name, name, w[1], float(w[2]))
+                except ValueError:
+                    raise CaseError(f"{where}: factor {w[2]!r} is no number") from None
+            elif len(w) == 3 and w[0] == "set" and name != "-":
+                # the first device with its drain (ad, pd) or source (as, ps) on that net:
+                # that parameter written as given (a garbled value)
+                term = {"ad": 1, "pd": 1, "as": 3, "ps": 3}.get(w[1])
+                k = next((j for j, l in enumerate(flat.splitlines()) if term and len(l.split()) > 5
+                          and l.split()[term] == name and re.search(rf"\s{w[1]}=", l)), None)
+                if k is None:
+                    raise CaseError(f"{where}: no device on {name} with {w[1]}=")
+                ls = flat.splitlines()
+                ls[k] = re.sub(rf"(\s{re.escape(w[1])}=)\S+", lambda m: m.group(1) + w[2], ls[k], count=1)
+                text = "\n".join(ls) + "\n"
+            elif w == ["bare"]:
+                text = re.sub(r"\s(ad|as|pd|ps)=\S+", "", flat)
+                for c in members.names:
+                    cells[c] = Path(tmp) / f"bare_{c}.spice"
+                    cells[c].write_text(re.sub(r"\s(ad|as|pd|ps)=\S+", "", base_cells[c].read_text()))
+            elif w == ["no-ring"]:
+                text = None
+            elif w == ["no-subckt"]:
+                text = flat.replace(f".subckt {ring.name} ", ".subckt other_ring ", 1)
+            elif w != ["-"]:
+                raise CaseError(f"{where}: unknown edit {edit!r}")
+            key = ("ring-diffusion", kind, "rel", side, expect)
+            if side == "garbled" and expect != "fail":
+                raise CaseError(f"{where}: a garbled case must fail")
+            src = Path(tmp) / f"ring_{n}.spice"
+            if text is not None:
+                src.write_text(text)
+            try:
+                probs = diffusion_problems(src, ring, members, cells)
+                ok, detail = not probs, (probs[0] if probs else f"{3 * ring.n} nets as the cells' own")
+            except (NetlistError, PexError) as e:
+                ok, detail = False, f"cannot judge: {e}"
+            out.append(Result("ring-diffusion", f"{net} {edit}", expect, ok, detail.replace(tmp, "<tmp>"),
+                              key=key))
+    return out
+
+
+# ------------------------------------------------------------------ the routed block, per cell type
+def path_cases(path: Path = CASES / "paths.tsv") -> list[Result]:
+    """A path through each cell type (skald.flow.through_problems, step flow's verdict on
+    OpenSTA's through-reports) on a report written for the tests (paths_base.txt), one
+    text replaced per case ('\\n' a new line); a case must name exactly as many cell types
+    as it plants."""
+    from .flow import through_problems
+    base = (CASES / "paths_base.txt").read_text()
+    out = []
+    for n, (old, new, cells, want, side, expect) in read_table(path, 6):
+        where = f"{path.name}:{n}"
+        key = _case_key("block-paths", side, expect, where)
+        text = base if old == "-" else _replace_once(base, old.replace("\\n", "\n"),
+                                                     new.replace("\\n", "\n"), where)
+        probs = through_problems(text, [] if cells == "-" else cells.split(","))
+        right = len(probs) == int(want)
+        out.append(Result("block-paths", f"{old.strip()[:22]!r} -> {new.strip()[:16]!r}, types {cells}", expect,
+                          not probs, "; ".join(probs) + ("" if right else f" -- WRONG COUNT (want {want})"),
+                          key=key, count_ok=right))
+    return out
+
+
+def block_cell_cases(path: Path = CASES / "block_cells.tsv") -> list[Result]:
+    """An instance of every logic, tie and tap cell in each view of the routed block
+    (skald.flow.block_problems, step flow's verdict on the final database's, the merged
+    GDS's and the CDL's instance counts), on small made-up definitions (NAME:CLASS) and the
+    counts as flow reads them: the stats step's 'MASTER <cell> <n>' lines (view odb), the
+    labels step's 'INSTANCES <cell> <n>' lines (view gds: the router's via cells are no
+    foreign masters there) or a CDL's top subcircuit skald_block (view cdl); '\\n' a new
+    line.  A case must name exactly as many problems as it plants."""
+    from types import SimpleNamespace
+    from .flow import block_problems, cdl_instances, master_counts
+    out = []
+    with tempfile.TemporaryDirectory() as tmp:
+        for n, (defs, view, text, want, side, expect) in read_table(path, 6):
+            where = f"{path.name}:{n}"
+            key = _case_key("block-cells", side, expect, where)
+            ds = []
+            for item in defs.split():
+                name, sep, cls = item.partition(":")
+                if not sep:
+                    raise CaseError(f"{where}: definition {item!r} is not NAME:CLASS")
+                ds.append(SimpleNamespace(name=name, cls=cls))
+            body = text.replace("\\n", "\n")
+            if view == "odb":
+                probs = block_problems(ds, master_counts(body), "final ODB")
+            elif view == "gds":
+                probs = block_problems(ds, master_counts(body), "merged GDS", foreign=False)
+            elif view == "cdl":
+                f = Path(tmp) / f"case_{n}.cdl"
+                f.write_text(body)
+                from .density import NetlistError as CdlError
+                try:
+                    probs = block_problems(ds, cdl_instances(f, "skald_block"), "CDL")
+                except CdlError as e:      # as step flow: a CDL it cannot read is a problem
+                    probs = [f"CDL cannot be read: {e}"]
+            else:
+                raise CaseError(f"{where}: view must be odb, gds or cdl, not {view!r}")
+            right = len(probs) == int(want)
+            out.append(Result("block-cells", f"{view}: {text[:40]}", expect, not probs,
+                              "; ".join(probs) + ("" if right else f" -- WRONG COUNT (want {want})"),
+                              key=key, count_ok=right))
+    return out
+
+
+# the readers of the gates above that need no kit tool (run() runs them with the rest)
+STEP_CASES = (mirror_cases, family_xor_cases, pin_relation_cases, edge_input_cases, hold_cases,
+              diffusion_cases, path_cases, block_cell_cases)
+
+
 # ------------------------------------------------------------------ count gates with the kit's tools
 def _um(v: str) -> int:
     return int(round(float(v) * 1000))
@@ -656,7 +1170,8 @@ def cage_cases(views: Path, out: Path, path: Path = CASES / "cage.tsv") -> list[
 def run(views: Path | None, out: Path) -> Report:
     rep = Report()
     for fn in (tolerance_cases, equality_cases, stimulus_cases, cover_cases, order_cases, stage_cases,
-               log_cases, ring_cases, bench_cases, pin_track_cases, half_cases, driver_cases, family_cases):
+               log_cases, ring_cases, bench_cases, pin_track_cases, half_cases, driver_cases, family_cases,
+               *STEP_CASES):
         try:
             rep.results += fn()
         except CaseError as e:

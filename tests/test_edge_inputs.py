@@ -12,7 +12,7 @@ from skald.pinrel import PinRelInputError, edge_inputs
 
 CASES = Path(__file__).resolve().parent / "cases" / "edge_inputs"
 INPUTS = {"scr_c2_1": ["A", "B"], "scr_wchb_1": ["L0", "RE"]}
-FAIL = ["past_left_in", "past_left_out", "past_right_in", "past_right_out", "past_wide",
+FAIL = ["past_left_in", "past_left_out", "past_right_in", "past_right_out", "past_wide", "past_narrow",
         "past_second_strip", "metal1", "garbled_no_rect"]
 
 

@@ -17,7 +17,9 @@ def test_coverage_finds_a_missing_case(tmp_path):
     drop = next(i for i, l in enumerate(lines) if l.startswith("liberty\tleakage\tbelow\trel")
                 and l.endswith("fail"))
     (tmp_path / "t.tsv").write_text("\n".join(lines[:drop] + lines[drop + 1:]) + "\n")
-    missing = gates.coverage(gates.tolerance_cases(tmp_path / "t.tsv"))
+    # with the cases of the tolerance gates that have tables of their own
+    missing = gates.coverage(gates.tolerance_cases(tmp_path / "t.tsv") + gates.hold_cases()
+                             + gates.diffusion_cases())
     assert missing == ["gate liberty: no fail case for leakage below (rel)"]
 
 

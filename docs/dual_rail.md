@@ -50,7 +50,12 @@ W = 2 x the generator's axis (`Builder.axis`), and the generator reports four ju
 crossing pair of the stick (`cross` lines: a jumper at each end of each of the pair's two
 nets). Its cases (`tests/cases/gates/half.tsv`, on the generator's test sticks): the
 prBoundary's right edge one grid step (5 nm) out or in, a jumper more or fewer, a stick
-with no half-gate, each fails; the sticks as drawn pass.
+with no half-gate, each fails; the sticks as drawn pass. The XOR itself is the gate
+`mirror-xor` (`tests/cases/gates/mirror.tsv`, on the same sticks drawn and flattened): a
+jumper one grid step (5 nm) longer or shorter at either end, gone or drawn on both sides,
+a 5 nm sliver on Metal1, Metal2 or Activ or a Via1 on one side, each fails; the same
+growth or sliver drawn on both sides passes; no prBoundary, no generator report or no such
+cell fails.
 
 ### The spec's words, and what the check allows beyond them
 
@@ -136,7 +141,11 @@ where their stick programs differ (N)`) and one per template (`programs of templ
 3 pair(s) of 3 member(s), ... (4, 4, 8), at least one: yes`) and fails on a `FAIL`. Its
 cases (`tests/cases/gates/family.tsv`, on the test template of the family check): a site
 added to or dropped from one member's program, a pair not compared, a member with
-another's program, each fails; the members as drawn pass.
+another's program, each fails; the members as drawn pass. The XOR itself is the gate
+`family-xor` (`tests/cases/gates/family_xor.tsv`, on the same members): a programming via
+one grid step (5 nm) past its site or short of it, gone, or drawn on a site outside the
+program, a 5 nm sliver on Metal1 or GatPoly in one member, each fails; the same sliver in
+both members passes; no prBoundary, no GDS or a GDS cut in half fails.
 
 Exit 0 on a pass, 1 on a failure, 2 on bad input, naming the file (no GDS, no such cell in
 it, no prBoundary, a cell that is no member of a family or has no stick file, members of
@@ -289,7 +298,10 @@ every SIZE and RECT value must lie on the 5 nm grid, else file:line and exit 2):
    both land. They are printed as `tracks 2..5 on A1 (Via2 at x = ...) -> tracks 2..5
    on A0 (x = ...): offset +0 track(s)`. There must be at least one.
 
-What each kind of damage breaks (the cases in `tests/cases/pinrel/`):
+What each kind of damage breaks (the cases in `tests/cases/pinrel/`; the gate
+`pin-relation` runs them all, `tests/cases/gates/pin_relation.tsv`, and the gate
+`edge-inputs` the cases of the inputs on the edge tracks, `tests/cases/gates/edge_inputs.tsv`
+on `tests/cases/edge_inputs/`):
 
 | damage | fails |
 |---|---|

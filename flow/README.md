@@ -45,7 +45,11 @@ if any of these happens: a make step fails, an output is missing, a port has
 no label, a logic, tie or tap cell of the definitions has no instance in the
 final ODB, the merged GDS or the CDL (or the ODB or CDL hold a cell no
 definition names), the DRC finds any item or a deck does not complete, LVS does not
-match, or STA reports no path. In the CI run of commit c2486c1 (2026-12-17,
+match, STA reports no path, or a logic cell type has no through-report with a path
+through an instance of it and an arrival time (`skald.flow.through_problems`). The cell
+check and the path per cell type are the gates `block-cells` and `block-paths` of
+`skald.gates` (`tests/cases/gates/block_cells.tsv`, `paths.tsv` on a report written for
+the tests, `paths_base.txt`). In the CI run of commit c2486c1 (2026-12-17,
 `bash .ci/run`, step flow; two cores, another step running beside it) it took 323.2 s,
 106.2 s of them in ORFS's finish step, 90.8 s in routing and 64.7 s in the kit DRC. The
 inputs can be changed with `--lef --gds --cells --lib --slow-lib`.
