@@ -451,19 +451,20 @@ def s_dc(ctx: Ctx) -> list[str]:
     """The stated DC test of the cells without a timing arc: ties hold their rail
     through their device under the load the definition states, at every built corner;
     and each tie's controls fail: its output's device removed, twenty times its load."""
-    from .dctest import LOAD_PAST, DcTestError, output_device_removed, tie_dc, tie_within
+    from .dctest import (LOAD_PAST, DcTestError, corner_verdicts, output_device_removed, tie_dc,
+                         tie_within)
     from .views import CORNER_NAMES
     lines, bad = [], []
     for cd in defs("tie"):
         net = ctx.views / "cells" / cd.name / f"{cd.name}_pex.spice"
-        for k in CORNER_NAMES:
-            r = tie_dc(net, cd.name, cd.ports, cd.outputs[0], cd.tie_level, cd.dc["load_ua"], k,
-                       ctx.out / "dc" / cd.name / k)
-            ok = tie_within(r["drop_mv"], cd.dc["max_drop_mv"])
+        res = {k: tie_dc(net, cd.name, cd.ports, cd.outputs[0], cd.tie_level, cd.dc["load_ua"], k,
+                         ctx.out / "dc" / cd.name / k) for k in CORNER_NAMES}
+        why = corner_verdicts(res, cd.dc["max_drop_mv"], CORNER_NAMES)
+        for k, r in res.items():
             lines.append(f"{cd.name} {k}: {cd.outputs[0]} = {r['v_out']:.4f} V with {cd.dc['load_ua']:g} uA "
                          f"drawn, {r['drop_mv']:.2f} mV from its rail (limit {cd.dc['max_drop_mv']:g} mV, "
-                         f"{cd.path.name}): {'PASS' if ok else 'FAIL'}")
-            bad += [] if ok else [cd.name]
+                         f"{cd.path.name}): {'PASS' if not why[k] else 'FAIL: ' + why[k]}")
+        bad += [f"{cd.name} {k}" for k, w in why.items() if w]
         # the controls, each of which must fail: the output's device removed (first
         # corner) and LOAD_PAST times the stated load (last corner)
         lim = cd.dc["max_drop_mv"]
@@ -520,7 +521,7 @@ def _exact(path: Path) -> str:
 def s_consistency(ctx: Ctx) -> list[str]:
     from .gates import equal_text
     from .lef import check_pins_on_shapes
-    from .liberty import compare_files
+    from .liberty import compare_corners
     from .dual import cell_logic
     from .postlayout import resim_check, resim_text
     from .verilog_model import library_models
@@ -534,13 +535,11 @@ def s_consistency(ctx: Ctx) -> list[str]:
     lines.append("committed LEF against the layout (pins are their pin shapes, all other metal and the "
                  "compartment's Metal2 are OBS): " + ("yes" if not probs else "; ".join(probs)))
     bad += probs
-    for k in CORNER_NAMES:
-        name = f"{lib_name(k)}.lib"
-        old = ROOT / "lib" / name
-        diffs = compare_files(old, ctx.views / "lib" / name) if old.is_file() else [f"lib/{name} missing"]
-        lines.append(f"committed lib/{name} within 1 % / 0.5 ps of the regenerated one: "
-                     + ("yes" if not diffs else "NO: " + "; ".join(diffs[:5])))
-        bad += diffs
+    lib_lines, lib_bad = compare_corners({k: (ROOT / "lib" / f"{lib_name(k)}.lib",
+                                              ctx.views / "lib" / f"{lib_name(k)}.lib")
+                                          for k in CORNER_NAMES})
+    lines += lib_lines
+    bad += [f"{k}: {d}" for k, v in lib_bad.items() for d in v]
     v_old = ROOT / "verilog" / "skald.v"
     v_new = library_models(ROOT / "lib" / f"{lib_name('typ')}.lib")
     d = equal_text(_exact(v_old), v_new) if v_old.is_file() else ["no verilog/skald.v"]
@@ -559,20 +558,27 @@ def s_consistency(ctx: Ctx) -> list[str]:
 
 def s_sta(ctx: Ctx) -> list[str]:
     from .spec import built_corners, load_spec
-    from .sta import log_problems, write_sta_script
+    from .sta import corner_verdicts, write_sta_script
     d = ctx.out / "sta"
     d.mkdir(parents=True, exist_ok=True)
-    lines = []
-    for k in built_corners(load_spec()):
+    corners = built_corners(load_spec())
+    runs, lines = {}, []
+    for k in corners:
         tcl = write_sta_script(d / f"sta_{k}.tcl", k)
         p = run(["sta", "-no_init", "-exit", str(tcl)], cwd=d, check=False)
         (d / f"sta_{k}.log").write_text(p.stdout + p.stderr)
-        probs = log_problems(p.stdout + p.stderr)
-        arr = [l for l in p.stdout.splitlines() if "data arrival time" in l]
-        need(p.returncode == 0 and not probs,
-             f"sta ({k}) failed or warned (exit {p.returncode}):\n" + "\n".join(probs) + p.stdout[-2000:])
-        lines.append(f"OpenSTA {k}: {tcl.name} (constraints from spec.toml), path arrival "
+        runs[k] = (p.returncode, p.stdout + p.stderr)
+    probs = corner_verdicts(runs, corners)
+    for k in corners:
+        rc, text = runs[k]
+        if probs[k]:
+            lines.append(f"OpenSTA {k}: sta_{k}.tcl failed or warned (exit {rc}): " + "; ".join(probs[k])
+                         + f" (report in {d / f'sta_{k}.log'})")
+            continue
+        arr = [l for l in text.splitlines() if "data arrival time" in l]
+        lines.append(f"OpenSTA {k}: sta_{k}.tcl (constraints from spec.toml), path arrival "
                      f"{arr[0].split()[0]} ns, no warning (report in {d / f'sta_{k}.log'})")
+    need(not any(probs.values()), "\n".join(lines + [runs[k][1][-2000:] for k in corners if probs[k]]))
     return lines
 
 

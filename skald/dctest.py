@@ -139,7 +139,6 @@ def tie_dc(netlist: Path, cell: str, ports: list[str], output: str, level: int,
     tie_within(drop_mv, max_drop_mv).  Raises DcTestError when ngspice gives
     no operating point at all."""
     deck = tie_deck(netlist, cell, ports, output, level, load_ua, corner)
-    c = CORNERS[corner]
     run_dir = Path(run_dir)
     try:
         res = run_ngspice(run_dir, deck, name="tie_dc")
@@ -147,18 +146,48 @@ def tie_dc(netlist: Path, cell: str, ports: list[str], output: str, level: int,
         raise DcTestError(str(e)) from None
     text = Path(res["log"]).read_text(errors="replace")
     try:
-        v_out = _echoed(text, "dc_vout")
-        i_vdd = _echoed(text, "dc_ivdd")
+        r = tie_result(text, cell, corner, level, load_ua)
     except DcTestError as e:
         raise DcTestError(f"{e}; see {res['log']}") from None
+    return r | {"run_dir": str(run_dir), "log": res["log"]}
+
+
+def tie_result(log_text: str, cell: str, corner: str, level: int, load_ua: float) -> dict:
+    """tie_dc's result (without run_dir and log) read from the ngspice output of its
+    deck: the echoed output voltage and supply current, and the warnings of an
+    unsound operating point.  DcTestError when a figure is missing or not a number."""
+    c = CORNERS[corner]
+    v_out = _echoed(log_text, "dc_vout")
+    i_vdd = _echoed(log_text, "dc_ivdd")
     drop_v = (c.voltage - v_out) if level == 1 else v_out
-    trouble = op_trouble(text)
+    trouble = op_trouble(log_text)
     reads = (v_out > c.voltage / 2) if level == 1 else (v_out < c.voltage / 2)
     return {"cell": cell, "corner": corner, "vdd": c.voltage, "level": level,
             "load_ua": load_ua, "v_out": v_out, "drop_mv": drop_v * 1e3,
             "i_vdd_ua": -i_vdd * 1e6, "op_trouble": trouble,
-            "ok": reads and not trouble,
-            "run_dir": str(run_dir), "log": res["log"]}
+            "ok": reads and not trouble}
+
+
+def tie_verdict(r: dict, max_drop_mv: float) -> str:
+    """One corner's verdict on a tie (r: tie_dc's result): '' when it holds, else why.
+    It holds when the operating point is sound, the output reads as its logic level
+    (r['ok']) and it lies within ``max_drop_mv`` of its rail (tie_within)."""
+    if r["op_trouble"]:
+        return "unsound operating point (" + ", ".join(r["op_trouble"]) + ")"
+    if not r["ok"]:
+        return f"the output ({r['v_out']:.4f} V) does not read as {r['level']}"
+    if not tie_within(r["drop_mv"], max_drop_mv):
+        return f"{r['drop_mv']:.2f} mV from its rail, limit {max_drop_mv:g} mV"
+    return ""
+
+
+def corner_verdicts(results: dict[str, dict], max_drop_mv: float, corners) -> dict[str, str]:
+    """The tie's verdict at each corner (results: corner -> tie_dc's result): corner ->
+    '' when it holds there, else why (tie_verdict).  A corner of ``corners`` without
+    a result fails, and so does a result of a corner not asked for."""
+    out = {k: tie_verdict(results[k], max_drop_mv) if k in results else "no result" for k in corners}
+    out |= {k: "a result of a corner not asked for" for k in results if k not in out}
+    return out
 
 
 # The controls CI's step dc runs beside each tie's test, each of which must fail: the

@@ -513,6 +513,14 @@ def paths_through(text: str) -> dict[str, str | None]:
     return out
 
 
+def lacking_paths(text: str, cells: list[str]) -> list[str]:
+    """The block's path per cell type, judged: the cell types of ``cells`` whose
+    through-report (through_reports) in OpenSTA's output ``text`` is missing or
+    gives no arrival time ([] when every one has its path)."""
+    thr = paths_through(text)
+    return [c for c in cells if thr.get(c) is None]
+
+
 def timed_cells() -> list[str]:
     """The cell types of the block with timing arcs (class logic)."""
     from . import cells as D
@@ -716,7 +724,7 @@ def flow(a) -> int:
                                    f"{ep.group(1) if ep else '?'} (SPEF: {'yes' if spef.is_file() else 'no'})")
     thr = paths_through(text)
     want = timed_cells()
-    lacking = [c for c in want if thr.get(c) is None]
+    lacking = lacking_paths(text, want)
     summary["STA through"] = ", ".join(f"{c} {thr[c]} ns" for c in want if thr.get(c) is not None)
     if lacking:
         failures.append(f"OpenSTA reports no path through {', '.join(lacking)} (see {sta_rpt})")

@@ -567,6 +567,27 @@ def compare_files(a, b, limit: int = 20) -> list[str]:
     return compare_groups(read_liberty(a), read_liberty(b), limit)
 
 
+def compare_corners(pairs: dict) -> tuple[list[str], dict[str, list[str]]]:
+    """Each corner's committed Liberty against its regenerated one (pairs: corner ->
+    (committed file, regenerated file)), with compare_files: (one line a corner,
+    corner -> its differences, [] when they agree).  A file that is missing is a
+    difference of its corner."""
+    lines, bad = [], {}
+    for k, (old, new) in pairs.items():
+        old, new = Path(old), Path(new)
+        name = f"{old.parent.name}/{old.name}"
+        if not old.is_file():
+            diffs = [f"{name} missing"]
+        elif not new.is_file():
+            diffs = [f"the regenerated {new} missing"]
+        else:
+            diffs = compare_files(old, new)
+        lines.append(f"committed {name} within 1 % / 0.5 ps of the regenerated one: "
+                     + ("yes" if not diffs else "NO: " + "; ".join(diffs[:5])))
+        bad[k] = diffs
+    return lines, bad
+
+
 # ------------------------------------------------------------------------ CLI
 
 def _kv(items):

@@ -370,6 +370,26 @@ def schematic_symmetry(cell: str, logic, data: dict, corner: str) -> tuple[list[
     return lines, probs
 
 
+def corner_verdict(stim: dict, sym: dict, corners) -> dict[str, list[str]]:
+    """A cell's post-layout verdict at each corner: corner -> its problems, [] when it
+    holds there.  stim: corner -> stimulus_checks' result ('ok', 'msg'); sym: corner ->
+    the problems schematic_symmetry found.  Each corner of ``corners`` needs both, with
+    the extracted netlist equal to the model and no symmetry problem; a result of a
+    corner not asked for is a problem of that corner."""
+    out: dict[str, list[str]] = {}
+    for c in corners:
+        probs = []
+        s = stim.get(c)
+        if s is None:
+            probs.append("no stimulus check")
+        elif not s["ok"]:
+            probs.append(f"stimulus check: the extracted netlist differs from the model: {s['msg']}")
+        probs += ["no schematic symmetry check"] if c not in sym else list(sym[c])
+        out[c] = probs
+    out |= {c: ["a result of a corner not asked for"] for c in sorted(set(stim) | set(sym)) if c not in out}
+    return out
+
+
 def write_stimulus(logic: Logic, path: Path) -> Path:
     """A stimulus file (skald.char.stimulus format) from the logic's cover walk (for a
     dual-rail cell, its four-phase walk, skald.dual.Dual.walk)."""
@@ -658,11 +678,16 @@ def main(argv=None) -> int:
                            middle_only=True)
         ext = {c: json.loads((views / "char" / cell / f"{c}.json").read_text()) for c in corners}
         times[f"{cell} schematic characterization"] = time.monotonic() - t0
+        sym_probs = {}
         for c in corners:
-            sym, bad = schematic_symmetry(cell, logic, sch[c], c)
+            sym, sym_probs[c] = schematic_symmetry(cell, logic, sch[c], c)
             for ln in sym:
                 print(ln)
-            ok = ok and not bad
+        probs = corner_verdict(stim, sym_probs, corners)
+        for c, pr in probs.items():
+            for x in pr:
+                print(f"postlayout {cell} {c} FAIL: {x}")
+        ok = ok and not any(probs.values())
         results[cell] = {"stimulus": stim, "sch": sch, "ext": ext}
     text = report(out, results, times)
     print(text)

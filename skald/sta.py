@@ -75,3 +75,19 @@ def log_problems(text: str) -> list[str]:
     if not any("data arrival time" in l for l in text.splitlines()):
         probs.append("no data arrival time reported")
     return probs
+
+
+def corner_verdicts(runs: dict[str, tuple[int, str]], corners) -> dict[str, list[str]]:
+    """The STA gate at each corner (runs: corner -> (OpenSTA's exit code, its output)):
+    corner -> its problems, [] when OpenSTA exited 0 and log_problems finds nothing.
+    A corner of ``corners`` without a run fails, and so does a run of a corner not
+    asked for."""
+    out = {}
+    for k in corners:
+        if k not in runs:
+            out[k] = ["not run"]
+            continue
+        rc, text = runs[k]
+        out[k] = ([f"exit code {rc}"] if rc else []) + log_problems(text)
+    out |= {k: ["a run of a corner not asked for"] for k in runs if k not in out}
+    return out
