@@ -44,15 +44,16 @@ class Gate:
 
 GATES: list[Gate] = [
     Gate("drc-items", "count", "0 items in the kit DRC report (run_drc.py --no_density)",
-         "drc, drc-array, flow, gates", "drc.tsv"),
+         "drc, drc-array, flow, gates", "drc.tsv (one rule on each of Activ, GatPoly, Metal1, Metal2)"),
     Gate("drc-log", "verdict", "every deck log says it completed, none mentions an exception",
          "drc, drc-array, flow", "logs.tsv"),
     Gate("lvs-verdict", "count", "the kit LVS log says the netlists match (0 mismatches)",
          "lvs, flow, damage", "lvs.tsv, logs.tsv"),
     Gate("xor-equal", "count", "0 Skald cells equal to a kit cell (XOR Activ, GatPoly, Metal1)",
-         "xor", "xor.tsv"),
+         "xor", "xor.tsv (a kit cell's copy differing on each layer alone)"),
     Gate("liberty", "tolerance", "committed Liberty within 1 % of the regenerated value, or 0.5 ps "
-         "for a time", "consistency, damage", "tolerance.tsv",
+         "for a time, at every built corner", "consistency, damage",
+         "tolerance.tsv, lib_corners.tsv (one corner off)",
          ("delay", "transition", "capacitance", "leakage", "power"), ("rel", "abs")),
     Gate("resim", "tolerance", "one arc re-simulated within 5 % of its table or 2 ps, whichever "
          "is larger", "consistency", "tolerance.tsv", ("delay", "transition"), ("rel", "abs")),
@@ -60,7 +61,9 @@ GATES: list[Gate] = [
          + ", ".join(f"{k} {lo:g}-{hi:g}" for k, (lo, hi) in LIMITS.items()) + ")",
          "libcheck", "tolerance.tsv", ("delay", "transition", "capacitance", "leakage"), ("rel",)),
     Gate("tie-dc", "tolerance", "a tie's output within [dc] max_drop_mv of its rail under [dc] "
-         "load_ua, either way (skald.dctest.tie_within)", "dc", "tolerance.tsv", ("drop",), ("abs",)),
+         "load_ua, either way (skald.dctest.tie_within), on a sound operating point, at every built "
+         "corner (skald.dctest.corner_verdicts)", "dc", "tolerance.tsv, dc_corners.tsv (one corner off)",
+         ("drop",), ("abs",)),
     Gate("libcheck-order", "verdict", "independent check: where the simulated rise and fall "
          "delays of an arc differ by ORDER_MIN (3 %) of their mean or more, OpenSTA's are in the same "
          "order (skald.libcheck.tolerance.order_agrees)", "libcheck", "order.tsv"),
@@ -86,8 +89,9 @@ GATES: list[Gate] = [
     Gate("spec", "equality", "every value in use equals spec.toml, and every spec.toml value is "
          "compared with something in use", "spec, flow",
          "../spec/cases.toml (one case per value; run and printed by the spec step)"),
-    Gate("sta-log", "verdict", "OpenSTA prints no Error or Warning and reports an arrival",
-         "sta, flow", "logs.tsv"),
+    Gate("sta-log", "verdict", "OpenSTA exits 0, prints no Error or Warning and reports an arrival, "
+         "at every built corner (skald.sta.corner_verdicts)", "sta, flow",
+         "logs.tsv, sta_corners.tsv (one corner off)"),
     Gate("ring-model", "verdict", "a ring's cycle time by the model within spec.toml [ring] "
          "max_model_error_pct of the ngspice ring, every K, corner and view; deadlock exactly where the "
          "model says (skald.ring.gate.judge)", "rings",
@@ -535,26 +539,298 @@ def family_cases(path: Path = CASES / "family.tsv") -> list[Result]:
     return out
 
 
+# ------------------------------------------------------------------ one corner (one cell type) off
+# The checks CI applies at every built corner, each case with one corner off (just past or
+# just inside the limit, one term of the verdict) and every other corner at a clean base:
+# the case must fail at that corner alone (or pass), through the very function the step
+# uses.  Every table has a base case ('-': no corner off) that passes, and for each built
+# corner and each term a case that fails there alone (and one just inside, where the term
+# has a limit), else the table is a problem.
+
+def _built_corners() -> list[str]:
+    from .views import CORNER_NAMES
+    return list(CORNER_NAMES)
+
+
+def _corner_result(gate: str, case: str, off: str, term: str, expect: str, failing: dict[str, str],
+                   terms: dict[str, tuple[bool, str]]) -> Result:
+    """A case's result from the failing corners (corner -> why) of the step's function:
+    right when it fails at its corner alone, for its term's reason (the words
+    terms[term][1] in the why), or passes at every corner."""
+    bad = {k: w for k, w in failing.items() if w}
+    if expect == "fail":
+        right = off != "-" and set(bad) == {off} and terms[term][1] in bad[off]
+    else:
+        right = not bad
+    detail = "; ".join(f"{k}: {w}" for k, w in bad.items()) or "every corner holds"
+    if not right:
+        detail += f" -- WRONG (want {'a failure at ' + off + ' alone, ' + terms[term][1] if expect == 'fail' else 'none'})"
+    return Result(gate, f"{case} ({off} off: {term})" if off != "-" else f"{case} (no corner off)",
+                  expect, not bad, detail, count_ok=right)
+
+
+def _corner_rows(path: Path, ncols: int, terms: dict[str, tuple[bool, str]],
+                 off_col: int = 1, term_col: int = 2) -> list[tuple[int, list[str]]]:
+    """The rows of a one-corner-off table (its off corner and term in the columns given),
+    checked: a known corner and term, a base case, and for every built corner and term
+    a case failing there alone (and one just inside, where the term has a limit)."""
+    corners = _built_corners()
+    rows = read_table(path, ncols)
+    have = set()
+    for n, f in rows:
+        off, term, expect = f[off_col], f[term_col], f[-1]
+        if off != "-" and off not in corners:
+            raise CaseError(f"{path.name}:{n}: {off!r} is not a built corner ({', '.join(corners)})")
+        if (off == "-") != (term == "-"):
+            raise CaseError(f"{path.name}:{n}: a corner off needs its term, and the base none")
+        if term != "-" and term not in terms:
+            raise CaseError(f"{path.name}:{n}: unknown term {term!r} (terms: {', '.join(terms)})")
+        have.add((off, term, expect))
+    lack = [] if ("-", "-", "pass") in have else ["a base case that passes"]
+    for k in corners:
+        for t, (inside, _) in terms.items():
+            lack += [f"{t} at {k}: a {e} case" for e in (("fail", "pass") if inside else ("fail",))
+                     if (k, t, e) not in have]
+    if lack:
+        raise CaseError(f"{path}: no " + "; no ".join(lack))
+    return rows
+
+
+DC_BASE_DROP_MV = 10.0     # dc_corners.tsv: every corner but the one off, each tie
+
+
+# term -> (has a just-inside case, words of its failure)
+DC_TERMS = {"above": (True, "mV from its rail"), "below": (True, "mV from its rail"),
+            "trouble": (False, "unsound operating point")}
+
+
+def dc_corner_cases(path: Path = CASES / "dc_corners.tsv") -> list[Result]:
+    """The tie test's verdict over the corners (skald.dctest.corner_verdicts, the
+    function CI's step dc applies to each tie's results): ngspice's output written for
+    each corner (the echoed output voltage of a drop DC_BASE_DROP_MV from the rail,
+    the off corner's drop and warning from the case) and read by skald.dctest.tie_result,
+    the tie's load and limit its definition's."""
+    from . import cells as D
+    from .char.corners import CORNERS
+    from .dctest import corner_verdicts, tie_result
+    corners = _built_corners()
+    out = []
+    for n, (case, off, term, cell, drop, trouble, expect) in _corner_rows(path, 7, DC_TERMS):
+        where = f"{path.name}:{n}"
+        cd = D.load(cell)
+        if cd.cls != "tie":
+            raise CaseError(f"{where}: {cell} is not a tie cell")
+        if term in ("above", "below") and (float(drop) > 0) != (term == "above"):
+            raise CaseError(f"{where}: a drop of {drop} mV is not {term} the rail")
+        load, lim = cd.dc["load_ua"], cd.dc["max_drop_mv"]
+        res = {}
+        for k in corners:
+            dmv = float(drop) if k == off else DC_BASE_DROP_MV
+            v = CORNERS[k].voltage - dmv / 1e3 if cd.tie_level == 1 else dmv / 1e3
+            text = (f"Warning: {trouble}\n" if k == off and trouble != "-" else "") + \
+                f"dc_vout = {v:.6e}\ndc_ivdd = {-load * 1e-6:.6e}\n"
+            res[k] = tie_result(text, cell, k, cd.tie_level, load)
+        why = corner_verdicts(res, lim, corners)
+        label = f"{case}: {cell}" + (f" {drop} mV" if off != "-" else "") + (
+            f", {trouble}" if trouble != "-" else "")
+        out.append(_corner_result("tie-dc", label, off, term, expect, why, DC_TERMS))
+    return out
+
+
+POST_TERMS = {"stimulus": (False, "stimulus check"), "codes": (True, "schematic codes"),
+              "mirror-arc": (True, "schematic mirror"), "mirror-image": (True, "schematic mirror")}
+
+
+def post_corner_cases(path: Path = CASES / "post_corners.tsv", base: Path = CASES / "post_base.json"
+                      ) -> list[Result]:
+    """The post-layout verdict of a cell over the corners (skald.postlayout.corner_verdict,
+    the function step postlayout applies to each cell): the base (post_base.json: the
+    cell, its stimulus check's model and extracted sequences, its schematic
+    characterization at the middle point) at every corner, one text replaced once at
+    the off corner; the sequences compared by skald.char.stimulus.compare_sequences,
+    the characterization judged by skald.postlayout.schematic_symmetry."""
+    import json
+    from . import cells as D
+    from .char.stimulus import compare_sequences
+    from .dual import cell_logic
+    from .postlayout import corner_verdict, schematic_symmetry
+    corners = _built_corners()
+    text = base.read_text()
+    cell = json.loads(text)["cell"]
+    logic = cell_logic(D.load(cell))
+    out = []
+    for n, (case, off, term, old, new, expect) in _corner_rows(path, 6, POST_TERMS):
+        where = f"{path.name}:{n}"
+        stim, sym = {}, {}
+        for k in corners:
+            t = text
+            if k == off:
+                t = _replace_once(text, old, new, where, numeric=bool(re.fullmatch(r"-?[\d.]+", old)))
+            d = json.loads(t)
+            seq = {s: [(float(i), v) for i, v in enumerate(d["stimulus"][s].split())]
+                   for s in ("model", "extracted")}
+            ok, msg = compare_sequences(seq["model"], seq["extracted"])
+            stim[k] = {"ok": ok, "msg": msg}
+            sym[k] = schematic_symmetry(cell, logic, d["char"], k)[1]
+        probs = corner_verdict(stim, sym, corners)
+        out.append(_corner_result("postlayout", f"{case}: {cell} {old!r} -> {new!r}" if off != "-" else
+                                  f"{case}: {cell}", off, term, expect,
+                                  {k: "; ".join(v) for k, v in probs.items()}, POST_TERMS))
+    return out
+
+
+LIB_TERMS = {"above": (True, "% off"), "below": (True, "% off"),
+             "missing": (False, "missing")}
+
+
+def lib_corner_cases(path: Path = CASES / "lib_corners.tsv", base: Path = CASES / "liberty_base.lib"
+                     ) -> list[Result]:
+    """The committed Liberty against the regenerated one at every corner
+    (skald.liberty.compare_corners, the function step consistency applies): the base
+    (liberty_base.lib) committed and regenerated at every corner, the off corner's
+    committed copy with one value replaced once ('-' 'missing': no committed copy)."""
+    from .liberty import compare_corners
+    from .views import lib_name
+    corners = _built_corners()
+    out = []
+    with tempfile.TemporaryDirectory() as tmp:
+        for n, (case, off, term, old, new, expect) in _corner_rows(path, 6, LIB_TERMS):
+            where = f"{path.name}:{n}"
+            if (old == "-") != (term == "missing") or (old == "-" and new != "missing" and off != "-"):
+                raise CaseError(f"{where}: only the term missing has old '-' and new 'missing'")
+            if term in ("above", "below") and (float(new) > float(old)) != (term == "above"):
+                raise CaseError(f"{where}: {new} is not {term} {old}")
+            d = Path(tmp) / f"case_{n}"
+            pairs = {}
+            for k in corners:
+                pairs[k] = (d / "lib" / f"{lib_name(k)}.lib", d / "views" / f"{lib_name(k)}.lib")
+                for f in pairs[k]:
+                    f.parent.mkdir(parents=True, exist_ok=True)
+                pairs[k][1].write_text(base.read_text())
+                if k != off:
+                    pairs[k][0].write_text(base.read_text())
+                elif term != "missing":
+                    pairs[k][0].write_text(_replace_once(base.read_text(), old, new, where, numeric=True))
+            _lines, bad = compare_corners(pairs)
+            out.append(_corner_result("liberty", f"{case}: {old} -> {new}" if off != "-" else case,
+                                      off, term, expect, {k: "; ".join(v) for k, v in bad.items()},
+                                      LIB_TERMS))
+    return out
+
+
+STA_TERMS = {"exit": (False, "exit code"), "warning": (False, "Warning"), "error": (False, "Error"),
+             "noarrival": (False, "no data arrival time")}
+STA_BASE_LOG = "sta_clean.txt"     # sta_corners.tsv: every corner but the one off, exit code 0
+
+
+def sta_corner_cases(path: Path = CASES / "sta_corners.tsv") -> list[Result]:
+    """OpenSTA's verdict over the corners (skald.sta.corner_verdicts, the function step
+    sta applies): every corner's output the clean report (logs/STA_BASE_LOG, exit 0),
+    the off corner's the case's log (under logs/) and exit code."""
+    from .sta import corner_verdicts
+    corners = _built_corners()
+    out = []
+    for n, (case, off, term, log, rc, expect) in _corner_rows(path, 6, STA_TERMS):
+        src = CASES / "logs" / log
+        if not src.is_file():
+            raise CaseError(f"{path.name}:{n}: no log {src}")
+        base = (CASES / "logs" / STA_BASE_LOG).read_text()
+        runs = {k: (int(rc), src.read_text()) if k == off else (0, base) for k in corners}
+        probs = corner_verdicts(runs, corners)
+        out.append(_corner_result("sta-log", f"{case}: {log}, exit {rc}", off, term, expect,
+                                  {k: "; ".join(v) for k, v in probs.items()}, STA_TERMS))
+    return out
+
+
+def block_path_cases(path: Path = CASES / "block_paths.tsv",
+                     section: Path = CASES / "block_through.txt") -> list[Result]:
+    """The routed block's path per cell type (skald.flow.lacking_paths, the function the
+    flow applies to OpenSTA's through-reports): a report with one through-report per
+    cell type with timing arcs (skald.flow.timed_cells), each the section given with
+    '{cell}' its type, but for the one type the case takes out: its report gone
+    ('section') or without a path ('arrival': OpenSTA's 'No paths found.').  A type
+    'each' is a case for every timed cell type in turn.  Right: the gate lacks exactly
+    the type taken out."""
+    from .flow import THROUGH, lacking_paths, timed_cells
+    cells = timed_cells()
+    body = section.read_text()
+    if "{cell}" not in body or "data arrival time" not in body:
+        raise CaseError(f"{section}: no '{{cell}}' or no arrival time in the section")
+    rows = read_table(path, 4)
+    terms = {r[2] for _, r in rows if r[3] == "fail" and r[1] == "each"}
+    if not {"section", "arrival"} <= terms or not any(r[1] == "-" and r[3] == "pass" for _, r in rows):
+        raise CaseError(f"{path}: needs a base case (-) that passes and, for each cell type ('each'), "
+                        f"a case without its section and one without its arrival time, failing")
+    out = []
+    for n, (case, cell, term, expect) in rows:
+        where = f"{path.name}:{n}"
+        if cell not in cells + ["each", "-"]:
+            raise CaseError(f"{where}: {cell} is not a cell type with timing arcs ({', '.join(cells)})")
+        if (cell == "-") != (term == "-") or term not in ("section", "arrival", "-"):
+            raise CaseError(f"{where}: term must be section or arrival with a cell type, '-' without")
+        for t in (cells if cell == "each" else [None if cell == "-" else cell]):
+            parts = []
+            for c in cells:
+                if c == t and term == "section":
+                    continue
+                parts.append(f"{THROUGH} {c}\n" + ("No paths found.\n" if c == t and term == "arrival"
+                                                   else body.replace("{cell}", c)))
+            lacking = lacking_paths("".join(parts), cells)
+            right = lacking == ([t] if expect == "fail" else [])
+            out.append(Result("block-paths", f"{case}: {t} {term} out" if t else f"{case}: every type",
+                              expect, not lacking,
+                              ("lacking " + ", ".join(lacking) if lacking else "every type has its path")
+                              + ("" if right else " -- WRONG (want " + (t if expect == "fail" else "none") + ")"),
+                              count_ok=right))
+    return out
+
+
 # ------------------------------------------------------------------ count gates with the kit's tools
 def _um(v: str) -> int:
     return int(round(float(v) * 1000))
+
+
+def _rule_items(text: str, where: str) -> dict[str, int]:
+    """'-' (no item) or 'RULE=N,RULE=N' -> {rule: items}."""
+    if text == "-":
+        return {}
+    out = {}
+    for part in text.split(","):
+        m = re.fullmatch(r"([\w.]+)=(\d+)", part)
+        if not m or m.group(1) in out or int(m.group(2)) < 1:
+            raise CaseError(f"{where}: items {text!r} are not '-' or RULE=N,RULE=N (N >= 1, each rule once)")
+        out[m.group(1)] = int(m.group(2))
+    return out
+
+
+# each of these layers has a case of its own in drc.tsv: one rule broken on it alone (fail)
+# and just inside that rule (pass)
+DRC_LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2")
 
 
 def drc_cases(views: Path, out: Path, path: Path = CASES / "drc.tsv") -> list[Result]:
     """The DRC count gate's cases in one kit DRC run, as CI's step drc runs its cells
     (skald.drc.run_drc_apart): each case a copy of a built cell with one box added,
     under the case's own name, the copies apart from each other, each item given to
-    the copy it lies in; a case must get exactly the items it plants."""
+    the copy it lies in; a case must get exactly the items it plants, rule by rule
+    (one rule broken on one layer, the rest of the cell clean: that rule's items and
+    no other)."""
     import klayout.db as db
     from . import template as T
     from .drc import gather_copies, run_drc_apart
+    table = read_table(path, 9)
+    have = {(f[2], f[7]) for _, f in table}
+    lack = [f"{e} case on {la}" for la in DRC_LAYERS for e in ("fail", "pass") if (la, e) not in have]
+    if lack:
+        raise CaseError(f"{path}: no " + ", no ".join(lack))
     rows = []
     copies = {}
-    for n, (name, cell, layer, x1, y1, x2, y2, expect, items) in read_table(path, 9):
+    for n, (name, cell, layer, x1, y1, x2, y2, expect, items) in table:
         if layer not in T.L:
             raise CaseError(f"{path}:{n}: unknown layer {layer!r}")
         if name in copies:
             raise CaseError(f"{path}:{n}: case {name} given twice")
+        want = _rule_items(items, f"{path}:{n}")
         src = views / "cells" / cell / f"{cell}.gds"
         ly = db.Layout()
         ly.read(str(src))
@@ -566,18 +842,20 @@ def drc_cases(views: Path, out: Path, path: Path = CASES / "drc.tsv") -> list[Re
         d.mkdir(parents=True, exist_ok=True)
         ly.write(str(d / f"{cell}.gds"))
         copies[name] = (d / f"{cell}.gds", cell)
-        rows.append((name, expect, items))
+        rows.append((name, layer, expect, want))
     run = out / "drc" / "apart"
     gathered = gather_copies(copies, run / "cases.gds")
     whole, per = run_drc_apart(gathered, list(copies), run)
     res = []
-    for name, expect, items in rows:
+    for name, layer, expect, want in rows:
         r = per[name]
-        right_count = r.errors == int(items) and not r.problems and not whole.problems
-        res.append(Result("drc-items", f"{name} ({r.errors} item(s), want {items})", expect, r.ok,
-                          r.summary().splitlines()[0] + ("" if right_count else " -- WRONG COUNT")
+        right = r.counts == want and not r.problems and not whole.problems
+        got = " ".join(f"{k}={v}" for k, v in sorted(r.counts.items())) or "none"
+        res.append(Result("drc-items", f"{name} ({layer}; items {got})", expect, r.ok,
+                          r.summary().splitlines()[0] + ("" if right else " -- WRONG ITEMS (want "
+                          + (" ".join(f"{k}={v}" for k, v in sorted(want.items())) or "none") + ")")
                           + "".join(f"; run: {p}" for p in whole.problems),
-                          count_ok=right_count))
+                          count_ok=right))
     return res
 
 
@@ -598,22 +876,54 @@ def lvs_cases(views: Path, out: Path, path: Path = CASES / "lvs.tsv") -> list[Re
 
 
 def xor_cases(views: Path, out: Path, path: Path = CASES / "xor.tsv") -> list[Result]:
+    """The XOR gate (skald.xor_kit.compare, as CI's step xor calls it) on the built
+    library or on a copy of a kit cell: 'library' the built library, with the kit cell
+    (if any) planted in a copy of it; 'alone' a layout of the planted kit cell only.
+    A change 'LAYER:x1,y1,x2,y2' (um) adds that box to the planted copy, a box that
+    must change that layer's shapes; the case must find exactly 'equal' cells equal
+    to a kit cell."""
     import klayout.db as db
+    from . import template as T
     from .kit import stdcell_gds
-    from .xor_kit import compare
+    from .xor_kit import LAYERS, compare
+    rows = read_table(path, 6)
+    lack = [la for la in LAYERS if not any(r[3].startswith(f"{la}:") and r[4] == "pass" and r[5] == "0"
+                                           for _, r in rows)]
+    if lack:
+        raise CaseError(f"{path}: no case where a kit cell's copy differs on {', '.join(lack)} alone "
+                        f"and equals no kit cell (pass, 0 equal)")
     res = []
     lib = views / "gds" / "skald.gds"
-    for n, (name, plant, expect, equal) in read_table(path, 4):
+    for n, (name, into, plant, change, expect, equal) in rows:
+        where = f"{path.name}:{n}"
+        if into not in ("library", "alone"):
+            raise CaseError(f"{where}: 'into' must be library or alone, not {into!r}")
+        if into == "alone" and plant == "-":
+            raise CaseError(f"{where}: a layout alone needs a kit cell to plant")
+        if change != "-" and plant == "-":
+            raise CaseError(f"{where}: a change needs a planted kit cell")
         gds = lib
         if plant != "-":
             ly, kit = db.Layout(), db.Layout()
-            ly.read(str(lib))
+            if into == "library":
+                ly.read(str(lib))
             kit.read(str(stdcell_gds()))
+            if into == "alone":
+                ly.dbu = kit.dbu
             kc = kit.cell(plant)
             if kc is None:
-                raise CaseError(f"{path}:{n}: no kit cell {plant}")
+                raise CaseError(f"{where}: no kit cell {plant}")
             new = ly.create_cell(f"planted_{n}")
             new.copy_tree(kc)
+            if change != "-":
+                m = re.fullmatch(r"(\w+):([-\d.]+),([-\d.]+),([-\d.]+),([-\d.]+)", change)
+                if not m or m.group(1) not in T.L:
+                    raise CaseError(f"{where}: change {change!r} is not LAYER:x1,y1,x2,y2 of a known layer")
+                li = ly.layer(*T.L[m.group(1)])
+                before = db.Region(new.begin_shapes_rec(li)).merged()
+                new.shapes(li).insert(db.DBox(*(float(m.group(k)) for k in range(2, 6))))
+                if (db.Region(new.begin_shapes_rec(li)).merged() ^ before).is_empty():
+                    raise CaseError(f"{where}: change {change!r} does not change {m.group(1)}")
             gds = out / "xor" / name / "skald.gds"
             gds.parent.mkdir(parents=True, exist_ok=True)
             ly.write(str(gds))
@@ -621,8 +931,8 @@ def xor_cases(views: Path, out: Path, path: Path = CASES / "xor.tsv") -> list[Re
         passed = npairs > 0 and not hits
         detail = f"{npairs} pairs, {len(hits)} equal" + (
             "" if len(hits) == int(equal) else f" -- WRONG COUNT (want {equal})")
-        res.append(Result("xor-equal", f"{name} (planted {plant})", expect, passed, detail,
-                          count_ok=len(hits) == int(equal)))
+        res.append(Result("xor-equal", f"{name} ({into}, planted {plant}, {change})", expect, passed,
+                          detail, count_ok=len(hits) == int(equal)))
     return res
 
 
@@ -656,7 +966,8 @@ def cage_cases(views: Path, out: Path, path: Path = CASES / "cage.tsv") -> list[
 def run(views: Path | None, out: Path) -> Report:
     rep = Report()
     for fn in (tolerance_cases, equality_cases, stimulus_cases, cover_cases, order_cases, stage_cases,
-               log_cases, ring_cases, bench_cases, pin_track_cases, half_cases, driver_cases, family_cases):
+               log_cases, ring_cases, bench_cases, pin_track_cases, half_cases, driver_cases, family_cases,
+               dc_corner_cases, post_corner_cases, lib_corner_cases, sta_corner_cases, block_path_cases):
         try:
             rep.results += fn()
         except CaseError as e:
