@@ -546,6 +546,14 @@ def through_problems(text: str, cells: list[str]) -> list[str]:
     return out
 
 
+def lacking_paths(text: str, cells: list[str]) -> list[str]:
+    """The cell types of ``cells`` that through_problems (the flow's verdict) names: those
+    whose through-report in OpenSTA's output ``text`` is missing, given twice or gives no
+    arrival time ([] when every one has its path)."""
+    probs = through_problems(text, cells)
+    return [c for c in cells if any(p.startswith(f"{c}: ") for p in probs)]
+
+
 def timed_cells() -> list[str]:
     """The cell types of the block with timing arcs (class logic)."""
     from . import cells as D
