@@ -11,7 +11,6 @@ else from the committed snapshot hdl/cells.json (said on stderr).
 from __future__ import annotations
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,6 +20,7 @@ from . import cells as D
 from . import lef as leflib
 from .layout import build as draw, new_layout, write_atomic
 from .stick import StickError, parse
+from .tool import ToolError, run as run_tool
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS_DIR = ROOT / "cells"
@@ -53,9 +53,10 @@ def write_netlist(cell: str, fmt: str, out: Path, schematics=None):
     else:
         print(f"note: {VENV_PY} missing; {cell}.{fmt} written from hdl/cells.json", file=sys.stderr)
         cmd = [sys.executable, "-m", "skald.spice_writer", "--cell", cell, "--fmt", fmt, "-o", str(out)]
-    p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    if p.returncode:
-        raise SystemExit(f"error: netlist {cell} ({fmt}) failed:\n{p.stdout}{p.stderr}")
+    # a writer that cannot start, exits with an error or hangs raises ToolError; its
+    # output is kept beside the netlist it writes
+    out.unlink(missing_ok=True)
+    run_tool(cmd, log=out.parent / f".{out.name}.log", cwd=ROOT, writes=[out], tool=f"netlist {cell} ({fmt})")
 
 
 def schematics(out: Path):
@@ -69,10 +70,9 @@ def schematics(out: Path):
         return sw.Library.load(ROOT / "hdl" / "cells.json")
     dump = Path(out).resolve() / "hdl" / "schematics.json"
     dump.parent.mkdir(parents=True, exist_ok=True)
-    p = subprocess.run([str(VENV_PY), str(ROOT / "hdl" / "netlist.py"), "--dump-json", str(dump)],
-                       cwd=ROOT, capture_output=True, text=True)
-    if p.returncode:
-        raise SystemExit(f"error: the Hdl21 schematics failed:\n{p.stdout}{p.stderr}")
+    dump.unlink(missing_ok=True)
+    run_tool([str(VENV_PY), str(ROOT / "hdl" / "netlist.py"), "--dump-json", str(dump)],
+             log=dump.parent / "netlist.log", cwd=ROOT, writes=[dump], tool="hdl/netlist.py --dump-json")
     return sw.Library.load(dump)
 
 
@@ -139,7 +139,7 @@ def main(argv=None):
         for cell in cells:
             build_cell(cell, out, sch)
         build_library(all_cells() if not a.cells else cells, out)
-    except (StickError, D.DefError) as e:
+    except (StickError, D.DefError, ToolError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     return 0

@@ -18,7 +18,6 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import threading
 import time
@@ -80,8 +79,13 @@ def say(step: str, text: str):
             print(f"[{step}] {line}", flush=True)
 
 
-def run(cmd: list[str], cwd=ROOT, env=None, check=True, drop=()) -> subprocess.CompletedProcess:
-    """A command of a step (``drop``: variables of this run's environment it must not see)."""
+def run(cmd: list[str], log: Path, cwd=ROOT, env=None, ok=(0,), drop=()):
+    """A command of a step through skald.tool (its output into ``log``; the hang guard of
+    spec.toml [ci]): ``ok``, the exit statuses the step reads a verdict after (any other,
+    a command that cannot start or hangs fails the step with skald.tool.ToolError);
+    ``drop``: variables of this run's environment it must not see.  Its skald.tool.Done
+    (stdout, stderr, returncode)."""
+    from .tool import run as run_tool
     e = {k: v for k, v in os.environ.items() if k not in drop}
     e.update({"OMP_NUM_THREADS": "1", "PDK": "ihp-sg13g2"})
     from .runinfo import ENV, command
@@ -90,10 +94,7 @@ def run(cmd: list[str], cwd=ROOT, env=None, check=True, drop=()) -> subprocess.C
         e[ENV] = run_command        # a report written by the subprocess names this step
     if env:
         e.update(env)
-    p = subprocess.run(cmd, cwd=cwd, env=e, capture_output=True, text=True)
-    if check and p.returncode:
-        raise StepFail(f"command failed ({p.returncode}): {' '.join(cmd)}\n{p.stdout[-3000:]}{p.stderr[-3000:]}")
-    return p
+    return run_tool(cmd, log=log, cwd=cwd, env=e, ok=ok)
 
 
 def need(cond: bool, msg: str):
@@ -145,19 +146,40 @@ def cell_files(ctx: "Ctx", cell: str) -> tuple[Path, Path]:
 
 
 # ---------------------------------------------------------------- steps
+# each tool CI runs, and the query of its version it must answer (exit 0, a line of output)
+TOOL_VERSIONS = {"klayout": ["-v"], "magic": ["-dnull", "-noconsole", "--version"], "ngspice": ["--version"],
+                 "iverilog": ["-V"], "vvp": ["-V"], "openroad": ["-version"], "sta": ["-version"],
+                 "yosys": ["-V"], "git": ["--version"]}
+
+
 def s_kit(ctx: Ctx) -> list[str]:
+    """The kit, the tools and the interpreter: each tool found on PATH and answering the
+    query of its version through skald.tool (a tool that cannot start, exits with an
+    error or hangs fails the step), and the hang guard every tool run has."""
     from .kit import pdk_root, stdcell_gds
+    from .tool import guard_minutes, run as run_tool
     root = pdk_root()
     stdcell_gds()
-    tools = ["klayout", "magic", "ngspice", "iverilog", "vvp", "openroad", "sta", "yosys"]
+    tools = list(TOOL_VERSIONS)
     missing = [t for t in tools if not shutil.which(t)]
     need(not missing, f"tools missing from PATH: {', '.join(missing)}")
     need(bool(os.environ.get("FLOW_HOME")) and Path(os.environ["FLOW_HOME"]).is_dir(),
          "FLOW_HOME is not set to the ORFS flow folder")
     v = sys.version_info
     need(v[:2] == (3, 11), f"python {v.major}.{v.minor}.{v.micro}: the spec writes everything in Python 3.11")
+    versions = []
+    d = ctx.out / "kit"
+    d.mkdir(parents=True, exist_ok=True)
+    for t, args in TOOL_VERSIONS.items():
+        p = run_tool([t, *args], log=d / f"{t}.log", cwd=d)
+        first = next((l.strip() for l in (p.stdout + "\n" + p.stderr).splitlines()
+                      if l.strip() and set(l.strip()) != {"*"}), None)
+        need(first is not None, f"{t} {' '.join(args)} printed nothing (log {d / f'{t}.log'})")
+        versions.append(f"{t} ({first.strip('* ')[:60]})")
     return [f"python {v.major}.{v.minor}.{v.micro} ({sys.executable})", f"kit at {root}",
-            f"tools found: {', '.join(tools)}"]
+            f"tools found: {', '.join(tools)}", f"tools answer their version query: {', '.join(versions)}",
+            f"hang guard of every tool run: {guard_minutes():g} min (spec.toml [ci] tool_guard_minutes): "
+            f"a run with no exit within it is stopped and fails its step"]
 
 
 # what the steps of one run share (main sets each to a folder of the run)
@@ -177,13 +199,12 @@ def s_unit(ctx: Ctx) -> list[str]:
     # the unit tests simulate small cases of their own only: no view of this run, no
     # other step's output (each check of a library cell runs in the step that owns it)
     # (nor the run's shared recordings: the driver edges, FO4 chains and LVS verdicts)
+    # 0: all passed, 1: some failed; anything else (interrupted, internal error, usage,
+    # no tests collected) is a run that did not judge: skald.tool fails the step
     p = run([PY, "-m", "pytest", "-q", "-p", "no:cacheprovider", "--durations=12", f"--junitxml={junit}",
-             "-o", "junit_family=xunit2", "tests"], check=False, drop=SHARED_ENV)
+             "-o", "junit_family=xunit2", "tests"], d / "pytest.log", ok=(0, 1), drop=SHARED_ENV)
     out = [l for l in p.stdout.strip().splitlines() if l.strip()]
     tail = out[-1:] or ["(no output)"]
-    # 0: all passed, 1: some failed; anything else (interrupted, internal error, usage,
-    # no tests collected) is a run that did not judge
-    need(p.returncode in (0, 1), f"pytest exit {p.returncode}:\n" + p.stdout[-4000:] + p.stderr[-2000:])
     try:
         rows = parse_unmet(ROOT / "UNMET.md")
     except InventoryError as e:
@@ -198,7 +219,8 @@ def s_unit(ctx: Ctx) -> list[str]:
 def s_netlist_snapshot(ctx: Ctx) -> list[str]:
     venv = ROOT / ".venv-hdl" / "bin" / "python"
     need(venv.exists(), f"{venv} missing: run 'make venv' (the Hdl21 venv)")
-    p = run([str(venv), "hdl/netlist.py", "--check"], check=False)
+    # exit 1: the snapshot or the writers differ (its lines say how)
+    p = run([str(venv), "hdl/netlist.py", "--check"], ctx.out / "netlist_snapshot.log", ok=(0, 1))
     need(p.returncode == 0, f"hdl/cells.json differs from the Hdl21 modules, or the writers disagree:\n"
                             f"{p.stdout}{p.stderr}")
     # the fallback writer and Hdl21's own netlister against the modules, every cell
@@ -503,7 +525,8 @@ def s_postlayout(ctx: Ctx) -> list[str]:
     out = ctx.out / "post" / (scope() or "all")
     cmd = [PY, "-m", "skald.postlayout", "--out", str(out), "--views", str(ctx.views),
            "--workers", str(ctx.workers), "--corners", ",".join(CORNER_NAMES), "--cells", *cells]
-    p = run(cmd, check=False)
+    # exit 1: a check failed (its lines say which); 2: a definition or the kit is wrong
+    p = run(cmd, ctx.out / f"postlayout_{scope() or 'all'}.log", ok=(0, 1, 2))
     keep = [l for l in p.stdout.splitlines()
             if l.startswith(("stimulus check", "schematic codes", "schematic mirror", "postlayout:"))]
     if p.returncode:
@@ -565,8 +588,7 @@ def s_sta(ctx: Ctx) -> list[str]:
     lines = []
     for k in built_corners(load_spec()):
         tcl = write_sta_script(d / f"sta_{k}.tcl", k)
-        p = run(["sta", "-no_init", "-exit", str(tcl)], cwd=d, check=False)
-        (d / f"sta_{k}.log").write_text(p.stdout + p.stderr)
+        p = run(["sta", "-no_init", "-exit", str(tcl)], d / f"sta_{k}.log", cwd=d)
         probs = log_problems(p.stdout + p.stderr)
         arr = [l for l in p.stdout.splitlines() if "data arrival time" in l]
         need(p.returncode == 0 and not probs,
@@ -580,11 +602,12 @@ def s_flow(ctx: Ctx) -> list[str]:
     out = ctx.out / "flow"
     from .views import lib_name
     v = ctx.views
+    # exit 1: the flow's summary says what failed; 2: its inputs are wrong
     p = run([PY, "-m", "skald.flow", "--out", str(out), "--lef", str(v / "lef" / "skald.lef"),
              "--gds", str(v / "gds" / "skald.gds"), "--cells", str(v / "cells"),
              "--lib", str(v / "lib" / f"{lib_name('typ')}.lib"),
-             "--slow-lib", str(v / "lib" / f"{lib_name('slow')}.lib")], check=False)
-    (ctx.out / "flow.stdout.log").write_text(p.stdout + p.stderr)
+             "--slow-lib", str(v / "lib" / f"{lib_name('slow')}.lib")], ctx.out / "flow.stdout.log",
+            ok=(0, 1, 2))
     keep = [l for l in p.stdout.splitlines() if l.strip()][-25:]
     if p.returncode:
         raise StepFail("\n".join(keep) + "\n" + p.stderr[-3000:])
@@ -909,7 +932,10 @@ def s_nokit(ctx: Ctx) -> list[str]:
                       ("skald.lvs", [str(gds), str(gds.with_suffix(".cdl")), "--top", cell,
                                      "--run-dir", str(ctx.out / "nokit" / "lvs")]),
                       ("skald.pex", [str(gds), "--cell", cell, "-o", str(ctx.out / "nokit" / "x.spice")])):
-        p = run([PY, "-m", mod] + args, env={"PDK_ROOT": str(empty)}, check=False)
+        # exit 3 (drc, lvs) or 2 (pex): the kit is missing, said on stderr; 0 or a crash is
+        # no such verdict (a crash fails through skald.tool)
+        p = run([PY, "-m", mod] + args, ctx.out / "nokit" / f"{mod}.log", env={"PDK_ROOT": str(empty)},
+                ok=(0, 2, 3))
         msg = (p.stdout + p.stderr).strip().splitlines()
         ok = p.returncode != 0 and any("nokit" in m for m in msg)
         lines.append(f"{mod} with an empty PDK_ROOT: exit {p.returncode}, "

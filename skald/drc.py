@@ -1,14 +1,17 @@
 """Run the kit's KLayout DRC (run_drc.py --no_density) and count what it found.
 
-A pass needs all three: zero items in the merged *_full.lyrdb, every deck log
-ending in 'completed', and no log that mentions an exception.  The exit code of
-run_drc.py is recorded but never trusted on its own.
+A pass needs all of: zero items in the merged *_full.lyrdb, a log of every deck the
+run must hold (DECKS: the main deck and the maximal deck; for a run with the caller's
+own options, every deck run_drc.py said it started) that says the deck completed, no
+log that mentions an exception, and an exit code that agrees (0 clean, 1 items: its
+documented meaning).  run_drc.py runs through skald.tool: another exit code, a run
+that cannot start or one that hangs raises skald.tool.ToolError.
 """
 from __future__ import annotations
 
 import argparse
+import re
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,6 +19,7 @@ from pathlib import Path
 import klayout.rdb as rdb
 
 from .kit import NoKit, kit_env, kit_file, kit_python
+from .tool import ToolError, run as run_tool
 
 
 @dataclass
@@ -114,9 +118,25 @@ def run_drc(gds: Path, top: str, run_dir: Path, mp: int = 1, extra: list[str] | 
     else:
         cmd = [kit_python(), str(Path(__file__).resolve().parent / "drc_decks.py"), str(script)] + opts + [
             f"--main_mode={main_mode}", f"--maximal_mode={max_mode}"]
-    p = subprocess.run(cmd, cwd=run_dir, env=kit_env(), capture_output=True, text=True)
-    (run_dir / "run_drc.stdout.log").write_text(p.stdout + p.stderr)
-    return read_run(run_dir, top, p.returncode)
+    # run_drc.py exits 1 when its report holds items (read_run reads the verdict); any
+    # other code, a run that cannot start or hangs raises ToolError
+    p = run_tool(cmd, log=run_dir / "run_drc.stdout.log", cwd=run_dir, env=kit_env(), ok=(0, 1),
+                 tool="run_drc.py")
+    decks = started_decks(p.stdout + p.stderr) if (mp != 1 or extra) else DECKS
+    return read_run(run_dir, top, p.returncode, decks)
+
+
+# The decks of a run of run_drc.py --no_density, one process, no table chosen: the main
+# deck (table 'main', its log <layout>_<top>_main.log) and the maximal deck (its log
+# <layout>_<top>_sg13g2_maximal.log); each must leave a log that ends completed.  A deck
+# is known by the end of its log's name: _<deck>.log.
+DECKS = ("main", "maximal")
+_STARTED = re.compile(r"Running IHP-SG13G2 (.+?) checks on design ")
+
+
+def started_decks(output: str) -> tuple[str, ...]:
+    """The decks (their tables, as the log names join them) run_drc.py said it started."""
+    return tuple(dict.fromkeys("_".join(m.group(1).split()) for m in _STARTED.finditer(output)))
 
 
 APART_GAP_UM = 20.0     # between the cells of run_drc_apart: past every rule's reach
@@ -244,18 +264,20 @@ def run_drc_apart(lib_gds: Path, cells: list[str], run_dir: Path, top: str = "sk
     return whole, per
 
 
-def read_run(run_dir: Path, top: str, returncode: int) -> DrcResult:
-    """The verdict of a finished run_drc.py run: items in the one *_full.lyrdb,
-    every deck log completed and free of exceptions, an exit code that agrees."""
+def read_run(run_dir: Path, top: str, returncode: int, decks: tuple[str, ...] = DECKS) -> DrcResult:
+    """The verdict of a finished run_drc.py run: items in the one *_full.lyrdb, a
+    completed log of each of ``decks`` and every deck log free of exceptions, an exit
+    code that agrees."""
     run_dir = Path(run_dir)
     res = DrcResult(top, run_dir)
     reports = list(run_dir.glob("*_full.lyrdb"))
     if len(reports) != 1:
         res.problems.append(f"expected one *_full.lyrdb in {run_dir}, found {len(reports)} "
                             f"(exit code {returncode})")
+        res.problems += log_problems(run_dir, decks)
         return res
     res.counts, res.samples = count_lyrdb(reports[0])
-    res.problems += log_problems(run_dir)
+    res.problems += log_problems(run_dir, decks)
     if returncode not in (0, 1):
         res.problems.append(f"run_drc.py exit code {returncode}")
     if returncode == 0 and res.errors:
@@ -265,13 +287,19 @@ def read_run(run_dir: Path, top: str, returncode: int) -> DrcResult:
     return res
 
 
-def log_problems(run_dir: Path) -> list[str]:
-    """Every deck log of a run must say it completed and mention no exception."""
+def log_problems(run_dir: Path, decks: tuple[str, ...] = DECKS) -> list[str]:
+    """Each of ``decks`` must have left its log (a name ending in _<deck>.log), and every
+    deck log of a run must say it completed and mention no exception."""
     out = []
     logs = sorted(f for f in Path(run_dir).glob("*.log") if f.name != "run_drc.stdout.log"
                   and not f.name.startswith("drc_run_"))
     if not logs:
         out.append("no deck log found")
+    if not decks:
+        out.append("no deck known to have started")
+    for deck in decks:
+        if logs and not any(f.name.endswith(f"_{deck}.log") for f in logs):
+            out.append(f"no log of the {deck} deck (*_{deck}.log)")
     for log in logs:
         text = log.read_text(errors="replace")
         if "exception" in text.lower():
@@ -293,6 +321,9 @@ def main(argv=None):
     except NoKit as e:
         print(str(e), file=sys.stderr)
         return 3
+    except ToolError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
     print(res.summary())
     return 0 if res.ok else 1
 

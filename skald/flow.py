@@ -19,7 +19,8 @@ Steps (each timed):
   lvs       kit LVS (skald.lvs, deep mode) of that GDS against the CDL
   sta       OpenSTA: our Liberty + routed netlist (+ SPEF) -> report_checks
 
-Exit status is non-zero on any failure: a step that fails, a missing output,
+Exit status is non-zero on any failure: a tool that cannot start, exits with an
+error or hangs (skald.tool, the hang guard of spec.toml [ci]), a missing output,
 a cell of the definitions missing from the block, any DRC item, an LVS mismatch.
 """
 from __future__ import annotations
@@ -28,13 +29,13 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 from .spec import load_spec
 from .sta import log_problems, sta_script
+from .tool import ToolError, run as run_tool
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "flow"
@@ -409,11 +410,11 @@ def tool_env() -> dict:
 
 
 def run(cmd: list[str], log: Path, cwd: Path, env: dict | None = None) -> int:
-    log.parent.mkdir(parents=True, exist_ok=True)
-    with open(log, "w") as f:
-        p = subprocess.run(cmd, cwd=cwd, env=env or tool_env(), stdout=f,
-                           stderr=subprocess.STDOUT, text=True)
-    return p.returncode
+    """A tool of the flow through skald.tool, its output (one stream) into ``log``: 0, or
+    skald.tool.ToolError when it cannot start, exits with an error or hangs (flow()
+    reports it as the flow's failure)."""
+    run_tool(cmd, log=log, cwd=cwd, env=env or tool_env(), merge=True)
+    return 0
 
 
 # an ORFS step log is named <stage number>_<step>.log and ends with its wall time
@@ -536,11 +537,22 @@ def sta_tcl(res: Path, lib: Path, verilog: Path) -> str:
 # --------------------------------------------------------------------------
 
 def flow(a) -> int:
-    out = Path(a.out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
     times: dict[str, float] = {}
     failures: list[str] = []
     summary: dict[str, str] = {}
+    try:
+        return _flow(a, times, failures, summary)
+    except ToolError as e:
+        # a tool that cannot start, exits with an error or hangs ends the flow, failed
+        if e.log is not None:
+            print(tail(e.log), file=sys.stderr)
+        failures.append(f"{e.tool}: {e.reason} (log {e.log})")
+        return report(summary, times, failures)
+
+
+def _flow(a, times: dict, failures: list[str], summary: dict) -> int:
+    out = Path(a.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
 
     def timed(name, fn):
         t = time.monotonic()

@@ -3,6 +3,11 @@
 run_lvs.py exits 0 on a mismatch, so the verdict is read from the deck's log:
 a pass needs the line 'Congratulations! Netlists match.' and no line saying the
 netlists don't match.  --ignore_top_ports_mismatch is never passed.
+
+A run that gives no verdict is no mismatch: run_lvs.py runs through skald.tool, and a
+run that cannot start, hangs or exits with another status than 0, one that leaves no
+deck log, or a deck log that holds neither verdict line raises skald.tool.ToolError.
+A result that is not ok is therefore always the deck's own "netlists don't match".
 """
 from __future__ import annotations
 
@@ -12,12 +17,12 @@ import hashlib
 import json
 import os
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from .kit import NoKit, kit_env, kit_file, kit_python
+from .tool import ToolError, run as run_tool
 
 MATCH = "Congratulations! Netlists match."
 MISMATCH = ("Netlists don't match", "ERROR : Netlists don't match")
@@ -87,15 +92,22 @@ def _run_lvs(script: Path, gds: Path, netlist: Path, top: str, run_dir: Path, ex
     run_dir.mkdir(parents=True)
     cmd = [kit_python(), str(script), f"--layout={gds}", f"--netlist={netlist}",
            f"--topcell={top}", "--run_mode=deep", f"--run_dir={run_dir}"] + extra
-    p = subprocess.run(cmd, cwd=run_dir, env=kit_env(), capture_output=True, text=True)
-    (run_dir / "run_lvs.stdout.log").write_text(p.stdout + p.stderr)
-    # the deck names its log after the layout file; older kits after the top cell
-    log = run_dir / f"{gds.stem}.log"
-    if not log.is_file():
-        log = run_dir / f"{top}.log"
-    if not log.is_file():
-        return LvsResult(top, run_dir, False, f"no deck log {log.name} (exit {p.returncode})")
-    ok, detail = verdict(log.read_text(errors="replace"))
+    out = run_dir / "run_lvs.stdout.log"
+    # run_lvs.py exits 0 on a match and on a mismatch alike; any other status, a run that
+    # cannot start or hangs raises ToolError
+    run_tool(cmd, log=out, cwd=run_dir, env=kit_env(), ok=(0,), tool="run_lvs.py")
+    # the deck names its log after the layout file (its name up to the first dot); older
+    # kits after the top cell
+    names = dict.fromkeys((f"{gds.name.split('.')[0]}.log", f"{gds.stem}.log", f"{top}.log"))
+    log = next((run_dir / n for n in names if (run_dir / n).is_file()), None)
+    if log is None:
+        raise ToolError("run_lvs.py", f"exit status 0 but no deck log ({' or '.join(names)}) in {run_dir}",
+                        out)
+    text = log.read_text(errors="replace")
+    ok, detail = verdict(text)
+    if not ok and not any(m in text for m in MISMATCH):
+        raise ToolError("run_lvs.py", f"its deck log {log} holds no verdict line ('{MATCH}' or "
+                                      f"'{MISMATCH[0]}')", out)
     return LvsResult(top, run_dir, ok, detail if ok else f"{detail}, see {log}")
 
 
@@ -121,6 +133,9 @@ def main(argv=None):
     except NoKit as e:
         print(str(e), file=sys.stderr)
         return 3
+    except ToolError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
     print(res.summary())
     return 0 if res.ok else 1
 

@@ -41,13 +41,13 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from skald.kit import NoKit, kit_file, pdk_root
+from skald.tool import ToolError, run as run_tool
 
 SUPPLY_NAMES = {"vdd", "vss", "vpwr", "vgnd", "gnd", "0"}
 SUBSTRATE_NAMES = {"vsubs", "vsub", "sub", "substrate", "gnd!", "vss!"}
@@ -272,15 +272,15 @@ def extract(gds, cell: str, out, run_root="build/pex", magic: str = "magic",
                                                hierarchy="on" if hierarchy else "off"))
     env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2")
     t0 = time.monotonic()
-    proc = subprocess.run([exe, "-dnull", "-noconsole", "-rcfile", str(rcfile), "pex.tcl"],
-                          cwd=rd, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    # a run that cannot start, exits with an error or hangs raises skald.tool.ToolError
+    proc = run_tool([exe, "-dnull", "-noconsole", "-rcfile", str(rcfile), "pex.tcl"], log=rd / "magic.log",
+                    cwd=rd, env=env, tool="magic")
     secs = time.monotonic() - t0
     log = proc.stdout + "\n--- stderr ---\n" + proc.stderr
-    (rd / "magic.log").write_text(log)
     if re.search(rf"Cell {re.escape(cell)} couldn't be read", log):
         raise PexError(f"cell {cell} not in {gds}; see {rd / 'magic.log'}")
-    if proc.returncode != 0 or not (rd / raw).is_file():
-        raise PexError(f"magic failed (rc {proc.returncode}); see {rd / 'magic.log'}")
+    if not (rd / raw).is_file():
+        raise PexError(f"magic exited 0 but wrote no {raw}; see {rd / 'magic.log'}")
     text = (rd / raw).read_text()
     net = parse_netlist(text, cell)
     text = _fix_substrate(text, net)
@@ -331,7 +331,7 @@ def main(argv=None) -> int:
     out = Path(a.output) if a.output else Path(a.gds).parent / f"{a.cell}_pex.spice"
     try:
         net = extract(a.gds, a.cell, out, a.run_root)
-    except (NoKit, PexError) as e:
+    except (NoKit, PexError, ToolError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     exp = a.expect_devices

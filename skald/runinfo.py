@@ -8,10 +8,11 @@ The head names
 * the commit: ``git rev-parse HEAD`` of the checkout this package sits in (the
   project's root), followed by ``(uncommitted changes in the tree)`` when
   ``git status --porcelain`` lists any path (untracked files included, ignored
-  ones not).  When git cannot tell, the head says so and names no commit:
-  ``unknown (not a git checkout)`` (the root is no checkout, or lies inside
-  another repository), ``unknown (git not found)``, ``unknown (no commit yet)``,
-  or ``unknown (git: <its message>)``;
+  ones not).  A head that cannot name its commit is not written: when git is not
+  found, the root is no checkout (or lies inside another repository), the checkout
+  has no commit yet, or git fails, hangs (skald.tool's hang guard, spec.toml [ci])
+  or cannot tell whether the tree has changes, ``head`` raises RunInfoError (git
+  itself failing: skald.tool.ToolError) and the report is not written;
 * the date: the UTC date on which the head was written (YYYY-MM-DD);
 * the command: ``$SKALD_RUN_COMMAND`` when set (.ci/run sets ``bash .ci/run``), with
   the CI step the thread runs after it (``set_step``; skald.ci gives a step's
@@ -31,7 +32,6 @@ import os
 import re
 import shlex
 import shutil
-import subprocess
 import sys
 import threading
 from pathlib import Path
@@ -58,37 +58,40 @@ def command() -> str | None:
     return f"{cmd} (step {step})" if step and not re.search(r"\(step [^()]+\)$", cmd) else cmd
 
 
-def _git(root: Path, *args: str) -> subprocess.CompletedProcess:
+class RunInfoError(RuntimeError):
+    """The head of a report cannot be made: its commit cannot be named."""
+
+
+def _git(root: Path, *args: str, ok=(0,)):
+    """git in ``root`` through skald.tool (its hang guard; no log file: an error quotes
+    what git printed); ``ok``: the exit statuses read here, any other raises ToolError."""
+    from .tool import run as run_tool
     env = dict(os.environ)
     # git's language and pager must not change what is read here
     env.update({"LC_ALL": "C", "GIT_PAGER": "cat", "GIT_OPTIONAL_LOCKS": "0"})
-    return subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True,
-                          env=env, timeout=60)
+    return run_tool(["git", "-C", str(root), *args], log=None, env=env, ok=ok, tool=f"git {args[0]}")
 
 
 def _commit(root: Path) -> str:
+    where = f"the report's head cannot name its commit: {root}"
     if shutil.which("git") is None:
-        return "unknown (git not found)"
-    try:
-        top = _git(root, "rev-parse", "--show-toplevel")
-    except (OSError, subprocess.SubprocessError) as e:
-        return f"unknown (git: {e})"
+        raise RunInfoError(f"{where}: git not found")
+    # 128: not a repository (git's fatal error), read below; any other failure raises
+    top = _git(root, "rev-parse", "--show-toplevel", ok=(0, 128))
     if top.returncode:
         msg = (top.stderr.strip().splitlines() or ["no message"])[0]
         if "not a git repository" in msg:
-            return "unknown (not a git checkout)"
-        return f"unknown (git: {msg})"
+            raise RunInfoError(f"{where} is not a git checkout")
+        raise RunInfoError(f"{where}: git rev-parse --show-toplevel: {msg}")
     if Path(top.stdout.strip()).resolve() != Path(root).resolve():
         # the root is no checkout of its own: a repository around it says nothing of it
-        return "unknown (not a git checkout)"
-    head = _git(root, "rev-parse", "--verify", "--quiet", "HEAD")
+        raise RunInfoError(f"{where} is not a git checkout (it lies inside {top.stdout.strip()})")
+    # --verify --quiet exits 1 when HEAD names no commit
+    head = _git(root, "rev-parse", "--verify", "--quiet", "HEAD", ok=(0, 1))
     if head.returncode or not head.stdout.strip():
-        return "unknown (no commit yet)"
+        raise RunInfoError(f"{where}: the checkout has no commit yet")
     sha = head.stdout.strip()
     status = _git(root, "status", "--porcelain")
-    if status.returncode:
-        msg = (status.stderr.strip().splitlines() or ["no message"])[0]
-        return f"{sha} (whether the tree has uncommitted changes is unknown: git: {msg})"
     return f"{sha} {DIRTY}" if status.stdout.strip() else sha
 
 

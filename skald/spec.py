@@ -86,7 +86,7 @@ SCHEMA = {
     "ring": {"stages": NUM, "max_model_error_pct": NUM, "target_fo4": NUM, "target_corner": STR},
     "balance": {"target_pct": NUM},
     "dual_timing": {"code_spread_target_pct": NUM},
-    "ci": {"central_kinds": STRS},
+    "ci": {"central_kinds": STRS, "tool_guard_minutes": NUM},
     "libcheck": {"table_points": POINTS},
 }
 # what a cell can be (skald.cells.Cell.kind), for [ci] central_kinds
@@ -240,6 +240,8 @@ def parse_spec(text: str, name: str = "spec.toml") -> dict:
     if bad or len(set(ks)) != len(ks):
         raise SpecError(f"{where('ci', 'central_kinds')}: ci.central_kinds must name kinds of cell "
                         f"({', '.join(CELL_KINDS)}) once each, not {', '.join(map(repr, bad or ks))}")
+    if not out["ci"]["tool_guard_minutes"] > 0:
+        raise SpecError(f"{where('ci', 'tool_guard_minutes')}: ci.tool_guard_minutes must be positive")
     for k in ("slews_ns", "loads_pf"):
         xs = out["tables"][k]
         if any(x <= 0 for x in xs) or any(b <= a for a, b in zip(xs, xs[1:])):
@@ -662,9 +664,12 @@ class _Gather:
                  "skald.balance.meets_target (its limit, probed from its verdicts)", kind="num")
 
     def ci(self):
-        """The CI order (skald.ci): the kinds of cell its first stage takes."""
-        from . import ci as CI
+        """The CI order (skald.ci): the kinds of cell its first stage takes; the hang guard
+        of every tool run (skald.tool)."""
+        from . import ci as CI, tool as TL
         self.add("ci.central_kinds", CI.central_kinds(), "skald.ci.central_kinds (its first stage's cells)")
+        self.add("ci.tool_guard_minutes", TL.guard_seconds() / 60.0,
+                 "skald.tool.guard_seconds (the hang guard of every tool run, in minutes)", kind="num")
 
     def dual_timing(self):
         """The spread of a dual-rail member's evaluation delay over codes (skald.spread):

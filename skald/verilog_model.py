@@ -33,12 +33,12 @@ from __future__ import annotations
 import argparse
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from skald.liberty import Group, read_liberty
 from skald.char.stimulus import read_stimulus, sample_times
+from skald.tool import ToolError, run as run_tool
 
 
 def _values(g: Group) -> list[list[float]]:
@@ -249,14 +249,12 @@ def icarus_sequence(model_v, cell: str, stim_path, work_dir, output="Q"
     wd = wd.resolve()
     tb = tb.resolve()
     simv = wd / "tb.vvp"
-    r = subprocess.run(["iverilog", "-gspecify", "-o", str(simv), str(tb), str(model.resolve())],
-                       capture_output=True, text=True)
-    if r.returncode or r.stderr.strip():
-        raise RuntimeError(f"iverilog: {r.stdout}{r.stderr}")
-    r = subprocess.run(["vvp", "-n", str(simv)], capture_output=True, text=True, cwd=wd)
-    if r.returncode:
-        raise RuntimeError(f"vvp: {r.stdout}{r.stderr}")
-    (wd / "vvp.log").write_text(r.stdout)
+    # Icarus that cannot start, exits with an error or hangs raises ToolError (a RuntimeError)
+    r = run_tool(["iverilog", "-gspecify", "-o", str(simv), str(tb), str(model.resolve())],
+                 log=wd / "iverilog.log", cwd=wd, writes=[simv])
+    if r.stderr.strip():
+        raise ToolError("iverilog", f"exit status 0 but it warned: {r.stderr.strip()}", wd / "iverilog.log")
+    r = run_tool(["vvp", "-n", str(simv)], log=wd / "vvp.log", cwd=wd)
     out = []
     for line in r.stdout.splitlines():
         m = re.match(r"^([\d.]+) ([01xzXZ]+)$", line.strip())

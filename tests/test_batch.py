@@ -114,13 +114,13 @@ def test_a_failing_deck_names_itself_and_closes_the_session(kit, tmp_path):
     missing makes ngspice end: the run names the deck and the exit code."""
     bad = "* bad\nV1 a 0 1\nR1 a 0 1k\nM1 a a 0 0 nomodel\n.tran 1p 2p\n.end\n"
     ses = Session(tmp_path / "ses")
-    with pytest.raises(RuntimeError, match=r"ngspice failed on .*r1/deck\.cir: Error"):
+    with pytest.raises(RuntimeError, match=r"ngspice failed: on .*r1/deck\.cir: Error"):
         ses.run_tran(tmp_path / "r1", bad)
     with pytest.raises(RuntimeError, match="is closed"):
         ses.run(tmp_path / "r2", bad)
     assert ses.closed and json.loads((tmp_path / "ses" / "session.json").read_text())["broken"]
     missing = f"* bad\n.include {tmp_path / 'missing.spice'}\nV1 a 0 1\nR1 a 0 1k\n.tran 1p 2p\n.end\n"
-    with pytest.raises(RuntimeError, match=r"ended \(rc 1\) while running .*r3/deck\.cir"):
+    with pytest.raises(RuntimeError, match=r"ended \(exit status 1\) while running .*r3/deck\.cir"):
         Session(tmp_path / "ses2").run_tran(tmp_path / "r3", missing)
 
 
@@ -140,6 +140,6 @@ def test_a_dying_ngspice_fails_the_run_it_was_running(kit, tmp_path, monkeypatch
     fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
     monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
     ses = Session(tmp_path / "ses")
-    with pytest.raises(RuntimeError, match=r"ended \(rc 3\) while running .*dies/deck\.cir"):
+    with pytest.raises(RuntimeError, match=r"ended \(exit status 3\) while running .*dies/deck\.cir"):
         ses.run(tmp_path / "dies", "* any\n.end\n")
     assert (tmp_path / "dies" / "deck.log").read_text().startswith("half a line")

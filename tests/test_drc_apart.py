@@ -54,7 +54,7 @@ def fake_deck(items, monkeypatch, returncode=None):
     """run_drc replaced by a writer of a report: items [(category, cell, (x, y))], each
     at (x, y) um in the placed instance of ``cell``: a 0.1 um box reported in the top
     (cell coordinates turned into the top's) or, with cell given as "=name", an edge
-    pair reported in that cell itself; every deck log complete."""
+    pair reported in that cell itself; both deck logs complete."""
     def run(gds, top, run_dir, **kw):
         run_dir = Path(run_dir)
         run_dir.mkdir(parents=True, exist_ok=True)
@@ -78,6 +78,8 @@ def fake_deck(items, monkeypatch, returncode=None):
                 item.add_value(kdb.DBox(x, y, x + 0.1, y + 0.1).transformed(at[cell]))
         r.save(str(run_dir / f"{top}_{top}_full.lyrdb"))
         (run_dir / f"{top}_{top}_main.log").write_text("KLayout DRC run for tables 'main' completed\n")
+        (run_dir / f"{top}_{top}_sg13g2_maximal.log").write_text(
+            "KLayout DRC run for maximum ruleSet completed\n")
         rc = returncode if returncode is not None else (1 if items else 0)
         return drc.read_run(run_dir, top, rc)
     monkeypatch.setattr(drc, "run_drc", run)
@@ -177,3 +179,116 @@ def test_gather_cells(lib, tmp_path):
     ly2.cell(CLEAN[0]).name = "apart_copy"
     ly2.write(str(two))
     drc.gather_cells({CLEAN[0]: gds, "apart_copy": two}, tmp_path / "ok.gds")
+
+
+# ------------------------------------------------------------------ the kit's run, a stand-in
+# run_drc itself with a stand-in for the kit's run_drc.py (a tiny script written here
+# into a kit folder of its own, PDK_ROOT pointing at it): what it leaves behind decides
+# the verdict.  A clean run needs the merged report, a completed log of the main and of
+# the maximal deck and an exit code that agrees; a run that crashes, exits with another
+# code, hangs (the guard set small here by passing it to the entry point: the stand-in
+# never exits) or lacks one deck's log or its completion fails.
+FAKE_RUN_DRC = '''\
+import sys
+from pathlib import Path
+import klayout.rdb as rdb
+args = dict(a[2:].split("=", 1) for a in sys.argv[1:] if a.startswith("--") and "=" in a)
+run_dir, top, stem = Path(args["run_dir"]), args["topcell"], Path(args["path"]).stem
+how = {how!r}
+if how == "hang":
+    import time
+    while True:
+        time.sleep(3600)
+if how == "signal":
+    import os, signal
+    os.kill(os.getpid(), signal.SIGSEGV)
+if how in ("crash", "no_report"):
+    print("Traceback (most recent call last): ... klayout failed", file=sys.stderr)
+    sys.exit(2 if how == "crash" else 1)
+r = rdb.ReportDatabase("stand-in")
+if how == "items":
+    cell = r.create_cell(top)
+    cat = r.create_category("M1.b")
+    r.create_item(cell.rdb_id(), cat.rdb_id())
+r.save(str(run_dir / f"{{stem}}_{{top}}_full.lyrdb"))
+(run_dir / f"{{stem}}_{{top}}_main.log").write_text("KLayout DRC run for tables 'main' completed in 1 s\\n")
+if how != "no_maximal_log":
+    done = "" if how == "maximal_incomplete" else "KLayout DRC run for maximum ruleSet completed in 1 s\\n"
+    (run_dir / f"{{stem}}_{{top}}_sg13g2_maximal.log").write_text("Executing rule LU.a\\n" + done)
+sys.exit(1 if how == "items" else 0)
+'''
+
+
+def _fake_kit(tmp_path, monkeypatch, how: str) -> Path:
+    """A kit folder whose run_drc.py is the stand-in doing ``how``; a one-box layout."""
+    root = tmp_path / "pdk"
+    f = root / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    f.parent.mkdir(parents=True)
+    f.write_text(FAKE_RUN_DRC.format(how=how))
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    _cell(ly, "one", [(0, 0, 1.0, 1.0)])
+    gds = tmp_path / "one.gds"
+    ly.write(str(gds))
+    return gds
+
+
+def test_stand_in_kit_clean_run_passes(tmp_path, monkeypatch):
+    """The control: the stand-in that leaves everything a clean run leaves passes (so
+    each failure below is the one thing it leaves out)."""
+    gds = _fake_kit(tmp_path, monkeypatch, "clean")
+    r = drc.run_drc(gds, "one", tmp_path / "run")
+    assert r.ok and r.errors == 0 and not r.problems, r.summary()
+
+
+def test_stand_in_kit_items_fail_with_their_count(tmp_path, monkeypatch):
+    gds = _fake_kit(tmp_path, monkeypatch, "items")
+    r = drc.run_drc(gds, "one", tmp_path / "run")
+    assert not r.ok and r.counts == {"M1.b": 1} and not r.problems, r.summary()
+
+
+@pytest.mark.parametrize("how, problem", [
+    ("no_maximal_log", "no log of the maximal deck"),
+    ("maximal_incomplete", "sg13g2_maximal.log never says the deck completed"),
+    ("no_report", "expected one *_full.lyrdb"),
+])
+def test_stand_in_kit_run_that_lacks_a_part_fails(tmp_path, monkeypatch, how, problem):
+    """One deck's log missing, one deck's log without its completion, no report (exit
+    1, the code of a run with items): each a problem, never a pass."""
+    gds = _fake_kit(tmp_path, monkeypatch, how)
+    r = drc.run_drc(gds, "one", tmp_path / "run")
+    assert not r.ok and any(problem in p for p in r.problems), r.summary()
+
+
+@pytest.mark.parametrize("how, what", [("crash", "exit status 2"), ("signal", "killed by signal SIGSEGV")])
+def test_stand_in_kit_crash_raises(tmp_path, monkeypatch, how, what):
+    from skald.tool import ToolError
+    gds = _fake_kit(tmp_path, monkeypatch, how)
+    with pytest.raises(ToolError, match=f"run_drc.py failed: {what}"):
+        drc.run_drc(gds, "one", tmp_path / "run")
+
+
+def test_stand_in_kit_hang_raises(tmp_path, monkeypatch):
+    from skald import tool
+    gds = _fake_kit(tmp_path, monkeypatch, "hang")
+    real = tool.run
+    monkeypatch.setattr(drc, "run_tool", lambda *a, **k: real(*a, **{**k, "guard_s": 0.5}))
+    with pytest.raises(tool.ToolError, match=r"run_drc.py failed: hung: no exit within 0.5 s"):
+        drc.run_drc(gds, "one", tmp_path / "run")
+
+
+def test_deck_logs_each_deck_needed(tmp_path):
+    """log_problems demands a log of each deck it is given (by its name's end), so a run
+    with the main deck's log alone fails, and a run with no deck known to have started
+    fails; started_decks reads the decks run_drc.py said it started."""
+    (tmp_path / "a_a_main.log").write_text("KLayout DRC run for tables 'main' completed in 1 s\n")
+    assert drc.log_problems(tmp_path) == ["no log of the maximal deck (*_maximal.log)"]
+    assert drc.log_problems(tmp_path, ("main",)) == []
+    assert drc.log_problems(tmp_path, ()) == ["no deck known to have started"]
+    (tmp_path / "a_a_sg13g2_maximal.log").write_text("KLayout DRC run for maximum ruleSet completed in 1 s\n")
+    assert drc.log_problems(tmp_path) == []
+    out = ("01-Jan | INFO | Running IHP-SG13G2 main checks on design /x/a.gds, topcell: a\n"
+           "01-Jan | INFO | Running IHP-SG13G2 sg13g2_maximal checks on design /x/a.gds, topcell: a\n")
+    assert drc.started_decks(out) == ("main", "sg13g2_maximal")
+    assert drc.started_decks("nothing started\n") == ()

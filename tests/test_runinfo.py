@@ -38,6 +38,13 @@ def repo(tmp_path):
     return r
 
 
+@pytest.fixture
+def made_up_commit(monkeypatch):
+    """The head's commit made up (tests of its command only, in a folder that is no
+    checkout)."""
+    monkeypatch.setattr(runinfo, "_commit", lambda root: "c0ffee (made up)")
+
+
 def _field(lines: list[str], name: str) -> str:
     got = [l for l in lines if l.startswith(f"- {name}: ")]
     assert len(got) == 1, lines
@@ -82,20 +89,22 @@ def test_a_new_commit_is_named(repo, monkeypatch):
     assert _field(runinfo.head(root=repo), "commit") == second
 
 
-def test_outside_a_checkout_the_commit_is_unknown(tmp_path, monkeypatch):
+def test_outside_a_checkout_the_head_is_not_made(tmp_path, monkeypatch):
+    """A head that cannot name its commit fails loudly: no 'unknown' in a report."""
     monkeypatch.delenv(runinfo.ENV, raising=False)
     monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
     plain = tmp_path / "plain"
     plain.mkdir()
-    commit = _field(runinfo.head(root=plain), "commit")
-    assert commit == "unknown (not a git checkout)"
+    with pytest.raises(runinfo.RunInfoError, match="is not a git checkout"):
+        runinfo.head(root=plain)
 
 
 def test_a_folder_inside_another_checkout_is_not_that_checkout(repo, monkeypatch):
     monkeypatch.delenv(runinfo.ENV, raising=False)
     inner = repo / "sub"
     inner.mkdir()
-    assert _field(runinfo.head(root=inner), "commit") == "unknown (not a git checkout)"
+    with pytest.raises(runinfo.RunInfoError, match="is not a git checkout .it lies inside"):
+        runinfo.head(root=inner)
 
 
 def test_a_checkout_without_a_commit(tmp_path, monkeypatch):
@@ -103,15 +112,51 @@ def test_a_checkout_without_a_commit(tmp_path, monkeypatch):
     r = tmp_path / "empty"
     r.mkdir()
     _git(r, "init", "-q")
-    assert _field(runinfo.head(root=r), "commit") == "unknown (no commit yet)"
+    with pytest.raises(runinfo.RunInfoError, match="has no commit yet"):
+        runinfo.head(root=r)
 
 
-def test_git_missing_says_so(tmp_path, monkeypatch):
+def test_git_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(runinfo.shutil, "which", lambda name: None)
-    assert _field(runinfo.head(root=tmp_path), "commit") == "unknown (git not found)"
+    with pytest.raises(runinfo.RunInfoError, match="git not found"):
+        runinfo.head(root=tmp_path)
 
 
-def test_the_command_comes_from_skald_run_command_when_set(tmp_path, monkeypatch):
+def _fake_git(tmp_path, monkeypatch, body: str):
+    """A stand-in git first on PATH: a shell script with ``body``."""
+    import stat
+    fake = tmp_path / "bin" / "git"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\n" + body)
+    fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_git_that_fails_fails_the_head(repo, tmp_path, monkeypatch):
+    """git status exiting with an error (here a stand-in git that answers rev-parse as
+    the real one and fails status): the head is not made, the error names git's exit
+    status; before, the head said the tree's state was unknown."""
+    real = shutil.which("git")
+    _fake_git(tmp_path, monkeypatch, f'case "$3" in status) echo "fatal: index broken" >&2; exit 2;; '
+                                     f'*) exec {real} "$@";; esac\n')
+    from skald.tool import ToolError
+    with pytest.raises(ToolError, match=r"(?s)git status failed: exit status 2.*index broken"):
+        runinfo.head(root=repo)
+
+
+def test_git_that_hangs_fails_the_head(repo, tmp_path, monkeypatch):
+    """git that never exits (a stand-in that sleeps forever): the hang guard stops it
+    and the head is not made (the guard set small here: the product's is spec.toml's;
+    the stand-in never exits, so no guard at all would let it pass)."""
+    from skald import tool
+    _fake_git(tmp_path, monkeypatch, "exec sleep 1000000\n")
+    real_run = tool.run
+    monkeypatch.setattr(tool, "run", lambda *a, **k: real_run(*a, **{**k, "guard_s": 0.5}))
+    with pytest.raises(tool.ToolError, match=r"git rev-parse failed: hung: no exit within 0.5 s"):
+        runinfo.head(root=repo)
+
+
+def test_the_command_comes_from_skald_run_command_when_set(tmp_path, monkeypatch, made_up_commit):
     monkeypatch.setenv(runinfo.ENV, "bash .ci/run (step compare)")
     assert _field(runinfo.head(root=tmp_path), "command") == "`bash .ci/run` (step compare)"
     # it wins over the caller's default too
@@ -121,7 +166,7 @@ def test_the_command_comes_from_skald_run_command_when_set(tmp_path, monkeypatch
     assert _field(runinfo.head(root=tmp_path), "command") == "`make rings`"
 
 
-def test_the_ci_step_of_the_thread_follows_the_command(tmp_path, monkeypatch):
+def test_the_ci_step_of_the_thread_follows_the_command(tmp_path, monkeypatch, made_up_commit):
     """skald.ci sets the step each worker thread runs: a head written there names it, a
     head in another thread does not, and a command naming its step keeps it."""
     import threading
@@ -153,7 +198,7 @@ def test_the_ci_step_of_the_thread_follows_the_command(tmp_path, monkeypatch):
     assert runinfo.command() is None
 
 
-def test_without_it_the_default_then_the_process_command_line(tmp_path, monkeypatch):
+def test_without_it_the_default_then_the_process_command_line(tmp_path, monkeypatch, made_up_commit):
     monkeypatch.delenv(runinfo.ENV, raising=False)
     assert _field(runinfo.head("python3 -m skald.balance --views b", root=tmp_path), "command") == \
         "`python3 -m skald.balance --views b`"
@@ -215,7 +260,7 @@ def test_every_report_opens_with_its_run(writer, tmp_path, monkeypatch):
     assert _field(want, "command") == "`bash .ci/run` (step test)"
 
 
-def test_a_ci_steps_subprocess_gets_the_command_with_the_step(monkeypatch):
+def test_a_ci_steps_subprocess_gets_the_command_with_the_step(monkeypatch, tmp_path):
     """skald.ci.run gives a step's subprocess $SKALD_RUN_COMMAND with the step after it,
     and runs the command it is given."""
     import sys
@@ -223,9 +268,11 @@ def test_a_ci_steps_subprocess_gets_the_command_with_the_step(monkeypatch):
     monkeypatch.setenv(runinfo.ENV, "bash .ci/run")
     runinfo.set_step("postlayout")
     try:
-        p = ci.run([sys.executable, "-c", f"import os; print(os.environ[{runinfo.ENV!r}])"])
+        p = ci.run([sys.executable, "-c", f"import os; print(os.environ[{runinfo.ENV!r}])"],
+                   tmp_path / "a.log")
     finally:
         runinfo.set_step(None)
     assert p.stdout.strip() == "bash .ci/run (step postlayout)"
-    p = ci.run([sys.executable, "-c", f"import os; print(os.environ[{runinfo.ENV!r}])"])
+    p = ci.run([sys.executable, "-c", f"import os; print(os.environ[{runinfo.ENV!r}])"], tmp_path / "b.log")
     assert p.stdout.strip() == "bash .ci/run"
+    assert (tmp_path / "b.log").read_text().startswith("bash .ci/run\n")

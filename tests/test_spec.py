@@ -36,10 +36,11 @@ def test_spec_has_the_corners_and_values(spec):
                             "target_corner": "typ"}
     assert spec["balance"] == {"target_pct": 0.05}
     assert spec["dual_timing"] == {"code_spread_target_pct": 2.0}
-    assert spec["ci"] == {"central_kinds": ["c-element", "dual-rail", "pipeline-stage"]}
+    assert spec["ci"] == {"central_kinds": ["c-element", "dual-rail", "pipeline-stage"],
+                          "tool_guard_minutes": 60.0}
     assert spec["libcheck"] == {"table_points": [["first", "first"], ["first", "last"], ["last", "first"],
                                                  ["last", "last"], ["centre", "centre"]]}
-    assert len(S.leaves(spec)) == 57
+    assert len(S.leaves(spec)) == 58
 
 
 def test_producers_read_the_spec(spec):
@@ -84,6 +85,14 @@ def _line(text: str, s: str) -> int:
      ":{n}: [ci] central_kinds must be a list of strings"),
     ('central_kinds = ["c-element", "dual-rail", "pipeline-stage"]', 'central_kinds = [1, 2]', "central_kinds",
      ":{n}: [ci] central_kinds must be a list of strings"),
+    # [ci] tool_guard_minutes: zero, less, not a number, missing
+    ("tool_guard_minutes = 60", "tool_guard_minutes = 0", "tool_guard_minutes",
+     ":{n}: ci.tool_guard_minutes must be positive"),
+    ("tool_guard_minutes = 60", "tool_guard_minutes = -1", "tool_guard_minutes",
+     ":{n}: ci.tool_guard_minutes must be positive"),
+    ("tool_guard_minutes = 60", 'tool_guard_minutes = "60"', "tool_guard_minutes",
+     ":{n}: [ci] tool_guard_minutes must be a number"),
+    ("tool_guard_minutes = 60\n", "", "[ci]", ":{n}: [ci] lacks tool_guard_minutes"),
 ])
 def test_bad_spec_names_file_line_key(tmp_path, old, new, at, what):
     text = S.SPEC_PATH.read_text()
@@ -98,6 +107,18 @@ def test_bad_spec_names_file_line_key(tmp_path, old, new, at, what):
     # the check reports it as its one problem instead of raising
     probs = S.check(ROOT, p)
     assert len(probs) == 1 and want in probs[0], probs
+
+
+def test_tool_guard_reader_takes_any_positive_value(tmp_path):
+    """[ci] tool_guard_minutes just inside the reader's gate (a hundredth of a minute)
+    is read as it is; zero and less fail (test_bad_spec_names_file_line_key).  The
+    check then finds it differs from what skald.tool uses."""
+    text = S.SPEC_PATH.read_text()
+    p = tmp_path / "spec.toml"
+    p.write_text(text.replace("tool_guard_minutes = 60", "tool_guard_minutes = 0.01", 1))
+    assert S.load_spec(p)["ci"]["tool_guard_minutes"] == 0.01
+    from skald import tool
+    assert tool.guard_seconds() == 60.0 * S.load_spec()["ci"]["tool_guard_minutes"]
 
 
 FIVE = '[["first", "first"], ["first", "last"], ["last", "first"], ["last", "last"], ["centre", "centre"]]'

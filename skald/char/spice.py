@@ -12,6 +12,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .. import tool
+
 PDK = "ihp-sg13g2"
 
 
@@ -42,13 +44,11 @@ def run_ngspice(run_dir: Path, deck: str, name: str = "deck") -> dict:
     cir.write_text(deck)
     env = dict(os.environ, PDK_ROOT=pdk_root(), PDK=PDK, OMP_NUM_THREADS="1")
     t0 = time.monotonic()
-    proc = subprocess.run(["ngspice", "-b", cir.name], cwd=run_dir, env=env,
-                          capture_output=True, text=True)
-    secs = time.monotonic() - t0
     log = run_dir / f"{name}.log"
-    log.write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
-    if proc.returncode != 0:
-        raise RuntimeError(f"ngspice failed (rc {proc.returncode}) in {run_dir}; see {log}")
+    # ngspice that cannot start, exits with an error or hangs raises skald.tool.ToolError
+    # (a RuntimeError)
+    proc = tool.run(["ngspice", "-b", cir.name], log=log, cwd=run_dir, env=env)
+    secs = time.monotonic() - t0
     return {"meas": parse_meas(proc.stdout), "log": str(log), "seconds": secs}
 
 
@@ -164,16 +164,21 @@ class Session:
     Each run writes its deck (``record``, when given, in place of it: the standalone
     deck the run is equivalent to) and what ngspice printed for it into its own run
     folder, as run_ngspice does.  A run whose output holds an error line (``Error``,
-    ``simulation(s) aborted``, ``Timestep too small``) raises RuntimeError naming its
+    ``simulation(s) aborted``, ``Timestep too small``) raises skald.tool.ToolError naming its
     deck, as does a process that ends before the run's end marker (ngspice crashed);
-    either closes the session.  No time limit: a run is done when its marker comes."""
+    either closes the session.  Each read of ngspice's output is watched by the hang guard
+    of every tool run (skald.tool.Watch, spec.toml [ci] tool_guard_minutes; ``guard_s``
+    in its place): a read whose marker does not come within it stops ngspice and raises
+    skald.tool.ToolError ('hung'), closing the session.  The guard is no speed limit: a
+    run is done when its marker comes."""
 
-    def __init__(self, home: Path):
+    def __init__(self, home: Path, guard_s: float | None = None):
         self.home = prepare_run_dir(Path(home).resolve())
+        self.guard_s = tool.guard_seconds() if guard_s is None else float(guard_s)
         env = dict(os.environ, PDK_ROOT=pdk_root(), PDK=PDK, OMP_NUM_THREADS="1")
-        self.proc = subprocess.Popen(["ngspice", "-p"], cwd=self.home, env=env, text=True,
-                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                     stderr=subprocess.STDOUT, bufsize=1)
+        self.proc = tool.start(["ngspice", "-p"], cwd=self.home, env=env, text=True,
+                               stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, bufsize=1)
         self.n = 0
         self.base: list[str] | None = None      # lines of the deck whose circuit is loaded
         self.broken: str | None = None
@@ -200,29 +205,34 @@ class Session:
     def _exchange(self, log: Path, cmds: list[str], what: str) -> str:
         """Send ``cmds``, read what ngspice prints up to the end marker into ``log``."""
         if self.broken:
-            raise RuntimeError(f"ngspice session in {self.home} is closed: {self.broken}")
+            raise tool.ToolError("ngspice", f"the session in {self.home} is closed: {self.broken}")
         self.n += 1
         mark = f"@@skald_end_{self.n}@@"
         try:
             self.proc.stdin.write("".join(c + "\n" for c in cmds) + f"echo {mark}\n")
             self.proc.stdin.flush()
         except OSError as e:
-            self._fail(f"ngspice session ended before {what} ({e})")
+            self._fail(tool.ToolError("ngspice", f"the session ended before {what} ({e})", self.home / "session.json"))
         out = []
-        for line in self.proc.stdout:
-            if line.rstrip("\n") == mark:
-                break
-            out.append(line)
-        else:
-            text = "".join(out)
-            log.write_text(text)
-            self.proc.wait()
-            self._fail(f"ngspice session ended (rc {self.proc.returncode}) while running {what}; see {log}")
+        ended = True
+        with tool.Watch(self.proc, self.guard_s) as watch:
+            for line in self.proc.stdout:
+                if line.rstrip("\n") == mark:
+                    ended = False
+                    break
+                out.append(line)
         text = "".join(out)
         log.write_text(text)
+        if watch.fired:
+            self._fail(watch.error("ngspice", f"the session's output for {what}", log, text))
+        if ended:
+            self.proc.wait()
+            self._fail(tool.ToolError("ngspice", f"the session ended ({tool.status_text(self.proc.returncode)}) "
+                                                 f"while running {what}", log, status=self.proc.returncode,
+                                      output=text))
         bad = _ERROR.search(text)
         if bad:
-            self._fail(f"ngspice failed on {what}: {bad.group(1).strip()}; see {log}")
+            self._fail(tool.ToolError("ngspice", f"on {what}: {bad.group(1).strip()}", log, output=text))
         return text
 
     def _finish(self, run_dir: Path, name: str, cmds: list[str], t0: float, how: str) -> dict:
@@ -282,35 +292,49 @@ class Session:
             self.base = None
             self._exchange(self.home / "unload.log", ["remcirc", "destroy all"], "remcirc")
 
-    def _fail(self, why: str):
-        self.broken = why
+    def _fail(self, err: "tool.ToolError"):
+        self.broken = str(err).splitlines()[0]
         self.close()
-        raise RuntimeError(why)
+        raise err
 
     def close(self) -> float | None:
         """End the session (quit) and wait for its process; its CPU seconds (user +
         system), also kept in ``cpu``.  Writes session.json in its folder: the CPU
         seconds, the exit code, why it broke (if it did) and each run (folder, how it
-        ran: a deck of its own, a sourced circuit or an alter, seconds, CPU seconds)."""
+        ran: a deck of its own, a sourced circuit or an alter, seconds, CPU seconds).
+        A session that had not broken and now does not end within the hang guard, or ends
+        with another exit status than 0, raises skald.tool.ToolError."""
         p = self.proc
         if self.closed:
             return self.cpu
         self.closed = True
+        watch = None
         if p.poll() is None:
             try:
                 p.stdin.write("quit\n")
                 p.stdin.close()
             except OSError:
                 pass
-            for _ in p.stdout:             # drain until ngspice ends
-                pass
+            with tool.Watch(p, self.guard_s) as watch:
+                for _ in p.stdout:         # drain until ngspice ends
+                    pass
         try:
             _, status, ru = os.wait4(p.pid, 0)
             p.returncode = os.waitstatus_to_exitcode(status)
             self.cpu = ru.ru_utime + ru.ru_stime
         except ChildProcessError:          # already reaped (a crash: Popen.wait in _exchange)
             self.cpu = None
+        err = None
+        if self.broken is None and watch is not None and watch.fired:
+            err = watch.error("ngspice", "the session's end after quit", self.home / "session.json")
+        elif self.broken is None and p.returncode != 0:
+            err = tool.ToolError("ngspice", f"the session ended with {tool.status_text(p.returncode)} "
+                                            f"after quit", self.home / "session.json", status=p.returncode)
+        if err is not None:
+            self.broken = str(err).splitlines()[0]
         (self.home / "session.json").write_text(json.dumps(
             {"cpu_s": None if self.cpu is None else round(self.cpu, 3), "rc": p.returncode,
              "broken": self.broken, "runs": self.record}, indent=1) + "\n")
+        if err is not None:
+            raise err
         return self.cpu

@@ -32,7 +32,6 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -41,6 +40,7 @@ from pathlib import Path
 
 from skald.kit import NoKit, pdk_root
 from skald.pex import SUBSTRATE_NAMES
+from skald.tool import ToolError, run as run_tool
 
 from .kitlib import KIT_SUPPLY_PORTS, Corner, Inverter, kit_spice, subckt_ports
 from .libview import CellInfo, LibInfo
@@ -448,21 +448,21 @@ def run_ngspice(run_dir: Path, deck: str) -> tuple[str, float]:
     (run_dir / "bench.cir").write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(root.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     t0 = time.monotonic()
-    p = subprocess.run([exe, "-b", "bench.cir"], cwd=run_dir, env=env, capture_output=True,
-                       text=True, stdin=subprocess.DEVNULL)
-    secs = time.monotonic() - t0
-    (run_dir / "bench.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
-    if p.returncode != 0:
+    try:
+        # ngspice that cannot start, exits with an error or hangs raises ToolError (a RuntimeError)
+        p = run_tool([exe, "-b", "bench.cir"], log=run_dir / "bench.log", cwd=run_dir, env=env)
+    except ToolError as e:
         tran = re.search(r"^\.tran (\S+) (\S+) 0 ([\d.]+)p$", deck, re.M)
         finest = TSTEP_RANGE_PS[0]
-        if "Timestep too small" in p.stdout + p.stderr and tran and float(tran.group(3)) > finest:
+        if e.status and "Timestep too small" in (e.output or "") and tran and float(tran.group(3)) > finest:
             # ngspice stalled at a breakpoint: the same deck with the finest time
             # step of the range (figures move < 1 % between steps of the range: TSTEP_OF_RAMP)
+            secs = time.monotonic() - t0
             finer = deck[:tran.start()] + f".tran {tran.group(1)} {tran.group(2)} 0 {finest:g}p" + deck[tran.end():]
             text, s2 = run_ngspice(run_dir, finer)
             return text, secs + s2
-        raise RuntimeError(f"ngspice failed (rc {p.returncode}) in {run_dir}; see bench.log")
-    return p.stdout, secs
+        raise
+    return p.stdout, p.seconds
 
 
 _VAL = re.compile(r"^\s*([A-Za-z_][\w()]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", re.M)

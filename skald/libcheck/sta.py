@@ -36,11 +36,11 @@ from __future__ import annotations
 
 import json
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from skald.kit import NoKit
+from skald.tool import ToolError, run as run_tool
 
 MARK = "@@libcheck "
 
@@ -133,12 +133,12 @@ def run(run_dir: Path, libs: list[Path], verilog: Path, top: str, input_slew_ns:
     run_dir.mkdir(parents=True, exist_ok=True)
     tcl = run_dir / f"{name}.tcl"
     tcl.write_text(script(libs, verilog, top, input_slew_ns, queries, net_loads))
-    p = subprocess.run([exe, "-no_splash", "-exit", tcl.name], cwd=run_dir, capture_output=True,
-                       text=True, stdin=subprocess.DEVNULL)
     log = run_dir / f"{name}.log"
-    log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
-    if p.returncode != 0 or f"{MARK}end" not in p.stdout:
-        raise RuntimeError(f"OpenSTA failed (rc {p.returncode}) on {tcl}; see {log}")
+    # OpenSTA that cannot start, exits with an error or hangs raises ToolError (a RuntimeError)
+    p = run_tool([exe, "-no_splash", "-exit", tcl.name], log=log, cwd=run_dir, tool="OpenSTA")
+    if f"{MARK}end" not in p.stdout:
+        raise ToolError("OpenSTA", f"exit status 0 but no end mark on {tcl}: its script did not finish", log,
+                        status=0, output=p.stdout + p.stderr)
     bad = [ln for ln in (p.stdout + p.stderr).splitlines() if ln.startswith(("Error", "Warning"))]
     if bad:
         raise RuntimeError(f"OpenSTA reported problems on {tcl} (see {log}): {bad[:3]}")

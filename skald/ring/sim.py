@@ -32,7 +32,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -41,6 +40,7 @@ from ..char.characterize import _deck_head
 from ..char.corners import Corner
 from ..char.netlist import map_ports, subckt_ports
 from ..char.spice import PDK, parse_meas, pdk_root, prepare_run_dir
+from ..tool import ToolError, run as run_tool
 from .description import Ring
 from .netlists import View, ring_ports, ring_spice
 from .members import Members
@@ -191,16 +191,13 @@ def run_ngspice_keep(run_dir: Path, deck_text: str, name: str = "ring") -> dict:
     cir.write_text(deck_text)
     env = dict(os.environ, PDK_ROOT=pdk_root(), PDK=PDK, OMP_NUM_THREADS="1")
     t0 = time.monotonic()
-    proc = subprocess.run(["ngspice", cir.name], cwd=run_dir, env=env, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    secs = time.monotonic() - t0
     log = run_dir / f"{name}.log"
-    log.write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
-    if proc.returncode != 0:
-        raise RuntimeError(f"ngspice failed (rc {proc.returncode}) in {run_dir}; see {log}")
+    # ngspice that cannot start, exits with an error or hangs raises ToolError (a RuntimeError)
+    proc = run_tool(["ngspice", cir.name], log=log, cwd=run_dir, env=env)
+    secs = time.monotonic() - t0
     bad = log_errors(proc.stdout + "\n" + proc.stderr)
     if bad:
-        raise RuntimeError(f"ngspice in {run_dir}: {bad[0]} (see {log})")
+        raise ToolError("ngspice", f"in {run_dir}: {bad[0]}", log)
     return {"meas": parse_meas(proc.stdout), "log": str(log), "seconds": secs}
 
 

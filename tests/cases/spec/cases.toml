@@ -215,6 +215,17 @@ value = []
 [[spec]]
 key = "ci.central_kinds"
 value = ["c-element", "dual-rail"]
+# the hang guard of every tool run: another value than skald.tool's, and the reader's
+# gates (a guard of zero or less minutes would stop every run)
+[[spec]]
+key = "ci.tool_guard_minutes"
+value = 61
+[[spec]]
+key = "ci.tool_guard_minutes"
+value = 0
+[[spec]]
+key = "ci.tool_guard_minutes"
+value = -1
 
 # ================================================================ consumers
 # the block SDC ORFS reads (flow/config.mk SDC_FILE)

@@ -134,6 +134,7 @@ reports the CPU seconds per table point beside the old way's committed figure
 | `skald/gates.py`, `tests/cases/gates/` | every gate CI applies, with committed cases just past and just inside each limit |
 | `tools/setup.sh`, `requirements.txt` | fresh-machine set-up: tools, `.venv`, `.venv-hdl` |
 | `skald/ci.py` | the CI steps, their checks and wall times |
+| `skald/tool.py` | every external tool run (KLayout decks, Magic, ngspice, OpenROAD, OpenSTA, Icarus, git, CI's own subprocesses): a run that cannot start, exits with an error, hangs (the hang guard, `spec.toml` [ci] `tool_guard_minutes`) or writes no log or report it must fails with the tool, the reason and its log |
 | `lef/`, `lib/`, `verilog/` | committed views (CI checks they equal the regenerated ones) |
 | `UNMET.md` | the one list of what is not met: every item of the spec not yet built, every figure not reached, every test case of ours that fails |
 | `inventory.toml`, `skald/inventory.py` | the spec inventory: an entry per item of the spec, `built` with the CI steps that prove it or `unmet` with its row in `UNMET.md`, judged after every CI run (`python3 -m skald.inventory` checks it without a run) |
