@@ -175,7 +175,7 @@ def s_kit(ctx: Ctx) -> list[str]:
         first = next((l.strip() for l in (p.stdout + "\n" + p.stderr).splitlines()
                       if l.strip() and set(l.strip()) != {"*"}), None)
         need(first is not None, f"{t} {' '.join(args)} printed nothing (log {d / f'{t}.log'})")
-        versions.append(f"{t} ({first.strip('* ')[:60]})")
+        versions.append(f"{t} ({first.strip('* ')})")
     return [f"python {v.major}.{v.minor}.{v.micro} ({sys.executable})", f"kit at {root}",
             f"tools found: {', '.join(tools)}", f"tools answer their version query: {', '.join(versions)}",
             f"hang guard of every tool run: {guard_minutes():g} min (spec.toml [ci] tool_guard_minutes): "

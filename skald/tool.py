@@ -7,7 +7,7 @@
 ``run`` starts the tool in a process group of its own, its standard input empty, its
 standard output and error kept apart (``merge``: one stream, in the order written), and
 writes them into ``log`` (standard output, then a line ``--- stderr ---``, then standard
-error; merged: the one stream).  It raises ToolError, naming the tool, what went wrong and
+error, once the tool ended; merged: the one stream, written to ``log`` as it comes).  It raises ToolError, naming the tool, what went wrong and
 the log, when
 
 * the tool cannot start (not found, not executable);
@@ -38,6 +38,7 @@ import signal
 import subprocess
 import tempfile
 import threading
+import time
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -181,7 +182,6 @@ def run(argv: Sequence, *, log: Path | str | None, cwd: Path | str | None = None
     error then quotes); ``guard_s``: the hang guard in seconds (default: the spec's);
     ``ok``: the exit statuses its caller reads a verdict after; ``writes``: files the tool
     must have written once it exited with one of them; ``tool``: its name in errors."""
-    import time
     argv = [str(a) for a in argv]
     name = _name(argv, tool)
     guard = guard_seconds() if guard_s is None else float(guard_s)
@@ -192,7 +192,10 @@ def run(argv: Sequence, *, log: Path | str | None, cwd: Path | str | None = None
     if log is not None:
         log.parent.mkdir(parents=True, exist_ok=True)
         log.unlink(missing_ok=True)        # the log this run writes, never an older one
-    with tempfile.TemporaryFile("w+b") as out, tempfile.TemporaryFile("w+b") as err:
+    # merged into a log: the log itself is the stream (it grows as the tool writes)
+    live = merge and log is not None
+    with (open(log, "w+b") if live else tempfile.TemporaryFile("w+b")) as out, \
+            tempfile.TemporaryFile("w+b") as err:
         t0 = time.monotonic()
         try:
             p = subprocess.Popen(argv, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=out,
@@ -216,7 +219,8 @@ def run(argv: Sequence, *, log: Path | str | None, cwd: Path | str | None = None
         o = out.read().decode(errors="replace")
         e_ = err.read().decode(errors="replace")
     text = o if merge else o + "\n--- stderr ---\n" + e_
-    _write_log(log, text)
+    if not live:
+        _write_log(log, text)
     if hung:
         raise ToolError(name, f"hung: no exit within {guard:g} s (stopped)", log, hung=True, output=text)
     if p.returncode not in ok:
