@@ -34,6 +34,8 @@ compares it with the spec:
 * the ring proof's values and gate limit (skald.ring), and the target of the
   spread of a dual-rail member's evaluation delay over its input codes
   (skald.spread, [dual_timing]), each limit probed from its verdicts.
+* the CI order (skald.ci, [ci] central_kinds) and the hang guard of every external
+  tool run (skald.tool, [ci] tool_guard_minutes).
 * the table points the independent Liberty check simulates and judges
   (skald.libcheck.points.bench_points, [libcheck] table_points), for a table of
   the spec's size and for larger ones, against the spec's positions.

@@ -39,6 +39,7 @@ import subprocess
 import tempfile
 import threading
 import time
+import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -78,11 +79,24 @@ class Done:
     seconds: float
 
 
+SPEC = Path(__file__).resolve().parent.parent / "spec.toml"
+
+
 @lru_cache(maxsize=None)
 def guard_minutes() -> float:
-    """The hang guard of every tool run, in minutes: spec.toml [ci] tool_guard_minutes."""
-    from .spec import load_spec
-    return float(load_spec()["ci"]["tool_guard_minutes"])
+    """The hang guard of every tool run, in minutes: spec.toml [ci] tool_guard_minutes.
+    Read here with tomllib, not through skald.spec: the code of a cell's layout and of
+    its extraction (skald.stamps: every module their entry modules import) takes in
+    this module, and skald.spec imports every consumer it checks.  skald.spec reads and
+    checks the same value and compares it with this reading (its check, step spec)."""
+    try:
+        ci = tomllib.loads(SPEC.read_text()).get("ci", {})
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise ValueError(f"{SPEC}: cannot read the hang guard: {e}") from None
+    v = ci.get("tool_guard_minutes") if isinstance(ci, dict) else None
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
+        raise ValueError(f"{SPEC}: [ci] tool_guard_minutes must be a positive number of minutes, not {v!r}")
+    return float(v)
 
 
 def guard_seconds() -> float:

@@ -124,13 +124,13 @@ def test_every_per_cell_step_runs_in_both_stages_and_stage_two_needs_no_stage_on
     assert {s.stage for s in ci.STEPS if s.name == "flow"} == {1}
 
 
-def test_the_unit_step_sees_none_of_the_runs_shared_recordings(monkeypatch):
+def test_the_unit_step_sees_none_of_the_runs_shared_recordings(monkeypatch, tmp_path):
     for k in ci.SHARED_ENV:
         monkeypatch.setenv(k, "/nowhere/shared")
     code = "import os; print([os.environ.get(k) for k in %r])" % (ci.SHARED_ENV,)
-    p = ci.run([ci.PY, "-c", code], drop=ci.SHARED_ENV)
+    p = ci.run([ci.PY, "-c", code], tmp_path / "unit.log", drop=ci.SHARED_ENV)
     assert p.stdout.strip() == str([None] * len(ci.SHARED_ENV))
-    p = ci.run([ci.PY, "-c", code])            # other steps' commands do see them
+    p = ci.run([ci.PY, "-c", code], tmp_path / "other.log")   # other steps' commands do see them
     assert p.stdout.strip() == str(["/nowhere/shared"] * len(ci.SHARED_ENV))
     src = ci.s_unit.__code__.co_names
     assert "SHARED_ENV" in src

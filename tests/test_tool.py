@@ -43,6 +43,33 @@ def test_the_guard_comes_from_the_spec():
     assert tool.guard_seconds() > 0
 
 
+@pytest.mark.parametrize("line, want", [
+    ("tool_guard_minutes = 0.01", 0.01),           # just inside: any positive number
+    ("tool_guard_minutes = 0", None),
+    ("tool_guard_minutes = -1", None),
+    ('tool_guard_minutes = "60"', None),
+    ("", None),                                     # missing
+])
+def test_the_guard_reader_takes_a_positive_number_only(tmp_path, monkeypatch, line, want):
+    """skald.tool reads the guard from spec.toml itself (module text of guard_minutes);
+    on a copy: a positive number is read as it is, zero, less, a string or no value fail."""
+    text = tool.SPEC.read_text()
+    assert "tool_guard_minutes = 60\n" in text
+    f = tmp_path / "spec.toml"
+    f.write_text(text.replace("tool_guard_minutes = 60\n", line + "\n"))
+    monkeypatch.setattr(tool, "SPEC", f)
+    tool.guard_minutes.cache_clear()
+    try:
+        if want is None:
+            with pytest.raises(ValueError, match="tool_guard_minutes must be a positive number"):
+                tool.guard_minutes()
+        else:
+            assert tool.guard_minutes() == want
+    finally:
+        monkeypatch.undo()
+        tool.guard_minutes.cache_clear()
+
+
 def test_a_run_that_exits_zero_returns_its_output_and_writes_its_log(tmp_path):
     t = script(tmp_path, "fine", "echo out line\necho err line >&2\n")
     d = tool.run([t], log=tmp_path / "fine.log", cwd=tmp_path)

@@ -14,6 +14,7 @@ def write_cdl(path: Path, k: int, views: Path | None = None, n: int = STAGES) ->
     skald.ring.description), the members' CDL from ``views`` (DIR/cells/<cell>/<cell>.cdl)
     or written now from the schematics."""
     from ..build import write_netlist
+    from ..tool import ToolError
     members = find()
     ring = place(n, k)
     path = Path(path)
@@ -24,7 +25,7 @@ def write_cdl(path: Path, k: int, views: Path | None = None, n: int = STAGES) ->
             p = path.parent / f"{c}.cdl"
             try:
                 write_netlist(c, "cdl", p)
-            except SystemExit as e:
+            except ToolError as e:   # the writer failed: cannot start, an error, a hang
                 raise NetlistError(f"CDL of {c}: {e}") from None
         cdls[c] = p
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -43,6 +43,7 @@ class View:
 
 def schematic_view(members: Members, views: Path | None, out: Path) -> View:
     from ..build import write_netlist
+    from ..tool import ToolError
     cells, notes = {}, []
     for c in members.names:
         p = Path(views) / "cells" / c / f"{c}.spice" if views else None
@@ -52,7 +53,7 @@ def schematic_view(members: Members, views: Path | None, out: Path) -> View:
         q = Path(out) / "netlists" / f"{c}.spice"
         try:
             write_netlist(c, "spice", q)
-        except SystemExit as e:
+        except ToolError as e:   # the writer failed: cannot start, an error, a hang
             raise NetlistError(f"schematic netlist of {c}: {e}") from None
         cells[c] = q
         notes.append(f"{c}: schematic netlist written from hdl/skald_cells.py ({q}); "

@@ -128,7 +128,7 @@ reports the CPU seconds per table point beside the old way's committed figure
 | `skald/compare.py`, `skald/fo4.py`, `skald/compare_check.py` | each cell beside its nearest kit cell, kit cells characterized in the same run; FO4 of our inverter and of sg13g2_inv_1; the independent check of that report |
 | `skald/density.py` | transistor count of a cell from a SPICE/CDL netlist (m= and gate fingers counted) and transistors per mm2; the report's density table and the kit's mean |
 | `skald/dctest.py`, `skald/ties.py`, `skald/nodevice.py` | the stated checks of cells without logic: a tie holds its rail under load; tap ties are N+ in the well and P+ in the substrate; no transistor, VDD apart from VSS |
-| `spec.toml`, `skald/spec.py` | the spec values (corners, RC pairing, block SDC, derates, limits, table indices, thresholds) and the check that every consumer uses them (`python3 -m skald.spec --cases`) |
+| `spec.toml`, `skald/spec.py` | the spec values (corners, RC pairing, block SDC, derates, limits, table indices, thresholds, CI order, the hang guard of every tool run) and the check that every consumer uses them (`python3 -m skald.spec --cases`) |
 | `skald/sta.py` | OpenSTA scripts written from `spec.toml`, and the verdict read from OpenSTA's output |
 | `skald/libcheck/` | the independent check of every Liberty entry (kit-inverter drivers, ideal capacitors of the table loads, ngspice against OpenSTA), written apart from `skald/char` |
 | `skald/gates.py`, `tests/cases/gates/` | every gate CI applies, with committed cases just past and just inside each limit |
