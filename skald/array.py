@@ -38,8 +38,11 @@ def _width(ly: db.Layout, name: str) -> int:
 def pair_circuit(cells: list[str]) -> list[tuple[str, bool]]:
     """(cell, mirrored) nodes in an order where every ordered pair of nodes, a
     node with itself included, follows each other exactly once (Hierholzer's
-    Eulerian circuit on the complete directed graph with loops)."""
+    Eulerian circuit on the complete directed graph with loops).  No cell raises
+    ValueError: an array of nothing proves nothing."""
     nodes = [(c, m) for c in cells for m in (False, True)]
+    if not nodes:
+        raise ValueError("no cell to place in the array")
     left = {n: list(reversed(nodes)) for n in nodes}    # unused edges out of each node
     stack, circuit = [nodes[0]], []
     while stack:
@@ -53,6 +56,16 @@ def pair_circuit(cells: list[str]) -> list[tuple[str, bool]]:
 
 def neighbour_pairs(seq: list[tuple[str, bool]]) -> set:
     return {(a, b) for a, b in zip(seq, seq[1:])}
+
+
+def missing_pairs(seq: list[tuple[str, bool]], rows: list[list]) -> list:
+    """The ordered pairs of the (cell, mirrored) nodes of ``seq`` that no row of ``rows``
+    holds side by side (the gate array-pairs, skald.gates); no node raises ValueError."""
+    if not seq:
+        raise ValueError("no cell to place in the array")
+    got = set().union(*(neighbour_pairs(r) for r in rows))
+    nodes = set(seq)
+    return sorted({(a, b) for a in nodes for b in nodes} - got)
 
 
 def cut_rows(seq: list, row: int) -> list[list]:
@@ -175,12 +188,10 @@ def build_array(lib_gds: Path, cdl_dir: Path, cells: list[str], out: Path, row: 
     cdls = {n: Path(cdl_dir) / n / f"{n}.cdl" for n in names}
     ports = {n: subckt_ports(cdls[n], n) for n in names}
     out.with_suffix(".cdl").write_text(array_cdl(placed, rails, len(plan), cdls, ports, top))
-    got = set()
-    for r in plan:
-        got |= neighbour_pairs(r)
-    want = {(a, b) for a in set(seq) for b in set(seq)}
+    missing = missing_pairs(seq, plan)
+    want = len(set(seq)) ** 2
     return {"instances": len(placed), "rows": len(plan), "cells": len(names),
-            "pairs": len(got & want), "pairs_wanted": len(want), "missing": sorted(want - got)}
+            "pairs": want - len(missing), "pairs_wanted": want, "missing": missing}
 
 
 def main(argv=None):

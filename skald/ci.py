@@ -195,17 +195,32 @@ def s_unit(ctx: Ctx) -> list[str]:
     return [f"pytest: {tail[0]}"] + lines + ["slowest: " + l for l in slow]
 
 
-def s_netlist_snapshot(ctx: Ctx) -> list[str]:
+def netlist_snapshot(snapshot: Path | None = None) -> tuple[bool, list[str]]:
+    """Step hdl's check (the gate hdl-snapshot, skald.gates): hdl/netlist.py --check in the
+    Hdl21 venv, against ``snapshot`` (hdl/cells.json when None): the snapshot equals what
+    the Hdl21 modules give, and the fallback writer and Hdl21's own netlister agree with
+    the modules on every cell.  (ok, lines)."""
     venv = ROOT / ".venv-hdl" / "bin" / "python"
-    need(venv.exists(), f"{venv} missing: run 'make venv' (the Hdl21 venv)")
-    p = run([str(venv), "hdl/netlist.py", "--check"], check=False)
-    need(p.returncode == 0, f"hdl/cells.json differs from the Hdl21 modules, or the writers disagree:\n"
-                            f"{p.stdout}{p.stderr}")
+    if not venv.exists():
+        return False, [f"{venv} missing: run 'make venv' (the Hdl21 venv)"]
+    name = "hdl/cells.json" if snapshot is None else str(snapshot)
+    p = run([str(venv), "hdl/netlist.py", "--check"] + ([] if snapshot is None else ["--json", str(snapshot)]),
+            check=False)
+    if p.returncode != 0:
+        return False, [f"{name} differs from the Hdl21 modules, or the writers disagree (exit "
+                       f"{p.returncode}):", *(p.stdout + p.stderr).strip().splitlines()]
     # the fallback writer and Hdl21's own netlister against the modules, every cell
     # (hdl/netlist.py writer_problems)
     writers = [l[len("check: "):] for l in p.stderr.splitlines() if l.startswith("check: the fallback writer")]
-    need(len(writers) == 1, f"hdl/netlist.py --check printed no line on the writers:\n{p.stderr}")
-    return ["hdl/cells.json equals the Hdl21 modules (schematics from Hdl21 via .venv-hdl)"] + writers
+    if len(writers) != 1 or not writers[0].endswith(": yes"):
+        return False, [f"hdl/netlist.py --check printed no line that the writers agree:", *p.stderr.splitlines()]
+    return True, [f"{name} equals the Hdl21 modules (schematics from Hdl21 via .venv-hdl)"] + writers
+
+
+def s_netlist_snapshot(ctx: Ctx) -> list[str]:
+    ok, lines = netlist_snapshot()
+    need(ok, "\n".join(lines))
+    return lines
 
 
 def extraction_checks(out: Path) -> tuple[bool, list[str]]:

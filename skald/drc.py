@@ -45,7 +45,24 @@ class DrcResult:
         return "\n".join(lines)
 
 
+class ReportError(ValueError):
+    """A DRC report that is not a whole report database."""
+
+
 def count_lyrdb(path: Path) -> tuple[dict[str, int], dict[str, list[str]]]:
+    """Items per rule of a report database and up to three samples of each.  A file
+    that is not a report, or lacks its categories (the decks' rules, listed in every
+    report, items or none) or its items section, raises ReportError: it never counts
+    as zero items."""
+    import xml.etree.ElementTree as ET
+    try:
+        root = ET.parse(str(path)).getroot()
+    except (ET.ParseError, OSError) as e:
+        raise ReportError(f"{path}: not a report database ({e})") from None
+    cats = root.find("categories")
+    if root.tag != "report-database" or cats is None or not cats.findall("category") \
+            or root.find("items") is None:
+        raise ReportError(f"{path}: the report lacks its rule categories or its items section")
     r = rdb.ReportDatabase("")
     r.load(str(path))
     counts, samples = {}, {}
@@ -254,7 +271,10 @@ def read_run(run_dir: Path, top: str, returncode: int) -> DrcResult:
         res.problems.append(f"expected one *_full.lyrdb in {run_dir}, found {len(reports)} "
                             f"(exit code {returncode})")
         return res
-    res.counts, res.samples = count_lyrdb(reports[0])
+    try:
+        res.counts, res.samples = count_lyrdb(reports[0])
+    except (ReportError, RuntimeError) as e:
+        res.problems.append(str(e))
     res.problems += log_problems(run_dir)
     if returncode not in (0, 1):
         res.problems.append(f"run_drc.py exit code {returncode}")

@@ -1,5 +1,6 @@
 """The stated check for a cell with no logic (fill): no transistor is drawn, and
-VDD and VSS are two separate nets whose labels sit on their rails.
+VDD and VSS are two separate nets whose labels sit on their rails (the nets traced
+through Activ, GatPoly, Cont, Metal1, Via1 and Metal2).
 
 The kit LVS extracts nothing from such a cell (no devices, so no circuit), so
 this check stands in for it on the lone cell; the same cell is also compared by
@@ -28,14 +29,16 @@ def check(gds: Path, top: str) -> list[str]:
     if not (act & poly).is_empty():
         probs.append(f"{top}: GatPoly crosses Activ (a transistor) in a no-logic cell")
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
-    names = ("Activ", "Cont", "Metal1", "Via1", "Metal2")
+    # the conductors: diffusion and poly (each reached by contacts), the two metals
+    names = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
     L = {n: l2n.make_layer(ly.layer(*T.L[n]), n) for n in names}
     t1 = l2n.make_text_layer(ly.layer(*T.L["Metal1.text"]), "m1t")
     t2 = l2n.make_text_layer(ly.layer(*T.L["Metal2.text"]), "m2t")
-    for a, b in zip(names, names[1:]):
-        l2n.connect(L[a])
+    for n in names:
+        l2n.connect(L[n])
+    for a, b in (("Activ", "Cont"), ("GatPoly", "Cont"), ("Cont", "Metal1"), ("Metal1", "Via1"),
+                 ("Via1", "Metal2")):
         l2n.connect(L[a], L[b])
-    l2n.connect(L["Metal2"])
     l2n.connect(L["Metal1"], t1)
     l2n.connect(L["Metal2"], t2)
     l2n.extract_netlist()

@@ -11,6 +11,8 @@ script that reads an SDC file (skald.flow: the routed design's SDC) gets
 """
 from __future__ import annotations
 
+import re
+
 from pathlib import Path
 
 from .spec import ROOT, load_spec
@@ -70,8 +72,10 @@ def write_sta_script(path: Path | str, corner: str, **kw) -> Path:
 
 
 def log_problems(text: str) -> list[str]:
-    """The STA gate on OpenSTA's output: no Error or Warning line, an arrival reported."""
+    """The STA gate on OpenSTA's output: no Error or Warning line, an arrival reported
+    (a 'data arrival time' line that carries its figure)."""
     probs = [l for l in text.splitlines() if l.lstrip().startswith(("Error", "Warning"))]
-    if not any("data arrival time" in l for l in text.splitlines()):
-        probs.append("no data arrival time reported")
+    if not re.search(r"^\s*-?\d+(\.\d+)?\s+data arrival time", text, re.M):
+        probs.append("no data arrival time reported" + (
+            " (a 'data arrival time' line without its figure)" if "data arrival time" in text else ""))
     return probs

@@ -62,7 +62,8 @@ def fake_deck(items, monkeypatch, returncode=None):
         ly.read(str(gds))
         at = {i.cell.name: i.dcplx_trans for i in ly.cell(top).each_inst()}
         r = rdb.ReportDatabase("fake")
-        cells, cats = {}, {}
+        # the kit's report lists every rule of its decks, items or none
+        cells, cats = {}, {c: r.create_category(c) for c in ("M1.a", "M1.b")}
         for cat, cell, (x, y) in items:
             own = cell.startswith("=")
             name = cell[1:] if own else top

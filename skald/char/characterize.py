@@ -94,6 +94,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import math
 import re
 import time
 from pathlib import Path
@@ -127,6 +128,25 @@ T_LEAD = 0.1
 ARCS_PER_SESSION = 4
 OUT_SUFFIX = "q"
 WALK_CHECK = 0.95   # the walk's outputs are read at this fraction of each step
+# Every output level the characterizer reads (an arc run's outputs at the start of its
+# measured edge, each step of the loaded walk, each state of a dual-rail cell's or a
+# stage's state walk, the DC points of the leakage, a tie's output) must lie within
+# LEVEL_MARGIN x VDD of the level the logic gives there (level_problem; the gates
+# char-level and char-walk, skald.gates).
+LEVEL_MARGIN = 0.1
+
+
+def level_problem(v, want, vdd: float) -> str | None:
+    """None when ``v`` (volts; None when ngspice gave no figure) lies within LEVEL_MARGIN
+    x ``vdd`` of logic level ``want`` (0 or 1; None where the logic gives none), else
+    why not.  A figure that is not a finite number never passes."""
+    if want is None or want not in (0, 1):
+        return f"the logic gives no level ({want!r})"
+    if v is None or not isinstance(v, (int, float)) or not math.isfinite(v):
+        return f"no figure ({v!r})"
+    if abs(v / vdd - want) > LEVEL_MARGIN:
+        return f"{v:.6g} V is not within {LEVEL_MARGIN:g} x VDD of {want}"
+    return None
 
 
 def _deck_head(corner: Corner, netlist: Path) -> list[str]:
@@ -401,7 +421,7 @@ class Characterizer:
         for k in range(len(self.loads_ff)):
             for j, o in enumerate(self.outputs):
                 v = meas.get(f"b{k}_{j}")
-                if want[j] is None or v is None or abs(v / vdd - want[j]) > 0.1:
+                if level_problem(v, want[j], vdd):
                     bad.append(f"{o} at {v} V, not {want[j]} (load {k})")
         return bad
 
@@ -543,7 +563,7 @@ class Characterizer:
                 raise RuntimeError(f"state walk wrote no node of the cell in {rd}")
             for j, o in enumerate(self.outputs):
                 v = row.get(f"v(q0)" if j == 0 else f"v(q0_{o.lower()})")
-                if v is None or abs(v / vdd - q[j]) > 0.1:
+                if level_problem(v, q[j], vdd):
                     raise RuntimeError(f"state walk step {k}: output {o} at {v} V, not {q[j]} ({rd})")
             states.append((tuple(vec), tuple(q), nodes))
         res2 = run(rd / "op", self.leakage_deck_nodes(corner, states))
@@ -552,7 +572,7 @@ class Characterizer:
         for k, (vec, q, _) in enumerate(states):
             for j in range(len(self.outputs)):
                 vq = m.get(f"lq_{k}_{j}")
-                if vq is None or abs(vq / vdd - q[j]) > 0.1:
+                if level_problem(vq, q[j], vdd):
                     raise RuntimeError(f"leakage state {k} did not settle to {self.outputs[j]}={q[j]} "
                                        f"(v={vq}) in {rd / 'op'}")
             by_code.setdefault((vec, q), {}).setdefault(codes[k], []).append(
@@ -647,7 +667,7 @@ class Characterizer:
             want = st["q"] if self.multi else (st["q"],)
             for j, o in enumerate(self.outputs):
                 v = m.get(f"w{k}_{j}")
-                if want[j] is None or v is None or abs(v / vdd - want[j]) > 0.1:
+                if level_problem(v, want[j], vdd):
                     raise RuntimeError(f"walk step {k} (inputs {tuple(st['vector'])}): output {o} at {v} V, "
                                        f"not {want[j]}; see {res['log']}")
             if k:
@@ -674,7 +694,7 @@ class Characterizer:
         leak = {}
         for k, (vec, q) in enumerate(states):
             vq = m2.get(f"lq_{k}")
-            if vq is None or round(vq / vdd) != q or abs(vq / vdd - q) > 0.1:
+            if level_problem(vq, q, vdd):
                 raise RuntimeError(f"leakage state {k} did not settle to Q={q} (v={vq}) in {rd2}")
             p = -vdd * m2[f"lk_vdd{k}"]   # VDD rail only
             leak[(vec, q)] = [p * 1e12]
@@ -864,7 +884,7 @@ def tie_characterize(netlist, subckt: str, output: str, level: int, corner: Corn
     point, output unloaded; leakage is the VDD rail's power, as for every cell.
     The output's max_capacitance is the library's limit (every cell's is the last
     load of the tables).
-    The output must sit within 10 % of VDD of its rail, else RuntimeError."""
+    The output must sit within LEVEL_MARGIN x VDD of its rail, else RuntimeError."""
     netlist = Path(netlist)
     ports = subckt_ports(netlist, subckt)
     lines = [l for l in _deck_head(corner, netlist) if not l.startswith("VVDD")]
@@ -877,7 +897,7 @@ def tie_characterize(netlist, subckt: str, output: str, level: int, corner: Corn
     res = run_ngspice(rd, "\n".join(lines) + "\n")
     m = _echo_values(Path(res["log"]).read_text())
     v = m.get("lq_0")
-    if v is None or abs(v - level * corner.voltage) > 0.1 * corner.voltage:
+    if level_problem(v, level, corner.voltage):
         raise RuntimeError(f"{subckt}: tie output at {v} V, not its rail ({level}); see {res['log']}")
     p = -corner.voltage * m["lk_vdd0"] * 1e12
     data = {
