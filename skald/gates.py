@@ -2,13 +2,35 @@
 
     python3 -m skald.gates --views build/ci/views --out build/ci/gates [--no-tools]
 
-GATES lists the gates: what each one counts, compares or tolerates, its limit, and
-the CI steps that apply it.  The cases are committed data in tests/cases/gates/
-(one table per kind of case, each line a case with its expected verdict).  Every
-case is run through the very function the CI step uses, and a gate whose cases do
-not cover each side (above, below) of each figure kind and regime it gates, both
-just past (fail) and just inside (pass), makes the run fail.  Cases that need the
-kit's tools (DRC, LVS, XOR on built cells) need --views; --no-tools runs the rest.
+GATES lists the gates (a gate: a check that can fail CI): what each one counts,
+compares or tolerates, its limit, the CI steps that apply it, and the edges of its
+limit.  The cases are committed data in tests/cases/gates/ (one table per kind of case,
+each line a case with its expected verdict and the edge it tests), each run through the
+very function the CI step uses.
+
+The rule the coverage check (``coverage``) enforces on every registered gate:
+
+* the gate declares its edges (Gate.edges): one for each side its limit has and each
+  kind of figure, item or term it gates.  A tolerance: above and below, for each figure
+  kind and regime (rel, abs), from its kinds and regimes; a count at 0: one item of each
+  kind it counts; an equality: one byte or value changed; a verdict: each of its terms,
+  failing alone (the terms of any gate but a tolerance);
+* for each edge a case just past it, which must fail; for a tolerance's edge also one
+  just inside it, which must pass (each side of a tolerance is a limit of its own);
+* a case just inside the limit, which must pass;
+* a case whose input is removed or garbled (edge 'garbled'), which must fail: never a
+  pass, never a count of zero;
+* every case names a registered gate and the edge it tests: one of the gate's (a case
+  that fails: just past it; one that passes: just inside it), 'inside' (a pass on no
+  edge in particular) or 'garbled'; a pass case on 'garbled' or a fail case on 'inside'
+  is a wrong case.
+
+A gate that lacks a required case, a case of a gate that is not registered, a case on
+an edge its gate does not declare, and a case with the wrong verdict (or, where the
+case says so, the wrong count of items or the wrong reason) make the run fail.  Cases
+that need the built views or the kit's tools (DRC, LVS, XOR, ngspice, the Hdl21 venv)
+run with --views; --no-tools runs the others, and then judges the coverage of the gates
+none of whose cases need them (the rest are listed as not judged).
 """
 from __future__ import annotations
 
@@ -25,10 +47,14 @@ from .libcheck.tolerance import LIMITS, within as libcheck_within
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "gates"
+INSIDE, GARBLED = "inside", "garbled"
 
 
 class CaseError(ValueError):
     """A malformed case file: the message names the file and line."""
+
+
+TIME_KINDS = ("delay", "transition")     # the figure kinds an absolute time floor governs
 
 
 @dataclass(frozen=True)
@@ -37,23 +63,38 @@ class Gate:
     kind: str            # count | tolerance | equality | verdict
     limit: str
     steps: str           # the CI steps that apply it
-    cases: str           # case table under tests/cases/gates/ (or another module's)
-    kinds: tuple[str, ...] = ()     # figure kinds a tolerance gate covers
-    regimes: tuple[str, ...] = ()   # rel / abs, where a tolerance has both
+    cases: str           # case table(s) under tests/cases/gates/ (or another module's)
+    kinds: tuple[str, ...] = ()     # a tolerance's figure kinds
+    regimes: tuple[str, ...] = ()   # a tolerance's regimes (rel, abs); with both, abs governs
+    #                                 the TIME_KINDS only (the others have no absolute floor)
+    terms: tuple[str, ...] = ()     # a count's item kinds, an equality's changes, a verdict's terms
+    tools: bool = False  # its cases need --views (the built views or the kit's tools)
 
+    @property
+    def edges(self) -> tuple[str, ...]:
+        """The edges of its limit (the module doc): a tolerance's 'KIND SIDE (REGIME)' for
+        each figure kind, side (above, below) and regime that governs it; else its terms."""
+        if self.kind != "tolerance":
+            return self.terms
+        both = {"rel", "abs"} <= set(self.regimes)
+        return tuple(f"{k} {side} ({reg})" for reg in self.regimes for k in self.kinds
+                     if not (both and reg == "abs" and k not in TIME_KINDS) for side in ("above", "below"))
+
+
+_LIB_KINDS = ("delay", "transition", "capacitance", "leakage", "power")
 
 GATES: list[Gate] = [
-    Gate("drc-items", "count", "0 items in the kit DRC report (run_drc.py --no_density)",
-         "drc, drc-array, flow, gates", "drc.tsv"),
+    Gate("drc-items", "count", "0 items in the kit DRC report (run_drc.py --no_density), a whole report "
+         "that agrees with the exit code (skald.drc.read_run)",
+         "drc, drc-array, flow, gates", "drc.tsv (kit DRC runs), drc_run.tsv (reports read)", terms=("1 item",)),
     Gate("drc-log", "verdict", "every deck log says it completed, none mentions an exception",
-         "drc, drc-array, flow", "logs.tsv"),
+         "drc, drc-array, flow", "logs.tsv", terms=("exception", "not completed")),
     Gate("lvs-verdict", "count", "the kit LVS log says the netlists match (0 mismatches)",
-         "lvs, flow, damage", "lvs.tsv, logs.tsv"),
-    Gate("xor-equal", "count", "0 Skald cells equal to a kit cell (XOR Activ, GatPoly, Metal1)",
-         "xor", "xor.tsv"),
+         "lvs, flow, damage", "lvs.tsv (kit LVS runs), logs.tsv", terms=("mismatch",)),
+    Gate("xor-equal", "count", "0 Skald cells equal to a kit cell (XOR Activ, GatPoly, Metal1), over "
+         "more than 0 pairs", "xor", "xor.tsv", terms=("equal",), tools=True),
     Gate("liberty", "tolerance", "committed Liberty within 1 % of the regenerated value, or 0.5 ps "
-         "for a time", "consistency, damage", "tolerance.tsv",
-         ("delay", "transition", "capacitance", "leakage", "power"), ("rel", "abs")),
+         "for a time", "consistency, damage", "tolerance.tsv", _LIB_KINDS, ("rel", "abs")),
     Gate("resim", "tolerance", "one arc re-simulated within 5 % of its table or 2 ps, whichever "
          "is larger", "consistency", "tolerance.tsv", ("delay", "transition"), ("rel", "abs")),
     Gate("libcheck", "tolerance", "independent check: sim / Liberty inside skald.libcheck LIMITS ("
@@ -63,51 +104,89 @@ GATES: list[Gate] = [
          "load_ua, either way (skald.dctest.tie_within)", "dc", "tolerance.tsv", ("drop",), ("abs",)),
     Gate("libcheck-order", "verdict", "independent check: where the simulated rise and fall "
          "delays of an arc differ by ORDER_MIN (3 %) of their mean or more, OpenSTA's are in the same "
-         "order (skald.libcheck.tolerance.order_agrees)", "libcheck", "order.tsv"),
+         "order (skald.libcheck.tolerance.order_agrees)", "libcheck", "order.tsv",
+         terms=("rise slower", "fall slower")),
     Gate("libcheck-stage", "verdict", "independent check: a pipeline stage's Liberty logic gives "
          "the outputs its definition's [stage] gives on every move of its neighbours from reset "
          "and meets no statetable X there, and its timing groups are exactly the arcs of those "
          "moves with their senses (skald.libcheck.check.structure_problems)", "libcheck",
-         "stage.tsv (Liberty cases in ../stage/)"),
+         "stage.tsv (Liberty cases in ../stage/)",
+         terms=("x reached", "next state", "state function", "sense", "arc missing", "arc extra")),
     Gate("lef-equal", "equality", "committed LEF equals the regenerated one, byte for byte",
-         "consistency", "equality.tsv"),
+         "consistency", "equality.tsv", terms=("changed",)),
     Gate("verilog-equal", "equality", "committed Verilog equals the model written from the "
-         "committed Liberty", "consistency", "equality.tsv"),
+         "committed Liberty", "consistency", "equality.tsv", terms=("changed",)),
     Gate("stimulus", "equality", "extracted netlist equals the Verilog model at every sampled step",
-         "postlayout", "stimulus.tsv"),
+         "postlayout", "stimulus.tsv", terms=("level", "unknown")),
     Gate("stimulus-cover", "count", "0 single-input changes from a reachable state that the "
          "stimulus never takes, 0 steps that change two inputs (skald.postlayout.missing_transitions)",
-         "postlayout", "cover.tsv"),
+         "postlayout", "cover.tsv", terms=("missing", "two inputs")),
     Gate("array-pairs", "count", "0 ordered (cell, orientation) neighbour pairs missing from the "
-         "abutment array (skald.array.build_array)", "drc-array", "cover.tsv"),
+         "abutment array, of more than 0 cells (skald.array.missing_pairs)", "drc-array", "cover.tsv",
+         terms=("missing",)),
     Gate("cage", "count", "0 cage problems: both bars whole, posts on both edges on their "
          "supplies, no opening as wide as a Metal2 wire with its spacing (0.62 um)",
-         "cage, flow, damage, gates", "cage.tsv"),
+         "cage, flow, damage, gates", "cage.tsv", terms=("left opening", "right opening", "bar", "other supply"),
+         tools=True),
     Gate("spec", "equality", "every value in use equals spec.toml, and every spec.toml value is "
          "compared with something in use", "spec, flow",
-         "../spec/cases.toml (one case per value; run and printed by the spec step)"),
-    Gate("sta-log", "verdict", "OpenSTA prints no Error or Warning and reports an arrival",
-         "sta, flow", "logs.tsv"),
+         "../spec/cases.toml (one case per value, skald.spec.run_cases), and a garbled spec.toml here",
+         terms=("value", "consumer")),
+    Gate("sta-log", "verdict", "OpenSTA prints no Error or Warning and reports an arrival time (a figure)",
+         "sta, flow", "logs.tsv", terms=("error", "warning", "arrival")),
     Gate("ring-model", "verdict", "a ring's cycle time by the model within spec.toml [ring] "
          "max_model_error_pct of the ngspice ring, every K, corner and view; deadlock exactly where the "
          "model says (skald.ring.gate.judge)", "rings",
-         "../ring/cases.toml (skald.ring.gate: just past and inside each side, one K of several, garbled)"),
+         "../ring/cases.toml (skald.ring.gate: just past and inside each side, one K of several, garbled)",
+         terms=("high", "low", "one k")),
     Gate("bench-bounds", "verdict", "the stage bench of the empty stage member on the schematic cells at "
          "typ: each kind's delay (mean of its rails) strictly between 20 and 400 ps, its two rails "
-         "within 5 % of their mean (skald.ring.bench.bounds)", "rings", "bench.tsv"),
+         "within 5 % of their mean (skald.ring.bench.bounds)", "rings", "bench.tsv",
+         terms=("low", "high", "rails 0", "rails 1")),
     Gate("pin-tracks", "equality", "each input pair of a dual-rail or stage cell: the false pin on its "
          "declared edge track, the true pin on the other, Via2 landings on exactly the Metal3 tracks "
          "its stick program declares (skald.pinrel.declared_check)", "pinrel",
-         "pin_tracks.tsv (LEF cases in ../pinrel/)"),
+         "pin_tracks.tsv (LEF cases in ../pinrel/)",
+         terms=("top above", "top below", "bottom above", "bottom below", "ranges differ", "glide",
+          "side", "pin missing")),
     Gate("half-structure", "equality", "each half-gate cell: prBoundary 0 .. W with W = 2 x the "
          "generator's axis, 4 jumpers per crossing pair (skald.mirror.half_structure)", "mirror",
-         "half.tsv (sticks in ../half/)"),
+         "half.tsv (sticks in ../half/)",
+         terms=("boundary wide", "boundary narrow", "jumpers more", "jumpers fewer")),
     Gate("c-driver", "count", "each C-element's extraction: one driver node per output, each "
          "carrying capacitance above zero (skald.views.driver_node)", "views",
-         "driver.tsv (netlists in ../pex/)"),
+         "driver.tsv (netlists in ../pex/)", terms=("no capacitance", "no driver", "two drivers", "shared driver")),
     Gate("family-programs", "equality", "each template family: every pair of members once, each "
          "pair's listed differences exactly the sites where their stick programs differ, at "
-         "least one (skald.family.program_differences)", "family", "family.tsv (sticks in ../family/)"),
+         "least one (skald.family.program_differences)", "family", "family.tsv (sticks in ../family/)",
+         terms=("site extra", "site missing", "pair missing", "no difference")),
+    Gate("lef-pins", "count", "0 problems of a LEF against the layout: each signal pin exactly its "
+         "drawn pin shapes, each supply RECT on its net's metal, every labelled pin in the LEF and "
+         "back, all other metal under OBS and none over a pin, the Metal2 blanket OBS whole, SIZE the "
+         "prBoundary (skald.lef.check_pins_on_shapes)", "consistency, damage",
+         "lef.tsv (cells drawn from cells/*.stick)",
+         terms=("signal moved", "signal grown", "signal shrunk", "supply off metal", "pin missing", "pin extra",
+          "obs missing", "obs over pin", "blanket", "size")),
+    Gate("nodevice", "verdict", "a cell with no devices: no GatPoly over Activ, nets VDD and VSS both "
+         "there and apart, traced through Activ, GatPoly, Cont, Metal1, Via1, Metal2 (skald.nodevice.check)",
+         "lvs", "layout.tsv (cells drawn from cells/*.stick)", terms=("transistor", "short", "no VDD", "no VSS")),
+    Gate("ties", "verdict", "every tie of a cell the right diffusion in the right well on its own supply, "
+         "VDD and VSS each tied; a tap cell's ties reaching TIE_P_TOP and TIE_N_BOT with a contact "
+         "beyond the rail tap (skald.ties.check)", "lvs", "layout.tsv (cells drawn from cells/*.stick)",
+         terms=("well tie P+", "substrate tie N+", "across the NWell", "no well tie", "no substrate tie",
+          "tap reach VSS", "tap reach VDD", "tap contact")),
+    Gate("hdl-snapshot", "equality", "hdl/cells.json equals what the Hdl21 modules give, and the fallback "
+         "writer and Hdl21's own netlister agree with them on every cell (hdl/netlist.py --check, "
+         "skald.ci.netlist_snapshot)", "hdl", "snapshot.tsv (copies of hdl/cells.json)", terms=("changed",),
+         tools=True),
+    Gate("char-level", "tolerance", "every output level the characterizer reads (an arc's start, each "
+         "walk step, each state of a state walk, the leakage points, a tie) within LEVEL_MARGIN (0.1) x "
+         "VDD of the logic's level (skald.char.characterize.level_problem)", "views, postlayout",
+         "tolerance.tsv", ("low", "high"), ("abs",)),
+    Gate("char-walk", "verdict", "the loaded walk reads every output at WALK_CHECK (95 %) of each step, "
+         "and an output not at its level there stops the characterization "
+         "(skald.char.characterize.Characterizer._walk_caps)", "views, postlayout",
+         "walk.tsv (a behavioural cell in walk_cell.spice)", terms=("rise late", "fall late"), tools=True),
 ]
 
 # figure kind -> the Liberty compare's number class (skald.liberty._kind)
@@ -122,38 +201,66 @@ class Result:
     expect: str        # pass | fail
     passed: bool       # what the gate said
     detail: str = ""
-    key: tuple = ()    # (gate, kind, regime, side, expect) of a tolerance case
+    edge: str = ""     # the edge of the gate's limit the case tests: Gate.edges, 'inside' or 'garbled'
     count_ok: bool = True   # a count case found exactly the number of items it plants
+    reason_ok: bool = True  # a failing case failed for the reason it names
+    key: tuple = ()         # (gate, kind, regime, side, expect) of a tolerance case, where
+    #                         a reader gives that rather than its edge (edge_of)
+
+    def edge_of(self) -> str:
+        """The edge the case tests: ``edge``, or a tolerance case's from its ``key``."""
+        if self.edge or len(self.key) != 5:
+            return self.edge
+        _, kind, regime, side, _ = self.key
+        return f"{kind} {side} ({regime})"
 
     @property
     def ok(self) -> bool:
-        return self.count_ok and self.passed == (self.expect == "pass")
+        return self.count_ok and self.reason_ok and self.passed == (self.expect == "pass")
 
     def line(self) -> str:
         got = "pass" if self.passed else "fail"
         mark = "ok " if self.ok else "BAD"
-        return f"{mark} {self.gate:<13} {self.case:<52} expect {self.expect}, gate says {got}" + (
-            f": {self.detail}" if self.detail else "")
+        return f"{mark} {self.gate:<15} {self.case:<52} [{self.edge_of() or '-'}] expect {self.expect}, " \
+               f"gate says {got}" + (f": {self.detail}" if self.detail else "")
 
 
 @dataclass
 class Report:
     results: list[Result] = field(default_factory=list)
     problems: list[str] = field(default_factory=list)
+    not_judged: list[str] = field(default_factory=list)   # gates whose cases need the tools
 
     @property
     def ok(self) -> bool:
         return not self.problems and all(r.ok for r in self.results)
 
     def lines(self) -> list[str]:
-        out = [f"{g.name:<13} {g.kind:<9} {g.limit} [steps: {g.steps}; cases: {g.cases}]"
-               for g in GATES]
+        out = [f"{g.name:<15} {g.kind:<9} {g.limit} [steps: {g.steps}; cases: {g.cases}; edges: "
+               f"{', '.join(g.edges)}]" for g in GATES]
         out += [""] + [r.line() for r in self.results]
+        if self.not_judged:
+            out.append("not run (their cases need --views): " + ", ".join(self.not_judged))
         out += [f"PROBLEM {p}" for p in self.problems]
         n_bad = sum(not r.ok for r in self.results)
         out.append(f"{len(self.results)} cases, {n_bad} with the wrong verdict, "
                    f"{len(self.problems)} problem(s)")
         return out
+
+
+def _raised(e: BaseException) -> str:
+    """A check that raised: CI's step fails on it, so the gate's verdict is a fail."""
+    return f"raised {type(e).__name__}: {e}"
+
+
+def _says(r: Result, says: str, problems: list[str] | None = None) -> Result:
+    """A failing case that names its reason ('-': none named) must fail for it: a word of
+    its detail, or of any of ``problems`` where given."""
+    text = " ".join([r.detail] + (problems or []))
+    if says != "-" and not r.passed and says.lower() not in text.lower():
+        r.reason_ok = False
+        r.detail += f" -- WRONG REASON (want {says!r})"
+    return r
 
 
 # ------------------------------------------------------------------ case tables
@@ -169,7 +276,7 @@ def read_table(path: Path, ncols: int) -> list[tuple[int, list[str]]]:
             raise CaseError(f"{path}:{n}: {e}")
         if len(f) != ncols:
             raise CaseError(f"{path}:{n}: expected {ncols} fields, found {len(f)}")
-        if f[-1] not in ("pass", "fail") and f[-2] not in ("pass", "fail"):
+        if not any(x in ("pass", "fail") for x in f[-3:]):
             raise CaseError(f"{path}:{n}: the expected verdict must be 'pass' or 'fail'")
         rows.append((n, f))
     if not rows:
@@ -186,8 +293,32 @@ def _replace_once(text: str, old: str, new: str, where: str, numeric: bool = Fal
     return text[:m.start()] + new + text[m.end():]
 
 
+def _edit_text(text: str, old: str, new: str, where: str) -> str:
+    """A case's edit of a base text: '-' leaves it as it is; '*' replaces the whole text
+    by ``new``; 're:PATTERN' replaces the one match of the regular expression (DOTALL,
+    MULTILINE; groups as \1 in ``new``); anything else replaces the one occurrence of
+    ``old``.  '\n' in either is a new line."""
+    old, new = old.replace("\\n", "\n"), new.replace("\\n", "\n")
+    if old == "-":
+        return text
+    if old == "*":
+        return new
+    if old.startswith("re:"):
+        pat = re.compile(old[3:], re.S | re.M)
+        hits = list(pat.finditer(text))
+        if len(hits) != 1:
+            raise CaseError(f"{where}: /{old[3:]}/ matches {len(hits)} times in the base, not once")
+        m = hits[0]
+        return text[:m.start()] + m.expand(new) + text[m.end():]
+    return _replace_once(text, old, new, where)
+
+
 # ------------------------------------------------------------------ tolerance gates
 def tolerance_cases(path: Path = CASES / "tolerance.tsv") -> list[Result]:
+    """The tolerance gates' cases: a reference and a candidate figure; side 'garbled'
+    (kind and regime '-') gives the gate a candidate that is not a figure."""
+    from .char.characterize import level_problem
+    from .char.corners import CORNERS
     from .liberty import compare_files
     from .postlayout import resim_within
     base = CASES / "liberty_base.lib"
@@ -196,45 +327,92 @@ def tolerance_cases(path: Path = CASES / "tolerance.tsv") -> list[Result]:
         for n, (gate, kind, side, regime, ref, cand, expect) in read_table(path, 7):
             where = f"{path.name}:{n}"
             name = f"{kind} {side} {regime}: {ref} -> {cand}"
-            if gate == "liberty":
-                if kind not in _LIB_KIND:
-                    raise CaseError(f"{where}: unknown figure kind {kind!r}")
-                f = Path(tmp) / f"case_{n}.lib"
-                f.write_text(_replace_once(base.read_text(), ref, cand, where, numeric=True))
-                diffs = compare_files(f, base)
-                out.append(Result(gate, name, expect, not diffs, diffs[0] if diffs else ""))
-            elif gate == "resim":
-                ok = resim_within(float(cand), float(ref))
-                out.append(Result(gate, name, expect, ok))
-            elif gate == "libcheck":
-                out.append(Result(gate, name, expect, libcheck_within(kind, float(cand), float(ref))))
-            elif gate == "tie-dc":
-                from .dctest import tie_within
-                # reference = the limit (mV); candidate = the output's distance from its
-                # rail, positive towards the other rail ('above'), negative beyond it ('below')
-                out.append(Result(gate, name, expect, tie_within(float(cand), float(ref))))
-            else:
-                raise CaseError(f"{where}: unknown gate {gate!r}")
-            out[-1].key = (gate, kind, regime, side, expect)
+            garbled = side == GARBLED
+            if not garbled and (side not in ("above", "below") or regime not in ("rel", "abs")):
+                raise CaseError(f"{where}: side must be above, below or garbled, regime rel or abs")
+
+            def num(v):
+                try:
+                    return float(v)
+                except ValueError:
+                    if garbled:
+                        return v        # a word where a figure belongs: the gate's to refuse
+                    raise CaseError(f"{where}: {v!r} is not a number") from None
+            try:
+                if gate == "liberty":
+                    if not garbled and kind not in _LIB_KIND:
+                        raise CaseError(f"{where}: unknown figure kind {kind!r}")
+                    f = Path(tmp) / f"case_{n}.lib"
+                    f.write_text(_replace_once(base.read_text(), ref, cand, where, numeric=True))
+                    diffs = compare_files(f, base)
+                    res = Result(gate, name, expect, not diffs, diffs[0] if diffs else "")
+                elif gate == "resim":
+                    res = Result(gate, name, expect, resim_within(num(cand), num(ref)))
+                elif gate == "libcheck":
+                    res = Result(gate, name, expect, libcheck_within(kind if not garbled else "delay",
+                                                                     num(cand), num(ref)))
+                elif gate == "tie-dc":
+                    from .dctest import tie_within
+                    # reference = the limit (mV); candidate = the output's distance from its
+                    # rail, positive towards the other rail ('above'), negative beyond it ('below')
+                    res = Result(gate, name, expect, tie_within(num(cand), num(ref)))
+                elif gate == "char-level":
+                    # reference = the logic's level (0 or 1); candidate = the output in volts
+                    # ('-': no figure), at the typ corner's VDD
+                    want = int(ref) if ref in ("0", "1") else ref
+                    why = level_problem(None if cand == "-" else num(cand), want, CORNERS["typ"].voltage)
+                    res = Result(gate, name, expect, why is None, why or "")
+                else:
+                    res = Result(gate, name, expect, False, f"unknown gate {gate!r}")
+            except CaseError:
+                raise
+            except Exception as e:           # the gate's function raised: CI's step fails
+                if not garbled:
+                    raise
+                res = Result(gate, name, expect, False, _raised(e))
+            res.edge = GARBLED if garbled else f"{kind} {side} ({regime})"
+            out.append(res)
     return out
 
 
-def coverage(results: list[Result]) -> list[str]:
-    """Each tolerance gate needs pass and fail cases on both sides of every kind and regime."""
-    have = {r.key for r in results}
-    missing = []
-    for g in GATES:
-        if g.kind != "tolerance":
+def coverage(results: list[Result], gates: list[Gate] | None = None, judged: set[str] | None = None
+             ) -> list[str]:
+    """The registry's demands (the module doc) on ``results``: for each gate of ``gates``
+    (every registered one by default) whose name is in ``judged`` (all of them by
+    default), a failing case on each edge, a passing one on each edge of a tolerance, a
+    passing case, a garbled case; every result of a registered gate, on an edge of it."""
+    gates = GATES if gates is None else gates
+    by = {g.name: g for g in gates}
+    judged = set(by) if judged is None else judged
+    probs = []
+    for gate in sorted({r.gate for r in results} - set(by)):
+        probs.append(f"a case table lists gate {gate}, which is not registered")
+    for r in results:
+        g = by.get(r.gate)
+        if g is None:
             continue
-        for k in g.kinds:
-            for reg in g.regimes:
-                if reg == "abs" and k not in ("delay", "transition", "drop"):
-                    continue
-                for side in ("above", "below"):
-                    for exp in ("pass", "fail"):
-                        if (g.name, k, reg, side, exp) not in have:
-                            missing.append(f"gate {g.name}: no {exp} case for {k} {side} ({reg})")
-    return missing
+        e = r.edge_of()
+        if e not in g.edges + (INSIDE, GARBLED):
+            probs.append(f"gate {g.name}: case {r.case!r} is on edge {e!r}, which the gate does "
+                         f"not declare ({', '.join(g.edges)}, inside, garbled)")
+        elif (e, r.expect) in ((INSIDE, "fail"), (GARBLED, "pass")):
+            probs.append(f"gate {g.name}: case {r.case!r} on edge {e} expects {r.expect}")
+    for g in gates:
+        if g.name not in judged:
+            continue
+        if not g.edges:
+            probs.append(f"gate {g.name}: declares no edges")
+        have = {(r.edge_of(), r.expect) for r in results if r.gate == g.name}
+        for e in g.edges:
+            if (e, "fail") not in have:
+                probs.append(f"gate {g.name}: no fail case for {e}")
+            if g.kind == "tolerance" and (e, "pass") not in have:
+                probs.append(f"gate {g.name}: no pass case for {e}")
+        if not any(x == "pass" for _, x in have):
+            probs.append(f"gate {g.name}: no pass case (just inside its limit)")
+        if (GARBLED, "fail") not in have:
+            probs.append(f"gate {g.name}: no case with its input removed or garbled")
+    return probs
 
 
 # ------------------------------------------------------------------ equality and verdict gates
@@ -252,79 +430,93 @@ def equal_text(committed: str, regenerated: str) -> list[str]:
 
 
 def equality_cases(path: Path = CASES / "equality.tsv") -> list[Result]:
+    """The committed file against its regenerated base, the base edited once (_edit_text;
+    '*' with an empty new text: the committed file empty)."""
     out = []
-    for n, (gate, base, old, new, expect) in read_table(path, 5):
+    for n, (gate, base, old, new, expect, edge) in read_table(path, 6):
         text = (CASES / base).read_bytes().decode()
-        cand = _replace_once(text, old, new, f"{path.name}:{n}")
+        cand = _edit_text(text, old, new, f"{path.name}:{n}")
         d = equal_text(cand, text)
-        out.append(Result(f"{gate}-equal", f"{old!r} -> {new!r}", expect, not d, d[0] if d else ""))
+        out.append(Result(f"{gate}-equal", f"{old!r} -> {new!r}", expect, not d, d[0] if d else "", edge))
     return out
 
 
 def stimulus_cases(path: Path = CASES / "stimulus.tsv") -> list[Result]:
     from .char.stimulus import compare_sequences
     out = []
-    for n, (exp_s, got_s, expect) in read_table(path, 3):
+    for n, (exp_s, got_s, expect, edge) in read_table(path, 4):
         e = [(float(k), v) for k, v in enumerate(exp_s.split())]
         g = [(float(k), v) for k, v in enumerate(got_s.split())]
         ok, msg = compare_sequences(e, g)
-        out.append(Result("stimulus", f"{exp_s} vs {got_s}", expect, ok, "" if ok else msg))
+        out.append(Result("stimulus", f"{exp_s} vs {got_s}", expect, ok, "" if ok else msg, edge))
     return out
 
 
 def cover_cases(path: Path = CASES / "cover.tsv") -> list[Result]:
-    """Coverage counts: a stimulus file against a cell's logic; an abutment row plan."""
+    """Coverage counts: a stimulus file against a cell's logic; an abutment row plan.
+    A case whose input cannot be read (want '-') must fail with the reason, never count 0."""
     from . import cells as D
-    from .array import cut_rows, neighbour_pairs, pair_circuit, row_plan
+    from .array import missing_pairs, pair_circuit, row_plan
     from .char.stimulus import read_stimulus
     from .postlayout import missing_transitions
     out = []
-    for n, (gate, cell, what, want, expect) in read_table(path, 5):
+    for n, (gate, cell, what, want, expect, edge) in read_table(path, 6):
         where = f"{path.name}:{n}"
-        if gate == "stimulus-cover":
-            _, steps = read_stimulus(ROOT / what)
-            gaps = missing_transitions(D.load(cell).logic(), [v for _, v in steps])
-            found = len(gaps)
-        elif gate == "array-pairs":
-            names = cell.split(",")
-            seq = pair_circuit(names)
-            # 'plan R' is the array's plan with rows of R cells; 'cut R' drops the
-            # overlap of one cell between rows (the fault the plan guards against)
-            kind, r = what.split()
-            rows = row_plan(seq, int(r)) if kind == "plan" else \
-                [seq[i:i + int(r)] for i in range(0, len(seq), int(r))]
-            got = set().union(*(neighbour_pairs(x) for x in rows))
-            found = len({(a, b) for a in set(seq) for b in set(seq)} - got)
-        else:
-            raise CaseError(f"{where}: unknown gate {gate!r}")
+        found, why = None, ""
+        try:
+            if gate == "stimulus-cover":
+                _, steps = read_stimulus(ROOT / what)
+                gaps = missing_transitions(D.load(cell).logic(), [v for _, v in steps])
+                found, why = len(gaps), "; ".join(gaps[:2])
+            elif gate == "array-pairs":
+                names = [] if cell == "-" else cell.split(",")
+                seq = pair_circuit(names)
+                # 'plan R' is the array's plan with rows of R cells; 'cut R' drops the
+                # overlap of one cell between rows (the fault the plan guards against)
+                kind, r = what.split()
+                rows = row_plan(seq, int(r)) if kind == "plan" else \
+                    [seq[i:i + int(r)] for i in range(0, len(seq), int(r))]
+                gaps = missing_pairs(seq, rows)
+                found, why = len(gaps), ", ".join(map(str, gaps[:2]))
+            else:
+                out.append(Result(gate, f"{cell} {what}", expect, False, f"unknown gate {gate!r}", edge))
+                continue
+        except (ValueError, OSError) as e:
+            why = _raised(e)
+        count_ok = (found is None) if want == "-" else found == int(want)
         out.append(Result(gate, f"{cell} {what} ({found} missing, want {want})", expect, found == 0,
-                          count_ok=found == int(want)))
+                          why, edge, count_ok=count_ok))
     return out
 
 
 def order_cases(path: Path = CASES / "order.tsv") -> list[Result]:
     from .libcheck.tolerance import order_agrees
     out = []
-    for n, (sr, sf, tr, tf, expect) in read_table(path, 5):
+    for n, (sr, sf, tr, tf, expect, edge) in read_table(path, 6):
         ok = order_agrees(float(sr), float(sf), float(tr), float(tf))
-        out.append(Result("libcheck-order", f"sim rise {sr} fall {sf}, STA rise {tr} fall {tf}", expect, ok))
+        out.append(Result("libcheck-order", f"sim rise {sr} fall {sf}, STA rise {tr} fall {tf}", expect, ok,
+                          edge=edge))
     return out
 
 
 def stage_cases(path: Path = CASES / "stage.tsv") -> list[Result]:
     """Liberty files of pipeline stages written for the tests (tests/cases/stage/, not by
-    the characterizer), judged against the stage definitions in cells/ or, until their
-    layout lands, cells/pending/."""
+    the characterizer), judged against the stage definitions in cells/."""
     from .libcheck.check import structure_problems
-    defs = [ROOT / "cells", ROOT / "cells" / "pending"]
+    defs = [ROOT / "cells"]
     out = []
-    for n, (case, expect) in read_table(path, 2):
+    for n, (case, expect, edge) in read_table(path, 3):
         src = ROOT / "tests" / "cases" / "stage" / case
         if not src.is_file():
             raise CaseError(f"{path}:{n}: no case {src}")
         probs = structure_problems(src, defs)
-        out.append(Result("libcheck-stage", case, expect, not probs, probs[0] if probs else ""))
+        out.append(Result("libcheck-stage", case, expect, not probs, probs[0] if probs else "", edge))
     return out
+
+
+# the ring gate's case kinds (skald.ring.gate.CASE_KINDS) -> the edges of gate ring-model
+_RING_EDGES = {"past-high": "high", "inside-high": "high", "past-low": "low", "inside-low": "low",
+               "one-k-of-several": "one k", "garbled": GARBLED}
 
 
 def ring_cases(path: Path | None = None) -> list[Result]:
@@ -334,13 +526,17 @@ def ring_cases(path: Path | None = None) -> list[Result]:
         res = RG.case_results(path or RG.CASES)
     except RG.CaseError as e:
         raise CaseError(str(e)) from None
-    kinds = {r.kind for r in res}
-    missing = [k for k in RG.CASE_KINDS if k not in kinds]
-    if missing:
-        raise CaseError(f"{path or RG.CASES}: no case of kind {', '.join(missing)}")
-    # right: the expected verdict and, for the 'just' kinds, just past or inside the limit
-    return [Result("ring-model", f"{r.kind}: {r.name}", r.expect, r.passed if r.right else
-                   (not (r.expect == "pass")), r.detail) for r in res]
+    out = []
+    for r in res:
+        if r.kind not in _RING_EDGES:
+            raise CaseError(f"{path or RG.CASES}: case {r.name!r}: kind {r.kind!r} has no edge here")
+        # right: the expected verdict and, for the 'just' kinds, just past or inside the limit
+        res_ = Result("ring-model", f"{r.kind}: {r.name}", r.expect, r.passed, r.detail, _RING_EDGES[r.kind])
+        if r.passed == (r.expect == "pass") and not r.right:
+            res_.reason_ok = False
+            res_.detail += " -- NOT JUST PAST OR INSIDE"
+        out.append(res_)
+    return out
 
 
 def log_cases(path: Path = CASES / "logs.tsv") -> list[Result]:
@@ -348,7 +544,7 @@ def log_cases(path: Path = CASES / "logs.tsv") -> list[Result]:
     from .lvs import verdict
     from .sta import log_problems as sta_problems
     out = []
-    for n, (gate, case, expect) in read_table(path, 3):
+    for n, (gate, case, expect, edge) in read_table(path, 4):
         src = CASES / "logs" / case
         if not src.exists():
             raise CaseError(f"{path}:{n}: no case {src}")
@@ -357,15 +553,46 @@ def log_cases(path: Path = CASES / "logs.tsv") -> list[Result]:
                 for f in src.glob("*.log.txt"):
                     shutil.copyfile(f, Path(tmp) / f.name[:-len(".txt")])
                 probs = log_problems(Path(tmp))
-            out.append(Result(gate, case, expect, not probs, "; ".join(probs)))
-        elif gate == "lvs-log":
+            out.append(Result(gate, case, expect, not probs, "; ".join(probs), edge))
+        elif gate == "lvs-verdict":
             ok, detail = verdict(src.read_text())
-            out.append(Result(gate, case, expect, ok, detail))
+            out.append(Result(gate, f"log {case}", expect, ok, detail, edge))
         elif gate == "sta-log":
             probs = sta_problems(src.read_text())
-            out.append(Result(gate, case, expect, not probs, "; ".join(probs)))
+            out.append(Result(gate, case, expect, not probs, "; ".join(probs), edge))
         else:
-            raise CaseError(f"{path}:{n}: unknown gate {gate!r}")
+            out.append(Result(gate, case, expect, False, f"unknown gate {gate!r}", edge))
+    return out
+
+
+def spec_cases() -> list[Result]:
+    """The spec gate: the committed one-value cases of tests/cases/spec/cases.toml as the
+    spec step runs them (skald.spec.run_cases: the unchanged spec.toml clean, each changed
+    value or consumer caught), and a copy of spec.toml cut short (garbled), which the
+    check must refuse."""
+    from .spec import SpecError, check, run_cases, SPEC_PATH
+    out = []
+    for line in run_cases():
+        caught = line.endswith(")") and ": caught (" in line
+        if line.startswith("spec baseline"):
+            out.append(Result("spec", line.split(":")[0], "pass", line.endswith(": clean"), line, INSIDE))
+        elif line.startswith("spec case "):
+            head, _, rest = line.partition(": caught (" if caught else ": MISSED")
+            edge = "consumer" if " -> " in head else "value"
+            out.append(Result("spec", head[len("spec case "):], "fail", not caught,
+                              rest.rstrip(")") if caught else line, edge))
+        else:
+            raise CaseError(f"skald.spec.run_cases: an unread line {line!r}")
+    text = SPEC_PATH.read_text()
+    with tempfile.TemporaryDirectory() as tmp:
+        cut = Path(tmp) / "spec.toml"
+        cut.write_text(text[:len(text) // 2])
+        try:
+            probs = check(ROOT, cut)
+            out.append(Result("spec", "spec.toml cut at half its length", "fail", not probs,
+                              probs[0] if probs else "", GARBLED))
+        except SpecError as e:
+            out.append(Result("spec", "spec.toml cut at half its length", "fail", False, _raised(e), GARBLED))
     return out
 
 
@@ -378,7 +605,7 @@ def bench_cases(path: Path = CASES / "bench.tsv") -> list[Result]:
     replaced ('-': left out; a word: unreadable)."""
     from .ring.bench import KINDS, bounds
     out = []
-    for n, (name, kind, r0, r1, expect) in read_table(path, 5):
+    for n, (name, kind, r0, r1, expect, edge) in read_table(path, 6):
         if kind not in KINDS:
             raise CaseError(f"{path.name}:{n}: unknown kind {kind!r} (kinds: {', '.join(KINDS)})")
         rails = {(k, r): BENCH_BASE_PS for k in KINDS for r in (0, 1)}
@@ -392,7 +619,7 @@ def bench_cases(path: Path = CASES / "bench.tsv") -> list[Result]:
                 rails[(kind, r)] = v
         ok, lines = bounds(rails, f"case {name}")
         out.append(Result("bench-bounds", f"{name}: {kind} rails {r0}/{r1} ps", expect, ok,
-                          lines[0] if ok else "; ".join(lines[1:]) or lines[0]))
+                          lines[0] if ok else "; ".join(lines[1:]) or lines[0], edge))
     return out
 
 
@@ -415,7 +642,7 @@ def pin_track_cases(path: Path = CASES / "pin_tracks.tsv") -> list[Result]:
     from .pinrel import check_lef, input_pairs
     base = ROOT / "tests" / "cases" / "pinrel"
     out = []
-    for n, (lef, cell, decl, expect) in read_table(path, 4):
+    for n, (lef, cell, decl, expect, edge) in read_table(path, 5):
         where = f"{path.name}:{n}"
         src = base / f"{lef}.lef"
         if not src.is_file():
@@ -429,7 +656,7 @@ def pin_track_cases(path: Path = CASES / "pin_tracks.tsv") -> list[Result]:
         dc = [r.checks[-1] for r in res]
         bad = [c.detail for c in dc if not c.ok]
         out.append(Result("pin-tracks", f"{lef} declared {decl}", expect, not bad,
-                          bad[0] if bad else dc[0].detail))
+                          bad[0] if bad else dc[0].detail, edge))
     return out
 
 
@@ -444,7 +671,7 @@ def half_cases(path: Path = CASES / "half.tsv") -> list[Result]:
     from .stick import parse
     base = ROOT / "tests" / "cases" / "half"
     out = []
-    for n, (stick, dx, dj, expect) in read_table(path, 4):
+    for n, (stick, dx, dj, expect, edge) in read_table(path, 5):
         src = base / f"{stick}.stick"
         if not src.is_file():
             raise CaseError(f"{path.name}:{n}: no stick {src}")
@@ -462,7 +689,7 @@ def half_cases(path: Path = CASES / "half.tsv") -> list[Result]:
         res = mirror_check(ly, cell.name, drawn.allowed)
         ok, line = half_structure(res, drawn.axis, drawn.jumpers + int(dj), drawn.crossings)
         out.append(Result("half-structure", f"{stick}: prBoundary right {int(dx):+d} nm, jumpers "
-                          f"{int(dj):+d}", expect, ok, line))
+                          f"{int(dj):+d}", expect, ok, line, edge))
     return out
 
 
@@ -473,7 +700,7 @@ def driver_cases(path: Path = CASES / "driver.tsv") -> list[Result]:
     from .pex import parse_netlist
     from .views import driver_node
     out = []
-    for n, (base, old, new, outputs, expect) in read_table(path, 5):
+    for n, (base, old, new, outputs, expect, edge) in read_table(path, 6):
         where = f"{path.name}:{n}"
         src = ROOT / "tests" / "cases" / "pex" / base
         if not src.is_file():
@@ -485,15 +712,16 @@ def driver_cases(path: Path = CASES / "driver.tsv") -> list[Result]:
         cand = text if old == "-" else _replace_once(text, old.replace("\\n", "\n"),
                                                       new.replace("\\n", "\n"), where)
         ok, what = driver_node(parse_netlist(cand, m.group(1)), int(outputs))
-        out.append(Result("c-driver", f"{old!r} -> {new!r}, {outputs} output(s)", expect, ok, what))
+        out.append(Result("c-driver", f"{old!r} -> {new!r}, {outputs} output(s)", expect, ok, what, edge))
     return out
 
 
 def family_cases(path: Path = CASES / "family.tsv") -> list[Result]:
     """The program differences of a family of the tests (tests/cases/family/: template
     tfam and its members), drawn here; a patch 'CELL+SITE (SIDE)' or 'CELL-SITE (SIDE)'
-    adds a site to or drops one from a copy of that member's program as read, and
-    'drop-pair' drops the last pair compared."""
+    adds a site to or drops one from a copy of that member's program as read,
+    'drop-pair' drops the last pair compared, and 'CELL-program' loses that member's
+    program altogether (the gate's input removed)."""
     import tempfile as tf
     from .family import family_check, program_differences, program_sites
     from .layout import build, new_layout, write_atomic
@@ -501,7 +729,7 @@ def family_cases(path: Path = CASES / "family.tsv") -> list[Result]:
     base = ROOT / "tests" / "cases" / "family"
     out = []
     with tf.TemporaryDirectory() as tmp:
-        for n, (members, patch, expect) in read_table(path, 3):
+        for n, (members, patch, expect, edge) in read_table(path, 4):
             where = f"{path.name}:{n}"
             cells = members.split(",")
             gds = {}
@@ -517,6 +745,10 @@ def family_cases(path: Path = CASES / "family.tsv") -> list[Result]:
             progs = {c: program_sites(base / f"{c}.stick") for c in cells}
             if patch == "drop-pair":
                 res.pairs = res.pairs[:-1]
+            elif patch.endswith("-program"):
+                if patch[:-len("-program")] not in progs:
+                    raise CaseError(f"{where}: patch {patch!r} names no member")
+                del progs[patch[:-len("-program")]]
             elif patch != "-":
                 m = re.fullmatch(r"(\w+)([+-])(.+)", patch)
                 if not m or m.group(1) not in progs:
@@ -531,15 +763,243 @@ def family_cases(path: Path = CASES / "family.tsv") -> list[Result]:
             ok, lines = program_differences(res, progs)
             bad = [x for x in lines if x.startswith("FAIL")]
             out.append(Result("family-programs", f"{members} {patch}", expect, ok,
-                              bad[0] if bad else lines[-1]))
+                              bad[0] if bad else lines[-1], edge))
     return out
 
 
-# ------------------------------------------------------------------ count gates with the kit's tools
+# ------------------------------------------------------------------ the LEF, no-device and tie checks
+def _drawn(stick: str, where: str):
+    """A library cell drawn from its stick file (cells/<stick>.stick), as the views are."""
+    from .layout import build, new_layout
+    from .stick import parse
+    src = ROOT / "cells" / f"{stick}.stick"
+    if not src.is_file():
+        raise CaseError(f"{where}: no stick {src}")
+    st = parse(src)
+    ly = new_layout()
+    cell, _ = build(st, ly)
+    return st, ly, cell
+
+
+def lef_cases(path: Path = CASES / "lef.tsv") -> list[Result]:
+    """The LEF check CI applies to the committed LEF against the layout
+    (skald.lef.check_pins_on_shapes) on a library cell drawn from its stick and its LEF
+    written by skald.lef, the LEF edited once per case (_edit_text).  'says': a word of
+    the problem a failing case must give ('-': any)."""
+    from .layout import write_atomic
+    from .lef import check_pins_on_shapes, macro_text, write_lef
+    out = []
+    drawn = {}
+    with tempfile.TemporaryDirectory() as tmp:
+        for n, (stick, old, new, expect, says, edge) in read_table(path, 6):
+            where = f"{path.name}:{n}"
+            if stick not in drawn:
+                st, ly, cell = _drawn(stick, where)
+                gds = Path(tmp) / f"{stick}.gds"
+                write_atomic(ly, gds, cell.cell_index())
+                dirs = {p_.name: p_.direction for p_ in st.pins}
+                dirs.update({"VDD": "inout", "VSS": "inout"})
+                lef = Path(tmp) / f"{stick}.lef"
+                write_lef(lef, [macro_text(ly, cell, dirs)])
+                if check_pins_on_shapes(lef, gds):
+                    raise CaseError(f"{where}: the LEF written for {stick} fails the check as it is")
+                drawn[stick] = (gds, lef.read_text())
+            gds, text = drawn[stick]
+            f = Path(tmp) / f"case_{n}.lef"
+            f.write_text(_edit_text(text, old, new, where))
+            try:
+                probs = check_pins_on_shapes(f, gds)
+                res = Result("lef-pins", f"{stick}: {old!r} -> {new!r}", expect, not probs,
+                             f"{len(probs)} problem(s)" + (f": {probs[0]}" if probs else ""), edge)
+            except (ValueError, RuntimeError) as e:
+                probs = []
+                res = Result("lef-pins", f"{stick}: {old!r} -> {new!r}", expect, False, _raised(e), edge)
+            out.append(_says(res, says, probs))
+    return out
+
+
 def _um(v: str) -> int:
     return int(round(float(v) * 1000))
 
 
+def _edit_layout(ly, cell, ops: str, where: str) -> set[str]:
+    """A case's edits of a drawn cell, ';' between them: '+LAYER x1 y1 x2 y2' adds a box
+    (um), '-LAYER x1 y1 x2 y2' cuts one out of the layer, '-text NAME' removes the labels
+    NAME, 'rename NAME' renames the cell (its name is gone), 'garble' cuts the written GDS
+    file at half its bytes, '-' nothing.  Returns the flags that act on the file."""
+    import klayout.db as db
+    from . import template as T
+    cell.flatten(True)
+    flags = set()
+    for op in (o.strip() for o in ops.split(";")):
+        w = op.split()
+        if op == "-" or not w:
+            continue
+        if op == "garble":
+            flags.add("garble")
+        elif w[0] == "rename" and len(w) == 2:
+            cell.name = w[1]
+        elif w[0] == "-text" and len(w) == 2:
+            for lname in ("Metal1.text", "Metal2.text"):
+                sh = cell.shapes(ly.layer(*T.L[lname]))
+                for s in [s for s in sh.each() if s.is_text() and s.text.string == w[1]]:
+                    sh.erase(s)
+        elif w[0][:1] in "+-" and w[0][1:] in T.L and len(w) == 5:
+            li = ly.layer(*T.L[w[0][1:]])
+            box = db.Box(*(_um(v) for v in w[1:]))
+            if w[0][0] == "+":
+                cell.shapes(li).insert(box)
+            else:
+                reg = db.Region(cell.shapes(li)) - db.Region(box)
+                cell.shapes(li).clear()
+                cell.shapes(li).insert(reg)
+        else:
+            raise CaseError(f"{where}: edit {op!r} is not +LAYER/-LAYER x1 y1 x2 y2, -text NAME, "
+                            f"rename NAME, garble or -")
+    return flags
+
+
+def layout_cases(path: Path = CASES / "layout.tsv") -> list[Result]:
+    """The no-device check and the tie check (both of step lvs) on library cells drawn
+    from their sticks, each edited per case (_edit_layout), through the very functions
+    step lvs calls: skald.nodevice.check, skald.ties.check (a tap cell, by its definition's
+    class, with its ties' reach).  'says': a word of the problem a failing case must give."""
+    from . import cells as D
+    from .layout import write_atomic
+    from .nodevice import check as nodevice_check
+    from .ties import check as ties_check
+    out = []
+    with tempfile.TemporaryDirectory() as tmp:
+        for n, (gate, stick, ops, expect, says, edge) in read_table(path, 6):
+            where = f"{path.name}:{n}"
+            st, ly, cell = _drawn(stick, where)
+            flags = _edit_layout(ly, cell, ops, where)
+            gds = Path(tmp) / f"case_{n}.gds"
+            write_atomic(ly, gds, cell.cell_index())
+            if "garble" in flags:
+                data = gds.read_bytes()
+                gds.write_bytes(data[:len(data) // 2])
+            try:
+                if gate == "nodevice":
+                    probs = nodevice_check(gds, st.cell)
+                elif gate == "ties":
+                    probs = ties_check(gds, st.cell, tap=D.load(st.cell).cls == "tap")
+                else:
+                    probs = [f"unknown gate {gate!r}"]
+                res = Result(gate, f"{stick}: {ops}", expect, not probs, "; ".join(probs[:2]), edge)
+            except (RuntimeError, ValueError, OSError) as e:
+                probs = []
+                res = Result(gate, f"{stick}: {ops}", expect, False, _raised(e), edge)
+            out.append(_says(res, says, probs))
+    return out
+
+
+# ------------------------------------------------------------------ the reports of a DRC run
+def drc_run_cases(path: Path = CASES / "drc_run.tsv") -> list[Result]:
+    """The DRC count gate on a finished run's folder (skald.drc.read_run, which step drc's
+    runs end in): a report database holding the given number of items of one rule (the
+    report as KLayout writes one), the complete deck logs of logs/drc_complete, the
+    exit code; the report then 'whole', 'missing', 'cut' at half its bytes, 'no items'
+    (its items section taken out), 'no rules' (its categories taken out) or 'empty'."""
+    import klayout.db as db
+    import klayout.rdb as rdb
+    from .drc import read_run
+    out = []
+    with tempfile.TemporaryDirectory() as tmp:
+        for n, (name, items, report, rc, expect, edge) in read_table(path, 6):
+            where = f"{path.name}:{n}"
+            d = Path(tmp) / name
+            d.mkdir()
+            for f in (CASES / "logs" / "drc_complete").glob("*.log.txt"):
+                shutil.copyfile(f, d / f.name[:-len(".txt")])
+            r = rdb.ReportDatabase("gate case")
+            cat = r.create_category("M1.b")
+            r.create_category("M1.a")
+            c = r.create_cell("gate_case")
+            for k in range(int(items)):
+                it = r.create_item(c.rdb_id(), cat.rdb_id())
+                it.add_value(db.DBox(k, 0, k + 0.1, 0.1))
+            f = d / "gate_case_full.lyrdb"
+            r.save(str(f))
+            text = f.read_text()
+            if report == "missing":
+                f.unlink()
+            elif report == "cut":
+                f.write_text(text[:len(text) // 2])
+            elif report == "empty":
+                f.write_text("")
+            elif report == "no items":
+                f.write_text(re.sub(r" <items>.*</items>\n", "", text, flags=re.S))
+            elif report == "no rules":
+                f.write_text(re.sub(r" <categories>.*?\n </categories>\n", "", text, count=1, flags=re.S))
+            elif report != "whole":
+                raise CaseError(f"{where}: report {report!r} is not whole, missing, cut, empty, no items "
+                                f"or no rules")
+            res = read_run(d, "gate_case", int(rc))
+            garbled = edge == GARBLED
+            right = bool(res.problems) if garbled else (res.errors == int(items) and not res.problems)
+            out.append(Result("drc-items", f"report {report}, {items} item(s), exit {rc}", expect, res.ok,
+                              res.summary().replace("\n", "; "), edge, count_ok=right))
+    return out
+
+
+# ------------------------------------------------------------------ the Hdl21 snapshot
+def snapshot_cases(path: Path = CASES / "snapshot.tsv") -> list[Result]:
+    """Step hdl's check (skald.ci.netlist_snapshot: hdl/netlist.py --check in the Hdl21
+    venv) against a copy of hdl/cells.json edited once (_edit_text)."""
+    from .ci import netlist_snapshot
+    base = ROOT / "hdl" / "cells.json"
+    text = base.read_text()
+    out = []
+    with tempfile.TemporaryDirectory() as tmp:
+        for n, (old, new, expect, says, edge) in read_table(path, 5):
+            f = Path(tmp) / f"cells_{n}.json"
+            f.write_text(_edit_text(text, old, new, f"{path.name}:{n}"))
+            ok, lines = netlist_snapshot(f)
+            detail = "; ".join(lines).replace(str(f), "the copy")
+            out.append(_says(Result("hdl-snapshot", f"{old!r} -> {new!r}", expect, ok, detail, edge), says))
+    return out
+
+
+# ------------------------------------------------------------------ the characterizer's walk
+WALK_SLEW_NS = 0.05     # walk.tsv: the characterizer's slews [WALK_SLEW_NS], loads [WALK_LOAD_FF]
+WALK_LOAD_FF = 2.0
+
+
+def walk_cases(out_dir: Path, path: Path = CASES / "walk.tsv") -> list[Result]:
+    """The loaded walk as the characterizer runs it (Characterizer._walk_caps, at typ, in
+    an ngspice session) on a behavioural inverter (walk_cell.spice, edited once per case
+    with _edit_text): its output follows its input a set delay later, on one edge only.
+    The walk reads every output at WALK_CHECK of each step; an output not at its level
+    there (skald.char.characterize.level_problem) stops the run."""
+    from .char.cells import INVERTER
+    from .char.characterize import Characterizer
+    from .char.corners import CORNERS
+    from .char.spice import Session
+    base = (CASES / "walk_cell.spice").read_text()
+    m = re.search(r"^\.subckt\s+(\S+)", base, re.M | re.I)
+    if not m:
+        raise CaseError(f"{CASES / 'walk_cell.spice'}: no .subckt")
+    out = []
+    for n, (old, new, expect, says, edge) in read_table(path, 5):
+        d = Path(out_dir) / "walk" / f"case_{n}"
+        d.mkdir(parents=True, exist_ok=True)
+        net = d / "cell.spice"
+        net.write_text(_edit_text(base, old, new, f"{path.name}:{n}"))
+        ch = Characterizer(net, m.group(1), INVERTER, [WALK_SLEW_NS], [WALK_LOAD_FF], out_dir=d / "char",
+                           workers=1)
+        try:
+            with Session(d / "session") as ses:
+                caps, _ = ch._walk_caps(CORNERS["typ"], ses)
+            res = Result("char-walk", f"{old!r} -> {new!r}", expect, True,
+                         f"every step at its level; pins {', '.join(sorted(caps))}", edge)
+        except (RuntimeError, ValueError) as e:
+            res = Result("char-walk", f"{old!r} -> {new!r}", expect, False, str(e).split("; see ")[0], edge)
+        out.append(_says(res, says))
+    return out
+
+
+# ------------------------------------------------------------------ count gates with the kit's tools
 def drc_cases(views: Path, out: Path, path: Path = CASES / "drc.tsv") -> list[Result]:
     """The DRC count gate's cases in one kit DRC run, as CI's step drc runs its cells
     (skald.drc.run_drc_apart): each case a copy of a built cell with one box added,
@@ -550,7 +1010,7 @@ def drc_cases(views: Path, out: Path, path: Path = CASES / "drc.tsv") -> list[Re
     from .drc import gather_copies, run_drc_apart
     rows = []
     copies = {}
-    for n, (name, cell, layer, x1, y1, x2, y2, expect, items) in read_table(path, 9):
+    for n, (name, cell, layer, x1, y1, x2, y2, expect, items, edge) in read_table(path, 10):
         if layer not in T.L:
             raise CaseError(f"{path}:{n}: unknown layer {layer!r}")
         if name in copies:
@@ -566,46 +1026,62 @@ def drc_cases(views: Path, out: Path, path: Path = CASES / "drc.tsv") -> list[Re
         d.mkdir(parents=True, exist_ok=True)
         ly.write(str(d / f"{cell}.gds"))
         copies[name] = (d / f"{cell}.gds", cell)
-        rows.append((name, expect, items))
+        rows.append((name, expect, items, edge))
     run = out / "drc" / "apart"
     gathered = gather_copies(copies, run / "cases.gds")
     whole, per = run_drc_apart(gathered, list(copies), run)
     res = []
-    for name, expect, items in rows:
+    for name, expect, items, edge in rows:
         r = per[name]
         right_count = r.errors == int(items) and not r.problems and not whole.problems
         res.append(Result("drc-items", f"{name} ({r.errors} item(s), want {items})", expect, r.ok,
                           r.summary().splitlines()[0] + ("" if right_count else " -- WRONG COUNT")
-                          + "".join(f"; run: {p}" for p in whole.problems),
+                          + "".join(f"; run: {p}" for p in whole.problems), edge,
                           count_ok=right_count))
     return res
 
 
 def lvs_cases(views: Path, out: Path, path: Path = CASES / "lvs.tsv") -> list[Result]:
+    """The kit LVS of a built cell against its CDL: as built, with two pin labels swapped
+    in the layout (swap 'A,B'), or against an empty CDL (swap 'empty-netlist')."""
     from .damage import swap_labels
     from .lvs import run_lvs
     res = []
-    for n, (name, cell, swap, expect) in read_table(path, 4):
+    for n, (name, cell, swap, expect, says, edge) in read_table(path, 6):
         d = views / "cells" / cell
         gds, cdl = d / f"{cell}.gds", d / f"{cell}.cdl"
         run = out / "lvs" / name
-        if swap != "-":
+        if swap == "empty-netlist":
+            run.mkdir(parents=True, exist_ok=True)
+            cdl = run / f"{cell}.cdl"
+            cdl.write_text("")
+        elif swap != "-":
             a, b = swap.split(",")
             gds = swap_labels(gds, cell, a, b, run / f"{cell}.gds")
-        r = run_lvs(gds, cdl, cell, run / "run")
-        res.append(Result("lvs-verdict", f"{name} ({cell}, swap {swap})", expect, r.ok, r.summary()))
+        try:
+            r = run_lvs(gds, cdl, cell, run / "run")
+            got = Result("lvs-verdict", f"{name} ({cell}, {swap})", expect, r.ok, r.summary(), edge)
+        except (RuntimeError, ValueError, OSError) as e:
+            got = Result("lvs-verdict", f"{name} ({cell}, {swap})", expect, False, _raised(e), edge)
+        res.append(_says(got, says))
     return res
 
 
 def xor_cases(views: Path, out: Path, path: Path = CASES / "xor.tsv") -> list[Result]:
+    """The XOR of the built library against the kit's cells: as built, with a renamed
+    copy of a kit cell planted, or with every cell taken out (plant 'no-cells')."""
     import klayout.db as db
     from .kit import stdcell_gds
     from .xor_kit import compare
     res = []
     lib = views / "gds" / "skald.gds"
-    for n, (name, plant, expect, equal) in read_table(path, 4):
+    for n, (name, plant, expect, equal, edge) in read_table(path, 5):
         gds = lib
-        if plant != "-":
+        if plant == "no-cells":
+            gds = out / "xor" / name / "skald.gds"
+            gds.parent.mkdir(parents=True, exist_ok=True)
+            db.Layout().write(str(gds))
+        elif plant != "-":
             ly, kit = db.Layout(), db.Layout()
             ly.read(str(lib))
             kit.read(str(stdcell_gds()))
@@ -619,55 +1095,85 @@ def xor_cases(views: Path, out: Path, path: Path = CASES / "xor.tsv") -> list[Re
             ly.write(str(gds))
         npairs, hits = compare(gds)
         passed = npairs > 0 and not hits
+        want = 0 if equal == "-" else int(equal)
         detail = f"{npairs} pairs, {len(hits)} equal" + (
-            "" if len(hits) == int(equal) else f" -- WRONG COUNT (want {equal})")
-        res.append(Result("xor-equal", f"{name} (planted {plant})", expect, passed, detail,
-                          count_ok=len(hits) == int(equal)))
+            "" if len(hits) == want else f" -- WRONG COUNT (want {equal})")
+        res.append(Result("xor-equal", f"{name} (planted {plant})", expect, passed, detail, edge,
+                          count_ok=len(hits) == want))
     return res
 
 
 def cage_cases(views: Path, out: Path, path: Path = CASES / "cage.tsv") -> list[Result]:
+    """The cage check (skald.cage.check_cell) on a copy of a built cell: the mid-row opening
+    of the left or right post line widened to SIZE nm ('left', 'right'), a notch of SIZE
+    nm in the middle of the VSS bar ('bar'), the left VDD post drawn down to SIZE nm below
+    the row's middle, into the VSS post line ('vdd-post'; a negative SIZE stops above it),
+    or the prBoundary taken out ('no-boundary')."""
     import klayout.db as db
     from . import template as T
     from .cage import check_cell
     res = []
-    for n, (name, cell, edge, gap, expect) in read_table(path, 5):
-        if edge not in ("left", "right"):
-            raise CaseError(f"{path}:{n}: edge must be left or right")
+    for n, (name, cell, where, size, expect, edge) in read_table(path, 6):
         ly = db.Layout()
         ly.read(str(views / "cells" / cell / f"{cell}.gds"))
         c = ly.cell(cell)
         if c is None:
             raise CaseError(f"{path}:{n}: no cell {cell}")
-        bb = db.Region(c.begin_shapes_rec(ly.layer(*T.L["prBoundary"]))).bbox()
-        xe = bb.left if edge == "left" else bb.right
-        g, p, mid = int(gap), T.CAGE_POST_W // 2, T.ROW_H // 2
+        pb = ly.layer(*T.L["prBoundary"])
+        bb = db.Region(c.begin_shapes_rec(pb)).bbox()
+        g, p, mid = int(size), T.CAGE_POST_W // 2, T.ROW_H // 2
         li = ly.layer(*T.L["Metal2"])
         m2 = db.Region(c.shapes(li))
-        c.shapes(li).clear()
-        c.shapes(li).insert(m2 - db.Region(db.Box(xe - p, mid - g // 2, xe + p, mid + g - g // 2)))
+        if where in ("left", "right"):
+            xe = bb.left if where == "left" else bb.right
+            c.shapes(li).clear()
+            c.shapes(li).insert(m2 - db.Region(db.Box(xe - p, mid - g // 2, xe + p, mid + g - g // 2)))
+        elif where == "bar":
+            xm, b = bb.center().x, T.CAGE_BAR_W // 2
+            c.shapes(li).clear()
+            c.shapes(li).insert(m2 - db.Region(db.Box(xm - g // 2, bb.bottom - b, xm + g - g // 2, bb.bottom + b)))
+        elif where == "vdd-post":
+            c.shapes(li).insert(db.Box(bb.left - p, mid - g, bb.left + p, bb.top))
+        elif where == "no-boundary":
+            c.shapes(pb).clear()
+        else:
+            raise CaseError(f"{path}:{n}: where must be left, right, bar, vdd-post or no-boundary")
         probs = check_cell(ly, c)
-        res.append(Result("cage", f"{name} ({cell}, {edge} gap {g} nm)", expect, not probs,
-                          probs[0] if probs else ""))
+        res.append(Result("cage", f"{name} ({cell}, {where} {g} nm)", expect, not probs,
+                          probs[0] if probs else "", edge))
     return res
 
 
 # ------------------------------------------------------------------ all of it
+TOOL_FREE = (tolerance_cases, equality_cases, stimulus_cases, cover_cases, order_cases, stage_cases,
+             log_cases, ring_cases, bench_cases, pin_track_cases, half_cases, driver_cases, family_cases,
+             lef_cases, layout_cases, drc_run_cases, spec_cases)
+
+
 def run(views: Path | None, out: Path) -> Report:
+    """Every case (those needing the tools only with ``views``) and the registry's coverage."""
     rep = Report()
-    for fn in (tolerance_cases, equality_cases, stimulus_cases, cover_cases, order_cases, stage_cases,
-               log_cases, ring_cases, bench_cases, pin_track_cases, half_cases, driver_cases, family_cases):
+    for fn in TOOL_FREE:
         try:
             rep.results += fn()
         except CaseError as e:
             rep.problems.append(str(e))
-    rep.problems += coverage(rep.results)
     if views is not None:
         for fn in (cage_cases, drc_cases, lvs_cases, xor_cases):
             try:
                 rep.results += fn(Path(views), Path(out))
             except CaseError as e:
                 rep.problems.append(str(e))
+        for fn in (snapshot_cases, lambda: walk_cases(Path(out))):
+            try:
+                rep.results += fn()
+            except CaseError as e:
+                rep.problems.append(str(e))
+        judged = {g.name for g in GATES}
+    else:
+        judged = {g.name for g in GATES if not g.tools}
+        rep.not_judged = [g.name for g in GATES if g.tools]
+    rep.problems += coverage(rep.results, judged=judged)
     return rep
 
 

@@ -131,7 +131,7 @@ reports the CPU seconds per table point beside the old way's committed figure
 | `spec.toml`, `skald/spec.py` | the spec values (corners, RC pairing, block SDC, derates, limits, table indices, thresholds) and the check that every consumer uses them (`python3 -m skald.spec --cases`) |
 | `skald/sta.py` | OpenSTA scripts written from `spec.toml`, and the verdict read from OpenSTA's output |
 | `skald/libcheck/` | the independent check of every Liberty entry (kit-inverter drivers, ideal capacitors of the table loads, ngspice against OpenSTA), written apart from `skald/char` |
-| `skald/gates.py`, `tests/cases/gates/` | every gate CI applies, with committed cases just past and just inside each limit |
+| `skald/gates.py`, `tests/cases/gates/` | every gate CI applies, with committed cases just past each edge of its limit (each side, each kind, each term), just inside it, and with its input removed or garbled; a gate that lacks one fails the step |
 | `tools/setup.sh`, `requirements.txt` | fresh-machine set-up: tools, `.venv`, `.venv-hdl` |
 | `skald/ci.py` | the CI steps, their checks and wall times |
 | `lef/`, `lib/`, `verilog/` | committed views (CI checks they equal the regenerated ones) |
