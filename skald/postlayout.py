@@ -324,8 +324,10 @@ def _rail_swap(logic) -> dict[str, str]:
 
 
 def codes_alike(codes: list[float], rel: float = CODES_REL) -> bool:
-    """The codes' delays of one arc within ``rel`` of the smallest (ends included)."""
-    return min(codes) > 0 and max(codes) - min(codes) <= rel * min(codes)
+    """The codes' delays of one arc within ``rel`` of the smallest (ends included).  A
+    code that is no finite figure (NaN) never passes: min and max skip a NaN that is not
+    first."""
+    return all(math.isfinite(c) for c in codes) and min(codes) > 0 and max(codes) - min(codes) <= rel * min(codes)
 
 
 def mirror_alike(x: float, y: float, rel: float) -> bool:

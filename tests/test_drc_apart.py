@@ -62,7 +62,8 @@ def fake_deck(items, monkeypatch, returncode=None):
         ly.read(str(gds))
         at = {i.cell.name: i.dcplx_trans for i in ly.cell(top).each_inst()}
         r = rdb.ReportDatabase("fake")
-        cells, cats = {}, {}
+        # the kit's report lists every rule of its decks, items or none
+        cells, cats = {}, {c: r.create_category(c) for c in ("M1.a", "M1.b")}
         for cat, cell, (x, y) in items:
             own = cell.startswith("=")
             name = cell[1:] if own else top
@@ -206,9 +207,12 @@ if how in ("crash", "no_report"):
     print("Traceback (most recent call last): ... klayout failed", file=sys.stderr)
     sys.exit(2 if how == "crash" else 1)
 r = rdb.ReportDatabase("stand-in")
+# the kit's report lists every rule of its decks, items or none (skald.drc.count_lyrdb);
+# 'no_rules': a report without them
+cats = {{c: r.create_category(c) for c in ("M1.a", "M1.b") if how != "no_rules"}}
+cat = cats.get("M1.b")
 if how == "items":
     cell = r.create_cell(top)
-    cat = r.create_category("M1.b")
     r.create_item(cell.rdb_id(), cat.rdb_id())
 r.save(str(run_dir / f"{{stem}}_{{top}}_full.lyrdb"))
 (run_dir / f"{{stem}}_{{top}}_main.log").write_text("KLayout DRC run for tables 'main' completed in 1 s\\n")
@@ -252,10 +256,12 @@ def test_stand_in_kit_items_fail_with_their_count(tmp_path, monkeypatch):
     ("no_maximal_log", "no log of the maximal deck"),
     ("maximal_incomplete", "sg13g2_maximal.log never says the deck completed"),
     ("no_report", "expected one *_full.lyrdb"),
+    ("no_rules", "lacks its rule categories or its items section"),
 ])
 def test_stand_in_kit_run_that_lacks_a_part_fails(tmp_path, monkeypatch, how, problem):
     """One deck's log missing, one deck's log without its completion, no report (exit
-    1, the code of a run with items): each a problem, never a pass."""
+    1, the code of a run with items), a report without the decks' rules (exit 0): each a
+    problem, never a pass."""
     gds = _fake_kit(tmp_path, monkeypatch, how)
     r = drc.run_drc(gds, "one", tmp_path / "run")
     assert not r.ok and any(problem in p for p in r.problems), r.summary()

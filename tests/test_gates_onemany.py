@@ -208,3 +208,32 @@ def test_xor_table_needs_each_layer_differing_alone(tmp_path):
         f = _without(tmp_path, "xor.tsv", lambda c, la=la: c[3].startswith(f"{la}:"))
         with pytest.raises(gates.CaseError, match=f"differs on {la} alone"):
             gates.xor_cases(Path("unused"), tmp_path, f)
+
+
+# ------------------------------------------------------------------ the post-layout gate's garbled input
+def test_codes_alike_refuses_a_nan_code_in_either_place():
+    """A code's delay that is NaN never passes the codes' spread, first or not (min and
+    max skip a NaN that is not first: the garbled case of gate postlayout caught it)."""
+    from skald.postlayout import codes_alike
+    assert codes_alike([0.1010, 0.1012])
+    assert not codes_alike([0.1010, float("nan")])
+    assert not codes_alike([float("nan"), 0.1010])
+    assert not codes_alike([0.1010, float("inf")])
+
+
+def test_each_corner_table_gives_its_gate_s_edges():
+    """Each one-corner-off table's cases sit on their gate's edges (the base inside, a
+    garbled input garbled), and each such gate has a garbled case among them or in its
+    other tables."""
+    res = [r for fn, _ in READERS.values() for r in fn()] + gates.block_path_cases()
+    assert gates.coverage(res, judged=set()) == []
+    assert {r.edge for r in res if r.case.endswith("(no corner off)")} == {gates.INSIDE}
+    assert [r for r in gates.post_corner_cases() if r.edge == gates.GARBLED and r.expect == "fail"]
+
+
+def test_postlayout_without_its_garbled_cases_fails_coverage(tmp_path):
+    f = _without(tmp_path, "post_corners.tsv", lambda c: c[2] == "garbled")
+    res = gates.post_corner_cases(f)
+    assert gates.coverage(res, judged={"postlayout"}) == \
+        ["gate postlayout: no case with its input removed or garbled"]
+    assert gates.coverage(gates.post_corner_cases(), judged={"postlayout"}) == []

@@ -104,7 +104,7 @@ def test_a_failed_run_is_not_recorded_for_the_run(tmp_path, monkeypatch):
 
 
 def test_verdict_reads_the_log_text():
-    """The verdict of a log's text (also the gate lvs-log's cases): a match needs the
+    """The verdict of a log's text (also the gate lvs-verdict's cases in logs.tsv): a match needs the
     congratulation line and no mismatch line."""
     assert L.verdict("Congratulations! Netlists match.\n") == (True, "")
     assert L.verdict("Congratulations! Netlists match.\nERROR : Netlists don't match\n")[0] is False

@@ -34,15 +34,18 @@ def test_every_case_gets_its_verdict(results, gate):
 
 
 @pytest.mark.parametrize("gate", list(READERS))
-def test_each_side_past_inside_and_garbled(results, gate):
-    """Past (fail) and inside (pass) on each side the gate's limit has (a count has one),
-    and a garbled input that fails."""
-    have = {(r.key[3], r.expect) for r in results[gate]}
+def test_each_edge_past_inside_and_garbled(results, gate):
+    """Past (fail) on each edge the gate declares (skald/gates.py GATES), and inside (pass)
+    on each edge of a tolerance or an equality (its two sides: each a limit of its own; a
+    count has none below 0: a pass inside), and a garbled input that fails."""
+    have = {(r.edge_of(), r.expect) for r in results[gate]}
     g = {x.name: x for x in gates.GATES}[gate]
-    sides = ("above",) if g.kind == "count" else ("above", "below")
-    for side in sides:
-        assert (side, "fail") in have and (side, "pass") in have, (gate, side, have)
-    assert ("garbled", "fail") in have and ("garbled", "pass") not in have
+    assert g.edges and gates.coverage(results[gate], judged={gate}) == []
+    for e in g.edges:
+        assert (e, "fail") in have, (gate, e, have)
+        assert g.kind == "count" or (e, "pass") in have, (gate, e, have)
+    assert g.kind != "count" or (gates.INSIDE, "pass") in have
+    assert (gates.GARBLED, "fail") in have and (gates.GARBLED, "pass") not in have
 
 
 @pytest.mark.parametrize("gate", list(READERS))
@@ -67,7 +70,7 @@ def test_the_limits_the_cases_sit_beside():
 
 def test_a_case_with_the_wrong_expectation_is_reported(tmp_path):
     src = gates.CASES / "hold.tsv"
-    text = src.read_text().replace("1.0799\tbelow\tfail", "1.0799\tbelow\tpass", 1)
+    text = src.read_text().replace("1.0799\tfail\t", "1.0799\tpass\t", 1)
     (tmp_path / "h.tsv").write_text(text)
     bad = [r for r in gates.hold_cases(tmp_path / "h.tsv") if not r.ok]
     assert len(bad) == 1 and bad[0].case.startswith("one-below-past")
@@ -90,10 +93,10 @@ def test_coverage_finds_a_missing_hold_or_diffusion_case(tmp_path):
 
 
 def test_a_garbled_case_that_passes_is_malformed(tmp_path):
-    (tmp_path / "m.tsv").write_text("half_ok\t-\tgarbled\tpass\n")
+    (tmp_path / "m.tsv").write_text("half_ok\t-\tpass\tgarbled\n")
     with pytest.raises(gates.CaseError, match="garbled case must fail"):
         gates.mirror_cases(tmp_path / "m.tsv")
-    (tmp_path / "m.tsv").write_text("half_ok\t\"grow GatPoly#9 right 5\"\tabove\tfail\n")
+    (tmp_path / "m.tsv").write_text("half_ok\t\"grow GatPoly#9 right 5\"\tfail\t\"difference not allowed\"\n")
     with pytest.raises(gates.CaseError, match="names none of the 4 allowed"):
         gates.mirror_cases(tmp_path / "m.tsv")
 
