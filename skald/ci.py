@@ -210,25 +210,36 @@ def s_netlist_snapshot(ctx: Ctx) -> list[str]:
 
 def extraction_checks(out: Path) -> tuple[bool, list[str]]:
     """Step views' checks of the extracted netlists in ``out``: every extraction against
-    its cell's schematic (skald.pex.check: as many devices as the schematic holds,
-    parasitic caps that are not all zero), and every C-element's (skald.cells kind
-    c-element) one driver node per output carrying capacitance (skald.views.driver_node).
-    (ok, lines: a verdict line for each, then the problems)."""
-    from .pex import check as pex_check, count_schematic_devices, parse_netlist
-    from .views import driver_node
+    its cell's schematic (skald.views.extraction_against_schematic: each device kind's
+    count, W and L as the schematic's; skald.pex.check: parasitic caps that are not all
+    zero), and every C-element's (skald.cells kind c-element) one driver node per output
+    carrying capacitance (skald.views.driver_node).  (ok, lines: a verdict line for
+    each, then the problems)."""
+    from .pex import PexError, check as pex_check, parse_netlist
+    from .views import driver_node, extraction_against_schematic
     ext = defs("logic", "tie")
     bad, nets = [], {}
     for cd in ext:
         d = out / "cells" / cd.name
-        nets[cd.name] = net = parse_netlist((d / f"{cd.name}_pex.spice").read_text(), cd.name)
-        bad += [f"{cd.name}: {p}" for p in pex_check(net, count_schematic_devices(d / f"{cd.name}.spice",
-                                                                                   cd.name))]
-    lines = [f"Magic extraction of every logic and tie cell ({len(ext)}): the schematic's device count, "
-             f"nonzero parasitic caps: " + ("yes" if ext and not bad else f"NO, {len(bad)} problem(s)")]
+        probs = extraction_against_schematic(d, cd.name)
+        bad += [f"{cd.name}: {p}" for p in probs]
+        try:
+            nets[cd.name] = net = parse_netlist((d / f"{cd.name}_pex.spice").read_text(), cd.name)
+        except (OSError, PexError) as e:
+            if not probs:
+                bad.append(f"{cd.name}: the extraction cannot be read: {e}")
+            continue
+        bad += [f"{cd.name}: {p}" for p in pex_check(net, None)]
+    lines = [f"Magic extraction of every logic and tie cell ({len(ext)}): the schematic's device kinds, "
+             f"counts, W and L, nonzero parasitic caps: "
+             + ("yes" if ext and not bad else f"NO, {len(bad)} problem(s)")]
     ok = bool(ext) and not bad
     cel = [cd for cd in ext if cd.kind == "c-element"]
     found, wrong = [], []
     for cd in cel:
+        if cd.name not in nets:
+            wrong.append(f"{cd.name}: no extraction to read")
+            continue
         good, what = driver_node(nets[cd.name], len(cd.outputs))
         found.append(f"{cd.name} {what}")
         if not good:
@@ -251,7 +262,11 @@ def s_views(ctx: Ctx) -> list[str]:
         shutil.rmtree(out)
     logs: list[str] = []
     t0 = time.monotonic()
-    r = build_layout_views(out, log=logs.append)
+    from .pex import PexError
+    try:
+        r = build_layout_views(out, log=logs.append)
+    except PexError as e:       # an extraction that is not as its schematic
+        raise StepFail("\n".join(logs + [str(e)]))
     from .lef import parse_lef
     m = parse_lef((out / "lef" / "skald.lef").read_text())
     n = len(m)

@@ -31,9 +31,10 @@ CLI::
     python3 -m skald.pex build/cells/skald_c2_1/skald_c2_1.gds --cell skald_c2_1 \
         -o build/cells/skald_c2_1/skald_c2_pex.spice
 
-Exit 1 if the device count differs from the expected one (``--expect-devices``,
-default: the count in the schematic ``<cell>.spice`` next to the GDS when
-there is one) or if a cell with devices has no nonzero parasitic cap.
+Exit 1 if the device count differs from the expected one (``--expect-devices``),
+or, without it, if the devices differ from those of the schematic ``<cell>.spice``
+next to the GDS when there is one (device_problems: each kind's count, W and L),
+or if a cell with devices has no nonzero parasitic cap.
 """
 from __future__ import annotations
 
@@ -44,6 +45,7 @@ import shutil
 import subprocess
 import sys
 import time
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -183,6 +185,56 @@ def parse_netlist(text: str, cell: str) -> PexNetlist:
 def count_schematic_devices(spice: Path, cell: str) -> int:
     """Number of device (X/M) lines in subckt ``cell`` of a schematic netlist."""
     return len(parse_netlist(spice.read_text(), cell).devices)
+
+
+def _nm(d: Device, key: str) -> float:
+    """A device's W or L in nm (0.1 nm steps); PexError when it has none."""
+    v = d.params.get(key, d.params.get(key.upper()))
+    if v is None:
+        raise PexError(f"device {d.name} ({d.model}) has no {key}")
+    return round(_value(v) * 1e10) / 10
+
+
+def device_sizes(net: PexNetlist) -> dict[str, list[tuple[float, float]]]:
+    """Per device kind (model): the sorted (W, L) in nm of each device.  A device with a
+    multiplier or fingers (m or ng other than 1) is not compared device by device: a
+    PexError says so, never a pass."""
+    out: dict[str, list[tuple[float, float]]] = {}
+    for d in net.devices:
+        for k in ("m", "ng"):
+            v = d.params.get(k, d.params.get(k.upper()))
+            if v is not None and _value(v) != 1:
+                raise PexError(f"device {d.name} ({d.model}) has {k}={v}: the comparison takes one "
+                               f"device per line")
+        out.setdefault(d.model.lower(), []).append((_nm(d, "w"), _nm(d, "l")))
+    return {k: sorted(v) for k, v in sorted(out.items())}
+
+
+def device_problems(extracted: PexNetlist, schematic: PexNetlist) -> list[str]:
+    """The extraction's devices against the schematic's, per device kind (model): the
+    count, and W and L of each device (the two sorted lists of (W, L) compared, to
+    0.1 nm).  [] when they agree; a netlist that cannot be compared is a problem."""
+    try:
+        ext, sch = device_sizes(extracted), device_sizes(schematic)
+    except PexError as e:
+        return [f"devices cannot be compared: {e}"]
+    if not sch:
+        return ["the schematic holds no device: nothing to compare the extraction with"]
+    out = []
+    for kind in sorted(set(ext) | set(sch)):
+        e, s = ext.get(kind, []), sch.get(kind, [])
+        if len(e) != len(s):
+            out.append(f"{kind}: {len(e)} extracted, {len(s)} in the schematic")
+            continue
+        if e != s:
+            lost, new = Counter(s) - Counter(e), Counter(e) - Counter(s)
+            out.append(f"{kind}: W/L {_sizes_text(lost)} of the schematic extracted as {_sizes_text(new)}")
+    return out
+
+
+def _sizes_text(sizes: Counter) -> str:
+    return ", ".join(f"{w / 1000:g}/{l / 1000:g} um" + (f" x {n}" if n > 1 else "")
+                     for (w, l), n in sorted(sizes.items()))
 
 
 def _atomic_write(path: Path, text: str):
@@ -334,13 +386,15 @@ def main(argv=None) -> int:
     except (NoKit, PexError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    exp = a.expect_devices
     sch = Path(a.gds).parent / f"{a.cell}.spice"
-    if exp is None and sch.is_file():
-        exp = count_schematic_devices(sch, a.cell)
     print(summary(net))
     print(f"wrote {out}")
-    errs = check(net, exp)
+    errs = check(net, a.expect_devices)
+    if a.expect_devices is None and sch.is_file():
+        try:
+            errs += device_problems(net, parse_netlist(sch.read_text(), a.cell))
+        except PexError as e:
+            errs.append(f"the schematic {sch} cannot be read: {e}")
     for e in errs:
         print(f"error: {e}", file=sys.stderr)
     return 1 if errs else 0

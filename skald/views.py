@@ -3,7 +3,9 @@
     python3 -m skald.views --out build [--workers 2] [--install]
 
 1. layout, CDL and ngspice netlists, library GDS and LEF (skald.build);
-2. Magic extraction (C mode) of every cell with devices;
+2. Magic extraction (C mode) of every cell with devices, each held to its schematic
+   on every build (skald.pex.device_problems: each device kind's count, W and L); a
+   cell whose extraction is not as its schematic fails the build;
 3. characterization of the extracted netlists at typ and slow (skald.char);
 4. one Liberty per corner (build/lib/skald_<corner>.lib), fill cells included;
 5. the Verilog model with specify delays from the typ Liberty (build/verilog/skald.v).
@@ -34,7 +36,7 @@ from .char.driver import reference_driver
 from .char.corners import CORNERS
 from .dual import cell_logic
 from .lef import parse_lef
-from .pex import extract
+from .pex import PexError, device_problems, extract, parse_netlist
 from .spec import built_corners, load_spec, loads_ff
 from .stick import StickError
 from .verilog_model import library_models
@@ -73,6 +75,19 @@ def driver_node(net, outputs: int) -> tuple[bool, str]:
     return ok, f"{len(nodes)} driver node(s) for {outputs} output(s): {found}"
 
 
+def extraction_against_schematic(d: Path, cell: str) -> list[str]:
+    """A cell's Magic extraction (D/<cell>_pex.spice) against its schematic netlist
+    (D/<cell>.spice, from the Hdl21 modules): skald.pex.device_problems, and a file
+    that is missing or cannot be read is a problem too."""
+    nets = {}
+    for what, f in (("extraction", d / f"{cell}_pex.spice"), ("schematic", d / f"{cell}.spice")):
+        try:
+            nets[what] = parse_netlist(f.read_text(), cell)
+        except (OSError, PexError) as e:
+            return [f"the {what} {f} cannot be read: {e}"]
+    return device_problems(nets["extraction"], nets["schematic"])
+
+
 def build_layout_views(out: Path, log=print) -> dict:
     """Steps 1 and 2: every cell's layout, netlists, the library GDS and LEF, and the
     extracted netlist of every cell with devices; times per step and per cell.  A
@@ -87,6 +102,7 @@ def build_layout_views(out: Path, log=print) -> dict:
     sch = B.schematics(out)
     t["schematics (one Hdl21 run)"] = time.monotonic() - t0
     done = {"layout": [], "pex": []}
+    mismatched: list[str] = []
     for n, cd in enumerate(defs, 1):
         c = cd.name
         d = out / "cells" / c
@@ -116,8 +132,16 @@ def build_layout_views(out: Path, log=print) -> dict:
                 stamps.store(d, "pex", pkey)
                 done["pex"].append(c)
                 what.append(f"extracted ({len(net.devices)} devices, {len(net.nonzero_caps)} caps)")
+            # the extraction against the schematic, on every build (an extraction as
+            # before too): each device kind's count, W and L (skald.pex.device_problems)
+            probs = extraction_against_schematic(d, c)
+            what.append("devices as the schematic" if not probs else
+                        f"devices NOT as the schematic ({len(probs)} problem(s))")
+            mismatched += [f"{c}: {p}" for p in probs]
         t[f"layout {c}"] = time.monotonic() - t1
         _say(log, f"{c}: {', '.join(what)} ({t[f'layout {c}']:.1f} s) [{n}/{len(defs)}]")
+    if mismatched:
+        raise PexError(f"{len(mismatched)} extraction(s) not as the schematic:\n  " + "\n  ".join(mismatched))
     t0 = time.monotonic()
     B.build_library(names, out)
     t["library GDS and LEF"] = time.monotonic() - t0
@@ -224,7 +248,7 @@ def main(argv=None):
     t0 = time.monotonic()
     try:
         r = build_views(out, a.workers)
-    except (StickError, D.DefError) as e:
+    except (StickError, D.DefError, PexError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     b = r["built"]

@@ -193,3 +193,110 @@ def test_bilinear():
     import tomllib
     t = tomllib.loads((ROOT / "spec.toml").read_text())["tables"]
     assert SLEWS == t["slews_ns"] and LOADS_FF == pytest.approx([x * 1000 for x in t["loads_pf"]], rel=1e-12)
+
+
+# ------------------------------------------------------------------ extraction against schematic
+EXT = CASES / "tc2_ext.spice"       # a committed Magic-style extraction of tc2
+
+
+def _ext(edit=None) -> pex.PexNetlist:
+    text = EXT.read_text()
+    if edit:
+        old, new = edit
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    return pex.parse_netlist(text, CELL)
+
+
+def test_devices_as_the_schematic():
+    """skald.pex.device_problems (views holds every extraction to it): the extraction's
+    devices against the schematic's, per kind: the count, and each device's W and L.
+    The committed extraction of tc2 agrees with its schematic; a device removed, one
+    W or one L 5 nm off, a device of another kind, a multiplier, a missing W and an
+    empty schematic each fail, named."""
+    sch = pex.parse_netlist(SCHEMATIC, CELL)
+    assert pex.device_problems(_ext(), sch) == []
+    # the order of the lines is not compared, the sizes are
+    assert pex.device_problems(pex.parse_netlist(SCHEMATIC, CELL), _ext()) == []
+    gone = _ext(("X7 Q a_30_20# VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n", ""))
+    assert pex.device_problems(gone, sch) == ["sg13_lv_nmos: 3 extracted, 4 in the schematic"]
+    assert pex.device_problems(sch, gone) == ["sg13_lv_nmos: 4 extracted, 3 in the schematic"]
+    wide = _ext(("sg13_lv_pmos w=1.12u", "sg13_lv_pmos w=1.125u"))
+    assert pex.device_problems(wide, sch) == \
+        ["sg13_lv_pmos: W/L 1.12/0.13 um of the schematic extracted as 1.125/0.13 um"]
+    narrow = _ext(("sg13_lv_pmos w=1.12u", "sg13_lv_pmos w=1.115u"))
+    assert pex.device_problems(narrow, sch) == \
+        ["sg13_lv_pmos: W/L 1.12/0.13 um of the schematic extracted as 1.115/0.13 um"]
+    longer = _ext(("X4 a_30_20# Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u",
+                   "X4 a_30_20# Q VDD VDD sg13_lv_pmos w=0.15u l=0.135u"))
+    assert pex.device_problems(longer, sch) == \
+        ["sg13_lv_pmos: W/L 0.15/0.13 um of the schematic extracted as 0.15/0.135 um"]
+    shorter = _ext(("X4 a_30_20# Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u",
+                    "X4 a_30_20# Q VDD VDD sg13_lv_pmos w=0.15u l=0.125u"))
+    assert pex.device_problems(shorter, sch) == \
+        ["sg13_lv_pmos: W/L 0.15/0.13 um of the schematic extracted as 0.15/0.125 um"]
+    other = _ext(("X5 a_30_20# Q VSS VSS sg13_lv_nmos", "X5 a_30_20# Q VSS VSS sg13_hv_nmos"))
+    assert pex.device_problems(other, sch) == ["sg13_hv_nmos: 1 extracted, 0 in the schematic",
+                                               "sg13_lv_nmos: 3 extracted, 4 in the schematic"]
+    # two devices of one kind with their W swapped: same kind and count, same sizes
+    swapped = pex.parse_netlist(EXT.read_text().replace("X0 a_10_20# A VDD VDD sg13_lv_pmos w=1.5u",
+                                                        "X0 a_10_20# A VDD VDD sg13_lv_pmos w=1.12u")
+                                .replace("X6 Q a_30_20# VDD VDD sg13_lv_pmos w=1.12u",
+                                         "X6 Q a_30_20# VDD VDD sg13_lv_pmos w=1.5u"), CELL)
+    assert pex.device_problems(swapped, sch) == []
+    mult = _ext(("sg13_lv_pmos w=1.12u l=0.13u", "sg13_lv_pmos w=1.12u l=0.13u m=2"))
+    assert pex.device_problems(mult, sch) == \
+        ["devices cannot be compared: device X6 (sg13_lv_pmos) has m=2: the comparison takes one device per line"]
+    no_w = _ext(("sg13_lv_pmos w=1.12u l=0.13u", "sg13_lv_pmos l=0.13u"))
+    assert pex.device_problems(no_w, sch) == ["devices cannot be compared: device X6 (sg13_lv_pmos) has no w"]
+    empty = pex.parse_netlist(f".subckt {CELL} A B Q VDD VSS\n.ends\n", CELL)
+    assert pex.device_problems(_ext(), empty) == \
+        ["the schematic holds no device: nothing to compare the extraction with"]
+
+
+def _views_with_fake_extraction(tmp_path, monkeypatch, garble=None):
+    """skald.views.build_layout_views on skald_c2_1 alone, its netlists from the
+    committed Hdl21 snapshot (hdl/cells.json), its layout drawn, and the Magic
+    extraction replaced by the schematic's own devices (with ``garble``: one line's
+    text replaced, a deliberate test bug of the stand-in) and a cap."""
+    from skald import build as B, cells as D, spice_writer as sw, views as V
+    cell = "skald_c2_1"
+    monkeypatch.setattr(V.D, "library", lambda: [D.load(cell)])
+    monkeypatch.setattr(V.B, "schematics", lambda out: sw.Library.load(ROOT / "hdl" / "cells.json"))
+
+    def extract(gds, c, out, run_root=None):
+        text = (Path(gds).parent / f"{c}.spice").read_text().replace(".ends", "C0 Q VSS 1f\n.ends")
+        if garble:
+            assert text.count(garble[0]) == 1, garble
+            text = text.replace(*garble)
+        Path(out).write_text(text)
+        return pex.parse_netlist(text, c)
+    monkeypatch.setattr(V, "extract", extract)
+    lines = []
+    return V.build_layout_views(tmp_path / "views", log=lines.append), lines
+
+
+def test_views_hold_the_extraction_to_the_schematic(tmp_path, monkeypatch):
+    """The views build fails on an extraction whose devices are not its schematic's:
+    one device less, or one W 5 nm off; the same cell with the schematic's devices
+    builds, its line saying so."""
+    r, lines = _views_with_fake_extraction(tmp_path / "good", monkeypatch)
+    assert r["built"]["pex"] == ["skald_c2_1"]
+    assert "devices as the schematic" in lines[0], lines
+    with pytest.raises(pex.PexError, match=r"skald_c2_1: sg13_lv_nmos: 3 extracted, 4 in the schematic"):
+        _views_with_fake_extraction(tmp_path / "gone", monkeypatch,
+                                    ("XMNI Q xn VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 "
+                                     "ad=0.2516p as=0.2516p pd=2.16u ps=2.16u m=1\n", ""))
+    with pytest.raises(pex.PexError, match=r"skald_c2_1: sg13_lv_pmos: W/L 1.12/0.13 um of the schematic "
+                                           r"extracted as 1.125/0.13 um"):
+        _views_with_fake_extraction(tmp_path / "wide", monkeypatch,
+                                    ("XMPI Q xn VDD VDD sg13_lv_pmos w=1.12u", "XMPI Q xn VDD VDD sg13_lv_pmos w=1.125u"))
+    # a build whose extraction stands as before is held to the schematic again
+    views = tmp_path / "good" / "views" / "cells" / "skald_c2_1"
+    net = views / "skald_c2_1_pex.spice"
+    net.write_text(net.read_text().replace("w=0.74u", "w=0.7u", 1))
+    from skald import views as V
+    probs = V.extraction_against_schematic(views, "skald_c2_1")
+    assert probs == ["sg13_lv_nmos: W/L 0.74/0.13 um of the schematic extracted as 0.7/0.13 um"], probs
+    net.unlink()
+    assert "cannot be read" in V.extraction_against_schematic(views, "skald_c2_1")[0]
