@@ -17,7 +17,8 @@ Steps (each timed):
             the ODB and CDL no instance of a cell the definitions do not name
   drc       kit DRC (skald.drc, --no_density) on the merged GDS
   lvs       kit LVS (skald.lvs, deep mode) of that GDS against the CDL
-  sta       OpenSTA: our Liberty + routed netlist (+ SPEF) -> report_checks
+  sta       OpenSTA: our Liberty + routed netlist + its SDC and SPEF -> report_checks
+            (a missing SDC or SPEF, or a SPEF without parasitics, fails the step)
 
 Exit status is non-zero on any failure: a step that fails, a missing output,
 a cell of the definitions missing from the block, any DRC item, an LVS mismatch.
@@ -519,15 +520,31 @@ def timed_cells() -> list[str]:
     return [c.name for c in D.by_class(D.library(), "logic")]
 
 
+def sta_inputs(res: Path) -> tuple[Path, Path]:
+    """The routed design's SDC and SPEF in the results folder ``res`` (6_final.sdc,
+    6_final.spef, the SPEF holding at least one net's parasitics, a *D_NET section).
+    FlowError naming each one that is missing or empty: the routed block's STA never
+    runs on other constraints or without parasitics."""
+    sdc, spef = res / "6_final.sdc", res / "6_final.spef"
+    probs = []
+    if not sdc.is_file():
+        probs.append(f"no SDC of the routed design ({sdc})")
+    if not spef.is_file():
+        probs.append(f"no parasitics of the routed design (no SPEF {spef})")
+    elif not re.search(r"^\*D_NET\s", spef.read_text(errors="replace"), re.M):
+        probs.append(f"the SPEF {spef} holds no net's parasitics (no *D_NET section)")
+    if probs:
+        raise FlowError("the routed block's STA cannot run: " + "; ".join(probs))
+    return sdc, spef
+
+
 def sta_tcl(res: Path, lib: Path, verilog: Path) -> str:
     """The flow's STA script (skald.sta, corner flow.sta_corner of the spec): the
-    routed netlist with the SDC and SPEF of the results folder `res` when they
-    are there, else the block's committed SDC (spec flow.sdc) and no parasitics;
-    then one path through each cell type with timing arcs."""
-    sdc, spef = res / "6_final.sdc", res / "6_final.spef"
-    return sta_script(SPEC["flow"]["sta_corner"], lib=lib, verilog=verilog, top=DESIGN,
-                      sdc=sdc if sdc.is_file() else ROOT / SPEC["flow"]["sdc"],
-                      spef=spef if spef.is_file() else None,
+    routed netlist with the SDC and SPEF of the results folder ``res`` (sta_inputs:
+    FlowError when either is missing); then one path through each cell type with
+    timing arcs."""
+    sdc, spef = sta_inputs(res)
+    return sta_script(SPEC["flow"]["sta_corner"], lib=lib, verilog=verilog, top=DESIGN, sdc=sdc, spef=spef,
                       reports=list(STA_REPORTS) + through_reports(timed_cells()), spec=SPEC)
 
 
@@ -698,10 +715,13 @@ def flow(a) -> int:
         if not lv.ok:
             failures.append("LVS mismatch")
 
-    # OpenSTA on the routed netlist, with extracted parasitics when present
-    spef = res / "6_final.spef"
+    # OpenSTA on the routed netlist with its SDC and extracted parasitics (both demanded)
     sta_file = out / "sta.tcl"
-    sta_file.write_text(sta_tcl(res, typ_lib, final_v))
+    try:
+        sta_file.write_text(sta_tcl(res, typ_lib, final_v))
+    except FlowError as e:
+        failures.append(str(e))
+        return report(summary, times, failures)
     sta_rpt = out / "sta_report_checks.txt"
     rc = timed("sta", lambda: run(["sta", "-no_init", "-no_splash", "-exit", str(sta_file)], sta_rpt, out))
     text = sta_rpt.read_text(errors="replace")
@@ -713,7 +733,7 @@ def flow(a) -> int:
         sp = re.search(r"Startpoint: (\S+)", text)
         ep = re.search(r"Endpoint: (\S+)", text)
         summary["STA max path"] = (f"{float(arr[0]):.3f} ns {sp.group(1) if sp else '?'} -> "
-                                   f"{ep.group(1) if ep else '?'} (SPEF: {'yes' if spef.is_file() else 'no'})")
+                                   f"{ep.group(1) if ep else '?'} (with the SPEF's parasitics)")
     thr = paths_through(text)
     want = timed_cells()
     lacking = [c for c in want if thr.get(c) is None]

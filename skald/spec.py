@@ -938,9 +938,14 @@ class _Gather:
                             (slow_default, "flow.slow_lib_corner", "--slow-lib")):
             self.add((key, f"corners.{self.spec['flow'][key.split('.')[1]]}.liberty"),
                      self.corner_of_lib(Path(p).name), f"skald.flow default {arg} {p}")
-        # skald.flow's own STA script, written to a temporary folder
+        # skald.flow's own STA script, written for a temporary results folder holding the
+        # routed design's SDC and SPEF (skald.flow writes none without them: sta_inputs);
+        # the SDC a run reads is the run's, checked on a run folder (flow_run)
         with tempfile.TemporaryDirectory(prefix="skald_spec_") as td:
             res = Path(td) / "results"
+            res.mkdir()
+            (res / "6_final.sdc").write_text("")
+            (res / "6_final.spef").write_text("*D_NET stand_in 0\n")
             label = "skald.flow sta.tcl"
             tcl = self.text(label, F.sta_tcl(res, Path(typ_default), res / "6_final.v"))
             self.sta_script(label, tcl, corner_key="flow.sta_corner")
@@ -1029,8 +1034,12 @@ class _Gather:
             if w[0] == "read_sdc":
                 p = Path(w[-1])
                 if corner_key is not None and not run:
-                    # skald.flow reads the routed design's SDC when there is one, else the block's
-                    self.add("flow.sdc", self.rel(p), f"{label}:{ln} read_sdc (no flow results)")
+                    # skald.flow reads the routed design's SDC (ORFS writes it from the
+                    # block's, flow.sdc, which the design config names), never another
+                    if p.name != "6_final.sdc":
+                        self.problems.append(f"flow.sdc: {label}:{ln} read_sdc of {p.name}: skald.flow's STA reads "
+                                             f"the routed design's 6_final.sdc")
+                    continue
                 lab = f"run {p}" if run else self.rel(p)
                 path = p if run else self.root / self.rel(p)
                 t = self.file(lab, path)

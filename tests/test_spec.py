@@ -332,6 +332,7 @@ def test_flow_run_folder(tmp_path):
     res = run / "results"
     res.mkdir(parents=True)
     (res / "6_final.sdc").write_text(WRITE_SDC)
+    (res / "6_final.spef").write_text("*D_NET y 0.001\n")
     (run / "sta.tcl").write_text(F.sta_tcl(res, ROOT / "lib" / "skald_typ_1p20V_25C.lib", res / "6_final.v"))
     (run / "platform").mkdir()
     (run / "platform" / "config.mk").write_text(F.platform_config("skald_typ_1p20V_25C.lib",

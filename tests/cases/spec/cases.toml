@@ -374,8 +374,8 @@ new = "link_design skald_c2_chain"
 key = "flow.design"
 [[consumer]]
 doc = "skald.flow sta.tcl"
-old = "flow/skald_block.sdc"
-new = "flow/config.mk"
+old = "6_final.sdc"
+new = "skald_block.sdc"
 key = "flow.sdc"
 
 # the characterizer's ngspice decks and the extraction
