@@ -9,9 +9,11 @@ enable) or its ``internal_node`` (a statetable node) through a buffer; a
 ``function`` becomes a continuous assignment; a cell without signal pins
 (filler) becomes an empty module.
 
-Delays: one ``specify`` path per timing arc that has both tables, ``(IN => OUT) =
-(rise, fall)`` (an arc with one edge, such as a stage's reset arcs, has no path),
-taken from the ``cell_rise`` / ``cell_fall`` tables at the middle table point;
+Delays: one ``specify`` path per timing arc, ``(IN => OUT) = (rise, fall)`` (an arc
+with one edge, such as a stage's reset arcs, carries its one delay for both), taken
+from the ``cell_rise`` / ``cell_fall`` tables at the middle table point; an arc with
+neither table, and an output of a cell with inputs that has no arc at all, are errors
+(ValueError naming the arc), never a model without that delay;
 a timing group with a ``when`` (a dual-rail arc's code) is a state-dependent path
 ``if (A0 & ~A1) (B0 => Z0) = ...`` and the default group beside it (the worst of the
 codes) the ``ifnone`` path, which Icarus applies where no condition holds (the
@@ -160,12 +162,19 @@ def cell_model(cell: Group, power_pins=("VDD", "VSS")) -> str:
     arcs = []
     for p in outs:
         groups = p.groups("timing")
+        if ins and not groups:
+            raise ValueError(f"{name}: output {p.args[0]} has no timing arc: no Verilog delay for it")
+        if any(t.attr("related_pin") is None for t in groups):
+            raise ValueError(f"{name}: a timing group of output {p.args[0]} names no related_pin")
         conditional = {_unq(t.attr("related_pin")) for t in groups if t.attr("when") is not None}
         for t in groups:
             rel = _unq(t.attr("related_pin"))
             r, f = mid_point_delay(t, "cell_rise"), mid_point_delay(t, "cell_fall")
             if r is None and f is None:
-                continue
+                when = t.attr("when")
+                raise ValueError(f"{name}: arc {rel} -> {p.args[0]}"
+                                 + (f" when {_unq(when)}" if when is not None else "")
+                                 + " has neither a cell_rise nor a cell_fall table: no Verilog delay")
             # an arc with one edge (a C-element's P -> Q, a stage's RN -> R0, a dual-rail
             # code's rising group): the other edge never follows it, so the path carries
             # the one delay for both
