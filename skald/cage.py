@@ -1,6 +1,7 @@
 """Check the Metal2 cage of the row template (docs/template.md) on cells and arrays.
 
-    python3 -m skald.cage GDS              # every cell with a prBoundary
+    python3 -m skald.cage GDS              # every cell with a prBoundary (one with
+                                           # devices or pins and none fails)
     python3 -m skald.cage GDS --top TOP    # every placed instance under TOP
 
 The template's cage, in a cell's own frame (width W from its prBoundary, height
@@ -217,22 +218,63 @@ def _read(gds: Path) -> db.Layout:
     return ly
 
 
+def holds(ly: db.Layout, cell: db.Cell, skip=()) -> list[str]:
+    """What of a library cell's content a cage belongs around, in its tree less the
+    cells ``skip`` (indices: cells checked on their own): its devices (GatPoly over
+    Activ) and its pins (pin shapes or text on Metal1 or Metal2)."""
+    def it(name):
+        i = cell.begin_shapes_rec(ly.layer(*T.L[name]))
+        if skip:
+            i.unselect_cells(list(skip))
+        return i
+    out = []
+    gates = (db.Region(it("Activ")) & db.Region(it("GatPoly"))).merged().count()
+    if gates:
+        out.append(f"{gates} device(s)")
+    pins = (sum(db.Region(it(n)).count() for n in ("Metal1.pin", "Metal2.pin"))
+            + sum(db.Texts(it(n)).count() for n in ("Metal1.text", "Metal2.text")))
+    if pins:
+        out.append(f"{pins} pin shape(s) or label(s)")
+    return out
+
+
+def check_library(gds: Path) -> tuple[list[str], list[str]]:
+    """Every cell of a GDS library: (the cells checked, problems).  A cell with a
+    prBoundary is checked; a cell without one that is placed in none that has one (so
+    no check covers it) and holds devices or pins outside such cells is a problem: its
+    cage cannot be checked, never a silent skip.  A library with no cell to check is a
+    problem."""
+    ly = _read(gds)
+    framed = [c for c in ly.each_cell() if boundary(ly, c) is not None]
+    inside = {i for c in framed for i in c.called_cells()}
+    probs: list[str] = []
+    for c in ly.each_cell():
+        if boundary(ly, c) is None and c.cell_index() not in inside:
+            what = holds(ly, c, skip=[f.cell_index() for f in framed])
+            if what:
+                probs.append(f"{gds}: {c.name}: no prBoundary, but it holds {' and '.join(what)}: "
+                             f"its cage cannot be checked")
+    if not framed:
+        probs.append(f"{gds}: no cell with a prBoundary: nothing to check")
+    for c in sorted(framed, key=lambda c: c.name):
+        probs += [f"{gds}: {p}" for p in check_cell(ly, c)]
+    return sorted(c.name for c in framed), probs
+
+
 def check_gds(gds: Path, cells=None) -> list[str]:
-    """Check every cell of a GDS library that has a prBoundary (or the named cells)."""
+    """Check every cell of a GDS library (check_library: a cell with devices or pins
+    and no prBoundary is a problem), or the named cells."""
+    if cells is None:
+        return check_library(gds)[1]
     ly = _read(gds)
     probs: list[str] = []
-    if cells is None:
-        todo = [c for c in ly.each_cell() if boundary(ly, c) is not None]
-        if not todo:
-            return [f"{gds}: no cell with a prBoundary: nothing to check"]
-    else:
-        todo = []
-        for name in cells:
-            c = ly.cell(name)
-            if c is None:
-                probs.append(f"{gds}: no cell {name}")
-            else:
-                todo.append(c)
+    todo = []
+    for name in cells:
+        c = ly.cell(name)
+        if c is None:
+            probs.append(f"{gds}: no cell {name}")
+        else:
+            todo.append(c)
     for c in sorted(todo, key=lambda c: c.name):
         probs += [f"{gds}: {p}" for p in check_cell(ly, c)]
     return probs
@@ -284,11 +326,12 @@ def main(argv=None) -> int:
             probs = check_array(Path(a.gds), a.top)
             ly = _read(Path(a.gds))
             what = f"{len(placed(ly, ly.cell(a.top))) if ly.cell(a.top) else 0} placed instance(s) of {a.top}"
-        else:
+        elif a.cells:
             probs = check_gds(Path(a.gds), a.cells)
-            ly = _read(Path(a.gds))
-            what = (f"{len(a.cells)} cell(s)" if a.cells else
-                    f"{sum(1 for c in ly.each_cell() if boundary(ly, c) is not None)} cell(s)")
+            what = f"{len(a.cells)} cell(s)"
+        else:
+            checked, probs = check_library(Path(a.gds))
+            what = f"{len(checked)} cell(s) with a prBoundary"
     except (FileNotFoundError, RuntimeError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

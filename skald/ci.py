@@ -383,16 +383,17 @@ def s_drc_array(ctx: Ctx) -> list[str]:
 
 
 def s_cage(ctx: Ctx) -> list[str]:
-    from .cage import check_array, check_gds, placed
+    from .cage import check_array, check_library, placed
     import klayout.db as kdb
     lib = ctx.views / "gds" / "skald.gds"
     arr = ctx.out / "array" / "skald_array.gds"
-    probs = check_gds(lib)
-    ly = kdb.Layout()
-    ly.read(str(lib))
-    n_cells = sum(1 for c in ly.each_cell() if not c.child_cells())
-    lines = [f"cage of every cell of the library ({n_cells} cells): "
-             + ("whole" if not probs else f"{len(probs)} problem(s)")]
+    # every cell with a prBoundary checked (one with devices or pins and none is a
+    # problem), and every cell of the definitions among them
+    checked, probs = check_library(lib)
+    unchecked = sorted({cd.name for cd in defs()} - set(checked))
+    probs += [f"{lib}: {c}: a cell of the definitions whose cage was not checked" for c in unchecked]
+    lines = [f"cage of every cell of the library ({len(checked)} cells checked, "
+             f"{len(defs())} in the definitions): " + ("whole" if not probs else f"{len(probs)} problem(s)")]
     pa = check_array(arr, "skald_array")
     la = kdb.Layout()
     la.read(str(arr))

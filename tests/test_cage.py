@@ -268,3 +268,70 @@ def test_cli(tmp_path):
     p = subprocess.run([sys.executable, "-m", "skald.cage", str(arr), "--top", "top"], cwd=ROOT,
                        capture_output=True, text=True)
     assert p.returncode == 0 and "6 placed instance(s)" in p.stdout, p.stdout + p.stderr
+
+
+# ------------------------------------------------------------------ a library without a frame
+def _library(tmp_path, extra=None) -> Path:
+    """A library GDS: the good cell, and ``extra`` (a function drawing a second cell)."""
+    ly = new_layout()
+    draw_cell(ly, "good")
+    if extra:
+        extra(ly)
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    out = tmp_path / "lib.gds"
+    ly.write(str(out))
+    return out
+
+
+def test_library_cell_without_a_frame_fails(tmp_path):
+    """A library cell with devices or pins and no prBoundary is not checked silently: it
+    is named; the line counts the cells checked.  A cell with neither, and a cell placed
+    in a checked one, are no problem."""
+    checked, probs = cage.check_library(_library(tmp_path / "ok"))
+    assert (checked, probs) == (["good"], [])
+
+    def device(ly):
+        c = ly.create_cell("bare_device")
+        c.shapes(li(ly, "Activ")).insert(db.Box(0, 0, 1000, 500))
+        c.shapes(li(ly, "GatPoly")).insert(db.Box(400, -200, 530, 700))
+    checked, probs = cage.check_library(_library(tmp_path / "dev", device))
+    assert checked == ["good"] and len(probs) == 1, probs
+    assert "bare_device: no prBoundary, but it holds 1 device(s): its cage cannot be checked" in probs[0]
+
+    def pin(ly):
+        c = ly.create_cell("bare_pin")
+        c.shapes(li(ly, "Metal2.pin")).insert(db.Box(0, 0, 200, 200))
+    checked, probs = cage.check_library(_library(tmp_path / "pin", pin))
+    assert checked == ["good"] and len(probs) == 1 and "bare_pin: no prBoundary, but it holds 1 pin" in probs[0]
+    assert cage.check_gds(_library(tmp_path / "pin2", pin)) == [
+        p.replace(str(tmp_path / "pin"), str(tmp_path / "pin2")) for p in probs]
+
+    def label(ly):
+        c = ly.create_cell("bare_label")
+        c.shapes(li(ly, "Metal1.text")).insert(db.Text("A", db.Trans(0, 0)))
+    assert "bare_label: no prBoundary, but it holds 1 pin" in cage.check_library(
+        _library(tmp_path / "lab", label))[1][0]
+
+    def metal_only(ly):              # no device, no pin: nothing a cage belongs around
+        c = ly.create_cell("metal_only")
+        c.shapes(li(ly, "Metal1")).insert(db.Box(0, 0, 200, 200))
+    assert cage.check_library(_library(tmp_path / "m", metal_only)) == (["good"], [])
+
+    def placed_part(ly):             # a part without a frame, placed in a framed cell
+        part = ly.create_cell("part")
+        part.shapes(li(ly, "Activ")).insert(db.Box(0, 0, 1000, 500))
+        part.shapes(li(ly, "GatPoly")).insert(db.Box(400, -200, 530, 700))
+        host = draw_cell(ly, "host")
+        host.insert(db.CellInstArray(part.cell_index(), db.Trans(300, 1500)))
+    assert cage.check_library(_library(tmp_path / "part", placed_part)) == (["good", "host"], [])
+    # a library of unframed cells only has nothing checked: a problem
+    ly = new_layout()
+    device(ly)
+    bare = tmp_path / "bare.gds"
+    ly.write(str(bare))
+    checked, probs = cage.check_library(bare)
+    assert checked == [] and any("nothing to check" in p for p in probs) and len(probs) == 2, probs
+    # the CLI counts what it checked and fails on the unframed cell
+    p = subprocess.run([sys.executable, "-m", "skald.cage", str(_library(tmp_path / "cli", device))], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert p.returncode == 1 and "cage check of 1 cell(s) with a prBoundary" in p.stdout, p.stdout + p.stderr
