@@ -380,10 +380,11 @@ def test_rule_values_are_the_kits():
         assert abs(v - want) < 1e-6, f"{k}: {v} here, {rules[k]} in the kit"
 
 
-def _ring_netlist(ring, rename=None, ports="rn VDD VSS") -> str:
+def _ring_netlist(ring, rename=None, ports="rn VDD VSS", bare=()) -> str:
     """A hierarchical netlist of the ring as its extraction gives it: one instance of a
-    made-up stage per stage on the description's nets and a routing cap on every net;
-    ``rename`` maps a net to the name a lost label leaves (Magic's a_x_y#)."""
+    made-up stage per stage on the description's nets and a routing cap on every net
+    but those of ``bare``; ``rename`` maps a net to the name a lost label leaves
+    (Magic's a_x_y#)."""
     rename = rename or {}
     lines = [f".subckt {ring.name} {ports}"]
     nets_all = []
@@ -392,7 +393,7 @@ def _ring_netlist(ring, rename=None, ports="rn VDD VSS") -> str:
         pins = [rename.get(nets[r], nets[r]) for r in ("L0", "L1", "RE", "RN", "R0", "R1", "LE")]
         lines.append(f"X{i} " + " ".join(pins + ["VDD", "VSS"]) + f" {STAGE}")
         nets_all += [p for p in pins if p not in nets_all]
-    lines += [f"C{k} {x} VSS 1e-17" for k, x in enumerate(nets_all + ["VDD"])]
+    lines += [f"C{k} {x} VSS 1e-17" for k, x in enumerate(nets_all + ["VDD"]) if x not in bare]
     lines.append(f".ends {ring.name}")
     return "\n".join(lines) + "\n"
 
@@ -414,3 +415,19 @@ def test_extraction_problems_name_each_fault():
     assert L.extraction_problems(no_rn, ring, 1, count=1) == ["ports VDD VSS, expected rn VDD VSS"]
     lost = parse_netlist(_ring_netlist(ring, rename={"le2": "a_120_40#"}), ring.name)
     assert L.extraction_problems(lost, ring, 1, count=1) == ["nets not named by their labels: le2"]
+    # the routing's caps: a net between stages with none (an extraction without the
+    # routing's caps) is named; one such net among the rest, and every net
+    one = parse_netlist(_ring_netlist(ring, bare=("r2_1",)), ring.name)
+    assert L.extraction_problems(one, ring, 1, count=1) == \
+        ["no routing capacitance on r2_1 (a net between stages carries none: an extraction without the "
+         "routing's caps)"]
+    every = {x for i in range(ring.n) for x in stage_nets(ring, i).values()}
+    none = parse_netlist(_ring_netlist(ring, bare=every), ring.name)
+    probs = L.extraction_problems(none, ring, 1, count=1)
+    assert len(probs) == 1 and probs[0].startswith("no routing capacitance on r0_0, r0_1, le0, r1_0"), probs
+    # a cap of 0 F is no cap: the first cap line (on stage 0's L0, r3_0) made 0
+    text = _ring_netlist(ring)
+    assert "C0 r3_0 VSS 1e-17" in text
+    zero = parse_netlist(text.replace("C0 r3_0 VSS 1e-17", "C0 r3_0 VSS 0"), ring.name)
+    assert L.extraction_problems(zero, ring, 1, count=1)[0].startswith("no routing capacitance on r3_0 ")
+

@@ -270,6 +270,11 @@ def test_wire_caps_from_a_ring_netlist(members, nets, tmp_path):
     assert ring_subckts(rp, 8) == {1: "skald_ring8k1"}
     w = wire_caps(rp, ring, members, cells)
     assert w["R"] == pytest.approx(3e-15) and w["LE"] == pytest.approx(2e-15)
+    # a flat ring whose net holds its pins' caps and nothing more: no wire, no routing caps
+    rp.write_text(body.replace(".ends", extra.replace("Cw2b r2_1 VSS 5f", "Cw2b r2_1 VSS 2f") + "\n.ends"))
+    with pytest.raises(NetlistError, match=r"net r2_1 carries no wire capacitance beyond its pins"):
+        wire_caps(rp, ring, members, cells)
+    rp.write_text(body.replace(".ends", extra + "\n.ends"))
     # a ring layout that does not label its nets cannot give wire caps
     rp.write_text(rp.read_text().replace("le3", "net17"))
     with pytest.raises(NetlistError, match="no net le3"):
@@ -335,6 +340,15 @@ def test_wire_caps_of_a_hierarchical_ring(members, nets, tmp_path):
     w = wire_caps(p, ring, members, cells)
     assert w["R"] == pytest.approx(3e-15) and w["LE"] == pytest.approx(2e-15)
     assert diffusion_problems(p, ring, members, cells) == []
+    # no wire caps in the top (an extraction without the routing's): never 0 fF
+    from skald.ring.netlists import NetlistError
+    p.write_text(_hier_ring(members, nets, ring, ""))
+    with pytest.raises(NetlistError, match=r"net r0_0 carries no wire capacitance in the ring's top"):
+        wire_caps(p, ring, members, cells)
+    # one net without its cap among the rest that have theirs
+    p.write_text(_hier_ring(members, nets, ring, extra.replace("Cw5c le5 VSS 2f\n", "")))
+    with pytest.raises(NetlistError, match=r"net le5 carries no wire capacitance"):
+        wire_caps(p, ring, members, cells)
 
 
 def _flat_ring(members, nets, ring) -> str:

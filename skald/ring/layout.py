@@ -780,7 +780,9 @@ def expected_devices(cells: list[str], views: Path) -> int:
 def extraction_problems(net, ring: Ring, devices: int, count: int | None = None) -> list[str]:
     """What is wrong with a ring's Magic netlist: device count (``count``, the
     transistors through the cells' subcircuits of a hierarchical extraction; by default
-    the top's devices), ports, net names."""
+    the top's devices), ports, net names, and the routing's caps: every net between
+    stages (each stage's R0, R1 and LE) must carry capacitance above zero in ``net``
+    (the top of a hierarchical extraction holds the routing's)."""
     out = []
     count = len(net.devices) if count is None else count
     if count != devices:
@@ -794,6 +796,11 @@ def extraction_problems(net, ring: Ring, devices: int, count: int | None = None)
     lost = sorted(names - have)
     if lost:
         out.append(f"nets not named by their labels: {', '.join(lost)}")
+    bare = [x for i in range(ring.n) for r, x in stage_nets(ring, i).items()
+            if r in ("R0", "R1", "LE") and x not in lost and not net.node_cap(x) > 0]
+    if bare:
+        out.append(f"no routing capacitance on {', '.join(bare)} (a net between stages carries "
+                   f"none: an extraction without the routing's caps)")
     return out
 
 

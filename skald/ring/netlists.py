@@ -275,7 +275,10 @@ def wire_caps(ring_netlist: Path, ring: Ring, members: Members, cells: dict[str,
     * a hierarchical extraction (the stage cells as subcircuits): each net's capacitance
       in the top subcircuit, the routing's (the cells' own sit inside their subcircuits);
     * a flat one: each net's capacitance less what the stage cells' own extractions put
-      on the pins it joins."""
+      on the pins it joins.
+
+    NetlistError when a net is missing, or carries no wire capacitance (0 fF: an
+    extraction without the routing's caps) or less than its pins."""
     try:
         text = Path(ring_netlist).read_text()
         hier = hierarchical(text, ring.name)
@@ -310,6 +313,13 @@ def wire_caps(ring_netlist: Path, ring: Ring, members: Members, cells: dict[str,
             if w < 0:
                 raise NetlistError(f"{ring_netlist}: net {name} holds {net.node_cap(name) * 1e15:.3f} fF, less "
                                    f"than its pins in the cells' own extractions")
+            if w == 0:
+                # a net between two placed cells is routed: no wire capacitance means an
+                # extraction without the routing's caps, never a wire of 0 fF
+                raise NetlistError(f"{ring_netlist}: net {name} carries no wire capacitance "
+                                   + ("in the ring's top (the routing's)" if hier else
+                                      "beyond its pins in the cells' own extractions")
+                                   + ": the extraction has no routing caps")
             sums[role].append(w)
     return {k: sum(v) / len(v) for k, v in sums.items()}
 
