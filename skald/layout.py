@@ -581,7 +581,7 @@ class Builder:
         if not st.half:
             self._draw_grid(cell, li)
             self._draw_program(cell, li)
-            fill_notches(cell, li)
+            self._fill_notches(cell, li)
             return cell
         # the half into a scratch cell, then R0 and mirrored about x = W/2
         half = ly.create_cell(st.cell + "__half")
@@ -605,8 +605,17 @@ class Builder:
             cell.shapes(li["GatPoly"]).insert(b)
             self.jumpers.append((label, b))
         self._draw_program(cell, li)
-        fill_notches(cell, li)
+        self._fill_notches(cell, li)
         return cell
+
+    def _fill_notches(self, cell, li):
+        """fill_notches; a notch it leaves fails the cell's build (StickError on the
+        cell's stick file, at its 'cell' line, naming the notch)."""
+        try:
+            fill_notches(cell, li)
+        except NotchError as e:
+            raise StickError(self.st.cell_path or self.st.path, self.st.cell_line, 1,
+                             f"the drawing leaves a notch: {e}") from None
 
     def _draw_xbar(self, cell, li):
         """The crossbar's left half and the Metal1 from the half's last column to it."""
@@ -801,22 +810,41 @@ class Builder:
             _label(cell, li, "Metal2.text", p.name, xp, (y0 + y1) // 2)
 
 
+NOTCH_ROUNDS = 4        # fills of a layer's notches, each filling every notch found
+
+
+class NotchError(ValueError):
+    """A notch the filler leaves (fill_notches)."""
+
+
 def fill_notches(cell: db.Cell, li: dict):
     """Fill every notch narrower than the layer's spacing inside one merged Metal1 or
     Metal2 polygon: the compaction lets shapes of one net come as close as they like
     (they are one net), so two of them can leave a slit between facing edges (a Metal1
     vertical in one column beside its net's poly contact pad in the next).  A notch lies
-    inside one polygon, so one net: filling it joins nothing new."""
+    inside one polygon, so one net: filling it joins nothing new.  Up to NOTCH_ROUNDS
+    fills per layer; a notch left after them, or one that has no area to fill, raises
+    NotchError naming it (never a cell drawn with it)."""
     for lay, sp in (("Metal1", T.M1_SPACE), ("Metal2", T.M2_SPACE)):
-        for _ in range(4):
-            r = db.Region(cell.shapes(li[lay])).merged()
-            notches = r.notch_check(sp, False, db.Region.Projection)
+        for _ in range(NOTCH_ROUNDS):
+            notches = db.Region(cell.shapes(li[lay])).merged().notch_check(sp, False, db.Region.Projection)
             if notches.is_empty():
                 break
             for ep in notches.each():
                 b = ep.bbox()
-                if b.width() > 0 and b.height() > 0:
-                    cell.shapes(li[lay]).insert(b)
+                if b.width() <= 0 or b.height() <= 0:
+                    raise NotchError(f"{cell.name}: a {lay} notch narrower than {sp / 1000:g} um at "
+                                     f"{_box_um(b)} um has no area to fill")
+                cell.shapes(li[lay]).insert(b)
+        left = db.Region(cell.shapes(li[lay])).merged().notch_check(sp, False, db.Region.Projection)
+        if not left.is_empty():
+            where = "; ".join(_box_um(ep.bbox()) for ep in list(left.each())[:3])
+            raise NotchError(f"{cell.name}: {left.count()} {lay} notch(es) narrower than {sp / 1000:g} um "
+                             f"left after {NOTCH_ROUNDS} rounds of filling, at {where} um")
+
+
+def _box_um(b: db.Box) -> str:
+    return f"({b.left / 1000:.3f}, {b.bottom / 1000:.3f})-({b.right / 1000:.3f}, {b.top / 1000:.3f})"
 
 
 def _half_act(b: Builder, c: int, side: str) -> int:

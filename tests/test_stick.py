@@ -285,6 +285,70 @@ def test_fill_notches_closes_a_slit_inside_one_polygon():
     assert ((after - before) ^ slits).is_empty()
 
 
+def _apply_test_patch(patch: Path, root: Path):
+    """Apply a deliberate test bug (tests/cases/*/*.patch: its first line says so; then
+    '--- <file>' and the '-' lines replaced by the '+' lines, found exactly once) to the
+    copy under ``root``."""
+    lines = patch.read_text().splitlines()
+    assert lines[0].startswith("Deliberate test bug"), patch
+    head = next(i for i, l in enumerate(lines) if l.startswith("--- "))
+    target = root / lines[head][4:].strip()
+    old = "\n".join(l[1:] for l in lines[head + 1:] if l.startswith("-")) + "\n"
+    new = "\n".join(l[1:] for l in lines[head + 1:] if l.startswith("+")) + "\n"
+    text = target.read_text()
+    assert text.count(old) == 1, (patch, old)
+    target.write_text(text.replace(old, new))
+
+
+def test_a_notch_left_fails_the_build(tmp_path):
+    """A notch the filler leaves is never drawn silently: on a copy of skald/ whose
+    filler gets no rounds (tests/cases/notch/no_rounds.patch, a deliberate test bug),
+    fill_notches raises on the slit of the test above, naming it, and the build of a
+    library cell whose drawing leaves notches (skald_wchb_1: two in Metal1) fails with
+    a StickError naming them.  The unpatched code builds that cell with none left."""
+    import os
+    import shutil
+    ly = new_layout()
+    cell, _ = build(parse(ROOT / "cells" / "skald_wchb_1.stick"), ly)
+    m1 = db.Region(cell.shapes(ly.layer(*T.L["Metal1"]))).merged()
+    assert m1.notch_check(T.M1_SPACE, False, db.Region.Projection).is_empty()
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "skald", copy / "skald", ignore=shutil.ignore_patterns("__pycache__"))
+    _apply_test_patch(ROOT / "tests" / "cases" / "notch" / "no_rounds.patch", copy)
+    code = f"""
+import klayout.db as db
+from skald import template as T
+from skald.layout import NotchError, build, fill_notches, new_layout
+from skald.stick import StickError, parse
+ly = new_layout()
+cell = ly.create_cell("notch")
+li = {{name: ly.layer(*ld) for name, ld in T.L.items()}}
+m1 = cell.shapes(li["Metal1"])
+m1.insert(db.Box(0, 0, 260, 1000))
+m1.insert(db.Box(265, 0, 525, 260))
+m1.insert(db.Box(0, 30, 525, 230))
+try:
+    fill_notches(cell, li)
+    print("no error")
+except NotchError as e:
+    print("NotchError:", e)
+try:
+    build(parse({str(ROOT / "cells" / "skald_wchb_1.stick")!r}), new_layout())
+    print("built")
+except StickError as e:
+    print("StickError:", e)
+"""
+    p = subprocess.run([sys.executable, "-c", code], cwd=copy, capture_output=True, text=True,
+                       env={**os.environ, "PYTHONPATH": str(copy)})
+    assert p.returncode == 0, p.stderr
+    out = p.stdout.splitlines()
+    assert out[0].startswith("NotchError: notch: 2 Metal1 notch(es) narrower than 0.18 um left after "), out
+    assert "(0.260, 0.000)-(0.265, 0.030)" in out[0] and "(0.260, 0.230)-(0.265, 0.260)" in out[0], out
+    st = parse(ROOT / "cells" / "skald_wchb_1.stick")
+    assert out[1].startswith(f"StickError: {st.cell_path}:{st.cell_line}:1: the drawing leaves a notch: "
+                             f"skald_wchb_1: 2 Metal1 notch(es) narrower than 0.18 um left after "), out
+
+
 # ------------------------------------------------------------ matched runs ('match')
 MATCH = ROOT / "tests" / "cases" / "match" / "pair.stick"
 
