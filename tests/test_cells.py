@@ -151,19 +151,47 @@ def test_dual_definition_reads():
     assert D.load("skald_c2_1").dual is None
 
 
+def _pending_problems(cells: Path) -> tuple[int, list[str]]:
+    """The pending definitions under ``cells`` (cells/pending/*.toml): (how many, what
+    is wrong): one whose name is also a library definition, or whose stick file has
+    landed (it belongs in cells/ then).  No pending/ folder: (0, []); a pending/
+    folder holding no definition is a problem (it has no reason to be there)."""
+    pend = cells / "pending"
+    if not pend.exists():
+        return 0, []
+    defs = sorted(pend.glob("*.toml"))
+    probs = [] if defs else [f"{pend} holds no definition"]
+    lib = {p.stem for p in cells.glob("*.toml")}
+    for p in defs:
+        if p.stem in lib:
+            probs.append(f"{p.stem}: defined in cells/ and in cells/pending/")
+        if (cells / f"{p.stem}.stick").exists():
+            probs.append(f"{p.stem}.stick has landed: move {p.name} to cells/")
+    return len(defs), probs
+
+
 def test_pending_definitions_are_not_in_the_library(tmp_path, monkeypatch):
     """A definition in cells/pending/ is read by its tests only: names(), load() and
     library() take cells/*.toml alone.  Shown on a copy of cells/ with one definition
     moved to pending/ (the committed cells/pending/ holds none today and need not
-    exist); every committed pending definition is checked the same way."""
-    committed = sorted((ROOT / "cells" / "pending").glob("*.toml"))
-    assert not {p.stem for p in committed} & set(D.names())
-    for p in committed:
-        assert not (ROOT / "cells" / f"{p.stem}.stick").exists(), \
-            f"{p.stem}.stick has landed: git mv {p.relative_to(ROOT)} cells/"
+    exist).  The committed pending definitions are held to _pending_problems, which
+    is shown here to fail on a copy where a pending cell's stick has landed, where it is
+    also in cells/, and where pending/ is empty."""
+    n, probs = _pending_problems(ROOT / "cells")
+    assert probs == [], probs
+    assert n == len(list((ROOT / "cells" / "pending").glob("*.toml")))
     d = _copy_cell(tmp_path, "skald_c2_1")
     (d / "pending").mkdir()
+    assert _pending_problems(d) == (0, [f"{d / 'pending'} holds no definition"])
     shutil.copy(ROOT / "cells" / "skald_inv_1.toml", d / "pending" / "skald_inv_1.toml")
+    assert _pending_problems(d) == (1, [])
+    shutil.copy(ROOT / "cells" / "skald_inv_1.stick", d / "skald_inv_1.stick")
+    assert _pending_problems(d) == (1, ["skald_inv_1.stick has landed: move skald_inv_1.toml to cells/"])
+    (d / "skald_inv_1.stick").unlink()
+    shutil.copy(d / "skald_c2_1.toml", d / "pending" / "skald_c2_1.toml")
+    assert _pending_problems(d) == (2, ["skald_c2_1: defined in cells/ and in cells/pending/",
+                                        "skald_c2_1.stick has landed: move skald_c2_1.toml to cells/"])
+    (d / "pending" / "skald_c2_1.toml").unlink()
     monkeypatch.setattr(D, "CELLS_DIR", d)
     assert D.names() == ["skald_c2_1"]
     assert [c.name for c in D.library()] == ["skald_c2_1"]

@@ -557,6 +557,9 @@ def test_arc_start_levels_without_simulation(tmp_path):
     from skald.char.cells import C_ELEMENT
     ch = Characterizer(NETLIST, CELL, stage(), [0.08], [2, 8], out_dir=tmp_path / "c")
     vdd = 1.2
+    # the arcs looped over are the 16 worked out from the WCHB rule (ARCS), none missing
+    want = sorted((p, o, e) for (p, o), (_, edges) in ARCS.items() for e in edges)
+    assert len(want) == 16 and sorted((a.pin, a.out, a.out_dir) for a in ch.arcs) == want
     for a in ch.arcs:
         want = ch.expected_before(a)
         outs = "100"
@@ -573,6 +576,8 @@ def test_arc_start_levels_without_simulation(tmp_path):
         assert ch.arc_start_problems(meas, a, vdd) == [f"LE at None V, not {want[2]} (load 0)"]
     c2 = ROOT / "tests" / "cases" / "skald_c2_schematic.spice"
     ch = Characterizer(c2, "skald_c2_1", C_ELEMENT, [0.08], [8], out_dir=tmp_path / "c2")
+    # the C-element's four arcs: each input to its one output, rising and falling
+    assert sorted((a.pin, a.out_dir) for a in ch.arcs) == [("A", "fall"), ("A", "rise"), ("B", "fall"), ("B", "rise")]
     for a in ch.arcs:
         q = int(a.out_dir == "fall")
         assert ch.expected_before(a) == (q,)
