@@ -240,7 +240,8 @@ the Liberty check need the layout and extraction only, not the characterization)
 prints each step's wall time as it ends, and a table of every step, its stage and time:
 - kit and tools present; every view rebuilt from source in two steps, `views` (layout,
   netlists, LEF, Magic extraction; every cell's drawing against its stick file,
-  `skald.drawcheck`; every extraction's device count against its schematic; every
+  `skald.drawcheck`; every extraction's devices against its schematic, each kind's count,
+  W and L, on every build (a mismatch fails the build); every
   C-element's extraction with one driver node per output, carrying capacitance) and `char`
   (characterization, Liberty, Verilog), with
   the time of each cell's extraction and characterization; the kit inverter's recorded

@@ -120,7 +120,8 @@ run whose commit and command are not recorded (commit cdbb5d0 of 2026-12-17 adde
 the nets rebuilt from the drawn wires and vias alone (each joins exactly the pins of one
 description net, and carries its name), width, space, area and enclosure by KLayout
 regions, the supply stripes, a repeatable track plan, the damaged copy's wrong nets and
-the garbled inputs; and the extraction's judge (device count, ports, net names) on ring
+the garbled inputs; and the extraction's judge (device count, ports, net names, routing
+capacitance above zero on every net between stages) on ring
 netlists the test writes. The 8-stage ring of the real cells (kit DRC, kit LVS, the
 Metal2 cage, Magic extraction, the damaged copy through kit LVS) runs once, in CI's step
 rings (`skald.ring.layout.ci_check`).

@@ -79,7 +79,8 @@ cage are added. Shapes of one net may come as close as they like (they are one n
 two of them can leave a notch narrower than the layer's spacing between facing edges of
 one merged Metal1 or Metal2 polygon (a Metal1 vertical in one column beside its net's poly
 contact pad in the next); the generator fills every such notch (`fill_notches`: it lies
-inside one polygon, so it joins nothing new). A d column's Activ takes the larger width of its two gates around the
+inside one polygon, so it joins nothing new; a notch left after its four rounds fails the
+cell's build, named). A d column's Activ takes the larger width of its two gates around the
 contact; a narrower gate keeps its own width (the keeper of `skald_c2_1`). A d column
 may be contacted on one strip and uncontacted (`-`) on the other; the uncontacted
 strip's diffusion runs through it. An edge pin's strip is joined to its net's Metal2

@@ -60,7 +60,7 @@ Steps and outputs (everything goes under `--out`, which is outside git):
 | labels | copies `6_final.gds` to `lvs_in/skald_block.gds`. Pin text on datatype 16 is moved to 25 and 2 (this ORFS already writes 2 and 25, so nothing moves). It fails if any port lacks a datatype-25 label | `lvs_in/skald_block.gds` |
 | drc | `skald.drc` (kit `run_drc.py --no_density`), the same as `python3 -m skald.drc <gds> --top skald_block --run-dir <out>/drc` | `drc/` |
 | lvs | `skald.lvs` (kit `run_lvs.py --run_mode=deep`) | `lvs/` |
-| sta | `sta` on the script `skald.sta` writes (`sta.tcl`): the Liberty of the spec's `flow.sta_corner` (typ), `6_final.v`, `6_final.sdc`, `6_final.spef`, `report_checks` | `sta_report_checks.txt` |
+| sta | `sta` on the script `skald.sta` writes (`sta.tcl`): the Liberty of the spec's `flow.sta_corner` (typ), `6_final.v`, `6_final.sdc`, `6_final.spef` (a missing SDC or SPEF, or a SPEF without a `*D_NET`, fails the step; never the committed SDC without parasitics), `report_checks` | `sta_report_checks.txt` |
 
 The GDS copy is named after the top cell because the kit LVS names its log
 after the GDS file, and `skald.lvs` looks for `<top>.log`.
