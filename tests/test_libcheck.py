@@ -790,3 +790,26 @@ def test_damage_control_from_the_run(tmp_path):
     sims["typ"]["lib_sha256"] = "0" * 64
     outs = D.run_damages(sims, lib, tmp_path / "c", only=none, control_problems=[])
     assert len(outs) == 1 and not outs[0].ok and "matches 0 simulated corners" in outs[0].detail, outs[0].line()
+
+
+def test_a_damaged_copy_that_cannot_be_read_is_not_caught(tmp_path, monkeypatch):
+    """A damage that leaves a Liberty file the check cannot read is no catch: its
+    outcome fails (MISSED), naming why; every damaged copy's first line says it is a
+    deliberate test bug, the undamaged copy's does not."""
+    import hashlib
+    lib = ROOT / "lib" / "skald_typ_1p20V_25C.lib"
+    sims = {"typ": {"lib_name": "x", "lib_sha256": hashlib.sha256(lib.read_bytes()).hexdigest()}}
+
+    def garbled(p):
+        return D._write(p, lib.read_text() + "\n\"an unterminated string\n")
+
+    monkeypatch.setattr(D, "targets", lambda path: [("garbled copy", "skald_inv_1", garbled)])
+    outs = D.run_damages(sims, lib, tmp_path / "a", control_problems=[], extra=False)
+    assert [o.control for o in outs] == [True, False] and outs[0].ok
+    assert not outs[1].caught and not outs[1].ok and "cannot be read" in outs[1].detail, outs[1].line()
+    assert outs[1].line().startswith("MISSED")
+    assert (tmp_path / "a" / "d00.lib").read_text().startswith("/* Deliberate test bug:")
+    assert (tmp_path / "a" / "undamaged.lib").read_bytes() == lib.read_bytes()
+    # a damage of the library's own, written by the damage functions: marked, and read
+    f = D.table_doubled(lib, tmp_path / "d.lib", "cell_rise", "skald_inv_1", 0)
+    assert f.read_text().startswith(D.MARK) and read(f).cells["skald_inv_1"]

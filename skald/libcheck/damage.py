@@ -2,8 +2,10 @@
 catch: one table doubled, cell_rise and cell_fall swapped, timing_sense
 flipped, a capacitance range's min and max swapped.
 
-Each damage edits the text of a copy (the source is never touched) and
-raises ValueError, naming the file, when its target is not there.
+Each damage edits the text of a copy (the source is never touched), whose first
+line says it is a deliberate test bug (MARK), and raises ValueError, naming the
+file, when its target is not there.  A damaged copy the check cannot read
+(libview.read raises) is not caught: its outcome fails.
 
 run_damages() applies every damage to every target it has in the file (every
 table of every timing group, every timing group, every range), plus one
@@ -112,9 +114,14 @@ def _timing(text: str, path: Path, cell: str | None, index: int):
     return name, tg[index]
 
 
+MARK = ("/* Deliberate test bug: a damaged copy made by skald.libcheck.damage; the independent "
+        "Liberty check must catch it */\n")
+
+
 def _write(out: Path, text: str) -> Path:
+    """A damaged copy: its first line says it is a deliberate test bug (MARK)."""
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    out.write_text(MARK + text)
     return out
 
 
@@ -563,8 +570,16 @@ def run_damages(result_sims: dict, lib_path: Path, out_dir: Path, lef: Path | No
         arc = getattr(fn, "arc", None)
         jobs.append((name, cell, {arc} if arc else None, fn(out_dir / f"d{k:02d}.lib")))
 
+    lookups = libview.lookups(defs)
+
     def check(job) -> Outcome:
         name, cell, arcs, p = job
+        # a copy the check cannot read is no catch: the damage must leave a Liberty file
+        # the check reads, and the check must find what the damage changed in it
+        try:
+            libview.read(p, **lookups)
+        except libview.LibertyCheckError as e:
+            return Outcome(name, False, f"{p.name}: the damaged copy cannot be read, so nothing is caught: {e}")
         probs = check_liberty(result_sims, p, lef, cells={cell}, arcs=arcs)
         detail = probs[0] if probs else "no problem found"
         if len(probs) > 1:
