@@ -582,7 +582,7 @@ def drc_cases(views: Path, out: Path, path: Path = CASES / "drc.tsv") -> list[Re
 
 
 def lvs_cases(views: Path, out: Path, path: Path = CASES / "lvs.tsv") -> list[Result]:
-    from .damage import swap_labels
+    from .damage import lvs_mismatch, swap_labels
     from .lvs import run_lvs
     res = []
     for n, (name, cell, swap, expect) in read_table(path, 4):
@@ -593,7 +593,10 @@ def lvs_cases(views: Path, out: Path, path: Path = CASES / "lvs.tsv") -> list[Re
             a, b = swap.split(",")
             gds = swap_labels(gds, cell, a, b, run / f"{cell}.gds")
         r = run_lvs(gds, cdl, cell, run / "run")
-        res.append(Result("lvs-verdict", f"{name} ({cell}, swap {swap})", expect, r.ok, r.summary()))
+        # a fail is the log's mismatch verdict: a run with no log or no verdict is no fail case
+        said = r.ok or lvs_mismatch(r)
+        res.append(Result("lvs-verdict", f"{name} ({cell}, swap {swap})", expect, r.ok,
+                          r.summary() + ("" if said else " -- NO MISMATCH VERDICT"), count_ok=said))
     return res
 
 
