@@ -613,41 +613,41 @@ def s_xor(ctx: Ctx) -> list[str]:
 
 
 def _cell_damages(ctx: Ctx, cd, d: Path, lef: Path, lib: Path, libgds: Path, lib_defs: dict,
-                  member_of: dict) -> tuple[list, list[str], tuple[int, Path] | None]:
-    """One cell's damaged copies, each checked (s_damage): its outcomes in order, what
-    does not fit it, and its Metal1 spacing-cut copy (its place among the outcomes and
-    the file) for s_damage's one DRC run of every cell's copy."""
+                  dlib) -> tuple[list, list[str], tuple[int, Path] | None]:
+    """One cell's damaged copies, each checked (s_damage): its outcomes in order, its
+    lines (what does not apply and why, the LVS-only count), and its Metal1
+    spacing-cut copy (its place among the outcomes and the file) for s_damage's one DRC
+    run of every cell's copy.  Which damages a cell takes is skald.damage.fitting's
+    answer: a damage that fits and cannot be made fails the step (its ValueError), one
+    that does not fit says why.  dlib: skald.damage.Library."""
     from . import damage as D
     from .cage import check_gds
     from .lef import check_pins_on_shapes
-    from .liberty import compare_files
+    from .liberty import compare_files, read_liberty
     from .lvs import run_lvs
     from .mirror import allowed_from_stick, mirror_check
     from .pinrel import check_lef, input_pairs
-    from .stick import parse as parse_stick
     import klayout.db as kdb
     res: list = []
-    unfit: list[str] = []
-    spacing = None
     c = cd.name
+    fit, lines, probs = D.fitting(cd, dlib)
+    need(not probs, "\n".join(probs))
+    spacing = None
     gds, cdl = cell_files(ctx, c)
     dc = d / c
-    if cd.has_devices:
-        try:
-            f = D.m1_spacing_cut(gds, c, dc / "m1_spacing" / f"{c}.gds")
-            spacing = (len(res), f)
-            res.append(None)            # the one kit DRC run of every cut copy, in s_damage
-        except ValueError as e:
-            unfit.append(f"{c}: Metal1 spacing cut: {e}")
+    if "spacing" in fit:
+        f = D.m1_spacing_cut(gds, c, dc / "m1_spacing" / f"{c}.gds")
+        spacing = (len(res), f)
+        res.append(None)            # the one kit DRC run of every cut copy, in s_damage
     lvs_cuts = []
-    if "contact" in cd.damage:
+    if "contact" in fit:
         n = cd.damage["contact"]
         lvs_cuts.append((f"only contact of gate {n} removed",
                          lambda o, n=n: D.only_contact_removed(gds, c, cd.stick, n, o)))
-    if "inner" in cd.damage:
+    if "inner" in fit:
         n = cd.damage["inner"]
         lvs_cuts.append((f"inner node {n} cut", lambda o, n=n: D.inner_node_cut(gds, c, cd.stick, n, o)))
-    if "swap" in cd.damage:
+    if "swap-layout" in fit:
         a_, b_ = cd.damage["swap"]
         lvs_cuts.append((f"inputs {a_} and {b_} swapped (layout)",
                          lambda o, a_=a_, b_=b_: D.swap_labels(gds, c, a_, b_, o)))
@@ -655,127 +655,213 @@ def _cell_damages(ctx: Ctx, cd, d: Path, lef: Path, lib: Path, libgds: Path, lib
         sub = dc / f"lvs{k}"
         f = make(sub / f"{c}.gds")
         r = run_lvs(f, cdl, c, sub / "lvs")
-        res.append(D.Outcome(f"{c}: {name}", "kit LVS", not r.ok, r.summary()))
-    if "swap" in cd.damage:
-        o = _swapped_schematic(ctx, cd, dc / "swap_schematic")
-        if o is None:
-            unfit.append(f"{c}: inputs {' and '.join(cd.damage['swap'])} swapped in the schematic: "
-                         f"the logic is symmetric in them (the layout swap, LVS, is the test)")
-        else:
-            res.append(o)
-    if cd.pins:
+        res.append(D.Outcome(f"{c}: {name}", "kit LVS", D.lvs_mismatch(r), r.summary()))
+    if "swap-schematic" in fit:
+        res.append(_swapped_schematic(ctx, cd, dc / "swap_schematic"))
+    if "lef-moved" in fit:
         pin = next(iter(cd.pins))
         f = D.lef_pin_moved(lef, c, pin, dc / "lef_moved" / "skald.lef")
         probs = check_pins_on_shapes(f, libgds)
         res.append(D.Outcome(f"{c}: LEF pin {pin} moved off its shape", "LEF pin check", bool(probs),
                              probs[0] if probs else "no problem found"))
-        grown = None
-        for pin in cd.pins:
-            try:
-                grown = D.lef_pin_grown(lef, libgds, c, pin, dc / "lef_grown" / "skald.lef")
-                break
-            except ValueError:
-                continue
-        if grown is not None and D.pin_grows(lef, grown, c, pin):
-            probs = check_pins_on_shapes(grown, libgds)
-            res.append(D.Outcome(f"{c}: LEF pin {pin} grown over its net's Metal2", "LEF check",
-                                 bool(probs), probs[0] if probs else "no problem found"))
-        else:
-            unfit.append(f"{c}: LEF pin grown: no pin has Metal2 beyond its pin shape")
-    for name, make in (("cage post removed (lower left)", lambda o: D.cage_post_removed(gds, c, o)),
-                       ("cage bar shortened by 0.3 um", lambda o: D.cage_bar_shortened(gds, c, o))):
+    if "lef-grown" in fit:
+        pin = dlib.grown_pin(cd)
+        grown = D.lef_pin_grown(lef, libgds, c, pin, dc / "lef_grown" / "skald.lef")
+        probs = check_pins_on_shapes(grown, libgds)
+        res.append(D.Outcome(f"{c}: LEF pin {pin} grown over its net's Metal2", "LEF check",
+                             bool(probs), probs[0] if probs else "no problem found"))
+    for key, name, make in (("cage-post", "cage post removed (lower left)", lambda o: D.cage_post_removed(gds, c, o)),
+                            ("cage-bar", "cage bar shortened by 0.3 um", lambda o: D.cage_bar_shortened(gds, c, o))):
+        if key not in fit:
+            continue
         f = make(dc / "cage" / name.split()[1] / f"{c}.gds")
         probs = check_gds(f, [c])
         res.append(D.Outcome(f"{c}: {name}", "cage check", bool(probs), probs[0] if probs else "no problem found"))
-    if parse_stick(cd.stick).cross:
+    if "jumper" in fit:
         # a half-gate: one crossing jumper erased leaves its net open (LVS) and
         # breaks the drawing's symmetry where the generator says it holds
         f, label = D.jumper_deleted(gds, c, cd.stick, dc / "jumper" / f"{c}.gds")
         r = run_lvs(f, cdl, c, dc / "jumper" / "lvs")
-        res.append(D.Outcome(f"{c}: crossing jumper deleted", "kit LVS", not r.ok,
+        res.append(D.Outcome(f"{c}: crossing jumper deleted", "kit LVS", D.lvs_mismatch(r),
                              f"{label}: {r.summary()}"))
         mly = kdb.Layout()
         mly.read(str(f))
         m = mirror_check(mly, c, allowed_from_stick(cd.stick)[1])
         res.append(D.Outcome(f"{c}: crossing jumper deleted", "mirror check", not m.ok,
                              m.problems[0] if m.problems else "no problem found"))
-    if c in member_of:
-        res += _program_damages(ctx, cd, member_of[c], lib_defs, dc / "program")
-    if getattr(cd, "dual", None) or getattr(cd, "stage", None):
+    programs = [k for k in ("program-moved", "program-missing", "program-two") if k in fit]
+    if programs:
+        res += _program_damages(ctx, cd, dlib.member_of[c], lib_defs, dc / "program", programs)
+    if "pin-step" in fit:
         pair, (fp, tp) = next(iter(input_pairs(cd.path)[0].items()))
         f = D.lef_pin_moved(lef, c, tp, dc / "pin_step" / "skald.lef", dx_um=0.005)
         fails = [x for r in check_lef(f, {c: {pair: (fp, tp)}}) for x in r.failures()]
         res.append(D.Outcome(f"{c}: pin {tp} moved by one grid step (5 nm)", "pin relation",
                              bool(fails), fails[0] if fails else "no problem found"))
-    if cd.cls == "logic":
+    if "liberty" in fit:
         # the committed Liberty with one delay halved, judged as the consistency step judges
-        # the committed file: against the Liberty this run regenerated
+        # the committed file: against the Liberty this run regenerated (a copy that cannot
+        # be read is no catch)
         f = D.liberty_delay_halved(lib, c, dc / "lib" / lib.name)
-        diffs = compare_files(f, ctx.views / "lib" / lib.name)
-        res.append(D.Outcome(f"{c}: Liberty delay halved", "Liberty check", bool(diffs),
-                             diffs[0] if diffs else "no difference found"))
-    return res, unfit, spacing
+        try:
+            read_liberty(f)
+            diffs = compare_files(f, ctx.views / "lib" / lib.name)
+            caught, what = bool(diffs), (diffs[0] if diffs else "no difference found")
+        except ValueError as e:
+            caught, what = False, f"the damaged copy cannot be read, so nothing is caught: {e}"
+        res.append(D.Outcome(f"{c}: Liberty delay halved", "Liberty check", caught, what))
+    if {"lvs-w", "lvs-l", "lvs-ports"} & set(fit):
+        outs, line = _lvs_only(ctx, cd, dc / "lvs_only", libgds, fit)
+        res += outs
+        lines.append(line)
+    return res, lines, spacing
+
+
+# the LVS-only damages a cell with devices takes: (name, CDL size changes, a control?)
+# (skald.damage.cdl_sizes_changed: W over the tolerance upwards and L downwards, and the
+# copy with both just inside, which must match)
+LVS_SIZE_COPIES = (("W just past the LVS tolerance", (("w", "past", "above"),), False),
+                   ("L just past the LVS tolerance", (("l", "past", "below"),), False),
+                   ("W and L just inside the LVS tolerance", (("w", "inside", "above"), ("l", "inside", "below")),
+                    True))
+# the other sides, once per part of the library (on its first cell with devices)
+LVS_SIZE_OTHER_SIDES = (("W just past the LVS tolerance, below", (("w", "past", "below"),), False),
+                        ("L just past the LVS tolerance, above", (("l", "past", "above"),), False),
+                        ("W and L just inside the LVS tolerance, the other sides",
+                         (("w", "inside", "below"), ("l", "inside", "above")), True))
+
+
+def _lvs_size_outcomes(ctx: Ctx, cd, out: Path, copies) -> list:
+    from . import damage as D
+    from .lvs import run_lvs
+    c = cd.name
+    gds, cdl = cell_files(ctx, c)
+    res = []
+    for k, (name, changes, control) in enumerate(copies):
+        sub = out / f"size{k}"
+        f, what = D.cdl_sizes_changed(cdl, c, changes, sub / f"{c}.cdl")
+        r = run_lvs(gds, f, c, sub / "lvs")
+        # a damaged copy is caught by the mismatch verdict only; the copy inside the
+        # tolerance must match (a run without a verdict fails either way)
+        flagged = D.lvs_mismatch(r) if not control else not r.ok
+        res.append(D.Outcome(f"{c}: {name}", "kit LVS", flagged, f"{what}: {r.summary()}", control=control))
+    return res
+
+
+def _lvs_only(ctx: Ctx, cd, out: Path, libgds: Path, fit: list) -> tuple[list, str]:
+    """The damages that LVS alone must catch, on a cell with devices: one device's W,
+    and apart its L, just past the LVS setup's tolerance in the reference CDL (and the
+    copy just inside, which must match: skald.damage.size_steps), and two ports swapped
+    in the .SUBCKT line of the cell's CDL inside the CDL of an abutment array of the cell
+    (skald.array: the cell beside itself, both orientations, rows flipped), whose LVS
+    sees it (the array's instances connect by position; the cell's own LVS matches ports
+    by name and cannot); the undamaged array must match.  Returns the outcomes and the
+    cell's line: how many of them came out as they must."""
+    from . import damage as D
+    from .array import build_array
+    from .lvs import run_lvs
+    c = cd.name
+    res = []
+    if "lvs-w" in fit and "lvs-l" in fit:
+        res += _lvs_size_outcomes(ctx, cd, out, LVS_SIZE_COPIES)
+    if "lvs-ports" in fit:
+        arr = out / "array" / "skald_array.gds"
+        a = build_array(libgds, ctx.views / "cells", [c], arr)
+        r = run_lvs(arr, arr.with_suffix(".cdl"), "skald_array", out / "array" / "lvs")
+        res.append(D.Outcome(f"{c}: its abutment array ({a['instances']} instances), undamaged", "kit LVS",
+                             not r.ok, r.summary(), control=True))
+        p, q = D.subckt_ports(cell_files(ctx, c)[1], c)[:2]
+        f = D.subckt_ports_swapped(arr.with_suffix(".cdl"), c, p, q, out / "ports" / "skald_array.cdl")
+        r = run_lvs(arr, f, "skald_array", out / "ports" / "lvs")
+        res.append(D.Outcome(f"{c}: ports {p} and {q} swapped in its .SUBCKT line, in its abutment array",
+                             "kit LVS", D.lvs_mismatch(r), r.summary()))
+    n_ok = sum(o.ok for o in res)
+    line = (f"lvs-only {c}: {n_ok} of {len(res)} as LVS must judge them ("
+            + "; ".join(f"{o.name.split(': ', 1)[1]}: {'match' if not o.caught else 'mismatch'}" for o in res)
+            + ")")
+    return res, line
 
 
 def s_damage(ctx: Ctx) -> list[str]:
-    """The spine's damages, through the definitions, on every cell they fit."""
+    """The spine's damages (skald.damage.DAMAGES), on every cell of the step's part they
+    fit.  Fails when a damage is not caught, a control is flagged, a damage that fits a
+    cell cannot be made, a damage does not fit a cell and its definition gives no reason
+    for that kind of cell, a damage fits no cell of the library, or a cell with devices
+    is fitted by no damage of a kind the spec lists."""
+    from . import cells as CD
     from . import damage as D
     from .drc import gather_cells, run_drc_apart
+    from .family import families
     from .views import lib_name
     d = D.fresh(ctx.out / "damage" / (scope() or "all"))
     lef = ROOT / "lef" / "skald.lef"
     lib = ROOT / "lib" / f"{lib_name('typ')}.lib"
     libgds = ctx.views / "gds" / "skald.gds"
     res: list[D.Outcome] = []
-    unfit: list[str] = []
-    from .family import families
-    lib_defs = {cd.name: cd for cd in defs()}
-    member_of = {c: cells for cells in families(list(lib_defs.values())).values() for c in cells}
+    whole = CD.library()
+    lib_defs = {cd.name: cd for cd in whole}
+    member_of = {c: cells for cells in families(whole).values() for c in cells}
+    dlib = D.Library(lef, libgds, member_of)
+    # over the whole library, whichever part runs: every damage fits some cell, every
+    # cell with devices takes a damage of a kind the spec lists, every misfit has a reason
+    fit_lines, probs = D.library_problems(whole, dlib)
+    need(not probs, "\n".join(fit_lines + [f"PROBLEM {p}" for p in probs]))
+    mine = defs()
     spacing: dict[str, tuple[int, Path]] = {}   # cell -> (its place in res, its cut copy)
+    cell_lines: list[str] = []
     # the cells' damages --workers at a time (each LVS, DRC or ngspice run is a process of its own)
     with ThreadPoolExecutor(max_workers=max(1, ctx.workers)) as ex:
         per_cell = list(ex.map(lambda cd: (cd.name, _cell_damages(ctx, cd, d, lef, lib, libgds, lib_defs,
-                                                                   member_of)), defs()))
+                                                                   dlib)), mine))
     for c, (r, u, sp) in per_cell:
         if sp is not None:
             spacing[c] = (len(res) + sp[0], sp[1])
         res += r
-        unfit += u
+        cell_lines += u
+    # the LVS size damages' other sides, on the part's first cell with devices
+    first = next((cd for cd in mine if cd.has_devices), None)
+    if first is not None:
+        res += _lvs_size_outcomes(ctx, first, d / first.name / "lvs_only_other_sides", LVS_SIZE_OTHER_SIDES)
     # every cell's spacing-cut copy in one kit DRC run, the copies 20 um apart: each
-    # must get M1.b items of its own (skald.drc.run_drc_apart gives each item to its cell)
+    # must get M1.b items of its own (skald.drc.run_drc_apart gives each item to its cell),
+    # counted from a report that exists and decks that completed (no problem of the run)
     if spacing:
         gathered = gather_cells({c: f for c, (_, f) in spacing.items()}, d / "m1_spacing_all.gds")
-        whole, per = run_drc_apart(gathered, list(spacing), d / "m1_spacing_drc")
+        whole_run, per = run_drc_apart(gathered, list(spacing), d / "m1_spacing_drc")
         for c, (k, _) in spacing.items():
             r = per[c]
             res[k] = D.Outcome(f"{c}: Metal1 spacing cut below rule", "kit DRC",
-                               r.counts.get("M1.b", 0) > 0 and not whole.problems,
-                               r.summary().splitlines()[0] + (f"; run: {whole.problems[0]}" if whole.problems else ""))
-    if scope() == "central":
-        return _damage_lines(res, unfit)
-    # a kit cell copied into the library under a name of ours (moved off the origin):
-    # the XOR against every kit cell (the xor step's own function) must name that pair;
-    # once, with the other cells
-    from .kit import stdcell_gds
-    from .xor_kit import compare as xor_compare
-    kit = next(cd.kit for cd in defs("logic") if cd.kit)    # a kit neighbour named in a definition
-    copy_name = f"{defs('logic')[0].name}_kitcopy"
-    f = D.kit_cell_copied(libgds, stdcell_gds(), kit, copy_name, d / "kitcopy" / "skald.gds")
-    _, hits = xor_compare(f)
-    res.append(D.Outcome(f"{kit} copied in as {copy_name}", "XOR check", (copy_name, kit) in hits,
-                         f"pairs found equal: {', '.join(f'{a}=={b}' for a, b in hits) or 'none'}"))
-    return _damage_lines(res, unfit)
+                               r.counts.get("M1.b", 0) > 0 and not whole_run.problems and not r.problems,
+                               r.summary().splitlines()[0]
+                               + (f"; run: {whole_run.problems[0]}" if whole_run.problems else ""))
+    if scope() != "central":
+        # a kit cell copied into the library under a name of ours (moved off the origin):
+        # the XOR against every kit cell (the xor step's own function) must name that pair;
+        # once, with the other cells
+        from .kit import stdcell_gds
+        from .xor_kit import compare as xor_compare
+        kit = next(cd.kit for cd in defs("logic") if cd.kit)    # a kit neighbour named in a definition
+        copy_name = f"{defs('logic')[0].name}_kitcopy"
+        f = D.kit_cell_copied(libgds, stdcell_gds(), kit, copy_name, d / "kitcopy" / "skald.gds")
+        _, hits = xor_compare(f)
+        res.append(D.Outcome(f"{kit} copied in as {copy_name}", "XOR check", (copy_name, kit) in hits,
+                             f"pairs found equal: {', '.join(f'{a}=={b}' for a, b in hits) or 'none'}"))
+    return _damage_lines(res, cell_lines + fit_lines)
 
 
-def _damage_lines(res: list, unfit: list[str]) -> list[str]:
+def _damage_lines(res: list, more: list[str]) -> list[str]:
+    dmg = [o for o in res if not o.control]
+    ctl = [o for o in res if o.control]
     lines = [o.line() for o in res]
-    lines.append(f"{len(res)} damaged copies, {sum(o.caught for o in res)} caught")
-    lines += [f"does not fit: {u}" for u in unfit]
-    need(all(o.caught for o in res), "\n".join(lines))
+    lines.append(f"{len(dmg)} damaged copies, {sum(o.caught for o in dmg)} caught")
+    lines.append(f"{len(ctl)} controls (undamaged, or just inside a limit), {sum(o.ok for o in ctl)} pass")
+    lines += more
+    need(bool(dmg) and all(o.ok for o in res), "\n".join(lines))
     return lines
 
 
-def _program_damages(ctx: Ctx, cd, members: list[str], lib_defs: dict, out: Path) -> list:
+def _program_damages(ctx: Ctx, cd, members: list[str], lib_defs: dict, out: Path,
+                     keys=("program-moved", "program-missing", "program-two")) -> list:
     """A template member's programming vias damaged: one moved to the neighbouring site,
     one missing, and the template with two programs at once (the cell's and the next
     member's); each must be caught by the kit LVS against the cell's schematic and by
@@ -786,17 +872,19 @@ def _program_damages(ctx: Ctx, cd, members: list[str], lib_defs: dict, out: Path
     c = cd.name
     gds, cdl = cell_files(ctx, c)
     other = members[(members.index(c) + 1) % len(members)]
-    makes = (("programming via moved to the neighbouring site",
+    makes = (("program-moved", "programming via moved to the neighbouring site",
               lambda o: D.program_via_moved(gds, c, cd.stick, o)),
-             ("programming via missing", lambda o: D.program_via_missing(gds, c, cd.stick, o)),
-             (f"two programs at once (its own and {other}'s)",
+             ("program-missing", "programming via missing", lambda o: D.program_via_missing(gds, c, cd.stick, o)),
+             ("program-two", f"two programs at once (its own and {other}'s)",
               lambda o: D.two_programs(gds, c, cd.stick, lib_defs[other].stick, o)))
     res = []
-    for k, (name, make) in enumerate(makes):
+    for k, (key, name, make) in enumerate(makes):
+        if key not in keys:
+            continue
         sub = out / f"d{k}"
         f, label = make(sub / f"{c}.gds")
         r = run_lvs(f, cdl, c, sub / "lvs")
-        res.append(D.Outcome(f"{c}: {name}", "kit LVS", not r.ok, f"{label}: {r.summary()}"))
+        res.append(D.Outcome(f"{c}: {name}", "kit LVS", D.lvs_mismatch(r), f"{label}: {r.summary()}"))
         gdss = {m: cell_files(ctx, m)[0] for m in members}
         gdss[c] = f
         fr = family_check(gdss, {m: lib_defs[m].stick for m in members})
@@ -815,7 +903,7 @@ def _swapped_schematic(ctx: Ctx, cd, out: Path):
     a_, b_ = cd.damage["swap"]
     lg = cell_logic(cd)
     if not D.swap_changes_logic(lg, a_, b_):
-        return None
+        raise StepFail(f"{cd.name}: inputs {a_} and {b_} are no pair the logic tells apart")
     net = ctx.views / "cells" / cd.name / f"{cd.name}_pex.spice"
     f = D.swap_ports(net, cd.name, a_, b_, out / net.name)
     model = {"typ": ctx.views / "lib" / f"{lib_name('typ')}.lib"}

@@ -23,7 +23,6 @@ that fails: it stays in, and the unit step fails when it passes, until its row g
 | `shift-chain` | a shift chain of 64 dual-rail stages with scan-in and scan-out | not built | 2026-12-16 |
 | `san2-array` | an array of SAN2 cells driven with each of the four input codes | not built | 2026-12-16 |
 | `divide-by-64` | each ring feeds a divide-by-64 counter made of our own cells | not built: the library has no sequential single-rail cell (flip-flop or toggle) to count with yet | 2026-12-16 |
-| `lvs-only-damages` | two damages that LVS alone must fail: one device's W or L just past the LVS setup's tolerance, and two ports swapped in a cell's .SUBCKT line | not built: the damage step swaps input labels in the layout and ports in the extracted netlist, not the W/L or the port order of the reference CDL | 2026-12-17 |
 | `later-cells` | the later-release cells: a mutex, a three-input C-element and the 1-of-4 adder gate | not built: the spec puts them after the first release | 2026-12-16 |
 | `fast-corner` | the fast corner (spec.toml [corners.fast]: mos_ff, 1.32 V, -40 C) | not built: declared in spec.toml with built = false; no Liberty, no characterization, no extraction check at it | 2026-12-16 |
 
