@@ -705,10 +705,11 @@ def _cell_damages(ctx: Ctx, cd, d: Path, lef: Path, lib: Path, libgds: Path, lib
         f = D.liberty_delay_halved(lib, c, dc / "lib" / lib.name)
         try:
             read_liberty(f)
-            diffs = compare_files(f, ctx.views / "lib" / lib.name)
-            caught, what = bool(diffs), (diffs[0] if diffs else "no difference found")
         except ValueError as e:
             caught, what = False, f"the damaged copy cannot be read, so nothing is caught: {e}"
+        else:
+            diffs = compare_files(f, ctx.views / "lib" / lib.name)
+            caught, what = bool(diffs), (diffs[0] if diffs else "no difference found")
         res.append(D.Outcome(f"{c}: Liberty delay halved", "Liberty check", caught, what))
     if {"lvs-w", "lvs-l", "lvs-ports"} & set(fit):
         outs, line = _lvs_only(ctx, cd, dc / "lvs_only", libgds, fit)

@@ -95,25 +95,50 @@ def _node_xy(st, b, net: str, want: str) -> tuple[int, int]:
 
 # ---------------------------------------------------------------- damages
 def m1_spacing_cut(gds: Path, top: str, out: Path) -> Path:
-    """A Metal1 bar put 0.10 um (rule 0.18) to the right of a Metal1 piece that crosses
-    mid-row, clear of every other Metal1 shape."""
+    """A Metal1 bar (0.20 x 0.60 um) put 0.10 um (rule 0.18) beside a Metal1 piece,
+    clear of every other Metal1 shape by the rule and inside the cell's frame: one
+    spacing fault (M1.b) against that piece, joining nothing.  The places tried, in
+    order: right of a piece that crosses mid-row (an output strap; the rightmost first),
+    centred on mid-row; then left of one; then either side of any piece but the rails,
+    the bar slid along the piece in steps of a quarter track."""
     ly, cell = _load(gds, top)
     li = ly.layer(*T.L["Metal1"])
     m1 = db.Region(cell.begin_shapes_rec(li)).merged()
+    frame = db.Region(cell.shapes(ly.layer(*T.L["prBoundary"]))).bbox()
+    if frame.empty():
+        frame = cell.bbox()
     mid = T.ROW_H // 2
-    # a Metal1 piece that crosses mid-row (an output strap), the rightmost one beside which
-    # the bar stands clear of every other Metal1 shape by the rule: so the bar makes one
-    # spacing fault (M1.b) against that piece and joins nothing
-    cands = sorted((p for p in m1.each() if p.bbox().bottom < mid < p.bbox().top),
-                   key=lambda p: -p.bbox().right)
-    for piece in cands:
-        x0 = piece.bbox().right + 100
-        bar = db.Box(x0, mid - 300, x0 + 200, mid + 300)
+    pieces = sorted(m1.each(), key=lambda p: (-p.bbox().right, p.bbox().bottom))
+    straps = [p for p in pieces if p.bbox().bottom < mid < p.bbox().top]
+    rails = [p for p in pieces if p.bbox().width() >= frame.width()]
+
+    def places():
+        for p in straps:
+            yield p, "right", mid
+        for p in straps:
+            yield p, "left", mid
+        for p in pieces:
+            if p in rails:
+                continue
+            b = p.bbox()
+            ys = range(b.bottom + 300, b.top - 300 + 1, T.TRACK // 4) if b.height() >= 600 else [b.center().y]
+            for side in ("right", "left"):
+                for y in ys:
+                    yield p, side, y
+
+    for piece, side, y in places():
+        b = piece.bbox()
+        x0 = b.right + 100 if side == "right" else b.left - 100 - 200
+        bar = db.Box(x0, y - 300, x0 + 200, y + 300)
+        if not frame.contains(bar.p1) or not frame.contains(bar.p2):
+            continue
+        # the bar's own side must face the piece: the piece's edge spans the bar's height there
         near = m1.interacting(db.Region(bar.enlarged(T.M1_SPACE - 5, T.M1_SPACE - 5)))
-        if near.count() == 1 and next(iter(near.each())) == piece:
+        touch = db.Region(bar.enlarged(110, 0)) & db.Region(piece)
+        if near.count() == 1 and next(iter(near.each())) == piece and not touch.is_empty():
             break
     else:
-        raise ValueError("no Metal1 crossing mid-row with room beside it to cut against")
+        raise ValueError("no Metal1 piece with room beside it to cut against")
     cell.shapes(li).insert(bar)
     _save(ly, cell, out, f"a Metal1 bar 100 nm from a Metal1 piece of {top} (rule {T.M1_SPACE} nm)")
     return out

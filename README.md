@@ -342,7 +342,20 @@ prints each step's wall time as it ends, and a table of every step, its stage an
   one grid step (the pin relation); on every template member a programming via moved to
   the neighbouring site, a programming via missing and the template with two programs at
   once (LVS and the family check); a kit cell copied into the library under a name of
-  ours and moved off the origin (the XOR against every kit cell must name it);
+  ours and moved off the origin (the XOR against every kit cell must name it); on every
+  cell with devices the damages LVS alone must catch: one device's W, and apart its L,
+  just past the kit LVS's tolerance in the reference CDL (the deck sets none for MOS
+  devices, so KLayout's default applies: 1e-6 of the value, "LVS Compare", section
+  "Tolerances" of KLayout's documentation), with the copy just inside, which must match,
+  and two ports swapped in the cell's .SUBCKT line inside the CDL of an abutment array of
+  the cell, whose LVS connects instances by position (the undamaged array must match).
+  Which damage fits which cell is `skald.damage.DAMAGES`: a damage that does not fit a
+  cell says why (its reason for that kind of cell); the step fails when a damage fits no
+  cell, a misfit has no reason, a fitting damage cannot be made, or a cell with devices
+  takes no damage of a kind the spec lists.  A catch is the check's verdict on the copy:
+  for LVS the log's mismatch line (no log or no verdict is a failure, not a catch), for
+  DRC items of a report whose decks completed, for the Liberty checks a copy they could read;
+  every copy's first line (a GDS's library name) says it is a deliberate test bug;
 - every gate's cases just past and just inside its limit (`skald.gates`); a missing kit
   says `nokit`; the Hdl21 snapshot against the modules, and the fallback writer and Hdl21's
   own netlister against them on every cell (`hdl/netlist.py --check`); the unit tests,

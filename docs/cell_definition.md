@@ -74,6 +74,10 @@ Names follow the kit: `skald_<function>_<drive>`.
     swap    = ["A", "P"]            two inputs whose order matters, swapped: in the
                                     layout (LVS) and in the schematic (extracted
                                     simulation against the model)
+                                    (a key left out: CI step damage prints why the damage
+                                    does not apply, the reason skald.damage.DAMAGES gives
+                                    for the cell's kind; with no reason for it the step
+                                    fails)
 
     [dc]                            class tie: the stated DC test
     load_ua     = 10                current drawn from (tie-high) or pushed into
