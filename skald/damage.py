@@ -507,8 +507,12 @@ def kit_cell_copied(lib_gds: Path, kit_gds: Path, kit_cell: str, new_name: str, 
 # of 1e-6 of the mean of the two values, absolute 0, "to allow rounding errors", plus a
 # guard of 1e-10 of the compared bounds (KLayout's source, the device parameter compare
 # of class EqualDeviceParameters: default_relative_tolerance, compare_parameters).
-# Measured with the kit's LVS: a drawn W of 0.74 um matches w=0.74000074u and not
-# w=0.740000741u (CI step damage prints every cell's pair).
+# Measured with the kit's LVS under KLayout 0.30.12 (this module's functions and step
+# damage, run alone on the views built from commit 19908ca, 2026-12-18, in the work of
+# issue 19): skald_inv_1's PMOS, drawn W 1.12 um, matches
+# w=1.12000112u and not w=1.12000113u (nor 1.11999887u); its L 0.13 um matches
+# 0.129999871u and 0.13000013u, not 0.129999869u nor 0.130000131u.  The step prints
+# every cell's pair in every run.
 LVS_REL_TOL = Decimal("1e-6")
 LVS_GUARD = Decimal("1e-10")
 # KLayout combines parallel MOS devices whose gate lengths differ by less than this
