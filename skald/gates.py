@@ -50,6 +50,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .libcheck.tolerance import LIMITS, within as libcheck_within
+from .spec import load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "gates"
@@ -89,6 +90,15 @@ class Gate:
 
 
 _LIB_KINDS = ("delay", "transition", "capacitance", "leakage", "power")
+_SPEC = load_spec()
+
+
+def _limit(key: str, unit: str = " %") -> str:
+    """A spec.toml limit as a gate's text names it: '[table] key (value unit)'."""
+    sec, _, k = key.partition(".")
+    return f"spec.toml [{sec}] {k} ({_SPEC[sec][k]:g}{unit})"
+
+
 # each of these layers has a case of its own in drc.tsv: one rule broken on it alone (fail,
 # that rule's one item, the edge '1 item on LAYER' of gate drc-items) and just inside that
 # rule (pass)
@@ -123,9 +133,14 @@ GATES: list[Gate] = [
          "corner (skald.dctest.corner_verdicts)", "dc", "tolerance.tsv, dc_corners.tsv (one corner off)",
          ("drop",), ("abs",)),
     Gate("libcheck-order", "verdict", "independent check: where the simulated rise and fall "
-         "delays of an arc differ by ORDER_MIN (3 %) of their mean or more, OpenSTA's are in the same "
+         "delays of an arc differ by " + _limit("libcheck.order_min_pct") + " of their mean or more, OpenSTA's are in the same "
          "order (skald.libcheck.tolerance.order_agrees)", "libcheck", "order.tsv",
          terms=("rise slower", "fall slower")),
+    Gate("libcheck-settled", "verdict", "independent check: every output it reads as settled (the end of "
+         "each step of a bench, each leakage state's outputs) at the Liberty logic's level: a 1 above "
+         + _limit("libcheck.settled_high_pct") + " of VDD, a 0 below " + _limit("libcheck.settled_low_pct")
+         + " of VDD (skald.libcheck.check.settled_problem)", "libcheck", "settled.tsv",
+         terms=("high below", "low above")),
     Gate("libcheck-stage", "verdict", "independent check: a pipeline stage's Liberty logic gives "
          "the outputs its definition's [stage] gives on every move of its neighbours from reset "
          "and meets no statetable X there, and its timing groups are exactly the arcs of those "
@@ -161,8 +176,9 @@ GATES: list[Gate] = [
          "../ring/cases.toml (skald.ring.gate: just past and inside each side, one K of several, garbled)",
          terms=("high", "low", "one k")),
     Gate("bench-bounds", "verdict", "the stage bench of the empty stage member on the schematic cells at "
-         "typ: each kind's delay (mean of its rails) strictly between 20 and 400 ps, its two rails "
-         "within 5 % of their mean (skald.ring.bench.bounds)", "rings", "bench.tsv",
+         "typ: each kind's delay (mean of its rails) strictly between " + _limit("ring.bench_min_ps", " ps")
+         + " and " + _limit("ring.bench_max_ps", " ps") + ", its two rails less than "
+         + _limit("ring.bench_rail_diff_pct") + " of their mean apart (skald.ring.bench.bounds)", "rings", "bench.tsv",
          terms=("low", "high", "rails 0", "rails 1")),
     Gate("pin-tracks", "equality", "each input pair of a dual-rail or stage cell: the false pin on its "
          "declared edge track, the true pin on the other, Via2 landings on exactly the Metal3 tracks "
@@ -198,12 +214,12 @@ GATES: list[Gate] = [
          "centred on the edge track x = 0.48 um or W - 0.48 um (skald.pinrel.edge_inputs)", "pinrel",
          "edge_inputs.tsv (LEF cases in ../edge_inputs/)", terms=("right or wider", "left or narrower")),
     Gate("ring-hold", "tolerance", "each output of a stage whose rail holds: its DC operating point within "
-         "HOLD_FRACTION (0.1, a module constant of skald.ring.hold, not a spec.toml value) x VDD of the "
-         "value it holds, either way; no value or no number fails (skald.ring.hold.judge)", "rings",
+         + _limit("ring.hold_pct") + " of VDD of the value it holds, either way; no value or no number fails "
+         "(skald.ring.hold.judge)", "rings",
          "hold.tsv", ("held 0", "held 1"), ("rel",)),
     Gate("ring-diffusion", "tolerance", "each net between the stages of a flat ring extraction: drain and "
-         "source diffusion, area and perimeter, within DIFFUSION_TOLERANCE (0.01, a module constant of "
-         "skald.ring.netlists, not a spec.toml value) of the stage cells' own on the pins it joins "
+         "source diffusion, area and perimeter, within " + _limit("ring.diffusion_tolerance_pct") + " "
+         "of the stage cells' own on the pins it joins "
          "(skald.ring.netlists.diffusion_problems)", "rings", "diffusion.tsv (a ring written flat from "
          "the ring members' schematic netlists)", ("area", "perimeter"), ("rel",)),
     Gate("block-paths", "count", "0 cell types with timing arcs (class logic) lacking exactly one "
@@ -216,9 +232,11 @@ GATES: list[Gate] = [
          "(skald.flow.block_problems)", "flow", "block_cells.tsv", terms=("no instance", "foreign master")),
     Gate("postlayout", "verdict", "a cell's post-layout verdict at every built corner "
          "(skald.postlayout.corner_verdict): the extracted netlist equal to the Verilog model at every "
-         "step, and a dual-rail cell's schematic symmetry: an arc's codes within CODES_REL (0.5 %) of "
-         "the smallest, an arc and its rail-swapped image within MIRROR_REL (10 % for a dual-rail "
-         "cell) of the smaller (skald.postlayout.schematic_symmetry)", "postlayout",
+         "step, and a dual-rail cell's schematic symmetry: an arc's codes within "
+         + _limit("symmetry.codes_pct") + " of the smallest, an arc and its rail-swapped image within "
+         + _limit("symmetry.mirror_dual_pct") + " of the smaller for a dual-rail cell, "
+         + _limit("symmetry.mirror_stage_pct") + " for a stage (skald.postlayout.schematic_symmetry)",
+         "postlayout",
          "post_corners.tsv (one corner off, base post_base.json)",
          terms=("stimulus", "codes", "mirror-arc", "mirror-image")),
     Gate("lef-pins", "count", "0 problems of a LEF against the layout: each signal pin exactly its "
@@ -241,10 +259,10 @@ GATES: list[Gate] = [
          "skald.ci.netlist_snapshot)", "hdl", "snapshot.tsv (copies of hdl/cells.json)", terms=("changed",),
          tools=True),
     Gate("char-level", "tolerance", "every output level the characterizer reads (an arc's start, each "
-         "walk step, each state of a state walk, the leakage points, a tie) within LEVEL_MARGIN (0.1) x "
-         "VDD of the logic's level (skald.char.characterize.level_problem)", "views, postlayout",
+         "walk step, each state of a state walk, the leakage points, a tie) within "
+         + _limit("char.level_margin_pct") + " of VDD of the logic's level (skald.char.characterize.level_problem)", "views, postlayout",
          "tolerance.tsv", ("low", "high"), ("abs",)),
-    Gate("char-walk", "verdict", "the loaded walk reads every output at WALK_CHECK (95 %) of each step, "
+    Gate("char-walk", "verdict", "the loaded walk reads every output at " + _limit("char.walk_check_pct") + " of each step, "
          "and an output not at its level there stops the characterization "
          "(skald.char.characterize.Characterizer._walk_caps)", "views, postlayout",
          "walk.tsv (a behavioural cell in walk_cell.spice)", terms=("rise late", "fall late"), tools=True),
@@ -561,6 +579,31 @@ def order_cases(path: Path = CASES / "order.tsv") -> list[Result]:
         ok = order_agrees(float(sr), float(sf), float(tr), float(tf))
         out.append(Result("libcheck-order", f"sim rise {sr} fall {sf}, STA rise {tr} fall {tf}", expect, ok,
                           edge=edge))
+    return out
+
+
+def settled_cases(path: Path = CASES / "settled.tsv") -> list[Result]:
+    """The settled levels of the independent check (skald.libcheck.check.settled_problem):
+    the logic's level ('-': none) and the output in volts ('-': no figure; a word:
+    unreadable), at the typ corner's VDD."""
+    from .char.corners import CORNERS
+    from .libcheck.check import settled_problem
+    vdd = CORNERS["typ"].voltage
+    out = []
+    for n, (want, volts, expect, edge) in read_table(path, 4):
+        lvl = int(want) if want in ("0", "1") else None
+        if lvl is None and want != "-":
+            raise CaseError(f"{path.name}:{n}: the logic's level must be 0, 1 or '-', not {want!r}")
+        try:
+            v = None if volts == "-" else float(volts)
+        except ValueError:
+            v = volts            # a word where a figure belongs: the gate's to refuse
+        try:
+            why = settled_problem(v, lvl, vdd)
+        except Exception as e:    # the gate's function raised: the libcheck step fails
+            why = _raised(e)
+        out.append(Result("libcheck-settled", f"level {want}, output {volts} V (VDD {vdd:g} V)", expect,
+                          why is None, why or "", edge))
     return out
 
 
@@ -2020,7 +2063,8 @@ def cage_cases(views: Path, out: Path, path: Path = CASES / "cage.tsv") -> list[
 
 
 # ------------------------------------------------------------------ all of it
-TOOL_FREE = (tolerance_cases, equality_cases, stimulus_cases, cover_cases, order_cases, stage_cases,
+TOOL_FREE = (tolerance_cases, equality_cases, stimulus_cases, cover_cases, order_cases, settled_cases,
+             stage_cases,
              log_cases, ring_cases, bench_cases, pin_track_cases, half_cases, driver_cases, family_cases,
              lef_cases, layout_cases, drc_run_cases, spec_cases, *STEP_CASES, dc_corner_cases,
              post_corner_cases, lib_corner_cases, sta_corner_cases, block_path_cases)

@@ -306,8 +306,10 @@ def characterize(netlist, cell, logic, out_dir, workers, corners, middle_only: b
 #   and output pairs, a stage's left and right pairs; a pin of no pair is its own image)
 #   delay alike, each of cell_rise and cell_fall both have, within MIRROR_REL of the
 #   smaller: each cell is drawn as a half and its mirror.
-CODES_REL = 0.005
-MIRROR_REL = {"dual": 0.10, "stage": 0.05}
+# The limits are spec.toml [symmetry] codes_pct, mirror_dual_pct and mirror_stage_pct.
+CODES_REL = _SPEC["symmetry"]["codes_pct"] / 100.0
+MIRROR_REL = {"dual": _SPEC["symmetry"]["mirror_dual_pct"] / 100.0,
+              "stage": _SPEC["symmetry"]["mirror_stage_pct"] / 100.0}
 
 
 def _rail_swap(logic) -> dict[str, str]:
@@ -333,6 +335,26 @@ def codes_alike(codes: list[float], rel: float = CODES_REL) -> bool:
 def mirror_alike(x: float, y: float, rel: float) -> bool:
     """An arc's delay and its image's within ``rel`` of the smaller (ends excluded)."""
     return min(x, y) > 0 and abs(x - y) < rel * min(x, y)
+
+
+def mirror_within(kind: str, x: float, y: float) -> bool:
+    """An arc's delay and its image's alike for a cell of ``kind`` (dual, stage): within
+    MIRROR_REL[kind] of the smaller (mirror_alike)."""
+    return mirror_alike(x, y, MIRROR_REL[kind])
+
+
+def probe_symmetry() -> dict[str, float | None]:
+    """The limits schematic symmetry applies, in %, found from the verdicts of
+    codes_alike and mirror_within alone (skald.probe), for the spec check: 'codes',
+    'dual', 'stage'."""
+    from .probe import one_sided
+
+    def pct(f):
+        return None if f is None else round(f * 100.0, 9)
+    out = {"codes": pct(one_sided(lambda e: codes_alike([1.0, 1.0 + e]), 1.0))}
+    for kind in ("dual", "stage"):
+        out[kind] = pct(one_sided(lambda e, k=kind: mirror_within(k, 1.0 + e, 1.0), 1.0))
+    return out
 
 
 def schematic_symmetry(cell: str, logic, data: dict, corner: str) -> tuple[list[str], list[str]]:
@@ -366,7 +388,7 @@ def schematic_symmetry(cell: str, logic, data: dict, corner: str) -> tuple[list[
             if tb not in a:
                 continue
             x, y = a[tb][i][j], b[tb][i][j]
-            ok = mirror_alike(x, y, MIRROR_REL[kind])
+            ok = mirror_within(kind, x, y)
             lines.append(f"schematic mirror {cell} {corner} {p}->{o} against {img[0]}->{img[1]} {tb}: "
                          f"{x * 1e3:.2f} and {y * 1e3:.2f} ps, {abs(x - y) / min(x, y) * 100:.3f} % apart "
                          f"(limit {MIRROR_REL[kind] * 100:g} %): " + ("PASS" if ok else "FAIL"))

@@ -39,6 +39,13 @@ compares it with the spec:
 * the table points the independent Liberty check simulates and judges
   (skald.libcheck.points.bench_points, [libcheck] table_points), for a table of
   the spec's size and for larger ones, against the spec's positions.
+* the limits of gates that judge in the modules of their checks, each probed from
+  the judging function's verdicts: the ring proof's hold band, diffusion tolerance
+  and stage bench bounds ([ring], skald.ring.hold, .netlists, .bench); the schematic
+  symmetry limits ([symmetry], skald.postlayout); the characterizer's level margin
+  and its walk's read time ([char], skald.char.characterize); the independent Liberty
+  check's settled levels and edge-order threshold ([libcheck], skald.libcheck.check,
+  .tolerance).
 
 A spec value that no consumer is compared with is an error too.
 ``run_cases()`` applies the committed cases of tests/cases/spec/cases.toml
@@ -85,11 +92,16 @@ SCHEMA = {
     "tables": {"slews_ns": NUMS, "loads_pf": NUMS},
     "thresholds": {"input_pct": NUM, "output_pct": NUM, "slew_lower_pct": NUM, "slew_upper_pct": NUM,
                    "slew_derate_from_library": NUM},
-    "ring": {"stages": NUM, "max_model_error_pct": NUM, "target_fo4": NUM, "target_corner": STR},
+    "ring": {"stages": NUM, "max_model_error_pct": NUM, "target_fo4": NUM, "target_corner": STR,
+             "hold_pct": NUM, "diffusion_tolerance_pct": NUM, "bench_min_ps": NUM, "bench_max_ps": NUM,
+             "bench_rail_diff_pct": NUM},
     "balance": {"target_pct": NUM},
     "dual_timing": {"code_spread_target_pct": NUM},
+    "symmetry": {"codes_pct": NUM, "mirror_dual_pct": NUM, "mirror_stage_pct": NUM},
+    "char": {"level_margin_pct": NUM, "walk_check_pct": NUM},
     "ci": {"central_kinds": STRS, "tool_guard_minutes": NUM},
-    "libcheck": {"table_points": POINTS},
+    "libcheck": {"table_points": POINTS, "settled_high_pct": NUM, "settled_low_pct": NUM,
+                 "order_min_pct": NUM},
 }
 # what a cell can be (skald.cells.Cell.kind), for [ci] central_kinds
 CELL_KINDS = ("c-element", "dual-rail", "pipeline-stage", "combinational", "tie", "tap", "fill")
@@ -226,9 +238,23 @@ def parse_spec(text: str, name: str = "spec.toml") -> dict:
     r = out["ring"]
     if r["stages"] != int(r["stages"]) or r["stages"] < 3:
         raise SpecError(f"{where('ring', 'stages')}: ring.stages must be a whole number of at least 3")
-    for k in ("max_model_error_pct", "target_fo4"):
+    for k in ("max_model_error_pct", "target_fo4", "hold_pct", "diffusion_tolerance_pct", "bench_min_ps",
+              "bench_rail_diff_pct"):
         if r[k] <= 0:
             raise SpecError(f"{where('ring', k)}: ring.{k} must be positive")
+    if not r["bench_max_ps"] > r["bench_min_ps"]:
+        raise SpecError(f"{where('ring', 'bench_max_ps')}: ring.bench_max_ps must be above ring.bench_min_ps")
+    for sec, k in (("symmetry", "codes_pct"), ("symmetry", "mirror_dual_pct"), ("symmetry", "mirror_stage_pct"),
+                   ("char", "level_margin_pct"), ("libcheck", "order_min_pct")):
+        if not out[sec][k] > 0:
+            raise SpecError(f"{where(sec, k)}: {sec}.{k} must be positive")
+    if not 0 < out["char"]["walk_check_pct"] < 100:
+        raise SpecError(f"{where('char', 'walk_check_pct')}: char.walk_check_pct must lie inside a step "
+                        f"(above 0, below 100)")
+    lc = out["libcheck"]
+    if not 0 < lc["settled_low_pct"] < lc["settled_high_pct"] < 100:
+        raise SpecError(f"{where('libcheck', 'settled_high_pct')}: libcheck.settled_low_pct and "
+                        f"settled_high_pct must rise within 0 .. 100 (0 < low < high < 100)")
     if r["target_corner"] not in out["corners"]:
         raise SpecError(f"{where('ring', 'target_corner')}: ring.target_corner = {r['target_corner']!r} "
                         f"names no corner")
@@ -657,6 +683,15 @@ class _Gather:
                  "skald.ring.gate.judge_row (its limit, probed from its verdicts)", kind="num")
         self.add("ring.target_fo4", RL.TARGET_FO4, "skald.ring.limits.TARGET_FO4", kind="num")
         self.add("ring.target_corner", RL.TARGET_CORNER, "skald.ring.limits.TARGET_CORNER")
+        from .ring import bench as RB, hold as RH, netlists as RN
+        self.add("ring.hold_pct", RH.probe_limit(),
+                 "skald.ring.hold.judge (its band, % of VDD, probed from its verdicts)", kind="num")
+        self.add("ring.diffusion_tolerance_pct", RN.probe_tolerance(),
+                 "skald.ring.netlists.diffusion_within (its tolerance, probed from its verdicts)", kind="num")
+        got = RB.probe_bounds() or (None, None, None)
+        for k, v in zip(("bench_min_ps", "bench_max_ps", "bench_rail_diff_pct"), got):
+            self.add(f"ring.{k}", v, "skald.ring.bench.bounds (its limits, probed from its verdicts)",
+                     kind="num")
 
     def balance(self):
         """The balance target (skald.balance): the limit its verdict applies, probed from
@@ -680,6 +715,28 @@ class _Gather:
         self.add("dual_timing.code_spread_target_pct", SP.probe_target(),
                  "skald.spread.met (its target, probed from its verdicts)", kind="num")
 
+    def symmetry(self):
+        """The schematic symmetry limits of the post-layout step (skald.postlayout), probed
+        from the verdicts of codes_alike and mirror_within."""
+        from . import postlayout as PL
+        got = PL.probe_symmetry()
+        self.add("symmetry.codes_pct", got.get("codes"),
+                 "skald.postlayout.codes_alike (its limit, probed from its verdicts)", kind="num")
+        for kind in ("dual", "stage"):
+            self.add(f"symmetry.mirror_{kind}_pct", got.get(kind),
+                     f"skald.postlayout.mirror_within({kind!r}) (its limit, probed from its verdicts)", kind="num")
+
+    def char(self):
+        """The characterizer's output levels and the time its loaded walk reads them
+        (skald.char.characterize): the margin probed from level_problem's verdicts, the
+        read time from walk_read_time (the time the walk's deck is written with)."""
+        from .char import characterize as CH
+        self.add("char.level_margin_pct", CH.probe_level_margin(),
+                 "skald.char.characterize.level_problem (its margin, % of VDD, probed from its verdicts)",
+                 kind="num")
+        self.add("char.walk_check_pct", CH.walk_read_time(0.0, 100.0),
+                 "skald.char.characterize.walk_read_time (the read time of a step of 100 ns)", kind="num")
+
     def libcheck(self):
         """The table points the independent Liberty check simulates and judges
         (skald.libcheck.points.bench_points), for a table of the spec's own size and
@@ -694,6 +751,14 @@ class _Gather:
                      f"skald.libcheck.points.bench_points({n1}, {n2}) (indices of a {n1} x {n2} table)",
                      expect=lambda s, n1=n1, n2=n2: [list(p) for p in
                                                      table_points(s["libcheck"]["table_points"], n1, n2)])
+        from .libcheck import check as LC, tolerance as LT
+        got = LC.probe_settled() or (None, None)
+        for k, v in zip(("settled_high_pct", "settled_low_pct"), got):
+            self.add(f"libcheck.{k}", v, "skald.libcheck.check.settled_level (its levels, % of VDD, probed "
+                     "from its verdicts)", kind="num")
+        self.add("libcheck.order_min_pct", LT.probe_order_min(),
+                 "skald.libcheck.tolerance.order_agrees (its least difference, probed from its verdicts)",
+                 kind="num")
 
     def views(self):
         from . import postlayout, views
@@ -1224,7 +1289,7 @@ def compare(root: Path = ROOT, spec_path: Path | str = SPEC_PATH, *, spec: dict 
     g = _Gather(Path(root), spec, edits)
     try:
         for step in (g.characterizer, g.views, g.pex, g.liberty, g.kit, g.flow, g.sta, g.code, g.ring,
-                     g.balance, g.dual_timing, g.ci, g.libcheck):
+                     g.balance, g.dual_timing, g.symmetry, g.char, g.ci, g.libcheck):
             step()
         if flow_run is not None:
             g.flow_run(Path(flow_run))

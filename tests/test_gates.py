@@ -44,7 +44,7 @@ def test_every_gate_declares_edges_of_its_kind():
     names = [g.name for g in gates.GATES]
     assert len(set(names)) == len(names)
     # the checks this registry was asked to hold, registered with their cases
-    for name in ("lef-pins", "nodevice", "ties", "hdl-snapshot", "char-level", "char-walk"):
+    for name in ("lef-pins", "nodevice", "ties", "hdl-snapshot", "char-level", "char-walk", "libcheck-settled"):
         assert name in names
 
 
@@ -295,3 +295,48 @@ def test_walk_cases_read_the_walk_at_its_check_time(tmp_path):
     late = {r.edge: r for r in res if r.expect == "fail" and r.edge != gates.GARBLED}
     assert set(late) == {"rise late", "fall late"}
     assert all("output Y at" in r.detail for r in late.values())
+
+
+def test_libcheck_settled_levels_both_edges_and_one_judge():
+    """The settled levels of the independent check are spec.toml's [libcheck]
+    settled_high_pct and settled_low_pct: 0.1 mV inside each passes, 0.1 mV past fails,
+    at both corners' VDD; both places the check reads an output as settled (the end of a
+    bench's step, a leakage state's outputs) judge through settled_problem alone."""
+    import ast
+    from skald.libcheck import check as LC
+    from skald.spec import load_spec
+    lc = load_spec()["libcheck"]
+    assert (LC.LEVEL_HI, LC.LEVEL_LO) == (lc["settled_high_pct"] / 100, lc["settled_low_pct"] / 100) == (0.9, 0.1)
+    for vdd in (1.2, 1.08):
+        assert LC.settled_problem(LC.LEVEL_HI * vdd + 1e-4, 1, vdd) is None
+        assert LC.settled_problem(LC.LEVEL_HI * vdd - 1e-4, 1, vdd)
+        assert LC.settled_problem(LC.LEVEL_LO * vdd - 1e-4, 0, vdd) is None
+        assert LC.settled_problem(LC.LEVEL_LO * vdd + 1e-4, 0, vdd)
+        # the other level, and no level between
+        assert LC.settled_problem(vdd, 0, vdd) and LC.settled_problem(0.0, 1, vdd)
+        assert LC.settled_level(vdd / 2, vdd) is None
+    tree = ast.parse(Path(LC.__file__).read_text())
+    uses = {}
+    for fn in ast.walk(tree):
+        if isinstance(fn, ast.FunctionDef):
+            for n in ast.walk(fn):
+                if isinstance(n, ast.Name) and n.id in ("LEVEL_HI", "LEVEL_LO"):
+                    uses.setdefault(fn.name, set()).add(n.id)
+    assert set(uses) <= {"settled_level", "settled_problem"}, uses
+    calls = [n for n in ast.walk(tree) if isinstance(n, ast.Call) and isinstance(n.func, ast.Name)
+             and n.func.id == "settled_problem"]
+    assert len(calls) >= 2
+
+
+def test_libcheck_settled_demands_each_edge_inside_and_garbled():
+    """The settled gate's table without its failing cases on one edge, without its
+    passing cases, or without its garbled cases: the coverage check names what is gone."""
+    full = gates.settled_cases()
+    assert gates.coverage(full, judged={"libcheck-settled"}, tools=False) == []
+    for edge, expect, missing in (("high below", "fail", "no fail case for high below"),
+                                  ("low above", "fail", "no fail case for low above"),
+                                  (None, "pass", "no pass case (just inside its limit)"),
+                                  (gates.GARBLED, "fail", "no case with its input removed or garbled")):
+        cut = [r for r in full if not (r.expect == expect and (edge is None or r.edge == edge))]
+        assert gates.coverage(cut, judged={"libcheck-settled"}, tools=False) == \
+            [f"gate libcheck-settled: {missing}"]

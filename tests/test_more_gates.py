@@ -13,6 +13,7 @@ from skald import gates
 from skald.flow import paths_through, through_problems
 from skald.ring.hold import HOLD_FRACTION, HoldError, judge
 from skald.ring.netlists import DIFFUSION_TOLERANCE
+from skald.spec import load_spec
 
 READERS = {"mirror-xor": gates.mirror_cases, "family-xor": gates.family_xor_cases,
            "pin-relation": gates.pin_relation_cases, "edge-inputs": gates.edge_input_cases,
@@ -60,12 +61,17 @@ def test_the_gates_run_holds_these_cases():
     assert rep.ok, "\n".join(rep.lines())
     assert set(READERS) <= {r.gate for r in rep.results}
     head = "\n".join(rep.lines())
-    assert "HOLD_FRACTION (0.1, a module constant" in head and "DIFFUSION_TOLERANCE (0.01, a module constant" in head
+    # each gate's limit text names its spec.toml key, none 'a module constant'
+    assert "spec.toml [ring] hold_pct (10 %)" in head and "spec.toml [ring] diffusion_tolerance_pct (1 %)" in head
+    assert "module constant" not in head
 
 
 def test_the_limits_the_cases_sit_beside():
-    # the cases are 0.1 mV from a band of 0.1 x VDD and 0.01 % from a tolerance of 1 %
+    # the cases are 0.1 mV from a band of 0.1 x VDD and 0.01 % from a tolerance of 1 %,
+    # the spec's (spec.toml [ring] hold_pct, diffusion_tolerance_pct)
     assert HOLD_FRACTION == 0.1 and DIFFUSION_TOLERANCE == 0.01
+    ring = load_spec()["ring"]
+    assert HOLD_FRACTION == ring["hold_pct"] / 100 and DIFFUSION_TOLERANCE == ring["diffusion_tolerance_pct"] / 100
 
 
 def test_a_case_with_the_wrong_expectation_is_reported(tmp_path):

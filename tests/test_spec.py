@@ -33,14 +33,18 @@ def test_spec_has_the_corners_and_values(spec):
     assert spec["derate"] == {"early": 1.0, "late": 1.0}
     assert spec["limits"] == {"max_transition_ns": 0.32, "max_capacitance_pf": 0.032}
     assert spec["ring"] == {"stages": 8.0, "max_model_error_pct": 5.0, "target_fo4": 8.0,
-                            "target_corner": "typ"}
+                            "target_corner": "typ", "hold_pct": 10.0, "diffusion_tolerance_pct": 1.0,
+                            "bench_min_ps": 20.0, "bench_max_ps": 400.0, "bench_rail_diff_pct": 5.0}
     assert spec["balance"] == {"target_pct": 0.05}
     assert spec["dual_timing"] == {"code_spread_target_pct": 2.0}
+    assert spec["symmetry"] == {"codes_pct": 0.5, "mirror_dual_pct": 10.0, "mirror_stage_pct": 5.0}
+    assert spec["char"] == {"level_margin_pct": 10.0, "walk_check_pct": 95.0}
     assert spec["ci"] == {"central_kinds": ["c-element", "dual-rail", "pipeline-stage"],
                           "tool_guard_minutes": 60.0}
     assert spec["libcheck"] == {"table_points": [["first", "first"], ["first", "last"], ["last", "first"],
-                                                 ["last", "last"], ["centre", "centre"]]}
-    assert len(S.leaves(spec)) == 58
+                                                 ["last", "last"], ["centre", "centre"]],
+                                "settled_high_pct": 90.0, "settled_low_pct": 10.0, "order_min_pct": 3.0}
+    assert len(S.leaves(spec)) == 71
 
 
 def test_producers_read_the_spec(spec):

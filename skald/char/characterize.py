@@ -100,6 +100,7 @@ import time
 from pathlib import Path
 
 from .cells import Arc, Logic, cover_walk, find_arcs, liberty_statetable, timing_sense
+from ..spec import load_spec
 from .corners import Corner
 from .netlist import map_ports, subckt_ports
 from .spice import Session, read_raw_ascii, run_ngspice, run_pool
@@ -127,13 +128,15 @@ T_LEAD = 0.1
 # measured circuit once (the parse of a deck, not its start-up, is what a run repeats).
 ARCS_PER_SESSION = 4
 OUT_SUFFIX = "q"
-WALK_CHECK = 0.95   # the walk's outputs are read at this fraction of each step
+_CHAR = load_spec()["char"]
+# the walk's outputs are read at this fraction of each step (spec.toml [char] walk_check_pct)
+WALK_CHECK = _CHAR["walk_check_pct"] / 100.0
 # Every output level the characterizer reads (an arc run's outputs at the start of its
 # measured edge, each step of the loaded walk, each state of a dual-rail cell's or a
 # stage's state walk, the DC points of the leakage, a tie's output) must lie within
 # LEVEL_MARGIN x VDD of the level the logic gives there (level_problem; the gates
-# char-level and char-walk, skald.gates).
-LEVEL_MARGIN = 0.1
+# char-level and char-walk, skald.gates; spec.toml [char] level_margin_pct).
+LEVEL_MARGIN = _CHAR["level_margin_pct"] / 100.0
 
 
 def level_problem(v, want, vdd: float) -> str | None:
@@ -147,6 +150,21 @@ def level_problem(v, want, vdd: float) -> str | None:
     if abs(v / vdd - want) > LEVEL_MARGIN:
         return f"{v:.6g} V is not within {LEVEL_MARGIN:g} x VDD of {want}"
     return None
+
+
+def walk_read_time(start: float, period: float) -> float:
+    """When the loaded walk reads its outputs in a step that starts at ``start`` and lasts
+    ``period`` (ns): WALK_CHECK of the step (spec.toml [char] walk_check_pct)."""
+    return start + WALK_CHECK * period
+
+
+def probe_level_margin() -> float | None:
+    """The margin level_problem applies, in % of VDD, found from its verdicts alone
+    (skald.probe, each way from each level: all four must agree), for the spec check."""
+    from ..probe import two_sided
+    got = {two_sided(lambda x, w=w: level_problem(w + x, w, 1.0) is None, 1.0) for w in (0, 1)}
+    f = got.pop() if len(got) == 1 else None
+    return None if f is None else round(f * 100.0, 9)
 
 
 def _deck_head(corner: Corner, netlist: Path) -> list[str]:
@@ -446,7 +464,7 @@ class Characterizer:
         onodes = self._out_nodes("q0")
         for k in range(len(vectors)):
             for j, node in enumerate(onodes):
-                lines.append(f".meas tran w{k}_{j} FIND v({node}) AT={times[k] + WALK_CHECK * period:.6g}n")
+                lines.append(f".meas tran w{k}_{j} FIND v({node}) AT={walk_read_time(times[k], period):.6g}n")
         steps = []
         if self.multi:
             outs = self.logic.outputs_along(vectors)

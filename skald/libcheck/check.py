@@ -20,9 +20,48 @@ from .libview import TABLES
 from .logic import (CellLogic, LogicError, arcs_of, code_steps, events_of, held_codes, parse_expr,
                     sense_of, walk)
 from .tolerance import LIMITS, order_agrees, within
-from skald.spec import points_problem
+from skald.spec import load_spec, points_problem
 
-LEVEL_HI, LEVEL_LO = 0.9, 0.1      # settled output: above 90 % / below 10 % of VDD
+# A settled output: a 1 above LEVEL_HI x VDD, a 0 below LEVEL_LO x VDD, nothing between
+# (spec.toml [libcheck] settled_high_pct, settled_low_pct; gate libcheck-settled).
+_LIBCHECK = load_spec()["libcheck"]
+LEVEL_HI = _LIBCHECK["settled_high_pct"] / 100.0
+LEVEL_LO = _LIBCHECK["settled_low_pct"] / 100.0
+
+
+def settled_level(v, vdd: float) -> int | None:
+    """The level an output read as settled has: 1 above LEVEL_HI x vdd, 0 below LEVEL_LO x
+    vdd, else (between, no figure, a figure that is no finite number) None."""
+    if v is None or isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        return None
+    return 1 if v > LEVEL_HI * vdd else 0 if v < LEVEL_LO * vdd else None
+
+
+def settled_problem(v, want, vdd: float) -> str | None:
+    """None when ``v`` (volts) settled at logic level ``want`` (0 or 1), else why not (the
+    gate libcheck-settled): the end of each step of a bench, each leakage state's outputs."""
+    lvl = settled_level(v, vdd)
+    if want not in (0, 1):
+        return f"the Liberty logic gives no level ({want!r})"
+    if v is None or isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        return f"no figure ({v!r})"
+    if lvl is None:
+        return (f"{v!r} V is no settled level (a 1 above {LEVEL_HI * 100:g} %, a 0 below "
+                f"{LEVEL_LO * 100:g} % of VDD {vdd:g} V)")
+    if lvl != want:
+        return f"{v!r} V settled at {lvl}, the Liberty logic gives {want}"
+    return None
+
+
+def probe_settled() -> tuple[float, float] | None:
+    """The limits settled_level applies, (high, low) in % of VDD, found from its verdicts
+    alone (skald.probe: a 1 moved down from VDD, a 0 moved up from 0), for the spec check."""
+    from skald.probe import boundary
+    down = boundary(lambda x: settled_level(1.0 - x, 1.0) == 1, 1.0)
+    up = boundary(lambda x: settled_level(x, 1.0) == 0, 1.0)
+    if down < 0 or up < 0:
+        return None
+    return round((1.0 - down) * 100.0, 9), round(up * 100.0, 9)
 
 
 @dataclass
@@ -680,8 +719,7 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
             want = c.logic.output_values(seq[2 * k + 1])
             before = c.logic.output_values(seq[2 * k])
             for o, v in s["final"].items():
-                lvl = None if v is None else (1 if v > LEVEL_HI * vdd else 0 if v < LEVEL_LO * vdd else None)
-                if lvl is None or want.get(o) != lvl:
+                if settled_problem(v, want.get(o), vdd):
                     problems.append(f"{b['name']} ({b['cell']}, {sim['corner']['name']}): step {s['step']} "
                                     f"{s['pin']} {s['in_dir']}: {o} settled at {v} V, the Liberty logic "
                                     f"gives {want.get(o)}")
@@ -966,7 +1004,7 @@ def compare(sim: dict, lib_path: Path, lef: Path | None = None, run_dir: Path | 
         for r in recs:
             st = (tuple(r["state"][0]), tuple(r["state"][1]))
             ok = r["pW"] is not None and all(
-                v is not None and (v > LEVEL_HI * vdd if r["outputs_expected"][o] else v < LEVEL_LO * vdd)
+                settled_problem(v, 1 if r["outputs_expected"][o] else 0, vdd) is None
                 for o, v in r["outputs_V"].items())
             if not ok:
                 problems.append(f"{name}: leakage state {st} did not hold its outputs "

@@ -36,6 +36,8 @@ fall outside the delay limits.
 """
 from __future__ import annotations
 
+from skald.spec import load_spec
+
 # kind -> (lowest, highest) allowed ratio sim / Liberty
 LIMITS: dict[str, tuple[float, float]] = {
     "delay": (0.94, 1.15),
@@ -62,8 +64,9 @@ def within(kind: str, sim: float, lib: float) -> bool:
 # ORDER_MIN of their mean, OpenSTA's must differ the same way.  This catches
 # cell_rise and cell_fall swapped in a cell whose two edges are close (a buffer
 # at slow: 8 %), which the ratio limits above cannot.  Below ORDER_MIN the order
-# is not asked: the simulated and table figures agree to about 3 %.
-ORDER_MIN = 0.03
+# is not asked: the simulated and table figures agree to about 3 %.  ORDER_MIN is
+# spec.toml [libcheck] order_min_pct.
+ORDER_MIN = load_spec()["libcheck"]["order_min_pct"] / 100.0
 
 
 def order_agrees(sim_rise: float, sim_fall: float, sta_rise: float, sta_fall: float) -> bool:
@@ -76,3 +79,12 @@ def order_agrees(sim_rise: float, sim_fall: float, sta_rise: float, sta_fall: fl
     if abs(asym) < ORDER_MIN:
         return True
     return (sta_rise - sta_fall) * asym > 0
+
+
+def probe_order_min() -> float | None:
+    """The least difference order_agrees asks the order at, in % of the mean, found from
+    its verdicts alone (skald.probe: the simulated rise slower by x % of the mean,
+    OpenSTA's the other way), for the spec check."""
+    from skald.probe import one_sided
+    f = one_sided(lambda a: order_agrees(1.0 + a / 2, 1.0 - a / 2, 0.9, 1.0), 1.0)
+    return None if f is None else round(f * 100.0, 9)

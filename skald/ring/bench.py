@@ -33,6 +33,7 @@ from ..char.corners import Corner
 from ..char.netlist import map_ports, subckt_ports
 from ..char.spice import prepare_run_dir
 from .chain import KINDS, Chain, ChainError, Window
+from .limits import BOUNDS_PS, RAIL_DIFF_PCT
 from .members import Members
 from .model import StageDelays
 from .netlists import View
@@ -54,8 +55,8 @@ SETTLE_FRACTION = 0.1   # a level within this fraction of VDD of its rail
 # rails are drawn alike).  Cases: tests/cases/gates/bench.tsv (skald.gates).
 BOUNDS_VIEW = "schematic"
 BOUNDS_CORNER = "typ"
-BOUNDS_PS = (20.0, 400.0)
-RAIL_DIFF_PCT = 5.0
+# BOUNDS_PS and RAIL_DIFF_PCT are spec.toml [ring] bench_min_ps, bench_max_ps and
+# bench_rail_diff_pct (skald.ring.limits).
 
 
 class BenchError(RuntimeError):
@@ -130,6 +131,29 @@ def bounds(rails: dict, where: str = f"{BOUNDS_VIEW} {BOUNDS_CORNER}", lo: float
             f"{diffs[kdiff]:.2f} % ({kdiff}), less than {rail_pct:g} % of their mean: "
             + ("yes" if ok else f"NO, {len(bad)} problem(s)"))
     return ok, [line] + [f"FAIL {head}: {x}" for x in bad]
+
+
+def probe_bounds() -> tuple[float, float, float] | None:
+    """The limits bounds applies (least delay, greatest delay, rails' difference in %),
+    found from its verdicts alone (skald.probe: one kind's mean moved down from, then up
+    from, a bench of BENCH_PROBE_PS; then its rails moved apart), for the spec check."""
+    from ..probe import boundary
+
+    def ok(kind_rails):
+        rails = {(k, r): BENCH_PROBE_PS for k in KINDS for r in (0, 1)}
+        rails[(KINDS[0], 0)], rails[(KINDS[0], 1)] = kind_rails
+        return bounds(rails, "probe")[0]
+    if not ok((BENCH_PROBE_PS, BENCH_PROBE_PS)):
+        return None
+    down = boundary(lambda x: ok((BENCH_PROBE_PS - x, BENCH_PROBE_PS - x)), BENCH_PROBE_PS)
+    up = boundary(lambda x: ok((BENCH_PROBE_PS + x, BENCH_PROBE_PS + x)), 1e6)
+    apart = boundary(lambda d: ok((BENCH_PROBE_PS * (1 + d / 200.0), BENCH_PROBE_PS * (1 - d / 200.0))), 200.0)
+    if down < 0 or up < 0 or apart < 0:
+        return None
+    return round(BENCH_PROBE_PS - down, 6), round(BENCH_PROBE_PS + up, 6), round(apart, 6)
+
+
+BENCH_PROBE_PS = 100.0    # probe_bounds: the bench it moves one kind's delay from
 
 
 def chain_nets(j: int, m: int) -> dict[str, str]:

@@ -31,8 +31,7 @@ from ..char.corners import Corner
 from ..char.netlist import map_ports, subckt_ports
 from ..char.spice import run_ngspice
 from ..stage import Stage
-
-HOLD_FRACTION = 0.1     # a module constant (no spec.toml value): the band around each held value
+from .limits import HOLD_FRACTION     # spec.toml [ring] hold_pct / 100: the band around each held value
 
 
 class HoldError(RuntimeError):
@@ -154,6 +153,15 @@ def judge(log: str, checks, vdd: float, where: str = "hold", log_path="the log")
                        f"{x:.3f} V, held {want}" + (f" (the operating point needed "
                                                     f"{stepped.group(0)})" if stepped else ""))
     return out
+
+
+def probe_limit() -> float | None:
+    """The band judge applies, in % of VDD, found from its verdicts alone (skald.probe, on
+    an output held at 0, each way), for the spec check (spec.toml [ring] hold_pct)."""
+    from ..probe import two_sided
+    checks = [(0, "Z", "z", 0, {})]
+    f = two_sided(lambda x: not judge(f"v(z) = {x!r}\n", checks, 1.0), 1.0)
+    return None if f is None else round(f * 100.0, 9)
 
 
 # ------------------------------------------------------------------ the damaged copy

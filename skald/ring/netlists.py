@@ -26,6 +26,7 @@ from pathlib import Path
 from ..char.netlist import map_ports, subckt_ports
 from ..pex import PexError, parse_netlist
 from .description import Ring, check
+from .limits import DIFFUSION_TOLERANCE   # spec.toml [ring] diffusion_tolerance_pct / 100
 from .members import Members
 
 
@@ -337,8 +338,18 @@ def _diffusion(devices, node: str) -> tuple[float, float]:
     return a, p
 
 
-DIFFUSION_TOLERANCE = 0.01     # a module constant (no spec.toml value): the ring's extraction and the
-                               # cells' agree on each net's diffusion within 1 % of the cells'
+def diffusion_within(ring: float, cells: float) -> bool:
+    """The ring's figure (area or perimeter) within DIFFUSION_TOLERANCE (spec.toml [ring]
+    diffusion_tolerance_pct) of the cells' own, either way."""
+    return abs(ring - cells) <= DIFFUSION_TOLERANCE * cells
+
+
+def probe_tolerance() -> float | None:
+    """The tolerance diffusion_within applies, in %, found from its verdicts alone
+    (skald.probe, each way), for the spec check."""
+    from ..probe import two_sided
+    f = two_sided(lambda e: diffusion_within(1.0 + e, 1.0), 1.0)
+    return None if f is None else round(f * 100.0, 9)
 
 
 def diffusion_problems(ring_netlist: Path, ring: Ring, members: Members, cells: dict[str, Path]) -> list[str]:
@@ -375,7 +386,7 @@ def diffusion_problems(ring_netlist: Path, ring: Ring, members: Members, cells: 
                            f"diffusion (area {ca * 1e12:.3f} pm2, perimeter {cp * 1e6:.2f} um) on the pins "
                            f"it joins: nothing to compare the ring's with")
                 continue
-            if abs(ra - ca) > DIFFUSION_TOLERANCE * ca or abs(rp - cp) > DIFFUSION_TOLERANCE * cp:
+            if not (diffusion_within(ra, ca) and diffusion_within(rp, cp)):
                 out.append(f"{ring.name} net {name}: the ring's extraction puts {ra * 1e12:.3f} pm2 / "
                            f"{rp * 1e6:.2f} um of drain and source diffusion on it, the cells' own "
                            f"{ca * 1e12:.3f} pm2 / {cp * 1e6:.2f} um")

@@ -183,6 +183,29 @@ value = 9.0
 [[spec]]
 key = "ring.target_corner"
 value = "slow"
+# the ring proof's other gates: another value than the judging function's, each one;
+# and the reader's own gates (a band of zero, a least delay above the greatest)
+[[spec]]
+key = "ring.hold_pct"
+value = 11.0
+[[spec]]
+key = "ring.hold_pct"
+value = 0
+[[spec]]
+key = "ring.diffusion_tolerance_pct"
+value = 1.1
+[[spec]]
+key = "ring.bench_min_ps"
+value = 21.0
+[[spec]]
+key = "ring.bench_max_ps"
+value = 399.0
+[[spec]]
+key = "ring.bench_max_ps"
+value = 20.0
+[[spec]]
+key = "ring.bench_rail_diff_pct"
+value = 4.9
 
 # ---------------------------------------------------------------- balance
 [[spec]]
@@ -193,6 +216,32 @@ value = 0.1
 [[spec]]
 key = "dual_timing.code_spread_target_pct"
 value = 3.0
+
+# ---------------------------------------------------------------- schematic symmetry
+[[spec]]
+key = "symmetry.codes_pct"
+value = 0.6
+[[spec]]
+key = "symmetry.mirror_dual_pct"
+value = 9.0
+[[spec]]
+key = "symmetry.mirror_stage_pct"
+value = 6.0
+[[spec]]
+key = "symmetry.codes_pct"
+value = 0
+
+# ---------------------------------------------------------------- characterizer's levels
+[[spec]]
+key = "char.level_margin_pct"
+value = 9.0
+[[spec]]
+key = "char.walk_check_pct"
+value = 90.0
+# a read time past its step's end
+[[spec]]
+key = "char.walk_check_pct"
+value = 100.0
 # ---------------------------------------------------------------- independent Liberty check
 # a valid set with one point more than the check simulates, and the reader's gates: an
 # unknown position, a corner missing, the centre missing, an empty set
@@ -211,6 +260,20 @@ value = [["first", "first"], ["first", "last"], ["last", "first"], ["last", "las
 [[spec]]
 key = "libcheck.table_points"
 value = []
+# the settled levels and the edge order's threshold: another value than the judging
+# function's, each one; and the reader's gate (a low level above the high one)
+[[spec]]
+key = "libcheck.settled_high_pct"
+value = 91.0
+[[spec]]
+key = "libcheck.settled_low_pct"
+value = 9.0
+[[spec]]
+key = "libcheck.settled_low_pct"
+value = 95.0
+[[spec]]
+key = "libcheck.order_min_pct"
+value = 3.1
 
 [[spec]]
 key = "ci.central_kinds"

@@ -151,8 +151,7 @@ member and corner, the states the stage's environment reaches with a rail holdin
 input pairs) are DC operating points of the stage netlist, one instance per state, with
 a `.nodeset` on every output at its value and on each rail's inner node (the gate of the
 rail's driver, found in the netlist) at the other level; every output must come out
-within 10 % of VDD of its value (`HOLD_FRACTION`, a module constant, not a `spec.toml`
-value; the gate `ring-hold`, `skald.ring.hold.judge` on made-up logs in
+within 10 % of VDD of its value (`spec.toml` [ring] `hold_pct`; the gate `ring-hold`, `skald.ring.hold.judge` on made-up logs in
 `tests/cases/gates/hold.tsv`: 0.1 mV past and inside the band on each side of each held
 value, one output of three past, a value missing, a word or NaN, which fail). `remove_keeper` (a deliberate test bug, on a copy)
 deletes the keeper devices of one C-element (found from the netlist: gate on the rail,
@@ -205,8 +204,8 @@ ran 7.0 % (typ) and 8.1 % (slow) slower than the model at K = 1, 3.4 to 3.9 % at
 and 3. The run of these figures is not recorded (a flat extraction of the ring layout
 before the hierarchical one came in; commit 5e37768 of 2026-12-17 added them without
 naming the run, and CI runs no flat extraction). The proof still names every net whose
-diffusion differs from the cells' own by more than 1 % (`DIFFUSION_TOLERANCE`, a module
-constant, not a `spec.toml` value) and fails on it, and on a net whose cells carry no
+diffusion differs from the cells' own by more than 1 % (`spec.toml` [ring]
+`diffusion_tolerance_pct`) and fails on it, and on a net whose cells carry no
 diffusion to compare; a hierarchical netlist's wire load is its top's capacitance as it
 is. The gate `ring-diffusion` (`tests/cases/gates/diffusion.tsv`, on a ring written flat
 from the members' schematic netlists) holds one net's area or perimeter 1.01 % past the
