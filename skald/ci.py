@@ -152,6 +152,30 @@ TOOL_VERSIONS = {"klayout": ["-v"], "magic": ["-dnull", "-noconsole", "--version
                  "yosys": ["-V"], "git": ["--version"]}
 
 
+def kit_problems(found: dict[str, bool], flow_home: str | None, flow_dir: bool,
+                 version: tuple[int, ...]) -> list[str]:
+    """Step kit's presence checks (the gate kit-tools, skald.gates): every tool of
+    TOOL_VERSIONS found on PATH (``found``), FLOW_HOME set to a folder, Python 3.11.
+    [] when all hold; a tool list that is empty is a problem too."""
+    probs = []
+    missing = [t for t, ok in found.items() if not ok]
+    if not found:
+        probs.append("no tool to look for")
+    if missing:
+        probs.append(f"tools missing from PATH: {', '.join(missing)}")
+    if not (flow_home and flow_dir):
+        probs.append("FLOW_HOME is not set to the ORFS flow folder")
+    if tuple(version[:2]) != (3, 11):
+        probs.append(f"python {'.'.join(map(str, version))}: the spec writes everything in Python 3.11")
+    return probs
+
+
+def version_answer(output: str) -> str | None:
+    """The first line of a tool's answer to its version query that is not blank and not
+    a row of asterisks (a banner's frame); None: the tool said nothing (step kit fails)."""
+    return next((l.strip() for l in output.splitlines() if l.strip() and set(l.strip()) != {"*"}), None)
+
+
 def s_kit(ctx: Ctx) -> list[str]:
     """The kit, the tools and the interpreter: each tool found on PATH and answering the
     query of its version through skald.tool (a tool that cannot start, exits with an
@@ -161,19 +185,17 @@ def s_kit(ctx: Ctx) -> list[str]:
     root = pdk_root()
     stdcell_gds()
     tools = list(TOOL_VERSIONS)
-    missing = [t for t in tools if not shutil.which(t)]
-    need(not missing, f"tools missing from PATH: {', '.join(missing)}")
-    need(bool(os.environ.get("FLOW_HOME")) and Path(os.environ["FLOW_HOME"]).is_dir(),
-         "FLOW_HOME is not set to the ORFS flow folder")
+    fh = os.environ.get("FLOW_HOME")
     v = sys.version_info
-    need(v[:2] == (3, 11), f"python {v.major}.{v.minor}.{v.micro}: the spec writes everything in Python 3.11")
+    probs = kit_problems({t: bool(shutil.which(t)) for t in tools}, fh, bool(fh) and Path(fh).is_dir(),
+                         tuple(v[:3]))
+    need(not probs, "\n".join(probs))
     versions = []
     d = ctx.out / "kit"
     d.mkdir(parents=True, exist_ok=True)
     for t, args in TOOL_VERSIONS.items():
         p = run_tool([t, *args], log=d / f"{t}.log", cwd=d)
-        first = next((l.strip() for l in (p.stdout + "\n" + p.stderr).splitlines()
-                      if l.strip() and set(l.strip()) != {"*"}), None)
+        first = version_answer(p.stdout + "\n" + p.stderr)
         need(first is not None, f"{t} {' '.join(args)} printed nothing (log {d / f'{t}.log'})")
         versions.append(f"{t} ({first.strip('* ')})")
     return [f"python {v.major}.{v.minor}.{v.micro} ({sys.executable})", f"kit at {root}",
@@ -254,21 +276,14 @@ def extraction_checks(out: Path) -> tuple[bool, list[str]]:
     zero), and every C-element's (skald.cells kind c-element) one driver node per output
     carrying capacitance (skald.views.driver_node).  (ok, lines: a verdict line for
     each, then the problems)."""
-    from .pex import PexError, check as pex_check, parse_netlist
-    from .views import driver_node, extraction_against_schematic
+    from .views import driver_node
     ext = defs("logic", "tie")
     bad, nets = [], {}
     for cd in ext:
-        d = out / "cells" / cd.name
-        probs = extraction_against_schematic(d, cd.name)
+        probs, net = cell_extraction_problems(out / "cells" / cd.name, cd.name)
         bad += [f"{cd.name}: {p}" for p in probs]
-        try:
-            nets[cd.name] = net = parse_netlist((d / f"{cd.name}_pex.spice").read_text(), cd.name)
-        except (OSError, PexError) as e:
-            if not probs:
-                bad.append(f"{cd.name}: the extraction cannot be read: {e}")
-            continue
-        bad += [f"{cd.name}: {p}" for p in pex_check(net, None)]
+        if net is not None:
+            nets[cd.name] = net
     lines = [f"Magic extraction of every logic and tie cell ({len(ext)}): the schematic's device kinds, "
              f"counts, W and L, nonzero parasitic caps: "
              + ("yes" if ext and not bad else f"NO, {len(bad)} problem(s)")]
@@ -291,6 +306,43 @@ def extraction_checks(out: Path) -> tuple[bool, list[str]]:
     return ok, lines + bad + wrong
 
 
+def lef_count_problem(lef_text: str, drawn: int) -> str | None:
+    """Step views' count of the library LEF (the gate lef-count, skald.gates): as many
+    MACROs as cells drawn; a LEF with no MACRO is a problem, never a count of 0."""
+    from .lef import parse_lef
+    n = len(parse_lef(lef_text))
+    if n == 0:
+        return "the LEF holds no MACRO: nothing to count"
+    if n != drawn:
+        return f"{n} cells in the LEF, {drawn} drawn: an empty folder must draw every cell"
+    return None
+
+
+def cell_extraction_problems(d: Path, cell: str):
+    """One cell's extraction in folder ``d`` against its schematic (the gate extraction,
+    skald.gates): skald.views.extraction_against_schematic (each device kind's count, W
+    and L as the schematic's, skald.pex.device_problems) and skald.pex.check (parasitic
+    caps that are not all zero).  (problems, the parsed extraction or None)."""
+    from .pex import PexError, check as pex_check, parse_netlist
+    from .views import extraction_against_schematic
+    probs = extraction_against_schematic(d, cell)
+    try:
+        net = parse_netlist((d / f"{cell}_pex.spice").read_text(), cell)
+    except (OSError, PexError) as e:
+        return probs or [f"the extraction cannot be read: {e}"], None
+    return probs + pex_check(net, None), net
+
+
+def unmatched_duals(sticks: dict[str, Path]) -> list[str]:
+    """Step views' 'match' demand (the gate dual-match, skald.gates): the names of the
+    dual-rail cells (name -> stick file) whose drawing holds no 'match' line; none at all
+    is a problem (the list ['no dual-rail cell'])."""
+    from .stick import parse as parse_stick
+    if not sticks:
+        return ["no dual-rail cell"]
+    return [c for c, st in sticks.items() if not parse_stick(st).match]
+
+
 def s_views(ctx: Ctx) -> list[str]:
     """Layout, netlists, library GDS and LEF, and the extracted netlists (skald.views,
     steps 1-2), every cell drawn from source into an empty folder; what needs no
@@ -307,10 +359,11 @@ def s_views(ctx: Ctx) -> list[str]:
     except PexError as e:       # an extraction that is not as its schematic
         raise StepFail("\n".join(logs + [str(e)]))
     from .lef import parse_lef
-    m = parse_lef((out / "lef" / "skald.lef").read_text())
+    text = (out / "lef" / "skald.lef").read_text()
+    why = lef_count_problem(text, len(r["built"]["layout"]))
+    need(why is None, why or "")
+    m = parse_lef(text)
     n = len(m)
-    need(len(r["built"]["layout"]) == n, f"{n} cells in the LEF, {len(r['built']['layout'])} drawn: "
-                                         f"an empty folder must draw every cell")
     for name, v in sorted(m.items()):
         w, h = v["size"]
         logs.append(f"{name}: {w:g} x {h:g} um = {w * h:.4f} um2")
@@ -330,13 +383,27 @@ def s_views(ctx: Ctx) -> list[str]:
     need(bool(every) and not bad, "\n".join(logs + bad))
     # the dual-rail cells' C-elements are drawn alike (docs/dual_rail.md): each drawing
     # holds its 'match' lines, which the drawing check above holds to equal pitches
-    from .stick import parse as parse_stick
     duals = [cd for cd in every if cd.kind == "dual-rail"]
-    unmatched = [cd.name for cd in duals if not parse_stick(cd.stick).match]
+    unmatched = unmatched_duals({cd.name: cd.stick for cd in duals})
     logs.append(f"matched runs ('match') in the drawing of every dual-rail cell ({len(duals)}): "
-                + ("yes" if duals and not unmatched else f"NO: {', '.join(unmatched) or 'no dual-rail cell'}"))
-    need(bool(duals) and not unmatched, "\n".join(logs))
+                + ("yes" if not unmatched else f"NO: {', '.join(unmatched)}"))
+    need(not unmatched, "\n".join(logs))
     return logs
+
+
+def code_spread(path: Path) -> tuple[str | None, str | None]:
+    """Step char's spread line of a member whose logic has an arc two codes switch (the
+    gate code-spread, skald.gates): (skald.spread.json_line of its characterization
+    JSON, None), or (None, why) when it holds no arc's codes or cannot be read."""
+    import json
+    from .spread import json_line
+    try:
+        ln = json_line(path)
+    except (OSError, ValueError, KeyError, TypeError) as e:    # json.JSONDecodeError is a ValueError
+        return None, f"the characterization {path} cannot be read: {type(e).__name__}: {e}"
+    if ln is None:
+        return None, "the characterization holds no arc's codes, which its logic has"
+    return ln, None
 
 
 def s_char(ctx: Ctx) -> list[str]:
@@ -360,7 +427,6 @@ def s_char(ctx: Ctx) -> list[str]:
     # the spread of each dual-rail member's evaluation delay over its input codes
     # (skald.spread), at each built corner: reported, not gated
     from .dual import Dual
-    from .spread import json_line
     from .views import CORNER_NAMES
     for cd in defs("logic"):
         if getattr(cd, "dual", None) is None:
@@ -369,9 +435,8 @@ def s_char(ctx: Ctx) -> list[str]:
         if not any(len(d.drives(p, o)) > 1 for o in d.outputs for p in d.inputs):
             continue                     # no arc that two codes switch: nothing to spread
         for k in CORNER_NAMES:
-            ln = json_line(ctx.views / "char" / cd.name / f"{k}.json")
-            need(ln is not None, f"{cd.name} ({k}): the characterization holds no arc's codes, "
-                                 f"which its logic has")
+            ln, why = code_spread(ctx.views / "char" / cd.name / f"{k}.json")
+            need(why is None, f"{cd.name} ({k}): {why}")
             logs.append(ln)
     return logs
 
@@ -421,16 +486,27 @@ def s_drc_array(ctx: Ctx) -> list[str]:
             f"{a['instances']} instances", r.summary()]
 
 
+def cage_library(lib: Path, names: list[str]) -> tuple[list[str], list[str]]:
+    """Step cage's check of the library GDS (the gates cage and cage-defined,
+    skald.gates): skald.cage.check_library (every cell with a prBoundary checked), and
+    each of ``names`` (the definitions) among the cells checked.  (checked, problems)."""
+    from .cage import check_library
+    checked, probs = check_library(lib)
+    if not names:
+        probs.append("no cell in the definitions")
+    probs += [f"{lib}: {c}: a cell of the definitions whose cage was not checked"
+              for c in sorted(set(names) - set(checked))]
+    return checked, probs
+
+
 def s_cage(ctx: Ctx) -> list[str]:
-    from .cage import check_array, check_library, placed
+    from .cage import check_array, placed
     import klayout.db as kdb
     lib = ctx.views / "gds" / "skald.gds"
     arr = ctx.out / "array" / "skald_array.gds"
     # every cell with a prBoundary checked (one with devices or pins and none is a
     # problem), and every cell of the definitions among them
-    checked, probs = check_library(lib)
-    unchecked = sorted({cd.name for cd in defs()} - set(checked))
-    probs += [f"{lib}: {c}: a cell of the definitions whose cage was not checked" for c in unchecked]
+    checked, probs = cage_library(lib, [cd.name for cd in defs()])
     lines = [f"cage of every cell of the library ({len(checked)} cells checked, "
              f"{len(defs())} in the definitions): " + ("whole" if not probs else f"{len(probs)} problem(s)")]
     pa = check_array(arr, "skald_array")
@@ -455,6 +531,16 @@ def _cdl_devices(cdl: Path) -> list[str]:
         raise StepFail(str(e))
 
 
+def device_kind_problems(kinds: dict[str, set[str]]) -> list[str]:
+    """Step lvs's device-kind check (the gate swing-kinds, skald.gates): every device of
+    every schematic (kind -> the cells that use it) one of the kit's low-voltage MOSFETs
+    (MOS_KINDS), for which no swing test applies; another kind needs a swing test CI
+    does not have.  No device at all is a problem."""
+    if not kinds:
+        return ["no device in any schematic"]
+    return [f"{k}: no swing test ({', '.join(sorted(v))})" for k, v in sorted(kinds.items()) if k not in MOS_KINDS]
+
+
 def s_lvs(ctx: Ctx) -> list[str]:
     from .lvs import run_lvs
     from .nodevice import check as nodev
@@ -477,12 +563,13 @@ def s_lvs(ctx: Ctx) -> list[str]:
         for dev in _cdl_devices(cell_files(ctx, cd.name)[1]):
             kinds.setdefault(dev, set()).add(cd.name)
     other = {k: v for k, v in kinds.items() if k not in MOS_KINDS}
+    kprobs = device_kind_problems(kinds)
     lines.append(f"device kinds of every schematic: {', '.join(sorted(kinds))} "
                  + ("(no current-mode or HBT cell: no swing test applies)" if not other else
                     "; NOT the kit's low-voltage MOSFETs: " + "; ".join(f"{k} in {', '.join(sorted(v))}"
                                                                      for k, v in sorted(other.items()))))
-    bad += [f"{k}: no swing test" for k in other]
-    need(bool(kinds), "no device in any schematic")
+    need(bool(kinds), "\n".join(lines + kprobs))
+    bad += kprobs
     from .ties import check as ties_check
     tprobs = []
     for cd in defs():
@@ -500,6 +587,23 @@ def s_lvs(ctx: Ctx) -> list[str]:
         bad += [] if r.ok else ["array"]
     need(not bad, "\n".join(lines))
     return lines
+
+
+def removed_caught(r: dict, lim: float) -> bool:
+    """Step dc's control with a tie's output device removed (the gate dc-controls,
+    skald.gates): caught when the run is not ok, its operating point is in trouble, and
+    the output is not within ``lim`` mV of its rail (skald.dctest.tie_within)."""
+    from .dctest import tie_within
+    return not r["ok"] and bool(r["op_trouble"]) and not tie_within(r["drop_mv"], lim)
+
+
+def load_past_caught(r: dict, lim: float) -> bool:
+    """Step dc's control at LOAD_PAST times the stated load (the gate dc-controls): caught
+    when the output is a figure (not NaN) that is not within ``lim`` mV of its rail."""
+    import math
+    from .dctest import tie_within
+    d = r["drop_mv"]
+    return isinstance(d, (int, float)) and math.isfinite(d) and not tie_within(d, lim)
 
 
 def s_dc(ctx: Ctx) -> list[str]:
@@ -529,7 +633,7 @@ def s_dc(ctx: Ctx) -> list[str]:
                                              / f"{cd.name}_pex.spice")
             r = tie_dc(dmg, cd.name, cd.ports, cd.outputs[0], cd.tie_level, cd.dc["load_ua"], k,
                        ctx.out / "dc" / cd.name / f"damaged_{k}")
-            caught = not r["ok"] and bool(r["op_trouble"]) and not tie_within(r["drop_mv"], lim)
+            caught = removed_caught(r, lim)
             what = (f"{cd.outputs[0]} = {r['v_out']:.4f} V, operating point: "
                     f"{', '.join(r['op_trouble']) or 'sound'}")
         except DcTestError as e:
@@ -541,7 +645,7 @@ def s_dc(ctx: Ctx) -> list[str]:
         load = LOAD_PAST * cd.dc["load_ua"]
         r = tie_dc(net, cd.name, cd.ports, cd.outputs[0], cd.tie_level, load, k,
                    ctx.out / "dc" / cd.name / f"load_past_{k}")
-        caught = not tie_within(r["drop_mv"], lim)
+        caught = load_past_caught(r, lim)
         lines.append(f"control {cd.name} {k}: {load:g} uA drawn ({LOAD_PAST} times the stated load): "
                      f"{r['drop_mv']:.2f} mV from its rail (limit {lim:g} mV): "
                      f"{'FAIL, as it must' if caught else 'NOT CAUGHT'}")
@@ -1052,6 +1156,12 @@ def s_gates(ctx: Ctx) -> list[str]:
     return rep.lines()
 
 
+def says_nokit(returncode: int, output: str) -> bool:
+    """Step nokit's verdict on one module run with an empty PDK_ROOT (the gate nokit,
+    skald.gates): an exit other than 0 and a line that says nokit."""
+    return returncode != 0 and any("nokit" in m for m in output.strip().splitlines())
+
+
 def s_nokit(ctx: Ctx) -> list[str]:
     empty = ctx.out / "nokit_root"
     empty.mkdir(parents=True, exist_ok=True)
@@ -1067,7 +1177,7 @@ def s_nokit(ctx: Ctx) -> list[str]:
         p = run([PY, "-m", mod] + args, ctx.out / "nokit" / f"{mod}.log", env={"PDK_ROOT": str(empty)},
                 ok=(0, 2, 3))
         msg = (p.stdout + p.stderr).strip().splitlines()
-        ok = p.returncode != 0 and any("nokit" in m for m in msg)
+        ok = says_nokit(p.returncode, p.stdout + p.stderr)
         lines.append(f"{mod} with an empty PDK_ROOT: exit {p.returncode}, "
                      f"{'says nokit' if ok else 'DOES NOT say nokit'}")
         need(ok, "\n".join(lines + msg[-5:]))

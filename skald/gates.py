@@ -248,6 +248,56 @@ GATES: list[Gate] = [
          "and an output not at its level there stops the characterization "
          "(skald.char.characterize.Characterizer._walk_caps)", "views, postlayout",
          "walk.tsv (a behavioural cell in walk_cell.spice)", terms=("rise late", "fall late"), tools=True),
+    # --- step checks (i19-gA)
+    Gate("lef-count", "count", "as many MACROs in the library LEF as cells drawn, a LEF with no MACRO a "
+         "problem (skald.ci.lef_count_problem)", "views", "steps_a.tsv", terms=("fewer in the LEF", "more in the LEF")),
+    Gate("extraction", "equality", "each cell's Magic extraction against its schematic: each device kind's "
+         "count, W and L equal to 0.1 nm (skald.pex.device_problems, its rounding to 0.1 nm a bare number "
+         "of skald.pex._nm), and parasitic caps not all zero (skald.pex.check), through "
+         "skald.ci.cell_extraction_problems", "views", "steps_a.tsv (netlists in steps_a/, ../pex/)",
+         terms=("kind", "count more", "count fewer", "W", "L", "caps")),
+    Gate("drawing", "verdict", "each cell's drawing against its stick file (skald.drawcheck.check_stick, "
+         "problems): whole sites of SITE_W (480 nm), a transistor exactly where the stick has a device, "
+         "Metal2 spacing M2_SPACE (210 nm), no Metal1 notch under M1_SPACE (180 nm), no box of zero "
+         "area, each 'match' at equal pitches", "views", "steps_a.tsv (sticks in ../drawing/, ../match/)",
+         terms=("width", "transistor", "Metal2 space", "notch", "zero box", "match pitch")),
+    Gate("dual-match", "verdict", "every dual-rail cell's stick holds a 'match' line, and there is a "
+         "dual-rail cell (skald.ci.unmatched_duals)", "views", "steps_a.tsv (sticks in ../match/)",
+         terms=("no match", "no cell")),
+    Gate("driver-fit", "verdict", "the recorded driver edges of each corner: rise and fall edges in order "
+         "of their 20-80 % time, a recorded edge strictly within FIT (1.15) times of each table slew from "
+         "FIT_FROM_NS (0.05 ns) up and within FAST_FIT (2.1) below it, either way, each edge's tail past "
+         "TAIL_SLEWS (1.5) slews (skald.char.driver.recording_problems)", "char", "steps_a.tsv",
+         terms=("fit above", "fit below", "fast fit above", "fast fit below", "tail", "order", "no edge")),
+    Gate("code-spread", "verdict", "a member whose logic has an arc two codes switch: a spread line from "
+         "its characterization, which holds that arc's codes (skald.ci.code_spread, skald.spread.json_line)",
+         "char", "steps_a.tsv (base steps_a/spread_base.json)", terms=("no codes", "one code")),
+    Gate("cage-defined", "count", "0 cells of the definitions whose cage the library check did not check, "
+         "of more than 0 (skald.ci.cage_library)", "cage", "steps_a.tsv (sticks in ../drawing/)",
+         terms=("not checked", "no definitions")),
+    Gate("swing-kinds", "verdict", "every device of every schematic one of the kit's low-voltage MOSFETs "
+         "(skald.ci.MOS_KINDS: no swing test applies), at least one device (skald.ci.device_kind_problems)",
+         "lvs", "steps_a.tsv (CDL text in the case)", terms=("other kind", "no device")),
+    Gate("dc-controls", "verdict", "each tie's controls fail: its output device removed (run not ok, an "
+         "operating point in trouble, output not within [dc] max_drop_mv of its rail), LOAD_PAST (20) times "
+         "its load (output not within the limit, either way) (skald.ci.removed_caught, load_past_caught)",
+         "dc", "steps_a.tsv (run results in the case)",
+         terms=("removed ok", "removed op sound", "removed within", "load within above", "load within below")),
+    Gate("compare-check", "tolerance", "every figure of the kit comparison report against plain decks: "
+         "delays and transitions within SIM_REL (3 %) or SIM_ABS_PS (0.5 ps), whichever is larger, "
+         "capacitance within SIM_REL (3 %), leakage within LEAK_REL (1 %), the ends included "
+         "(skald.compare_check.near)", "compare", "steps_a.tsv",
+         ("delay", "capacitance", "leakage"), ("rel", "abs")),
+    Gate("compare-interp", "tolerance", "the kit Liberty's figures of the comparison report within "
+         "INTERP_REL (1e-4) of the table interpolated bilinearly, or 1e-3 ps, whichever is larger "
+         "(skald.compare_check.near)", "compare", "steps_a.tsv", ("delay",), ("rel", "abs")),
+    Gate("nokit", "verdict", "drc, lvs and pex with an empty PDK_ROOT: an exit other than 0 and a line "
+         "that says nokit (skald.ci.says_nokit)", "nokit", "steps_a.tsv (exits and outputs in the case)",
+         terms=("exit 0", "no nokit")),
+    Gate("kit-tools", "verdict", "the kit found under PDK_ROOT (skald.kit.pdk_root), every tool of "
+         "skald.ci.TOOL_VERSIONS on PATH, FLOW_HOME a folder, Python 3.11 (skald.ci.kit_problems), each "
+         "tool's version query answering a line (skald.ci.version_answer)", "kit", "steps_a.tsv",
+         terms=("no kit", "tool missing", "no FLOW_HOME", "python", "no version")),
 ]
 
 # figure kind -> the Liberty compare's number class (skald.liberty._kind)
@@ -2029,7 +2079,7 @@ TOOL_FREE = (tolerance_cases, equality_cases, stimulus_cases, cover_cases, order
 def run(views: Path | None, out: Path) -> Report:
     """Every case (those needing the tools only with ``views``) and the registry's coverage."""
     rep = Report()
-    for fn in TOOL_FREE:
+    for fn in TOOL_FREE + (steps_a_cases,):
         try:
             rep.results += fn()
         except CaseError as e:
@@ -2065,6 +2115,268 @@ def main(argv=None) -> int:
     rep = run(None if a.no_tools else Path(a.views), Path(a.out))
     print("\n".join(rep.lines()))
     return 0 if rep.ok else 1
+
+
+# ------------------------------------------------------------------ step checks (i19-gA)
+def _kv(text: str, where: str) -> dict[str, str]:
+    """'KEY=VALUE' words of a case's input ('-' for none)."""
+    out = {}
+    for w in text.split():
+        if w == "-":
+            continue
+        k, eq, v = w.partition("=")
+        if not eq:
+            raise CaseError(f"{where}: {w!r} is not KEY=VALUE")
+        out[k] = v
+    return out
+
+
+def _num(v: str):
+    """A case's figure; a word stays a word (the gate's function must refuse it)."""
+    try:
+        return float(v)
+    except ValueError:
+        return v
+
+
+def _lef_count(inp, old, new, where, tmp):
+    from .ci import lef_count_problem
+    name, drawn = inp.split()
+    text = "" if name == "-" else (CASES / name).read_text()
+    why = lef_count_problem(_edit_text(text, old, new, where), int(drawn))
+    return why is None, why or ""
+
+
+def _extraction(inp, old, new, where, tmp):
+    """input: 'EXTRACTION SCHEMATIC' (files under tests/cases/, '-' for none); the
+    case's edit applies to the extraction."""
+    from .ci import cell_extraction_problems
+    ext, sch = inp.split()
+    d = Path(tmp) / where.replace(":", "_")
+    d.mkdir()
+    if ext != "-":
+        (d / "tc2_pex.spice").write_text(_edit_text((ROOT / "tests" / "cases" / ext).read_text(), old, new, where))
+    if sch != "-":
+        (d / "tc2.spice").write_text((ROOT / "tests" / "cases" / sch).read_text())
+    probs, _ = cell_extraction_problems(d, "tc2")
+    return not probs, "; ".join(probs[:2])
+
+
+def _drawing(inp, old, new, where, tmp):
+    """input: 'STICK' (under tests/cases/, or a library cell's cells/NAME.stick); old: the
+    edit of the drawing: 'W+N' (the
+    builder's width N nm more), 'bridge' (Activ under the first gate without a P device,
+    from the column before it to the one after), 'nomatch' (drawn without its 'match'
+    lines, judged against the stick with them), 'garble' (the stick cut at half its
+    text, through check_stick), or the layout edits of _edit_layout; new '-'."""
+    import klayout.db as db
+    from . import template as T
+    from .drawcheck import check_stick, problems
+    from .layout import build, new_layout
+    from .stick import parse
+    src = ROOT / inp if inp.startswith("cells/") else ROOT / "tests" / "cases" / inp
+    if old == "garble":
+        f = Path(tmp) / f"{src.stem}.stick"
+        text = src.read_text()
+        f.write_text(text[:len(text) // 2])
+        probs = check_stick(f)
+        return not probs, "; ".join(probs[:2])
+    st = parse(src)
+    ly = new_layout()
+    if old == "nomatch":
+        free = parse(src)
+        free.match = []
+        cell, b = build(free, ly)
+    else:
+        cell, b = build(st, ly)
+    if old.startswith("W+"):
+        b.W += int(old[2:])
+    elif old == "bridge":
+        c = next(c for c, k in enumerate(st.kinds) if k == "g" and not st.device(c, "P"))
+        cell.shapes(ly.layer(*T.L["Activ"])).insert(db.Box(b.x[c - 1], T.P_BASE - 300, b.x[c + 1], T.P_BASE))
+    elif old != "nomatch":
+        if _edit_layout(ly, cell, old, where):
+            raise CaseError(f"{where}: a drawing case does not write a file")
+    probs = problems(st, ly, cell, b)
+    return not probs, "; ".join(probs[:2])
+
+
+def _dual_match(inp, old, new, where, tmp):
+    """input: the sticks of the dual-rail cells (under tests/cases/, ',' between, '-'
+    none); the case's edit applies to each."""
+    from .ci import unmatched_duals
+    sticks = {}
+    for i, name in enumerate(x for x in inp.split(",") if x != "-"):
+        f = Path(tmp) / f"{where.replace(':', '_')}_{i}.stick"
+        f.write_text(_edit_text((ROOT / "tests" / "cases" / name).read_text(), old, new, where))
+        sticks[f"dual {i}"] = f
+    bad = unmatched_duals(sticks)
+    return not bad, ", ".join(bad)
+
+
+def _driver_fit(inp, old, new, where, tmp):
+    """input: 'rise=S,S.. fall=S,S.. tail=T' (the recorded edges' 20-80 % times in ns, '' none;
+    each edge's 99.9 % point T slews after its 50 % point); old: the table slews (ns, ',')."""
+    from .char.driver import recording_problems
+    kv = _kv(inp, where)
+    tail = _num(kv.get("tail", "2"))
+    rec = {"corner": "case", "driver": "case"}
+    for d in ("rise", "fall"):
+        rec[d] = [{"slew_ns": _num(x), "shape": [(0.0, 0.5), (tail, 0.999)]}
+                  for x in kv.get(d, "").split(",") if x]
+    probs = recording_problems(rec, [float(x) for x in old.split(",")])
+    return not probs, "; ".join(probs[:2])
+
+
+def _code_spread(inp, old, new, where, tmp):
+    from .ci import code_spread
+    f = Path(tmp) / f"{where.replace(':', '_')}.json"
+    f.write_text(_edit_text((CASES / inp).read_text(), old, new, where))
+    ln, why = code_spread(f)
+    return why is None, why or ln
+
+
+def _cage_defined(inp, old, new, where, tmp):
+    """input: the sticks drawn into one library GDS (under tests/cases/, ','); old: the
+    names of the definitions (',', '-' none); new: 'garble' cuts the GDS at half its bytes."""
+    from .ci import cage_library
+    from .layout import build, new_layout, write_atomic
+    from .stick import parse
+    ly = new_layout()
+    top = None
+    for name in inp.split(","):
+        top, _ = build(parse(ROOT / "tests" / "cases" / name), ly)
+    gds = Path(tmp) / f"{where.replace(':', '_')}.gds"
+    ly.write(str(gds))
+    if new == "garble":
+        data = gds.read_bytes()
+        gds.write_bytes(data[:len(data) // 2])
+    _, probs = cage_library(gds, [x for x in old.split(",") if x != "-"])
+    return not probs, "; ".join(probs[:2])
+
+
+def _swing_kinds(inp, old, new, where, tmp):
+    """input: a CDL text ('\n' a new line), read as step lvs reads each schematic."""
+    from .ci import _cdl_devices, device_kind_problems
+    f = Path(tmp) / f"{where.replace(':', '_')}.cdl"
+    f.write_text(_edit_text(inp.replace("\\n", "\n"), old, new, where))
+    kinds: dict[str, set[str]] = {}
+    for dev in _cdl_devices(f):
+        kinds.setdefault(dev, set()).add("case")
+    probs = device_kind_problems(kinds)
+    return not probs, "; ".join(probs)
+
+
+def _dc_controls(inp, old, new, where, tmp):
+    """input: 'which=removed|load ok=0|1 op=TROUBLE,.. drop=MV' (a key left out: the
+    result lacks it); old: the limit in mV.  'which=removed netlist=FILE output=NET':
+    the device removal itself on a netlist under tests/cases/ (a DcTestError: not caught)."""
+    from .ci import load_past_caught, removed_caught
+    from .dctest import DcTestError, output_device_removed
+    kv = _kv(inp, where)
+    if "netlist" in kv:
+        try:
+            output_device_removed(ROOT / "tests" / "cases" / kv["netlist"], "tc2", kv["output"],
+                                  Path(tmp) / f"{where.replace(':', '_')}.spice")
+        except DcTestError as e:
+            return False, f"not run: {e}"
+        return True, "removed"
+    r = {}
+    if "ok" in kv:
+        r["ok"] = kv["ok"] == "1"
+    if "op" in kv:
+        r["op_trouble"] = [x for x in kv["op"].split(",") if x]
+    if "drop" in kv:
+        r["drop_mv"] = _num(kv["drop"])
+    caught = (removed_caught if kv.get("which") == "removed" else load_past_caught)(r, float(old))
+    return caught, "caught" if caught else "NOT CAUGHT"
+
+
+def _compare(inp, old, new, where, tmp):
+    """input: the figure kind (delay, capacitance, leakage, interp); old: the reference,
+    new: the candidate."""
+    from .compare_check import INTERP_REL, LEAK_REL, SIM_ABS_PS, SIM_REL, near
+    rel, abs_ = {"delay": (SIM_REL, SIM_ABS_PS), "capacitance": (SIM_REL, 0.0), "leakage": (LEAK_REL, 0.0),
+                 "interp": (INTERP_REL, 1e-3)}[inp]
+    ok = near(_num(new), _num(old), rel, abs_)
+    return ok, ""
+
+
+def _nokit(inp, old, new, where, tmp):
+    """input: the exit code; old: the output ('\n' a new line)."""
+    from .ci import says_nokit
+    return says_nokit(int(inp), old.replace("\\n", "\n")), ""
+
+
+def _kit_tools(inp, old, new, where, tmp):
+    """input: 'pdk=empty|env missing=T,.. flow=dir|file|unset py=X.Y.Z' (pdk: skald.kit.pdk_root
+    with PDK_ROOT an empty folder, or the run's own); old: a tool's answer to its version query ('\n' a new line)."""
+    import os
+    from .ci import TOOL_VERSIONS, kit_problems, version_answer
+    from .kit import pdk_root
+    kv = _kv(inp, where)
+    probs = []
+    if kv.get("pdk") == "env":
+        try:
+            pdk_root()
+        except Exception as e:            # NoKit: step kit fails
+            probs.append(_raised(e))
+    elif kv.get("pdk") == "empty":
+        d = Path(tmp) / "empty_pdk_root"
+        d.mkdir(exist_ok=True)
+        was = os.environ.get("PDK_ROOT")
+        os.environ["PDK_ROOT"] = str(d)
+        try:
+            pdk_root()
+        except Exception as e:            # NoKit: step kit fails
+            probs.append(_raised(e))
+        finally:
+            if was is None:
+                del os.environ["PDK_ROOT"]
+            else:
+                os.environ["PDK_ROOT"] = was
+    missing = set(x for x in kv.get("missing", "").split(",") if x)
+    flow = kv.get("flow", "dir")
+    fh = None if flow == "unset" else str(Path(tmp) / f"{where.replace(':', '_')}_flow")
+    if flow == "dir":
+        Path(fh).mkdir(exist_ok=True)
+    elif flow == "file":
+        Path(fh).write_text("")
+    probs += kit_problems({t: t not in missing for t in TOOL_VERSIONS}, fh, fh is not None and Path(fh).is_dir(),
+                          tuple(int(x) for x in kv.get("py", "3.11.0").split(".")))
+    if version_answer(old.replace("\\n", "\n")) is None:
+        probs.append("the version query printed nothing")
+    return not probs, "; ".join(probs)
+
+
+_STEPS_A = {"lef-count": _lef_count, "extraction": _extraction, "drawing": _drawing, "dual-match": _dual_match,
+            "driver-fit": _driver_fit, "code-spread": _code_spread, "cage-defined": _cage_defined,
+            "swing-kinds": _swing_kinds, "dc-controls": _dc_controls, "compare-check": _compare,
+            "compare-interp": _compare, "nokit": _nokit, "kit-tools": _kit_tools}
+
+
+def steps_a_cases(path: Path = CASES / "steps_a.tsv") -> list[Result]:
+    """The cases of the step checks of views, char, cage, lvs, dc, compare, nokit and kit
+    (table steps_a.tsv: gate, input, old, new, expect, edge; each gate's reader above says
+    what its fields are), each through the very function its step calls.  A function that
+    raises is a fail (the step fails on it)."""
+    out = []
+    with tempfile.TemporaryDirectory() as tmp:
+        for n, (gate, inp, old, new, expect, edge) in read_table(path, 6):
+            where = f"{path.name}:{n}"
+            fn = _STEPS_A.get(gate)
+            if fn is None:
+                raise CaseError(f"{where}: gate {gate!r} has no reader here")
+            name = " ".join(x for x in (inp, "" if old == "-" else f"{old!r}", "" if new == "-" else f"-> {new!r}")
+                            if x)[:120]
+            try:
+                ok, detail = fn(inp, old, new, where, tmp)
+            except CaseError:
+                raise
+            except Exception as e:               # the step's function raised: the step fails
+                ok, detail = False, _raised(e)
+            out.append(Result(gate, name, expect, ok, detail, edge))
+    return out
 
 
 if __name__ == "__main__":
