@@ -450,6 +450,8 @@ def settle_problem(v: float, u: float, vdd: float, want: int) -> str | None:
     """Why an output rail read at v (and a quarter step earlier at u) is not settled at
     the level ``want`` (1 high, 0 low), or None: it must lie within LEVEL_TOL of VDD of
     its rail and have moved less than STILL_TOL of VDD."""
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in (v, u, vdd)):
+        return f"has no figure to judge ({u!r} then {v!r}, VDD {vdd!r})"
     level = 1 if v > vdd / 2 else 0
     if abs(v - level * vdd) > LEVEL_TOL * vdd or abs(v - u) > STILL_TOL * vdd:
         return f"has not settled ({u:.4g} V then {v:.4g} V)"

@@ -827,8 +827,10 @@ def _lvs_only(ctx: Ctx, cd, out: Path, libgds: Path, fit: list) -> tuple[list, s
     from .lvs import run_lvs
     c = cd.name
     res = []
-    if "lvs-w" in fit and "lvs-l" in fit:
-        res += _lvs_size_outcomes(ctx, cd, out, LVS_SIZE_COPIES)
+    # each size damage under its own key: the W copies when lvs-w fits, the L copies when lvs-l fits
+    sizes = tuple(cp for cp in LVS_SIZE_COPIES if f"lvs-{cp[1][0][0]}" in fit)
+    if sizes:
+        res += _lvs_size_outcomes(ctx, cd, out, sizes)
     if "lvs-ports" in fit:
         arr = out / "array" / "skald_array.gds"
         a = build_array(libgds, ctx.views / "cells", [c], arr)

@@ -438,6 +438,13 @@ def stage_seconds(log_dir: Path) -> dict[str, float]:
     return {st: out[st] for st in MAKE_STAGES if st in out}
 
 
+def stage_log_problems(stage_s: dict[str, float], where: Path) -> list[str]:
+    """The flow's verdict on its make's logs (the gate flow-log, skald.gates): a stage of
+    MAKE_STAGES with no ORFS log giving an elapsed time (stage_seconds) is a problem."""
+    lacking = [st for st in MAKE_STAGES if st not in stage_s]
+    return [f"no ORFS log with an elapsed time for stage(s) {', '.join(lacking)} in {where}"] if lacking else []
+
+
 def tail(path: Path, n: int = 25) -> str:
     try:
         return "\n".join(path.read_text(errors="replace").splitlines()[-n:])
@@ -666,10 +673,9 @@ def _flow(a, times: dict, failures: list[str], summary: dict) -> int:
         failures.append(f"make {' '.join(MAKE_STAGES)} exited {rc} (see {log}); stages with logs: "
                         + (", ".join(stage_s) or "none"))
         return report(summary, times, failures)
-    lacking = [st for st in MAKE_STAGES if st not in stage_s]
+    lacking = stage_log_problems(stage_s, out / "logs")
     if lacking:
-        failures.append(f"no ORFS log with an elapsed time for stage(s) {', '.join(lacking)} "
-                        f"in {out / 'logs'}")
+        failures += lacking
         return report(summary, times, failures)
 
     res = out / "results" / PLATFORM / DESIGN / "base"

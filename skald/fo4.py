@@ -145,16 +145,16 @@ def rail_distance(v: float) -> float:
     return min(abs(v), abs(v - 1.0))
 
 
-def _measure(deck: str, meta: dict, netlist: Path, subckt: str, inp: str, out: str, corner: Corner,
-             run_dir: Path) -> dict:
-    res = run_ngspice(run_dir, deck, name="fo4")
-    m = res["meas"]
-    where = f"{subckt} in {netlist} at {corner.name} ({run_dir}, see {res['log']})"
+def judge(m: dict, vdd: float, where: str = "the chain") -> dict[str, float]:
+    """The chain's verdict on its measurements ``m`` (d1, d2 in s; v0, v1, v2 in V) at
+    supply ``vdd`` (the gate fo4-settle, skald.gates): every figure there and a number,
+    the middle stage's output within SETTLE_FRACTION of VDD of a rail at each read,
+    switching once per period, each delay above zero.  {'rise': ps, 'fall': ps}, or
+    FO4Error."""
     vals = {k: m.get(k) for k in ("d1", "d2", "v0", "v1", "v2")}
-    missing = [k for k, v in vals.items() if v is None]
-    if missing:
-        raise FO4Error(f"fo4: measurement {', '.join(missing)} failed for {where}")
-    vdd = corner.voltage
+    bad = [k for k, v in vals.items() if not isinstance(v, (int, float)) or v != v]
+    if bad:
+        raise FO4Error(f"fo4: measurement {', '.join(bad)} failed for {where}")
     levels = []
     for k in ("v0", "v1", "v2"):
         v = vals[k] / vdd
@@ -169,6 +169,14 @@ def _measure(deck: str, meta: dict, netlist: Path, subckt: str, inp: str, out: s
         if vals[f"d{w}"] <= 0:
             raise FO4Error(f"fo4: non-positive {edge} delay {vals[f'd{w}']:.4g} s for {where}")
         d[edge] = vals[f"d{w}"] * 1e12
+    return d
+
+
+def _measure(deck: str, meta: dict, netlist: Path, subckt: str, inp: str, out: str, corner: Corner,
+             run_dir: Path) -> dict:
+    res = run_ngspice(run_dir, deck, name="fo4")
+    where = f"{subckt} in {netlist} at {corner.name} ({run_dir}, see {res['log']})"
+    d = judge(res["meas"], corner.voltage, where)
     return {"rise_ps": round(d["rise"], 3), "fall_ps": round(d["fall"], 3),
             "fo4_ps": round((d["rise"] + d["fall"]) / 2, 3), "run_dir": str(run_dir),
             "netlist": str(netlist), "subckt": subckt, "inp": inp, "out": out,

@@ -15,8 +15,9 @@ The rule the coverage check (``coverage``) enforces on every registered gate:
   kind and regime (rel, abs), from its kinds and regimes; a count at 0: one item of each
   kind it counts; an equality: one byte or value changed; a verdict: each of its terms,
   failing alone (the terms of any gate but a tolerance);
-* for each edge a case just past it, which must fail; for a tolerance's edge also one
-  just inside it, which must pass (each side of a tolerance is a limit of its own);
+* for each edge a case just past it, which must fail; for each edge that has a numeric
+  limit (every edge of a tolerance; Gate.inside of a gate of another kind) also one just
+  inside it, which must pass (each side of a limit is a limit of its own);
 * a case just inside the limit, which must pass;
 * a case whose input is removed or garbled (edge 'garbled'), which must fail: never a
   pass, never a count of zero;
@@ -76,6 +77,14 @@ class Gate:
     terms: tuple[str, ...] = ()     # a count's item kinds, an equality's changes, a verdict's terms
     tools: bool = False  # its cases need --views (the built views or the kit's tools)
     tool_terms: tuple[str, ...] = ()   # edges (of terms) whose cases alone need --views
+    inside: tuple[str, ...] = ()    # the edges (of terms) that have a numeric limit: each needs a
+    #                                 case just inside it that passes (a tolerance: every edge)
+
+    @property
+    def inside_edges(self) -> tuple[str, ...]:
+        """The edges that need a passing case just inside them: a tolerance's every edge,
+        another gate's edges with a numeric limit (``inside``)."""
+        return self.edges if self.kind == "tolerance" else self.inside
 
     @property
     def edges(self) -> tuple[str, ...]:
@@ -125,7 +134,7 @@ GATES: list[Gate] = [
     Gate("libcheck-order", "verdict", "independent check: where the simulated rise and fall "
          "delays of an arc differ by ORDER_MIN (3 %) of their mean or more, OpenSTA's are in the same "
          "order (skald.libcheck.tolerance.order_agrees)", "libcheck", "order.tsv",
-         terms=("rise slower", "fall slower")),
+         terms=("rise slower", "fall slower"), inside=("rise slower", "fall slower")),
     Gate("libcheck-stage", "verdict", "independent check: a pipeline stage's Liberty logic gives "
          "the outputs its definition's [stage] gives on every move of its neighbours from reset "
          "and meets no statetable X there, and its timing groups are exactly the arcs of those "
@@ -147,7 +156,7 @@ GATES: list[Gate] = [
     Gate("cage", "count", "0 cage problems: both bars whole, posts on both edges on their "
          "supplies, no opening as wide as a Metal2 wire with its spacing (0.62 um)",
          "cage, flow, damage, gates", "cage.tsv", terms=("left opening", "right opening", "bar", "other supply"),
-         tools=True),
+         tools=True, inside=("left opening", "right opening", "other supply")),
     Gate("spec", "equality", "every value in use equals spec.toml, and every spec.toml value is "
          "compared with something in use", "spec, flow",
          "../spec/cases.toml (one case per value, skald.spec.run_cases), and a garbled spec.toml here",
@@ -158,22 +167,24 @@ GATES: list[Gate] = [
     Gate("ring-model", "verdict", "a ring's cycle time by the model within spec.toml [ring] "
          "max_model_error_pct of the ngspice ring, every K, corner and view; deadlock exactly where the "
          "model says (skald.ring.gate.judge)", "rings",
-         "../ring/cases.toml (skald.ring.gate: just past and inside each side, one K of several, garbled)",
-         terms=("high", "low", "one k")),
+         "../ring/cases.toml (skald.ring.gate: just past and inside each side, one K of several, deadlock "
+         "where the model predicts a cycle and back, garbled)",
+         terms=("high", "low", "one k", "deadlock"), inside=("high", "low")),
     Gate("bench-bounds", "verdict", "the stage bench of the empty stage member on the schematic cells at "
          "typ: each kind's delay (mean of its rails) strictly between 20 and 400 ps, its two rails "
          "within 5 % of their mean (skald.ring.bench.bounds)", "rings", "bench.tsv",
-         terms=("low", "high", "rails 0", "rails 1")),
+         terms=("low", "high", "rails 0", "rails 1"), inside=("low", "high", "rails 0", "rails 1")),
     Gate("pin-tracks", "equality", "each input pair of a dual-rail or stage cell: the false pin on its "
          "declared edge track, the true pin on the other, Via2 landings on exactly the Metal3 tracks "
          "its stick program declares (skald.pinrel.declared_check)", "pinrel",
          "pin_tracks.tsv (LEF cases in ../pinrel/)",
          terms=("top above", "top below", "bottom above", "bottom below", "ranges differ", "glide",
-          "side", "pin missing")),
+          "side", "pin missing"), inside=("top above", "top below", "bottom above", "bottom below")),
     Gate("half-structure", "equality", "each half-gate cell: prBoundary 0 .. W with W = 2 x the "
          "generator's axis, 4 jumpers per crossing pair (skald.mirror.half_structure)", "mirror",
          "half.tsv (sticks in ../half/)",
-         terms=("boundary wide", "boundary narrow", "jumpers more", "jumpers fewer")),
+         terms=("boundary wide", "boundary narrow", "jumpers more", "jumpers fewer"),
+         inside=("boundary wide", "boundary narrow", "jumpers more", "jumpers fewer")),
     Gate("c-driver", "count", "each C-element's extraction: one driver node per output, each "
          "carrying capacitance above zero (skald.views.driver_node)", "views",
          "driver.tsv (netlists in ../pex/)", terms=("no capacitance", "no driver", "two drivers", "shared driver")),
@@ -196,7 +207,8 @@ GATES: list[Gate] = [
          "pinrel", "pin_relation.tsv (LEF cases in ../pinrel/)", terms=("positive step", "negative step")),
     Gate("edge-inputs", "equality", "every input pin Metal2 alone, each strip M2_W (0.20 um) wide and "
          "centred on the edge track x = 0.48 um or W - 0.48 um (skald.pinrel.edge_inputs)", "pinrel",
-         "edge_inputs.tsv (LEF cases in ../edge_inputs/)", terms=("right or wider", "left or narrower")),
+         "edge_inputs.tsv (LEF cases in ../edge_inputs/)", terms=("right or wider", "left or narrower"),
+         inside=("right or wider", "left or narrower")),
     Gate("ring-hold", "tolerance", "each output of a stage whose rail holds: its DC operating point within "
          "HOLD_FRACTION (0.1, a module constant of skald.ring.hold, not a spec.toml value) x VDD of the "
          "value it holds, either way; no value or no number fails (skald.ring.hold.judge)", "rings",
@@ -218,9 +230,10 @@ GATES: list[Gate] = [
          "(skald.postlayout.corner_verdict): the extracted netlist equal to the Verilog model at every "
          "step, and a dual-rail cell's schematic symmetry: an arc's codes within CODES_REL (0.5 %) of "
          "the smallest, an arc and its rail-swapped image within MIRROR_REL (10 % for a dual-rail "
-         "cell) of the smaller (skald.postlayout.schematic_symmetry)", "postlayout",
-         "post_corners.tsv (one corner off, base post_base.json)",
-         terms=("stimulus", "codes", "mirror-arc", "mirror-image")),
+         "cell, 5 % for a pipeline stage) of the smaller (skald.postlayout.schematic_symmetry)", "postlayout",
+         "post_corners.tsv (one corner off, base post_base.json: a dual-rail cell), post_stage_corners.tsv "
+         "(the stage's 5 %, base post_base_stage.json: a pipeline stage)",
+         terms=("stimulus", "codes", "mirror-arc", "mirror-image"), inside=("codes", "mirror-arc", "mirror-image")),
     Gate("lef-pins", "count", "0 problems of a LEF against the layout: each signal pin exactly its "
          "drawn pin shapes, each supply RECT on its net's metal, every labelled pin in the LEF and "
          "back, all other metal under OBS and none over a pin, the Metal2 blanket OBS whole, SIZE the "
@@ -247,7 +260,30 @@ GATES: list[Gate] = [
     Gate("char-walk", "verdict", "the loaded walk reads every output at WALK_CHECK (95 %) of each step, "
          "and an output not at its level there stops the characterization "
          "(skald.char.characterize.Characterizer._walk_caps)", "views, postlayout",
-         "walk.tsv (a behavioural cell in walk_cell.spice)", terms=("rise late", "fall late"), tools=True),
+         "walk.tsv (a behavioural cell in walk_cell.spice)", terms=("rise late", "fall late"), tools=True,
+         inside=("rise late", "fall late")),
+    # --- step checks (i19-gB)
+    Gate("balance-settle", "verdict", "each output rail the balance and Monte Carlo benches read (steps "
+         "balance): within LEVEL_TOL (0.05, a module constant of skald.balance) x VDD of its rail, moved "
+         "less than STILL_TOL (0.01, the same) x VDD over the last quarter step, at the logic's level "
+         "(skald.balance.settle_problem)", "balance", "steps_b.tsv",
+         terms=("low level", "high level", "moved up", "moved down", "wrong level"),
+         inside=("low level", "high level", "moved up", "moved down")),
+    Gate("fo4-settle", "verdict", "the FO4 chain's middle stage (step rings): every measurement a number, "
+         "its output within SETTLE_FRACTION (0.1, a module constant of skald.fo4) x VDD of a rail at each "
+         "read, switching once per period, each delay above 0 (skald.fo4.judge)", "rings", "steps_b.tsv",
+         terms=("off low rail", "off high rail", "no switch", "delay"),
+         inside=("off low rail", "off high rail", "delay")),
+    Gate("flow-sta-inputs", "verdict", "the routed block's STA runs on the routed design's SDC and SPEF, "
+         "the SPEF with a net's parasitics (a *D_NET section), never without (skald.flow.sta_inputs)",
+         "flow", "steps_b.tsv", terms=("no sdc", "no spef", "no parasitics")),
+    Gate("flow-log", "count", "0 make stages of the flow without an ORFS log giving an elapsed time "
+         "(skald.flow.stage_log_problems on skald.flow.stage_seconds)", "flow", "steps_b.tsv",
+         terms=("stage lacking",)),
+    Gate("unit-judge", "verdict", "the unit step's verdict from pytest's JUnit report: every failing "
+         "case a row of UNMET.md, every such row a case that ran and failed, no case skipped "
+         "(skald.inventory.judge_cases)", "unit", "steps_b.tsv",
+         terms=("failed unlisted", "listed passes", "listed not run", "skipped")),
 ]
 
 # figure kind -> the Liberty compare's number class (skald.liberty._kind)
@@ -440,7 +476,8 @@ def coverage(results: list[Result], gates: list[Gate] | None = None, judged: set
              tools: bool = True) -> list[str]:
     """The registry's demands (the module doc) on ``results``: for each gate of ``gates``
     (every registered one by default) whose name is in ``judged`` (all of them by
-    default), a failing case on each edge, a passing one on each edge of a tolerance, a
+    default), a failing case on each edge, a passing one on each edge with a numeric limit
+    (Gate.inside_edges), a
     passing case, a garbled case; every result of a registered gate, on an edge of it.
     ``tools`` False: the results hold no case that needs --views, and a judged gate's
     tool_terms are not demanded (the run lists them as not judged)."""
@@ -465,13 +502,15 @@ def coverage(results: list[Result], gates: list[Gate] | None = None, judged: set
             continue
         if not g.edges:
             probs.append(f"gate {g.name}: declares no edges")
+        for e in set(g.inside) - set(g.edges):
+            probs.append(f"gate {g.name}: its edge {e!r} with a numeric limit is not one of its edges")
         have = {(r.edge_of(), r.expect) for r in results if r.gate == g.name}
         for e in g.edges:
             if not tools and e in g.tool_terms:
                 continue
             if (e, "fail") not in have:
                 probs.append(f"gate {g.name}: no fail case for {e}")
-            if g.kind == "tolerance" and (e, "pass") not in have:
+            if e in g.inside_edges and (e, "pass") not in have:
                 probs.append(f"gate {g.name}: no pass case for {e}")
         if not any(x == "pass" for _, x in have):
             probs.append(f"gate {g.name}: no pass case (just inside its limit)")
@@ -581,7 +620,7 @@ def stage_cases(path: Path = CASES / "stage.tsv") -> list[Result]:
 
 # the ring gate's case kinds (skald.ring.gate.CASE_KINDS) -> the edges of gate ring-model
 _RING_EDGES = {"past-high": "high", "inside-high": "high", "past-low": "low", "inside-low": "low",
-               "one-k-of-several": "one k", "garbled": GARBLED}
+               "one-k-of-several": "one k", "deadlock": "deadlock", "garbled": GARBLED}
 
 
 def ring_cases(path: Path | None = None) -> list[Result]:
@@ -1329,10 +1368,10 @@ def block_cell_cases(path: Path = CASES / "block_cells.tsv") -> list[Result]:
     GDS's and the CDL's instance counts), on small made-up definitions (NAME:CLASS) and the
     counts as flow reads them: the stats step's 'MASTER <cell> <n>' lines (view odb), the
     labels step's 'INSTANCES <cell> <n>' lines (view gds: the router's via cells are no
-    foreign masters there) or a CDL's top subcircuit skald_block (view cdl); '\\n' a new
+    foreign masters there) or a CDL's top subcircuit flow.DESIGN (view cdl); '\\n' a new
     line.  A case must name exactly as many problems as it plants."""
     from types import SimpleNamespace
-    from .flow import block_problems, cdl_instances, master_counts
+    from .flow import DESIGN, block_problems, cdl_instances, master_counts
     out = []
     with tempfile.TemporaryDirectory() as tmp:
         for n, (defs, view, text, want, expect, edge) in read_table(path, 6):
@@ -1354,7 +1393,7 @@ def block_cell_cases(path: Path = CASES / "block_cells.tsv") -> list[Result]:
                 f.write_text(body)
                 from .density import NetlistError as CdlError
                 try:
-                    probs = block_problems(ds, cdl_instances(f, "skald_block"), "CDL")
+                    probs = block_problems(ds, cdl_instances(f, DESIGN), "CDL")
                 except CdlError as e:      # as step flow: a CDL it cannot read is a problem
                     probs = [f"CDL cannot be read: {e}"]
             else:
@@ -1483,8 +1522,8 @@ POST_TERMS = {"stimulus": (False, "stimulus check"), "codes": (True, "schematic 
 POST_EDGES = {t: t for t in POST_TERMS}     # the terms of gate postlayout
 
 
-def post_corner_cases(path: Path = CASES / "post_corners.tsv", base: Path = CASES / "post_base.json"
-                      ) -> list[Result]:
+def post_corner_cases(path: Path = CASES / "post_corners.tsv", base: Path = CASES / "post_base.json",
+                      terms: dict | None = None) -> list[Result]:
     """The post-layout verdict of a cell over the corners (skald.postlayout.corner_verdict,
     the function step postlayout applies to each cell): the base (post_base.json: the
     cell, its stimulus check's model and extracted sequences, its schematic
@@ -1501,7 +1540,8 @@ def post_corner_cases(path: Path = CASES / "post_corners.tsv", base: Path = CASE
     cell = json.loads(text)["cell"]
     logic = cell_logic(D.load(cell))
     out = []
-    for n, (case, off, term, old, new, expect) in _corner_rows(path, 6, POST_TERMS):
+    terms = POST_TERMS if terms is None else terms
+    for n, (case, off, term, old, new, expect) in _corner_rows(path, 6, terms):
         where = f"{path.name}:{n}"
         stim, sym = {}, {}
         for k in corners:
@@ -1517,7 +1557,7 @@ def post_corner_cases(path: Path = CASES / "post_corners.tsv", base: Path = CASE
         probs = corner_verdict(stim, sym, corners)
         out.append(_corner_result("postlayout", f"{case}: {cell} {old!r} -> {new!r}" if off != "-" else
                                   f"{case}: {cell}", off, term, expect,
-                                  {k: "; ".join(v) for k, v in probs.items()}, POST_TERMS, POST_EDGES))
+                                  {k: "; ".join(v) for k, v in probs.items()}, terms, POST_EDGES))
     return out
 
 
@@ -2029,7 +2069,7 @@ TOOL_FREE = (tolerance_cases, equality_cases, stimulus_cases, cover_cases, order
 def run(views: Path | None, out: Path) -> Report:
     """Every case (those needing the tools only with ``views``) and the registry's coverage."""
     rep = Report()
-    for fn in TOOL_FREE:
+    for fn in TOOL_FREE + STEP_B_CASES:    # STEP_B_CASES: the step checks' readers (i19-gB)
         try:
             rep.results += fn()
         except CaseError as e:
@@ -2069,3 +2109,84 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ------------------------------------------------------------------ step checks (i19-gB)
+# The judging of steps balance, rings (FO4), flow (the STA's inputs, the make's logs) and
+# unit, each a pure function the step calls, fed the cases of steps_b.tsv (columns: gate,
+# case, a, b, expect, edge; what a and b hold per gate in the table's header); and the
+# postlayout gate's pipeline-stage mirror limit (post_stage_corners.tsv).
+def post_stage_corner_cases() -> list[Result]:
+    """Gate postlayout on a pipeline stage: MIRROR_REL's 5 % (base post_base_stage.json)."""
+    return post_corner_cases(CASES / "post_stage_corners.tsv", CASES / "post_base_stage.json",
+                             {t: POST_TERMS[t] for t in ("mirror-arc", "mirror-image")})
+
+
+def _nums(text: str, where: str) -> list:
+    """'1.2,-,nan,word' -> [1.2, None, nan, 'word'] (a word: the check's to refuse)."""
+    out = []
+    for w in text.split(","):
+        if w == "-":
+            out.append(None)
+            continue
+        try:
+            out.append(float(w))
+        except ValueError:
+            out.append(w)
+    return out
+
+
+def step_b_cases(path: Path = CASES / "steps_b.tsv") -> list[Result]:
+    from .balance import settle_problem
+    from .fo4 import FO4Error, judge as fo4_judge
+    from .flow import FlowError, stage_log_problems, stage_seconds, sta_inputs
+    from .inventory import Row, judge_cases
+    out = []
+    with tempfile.TemporaryDirectory() as tmp:
+        for n, (gate, case, a, b, expect, edge) in read_table(path, 6):
+            where = f"{path.name}:{n}"
+            edge = _row_edge(gate, edge, expect, where)
+            a, b = a.replace("\\n", "\n"), b.replace("\\n", "\n")
+            d = Path(tmp) / f"case_{n}"
+            d.mkdir()
+            try:
+                if gate == "balance-settle":
+                    v, u, vdd = _nums(a, where)
+                    why = settle_problem(v, u, vdd, int(b))
+                    ok, detail = why is None, why or "settled"
+                elif gate == "fo4-settle":
+                    f = dict(zip(("d1", "d2", "v0", "v1", "v2"), _nums(a, where)))
+                    got = fo4_judge({k: x for k, x in f.items() if x is not None}, float(b), case)
+                    ok, detail = True, f"rise {got['rise']:.3g} ps, fall {got['fall']:.3g} ps"
+                elif gate == "flow-sta-inputs":
+                    if a != "-":
+                        (d / "6_final.sdc").write_text(a)
+                    if b != "-":
+                        (d / "6_final.spef").write_text(b)
+                    sta_inputs(d)
+                    ok, detail = True, "SDC and SPEF with parasitics"
+                elif gate == "flow-log":
+                    logs = d / "logs"
+                    if b != "-":
+                        logs.mkdir()
+                        for k in ([] if a == "-" else a.split(",")):
+                            (logs / f"{k}_1_step.log").write_text(f"step {k}\n{b}\n")
+                    probs = stage_log_problems(stage_seconds(logs), logs)
+                    ok, detail = not probs, probs[0] if probs else "every stage's log has its time"
+                elif gate == "unit-judge":
+                    rows = [Row(i, [], "t", 1) for i in ([] if a == "-" else a.split(","))]
+                    junit = d / "junit.xml"
+                    if b != "-":
+                        junit.write_text(b)
+                    lines, probs = judge_cases(junit, rows)
+                    ok, detail = not probs, probs[0] if probs else lines[0]
+                else:
+                    raise CaseError(f"{where}: gate {gate} has no reader here")
+            except (FO4Error, FlowError, ValueError, TypeError) as e:
+                ok, detail = False, _raised(e)
+            out.append(Result(gate, f"{case}: {a[:30]!r} {b[:30]!r}", expect, ok,
+                              detail.replace(tmp, "<tmp>"), edge))
+    return out
+
+
+STEP_B_CASES = (post_stage_corner_cases, step_b_cases)

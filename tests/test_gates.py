@@ -81,7 +81,10 @@ def test_each_required_case_is_demanded(report):
         inside = [id(r) for r in res if r.gate == name and r.expect == "pass"]
         assert inside, name
         probs = gates.coverage([r for r in res if id(r) not in inside], judged=judged, tools=False)
-        assert probs == [f"gate {name}: no pass case (just inside its limit)"], probs
+        g = next(x for x in gates.GATES if x.name == name)
+        # and, per edge with a numeric limit (Gate.inside_edges), its case just inside
+        assert probs == [f"gate {name}: no pass case for {e}" for e in g.inside_edges] + [
+            f"gate {name}: no pass case (just inside its limit)"], probs
 
 
 def _without(src: Path, tmp_path: Path, pred) -> Path:

@@ -11,7 +11,8 @@ cannot read (a missing figure, a word, NaN, a figure not above zero) fails it.
 ``run_cases`` applies the committed cases (tests/cases/ring/cases.toml) through the same
 function: just past the limit on each side (prediction high, prediction low) must fail,
 just inside on each side must pass, one K of several past the limit must fail while the
-others pass, and garbled or missing figures must fail.  A case file that lacks one of
+others pass, a ring deadlocked where the model predicts a cycle (or cycling where it
+predicts deadlock) must fail, and garbled or missing figures must fail.  A case file that lacks one of
 these kinds, or whose "just" cases sit farther than JUST_PP percentage points from the
 spec's limit, fails the run too.
 """
@@ -28,7 +29,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests" / "cases" / "ring" / "cases.toml"
 DEADLOCK = "deadlock"
 JUST_PP = 0.05      # a "just past" / "just inside" case lies this close to the limit (percentage points)
-CASE_KINDS = ("past-high", "past-low", "inside-high", "inside-low", "one-k-of-several", "garbled")
+CASE_KINDS = ("past-high", "past-low", "inside-high", "inside-low", "one-k-of-several", "deadlock", "garbled")
 
 
 class CaseError(ValueError):

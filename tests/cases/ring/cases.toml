@@ -133,7 +133,7 @@ rows = [
 
 [[case]]
 name = "K=4 cycles in simulation where the model predicts deadlock"
-kind = "garbled"
+kind = "deadlock"
 expect = "fail"
 kmax = 3
 rows = [
@@ -145,7 +145,7 @@ rows = [
 
 [[case]]
 name = "K=2 deadlocks in simulation where the model predicts a cycle"
-kind = "garbled"
+kind = "deadlock"
 expect = "fail"
 kmax = 3
 rows = [
