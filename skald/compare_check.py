@@ -107,19 +107,14 @@ def _head(corner, netlists, title: str) -> list[str]:
             + [f".temp {corner.temperature}", ".option reltol=1e-4", f"Vsup vdd 0 {corner.voltage}"])
 
 
-def _values(log: str) -> dict[str, float]:
-    out = {}
-    for m in re.finditer(r"^\s*([a-z]\w*)\s*=\s*([-+0-9.eE]+)", log, re.M):
-        out[m.group(1).lower()] = float(m.group(2))
-    return out
-
-
-def _run(run_dir: Path, deck: str) -> dict[str, float]:
+def _run(run_dir: Path, deck: str) -> dict[str, float | None]:
+    """The deck's measurements (skald.char.spice.run_ngspice: every one it asks for, None
+    where the run gave no value: each caller names the one it lacks)."""
     try:
         res = run_ngspice(Path(run_dir), deck, name="plain")
-    except RuntimeError as e:
+    except (RuntimeError, ValueError) as e:
         raise CheckError(str(e)) from None
-    return _values(Path(res["log"]).read_text())
+    return res["meas"]
 
 
 def driver_shapes(corner, cache_dir: Path) -> dict:
@@ -175,7 +170,7 @@ def plain_chain(corner, netlist: Path, subckt: str, a: str, y: str, fanout: int,
     lines.append(f".meas tran drise TRIG v(c2) VAL={h} FALL=1 TARG v(c3) VAL={h} RISE=1")
     lines.append(".end")
     m = _run(run_dir, "\n".join(lines) + "\n")
-    if "dfall" not in m or "drise" not in m:
+    if m.get("dfall") is None or m.get("drise") is None:
         raise CheckError(f"plain chain failed in {run_dir}")
     return (m["dfall"] + m["drise"]) / 2 * 1e12
 

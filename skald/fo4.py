@@ -148,7 +148,9 @@ def _measure(deck: str, meta: dict, netlist: Path, subckt: str, inp: str, out: s
     vals = {k: m.get(k) for k in ("d1", "d2", "v0", "v1", "v2")}
     missing = [k for k, v in vals.items() if v is None]
     if missing:
-        raise FO4Error(f"fo4: measurement {', '.join(missing)} failed for {where}")
+        why = res.get("failed", {})
+        raise FO4Error(f"fo4: measurement {', '.join(f'{k} ({why.get(k, 'no value')})' for k in missing)} "
+                       f"failed for {where}")
     vdd = corner.voltage
     levels = []
     for k in ("v0", "v1", "v2"):

@@ -201,42 +201,151 @@ def write_lef(out: Path, macros: list[str]):
 
 
 # ------------------------------------------------------------------ checks
+class LefError(ValueError):
+    """A LEF text that cannot be read whole: the reason names the file and line."""
+
+
+# statements of each block (skald.lef writes these, each on a line of its own, ';' ended)
+_HEAD_WORDS = {"VERSION", "BUSBITCHARS", "DIVIDERCHAR"}
+_MACRO_WORDS = {"CLASS", "ORIGIN", "FOREIGN", "SIZE", "SYMMETRY", "SITE"}
+_PIN_WORDS = {"DIRECTION", "USE", "SHAPE"}
+
+
 def parse_lef(text: str, path: str = "<lef>") -> dict:
-    """Small LEF reader for what skald.lef writes: macros, sizes, pins, obs."""
+    """Small LEF reader for what skald.lef writes: macros, sizes, pins (their RECTs by
+    layer, and apart their DIRECTION, USE and SHAPE: 'pin_props'), obs.  The text is
+    read whole: every statement must be one this reader knows in its block (the header,
+    UNITS, SITE, MACRO, PIN, PORT, OBS), ended by ';' (block heads and ENDs apart), with
+    numbers where numbers belong (SIZE, RECT, ORIGIN, DATABASE MICRONS); every block
+    ends by its END, and the file by END LIBRARY.  Anything else (a line cut or garbled,
+    a file that ends inside a block or without END LIBRARY) raises LefError naming
+    ``path`` and the line."""
     macros: dict = {}
     cur = pin = layer = None
-    section = None
+    stack: list[tuple[str, str, int]] = []      # open blocks: (kind, name, line)
+    done = False
+
+    def num(tok: str, what: str, i: int) -> float:
+        try:
+            return float(tok)
+        except ValueError:
+            raise LefError(f"{path}:{i}: {what}: {tok!r} is not a number") from None
+
     for i, raw in enumerate(text.splitlines(), start=1):
         line = raw.split("#", 1)[0].strip()
         if not line:
             continue
-        w = line.replace(";", " ").split()
-        if w[0] == "MACRO":
-            cur = macros.setdefault(w[1], {"size": None, "pins": {}, "obs": {}})
-            section = None
-        elif cur is None:
+        if done:
+            raise LefError(f"{path}:{i}: text after END LIBRARY: {line!r}")
+        w = line.split()
+        kind = stack[-1][0] if stack else None
+        semi = w[-1] == ";" or w[-1].endswith(";")
+        body = line[:-1].split() if line.endswith(";") else w
+
+        def need_semi():
+            if not semi:
+                raise LefError(f"{path}:{i}: {w[0]} without its ';': {line!r}")
+
+        if w[0] == "END":
+            if len(w) == 1:
+                if kind not in ("PORT", "OBS"):
+                    raise LefError(f"{path}:{i}: END closes no PORT or OBS (open: {kind or 'nothing'})")
+                stack.pop()
+                continue
+            if len(w) != 2:
+                raise LefError(f"{path}:{i}: garbled END: {line!r}")
+            if w[1] == "LIBRARY" and kind is None:
+                done = True
+                continue
+            if not stack or stack[-1][1] != w[1]:
+                raise LefError(f"{path}:{i}: END {w[1]} does not close the open "
+                               + (f"{kind} {stack[-1][1]} of line {stack[-1][2]}" if stack else "nothing"))
+            k = stack.pop()[0]
+            if k == "MACRO":
+                cur = None
+            elif k == "PIN":
+                pin = None
             continue
-        elif w[0] == "SIZE":
-            cur["size"] = (float(w[1]), float(w[3]))
-        elif w[0] == "PIN":
-            pin = w[1]
-            cur["pins"][pin] = {}
-            section = "pin"
-        elif w[0] == "OBS":
-            section = "obs"
-        elif w[0] == "LAYER":
-            layer = w[1]
-        elif w[0] == "RECT":
-            try:
-                r = tuple(float(v) for v in w[1:5])
-            except ValueError:
-                raise ValueError(f"{path}:{i}: bad RECT {line!r}")
-            tgt = cur["pins"][pin] if section == "pin" else cur["obs"]
-            tgt.setdefault(layer, []).append(r)
-        elif w[0] == "END" and len(w) > 1 and w[1] == pin:
-            section = None
-        elif w[0] == "END" and len(w) > 1 and w[1] in macros:
-            cur = None
+        if kind is None:
+            if w[0] in _HEAD_WORDS:
+                need_semi()
+            elif w[0] in ("UNITS", "SITE", "MACRO") and not semi:
+                name = "UNITS" if w[0] == "UNITS" else (w[1] if len(w) == 2 else None)
+                if name is None:
+                    raise LefError(f"{path}:{i}: garbled {w[0]}: {line!r}")
+                stack.append((w[0], name, i))
+                if w[0] == "MACRO":
+                    if name in macros:
+                        raise LefError(f"{path}:{i}: MACRO {name} twice")
+                    cur = macros[name] = {"size": None, "pins": {}, "obs": {}, "pin_props": {}}
+            else:
+                raise LefError(f"{path}:{i}: a statement this reader does not know at the top: {line!r}")
+        elif kind == "UNITS":
+            if body[:2] != ["DATABASE", "MICRONS"] or len(body) != 3:
+                raise LefError(f"{path}:{i}: UNITS holds DATABASE MICRONS n only: {line!r}")
+            need_semi()
+            num(body[2], "DATABASE MICRONS", i)
+        elif kind in ("SITE", "MACRO"):
+            if kind == "MACRO" and w[0] == "PIN" and len(w) == 2:
+                pin = w[1]
+                if pin in cur["pins"]:
+                    raise LefError(f"{path}:{i}: PIN {pin} twice in MACRO {stack[-1][1]}")
+                cur["pins"][pin] = {}
+                cur["pin_props"][pin] = {}
+                stack.append(("PIN", pin, i))
+            elif kind == "MACRO" and w == ["OBS"]:
+                stack.append(("OBS", "", i))
+                layer = None
+            elif w[0] in _MACRO_WORDS:
+                need_semi()
+                if w[0] == "SIZE":
+                    if len(body) != 4 or body[2] != "BY":
+                        raise LefError(f"{path}:{i}: SIZE is 'SIZE w BY h ;': {line!r}")
+                    size = (num(body[1], "SIZE", i), num(body[3], "SIZE", i))
+                    if kind == "MACRO":
+                        cur["size"] = size
+                elif w[0] == "ORIGIN":
+                    if len(body) != 3:
+                        raise LefError(f"{path}:{i}: ORIGIN is 'ORIGIN x y ;': {line!r}")
+                    num(body[1], "ORIGIN", i), num(body[2], "ORIGIN", i)
+                elif len(body) < 2:
+                    raise LefError(f"{path}:{i}: {w[0]} without a value: {line!r}")
+            else:
+                raise LefError(f"{path}:{i}: a statement this reader does not know in {kind} "
+                               f"{stack[-1][1]}: {line!r}")
+        elif kind == "PIN":
+            if w == ["PORT"]:
+                stack.append(("PORT", "", i))
+                layer = None
+            elif w[0] in _PIN_WORDS:
+                need_semi()
+                if len(body) != 2:
+                    raise LefError(f"{path}:{i}: {w[0]} takes one value: {line!r}")
+                cur["pin_props"][pin][w[0]] = body[1]
+            else:
+                raise LefError(f"{path}:{i}: a statement this reader does not know in PIN {pin}: {line!r}")
+        elif kind in ("PORT", "OBS"):
+            if w[0] == "LAYER":
+                need_semi()
+                if len(body) != 2:
+                    raise LefError(f"{path}:{i}: LAYER takes one name: {line!r}")
+                layer = body[1]
+            elif w[0] == "RECT":
+                need_semi()
+                if len(body) != 5:
+                    raise LefError(f"{path}:{i}: bad RECT {line!r} (RECT x1 y1 x2 y2 ;)")
+                if layer is None:
+                    raise LefError(f"{path}:{i}: RECT before any LAYER")
+                r = tuple(num(v, "RECT", i) for v in body[1:5])
+                tgt = cur["pins"][pin] if kind == "PORT" else cur["obs"]
+                tgt.setdefault(layer, []).append(r)
+            else:
+                raise LefError(f"{path}:{i}: a statement this reader does not know in {kind}: {line!r}")
+    if stack:
+        k, name, ln = stack[-1]
+        raise LefError(f"{path}: the file ends inside {k} {name} (line {ln}): cut off")
+    if not done:
+        raise LefError(f"{path}: no END LIBRARY: the file is cut off")
     return macros
 
 

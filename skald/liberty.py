@@ -360,67 +360,168 @@ class Group:
         return default
 
 
-_TOKEN = re.compile(r'''\s+|/\*.*?\*/|//[^\n]*|\\\n|"((?:[^"\\]|\\.|\\\n)*)"|([^\s(){}:;,"]+)|([(){}:;,])''', re.S)
+class LibertyError(ValueError):
+    """A Liberty text that cannot be read whole: the reason names the file and line."""
 
 
-def _tokens(text: str):
-    pos = 0
+_TOKEN = re.compile(r'''\s+|/\*.*?\*/|//[^\n]*|\\\n|"((?:[^"\\\n]|\\.|\\\n)*)"|([^\s(){}:;,"]+)|([(){}:;,])''', re.S)
+
+# Attributes whose every value is a number (simple attributes: the value; complex ones:
+# every comma-separated item of every argument), and complex attributes whose argument
+# at an index is a number.  A value that is no number where one belongs is refused.
+NUMERIC_SIMPLE = {
+    "area", "capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
+    "min_capacitance", "max_transition", "min_transition", "cell_leakage_power",
+    "nom_process", "nom_temperature", "nom_voltage", "process", "temperature", "voltage",
+    "fanout_load", "max_fanout", "slew_derate_from_library",
+    "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+    "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "default_cell_leakage_power", "default_fanout_load", "default_inout_pin_cap",
+    "default_input_pin_cap", "default_output_pin_cap", "default_leakage_power_density",
+    "default_max_capacitance", "default_max_fanout", "default_max_transition",
+}
+NUMERIC_IN_GROUP = {"value": {"leakage_power"}}      # numeric only inside these groups
+NUMERIC_COMPLEX = {"index_1", "index_2", "index_3", "values", "rise_capacitance_range",
+                   "fall_capacitance_range"}
+NUMERIC_ARG = {"voltage_map": 1, "capacitive_load_unit": 0}
+_NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+def _tokens(text: str, source: str):
+    """(kind, value, line) of each token: 'str' (a quoted string, unquoted), 'word' or
+    'p' (punctuation).  LibertyError on text no token reads (an unterminated string or
+    comment)."""
+    pos, line = 0, 1
     while pos < len(text):
         m = _TOKEN.match(text, pos)
+        if text.startswith("/*", pos) and (not m or not m.group(0).endswith("*/")):
+            raise LibertyError(f"{source}:{line}: an unterminated comment: {text[pos:pos + 40]!r}")
         if not m:
-            raise ValueError(f"cannot read Liberty text at offset {pos}: {text[pos:pos + 40]!r}")
-        pos = m.end()
+            what = "an unterminated string" if text[pos] == '"' else "text no Liberty token reads"
+            raise LibertyError(f"{source}:{line}: {what}: {text[pos:pos + 40]!r}")
         if m.group(1) is not None:
-            yield ("str", m.group(1).replace("\\\n", "\n"))
+            yield ("str", m.group(1).replace("\\\n", "\n"), line)
         elif m.group(2) is not None:
-            yield ("word", m.group(2))
+            yield ("word", m.group(2), line)
         elif m.group(3) is not None:
-            yield ("p", m.group(3))
+            yield ("p", m.group(3), line)
+        line += m.group(0).count("\n")
+        pos = m.end()
 
 
-def parse_liberty(text: str) -> Group:
-    toks = list(_tokens(text))
+def _check_numbers(a: "Attr", group: "Group", line: int, source: str):
+    """LibertyError when ``a`` holds a value that is no number where a number belongs."""
+    def bad(v):
+        raise LibertyError(f"{source}:{line}: {a.name} in {group.name}({', '.join(group.args)}): "
+                           f"{v!r} is not a number")
+    if not a.complex:
+        if a.name in NUMERIC_SIMPLE or group.name in NUMERIC_IN_GROUP.get(a.name, ()):
+            if not _NUMBER.match(str(a.value).strip()):
+                bad(a.value)
+        return
+    if a.name in NUMERIC_COMPLEX:
+        if not a.value:
+            raise LibertyError(f"{source}:{line}: {a.name} in {group.name}({', '.join(group.args)}): "
+                               f"no value")
+        for arg in a.value:
+            for x in arg.replace("\\\n", " ").split(","):
+                if not _NUMBER.match(x.strip()):
+                    bad(x.strip() if x.strip() else arg)
+    elif a.name in NUMERIC_ARG:
+        k = NUMERIC_ARG[a.name]
+        if len(a.value) <= k or not _NUMBER.match(a.value[k].strip()):
+            bad(a.value[k] if len(a.value) > k else a.value)
+
+
+def _check_table(g: "Group", line: int, source: str):
+    """A group with values and its own index_1 (and index_2): as many rows as index_1
+    has points (one row without index_2), each as many items as index_2 has."""
+    vals = g.attr("values")
+    i1, i2 = g.attr("index_1"), g.attr("index_2")
+    if not isinstance(vals, list) or not isinstance(i1, list) or g.attr("index_3") is not None:
+        return
+    n1 = len(i1[0].split(","))
+    rows = [len(r.split(",")) for r in vals]
+    if isinstance(i2, list):
+        n2 = len(i2[0].split(","))
+        want = [n2] * n1
+    else:
+        want = [n1]
+    if rows != want:
+        raise LibertyError(f"{source}:{line}: {g.name}({', '.join(g.args)}): values rows of {rows} "
+                           f"items, the indices want {want}")
+
+
+def parse_liberty(text: str, source: str = "<text>") -> Group:
+    """The library group of a Liberty text.  The text must be read whole: braces that
+    do not balance, a group or attribute cut off (the file ends inside it), an
+    unterminated string or comment, an attribute without its ';', anything but one
+    library group at the top, and a value that is no number where a number belongs
+    (NUMERIC_*; a table whose values do not fill its own indices) raise LibertyError
+    naming ``source`` and the line."""
+    toks = list(_tokens(text, source))
     i = 0
+    end_line = text.count("\n") + 1
 
     def peek():
-        return toks[i] if i < len(toks) else (None, None)
+        return toks[i] if i < len(toks) else (None, None, end_line)
 
-    def take(kind=None, val=None):
+    def where():
+        return f"{source}:{peek()[2]}"
+
+    def take(kind=None, val=None, what=""):
         nonlocal i
+        if i >= len(toks):
+            raise LibertyError(f"{source}:{end_line}: the file ends inside {what or 'a statement'}")
         t = toks[i]
         if (kind and t[0] != kind) or (val and t[1] != val):
-            raise ValueError(f"Liberty syntax: expected {val or kind}, got {t[1]!r} (token {i})")
+            raise LibertyError(f"{source}:{t[2]}: expected {val or kind}"
+                               f"{' in ' + what if what else ''}, got {t[1]!r}")
         i += 1
         return t
 
-    def body(group: Group):
+    def body(group: Group, opened: int):
+        inside = f"group {group.name}({', '.join(group.args)}) opened at line {opened}"
         while True:
-            k, v = peek()
+            k, v, ln = peek()
             if k is None:
-                return
+                if group.name == "<root>":
+                    return
+                raise LibertyError(f"{source}:{end_line}: the file ends inside {inside}")
             if (k, v) == ("p", "}"):
+                if group.name == "<root>":
+                    raise LibertyError(f"{source}:{ln}: '}}' closes no group")
                 take()
                 return
-            name = take("word")[1]
-            k, v = peek()
+            name = take("word", what=inside)[1]
+            if group.name == "<root>":
+                top_lines.append(ln)
+            k, v, _ = peek()
             if (k, v) == ("p", ":"):
                 take()
                 parts = []
-                while peek() != ("p", ";"):
-                    t = take()
-                    parts.append(t[1])
-                    if peek()[0] is None or peek() == ("p", "}"):
-                        break
-                if peek() == ("p", ";"):
-                    take()
-                group.items.append(Attr(name, " ".join(parts)))
+                while peek()[:2] != ("p", ";"):
+                    if peek()[0] is None or peek()[0] == "p":
+                        raise LibertyError(f"{where()}: attribute {name} (line {ln}) "
+                                           + ("cut off: the file ends" if peek()[0] is None else
+                                              f"ends in {peek()[1]!r}, not ';'"))
+                    parts.append(take()[1])
+                take()
+                if not parts:
+                    raise LibertyError(f"{source}:{ln}: attribute {name} has no value")
+                a = Attr(name, " ".join(parts))
+                _check_numbers(a, group, ln, source)
+                group.items.append(a)
             elif (k, v) == ("p", "("):
                 take()
                 args = []
                 cur = []
-                while peek() != ("p", ")"):
-                    t = take()
-                    if t == ("p", ","):
+                while peek()[:2] != ("p", ")"):
+                    t = take(what=f"{name}( of line {ln}")
+                    if t[0] == "p" and t[1] != ",":
+                        raise LibertyError(f"{source}:{t[2]}: {t[1]!r} inside {name}( of line {ln}")
+                    if t[:2] == ("p", ","):
                         args.append(" ".join(cur))
                         cur = []
                     else:
@@ -428,28 +529,36 @@ def parse_liberty(text: str) -> Group:
                 take()
                 if cur or args:
                     args.append(" ".join(cur))
-                if peek() == ("p", "{"):
+                if peek()[:2] == ("p", "{"):
                     take()
                     g = Group(name, args)
-                    body(g)
+                    body(g, ln)
+                    _check_table(g, ln, source)
                     group.items.append(g)
                 else:
-                    if peek() == ("p", ";"):
-                        take()
-                    group.items.append(Attr(name, args, complex=True))
+                    take("p", ";", what=f"{name}(...) of line {ln}")
+                    a = Attr(name, args, complex=True)
+                    _check_numbers(a, group, ln, source)
+                    group.items.append(a)
             else:
-                raise ValueError(f"Liberty syntax after {name!r}: {v!r}")
+                raise LibertyError(f"{where()}: after {name!r}: {v!r}"
+                                   if k is not None else
+                                   f"{source}:{end_line}: the file ends after {name!r} in {inside}")
 
     root = Group("<root>", [])
-    body(root)
+    top_lines: list[int] = []
+    body(root, 0)
     libs = root.groups("library")
-    if len(libs) != 1:
-        raise ValueError("expected exactly one library group")
+    if len(libs) != 1 or len(root.items) != 1:
+        first = next((n for x, n in zip(root.items, top_lines) if not isinstance(x, Group) or x.name != "library"),
+                     top_lines[1] if len(top_lines) > 1 else end_line)
+        raise LibertyError(f"{source}:{first}: expected one library group and nothing else at the top, found "
+                           f"{', '.join(x.name for x in root.items) or 'nothing'}")
     return libs[0]
 
 
 def read_liberty(path) -> Group:
-    return parse_liberty(Path(path).read_text())
+    return parse_liberty(Path(path).read_text(), str(path))
 
 
 # ------------------------------------------------------------------- compare

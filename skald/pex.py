@@ -135,54 +135,76 @@ def _value(v: str) -> float:
         k = scale.get(suf[:1], None)
         if k is None:
             raise PexError(f"unknown unit in {v!r}")
-    return float(m.group(1)) * k
+    try:
+        return float(m.group(1)) * k
+    except ValueError:
+        raise PexError(f"cannot read value {v!r}") from None
 
 
-def parse_netlist(text: str, cell: str) -> PexNetlist:
-    """Read the top subckt of a Magic ext2spice netlist."""
-    lines: list[str] = []
-    for raw in text.splitlines():
+def parse_netlist(text: str, cell: str, source: str = "netlist") -> PexNetlist:
+    """Read the subckt ``cell`` of a netlist (Magic's ext2spice, or a schematic's) whole:
+    between its .subckt and its .ends every line must be a device (X/M: nodes d g s b
+    and a model, parameters name=value), a cap (C: two nodes and a value) or a comment;
+    anything else (an element of another kind, a line no field reads, a .subckt without
+    its .ends: a file cut off) raises PexError naming ``source`` and the line."""
+    lines: list[tuple[int, str]] = []
+    for n, raw in enumerate(text.splitlines(), 1):
         s = raw.strip()
         if not s or s.startswith("*"):
             continue
         s = re.split(r"\s\$\s|\s\$$", " " + s + " ", maxsplit=1)[0].strip()
         if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:].strip()
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + s[1:].strip())
         else:
-            lines.append(s)
+            lines.append((n, s))
     net = None
     inside = False
-    for s in lines:
+    ended = False
+    for n, s in lines:
         tok = s.split()
         key = tok[0].lower()
+        where = f"{source}:{n}"
         if key == ".subckt" and len(tok) > 1 and tok[1].lower() == cell.lower():
+            if net is not None:
+                raise PexError(f"{where}: a second .subckt {cell}")
             net = PexNetlist(cell=tok[1], ports=[t for t in tok[2:] if "=" not in t])
             inside = True
             continue
         if not inside:
             continue
         if key == ".ends":
+            ended = True
             break
         if key[0] in "xm":
             pos = [t for t in tok[1:] if "=" not in t]
-            params = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
-            if len(pos) < 5:
-                raise PexError(f"device line with too few fields: {s}")
-            net.devices.append(Device(tok[0], pos[:4], pos[4], params))
+            kv = [t.split("=", 1) for t in tok[1:] if "=" in t]
+            if any(not k or not v for k, v in kv):
+                raise PexError(f"{where}: a parameter without a name or value: {s}")
+            if len(pos) < 5 or (key[0] == "m" and len(pos) != 5):
+                raise PexError(f"{where}: device line with {len(pos)} nodes and model, not "
+                               f"{'5' if key[0] == 'm' else '5 or more'}: {s}")
+            net.devices.append(Device(tok[0], pos[:4], pos[4], dict(kv)))
         elif key[0] == "c":
-            if len(tok) < 4:
-                raise PexError(f"cap line with too few fields: {s}")
-            net.caps.append((tok[0], tok[1], tok[2], _value(tok[3])))
+            if len(tok) != 4:
+                raise PexError(f"{where}: cap line with {len(tok)} fields, not 4: {s}")
+            try:
+                net.caps.append((tok[0], tok[1], tok[2], _value(tok[3])))
+            except PexError as e:
+                raise PexError(f"{where}: {e}: {s}") from None
         elif key[0] in "rdq":
-            raise PexError(f"unexpected element in C-mode extraction: {s}")
+            raise PexError(f"{where}: unexpected element in C-mode extraction: {s}")
+        else:
+            raise PexError(f"{where}: a line the reader does not know: {s}")
     if net is None:
-        raise PexError(f"no .subckt {cell} in Magic's netlist")
+        raise PexError(f"{source}: no .subckt {cell}")
+    if not ended:
+        raise PexError(f"{source}: .subckt {cell} has no .ends (the file is cut off)")
     return net
 
 
 def count_schematic_devices(spice: Path, cell: str) -> int:
     """Number of device (X/M) lines in subckt ``cell`` of a schematic netlist."""
-    return len(parse_netlist(spice.read_text(), cell).devices)
+    return len(parse_netlist(spice.read_text(), cell, str(spice)).devices)
 
 
 def _atomic_write(path: Path, text: str):
@@ -226,6 +248,8 @@ def primitive_count(text: str, top: str) -> int:
                 cur[-1] += tok[1:] if tok[0] == "+" else [tok[0][1:]] + tok[1:]
             else:
                 cur.append(tok)
+    if cur is not None:
+        raise PexError("the last .subckt has no .ends (the netlist is cut off)")
     memo: dict[str, int] = {}
 
     def count(name: str, stack: tuple) -> int:
@@ -282,7 +306,7 @@ def extract(gds, cell: str, out, run_root="build/pex", magic: str = "magic",
     if proc.returncode != 0 or not (rd / raw).is_file():
         raise PexError(f"magic failed (rc {proc.returncode}); see {rd / 'magic.log'}")
     text = (rd / raw).read_text()
-    net = parse_netlist(text, cell)
+    net = parse_netlist(text, cell, str(rd / raw))
     text = _fix_substrate(text, net)
     head = (f"* {cell}: parasitic extraction (Magic, C mode, cthresh 0) by skald.pex\n"
             f"* source {gds.name}; port order is Magic's (by label): {' '.join(net.ports)}\n"

@@ -173,7 +173,10 @@ def read_lef(path: Path) -> dict:
     probs = grid_problems(text, str(path))
     if probs:
         raise PinRelInputError("\n".join(probs))
-    macros = parse_lef(text, str(path))
+    try:
+        macros = parse_lef(text, str(path))
+    except ValueError as e:             # skald.lef.LefError: names the file and line
+        raise PinRelInputError(str(e)) from None
     if not macros:
         raise PinRelInputError(f"{path}: no MACRO")
     return macros

@@ -736,7 +736,7 @@ class _Gather:
             if t is None:
                 continue
             try:
-                lib = L.parse_liberty(t)
+                lib = L.parse_liberty(t, label)
             except ValueError as e:
                 self.problems.append(f"{label}: cannot read Liberty ({e})")
                 continue

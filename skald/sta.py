@@ -70,8 +70,33 @@ def write_sta_script(path: Path | str, corner: str, **kw) -> Path:
 
 
 def log_problems(text: str) -> list[str]:
-    """The STA gate on OpenSTA's output: no Error or Warning line, an arrival reported."""
+    """The STA gate on OpenSTA's output: no Error or Warning line, an arrival reported,
+    and every path report read whole (path_problems)."""
     probs = [l for l in text.splitlines() if l.lstrip().startswith(("Error", "Warning"))]
     if not any("data arrival time" in l for l in text.splitlines()):
         probs.append("no data arrival time reported")
-    return probs
+    return probs + path_problems(text)
+
+
+def path_problems(text: str) -> list[str]:
+    """Path reports cut or garbled: from each 'Startpoint:' line on (to the next one) a
+    path must name its Endpoint and Path Group and reach its data arrival time; one
+    timed against a clock (a Path Group other than '(none)' or 'unconstrained') its data
+    required time and slack too.  Each problem names the path's line."""
+    lines = text.splitlines()
+    starts = [i for i, l in enumerate(lines) if l.startswith("Startpoint:")]
+    out = []
+    for k, i in enumerate(starts):
+        block = lines[i:starts[k + 1] if k + 1 < len(starts) else len(lines)]
+        where = f"line {i + 1} ({lines[i].strip()})"
+        group = next((l.split(":", 1)[1].strip() for l in block if l.startswith("Path Group:")), None)
+        need = [("Endpoint:", lambda l: l.startswith("Endpoint:")),
+                ("Path Group", lambda l: l.startswith("Path Group:")),
+                ("data arrival time", lambda l: l.rstrip().endswith("data arrival time"))]
+        if group not in (None, "(none)", "unconstrained"):
+            need += [("data required time", lambda l: l.rstrip().endswith("data required time")),
+                     ("slack", lambda l: " slack" in l and (l.rstrip().endswith(")") or l.rstrip().endswith("slack")))]
+        for what, hit in need:
+            if not any(hit(l) for l in block):
+                out.append(f"path report at {where} has no {what} (cut off or garbled)")
+    return out

@@ -350,7 +350,7 @@ def test_damage_targets_and_missing_target(tmp_path):
 def test_lef_reader(tmp_path):
     p = tmp_path / "t.lef"
     p.write_text("MACRO c\n  SIZE 0.96 BY 5.04 ;\n  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n"
-                 "  END A\n  PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;\n  END VDD\nEND c\n")
+                 "  END A\n  PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;\n  END VDD\nEND c\nEND LIBRARY\n")
     m = read_lef_macros(p)
     assert m["c"]["size"] == (0.96, 5.04)
     assert m["c"]["pins"] == {"A": ("INPUT", "SIGNAL"), "VDD": ("INOUT", "POWER")}

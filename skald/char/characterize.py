@@ -170,10 +170,21 @@ def _instance(name, ports, nodes_by_port, subckt):
     return f"X{name} " + " ".join(nodes_by_port) + f" {subckt}"
 
 
-def _echo_values(text: str) -> dict:
+def _echo_values(text: str, deck: str, where: str) -> dict:
+    """The ``l[kq]_<name> = value`` lines a deck's echo commands print (its .control
+    block): every name the deck echoes must come with a number, else RuntimeError
+    naming it and ``where`` (a line left unread is never a value)."""
+    asked = [m.group(1).lower() for m in re.finditer(r"^\s*echo\s+(l[kq]_\w+)\s*=", deck, re.M | re.I)]
     out = {}
-    for m in re.finditer(r"^(l[kq]_\w+) = (\S+)", text, re.M):
-        out[m.group(1).lower()] = float(m.group(2))
+    for m in re.finditer(r"^(l[kq]_\w+) = (.*?)\s*$", text, re.M):
+        try:
+            out[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            raise RuntimeError(f"{where}: {m.group(1)} is not a number: {m.group(2)!r}") from None
+    miss = [a for a in asked if a not in out]
+    if miss:
+        raise RuntimeError(f"{where}: ngspice printed no value for {', '.join(miss[:6])}"
+                           + (f" and {len(miss) - 6} more" if len(miss) > 6 else ""))
     return out
 
 
@@ -546,8 +557,9 @@ class Characterizer:
                 if v is None or abs(v / vdd - q[j]) > 0.1:
                     raise RuntimeError(f"state walk step {k}: output {o} at {v} V, not {q[j]} ({rd})")
             states.append((tuple(vec), tuple(q), nodes))
-        res2 = run(rd / "op", self.leakage_deck_nodes(corner, states))
-        m = _echo_values(Path(res2["log"]).read_text())
+        deck2 = self.leakage_deck_nodes(corner, states)
+        res2 = run(rd / "op", deck2)
+        m = _echo_values(Path(res2["log"]).read_text(), deck2, f"leakage of {self.subckt} ({res2['log']})")
         by_code: dict[tuple, dict] = {}
         for k, (vec, q, _) in enumerate(states):
             for j in range(len(self.outputs)):
@@ -617,7 +629,11 @@ class Characterizer:
                 for k in range(len(self.loads_ff)):
                     d, s = res["meas"].get(f"d{k}"), res["meas"].get(f"s{k}")
                     if d is None or s is None:
-                        raise RuntimeError(f"measurement failed in {rd} (load {k}); see {res['log']}")
+                        why = res.get("failed", {})
+                        raise RuntimeError(f"measurement failed in {rd} (load {k}: "
+                                           + "; ".join(f"{n} {why.get(n, 'no value')}" for n in (f"d{k}", f"s{k}")
+                                                       if res["meas"].get(n) is None)
+                                           + f"); see {res['log']}")
                     row_d.append(d * 1e9)
                     row_s.append(s * 1e9)
                 rows.append((row_d, row_s, res["seconds"] + (res0["seconds"] if n == 0 else 0.0)))
@@ -669,8 +685,9 @@ class Characterizer:
         if self.multi:
             return self._leakage_multi(corner, vectors, [st["q"] for st in steps], rd2, session)
         states = sorted({(tuple(st["vector"]), st["q"]) for st in steps})
-        res2 = session.run(rd2, self.leakage_deck(corner, states))
-        m2 = _echo_values(Path(res2["log"]).read_text())
+        deck2 = self.leakage_deck(corner, states)
+        res2 = session.run(rd2, deck2)
+        m2 = _echo_values(Path(res2["log"]).read_text(), deck2, f"leakage of {self.subckt} ({res2['log']})")
         leak = {}
         for k, (vec, q) in enumerate(states):
             vq = m2.get(f"lq_{k}")
@@ -874,8 +891,9 @@ def tie_characterize(netlist, subckt: str, output: str, level: int, corner: Corn
               f"VDD0 vdd0 0 {corner.voltage:g}",
               ".control", "op", "echo lk_vdd0 = $&vdd0#branch", "echo lq_0 = $&v(out)", ".endc", ".end"]
     rd = Path(out_dir) / subckt / "runs" / corner.name / "tie"
-    res = run_ngspice(rd, "\n".join(lines) + "\n")
-    m = _echo_values(Path(res["log"]).read_text())
+    deck = "\n".join(lines) + "\n"
+    res = run_ngspice(rd, deck)
+    m = _echo_values(Path(res["log"]).read_text(), deck, f"tie {subckt} ({res['log']})")
     v = m.get("lq_0")
     if v is None or abs(v - level * corner.voltage) > 0.1 * corner.voltage:
         raise RuntimeError(f"{subckt}: tie output at {v} V, not its rail ({level}); see {res['log']}")

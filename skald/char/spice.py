@@ -4,6 +4,7 @@ circuit's sources by alter where a deck differs from the one before in them alon
 from __future__ import annotations
 
 import json
+import math
 import os
 import re
 import shutil
@@ -35,7 +36,9 @@ def prepare_run_dir(run_dir: Path) -> Path:
 def run_ngspice(run_dir: Path, deck: str, name: str = "deck") -> dict:
     """Write ``deck`` into ``run_dir`` and run ngspice in batch mode there.
 
-    Returns {'meas': {name: value or None}, 'log': path, 'seconds': float}.
+    Returns {'meas': {name: value or None}, 'failed': {name: why}, 'log': path,
+    'seconds': float}: every measurement the deck asks for is in 'meas', None (and in
+    'failed', with ngspice's reason) when the run gave no value for it.
     """
     prepare_run_dir(run_dir)
     cir = run_dir / f"{name}.cir"
@@ -49,26 +52,96 @@ def run_ngspice(run_dir: Path, deck: str, name: str = "deck") -> dict:
     log.write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
     if proc.returncode != 0:
         raise RuntimeError(f"ngspice failed (rc {proc.returncode}) in {run_dir}; see {log}")
-    return {"meas": parse_meas(proc.stdout), "log": str(log), "seconds": secs}
+    return {**_results(deck, proc.stdout, proc.stderr), "log": str(log), "seconds": secs}
 
 
-_MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s+=\s+(\S+)", re.M)
+# a measurement the deck asks for: a .meas line, or a meas command of its .control block
+_ASK = re.compile(r"^\s*\.?meas(?:ure)?\s+(?:ac|dc|tran|op|sp|noise|pz|disto)\s+([A-Za-z_]\w*)", re.I | re.M)
+_MEAS = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
+# what ngspice prints (on stderr in batch mode) for a measurement it could not make
+_MEAS_ERROR = re.compile(r"^\s*Error:\s*measure\s+([A-Za-z_]\w*)\s+(.*?)\s*$", re.I | re.M)
+_MEAS_FAILED = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+([A-Za-z_]\w*)\b.*\bfailed!?\s*$", re.I | re.M)
+_MEAS_HEAD = "Measurements for "
 
 
-def parse_meas(text: str) -> dict:
-    """Results of .meas lines in an ngspice batch log ('failed' -> None)."""
-    res = {}
-    part = text.split("Measurements for Transient Analysis", 1)
-    body = part[1] if len(part) > 1 else text
+class MeasureMissing(RuntimeError):
+    """A measurement a deck asked for that its run did not give."""
+
+
+def meas_names(deck: str) -> list[str]:
+    """The measurements ``deck`` asks for (its .meas lines and the meas commands of its
+    .control block), lowercase, in order, each once."""
+    return list(dict.fromkeys(m.group(1).lower() for m in _ASK.finditer(deck)))
+
+
+def parse_meas(text: str, asked=None) -> dict:
+    """Results of the measurements in an ngspice log: {name: value}, the last value
+    printed for a name.  The results are read from the first 'Measurements for ...
+    Analysis' head on (the whole text without one).  With ``asked`` (meas_names of the
+    deck) every asked name is in the result: None when the log holds no value for it
+    (ngspice prints none for a measurement that failed: meas_failures says why) or
+    its value is not a finite number.  A line that gives an asked name a value that is
+    not a number raises ValueError (a line left unread is never a value)."""
+    asked = [a.lower() for a in asked] if asked is not None else None
+    res: dict = {}
+    k = text.find(_MEAS_HEAD)
+    body = text[k:] if k >= 0 else text
     for m in _MEAS.finditer(body):
+        name = m.group(1).lower()
         try:
-            res[m.group(1).lower()] = float(m.group(2))
+            v = float(m.group(2))
         except ValueError:
-            res[m.group(1).lower()] = None
-    # "name failed!" style messages from ngspice
-    for m in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=?\s*failed", text, re.M | re.I):
+            if asked is not None and name in asked and m.group(2).lower() != "failed":
+                raise ValueError(f"measurement {name}: value {m.group(2)!r} is not a number "
+                                 f"(line {m.group(0).strip()!r})") from None
+            v = None
+        res[name] = v if v is None or math.isfinite(v) else None
+    for m in _MEAS_FAILED.finditer(text):
         res.setdefault(m.group(1).lower(), None)
+    if asked is not None:
+        for a in asked:
+            res.setdefault(a, None)
     return res
+
+
+def meas_failures(text: str, meas: dict, asked) -> dict[str, str]:
+    """{name: why} of each asked measurement without a value in ``meas`` (parse_meas):
+    ngspice's own reason ('Error: measure ...' / '... failed!') where it printed one."""
+    why: dict[str, str] = {}
+    for m in _MEAS_ERROR.finditer(text):
+        why.setdefault(m.group(1).lower(), f"ngspice: {m.group(2)}")
+    for m in _MEAS_FAILED.finditer(text):
+        why.setdefault(m.group(1).lower(), "ngspice: failed")
+    out = {}
+    for a in asked:
+        a = a.lower()
+        if meas.get(a) is None:
+            out[a] = why.get(a, "not a finite number" if a in meas and _printed(text, a)
+                             else "absent from ngspice's output")
+    return out
+
+
+def _printed(text: str, name: str) -> bool:
+    return re.search(rf"^\s*{re.escape(name)}\s*=", text, re.M | re.I) is not None
+
+
+def need(res: dict, names, where: str = "") -> dict[str, float]:
+    """The values of ``names`` in a run's result (run_ngspice, Session): MeasureMissing
+    naming each one the run did not give, with ngspice's reason and the log."""
+    meas, failed = res["meas"], res.get("failed", {})
+    miss = [n.lower() for n in names if meas.get(n.lower()) is None]
+    if miss:
+        raise MeasureMissing(f"{where + ': ' if where else ''}measurement(s) not given: "
+                             + "; ".join(f"{n} ({failed.get(n, 'absent from the output')})" for n in miss)
+                             + f"; see {res.get('log')}")
+    return {n: meas[n.lower()] for n in names}
+
+
+def _results(deck: str, stdout: str, stderr: str = "") -> dict:
+    """'meas' (every asked measurement, None without a value) and 'failed' ({name: why})."""
+    asked = meas_names(deck)
+    meas = parse_meas(stdout, asked)
+    return {"meas": meas, "failed": meas_failures(stdout + "\n" + stderr, meas, asked)}
 
 
 def read_raw_ascii(path) -> dict:
@@ -89,7 +162,15 @@ def read_raw_ascii(path) -> dict:
     toks = body.split()
     if len(toks) != npts * (nv + 1):
         raise ValueError(f"{path}: {len(toks)} numbers for {npts} points of {nv} variables")
-    points = [[float(x) for x in toks[i * (nv + 1) + 1:(i + 1) * (nv + 1)]] for i in range(npts)]
+    points = []
+    for i in range(npts):
+        row = toks[i * (nv + 1):(i + 1) * (nv + 1)]
+        if row[0] != str(i):
+            raise ValueError(f"{path}: point {i} is numbered {row[0]!r}")
+        try:
+            points.append([float(x) for x in row[1:]])
+        except ValueError:
+            raise ValueError(f"{path}: point {i} holds a value that is not a number: {row[1:]}") from None
     return {"names": names, "points": points}
 
 
@@ -225,7 +306,7 @@ class Session:
             self._fail(f"ngspice failed on {what}: {bad.group(1).strip()}; see {log}")
         return text
 
-    def _finish(self, run_dir: Path, name: str, cmds: list[str], t0: float, how: str) -> dict:
+    def _finish(self, run_dir: Path, name: str, cmds: list[str], t0: float, how: str, deck: str) -> dict:
         log = run_dir / f"{name}.log"
         c0 = _cpu_seconds(self.proc.pid)
         text = self._exchange(log, cmds, str(run_dir / f"{name}.cir"))
@@ -235,7 +316,7 @@ class Session:
         cpu = c1 - c0 if c0 is not None and c1 is not None else None
         self.record.append({"run": str(run_dir), "how": how, "seconds": round(secs, 3),
                             "cpu": None if cpu is None else round(cpu, 3)})
-        return {"meas": parse_meas(text), "log": str(log), "seconds": secs, "cpu": cpu}
+        return {**_results(deck, text), "log": str(log), "seconds": secs, "cpu": cpu}
 
     def run(self, run_dir: Path, deck: str, name: str = "deck") -> dict:
         """As run_ngspice: the whole deck, in a circuit of its own."""
@@ -248,7 +329,7 @@ class Session:
         has_control = re.search(r"^\s*\.control\b", deck, re.M | re.I) is not None
         cmds = [f"cd {self._path(run_dir)}", f"source {self._path(cir)}",
                 *([] if has_control else ["run"]), "remcirc", "destroy all", f"cd {self._path(self.home)}"]
-        return self._finish(run_dir, name, cmds, t0, "deck")
+        return self._finish(run_dir, name, cmds, t0, "deck", deck)
 
     def run_tran(self, run_dir: Path, deck: str, name: str = "deck", after: list[str] = (),
                  record: str | None = None) -> dict:
@@ -274,7 +355,7 @@ class Session:
                 raise ValueError("run_tran takes a deck with a .tran line")
             cmds = [f"source {self._path(src)}", tran]
         self.base = lines                   # the loaded circuit's sources are now this deck's
-        return self._finish(run_dir, name, [*cmds, *after, "destroy all"], t0, how)
+        return self._finish(run_dir, name, [*cmds, *after, "destroy all"], t0, how, deck)
 
     def unload(self):
         """Remove the loaded circuit, if any."""

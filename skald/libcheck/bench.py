@@ -29,6 +29,7 @@ Bench of a cell at one table point (index_1 i, index_2 j):
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 import shutil
@@ -393,15 +394,16 @@ def state_walk_deck(cell: CellInfo, corner: Corner, pex: Path, states) -> str:
 
 
 def read_raw_last(path: Path) -> dict[str, float]:
-    """Every vector of an ngspice ASCII raw file at its last point."""
-    text = Path(path).read_text()
-    head, _, body = text.partition("Values:\n")
-    names = re.findall(r"^\t\d+\t(\S+)\t", head, re.M)
-    nums = body.split()
-    if not names or not nums or len(nums) % (len(names) + 1):
-        raise RuntimeError(f"{path}: not an ASCII raw file of {len(names)} real vectors")
-    last = nums[-len(names):]
-    return {n.lower(): float(v) for n, v in zip(names, last)}
+    """Every vector of an ngspice ASCII raw file at its last point (the file read whole:
+    skald.char.spice.read_raw_ascii; a file cut or garbled raises RuntimeError)."""
+    from skald.char.spice import read_raw_ascii
+    try:
+        raw = read_raw_ascii(path)
+    except (OSError, ValueError) as e:
+        raise RuntimeError(str(e)) from None
+    if not raw["points"]:
+        raise RuntimeError(f"{path}: no point")
+    return {n.lower(): v for n, v in zip(raw["names"], raw["points"][-1])}
 
 
 def leakage_deck(cell: CellInfo, corner: Corner, pex: Path, states, nodesets=None) -> str:
@@ -472,14 +474,51 @@ def run_ngspice(run_dir: Path, deck: str) -> tuple[str, float]:
     return p.stdout, secs
 
 
-_VAL = re.compile(r"^\s*([A-Za-z_][\w()]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", re.M)
+_VAL = re.compile(r"^\s*([A-Za-z_][\w()#.]*)\s*=\s*(\S+)", re.M)
+_PRINT = re.compile(r"^\s*print\s+(.+)$", re.M | re.I)
 
 
-def read_values(text: str) -> dict[str, float]:
-    out = {}
+def asked_values(deck: str) -> list[str]:
+    """The values a bench deck asks ngspice for, lowercase: its measurements (.meas) and
+    what its .control block prints."""
+    from skald.char.spice import meas_names
+    names = meas_names(deck)
+    ctl = re.search(r"^\s*\.control\b(.*?)^\s*\.endc\b", deck, re.M | re.S | re.I)
+    if ctl:
+        for m in _PRINT.finditer(ctl.group(1)):
+            names += [w.lower() for w in m.group(1).split()]
+    return list(dict.fromkeys(names))
+
+
+def read_values(text: str, deck: str | None = None) -> dict[str, float | None]:
+    """``name = value`` lines of an ngspice run's output (.meas results, op prints).  With
+    ``deck``: every value it asks for (asked_values) is in the result, None when the
+    output holds no number for it (a measurement that failed prints none), and a line
+    that gives an asked name something that is not a number raises ValueError."""
+    asked = set(asked_values(deck)) if deck is not None else set()
+    out: dict[str, float | None] = {}
     for m in _VAL.finditer(text):
-        out[m.group(1).lower()] = float(m.group(2))
+        name = m.group(1).lower()
+        try:
+            v = float(m.group(2))
+        except ValueError:
+            if name in asked:
+                raise ValueError(f"{name}: {m.group(2)!r} is not a number (line {m.group(0).strip()!r})") from None
+            continue
+        out[name] = v if math.isfinite(v) else None
+    for a in asked:
+        out.setdefault(a, None)
     return out
+
+
+def required(vals: dict, names, where: str) -> list[float]:
+    """The values of ``names`` (read_values); RuntimeError naming each the run did not
+    give."""
+    miss = [n for n in names if vals.get(n) is None]
+    if miss:
+        raise RuntimeError(f"{where}: ngspice gave no value for {', '.join(miss)} "
+                           f"(a measurement that failed, or absent from its output)")
+    return [vals[n] for n in names]
 
 
 def pool(jobs, workers: int):

@@ -194,21 +194,24 @@ def _design(corner_name: str, lib_path: Path, views: Path, run_dir: Path,
 def _bench_job(b, deck, meas, cdir, vdd):
     def job():
         text, secs = B.run_ngspice(cdir / b.name, deck)
-        vals = B.read_values(text)
+        vals = B.read_values(text, deck)
+        where = f"bench {b.name} ({cdir / b.name / 'bench.log'})"
         steps = []
         for m in meas:
             k = m["step"]
-            q = vals.get(f"k{k}_q")
+            # the input's own edge (its slew and charge) and every output's level after
+            # the step: the bench's, which the run must give; an output edge the
+            # Liberty's logic expects may be missing (compare() reports it not measured)
+            s, q = B.required(vals, [f"k{k}_s", f"k{k}_q"], f"{where}, step {k}")
             rec = dict(m)
-            rec["pin_slew"] = vals.get(f"k{k}_s", None)
-            rec["pin_slew"] = rec["pin_slew"] * 1e9 if rec["pin_slew"] is not None else None
-            rec["charge_pF"] = q / vdd * 1e12 if q is not None else None
+            rec["pin_slew"] = s * 1e9
+            rec["charge_pF"] = q / vdd * 1e12
             rec["final"] = {}
             rec["delay"] = {}
             rec["transition"] = {}
             for o in m["outputs_after"]:
                 on = B.node(o)
-                v = vals.get(f"k{k}_v_{on}")
+                v, = B.required(vals, [f"k{k}_v_{on}"], f"{where}, step {k}")
                 rec["final"][o] = v
                 if o in m["out_edges"]:
                     d, t = vals.get(f"k{k}_d_{on}"), vals.get(f"k{k}_t_{on}")
@@ -243,13 +246,15 @@ def _leak_job(cell, corner, pex, states, cdir):
         deck = B.leakage_deck(cell, corner, pex, sts, nodesets)
         text, secs = B.run_ngspice(cdir / f"leak_{cell.name}", deck)
         secs += secs0
-        vals = B.read_values(text)
+        vals = B.read_values(text, deck)
+        where = f"leakage of {cell.name} ({cdir / f'leak_{cell.name}' / 'bench.log'})"
         out = []
         for k, st in enumerate(sts):
-            i = vals.get(f"i(vdd{k})")
-            outs = {o: vals.get(f"v(s{k}_o_{B.node(o)})") for o in cell.logic.outputs}
+            i, = B.required(vals, [f"i(vdd{k})"], f"{where}, state {k}")
+            names = {o: f"v(s{k}_o_{B.node(o)})" for o in cell.logic.outputs}
+            outs = dict(zip(names, B.required(vals, list(names.values()), f"{where}, state {k}")))
             out.append({"state": [list(st[0]), list(st[1])],
-                        "pW": -i * corner.voltage * 1e12 if i is not None else None,
+                        "pW": -i * corner.voltage * 1e12,
                         "outputs_V": outs,
                         "outputs_expected": cell.logic.output_values(st)})
         return {"cell": cell.name, "states": out, "seconds": round(secs, 2)}

@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from skald.liberty import Attr, Group, read_liberty
+from skald.liberty import Attr, Group, LibertyError, read_liberty
 
 from .logic import (CellLogic, LogicError, StageProtocol, cell_logic, parse_expr, parse_statetable,
                     stage_problems, stage_protocol)
@@ -261,6 +261,8 @@ def read(path: Path, pairs=definition_pairs, stage=definition_stage) -> LibInfo:
     text = path.read_text()
     try:
         lib = read_liberty(path)
+    except LibertyError as e:           # names the file and line
+        raise LibertyCheckError(str(e)) from None
     except ValueError as e:
         raise LibertyCheckError(f"{path}: {e}") from None
     tu = _unit(lib, "time_unit", TIME_UNITS, path)
@@ -479,31 +481,14 @@ def when_states(logic: CellLogic, when: str) -> list:
 
 
 def read_lef_macros(path: Path) -> dict[str, dict]:
-    """MACRO name -> {'size': (w, h), 'pins': {name: (direction, use)}} from a LEF."""
-    macros: dict[str, dict] = {}
-    cur = pin = None
-    for n, raw in enumerate(Path(path).read_text().splitlines(), 1):
-        w = raw.split("#", 1)[0].replace(";", " ").split()
-        if not w:
-            continue
-        if w[0] == "MACRO" and len(w) > 1:
-            cur = macros.setdefault(w[1], {"size": None, "pins": {}})
-            pin = None
-        elif cur is None:
-            continue
-        elif w[0] == "SIZE" and pin is None:
-            try:
-                cur["size"] = (float(w[1]), float(w[3]))
-            except (IndexError, ValueError):
-                raise LibertyCheckError(f"{path}:{n}: cannot read SIZE: {raw.strip()}") from None
-        elif w[0] == "PIN" and len(w) > 1:
-            pin = w[1]
-            cur["pins"][pin] = ["", "SIGNAL"]
-        elif pin and w[0] == "DIRECTION":
-            cur["pins"][pin][0] = w[1]
-        elif pin and w[0] == "USE":
-            cur["pins"][pin][1] = w[1]
-        elif w[0] == "END" and len(w) > 1 and w[1] == pin:
-            pin = None
-    return {m: {"size": v["size"], "pins": {p: tuple(x) for p, x in v["pins"].items()}}
+    """MACRO name -> {'size': (w, h), 'pins': {name: (direction, use)}} from a LEF, read
+    whole by skald.lef.parse_lef (a LEF cut or garbled raises LibertyCheckError naming
+    the file and line)."""
+    from skald.lef import parse_lef
+    try:
+        macros = parse_lef(Path(path).read_text(), str(path))
+    except ValueError as e:
+        raise LibertyCheckError(str(e)) from None
+    return {m: {"size": v["size"],
+                "pins": {p: (pr.get("DIRECTION", ""), pr.get("USE", "SIGNAL")) for p, pr in v["pin_props"].items()}}
             for m, v in macros.items()}

@@ -142,39 +142,69 @@ def run(run_dir: Path, libs: list[Path], verilog: Path, top: str, input_slew_ns:
     bad = [ln for ln in (p.stdout + p.stderr).splitlines() if ln.startswith(("Error", "Warning"))]
     if bad:
         raise RuntimeError(f"OpenSTA reported problems on {tcl} (see {log}): {bad[:3]}")
+    return read_output(p.stdout, queries, log)
+
+
+def _path_pins(data, key: str, log) -> dict | None:
+    """{pin: figures} of the first path of one report_checks -format json answer; None
+    when it holds no path.  RuntimeError on JSON of another shape."""
+    if not isinstance(data, dict) or not isinstance(data.get("checks"), list):
+        raise RuntimeError(f"OpenSTA JSON for {key} has no list of checks; see {log}")
+    checks = data["checks"]
+    if not checks:
+        return None
+    path = checks[0].get("source_path") if isinstance(checks[0], dict) else None
+    if not isinstance(path, list) or not path:
+        raise RuntimeError(f"OpenSTA JSON for {key}: its first check has no source_path; see {log}")
+    pins = {}
+    for n, st in enumerate(path):
+        try:
+            pins[st["pin"]] = {"arrival": float(st["arrival"]) * 1e9, "slew": float(st["slew"]) * 1e9,
+                               "cap": float(st.get("capacitance", 0.0)) * 1e12}
+        except (KeyError, TypeError, ValueError) as e:
+            raise RuntimeError(f"OpenSTA JSON for {key}: point {n} of its path lacks a pin, arrival "
+                               f"or slew, or one is not a number ({e!r}); see {log}") from None
+    return pins
+
+
+def read_output(stdout: str, queries: list[Query], log) -> dict[str, dict | None]:
+    """The answers of a run's output (script()): each query's marked part read whole.
+    A part that is empty, JSON that does not read or is of another shape, a marker of no
+    query, a query asked twice or not answered raise RuntimeError naming ``log``."""
+    if f"{MARK}end" not in stdout:
+        raise RuntimeError(f"OpenSTA's output lacks its end marker (cut off); see {log}")
     raw: dict[str, dict | None] = {}
     at_pin = {q.key: q for q in queries if q.out_pin is None}
-    parts = p.stdout.split(MARK)
+    keys = {f"{q.key}@pin" if q.out_pin is None else f"{q.key}@{pd}" for q in queries for pd in DELAYS}
+    parts = stdout.split(MARK)
     for part in parts[1:]:
         key, _, body = part.partition("\n")
         key = key.strip()
         if key == "end":
             continue
+        if key not in keys:
+            raise RuntimeError(f"OpenSTA output: a part marked {key!r}, which no query asked for; see {log}")
+        if key in raw:
+            raise RuntimeError(f"OpenSTA output: {key} answered twice; see {log}")
         body = body.strip()
+        if not body:
+            raise RuntimeError(f"OpenSTA output: nothing printed for {key}; see {log}")
         if key.endswith("@pin"):
-            q = at_pin[key[:-4]]
-            raw[key] = _pin_figures(body, q, log)
+            raw[key] = _pin_figures(body, at_pin[key[:-4]], log)
             continue
-        if not body or body.startswith("No paths"):
+        if body.startswith("No paths"):
             raw[key] = None
             continue
         try:
             data = json.loads(body)
         except json.JSONDecodeError as e:
             raise RuntimeError(f"OpenSTA JSON for {key} unreadable ({e}); see {log}") from None
-        checks = data.get("checks") or []
-        if not checks:
-            raw[key] = None
-            continue
-        pins = {}
-        for st in checks[0]["source_path"]:
-            pins[st["pin"]] = {"arrival": st["arrival"] * 1e9, "slew": st["slew"] * 1e9,
-                               "cap": st.get("capacitance", 0.0) * 1e12}
-        raw[key] = pins
+        raw[key] = _path_pins(data, key, log)
     out: dict[str, dict | None] = {}
     for q in queries:
         if q.out_pin is None:
-            out[q.key] = raw.get(f"{q.key}@pin")
+            if f"{q.key}@pin" in raw:
+                out[q.key] = raw[f"{q.key}@pin"]
             continue
         got = [raw.get(f"{q.key}@{pd}") for pd in DELAYS]
         if any(f"{q.key}@{pd}" not in raw for pd in DELAYS):

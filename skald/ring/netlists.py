@@ -163,7 +163,7 @@ def depth(netlist: Path, cell: str, src: str, dst: str) -> int:
     channel-connected components (nodes joined by source and drain, rails apart) a
     signal passes from a gate at ``src`` until it reaches ``dst``."""
     try:
-        net = parse_netlist(Path(netlist).read_text(), cell)
+        net = parse_netlist(Path(netlist).read_text(), cell, str(netlist))
     except (OSError, PexError) as e:
         raise NetlistError(f"{netlist}: {e}") from None
     parent: dict[str, str] = {}
@@ -285,7 +285,7 @@ def wire_caps(ring_netlist: Path, ring: Ring, members: Members, cells: dict[str,
     cellnets = {}
     for c, p in cells.items():
         try:
-            cellnets[c] = parse_netlist(Path(p).read_text(), c)
+            cellnets[c] = parse_netlist(Path(p).read_text(), c, str(p))
         except (OSError, PexError) as e:
             raise NetlistError(f"{p}: {e}") from None
     have = {x.lower() for x in net.nodes()}
@@ -340,7 +340,7 @@ def diffusion_problems(ring_netlist: Path, ring: Ring, members: Members, cells: 
         if hierarchical(text, ring.name):
             return []
         net = parse_netlist(text, ring.name)
-        cellnets = {c: parse_netlist(Path(p).read_text(), c) for c, p in cells.items()}
+        cellnets = {c: parse_netlist(Path(p).read_text(), c, str(p)) for c, p in cells.items()}
     except (OSError, PexError, NetlistError) as e:
         return [f"{ring_netlist}: {e}"]
     out = []
