@@ -149,8 +149,8 @@ def _measure(deck: str, meta: dict, netlist: Path, subckt: str, inp: str, out: s
     missing = [k for k, v in vals.items() if v is None]
     if missing:
         why = res.get("failed", {})
-        raise FO4Error(f"fo4: measurement {', '.join(f'{k} ({why.get(k, 'no value')})' for k in missing)} "
-                       f"failed for {where}")
+        named = ", ".join(f"{k} ({why.get(k, 'no value')})" for k in missing)
+        raise FO4Error(f"fo4: measurement {named} failed for {where}")
     vdd = corner.voltage
     levels = []
     for k in ("v0", "v1", "v2"):
