@@ -207,12 +207,17 @@ class LefError(ValueError):
 
 # statements of each block (skald.lef writes these, each on a line of its own, ';' ended)
 _HEAD_WORDS = {"VERSION", "BUSBITCHARS", "DIVIDERCHAR"}
-_MACRO_WORDS = {"CLASS", "ORIGIN", "FOREIGN", "SIZE", "SYMMETRY", "SITE"}
+_MACRO_WORDS = {"CLASS", "ORIGIN", "FOREIGN", "SIZE", "SYMMETRY", "SITE", "PROPERTY"}
 _PIN_WORDS = {"DIRECTION", "USE", "SHAPE"}
+# what the kit's LEF adds to a pin (read, not kept)
+_PIN_OTHER = {"ANTENNAMODEL", "ANTENNAGATEAREA", "ANTENNADIFFAREA", "ANTENNAPARTIALMETALAREA",
+              "ANTENNAPARTIALCUTAREA", "ANTENNAMAXAREACAR", "ANTENNAMAXCUTCAR", "NETEXPR"}
 
 
 def parse_lef(text: str, path: str = "<lef>") -> dict:
-    """Small LEF reader for what skald.lef writes: macros, sizes, pins (their RECTs by
+    """Small LEF reader for what skald.lef writes (and the kit's cell LEF: its property
+    definitions, properties and antenna figures are read and not kept): macros, sizes,
+    pins (their RECTs by
     layer, and apart their DIRECTION, USE and SHAPE: 'pin_props'), obs.  The text is
     read whole: every statement must be one this reader knows in its block (the header,
     UNITS, SITE, MACRO, PIN, PORT, OBS), ended by ';' (block heads and ENDs apart), with
@@ -269,8 +274,8 @@ def parse_lef(text: str, path: str = "<lef>") -> dict:
         if kind is None:
             if w[0] in _HEAD_WORDS:
                 need_semi()
-            elif w[0] in ("UNITS", "SITE", "MACRO") and not semi:
-                name = "UNITS" if w[0] == "UNITS" else (w[1] if len(w) == 2 else None)
+            elif w[0] in ("UNITS", "SITE", "MACRO", "PROPERTYDEFINITIONS") and not semi:
+                name = w[0] if w[0] in ("UNITS", "PROPERTYDEFINITIONS") else (w[1] if len(w) == 2 else None)
                 if name is None:
                     raise LefError(f"{path}:{i}: garbled {w[0]}: {line!r}")
                 stack.append((w[0], name, i))
@@ -280,6 +285,8 @@ def parse_lef(text: str, path: str = "<lef>") -> dict:
                     cur = macros[name] = {"size": None, "pins": {}, "obs": {}, "pin_props": {}}
             else:
                 raise LefError(f"{path}:{i}: a statement this reader does not know at the top: {line!r}")
+        elif kind == "PROPERTYDEFINITIONS":
+            need_semi()
         elif kind == "UNITS":
             if body[:2] != ["DATABASE", "MICRONS"] or len(body) != 3:
                 raise LefError(f"{path}:{i}: UNITS holds DATABASE MICRONS n only: {line!r}")
@@ -322,6 +329,8 @@ def parse_lef(text: str, path: str = "<lef>") -> dict:
                 if len(body) != 2:
                     raise LefError(f"{path}:{i}: {w[0]} takes one value: {line!r}")
                 cur["pin_props"][pin][w[0]] = body[1]
+            elif w[0] in _PIN_OTHER:
+                need_semi()
             else:
                 raise LefError(f"{path}:{i}: a statement this reader does not know in PIN {pin}: {line!r}")
         elif kind in ("PORT", "OBS"):

@@ -141,12 +141,18 @@ def _value(v: str) -> float:
         raise PexError(f"cannot read value {v!r}") from None
 
 
+# element lines a netlist may hold beside devices and caps, read and not kept: independent
+# and behavioural sources, controlled sources, inductors (a behavioural model's netlist)
+OTHER_ELEMENTS = "bvieghfl"
+
+
 def parse_netlist(text: str, cell: str, source: str = "netlist") -> PexNetlist:
     """Read the subckt ``cell`` of a netlist (Magic's ext2spice, or a schematic's) whole:
     between its .subckt and its .ends every line must be a device (X/M: nodes d g s b
-    and a model, parameters name=value), a cap (C: two nodes and a value) or a comment;
-    anything else (an element of another kind, a line no field reads, a .subckt without
-    its .ends: a file cut off) raises PexError naming ``source`` and the line."""
+    and a model, parameters name=value), a cap (C: two nodes and a value), an element of
+    OTHER_ELEMENTS (not kept) or a comment; anything else (a resistor, diode or bipolar
+    in C mode, a line of no element, a line no field reads, a .subckt without its .ends:
+    a file cut off) raises PexError naming ``source`` and the line."""
     lines: list[tuple[int, str]] = []
     for n, raw in enumerate(text.splitlines(), 1):
         s = raw.strip()
@@ -193,6 +199,8 @@ def parse_netlist(text: str, cell: str, source: str = "netlist") -> PexNetlist:
                 raise PexError(f"{where}: {e}: {s}") from None
         elif key[0] in "rdq":
             raise PexError(f"{where}: unexpected element in C-mode extraction: {s}")
+        elif key[0] in OTHER_ELEMENTS and len(tok) >= 3:
+            continue            # a source, controlled source or inductor (a behavioural model's): no device
         else:
             raise PexError(f"{where}: a line the reader does not know: {s}")
     if net is None:

@@ -426,7 +426,7 @@ def _damage_json(v: Path, figs):
 def _damage_lef(v: Path, figs):
     e = figs["cells"][0]
     p = v / "lef" / "skald.lef"
-    p.write_text(re.sub(r"MACRO %s\b" % re.escape(e["cell"]), "MACRO renamed_macro", p.read_text()))
+    p.write_text(re.sub(r"^(MACRO|END) %s$" % re.escape(e["cell"]), r"\1 renamed_macro", p.read_text(), flags=re.M))
     return e["cell"], "area"
 
 

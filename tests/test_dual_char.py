@@ -309,8 +309,10 @@ def test_kit_comparison_rows_of_a_dual_cell(tmp_path, monkeypatch):
     cd = D.load(dual_definition())
     views = tmp_path / "views"
     (views / "lef").mkdir(parents=True)
+    lef = re.sub(rf"^MACRO {SAN2}\n.*?^END {SAN2}\n", "", (ROOT / "lef" / "skald.lef").read_text(),
+                 flags=re.S | re.M)         # the cell once (a LEF with a MACRO twice does not read)
     (views / "lef" / "skald.lef").write_text(
-        (ROOT / "lef" / "skald.lef").read_text().replace("END LIBRARY", "")
+        lef.replace("END LIBRARY", "")
         + f"MACRO {SAN2}\n  CLASS CORE ;\n  SIZE 8.64 BY 5.04 ;\nEND {SAN2}\n\nEND LIBRARY\n")
     net = views / "cells" / SAN2 / f"{SAN2}_pex.spice"
     net.parent.mkdir(parents=True)

@@ -354,6 +354,18 @@ def test_a_garbled_lef_fails_its_readers(name, tmp_path):
         read_lef_macros(bad)
 
 
+def test_the_kit_cell_lef_reads():
+    """The kit's cell LEF (density and area figures read it): its property definitions
+    are no macro, every macro has its SIZE."""
+    from skald.compare import KIT_LEF
+    from skald.kit import kit_file
+    from skald.lef import parse_lef
+    p = kit_file(*KIT_LEF)
+    m = parse_lef(p.read_text(), str(p))
+    assert len(m) >= 80 and "CatenaDesignType" not in m
+    assert all(v["size"] is not None for v in m.values())
+
+
 def test_lef_macros_read_by_the_library_check():
     from skald.libcheck.libview import read_lef_macros
     m = read_lef_macros(LEF)
