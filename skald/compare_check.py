@@ -293,17 +293,33 @@ def lib_text_table(text: str, cell: str, related: str, table: str):
     body = text[m.end():]
     nxt = re.search(r"\n\s*cell\s*\(", body)
     body = body[:nxt.start()] if nxt else body
+    def find(pattern, text, what, flags=0):
+        m = re.search(pattern, text, flags)
+        if not m:
+            raise CheckError(f"{cell}: no {what} read in the Liberty (cut off or garbled?)")
+        return m.group(1)
+
+    def nums(s, what):
+        items = [x.strip() for x in s.split(",")]
+        try:
+            return [float(x) for x in items]
+        except ValueError:
+            raise CheckError(f"{cell}: {what} {s!r} holds an item that is not a number") from None
+
     for tm in re.finditer(r"timing\s*\(\s*\)\s*\{", body):
         seg = body[tm.end():]
-        rp = re.search(r'related_pin\s*:\s*"?(\w+)"?', seg).group(1)
+        rp = find(r'related_pin\s*:\s*"?(\w+)"?', seg, "related_pin of a timing group")
         if rp != related:
             continue
-        t = re.search(table + r"\s*\([^)]*\)\s*\{(.*?)\}", seg, re.S).group(1)
-        nums = lambda s: [float(x) for x in re.findall(r"[-+0-9.eE]+", s)]
-        i1 = nums(re.search(r'index_1\s*\("([^"]*)"', t).group(1))
-        i2 = nums(re.search(r'index_2\s*\("([^"]*)"', t).group(1))
-        rows = re.findall(r'"([^"]*)"', re.search(r"values\s*\((.*?)\);", t, re.S).group(1))
-        return i1, i2, [nums(r) for r in rows]
+        where = f"{table} for {related}"
+        t = find(table + r"\s*\([^)]*\)\s*\{(.*?)\}", seg, where, re.S)
+        i1 = nums(find(r'index_1\s*\("([^"]*)"', t, f"index_1 of {where}"), f"index_1 of {where}")
+        i2 = nums(find(r'index_2\s*\("([^"]*)"', t, f"index_2 of {where}"), f"index_2 of {where}")
+        rows = re.findall(r'"([^"]*)"', find(r"values\s*\((.*?)\);", t, f"values of {where}", re.S))
+        vals = [nums(r, f"values of {where}") for r in rows]
+        if len(vals) != len(i1) or any(len(r) != len(i2) for r in vals):
+            raise CheckError(f"{cell}: values of {where} are not {len(i1)} rows of {len(i2)}")
+        return i1, i2, vals
     raise CheckError(f"no {table} for {related} in {cell}")
 
 
@@ -438,8 +454,13 @@ def kit_liberty_problems(figs: dict) -> list[str]:
                 bad.append(f"no cell {e['kit']} in the kit Liberty {c}")
                 continue
             body = text[m.end():]
-            area = float(re.search(r"\barea\s*:\s*([0-9.eE+-]+)", body).group(1))
-            leak = float(re.search(r"cell_leakage_power\s*:\s*([0-9.eE+-]+)", body).group(1))
+            ma = re.search(r"\barea\s*:\s*([0-9.eE+-]+)\s*;", body)
+            ml = re.search(r"cell_leakage_power\s*:\s*([0-9.eE+-]+)\s*;", body)
+            try:
+                area, leak = float(ma.group(1)), float(ml.group(1))
+            except (AttributeError, ValueError):
+                bad.append(f"{e['kit']}: no area or cell_leakage_power number read in the kit Liberty {c}")
+                continue
             if not near(e["area_um2"]["kit"], area, 1e-9):
                 bad.append(f"{e['cell']}: kit area {e['area_um2']['kit']}, the kit Liberty {area}")
             if not near(e["corners"][c]["leakage"]["kit_lib_pw"], leak, 1e-6):

@@ -97,6 +97,25 @@ def test_cut_liberty_fails_its_users(tmp_path):
         L.compare_files(cut, LIB)
 
 
+def test_the_reports_own_liberty_reading_refuses_a_garbled_table():
+    """skald.compare_check reads a Liberty's tables with regexes of its own (apart from
+    skald.liberty, on purpose): a table it cannot read whole is a CheckError, not a crash
+    or a partial table."""
+    from skald.compare_check import CheckError, lib_text_table
+    text = _lib_text()
+    i1, i2, vals = lib_text_table(text, "skald_inv_1", "A", "cell_rise")
+    assert len(vals) == len(i1) and all(len(r) == len(i2) for r in vals)
+    cell = text[text.index("cell (skald_inv_1)"):]
+    for old, new, why in (('index_1 ("0.02,', 'index_1 ("0.02x,', "not a number"),
+                          ('values ( \\\n', 'values ( \\\n  "1, 2", \\\n', "not 3 rows of 3"),
+                          ("related_pin", "related_pni", "no related_pin"),
+                          ("index_2 (", "index_2 ((", "no index_2")):
+        assert old in cell, old
+        bad = text.replace(cell, cell.replace(old, new, 1))
+        with pytest.raises(CheckError, match=why):
+            lib_text_table(bad, "skald_inv_1", "A", "cell_rise")
+
+
 # ------------------------------------------------------------------ ngspice measurements
 def _case(name: str) -> str:
     return (CASES / name).read_text()
