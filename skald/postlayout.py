@@ -254,7 +254,8 @@ def resim_check(netlist, lib_path, run_dir, cell: str, logic: Logic, pin: str | 
         kind = _TABLE_EDGE[tb][1]
         got = res["meas"].get(f"{kind}0")
         if got is None:
-            raise RuntimeError(f"re-simulation measurement failed; see {res['log']}")
+            raise RuntimeError(f"re-simulation measurement {kind}0 failed "
+                               f"({res.get('failed', {}).get(f'{kind}0', 'no value')}); see {res['log']}")
         got *= 1e9
         want = lib_table(lib, cell, pin, tb, output, when)[2][i][j]
         figs.append({"table": tb, "lib_ns": want, "sim_ns": got, "diff_ns": got - want,

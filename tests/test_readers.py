@@ -152,6 +152,8 @@ def test_a_garbled_measurement_value_fails():
     out = _case("meas_batch_stdout.txt").replace("7.344779e-10", "7.34477?e-10")
     with pytest.raises(ValueError, match="measurement ok1: value '7.34477\\?e-10' is not a number"):
         S.parse_meas(out, S.meas_names(DECK))
+    with pytest.raises(RuntimeError, match="ngspice output unreadable: measurement ok1: .*; see run.log"):
+        S._results(DECK, out, "", "run.log")           # as run_ngspice and a session give it
     # a value that is not finite is no value
     out = _case("meas_batch_stdout.txt").replace("7.674536e-01", "nan")
     assert S.parse_meas(out, S.meas_names(DECK))["a_long_measurement_name"] is None

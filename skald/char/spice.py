@@ -52,7 +52,7 @@ def run_ngspice(run_dir: Path, deck: str, name: str = "deck") -> dict:
     log.write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
     if proc.returncode != 0:
         raise RuntimeError(f"ngspice failed (rc {proc.returncode}) in {run_dir}; see {log}")
-    return {**_results(deck, proc.stdout, proc.stderr), "log": str(log), "seconds": secs}
+    return {**_results(deck, proc.stdout, proc.stderr, log), "log": str(log), "seconds": secs}
 
 
 # a measurement the deck asks for: a .meas line, or a meas command of its .control block
@@ -137,10 +137,14 @@ def need(res: dict, names, where: str = "") -> dict[str, float]:
     return {n: meas[n.lower()] for n in names}
 
 
-def _results(deck: str, stdout: str, stderr: str = "") -> dict:
-    """'meas' (every asked measurement, None without a value) and 'failed' ({name: why})."""
+def _results(deck: str, stdout: str, stderr: str = "", log=None) -> dict:
+    """'meas' (every asked measurement, None without a value) and 'failed' ({name: why});
+    RuntimeError naming ``log`` when a measurement's line does not read (parse_meas)."""
     asked = meas_names(deck)
-    meas = parse_meas(stdout, asked)
+    try:
+        meas = parse_meas(stdout, asked)
+    except ValueError as e:
+        raise RuntimeError(f"ngspice output unreadable: {e}; see {log}") from None
     return {"meas": meas, "failed": meas_failures(stdout + "\n" + stderr, meas, asked)}
 
 
@@ -316,7 +320,11 @@ class Session:
         cpu = c1 - c0 if c0 is not None and c1 is not None else None
         self.record.append({"run": str(run_dir), "how": how, "seconds": round(secs, 3),
                             "cpu": None if cpu is None else round(cpu, 3)})
-        return {**_results(deck, text), "log": str(log), "seconds": secs, "cpu": cpu}
+        try:
+            got = _results(deck, text, log=log)
+        except RuntimeError as e:
+            self._fail(str(e))
+        return {**got, "log": str(log), "seconds": secs, "cpu": cpu}
 
     def run(self, run_dir: Path, deck: str, name: str = "deck") -> dict:
         """As run_ngspice: the whole deck, in a circuit of its own."""

@@ -124,9 +124,11 @@ def spice_sequence(netlist, cell: str, stim_path, corner: Corner | str, run_dir,
     for k, t in enumerate(ts):
         level = ""
         for j in range(len(outs)):
-            v = res["meas"].get(f"q{k}" if j == 0 else f"q{k}_{j}")
+            name = f"q{k}" if j == 0 else f"q{k}_{j}"
+            v = res["meas"].get(name)
             if v is None:
-                raise RuntimeError(f"no sample {k} in {res['log']}")
+                raise RuntimeError(f"no sample {k} ({name}: {res.get('failed', {}).get(name, 'no value')}) "
+                                   f"in {res['log']}")
             level += logic_level(v, vdd)
         out.append((round(t, 6), level))
     return out
