@@ -56,8 +56,9 @@ class ReportError(ValueError):
 def count_lyrdb(path: Path) -> tuple[dict[str, int], dict[str, list[str]]]:
     """Items per rule of a report database and up to three samples of each.  A file
     that is not a report, or lacks its categories (the decks' rules, listed in every
-    report, items or none) or its items section, raises ReportError: it never counts
-    as zero items."""
+    report, items or none) or its items section, whose items section holds another
+    element, or whose items KLayout does not all read, raises ReportError: it never
+    counts as zero items."""
     import xml.etree.ElementTree as ET
     try:
         root = ET.parse(str(path)).getroot()
@@ -67,8 +68,15 @@ def count_lyrdb(path: Path) -> tuple[dict[str, int], dict[str, list[str]]]:
     if root.tag != "report-database" or cats is None or not cats.findall("category") \
             or root.find("items") is None:
         raise ReportError(f"{path}: the report lacks its rule categories or its items section")
+    odd = sorted({k.tag for k in root.find("items") if k.tag != "item"})
+    if odd:
+        raise ReportError(f"{path}: its items section holds {odd}, not only item")
+    want = len(root.find("items"))
     r = rdb.ReportDatabase("")
-    r.load(str(path))
+    try:
+        r.load(str(path))
+    except RuntimeError as e:
+        raise ReportError(f"{path}: {e}") from None
     counts, samples = {}, {}
     for cat in r.each_category():
         n = 0
@@ -79,6 +87,8 @@ def count_lyrdb(path: Path) -> tuple[dict[str, int], dict[str, list[str]]]:
                     "; ".join(str(v)[:120] for v in it.each_value()))
         if n:
             counts[cat.name()] = n
+    if sum(counts.values()) != want:
+        raise ReportError(f"{path}: {want} items in the file, {sum(counts.values())} read by KLayout")
     return counts, samples
 
 
