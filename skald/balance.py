@@ -120,8 +120,8 @@ WINDOW_NS = 10.0                # Q: from Y's edge over this window (see the mod
 GRID_PS = 10.0                  # breakpoints this far apart ...
 GRID_SPAN_NS = 1.5              # ... for this long after every input edge
 TMAX_NS = 0.05                  # ngspice's largest time step
-LEVEL_TOL = 0.05                # of VDD: a settled output rail is this close to 0 or VDD
-STILL_TOL = 0.01                # of VDD: and moved less than this over the last quarter
+LEVEL_TOL = load_spec()["balance"]["level_tol_pct"] / 100.0   # of VDD: a settled output rail is this close to 0 or VDD
+STILL_TOL = load_spec()["balance"]["still_tol_pct"] / 100.0   # of VDD: and moved less than this over the last quarter
 VIEWS = {"extracted": "{cell}_pex.spice", "schematic": "{cell}.spice"}
 
 TARGET_PCT = float(load_spec()["balance"]["target_pct"])   # |metric| wanted, extracted

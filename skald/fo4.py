@@ -31,6 +31,7 @@ import sys
 from pathlib import Path
 
 from .char.characterize import _deck_head
+from .spec import load_spec
 from .char.corners import CORNERS, Corner
 from .char.netlist import map_ports, subckt_ports
 from .char.spice import run_ngspice
@@ -42,7 +43,7 @@ RAMP_SLEW_NS = 0.08     # 20-80 % time of the chain-input ramp
 PERIOD_NS = 2.0         # time from one chain-input edge to the next
 T_FIRST_NS = 0.5        # the first chain-input edge
 MAX_STEP_PS = 1.0       # ngspice maximum time step
-SETTLE_FRACTION = 0.1   # output must end within this fraction of VDD of a rail
+SETTLE_FRACTION = load_spec()["fo4"]["settle_pct"] / 100.0   # output must end within this fraction of VDD of a rail
 
 
 class FO4Error(RuntimeError):

@@ -332,13 +332,13 @@ GATES: list[Gate] = [
          terms=("no kit", "tool missing", "no FLOW_HOME", "python", "no version")),
     # --- step checks (i19-gB)
     Gate("balance-settle", "verdict", "each output rail the balance and Monte Carlo benches read (steps "
-         "balance): within LEVEL_TOL (0.05, a module constant of skald.balance) x VDD of its rail, moved "
-         "less than STILL_TOL (0.01, the same) x VDD over the last quarter step, at the logic's level "
+         "balance): within " + _limit("balance.level_tol_pct") + " of VDD of its rail, moved "
+         "less than " + _limit("balance.still_tol_pct") + " of VDD over the last quarter step, at the logic's level "
          "(skald.balance.settle_problem)", "balance", "steps_b.tsv",
          terms=("low level", "high level", "moved up", "moved down", "wrong level"),
          inside=("low level", "high level", "moved up", "moved down")),
     Gate("fo4-settle", "verdict", "the FO4 chain's middle stage (step rings): every measurement a number, "
-         "its output within SETTLE_FRACTION (0.1, a module constant of skald.fo4) x VDD of a rail at each "
+         "its output within " + _limit("fo4.settle_pct") + " of VDD of a rail at each "
          "read, switching once per period, each delay above 0 (skald.fo4.judge)", "rings", "steps_b.tsv",
          terms=("off low rail", "off high rail", "no switch", "delay"),
          inside=("off low rail", "off high rail", "delay")),
@@ -2463,10 +2463,6 @@ def steps_a_cases(path: Path = CASES / "steps_a.tsv") -> list[Result]:
     return out
 
 
-if __name__ == "__main__":
-    sys.exit(main())
-
-
 # ------------------------------------------------------------------ step checks (i19-gB)
 # The judging of steps balance, rings (FO4), flow (the STA's inputs, the make's logs) and
 # unit, each a pure function the step calls, fed the cases of steps_b.tsv (columns: gate,
@@ -2546,3 +2542,7 @@ def step_b_cases(path: Path = CASES / "steps_b.tsv") -> list[Result]:
 
 
 STEP_B_CASES = (post_stage_corner_cases, step_b_cases)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -95,7 +95,8 @@ SCHEMA = {
     "ring": {"stages": NUM, "max_model_error_pct": NUM, "target_fo4": NUM, "target_corner": STR,
              "hold_pct": NUM, "diffusion_tolerance_pct": NUM, "bench_min_ps": NUM, "bench_max_ps": NUM,
              "bench_rail_diff_pct": NUM},
-    "balance": {"target_pct": NUM},
+    "balance": {"target_pct": NUM, "level_tol_pct": NUM, "still_tol_pct": NUM},
+    "fo4": {"settle_pct": NUM},
     "dual_timing": {"code_spread_target_pct": NUM},
     "symmetry": {"codes_pct": NUM, "mirror_dual_pct": NUM, "mirror_stage_pct": NUM},
     "char": {"level_margin_pct": NUM, "walk_check_pct": NUM},
@@ -245,7 +246,8 @@ def parse_spec(text: str, name: str = "spec.toml") -> dict:
     if not r["bench_max_ps"] > r["bench_min_ps"]:
         raise SpecError(f"{where('ring', 'bench_max_ps')}: ring.bench_max_ps must be above ring.bench_min_ps")
     for sec, k in (("symmetry", "codes_pct"), ("symmetry", "mirror_dual_pct"), ("symmetry", "mirror_stage_pct"),
-                   ("char", "level_margin_pct"), ("libcheck", "order_min_pct")):
+                   ("char", "level_margin_pct"), ("libcheck", "order_min_pct"),
+                   ("balance", "level_tol_pct"), ("balance", "still_tol_pct"), ("fo4", "settle_pct")):
         if not out[sec][k] > 0:
             raise SpecError(f"{where(sec, k)}: {sec}.{k} must be positive")
     if not 0 < out["char"]["walk_check_pct"] < 100:
@@ -699,6 +701,10 @@ class _Gather:
         from . import balance as BL
         self.add("balance.target_pct", BL.probe_target(),
                  "skald.balance.meets_target (its limit, probed from its verdicts)", kind="num")
+        self.add("balance.level_tol_pct", BL.LEVEL_TOL * 100.0, "skald.balance.LEVEL_TOL x 100", kind="num")
+        self.add("balance.still_tol_pct", BL.STILL_TOL * 100.0, "skald.balance.STILL_TOL x 100", kind="num")
+        from . import fo4 as FO
+        self.add("fo4.settle_pct", FO.SETTLE_FRACTION * 100.0, "skald.fo4.SETTLE_FRACTION x 100", kind="num")
 
     def ci(self):
         """The CI order (skald.ci): the kinds of cell its first stage takes; the hang guard

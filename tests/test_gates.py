@@ -145,7 +145,8 @@ def test_a_case_of_an_unregistered_gate_fails(tmp_path):
 def test_a_case_on_an_undeclared_edge_or_the_wrong_side_fails(tmp_path):
     text = (gates.CASES / "logs.tsv").read_text()
     text = text.replace("sta_warning.txt\tfail\twarning", "sta_warning.txt\tfail\twarnings")
-    text = text.replace("sta_garbled.txt\tfail\tgarbled", "sta_garbled.txt\tpass\tgarbled")
+    for case in ("sta_garbled.txt", "sta_cut_before_slack.txt", "sta_second_path_cut.txt"):
+        text = text.replace(f"{case}\tfail\tgarbled", f"{case}\tpass\tgarbled")
     (tmp_path / "logs.tsv").write_text(text)
     res = gates.log_cases(tmp_path / "logs.tsv")
     probs = gates.coverage(res, judged={"sta-log"})

@@ -51,7 +51,8 @@ def results():
 
 def test_the_new_gates_are_registered_in_one_block():
     names = [g.name for g in gates.GATES]
-    assert names[-len(NEW):] == list(NEW)
+    i = names.index(NEW[0])
+    assert names[i:i + len(NEW)] == list(NEW)
     assert set(gates._STEPS_A) == set(NEW)
 
 

@@ -19,7 +19,7 @@ def test_stage_mirror_limit_has_its_cases():
     res = gates.post_stage_corner_cases()
     assert {(r.edge, r.expect) for r in res} >= {("mirror-arc", "fail"), ("mirror-arc", "pass"),
                                                  ("mirror-image", "fail"), ("mirror-image", "pass")}
-    assert "5 % for a pipeline stage" in next(g.limit for g in gates.GATES if g.name == "postlayout")
+    assert "mirror_stage_pct (5 %) for a stage" in next(g.limit for g in gates.GATES if g.name == "postlayout")
 
 
 def test_a_settle_read_that_is_no_number_fails():

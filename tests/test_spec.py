@@ -35,7 +35,8 @@ def test_spec_has_the_corners_and_values(spec):
     assert spec["ring"] == {"stages": 8.0, "max_model_error_pct": 5.0, "target_fo4": 8.0,
                             "target_corner": "typ", "hold_pct": 10.0, "diffusion_tolerance_pct": 1.0,
                             "bench_min_ps": 20.0, "bench_max_ps": 400.0, "bench_rail_diff_pct": 5.0}
-    assert spec["balance"] == {"target_pct": 0.05}
+    assert spec["balance"] == {"target_pct": 0.05, "level_tol_pct": 5.0, "still_tol_pct": 1.0}
+    assert spec["fo4"] == {"settle_pct": 10.0}
     assert spec["dual_timing"] == {"code_spread_target_pct": 2.0}
     assert spec["symmetry"] == {"codes_pct": 0.5, "mirror_dual_pct": 10.0, "mirror_stage_pct": 5.0}
     assert spec["char"] == {"level_margin_pct": 10.0, "walk_check_pct": 95.0}

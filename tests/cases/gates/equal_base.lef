@@ -11,3 +11,4 @@ MACRO gate_case_fill
     END
   END VSS
 END gate_case_fill
+END LIBRARY

@@ -186,6 +186,24 @@ value = "slow"
 # the ring proof's other gates: another value than the judging function's, each one;
 # and the reader's own gates (a band of zero, a least delay above the greatest)
 [[spec]]
+key = "balance.level_tol_pct"
+value = 5.5
+[[spec]]
+key = "balance.level_tol_pct"
+value = 0
+[[spec]]
+key = "balance.still_tol_pct"
+value = 1.1
+[[spec]]
+key = "balance.still_tol_pct"
+value = 0
+[[spec]]
+key = "fo4.settle_pct"
+value = 11.0
+[[spec]]
+key = "fo4.settle_pct"
+value = 0
+[[spec]]
 key = "ring.hold_pct"
 value = 11.0
 [[spec]]
