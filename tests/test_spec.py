@@ -45,7 +45,7 @@ def test_spec_has_the_corners_and_values(spec):
     assert spec["libcheck"] == {"table_points": [["first", "first"], ["first", "last"], ["last", "first"],
                                                  ["last", "last"], ["centre", "centre"]],
                                 "settled_high_pct": 90.0, "settled_low_pct": 10.0, "order_min_pct": 3.0}
-    assert len(S.leaves(spec)) == 71
+    assert len(S.leaves(spec)) == 74
 
 
 def test_producers_read_the_spec(spec):
