@@ -23,6 +23,7 @@ that fails: it stays in, and the unit step fails when it passes, until its row g
 | `shift-chain` | a shift chain of 64 dual-rail stages with scan-in and scan-out | not built | 2026-12-16 |
 | `san2-array` | an array of SAN2 cells driven with each of the four input codes | not built | 2026-12-16 |
 | `divide-by-64` | each ring feeds a divide-by-64 counter made of our own cells | not built: the library has no sequential single-rail cell (flip-flop or toggle) to count with yet | 2026-12-16 |
+| `checks-not-gates` | every check that can fail CI a registered gate of skald.gates, with a case just past each edge, one just inside and one garbled | not built in full: step rings' own checks of the ring layout (the kit DRC, LVS and cage verdict of the ring, skald/ring/layout.py ci_check) and its damages (LE on the wrong side caught by LVS, the copy without a keeper caught by the hold check, skald/ring/run.py) fail the step but are not registered gates: their verdicts are not yet pure functions the gates step can feed small cases; the other step checks a reading of skald/ci.py listed (of steps views, char, cage, lvs, dc, compare, nokit, kit, balance, rings' FO4, flow and unit) are registered gates (skald/gates.py GATES, 58 gates) | 2026-12-18 |
 | `later-cells` | the later-release cells: a mutex, a three-input C-element and the 1-of-4 adder gate | not built: the spec puts them after the first release | 2026-12-16 |
 | `fast-corner` | the fast corner (spec.toml [corners.fast]: mos_ff, 1.32 V, -40 C) | not built: declared in spec.toml with built = false; no Liberty, no characterization, no extraction check at it | 2026-12-16 |
 
