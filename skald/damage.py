@@ -501,12 +501,11 @@ def kit_cell_copied(lib_gds: Path, kit_gds: Path, kit_cell: str, new_name: str, 
 # The LVS setup's tolerance on a MOS device's W and L.  The kit's KLayout LVS deck sets
 # none for MOS devices: its device classes give tolerances to inductors (5 % on w, s and
 # d) and diodes (1 % on A and P) only, and it has no `tolerance` statement.  KLayout's
-# default then applies: "when comparing device parameters, by default strict
-# equivalence is required" (KLayout documentation, "LVS Compare", section
-# "Tolerances"), which KLayout's netlist compare carries out with a relative tolerance
-# of 1e-6 of the mean of the two values, absolute 0, "to allow rounding errors", plus a
-# guard of 1e-10 of the compared bounds (KLayout's source, the device parameter compare
-# of class EqualDeviceParameters: default_relative_tolerance, compare_parameters).
+# default then applies: device parameters must be equal (KLayout documentation, "LVS
+# Compare", section "Tolerances"), which KLayout's netlist compare carries out with a
+# relative tolerance of 1e-6 of the mean of the two values and no absolute one, plus a
+# guard of 1e-10 of the compared bounds (KLayout's netlist compare of device parameters,
+# its default relative tolerance; the measurement below bears the 1e-6 out).
 # Measured with the kit's LVS under KLayout 0.30.12 (this module's functions and step
 # damage, run alone on the views built from commit 19908ca, 2026-12-18, in the work of
 # issue 19): skald_inv_1's PMOS, drawn W 1.12 um, matches
