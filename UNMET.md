@@ -36,7 +36,7 @@ that fails: it stays in, and the unit step fails when it passes, until its row g
 | `inv4-input-slew` | skald_inv_4 input as a load: the slew its driver makes at the pin against the one Liberty capacitance | within 3 % of OpenSTA's | 79 to 102 ps under a kit inv_2 (8 fF), for the cell's own output loads of 32 to 2 fF, where OpenSTA sees one 89.6 ps (the input's Miller charge grows as its output speeds up), slow; measured in the work of commit 76bcd12 (2026-12-16), its run not recorded, and no CI step prints it again | 2026-12-16 |
 | `char-fast-edge` | the characterizer's input edge at the fastest table slew (0.02 ns): a kit inverter edge within 15 % of it | within 15 % | the fan-out-4-fed kit inverter's fastest edges are 22 ps (rise) and 26 ps (fall) at typ, 35 and 40 ps at slow: compressed up to 2.0 times to 20 ps; measured in the work of commit 76bcd12 (2026-12-16), its run not recorded; CI's step char checks the recordings every run's characterizations were driven with (its `driver edges` lines) and holds the 0.02 ns point to 2.1 times | 2026-12-16 |
 | `ring-8fo4` | the 8-stage ring of WCHB stages: its cycle time at typ for its best K (K = 2), in FO4 of sg13g2_inv_1 measured in the same run (CI step rings) | at most 8 FO4 | 18.96 FO4 (1481.9 ps) on the extracted ring layout, 17.43 FO4 (1362.9 ps) on the extracted cells, 10.74 FO4 (839.8 ps) on the schematic; CI step rings of the fresh-clone run of commit c2486c1 (`bash .ci/run`) on 2026-12-17; there the extracted stage's delays are 1.53 to 1.73 times its schematic's (docs/rings.md); its wiring adds about 3.7 fF on each C-element node and 5 fF on each output rail (from the work of commit 05e5965, 2026-12-17, its run not recorded) | 2026-12-17 |
-| `ci-time` | CI wall time on two cores (`.ci/run`, fresh clone, empty HOME, `taskset -c 0,1` on this machine) | within 60 min every run (the spec), and within 30 min while the library grows (the project's target) | 45 min 20 s (real, set-up included; steps 44.6 min, 2 workers) for commit a0c638f (GREEN, fresh clone, `taskset -c 0,1`, 2026-12-18): within the spec's 60 min, not within 30 min. The longest steps of that run: libcheck 1478 s (central cells) + 92 s (the others), char 1367 s, rings 407 s, damage 319 s + 42 s, balance 263 s, postlayout 230 s + 11 s, drc-array 227 s, flow 205 s, unit 172 s; libcheck and the characterization are each bound by ngspice's time step over the dual-rail cells' walks and arcs (the same step bound everywhere in a run, also between edges), which no change here altered; a larger bound with ngspice's error control tightened instead (trtol=1) cut a slow bench's time points 3.4 times but moved a fast edge's transition by 3 to 4 % (skald/libcheck/bench.py, measured on the views of commit 19908ca, 2026-12-18), so it was not taken. Before: 61 min 28 s for commit dfa4d1f (GREEN, same conditions, 2026-12-18; libcheck 2575 s, char 1585 s, unit 1052 s); earlier runs 43 to 65 min | 2026-12-17 |
+| `ci-time` | CI wall time on two cores (`.ci/run`, fresh clone, empty HOME, `taskset -c 0,1` on this machine) | within 60 min every run (the spec), and within 30 min while the library grows (the project's target) | 50 min 41 s (real, set-up included; stage 1 2645 s, stage 2 361 s, 2 workers) for commit 0b9487a (GREEN, fresh clone, `taskset -c 0,1`, 2026-12-18, while a local CI run used four other cores of the machine for the first 22 min): within the spec's 60 min, not within 30 min. Its longest steps: libcheck 1612 s (central cells) + 132 s, char 1318 s, unit 464 s (1246 tests), damage 461 s + 204 s, rings 355 s, balance 302 s, drc-array 285 s, flow 202 s, postlayout 190 s + 13 s; the checks of issue 19 (more unit tests, the LVS-only damages, 870 gate cases) added to unit, damage and gates. Before it: 45 min 20 s (real, set-up included; steps 44.6 min, 2 workers) for commit a0c638f (GREEN, fresh clone, `taskset -c 0,1`, 2026-12-18): within the spec's 60 min, not within 30 min. The longest steps of that run: libcheck 1478 s (central cells) + 92 s (the others), char 1367 s, rings 407 s, damage 319 s + 42 s, balance 263 s, postlayout 230 s + 11 s, drc-array 227 s, flow 205 s, unit 172 s; libcheck and the characterization are each bound by ngspice's time step over the dual-rail cells' walks and arcs (the same step bound everywhere in a run, also between edges), which no change here altered; a larger bound with ngspice's error control tightened instead (trtol=1) cut a slow bench's time points 3.4 times but moved a fast edge's transition by 3 to 4 % (skald/libcheck/bench.py, measured on the views of commit 19908ca, 2026-12-18), so it was not taken. Before: 61 min 28 s for commit dfa4d1f (GREEN, same conditions, 2026-12-18; libcheck 2575 s, char 1585 s, unit 1052 s); earlier runs 43 to 65 min | 2026-12-17 |
 
 ## Test cases of ours that fail
 
